@@ -1,0 +1,99 @@
+"""Running ngspice from the command benches, at the corner that signoff hands over."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+
+# ngspice says these when a run is worthless
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"unable to open|no such (vector|command)|undefined parameter|can't find|is not a valid|too (few|many) parameters",
+    re.I | re.M,
+)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str
+
+    @property
+    def includes(self):
+        """The lines that load the models and the cells, for the top of every deck."""
+        return f'.include "{self.header}"\n.include "{self.netlist}"\n'
+
+
+def corner():
+    """The corner of this run. Every variable must be there: a bench never guesses its corner."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"run this bench through signoff: {', '.join(missing)} not set")
+    environ = os.environ
+    return Corner(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
+                  Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]),
+                  environ.get("SIGNOFF_SEED", ""))
+
+
+def include(name):
+    """An .include line for one of the project's circuit files (parameters, wires, the top level)."""
+    path = CIRCUITS / name
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    return f'.include "{path}"\n'
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode and return its log. Any error, or a failed measure, raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    failed = FAILURE.search(log)
+    if failed:
+        raise SimulationError(f"{name}: {failed.group(0).strip()}; see {folder / name}.log")
+    measure = re.search(r"^\s*(\w+)\s*=\s*failed|measure\s+(\w+).*failed", log, re.M | re.I)
+    if measure:
+        raise SimulationError(f"{name}: the measure {measure.group(1) or measure.group(2)} failed; see {folder / name}.log")
+    return log
+
+
+def figures(log, *names):
+    """The named 'name = number' lines of a log, each required."""
+    found = {key.lower(): float(value) for key, value in FIGURE.findall(log)}
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"the log has no value for {', '.join(missing)}")
+    return [found[name.lower()] for name in names]
+
+
+def cpu_seconds():
+    """CPU seconds of every ngspice run of this process so far."""
+    times = os.times()
+    return times.children_user + times.children_system
