@@ -1,0 +1,162 @@
+"""Closed loop on transistors at N = 16: preset band and vctrl from short ring runs, then 1.2 us from a 2 ns phase error."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import loop_measure as measure  # noqa: E402
+from benches import simulation as sim  # noqa: E402
+from benches import stimulus  # noqa: E402
+from model.trim_table import trim_code  # noqa: E402
+
+REFERENCE = 50e6
+DIVIDE = 16
+TARGET = DIVIDE * REFERENCE
+STEP = 2e-9
+RUN = 1.2e-6
+SETTLE = 60e-9
+
+
+def ring_frequency(corner, band, swing):
+    """Frequency of the ring with its bias generator and output buffer, vctrl held at VDD - swing."""
+    deck = f"""* loop preset: ring at band {band}, VDD - vctrl = {swing:.4f}
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+vdd vdd 0 {corner.vdd}
+vddb vddb 0 {corner.vdd}
+vctrl vctrl 0 {corner.vdd - swing:.5f}
+{stimulus.ties('band', band, 3)}
+{stimulus.pulse_driver('kick', 'kick_src', corner.vdd, [(0, 1), (3e-9, 1), (3.1e-9, 0)])}
+{stimulus.level_driver('hold', 0, corner.vdd)}
+xbias vctrl kick hold vbn vbp vdd 0 pll_bias
+xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
+xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xwires 0 0 0 0 0 0 vctrl vbn vbp op on clk_div 0 0 pll_wires
+cload clk_out 0 100f
+cdiv clk_div 0 5f
+.tran 5p 40n 0 10p
+.meas tran t_first when v(clk_out)={corner.vdd / 2} rise=10
+.meas tran t_last when v(clk_out)={corner.vdd / 2} rise=30
+.meas tran f_ring param='20/(t_last-t_first)'
+.end
+"""
+    log = sim.run(deck, corner.folder, f"preset_b{band}_{swing:.4f}")
+    return sim.figures(log, "f_ring")[0]
+
+
+def preset(corner, window):
+    """The band whose middle is nearest the target, and the swing that gives the target in it."""
+    low, middle, high = window
+    middles = {band: ring_frequency(corner, band, middle) for band in range(8)}
+    for band in sorted(middles, key=lambda band: abs(np.log(middles[band] / TARGET))):
+        swings, frequencies = [middle], [middles[band]]
+        edge = high if middles[band] < TARGET else low
+        swings.append(edge)
+        frequencies.append(ring_frequency(corner, band, edge))
+        if (frequencies[0] - TARGET) * (frequencies[1] - TARGET) > 0:
+            continue
+        for _ in range(4):
+            slope = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
+            swing = float(np.clip(swings[-1] + (TARGET - frequencies[-1]) / slope, low, high))
+            swings.append(swing)
+            frequencies.append(ring_frequency(corner, band, swing))
+            if abs(frequencies[-1] / TARGET - 1) < 2e-3:
+                break
+        return band, swings[-1], frequencies[-1]
+    raise sim.SimulationError(f"no band reaches {TARGET / 1e6:.0f} MHz inside the control window at {corner.name}")
+
+
+def loop_deck(corner, band, swing, trim, reference_delay, release, stop):
+    """The whole PLL, the PFD held in reset until release, the reference from a kit clock buffer."""
+    period = 1 / REFERENCE
+    return f"""* closed loop, N = {DIVIDE}, band {band}, trim {trim}
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}{sim.include('pll_top.spice')}
+vdd vdd 0 {corner.vdd}
+vddb vddb 0 {corner.vdd}
+vref ref_src 0 pulse(0 {corner.vdd} {reference_delay:.12g} 100p 100p {period / 2 - 100e-12:.12g} {period:.12g})
+xrefbuf ref_src 0 0 vddb vddb ref_pfd sky130_fd_sc_hd__clkbuf_4
+{stimulus.pulse_driver('rst', 'rst_src', corner.vdd, [(0, 1), (release, 1), (release + 100e-12, 0)])}
+{stimulus.level_driver('kick', 0, corner.vdd)}
+{stimulus.level_driver('hold', 0, corner.vdd)}
+{stimulus.ties('band', band, 3)}
+{stimulus.ties('trim', trim, 5)}
+{stimulus.ties('load', DIVIDE // 2 - 1, 3)}
+xpll ref_pfd rst kick hold band0 band1 band2 trim0 trim1 trim2 trim3 trim4 load0 load1 load2 clk_out fdiv vctrl vdd 0 pll_top
+cload clk_out 0 100f
+.ic v(vctrl)={corner.vdd - swing:.5f}
+.tran 5p {stop:.12g} 0 10p
+.control
+run
+wrdata loop.txt v(ref_pfd) v(fdiv) v(clk_out) i(vdd) v(vctrl)
+.endc
+.end
+"""
+
+
+def read_waveforms(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 10:
+        raise sim.SimulationError(f"{path} does not hold the five saved vectors")
+    time = data[:, 0]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    return {name: data[keep, 2 * index + 1] for index, name in enumerate(("ref", "fdiv", "clk_out", "supply", "vctrl"))} | {"time": time[keep]}
+
+
+def main():
+    corner = sim.corner()
+    window = stimulus.window()
+    band, swing, frequency = preset(corner, window)
+    trim = trim_code(DIVIDE, band)
+    print(f"preset_band = {band}")
+    print(f"preset_swing_v = {swing:.4f}")
+    print(f"preset_mhz = {frequency / 1e6:.2f}")
+    print(f"trim_code = {trim}")
+
+    # feedback edges with the PFD held in reset, to place the reference 2 ns ahead of one
+    sim.run(loop_deck(corner, band, swing, trim, 1.0, 1.0, SETTLE + 30e-9), corner.folder, "free_run")
+    free = read_waveforms(corner.folder / "loop.txt")
+    edges = measure.crossings(free["time"], free["fdiv"], corner.vdd / 2)
+    edges = edges[edges > SETTLE - 20e-9]
+    if edges.size == 0:
+        raise sim.SimulationError("the divider gave no edge in the free run")
+    first = edges[0]
+    reference_edge = first - STEP
+    release = reference_edge - 5e-9
+    period = 1 / REFERENCE
+    reference_delay = reference_edge - period * np.floor(reference_edge / period) - 50e-12
+
+    sim.run(loop_deck(corner, band, swing, trim, reference_delay, release, release + RUN), corner.folder, "loop",
+            minutes=55)
+    wave = read_waveforms(corner.folder / "loop.txt")
+    reference = measure.crossings(wave["time"], wave["ref"], corner.vdd / 2)
+    feedback = measure.crossings(wave["time"], wave["fdiv"], corner.vdd / 2)
+    output = measure.crossings(wave["time"], wave["clk_out"], corner.vdd / 2)
+    reference = reference[reference > release]
+
+    result = measure.lock(reference, feedback, output, TARGET)
+    span = reference[-(measure.LOCK_CYCLES + 1):]
+    power = measure.average_power(wave["time"], wave["supply"], corner.vdd, span[0], span[-1])
+    times, errors = measure.phase_errors(reference, feedback)
+    print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"locked = {result['locked']}")
+    print(f"static_phase_error_ps = {abs(result['static_phase_error_s']) * 1e12:.2f}")
+    print(f"signed_phase_error_ps = {result['static_phase_error_s'] * 1e12:.2f}")
+    print(f"frequency_error_ppm = {result['frequency_error'] * 1e6:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    try:
+        response = measure.step_response(times, errors, errors[0])
+        print(f"settling_ns = {response['settling_s'] * 1e9:.1f}")
+        print(f"overshoot_pct = {response['overshoot_pct']:.2f}")
+    except measure.MeasureError as error:
+        print(f"settling not measured: {error}", file=sys.stderr)
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

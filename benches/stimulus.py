@@ -1,0 +1,44 @@
+"""Bench drivers from kit cells, so that every control bit and clock reaches a block with real edges."""
+
+import re
+
+from benches import simulation as sim
+
+TIE = "sky130_fd_sc_hd__conb_1"
+BUFFER = "sky130_fd_sc_hd__buf_2"
+
+
+def ties(name, value, bits):
+    """One tie cell a bit of the bus name0, name1 ..., bit 0 the least significant."""
+    if not 0 <= value < 1 << bits:
+        raise sim.SimulationError(f"{name} = {value} does not fit in {bits} bits")
+    lines = []
+    for bit in range(bits):
+        net = f"{name}{bit}"
+        high, low = (net, f"{net}_unused") if value >> bit & 1 else (f"{net}_unused", net)
+        lines.append(f"xtie_{net} 0 0 vddb vddb {high} {low} {TIE}")
+    return "\n".join(lines)
+
+
+def pulse_driver(net, source, vdd, points):
+    """A kit buffer driving net from a piecewise-linear source; points are (time, logic level)."""
+    corners = " ".join(f"{time:.12g} {level * vdd:.4g}" for time, level in points)
+    return f"v_{source} {source} 0 pwl({corners})\nxbuf_{net} {source} 0 0 vddb vddb {net} {BUFFER}"
+
+
+def level_driver(net, level, vdd):
+    """A kit buffer holding net at a static logic level."""
+    return f"v_{net}_src {net}_src 0 {level * vdd:.4g}\nxbuf_{net} {net}_src 0 0 vddb vddb {net} {BUFFER}"
+
+
+def window():
+    """The control window (VDD - vctrl at its slow end, middle and fast end) from pll_params.spice."""
+    text = (sim.CIRCUITS / "pll_params.spice").read_text()
+    values = dict(re.findall(r"\b(sw_min|sw_mid|sw_max)\s*=\s*([-+0-9.eE]+)", text))
+    missing = [name for name in ("sw_min", "sw_mid", "sw_max") if name not in values]
+    if missing:
+        raise sim.SimulationError(f"pll_params.spice does not set {', '.join(missing)}")
+    low, middle, high = (float(values[name]) for name in ("sw_min", "sw_mid", "sw_max"))
+    if not low < middle < high:
+        raise sim.SimulationError("the control window must have sw_min < sw_mid < sw_max")
+    return low, middle, high

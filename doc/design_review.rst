@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had no part in it and worked
+concrete cases by hand. No circuit was simulated in either review. Each fault below was checked
+against the plan's numbers, and its fix is part of the design. The last column says whether the
+test or run that covers the case exists in this repository yet; a case whose part is not built is
+also listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR-1
+     - serious
+     - A binary search over monotonic bands ends on a band that brackets the target, not the
+       nearest one. At ss and N = 16, band 1 counts 31 and band 0 counts 38, so the search keeps
+       band 0 (18 % off) and calibration fails although band 1 was 3 % off.
+     - After the three steps the logic counts the neighbour on the other side of the target and
+       keeps the nearer count.
+     - Logic bench cases with the target at 1.01 times one band's middle and 0.99 times the next,
+       counts 31 to 33, and the fastest band too slow.
+     - no
+   * - DR-2
+     - serious
+     - Equal 16-cycle counts cannot see a loop stuck 2 to 4 % off, so lock would be reported for a
+       loop that never locks in phase.
+     - A pulse-width lock detector (``pll_lockdet``, about 1 ns) sets ``phase_error``. Lock needs
+       32 clear cycles and counts within 16 ± 1. The model's lock time is the later of the lock
+       bit and the phase error staying under 150 ps.
+     - Logic bench with the model held 1 % and 4 % off and with the pumps disabled.
+     - no
+   * - DR-3
+     - serious
+     - Every UP pulse speeds the ring by about 30 % while it lasts. A divider rated only to the band
+       edge drops edges, fdiv looks slow and the loop latches at the top of the band.
+     - The divide-by-2 and counter are rated to the ring's fastest at each corner (band 0, fast
+       end of the window, proportional pump on).
+     - ``divider.miscounts`` at every corner, driven by the ring itself. The ten-cycle transistor
+       run at ss from the fast end with a 15 ns phase error is not written yet.
+     - partly
+   * - DR-4
+     - serious
+     - Settling measured about zero turns a 55 to 60 ps static phase error into a 21 to 23 %
+       settling disagreement between model and transistors.
+     - Settling and overshoot are measured about the run's own final value, the mean of the last
+       25 cycles.
+     - ``tests/test_loop_measure.py``: a damping-1 response offset by ±60 ps settles in 527 ns,
+       as it does with no offset.
+     - yes
+   * - DR-5
+     - serious
+     - A search for the offset of zero net charge returns a point inside a dead zone, so removing
+       the reset delay moves no figure.
+     - The pump bench sweeps net charge against offset over ±200 ps in 10 ps steps at the
+       window's ends and middle, and the model will use the whole curve.
+     - Pump bench sweep (written). The planted fault that removes the PFD reset delay and must
+       move ``model.random_jitter_rms_ps`` waits for the model.
+     - partly
+   * - DR-6
+     - serious
+     - A 15 % margin over 800 MHz on the wired schematic covers an extraction loss to 0.87 only,
+       while rings in this kit extract at 0.45 to 0.8 of the bare schematic.
+     - Band 0 must reach 1.07 GHz at ss on the wired schematic until the ring is drawn.
+     - Ring bench at ss (``ring.band_high_mhz``). The extracted ring waits for the layout.
+     - partly
+   * - DR-7
+     - serious
+     - The whole transistor loop has about 400 transistors and 100 to 150 points a cycle, so a
+       corner can take 30 to 45 minutes.
+     - The loop runs 1.2 µs, 100 ns of the whole deck is timed at ss before the loop is closed,
+       and the two-run fallback applies at any corner past 30 minutes.
+     - The timed 100 ns slice in the README, and ``cpu_s`` printed by every bench.
+     - yes
+   * - DR-8
+     - minor
+     - Damping of 0.85 gives 1.6 to 1.8 dB of peaking, over the 1.5 dB budget, and the trim
+       cannot move the damping.
+     - Damping floor 0.95, and p is set from the worst measured K_vbp/K_vctrl.
+     - Model sweep of the gain ratio ±15 % and ωn ±5 %.
+     - no
+   * - DR-9
+     - minor
+     - 10 % pump mismatch over a 350 ps reset pulse plus 20 ps skew gives 55 ps before random
+       mismatch.
+     - Reset pulse at most 250 ps at ss, skew at most 10 ps, and the pump bench takes the worst
+       of the window's ends and middle.
+     - Pump bench with mismatch samples (``pump.static_phase_error_ps``, ``pump.reset_pulse_ps``).
+     - yes
+   * - DR-10
+     - serious
+     - A trim chosen per N alone lets ωn grow with the band capacitance, so at N = 8 in a slow band
+       the damping falls to 0.71 and peaking passes 2 dB.
+     - The integral-pump trim is chosen per N and per band (``model/trim_table.py``).
+     - Model rows ``bandwidth_n8`` and ``peaking_n8`` at every corner.
+     - no
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - R2-1
+     - serious
+     - If the logic clears ``phase_error`` during the reference's high half, UP pulses that start
+       at the same edge are erased. A ring pinned 1 % slow at its band's end then reads clear for
+       about 50 cycles and lock is asserted at the wrong frequency.
+     - ``phase_error`` is sampled on the reference's falling edge and then cleared by a pulse
+       under 1 ns into a set-dominant latch, so an error that overlaps the clear still sets it.
+     - Transistor bench of ``pll_lockdet`` with this timing, for early and late errors of 0.5 to
+       15 ns.
+     - no
+   * - R2-2
+     - serious
+     - Switch charge from the disabled slices and the dummy does not shrink with the trim code, so
+       a net error of 1.5 fC is 24 ps at code 31 but 120 ps at code 6. A pump bench run at a high
+       code passes while a shipped setting misses.
+     - The pump bench runs at the lowest code the trim table selects as well as at code 31, and
+       reports the worse static phase error, for every mismatch sample.
+     - ``pump.static_phase_error_ps``.
+     - yes
+   * - R2-3
+     - serious
+     - The band search starts at reset release, but N can only be written after reset. A write of
+       N during the search, or after lock, leaves the loop in a band chosen for the old N.
+     - N resets to 16 and ``enable`` resets to 1, so the sequence starts at reset release. Any
+       write that changes N clears lock and restarts the whole sequence from the kick, whatever
+       the recalibrate-on-loss bit says, and the lock time then counts from that write.
+     - Logic bench cases with N written during the search and after lock.
+     - no

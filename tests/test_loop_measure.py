@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from benches import loop_measure as measure
+
+REFERENCE_PERIOD = 20e-9
+OMEGA_N = 2 * np.pi * 1.25e6
+
+
+def second_order(times, step):
+    """Phase error of a type-2 loop with damping 1 after a phase step."""
+    x = OMEGA_N * times
+    return step * (1 - x) * np.exp(-x)
+
+
+# crossings
+
+def test_crossings_of_a_sine_land_on_the_zero_phase():
+    time = np.linspace(0.1e-9, 10e-9, 20001)
+    value = np.sin(2 * np.pi * 1e9 * time)
+    rising = measure.crossings(time, value, 0.0)
+    falling = measure.crossings(time, value, 0.0, rising=False)
+    assert np.allclose(rising[:3], [1e-9, 2e-9, 3e-9], atol=1e-13)
+    assert np.allclose(falling[:3], [0.5e-9, 1.5e-9, 2.5e-9], atol=1e-13)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0, 1], [0, 1]),
+    ([0, 1, 1, 2], [0, 1, 0, 1]),
+    ([0, 1, 2, 3], [0, float("nan"), 0, 1]),
+    ([0, 1, 2], [0, 1]),
+])
+def test_crossings_refuse_garbled_waveforms(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.5)
+
+
+# phase errors and lock
+
+def edges(count, offset=0.0, period=REFERENCE_PERIOD, start=1e-9):
+    return start + np.arange(count) * period + offset
+
+
+def test_phase_error_sign_follows_the_feedback():
+    reference = edges(30)
+    _, late = measure.phase_errors(reference, edges(30, 40e-12))
+    _, early = measure.phase_errors(reference, edges(30, -40e-12))
+    assert np.allclose(late, 40e-12) and np.allclose(early, -40e-12)
+
+
+def output_edges(frequency, stop):
+    return np.arange(0, stop, 1 / frequency)
+
+
+def test_a_loop_inside_every_window_is_locked():
+    reference = edges(60)
+    result = measure.lock(reference, edges(60, 60e-12), output_edges(800e6, 1.3e-6), 800e6)
+    assert result["locked"] == 1
+    assert result["static_phase_error_s"] == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_one_cycle_out_of_the_window_breaks_lock():
+    reference = edges(60)
+    feedback = edges(60, 20e-12)
+    feedback[50] += 200e-12
+    assert measure.lock(reference, feedback, output_edges(800e6, 1.3e-6), 800e6)["locked"] == 0
+
+
+def test_a_frequency_off_by_a_tenth_percent_breaks_lock():
+    reference = edges(60)
+    result = measure.lock(reference, edges(60), output_edges(800e6 * 1.001, 1.3e-6), 800e6)
+    assert result["locked"] == 0
+    assert result["frequency_error"] == pytest.approx(1e-3, rel=0.05)
+
+
+def test_a_missing_feedback_edge_breaks_lock():
+    reference = edges(60)
+    feedback = np.delete(edges(60), 45)
+    assert measure.lock(reference, feedback, output_edges(800e6, 1.3e-6), 800e6)["locked"] == 0
+
+
+def test_lock_needs_enough_cycles():
+    with pytest.raises(measure.MeasureError):
+        measure.lock(edges(10), edges(10), output_edges(800e6, 0.3e-6), 800e6)
+
+
+# step response, measured about the run's own final value
+
+def test_settling_of_a_damping_one_loop_is_527_ns():
+    # long enough that the mean of the last 25 cycles is the true final value
+    times = np.arange(0, 2.4e-6, REFERENCE_PERIOD)
+    result = measure.step_response(times, second_order(times, 2e-9), 2e-9)
+    assert result["settling_s"] == pytest.approx(527e-9, abs=REFERENCE_PERIOD)
+    assert result["overshoot_pct"] == pytest.approx(100 * np.exp(-2), abs=0.5)
+
+
+@pytest.mark.parametrize("offset", [60e-12, -60e-12])
+def test_a_static_offset_leaves_settling_where_it_was(offset):
+    times = np.arange(0, 2.4e-6, REFERENCE_PERIOD)
+    clean = measure.step_response(times, second_order(times, 2e-9), 2e-9)
+    shifted = measure.step_response(times, second_order(times, 2e-9) + offset, 2e-9)
+    assert shifted["settling_s"] == pytest.approx(clean["settling_s"], abs=1e-12)
+    assert shifted["settling_s"] == pytest.approx(527e-9, abs=REFERENCE_PERIOD)
+    assert shifted["final_s"] - clean["final_s"] == pytest.approx(offset, abs=1e-15)
+
+
+def test_overshoot_follows_the_step_sign():
+    times = np.arange(0, 2.4e-6, REFERENCE_PERIOD)
+    up = measure.step_response(times, second_order(times, 2e-9), 2e-9)
+    down = measure.step_response(times, second_order(times, -2e-9), -2e-9)
+    assert up["overshoot_pct"] == pytest.approx(down["overshoot_pct"])
+    # a monotonic decay has no overshoot, whichever way it is read
+    decay = 2e-9 * np.exp(-OMEGA_N * times)
+    assert measure.step_response(times, decay, 2e-9)["overshoot_pct"] < 0.01
+
+
+def test_an_unsettled_response_is_refused():
+    times = np.arange(0, 1.2e-6, REFERENCE_PERIOD)
+    ringing = 2e-9 * np.cos(OMEGA_N * times)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(times, ringing, 2e-9)
+
+
+def test_agreement_is_relative_to_the_transistors():
+    assert measure.agreement(110, 100) == pytest.approx(10)
+    assert measure.agreement(100, 110) == pytest.approx(100 / 11)
+    with pytest.raises(measure.MeasureError):
+        measure.agreement(1, 0)
+
+
+# power
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.full_like(time, -5e-3)
+    assert measure.average_power(time, current, 1.8, 10e-9, 90e-9) == pytest.approx(9e-3)
+
+
+def test_power_with_the_wrong_current_sign_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.full_like(time, 5e-3), 1.8, 10e-9, 90e-9)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.full_like(time, -5e-3), 1.8, 50e-9, 150e-9)
