@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop_measure as measure  # noqa: E402
+from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 from model.trim_table import trim_code  # noqa: E402
@@ -20,30 +21,10 @@ RUN = 1.2e-6
 SETTLE = 60e-9
 
 
-def ring_frequency(corner, band, swing):
+def ring_frequency(corner, band, swing, guess=TARGET):
     """Frequency of the ring with its bias generator and output buffer, vctrl held at VDD - swing."""
-    deck = f"""* loop preset: ring at band {band}, VDD - vctrl = {swing:.4f}
-{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
-vdd vdd 0 {corner.vdd}
-vddb vddb 0 {corner.vdd}
-vctrl vctrl 0 {corner.vdd - swing:.5f}
-{stimulus.ties('band', band, 3)}
-{stimulus.pulse_driver('kick', 'kick_src', corner.vdd, [(0, 1), (3e-9, 1), (3.1e-9, 0)])}
-{stimulus.level_driver('hold', 0, corner.vdd)}
-xbias vctrl kick hold vbn vbp vdd 0 pll_bias
-xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
-xbuf op on clk_out clk_div vdd 0 pll_outbuf
-xwires 0 0 0 0 0 0 vctrl vbn vbp op on clk_div 0 0 pll_wires
-cload clk_out 0 100f
-cdiv clk_div 0 5f
-.tran 5p 40n 0 10p
-.meas tran t_first when v(clk_out)={corner.vdd / 2} rise=10
-.meas tran t_last when v(clk_out)={corner.vdd / 2} rise=30
-.meas tran f_ring param='20/(t_last-t_first)'
-.end
-"""
-    log = sim.run(deck, corner.folder, f"preset_b{band}_{swing:.4f}")
-    return sim.figures(log, "f_ring")[0]
+    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, guess / 2, 8, settle_periods=2,
+                    points=160)[0]
 
 
 def preset(corner, window):
@@ -86,7 +67,7 @@ xrefbuf ref_src 0 0 vddb vddb ref_pfd sky130_fd_sc_hd__clkbuf_4
 xpll ref_pfd rst kick hold band0 band1 band2 trim0 trim1 trim2 trim3 trim4 load0 load1 load2 clk_out fdiv vctrl vdd 0 pll_top
 cload clk_out 0 100f
 .ic v(vctrl)={corner.vdd - swing:.5f}
-.tran 5p {stop:.12g} 0 10p
+.tran 5p {stop:.12g} 0 20p
 .control
 run
 wrdata loop.txt v(ref_pfd) v(fdiv) v(clk_out) i(vdd) v(vctrl)
@@ -157,6 +138,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, measure.MeasureError) as error:
+    except (sim.SimulationError, measure.MeasureError, ring.measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

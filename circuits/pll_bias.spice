@@ -1,0 +1,71 @@
+* pll_bias
+.subckt pll_bias vctrl kick hold vbn vbp vdd vss
+
+* replica that closes the loop
+xtail1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ same as a ring tail, so vbn sets the ring's current
+xswitch1 replica vdd tail1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gate at VDD: the on side of a delay cell
+xdiode1 replica replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload1 replica vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica that makes vbp
+* The proportional pump injects into vbp, so this load must stay diode-connected.
+xtail2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xswitch2 vbp vdd tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* amplifier
+xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter of a tail, loop above 30 MHz with twelve tails on vbn
+xinp mirror replica common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ lvt: vctrl drops to 0.6 V at ss
+xinn vbn vctrl common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain, offset under 10 mV
+xout vbn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+* With vbn at 0 the amplifier's tail is off too, so the cell stays dead until kick lifts vbn.
+xkick vdd kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, lifts vbn to about 1.1 V
+
+* hold level, tap at 17/36 of VDD (VDD - sw_mid at 1.8 V)
+xdiv0 vdd div1 vss sky130_fd_pr__res_high_po_1p41 l=1  $ 0.5 kOhm units, 100 ns with C1
+xdiv1 div1 div2 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv2 div2 div3 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv3 div3 div4 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv4 div4 div5 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv5 div5 div6 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv6 div6 div7 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv7 div7 div8 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv8 div8 div9 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv9 div9 div10 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv10 div10 div11 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv11 div11 div12 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv12 div12 div13 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv13 div13 div14 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv14 div14 div15 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv15 div15 div16 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv16 div16 div17 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv17 div17 div18 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv18 div18 div19 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv19 div19 div20 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv20 div20 div21 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv21 div21 div22 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv22 div22 div23 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv23 div23 div24 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv24 div24 div25 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv25 div25 div26 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv26 div26 div27 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv27 div27 div28 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv28 div28 div29 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv29 div29 div30 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv30 div30 div31 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv31 div31 div32 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv32 div32 div33 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv33 div33 div34 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv34 div34 div35 vss sky130_fd_pr__res_high_po_1p41 l=1
+xdiv35 div35 vss vss sky130_fd_pr__res_high_po_1p41 l=1
+
+* hold switch
+xholdn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xholdp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgaten vctrl hold div19 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kOhm with the p side, small against the divider
+xgatep vctrl holdb div19 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends

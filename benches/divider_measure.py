@@ -1,0 +1,97 @@
+"""Ring periods counted in each divider output period."""
+
+import numpy as np
+
+HYSTERESIS = 0.1
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be equal 1-D arrays of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a non-finite point")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def rising_edges(time, value, low, high):
+    """Times where the waveform rises through the middle of low and high, after being below low.
+
+    An edge counts only once the waveform has gone on above high, so a slow or ringing
+    transition gives one edge, and a wiggle that stays between the levels gives none.
+    """
+    time, value = _series(time, value)
+    if not low < high:
+        raise MeasureError("the low level must lie below the high level")
+    middle = (low + high) / 2
+    edges = []
+    armed = False
+    pending = None
+    for index in range(time.size - 1):
+        v0, v1 = value[index], value[index + 1]
+        if v0 < low:
+            armed = True
+            pending = None
+        if armed and v0 <= middle < v1:
+            pending = time[index] + (middle - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+        if armed and pending is not None and v1 > high:
+            edges.append(pending)
+            armed = False
+            pending = None
+    return np.array(edges)
+
+
+def ring_edges(time, differential):
+    """Rising edges of the ring's differential output (op - on), with hysteresis of a tenth of its swing."""
+    time, differential = _series(time, differential)
+    swing = np.percentile(differential, 99) - np.percentile(differential, 1)
+    if swing <= 0:
+        raise MeasureError("the ring output does not move")
+    return rising_edges(time, differential, -HYSTERESIS * swing, HYSTERESIS * swing)
+
+
+def logic_edges(time, value, vdd):
+    """Rising edges of a CMOS output, between 40 % and 60 % of the supply."""
+    if not vdd > 0:
+        raise MeasureError("the supply must be positive")
+    return rising_edges(time, value, (0.5 - HYSTERESIS) * vdd, (0.5 + HYSTERESIS) * vdd)
+
+
+def frequency(edges):
+    """Mean frequency over a list of edge times."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("fewer than two edges")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must rise strictly")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def periods_per_output(ring, output, start):
+    """Ring rising edges in each output period that begins after start."""
+    ring = np.asarray(ring, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if ring.ndim != 1 or output.ndim != 1:
+        raise MeasureError("edges must be 1-D arrays")
+    if ring.size < 2:
+        raise MeasureError("the ring gave fewer than two edges")
+    if start < ring[0]:
+        raise MeasureError("the count must start after the first ring edge")
+    output = output[(output >= start) & (output <= ring[-1])]
+    return np.array([np.count_nonzero((ring >= begin) & (ring < end)) for begin, end in zip(output[:-1], output[1:])],
+                    dtype=int)
+
+
+def miscounted(counts, divide, needed):
+    """True unless there are at least needed output periods and each holds exactly divide ring periods."""
+    if divide < 1 or needed < 1:
+        raise MeasureError("the division and the number of periods must be positive")
+    counts = np.asarray(counts)
+    return bool(counts.size < needed or np.any(counts != divide))

@@ -1,0 +1,138 @@
+"""Charge per reference cycle, its zero crossing, pump currents and PFD pulse timing, from pump bench waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _series(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be equal 1-D arrays of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the waveform holds a non-finite point")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times where the waveform crosses level in one direction, by linear interpolation."""
+    time, value = _series(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _integral_to(time, current, cumulative, when):
+    """Integral of the piecewise-linear current from time[0] to each instant of when."""
+    index = np.clip(np.searchsorted(time, when, side="right") - 1, 0, time.size - 2)
+    step = when - time[index]
+    slope = (current[index + 1] - current[index]) / (time[index + 1] - time[index])
+    return cumulative[index] + step * (current[index] + 0.5 * slope * step)
+
+
+def window_charges(time, current, starts, length):
+    """Charge of the current over [start, start + length] for each start."""
+    time, current = _series(time, current)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or starts.size == 0 or not np.all(np.isfinite(starts)):
+        raise MeasureError("no window to integrate over")
+    if length <= 0:
+        raise MeasureError("the window length must be positive")
+    if starts.min() < time[0] or starts.max() + length > time[-1]:
+        raise MeasureError("a window reaches past the waveform")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    return (_integral_to(time, current, cumulative, starts + length)
+            - _integral_to(time, current, cumulative, starts))
+
+
+def pair_offsets(reference_edges, feedback_edges):
+    """t_fb - t_ref for each reference edge, from the nearest feedback edge within half a period."""
+    reference = np.asarray(reference_edges, dtype=float)
+    feedback = np.asarray(feedback_edges, dtype=float)
+    if reference.size < 2 or feedback.size < 2:
+        raise MeasureError("fewer than two edges on an input")
+    period = np.median(np.diff(reference))
+    offsets = []
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        if abs(nearest - edge) > period / 2:
+            raise MeasureError(f"no feedback edge within half a period of the reference edge at {edge:.4g} s")
+        offsets.append(nearest - edge)
+    return np.array(offsets)
+
+
+def zero_crossings(offsets, charges):
+    """Offsets where the charge against offset changes sign, by linear interpolation."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 2:
+        raise MeasureError("offsets and charges must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("the curve holds a non-finite point")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two points of the curve share an offset")
+    found = list(offsets[charges == 0])
+    index = np.nonzero(charges[:-1] * charges[1:] < 0)[0]
+    for i in index:
+        found.append(offsets[i] - charges[i] * (offsets[i + 1] - offsets[i]) / (charges[i + 1] - charges[i]))
+    return np.sort(np.array(found))
+
+
+def static_phase_error(offsets, charges):
+    """Magnitude of the zero crossing of the charge curve.
+
+    Noise inside a dead zone can cross zero several times; we take the crossing farthest from zero
+    offset, because the loop can come to rest at any of them.
+    """
+    found = zero_crossings(offsets, charges)
+    if found.size == 0:
+        raise MeasureError("the charge never crosses zero over the swept offsets")
+    return float(np.max(np.abs(found)))
+
+
+def worst(values):
+    """The largest of a set of magnitudes."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("nothing to pick a worst from")
+    return float(np.max(np.abs(values)))
+
+
+def pump_current(offsets, charges, low, high):
+    """Pump current as the slope of charge against offset over low <= |offset| <= high, both sides averaged."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    slopes = []
+    for side in (1, -1):
+        pick = (side * offsets >= low) & (side * offsets <= high)
+        if np.count_nonzero(pick) < 3:
+            raise MeasureError("fewer than three points on one side of the curve to fit a pump current")
+        slopes.append(np.polyfit(offsets[pick], charges[pick], 1)[0])
+    if slopes[0] * slopes[1] <= 0:
+        raise MeasureError("the two sides of the curve slope in opposite directions")
+    return float(np.mean(np.abs(slopes)))
+
+
+def pulse(time, value, level, start, stop):
+    """Rising and falling times of the first pulse that starts in [start, stop)."""
+    rises = crossings(time, value, level)
+    falls = crossings(time, value, level, rising=False)
+    rises = rises[(rises >= start) & (rises < stop)]
+    if rises.size == 0:
+        raise MeasureError(f"no pulse between {start:.4g} s and {stop:.4g} s")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0 or falls[0] >= stop:
+        raise MeasureError(f"the pulse that starts at {rises[0]:.4g} s does not end before {stop:.4g} s")
+    return float(rises[0]), float(falls[0])

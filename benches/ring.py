@@ -1,0 +1,171 @@
+"""Ring with its bias generator and output buffer: tuning per band, supply pushing and oscillator gains."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import ring_measure as measure  # noqa: E402
+from benches import simulation as sim  # noqa: E402
+from benches import stimulus  # noqa: E402
+
+BANDS = 8
+SUPPLY_STEP = 0.02
+RIPPLE_HZ = 10e6
+RIPPLE_PP = 10e-3
+GAIN_STEP = 0.02
+TARGETS = (400e6, 800e6)
+
+# The slowest each band runs at the window's slow end over corners, with margin. Runs are
+# sized from it and the measure refuses fewer than four periods, so a stopped ring fails.
+FLOOR_BAND0 = 0.55e9
+CAPACITANCE_PER_CODE = 0.5
+FASTEST_OVER_FLOOR = 4
+
+
+def floor(band):
+    return FLOOR_BAND0 / (1 + CAPACITANCE_PER_CODE * band)
+
+
+def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp_swing=None):
+    """One transient of the ring, its output buffer and, unless vbn is held, its bias generator."""
+    vdd = corner.vdd
+    supply = supply or f"{vdd}"
+    if held_vbn is None:
+        bias = (f"vsw vdd vctrl {swing:.5f}\n"
+                "xbias vctrl kick hold vbn vbp vdd 0 pll_bias\n"
+                f".nodeset v(vbn)={0.6 + 0.3 * swing:.3f}")
+        wires = "vctrl vbn vbp"
+        saved = "v(op)-v(on) i(vring) v(vbn) v(xbias.replica)-v(vctrl)"
+    else:
+        bias = f"vbn vbn 0 {held_vbn:.6f}\nvbp vdd vbp {vbp_swing:.5f}"
+        wires = "0 vbn vbp"
+        saved = "v(op)-v(on) i(vring) v(vbn) v(vbp)"
+    return f"""* ring bench: {title}
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+* supplies, the ring on its own ammeter
+vdd vdd 0 {supply}
+vddb vddb vdd 0
+vring vdd vdd_ring 0
+
+* static controls
+{stimulus.ties('band', band, 3)}
+{stimulus.level_driver('kick', 0, vdd)}
+{stimulus.level_driver('hold', 0, vdd)}
+
+* bias
+{bias}
+
+* ring and output buffer
+xring band0 band1 band2 vbn vbp op on vdd_ring 0 pll_ring
+xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xwires 0 0 0 0 0 0 {wires} op on clk_div 0 0 pll_wires
+
+* loads: clk_out pad wiring, a kit buffer in place of the divider's clock input
+cload clk_out 0 100f
+xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
+
+* The ring starts from one side pulled up; the op point holds it there and releases it at t = 0.
+.ic v(xring.s1p)={vdd}
+.tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
+.control
+set wr_singlescale
+run
+wrdata {title}.txt {saved}
+.endc
+.end
+"""
+
+
+def run(corner, title, band, swing, frequency, periods, settle_periods=3, points=60, **options):
+    """Run one deck. Returns the frequency, the means of ring current, vbn and the last saved vector
+    after settling, and the differential waveform with the start of its measured part."""
+    start = 1e-9 + settle_periods / frequency
+    stop = start + periods / frequency
+    step = 1 / (points * frequency)
+    sim.run(deck(corner, title, band, swing, stop, step, **options), corner.folder, title)
+    time, ring, current, vbn, extra = measure.read_columns(corner.folder / f"{title}.txt", 4)
+    found = measure.frequency(time, ring, start)
+    return (found, measure.window_mean(time, current, start), measure.window_mean(time, vbn, start),
+            measure.window_mean(time, extra, start), (time, ring, start))
+
+
+def main():
+    corner = sim.corner()
+    window = stimulus.window()
+    names = ("lo", "mid", "hi")
+    vdd = corner.vdd
+
+    # tuning at the window's ends and middle
+    table = []
+    replica_error = 0.0
+    for band in range(BANDS):
+        row = []
+        for name, swing in zip(names, window):
+            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, floor(band), 5,
+                                        settle_periods=2.5, points=40 * FASTEST_OVER_FLOOR)
+            row.append(found)
+            replica_error = max(replica_error, abs(error))
+            print(f"f_b{band}_{name}_mhz = {found / 1e6:.1f}")
+        table.append(row)
+    edges = [(row[0], row[-1]) for row in table]
+    band_low, band_high, overlap = measure.band_figures(edges)
+
+    # static pushing, VDD - vctrl held
+    pushes = []
+    settings = {}
+    nominals = {}
+    for target in TARGETS:
+        band, swing = measure.setting_for(window, table, target)
+        settings[target] = (band, swing)
+        label = f"{target / 1e6:.0f}"
+        nominal = nominals[target] = run(corner, f"push{label}_nominal", band, swing, target, 20)
+        for sign, direction in ((1, "up"), (-1, "down")):
+            stepped_vdd = vdd * (1 + sign * SUPPLY_STEP)
+            stepped = run(corner, f"push{label}_{direction}", band, swing, target, 20,
+                          supply=f"{stepped_vdd:.5f}")
+            pushes.append(measure.pushing_pct_per_pct(nominal[0], stepped[0], vdd, stepped_vdd))
+        print(f"f_push_{label}_mhz = {nominal[0] / 1e6:.1f}")
+        print(f"band_push_{label} = {band}")
+
+    # 10 MHz ripple at 800 MHz
+    band, swing = settings[800e6]
+    amplitude = RIPPLE_PP / 2
+    rippled = f"sin({vdd} {amplitude} {RIPPLE_HZ:.6g})"
+    time, ring, start = run(corner, "ripple800", band, swing, 800e6, 1.25 * 800e6 / RIPPLE_HZ,
+                            settle_periods=8, points=50, supply=rippled)[4]
+    cycle_times, cycle_frequencies = measure.cycle_frequencies(time, ring, start)
+    ripple = measure.ripple_pushing_pct_per_pct(cycle_times, cycle_frequencies, RIPPLE_HZ, amplitude / vdd)
+
+    # oscillator gains near 800 MHz: vctrl with the bias generator closed, vbp with vbn held
+    faster = run(corner, "kvctrl_faster", band, swing + GAIN_STEP, 800e6, 16)[0]
+    slower = run(corner, "kvctrl_slower", band, swing - GAIN_STEP, 800e6, 16)[0]
+    kvctrl = measure.slope(vdd - (swing - GAIN_STEP), slower, vdd - (swing + GAIN_STEP), faster)
+    held_vbn = nominals[800e6][2]
+    faster = run(corner, "kvbp_faster", band, swing, 800e6, 16, held_vbn=held_vbn,
+                 vbp_swing=swing + GAIN_STEP)[0]
+    slower = run(corner, "kvbp_slower", band, swing, 800e6, 16, held_vbn=held_vbn,
+                 vbp_swing=swing - GAIN_STEP)[0]
+    kvbp = measure.slope(vdd - (swing - GAIN_STEP), slower, vdd - (swing + GAIN_STEP), faster)
+
+    print(f"band_low_mhz = {band_low / 1e6:.1f}")
+    print(f"band_high_mhz = {band_high / 1e6:.1f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
+    print(f"pushing_pct_per_pct = {measure.worst_magnitude(pushes):.4f}")
+    print(f"ripple_pushing_pct_per_pct = {ripple:.4f}")
+    print(f"kvctrl_mhz_per_v = {kvctrl / 1e6:.1f}")
+    print(f"kvbp_mhz_per_v = {kvbp / 1e6:.1f}")
+    print(f"iring_ma_800 = {nominals[800e6][1] * 1e3:.4f}")
+    print(f"replica_error_max_mv = {replica_error * 1e3:.2f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+    print("pushing per run (%/%): " + ", ".join(f"{value:+.4f}" for value in pushes), file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasurementError) as error:
+        print(f"ring bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,169 @@
+"""Frequency, band and pushing figures of the ring bench, from sampled waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_columns(path, count):
+    """The value columns of a wrdata file written with wr_singlescale: time first, then count signals."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is not a table of numbers: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != count + 1:
+        raise MeasurementError(f"{path} has shape {data.shape}, expected rows of time and {count} values")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return [data[:, column] for column in range(count + 1)]
+
+
+def _check_waveform(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise MeasurementError("time and signal must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase")
+    return time, signal
+
+
+def rising_crossings(time, signal):
+    """Times at which signal rises through zero, interpolated between samples."""
+    time, signal = _check_waveform(time, signal)
+    before, after = signal[:-1], signal[1:]
+    index = np.nonzero((before < 0) & (after >= 0))[0]
+    fraction = -before[index] / (after[index] - before[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, signal, start, periods=4):
+    """Mean frequency (Hz) of the differential signal from its rising crossings after start.
+
+    At least `periods` whole periods must follow start, or the ring is taken as stopped.
+    """
+    crossings = rising_crossings(time, signal)
+    crossings = crossings[crossings >= start]
+    if crossings.size < periods + 1:
+        periods_found = max(crossings.size - 1, 0)
+        raise MeasurementError(f"only {periods_found} periods after {start:.3g} s: the ring is not running")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def cycle_frequencies(time, signal, start):
+    """Frequency of each period after start, at the middle of that period: (times, frequencies)."""
+    crossings = rising_crossings(time, signal)
+    crossings = crossings[crossings >= start]
+    if crossings.size < 3:
+        raise MeasurementError("fewer than two periods to measure")
+    periods = np.diff(crossings)
+    return crossings[:-1] + periods / 2, 1 / periods
+
+
+def window_mean(time, values, start):
+    """Time-weighted mean of values after start."""
+    time, values = _check_waveform(time, values)
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("fewer than two samples after the start of the window")
+    return np.trapezoid(values[keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def overlap_pct(faster, slower):
+    """Overlap of two adjacent bands as a share of the faster band's lower edge (%).
+
+    Each band is (low edge, high edge) in the same unit; a negative result is a gap.
+    """
+    faster_low, faster_high = faster
+    slower_low, slower_high = slower
+    if not (0 < faster_low < faster_high and 0 < slower_low < slower_high):
+        raise MeasurementError(f"band edges must be positive and rise over the window: {faster}, {slower}")
+    return (slower_high - faster_low) / faster_low * 100
+
+
+def band_figures(edges):
+    """band_low (slowest band, slow end), band_high (band 0, fast end) and the least overlap.
+
+    edges is a list, indexed by band code, of (low edge, high edge); band 0 is the fastest.
+    """
+    if len(edges) < 2:
+        raise MeasurementError("need two bands or more")
+    overlaps = [overlap_pct(edges[band], edges[band + 1]) for band in range(len(edges) - 1)]
+    return edges[-1][0], edges[0][1], min(overlaps)
+
+
+def setting_for(window, table, target):
+    """Band and VDD - vctrl that put the ring at target, from the tuning table.
+
+    window is the list of VDD - vctrl points and table[band] the frequencies there. Of the
+    bands that reach target, the one whose setting lies nearest the middle of the window wins.
+    """
+    window = np.asarray(window, dtype=float)
+    if window.ndim != 1 or window.size < 2 or np.any(np.diff(window) <= 0):
+        raise MeasurementError("the window points must rise")
+    middle = (window[0] + window[-1]) / 2
+    best = None
+    for band, frequencies in enumerate(table):
+        frequencies = np.asarray(frequencies, dtype=float)
+        if frequencies.shape != window.shape or np.any(np.diff(frequencies) <= 0):
+            raise MeasurementError(f"band {band} does not rise across the window: {frequencies}")
+        if not frequencies[0] <= target <= frequencies[-1]:
+            continue
+        swing = float(np.interp(target, frequencies, window))
+        if best is None or abs(swing - middle) < abs(best[1] - middle):
+            best = (band, swing)
+    if best is None:
+        raise MeasurementError(f"no band reaches {target:.4g}")
+    return best
+
+
+def pushing_pct_per_pct(f_nominal, f_stepped, vdd_nominal, vdd_stepped):
+    """Relative frequency change per relative supply change, in %/%."""
+    if f_nominal <= 0 or vdd_nominal <= 0 or vdd_stepped == vdd_nominal:
+        raise MeasurementError("pushing needs a positive nominal point and a supply step")
+    return ((f_stepped - f_nominal) / f_nominal) / ((vdd_stepped - vdd_nominal) / vdd_nominal)
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, returned as a magnitude."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"no finite values to compare: {values}")
+    return max(abs(value) for value in values)
+
+
+def ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, ripple_relative):
+    """Frequency modulation at the ripple tone per relative supply amplitude, in %/%.
+
+    A least-squares fit of a constant and a sine and cosine at ripple_hz to the cycle
+    frequencies; at least one whole ripple period must be covered.
+    """
+    times = np.asarray(times, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if times.shape != frequencies.shape or times.size < 8:
+        raise MeasurementError("need eight cycle frequencies or more")
+    if ripple_relative <= 0 or ripple_hz <= 0:
+        raise MeasurementError("ripple frequency and amplitude must be positive")
+    if times[-1] - times[0] < 1 / ripple_hz:
+        raise MeasurementError("the cycles cover less than one ripple period")
+    phase = 2 * np.pi * ripple_hz * times
+    basis = np.column_stack([np.ones_like(times), np.sin(phase), np.cos(phase)])
+    (mean, sine, cosine), *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
+    return math.hypot(sine, cosine) / mean / ripple_relative
+
+
+def slope(x_low, y_low, x_high, y_high):
+    """dy/dx between two points."""
+    if x_high == x_low:
+        raise MeasurementError("the two points share one x")
+    return (y_high - y_low) / (x_high - x_low)

@@ -1,0 +1,137 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import divider_measure as measure  # noqa: E402
+
+VDD = 1.8
+STEP = 5e-12
+
+
+def ring_wave(frequency, stop, swing=0.9):
+    time = np.arange(0, stop, STEP)
+    return time, swing / 2 * np.sin(2 * np.pi * frequency * time)
+
+
+def square(time, rises, width, ramp=30e-12):
+    """A CMOS output that rises at each time in rises and falls width later."""
+    value = np.zeros_like(time)
+    for rise in rises:
+        up = np.clip((time - rise) / ramp, 0, 1)
+        down = np.clip((time - rise - width) / ramp, 0, 1)
+        value += VDD * (up - down)
+    return value
+
+
+def divider_output(time, frequency, divide, delay, skip=(), extra=()):
+    """Rises once every divide ring periods after a fixed delay; skip drops rises, extra moves one by a period."""
+    period = 1 / frequency
+    rises = []
+    for index, rise in enumerate(np.arange(delay, time[-1] - 3 * period, divide * period)):
+        if index in skip:
+            continue
+        rises.append(rise + (period if index in extra else 0))
+    return square(time, rises, 2 * period)
+
+
+def counts_for(frequency, divide, stop, start=5e-9, **changes):
+    time, ring = ring_wave(frequency, stop)
+    output = divider_output(time, frequency, divide, 0.9e-9, **changes)
+    return measure.periods_per_output(measure.ring_edges(time, ring), measure.logic_edges(time, output, VDD), start)
+
+
+def test_exact_division_counts_n_ring_periods():
+    counts = counts_for(1.5e9, 10, 60e-9)
+    assert counts.size >= 6
+    assert np.all(counts == 10)
+    assert not measure.miscounted(counts, 10, 4)
+
+
+def test_a_factor_of_two_is_a_miscount():
+    counts = counts_for(1.5e9, 10, 60e-9)
+    assert measure.miscounted(counts, 20, 4)
+    assert measure.miscounted(counts, 5, 4)
+
+
+def test_a_dropped_output_edge_is_a_miscount():
+    counts = counts_for(1.5e9, 8, 60e-9, skip=(4,))
+    assert 16 in counts
+    assert measure.miscounted(counts, 8, 4)
+
+
+def test_a_swallowed_ring_edge_is_a_miscount():
+    counts = counts_for(2e9, 12, 60e-9, extra=(4,))
+    assert sorted(set(counts.tolist())) == [11, 12, 13]
+    assert measure.miscounted(counts, 12, 4)
+
+
+def test_too_few_output_periods_are_a_miscount():
+    counts = counts_for(300e6, 16, 200e-9)
+    assert np.all(counts == 16)
+    assert measure.miscounted(counts, 16, counts.size + 1)
+    assert not measure.miscounted(counts, 16, counts.size)
+    assert measure.miscounted([], 16, 1)
+
+
+def test_start_up_edges_are_left_out():
+    time, ring = ring_wave(1e9, 40e-9)
+    output = square(time, [0.7e-9, 1.9e-9] + list(np.arange(10.2e-9, 37e-9, 8e-9)), 2e-9)
+    counts = measure.periods_per_output(measure.ring_edges(time, ring), measure.logic_edges(time, output, VDD), 5e-9)
+    assert counts.tolist() == [8, 8, 8]
+
+
+def test_frequency_of_the_ring():
+    for frequency in (300e6, 2.2e9):
+        time, ring = ring_wave(frequency, 30e-9)
+        assert measure.frequency(measure.ring_edges(time, ring)) == pytest.approx(frequency, rel=1e-3)
+
+
+def test_edges_are_rising_ones():
+    time = np.arange(0, 10e-9, STEP)
+    output = square(time, [2e-9, 6e-9], 1e-9, ramp=100e-12)
+    assert measure.logic_edges(time, output, VDD) == pytest.approx([2.05e-9, 6.05e-9], abs=2e-12)
+    assert measure.logic_edges(time, VDD - output, VDD) == pytest.approx([3.05e-9, 7.05e-9], abs=2e-12)
+
+
+def test_hysteresis_ignores_a_runt_and_counts_a_ringing_edge_once():
+    time = np.arange(0, 10e-9, STEP)
+    runt = 0.55 * VDD * np.exp(-(((time - 2e-9) / 0.2e-9) ** 2))
+    ringing = np.where(time > 5e-9, VDD * (1 - np.exp(-(time - 5e-9) / 0.1e-9) * np.cos((time - 5e-9) / 0.05e-9)), 0)
+    edges = measure.logic_edges(time, runt + ringing, VDD)
+    assert edges.size == 1
+    assert 5e-9 < edges[0] < 5.1e-9
+
+
+@pytest.mark.parametrize(
+    "time, value",
+    [
+        (np.linspace(0, 1e-9, 50), np.full(50, np.nan)),
+        (np.linspace(1e-9, 0, 50), np.sin(np.linspace(0, 20, 50))),
+        (np.linspace(0, 1e-9, 50), np.zeros(49)),
+        (np.linspace(0, 1e-9, 50), np.zeros(50)),
+        (np.array([]), np.array([])),
+        (np.zeros((2, 50)), np.zeros((2, 50))),
+    ],
+)
+def test_a_garbled_ring_record_raises(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.ring_edges(time, value)
+
+
+def test_garbled_edges_and_arguments_raise():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([2e-9, 1e-9, 3e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.periods_per_output([1e-9], [2e-9, 3e-9], 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.periods_per_output([1e-9, 2e-9, 3e-9], [2e-9, 3e-9], 0.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.logic_edges(np.linspace(0, 1e-9, 10), np.zeros(10), 0)
+    with pytest.raises(measure.MeasureError):
+        measure.miscounted([8, 8], 0, 2)

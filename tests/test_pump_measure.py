@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from benches import pump_measure as measure
+
+RESET = 200e-12
+
+
+def charge_curve(offset_zero, up_current=40e-6, down_current=40e-6, step=10e-12, span=200e-12):
+    """Net charge of an ideal tristate PFD and pump whose curve crosses zero at offset_zero."""
+    offsets = np.arange(-span, span + step / 2, step)
+    shifted = offsets - offset_zero
+    up = np.where(shifted > 0, up_current * shifted, 0.0)
+    down = np.where(shifted < 0, -down_current * shifted, 0.0)
+    return offsets, down - up
+
+
+# zero crossing of the charge curve
+
+@pytest.mark.parametrize("offset_zero", [37e-12, -54e-12])
+def test_zero_crossing_lands_on_the_known_offset(offset_zero):
+    offsets, charges = charge_curve(offset_zero)
+    found = measure.zero_crossings(offsets, charges)
+    assert found.size == 1
+    assert found[0] == pytest.approx(offset_zero, abs=0.05e-12)
+    assert measure.static_phase_error(offsets, charges) == pytest.approx(abs(offset_zero), abs=0.05e-12)
+
+
+def test_zero_crossing_holds_with_unequal_currents_and_shuffled_points():
+    offsets, charges = charge_curve(23e-12, up_current=45e-6, down_current=30e-6)
+    order = np.random.default_rng(1).permutation(offsets.size)
+    # the kink at 23 ps lies between samples, so straight-line interpolation lands within a picosecond
+    assert measure.zero_crossings(offsets[order], charges[order])[0] == pytest.approx(23e-12, abs=1e-12)
+
+
+def test_a_dead_zone_reports_its_far_edge():
+    offsets, charges = charge_curve(0.0)
+    dead = np.abs(offsets) <= 60e-12
+    charges[dead] = 1e-18 * np.where(np.arange(offsets.size)[dead] % 2, 1, -1)
+    assert measure.static_phase_error(offsets, charges) == pytest.approx(60e-12, abs=10e-12)
+
+
+def test_a_curve_that_never_crosses_zero_raises():
+    offsets, charges = charge_curve(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.static_phase_error(offsets, charges + 20e-15)
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([0.0], [1.0]),
+    ([0.0, 1e-11, 2e-11], [1.0, -1.0]),
+    ([0.0, 1e-11, 1e-11], [1.0, 0.5, -1.0]),
+    ([0.0, 1e-11, 2e-11], [1.0, float("nan"), -1.0]),
+])
+def test_garbled_curves_raise(offsets, charges):
+    with pytest.raises(measure.MeasureError):
+        measure.zero_crossings(offsets, charges)
+
+
+# worst of
+
+@pytest.mark.parametrize("values", [[12e-12, -48e-12, 30e-12], [-48e-12, 30e-12, 12e-12], [30e-12, 12e-12, -48e-12]])
+def test_worst_picks_the_largest_magnitude_in_any_order(values):
+    assert measure.worst(values) == pytest.approx(48e-12)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_refuses_nothing_or_nan(values):
+    with pytest.raises(measure.MeasureError):
+        measure.worst(values)
+
+
+# charge per cycle
+
+def test_window_charges_integrate_a_known_pulse_train():
+    time = np.linspace(0, 100e-9, 100001)
+    current = np.where((time % 20e-9 > 5e-9) & (time % 20e-9 < 5.3e-9), 50e-6, 0.0)
+    current[(time > 45e-9) & (time < 45.1e-9)] -= 50e-6
+    charges = measure.window_charges(time, current, [0, 20e-9, 40e-9], 20e-9)
+    assert np.allclose(charges, [15e-15, 15e-15, 10e-15], rtol=1e-3)
+
+
+def test_window_charges_keep_the_sign_of_the_current():
+    time = np.linspace(0, 10e-9, 1001)
+    assert measure.window_charges(time, -2e-6 * np.ones_like(time), [1e-9], 5e-9)[0] == pytest.approx(-10e-15)
+
+
+@pytest.mark.parametrize("starts, length", [([5e-9], 20e-9), ([-1e-9], 5e-9), ([], 5e-9), ([1e-9], 0.0)])
+def test_window_charges_refuse_windows_off_the_waveform(starts, length):
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.window_charges(time, np.ones_like(time), starts, length)
+
+
+# offsets, pump current and pulses
+
+def test_offsets_pair_each_reference_edge_with_its_feedback_edge():
+    reference = 5e-9 + 20e-9 * np.arange(4)
+    feedback = reference + np.array([0, -30e-12, 30e-12, 150e-12])
+    assert np.allclose(measure.pair_offsets(reference, feedback), [0, -30e-12, 30e-12, 150e-12], atol=1e-16)
+
+
+def test_offsets_refuse_a_missing_feedback_edge():
+    reference = 5e-9 + 20e-9 * np.arange(4)
+    with pytest.raises(measure.MeasureError):
+        measure.pair_offsets(reference, reference[:2] + 10e-12)
+
+
+def test_pump_current_is_the_slope_of_the_curve():
+    offsets, charges = charge_curve(10e-12, up_current=44e-6, down_current=36e-6)
+    assert measure.pump_current(offsets, charges, 60e-12, 200e-12) == pytest.approx(40e-6, rel=1e-3)
+
+
+def test_pump_current_refuses_a_curve_without_sides():
+    offsets, charges = charge_curve(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.pump_current(offsets, charges, 250e-12, 300e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.pump_current(offsets, np.abs(charges), 60e-12, 200e-12)
+
+
+def test_pulse_finds_rise_and_fall_of_a_known_pulse():
+    time = np.linspace(0, 10e-9, 10001)
+    value = np.clip((time - 2e-9) / 50e-12, 0, 1) - np.clip((time - 2.2e-9) / 50e-12, 0, 1)
+    rise, fall = measure.pulse(time, value, 0.5, 1e-9, 5e-9)
+    assert rise == pytest.approx(2.025e-9, abs=1e-13)
+    assert fall - rise == pytest.approx(RESET, abs=1e-13)
+
+
+def test_pulse_refuses_a_pulse_that_never_ends():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.pulse(time, (time > 2e-9).astype(float), 0.5, 1e-9, 5e-9)

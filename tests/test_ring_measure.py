@@ -1,0 +1,212 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import ring_measure as measure  # noqa: E402
+
+STEP = 2e-12
+
+
+def ring_wave(frequency, stop, phase=0.3):
+    time = np.arange(0, stop, STEP)
+    return time, 0.45 * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# crossings and frequency
+
+def test_rising_crossings_of_a_sine():
+    # sin(wt - 0.5) rises through zero 0.5 / w after each whole period
+    time, signal = ring_wave(500e6, 10e-9, phase=-0.5)
+    offset = 0.5 / (2 * np.pi * 500e6)
+    crossings = measure.rising_crossings(time, signal)
+    assert np.allclose(crossings, np.arange(5) * 2e-9 + offset, atol=1e-14)
+
+
+def test_rising_crossings_ignore_falling_edges():
+    time, signal = ring_wave(500e6, 10e-9, phase=-0.5)
+    offset = 0.5 / (2 * np.pi * 500e6)
+    falling = measure.rising_crossings(time, -signal)
+    assert np.allclose(falling, np.arange(5) * 2e-9 + 1e-9 + offset, atol=1e-14)
+
+
+def test_frequency_known_answer():
+    time, signal = ring_wave(812.5e6, 30e-9)
+    assert measure.frequency(time, signal, start=5e-9) == pytest.approx(812.5e6, rel=1e-6)
+
+
+def test_frequency_after_a_change_uses_the_late_cycles():
+    time = np.arange(0, 40e-9, STEP)
+    early = np.sin(2 * np.pi * 400e6 * time)
+    late = np.sin(2 * np.pi * 800e6 * (time - 20e-9))
+    signal = np.where(time < 20e-9, early, late)
+    assert measure.frequency(time, signal, start=20.5e-9) == pytest.approx(800e6, rel=1e-5)
+
+
+def test_stopped_ring_raises():
+    time = np.arange(0, 20e-9, STEP)
+    decaying = 0.4 * np.exp(-time / 2e-9) * np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, np.where(time > 6e-9, 1e-3, decaying), start=5e-9)
+
+
+def test_waveform_checks():
+    time, signal = ring_wave(1e9, 5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossings(time, signal[:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossings(time[::-1], signal)
+    broken = signal.copy()
+    broken[10] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_crossings(time, broken)
+
+
+def test_cycle_frequencies_follow_a_modulation():
+    # frequency swept linearly from 700 to 900 MHz over 100 ns
+    time = np.arange(0, 100e-9, STEP)
+    instantaneous = 700e6 + 2e15 * time
+    signal = np.sin(2 * np.pi * np.cumsum(instantaneous) * STEP)
+    centres, frequencies = measure.cycle_frequencies(time, signal, start=0)
+    assert np.allclose(frequencies, 700e6 + 2e15 * centres, rtol=2e-3)
+
+
+def test_window_mean():
+    time = np.linspace(0, 10e-9, 1001)
+    values = np.where(time < 5e-9, 10.0, 2.0)
+    assert measure.window_mean(time, values, 5e-9) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, values, 11e-9)
+
+
+# bands
+
+def test_overlap_known_answer_and_sign():
+    # faster band 600 to 1000, slower band 450 to 660: 60 over 600 is 10 %
+    assert measure.overlap_pct((600, 1000), (450, 660)) == pytest.approx(10.0)
+    # a gap is negative
+    assert measure.overlap_pct((600, 1000), (400, 540)) == pytest.approx(-10.0)
+
+
+def test_overlap_rejects_swapped_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.overlap_pct((1000, 600), (450, 660))
+
+
+def test_band_figures_pick_the_right_ends_and_the_least_overlap():
+    edges = [(1000, 1800), (700, 1300), (500, 950), (400, 720)]
+    low, high, overlap = measure.band_figures(edges)
+    assert low == 400
+    assert high == 1800
+    # overlaps 30 %, 35.7 %, 44 %: the least is the first
+    assert overlap == pytest.approx(30.0)
+    # the same overlaps in the other order
+    reordered = [(1000, 1800), (740, 1350), (500, 1000), (400, 650)]
+    assert measure.band_figures(reordered)[2] == pytest.approx(30.0)
+
+
+def test_band_figures_need_two_bands():
+    with pytest.raises(measure.MeasurementError):
+        measure.band_figures([(400, 800)])
+
+
+def test_setting_for_interpolates_and_prefers_the_middle():
+    window = [0.8, 0.95, 1.1]
+    table = [[1000, 1400, 1800], [700, 800, 1300], [500, 720, 950]]
+    # band 1 has 800 at mid-window, band 2 near its fast end
+    band, swing = measure.setting_for(window, table, 800)
+    assert band == 1
+    assert swing == pytest.approx(0.95)
+    band, swing = measure.setting_for(window, table, 1200)
+    assert band == 0
+    assert swing == pytest.approx(0.875)
+
+
+def test_setting_for_unreachable_target_raises():
+    with pytest.raises(measure.MeasurementError):
+        measure.setting_for([0.8, 0.95, 1.1], [[1000, 1400, 1800]], 800)
+
+
+def test_setting_for_rejects_a_falling_band():
+    with pytest.raises(measure.MeasurementError):
+        measure.setting_for([0.8, 0.95, 1.1], [[1800, 1400, 1000]], 1200)
+
+
+# pushing
+
+def test_pushing_known_answer_and_sign():
+    # +2 % supply, +0.3 % frequency: 0.15 %/%
+    assert measure.pushing_pct_per_pct(800e6, 802.4e6, 1.8, 1.836) == pytest.approx(0.15)
+    # -2 % supply, +0.3 % frequency: -0.15 %/%
+    assert measure.pushing_pct_per_pct(800e6, 802.4e6, 1.8, 1.764) == pytest.approx(-0.15)
+
+
+def test_pushing_without_a_step_raises():
+    with pytest.raises(measure.MeasurementError):
+        measure.pushing_pct_per_pct(800e6, 801e6, 1.8, 1.8)
+
+
+def test_worst_magnitude_in_both_orders():
+    assert measure.worst_magnitude([0.05, -0.12, 0.08]) == pytest.approx(0.12)
+    assert measure.worst_magnitude([0.08, -0.12, 0.05][::-1]) == pytest.approx(0.12)
+    assert measure.worst_magnitude([0.3, 0.1]) == pytest.approx(0.3)
+    assert measure.worst_magnitude([0.1, 0.3]) == pytest.approx(0.3)
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_magnitude([])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst_magnitude([0.1, math.nan])
+
+
+def test_ripple_pushing_known_answer():
+    # 0.3 % frequency modulation at 10 MHz from a 0.25 % supply ripple: 1.2 %/%
+    times = np.linspace(0, 200e-9, 161)
+    frequencies = 800e6 * (1 + 0.003 * np.sin(2 * np.pi * 10e6 * times + 0.7))
+    result = measure.ripple_pushing_pct_per_pct(times, frequencies, 10e6, 0.0025)
+    assert result == pytest.approx(1.2, rel=1e-6)
+
+
+def test_ripple_pushing_ignores_other_tones():
+    times = np.linspace(0, 200e-9, 161)
+    frequencies = 800e6 * (1 + 0.003 * np.sin(2 * np.pi * 10e6 * times) + 0.01 * np.sin(2 * np.pi * 35e6 * times))
+    result = measure.ripple_pushing_pct_per_pct(times, frequencies, 10e6, 0.0025)
+    assert result == pytest.approx(1.2, rel=0.02)
+
+
+def test_ripple_pushing_needs_a_whole_period():
+    times = np.linspace(0, 50e-9, 41)
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_pushing_pct_per_pct(times, np.full_like(times, 800e6), 10e6, 0.0025)
+
+
+def test_slope_sign():
+    # vctrl up by 40 mV slows the ring by 80 MHz
+    assert measure.slope(0.85, 880e6, 0.89, 800e6) == pytest.approx(-2e9)
+    with pytest.raises(measure.MeasurementError):
+        measure.slope(0.85, 880e6, 0.85, 800e6)
+
+
+# files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    np.savetxt(path, np.column_stack([np.arange(5) * 1e-12, np.arange(5), -np.arange(5)]))
+    time, first, second = measure.read_columns(path, 2)
+    assert np.allclose(first, np.arange(5))
+    assert np.allclose(second, -np.arange(5))
+
+
+def test_read_columns_missing_or_garbled(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n1e-12 x 3\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(garbled, 2)
+    short = tmp_path / "short.txt"
+    np.savetxt(short, np.column_stack([np.arange(5), np.arange(5)]))
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(short, 2)
