@@ -74,8 +74,8 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def periods_per_output(ring, output, start):
-    """Ring rising edges in each output period that begins after start."""
+def periods_per_output(ring, output, start, stop=np.inf):
+    """Ring rising edges in each output period that lies between start and stop."""
     ring = np.asarray(ring, dtype=float)
     output = np.asarray(output, dtype=float)
     if ring.ndim != 1 or output.ndim != 1:
@@ -84,7 +84,9 @@ def periods_per_output(ring, output, start):
         raise MeasureError("the ring gave fewer than two edges")
     if start < ring[0]:
         raise MeasureError("the count must start after the first ring edge")
-    output = output[(output >= start) & (output <= ring[-1])]
+    if not start < stop:
+        raise MeasureError("the count must start before it stops")
+    output = output[(output >= start) & (output <= min(stop, ring[-1]))]
     return np.array([np.count_nonzero((ring >= begin) & (ring < end)) for begin, end in zip(output[:-1], output[1:])],
                     dtype=int)
 

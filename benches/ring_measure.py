@@ -23,6 +23,9 @@ def read_columns(path, count):
         raise MeasurementError(f"{path} has shape {data.shape}, expected rows of time and {count} values")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
+    # ngspice writes a breakpoint's time twice; keep the later sample
+    keep = np.append(np.diff(data[:, 0]) != 0, True)
+    data = data[keep]
     return [data[:, column] for column in range(count + 1)]
 
 

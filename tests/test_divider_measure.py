@@ -135,3 +135,17 @@ def test_garbled_edges_and_arguments_raise():
         measure.logic_edges(np.linspace(0, 1e-9, 10), np.zeros(10), 0)
     with pytest.raises(measure.MeasureError):
         measure.miscounted([8, 8], 0, 2)
+
+
+def test_only_periods_between_start_and_stop_are_counted():
+    frequency = 1e9
+    time, ring = ring_wave(frequency, 80e-9)
+    rises = list(np.arange(0.9e-9, 40e-9, 8e-9)) + list(np.arange(40.9e-9, 77e-9, 10e-9))
+    output = square(time, rises, 2e-9)
+    ring_edges = measure.ring_edges(time, ring)
+    output_edges = measure.logic_edges(time, output, VDD)
+    assert measure.periods_per_output(ring_edges, output_edges, 1e-9, 41e-9).tolist() == [8, 8, 8, 8]
+    assert measure.periods_per_output(ring_edges, output_edges, 41e-9, 80e-9).tolist() == [10, 10]
+    assert measure.periods_per_output(ring_edges, output_edges, 1e-9).tolist() == [8, 8, 8, 8, 10, 10, 10]
+    with pytest.raises(measure.MeasureError):
+        measure.periods_per_output(ring_edges, output_edges, 40e-9, 40e-9)

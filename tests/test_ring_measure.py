@@ -199,6 +199,14 @@ def test_read_columns(tmp_path):
     assert np.allclose(second, -np.arange(5))
 
 
+def test_read_columns_drops_a_repeated_time(tmp_path):
+    path = tmp_path / "run.txt"
+    np.savetxt(path, [[0, 1.0], [1e-12, 2.0], [1e-12, 3.0], [2e-12, 4.0]])
+    time, value = measure.read_columns(path, 1)
+    assert np.allclose(time, [0, 1e-12, 2e-12])
+    assert np.allclose(value, [1.0, 3.0, 4.0])
+
+
 def test_read_columns_missing_or_garbled(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_columns(tmp_path / "absent.txt", 2)

@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a design failure met while building the first transistor loop, with its cause and
+the fix, or the state it was left in. Figures are from the schematic with estimated wire loads.
+
+## Ring and bias generator
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First cap bank (4 x 4 um MIM units, no fixed cap): band 0 to band 1 stepped by 2.2x and bands 3 to 7 stopped inside 30 ns at the slow end | the ring's own node load is only about 22 fF, so a 34 fF unit more than doubled it and left gaps between bands | unit MIM cut to 3.2 x 3.2 um (about 22 fF) and a fixed 2.4 x 2.4 um MIM added on every output, so band 0 sits near 1.2 GHz at ss and the step stays near 1.45x |
+| Ring transient with `uic` and a forced differential start stopped with "timestep too small" at the load's drain | inconsistent initial node voltages with `uic` | start from the operating point with `.ic` on one ring node and no `uic` |
+| Bias amplifier with a PMOS input pair and its output straight on vbn: regulation error 25 mV and loop gain 23 dB at ss, VDD - vctrl = 1.1 V | the output device's drain (vbn, about 1.0 V) sits within 0.1 V of its source (vctrl plus one Vsg, vctrl = 0.61 V), so it drops into triode at the window's fast end | NMOS (lvt) input pair with its tail on vbn and a PMOS mirror load, as in the reference's bias generator; error now under 6 mV from 0.7 to 1.15 V at every corner |
+| Loop-gain run of the bias generator landed in the zero-current state (vbn = 0.07 V) and returned no gain | the replica tail's gate had been split off as an internal node that was not a port, so it floated; the zero-current point is also a valid DC solution | the broken gate is now a port of the test copy, and the closed-loop point is taken first and fed to the open-loop run |
+| Hold level took about 0.5 us (tau) to settle on 20 pF | 36 units of res_high_po_0p35 at l = 1 are about 2 kOhm each, so the divider's Thevenin resistance is near 18 kOhm | units changed to res_high_po_1p41 (0.5 kOhm each, about 100 uA), tau near 100 ns; transmission gate widened to about 1 kOhm |
+| Ring bench at ss stopped with "the cycles cover less than one ripple period" | the ripple run held exactly one ripple period, and the first and last crossings fall inside it | the ripple run now spans 1.25 ripple periods |
+| First ring bench took 345 CPU seconds at tt | 35 runs with 4 ns of settling and 100 points a period in every pushing run | settling cut to 1 ns plus a few periods, 60 points a period for pushing and gains, 16 to 20 periods a run; about 190 s at ss |
+| Ripple pushing at 10 MHz 0.30 %/% at ss (0.19 at tt, 0.10 at ff), over the 0.2 %/% ripple budget | not the bias loop: with vbn held by an ideal source the ring alone gives 0.26 %/%, and doubling the amplifier's current changes nothing; with pll_outbuf replaced by 10 fF on op and on it falls to 0.05 %/%, so the output buffer's converter couples supply ripple into stage 4 | open: needs a change in pll_outbuf (or a buffer stage between ring and converter, which the ring's port list does not allow today) |
+| First fixed cap (2.4 um) left 14.3 % band overlap at ss with the bench's wire loads | pll_wires.spice puts no load on the ring's internal nets, so the ring nodes are lighter than the 8 fF a net we sized for, and the band-0-to-1 step grows | fixed MIM raised to 2.6 um: 16.6 % overlap at ss with today's wires, and band 0 still reaches about 1.14 GHz at ss if 8 fF a net is added later |
+
+## PFD and pumps
+
+| What failed | Cause | Fix |
+|---|---|---|
+| PFD reset pulse 359 ps at ss and 198 ps at ff with four delay inverters | The loop delay of the TSPC latch, NOR and inverters spreads 1.8:1 from ff (1.89 V, -40 C) to ss (1.71 V, 105 C), wider than the 150 to 250 ps window allows (1.67:1) | Two delay inverters and a faster reset gate: 253 ps at ss, 147 ps at ff. The window can't be met at both ends by sizing alone. |
+| An RC delay (high-resistance poly and MIM) in the reset path did not narrow the spread | The poly sheet resistance moves by 14 % with its corner and rises with temperature, and the MIM moves with its corner, so the RC tracks the transistors instead of compensating them | Dropped the RC. A process-compensated delay (for example a starved inverter on a current that tracks the gate delays inversely) is still open. |
+| UP and DN pulses differed by 3 ps at ss | The NOR pull-up stack is asymmetric (one input at the top of the stack, the other at the output) | Two pull-up stacks in swapped order. The skew is now below a picosecond with equal loads. |
+| Integral pump at code 6 delivered charge of the wrong sign for long UP pulses | A disabled slice's tail is cut at its source, so its switch node floats and shares its charge with vctrl (and with the DN mirror) each time UP or DN closes | An NMOS in series with each slice's UP and DN drains, gated by the same trim bit, cuts a disabled slice off vctrl and the mirror |
+| DN mirror 9 to 13 % weaker than UP at code 31 and the low end of vctrl | The shared mirror sized for a mid code sank 0.3 V below vctrl at code 31, pushing the tails out of saturation | Mirror devices 1.8/1: mismatch within 3.5 % from code 6 to 31 over the window at tt (DC) |
+| Unit slice at x = 0.004 instead of 0.005 | Narrow-width effect of 0.42 um devices in the four-high stack | Unit tail width 0.5 um: x = 0.0050 to 0.0054 a unit |
+| Alternating offsets (0, -10, +10, ...) gave a charge curve with a hump and no crossing at code 6 | The DN mirror of a low code recovers over several reference cycles, so each cycle's charge carried the previous cycle's DN pulse | Offsets now run in order from -200 to +200 ps, so each cycle follows a neighbour |
+| Static phase error about 75 ps at code 6 (tt), against 15 to 20 ps at code 31 (open) | At 8 uA the DN mirror node carries about 60 fF. It barely moves during a 190 ps pulse and hands its charge to vctrl over the next 20 to 400 ns, mostly in weak inversion, where the mirror gains about 40 % from the drain-voltage difference between its diode and output | Still open. The DN side needs an always-on PMOS source steered by PMOS switches (so that the mirror node never moves), or per-slice mirrors with the diode's drain held at vctrl. Longer mirror devices (3.6/2) made it worse (144 ps). |
+| Pump bench at 4.2 CPU minutes a corner (open) | About 140 time points a cycle from the clock edges, 220 BSIM devices, six transients of 43 cycles | tstep 2 ns instead of 20 ps saved 10 %. Still above the 3 minute aim. |
