@@ -15,17 +15,18 @@ from benches import stimulus  # noqa: E402
 PERIOD = 20e-9
 SOURCE_EDGE = 100e-12
 FIRST_EDGE = 5e-9
-SETTLE_CYCLES = 2
+SETTLE_CYCLES = 1
 OFFSET_STEP = 10e-12
 OFFSET_SPAN = 200e-12
 HIGHEST_CODE = 31
 LOWEST_CODE = 6
 FIT_FROM = 60e-12
+MAX_STEP = 5e-9
 
 
 def offsets():
-    # Keep the offsets in order. The DN mirror of a low trim code recovers over several cycles, so a
-    # cycle must follow its neighbour for its charge to be close to the steady-state one.
+    # Offsets run in order, so a pump that carries charge from one cycle into the next shows a lag
+    # in the curve rather than a hump.
     steps = int(round(OFFSET_SPAN / OFFSET_STEP))
     return OFFSET_STEP * np.arange(-steps, steps + 1)
 
@@ -36,11 +37,11 @@ def lowest_code():
     return int(found.group(1)) if found else LOWEST_CODE
 
 
-def clock_points(edges):
+def clock_points(rises, falls):
     half = SOURCE_EDGE / 2
     points = [(0.0, 0)]
-    for edge in edges:
-        points += [(edge - half, 0), (edge + half, 1), (edge + PERIOD / 2 - half, 1), (edge + PERIOD / 2 + half, 0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - half, 0), (rise + half, 1), (fall - half, 1), (fall + half, 0)]
     return points
 
 
@@ -48,6 +49,9 @@ def deck(corner, swing, code, schedule):
     cycles = SETTLE_CYCLES + schedule.size
     reference = FIRST_EDGE + PERIOD * np.arange(cycles)
     feedback = reference + np.concatenate((np.full(SETTLE_CYCLES, schedule[0]), schedule))
+    # Both clocks fall together. The PFD ignores falling edges, and one event a cycle instead of two
+    # saves about a tenth of the time points.
+    falls = reference + PERIOD / 2
     stop = reference[-1] + PERIOD
     vctrl = corner.vdd - swing
     return f"""* pump bench: VDD - vctrl = {swing:.4f} V, trim code {code}
@@ -56,8 +60,8 @@ vdd vdd 0 {corner.vdd}
 vddb vddb 0 {corner.vdd}
 
 * clocks and controls
-{stimulus.pulse_driver('ref_pfd', 'ref_source', corner.vdd, clock_points(reference))}
-{stimulus.pulse_driver('fdiv', 'fb_source', corner.vdd, clock_points(feedback))}
+{stimulus.pulse_driver('ref_pfd', 'ref_source', corner.vdd, clock_points(reference, falls))}
+{stimulus.pulse_driver('fdiv', 'fb_source', corner.vdd, clock_points(feedback, falls))}
 {stimulus.level_driver('rst', 0, corner.vdd)}
 {stimulus.pulse_driver('kick', 'kick_source', corner.vdd, [(0, 1), (3e-9, 1), (3.1e-9, 0)])}
 {stimulus.level_driver('hold', 0, corner.vdd)}
@@ -89,7 +93,10 @@ xring_tails ring_sources vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 a
 xring_loads vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 .ic v(vctrl)={vctrl:.5f}
-.tran 2n {stop:.6g}
+* At the default reltol vctrl settles only to within about 1 mV, which is 20 fC on C1. At 2e-4 the
+* curve lands within 1 % and 3 ps of 1e-4 in three quarters of the time.
+.option reltol=2e-4 klu
+.tran 2n {stop:.6g} 0 {MAX_STEP:.3g}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -32,16 +32,19 @@ def crossings(time, value, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def _integral_to(time, current, cumulative, when):
-    """Integral of the piecewise-linear current from time[0] to each instant of when."""
-    index = np.clip(np.searchsorted(time, when, side="right") - 1, 0, time.size - 2)
-    step = when - time[index]
-    slope = (current[index + 1] - current[index]) / (time[index + 1] - time[index])
-    return cumulative[index] + step * (current[index] + 0.5 * slope * step)
+def _nearest(time, when):
+    """Index of the time point nearest each instant of when."""
+    index = np.clip(np.searchsorted(time, when), 1, time.size - 1)
+    return np.where(when - time[index - 1] <= time[index] - when, index - 1, index)
 
 
 def window_charges(time, current, starts, length):
-    """Charge of the current over [start, start + length] for each start."""
+    """Charge of the current over [start, start + length] for each start.
+
+    Each window edge snaps to the nearest time point. Trapezoidal integration rings on a capacitor's
+    current from one step to the next, and only whole steps integrate that ringing to zero, so an edge
+    interpolated inside a 2 ns step can be off by a femtocoulomb or more.
+    """
     time, current = _series(time, current)
     starts = np.asarray(starts, dtype=float)
     if starts.ndim != 1 or starts.size == 0 or not np.all(np.isfinite(starts)):
@@ -51,8 +54,7 @@ def window_charges(time, current, starts, length):
     if starts.min() < time[0] or starts.max() + length > time[-1]:
         raise MeasureError("a window reaches past the waveform")
     cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
-    return (_integral_to(time, current, cumulative, starts + length)
-            - _integral_to(time, current, cumulative, starts))
+    return cumulative[_nearest(time, starts + length)] - cumulative[_nearest(time, starts)]
 
 
 def pair_offsets(reference_edges, feedback_edges):

@@ -80,6 +80,15 @@ def test_window_charges_integrate_a_known_pulse_train():
     assert np.allclose(charges, [15e-15, 15e-15, 10e-15], rtol=1e-3)
 
 
+def test_window_charges_ignore_step_to_step_ringing():
+    # trapezoidal ringing alternates sign at each 2 ns step and integrates to zero over whole steps
+    time = np.arange(0, 80e-9 + 1e-12, 2e-9)
+    current = 3e-6 * (-1.0) ** np.arange(time.size)
+    current[[10, 11]] += 5e-6
+    charges = measure.window_charges(time, current, [5.1e-9, 25.1e-9, 45.1e-9], 20e-9)
+    assert np.allclose(charges, [20e-15, 0.0, 0.0], atol=1e-18)
+
+
 def test_window_charges_keep_the_sign_of_the_current():
     time = np.linspace(0, 10e-9, 1001)
     assert measure.window_charges(time, -2e-6 * np.ones_like(time), [1e-9], 5e-9)[0] == pytest.approx(-10e-15)

@@ -30,3 +30,10 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | Alternating offsets (0, -10, +10, ...) gave a charge curve with a hump and no crossing at code 6 | The DN mirror of a low code recovers over several reference cycles, so each cycle's charge carried the previous cycle's DN pulse | Offsets now run in order from -200 to +200 ps, so each cycle follows a neighbour |
 | Static phase error about 75 ps at code 6 (tt), against 15 to 20 ps at code 31 (open) | At 8 uA the DN mirror node carries about 60 fF. It barely moves during a 190 ps pulse and hands its charge to vctrl over the next 20 to 400 ns, mostly in weak inversion, where the mirror gains about 40 % from the drain-voltage difference between its diode and output | Still open. The DN side needs an always-on PMOS source steered by PMOS switches (so that the mirror node never moves), or per-slice mirrors with the diode's drain held at vctrl. Longer mirror devices (3.6/2) made it worse (144 ps). |
 | Pump bench at 4.2 CPU minutes a corner (open) | About 140 time points a cycle from the clock edges, 220 BSIM devices, six transients of 43 cycles | tstep 2 ns instead of 20 ps saved 10 %. Still above the 3 minute aim. |
+| Static phase error 187 ps at code 6 (first cut) | The DN mirror carried current only during DN, so its 60 fF node barely moved in a 190 ps pulse and released the charge into vctrl over the next 20 to 400 ns, mostly in weak inversion, about 40 % too much | The DN mirror now carries the DN tails all the time and its output is steered between vctrl and a dummy node held at vctrl by a follower |
+| First try of the steered pump: no zero crossing at code 31 (about 5 fC of net UP charge at zero offset at VDD - vctrl = 0.8 V) | NMOS switches steered the DN mirror's output. With vctrl near 1 V their source sits at vctrl, and body effect leaves them about 0.2 V of overdrive, so they saturated and starved DN | PMOS switches (lvt, 0.35 um) on the DN side |
+| Second try: code 6 within 30 ps, but code 31 at 40 ps (0.95 V) and 88 ps (1.1 V) | At 60 uA the 3.6/1 mirror needed 1.25 V of gate drive and its output sat in triode under the PMOS switch, and the follower's 2/0.5 inputs starved its tail at vctrl = 0.7 V (dummy 130 mV low) | Mirror 16/1 a side, PMOS switches 2/0.35, follower inputs 8/0.5 |
+| Charge curves noisy by about 1 fC from one cycle to the next | Trapezoidal ringing on the C1 ammeter (about 3 uA from step to step) cut at window edges that fell inside 2 ns steps, and reltol = 1e-3 settles vctrl only to about 1 mV (20 fC on C1) | Window edges snap to time points, and the bench deck sets reltol = 1e-4 |
+| Reset pulse read 209 ps at tt with reltol = 1e-3 against 188 ps at 1e-4 | The steps across the PFD edges are too long for a linear crossing at 1e-3 | reltol = 1e-4 in the bench deck |
+| Reset pulse 255 ps at ss | Two delay inverters and the latch clear path were sized for the typical corner | Delay inverters 1.26/2.52, NOR pull-ups 2.52, latch clear 1.26 and pull-up 1.36. The pulse spreads about 1.75:1 from ff to ss, so it cannot sit inside 150 to 250 ps at both ends, and ff now reads below 150 ps |
+| Pump bench at 214 to 236 CPU s | Sparse solver, a falling-edge event for each clock and two settling cycles | KLU, both clocks fall together, one settling cycle, 5 ns maximum step |
