@@ -1,0 +1,23 @@
+import pytest
+
+from model.trim_table import trim_code
+
+
+def test_reference_setting():
+    assert trim_code(16, 1) == 10
+
+
+def test_code_halves_as_n_doubles():
+    assert trim_code(8, 1) == 2 * trim_code(16, 1)
+
+
+def test_code_falls_as_the_band_slows():
+    codes = [trim_code(16, band) for band in range(8)]
+    assert codes == sorted(codes, reverse=True)
+    assert codes[0] > codes[-1]
+
+
+@pytest.mark.parametrize("divide, band", [(7, 0), (9, 0), (18, 0), (16, 8), (16, -1)])
+def test_settings_outside_the_table_are_refused(divide, band):
+    with pytest.raises(ValueError):
+        trim_code(divide, band)
