@@ -35,7 +35,11 @@ def tie(net, level):
 
 
 def load_drivers(changes, vdd):
-    """Kit buffers on load0..2, stepping through N at the given times."""
+    """Kit buffers on load0..2, stepping through N at the given times.
+
+    The counter takes a new N at its next terminal count, so one run covers every N and
+    pays for the ring's start-up once.
+    """
     lines = []
     for bit in range(3):
         points = []
@@ -53,6 +57,9 @@ def deck(corner, speed, swing, changes, stop, step):
     vdd = corner.vdd
     return f"""* divider at the ring's {speed} end, N = {' '.join(str(divide) for divide in DIVIDES)}
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+* Counting edges needs no more than ngspice's default tolerance, and the tighter global
+* reltol takes this bench from about 5 to about 11 CPU minutes a corner.
+.option reltol=1e-3
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vctrl vctrl 0 {vdd - swing:.5f}

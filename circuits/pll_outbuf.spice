@@ -1,17 +1,18 @@
 * pll_outbuf
 .subckt pll_outbuf op on clk_out clk_div vdd vss
 
-* converter to clk_out side
-xmpa1 mirrora op vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt: gate swings only 0.75 V below VDD
-xmna1 mirrora mirrora vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpa2 sidea on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmna2 sidea mirrora vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* converter to clk_div side
-xmpb1 mirrorb on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb1 mirrorb mirrorb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb2 sideb op vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb2 sideb mirrorb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ac-coupled inverters
+* The ring's low level moves with vctrl and its swing falls to about 0.45 V while an UP pulse
+* lowers vbp, which a PMOS-input converter cannot see. Each output is therefore coupled through a
+* MIM capacitor into an inverter held at its own trip point by a long poly feedback resistor.
+xcoupla op ina sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ about 55 fF, 10x the inverter's gate
+xbiasa ina sidea vss sky130_fd_pr__res_xhigh_po_0p35 l=100  $ about 570 kOhm, high-pass corner near 30 MHz
+xmnca sidea ina vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpca sidea ina vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcouplb on inb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xbiasb inb sideb vss sky130_fd_pr__res_xhigh_po_0p35 l=100
+xmncb sideb inb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpcb sideb inb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * first inverters
 xmnia squarea sidea vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
