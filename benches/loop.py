@@ -66,7 +66,9 @@ xrefbuf ref_src 0 0 vddb vddb ref_pfd sky130_fd_sc_hd__clkbuf_4
 {stimulus.ties('load', DIVIDE // 2 - 1, 3)}
 xpll ref_pfd rst kick hold band0 band1 band2 trim0 trim1 trim2 trim3 trim4 load0 load1 load2 clk_out fdiv vctrl vdd 0 pll_top
 cload clk_out 0 100f
-.ic v(vctrl)={corner.vdd - swing:.5f}
+* One ring node is held high for the operating point, so that the ring starts the same way in the
+* free run and in the loop run.
+.ic v(vctrl)={corner.vdd - swing:.5f} v(xpll.xring.s1p)={corner.vdd}
 .tran 5p {stop:.12g} 0 20p
 .control
 run

@@ -3,7 +3,7 @@
 * a few cycles and not on the thousand cycles of the whole run.
 
 .param vdd=1.8 fref=50e6 ndiv=16 fout={ndiv*fref}
-.param kv=1.5e9 c1=20p sw0=1.0 step=2n
+.param kv=1.9e9 c1=40p sw0=0.9 step=2n
 * ideal loop for wn = fref/40 and damping 1: icp = wn^2*N*C1/kv, rz = 2*zeta/(wn*C1)
 .param wn={2*3.14159265*fref/40} icp={wn*wn*ndiv*c1/kv} rz={2/(wn*c1)}
 

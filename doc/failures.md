@@ -37,3 +37,24 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | Reset pulse read 209 ps at tt with reltol = 1e-3 against 188 ps at 1e-4 | The steps across the PFD edges are too long for a linear crossing at 1e-3 | reltol = 1e-4 in the bench deck |
 | Reset pulse 255 ps at ss | Two delay inverters and the latch clear path were sized for the typical corner | Delay inverters 1.26/2.52, NOR pull-ups 2.52, latch clear 1.26 and pull-up 1.36. The pulse spreads about 1.75:1 from ff to ss, so it cannot sit inside 150 to 250 ps at both ends, and ff now reads below 150 ps |
 | Pump bench at 214 to 236 CPU s | Sparse solver, a falling-edge event for each clock and two settling cycles | KLU, both clocks fall together, one settling cycle, 5 ns maximum step |
+
+## Output buffer and divider
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Divider bench took 855 CPU s at tt (ten runs, one for each N and speed), against a target of about 300 s. | Every ring edge costs about 45 time points while the output buffer and divider switch, at about 11 ms a point for some 250 BSIM4 devices. The global reltol of 1e-4 nearly triples the points (8835 against 2563 on the same slow deck). Each run also paid for the ring's start-up and the counter's first terminal count. | One run per speed, with the load bits stepped through N = 8 to 16 by kit buffers, since the counter takes a new N at its next terminal count. Static bits come from tie cells instead of buffers. The divider decks set reltol=1e-3. Now 294 CPU s at tt with the same counts (685 s at reltol 1e-4). |
+| First bench version ran the slow speed too short at tt and had to rerun one case. | The runs were sized from an assumed lowest ring frequency of 250 MHz, but band 7 at sw_min runs at 190 MHz at tt. | A short run at each speed measures the ring frequency first and sizes the counting run from it. |
+| Counter alone, clocked from kit inverters, miscounts above 1.5 GHz at ss, 2.0 GHz at tt and 2.5 GHz at ff (for example 10 instead of 6 clocks with load 5 at 1.625 GHz, ss). | Speed limit of the terminal-count and load path. | None needed for this cut: those are ring frequencies of 3.0, 4.0 and 5.0 GHz, about twice the ring's fastest at each corner (1.53, 2.07 and 2.85 GHz). |
+| Divider stopped after the first UP pulse of the closed loop at tt (no fdiv edge for 180 ns), so UP stayed on and the loop ran away to 1.1 GHz | The output buffer's PMOS-input converter needs the ring's low level well below VDD - Vt. An UP pulse lowers vbp by about 0.25 V, the ring's swing falls from 0.7 V to 0.46 V, and the converter stops toggling clk_div. The divider bench drove the ring at the window's fast end, where the swing stays near 0.9 V, so it never showed this | Each ring output is now coupled through a 55 fF MIM capacitor into an inverter held at its trip point by a 570 kOhm poly feedback resistor. It toggles from 0.4 V of swing, 150 MHz to 2.8 GHz, at tt, ss and ff, with 48 to 49 % duty at 800 MHz |
+
+## Closed loop
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First transistor loop at tt (p = 0.63, trim 9, C1 = 20 pF) rang with damping near 0.3 and had not settled after 1.2 us (145 ps mean error over the last 25 cycles, 1200 ppm off) | The ring's gain from vbp with vbn held is only 0.28 of its gain from vctrl at tt (0.25 to 0.48 over corners), while the plan took them equal, so the proportional path was about 3.5 times too weak. The decay rate of the phase error is set by the frequency step of an UP pulse alone (zeta * wn = delta f / 2N), which was about 14 % | Proportional pump at p = 1: an UP pulse lowers vbp by about 0.19 V and speeds the ring by about 33 %, which gives damping near 1 at wn = fref/40 |
+| With the proportional pump tripled (p = 1.9) the loop ran away after its first UP pulse | The pump then sinks more than the vbp replica's own current, vbp collapses and the ring's swing with it, and the divider saw no clock | p kept at 1, where the replica still carries the pump's current |
+| Integral-pump trim codes near 5 with C1 = 20 pF | wn = fref/40 needs x near 0.025 at N = 16 in band 1, and codes that low lose the pump's matching | C1 raised to 40 pF, which doubles every code (10 at N = 16 in band 1, 6 at the lowest setting the table selects) |
+| With the new output buffer and p = 1 the loop lost ring edges during its long DN pulses (15 instead of 16 clk_out edges in several fdiv periods) and settled only after 0.6 us | A DN pulse at p = 1 takes all current from the vbp replica's diodes, so vbp rises by about 0.45 V and the ring's common mode falls with it | p lowered, see the next entry |
+
+| With p = 0.8 the loop ran away once the phase error crossed zero: every DN pulse made the ring faster, and the error grew to a full cycle in 0.8 us | The ring is not monotonic in vbp. With vbn held, raising vbp by 0.05 V slows it by 1.5 %, but raising it by 0.2 V turns the loads' bias devices off and speeds it by 16 % (30 % at 0.3 V). A DN pulse at p = 0.8 lifts vbp by about 0.25 V, so the proportional path reverses its sign for DN | The DN half of the proportional pump runs at p = 0.2, so a DN pulse lifts vbp by under 0.05 V, and UP stays at p = 1 |
+| With UP at p = 1 and DN at p = 0.2 the loop still had not settled after 1.2 us at tt (446 ps mean error over the last 25 cycles, 1242 ppm off), and the output buffer gained or lost a ring edge in four of the first ten fdiv periods | DN pulses now correct in the right direction but weakly, so the loop rings on the DN side. The ac-coupled buffer follows a falling swing but not a 0.2 V common-mode step with 0.4 V of swing, which a long UP pulse makes. The free run and the loop run had also started the ring differently, so the first error was 3.7 ns instead of 2 ns | Left open, with lock_typical on the pending list. The ring's load must keep its bias device on over the proportional pump's whole range (or the proportional current must go where the ring is monotonic), and the buffer needs a converter that rejects common mode. The loop bench now holds one ring node for the operating point, so both runs start alike |
