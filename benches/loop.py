@@ -21,10 +21,14 @@ RUN = 1.2e-6
 SETTLE = 60e-9
 
 
-def ring_frequency(corner, band, swing, guess=TARGET):
-    """Frequency of the ring with its bias generator and output buffer, vctrl held at VDD - swing."""
-    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, guess / 2, 8, settle_periods=2,
-                    points=160)[0]
+def ring_frequency(corner, band, swing):
+    """Frequency of the ring with its bias generator and output buffer, vctrl held at VDD - swing.
+
+    Runs are sized as in the ring bench, from the slowest the band can run, so a slow band at ss
+    still gives enough periods.
+    """
+    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, ring.floor(band), 5, settle_periods=2.5,
+                    points=40 * ring.FASTEST_OVER_FLOOR)[0]
 
 
 def preset(corner, window):
