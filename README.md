@@ -50,14 +50,10 @@ limits: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high passives) and ff (1.89 V, 
 | Static supply pushing (`ring.pushing_pct_per_pct`) | at most 0.2 %/% | 0.0574 | 0.0672 | 0.0711 |
 | Divider miscounts, ring at its fastest and slowest (`divider.miscounts`) | 0 | 0 | 0 | 0 |
 | Static phase error of the pumps, worst of 20 mismatch samples (`pump.static_phase_error_ps`) | at most 100 ps | 99.83 (sample 11) | | |
-| Loop locked from a 2 ns step at N = 16 (`loop.locked`) | 1 | 0 | no value | 0 |
-| Mean t_fb - t_ref over the last 25 cycles (`loop.static_phase_error_ps`) | at most 100 ps | 458 | no value | 219 |
-| Output frequency error over the same cycles | within 500 ppm | -2771 ppm | no value | -92 ppm |
-| Supply power, clk_out into 100 fF (`loop.power_mw`) | at most 14 mW at tt | 3.84 | | 6.03 |
-
-At ss the loop bench stopped in its band scan, because its ring runs were sized for 400 MHz and
-band 7 runs at 210 MHz there. The scan now sizes each run as the ring bench does, and was checked at
-tt and ss by hand (band 1 at both), but the loop itself has not been rerun at ss.
+| Loop locked from a 2 ns step at N = 16 (`loop.locked`) | 1 | 0 | 0 | 0 |
+| Mean t_fb - t_ref over the last 25 cycles (`loop.static_phase_error_ps`) | at most 100 ps | 464 | 88 | 274 |
+| Output frequency error over the same cycles | within 500 ppm | -2781 ppm | -849 ppm | -6 ppm |
+| Supply power, clk_out into 100 fF (`loop.power_mw`) | at most 14 mW at tt | 3.84 | 4.37 | 6.03 |
 
 The pump's figure is the worse of trim code 31 and code 6 (the lowest the trim table selects at any
 corner), at the window's ends and middle, and its margin is small. The ring bench also prints the
@@ -131,9 +127,9 @@ allow it to run whole at each corner. Every bench prints its own `cpu_s`; from t
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 188 s | 179 s | 221 s |
+| ring | 196 s | 165 s | 175 s |
 | pump, each mismatch sample at tt | 142 to 162 s | | |
-| divider | 323 s | 322 s | 527 s |
-| loop (band scan, free run and 1.2 µs loop) | 949 s | not run whole | 1010 s |
+| divider | 324 s | 316 s | 459 s |
+| loop (band scan, free run and 1.2 µs loop) | 1072 s | 1026 s | 1163 s |
 
-`signoff run` took 29 minutes of wall time on 8 cores, 28 of them in the benches.
+`signoff run` took 30 minutes of wall time on 8 cores, 29 of them in the benches.
