@@ -2,23 +2,11 @@
 
 import numpy as np
 
+from benches.waveform import MeasureError  # noqa: F401
+from benches.waveform import series as _series
+
 HYSTERESIS = 0.1
 
-
-class MeasureError(ValueError):
-    pass
-
-
-def _series(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value must be equal 1-D arrays of three points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the waveform holds a non-finite point")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise strictly")
-    return time, value
 
 
 def rising_edges(time, value, low, high):

@@ -2,39 +2,16 @@
 
 import numpy as np
 
+from benches.waveform import MeasureError  # noqa: F401
+from benches.waveform import series as _series
+from benches.waveform import crossings  # noqa: F401
+
 LOCK_CYCLES = 25
 LOCK_WINDOW = 150e-12
 FREQUENCY_TOLERANCE = 5e-4
 SETTLING_BAND = 0.05
 
 
-class MeasureError(ValueError):
-    pass
-
-
-def _series(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise MeasureError("time and value must be equal 1-D arrays of three points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the waveform holds a non-finite point")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise strictly")
-    return time, value
-
-
-def crossings(time, value, level, rising=True):
-    """Times where the waveform crosses level in one direction, by linear interpolation."""
-    time, value = _series(time, value)
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def phase_errors(reference_edges, feedback_edges):
