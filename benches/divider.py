@@ -75,13 +75,13 @@ vctrl vctrl 0 {vdd - swing:.5f}
 {load_drivers(changes, vdd)}
 
 * blocks
-xbias vctrl kick hold vbn vbp vdd 0 pll_bias
-xprop up upb dn dnb vbp vbn vdd 0 pll_cp_prop
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xprop up upb dn dnb prop vctrl vbn vdd 0 pll_cp_prop
 xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
 xbuf op on clk_out clk_div vdd 0 pll_outbuf
 xdiv2 clk_div div_clk div_clkb vdd 0 pll_div2
 xcount div_clk load0 load1 load2 fdiv vdd 0 pll_counter
-xwires 0 fdiv up upb dn dnb vctrl vbn vbp op on clk_div div_clk 0 pll_wires
+xwires 0 fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk 0 pll_wires
 
 * loads: clk_out wiring and pad, PFD input gates
 cload clk_out 0 100f

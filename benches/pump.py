@@ -70,14 +70,14 @@ vddb vddb 0 {corner.vdd}
 * blocks
 xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
 xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
-xprop up upb dn dnb vbp_prop vbn vdd 0 pll_cp_prop
-xbias vctrl kick hold vbn vbp vdd 0 pll_bias
+xprop up upb dn dnb prop_pump vctrl vbn vdd 0 pll_cp_prop
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
 xlf vctrl c1_bottom pll_lf
-xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp 0 0 0 0 0 pll_wires
+xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop 0 0 0 0 0 pll_wires
 
 * ammeters
 vc1 vdd c1_bottom 0
-vprop vbp_prop vbp 0
+vprop prop_pump prop 0
 
 * ring stand-in
 * The ring itself would oscillate and swamp the charge, so vbn sees the ring's four tails and vbp the

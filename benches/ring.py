@@ -33,13 +33,13 @@ def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp
     supply = supply or f"{vdd}"
     if held_vbn is None:
         bias = (f"vsw vdd vctrl {swing:.5f}\n"
-                "xbias vctrl kick hold vbn vbp vdd 0 pll_bias\n"
+                "xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias\n"
                 f".nodeset v(vbn)={0.6 + 0.3 * swing:.3f}")
-        wires = "vctrl vbn vbp"
-        saved = "v(op)-v(on) i(vring) v(vbn) v(xbias.replica)-v(vctrl)"
+        wires = "vctrl vbn vbp prop"
+        saved = "v(op)-v(on) i(vring) v(vbn) v(prop)-v(vctrl)"
     else:
         bias = f"vbn vbn 0 {held_vbn:.6f}\nvbp vdd vbp {vbp_swing:.5f}"
-        wires = "0 vbn vbp"
+        wires = "0 vbn vbp 0"
         saved = "v(op)-v(on) i(vring) v(vbn) v(vbp)"
     return f"""* ring bench: {title}
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}

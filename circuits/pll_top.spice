@@ -5,11 +5,11 @@
 * phase detector and pumps
 xpfd ref_pfd fdiv rst up upb dn dnb vdd vss pll_pfd
 xcpint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd vss pll_cp_int
-xcpprop up upb dn dnb vbp vbn vdd vss pll_cp_prop
+xcpprop up upb dn dnb prop vctrl vbn vdd vss pll_cp_prop
 xlf vctrl vdd pll_lf
 
 * bias and oscillator
-xbias vctrl kick hold vbn vbp vdd vss pll_bias
+xbias vctrl kick hold prop vbn vbp vdd vss pll_bias
 xring band0 band1 band2 vbn vbp op on vdd vss pll_ring
 xbuf op on clk_out clk_div vdd vss pll_outbuf
 
@@ -17,5 +17,5 @@ xbuf op on clk_out clk_div vdd vss pll_outbuf
 xdiv2 clk_div div_clk div_clkb vdd vss pll_div2
 xcount div_clk load0 load1 load2 fdiv vdd vss pll_counter
 
-xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp op on clk_div div_clk vss pll_wires
+xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk vss pll_wires
 .ends

@@ -1,5 +1,5 @@
 * pll_wires: estimated wiring capacitance between the blocks, removed from a block once it is drawn
-.subckt pll_wires ref_pfd fdiv up upb dn dnb vctrl vbn vbp op on clk_div div_clk vss
+.subckt pll_wires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk vss
 
 * PFD inputs, a short run from the clock buffer and the counter
 cw_ref ref_pfd vss 8f
@@ -15,6 +15,7 @@ cw_dnb dnb vss 10f
 cw_vctrl vctrl vss 20f
 cw_vbn vbn vss 30f
 cw_vbp vbp vss 25f
+cw_prop prop vss 10f
 
 * ring to output buffer, kept short and matched
 cw_op op vss 5f
