@@ -1,0 +1,140 @@
+// Band search by counting fdiv against the reference, with vctrl held mid-window.
+// Three trials set the band bits from the top, each after a settling time, and a bit is kept
+// when its count reaches the target (band 0 is the fastest). The band just across the target
+// from the last trial is counted as well, and whichever of the two counts lies nearer the
+// target wins. Calibration fails when the winning count is zero or off by more than TOLERANCE.
+module pll_band_search #(
+    parameter int SETTLE_CYCLES = 8,
+    parameter int COUNT_CYCLES  = 32,
+    parameter int TOLERANCE     = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cancel,
+    input  logic [7:0] fdiv_count,
+    output logic [2:0] band,
+    output logic       done,
+    output logic       fail,
+    output logic [7:0] kept_count
+);
+
+    localparam logic [7:0] TARGET = 8'(COUNT_CYCLES);
+    localparam logic [5:0] SETTLE_LAST = 6'(SETTLE_CYCLES - 1);
+    localparam logic [5:0] COUNT_LAST = 6'(COUNT_CYCLES - 1);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        COUNT
+    } phase_t;
+
+    phase_t     phase;
+    logic [5:0] timer;
+    logic [1:0] step;
+    logic [7:0] snapshot;
+    logic [7:0] measured;
+    logic       fast;
+
+    logic [2:0] last_band;
+    logic [7:0] last_count;
+    logic       neighbour_wins;
+
+    function automatic logic [7:0] distance(input logic [7:0] value);
+        return (value >= TARGET) ? value - TARGET : TARGET - value;
+    endfunction
+
+    function automatic logic too_far(input logic [7:0] value);
+        return (value == 8'd0) || (distance(value) > 8'(TOLERANCE));
+    endfunction
+
+    assign measured = fdiv_count - snapshot;
+    assign fast     = measured >= TARGET;
+
+    // ties go to the faster band
+    assign neighbour_wins = (distance(measured) < distance(last_count))
+                         || ((distance(measured) == distance(last_count)) && (band < last_band));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase      <= IDLE;
+            timer      <= '0;
+            step       <= '0;
+            snapshot   <= '0;
+            band       <= '0;
+            last_band  <= '0;
+            last_count <= '0;
+            kept_count <= '0;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+        end else begin
+            done  <= 1'b0;
+            timer <= timer + 1'b1;
+
+            if (cancel) begin
+                phase <= IDLE;
+            end else if (start) begin
+                phase <= SETTLE;
+                timer <= '0;
+                step  <= '0;
+                band  <= 3'b100;
+                fail  <= 1'b0;
+            end else begin
+                case (phase)
+                    SETTLE: begin
+                        if (timer == SETTLE_LAST) begin
+                            phase    <= COUNT;
+                            timer    <= '0;
+                            snapshot <= fdiv_count;
+                        end
+                    end
+
+                    COUNT: begin
+                        if (timer == COUNT_LAST) begin
+                            phase <= SETTLE;
+                            timer <= '0;
+                            step  <= step + 1'b1;
+
+                            // binary trials, bit 2 down to bit 0
+                            if (step != 2'd3) begin
+                                last_band  <= band;
+                                last_count <= measured;
+                            end
+                            case (step)
+                                2'd0: band <= {fast, 2'b10};
+                                2'd1: band <= {band[2], fast, 1'b1};
+                                2'd2: begin
+                                    if (fast && band == 3'd7) begin
+                                        phase      <= IDLE;
+                                        done       <= 1'b1;
+                                        kept_count <= measured;
+                                        fail       <= too_far(measured);
+                                    end else begin
+                                        band <= fast ? band + 1'b1 : band - 1'b1;
+                                    end
+                                end
+
+                                // neighbour across the target
+                                default: begin
+                                    phase <= IDLE;
+                                    done  <= 1'b1;
+                                    if (neighbour_wins) begin
+                                        kept_count <= measured;
+                                        fail       <= too_far(measured);
+                                    end else begin
+                                        band       <= last_band;
+                                        kept_count <= last_count;
+                                        fail       <= too_far(last_count);
+                                    end
+                                end
+                            endcase
+                        end
+                    end
+
+                    default: timer <= '0;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,171 @@
+// Control logic of the PLL, on the reference clock.
+// It starts the ring, picks its band by counting fdiv, loads the integral-pump trim for the
+// chosen N and band, closes the loop and watches lock, all under an APB register block.
+module pll_ctrl (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+
+    // from the analog part
+    input  logic        fdiv,
+    input  logic        phase_error,
+
+    // APB
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    // to the analog part
+    output logic        kick,
+    output logic        hold,
+    output logic        pfd_rst,
+    output logic [2:0]  band,
+    output logic [4:0]  trim,
+    output logic [2:0]  load,
+    output logic        lockdet_clear,
+
+    // status
+    output logic        lock,
+    output logic        irq
+);
+
+    logic       rst_ref_n;
+    logic [7:0] fdiv_count;
+
+    logic       enable;
+    logic       recal_on_loss;
+    logic       manual_band_en;
+    logic [2:0] manual_band;
+    logic       manual_trim_en;
+    logic [4:0] manual_trim;
+    logic       restart;
+    logic [2:0] band_select;
+    logic [4:0] table_trim;
+
+    logic       search_start;
+    logic       search_cancel;
+    logic       search_done;
+    logic       search_fail;
+    logic [2:0] search_band;
+    logic [7:0] cal_count;
+
+    logic       detect_active;
+    logic       detect_locked;
+    logic       lock_ok;
+    logic       loss;
+
+    logic       cal_fail;
+    logic       loss_event;
+    logic       loss_sticky;
+    logic       divide_error;
+    logic [2:0] state_code;
+
+    pll_reset_sync reset_sync (
+        .clk        (clk_ref),
+        .rst_n      (rst_n),
+        .rst_sync_n (rst_ref_n)
+    );
+
+    pll_fdiv_count fdiv_counter (
+        .fdiv      (fdiv),
+        .rst_n     (rst_n),
+        .clk_ref   (clk_ref),
+        .rst_ref_n (rst_ref_n),
+        .count     (fdiv_count)
+    );
+
+    pll_regs regs (
+        .clk            (clk_ref),
+        .rst_n          (rst_ref_n),
+        .psel           (psel),
+        .penable        (penable),
+        .pwrite         (pwrite),
+        .paddr          (paddr),
+        .pwdata         (pwdata),
+        .prdata         (prdata),
+        .pready         (pready),
+        .pslverr        (pslverr),
+        .enable         (enable),
+        .recal_on_loss  (recal_on_loss),
+        .manual_band_en (manual_band_en),
+        .manual_band    (manual_band),
+        .manual_trim_en (manual_trim_en),
+        .manual_trim    (manual_trim),
+        .load           (load),
+        .restart        (restart),
+        .lookup_band    (band_select),
+        .lookup_trim    (table_trim),
+        .lock           (lock),
+        .loss_event     (loss_event),
+        .cal_fail       (cal_fail),
+        .state_code     (state_code),
+        .band           (band),
+        .trim           (trim),
+        .cal_count      (cal_count),
+        .loss_sticky    (loss_sticky),
+        .divide_error   (divide_error)
+    );
+
+    pll_sequencer sequencer (
+        .clk            (clk_ref),
+        .rst_n          (rst_ref_n),
+        .enable         (enable),
+        .restart        (restart),
+        .recal_on_loss  (recal_on_loss),
+        .manual_band_en (manual_band_en),
+        .manual_band    (manual_band),
+        .manual_trim_en (manual_trim_en),
+        .manual_trim    (manual_trim),
+        .search_start   (search_start),
+        .search_cancel  (search_cancel),
+        .search_done    (search_done),
+        .search_fail    (search_fail),
+        .search_band    (search_band),
+        .band_select    (band_select),
+        .table_trim     (table_trim),
+        .detect_active  (detect_active),
+        .detect_locked  (detect_locked),
+        .lock_ok        (lock_ok),
+        .loss           (loss),
+        .kick           (kick),
+        .hold           (hold),
+        .pfd_rst        (pfd_rst),
+        .band           (band),
+        .trim           (trim),
+        .lock           (lock),
+        .cal_fail       (cal_fail),
+        .loss_event     (loss_event),
+        .state_code     (state_code)
+    );
+
+    pll_band_search band_search (
+        .clk        (clk_ref),
+        .rst_n      (rst_ref_n),
+        .start      (search_start),
+        .cancel     (search_cancel),
+        .fdiv_count (fdiv_count),
+        .band       (search_band),
+        .done       (search_done),
+        .fail       (search_fail),
+        .kept_count (cal_count)
+    );
+
+    pll_lock_detect lock_detect (
+        .clk           (clk_ref),
+        .rst_n         (rst_ref_n),
+        .phase_error   (phase_error),
+        .active        (detect_active),
+        .locked        (detect_locked),
+        .fdiv_count    (fdiv_count),
+        .lockdet_clear (lockdet_clear),
+        .lock_ok       (lock_ok),
+        .loss          (loss)
+    );
+
+    assign irq = loss_sticky || cal_fail || divide_error;
+
+endmodule

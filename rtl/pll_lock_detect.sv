@@ -1,0 +1,98 @@
+// Lock and loss-of-lock detection from the pulse-width detector and fdiv counts.
+// phase_error is sampled on the reference's falling edge, and the same edge toggles
+// lockdet_clear, whose every edge the detector cell turns into a short clear of its
+// set-dominant latch. Lock is reported once the samples have stayed clear for CLEAR_CYCLES
+// cycles and the last two WINDOW_CYCLES-cycle counts of fdiv were within one of WINDOW_CYCLES.
+// Once locked, ERROR_LIMIT errors among the last 16 samples or a count off by two report a loss.
+module pll_lock_detect #(
+    parameter int CLEAR_CYCLES  = 32,
+    parameter int WINDOW_CYCLES = 16,
+    parameter int ERROR_LIMIT   = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       phase_error,
+    input  logic       active,
+    input  logic       locked,
+    input  logic [7:0] fdiv_count,
+    output logic       lockdet_clear,
+    output logic       lock_ok,
+    output logic       loss
+);
+
+    localparam logic [5:0] CLEAR_DONE = 6'(CLEAR_CYCLES);
+    localparam logic [3:0] WINDOW_LAST = 4'(WINDOW_CYCLES - 1);
+    localparam logic [7:0] EXPECTED = 8'(WINDOW_CYCLES);
+
+    logic        error_sample;
+    logic [5:0]  clear_run;
+    logic [15:0] history;
+    logic [3:0]  window_timer;
+    logic [7:0]  snapshot;
+    logic [7:0]  window_count;
+    logic        window_end;
+    logic        window_good;
+    logic        window_bad;
+    logic [1:0]  good_windows;
+
+    function automatic logic [4:0] ones(input logic [15:0] bits);
+        logic [4:0] total;
+        total = '0;
+        for (int i = 0; i < 16; i++)
+            total = total + {4'b0, bits[i]};
+        return total;
+    endfunction
+
+    // falling-edge sample and clear
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            error_sample  <= 1'b0;
+            lockdet_clear <= 1'b0;
+        end else begin
+            error_sample  <= phase_error;
+            lockdet_clear <= ~lockdet_clear;
+        end
+    end
+
+    // count windows
+    assign window_count = fdiv_count - snapshot;
+    assign window_end   = window_timer == WINDOW_LAST;
+    assign window_good  = (window_count >= EXPECTED - 8'd1) && (window_count <= EXPECTED + 8'd1);
+    assign window_bad   = (window_count <= EXPECTED - 8'd2) || (window_count >= EXPECTED + 8'd2);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            clear_run    <= '0;
+            history      <= '0;
+            window_timer <= '0;
+            snapshot     <= '0;
+            good_windows <= '0;
+        end else if (!active) begin
+            clear_run    <= '0;
+            history      <= '0;
+            window_timer <= '0;
+            snapshot     <= fdiv_count;
+            good_windows <= '0;
+        end else begin
+            history      <= {history[14:0], error_sample};
+            window_timer <= window_timer + 1'b1;
+
+            if (error_sample)
+                clear_run <= '0;
+            else if (clear_run != CLEAR_DONE)
+                clear_run <= clear_run + 1'b1;
+
+            if (window_end) begin
+                snapshot <= fdiv_count;
+                if (!window_good)
+                    good_windows <= '0;
+                else if (good_windows != 2'd2)
+                    good_windows <= good_windows + 1'b1;
+            end
+        end
+    end
+
+    assign lock_ok = (clear_run == CLEAR_DONE) && (good_windows == 2'd2);
+    assign loss    = locked && ((ones(history) >= 5'(ERROR_LIMIT)) || (window_end && window_bad));
+
+endmodule

@@ -1,0 +1,161 @@
+// APB register block and the trim table, in the reference domain.
+// Reads are registered in the setup phase, so pready is always high, and unaligned addresses
+// read zero. A write of an illegal N is refused with pslverr and flagged, and a write that changes
+// N restarts the sequence.
+module pll_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    // APB
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+
+    // control
+    output logic        enable,
+    output logic        recal_on_loss,
+    output logic        manual_band_en,
+    output logic [2:0]  manual_band,
+    output logic        manual_trim_en,
+    output logic [4:0]  manual_trim,
+    output logic [2:0]  load,
+    output logic        restart,
+
+    // trim table lookup
+    input  logic [2:0]  lookup_band,
+    output logic [4:0]  lookup_trim,
+
+    // status
+    input  logic        lock,
+    input  logic        loss_event,
+    input  logic        cal_fail,
+    input  logic [2:0]  state_code,
+    input  logic [2:0]  band,
+    input  logic [4:0]  trim,
+    input  logic [7:0]  cal_count,
+    output logic        loss_sticky,
+    output logic        divide_error
+);
+
+    `include "pll_trim_defaults.svh"
+
+    localparam int ENTRIES = 40;
+
+    // register addresses, in bytes
+    localparam logic [5:0] CTRL   = 6'h00;
+    localparam logic [5:0] DIVIDE = 6'h01;
+    localparam logic [5:0] STATUS = 6'h02;
+    localparam logic [5:0] CAL    = 6'h03;
+    localparam logic [5:0] TABLE  = 6'h10;
+
+    logic [4:0]             divide;
+    logic [5:0]             word;
+    logic                   aligned;
+    logic                   write;
+    logic                   divide_legal;
+    logic                   divide_write;
+    logic [5:0]             entry;
+    logic                   entry_valid;
+    logic [ENTRIES-1:0][4:0] table_q;
+    logic [31:0]            read_data;
+    logic [5:0]             lookup_entry;
+
+    // entry 8 * (N / 2 - 4) + band
+    function automatic logic [5:0] table_index(input logic [2:0] half_n, input logic [2:0] b);
+        return {half_n - 3'd4, b};
+    endfunction
+
+    assign word         = paddr[7:2];
+    assign aligned      = paddr[1:0] == 2'b00;
+    assign write        = psel && penable && pwrite && aligned;
+    assign divide_legal = (pwdata[31:5] == '0) && !pwdata[0] && (pwdata[4:0] >= 5'd8) && (pwdata[4:0] <= 5'd16);
+    assign divide_write = write && (word == DIVIDE);
+    assign entry        = word - TABLE;
+    assign entry_valid  = (word >= TABLE) && (entry < 6'(ENTRIES));
+
+    assign pready  = 1'b1;
+    assign pslverr = divide_write && !divide_legal;
+
+    // N = 8 to 16 even; load = N / 2 - 1
+    assign load = divide[3:1] - 3'd1;
+
+    // lookup
+    assign lookup_entry = table_index(divide[3:1], lookup_band);
+    assign lookup_trim  = table_q[lookup_entry];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable         <= 1'b1;
+            recal_on_loss  <= 1'b0;
+            manual_band_en <= 1'b0;
+            manual_band    <= '0;
+            manual_trim_en <= 1'b0;
+            manual_trim    <= '0;
+            divide         <= 5'd16;
+            restart        <= 1'b0;
+            loss_sticky    <= 1'b0;
+            divide_error   <= 1'b0;
+            table_q        <= TRIM_DEFAULTS;
+        end else begin
+            restart <= 1'b0;
+
+            if (write && word == CTRL) begin
+                enable         <= pwdata[0];
+                recal_on_loss  <= pwdata[1];
+                manual_band_en <= pwdata[2];
+                manual_trim_en <= pwdata[3];
+                manual_band    <= pwdata[6:4];
+                manual_trim    <= pwdata[12:8];
+            end
+
+            if (divide_write) begin
+                if (divide_legal) begin
+                    divide  <= pwdata[4:0];
+                    restart <= pwdata[4:0] != divide;
+                end else begin
+                    divide_error <= 1'b1;
+                end
+            end
+
+            if (write && word == STATUS) begin
+                if (pwdata[1])
+                    loss_sticky <= 1'b0;
+                if (pwdata[3])
+                    divide_error <= 1'b0;
+            end
+
+            // a new loss wins over a clear in the same cycle
+            if (loss_event)
+                loss_sticky <= 1'b1;
+
+            if (write && entry_valid)
+                table_q[entry] <= pwdata[4:0];
+        end
+    end
+
+    // read mux
+    always_comb begin
+        read_data = '0;
+        if (aligned) case (word)
+            CTRL:    read_data = {19'b0, manual_trim, 1'b0, manual_band, manual_trim_en, manual_band_en,
+                                  recal_on_loss, enable};
+            DIVIDE:  read_data = {21'b0, load, 3'b0, divide};
+            STATUS:  read_data = {25'b0, state_code, divide_error, cal_fail, loss_sticky, lock};
+            CAL:     read_data = {8'b0, cal_count, 3'b0, trim, 5'b0, band};
+            default: if (entry_valid) read_data = {27'b0, table_q[entry]};
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            prdata <= '0;
+        else if (psel && !penable)
+            prdata <= read_data;
+    end
+
+endmodule

@@ -1,0 +1,332 @@
+"""Self-checking tests of the control logic around the phase-domain stand-in."""
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+from cocotb.types import Logic, LogicArray
+
+from analog import FAST, SLOW, TYPICAL, Analog, Ring, known, nearest_bands
+from bench import (ACQUIRE, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, KICK,
+                   LOCK, LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, SEARCH,
+                   STATUS, bring_up, record, registers_ready, reset_pulse, state_of, table_address, wait_for)
+from model.trim_table import CEFF_RELATIVE, trim_code
+
+LOCK_LIMIT = 1000
+STAY_LOCKED = 100
+
+
+async def lock_after(analog, apb, start, divide, label):
+    """Wait for lock or a calibration failure at N = divide and check band, trim and load.
+
+    Returns a list of misses, empty when the loop locked as expected.
+    """
+    misses = []
+    kicked = await wait_for(analog, lambda: analog.outputs["kick"], 8)
+    if kicked is None:
+        return [f"{label}: no kick within 8 cycles"]
+    done = await wait_for(analog, lambda: analog.outputs["lock"] or state_of_output(analog) == FAILED,
+                          LOCK_LIMIT)
+    calibration = await apb.read(CAL)
+    band, trim, count = calibration & 7, (calibration >> 8) & 31, (calibration >> 16) & 255
+    status = await apb.read(STATUS)
+    best, bands = nearest_bands(analog.ring, divide)
+    analog.dut._log.info("%s: band %d trim %d count %d status 0x%02x, nearest bands %s (%.1f counts off)",
+                         label, band, trim, count, status, bands, best)
+
+    if not status & LOCK:
+        misses.append(f"{label}: no lock ({'calibration failed' if status & CAL_FAIL else 'timed out'}, "
+                      f"band {band} counted {count})")
+        return misses
+    cycles = done - start
+    record(f"lock_cycles_{label}", cycles)
+    analog.dut._log.info("%s: locked %d reference cycles (%.2f us) after start", label, cycles, cycles / 50)
+
+    if band not in bands:
+        misses.append(f"{label}: band {band}, expected {bands}")
+    if trim != trim_code(divide, band):
+        misses.append(f"{label}: trim {trim}, expected {trim_code(divide, band)}")
+    if analog.outputs["load"] != divide // 2 - 1:
+        misses.append(f"{label}: load {analog.outputs['load']}")
+    error_ppm = (analog.divide * 1e12 / analog.period / (divide * 50e6) - 1) * 1e6
+    analog.dut._log.info("%s: ring %.0f ppm from N * fref at lock", label, error_ppm)
+    if abs(error_ppm) > 1000:
+        misses.append(f"{label}: locked {error_ppm:.0f} ppm off")
+    if any(abs(error) > 1000 for error in analog.errors[-16:]):
+        misses.append(f"{label}: phase error over 1 ns in the last 16 cycles")
+
+    lost = await wait_for(analog, lambda: not analog.outputs["lock"], STAY_LOCKED)
+    if lost is not None:
+        misses.append(f"{label}: lock dropped {lost - done} cycles after it was asserted")
+    return misses
+
+
+def state_of_output(analog):
+    return int(analog.dut.sequencer.state.value) if known(analog.dut.sequencer.state.value) else -1
+
+
+async def every_divide(dut, ring):
+    analog, apb, start = await bring_up(dut, ring)
+    misses = []
+    for divide in (16, 8, 10, 12, 14):
+        if divide != 16:
+            assert await apb.write(DIVIDE, divide) == 0
+            start = analog.cycle
+        misses += await lock_after(analog, apb, start, divide, f"{ring.name}_n{divide}")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_slow_corner_locks(dut):
+    """Case 1: the slow ring locks at every N with the nearest band and its table trim."""
+    await every_divide(dut, SLOW)
+
+
+@cocotb.test()
+async def test_fast_corner_locks(dut):
+    """Case 2: the fast ring locks at every N with the nearest band and its table trim."""
+    await every_divide(dut, FAST)
+
+
+@cocotb.test()
+async def test_search_keeps_nearer_band(dut):
+    """Case 3: with the target 1 % either side of a band's middle, that band is kept."""
+    target = 16 * 50e6
+    analog, apb, start = await bring_up(dut, TYPICAL)
+    misses = []
+    for band in range(8):
+        for factor in (1.01, 0.99):
+            ring = Ring(f"b{band}x{factor}", target / factor * CEFF_RELATIVE[band], TYPICAL.span)
+            analog.ring = ring
+            await reset_pulse(dut, analog)
+            done = await wait_for(analog, lambda: not analog.outputs["hold"] or dut.irq.value == 1, 400)
+            calibration = await apb.read(CAL)
+            kept, count = calibration & 7, (calibration >> 16) & 255
+            dut._log.info("target %.2f x band %d middle: kept band %d, count %d", factor, band, kept, count)
+            if done is None or kept != band or not 31 <= count <= 33:
+                misses.append(f"{factor} x band {band}: kept band {kept} with count {count}")
+    assert not misses, "; ".join(misses)
+
+
+async def calibration_fails(dut, analog, apb, ring, alive, expected_band, expected_count=None):
+    analog.ring = ring
+    analog.alive = alive
+    start = await reset_pulse(dut, analog)
+    failed = await wait_for(analog, lambda: dut.irq.value == 1, 400)
+    assert failed is not None, "no calibration failure within 400 cycles"
+    await analog.cycles(600)
+    status = await apb.read(STATUS)
+    calibration = await apb.read(CAL)
+    band, count = calibration & 7, (calibration >> 16) & 255
+    dut._log.info("%s: failure after %d cycles, status 0x%02x, band %d, count %d", ring.name,
+                  failed - start, status, band, count)
+    assert status & CAL_FAIL and state_of(status) == FAILED and not status & LOCK
+    assert not analog.lock_edges, "lock was asserted"
+    assert analog.outputs["hold"] == 1 and analog.outputs["pfd_rst"] == 1
+    assert band == expected_band
+    if expected_count is not None:
+        assert count == expected_count
+
+
+@cocotb.test()
+async def test_fastest_band_too_slow(dut):
+    """Case 4: band 0 20 % slow (and band 7 20 % fast) fails calibration and never locks."""
+    record("calibration_failure_flagged", 0)
+    target = 16 * 50e6
+    analog, apb, _ = await bring_up(dut, TYPICAL)
+    for ring, band in ((Ring("band0_slow", 0.8 * target * CEFF_RELATIVE[0], 0.31), 0),
+                       (Ring("band7_fast", 1.25 * target * CEFF_RELATIVE[7], 0.31), 7)):
+        await calibration_fails(dut, analog, apb, ring, True, band)
+    record("calibration_failure_flagged", 1)
+
+
+@cocotb.test()
+async def test_dead_ring(dut):
+    """Case 5: a ring that never starts counts zero and fails calibration."""
+    analog, apb, _ = await bring_up(dut, TYPICAL)
+    await calibration_fails(dut, analog, apb, TYPICAL, False, 0, expected_count=0)
+
+
+async def held_off(dut, analog, apb, offset=None, pumps=True):
+    analog.pin(None)
+    analog.pumps = pumps
+    analog.detector_sets = 0
+    await reset_pulse(dut, analog)
+    acquiring = await wait_for(analog, lambda: not analog.outputs["hold"], 400)
+    assert acquiring is not None, "acquisition never started"
+    analog.pin(offset)
+    await analog.cycles(600)
+    status = await apb.read(STATUS)
+    dut._log.info("offset %s, pumps %s: %d detector sets, status 0x%02x", offset, pumps,
+                  analog.detector_sets, status)
+    assert not analog.lock_edges, f"lock asserted at cycle {analog.lock_edges[0][0]}"
+    assert state_of(status) == ACQUIRE
+
+
+@cocotb.test()
+async def test_held_off_never_locks(dut):
+    """Case 6: the ring pinned 1 % slow or 4 % fast, or the pumps off: no lock."""
+    analog, apb, _ = await bring_up(dut, TYPICAL)
+    await held_off(dut, analog, apb, -0.01)
+    await held_off(dut, analog, apb, +0.04)
+    await held_off(dut, analog, apb, pumps=False)
+
+
+@cocotb.test()
+async def test_loss_of_lock(dut):
+    """Case 6: after lock, a ring pinned 4 % off drops lock and sets the sticky bit."""
+    analog, apb, start = await bring_up(dut, TYPICAL)
+    locked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert locked is not None
+    record("lock_cycles_tt_n16", locked - start)
+    await analog.cycles(50)
+
+    # reacquire in place
+    analog.pin(-0.04)
+    lost = await wait_for(analog, lambda: not analog.outputs["lock"], 100)
+    assert lost is not None, "lock held with the ring 4 % slow"
+    dut._log.info("lock dropped %d cycles after the ring was pinned 4 %% slow", lost - locked - 50)
+    status = await apb.read(STATUS)
+    assert status & LOSS and dut.irq.value == 1 and state_of(status) == ACQUIRE
+    assert not analog.outputs["kick"]
+    assert await apb.write(STATUS, 0) == 0
+    assert await apb.read(STATUS) & LOSS
+    await apb.write(STATUS, LOSS)
+    assert not await apb.read(STATUS) & LOSS
+    analog.pin(None)
+    relocked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert relocked is not None, "no lock again after the ring was released"
+
+    # recalibrate on loss
+    await apb.write(CTRL, ENABLE | RECAL_ON_LOSS)
+    await analog.cycles(50)
+    analog.pin(+0.04)
+    lost = await wait_for(analog, lambda: not analog.outputs["lock"], 100)
+    assert lost is not None, "lock held with the ring 4 % fast"
+    kicked = await wait_for(analog, lambda: analog.outputs["kick"], 10)
+    assert kicked is not None, "no kick after a loss with recalibration on"
+    analog.pin(None)
+    relocked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert relocked is not None, "no lock after recalibration"
+    assert await apb.read(STATUS) & LOSS
+
+
+@cocotb.test()
+async def test_divide_write_restarts(dut):
+    """Case 7: N written during the search and after lock restarts the whole sequence."""
+    analog, apb, start = await bring_up(dut, TYPICAL)
+    searching = await wait_for(analog, lambda: state_of_output(analog) == SEARCH, 100)
+    assert searching is not None
+    await analog.cycles(60)
+    assert state_of(await apb.read(STATUS)) == SEARCH
+    misses = []
+    for divide in (12, 8):
+        assert await apb.write(DIVIDE, divide) == 0
+        written = analog.cycle
+        kicked = await wait_for(analog, lambda: analog.outputs["kick"], 4)
+        assert kicked is not None, f"no kick within 4 cycles of writing N = {divide}"
+        assert not analog.outputs["lock"]
+        misses += await lock_after(analog, apb, written, divide, f"tt_n{divide}_written")
+    assert not await apb.read(STATUS) & LOSS, "an N write set the loss-of-lock bit"
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def test_reset_with_unknown_inputs(dut):
+    """Case 8: every input X before and during reset, then no output X or Z after it."""
+    record("unknown_outputs", -1)
+    inputs = {"clk_ref": 1, "rst_n": 1, "fdiv": 1, "phase_error": 1, "psel": 1, "penable": 1,
+              "pwrite": 1, "paddr": 8, "pwdata": 32}
+    for name, width in inputs.items():
+        getattr(dut, name).value = Logic("X") if width == 1 else LogicArray("X" * width)
+    await Timer(40, unit="ns")
+    dut.rst_n.value = 0
+    await Timer(40, unit="ns")
+
+    analog = Analog(dut, TYPICAL)
+    analog.unknown_inputs = True
+    analog.start()
+    await analog.cycles(4)
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
+        getattr(dut, name).value = 0
+    analog.unknown_inputs = False
+    await analog.cycles(1)
+    dut.rst_n.value = 1
+
+    release = analog.cycle
+    unknown = set()
+    changes = {}
+    last = {}
+    for _ in range(500):
+        await RisingEdge(dut.clk_ref)
+        for name in OUTPUTS:
+            value = str(getattr(dut, name).value)
+            unknown |= {f"{name}[{len(value) - 1 - i}]" for i, bit in enumerate(value) if bit not in "01"}
+            if name in ("kick", "hold", "lock") and value != last.get(name, value):
+                changes.setdefault(name, []).append(analog.cycle - release)
+            last[name] = value
+    record("unknown_outputs", len(unknown))
+    assert not unknown, f"unknown after reset: {sorted(unknown)}"
+
+    # kick 8, settle 16, four counts of 8 + 32 with one cycle to hand over, trim 1
+    dut._log.info("after reset release: kick at %s, hold at %s, lock at %s", changes.get("kick"),
+                  changes.get("hold"), changes.get("lock"))
+    kick_on, kick_off = changes["kick"]
+    assert kick_off - kick_on == 8
+    assert changes["hold"] == [kick_off + 16 + 4 * 40 + 1 + 1]
+    assert changes["lock"][0] - changes["hold"][0] >= 32
+
+
+@cocotb.test()
+async def test_registers(dut):
+    """Case 9: reset values, read and write, W1C of the sticky bits, illegal N refused."""
+    analog, apb, start = await bring_up(dut, TYPICAL)
+    await registers_ready(analog)
+
+    # reset values
+    assert await apb.read(CTRL) == ENABLE
+    assert await apb.read(DIVIDE) == 16 | (7 << 8)
+    for divide in range(8, 17, 2):
+        for band in range(8):
+            assert await apb.read(table_address(divide, band)) == trim_code(divide, band)
+    assert await apb.read(CTRL + 1) == 0, "unaligned read"
+
+    # manual band and trim
+    await apb.write(CTRL, ENABLE | MANUAL_BAND | MANUAL_TRIM | (5 << 4) | (21 << 8))
+    assert await apb.read(CTRL) == ENABLE | MANUAL_BAND | MANUAL_TRIM | (5 << 4) | (21 << 8)
+    await analog.cycles(2)
+    assert analog.outputs["band"] == 5 and analog.outputs["trim"] == 21
+    await apb.write(CTRL, ENABLE)
+
+    # trim table entry
+    await apb.write(table_address(12, 3), 0x3F)
+    assert await apb.read(table_address(12, 3)) == 0x1F
+    await apb.write(table_address(12, 3), trim_code(12, 3))
+
+    # illegal N
+    locked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert locked is not None
+    for value in (9, 7, 18, 6, 0, 15, 16 | (1 << 8), 0xFFFFFFF0):
+        assert await apb.write(DIVIDE, value) == 1, f"N = {value:#x} accepted"
+        assert await apb.read(DIVIDE) == 16 | (7 << 8)
+    status = await apb.read(STATUS)
+    assert status & DIVIDE_ERROR and status & LOCK and state_of(status) == LOCKED
+    assert not analog.outputs["kick"] and dut.irq.value == 1
+
+    # same N again does not restart
+    assert await apb.write(DIVIDE, 16) == 0
+    await analog.cycles(4)
+    assert state_of(await apb.read(STATUS)) == LOCKED
+
+    # W1C
+    await apb.write(STATUS, LOSS)
+    assert await apb.read(STATUS) & (LOSS | DIVIDE_ERROR) == DIVIDE_ERROR
+    await apb.write(STATUS, DIVIDE_ERROR)
+    assert not await apb.read(STATUS) & DIVIDE_ERROR
+    await analog.cycles(1)
+    assert dut.irq.value == 0
+
+    # enable
+    await apb.write(CTRL, 0)
+    await analog.cycles(2)
+    assert state_of(await apb.read(STATUS)) == 0 and analog.outputs["hold"] and not analog.outputs["lock"]
+    await apb.write(CTRL, ENABLE)
+    assert await wait_for(analog, lambda: analog.outputs["kick"], 4) is not None
