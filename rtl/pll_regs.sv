@@ -81,7 +81,7 @@ module pll_regs (
     assign pready  = 1'b1;
     assign pslverr = divide_write && !divide_legal;
 
-    // N = 8 to 16 even; load = N / 2 - 1
+    // counter load, N / 2 - 1
     assign load = divide[3:1] - 3'd1;
 
     // lookup

@@ -82,14 +82,14 @@ class Analog:
         self.alive = True
         self.pumps = True
         self.pinned = None
+        self.detector = True
         self.unknown_inputs = False
         self.now = 0
         self.cycle = 0
         self.events = []
         self.sequence = 0
-        self.lock_edges = []
+        self.pulse_id = 0
         self.detector_sets = 0
-        self.errors = []
         self.reset_state()
 
     def reset_state(self):
@@ -100,8 +100,9 @@ class Analog:
         self.next_toggle = math.inf
         self.up = self.down = False
         self.pulse_start = 0
-        self.pulse_id = 0
         self.last_edge = "ref"
+        self.lock_edges = []
+        self.errors = []
         self.phase_error = 0
         self.clear_seen = None
         self.outputs = dict(kick=0, hold=1, pfd_rst=1, band=0, trim=0, load=7, lock=0)
@@ -157,6 +158,7 @@ class Analog:
         self.read_outputs()
         self.dut.clk_ref.value = 1
         self.cycle += 1
+        self.push(self.now + 200, "clear_check")
         self.push(self.now + REFERENCE_PS // 2, "ref_fall")
         self.push(self.now + REFERENCE_PS, "ref_rise")
         if self.outputs["pfd_rst"]:
@@ -243,7 +245,7 @@ class Analog:
         return (self.up or self.down) and self.now - self.pulse_start >= DETECTOR_PS
 
     def pulse_check(self, pulse):
-        if pulse == self.pulse_id and (self.up or self.down):
+        if self.detector and pulse == self.pulse_id and (self.up or self.down):
             self.phase_error = 1
             self.detector_sets += 1
             self.drive_inputs()

@@ -5,13 +5,18 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
 from analog import FAST, SLOW, TYPICAL, Analog, Ring, known, nearest_bands
-from bench import (ACQUIRE, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, KICK,
-                   LOCK, LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, SEARCH,
+from bench import (ACQUIRE, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, LOCK,
+                   LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, SEARCH,
                    STATUS, bring_up, record, registers_ready, reset_pulse, state_of, table_address, wait_for)
 from model.trim_table import CEFF_RELATIVE, trim_code
 
 LOCK_LIMIT = 1000
 STAY_LOCKED = 100
+
+
+def sequencer_state(analog):
+    value = analog.dut.sequencer.state.value
+    return int(value) if known(value) else -1
 
 
 async def lock_after(analog, apb, start, divide, label):
@@ -23,7 +28,7 @@ async def lock_after(analog, apb, start, divide, label):
     kicked = await wait_for(analog, lambda: analog.outputs["kick"], 8)
     if kicked is None:
         return [f"{label}: no kick within 8 cycles"]
-    done = await wait_for(analog, lambda: analog.outputs["lock"] or state_of_output(analog) == FAILED,
+    done = await wait_for(analog, lambda: analog.outputs["lock"] or sequencer_state(analog) == FAILED,
                           LOCK_LIMIT)
     calibration = await apb.read(CAL)
     band, trim, count = calibration & 7, (calibration >> 8) & 31, (calibration >> 16) & 255
@@ -59,10 +64,6 @@ async def lock_after(analog, apb, start, divide, label):
     return misses
 
 
-def state_of_output(analog):
-    return int(analog.dut.sequencer.state.value) if known(analog.dut.sequencer.state.value) else -1
-
-
 async def every_divide(dut, ring):
     analog, apb, start = await bring_up(dut, ring)
     misses = []
@@ -76,19 +77,19 @@ async def every_divide(dut, ring):
 
 @cocotb.test()
 async def test_slow_corner_locks(dut):
-    """Case 1: the slow ring locks at every N with the nearest band and its table trim."""
+    """The slow ring locks at every N with the nearest band and its table trim."""
     await every_divide(dut, SLOW)
 
 
 @cocotb.test()
 async def test_fast_corner_locks(dut):
-    """Case 2: the fast ring locks at every N with the nearest band and its table trim."""
+    """The fast ring locks at every N with the nearest band and its table trim."""
     await every_divide(dut, FAST)
 
 
 @cocotb.test()
 async def test_search_keeps_nearer_band(dut):
-    """Case 3: with the target 1 % either side of a band's middle, that band is kept."""
+    """With the target 1 % either side of a band's middle, that band is kept."""
     target = 16 * 50e6
     analog, apb, start = await bring_up(dut, TYPICAL)
     misses = []
@@ -128,7 +129,7 @@ async def calibration_fails(dut, analog, apb, ring, alive, expected_band, expect
 
 @cocotb.test()
 async def test_fastest_band_too_slow(dut):
-    """Case 4: band 0 20 % slow (and band 7 20 % fast) fails calibration and never locks."""
+    """Band 0 20 % slow (and band 7 20 % fast) fails calibration and never locks."""
     record("calibration_failure_flagged", 0)
     target = 16 * 50e6
     analog, apb, _ = await bring_up(dut, TYPICAL)
@@ -140,7 +141,7 @@ async def test_fastest_band_too_slow(dut):
 
 @cocotb.test()
 async def test_dead_ring(dut):
-    """Case 5: a ring that never starts counts zero and fails calibration."""
+    """A ring that never starts counts zero and fails calibration."""
     analog, apb, _ = await bring_up(dut, TYPICAL)
     await calibration_fails(dut, analog, apb, TYPICAL, False, 0, expected_count=0)
 
@@ -163,7 +164,7 @@ async def held_off(dut, analog, apb, offset=None, pumps=True):
 
 @cocotb.test()
 async def test_held_off_never_locks(dut):
-    """Case 6: the ring pinned 1 % slow or 4 % fast, or the pumps off: no lock."""
+    """The ring pinned 1 % slow or 4 % fast, or the pumps off: no lock."""
     analog, apb, _ = await bring_up(dut, TYPICAL)
     await held_off(dut, analog, apb, -0.01)
     await held_off(dut, analog, apb, +0.04)
@@ -172,7 +173,7 @@ async def test_held_off_never_locks(dut):
 
 @cocotb.test()
 async def test_loss_of_lock(dut):
-    """Case 6: after lock, a ring pinned 4 % off drops lock and sets the sticky bit."""
+    """After lock, a ring pinned off drops lock and sets the sticky bit, by phase or by count."""
     analog, apb, start = await bring_up(dut, TYPICAL)
     locked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
     assert locked is not None
@@ -208,12 +209,19 @@ async def test_loss_of_lock(dut):
     assert relocked is not None, "no lock after recalibration"
     assert await apb.read(STATUS) & LOSS
 
+    # counts alone, with the detector cell stuck clear: 18 edges a window
+    await analog.cycles(50)
+    analog.detector = False
+    analog.pin(+0.13)
+    lost = await wait_for(analog, lambda: not analog.outputs["lock"], 40)
+    assert lost is not None, "lock held with the ring 13 % fast and no phase error"
+
 
 @cocotb.test()
 async def test_divide_write_restarts(dut):
-    """Case 7: N written during the search and after lock restarts the whole sequence."""
+    """N written during the search and after lock restarts the whole sequence."""
     analog, apb, start = await bring_up(dut, TYPICAL)
-    searching = await wait_for(analog, lambda: state_of_output(analog) == SEARCH, 100)
+    searching = await wait_for(analog, lambda: sequencer_state(analog) == SEARCH, 100)
     assert searching is not None
     await analog.cycles(60)
     assert state_of(await apb.read(STATUS)) == SEARCH
@@ -231,7 +239,7 @@ async def test_divide_write_restarts(dut):
 
 @cocotb.test()
 async def test_reset_with_unknown_inputs(dut):
-    """Case 8: every input X before and during reset, then no output X or Z after it."""
+    """Every input X before and during reset, then no output X or Z after it."""
     record("unknown_outputs", -1)
     inputs = {"clk_ref": 1, "rst_n": 1, "fdiv": 1, "phase_error": 1, "psel": 1, "penable": 1,
               "pwrite": 1, "paddr": 8, "pwdata": 32}
@@ -277,7 +285,7 @@ async def test_reset_with_unknown_inputs(dut):
 
 @cocotb.test()
 async def test_registers(dut):
-    """Case 9: reset values, read and write, W1C of the sticky bits, illegal N refused."""
+    """Reset values, read and write, W1C of the sticky bits, illegal N refused."""
     analog, apb, start = await bring_up(dut, TYPICAL)
     await registers_ready(analog)
 
