@@ -13,6 +13,7 @@ from model.trim_table import CEFF_RELATIVE, CODE_N16_BAND1
 REFERENCE_PS = 20_000
 REFERENCE_HZ = 50e6
 DETECTOR_PS = 1_000
+CLEAR_DELAY_PS = 200
 
 # sampled loop at the reference setting: proportional advance and integral gain per cycle
 PROPORTIONAL = 0.33
@@ -36,9 +37,6 @@ class Ring:
     def count(self, band, divide, cycles=32):
         """fdiv edges in `cycles` reference cycles with vctrl held mid-window."""
         return cycles * self.middle(band) / (divide * REFERENCE_HZ)
-
-    def scaled(self, name, factor):
-        return Ring(name, self.band1_hz * factor, self.span)
 
 
 # Band 1 runs at 890 MHz mid-window at tt in the loop bench's preset runs, and the other bands
@@ -100,7 +98,7 @@ class Analog:
         self.next_toggle = math.inf
         self.up = self.down = False
         self.pulse_start = 0
-        self.last_edge = "ref"
+        self.first_edge = "ref"
         self.lock_edges = []
         self.errors = []
         self.phase_error = 0
@@ -158,7 +156,7 @@ class Analog:
         self.read_outputs()
         self.dut.clk_ref.value = 1
         self.cycle += 1
-        self.push(self.now + 200, "clear_check")
+        self.push(self.now + CLEAR_DELAY_PS, "clear_check")
         self.push(self.now + REFERENCE_PS // 2, "ref_fall")
         self.push(self.now + REFERENCE_PS, "ref_rise")
         if self.outputs["pfd_rst"]:
@@ -169,7 +167,7 @@ class Analog:
 
     def ref_fall(self, _):
         self.dut.clk_ref.value = 0
-        self.push(self.now + 200, "clear_check")
+        self.push(self.now + CLEAR_DELAY_PS, "clear_check")
 
     def read_outputs(self):
         for name in self.outputs:
@@ -216,13 +214,13 @@ class Analog:
     def edge_arrived(self):
         if self.up and self.down:
             width = self.now - self.pulse_start
-            error = width if self.last_edge == "ref" else -width
+            error = width if self.first_edge == "ref" else -width
             self.up = self.down = False
             self.pulse_id += 1
             self.errors.append(error)
             self.correct(error)
         else:
-            self.last_edge = "ref" if self.up else "fdiv"
+            self.first_edge = "ref" if self.up else "fdiv"
             self.pulse_start = self.now
             self.pulse_id += 1
             self.push(self.now + DETECTOR_PS, "pulse_check", self.pulse_id)
