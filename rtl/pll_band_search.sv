@@ -6,7 +6,9 @@
 module pll_band_search #(
     parameter int SETTLE_CYCLES = 8,
     parameter int COUNT_CYCLES  = 32,
-    parameter int TOLERANCE     = 4
+    // Five counts (15.6 %) because 800 MHz sits 15.6 % above band 1's middle at ss, inside the
+    // band's reach of 26 % over the window.
+    parameter int TOLERANCE     = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,

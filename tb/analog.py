@@ -25,11 +25,16 @@ class Ring:
     """Ring frequency against band and the normalised control u (-1 to 1 across the window)."""
 
     name: str
-    band1_hz: float
+    middles: tuple
     span: float
 
+    @classmethod
+    def scaled(cls, name, band1_hz, span):
+        """A ring whose bands follow the trim table's capacitance ratios from band 1."""
+        return cls(name, tuple(band1_hz / ratio for ratio in CEFF_RELATIVE), span)
+
     def middle(self, band):
-        return self.band1_hz / CEFF_RELATIVE[band]
+        return self.middles[band]
 
     def frequency(self, band, control):
         return self.middle(band) * (1 + self.span * control)
@@ -39,13 +44,12 @@ class Ring:
         return cycles * self.middle(band) / (divide * REFERENCE_HZ)
 
 
-# Band 1 runs at 890 MHz mid-window at tt in the loop bench's preset runs, and the other bands
-# follow the trim table's capacitance ratios. ss and ff scale it by the ring bench's
-# band_high_mhz (1336 and 2440 against 1782 MHz). The spans give the ring bench's least band
-# overlap at each corner (26.7, 16.6 and 33.4 %).
-TYPICAL = Ring("tt", 890e6, 0.31)
-SLOW = Ring("ss", 890e6 * 1336 / 1782, 0.28)
-FAST = Ring("ff", 890e6 * 2440 / 1782, 0.34)
+# Mid-window band frequencies from the ring bench at each corner (signoff sim, schematic with wire
+# loads, first-cut output buffer). The span is the least reach of any band over the window about
+# its middle, so the stand-in never reaches further than the ring.
+TYPICAL = Ring("tt", (1362.7e6, 900.7e6, 659.9e6, 523.0e6, 430.3e6, 367.1e6, 318.7e6, 282.5e6), 0.305)
+SLOW = Ring("ss", (1059.4e6, 691.9e6, 501.4e6, 394.8e6, 323.1e6, 274.8e6, 237.9e6, 210.5e6), 0.261)
+FAST = Ring("ff", (1848.6e6, 1247.8e6, 926.6e6, 740.1e6, 612.3e6, 524.4e6, 456.7e6, 405.9e6), 0.320)
 
 
 def nearest_bands(ring, divide):

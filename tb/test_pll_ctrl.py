@@ -95,7 +95,7 @@ async def test_search_keeps_nearer_band(dut):
     misses = []
     for band in range(8):
         for factor in (1.01, 0.99):
-            ring = Ring(f"b{band}x{factor}", target / factor * CEFF_RELATIVE[band], TYPICAL.span)
+            ring = Ring.scaled(f"b{band}x{factor}", target / factor * CEFF_RELATIVE[band], TYPICAL.span)
             analog.ring = ring
             await reset_pulse(dut, analog)
             done = await wait_for(analog, lambda: not analog.outputs["hold"] or dut.irq.value == 1, 400)
@@ -133,8 +133,8 @@ async def test_fastest_band_too_slow(dut):
     record("calibration_failure_flagged", 0)
     target = 16 * 50e6
     analog, apb, _ = await bring_up(dut, TYPICAL)
-    for ring, band in ((Ring("band0_slow", 0.8 * target * CEFF_RELATIVE[0], 0.31), 0),
-                       (Ring("band7_fast", 1.25 * target * CEFF_RELATIVE[7], 0.31), 7)):
+    for ring, band in ((Ring.scaled("band0_slow", 0.8 * target * CEFF_RELATIVE[0], 0.31), 0),
+                       (Ring.scaled("band7_fast", 1.25 * target * CEFF_RELATIVE[7], 0.31), 7)):
         await calibration_fails(dut, analog, apb, ring, True, band)
     record("calibration_failure_flagged", 1)
 

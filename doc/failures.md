@@ -59,3 +59,11 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | With p = 0.8 the loop ran away once the phase error crossed zero: every DN pulse made the ring faster, and the error grew to a full cycle in 0.8 us | The ring is not monotonic in vbp. With vbn held, raising vbp by 0.05 V slows it by 1.5 %, but raising it by 0.2 V turns the loads' bias devices off and speeds it by 16 % (30 % at 0.3 V). A DN pulse at p = 0.8 lifts vbp by about 0.25 V, so the proportional path reverses its sign for DN | The DN half of the proportional pump runs at p = 0.2, so a DN pulse lifts vbp by under 0.05 V, and UP stays at p = 1 |
 | With UP at p = 1 and DN at p = 0.2 the loop still had not settled after 1.2 us at tt (446 ps mean error over the last 25 cycles, 1242 ppm off), and the output buffer gained or lost a ring edge in four of the first ten fdiv periods | DN pulses now correct in the right direction but weakly, so the loop rings on the DN side. The ac-coupled buffer follows a falling swing but not a 0.2 V common-mode step with 0.4 V of swing, which a long UP pulse makes. The free run and the loop run had also started the ring differently, so the first error was 3.7 ns instead of 2 ns | Left open, with lock_typical on the pending list. The ring's load must keep its bias device on over the proportional pump's whole range (or the proportional current must go where the ring is monotonic), and the buffer needs a converter that rejects common mode. The loop bench now holds one ring node for the operating point, so both runs start alike |
 | The loop bench stopped at ss in its band scan ("only 3 periods: the ring is not running") | Its mid-window ring runs were sized for 400 MHz, and band 7 runs at 210 MHz at ss | The scan sizes each run from the slowest its band can run, as the ring bench does |
+
+## Logic
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Logic bench, slow ring at N = 16: calibration failed although band 1 can reach 800 MHz | The top band step is 1.53x at ss (band 0 runs 1059 MHz and band 1 692 MHz at mid-window in the ring bench), so the search's count for band 1 reads 27 to 28 against 32. That is 4.3 counts, which the first search's tolerance of 4 counts (12.5 %) refused | Tolerance of 5 counts (15.6 %). Band 1 reaches 26 % above its middle over the window at ss, so every band the search keeps can still reach the target. The bench's rings now use the ring bench's measured mid-window frequencies per band at tt, ss and ff instead of a scaled typical ring |
+| Icarus refused an enum assigned from a conditional expression | Icarus needs an explicit cast there | Written as if/else |
+| First register reads in the bench returned 0 | The access came inside the two-cycle reset synchronizer | The bench waits three cycles after reset release before its first access |
