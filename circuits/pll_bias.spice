@@ -14,7 +14,7 @@ xdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 xload2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplifier
-xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter of a tail, loop above 30 MHz with twelve tails on vbn
+xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter of a tail: loop above 30 MHz with the whole vbn load
 xinp mirror prop common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ lvt: vctrl drops to 0.6 V at ss
 xinn vbn vctrl common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain, offset under 10 mV
@@ -25,7 +25,10 @@ xout vbn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8
 xkick vdd kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, lifts vbn to about 1.1 V
 
 * hold level, tap at 17/36 of VDD (VDD - sw_mid at 1.8 V)
-xdiv0 vdd div1 vss sky130_fd_pr__res_high_po_1p41 l=1  $ 0.5 kOhm units, 100 ns with C1
+* The string is cut at its top while hold is low, so it draws no current and its tap sits at vss. The
+* gate's NMOS then sees no gate drive and leaks, its PMOS is held off by a reverse gate bias.
+xdiv_cut div0 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 Ohm, 1 % of the string
+xdiv0 div0 div1 vss sky130_fd_pr__res_high_po_1p41 l=1  $ 0.5 kOhm units, 100 ns with C1
 xdiv1 div1 div2 vss sky130_fd_pr__res_high_po_1p41 l=1
 xdiv2 div2 div3 vss sky130_fd_pr__res_high_po_1p41 l=1
 xdiv3 div3 div4 vss sky130_fd_pr__res_high_po_1p41 l=1
