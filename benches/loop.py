@@ -19,6 +19,8 @@ TARGET = DIVIDE * REFERENCE
 STEP = 2e-9
 RUN = 1.2e-6
 SETTLE = 60e-9
+FREE_RUNS = 3
+FREE_RUN_TOLERANCE = 1e-3
 
 
 def ring_frequency(corner, band, swing):
@@ -49,7 +51,8 @@ def preset(corner, window):
             frequencies.append(ring_frequency(corner, band, swing))
             if abs(frequencies[-1] / TARGET - 1) < 2e-3:
                 break
-        return band, swings[-1], frequencies[-1]
+        slope = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
+        return band, swings[-1], frequencies[-1], slope
     raise sim.SimulationError(f"no band reaches {TARGET / 1e6:.0f} MHz inside the control window at {corner.name}")
 
 
@@ -94,16 +97,30 @@ def read_waveforms(path):
 def main():
     corner = sim.corner()
     window = stimulus.window()
-    band, swing, frequency = preset(corner, window)
+    band, swing, frequency, slope = preset(corner, window)
     trim = trim_code(DIVIDE, band)
     print(f"preset_band = {band}")
-    print(f"preset_swing_v = {swing:.4f}")
     print(f"preset_mhz = {frequency / 1e6:.2f}")
     print(f"trim_code = {trim}")
 
-    # feedback edges with the PFD held in reset, to place the reference 2 ns ahead of one
-    sim.run(loop_deck(corner, band, swing, trim, 1.0, 1.0, SETTLE + 30e-9), corner.folder, "free_run")
-    free = read_waveforms(corner.folder / "loop.txt")
+    # Free runs of the whole deck with the PFD held in reset. The pumps' switches and the loop's
+    # own loads move the ring by up to 1 % from the ring bench's deck, so vctrl is trimmed here
+    # until the free run is within 0.1 % of the target, and the last run's divider edges place the
+    # reference 2 ns ahead of one of them.
+    low, _, high = window
+    for attempt in range(FREE_RUNS):
+        sim.run(loop_deck(corner, band, swing, trim, 1.0, 1.0, SETTLE + 30e-9), corner.folder, f"free_run{attempt}")
+        free = read_waveforms(corner.folder / "loop.txt")
+        output = measure.crossings(free["time"], free["clk_out"], corner.vdd / 2)
+        output = output[output > SETTLE - 20e-9]
+        if output.size < 10:
+            raise sim.SimulationError("clk_out gave fewer than ten edges in the free run")
+        free_frequency = (output.size - 1) / (output[-1] - output[0])
+        if abs(free_frequency / TARGET - 1) < FREE_RUN_TOLERANCE or attempt == FREE_RUNS - 1:
+            break
+        swing = float(np.clip(swing + (TARGET - free_frequency) / slope, low, high))
+    print(f"preset_swing_v = {swing:.4f}")
+    print(f"free_run_mhz = {free_frequency / 1e6:.2f}")
     edges = measure.crossings(free["time"], free["fdiv"], corner.vdd / 2)
     edges = edges[edges > SETTLE - 20e-9]
     if edges.size == 0:
