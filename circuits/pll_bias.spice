@@ -14,11 +14,13 @@ xdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 xload2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplifier
-xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter of a tail: loop above 30 MHz with the whole vbn load
-xinp mirror prop common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ lvt: vctrl drops to 0.6 V at ss
-xinn vbn vctrl common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long for gain, offset under 10 mV
-xout vbn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its tail sets how fast a proportional pulse reaches the ring. A quarter tail slewed vbn for 3 ns after a
+* 2 ns pulse, and prop swung 0.2 V either way, where the replica's diode bends and DN lost a quarter of its charge.
+xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ half a tail: UP and DN within 2 % per fC at tt
+xinp mirror prop common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt and wide: vctrl drops to 0.6 V at ss
+xinn vbn vctrl common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ long for gain, pole above 500 MHz
+xout vbn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * start-up
 * With vbn at 0 the amplifier's tail is off too, so the cell stays dead until kick lifts vbn.
@@ -27,7 +29,7 @@ xkick vdd kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * hold level, tap at 17/36 of VDD (VDD - sw_mid at 1.8 V)
 * The string is cut at its top while hold is low, so it draws no current and its tap sits at vss. The
 * gate's NMOS then sees no gate drive and leaks, its PMOS is held off by a reverse gate bias.
-xdiv_cut div0 holdb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 150 Ohm, 1 % of the string
+xdiv_cut div0 holdb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ hvt: leaks under 1 nA hot; about 200 Ohm, 1 % of the string
 xdiv0 div0 div1 vss sky130_fd_pr__res_high_po_1p41 l=1  $ 0.5 kOhm units, 100 ns with C1
 xdiv1 div1 div2 vss sky130_fd_pr__res_high_po_1p41 l=1
 xdiv2 div2 div3 vss sky130_fd_pr__res_high_po_1p41 l=1

@@ -4,7 +4,7 @@
 * UP source
 * A copy of the replica's load, gate on vctrl and drain near vctrl, so it carries p times the load's
 * current however long UP lasts. A source mirrored from vbn would feed back on itself.
-xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2p x one 4/0.35 load device, p = 0.5
+xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ 2p x one 4/0.35 load device, p = 0.55, 0.52 with the switch's drop
 
 * UP steering
 * Transmission gates: the NMOS carries the window's slow end (vctrl near 0.6 V at ss), the PMOS its fast end.
@@ -15,7 +15,7 @@ xup_off_n dummy upb up_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58
 xup_off_p dummy up up_source up_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DN sink, an NMOS mirror of one more load copy
-xdn_copy dn_reference vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the UP source
+xdn_copy dn_reference vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 ad=1.276 as=1.276 pd=9.38 ps=9.38  $ same as the UP source
 xdn_diode dn_reference dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ wide: diode near 0.75 V keeps the copy's drain near vctrl
 xdn_sink dn_sink dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ long for output resistance
 
