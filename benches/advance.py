@@ -19,28 +19,41 @@ TARGET = 800e6
 DIVIDE = 16
 WIDTHS = (0.5e-9, 1e-9, 2e-9, 5e-9, 15e-9)
 REPORT_WIDTH = 2e-9
-START = 20e-9
-SETTLE = 10e-9
-FIT = 10e-9
+START = 12e-9
+SETTLE = 8e-9
+FIT = 8e-9
+FIT_PERIODS = 5
 GUARD = 0.5e-9
-HELD = 30e-9
-HELD_SETTLE = 10e-9
+HELD = 20e-9
+HELD_SETTLE = 8e-9
+
+# Fit windows hold five periods of the slowest the ring runs in them: the window's slow end (0.65 of
+# mid-window) after a pulse, and about half of that with DN held.
+SLOW_END = 0.65
+SLOW_HELD = 0.35
 LANDED_AFTER = 5e-9
 SOURCE_EDGE = 100e-12
-POINTS = 40
+POINTS = 25
 SIGNS = ("up", "dn")
 NAMES = ("lo", "mid", "hi")
 CLOCK = "sky130_fd_sc_hd__clkbuf_4"
 
 
-def schedule():
+def timing(frequency):
+    """Fit window and held length for a ring that runs at frequency mid-window."""
+    fit = max(FIT, FIT_PERIODS / (SLOW_END * frequency))
+    held = max(HELD, HELD_SETTLE + FIT_PERIODS / (SLOW_HELD * frequency))
+    return fit, held
+
+
+def schedule(fit, held):
     """Pulse starts, the held pulse's start and the end of the run."""
     starts = []
-    time = START + FIT + GUARD
+    time = START + fit + GUARD
     for width in WIDTHS:
         starts.append(time)
-        time += width + SETTLE + FIT + GUARD
-    return np.array(starts), time, time + HELD + 2e-9
+        time += width + SETTLE + fit + GUARD
+    return np.array(starts), time, time + held + 2e-9
 
 
 def clock(name, vdd, rises, falls):
@@ -123,10 +136,11 @@ def centroid(time, current, start, stop):
 
 def sweep(corner, name, band, swing, trim, sign, floor):
     """Advance, charges and profile for each width, then the held pulse, in one transient."""
-    starts, held, stop = schedule()
+    fit, length = timing(floor)
+    starts, held, stop = schedule(fit, length)
     ends = starts + np.array(WIDTHS)
     leading = list(starts) + [held]
-    trailing = list(ends) + [held + HELD]
+    trailing = list(ends) + [held + length]
     edges, time, prop, integral = simulate(corner, f"advance_{name}", band, swing, trim, sign, leading, trailing,
                                            stop, floor)
     direction = 1 if sign == "up" else -1
@@ -134,7 +148,7 @@ def sweep(corner, name, band, swing, trim, sign, floor):
     profiles = []
     before = (START, starts[0] - GUARD)
     for index, (start, end) in enumerate(zip(starts, ends)):
-        after = (end + SETTLE, end + SETTLE + FIT)
+        after = (end + SETTLE, end + SETTLE + fit)
         window = (start - GUARD, end + SETTLE)
         prop_charge = measure.charge(time, prop, *window)
         integral_charge = measure.charge(time, integral, *window)
@@ -151,9 +165,9 @@ def sweep(corner, name, band, swing, trim, sign, floor):
 
     # held
     settled = measure.frequency(edges, *before)
-    holding = measure.frequency(edges, held + HELD_SETTLE, held + HELD)
-    held_charge = measure.charge(time, prop, held, held + HELD)
-    return rows, profiles, dict(before=settled, held=holding, current=held_charge / HELD)
+    holding = measure.frequency(edges, held + HELD_SETTLE, held + length)
+    held_charge = measure.charge(time, prop, held, held + length)
+    return rows, profiles, dict(before=settled, held=holding, current=held_charge / length, length=length)
 
 
 def preset_band(corner, middle):
@@ -199,7 +213,7 @@ def main():
             for width, since, profile in profiles:
                 shape += [f"{swing:.4f},{sign},{width * 1e9:.2f},{t * 1e9:.4f},{a * 1e12:.2f}"
                           for t, a in zip(since, profile)]
-            curve.append(f"{swing:.4f},{sign},held,{held['current'] * HELD * 1e15:.3f},,,,")
+            curve.append(f"{swing:.4f},{sign},held,{held['current'] * held['length'] * 1e15:.3f},,,,")
     (corner.folder / "advance_curve.csv").write_text("\n".join(curve) + "\n")
     (corner.folder / "advance_profile.csv").write_text("\n".join(shape) + "\n")
 

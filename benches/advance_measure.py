@@ -110,3 +110,27 @@ def worst_ratio(up, down):
         raise MeasureError("an advance per fC is not positive: that side corrects the wrong way")
     ratios = up / down
     return float(ratios[np.argmax(np.abs(np.log(ratios)))])
+
+
+def margins(frequency, magnitude_db, phase_deg):
+    """DC gain (dB), unity-gain frequency (Hz) and phase margin (degrees) of a loop gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude_db = np.asarray(magnitude_db, dtype=float)
+    phase_deg = np.asarray(phase_deg, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 3 or not (frequency.shape == magnitude_db.shape == phase_deg.shape):
+        raise MeasureError("the loop-gain table is garbled")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(magnitude_db)) and np.all(np.isfinite(phase_deg))):
+        raise MeasureError("the loop-gain table holds a non-finite value")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("the loop-gain frequencies must be positive and rising")
+    if magnitude_db[0] <= 0:
+        raise MeasureError(f"the loop gain is {magnitude_db[0]:.1f} dB at {frequency[0]:.3g} Hz: no loop")
+    index = np.nonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))[0]
+    if index.size == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    i = index[0]
+    fraction = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
+    unity = frequency[i] * (frequency[i + 1] / frequency[i]) ** fraction
+    phase = phase_deg[i] + fraction * (phase_deg[i + 1] - phase_deg[i])
+    margin = (180 + phase + 180) % 360 - 180
+    return float(magnitude_db[0]), float(unity), float(margin)

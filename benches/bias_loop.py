@@ -9,23 +9,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import advance_measure as measure  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 
-# The loop is broken at the gate of the amplifier's prop-side input: DC closes through the inductor,
-# the test signal enters through the capacitor, and T = -v(prop) / v(ampin).
+# The loop is broken at the gates of the amplifier's prop-side inputs (both pairs): DC closes through
+# the inductor, the test signal enters through the capacitor, and T = -v(prop) / v(ampin).
 OPENED = "bias_open"
-INPUT = re.compile(r"^(xinp\s+\S+\s+)prop(\s)", re.M)
+INPUT = re.compile(r"^(xp?inp\s+\S+\s+)prop(\s)", re.M)
 TRIM_ALL = 31
 
 
 def opened_bias():
-    """pll_bias with its prop-side amplifier input on a port of its own."""
+    """pll_bias with its prop-side amplifier inputs on a port of their own."""
     text = (sim.CIRCUITS / "pll_bias.spice").read_text()
     text, count = INPUT.subn(r"\1ampin\2", text)
     header = ".subckt pll_bias vctrl kick hold prop vbn vbp vdd vss"
-    if count != 1 or header not in text:
-        raise sim.SimulationError("pll_bias has no single prop-side amplifier input (xinp ... prop) to open")
+    if count == 0 or header not in text:
+        raise sim.SimulationError("pll_bias has no prop-side amplifier input (xinp or xpinp ... prop) to open")
     return text.replace(header, f".subckt {OPENED} vctrl kick hold prop vbn vbp vdd vss ampin")
 
 
@@ -70,26 +71,6 @@ wrdata {name}.txt db(gain) 180/pi*cph(gain)
 """
 
 
-def margins(frequency, magnitude_db, phase_deg):
-    """DC gain (dB), unity-gain frequency (Hz) and phase margin (degrees) of a loop gain."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude_db = np.asarray(magnitude_db, dtype=float)
-    phase_deg = np.asarray(phase_deg, dtype=float)
-    if frequency.size < 3 or not (frequency.shape == magnitude_db.shape == phase_deg.shape):
-        raise sim.SimulationError("the loop-gain table is garbled")
-    if magnitude_db[0] <= 0:
-        raise sim.SimulationError(f"the loop gain is {magnitude_db[0]:.1f} dB at {frequency[0]:.3g} Hz: no loop")
-    index = np.nonzero((magnitude_db[:-1] > 0) & (magnitude_db[1:] <= 0))[0]
-    if index.size == 0:
-        raise sim.SimulationError("the loop gain never falls through 0 dB")
-    i = index[0]
-    fraction = magnitude_db[i] / (magnitude_db[i] - magnitude_db[i + 1])
-    unity = frequency[i] * (frequency[i + 1] / frequency[i]) ** fraction
-    phase = phase_deg[i] + fraction * (phase_deg[i + 1] - phase_deg[i])
-    margin = (180 + phase + 180) % 360 - 180
-    return float(magnitude_db[0]), float(unity), float(margin)
-
-
 def loop_gain(corner, swing):
     name = f"bias_loop_{swing:.4f}"
     log = sim.run(loop_deck(corner, swing, name), corner.folder, name)
@@ -97,7 +78,7 @@ def loop_gain(corner, swing):
     data = np.loadtxt(corner.folder / f"{name}.txt", ndmin=2)
     if data.shape[1] != 4:
         raise sim.SimulationError(f"{name}.txt does not hold magnitude and phase")
-    return margins(data[:, 0], data[:, 1], data[:, 3]) + (error,)
+    return measure.margins(data[:, 0], data[:, 1], data[:, 3]) + (error,)
 
 
 def cut_device():
@@ -180,6 +161,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except sim.SimulationError as error:
+    except (sim.SimulationError, measure.MeasureError) as error:
         print(f"bias loop check failed: {error}", file=sys.stderr)
         sys.exit(1)

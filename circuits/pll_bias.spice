@@ -13,14 +13,22 @@ xswitch2 vbp vdd tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.1
 xdiode2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* amplifier
-* Its tail sets how fast a proportional pulse reaches the ring. A quarter tail slewed vbn for 3 ns after a
-* 2 ns pulse, and prop swung 0.2 V either way, where the replica's diode bends and DN lost a quarter of its charge.
-xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ half a tail: UP and DN within 2 % per fC at tt
+* amplifier, NMOS pair
+* Two pairs in parallel. At the window's fast end vctrl sits near 0.6 V and the NMOS pair's tail runs out
+* of headroom whenever prop dips, so DN pulses got half the advance of UP ones there. The PMOS pair, whose
+* tail on vbp only has room toward the fast end, carries the sinking there.
+xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter tail: a stronger amplifier lets the ring's own curvature favour DN
 xinp mirror prop common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt and wide: vctrl drops to 0.6 V at ss
 xinn vbn vctrl common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ long for gain, pole above 500 MHz
+xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ long for gain
 xout vbn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* amplifier, PMOS pair
+xptail pcommon vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half a load device: UP and DN within 10 % per fC over the window at tt
+xpinp pmirror prop pcommon vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ long: its drain loads vbn
+xpinn vbn vctrl pcommon vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xpmirror pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout vbn pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
 * With vbn at 0 the amplifier's tail is off too, so the cell stays dead until kick lifts vbn.

@@ -149,3 +149,47 @@ def test_worst_ratio_picks_the_farthest_from_one_in_both_orders():
 def test_worst_ratio_refuses_a_wrong_sign_or_garbled_input(up, down):
     with pytest.raises(measure.MeasureError):
         measure.worst_ratio(up, down)
+
+
+# bias loop margins
+
+def loop(frequency, gain, poles):
+    response = gain / np.prod([1 + 1j * frequency / pole for pole in poles], axis=0)
+    return 20 * np.log10(np.abs(response)), np.degrees(np.unwrap(np.angle(response)))
+
+
+FREQUENCY = np.logspace(4, 10, 1201)
+
+
+def test_margins_of_a_one_pole_loop():
+    magnitude, phase = loop(FREQUENCY, 100.0, [1e6])
+    gain, unity, margin = measure.margins(FREQUENCY, magnitude, phase)
+    assert gain == pytest.approx(40.0, abs=0.01)
+    assert unity == pytest.approx(1e6 * np.sqrt(100.0 ** 2 - 1), rel=0.005)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(100.0 ** 2 - 1))), abs=0.2)
+
+
+def test_margins_of_a_two_pole_loop():
+    magnitude, phase = loop(FREQUENCY, 1000.0, [1e5, 100e6])
+    gain, unity, margin = measure.margins(FREQUENCY, magnitude, phase)
+    # unity gain where f / 1e5 * sqrt(1 + (f / 1e8)^2) = 1000: f = 78.6 MHz
+    assert unity == pytest.approx(78.6e6, rel=0.01)
+    assert margin == pytest.approx(180 - 90 - np.degrees(np.arctan(0.786)), abs=0.5)
+
+
+@pytest.mark.parametrize("change", ["low gain", "no crossing", "nan", "short", "falling"])
+def test_margins_refuse_a_garbled_table(change):
+    magnitude, phase = loop(FREQUENCY, 100.0, [1e6])
+    frequency = FREQUENCY.copy()
+    if change == "low gain":
+        magnitude = magnitude - 50
+    elif change == "no crossing":
+        magnitude = np.full(frequency.size, 20.0)
+    elif change == "nan":
+        phase[10] = np.nan
+    elif change == "short":
+        frequency, magnitude, phase = frequency[:2], magnitude[:2], phase[:2]
+    else:
+        frequency = frequency[::-1]
+    with pytest.raises(measure.MeasureError):
+        measure.margins(frequency, magnitude, phase)
