@@ -27,8 +27,11 @@ def floor(band):
     return FLOOR_BAND0 / (1 + CAPACITANCE_PER_CODE * band)
 
 
-def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp_swing=None):
-    """One transient of the ring, its output buffer and, unless vbn is held, its bias generator."""
+def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp_swing=None, outputs=False):
+    """One transient of the ring, its output buffer and, unless vbn is held, its bias generator.
+
+    outputs adds clk_out and the buffer's supply current to the saved vectors.
+    """
     vdd = corner.vdd
     supply = supply or f"{vdd}"
     if held_vbn is None:
@@ -41,12 +44,15 @@ def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp
         bias = f"vbn vbn 0 {held_vbn:.6f}\nvbp vdd vbp {vbp_swing:.5f}"
         wires = "0 vbn vbp 0"
         saved = "v(op)-v(on) i(vring) v(vbn) v(vbp)"
+    if outputs:
+        saved += " v(clk_out) i(vbuf)"
     return f"""* ring bench: {title}
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
-* supplies, the ring on its own ammeter
+* supplies, the ring and the output buffer on their own ammeters
 vdd vdd 0 {supply}
 vddb vddb vdd 0
 vring vdd vdd_ring 0
+vbuf vdd vdd_buf 0
 
 * static controls
 {stimulus.ties('band', band, 3)}
@@ -58,7 +64,7 @@ vring vdd vdd_ring 0
 
 * ring and output buffer
 xring band0 band1 band2 vbn vbp op on vdd_ring 0 pll_ring
-xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xbuf op on clk_out clk_div vdd_buf 0 pll_outbuf
 xwires 0 0 0 0 0 0 {wires} op on clk_div 0 0 pll_wires
 
 * loads: clk_out pad wiring, a kit buffer in place of the divider's clock input
@@ -77,17 +83,24 @@ wrdata {title}.txt {saved}
 """
 
 
-def run(corner, title, band, swing, frequency, periods, settle_periods=3, points=60, **options):
-    """Run one deck. Returns the frequency, the means of ring current, vbn and the last saved vector
-    after settling, and the differential waveform with the start of its measured part."""
+def run(corner, title, band, swing, frequency, periods, settle_periods=3, points=60, outputs=False, **options):
+    """Run one deck. Returns the frequency, the means of ring current, vbn and the fourth saved vector
+    after settling, and the differential waveform with the start of its measured part. With outputs,
+    the clk_out duty cycle and the buffer's mean supply current follow."""
     start = 1e-9 + settle_periods / frequency
     stop = start + periods / frequency
     step = 1 / (points * frequency)
-    sim.run(deck(corner, title, band, swing, stop, step, **options), corner.folder, title)
-    time, ring, current, vbn, extra = measure.read_columns(corner.folder / f"{title}.txt", 4)
+    sim.run(deck(corner, title, band, swing, stop, step, outputs=outputs, **options), corner.folder, title)
+    columns = measure.read_columns(corner.folder / f"{title}.txt", 6 if outputs else 4)
+    time, ring, current, vbn, extra = columns[:5]
     found = measure.frequency(time, ring, start)
-    return (found, measure.window_mean(time, current, start), measure.window_mean(time, vbn, start),
-            measure.window_mean(time, extra, start), (time, ring, start))
+    result = (found, measure.window_mean(time, current, start), measure.window_mean(time, vbn, start),
+              measure.window_mean(time, extra, start), (time, ring, start))
+    if outputs:
+        clock, buffer_current = columns[5:]
+        result += (measure.duty_cycle(time, clock, corner.vdd / 2, start),
+                   measure.window_mean(time, buffer_current, start))
+    return result
 
 
 def main():
@@ -119,7 +132,7 @@ def main():
         band, swing = measure.setting_for(window, table, target)
         settings[target] = (band, swing)
         label = f"{target / 1e6:.0f}"
-        nominal = nominals[target] = run(corner, f"push{label}_nominal", band, swing, target, 20)
+        nominal = nominals[target] = run(corner, f"push{label}_nominal", band, swing, target, 20, outputs=True)
         for sign, direction in ((1, "up"), (-1, "down")):
             stepped_vdd = vdd * (1 + sign * SUPPLY_STEP)
             stepped = run(corner, f"push{label}_{direction}", band, swing, target, 20,
@@ -129,13 +142,18 @@ def main():
         print(f"band_push_{label} = {band}")
 
     # 10 MHz ripple at 800 MHz
+    # The plates of the off band capacitors start at 0 V and pump up for several hundred ns, which
+    # drifts the frequency by about 0.2 % over this run. An equal run without ripple is subtracted.
     band, swing = settings[800e6]
     amplitude = RIPPLE_PP / 2
     rippled = f"sin({vdd} {amplitude} {RIPPLE_HZ:.6g})"
-    time, ring, start = run(corner, "ripple800", band, swing, 800e6, 1.25 * 800e6 / RIPPLE_HZ,
-                            settle_periods=8, points=50, supply=rippled)[4]
-    cycle_times, cycle_frequencies = measure.cycle_frequencies(time, ring, start)
-    ripple = measure.ripple_pushing_pct_per_pct(cycle_times, cycle_frequencies, RIPPLE_HZ, amplitude / vdd)
+    cycles = {}
+    for name, supply in (("ripple800", rippled), ("ripple800_reference", None)):
+        time, ring, start = run(corner, name, band, swing, 800e6, 1.25 * 800e6 / RIPPLE_HZ,
+                                settle_periods=8, points=50, supply=supply)[4]
+        cycles[name] = measure.cycle_frequencies(time, ring, start)
+    ripple = measure.ripple_pushing_pct_per_pct(*cycles["ripple800"], RIPPLE_HZ, amplitude / vdd,
+                                                reference=cycles["ripple800_reference"])
 
     # oscillator gains near 800 MHz: vctrl with the bias generator closed, vbp with vbn held
     faster = run(corner, "kvctrl_faster", band, swing + GAIN_STEP, 800e6, 16)[0]
@@ -156,6 +174,8 @@ def main():
     print(f"kvctrl_mhz_per_v = {kvctrl / 1e6:.1f}")
     print(f"kvbp_mhz_per_v = {kvbp / 1e6:.1f}")
     print(f"iring_ma_800 = {nominals[800e6][1] * 1e3:.4f}")
+    print(f"duty_cycle_pct_800 = {nominals[800e6][5] * 100:.2f}")
+    print(f"outbuf_power_mw_800 = {nominals[800e6][6] * vdd * 1e3:.4f}")
     print(f"replica_error_max_mv = {replica_error * 1e3:.2f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
     print("pushing per run (%/%): " + ", ".join(f"{value:+.4f}" for value in pushes), file=sys.stderr)

@@ -145,11 +145,13 @@ def worst_magnitude(values):
     return max(abs(value) for value in values)
 
 
-def ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, ripple_relative):
+def ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, ripple_relative, reference=None):
     """Frequency modulation at the ripple tone per relative supply amplitude, in %/%.
 
     A least-squares fit of a constant and a sine and cosine at ripple_hz to the cycle
-    frequencies; at least one whole ripple period must be covered.
+    frequencies; at least one whole ripple period must be covered. reference, the
+    (times, frequencies) of the same run without ripple, is subtracted first, so that a slow
+    settling common to both runs does not leak into the tone.
     """
     times = np.asarray(times, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
@@ -159,10 +161,49 @@ def ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, ripple_relative):
         raise MeasurementError("ripple frequency and amplitude must be positive")
     if times[-1] - times[0] < 1 / ripple_hz:
         raise MeasurementError("the cycles cover less than one ripple period")
+    if reference is not None:
+        reference_times, reference_frequencies = (np.asarray(values, dtype=float) for values in reference)
+        if reference_times.shape != reference_frequencies.shape or reference_times.size < 8:
+            raise MeasurementError("need eight reference cycle frequencies or more")
+        if np.any(np.diff(reference_times) <= 0):
+            raise MeasurementError("reference cycle times must rise")
+        # the two runs' cycles fall a little apart, so one cycle at either end may be left out
+        inside = (times >= reference_times[0]) & (times <= reference_times[-1])
+        if np.count_nonzero(~inside) > 2 or not (inside[1] and inside[-2]):
+            raise MeasurementError("the reference run does not cover the rippled run")
+        times, frequencies = times[inside], frequencies[inside]
+        baseline = np.interp(times, reference_times, reference_frequencies)
+        scale = np.mean(reference_frequencies)
     phase = 2 * np.pi * ripple_hz * times
     basis = np.column_stack([np.ones_like(times), np.sin(phase), np.cos(phase)])
-    (mean, sine, cosine), *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
-    return math.hypot(sine, cosine) / mean / ripple_relative
+    if reference is None:
+        (scale, sine, cosine), *_ = np.linalg.lstsq(basis, frequencies, rcond=None)
+    else:
+        (_, sine, cosine), *_ = np.linalg.lstsq(basis, frequencies - baseline, rcond=None)
+    return math.hypot(sine, cosine) / scale / ripple_relative
+
+
+def duty_cycle(time, value, level, start):
+    """Mean share of each period that value spends above level, from rising edges after start.
+
+    At least three whole periods must follow start.
+    """
+    time, value = _check_waveform(time, value)
+    rises = rising_crossings(time, value - level)
+    falls = rising_crossings(time, level - value)
+    rises = rises[rises >= start]
+    if rises.size < 4:
+        raise MeasurementError(f"only {max(rises.size - 1, 0)} periods after {start:.3g} s to take a duty cycle from")
+    periods = np.diff(rises)
+    if np.any(np.abs(periods / np.median(periods) - 1) > 0.25):
+        raise MeasurementError("the periods differ by more than 25 %: a glitch or a lost edge")
+    shares = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges in the period from {begin:.4g} s")
+        shares.append((inside[0] - begin) / (end - begin))
+    return float(np.mean(shares))
 
 
 def slope(x_low, y_low, x_high, y_high):

@@ -37,6 +37,17 @@ xload4p op vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xdiode4n on on vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload4n on vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* output buffer dummies
+* Stages 1 to 3 carry the gate load that pll_outbuf puts on op and on, so that the four stages
+* match. An NMOS held in inversion matches the converter's two input gates within 0.5 ps of
+* stage delay at tt, ss and ff.
+xdummy1p vss s1p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ two 1 um converter inputs
+xdummy1n vss s1n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy2p vss s2p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy2n vss s2n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy3p vss s3p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 
 * band capacitors on s1p
 xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ sets band 0, 1.07 GHz at ss even with 8 fF more wire

@@ -182,6 +182,72 @@ def test_ripple_pushing_needs_a_whole_period():
         measure.ripple_pushing_pct_per_pct(times, np.full_like(times, 800e6), 10e6, 0.0025)
 
 
+def test_ripple_pushing_removes_a_common_drift():
+    # the same 0.2 % drift in both runs, the tone only in the rippled one
+    times = np.linspace(0, 125e-9, 101)
+    drift = 1 + 0.002 * times / 125e-9
+    rippled = 800e6 * (drift + 0.0003 * np.sin(2 * np.pi * 10e6 * times + 1.1))
+    reference_times = np.linspace(-1e-9, 126e-9, 90)
+    reference = 800e6 * (1 + 0.002 * reference_times / 125e-9)
+    result = measure.ripple_pushing_pct_per_pct(times, rippled, 10e6, 0.0025, reference=(reference_times, reference))
+    assert result == pytest.approx(0.12, rel=0.01)
+    assert measure.ripple_pushing_pct_per_pct(times, rippled, 10e6, 0.0025) > 0.15
+
+
+def test_ripple_pushing_reference_must_cover_the_run():
+    times = np.linspace(0, 125e-9, 101)
+    frequencies = np.full_like(times, 800e6)
+    short = np.linspace(10e-9, 126e-9, 90)
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_pushing_pct_per_pct(times, frequencies, 10e6, 0.0025, reference=(short, np.full_like(short, 8e8)))
+    with pytest.raises(measure.MeasurementError):
+        measure.ripple_pushing_pct_per_pct(times, frequencies, 10e6, 0.0025, reference=(times[:5], frequencies[:5]))
+
+
+def test_ripple_pushing_reference_may_miss_one_cycle_at_each_end():
+    times = np.linspace(0, 125e-9, 101)
+    rippled = 800e6 * (1 + 0.0003 * np.sin(2 * np.pi * 10e6 * times))
+    shifted = times[:-1] + 5e-12
+    result = measure.ripple_pushing_pct_per_pct(times, rippled, 10e6, 0.0025,
+                                                reference=(shifted, np.full_like(shifted, 800e6)))
+    assert result == pytest.approx(0.12, rel=0.02)
+
+
+# duty cycle
+
+def square_wave(frequency, duty, stop, vdd=1.8, ramp=20e-12):
+    time = np.arange(0, stop, STEP)
+    phase = (time * frequency) % 1
+    value = np.where(phase < duty, vdd, 0.0)
+    # finite edges, so that crossings fall between samples
+    kernel = np.ones(int(ramp / STEP)) / int(ramp / STEP)
+    return time, np.convolve(value, kernel, mode="same")
+
+
+def test_duty_cycle_known_answer():
+    time, value = square_wave(800e6, 0.46, 20e-9)
+    assert measure.duty_cycle(time, value, 0.9, 2e-9) == pytest.approx(0.46, abs=0.003)
+    time, value = square_wave(800e6, 0.54, 20e-9)
+    assert measure.duty_cycle(time, value, 0.9, 2e-9) == pytest.approx(0.54, abs=0.003)
+
+
+def test_duty_cycle_of_an_inverted_clock():
+    time, value = square_wave(800e6, 0.3, 20e-9)
+    assert measure.duty_cycle(time, 1.8 - value, 0.9, 2e-9) == pytest.approx(0.7, abs=0.003)
+
+
+def test_duty_cycle_needs_clean_periods():
+    time, value = square_wave(800e6, 0.5, 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycle(time, value, 0.9, 17e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycle(time, np.full_like(time, 1.8), 0.9, 2e-9)
+    glitch = value.copy()
+    glitch[(time > 5.1e-9) & (time < 5.12e-9)] = 0
+    with pytest.raises(measure.MeasurementError):
+        measure.duty_cycle(time, glitch, 0.9, 2e-9)
+
+
 def test_slope_sign():
     # vctrl up by 40 mV slows the ring by 80 MHz
     assert measure.slope(0.85, 880e6, 0.89, 800e6) == pytest.approx(-2e9)
