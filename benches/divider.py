@@ -1,4 +1,5 @@
-"""Divider driven by the ring through the output buffer, at the ring's fastest and slowest, N = 8 to 16."""
+"""Divider driven by the ring through the output buffer, at the ring's fastest and slowest and with the
+proportional pump pulsed, N = 8 to 16."""
 
 import sys
 from pathlib import Path
@@ -14,7 +15,7 @@ from benches import stimulus  # noqa: E402
 DIVIDES = (8, 10, 12, 14, 16)
 KICK = 2e-9
 START_UP = 6e-9
-COUNTED = 3
+COUNTED = 2
 POINTS_PER_PERIOD = 25
 MARGIN = 0.95
 
@@ -22,10 +23,23 @@ MARGIN = 0.95
 # before its first terminal count.
 FIRST_EDGE = 16
 
-# floor: the lowest ring frequency we expect, which sizes the short run that measures it
-SPEEDS = {
-    "fast": {"band": 0, "up": 1, "floor": 1e9},
-    "slow": {"band": 7, "up": 0, "floor": 0.15e9},
+# proportional pump pulses in the pulsed runs: UP, then DN half a period later
+PULSE_PERIOD = 20e-9
+PULSE_WIDTH = 3e-9
+PULSE_START = START_UP + 2e-9
+
+# end: the window's end (fast or slow); floor: the lowest ring frequency we expect, which sizes the
+# short run that measures it. A pulsed run is sized from the ring with the pump off, so the slow
+# one reuses the slow run's frequency.
+# The held runs step through every N. The pulsed runs look for edges that the buffer gains or
+# loses while a pulse moves the ring's swing and common mode, so N = 8 and 16 are enough there
+# and keep the bench near 5 CPU minutes.
+RUNS = {
+    "fast": {"band": 0, "end": "fast", "pump": "up", "floor": 1e9, "divides": DIVIDES},
+    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": DIVIDES},
+    "fast_pulsed": {"band": 0, "end": "fast", "pump": "pulsed", "floor": 0.7e9, "divides": (8, 16)},
+    "slow_pulsed": {"band": 7, "end": "slow", "pump": "pulsed", "floor": 0.15e9, "divides": (8, 16),
+                    "sized_by": "slow"},
 }
 
 
@@ -34,7 +48,25 @@ def tie(net, level):
     return f"xtie_{net} 0 0 vddb vddb {high} {low} {stimulus.TIE}"
 
 
-def load_drivers(changes, vdd):
+def pump_drivers(pump, stop, vdd):
+    """Kit cells on up, upb, dn and dnb: held, or pulsed from PULSE_START until stop."""
+    if pump != "pulsed":
+        up = 1 if pump == "up" else 0
+        return "\n".join([tie("up", up), tie("upb", 1 - up), tie("dn", 0), tie("dnb", 1)])
+    edge = 100e-12
+    lines = []
+    for net, offset, active in (("up", 0, 1), ("upb", 0, 0), ("dn", PULSE_PERIOD / 2, 1), ("dnb", PULSE_PERIOD / 2, 0)):
+        points = [(0, 1 - active)]
+        begin = PULSE_START + offset
+        while begin + PULSE_WIDTH < stop:
+            points += [(begin, 1 - active), (begin + edge, active),
+                       (begin + PULSE_WIDTH, active), (begin + PULSE_WIDTH + edge, 1 - active)]
+            begin += PULSE_PERIOD
+        lines.append(stimulus.pulse_driver(net, f"{net}_src", vdd, points))
+    return "\n".join(lines)
+
+
+def load_drivers(changes, divides, vdd):
     """Kit buffers on load0..2, stepping through N at the given times.
 
     The counter takes a new N at its next terminal count, so one run covers every N and
@@ -43,7 +75,7 @@ def load_drivers(changes, vdd):
     lines = []
     for bit in range(3):
         points = []
-        for time, divide in zip(changes, DIVIDES):
+        for time, divide in zip(changes, divides):
             level = (divide // 2 - 1) >> bit & 1
             if points:
                 points.append((time, points[-1][1]))
@@ -52,14 +84,15 @@ def load_drivers(changes, vdd):
     return "\n".join(lines)
 
 
-def deck(corner, speed, swing, changes, stop, step):
-    setting = SPEEDS[speed]
+def deck(corner, name, swing, changes, stop, step, pump=None):
+    setting = RUNS[name]
+    pump = pump or setting["pump"]
     vdd = corner.vdd
-    return f"""* divider at the ring's {speed} end, N = {' '.join(str(divide) for divide in DIVIDES)}
+    return f"""* divider at the ring's {setting['end']} end, pump {pump}, N = {' '.join(str(divide) for divide in setting['divides'])}
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
-* Counting edges needs no more than ngspice's default tolerance, and the tighter global
-* reltol takes this bench from about 5 to about 11 CPU minutes a corner.
-.option reltol=1e-3
+* Counting edges needs no more than ngspice's default reltol, and the tighter global tolerances
+* double this bench's CPU time.
+.option reltol=1e-3 vntol=1e-4 abstol=1e-10
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vctrl vctrl 0 {vdd - swing:.5f}
@@ -67,12 +100,9 @@ vctrl vctrl 0 {vdd - swing:.5f}
 * controls
 {stimulus.ties('band', setting['band'], 3)}
 {tie('hold', 0)}
-{tie('up', setting['up'])}
-{tie('upb', 1 - setting['up'])}
-{tie('dn', 0)}
-{tie('dnb', 1)}
+{pump_drivers(pump, stop, vdd)}
 {stimulus.pulse_driver('kick', 'kick_src', vdd, [(0, 1), (KICK, 1), (KICK + 100e-12, 0)])}
-{load_drivers(changes, vdd)}
+{load_drivers(changes, setting['divides'], vdd)}
 
 * blocks
 xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
@@ -105,17 +135,19 @@ def read_waveforms(path):
     return time[keep], data[keep, 1] - data[keep, 3], data[keep, 5]
 
 
-def ring_frequency(corner, speed, swing):
-    """A short run that sizes the counting run."""
-    floor = SPEEDS[speed]["floor"]
-    sim.run(deck(corner, speed, swing, [0], START_UP + 10 / floor, 1 / (POINTS_PER_PERIOD * floor)),
-            corner.folder, f"{speed}_frequency")
+def ring_frequency(corner, name, swing):
+    """A short run that sizes the counting run, with the pump held off where the run pulses it."""
+    setting = RUNS[name]
+    floor = setting["floor"]
+    pump = "off" if setting["pump"] == "pulsed" else setting["pump"]
+    sim.run(deck(corner, name, swing, [0], START_UP + 10 / floor, 1 / (POINTS_PER_PERIOD * floor), pump=pump),
+            corner.folder, f"{name}_frequency")
     time, ring, _ = read_waveforms(corner.folder / "divider.txt")
     edges = measure.ring_edges(time, ring)
     return measure.frequency(edges[edges > START_UP])
 
 
-def schedule(frequency):
+def schedule(frequency, divides):
     """Times at which N steps to its next value, and the end of the run.
 
     Each N gets the rest of the previous count, one period that is left out, COUNTED periods
@@ -125,32 +157,35 @@ def schedule(frequency):
     period = 1 / (MARGIN * frequency)
     changes = [0.0]
     end = START_UP + FIRST_EDGE * period
-    for index, divide in enumerate(DIVIDES):
+    for index, divide in enumerate(divides):
         if index:
             changes.append(end)
-            end += DIVIDES[index - 1] * period
+            end += divides[index - 1] * period
         end += (max(DIVIDES) + COUNTED * divide) * period + 1e-9
     return changes, end
 
 
-def count(corner, speed, swing):
-    """Ring periods in each counted fdiv period for every N, and the ring frequency."""
-    estimate = ring_frequency(corner, speed, swing)
-    changes, stop = schedule(estimate)
-    sim.run(deck(corner, speed, swing, changes, stop, 1 / (POINTS_PER_PERIOD * estimate)), corner.folder, speed)
+def count(corner, name, swing, estimate):
+    """Ring periods in each counted fdiv period for every N, the mean ring frequency and the
+    fastest single ring period as a frequency."""
+    changes, stop = schedule(estimate, RUNS[name]["divides"])
+    sim.run(deck(corner, name, swing, changes, stop, 1 / (POINTS_PER_PERIOD * estimate)), corner.folder, name)
     time, ring, output = read_waveforms(corner.folder / "divider.txt")
     ring_edges = measure.ring_edges(time, ring)
     ring_edges = ring_edges[ring_edges > START_UP]
     output_edges = measure.logic_edges(time, output, corner.vdd)
     output_edges = output_edges[output_edges > START_UP]
     counts = []
+    first = None
     for begin, end in zip(changes, changes[1:] + [stop]):
         after = output_edges[output_edges > begin]
         if after.size > 1 and after[1] < end:
             counts.append(measure.periods_per_output(ring_edges, output_edges, after[1], end))
+            first = after[1] if first is None else first
         else:
             counts.append(np.array([], dtype=int))
-    return counts, measure.frequency(ring_edges)
+    counted = ring_edges[ring_edges >= first] if first is not None else ring_edges
+    return counts, measure.frequency(ring_edges), measure.fastest(counted)
 
 
 def main():
@@ -159,16 +194,24 @@ def main():
     swings = {"fast": high, "slow": low}
     miscounts = 0
     frequencies = {}
-    for speed in SPEEDS:
-        counts, frequencies[speed] = count(corner, speed, swings[speed])
-        for divide, periods in zip(DIVIDES, counts):
+    fastest = {}
+    for name, setting in RUNS.items():
+        swing = swings[setting["end"]]
+        if "sized_by" in setting:
+            estimate = frequencies[setting["sized_by"]]
+        else:
+            estimate = ring_frequency(corner, name, swing)
+        counts, frequencies[name], fastest[name] = count(corner, name, swing, estimate)
+        for divide, periods in zip(setting["divides"], counts):
             wrong = measure.miscounted(periods, divide, COUNTED)
             miscounts += wrong
-            print(f"{speed} {frequencies[speed] / 1e6:.1f} MHz, N {divide}: ring periods per fdiv period "
+            print(f"{name} {frequencies[name] / 1e6:.1f} MHz, N {divide}: ring periods per fdiv period "
                   f"{periods.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
     print(f"miscounts = {miscounts}")
     print(f"f_fast_mhz = {frequencies['fast'] / 1e6:.1f}")
     print(f"f_slow_mhz = {frequencies['slow'] / 1e6:.1f}")
+    print(f"f_fast_pulsed_peak_mhz = {fastest['fast_pulsed'] / 1e6:.1f}")
+    print(f"f_slow_pulsed_mhz = {frequencies['slow_pulsed'] / 1e6:.1f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 

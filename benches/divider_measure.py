@@ -8,7 +8,6 @@ from benches.waveform import series as _series
 HYSTERESIS = 0.1
 
 
-
 def rising_edges(time, value, low, high):
     """Times where the waveform rises through the middle of low and high, after being below low.
 
@@ -60,6 +59,17 @@ def frequency(edges):
     if np.any(np.diff(edges) <= 0):
         raise MeasureError("edge times must rise strictly")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def fastest(edges):
+    """The shortest period in a list of edge times, as a frequency."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise MeasureError("fewer than two edges")
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise MeasureError("edge times must rise strictly")
+    return 1 / periods.min()
 
 
 def periods_per_output(ring, output, start, stop=np.inf):

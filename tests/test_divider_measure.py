@@ -149,3 +149,27 @@ def test_only_periods_between_start_and_stop_are_counted():
     assert measure.periods_per_output(ring_edges, output_edges, 1e-9).tolist() == [8, 8, 8, 8, 10, 10, 10]
     with pytest.raises(measure.MeasureError):
         measure.periods_per_output(ring_edges, output_edges, 40e-9, 40e-9)
+
+
+def test_fastest_period_in_both_orders():
+    edges = np.cumsum([0, 1e-9, 1e-9, 0.8e-9, 1e-9, 1.2e-9])
+    assert measure.fastest(edges) == pytest.approx(1.25e9)
+    assert measure.fastest(edges[-1] - edges[::-1]) == pytest.approx(1.25e9)
+    assert measure.fastest([0, 2e-9]) == pytest.approx(0.5e9)
+
+
+def test_fastest_of_a_ring_speeding_up_during_a_pulse():
+    # 800 MHz with a 3 ns stretch at 1040 MHz (30 % faster)
+    time = np.arange(0, 30e-9, STEP)
+    instant = np.where((time > 10e-9) & (time < 13e-9), 1.04e9, 0.8e9)
+    ring = 0.3 * np.sin(2 * np.pi * np.cumsum(instant) * STEP)
+    assert measure.fastest(measure.ring_edges(time, ring)) == pytest.approx(1.04e9, rel=0.01)
+
+
+def test_fastest_refuses_garbled_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.fastest([1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.fastest([1e-9, 1e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.fastest(np.zeros((2, 3)))
