@@ -1,0 +1,156 @@
+"""Power-up from zero with the logic's kick: bias generator, C1, ring in band 4, output buffer, divider, PFD in reset and both pumps."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import divider_measure as edges_of  # noqa: E402
+from benches import simulation as sim  # noqa: E402
+from benches import startup_measure as measure  # noqa: E402
+from benches import stimulus  # noqa: E402
+
+RAMP = 1e-6
+PERIOD = 20e-9
+REFERENCE_START = RAMP + 10e-9
+# The reset synchronizer lets the logic go five reference cycles after the supply is up, and kick
+# follows a reference edge by a flip-flop's clock-to-output.
+KICK = REFERENCE_START + 5 * PERIOD + 300e-12
+KICK_CYCLES = 8
+SETTLE_CYCLES = 16
+# C1 reaches the hold level through the bias generator's divider, hundreds of ns after a fast ramp
+RUN = 2e-6
+SETTLED_WINDOW = 100e-9
+SETTLED_DRIFT = 0.01
+# The logic holds band 0 from reset until the search starts in band 4. Band 4 is run throughout,
+# since the first count reads it and its larger capacitance starts more slowly.
+BAND = 4
+TRIM = 31
+DIVIDE = 16
+MAX_STEP = 100e-12
+
+
+def timing():
+    kick_end = KICK + KICK_CYCLES * PERIOD
+    search = kick_end + SETTLE_CYCLES * PERIOD
+    return KICK, kick_end, search, KICK + RUN
+
+
+def reference_points(start, stop):
+    half = 50e-12
+    points = [(0.0, 0)]
+    for rise in np.arange(start, stop, PERIOD):
+        points += [(rise - half, 0), (rise + half, 1), (rise + PERIOD / 2 - half, 1), (rise + PERIOD / 2 + half, 0)]
+    return points
+
+
+def deck(corner, kick_on):
+    vdd = corner.vdd
+    kick, kick_end, _, stop = timing()
+    kick_points = [(0, 0), (kick, 0), (kick + 100e-12, 1), (kick_end, 1), (kick_end + 100e-12, 0)]
+    kick_line = (stimulus.pulse_driver('kick', 'kick_source', vdd, kick_points) if kick_on
+                 else "xtie_kick 0 0 vdd vdd kick_unused kick sky130_fd_sc_hd__conb_1")
+    return f"""* start-up bench: supply ramp of {RAMP * 1e6:.1f} us from zero, kick {'on' if kick_on else 'off'}
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+* Every control driver sits on the ramped supply, as the logic's own drivers would.
+vsupply vdd 0 pwl(0 0 {RAMP:.6g} {vdd})
+vddb_short vddb vdd 0
+
+* controls
+xtie_hold 0 0 vdd vdd hold hold_unused sky130_fd_sc_hd__conb_1
+xtie_rst 0 0 vdd vdd rst rst_unused sky130_fd_sc_hd__conb_1
+{kick_line}
+{stimulus.ties('band', BAND, 3)}
+{stimulus.ties('trim', TRIM, 5)}
+{stimulus.ties('load', DIVIDE // 2 - 1, 3)}
+
+* reference
+v_ref_src ref_src 0 pwl({' '.join(f'{t:.12g} {level * vdd:.4g}' for t, level in reference_points(REFERENCE_START, stop))})
+xrefbuf ref_src 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__clkbuf_4
+
+* blocks
+xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
+xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
+xprop up upb dn dnb prop vctrl vbn vdd 0 pll_cp_prop
+xlf vctrl vdd pll_lf
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
+xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xdiv2 clk_div div_clk div_clkb vdd 0 pll_div2
+xcount div_clk load0 load1 load2 fdiv vdd 0 pll_counter
+xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk 0 pll_wires
+
+* clk_out wiring and pad
+cload clk_out 0 100f
+
+.tran 10p {stop:.6g} 0 {MAX_STEP:.3g} uic
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata startup.txt v(op) v(on) v(vctrl) v(vbn)
+quit
+.endc
+.end
+"""
+
+
+def simulate(corner, kick_on):
+    name = "startup" if kick_on else "startup_no_kick"
+    sim.run(deck(corner, kick_on), corner.folder, name, minutes=40)
+    path = corner.folder / "startup.txt"
+    if not path.exists():
+        raise sim.SimulationError(f"{name}: ngspice wrote no waveforms")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 5:
+        raise sim.SimulationError(f"{path} does not hold the four saved vectors")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    time, op, on, vctrl, vbn = data[keep].T
+    return time, op - on, vctrl, vbn
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--no-kick", action="store_true", help="tie kick low and report what the ring does")
+    options = parser.parse_args()
+    corner = sim.corner()
+    kick, _, search, stop = timing()
+    time, ring, vctrl, vbn = simulate(corner, not options.no_kick)
+
+    # A ring that never moved has no swing to scale the hysteresis from.
+    swing = np.ptp(ring[time > kick])
+    edges = edges_of.ring_edges(time, ring) if swing > 0.05 else np.array([])
+    running = edges[edges > stop - SETTLED_WINDOW].size >= 2
+    print(f"vctrl_end_v = {vctrl[-1]:.4f}")
+    print(f"vbn_end_v = {vbn[-1]:.4f}")
+    if options.no_kick:
+        print(f"ring_running = {int(running)}")
+        if running:
+            print(f"settled_mhz = {measure.settled_frequency(edges, stop - SETTLED_WINDOW) / 1e6:.2f}")
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
+        return
+    if not running:
+        raise measure.MeasureError("the ring is not running at the end of the run")
+
+    final = measure.settled_frequency(edges, stop - SETTLED_WINDOW)
+    before = measure.settled_frequency(edges[edges < stop - SETTLED_WINDOW], stop - 2 * SETTLED_WINDOW)
+    if abs(final / before - 1) > SETTLED_DRIFT:
+        raise measure.MeasureError(f"the ring still drifts {100 * (final / before - 1):.2f} % in the last "
+                                   f"{SETTLED_WINDOW * 1e9:.0f} ns, so it has not settled")
+    startup = measure.settling_time(edges, final, kick, stop)
+    print(f"startup_ns = {startup * 1e9:.1f}")
+    print(f"settled_mhz = {final / 1e6:.2f}")
+    print(f"settled_drift_pct = {100 * (final / before - 1):.3f}")
+    print(f"kick_and_settle_ns = {(search - kick) * 1e9:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, measure.MeasureError) as error:
+        print(f"startup bench: {error}", file=sys.stderr)
+        sys.exit(1)
