@@ -88,18 +88,11 @@ xsample_flop ref_logic phase_error logic_reset_b 0 0 vddb vddb sampled sky130_fd
 * blocks
 xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
 xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
+xprop up upb dn dnb prop vctrl vbn vdd 0 pll_cp_prop
 xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
 xlf vctrl vdd pll_lf
 xlockdet up dn clear phase_error vdd_lock 0 pll_lockdet
 xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop 0 0 0 0 0 pll_wires
-
-* proportional pump's switch gates
-* pll_cp_prop is being redrawn and its present cut does not simulate (a low-threshold PMOS at
-* 0.15 um has no model), so its four switch gates stand in, sized as its switches.
-xprop_up vctrl up vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprop_upb vctrl upb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprop_dn vctrl dn vctrl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprop_dnb vctrl dnb vctrl 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ring's tails on vbn
 xring_tails ring_sources vbn 0 0 sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
