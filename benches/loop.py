@@ -71,7 +71,14 @@ xrefbuf ref_src 0 0 vddb vddb ref_pfd sky130_fd_sc_hd__clkbuf_4
 {stimulus.ties('band', band, 3)}
 {stimulus.ties('trim', trim, 5)}
 {stimulus.ties('load', DIVIDE // 2 - 1, 3)}
-xpll ref_pfd rst kick hold band0 band1 band2 trim0 trim1 trim2 trim3 trim4 load0 load1 load2 clk_out fdiv vctrl vdd 0 pll_top
+xpll ref_pfd rst kick hold band0 band1 band2 trim0 trim1 trim2 trim3 trim4 load0 load1 load2 clear phase_error
++ clk_out fdiv vctrl vdd 0 pll_top
+
+* logic: clear toggles and phase_error is sampled on the reference's falling edge
+{stimulus.pulse_driver('logic_reset_b', 'logic_reset_src', corner.vdd, [(0, 0), (1e-9, 0), (1.1e-9, 1)])}
+xclear_flop ref_pfd clear_next logic_reset_b 0 0 vddb vddb clear sky130_fd_sc_hd__dfrtn_1
+xclear_toggle clear 0 0 vddb vddb clear_next sky130_fd_sc_hd__inv_2
+xsample_flop ref_pfd phase_error logic_reset_b 0 0 vddb vddb phase_error_sampled sky130_fd_sc_hd__dfrtn_1
 cload clk_out 0 100f
 * One ring node is held high for the operating point, so that the ring starts the same way in the
 * free run and in the loop run.
@@ -79,7 +86,7 @@ cload clk_out 0 100f
 .tran 5p {stop:.12g} 0 20p
 .control
 run
-wrdata loop.txt v(ref_pfd) v(fdiv) v(clk_out) i(vdd) v(vctrl)
+wrdata loop.txt v(ref_pfd) v(fdiv) v(clk_out) i(vdd) v(vctrl) v(phase_error_sampled)
 .endc
 .end
 """
@@ -87,11 +94,11 @@ wrdata loop.txt v(ref_pfd) v(fdiv) v(clk_out) i(vdd) v(vctrl)
 
 def read_waveforms(path):
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 10:
-        raise sim.SimulationError(f"{path} does not hold the five saved vectors")
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise sim.SimulationError(f"{path} does not hold the six saved vectors")
     time = data[:, 0]
     keep = np.concatenate(([True], np.diff(time) > 0))
-    return {name: data[keep, 2 * index + 1] for index, name in enumerate(("ref", "fdiv", "clk_out", "supply", "vctrl"))} | {"time": time[keep]}
+    return {name: data[keep, 2 * index + 1] for index, name in enumerate(("ref", "fdiv", "clk_out", "supply", "vctrl", "phase_error"))} | {"time": time[keep]}
 
 
 def main():
@@ -149,6 +156,8 @@ def main():
     print(f"signed_phase_error_ps = {result['static_phase_error_s'] * 1e12:.2f}")
     print(f"frequency_error_ppm = {result['frequency_error'] * 1e6:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    flags = np.interp(reference, wave["time"], wave["phase_error"]) > corner.vdd / 2
+    print(f"detector_clear_cycles = {measure.trailing_clear(flags)}")
     try:
         response = measure.step_response(times, errors, errors[0])
         print(f"settling_ns = {response['settling_s'] * 1e9:.1f}")

@@ -95,6 +95,15 @@ def step_response(times, errors, step):
     return {"settling_s": float(settled - times[0]), "overshoot_pct": overshoot, "final_s": final}
 
 
+def trailing_clear(flags):
+    """Reference cycles at the end of the run in which the lock detector read no phase error."""
+    flags = np.asarray(flags, dtype=bool)
+    if flags.ndim != 1 or flags.size == 0:
+        raise MeasureError("no lock detector samples")
+    set_cycles = np.nonzero(flags)[0]
+    return int(flags.size - 1 - set_cycles[-1]) if set_cycles.size else int(flags.size)
+
+
 def agreement(model, transistors):
     """|model - transistors| / transistors, in percent."""
     if transistors == 0 or not (np.isfinite(model) and np.isfinite(transistors)):

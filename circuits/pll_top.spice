@@ -1,12 +1,13 @@
 * pll_top: the blocks of the PLL wired together
 .subckt pll_top ref_pfd rst kick hold band0 band1 band2 trim0 trim1 trim2 trim3 trim4 load0 load1 load2
-+ clk_out fdiv vctrl vdd vss
++ clear phase_error clk_out fdiv vctrl vdd vss
 
 * phase detector and pumps
 xpfd ref_pfd fdiv rst up upb dn dnb vdd vss pll_pfd
 xcpint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd vss pll_cp_int
 xcpprop up upb dn dnb prop vctrl vbn vdd vss pll_cp_prop
 xlf vctrl vdd pll_lf
+xlockdet up dn clear phase_error vdd vss pll_lockdet
 
 * bias and oscillator
 xbias vctrl kick hold prop vbn vbp vdd vss pll_bias

@@ -146,3 +146,15 @@ def test_power_window_outside_the_run_fails():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(measure.MeasureError):
         measure.average_power(time, np.full_like(time, -5e-3), 1.8, 50e-9, 150e-9)
+
+
+def test_trailing_clear_counts_the_quiet_end():
+    assert measure.trailing_clear([1, 1, 0, 0, 0]) == 3
+    assert measure.trailing_clear([0, 0, 1, 0]) == 1
+    assert measure.trailing_clear([0, 0, 0]) == 3
+    assert measure.trailing_clear([0, 1]) == 0
+
+
+def test_trailing_clear_refuses_no_samples():
+    with pytest.raises(measure.MeasureError):
+        measure.trailing_clear([])
