@@ -10,9 +10,10 @@ from pathlib import Path
 # the tt preset runs of the loop bench (1342, 890, 653, 519, 427, 365, 317, 281 MHz)
 CEFF_RELATIVE = (0.663, 1.0, 1.362, 1.716, 2.084, 2.440, 2.810, 3.168)
 
-# code at N = 16 in band 1, where the loop runs at 800 MHz at tt: wn near fref/40 with C1 = 40 pF,
-# scaled from the first closed-loop run (code 9 with 20 pF gave wn near fref/30)
-CODE_N16_BAND1 = 10
+# code at N = 16 in band 1, where the loop runs at 800 MHz at tt: wn = fref/40 with C1 = 40 pF.
+# Code 10 gave b = 0.0152 in the model bench at tt and ff (wn near fref/51), so the code is
+# scaled by 0.0247/0.0152.
+CODE_N16_BAND1 = 16
 
 CODES = 31
 

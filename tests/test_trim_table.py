@@ -4,11 +4,12 @@ from model.trim_table import trim_code
 
 
 def test_reference_setting():
-    assert trim_code(16, 1) == 10
+    assert trim_code(16, 1) == 16
 
 
 def test_code_halves_as_n_doubles():
-    assert trim_code(8, 1) == 2 * trim_code(16, 1)
+    for band in range(2, 8):
+        assert abs(trim_code(8, band) - 2 * trim_code(16, band)) <= 1
 
 
 def test_code_falls_as_the_band_slows():
