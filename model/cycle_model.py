@@ -1,0 +1,192 @@
+"""Cycle-by-cycle time-domain model of the loop: tristate PFD, measured pulse curves, ring and divider.
+
+Convention: a pulse's signed width is t_fb - t_ref as the PFD sees it (positive for UP). Its whole
+proportional advance and its whole charge into C1 land when the pulse ends, so they move the
+feedback edges that follow it and never the edge that ends it. In small signal this is exactly the
+sampled loop H(z) = (a(z - 1) + b z) / ((z - 1)^2 + a(z - 1) + b z). A pulse that outlasts a
+reference cycle (frequency acquisition) delivers what it has built up at every reference edge it
+spans, and the rest when it ends.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches.loop_measure import phase_errors
+
+REFERENCE_HZ = 50e6
+
+
+@dataclass
+class PulseCurve:
+    """What one PFD pulse does, against its signed width (s, positive for UP).
+
+    Between the measured widths the curve is linear; past the longest UP or DN width it grows at
+    the held rate of that side (value per second of pulse).
+    """
+    widths_s: np.ndarray
+    values: np.ndarray
+    held_up_per_s: float
+    held_down_per_s: float
+
+    def __post_init__(self):
+        self.widths_s = np.asarray(self.widths_s, dtype=float)
+        self.values = np.asarray(self.values, dtype=float)
+        if self.widths_s.ndim != 1 or self.widths_s.shape != self.values.shape or self.widths_s.size < 2:
+            raise ValueError("a pulse curve needs matching widths and values, two points or more")
+        if not (np.all(np.isfinite(self.widths_s)) and np.all(np.isfinite(self.values))):
+            raise ValueError("a pulse curve holds a value that is not finite")
+        if np.any(np.diff(self.widths_s) <= 0):
+            raise ValueError("pulse widths must rise strictly")
+        if not (self.widths_s[0] < 0 < self.widths_s[-1]):
+            raise ValueError("a pulse curve must cover both UP and DN widths")
+        if not (math.isfinite(self.held_up_per_s) and math.isfinite(self.held_down_per_s)):
+            raise ValueError("held rates must be finite")
+
+    def __call__(self, width_s):
+        shortest, longest = self.widths_s[0], self.widths_s[-1]
+        if width_s > longest:
+            return float(self.values[-1] + self.held_up_per_s * (width_s - longest))
+        if width_s < shortest:
+            return float(self.values[0] + self.held_down_per_s * (width_s - shortest))
+        return float(np.interp(width_s, self.widths_s, self.values))
+
+    def slope_near_zero(self, span_s):
+        """Mean slope of the curve over [-span, +span]."""
+        return (self(span_s) - self(-span_s)) / (2 * span_s)
+
+
+def linear_curve(up_per_s, down_per_s, longest_s=15e-9):
+    """A curve that grows as up_per_s times the width for UP and down_per_s for DN."""
+    widths = np.array([-longest_s, 0.0, longest_s])
+    values = np.array([-down_per_s * longest_s, 0.0, up_per_s * longest_s])
+    return PulseCurve(widths, values, up_per_s, down_per_s)
+
+
+@dataclass
+class LoopBlocks:
+    """The measured blocks, at one corner, band, trim code and N."""
+    advance: PulseCurve          # feedback-edge advance (s) of the following edges
+    charge: PulseCurve           # charge into C1 (C), positive where it speeds the ring
+    kvctrl_hz_per_v: float       # ring gain against VDD - vctrl
+    c1_f: float
+    divide: int
+    reference_hz: float = REFERENCE_HZ
+    divider_limit_hz: float = math.inf
+
+    def __post_init__(self):
+        if self.kvctrl_hz_per_v <= 0 or self.c1_f <= 0 or self.divide < 2 or self.reference_hz <= 0:
+            raise ValueError("ring gain, C1, N and fref must be positive")
+
+    @property
+    def output_hz(self):
+        return self.divide * self.reference_hz
+
+
+@dataclass
+class Run:
+    """Edge times of one model run, and the pulses the PFD made."""
+    reference_edges: np.ndarray
+    feedback_edges: np.ndarray
+    pulses: list                 # (start, end) of every PFD pulse, in time order
+
+
+class _Ring:
+    """Ring and divider: phase counted in ring cycles, frequency set by VDD - vctrl."""
+
+    def __init__(self, blocks, frequency_hz, phase_cycles):
+        self.blocks = blocks
+        self.start_hz = frequency_hz
+        self.swing_step_v = 0.0
+        self.phase = phase_cycles
+
+    @property
+    def frequency_hz(self):
+        return max(self.start_hz + self.blocks.kvctrl_hz_per_v * self.swing_step_v, 1e3)
+
+    @property
+    def count_rate_hz(self):
+        # Past its speed limit the divider drops more edges the faster the ring runs, so fdiv looks
+        # slower and the loop runs away to the top, as a real TSPC stage does.
+        frequency = self.frequency_hz
+        limit = self.blocks.divider_limit_hz
+        return frequency if frequency <= limit else limit * limit / frequency
+
+    def run_to(self, elapsed_s):
+        self.phase += self.count_rate_hz * elapsed_s
+
+    def apply(self, advance_s, charge_c):
+        self.phase += advance_s * self.count_rate_hz
+        self.swing_step_v += charge_c / self.blocks.c1_f
+
+
+def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
+    """Run the loop for a number of reference cycles, reference edges at k Tref.
+
+    The ring starts at N fref (1 + frequency_error) and its first divided edge comes at
+    first_feedback_s, which must lie within half a reference period of zero.
+    """
+    period = 1 / blocks.reference_hz
+    if not abs(first_feedback_s) < period / 2:
+        raise ValueError("the first feedback edge must lie within half a reference period of the first reference edge")
+    if cycles < 2:
+        raise ValueError("run two cycles or more")
+
+    start = -period / 2
+    ring = _Ring(blocks, blocks.output_hz * (1 + frequency_error), 0.0)
+    ring.phase = -(first_feedback_s - start) * ring.count_rate_hz
+    target = 0.0
+    now = start
+
+    reference_edges = period * np.arange(cycles)
+    feedback_edges, pulses = [], []
+    state, pulse_start, delivered = 0, None, 0.0
+
+    def deliver(width_s):
+        nonlocal delivered
+        ring.apply(blocks.advance(width_s) - blocks.advance(delivered), blocks.charge(width_s) - blocks.charge(delivered))
+        delivered = width_s
+
+    index = 0
+    stop = reference_edges[-1] + period / 2
+    while now < stop:
+        rate = ring.count_rate_hz
+        next_feedback = now + max(target - ring.phase, 0.0) / rate
+        next_reference = reference_edges[index] if index < cycles else math.inf
+        if min(next_feedback, next_reference) > stop:
+            break
+
+        if next_feedback < next_reference:
+            ring.run_to(next_feedback - now)
+            now = next_feedback
+            target += blocks.divide
+            feedback_edges.append(now)
+            if state == 0:
+                state, pulse_start, delivered = -1, now, 0.0
+            elif state == 1:
+                deliver(now - pulse_start)
+                pulses.append((pulse_start, now))
+                state = 0
+            else:
+                deliver(-(now - pulse_start))
+        else:
+            ring.run_to(next_reference - now)
+            now = next_reference
+            index += 1
+            if state == 0:
+                state, pulse_start, delivered = 1, now, 0.0
+            elif state == -1:
+                deliver(-(now - pulse_start))
+                pulses.append((pulse_start, now))
+                state = 0
+            else:
+                deliver(now - pulse_start)
+
+    return Run(reference_edges, np.array(feedback_edges), pulses)
+
+
+def step_response(blocks, initial_error_s, cycles):
+    """Per-cycle t_fb - t_ref after a phase step, with the ring at N fref: (reference edge times, errors)."""
+    run = simulate(blocks, cycles, 0.0, initial_error_s)
+    return phase_errors(run.reference_edges, run.feedback_edges)

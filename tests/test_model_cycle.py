@@ -1,0 +1,87 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches.loop_measure import step_response as measure_step
+from model import cycle_model as model
+
+RING_GAIN = 1.5e9
+C1 = 40e-12
+REFERENCE = 50e6
+
+
+def blocks(a_up, a_down, b=0.0247, divide=16, advance=None, limit=math.inf):
+    current = b * C1 * divide * REFERENCE * REFERENCE / RING_GAIN
+    advance = advance or model.linear_curve(a_up, a_down)
+    return model.LoopBlocks(advance, model.linear_curve(current, current), RING_GAIN, C1, divide,
+                            divider_limit_hz=limit)
+
+
+def overshoot(loop, step=2e-9, cycles=60):
+    times, errors = model.step_response(loop, step, cycles)
+    return measure_step(times, errors, errors[0])["overshoot_pct"]
+
+
+def test_equal_sides_overshoot_14_pct():
+    assert overshoot(blocks(0.314, 0.314)) == pytest.approx(13.83, abs=0.05)
+
+
+def test_weak_down_side_overshoots_20_pct():
+    assert overshoot(blocks(0.29, 0.21)) == pytest.approx(19.73, abs=0.05)
+
+
+def test_a_negative_step_sees_the_sides_the_other_way():
+    assert overshoot(blocks(0.29, 0.21), step=-2e-9) == pytest.approx(18.97, abs=0.05)
+    assert overshoot(blocks(0.21, 0.29), step=-2e-9) == pytest.approx(overshoot(blocks(0.29, 0.21)), abs=0.3)
+
+
+def test_first_cycles_follow_the_sampled_loop():
+    times, errors = model.step_response(blocks(0.314, 0.314), 200e-12, 5)
+    assert times[1] - times[0] == pytest.approx(20e-9)
+    # e1 = e0 (1 - a - b), to first order in the frequency step
+    assert errors[0] == pytest.approx(200e-12, abs=1e-15)
+    assert errors[1] == pytest.approx(200e-12 * (1 - 0.314 - 0.0247), rel=2e-3)
+
+
+def test_an_early_feedback_edge_is_pulled_late():
+    _, errors = model.step_response(blocks(0.314, 0.314), -500e-12, 4)
+    assert errors[0] < errors[1] < 0
+
+
+def test_saturating_advance_corrects_a_long_step_more_slowly():
+    saturated = model.PulseCurve([-15e-9, -1e-9, 0, 1e-9, 15e-9], [-0.314e-9, -0.314e-9, 0, 0.314e-9, 0.314e-9], 0, 0)
+    _, linear = model.step_response(blocks(0.314, 0.314), 5e-9, 3)
+    _, limited = model.step_response(blocks(0.314, 0.314, advance=saturated), 5e-9, 3)
+    assert limited[1] > linear[1] + 1e-9
+
+
+def test_held_rate_extends_past_the_curve():
+    curve = model.PulseCurve([-2e-9, 0, 2e-9], [-0.4e-9, 0, 0.6e-9], 0.3, 0.2)
+    assert curve(4e-9) == pytest.approx(0.6e-9 + 0.3 * 2e-9)
+    assert curve(-4e-9) == pytest.approx(-0.4e-9 - 0.2 * 2e-9)
+    assert curve(1e-9) == pytest.approx(0.3e-9)
+
+
+def test_a_divider_past_its_limit_runs_away():
+    run = model.simulate(blocks(0.314, 0.314, limit=700e6), 100, 0.0, 0.0)
+    assert run.feedback_edges.size < 70
+    assert np.all(np.diff(run.feedback_edges)[-5:] > 40e-9)
+
+
+@pytest.mark.parametrize("widths, values", [
+    ([0, 1e-9, 2e-9], [0, 1, 2]),
+    ([-1e-9, 1e-9, 0], [0, 1, 2]),
+    ([-1e-9, 0, 1e-9], [0, float("nan"), 2]),
+    ([-1e-9, 1e-9], [0]),
+])
+def test_garbled_curves_are_refused(widths, values):
+    with pytest.raises(ValueError):
+        model.PulseCurve(widths, values, 0.1, 0.1)
+
+
+def test_bad_blocks_and_starts_are_refused():
+    with pytest.raises(ValueError):
+        blocks(0.3, 0.3).__class__(model.linear_curve(0.3, 0.3), model.linear_curve(1e-5, 1e-5), -1.0, C1, 16)
+    with pytest.raises(ValueError):
+        model.simulate(blocks(0.3, 0.3), 10, 0.0, 12e-9)
