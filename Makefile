@@ -7,7 +7,7 @@ SIGNOFF := signoff
 
 benches: ring pump divider
 
-ring pump divider loop:
+ring pump divider loop model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
@@ -18,6 +18,6 @@ signoff:
 
 test: unit signoff
 
-model logic vco-layout sweeps datasheet:
+logic vco-layout sweeps datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1

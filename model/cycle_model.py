@@ -190,3 +190,41 @@ def step_response(blocks, initial_error_s, cycles):
     """Per-cycle t_fb - t_ref after a phase step, with the ring at N fref: (reference edge times, errors)."""
     run = simulate(blocks, cycles, 0.0, initial_error_s)
     return phase_errors(run.reference_edges, run.feedback_edges)
+
+
+@dataclass
+class ChainMeasurements:
+    """Pulse curves and ring gain measured on the real chain at one band, VDD - vctrl, trim code and N."""
+    widths_s: np.ndarray         # signed pulse widths, positive for UP
+    advance_s: np.ndarray        # advance of the following feedback edges
+    charge_c: np.ndarray         # charge into C1 that speeds the ring
+    kvctrl_hz_per_v: float
+    c1_f: float
+    divide: int
+
+
+def measured_curve(widths_s, values):
+    """A pulse curve through the measured points and zero, held past the ends at the slope of the last two."""
+    widths = np.asarray(widths_s, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if widths.shape != values.shape or np.count_nonzero(widths > 0) < 2 or np.count_nonzero(widths < 0) < 2:
+        raise ValueError("a measured curve needs two UP and two DN widths or more")
+    keep = widths != 0
+    widths = np.append(widths[keep], 0.0)
+    values = np.append(values[keep], 0.0)
+    order = np.argsort(widths)
+    widths, values = widths[order], values[order]
+    held_up = (values[-1] - values[-2]) / (widths[-1] - widths[-2])
+    held_down = (values[1] - values[0]) / (widths[1] - widths[0])
+    return PulseCurve(widths, values, held_up, held_down)
+
+
+def blocks_from_chain(measured, divider_limit_hz=math.inf, reference_hz=REFERENCE_HZ):
+    return LoopBlocks(measured_curve(measured.widths_s, measured.advance_s),
+                      measured_curve(measured.widths_s, measured.charge_c),
+                      measured.kvctrl_hz_per_v, measured.c1_f, measured.divide, reference_hz, divider_limit_hz)
+
+
+def predicted_errors(measured, initial_error_s, cycles):
+    """The model's per-cycle t_fb - t_ref after a phase step, from chain measurements: (times, errors)."""
+    return step_response(blocks_from_chain(measured), initial_error_s, cycles)

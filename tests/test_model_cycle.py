@@ -85,3 +85,13 @@ def test_bad_blocks_and_starts_are_refused():
         blocks(0.3, 0.3).__class__(model.linear_curve(0.3, 0.3), model.linear_curve(1e-5, 1e-5), -1.0, C1, 16)
     with pytest.raises(ValueError):
         model.simulate(blocks(0.3, 0.3), 10, 0.0, 12e-9)
+
+
+def test_chain_measurements_give_the_linear_answer():
+    widths = np.array([-15e-9, -3e-9, -1e-9, -0.25e-9, 0.25e-9, 1e-9, 3e-9, 15e-9])
+    current = 0.0247 * C1 * 16 * REFERENCE * REFERENCE / RING_GAIN
+    measured = model.ChainMeasurements(widths, 0.314 * widths, current * widths, RING_GAIN, C1, 16)
+    times, errors = model.predicted_errors(measured, 2e-9, 60)
+    assert measure_step(times, errors, errors[0])["overshoot_pct"] == pytest.approx(13.83, abs=0.05)
+    with pytest.raises(ValueError):
+        model.measured_curve(widths[4:], widths[4:])

@@ -1,0 +1,189 @@
+"""Model bench: block runs at the corner, the fit, and the phase-domain model's figures."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import model_blocks as blocks  # noqa: E402
+from benches import ring_measure  # noqa: E402
+from benches.loop_measure import step_response  # noqa: E402
+from benches import simulation as sim  # noqa: E402
+from benches import stimulus  # noqa: E402
+from benches.waveform import MeasureError  # noqa: E402
+from model import cycle_model, jitter, lock_time, loop_gains, ripple, sampled_loop, spur  # noqa: E402
+from model.trim_table import trim_code  # noqa: E402
+
+REFERENCE_HZ = 50e6
+TARGETS_HZ = {16: 800e6, 8: 400e6}
+RIPPLE_PP_V = 10e-3
+RIPPLE_HZ = 10e6
+SMALL_WIDTH_S = 1.1e-9
+
+# Ring frequency above which the counter miscounted when clocked alone from kit inverters
+# (3.0, 4.0 and 5.0 GHz at ss, tt and ff in the divider's own runs; doc/failures.md).
+DIVIDER_LIMIT_HZ = {"ss": 3.0e9, "tt": 4.0e9, "ff": 5.0e9}
+
+
+def side_slope(widths, values, sign):
+    """Least-squares slope through zero of one side of a curve, over its short pulses."""
+    pick = (np.sign(widths) == sign) & (np.abs(widths) <= SMALL_WIDTH_S)
+    if np.count_nonzero(pick) < 1:
+        raise MeasureError("no short pulse on one side of the curve")
+    return float(np.dot(widths[pick], values[pick]) / np.dot(widths[pick], widths[pick]))
+
+
+def small_signal(curves, setting, c1_f):
+    """a for UP and DN, the advance per charge, the integral pump current and b at one setting."""
+    widths = curves["widths_s"]
+    a_up = side_slope(widths, curves["advance_s"], 1)
+    a_down = side_slope(widths, curves["advance_s"], -1)
+    short = np.abs(widths) <= SMALL_WIDTH_S
+    advance_per_c = loop_gains.advance_per_charge(curves["advance_s"][short], curves["prop_charge_c"][short])
+    up_per_c = loop_gains.advance_per_charge(curves["advance_s"][short & (widths > 0)],
+                                             curves["prop_charge_c"][short & (widths > 0)])
+    down_per_c = loop_gains.advance_per_charge(curves["advance_s"][short & (widths < 0)],
+                                               curves["prop_charge_c"][short & (widths < 0)])
+    integral_a = 0.5 * (side_slope(widths, curves["int_charge_c"], 1) + side_slope(widths, curves["int_charge_c"], -1))
+    b = loop_gains.integral_gain(integral_a, setting.kvctrl_hz_per_v, c1_f, setting.divide * REFERENCE_HZ)
+    return {"a_up": a_up, "a_down": a_down, "a": 0.5 * (a_up + a_down), "b": b, "advance_per_c": advance_per_c,
+            "up_per_c": up_per_c, "down_per_c": down_per_c, "integral_a": integral_a}
+
+
+def charge_curve(offsets, charges):
+    """A per-cycle charge curve held past the sweep at the slope of its outer five points."""
+    up = np.polyfit(offsets[-5:], charges[-5:], 1)[0]
+    down = np.polyfit(offsets[:5], charges[:5], 1)[0]
+    return cycle_model.PulseCurve(offsets, charges, up, down)
+
+
+def write_curves(folder, chains):
+    rows = ["divide,width_ns,advance_ps,prop_charge_fc,int_charge_fc"]
+    for divide, curves in chains.items():
+        for width, advance, prop, integral in zip(curves["widths_s"], curves["advance_s"], curves["prop_charge_c"],
+                                                  curves["int_charge_c"]):
+            rows.append(f"{divide},{width * 1e9:.3f},{advance * 1e12:.3f},{prop * 1e15:.3f},{integral * 1e15:.4f}")
+    (folder / "model_curves.csv").write_text("\n".join(rows) + "\n")
+
+
+def main():
+    corner = sim.corner()
+    window = stimulus.window()
+
+    # band search and trim, as the logic would choose them
+    middles = blocks.band_middles(corner, window[1])
+    for band, (frequency, current) in enumerate(middles):
+        ceff = blocks.effective_capacitance_f(current, frequency, window[1])
+        print(f"ceff_b{band}_ff = {ceff * 1e15:.1f}")
+    settings = {}
+    for divide, target in TARGETS_HZ.items():
+        band = blocks.chosen_band([frequency for frequency, _ in middles], target)
+        settings[divide] = blocks.operating_point(corner, window, band, target, middles[band][0],
+                                                  trim_code(divide, band), divide)
+    c1_f = blocks.c1_capacitance_f(corner)
+
+    # pulse curves on the real chain
+    chains, measured, gains = {}, {}, {}
+    for divide, setting in settings.items():
+        widths = blocks.STEP_WIDTHS_S if divide == 16 else blocks.SHORT_WIDTHS_S
+        curves = blocks.chain_curves(corner, setting, widths, f"chain_n{divide}")
+        blocks.check_polarity(curves)
+        chains[divide] = curves
+        measured[divide] = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"],
+                                                         curves["int_charge_c"], setting.kvctrl_hz_per_v, c1_f, divide)
+        gains[divide] = small_signal(curves, setting, c1_f)
+    write_curves(corner.folder, chains)
+
+    # loop response
+    response = {}
+    for divide, gain in gains.items():
+        setting = settings[divide]
+        bandwidth = sampled_loop.bandwidth_hz(gain["a"], gain["b"])
+        peaking = sampled_loop.peaking_db(gain["a"], gain["b"])
+        lowest, highest, peak = sampled_loop.tolerance_sweep(gain["a"], gain["b"])
+        response[divide] = (bandwidth, peaking)
+        print(f"band_n{divide} = {setting.band}")
+        print(f"swing_n{divide}_v = {setting.swing_v:.4f}")
+        print(f"trim_n{divide} = {setting.trim}")
+        print(f"ring_n{divide}_mhz = {setting.frequency_hz / 1e6:.2f}")
+        print(f"kvctrl_n{divide}_mhz_per_v = {setting.kvctrl_hz_per_v / 1e6:.1f}")
+        print(f"icp_int_n{divide}_ua = {gain['integral_a'] * 1e6:.3f}")
+        print(f"advance_up_n{divide}_ps_per_fc = {gain['up_per_c'] * 1e-3:.3f}")
+        print(f"advance_dn_n{divide}_ps_per_fc = {gain['down_per_c'] * 1e-3:.3f}")
+        print(f"a_up_n{divide} = {gain['a_up']:.4f}")
+        print(f"a_dn_n{divide} = {gain['a_down']:.4f}")
+        print(f"b_n{divide} = {gain['b']:.5f}")
+        print(f"damping_n{divide} = {sampled_loop.damping(gain['a'], gain['b']):.3f}")
+        print(f"natural_n{divide}_mhz = {sampled_loop.natural_hz(gain['b']) / 1e6:.3f}")
+        print(f"sweep_bandwidth_min_n{divide}_mhz = {lowest[0] / 1e6:.3f}")
+        print(f"sweep_bandwidth_max_n{divide}_mhz = {highest[0] / 1e6:.3f}")
+        print(f"sweep_peaking_max_n{divide}_db = {peak[0]:.3f}")
+    print(f"c1_pf = {c1_f * 1e12:.2f}")
+
+    # step response at N = 16 from a 2 ns phase error
+    times, errors = cycle_model.predicted_errors(measured[16], 2e-9, 60)
+    step = step_response(times, errors, errors[0])
+    print(f"step_settling_n16_ns = {step['settling_s'] * 1e9:.1f}")
+    print(f"step_overshoot_n16_pct = {step['overshoot_pct']:.2f}")
+
+    # supply ripple at 800 MHz
+    setting = settings[16]
+    static, dynamic = blocks.pushing(corner, setting, ripple_pp_v=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ)
+    ripple_pp = ripple.ripple_jitter_pp_s(dynamic, RIPPLE_PP_V, corner.vdd, RIPPLE_HZ, gains[16]["a"], gains[16]["b"])
+    print(f"pushing_pct_per_pct = {static:.4f}")
+    print(f"ripple_pushing_pct_per_pct = {dynamic:.4f}")
+
+    # pump curve, spur and random jitter at 800 MHz
+    pump = blocks.pump_curve(corner, setting)
+    integral_curve = charge_curve(pump["offsets_s"], pump["int_charge_c"])
+    prop_curve = charge_curve(pump["offsets_s"], pump["prop_charge_c"])
+    centre = jitter.operating_point(integral_curve)
+    advance_per_c = gains[16]["advance_per_c"]
+    net_prop = spur.net_charge_at(pump["offsets_s"], pump["prop_charge_c"], centre)
+    spur_dbc = spur.spur_dbc(spur.advance_per_cycle_s(net_prop, advance_per_c), TARGETS_HZ[16])
+    print(f"static_phase_error_ps = {centre * 1e12:.2f}")
+    print(f"net_prop_charge_fc = {net_prop * 1e15:.3f}")
+    print(f"reset_pulse_ps = {pump['reset_s'] * 1e12:.1f}")
+
+    (phases, sensitivity), waveform = blocks.isf(corner, setting)
+    points = blocks.bias_points(waveform, setting)
+    noise_hz, node_noise = blocks.ring_node_noise(corner, setting, points)
+    others = blocks.loop_noise(corner, setting)
+    ring_noise = jitter.RingNoise(phases, sensitivity, np.array([phase for phase, _, _ in points]), noise_hz, node_noise)
+    loop_noise = jitter.LoopNoise(others["frequency_hz"], others["bias_v2_per_hz"], others["prop_pump_a2_per_hz"],
+                                  others["int_pump_a2_per_hz"], pump["reset_s"] * REFERENCE_HZ)
+    paths = jitter.LoopPaths(TARGETS_HZ[16], setting.kvctrl_hz_per_v, c1_f, advance_per_c, integral_curve, prop_curve)
+    estimate = jitter.random_jitter(ring_noise, loop_noise, paths)
+    print(f"isf_rms_ps_per_fc = {np.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.3f}")
+    print(f"isf_mean_ps_per_fc = {np.mean(sensitivity) * 1e-3:.3f}")
+    for source, share in estimate["shares_s"].items():
+        print(f"random_jitter_{source}_ps = {share * 1e12:.3f}")
+    print(f"jitter_loop_a = {estimate['a']:.4f}")
+    print(f"jitter_loop_b = {estimate['b']:.5f}")
+
+    # lock time from reset release, worst of N = 8 and 16
+    limit = DIVIDER_LIMIT_HZ.get(corner.name)
+    if limit is None:
+        raise sim.SimulationError(f"no divider speed limit is recorded for corner {corner.name}")
+    lock = lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
+                                        for divide in measured})
+
+    print(f"bandwidth_n16_mhz = {response[16][0] / 1e6:.3f}")
+    print(f"bandwidth_n8_mhz = {response[8][0] / 1e6:.3f}")
+    print(f"peaking_n16_db = {response[16][1]:.3f}")
+    print(f"peaking_n8_db = {response[8][1]:.3f}")
+    print(f"ripple_jitter_pp_ps = {ripple_pp * 1e12:.2f}")
+    print(f"random_jitter_rms_ps = {estimate['rms_s'] * 1e12:.3f}")
+    print(f"lock_time_us = {lock * 1e6:.3f}")
+    print(f"reference_spur_dbc = {spur_dbc:.2f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, ring_measure.MeasurementError, MeasureError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,509 @@
+"""Block runs that the phase-domain model is fitted to: ring tuning, the real pump chain, pushing, ISF and noise."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import pump
+from benches import pump_measure
+from benches import ring
+from benches import ring_measure
+from benches import simulation as sim
+from benches import stimulus
+from model.cycle_model import ChainMeasurements
+
+REFERENCE_HZ = 50e6
+GAIN_STEP_V = 0.02
+SOURCE_EDGE_S = 100e-12
+
+# chain runs
+CHAIN_SETTLE_S = 25e-9
+PULSE_SETTLE_S = 15e-9
+FIT_S = 20e-9
+STEP_WIDTHS_S = (0.25e-9, 1e-9, 3e-9, 15e-9)
+SHORT_WIDTHS_S = (0.25e-9, 1e-9, 3e-9)
+
+# ISF run
+KICKS = 36
+KICK_CHARGE_C = 1e-15
+KICK_LENGTH_S = 10e-12
+KICK_SPACING_PERIODS = 7
+ISF_POINTS = 150
+ISF_SKIP_EDGES = 2
+
+# noise runs
+BIAS_POINTS = 16
+SWITCHED_SHARE = 0.5
+NOISE_DECADE_POINTS = 4
+NOISE_RANGE_HZ = (1e3, 1e9)
+
+
+@dataclass
+class Setting:
+    """Where the logic puts the loop for one N: band, VDD - vctrl, trim code, ring frequency and gain."""
+    divide: int
+    band: int
+    swing_v: float
+    trim: int
+    frequency_hz: float
+    kvctrl_hz_per_v: float
+
+
+def _check_run(folder, name):
+    path = folder / f"{name}.txt"
+    if not path.exists():
+        raise sim.SimulationError(f"{name}: ngspice wrote no waveforms")
+    return path
+
+
+# ring tuning
+
+def ring_frequency(corner, title, band, swing, guess_hz, periods=5, **options):
+    """Frequency, ring current and waveform of the ring with its bias generator at one VDD - vctrl."""
+    found, current, _, _, wave = ring.run(corner, title, band, swing, guess_hz, periods, settle_periods=2.5,
+                                          points=40 * ring.FASTEST_OVER_FLOOR, **options)
+    return found, current, wave
+
+
+def band_middles(corner, swing):
+    """Ring frequency and current of every band at the window's middle."""
+    middles = []
+    for band in range(8):
+        found, current, _ = ring_frequency(corner, f"middle_b{band}", band, swing, ring.floor(band))
+        middles.append((found, current))
+    return middles
+
+
+def chosen_band(middle_frequencies, target_hz):
+    """The band whose middle-window frequency is nearest the target, as the search's counts compare."""
+    frequencies = np.asarray(middle_frequencies, dtype=float)
+    if frequencies.size != 8 or not np.all(frequencies > 0):
+        raise sim.SimulationError("the band search needs a positive frequency for each of 8 bands")
+    return int(np.argmin(np.abs(frequencies - target_hz)))
+
+
+def operating_point(corner, window, band, target_hz, middle_hz, trim, divide):
+    """VDD - vctrl that puts the band at the target, and the ring gain there from +-20 mV runs."""
+    low, middle, high = window
+    edge = high if middle_hz < target_hz else low
+    edge_hz = ring_frequency(corner, f"edge_n{divide}", band, edge, ring.floor(band))[0]
+    swing = float(np.clip(middle + (target_hz - middle_hz) * (edge - middle) / (edge_hz - middle_hz), low, high))
+    faster = ring_frequency(corner, f"kvctrl_n{divide}_up", band, swing + GAIN_STEP_V, target_hz, periods=16)[0]
+    slower = ring_frequency(corner, f"kvctrl_n{divide}_down", band, swing - GAIN_STEP_V, target_hz, periods=16)[0]
+    gain = ring_measure.slope(swing - GAIN_STEP_V, slower, swing + GAIN_STEP_V, faster)
+    if gain <= 0:
+        raise sim.SimulationError(f"band {band}: the ring slows as VDD - vctrl rises")
+    frequency = 0.5 * (faster + slower)
+    return Setting(divide, band, swing, trim, frequency, gain)
+
+
+def effective_capacitance_f(ring_current_a, frequency_hz, swing_v):
+    """Ceff = I_tail / (f (VDD - vctrl)), with the ring current shared by four tails."""
+    return ring_current_a / 4 / (frequency_hz * swing_v)
+
+
+# supply pushing
+
+def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6):
+    """Static pushing (worse of +-2 %) and dynamic pushing at 10 MHz, both in %/%."""
+    vdd = corner.vdd
+    nominal = ring_frequency(corner, "push_nominal", setting.band, setting.swing_v, setting.frequency_hz, 20)[0]
+    static = []
+    for sign, name in ((1, "up"), (-1, "down")):
+        stepped_vdd = vdd * (1 + sign * supply_step)
+        stepped = ring_frequency(corner, f"push_{name}", setting.band, setting.swing_v, setting.frequency_hz, 20,
+                                 supply=f"{stepped_vdd:.5f}")[0]
+        static.append(ring_measure.pushing_pct_per_pct(nominal, stepped, vdd, stepped_vdd))
+    amplitude = ripple_pp_v / 2
+    periods = 1.25 * setting.frequency_hz / ripple_hz
+    _, _, _, _, (time, wave, start) = ring.run(corner, "push_ripple", setting.band, setting.swing_v,
+                                               setting.frequency_hz, periods, settle_periods=8, points=50,
+                                               supply=f"sin({vdd} {amplitude} {ripple_hz:.6g})")
+    times, frequencies = ring_measure.cycle_frequencies(time, wave, start)
+    dynamic = ring_measure.ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, amplitude / vdd)
+    return ring_measure.worst_magnitude(static), dynamic
+
+
+# real chain: PFD, both pumps, bias generator, ring and output buffer
+
+def pulse_schedule(widths_s):
+    """(start, signed width) of each pulse, UP then DN for each width, with room to settle and fit."""
+    schedule = []
+    start = CHAIN_SETTLE_S
+    for width in widths_s:
+        for sign in (1, -1):
+            schedule.append((start, sign * width))
+            start += width + PULSE_SETTLE_S + FIT_S
+    return schedule
+
+
+def clock_points(edges, fall_after_s):
+    half = SOURCE_EDGE_S / 2
+    points = [(0.0, 0)]
+    for edge in edges:
+        points += [(edge - half, 0), (edge + half, 1), (edge + fall_after_s - half, 1), (edge + fall_after_s + half, 0)]
+    return points
+
+
+def chain_deck(corner, setting, schedule, stop, name):
+    vdd = corner.vdd
+    reference, feedback, falls = [], [], []
+    for start, width in schedule:
+        reference.append(start if width > 0 else start - width)
+        feedback.append(start + width if width > 0 else start)
+    fall_after = 3e-9
+    reference_points = [(0.0, 0)]
+    feedback_points = [(0.0, 0)]
+    for ref_edge, fb_edge in zip(reference, feedback):
+        last = max(ref_edge, fb_edge) + fall_after
+        reference_points += clock_points([ref_edge], last - ref_edge)[1:]
+        feedback_points += clock_points([fb_edge], last - fb_edge)[1:]
+    step = 1 / (60 * setting.frequency_hz)
+    return f"""* model bench, pump chain: band {setting.band}, trim {setting.trim}, VDD - vctrl = {setting.swing_v:.4f} V
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* clocks and controls
+{stimulus.pulse_driver('ref_pfd', 'ref_source', vdd, reference_points)}
+{stimulus.pulse_driver('fdiv', 'fb_source', vdd, feedback_points)}
+{stimulus.pulse_driver('rst', 'rst_source', vdd, [(0, 1), (3e-9, 1), (3.1e-9, 0)])}
+{stimulus.level_driver('kick', 0, vdd)}
+{stimulus.level_driver('hold', 0, vdd)}
+{stimulus.ties('trim', setting.trim, 5)}
+{stimulus.ties('band', setting.band, 3)}
+
+* blocks
+xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
+xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
+xprop up upb dn dnb prop_pump vctrl vbn vdd 0 pll_cp_prop
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xlf vctrl c1_bottom pll_lf
+xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
+xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div 0 0 pll_wires
+
+* ammeters
+vc1 vdd c1_bottom 0
+vprop prop_pump prop 0
+
+* loads: clk_out pad wiring, a kit buffer in place of the divider's clock input
+cload clk_out 0 100f
+xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
+
+.nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
+.ic v(vctrl)={vdd - setting.swing_v:.5f} v(xring.s1p)={vdd}
+.tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
+.control
+set wr_singlescale
+run
+wrdata {name}.txt v(op)-v(on) i(vprop) i(vc1)
+.endc
+.end
+"""
+
+
+def edge_fit(edges, first, last):
+    """Line t = intercept + period n through the edges in [first, last], n their index in the whole run."""
+    index = np.nonzero((edges >= first) & (edges <= last))[0]
+    if index.size < 4:
+        raise sim.SimulationError(f"fewer than four ring edges between {first:.4g} s and {last:.4g} s")
+    period, intercept = np.polyfit(index.astype(float), edges[index], 1)
+    return intercept, period
+
+
+def step_between(edges, before, after, when):
+    """Edge advance at time `when` from the fit before a disturbance to the fit after it."""
+    intercept, period = edge_fit(edges, *before)
+    later_intercept, later_period = edge_fit(edges, *after)
+    index = (when - intercept) / period
+    return (intercept + period * index) - (later_intercept + later_period * index)
+
+
+def chain_curves(corner, setting, widths_s, name):
+    """Advance, charge into prop and charge into C1 of each pulse, against signed pulse width."""
+    schedule = pulse_schedule(widths_s)
+    last_start, last_width = schedule[-1]
+    stop = last_start + abs(last_width) + PULSE_SETTLE_S + FIT_S + 1e-9
+    sim.run(chain_deck(corner, setting, schedule, stop, name), corner.folder, name, minutes=20)
+    time, wave, prop_current, c1_current = ring_measure.read_columns(_check_run(corner.folder, name), 3)
+    edges = ring_measure.rising_crossings(time, wave)
+
+    widths, advances, prop_charges, int_charges = [], [], [], []
+    for start, width in schedule:
+        end = start + abs(width)
+        advance = step_between(edges, (start - FIT_S - 1e-9, start - 1e-9),
+                               (end + PULSE_SETTLE_S, end + PULSE_SETTLE_S + FIT_S), start + abs(width) / 2)
+        window = (start - 0.5e-9, abs(width) + 3.5e-9)
+        prop_charge = pump_measure.window_charges(time, prop_current, [window[0]], window[1])[0]
+        int_charge = pump_measure.window_charges(time, c1_current, [window[0]], window[1])[0]
+        widths.append(width)
+        advances.append(advance)
+        prop_charges.append(prop_charge)
+        int_charges.append(int_charge)
+    order = np.argsort(widths)
+    return {key: np.asarray(values)[order] for key, values in
+            (("widths_s", widths), ("advance_s", advances), ("prop_charge_c", prop_charges),
+             ("int_charge_c", int_charges))}
+
+
+def check_polarity(curves):
+    """UP must advance the edges and speed the ring through C1, DN the reverse."""
+    widths = curves["widths_s"]
+    for key in ("advance_s", "prop_charge_c", "int_charge_c"):
+        values = curves[key]
+        if not (np.all(values[widths > 0] > 0) and np.all(values[widths < 0] < 0)):
+            raise sim.SimulationError(f"{key} has the wrong sign for some pulses: {values}")
+
+
+def c1_capacitance_f(corner):
+    """C1 from a 1 MHz small-signal run on pll_lf."""
+    name = "c1_ac"
+    deck = f"""* model bench: C1 at 1 MHz
+{corner.includes}
+vac top 0 dc 0 ac 1
+xlf top 0 pll_lf
+.control
+ac lin 1 1meg 1meg
+let capacitance = abs(imag(i(vac))) / (2 * pi * 1e6)
+print capacitance
+.endc
+.end
+"""
+    log = sim.run(deck, corner.folder, name)
+    capacitance = sim.figures(log, "capacitance")[0]
+    if not 1e-12 < capacitance < 1e-9:
+        raise sim.SimulationError(f"C1 reads {capacitance:.3g} F")
+    return capacitance
+
+
+def chain_measurements(corner, setting, widths_s=STEP_WIDTHS_S):
+    """What the cycle model's step response needs at one setting, on the real chain."""
+    curves = chain_curves(corner, setting, widths_s, f"chain_n{setting.divide}")
+    check_polarity(curves)
+    return ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
+                             setting.kvctrl_hz_per_v, c1_capacitance_f(corner), setting.divide), curves
+
+
+def step_blocks(corner, band, swing_v, trim, divide):
+    """Measurements for the loop bench's model overlay at its preset, in a few CPU minutes.
+
+    Returns the ChainMeasurements that model.cycle_model.predicted_errors takes.
+    """
+    target = divide * REFERENCE_HZ
+    faster = ring_frequency(corner, "step_kvctrl_up", band, swing_v + GAIN_STEP_V, target, periods=16)[0]
+    slower = ring_frequency(corner, "step_kvctrl_down", band, swing_v - GAIN_STEP_V, target, periods=16)[0]
+    gain = ring_measure.slope(swing_v - GAIN_STEP_V, slower, swing_v + GAIN_STEP_V, faster)
+    setting = Setting(divide, band, swing_v, trim, 0.5 * (faster + slower), gain)
+    return chain_measurements(corner, setting)[0]
+
+
+# pump curve, charge per cycle against offset
+
+def pump_curve(corner, setting):
+    """Integral and proportional charge per cycle against t_fb - t_ref (+-200 ps), from the pump bench's run."""
+    run = pump.simulate(corner, setting.swing_v, setting.trim, pump.offsets())
+    order = np.argsort(run["offset"])
+    return {"offsets_s": run["offset"][order], "int_charge_c": -run["charge"][order],
+            "prop_charge_c": run["prop_charge"][order], "reset_s": run["reset"]}
+
+
+# ring ISF and noise
+
+def ring_deck(corner, setting, extra, analysis, control):
+    vdd = corner.vdd
+    return f"""* model bench, ring: band {setting.band}, VDD - vctrl = {setting.swing_v:.4f} V
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vsw vdd vctrl {setting.swing_v:.5f}
+
+{stimulus.ties('band', setting.band, 3)}
+{stimulus.level_driver('kick', 0, vdd)}
+{stimulus.level_driver('hold', 0, vdd)}
+
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
+xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xwires 0 0 0 0 0 0 vctrl vbn vbp prop op on clk_div 0 0 pll_wires
+cload clk_out 0 100f
+xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
+
+{extra}
+.nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
+{analysis}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def kick_times(setting):
+    period = 1 / setting.frequency_hz
+    first = 10 * period
+    return np.array([first + k * KICK_SPACING_PERIODS * period + (k / KICKS) * period for k in range(KICKS)])
+
+
+def isf(corner, setting):
+    """Edge delay per coulomb kicked into op, against the phase of the kick; and the waveform it came from."""
+    kicks = kick_times(setting)
+    period = 1 / setting.frequency_hz
+    height = 2 * KICK_CHARGE_C / KICK_LENGTH_S
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick:.6e} 0", f"{kick + KICK_LENGTH_S / 2:.6e} {height:.6e}", f"{kick + KICK_LENGTH_S:.6e} 0"]
+    extra = f"* charge kicks into op\nikick 0 op pwl({' '.join(points)})\n.ic v(xring.s1p)={corner.vdd}"
+    stop = kicks[-1] + KICK_SPACING_PERIODS * period
+    step = period / ISF_POINTS
+    name = "isf"
+    control = f"set wr_singlescale\nrun\nwrdata {name}.txt v(op)-v(on) v(op) v(on)"
+    deck = ring_deck(corner, setting, extra, f".tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}", control)
+    sim.run(deck, corner.folder, name, minutes=20)
+    time, wave, op, on = ring_measure.read_columns(_check_run(corner.folder, name), 3)
+    edges = ring_measure.rising_crossings(time, wave)
+    return isf_from_edges(edges, kicks, KICK_CHARGE_C), (time, wave, op, on)
+
+
+def _fit_window(edges, after, before):
+    """From the third edge after `after` up to `before`."""
+    following = edges[edges > after]
+    if following.size <= ISF_SKIP_EDGES:
+        raise sim.SimulationError(f"no ring edges after {after:.4g} s")
+    return following[ISF_SKIP_EDGES], before
+
+
+def isf_from_edges(edges, kicks, charge_c):
+    """Phase (cycles after a rising edge) and edge delay per coulomb of each kick.
+
+    Lines are fitted to the edges between kicks, skipping the first two after each kick, and each
+    kick's delay is the jump between the lines on either side of it, taken at the kick.
+    """
+    edges = np.asarray(edges, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if edges.size < 8 or kicks.size == 0:
+        raise sim.SimulationError("too few ring edges or no kicks for an ISF")
+    phases, sensitivities = [], []
+    for k, kick in enumerate(kicks):
+        previous = edges[edges <= kick]
+        if previous.size < 4:
+            raise sim.SimulationError(f"too few ring edges before the kick at {kick:.4g} s")
+        # The first kick's line starts five edges back, clear of the ring's own start.
+        before = _fit_window(edges, kicks[k - 1], kick) if k else (previous[-5], kick)
+        after = _fit_window(edges, kick, kicks[k + 1] if k + 1 < kicks.size else edges[-1] + 1e-15)
+        delay = -step_between(edges, before, after, kick)
+        period = float(np.median(np.diff(previous[-4:])))
+        phases.append(((kick - previous[-1]) / period) % 1.0)
+        sensitivities.append(delay / charge_c)
+    return np.array(phases), np.array(sensitivities)
+
+
+def bias_points(waveform, setting, count=BIAS_POINTS):
+    """(phase, v(op), v(on)) at evenly spread phases of one undisturbed cycle before the first kick.
+
+    Points near a crossing are left out. Frozen there, the ring is balanced and its other three
+    stages amplify their own noise into op, which the ISF already counts at their own nodes; the
+    noise near a crossing is interpolated from the switched points on either side.
+    """
+    time, wave, op, on = waveform
+    edges = ring_measure.rising_crossings(time, wave)
+    settled = edges[edges < kick_times(setting)[0]]
+    if settled.size < 3:
+        raise sim.SimulationError("too few ring edges before the first kick for the bias points")
+    start, end = settled[-2], settled[-1]
+    points = []
+    for k in range(count):
+        phase = k / count
+        when = start + phase * (end - start)
+        points.append((phase, float(np.interp(when, time, op)), float(np.interp(when, time, on))))
+    widest = max(abs(high - low) for _, high, low in points)
+    switched = [point for point in points if abs(point[1] - point[2]) >= SWITCHED_SHARE * widest]
+    if len(switched) < count // 2:
+        raise sim.SimulationError("the ring's swing never settles to a switched state")
+    return switched
+
+
+def noise_control(output, source, name, first_plot=1):
+    """One .noise sweep and its spectra written to name.txt; noise plots come in pairs."""
+    return (f"noise {output} {source} dec {NOISE_DECADE_POINTS} {NOISE_RANGE_HZ[0]:.3g} {NOISE_RANGE_HZ[1]:.3g}\n"
+            f"setplot noise{first_plot}\n"
+            f"wrdata {name}.txt onoise_spectrum inoise_spectrum")
+
+
+def read_noise(folder, name):
+    """(frequency, output density, input-referred density) of one noise sweep, densities as rms per root Hz."""
+    path = _check_run(folder, name)
+    data = np.loadtxt(path, ndmin=2)
+    if data.ndim != 2 or data.shape[1] != 4 or data.shape[0] < 4:
+        raise sim.SimulationError(f"{path} is not a noise table")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0) or np.any(data[:, 3] < 0):
+        raise sim.SimulationError(f"{path} holds a noise density that is not a finite magnitude")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def ring_node_noise(corner, setting, points):
+    """Short-circuit current noise (A^2/Hz) into op with the ring frozen at each bias point."""
+    _, op, on = points[0]
+    extra = ("* op and on held at one bias point, the current into op sensed\n"
+             f"vhold_op op_hold 0 dc {op:.5f}\nvsense_op op_hold op 0\n"
+             f"vhold_on on 0 dc {on:.5f} ac 1\nhsense sense 0 vsense_op 1")
+    control = []
+    for k, (_, op, on) in enumerate(points):
+        control += [f"alter vhold_op dc={op:.5f}", f"alter vhold_on dc={on:.5f}",
+                    noise_control("v(sense)", "vhold_on", f"ring_noise_{k}", 2 * k + 1)]
+    sim.run(ring_deck(corner, setting, extra, "", "\n".join(control)), corner.folder, "ring_noise", minutes=10)
+    tables = [read_noise(corner.folder, f"ring_noise_{k}") for k in range(len(points))]
+    frequency = tables[0][0]
+    return frequency, np.array([table[1] ** 2 for table in tables])
+
+
+def loop_noise(corner, setting):
+    """Noise of the bias generator referred to vctrl (pumps off), and of each pump into its node while on."""
+    vdd = corner.vdd
+    name = "loop_noise"
+    drivers = "\n".join(f"v{net}_src {net}_src 0 {level}\nxbuf_{net} {net}_src 0 0 vddb vddb {net} {stimulus.BUFFER}"
+                        for net, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd)))
+    deck = f"""* model bench, noise of the bias generator and pumps: trim {setting.trim}, VDD - vctrl = {setting.swing_v:.4f} V
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* vctrl held, the current into it sensed; the proportional pump's current into prop sensed
+vhold vctrl_hold 0 dc {vdd - setting.swing_v:.5f} ac 1
+vsense_int vctrl_hold vctrl 0
+hsense_int sense_int 0 vsense_int 1
+vprop prop_pump prop 0
+hsense_prop sense_prop 0 vprop 1
+
+* PFD outputs from kit buffers, stepped between sweeps
+{drivers}
+{stimulus.level_driver('kick', 0, vdd)}
+{stimulus.level_driver('hold', 0, vdd)}
+{stimulus.ties('trim', setting.trim, 5)}
+{stimulus.ties('band', setting.band, 3)}
+
+xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
+xprop up upb dn dnb prop_pump vctrl vbn vdd 0 pll_cp_prop
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
+xwires 0 0 up upb dn dnb vctrl vbn vbp prop op on 0 0 0 pll_wires
+
+.nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
+.control
+{noise_control("v(vbn)", "vhold", name + "_bias", 1)}
+alter vup_src dc={vdd}
+alter vupb_src dc=0
+alter vdn_src dc={vdd}
+alter vdnb_src dc=0
+{noise_control("v(sense_int)", "vhold", name + "_int", 3)}
+{noise_control("v(sense_prop)", "vhold", name + "_prop", 5)}
+.endc
+.end
+"""
+    sim.run(deck, corner.folder, name, minutes=10)
+    frequency, _, bias = read_noise(corner.folder, name + "_bias")
+    _, integral, _ = read_noise(corner.folder, name + "_int")
+    _, prop, _ = read_noise(corner.folder, name + "_prop")
+    return {"frequency_hz": frequency, "bias_v2_per_hz": bias ** 2,
+            "int_pump_a2_per_hz": integral ** 2, "prop_pump_a2_per_hz": prop ** 2}

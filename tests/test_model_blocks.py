@@ -1,0 +1,91 @@
+import numpy as np
+import pytest
+
+from benches import model_blocks as blocks
+from benches import simulation as sim
+
+PERIOD = 1.25e-9
+
+
+def ring_edges(kicks, delays, count=400, start=0.3e-9):
+    edges = start + PERIOD * np.arange(count)
+    for kick, delay in zip(kicks, delays):
+        edges[edges > kick] += delay
+    return edges
+
+
+def test_isf_reads_each_kick_delay_and_phase():
+    kicks = 12.5e-9 + PERIOD * (7 * np.arange(6) + np.arange(6) / 6)
+    delays = np.array([3e-12, -2e-12, 5e-12, 0.0, -4e-12, 1e-12])
+    phases, sensitivity = blocks.isf_from_edges(ring_edges(kicks, delays), kicks, 1e-15)
+    assert np.allclose(sensitivity, delays / 1e-15, atol=1e-3 * 1e3)
+    expected = ((kicks - 0.3e-9) / PERIOD) % 1
+    assert np.allclose(phases, expected, atol=0.01)
+
+
+def test_isf_refuses_a_ring_that_stopped():
+    kicks = 12.5e-9 + PERIOD * 7 * np.arange(3)
+    with pytest.raises(sim.SimulationError):
+        blocks.isf_from_edges(ring_edges(kicks, [0, 0, 0], count=12), kicks, 1e-15)
+
+
+def test_step_between_removes_a_frequency_change():
+    early = 1e-9 + PERIOD * np.arange(20)
+    late = early[-1] + 0.99 * PERIOD * np.arange(1, 21) - 50e-12
+    edges = np.concatenate((early, late))
+    advance = blocks.step_between(edges, (early[0], early[-1]), (late[0], late[-1]), early[-1])
+    assert advance == pytest.approx(50e-12, abs=1e-14)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_nearest_the_target_wins(order):
+    middles = [1360e6, 900e6, 660e6, 523e6, 430e6, 367e6, 319e6, 282e6]
+    assert blocks.chosen_band(middles, 800e6) == 1
+    assert blocks.chosen_band(middles, 400e6) == 4
+    flipped = middles[::order]
+    assert flipped[blocks.chosen_band(flipped, 790e6)] == 900e6
+    with pytest.raises(sim.SimulationError):
+        blocks.chosen_band(middles[:7], 800e6)
+
+
+def test_pulse_schedule_alternates_sides_with_room_to_fit():
+    schedule = blocks.pulse_schedule((1e-9, 3e-9))
+    assert [width for _, width in schedule] == [1e-9, -1e-9, 3e-9, -3e-9]
+    starts = [start for start, _ in schedule]
+    assert starts[1] - starts[0] == pytest.approx(1e-9 + blocks.PULSE_SETTLE_S + blocks.FIT_S)
+
+
+def test_effective_capacitance():
+    assert blocks.effective_capacitance_f(400e-6, 800e6, 1.0) == pytest.approx(125e-15)
+
+
+def test_polarity_check_catches_a_swapped_side():
+    curves = {"widths_s": np.array([-1e-9, 1e-9]), "advance_s": np.array([-0.3e-9, 0.3e-9]),
+              "prop_charge_c": np.array([-100e-15, 100e-15]), "int_charge_c": np.array([-10e-15, 10e-15])}
+    blocks.check_polarity(curves)
+    curves["int_charge_c"] = np.array([10e-15, -10e-15])
+    with pytest.raises(sim.SimulationError):
+        blocks.check_polarity(curves)
+
+
+def test_garbled_noise_tables_fail(tmp_path):
+    (tmp_path / "good.txt").write_text("1e3 1e-12 1e3 2e-9\n1e4 1e-12 1e4 2e-9\n1e5 1e-12 1e5 2e-9\n1e6 1e-12 1e6 2e-9\n")
+    frequency, output, inputs = blocks.read_noise(tmp_path, "good")
+    assert frequency[1] == 1e4 and output[0] == 1e-12 and inputs[0] == 2e-9
+    (tmp_path / "nan.txt").write_text("1e3 nan 1e3 2e-9\n" * 4)
+    with pytest.raises(sim.SimulationError):
+        blocks.read_noise(tmp_path, "nan")
+    with pytest.raises(sim.SimulationError):
+        blocks.read_noise(tmp_path, "missing")
+
+
+def test_bias_points_leave_out_the_crossings():
+    setting = blocks.Setting(16, 1, 0.9, 10, 1 / PERIOD, 2e9)
+    time = np.linspace(0, blocks.kick_times(setting)[0], 20001)
+    phase = 2 * np.pi * time / PERIOD
+    op, on = 1.3 + 0.3 * np.sin(phase), 1.3 - 0.3 * np.sin(phase)
+    points = blocks.bias_points((time, op - on, op, on), setting)
+    phases = [phase for phase, _, _ in points]
+    assert 0.0 not in phases and 0.5 not in phases
+    assert len(points) == 10
+    assert all(abs(high - low) >= 0.3 for _, high, low in points)
