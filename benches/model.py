@@ -167,8 +167,11 @@ def main():
     limit = DIVIDER_LIMIT_HZ.get(corner.name)
     if limit is None:
         raise sim.SimulationError(f"no divider speed limit is recorded for corner {corner.name}")
+    search_errors = {divide: middles[setting.band][0] / TARGETS_HZ[divide] - 1 for divide, setting in settings.items()}
+    for divide, error in search_errors.items():
+        print(f"search_error_n{divide}_pct = {error * 100:.2f}")
     lock = lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
-                                        for divide in measured})
+                                        for divide in measured}, search_errors)
 
     print(f"bandwidth_n16_mhz = {response[16][0] / 1e6:.3f}")
     print(f"bandwidth_n8_mhz = {response[8][0] / 1e6:.3f}")

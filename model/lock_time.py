@@ -24,6 +24,7 @@ SETTLED_ERROR_S = 150e-12
 SETTLED_CYCLES = 25
 
 ACQUISITION_CYCLES = 500
+FREQUENCY_ERRORS = (-0.08, 0.0, 0.08)
 
 
 def calibration_cycles():
@@ -100,7 +101,7 @@ def acquisition_s(blocks, frequency_error, first_feedback_s, cycles=ACQUISITION_
     return max(locked, settled) / blocks.reference_hz
 
 
-def lock_time_s(blocks, frequency_errors=(-0.08, 0.0, 0.08), phases=12):
+def lock_time_s(blocks, frequency_errors=FREQUENCY_ERRORS, phases=12):
     """Worst lock time from reset release over the frequency errors and evenly spread starting phases."""
     period = 1 / blocks.reference_hz
     worst = 0.0
@@ -111,8 +112,17 @@ def lock_time_s(blocks, frequency_errors=(-0.08, 0.0, 0.08), phases=12):
     return calibration_cycles() / blocks.reference_hz + worst
 
 
-def worst_lock_time_s(blocks_by_divide, **options):
-    """The worst of lock_time_s over the settings of N given; each must lock."""
+def worst_lock_time_s(blocks_by_divide, search_errors=None, phases=12):
+    """The worst of lock_time_s over the settings of N given; each must lock.
+
+    search_errors maps N to the frequency error that the band search leaves at this corner, which
+    is run as well as the usual span.
+    """
     if not blocks_by_divide:
         raise ValueError("no setting of N to run")
-    return max(lock_time_s(blocks, **options) for blocks in blocks_by_divide.values())
+    search_errors = search_errors or {}
+    worst = 0.0
+    for divide, blocks in blocks_by_divide.items():
+        errors = FREQUENCY_ERRORS + ((search_errors[divide],) if divide in search_errors else ())
+        worst = max(worst, lock_time_s(blocks, errors, phases))
+    return worst

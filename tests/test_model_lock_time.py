@@ -64,3 +64,10 @@ def test_settled_cycle_needs_the_error_to_stay_inside():
     assert lock_time.settled_cycle(errors) == 30
     errors[-1] = 200e-12
     assert lock_time.settled_cycle(errors) is None
+
+
+def test_the_search_error_is_run_too():
+    plain = lock_time.worst_lock_time_s({16: blocks(16)})
+    with_search = lock_time.worst_lock_time_s({16: blocks(16)}, {16: 0.16})
+    assert with_search > plain
+    assert lock_time.worst_lock_time_s({16: blocks(16)}, {8: 0.16}) == plain
