@@ -96,6 +96,19 @@ def main():
         gains[divide] = small_signal(curves, setting, c1_f)
     write_curves(corner.folder, chains)
 
+    # proportional path at the window's ends, in the N = 16 band
+    for name, swing in (("lo", window[0]), ("hi", window[2])):
+        end = blocks.Setting(16, settings[16].band, swing, settings[16].trim, settings[16].frequency_hz,
+                             settings[16].kvctrl_hz_per_v)
+        curves = blocks.chain_curves(corner, end, blocks.END_WIDTHS_S, f"chain_{name}")
+        blocks.check_polarity(curves)
+        widths = curves["widths_s"]
+        up = side_slope(widths, curves["advance_s"], 1)
+        down = side_slope(widths, curves["advance_s"], -1)
+        print(f"a_up_{name} = {up:.4f}")
+        print(f"a_dn_{name} = {down:.4f}")
+        print(f"a_updn_ratio_{name} = {up / down:.3f}")
+
     # loop response
     response = {}
     for divide, gain in gains.items():

@@ -23,6 +23,7 @@ PULSE_SETTLE_S = 15e-9
 FIT_S = 20e-9
 STEP_WIDTHS_S = (0.25e-9, 1e-9, 3e-9, 15e-9)
 SHORT_WIDTHS_S = (0.25e-9, 1e-9, 3e-9)
+END_WIDTHS_S = (1e-9,)
 
 # ISF run
 KICKS = 36
@@ -302,11 +303,43 @@ def step_blocks(corner, band, swing_v, trim, divide):
 # pump curve, charge per cycle against offset
 
 def pump_curve(corner, setting):
-    """Integral and proportional charge per cycle against t_fb - t_ref (+-200 ps), from the pump bench's run."""
-    run = pump.simulate(corner, setting.swing_v, setting.trim, pump.offsets())
-    order = np.argsort(run["offset"])
-    return {"offsets_s": run["offset"][order], "int_charge_c": -run["charge"][order],
-            "prop_charge_c": run["prop_charge"][order], "reset_s": run["reset"]}
+    """Integral and proportional charge per cycle against t_fb - t_ref (+-200 ps), on the pump bench's deck.
+
+    The PFD's reset pulse at zero offset sets how long the pumps conduct in lock. A PFD that gives
+    no pulse there (no reset delay) leaves them off, and the curve shows the dead zone instead.
+    """
+    schedule = pump.offsets()
+    text, reference = pump.deck(corner, setting.swing_v, setting.trim, schedule)
+    name = f"pump_{setting.swing_v:.4f}_{setting.trim}"
+    sim.run(text, corner.folder, name)
+    data = np.loadtxt(_check_run(corner.folder, name), skiprows=1, ndmin=2)
+    if data.shape[1] != 8 or not np.all(np.isfinite(data)):
+        raise sim.SimulationError(f"{name}: the waveforms are not the eight saved columns")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    time, ref, fb, up, dn, c1, prop, _ = data[keep].T
+    level = corner.vdd / 2
+
+    ref_edges = pump_measure.crossings(time, ref, level)
+    ref_edges = ref_edges[ref_edges > reference[0] - pump.PERIOD / 2]
+    if ref_edges.size != reference.size:
+        raise sim.SimulationError(f"{name}: {ref_edges.size} reference edges at the PFD, {reference.size} sent")
+    offsets = pump_measure.pair_offsets(ref_edges, pump_measure.crossings(time, fb, level))
+    starts = ref_edges - pump.PERIOD / 4
+    int_charge = pump_measure.window_charges(time, c1, starts, pump.PERIOD)
+    prop_charge = pump_measure.window_charges(time, prop, starts, pump.PERIOD)
+
+    zero = int(np.argmin(np.abs(schedule)))
+    try:
+        up_rise, up_fall = pump_measure.pulse(time, up, level, ref_edges[zero] - pump.PERIOD / 4,
+                                              ref_edges[zero] + pump.PERIOD / 2)
+        dn_rise, dn_fall = pump_measure.pulse(time, dn, level, ref_edges[zero] - pump.PERIOD / 4,
+                                              ref_edges[zero] + pump.PERIOD / 2)
+        reset = 0.5 * ((up_fall - up_rise) + (dn_fall - dn_rise))
+    except pump_measure.MeasureError:
+        reset = 0.0
+    order = np.argsort(offsets)
+    return {"offsets_s": offsets[order], "int_charge_c": int_charge[order], "prop_charge_c": prop_charge[order],
+            "reset_s": reset}
 
 
 # ring ISF and noise
