@@ -68,11 +68,8 @@ def write_curves(folder, chains):
     (folder / "model_curves.csv").write_text("\n".join(rows) + "\n")
 
 
-def main():
-    corner = sim.corner()
-    window = stimulus.window()
-
-    # band search and trim, as the logic would choose them
+def choose_settings(corner, window):
+    """Band, VDD - vctrl and trim for 800 and 400 MHz, as the logic's search and table give them."""
     middles = blocks.band_middles(corner, window[1])
     for band, (frequency, current) in enumerate(middles):
         ceff = blocks.effective_capacitance_f(current, frequency, window[1])
@@ -82,9 +79,11 @@ def main():
         band = blocks.chosen_band([frequency for frequency, _ in middles], target)
         settings[divide] = blocks.operating_point(corner, window, band, target, middles[band][0],
                                                   trim_code(divide, band), divide)
-    c1_f = blocks.c1_capacitance_f(corner)
+    return middles, settings
 
-    # pulse curves on the real chain
+
+def measure_chains(corner, settings, c1_f):
+    """Pulse curves on the real chain at each setting, the model's measurements and small-signal gains."""
     chains, measured, gains = {}, {}, {}
     for divide, setting in settings.items():
         widths = blocks.STEP_WIDTHS_S if divide == 16 else blocks.SHORT_WIDTHS_S
@@ -95,67 +94,63 @@ def main():
                                                          curves["int_charge_c"], setting.kvctrl_hz_per_v, c1_f, divide)
         gains[divide] = small_signal(curves, setting, c1_f)
     write_curves(corner.folder, chains)
+    return measured, gains
 
-    # proportional path at the window's ends, in the N = 16 band
+
+def window_ends(corner, window, setting):
+    """Proportional gain UP and DN at the window's ends, in the N = 16 band."""
     for name, swing in (("lo", window[0]), ("hi", window[2])):
-        end = blocks.Setting(16, settings[16].band, swing, settings[16].trim, settings[16].frequency_hz,
-                             settings[16].kvctrl_hz_per_v)
+        end = blocks.Setting(setting.divide, setting.band, swing, setting.trim, setting.frequency_hz,
+                             setting.kvctrl_hz_per_v)
         curves = blocks.chain_curves(corner, end, blocks.END_WIDTHS_S, f"chain_{name}")
         blocks.check_polarity(curves)
-        widths = curves["widths_s"]
-        up = side_slope(widths, curves["advance_s"], 1)
-        down = side_slope(widths, curves["advance_s"], -1)
+        up = side_slope(curves["widths_s"], curves["advance_s"], 1)
+        down = side_slope(curves["widths_s"], curves["advance_s"], -1)
         print(f"a_up_{name} = {up:.4f}")
         print(f"a_dn_{name} = {down:.4f}")
         print(f"a_updn_ratio_{name} = {up / down:.3f}")
 
-    # loop response
-    response = {}
-    for divide, gain in gains.items():
-        setting = settings[divide]
-        bandwidth = sampled_loop.bandwidth_hz(gain["a"], gain["b"])
-        peaking = sampled_loop.peaking_db(gain["a"], gain["b"])
-        lowest, highest, peak = sampled_loop.tolerance_sweep(gain["a"], gain["b"])
-        response[divide] = (bandwidth, peaking)
-        print(f"band_n{divide} = {setting.band}")
-        print(f"swing_n{divide}_v = {setting.swing_v:.4f}")
-        print(f"trim_n{divide} = {setting.trim}")
-        print(f"ring_n{divide}_mhz = {setting.frequency_hz / 1e6:.2f}")
-        print(f"kvctrl_n{divide}_mhz_per_v = {setting.kvctrl_hz_per_v / 1e6:.1f}")
-        print(f"icp_int_n{divide}_ua = {gain['integral_a'] * 1e6:.3f}")
-        print(f"advance_up_n{divide}_ps_per_fc = {gain['up_per_c'] * 1e-3:.3f}")
-        print(f"advance_dn_n{divide}_ps_per_fc = {gain['down_per_c'] * 1e-3:.3f}")
-        print(f"a_up_n{divide} = {gain['a_up']:.4f}")
-        print(f"a_dn_n{divide} = {gain['a_down']:.4f}")
-        print(f"b_n{divide} = {gain['b']:.5f}")
-        print(f"damping_n{divide} = {sampled_loop.damping(gain['a'], gain['b']):.3f}")
-        print(f"natural_n{divide}_mhz = {sampled_loop.natural_hz(gain['b']) / 1e6:.3f}")
-        print(f"sweep_bandwidth_min_n{divide}_mhz = {lowest[0] / 1e6:.3f}")
-        print(f"sweep_bandwidth_max_n{divide}_mhz = {highest[0] / 1e6:.3f}")
-        print(f"sweep_peaking_max_n{divide}_db = {peak[0]:.3f}")
-    print(f"c1_pf = {c1_f * 1e12:.2f}")
 
-    # step response at N = 16 from a 2 ns phase error
-    times, errors = cycle_model.predicted_errors(measured[16], 2e-9, 60)
-    step = step_response(times, errors, errors[0])
-    print(f"step_settling_n16_ns = {step['settling_s'] * 1e9:.1f}")
-    print(f"step_overshoot_n16_pct = {step['overshoot_pct']:.2f}")
+def loop_response(setting, gain):
+    """Bandwidth and peaking of the sampled loop at one setting, with the tolerance sweep printed beside."""
+    divide = setting.divide
+    bandwidth = sampled_loop.bandwidth_hz(gain["a"], gain["b"])
+    peaking = sampled_loop.peaking_db(gain["a"], gain["b"])
+    lowest, highest, peak = sampled_loop.tolerance_sweep(gain["a"], gain["b"])
+    print(f"band_n{divide} = {setting.band}")
+    print(f"swing_n{divide}_v = {setting.swing_v:.4f}")
+    print(f"trim_n{divide} = {setting.trim}")
+    print(f"ring_n{divide}_mhz = {setting.frequency_hz / 1e6:.2f}")
+    print(f"kvctrl_n{divide}_mhz_per_v = {setting.kvctrl_hz_per_v / 1e6:.1f}")
+    print(f"icp_int_n{divide}_ua = {gain['integral_a'] * 1e6:.3f}")
+    print(f"advance_up_n{divide}_ps_per_fc = {gain['up_per_c'] * 1e-3:.3f}")
+    print(f"advance_dn_n{divide}_ps_per_fc = {gain['down_per_c'] * 1e-3:.3f}")
+    print(f"a_up_n{divide} = {gain['a_up']:.4f}")
+    print(f"a_dn_n{divide} = {gain['a_down']:.4f}")
+    print(f"b_n{divide} = {gain['b']:.5f}")
+    print(f"damping_n{divide} = {sampled_loop.damping(gain['a'], gain['b']):.3f}")
+    print(f"natural_n{divide}_mhz = {sampled_loop.natural_hz(gain['b']) / 1e6:.3f}")
+    print(f"sweep_bandwidth_min_n{divide}_mhz = {lowest[0] / 1e6:.3f}")
+    print(f"sweep_bandwidth_max_n{divide}_mhz = {highest[0] / 1e6:.3f}")
+    print(f"sweep_peaking_max_n{divide}_db = {peak[0]:.3f}")
+    return bandwidth, peaking
 
-    # supply ripple at 800 MHz
-    setting = settings[16]
+
+def ripple_jitter(corner, setting, gain):
     static, dynamic = blocks.pushing(corner, setting, ripple_pp_v=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ)
-    ripple_pp = ripple.ripple_jitter_pp_s(dynamic, RIPPLE_PP_V, corner.vdd, RIPPLE_HZ, gains[16]["a"], gains[16]["b"])
     print(f"pushing_pct_per_pct = {static:.4f}")
     print(f"ripple_pushing_pct_per_pct = {dynamic:.4f}")
+    return ripple.ripple_jitter_pp_s(dynamic, RIPPLE_PP_V, corner.vdd, RIPPLE_HZ, gain["a"], gain["b"])
 
-    # pump curve, spur and random jitter at 800 MHz
+
+def spur_and_jitter(corner, setting, gain, c1_f):
+    """Reference spur and the random jitter estimate at 800 MHz, both from the pump curve."""
     pump = blocks.pump_curve(corner, setting)
     integral_curve = charge_curve(pump["offsets_s"], pump["int_charge_c"])
     prop_curve = charge_curve(pump["offsets_s"], pump["prop_charge_c"])
     centre = jitter.operating_point(integral_curve)
-    advance_per_c = gains[16]["advance_per_c"]
     net_prop = spur.net_charge_at(pump["offsets_s"], pump["prop_charge_c"], centre)
-    spur_dbc = spur.spur_dbc(spur.advance_per_cycle_s(net_prop, advance_per_c), TARGETS_HZ[16])
+    spur_dbc = spur.spur_dbc(spur.advance_per_cycle_s(net_prop, gain["advance_per_c"]), TARGETS_HZ[16])
     print(f"static_phase_error_ps = {centre * 1e12:.2f}")
     print(f"net_prop_charge_fc = {net_prop * 1e15:.3f}")
     print(f"reset_pulse_ps = {pump['reset_s'] * 1e12:.1f}")
@@ -167,7 +162,8 @@ def main():
     ring_noise = jitter.RingNoise(phases, sensitivity, np.array([phase for phase, _, _ in points]), noise_hz, node_noise)
     loop_noise = jitter.LoopNoise(others["frequency_hz"], others["bias_v2_per_hz"], others["prop_pump_a2_per_hz"],
                                   others["int_pump_a2_per_hz"], pump["reset_s"] * REFERENCE_HZ)
-    paths = jitter.LoopPaths(TARGETS_HZ[16], setting.kvctrl_hz_per_v, c1_f, advance_per_c, integral_curve, prop_curve)
+    paths = jitter.LoopPaths(TARGETS_HZ[16], setting.kvctrl_hz_per_v, c1_f, gain["advance_per_c"], integral_curve,
+                             prop_curve)
     estimate = jitter.random_jitter(ring_noise, loop_noise, paths)
     print(f"isf_rms_ps_per_fc = {np.sqrt(np.mean(sensitivity ** 2)) * 1e-3:.3f}")
     print(f"isf_mean_ps_per_fc = {np.mean(sensitivity) * 1e-3:.3f}")
@@ -175,23 +171,46 @@ def main():
         print(f"random_jitter_{source}_ps = {share * 1e12:.3f}")
     print(f"jitter_loop_a = {estimate['a']:.4f}")
     print(f"jitter_loop_b = {estimate['b']:.5f}")
+    return spur_dbc, estimate["rms_s"]
 
-    # lock time from reset release, worst of N = 8 and 16
+
+def lock_row(corner, middles, settings, measured):
+    """Worst lock time of N = 8 and 16, with the divider's limit at this corner."""
     limit = DIVIDER_LIMIT_HZ.get(corner.name)
     if limit is None:
         raise sim.SimulationError(f"no divider speed limit is recorded for corner {corner.name}")
     search_errors = {divide: middles[setting.band][0] / TARGETS_HZ[divide] - 1 for divide, setting in settings.items()}
     for divide, error in search_errors.items():
         print(f"search_error_n{divide}_pct = {error * 100:.2f}")
-    lock = lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
+    return lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
                                         for divide in measured}, search_errors)
+
+
+def main():
+    corner = sim.corner()
+    window = stimulus.window()
+    middles, settings = choose_settings(corner, window)
+    c1_f = blocks.c1_capacitance_f(corner)
+    print(f"c1_pf = {c1_f * 1e12:.2f}")
+    measured, gains = measure_chains(corner, settings, c1_f)
+    window_ends(corner, window, settings[16])
+    response = {divide: loop_response(settings[divide], gains[divide]) for divide in settings}
+
+    times, errors = cycle_model.predicted_errors(measured[16], 2e-9, 60)
+    step = step_response(times, errors, errors[0])
+    print(f"step_settling_n16_ns = {step['settling_s'] * 1e9:.1f}")
+    print(f"step_overshoot_n16_pct = {step['overshoot_pct']:.2f}")
+
+    ripple_pp = ripple_jitter(corner, settings[16], gains[16])
+    spur_dbc, random_rms = spur_and_jitter(corner, settings[16], gains[16], c1_f)
+    lock = lock_row(corner, middles, settings, measured)
 
     print(f"bandwidth_n16_mhz = {response[16][0] / 1e6:.3f}")
     print(f"bandwidth_n8_mhz = {response[8][0] / 1e6:.3f}")
     print(f"peaking_n16_db = {response[16][1]:.3f}")
     print(f"peaking_n8_db = {response[8][1]:.3f}")
     print(f"ripple_jitter_pp_ps = {ripple_pp * 1e12:.2f}")
-    print(f"random_jitter_rms_ps = {estimate['rms_s'] * 1e12:.3f}")
+    print(f"random_jitter_rms_ps = {random_rms * 1e12:.3f}")
     print(f"lock_time_us = {lock * 1e6:.3f}")
     print(f"reference_spur_dbc = {spur_dbc:.2f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")

@@ -1,6 +1,5 @@
 """Block runs that the phase-domain model is fitted to: ring tuning, the real pump chain, pushing, ISF and noise."""
 
-import math
 from dataclasses import dataclass
 
 import numpy as np

@@ -1,7 +1,5 @@
 """Lock time from reset release: the logic's start-up and band search, then acquisition on the cycle model."""
 
-import math
-
 import numpy as np
 
 from benches.loop_measure import phase_errors
