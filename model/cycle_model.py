@@ -1,12 +1,4 @@
-"""Cycle-by-cycle time-domain model of the loop: tristate PFD, measured pulse curves, ring and divider.
-
-Convention: a pulse's signed width is t_fb - t_ref as the PFD sees it (positive for UP). Its whole
-proportional advance and its whole charge into C1 land when the pulse ends, so they move the
-feedback edges that follow it and never the edge that ends it. In small signal this is exactly the
-sampled loop H(z) = (a(z - 1) + b z) / ((z - 1)^2 + a(z - 1) + b z). A pulse that outlasts a
-reference cycle (frequency acquisition) delivers what it has built up at every reference edge it
-spans, and the rest when it ends.
-"""
+"""Cycle-by-cycle time-domain model of the loop: tristate PFD, measured pulse curves, ring and divider."""
 
 import math
 from dataclasses import dataclass
@@ -126,6 +118,13 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
 
     The ring starts at N fref (1 + frequency_error) and its first divided edge comes at
     first_feedback_s, which must lie within half a reference period of zero.
+
+    Convention: a pulse's signed width is t_fb - t_ref as the PFD sees it (positive for UP). Its
+    whole proportional advance and its whole charge into C1 land when the pulse ends, so they move
+    the feedback edges that follow it and never the edge that ends it. In small signal this is
+    exactly the sampled loop H(z) = (a(z - 1) + b z) / ((z - 1)^2 + a(z - 1) + b z). A pulse that
+    outlasts a reference cycle (frequency acquisition) delivers what it has built up at every
+    reference edge it spans, and the rest when it ends.
     """
     period = 1 / blocks.reference_hz
     if not abs(first_feedback_s) < period / 2:

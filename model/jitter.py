@@ -1,8 +1,4 @@
-"""Random jitter estimate from the ring's ISF, device noise from .noise, and the loop's transfers.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here
-is an estimate built from simulated sensitivities and operating-point noise.
-"""
+"""Random jitter estimate from the ring's ISF, device noise from .noise, and the loop's transfers."""
 
 import math
 from dataclasses import dataclass
@@ -161,7 +157,8 @@ def _grid(low, high):
 def random_jitter(ring, loop, paths, band_hz=BAND_HZ):
     """Integrated random jitter (s rms) over band_hz, with the loop gains that the jitter itself sees.
 
-    Returns the rms, the sigma of the PFD's phase error, (a, b) and each source's share in s rms.
+    This is an estimate. ngspice has no periodic noise analysis and its devices are silent in
+    transient, so the figure rests on simulated sensitivities and operating-point noise. Returns the rms, the sigma of the PFD's phase error, (a, b) and each source's share in s rms.
     """
     centre = operating_point(paths.integral_charge)
     wide = _grid(1e3, paths.reference_hz / 2)
