@@ -7,7 +7,7 @@ SIGNOFF := signoff
 
 benches: ring pump divider
 
-ring pump divider loop:
+ring pump divider loop model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
@@ -27,6 +27,6 @@ logic:
 	yosys -q -e '.*' -p 'read_slang -I rtl --top $(LOGIC_TOP) $(LOGIC_RTL); synth -top $(LOGIC_TOP); select -assert-none t:$$_DLATCH* t:$$_SR_* a:init'
 	python3 tb/run.py
 
-model vco-layout sweeps datasheet:
+vco-layout sweeps datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
