@@ -8,9 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loop_measure as measure  # noqa: E402
+from benches import model_blocks  # noqa: E402
 from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
+from model.cycle_model import predicted_errors  # noqa: E402
 from model.trim_table import trim_code  # noqa: E402
 
 REFERENCE = 50e6
@@ -158,12 +160,28 @@ def main():
     print(f"power_mw = {power * 1e3:.3f}")
     flags = np.interp(reference, wave["time"], wave["phase_error"]) > corner.vdd / 2
     print(f"detector_clear_cycles = {measure.trailing_clear(flags)}")
+    (corner.folder / "loop_errors.csv").write_text(
+        "time_ns,error_ps\n" + "".join(f"{time * 1e9:.3f},{error * 1e12:.2f}\n" for time, error in zip(times, errors)))
     try:
         response = measure.step_response(times, errors, errors[0])
-        print(f"settling_ns = {response['settling_s'] * 1e9:.1f}")
-        print(f"overshoot_pct = {response['overshoot_pct']:.2f}")
     except measure.MeasureError as error:
-        print(f"settling not measured: {error}", file=sys.stderr)
+        # No agreement figure is printed, so the agreement rows read as not measured.
+        print(f"settling not measured, so the model is not compared: {error}", file=sys.stderr)
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
+        return
+    print(f"settling_ns = {response['settling_s'] * 1e9:.1f}")
+    print(f"overshoot_pct = {response['overshoot_pct']:.2f}")
+
+    # the model's step response at this preset, from its own block runs
+    measured = model_blocks.step_blocks(corner, band, swing, trim, DIVIDE)
+    _, predicted = predicted_errors(measured, errors[0], errors.size)
+    (corner.folder / "model_errors.csv").write_text(
+        "time_ns,error_ps\n" + "".join(f"{time * 1e9:.3f},{error * 1e12:.2f}\n" for time, error in zip(times, predicted)))
+    modelled = measure.step_response(times, predicted, errors[0])
+    print(f"model_settling_ns = {modelled['settling_s'] * 1e9:.1f}")
+    print(f"model_overshoot_pct = {modelled['overshoot_pct']:.2f}")
+    print(f"settling_error_pct = {measure.agreement(modelled['settling_s'], response['settling_s']):.2f}")
+    print(f"overshoot_error_pct = {measure.agreement(modelled['overshoot_pct'], response['overshoot_pct']):.2f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
