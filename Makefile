@@ -3,11 +3,11 @@ CORNER ?= tt
 CONFIG := signoff/pll.toml
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider loop test unit signoff model logic vco-layout sweeps datasheet
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff model logic vco-layout sweeps datasheet
 
-benches: ring pump divider
+benches: ring pump divider advance lockdet startup
 
-ring pump divider loop model:
+ring pump divider advance lockdet startup loop model:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
