@@ -17,14 +17,14 @@ xload2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 * Two pairs in parallel. At the window's fast end vctrl sits near 0.6 V and the NMOS pair's tail runs out
 * of headroom whenever prop dips, so DN pulses got half the advance of UP ones there. The PMOS pair, whose
 * tail on vbp only has room toward the fast end, carries the sinking there.
-xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter tail: a stronger amplifier lets the ring's own curvature favour DN
+xamptail common vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ an eighth of a tail: a stronger pair lets the ring's own curvature favour DN
 xinp mirror prop common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt and wide: vctrl drops to 0.6 V at ss
 xinn vbn vctrl common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ long for gain
 xout vbn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * amplifier, PMOS pair
-xptail pcommon vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half a load device: UP and DN within 10 % per fC over the window at tt
+xptail pcommon vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one load device: balances UP and DN at ss's fast end
 xpinp pmirror prop pcommon vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ long: its drain loads vbn
 xpinn vbn vctrl pcommon vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xpmirror pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -4,12 +4,12 @@
 * UP source
 * A copy of the replica's load, gate on vctrl and drain near vctrl, so it carries p times the load's
 * current however long UP lasts. A source mirrored from vbn would feed back on itself.
-xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.189 as=1.189 pd=8.78 ps=8.78  $ 2p x one 4/0.35 load device: p = 0.51, a = 0.33 at tt
+xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.189 as=1.189 pd=8.78 ps=8.78  $ 2p x one 4/0.35 load device: p = 0.51, mean a = 0.32 at tt
 
 * UP steering
 * Transmission gates: the NMOS carries the window's slow end (vctrl near 0.6 V at ss), the PMOS its fast end.
 * The PMOS sit in their own n-well tied to up_source, which takes 0.25 V of body effect off their threshold.
-xup_on_n prop up up_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drop under 50 mV at 200 uA, ss to ff
+xup_on_n prop up up_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 0.25 V at 180 uA (ss), the source stays saturated
 xup_on_p prop upb up_source up_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xup_off_n dummy upb up_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the on side
 xup_off_p dummy up up_source up_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
