@@ -31,7 +31,8 @@ xpmirror pmirror pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16
 xpout vbn pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
-* With vbn at 0 the amplifier's tail is off too, so the cell stays dead until kick lifts vbn.
+* With vbn at 0 the NMOS pair's tail is off and vbp rises toward VDD, which all but starves the PMOS
+* pair, so kick lifts vbn.
 xkick vdd kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, lifts vbn to about 1.1 V
 
 * hold level, tap at 17/36 of VDD (VDD - sw_mid at 1.8 V)

@@ -7,7 +7,7 @@
 xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.189 as=1.189 pd=8.78 ps=8.78  $ 2p x one 4/0.35 load device: p = 0.51, mean a = 0.32 at tt
 
 * UP steering
-* Transmission gates: the NMOS carries the window's slow end (vctrl near 0.6 V at ss), the PMOS its fast end.
+* Transmission gates: the NMOS carries the window's fast end (vctrl near 0.6 V at ss), the PMOS its slow end.
 * The PMOS sit in their own n-well tied to up_source, which takes 0.25 V of body effect off their threshold.
 xup_on_n prop up up_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ under 0.25 V at 180 uA (ss), the source stays saturated
 xup_on_p prop upb up_source up_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,7 +16,7 @@ xup_off_p dummy up up_source up_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.1
 
 * DN sink, an NMOS mirror of one more load copy
 xdn_copy dn_reference vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.189 as=1.189 pd=8.78 ps=8.78  $ same as the UP source
-xdn_diode dn_reference dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ wide: diode near 0.75 V keeps the copy's drain near vctrl
+xdn_diode dn_reference dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ wide: diode near 0.8 V keeps the copy's drain near vctrl
 xdn_sink dn_sink dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ long for output resistance
 
 * DN steering
