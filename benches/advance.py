@@ -143,7 +143,6 @@ def sweep(corner, name, band, swing, trim, sign, floor):
     trailing = list(ends) + [held + length]
     edges, time, prop, integral = simulate(corner, f"advance_{name}", band, swing, trim, sign, leading, trailing,
                                            stop, floor)
-    direction = 1 if sign == "up" else -1
     rows = []
     profiles = []
     before = (START, starts[0] - GUARD)
