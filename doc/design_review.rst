@@ -29,7 +29,7 @@ First review
        keeps the nearer count.
      - Logic bench cases with the target at 1.01 times one band's middle and 0.99 times the next,
        counts 31 to 33, and the fastest band too slow.
-     - no
+     - yes
    * - DR-2
      - serious
      - Equal 16-cycle counts cannot see a loop stuck 2 to 4 % off, so lock would be reported for a
@@ -37,8 +37,9 @@ First review
      - A pulse-width lock detector (``pll_lockdet``, about 1 ns) sets ``phase_error``. Lock needs
        32 clear cycles and counts within 16 ± 1. The model's lock time is the later of the lock
        bit and the phase error staying under 150 ps.
-     - Logic bench with the model held 1 % and 4 % off and with the pumps disabled.
-     - no
+     - Logic bench with the model held 1 % and 4 % off and with the pumps disabled, and the
+       ``lockdet`` transistor bench at every corner.
+     - yes
    * - DR-3
      - serious
      - Every UP pulse speeds the ring by about 30 % while it lasts. A divider rated only to the band
@@ -63,8 +64,8 @@ First review
        the reset delay moves no figure.
      - The pump bench sweeps net charge against offset over ±200 ps in 10 ps steps at the
        window's ends and middle, and the model will use the whole curve.
-     - Pump bench sweep (written). The planted fault that removes the PFD reset delay and must
-       move ``model.random_jitter_rms_ps`` waits for the model.
+     - Pump bench sweep, which the model reads for its jitter and spur rows. The planted fault
+       that removes the PFD reset delay is not written yet.
      - partly
    * - DR-6
      - serious
@@ -86,8 +87,9 @@ First review
      - Damping of 0.85 gives 1.6 to 1.8 dB of peaking, over the 1.5 dB budget, and the trim
        cannot move the damping.
      - Damping floor 0.95, and p is set from the worst measured K_vbp/K_vctrl.
-     - Model sweep of the gain ratio ±15 % and ωn ±5 %.
-     - no
+     - Model sweep of a ±15 % and ωn ±5 % (``tests/test_model_sampled_loop.py`` and the model
+       bench's ``sweep_*`` figures at every corner).
+     - yes
    * - DR-9
      - minor
      - 10 % pump mismatch over a 350 ps reset pulse plus 20 ps skew gives 55 ps before random
@@ -102,7 +104,7 @@ First review
        the damping falls to 0.71 and peaking passes 2 dB.
      - The integral-pump trim is chosen per N and per band (``model/trim_table.py``).
      - Model rows ``bandwidth_n8`` and ``peaking_n8`` at every corner.
-     - no
+     - yes
 
 Second review
 -------------
@@ -124,9 +126,9 @@ Second review
        about 50 cycles and lock is asserted at the wrong frequency.
      - ``phase_error`` is sampled on the reference's falling edge and then cleared by a pulse
        under 1 ns into a set-dominant latch, so an error that overlaps the clear still sets it.
-     - Transistor bench of ``pll_lockdet`` with this timing, for early and late errors of 0.5 to
-       15 ns.
-     - no
+     - ``lockdet`` bench of ``pll_lockdet`` with this timing at every corner, for early and late
+       errors of 0.5 to 15 ns.
+     - yes
    * - R2-2
      - serious
      - Switch charge from the disabled slices and the dummy does not shrink with the trim code, so
@@ -144,4 +146,111 @@ Second review
        write that changes N clears lock and restarts the whole sequence from the kick, whatever
        the recalibrate-on-loss bit says, and the lock time then counts from that write.
      - Logic bench cases with N written during the search and after lock.
-     - no
+     - yes
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as netlists, waveforms and bench logs, and its suspect paths
+were measured again on the landed cells at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR-11
+     - serious
+     - The proportional path through ``vbp`` is weak and reverses its sign: sinking from ``vbp``
+       advances the ring's edges 1.0 to 1.2 ps per fC, sourcing retards them only 0.4 to 0.6 ps per
+       fC and speeds the ring past about 100 µA. The first cut ran UP at p = 1 and DN at p = 0.2,
+       and the loop rang on DN.
+     - The proportional pump steers its current into the bias generator's sensing replica
+       (``prop``), the amplifier's feedback node, so the amplifier carries it to every tail and
+       ``vbp`` follows. UP and DN run at the same p.
+     - ``advance`` bench at every corner: advance per fC UP and DN against pulse width at the
+       window's ends and middle, monotonic, UP within 25 % of DN. The loop bench locked at every
+       corner with equal ratios.
+     - yes
+   * - DR-12
+     - serious
+     - The ac-coupled output buffer gains or loses a ring edge on a 0.2 V common-mode step at
+       0.4 V of swing, and its inverter at the trip point passes supply ripple into stage 4
+       (0.28 %/% dynamic pushing at ss).
+     - A DC-coupled differential-to-CMOS converter that rejects common mode and supply, and the
+       same load on every ring stage.
+     - Divider bench with the proportional pump held and pulsed at the window's ends; the ring
+       bench's ``ripple_pushing_pct_per_pct`` at every corner.
+     - yes
+   * - DR-13
+     - serious
+     - Start-up was never simulated, and the bias generator has a zero-current solution.
+     - A start-up bench from a ramped supply with every node at 0 and the kick as the logic fires
+       it. The logic's kick and settling time must be at least twice the worst start-up.
+     - ``startup`` bench at every corner, with and without the kick.
+     - yes
+   * - DR-14
+     - serious
+     - The pumps' worst mismatch sample read 99.83 ps against the 100 ps row, set by the DN side
+       at the lowest trim code.
+     - The DN side at low codes must not move its mirror node. The trim table was also refitted,
+       which raised the lowest selected code from 6 to 9.
+     - Pump bench, worst of the 20 samples at the lowest selected code and at code 31, within
+       the plan's 50 ps.
+     - yes
+   * - DR-15
+     - minor
+     - The hold divider draws 100 µA whatever ``hold`` says.
+     - A high-threshold PMOS at the top of the string, off while ``hold`` is low.
+     - ``bias`` bench (``divider_current_hold_low_na_max``) and the power row.
+     - yes
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR-16
+     - serious
+     - A proportional source mirrored from ``vbn`` feeds back on itself once a pulse outlasts the
+       amplifier. A held UP at p = 0.5 settles at twice the tail current and reopens the divider's
+       rating.
+     - Both proportional sources are copies of the replica's load with their gates on ``vctrl``,
+       so a held pulse gives I_L(1 ± p). The divider's fastest run uses the ring with UP held.
+     - ``advance`` bench held points and ``f_up_held_band0_fast_mhz``; divider bench fastest run.
+     - yes
+   * - DR-17
+     - serious
+     - The loop is sampled, so the continuous formula reads its bandwidth about 20 % low.
+     - The model computes bandwidth and peaking on the sampled loop H(z). The damping aims at 1.05.
+     - ``tests/test_model_sampled_loop.py``: a = 0.314 and b = 0.0247 give 3.86 MHz and 1.34 dB.
+     - yes
+   * - DR-18
+     - serious
+     - One linear damping from fixed-current pulses misses the proportional path's UP and DN
+       asymmetry, which moves the overshoot by about 30 %.
+     - The model's proportional path is the measured UP and DN advance against pulse width on the
+       real chain, in a cycle-by-cycle model.
+     - ``tests/test_model_cycle.py`` (13.8 % and 19.7 % overshoot for the review's two cases), and
+       the loop bench's ``settling_error_pct`` and ``overshoot_error_pct`` at every corner.
+     - yes
+   * - DR-19
+     - minor
+     - With the divider cut, the hold gate's off leakage flows into ``vctrl``.
+     - Leakage kept under 1 nA at ff and 105 °C.
+     - ``python3 benches/bias_loop.py --temperature 105`` at ff, recorded in the README:
+       0.121 nA.
+     - yes
