@@ -1,8 +1,8 @@
 * pll_cp_int
 .subckt pll_cp_int up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd vss
 
-* A unit tail is four 0.5/1 devices in series, 0.005 of the ring's 20/1 tail. Every tail runs all the
-* time, so up_tail, mirror and dn_source never move and a disabled slice can hang on them uncut.
+* A unit tail is four 0.5/1 devices in series, 0.005 of the ring's 20/1 tail. Every enabled tail runs
+* all the time and only its output is steered, so the DN mirror's gate never moves.
 
 * slice 0, 1 unit
 xup0_tail0 up_tail vbn up0_stack1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -64,29 +64,33 @@ xdn4_tail2 dn4_stack2 vbn dn4_stack3 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32
 xdn4_tail3 dn4_stack3 vbn dn4_enable vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdn4_enable dn4_enable trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* up steering
-xup_switch vctrl up up_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xup_dummy dummy upb up_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * dn mirror
-* The mirror carries the DN tails all the time and its output is steered, because a mirror that
-* starts from zero at 8 uA hands its charge to vctrl over hundreds of nanoseconds.
-xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide: stays saturated at 60 uA with dn_source near 1.3 V
-xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_out0 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_out1 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ l=2: matches at 3 uA, still saturated at 75 uA
+xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_out0 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_out1 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* dn steering
-* PMOS switches: NMOS ones here lose their drive to body effect with vctrl near 1 V.
-xdn_switch vctrl dnb dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_dummy dummy dn dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* steering
+* Both sides steer through the same transmission gates on the same PFD edges, so the NMOS half
+* carries the switch at low vctrl, the PMOS half at high vctrl, and UP and DN open and close
+* together over the whole window. An NMOS switch alone opened UP about 60 ps late at vctrl = 1 V.
+xup_on_n vctrl up up_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small: its charge is fixed while the current scales with code
+xup_on_p vctrl upb up_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wider PMOS halves cost 60 ps at code 4
+xup_off_n dummy upb up_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xup_off_p dummy up up_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_on_n vctrl dn dn_source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_on_p vctrl dnb dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_off_n dummy dnb dn_source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_off_p dummy dn dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * dummy follower
-* Holds dummy at vctrl, so each steered node sees the same voltage on both sides of its switch.
+* Holds dummy at vctrl. Its offset times the capacitance of the steered nodes is charge into vctrl
+* every cycle, and at code 4 that sets much of the static phase error, so the pair is sized for
+* offset rather than speed.
 xfollower_tail follower_common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter of a tail
-xfollower_plus follower_mirror vctrl follower_common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ lvt: vctrl drops to 0.6 V at ss
-xfollower_minus dummy dummy follower_common vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xfollower_diode follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfollower_load dummy follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfollower_plus follower_mirror vctrl follower_common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt: vctrl drops to 0.6 V at ss; 16 um2 for offset
+xfollower_minus dummy dummy follower_common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xfollower_diode follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long for offset
+xfollower_load dummy follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdummy_cap vdd dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 0.13 pF, steadies dummy while only UP or DN is on
 .ends
