@@ -178,6 +178,8 @@ def main():
         print(f"  zero crossing at VDD - vctrl = {swing:.3f} V, code {code}: {error * 1e12:.1f} ps")
     middle = runs[(window[1], HIGHEST_CODE)]
     icp_int = measure.pump_current(middle["offset"], middle["charge"], FIT_FROM, OFFSET_SPAN)
+    lowest = runs[(window[1], codes[1])]
+    icp_lowest = measure.pump_current(lowest["offset"], lowest["charge"], FIT_FROM, OFFSET_SPAN)
     icp_prop = measure.pump_current(middle["offset"], middle["prop_charge"], FIT_FROM, OFFSET_SPAN)
 
     print(f"static_phase_error_ps = {measure.worst(list(errors.values())) * 1e12:.2f}")
@@ -186,6 +188,9 @@ def main():
     print(f"icp_int_ua_code31 = {icp_int * 1e6:.3f}")
     print(f"icp_prop_ua = {icp_prop * 1e6:.2f}")
     print(f"x_code31 = {icp_int / middle['tail']:.5f}")
+    print(f"icp_int_ua_lowest_code = {icp_lowest * 1e6:.3f}")
+    print(f"x_per_unit_code31 = {icp_int / middle['tail'] / HIGHEST_CODE:.6f}")
+    print(f"x_per_unit_lowest_code = {icp_lowest / lowest['tail'] / codes[1]:.6f}")
     print(f"p_ratio = {icp_prop / middle['tail']:.4f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 

@@ -65,23 +65,24 @@ xdn4_tail3 dn4_stack3 vbn dn4_enable vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32
 xdn4_enable dn4_enable trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dn mirror
-xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ l=2: matches at 3 uA, still saturated at 75 uA
-xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_out0 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmirror_out1 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long: within 2 % of UP at code 4 (1 um left 7 %), saturated at 75 uA
+xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_out0 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_out1 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * steering
 * Both sides steer through the same transmission gates on the same PFD edges, so the NMOS half
 * carries the switch at low vctrl, the PMOS half at high vctrl, and UP and DN open and close
-* together over the whole window. An NMOS switch alone opened UP about 60 ps late at vctrl = 1 V.
+* together over the whole window. An NMOS UP switch beside a PMOS DN switch had 0.3 V of overdrive
+* at vctrl = 1 V and gave UP a window 100 ps shorter than DN at code 6.
 xup_on_n vctrl up up_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small: its charge is fixed while the current scales with code
-xup_on_p vctrl upb up_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ wider PMOS halves cost 60 ps at code 4
+xup_on_p vctrl upb up_tail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard Vt at 0.15 um: a third of the lvt minimum's gate charge
 xup_off_n dummy upb up_tail vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xup_off_p dummy up up_tail vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xup_off_p dummy up up_tail vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn_on_n vctrl dn dn_source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn_on_p vctrl dnb dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_on_p vctrl dnb dn_source vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdn_off_n dummy dnb dn_source vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn_off_p dummy dn dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_off_p dummy dn dn_source vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * dummy follower
 * Holds dummy at vctrl. Its offset times the capacitance of the steered nodes is charge into vctrl
@@ -90,7 +91,7 @@ xdn_off_p dummy dn dn_source vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.
 xfollower_tail follower_common vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ a quarter of a tail
 xfollower_plus follower_mirror vctrl follower_common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ lvt: vctrl drops to 0.6 V at ss; 16 um2 for offset
 xfollower_minus dummy dummy follower_common vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xfollower_diode follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long for offset
-xfollower_load dummy follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfollower_diode follower_mirror follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long for offset
+xfollower_load dummy follower_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdummy_cap vdd dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 0.13 pF, steadies dummy while only UP or DN is on
 .ends
