@@ -65,7 +65,7 @@ xdn4_tail3 dn4_stack3 vbn dn4_enable vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32
 xdn4_enable dn4_enable trim4 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dn mirror
-xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long: within 2 % of UP at code 4 (1 um left 7 %), saturated at 75 uA
+xmirror_diode0 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ long: DC within 2 % of UP at code 4, where 1 um gave 7 %
 xmirror_diode1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_out0 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmirror_out1 dn_source mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
