@@ -31,12 +31,13 @@ PULSE_START = START_UP + 2e-9
 # end: the window's end (fast or slow); floor: the lowest ring frequency we expect, which sizes the
 # short run that measures it. A pulsed run is sized from the ring with the pump off, so the slow
 # one reuses the slow run's frequency.
-# The held runs step through every N. The pulsed runs look for edges that the buffer gains or
-# loses while a pulse moves the ring's swing and common mode, so N = 8 and 16 are enough there
-# and keep the bench near 5 CPU minutes.
+# The fast run steps through every N, since the counter's load path is what runs out of time there.
+# The slow run only has to show that the dynamic nodes hold, and the pulsed runs look for edges that
+# the buffer gains or loses while a pulse moves the ring's swing and common mode, so fewer N do for
+# them and keep the bench near 5 CPU minutes.
 RUNS = {
     "fast": {"band": 0, "end": "fast", "pump": "up", "floor": 1e9, "divides": DIVIDES},
-    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": DIVIDES},
+    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": (8, 12, 16)},
     "fast_pulsed": {"band": 0, "end": "fast", "pump": "pulsed", "floor": 0.7e9, "divides": (8, 16)},
     "slow_pulsed": {"band": 7, "end": "slow", "pump": "pulsed", "floor": 0.15e9, "divides": (8, 16),
                     "sized_by": "slow"},
