@@ -151,9 +151,11 @@ def ring_frequency(corner, name, swing):
 def schedule(frequency, divides):
     """Times at which N steps to its next value, and the end of the run.
 
-    Each N gets the rest of the previous count, one period that is left out, COUNTED periods
-    and 1 ns for the delay from the ring to fdiv. The period left out is given 16 ring periods,
-    because a load bit that changes in the counter's setup window can load any value once.
+    Each N gets two periods that are left out, COUNTED periods, one more ring period and 1 ns
+    for the delay from the ring to fdiv. The first period left out is the rest of the previous
+    count, or a whole period of the new N when the step lands just after a terminal count. The
+    second may load any value once, because a load bit can change in the counter's setup window.
+    Both are given 16 ring periods.
     """
     period = 1 / (MARGIN * frequency)
     changes = [0.0]
@@ -161,8 +163,8 @@ def schedule(frequency, divides):
     for index, divide in enumerate(divides):
         if index:
             changes.append(end)
-            end += divides[index - 1] * period
-        end += (max(DIVIDES) + COUNTED * divide) * period + 1e-9
+            end += max(DIVIDES) * period
+        end += (max(DIVIDES) + COUNTED * divide + 1) * period + 1e-9
     return changes, end
 
 
