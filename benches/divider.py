@@ -31,12 +31,13 @@ PULSE_START = START_UP + 2e-9
 # end: the window's end (fast or slow); floor: the lowest ring frequency we expect, which sizes the
 # short run that measures it. A pulsed run is sized from the ring with the pump off, so the slow
 # one reuses the slow run's frequency.
-# The held runs step through every N. The pulsed runs look for edges that the buffer gains or
-# loses while a pulse moves the ring's swing and common mode, so N = 8 and 16 are enough there
-# and keep the bench near 5 CPU minutes.
+# The fast run steps through every N, since the counter's load path is what runs out of time there.
+# The slow run only has to show that the dynamic nodes hold, and the pulsed runs look for edges that
+# the buffer gains or loses while a pulse moves the ring's swing and common mode, so fewer N do for
+# them and keep the bench near 5 CPU minutes.
 RUNS = {
     "fast": {"band": 0, "end": "fast", "pump": "up", "floor": 1e9, "divides": DIVIDES},
-    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": DIVIDES},
+    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": (8, 12, 16)},
     "fast_pulsed": {"band": 0, "end": "fast", "pump": "pulsed", "floor": 0.7e9, "divides": (8, 16)},
     "slow_pulsed": {"band": 7, "end": "slow", "pump": "pulsed", "floor": 0.15e9, "divides": (8, 16),
                     "sized_by": "slow"},
@@ -150,9 +151,11 @@ def ring_frequency(corner, name, swing):
 def schedule(frequency, divides):
     """Times at which N steps to its next value, and the end of the run.
 
-    Each N gets the rest of the previous count, one period that is left out, COUNTED periods
-    and 1 ns for the delay from the ring to fdiv. The period left out is given 16 ring periods,
-    because a load bit that changes in the counter's setup window can load any value once.
+    Each N gets two periods that are left out, COUNTED periods, one more ring period and 1 ns
+    for the delay from the ring to fdiv. The first period left out is the rest of the previous
+    count, or a whole period of the new N when the step lands just after a terminal count. The
+    second may load any value once, because a load bit can change in the counter's setup window.
+    Both are given 16 ring periods.
     """
     period = 1 / (MARGIN * frequency)
     changes = [0.0]
@@ -160,8 +163,8 @@ def schedule(frequency, divides):
     for index, divide in enumerate(divides):
         if index:
             changes.append(end)
-            end += divides[index - 1] * period
-        end += (max(DIVIDES) + COUNTED * divide) * period + 1e-9
+            end += max(DIVIDES) * period
+        end += (max(DIVIDES) + COUNTED * divide + 1) * period + 1e-9
     return changes, end
 
 
