@@ -28,7 +28,7 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | DN mirror 9 to 13 % weaker than UP at code 31 and the low end of vctrl | The shared mirror sized for a mid code sank 0.3 V below vctrl at code 31, pushing the tails out of saturation | Mirror devices 1.8/1: mismatch within 3.5 % from code 6 to 31 over the window at tt (DC) |
 | Unit slice at x = 0.004 instead of 0.005 | Narrow-width effect of 0.42 um devices in the four-high stack | Unit tail width 0.5 um: x = 0.0050 to 0.0054 a unit |
 | Alternating offsets (0, -10, +10, ...) gave a charge curve with a hump and no crossing at code 6 | The DN mirror of a low code recovers over several reference cycles, so each cycle's charge carried the previous cycle's DN pulse | Offsets now run in order from -200 to +200 ps, so each cycle follows a neighbour |
-| Static phase error about 75 ps at code 6 (tt), against 15 to 20 ps at code 31 (open) | At 8 uA the DN mirror node carries about 60 fF. It barely moves during a 190 ps pulse and hands its charge to vctrl over the next 20 to 400 ns, mostly in weak inversion, where the mirror gains about 40 % from the drain-voltage difference between its diode and output | Still open. The DN side needs an always-on PMOS source steered by PMOS switches (so that the mirror node never moves), or per-slice mirrors with the diode's drain held at vctrl. Longer mirror devices (3.6/2) made it worse (144 ps). |
+| Static phase error about 75 ps at code 6 (tt), against 15 to 20 ps at code 31 | At 8 uA the DN mirror node carries about 60 fF. It barely moves during a 190 ps pulse and hands its charge to vctrl over the next 20 to 400 ns, mostly in weak inversion, where the mirror gains about 40 % from the drain-voltage difference between its diode and output | Still open. The DN side needs an always-on PMOS source steered by PMOS switches (so that the mirror node never moves), or per-slice mirrors with the diode's drain held at vctrl. Longer mirror devices (3.6/2) made it worse (144 ps). Closed by the matched steering below. |
 | Pump bench at 4.2 CPU minutes a corner (open) | About 140 time points a cycle from the clock edges, 220 BSIM devices, six transients of 43 cycles | tstep 2 ns instead of 20 ps saved 10 %. Still above the 3 minute aim. |
 | Static phase error 187 ps at code 6 (first cut) | The DN mirror carried current only during DN, so its 60 fF node barely moved in a 190 ps pulse and released the charge into vctrl over the next 20 to 400 ns, mostly in weak inversion, about 40 % too much | The DN mirror now carries the DN tails all the time and its output is steered between vctrl and a dummy node held at vctrl by a follower |
 | First try of the steered pump: no zero crossing at code 31 (about 5 fC of net UP charge at zero offset at VDD - vctrl = 0.8 V) | NMOS switches steered the DN mirror's output. With vctrl near 1 V their source sits at vctrl, and body effect leaves them about 0.2 V of overdrive, so they saturated and starved DN | PMOS switches (lvt, 0.35 um) on the DN side |
@@ -67,3 +67,41 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | Logic bench, slow ring at N = 16: calibration failed although band 1 can reach 800 MHz | The top band step is 1.53x at ss (band 0 runs 1059 MHz and band 1 692 MHz at mid-window in the ring bench), so the search's count for band 1 reads 27 to 28 against 32. That is 4.3 counts, which the first search's tolerance of 4 counts (12.5 %) refused | Tolerance of 5 counts (15.6 %). Band 1 reaches 26 % above its middle over the window at ss, so every band the search keeps can still reach the target. The bench's rings now use the ring bench's measured mid-window frequencies per band at tt, ss and ff instead of a scaled typical ring |
 | Icarus refused an enum assigned from a conditional expression | Icarus needs an explicit cast there | Written as if/else |
 | First register reads in the bench returned 0 | The access came inside the two-cycle reset synchronizer | The bench waits three cycles after reset release before its first access |
+
+## Proportional path into the sensing replica
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First cut of the new pll_cp_prop would not simulate ("could not find a valid modelname") | pfet_01v8_lvt has no model at l = 0.15 | Transmission gates of an nfet_01v8_lvt and a standard pfet_01v8 |
+| PMOS steering switch with its body on VDD dropped 0.28 V at 65 uA | 0.5 V of body bias put its threshold near 0.84 V | The pfet sits in its own n-well tied to up_source, with an lvt nfet in parallel |
+| DN 20 % weaker than UP at the window's fast end | The 2.5/1 DN mirror diode sat at 1.1 to 1.3 V, which pushed the load copy above it into triode | DN mirror 16/1, diode now at 0.78 to 0.90 V |
+| Dummy node fell 0.4 V below vctrl at tt, fast end | The follower's lvt inputs left its tail no headroom at vctrl = 0.7 V | Native 32/0.5 inputs on a tail of two ring tails' current: within 0.1 V with UP on, 0.2 V with DN on |
+| UP advanced 2.58 ps/fC and DN 1.87 ps/fC at tt, mid-window | The quarter-tail bias amplifier slewed vbn for 3 ns and prop swung 0.2 V, where the replica's diode bends | A stronger amplifier with a second, PMOS input pair |
+| A native-input bias amplifier had only 5 to 11 dB of loop gain | Low output resistance of the native devices | Dropped |
+| At the fast end DN gave half of UP's advance (1.75 against 0.87 ps/fC) | The NMOS pair's common node falls to about 0.08 V at ss whenever prop dips, and the pair starves | PMOS input pair added, its tail on vbp |
+| Loop gain of the amplifier with both pairs read 1 to 8 dB | The loop-gain run broke only the NMOS input, so the PMOS pair closed the loop round the break | Both prop-side gates are opened in `benches/bias_loop.py` |
+| A fast amplifier made DN stronger and a slow one UP (UP/DN 0.74 at ff, 1.50 at ss) | The ring's frequency is concave in tail current for steps of ±50 % | NMOS tail an eighth of a ring tail, PMOS tail one load device: 0.77 to 1.22 over corners |
+| Hold divider cut with a standard pfet leaked 28 nA at 105 C | Subthreshold leakage | High-threshold pfet: 0.013 nA |
+| Advance bench failed at ss with three edges in a fit window | 8 ns windows at 490 MHz | Windows of five periods of the slowest frequency |
+| Advance bench took 555 CPU s at tt | Step and window lengths | 25 points a period and shorter windows: 335 to 407 s, figures within 2 % |
+| Loop at ss (first run with the new proportional path) had not settled after 1.2 us: the error undershot to -810 ps and crept back, 580 ppm off over the last 25 cycles | The ring bench's preset put the whole deck about 1 % fast, because the loop's own loads on vbn and prop move the ring, and the trim code of 10 gave b = 0.0152 instead of 0.0247, so the integral path was slow | The loop bench trims vctrl on free runs of the whole deck until it is within 0.1 % of the target, and the trim table was refitted to code 16 at N = 16 in band 1 from the model bench's measured integral gain |
+
+## Integral pump matching
+
+| What failed | Cause | Fix |
+|---|---|---|
+| 61 ps static phase error at code 6 and VDD - vctrl = 0.8 V (tt, nominal) | UP was steered by an NMOS and DN by a PMOS on PFD edges of about 150 ps. At vctrl = 1 V the NMOS had about 0.3 V of overdrive, so UP's window was about 100 ps shorter than DN's. A 100 pF test capacitor on the mirror node did not cure it | Both sides and their dummies steered by identical transmission gates (lvt nfet 0.84/0.15 with a standard pfet 0.84/0.15), DN mirror 2 x 8/4 a side, follower inputs 16/1 and loads 8/4 |
+| NMOS switches on both sides gave no zero crossing at code 31 and 0.8 V (-3.5 fC) | The DN switch's source sits at vctrl, so it saturated | Dropped |
+| Break-before-make from skewed local drivers: 57 ps with NMOS switches, 30 to 46 ps at codes 4 and 6 with transmission gates | The dummy was kicked by about 25 mV through same-direction gate coupling, and an overlap tied vctrl to the dummy | Dropped |
+| Transmission gates alone left 16 to 18 ps at code 31 and 1.1 V | During the gap between gate edges the DN node flies up to 0.8 V at 73 uA | Clamps to the dummy (13.7 ps at ss), PFD outputs twice as strong (38.7 ps at code 4, ss) and a 2 x 16/4 mirror (52 ps on sample 2) were tried and not taken |
+| Local inverter buffers in the pump: one sample of seven read 100 ps at code 4 | An irregular charge curve at the lowest code | Dropped |
+| The new proportional pump loads up and upb more than dn and dnb, which moved code 4 at 0.8 V from 13.8 to 24.6 ps | Unequal gate loads on the PFD's outputs | Standard-threshold pfet halves in the integral pump's gates and the 4 um mirror: back to 9.1 ps |
+
+## Model
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first kick of the impulse-sensitivity run read 16 ps/fC | Its fit started at the ring's own start | The fit takes the five edges before each kick |
+| Ring jitter read 73 ps | The ring frozen at balanced bias points amplifies the other stages' noise about 30 times | `.noise` at the switched bias points of the cycle only, interpolated across the crossings: 10.3 ps at tt |
+| A divider past its limit let the model lock at twice the frequency | It was modelled as dropping every other edge | The divider's count rate is limited as limit^2/f, so the loop runs away as in DR-3 |
+| Lock time left out the band search's own frequency error | Only ±8 % was run | The corner's measured error is added (5.58 to 5.82 us at tt) |
