@@ -1,5 +1,6 @@
 """Model bench: block runs at the corner, the fit, and the phase-domain model's figures."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -169,9 +170,21 @@ def spur_and_jitter(corner, setting, gain, c1_f):
     print(f"isf_mean_ps_per_fc = {np.mean(sensitivity) * 1e-3:.3f}")
     for source, share in estimate["shares_s"].items():
         print(f"random_jitter_{source}_ps = {share * 1e12:.3f}")
+    write_phase_noise(corner.folder, estimate)
     print(f"jitter_loop_a = {estimate['a']:.4f}")
     print(f"jitter_loop_b = {estimate['b']:.5f}")
     return spur_dbc, estimate["rms_s"]
+
+
+def write_phase_noise(folder, estimate):
+    """Output jitter spectrum by source, as single-sideband phase noise at 800 MHz (an estimate)."""
+    names = list(estimate["psd_s2_per_hz"])
+    rows = ["frequency_hz," + ",".join(f"{name}_dbc_per_hz" for name in names)]
+    scale = (2 * math.pi * TARGETS_HZ[16]) ** 2 / 2
+    for index, frequency in enumerate(estimate["frequency_hz"]):
+        values = (10 * math.log10(max(estimate["psd_s2_per_hz"][name][index] * scale, 1e-30)) for name in names)
+        rows.append(f"{frequency:.6g}," + ",".join(f"{value:.2f}" for value in values))
+    (folder / "phase_noise.csv").write_text("\n".join(rows) + "\n")
 
 
 def lock_row(corner, middles, settings, measured):

@@ -181,4 +181,5 @@ def random_jitter(ring, loop, paths, band_hz=BAND_HZ):
     parts = output_psd(band, ring, loop, paths, a, b)
     shares = {name: integrated_rms_s(band, value) for name, value in parts.items()}
     total = integrated_rms_s(band, sum(parts.values()))
-    return {"rms_s": total, "sigma_s": sigma, "a": a, "b": b, "shares_s": shares}
+    return {"rms_s": total, "sigma_s": sigma, "a": a, "b": b, "shares_s": shares, "frequency_hz": band,
+            "psd_s2_per_hz": parts}
