@@ -104,7 +104,7 @@ vc1 vdd c1_bottom 0
 cload clk_out 0 100f
 xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
 
-.ic v(vctrl)={vdd - swing:.5f} v(xring.s1p)={vdd}
+.ic v(vctrl)={vdd - swing:.5f} v(xring.s1p)={vdd} v(xring.s1n)={vdd - swing:.5f}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale

@@ -193,7 +193,7 @@ cload clk_out 0 100f
 xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
 
 .nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
-.ic v(vctrl)={vdd - setting.swing_v:.5f} v(xring.s1p)={vdd}
+.ic v(vctrl)={vdd - setting.swing_v:.5f} v(xring.s1p)={vdd} v(xring.s1n)={vdd - setting.swing_v:.5f}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale
@@ -386,7 +386,7 @@ def isf(corner, setting):
     points = ["0 0"]
     for kick in kicks:
         points += [f"{kick:.6e} 0", f"{kick + KICK_LENGTH_S / 2:.6e} {height:.6e}", f"{kick + KICK_LENGTH_S:.6e} 0"]
-    extra = f"* charge kicks into op\nikick 0 op pwl({' '.join(points)})\n.ic v(xring.s1p)={corner.vdd}"
+    extra = f"* charge kicks into op\nikick 0 op pwl({' '.join(points)})\n.ic v(xring.s1p)={corner.vdd} v(xring.s1n)={corner.vdd - setting.swing_v:.5f}"
     stop = kicks[-1] + KICK_SPACING_PERIODS * period
     step = period / ISF_POINTS
     name = "isf"

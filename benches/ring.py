@@ -71,8 +71,9 @@ xwires 0 0 0 0 0 0 {wires} op on clk_div 0 0 pll_wires
 cload clk_out 0 100f
 xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
 
-* The ring starts from one side pulled up; the op point holds it there and releases it at t = 0.
-.ic v(xring.s1p)={vdd}
+* The ring starts from stage 1 held at its two levels; the op point keeps it there and releases it
+* at t = 0. Holding one side alone leaves the output buffer's converters without a DC solution at ss.
+.ic v(xring.s1p)={vdd} v(xring.s1n)={vdd - swing:.5f}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale
