@@ -6,7 +6,9 @@
 // calibration parks the loop with the pumps off until the next restart.
 module pll_sequencer #(
     parameter int KICK_CYCLES   = 8,
-    parameter int SETTLE_CYCLES = 16
+    // The ring runs within 5 % of its settled frequency 1.12 us after the kick at ss (start-up
+    // bench, 1 us supply ramp), and the settling must be at least twice that.
+    parameter int SETTLE_CYCLES = 104
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -49,8 +51,8 @@ module pll_sequencer #(
     output logic [2:0] state_code
 );
 
-    localparam logic [4:0] KICK_LAST = 5'(KICK_CYCLES - 1);
-    localparam logic [4:0] SETTLE_LAST = 5'(SETTLE_CYCLES - 1);
+    localparam logic [6:0] KICK_LAST = 7'(KICK_CYCLES - 1);
+    localparam logic [6:0] SETTLE_LAST = 7'(SETTLE_CYCLES - 1);
 
     typedef enum logic [2:0] {
         IDLE    = 3'd0,
@@ -65,7 +67,7 @@ module pll_sequencer #(
 
     state_t     state;
     state_t     state_next;
-    logic [4:0] timer;
+    logic [6:0] timer;
     logic [4:0] table_trim_q;
 
     always_comb begin

@@ -221,7 +221,7 @@ async def test_loss_of_lock(dut):
 async def test_divide_write_restarts(dut):
     """N written during the search and after lock restarts the whole sequence."""
     analog, apb, start = await bring_up(dut, TYPICAL)
-    searching = await wait_for(analog, lambda: sequencer_state(analog) == SEARCH, 100)
+    searching = await wait_for(analog, lambda: sequencer_state(analog) == SEARCH, 200)
     assert searching is not None
     await analog.cycles(60)
     assert state_of(await apb.read(STATUS)) == SEARCH
@@ -274,12 +274,12 @@ async def test_reset_with_unknown_inputs(dut):
     record("unknown_outputs", len(unknown))
     assert not unknown, f"unknown after reset: {sorted(unknown)}"
 
-    # kick 8, settle 16, four counts of 8 + 32 with one cycle to hand over, trim 1
+    # kick 8, settle 104, four counts of 8 + 32 with one cycle to hand over, trim 1
     dut._log.info("after reset release: kick at %s, hold at %s, lock at %s", changes.get("kick"),
                   changes.get("hold"), changes.get("lock"))
     kick_on, kick_off = changes["kick"]
     assert kick_off - kick_on == 8
-    assert changes["hold"] == [kick_off + 16 + 4 * 40 + 1 + 1]
+    assert changes["hold"] == [kick_off + 104 + 4 * 40 + 1 + 1]
     assert changes["lock"][0] - changes["hold"][0] >= 32
 
 
