@@ -21,8 +21,8 @@ TARGET = DIVIDE * REFERENCE
 STEP = 2e-9
 RUN = 1.2e-6
 SETTLE = 60e-9
-FREE_RUNS = 3
-FREE_RUN_TOLERANCE = 1e-3
+FREE_RUNS = 4
+FREE_RUN_TOLERANCE = 3e-4
 
 
 def ring_frequency(corner, band, swing):
@@ -115,7 +115,7 @@ def main():
 
     # Free runs of the whole deck with the PFD held in reset. The pumps' switches and the loop's
     # own loads move the ring by up to 1 % from the ring bench's deck, so vctrl is trimmed here
-    # until the free run is within 0.1 % of the target, and the last run's divider edges place the
+    # until the free run is within 0.03 % of the target, and the last run's divider edges place the
     # reference 2 ns ahead of one of them.
     low, _, high = window
     for attempt in range(FREE_RUNS):
@@ -175,7 +175,8 @@ def main():
 
     # the model's step response at this preset, from its own block runs
     measured = model_blocks.step_blocks(corner, band, swing, trim, DIVIDE)
-    _, predicted = predicted_errors(measured, errors[0], errors.size)
+    # The model starts from the same step and from the free run's residual frequency error.
+    _, predicted = predicted_errors(measured, errors[0], errors.size, free_frequency / TARGET - 1)
     (corner.folder / "model_errors.csv").write_text(
         "time_ns,error_ps\n" + "".join(f"{time * 1e9:.3f},{error * 1e12:.2f}\n" for time, error in zip(times, predicted)))
     modelled = measure.step_response(times, predicted, errors[0])

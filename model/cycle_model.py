@@ -185,9 +185,9 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
     return Run(reference_edges, np.array(feedback_edges), pulses)
 
 
-def step_response(blocks, initial_error_s, cycles):
-    """Per-cycle t_fb - t_ref after a phase step, with the ring at N fref: (reference edge times, errors)."""
-    run = simulate(blocks, cycles, 0.0, initial_error_s)
+def step_response(blocks, initial_error_s, cycles, frequency_error=0.0):
+    """Per-cycle t_fb - t_ref after a phase step, with the ring at N fref (1 + frequency_error): (reference edge times, errors)."""
+    run = simulate(blocks, cycles, frequency_error, initial_error_s)
     return phase_errors(run.reference_edges, run.feedback_edges)
 
 
@@ -224,6 +224,6 @@ def blocks_from_chain(measured, divider_limit_hz=math.inf, reference_hz=REFERENC
                       measured.kvctrl_hz_per_v, measured.c1_f, measured.divide, reference_hz, divider_limit_hz)
 
 
-def predicted_errors(measured, initial_error_s, cycles):
+def predicted_errors(measured, initial_error_s, cycles, frequency_error=0.0):
     """The model's per-cycle t_fb - t_ref after a phase step, from chain measurements: (times, errors)."""
-    return step_response(blocks_from_chain(measured), initial_error_s, cycles)
+    return step_response(blocks_from_chain(measured), initial_error_s, cycles, frequency_error)
