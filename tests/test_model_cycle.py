@@ -95,3 +95,14 @@ def test_chain_measurements_give_the_linear_answer():
     assert measure_step(times, errors, errors[0])["overshoot_pct"] == pytest.approx(13.83, abs=0.05)
     with pytest.raises(ValueError):
         model.measured_curve(widths[4:], widths[4:])
+
+
+def test_a_fast_start_pulls_the_feedback_edges_early():
+    loop = blocks(0.314, 0.314)
+    _, still = model.step_response(loop, 2e-9, 4)
+    _, fast = model.step_response(loop, 2e-9, 4, frequency_error=1e-3)
+    _, slow = model.step_response(loop, 2e-9, 4, frequency_error=-1e-3)
+    # 0.1 % fast moves each later edge about 20 ps earlier than the edge before it
+    assert fast[1] - still[1] == pytest.approx(-20e-12, abs=3e-12)
+    assert slow[1] - still[1] == pytest.approx(20e-12, abs=3e-12)
+    assert fast[3] < still[3] < slow[3]
