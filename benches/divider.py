@@ -37,7 +37,7 @@ PULSE_START = START_UP + 2e-9
 # them and keep the bench near 5 CPU minutes.
 RUNS = {
     "fast": {"band": 0, "end": "fast", "pump": "up", "floor": 1e9, "divides": DIVIDES},
-    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": (8, 12, 16)},
+    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": DIVIDES},
     "fast_pulsed": {"band": 0, "end": "fast", "pump": "pulsed", "floor": 0.7e9, "divides": (8, 16)},
     "slow_pulsed": {"band": 7, "end": "slow", "pump": "pulsed", "floor": 0.15e9, "divides": (8, 16),
                     "sized_by": "slow"},
