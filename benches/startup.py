@@ -20,7 +20,7 @@ REFERENCE_START = RAMP + 10e-9
 # follows a reference edge by a flip-flop's clock-to-output.
 KICK = REFERENCE_START + 5 * PERIOD + 300e-12
 KICK_CYCLES = 8
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 112
 # C1 reaches the hold level through the bias generator's divider, hundreds of ns after a fast ramp
 RUN = 2e-6
 SETTLED_WINDOW = 100e-9
@@ -145,6 +145,7 @@ def main():
     print(f"settled_mhz = {final / 1e6:.2f}")
     print(f"settled_drift_pct = {100 * (final / before - 1):.3f}")
     print(f"kick_and_settle_ns = {(search - kick) * 1e9:.0f}")
+    print(f"kick_and_settle_over_startup = {(search - kick) / startup:.2f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 

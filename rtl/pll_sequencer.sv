@@ -7,8 +7,8 @@
 module pll_sequencer #(
     parameter int KICK_CYCLES   = 8,
     // The ring runs within 5 % of its settled frequency 1.12 us after the kick at ss (start-up
-    // bench, 1 us supply ramp), and the settling must be at least twice that.
-    parameter int SETTLE_CYCLES = 104
+    // bench, 1 us supply ramp). Kick and settling together must last at least twice that.
+    parameter int SETTLE_CYCLES = 112
 ) (
     input  logic       clk,
     input  logic       rst_n,

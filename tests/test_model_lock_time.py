@@ -17,14 +17,14 @@ def blocks(divide=16, a=0.314, b=0.0247, limit=math.inf, pumps=True):
                                   divider_limit_hz=limit)
 
 
-def test_calibration_takes_273_cycles():
-    assert lock_time.calibration_cycles() == 273
-    assert lock_time.calibration_cycles() / REFERENCE == pytest.approx(5.46e-6)
+def test_calibration_takes_281_cycles():
+    assert lock_time.calibration_cycles() == 281
+    assert lock_time.calibration_cycles() / REFERENCE == pytest.approx(5.62e-6)
 
 
 def test_linear_loop_locks_in_7_us():
     worst = lock_time.worst_lock_time_s({8: blocks(8), 16: blocks(16)})
-    assert worst == pytest.approx(5.12e-6 + 88 / REFERENCE, abs=0.03e-6)
+    assert worst == pytest.approx(5.12e-6 + 96 / REFERENCE, abs=0.03e-6)
 
 
 def test_worst_is_taken_in_either_order():
