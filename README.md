@@ -3,13 +3,13 @@
 gatewayfabricpll is a self-biased, adaptive-bandwidth charge-pump PLL for SKY130 at 1.8 V ±5 %
 and -40 to 105 °C. It multiplies a 50 MHz reference by an even N from 8 to 16 and gives the
 400 to 800 MHz bit clock of the LVDS serializers. It follows Maneatis's self-biased loop: there is
-no filter resistor, a proportional pump injects its current into the bias generator's second
-replica instead, and every current in the loop is a fixed ratio of the ring's tail current. The
-natural frequency and damping therefore follow the reference and not the process.
+no filter resistor. A proportional pump steers its current into the bias generator's sensing
+replica instead, and every current in the loop is a fixed ratio of the ring's tail current, so the
+natural frequency and damping follow the reference and not the process.
 
 ```
  ref ─► clkbuf ─► PFD ──UP/DN──► integral pump (5-bit trim) ──► vctrl ══ C1 ══ VDD
-                   ▲     │      └► proportional pump ──────────► vbp (bias generator replica 2)
+                   ▲     │      └► proportional pump ──────────► prop (bias generator's sensing replica)
                    │     └► lock detector (pulse width) ─► phase_error
                    │                                   vctrl ─► bias generator ─► vbn, vbp
                    │                                                  │  kick, hold
@@ -20,96 +20,116 @@ natural frequency and damping therefore follow the reference and not the process
 
 The analog blocks are hand-written SPICE subcircuits in `circuits/`, one leaf cell a file, and
 `circuits/pll_top.spice` wires them together with the estimated wire loads of
-`circuits/pll_wires.spice`. The control window (VDD - vctrl, 0.8 to 1.1 V) is set once in
-`circuits/pll_params.spice`. The lock detector cell, the SystemVerilog logic, the phase-domain
-model and the ring's layout are not built yet, and `signoff/pending` lists them with every row they
-hold open.
+`circuits/pll_wires.spice`. The control window (VDD - vctrl, 0.8 to 1.1 V) and the lowest trim
+code the table selects are set once in `circuits/pll_params.spice`. The control logic is
+SystemVerilog in `rtl/`, its cocotb testbench is in `tb/`, and the phase-domain model is in
+`model/`. The ring's layout is not drawn yet.
 
 | Cell | What it is |
 |---|---|
-| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a 1-2-4 bank of MIM units switched to ground. op/on are stage 4's outputs. |
-| `pll_bias` | Replica bias generator: lvt NMOS amplifier and half replica set vbn, a second half replica with a diode load gives vbp. `kick` pulls vbn up, `hold` ties vctrl to a poly divider tap. |
-| `pll_cp_int` | Integral pump of 1-2-4-8-16 replica slices (x of about 0.005 a unit). Both current sources are always on and steered between vctrl and a dummy node that a follower holds at vctrl. |
-| `pll_cp_prop` | Proportional pump into vbp, UP at p = 1 and DN at p = 0.2 of the ring tail. |
+| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a 1-2-4 bank of MIM units switched to ground, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. op/on are stage 4's outputs. |
+| `pll_bias` | Replica bias generator. An amplifier with NMOS and PMOS input pairs forces the replica's output `prop` to vctrl by setting vbn, and a second replica gives vbp. `kick` lifts vbn out of the zero-current state, and `hold` ties vctrl to a divider tap whose string is cut while hold is low. |
+| `pll_cp_prop` | Proportional pump at p = 0.51. UP sources into `prop` and DN sinks from it, both from copies of the replica's load with their gates on vctrl, both always on and steered by transmission gates to `prop` or to a dummy node that a native-input follower holds at vctrl. |
+| `pll_cp_int` | Integral pump of 1-2-4-8-16 replica slices (x of about 0.0055 a unit). UP and DN sources are always on and steered by identical transmission gates into vctrl or a follower-held dummy. |
 | `pll_pfd` | Tristate PFD of two TSPC latches with a NOR reset and two delay inverters. |
-| `pll_outbuf` | Each ring output is ac-coupled into an inverter biased at its trip point, then a weak cross-coupled pair and two inverter chains to clk_out (100 fF) and clk_div. |
+| `pll_outbuf` | Two DC-coupled converters (NMOS input pairs with mirrored rail-to-rail outputs on their own poly-referenced bias), a weak cross-coupled pair and inverter chains to clk_out (100 fF) and clk_div. |
 | `pll_div2`, `pll_counter` | TSPC divide-by-2 and a 3-bit loadable down counter of TSPC flops. fdiv comes from a flip-flop. |
+| `pll_lockdet` | Pulse-width discriminator: an RC ramp on a PMOS gate behind a NOR of UP and DN sets a set-dominant latch for pulses over about 1 ns, and each edge of `clear` clears it with its own pulse of about 0.5 ns. |
 | `pll_lf` | C1 of 40 pF, 22 MIM capacitors between vctrl and VDD. |
+
+## How the loop works
+
+The PFD's UP and DN pulses drive both pumps. The integral pump moves vctrl on C1, and the bias
+generator turns vctrl into the ring's tail current. The proportional pump steers p times the
+replica load's current into `prop`, the amplifier's feedback node, for the length of the pulse.
+The amplifier answers by moving vbn, so every tail in the ring carries the extra current and vbp
+follows, and the ring moves along its own tuning curve for as long as the pulse lasts. Each pulse
+therefore advances the next feedback edge by a fixed share a of the phase error (about 0.3),
+which does the job of the filter resistor.
+
+Both proportional sources are copies of the replica's load with their gates on vctrl. A source
+mirrored from vbn would feed back on itself once a pulse outlasts the amplifier: a held UP would
+double the tail current. With the load copies a held UP gives 1 + p times the current and a held DN
+1 - p times.
+
+The correction lands once a reference cycle, so the loop is a sampled one,
+H(z) = (a(z - 1) + b z) / ((z - 1)^2 + a(z - 1) + b z), with b = (ωn Tref)^2. At ωn = fref/40 and
+damping near 1 (a = 0.314, b = 0.0247) its -3 dB bandwidth is 3.86 MHz and its peaking 1.34 dB.
+The continuous formula gives 3.1 MHz for the same ωn and damping, because it ignores that the
+correction arrives as one step a cycle, which adds phase lead near a tenth of the reference. The
+model therefore computes bandwidth and peaking on H(z).
+
+The integral-pump trim is chosen per N and per band, from a table whose defaults follow
+1/(N Ceff) (`model/trim_table.py`, which also writes `rtl/pll_trim_defaults.svh`). The table was
+scaled to the integral gain that the model bench measured (b = 0.0152 at code 10), which puts code
+16 at N = 16 in band 1 and the lowest selected code at 9.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, in one `signoff run
-signoff/pll.toml` on a clean clone (the run that `make test` makes), at the corners of the locked
-limits: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high passives) and ff (1.89 V, -40 °C, low passives).
+RESULTS_TABLE
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Slowest band at the window's slow end (`ring.band_low_mhz`) | at most 400 MHz | 190.6 | 148.2 | 266.5 |
-| Fastest band at the window's fast end (`ring.band_high_mhz`) | at least 800 MHz (1070 at ss until drawn) | 1782.2 | 1336.0 | 2440.2 |
-| Least overlap of adjacent bands (`ring.overlap_min_pct`) | at least 10 % | 26.73 | 16.59 | 33.38 |
-| Static supply pushing (`ring.pushing_pct_per_pct`) | at most 0.2 %/% | 0.0574 | 0.0672 | 0.0711 |
-| Divider miscounts, ring at its fastest and slowest (`divider.miscounts`) | 0 | 0 | 0 | 0 |
-| Static phase error of the pumps, worst of 20 mismatch samples (`pump.static_phase_error_ps`) | at most 100 ps | 99.83 (sample 11) | | |
-| Loop locked from a 2 ns step at N = 16 (`loop.locked`) | 1 | 0 | 0 | 0 |
-| Mean t_fb - t_ref over the last 25 cycles (`loop.static_phase_error_ps`) | at most 100 ps | 464 | 88 | 274 |
-| Output frequency error over the same cycles | within 500 ppm | -2781 ppm | -849 ppm | -6 ppm |
-| Supply power, clk_out into 100 fF (`loop.power_mw`) | at most 14 mW at tt | 3.84 | 4.37 | 6.03 |
+## Control logic
 
-The pump's figure is the worse of trim code 31 and code 6 (the lowest the trim table selects at any
-corner), at the window's ends and middle, and its margin is small. The ring bench also prints the
-dynamic pushing at 10 MHz, which is 0.28 %/% at ss, over the 0.2 %/% that the ripple-jitter budget
-assumes. The loop is the open item of this first cut: the section on the closed loop below says
-why it has not yet settled within 1.2 µs.
+The logic runs on the reference clock. The divided clock is counted in its own domain by a Gray
+counter and read through a two-flop synchronizer, which is the only crossing.
 
-![Ring tuning per band at tt](doc/ring_tuning_tt.png)
+| Step | Action | Reference cycles |
+|---|---|---|
+| Reset release | pumps forced off (`pfd_rst`), `hold` on | 0 to 4 |
+| Kick | `kick` high | 8 |
+| Settle | ring and hold level settle | 112 |
+| Band search | three binary steps and the neighbour across the target, each 8 cycles of settling and 32 of counting; the count nearer 32 wins | 161 |
+| Trim | trim(N, band) from the table, unless overridden | 1 |
+| Acquire | `hold` off, pumps on | |
+| Lock | `phase_error` clear for 32 cycles and each 16-cycle count within 16 ± 1 | 32 or more |
 
-![Lock transient at tt](doc/lock_transient_tt.png)
+The settling is 112 cycles because the start-up bench measured the ring within 5 % of its settled
+frequency 1.12 µs after the kick at ss (1 µs supply ramp), and kick plus settling must last at
+least twice that. Most of it is C1 settling to the hold level through the divider.
+Calibration fails, with a status bit and no lock, when the kept band's count is more than five
+(15.6 %) off 32 or is zero. Five counts rather than four because 800 MHz sits 15.6 % above band
+1's middle at ss, and every band reaches at least 26 % above its middle over the window there.
+Once locked, `phase_error` in 4 of 16 cycles or a count off by 2 or more drops lock and sets a
+sticky loss-of-lock bit.
 
-Both plots were made from that run by `doc/plot_tuning.py` and `doc/plot_lock.py`.
+| Address | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL | [0] enable (reset 1), [1] recalibrate on loss, [2] manual band enable, [6:4] manual band, [3] manual trim enable, [12:8] manual trim |
+| 0x04 | DIVIDE | [4:0] N (reset 16; an odd or out-of-range N is refused with `pslverr`), [10:8] load = N/2 - 1 (read only) |
+| 0x08 | STATUS | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] calibration failure, [3] illegal N written (write 1 to clear), [6:4] sequencer state |
+| 0x0C | CAL | [2:0] band, [12:8] trim, [23:16] kept count |
+| 0x40 + 4 (8 (N/2 - 4) + band) | TRIM | [4:0] trim entry, reset from the table |
 
-## The closed loop
-
-Every block is on transistors in `benches/loop.py`. The bench scans the bands at mid-window with
-short ring runs, takes the band whose middle is nearest 800 MHz, finds the vctrl that gives
-800 MHz in it, and takes the trim code from `model/trim_table.py`. A free run with the PFD held in
-reset shows where the divider's edges fall, and the loop run then places the reference 2 ns ahead
-of one of them, releases the PFD and runs 1.2 µs.
-
-At tt the loop pulls in but has not settled by the end of the run. Two faults of this first cut
-hold it back, and `doc/failures.md` has the runs that found them:
-
-- The ring is not monotonic in vbp. Its gain from vbp with vbn held is only 0.3 to 0.5 of its gain
-  from vctrl, so the proportional pump needs the whole tail current for damping near 1, but a DN
-  pulse that lifts vbp by more than about 0.1 V turns the loads' bias devices off and speeds the
-  ring up. The proportional pump therefore runs at p = 1 for UP and p = 0.2 for DN, and the loop
-  rings on the DN side.
-- A long UP pulse moves the ring's common mode by about 0.2 V while its swing falls to about
-  0.45 V. The ac-coupled output buffer then gains or loses a ring edge, so the first fdiv edge
-  comes late and the step grows from 2 to 3.7 ns.
-
-The fixes are a load whose bias device stays on over the proportional pump's whole range, and a
-converter in the output buffer that rejects common mode.
+A write that changes N clears lock and restarts the whole sequence from the kick, whatever the
+recalibrate bit says. The first APB access must wait three cycles after reset release.
 
 ## Changes from the original design
 
 | Change | Why |
 |---|---|
-| Low-threshold NMOS switches in the delay cell | The ring's low level is vctrl, which sits 0.8 to 1.1 V below VDD. Standard-threshold switches would need a smaller swing and leave the tail without headroom at the slow corner. |
+| Low-threshold NMOS switches in the delay cell | The ring's low level is vctrl, 0.8 to 1.1 V below VDD. Standard-threshold switches would need a smaller swing and leave the tail without headroom at ss. |
 | Low-threshold PMOS symmetric loads | The standard pfet_01v8 has a threshold near 0.75 V at minimum length, which leaves almost no control window below a 1.1 V swing. |
 | 3-bit switched-capacitor band per stage | SKY130's corners spread the ring's frequency past what one control range covers, so eight bands of MIM capacitors switched to ground cover 400 to 800 MHz at every corner with overlap. |
 | Programmable N (even, 8 to 16) | A TSPC divide-by-2 feeds a loadable 3-bit down counter, so one design serves bit clocks from 400 to 800 MHz. |
-| Proportional pump weaker for DN than for UP (p = 1 and 0.2) | The ring's gain from vbp is only 0.3 to 0.5 of its gain from vctrl, so UP needs the full tail current for damping near 1. The ring is not monotonic in vbp above its operating point, so a strong DN pulse would speed it up. |
-| Integral-pump trim per N and band | The natural frequency goes as sqrt(x N Ceff / C1), so a 5-bit trim of the integral pump follows 1/(N Ceff) and holds the bandwidth and damping as N and the band change. |
+| Integral-pump trim per N and band | ωn goes as sqrt(x N Ceff / C1), so a 5-bit trim of the integral pump follows 1/(N Ceff) and holds the bandwidth and damping as N and the band change. |
+| Proportional pump into the bias generator's sensing replica, referenced to vctrl | The first cut drove vbp. The ring's gain from vbp is only 0.28 of its gain from vctrl at tt and reverses past about 0.1 V, so DN had to run at a fifth of UP and the loop rang. Into `prop` the advance per fC is 2 to 4.7 ps for both signs, monotonic in the pulse width, and the loop locks at every corner with equal UP and DN ratios. |
+| Bias amplifier with NMOS and PMOS input pairs | At the window's fast end vctrl sits near 0.6 V at ss, and an NMOS pair alone starves whenever `prop` dips, which made DN corrections half as strong as UP. |
+| DC-coupled output buffer | The ac-coupled inverters of the first cut gained or lost a ring edge on the 0.2 V common-mode step of a long UP pulse, and passed supply ripple into stage 4. The converter keeps every edge through a 0.2 V common-mode step at 0.2 V of swing at every corner. |
+| Integral pump steered by identical transmission gates | An NMOS UP switch against a PMOS DN switch gave UP a window about 100 ps shorter, and 61 ps of static phase error at code 6. |
 
 ## Use
 
 ```
 make loop          # the whole loop on transistors at the typical corner (CORNER=ss|ff for the others)
-make test          # the measurement tests, then signoff run signoff/pll.toml
+make test          # the tests, then signoff run signoff/pll.toml
 ```
 
-`make benches CORNER=ss` runs the ring, pump and divider benches at one corner. Each bench is a
-command bench of `signoff/pll.toml` and prints its figures as `name = number`.
+`make benches CORNER=ss` runs the ring, pump, divider, advance, lock detector and start-up
+benches at one corner, `make model CORNER=tt` runs the model bench and `make logic` lints the RTL
+in Verilator and Yosys and runs the cocotb testbench under Icarus. Each bench is a command bench of
+`signoff/pll.toml` and prints its figures as `name = number`. Design failures and their fixes are
+in `doc/failures.md`, and the design review's findings with the tests that cover them are in
+`doc/design_review.rst`.
 
 ## Sign-off
 
@@ -117,19 +137,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 ends with `signoff run signoff/pll.toml`, which runs every bench at the typical, slow and fast
 corners and on the fixed-seed mismatch samples, and holds each figure to the specification's rows.
 Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
-failed is on the list of open items in `signoff/pending`.
+failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Simulation time
 
-The whole deck at ss was timed over 100 ns before the loop was closed: 84 CPU s on one core with a
-20 ps maximum step, which puts the 1.2 µs loop run near 17 minutes, inside the 30 minutes that
-allow it to run whole at each corner. Every bench prints its own `cpu_s`; from the run above:
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| ring | 196 s | 165 s | 175 s |
-| pump, each mismatch sample at tt | 142 to 162 s | | |
-| divider | 324 s | 316 s | 459 s |
-| loop (band scan, free run and 1.2 µs loop) | 1072 s | 1026 s | 1163 s |
-
-`signoff run` took 30 minutes of wall time on 8 cores, 29 of them in the benches.
+CPU_TABLE
