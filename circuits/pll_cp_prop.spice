@@ -4,7 +4,7 @@
 * UP source
 * A copy of the replica's load, gate on vctrl and drain near vctrl, so it carries p times the load's
 * current however long UP lasts. A source mirrored from vbn would feed back on itself.
-xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.189 as=1.189 pd=8.78 ps=8.78  $ 2p x one 4/0.35 load device: p = 0.51, mean a = 0.32 at tt
+xup_source up_source vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 2p x one 4/0.35 load device: p = 0.62 for damping near 1 over corners in the model bench
 
 * UP steering
 * Transmission gates: the NMOS carries the window's fast end (vctrl near 0.6 V at ss), the PMOS its slow end.
@@ -15,7 +15,7 @@ xup_off_n dummy upb up_source vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58
 xup_off_p dummy up up_source up_source sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DN sink, an NMOS mirror of one more load copy
-xdn_copy dn_reference vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.1 l=0.35 ad=1.189 as=1.189 pd=8.78 ps=8.78  $ same as the UP source
+xdn_copy dn_reference vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ same as the UP source
 xdn_diode dn_reference dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ wide: diode near 0.8 V keeps the copy's drain near vctrl
 xdn_sink dn_sink dn_reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ long for output resistance
 
