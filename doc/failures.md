@@ -84,6 +84,7 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | Hold divider cut with a standard pfet leaked 28 nA at 105 C | Subthreshold leakage | High-threshold pfet: 0.013 nA |
 | Advance bench failed at ss with three edges in a fit window | 8 ns windows at 490 MHz | Windows of five periods of the slowest frequency |
 | Advance bench took 555 CPU s at tt | Step and window lengths | 25 points a period and shorter windows: 335 to 407 s, figures within 2 % |
+| Loop bench at ss sat in its first free run for over 20 CPU minutes (the loop at tt and ff ran) | With only s1p held for the operating point, the DC-coupled output buffer's converters had no DC solution at ss: gmin and source stepping failed and ngspice fell back to a transient operating point. Found by swapping cells back one at a time in hand decks | Every bench holds both sides of the ring's first stage (s1p at VDD, s1n at vctrl), and the operating point converges by source stepping |
 | Loop at ss (first run with the new proportional path) had not settled after 1.2 us: the error undershot to -810 ps and crept back, 580 ppm off over the last 25 cycles | The ring bench's preset put the whole deck about 1 % fast, because the loop's own loads on vbn and prop move the ring, and the trim code of 10 gave b = 0.0152 instead of 0.0247, so the integral path was slow | The loop bench trims vctrl on free runs of the whole deck until it is within 0.1 % of the target, and the trim table was refitted to code 16 at N = 16 in band 1 from the model bench's measured integral gain |
 
 ## Integral pump matching
@@ -105,3 +106,34 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | Ring jitter read 73 ps | The ring frozen at balanced bias points amplifies the other stages' noise about 30 times | `.noise` at the switched bias points of the cycle only, interpolated across the crossings: 10.3 ps at tt |
 | A divider past its limit let the model lock at twice the frequency | It was modelled as dropping every other edge | The divider's count rate is limited as limit^2/f, so the loop runs away as in DR-3 |
 | Lock time left out the band search's own frequency error | Only ±8 % was run | The corner's measured error is added (5.58 to 5.82 us at tt) |
+
+## Loop dynamics over corners
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Peaking at N = 16 and ss read 2.11 dB in the model bench, over the 2 dB row (damping 0.73 at ss, 0.82 at tt, 0.98 at ff) | With the trim refitted to b = 0.022 to 0.028, the proportional pump at p = 0.51 gave a = 0.21 to 0.30 in the model bench's chain runs, lower than the 0.28 to 0.35 of the advance bench's 2 ns pulses, and a falls at ss | p raised to 0.62 (UP source and DN copy 5/0.35), which the sampled loop puts at damping 0.87 at ss and 1.18 at ff |
+| Overshoot of the model 24 % away from the transistor loop's at tt (22.3 % against 16.9 %), settling within 4 % | The transistor run started 0.09 % fast from its free run, which pulls the feedback edges early by about 18 ps a cycle until the integral path takes it out, and the model started at the target frequency | The free run is trimmed to 0.03 %, and the model starts from the free run's residual frequency error |
+
+## Start-up
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The ring came within 5 % of its settled frequency 1.12 us after the kick at ss (0.82 us at tt), while the logic gave 0.48 us of kick and settling | The bias generator leaves its zero-current state on the supply ramp itself, but C1 starts with vctrl at VDD and settles to the hold level through the divider and transmission gate with a time constant of 0.2 to 0.48 us. The kick changes nothing visible with a 1 us ramp | The logic's settling grew from 16 to 112 reference cycles, so kick and settling last 2.4 us, over twice the worst. The lock time grows by 1.9 us. A hold path of lower impedance would give that time back and is not tried yet |
+| First start-up runs gave 513 ns at tt while the ring was still drifting 4 % per 100 ns | The run stopped 0.68 us after the kick | The bench runs 2 us after the kick and fails on more than 1 % of drift in its last 100 ns |
+
+## Lock detector
+
+| What failed | Cause | Fix |
+|---|---|---|
+| MIM and poly RC with a symmetric trip gave an ss to ff delay ratio of 2.1 | Both passive corners are high at ss, where the transistors are slow too | A PMOS gate capacitor, which does not follow the MIM corner, and a trip near the NMOS threshold, which is lowest at ss and hot: ratio 1.46 |
+| Zero-error separator cycles next to long errors counted as false flags (5 at tt) | A pulse that runs through a clear edge is rightly read again at the next edge | The separators are not judged |
+
+## Output buffer
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Ripple pushing 0.19 %/% at tt and 0.29 %/% at ss with the DC-coupled converter, the same as with 10 fF in its place | Not the buffer. The off band capacitors' bottom plates start at 0 V, swing to -0.42 V and pump up over hundreds of ns, so the frequency drifts about 0.2 % in the run and part of the drift fits as the tone | The ring bench subtracts an equal run without ripple: 0.156 %/% at tt and 0.262 %/% at ss, still over the plan's 0.1 %/% and listed in signoff/pending. The rest is in the ring and bias generator |
+| A hand deck ran 3 % fast and gave half the ripple pushing | A floating node sent the operating point to a transient solve, which left the off plates at 1.23 V. The band plates have no DC level when their switch is off | Benches keep every node defined. The ring's plates still need a DC level |
+| Divider bench took 738 CPU s at tt with four full runs | About six iterations a point for every ring period simulated | Two counted periods per N, N = 8 and 16 only in the pulsed runs, looser absolute tolerances: 349 s at tt |
+| False miscount at ff, slow run, N = 16 | A step of N landed 0.3 ns after a terminal count and took effect at once | Two whole 16-period slots are left out after each step, and each window ends a ring period later |
+| Stage 4 ran 4 ps slower than the other stages | The converters' input gates | Matching gate dummies on stages 1 to 3 |
