@@ -192,7 +192,9 @@ were measured again on the landed cells at tt.
      - Start-up was never simulated, and the bias generator has a zero-current solution.
      - A start-up bench from a ramped supply with every node at 0 and the kick as the logic fires
        it. The logic's kick and settling time must be at least twice the worst start-up.
-     - ``startup`` bench at every corner, with and without the kick.
+     - ``startup`` bench at every corner (``kick_and_settle_over_startup``). The run without the
+       kick is recorded in ``doc/failures.md``: the bias generator leaves its zero-current state on
+       the supply ramp, and C1's settling to the hold level sets the start-up time.
      - yes
    * - DR-14
      - serious
@@ -201,7 +203,8 @@ were measured again on the landed cells at tt.
      - The DN side at low codes must not move its mirror node. The trim table was also refitted,
        which raised the lowest selected code from 6 to 9.
      - Pump bench, worst of the 20 samples at the lowest selected code and at code 31, within
-       the plan's 50 ps.
+       the plan's 50 ps: 39.4 ps (sample 2, code 31) after the integral pump's steering was
+       matched.
      - yes
    * - DR-15
      - minor
