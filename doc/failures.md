@@ -112,7 +112,7 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | What failed | Cause | Fix |
 |---|---|---|
 | Peaking at N = 16 and ss read 2.11 dB in the model bench, over the 2 dB row (damping 0.73 at ss, 0.82 at tt, 0.98 at ff) | With the trim refitted to b = 0.022 to 0.028, the proportional pump at p = 0.51 gave a = 0.21 to 0.30 in the model bench's chain runs, lower than the 0.28 to 0.35 of the advance bench's 2 ns pulses, and a falls at ss | p raised to 0.62 (UP source and DN copy 5/0.35), which the sampled loop puts at damping 0.87 at ss and 1.18 at ff |
-| Overshoot of the model 24 % away from the transistor loop's at tt (22.3 % against 16.9 %), settling within 4 % | The transistor run started 0.09 % fast from its free run, which pulls the feedback edges early by about 18 ps a cycle until the integral path takes it out, and the model started at the target frequency | The free run is trimmed to 0.03 %, and the model starts from the free run's residual frequency error |
+| Overshoot of the model 24 % away from the transistor loop's at tt (22.3 % against 16.9 %), settling within 4 % | The transistor run started 0.09 % fast from its free run, which pulls the feedback edges early by about 18 ps a cycle until the integral path takes it out, and the model started at the target frequency | The free run is trimmed to 0.03 %, and the model starts from the free run's residual frequency error. With p = 0.62 the overshoot then agrees within 20.2 % at tt and 26.2 % at ss (13.4 % against 16.8 %, 15.5 % against 20.9 %), so the row stays open. The model still lands each pulse's whole advance when the pulse ends, from isolated pulses, while 17 % of a 2 ns pulse's advance lands later at ss |
 
 ## Start-up
 
