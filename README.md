@@ -84,7 +84,7 @@ noise analysis and its devices are silent in transient.
 | divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | schematic |
 | lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | schematic |
 | static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 25.64 | 28.55 | 13.56 | schematic |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW at tt | 5.13 | 5.74 | 7.97 | schematic |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.13 | 5.74 | 7.97 | schematic |
 | model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 8.33 | 10.71 | 13.64 | model and schematic |
 | model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 20.24 | 26.24 | 17.20 | model and schematic, open |
 | bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 4.009 | 3.105 | 4.183 | model |
@@ -103,7 +103,10 @@ The flow rows wait for the logic's OpenROAD flow and are listed in `signoff/pend
 model's overshoot agreement. The model's overshoot is lower than the transistor loop's at tt and
 ss (13.4 % against 16.8 %, 15.5 % against 20.9 %), while settling agrees within 14 %.
 
-The benches also print figures that no row reads. From the same run:
+The benches also print figures that no row reads. The ring and model figures below come from the
+same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
+leaves them out, and their figures come from `signoff sim` runs at each corner on the same
+circuits.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
