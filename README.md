@@ -113,12 +113,12 @@ circuits.
 | Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.121 | 0.212 | 0.080 | ring |
 | Duty cycle of clk_out at 800 MHz (%) | 48.0 | 48.6 | 47.6 | ring |
 | Output buffer power at 800 MHz with 100 fF (mW) | 1.03 | 0.86 | 1.27 | ring |
-| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | ADV_TT | ADV_SS | ADV_FF | advance |
-| Correction ratio a, UP and DN, mid-window | A_TT | A_SS | A_FF | advance |
-| Worst UP/DN ratio over the window | R_TT | R_SS | R_FF | advance |
-| Ring with UP held, band 0, fast end (MHz) | H_TT | H_SS | H_FF | advance |
-| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | B_TT | B_SS | B_FF | bias |
-| Lock detector threshold, UP and DN (ns), and misses | L_TT | L_SS | L_FF | lockdet |
+| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.20, 2.60 | 2.52, 2.59 | 1.98, 2.59 | advance |
+| Correction ratio a, UP and DN, mid-window | 0.35, 0.41 | 0.34, 0.35 | 0.38, 0.50 | advance |
+| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.85 | 1.26 | 0.76 | advance |
+| Ring with UP held, band 0, fast end (MHz) | 2179 | 1540 | 3150 | advance |
+| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 99.2, 72.1° | 77.0, 73.4° | 128.5, 69.9° | bias |
+| Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | lockdet |
 | Start-up from the kick (ns), and kick and settling over it | S_TT | S_SS | S_FF | startup |
 | Damping and natural frequency at N = 16 (model) | 0.94, 1.35 MHz | 0.82, 1.19 MHz | 1.14, 1.21 MHz | model |
 
@@ -218,6 +218,9 @@ CPU seconds of each bench in the same run, on one core a run (`cpu_s` as each be
 | loop (band scan, free runs, 1.2 µs loop, the model's block runs) | 1608 | 1584 | 1778 |
 | model | 523 | 516 | 522 |
 | logic (no corner) | about 10 | | |
+| advance (`signoff sim`) | 346 | 308 | 373 |
+| lockdet (`signoff sim`) | 223 | 205 | 255 |
+| bias (`signoff sim`) | 9 | 9 | 9 |
 
 Every loop run stays under 30 CPU minutes, so the loop runs whole at each corner and the two-run
 fallback is not needed. The whole `signoff run` took 37 minutes of wall time on 8 cores. The
