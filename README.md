@@ -119,7 +119,7 @@ circuits.
 | Ring with UP held, band 0, fast end (MHz) | 2179 | 1540 | 3150 | advance |
 | Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 99.2, 72.1° | 77.0, 73.4° | 128.5, 69.9° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | lockdet |
-| Start-up from the kick (ns), and kick and settling over it | S_TT | S_SS | S_FF | startup |
+| Start-up from the kick (ns), and kick and settling over it | 815, 2.95 | 1116, 2.15 | 487, 4.93 | startup |
 | Damping and natural frequency at N = 16 (model) | 0.94, 1.35 MHz | 0.82, 1.19 MHz | 1.14, 1.21 MHz | model |
 
 The hold gate's off leakage into vctrl is 0.121 nA at ff and 105 °C, and the hold divider draws
@@ -221,6 +221,7 @@ CPU seconds of each bench in the same run, on one core a run (`cpu_s` as each be
 | advance (`signoff sim`) | 346 | 308 | 373 |
 | lockdet (`signoff sim`) | 223 | 205 | 255 |
 | bias (`signoff sim`) | 9 | 9 | 9 |
+| startup (`signoff sim`) | 587 | 468 | 1294 |
 
 Every loop run stays under 30 CPU minutes, so the loop runs whole at each corner and the two-run
 fallback is not needed. The whole `signoff run` took 37 minutes of wall time on 8 cores. The
