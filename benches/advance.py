@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import advance_measure as measure  # noqa: E402
 from benches import bias_loop  # noqa: E402
 from benches import loop  # noqa: E402
+from benches import model_blocks  # noqa: E402
 from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
@@ -86,23 +87,7 @@ vddb vddb 0 {vdd}
 {stimulus.ties('band', band, 3)}
 {stimulus.ties('trim', trim, 5)}
 
-* chain
-xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
-xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
-xprop up upb dn dnb prop_pump vctrl vbn vdd 0 pll_cp_prop
-xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
-xlf vctrl c1_bottom pll_lf
-xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
-xbuf op on clk_out clk_div vdd 0 pll_outbuf
-xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div 0 0 pll_wires
-
-* ammeters
-vprop prop_pump prop 0
-vc1 vdd c1_bottom 0
-
-* loads: clk_out wiring and pad, a kit buffer in place of the divider's clock input
-cload clk_out 0 100f
-xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
+{model_blocks.chain()}
 
 .ic v(vctrl)={vdd - swing:.5f} v(xring.s1p)={vdd} v(xring.s1n)={vdd - swing:.5f}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}

@@ -146,6 +146,28 @@ def clock_points(edges, fall_after_s):
     return points
 
 
+def chain():
+    """The real pump chain: PFD, both pumps, bias generator, C1, and the ring with its output buffer and
+    loads, with ammeters on the charge into prop (vprop) and into C1 (vc1)."""
+    return f"""* blocks
+xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
+xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
+xprop up upb dn dnb prop_pump vctrl vbn vdd 0 pll_cp_prop
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xlf vctrl c1_bottom pll_lf
+xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
+xbuf op on clk_out clk_div vdd 0 pll_outbuf
+xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div 0 0 pll_wires
+
+* ammeters
+vc1 vdd c1_bottom 0
+vprop prop_pump prop 0
+
+* loads: clk_out pad wiring, a kit buffer in place of the divider's clock input
+cload clk_out 0 100f
+xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}"""
+
+
 def chain_deck(corner, setting, schedule, stop, name):
     vdd = corner.vdd
     reference, feedback, falls = [], [], []
@@ -174,23 +196,7 @@ vddb vddb 0 {vdd}
 {stimulus.ties('trim', setting.trim, 5)}
 {stimulus.ties('band', setting.band, 3)}
 
-* blocks
-xpfd ref_pfd fdiv rst up upb dn dnb vdd 0 pll_pfd
-xint up upb dn dnb trim0 trim1 trim2 trim3 trim4 vctrl vbn vdd 0 pll_cp_int
-xprop up upb dn dnb prop_pump vctrl vbn vdd 0 pll_cp_prop
-xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
-xlf vctrl c1_bottom pll_lf
-xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
-xbuf op on clk_out clk_div vdd 0 pll_outbuf
-xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div 0 0 pll_wires
-
-* ammeters
-vc1 vdd c1_bottom 0
-vprop prop_pump prop 0
-
-* loads: clk_out pad wiring, a kit buffer in place of the divider's clock input
-cload clk_out 0 100f
-xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
+{chain()}
 
 .nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
 .ic v(vctrl)={vdd - setting.swing_v:.5f} v(xring.s1p)={vdd} v(xring.s1n)={vdd - setting.swing_v:.5f}
