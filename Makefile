@@ -1,22 +1,27 @@
 # gatewayfabricpll: benches, the transistor loop and the tests, at one corner with CORNER=tt|ss|ff
 CORNER ?= tt
 CONFIG := signoff/pll.toml
+RING_CONFIG := signoff/pll_ring.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff model logic vco-layout sweeps datasheet
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps datasheet
 
 benches: ring pump divider advance lockdet startup
 
-ring pump divider advance lockdet startup loop model:
+ring pump divider advance lockdet startup loop model: layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 unit:
 	python3 -m pytest
 
-signoff:
+signoff: layout
 	$(SIGNOFF) run $(CONFIG)
 
-test: unit signoff
+signoff-ring: layout
+	$(SIGNOFF) run $(RING_CONFIG)
+
+test: unit signoff-ring signoff
 
 # logic: lint in Verilator and Yosys (no latches, no initial values), then the cocotb bench
 LOGIC_TOP := pll_ctrl
@@ -27,6 +32,16 @@ logic:
 	yosys -q -e '.*' -p 'read_slang -I rtl --top $(LOGIC_TOP) $(LOGIC_RTL); synth -top $(LOGIC_TOP); select -assert-none t:$$_DLATCH* t:$$_SR_* a:init'
 	python3 tb/run.py
 
-vco-layout sweeps datasheet:
+# the drawn ring: its GDS, then DRC, LVS and extraction with the ring bench, then the loop on the extraction
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/pll_ring.gds
+	$(MAGIC) layout/pll_ring.tcl </dev/null
+	test -s build/layout/pll_ring.gds
+
+vco-layout: signoff-ring
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss,ff -j 3 --out build/vco-layout
+
+sweeps datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
