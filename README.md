@@ -29,7 +29,7 @@ SystemVerilog in `rtl/`, its cocotb testbench is in `tb/`, and the phase-domain 
 |---|---|
 | `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a 1-2-4 bank of MIM units switched to ground, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. op/on are stage 4's outputs. |
 | `pll_bias` | Replica bias generator. An amplifier with NMOS and PMOS input pairs forces the replica's output `prop` to vctrl by setting vbn, and a second replica gives vbp. `kick` lifts vbn out of the zero-current state, and `hold` ties vctrl to a divider tap whose string is cut while hold is low. |
-| `pll_cp_prop` | Proportional pump at p = 0.51. UP sources into `prop` and DN sinks from it, both from copies of the replica's load with their gates on vctrl, both always on and steered by transmission gates to `prop` or to a dummy node that a native-input follower holds at vctrl. |
+| `pll_cp_prop` | Proportional pump at p = 0.62. UP sources into `prop` and DN sinks from it, both from copies of the replica's load with their gates on vctrl, both always on and steered by transmission gates to `prop` or to a dummy node that a native-input follower holds at vctrl. |
 | `pll_cp_int` | Integral pump of 1-2-4-8-16 replica slices (x of about 0.0055 a unit). UP and DN sources are always on and steered by identical transmission gates into vctrl or a follower-held dummy. |
 | `pll_pfd` | Tristate PFD of two TSPC latches with a NOR reset and two delay inverters. |
 | `pll_outbuf` | Two DC-coupled converters (NMOS input pairs with mirrored rail-to-rail outputs on their own poly-referenced bias), a weak cross-coupled pair and inverter chains to clk_out (100 fF) and clk_div. |
