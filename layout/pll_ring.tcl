@@ -1,0 +1,296 @@
+# pll_ring layout: four delay cells in a row, written to build/layout/pll_ring.gds
+
+# Stages sit in the order 1, 2, 4, 3 at a 24 um pitch. Each stage is mirrored about its own
+# centre: the p output and its bank on the left, the n output on the right. Distances in the
+# half-stage procedures are measured outward from the centre (u), so one call draws both sides.
+
+set pitch 25.6
+set origin 13.8
+set order {1 2 4 3}
+set right [expr {$origin + 3.5 * $pitch}]
+
+# rows
+set y_tail 4.0
+set y_switch 9.6
+set y_dummy 8.6
+set y_load 14.8
+set y_out 15.0
+set y_gate [expr {$y_switch + 2.12}]
+set y_track0 19.4
+set y_bar 25.0
+set y_caps {28.2 33.0 37.8 42.6}
+set y_bus 45.0
+set y_bit 46.6
+set y_band [list [expr {$y_bit + 1.7}] [expr {$y_bit + 2.3}] [expr {$y_bit + 2.9}]]
+set y_rail [expr {$y_bit + 4.0}]
+set top [expr {$y_rail + 0.5}]
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# a rectangle given by distances u0..u1 from the stage centre, on the side given by sign
+proc half {layer cx sign u0 y0 u1 y1} {
+    rect $layer [expr {$cx + $sign * $u0}] $y0 [expr {$cx + $sign * $u1}] $y1
+}
+
+proc place {cell x y {orient ""}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+proc mcon {x y} {
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.175}] [expr {$x + 0.145}] [expr {$y + 0.175}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc label_port {name layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+# devices, each drawn once by the kit's generator in its own cell
+proc device {cell kind params} {
+    load $cell
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
+}
+
+# Gate contacts on one end only and, where a strip must pass over them, on local interconnect
+# alone, so that every source and drain strip can leave the device on metal 1 without a jog.
+device pll_ring_switch nfet_01v8_lvt {w 4 l 0.15 guard 0 topc 1 botc 0 viagate 0}
+device pll_ring_tail nfet_01v8 {w 5 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0}
+device pll_ring_load pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0 botc 1}
+device pll_ring_dummy nfet_01v8 {w 1.5 l 0.15 guard 0 topc 1 botc 0 viagate 0}
+device pll_ring_bit nfet_01v8_lvt {w 1.8 l 0.15 guard 0 topc 1 botc 0 viagate 0}
+device pll_ring_unit cap_mim_m3_1 {w 3.2 l 3.2}
+device pll_ring_fixed cap_mim_m3_1 {w 2.6 l 2.6}
+
+load pll_ring
+
+# one half of a delay cell and its band capacitors
+proc side {cx sign dummy} {
+    global y_tail y_switch y_dummy y_load y_out y_gate y_caps y_bus y_bit y_band y_bar y_rail
+
+    # load pair: diode outside, load inside
+    place pll_ring_load [expr {$cx + $sign * 3.2}] $y_load
+    place pll_ring_load [expr {$cx + $sign * 1.6}] $y_load
+    half m1 $cx $sign 1.805 [expr {$y_load - 1.82}] 2.995 [expr {$y_load + 2.18}]
+    half m1 $cx $sign 2.765 [expr {$y_load - 2.255}] 3.2 [expr {$y_load - 1.6}]
+    via1 [expr {$cx + $sign * 1.6}] [expr {$y_load - 2.14}]
+    half m1 $cx $sign 3.405 [expr {$y_load + 2.18}] 3.635 17.4
+    half m1 $cx $sign 1.165 [expr {$y_load + 2.18}] 1.395 17.4
+
+    # switch, its drain up to the loads and its source down to the tail
+    place pll_ring_switch [expr {$cx + $sign * 2.4}] $y_switch
+    half m1 $cx $sign 2.505 [expr {$y_switch + 1.845}] 2.8 [expr {$y_load - 1.82}]
+    half m1 $cx $sign 2.065 [expr {$y_tail + 3.1}] 2.295 [expr {$y_switch - 2.155}]
+    half li $cx $sign 0.45 [expr {$y_switch + 2.035}] 2.565 [expr {$y_switch + 2.205}]
+    mcon [expr {$cx + $sign * 0.6}] $y_gate
+    via1 [expr {$cx + $sign * 0.6}] $y_gate
+    via2 [expr {$cx + $sign * 0.6}] $y_gate
+
+    # output up to the channel and the capacitor tops
+    via1 [expr {$cx + $sign * 2.4}] $y_out
+    via2 [expr {$cx + $sign * 2.4}] $y_out
+    half m3 $cx $sign 2.25 $y_out 2.55 $y_bar
+    via3 [expr {$cx + $sign * 2.4}] $y_bar
+
+    # converter input load, held in inversion from the output
+    if {$dummy} {
+        place pll_ring_dummy [expr {$cx + $sign * 4.6}] $y_dummy
+        half li $cx $sign 2.6 [expr {$y_dummy + 0.785}] 4.765 [expr {$y_dummy + 0.955}]
+        half m1 $cx $sign 4.265 1.0 4.495 [expr {$y_dummy - 0.905}]
+        half m1 $cx $sign 4.705 1.0 4.935 [expr {$y_dummy - 0.905}]
+    }
+
+    # vbn tap of the tail gate line
+    mcon [expr {$cx + $sign * 3.4}] 1.38
+    via1 [expr {$cx + $sign * 3.4}] 1.38
+
+    # capacitors: bank 2 outside, fixed, bank 1 and bank 0 inside, bottom plates reached on metal 2
+    set orient [expr {$sign < 0 ? "" : "h"}]
+    foreach y $y_caps row {0 1 2 3} {
+        place pll_ring_unit [expr {$cx + $sign * 9.5}] $y $orient
+        if {$row == 3} {
+            place pll_ring_fixed [expr {$cx + $sign * 3.15}] $y $orient
+        } else {
+            place pll_ring_unit [expr {$cx + $sign * 3.15}] $y $orient
+        }
+    }
+    lassign $y_caps c0 c1 c2 c3
+    half m3 $cx $sign 6.97 [expr {$c0 - 1.8}] 12.03 [expr {$c3 + 1.8}]
+    half m3 $cx $sign 0.62 [expr {$c1 - 1.8}] 5.68 [expr {$c2 + 1.8}]
+    half m4 $cx $sign 2.2 [expr {$y_bar - 0.3}] 11.635 [expr {$y_bar + 0.3}]
+    half m4 $cx $sign 2.475 [expr {$y_bar - 0.3}] 5.285 [expr {$c3 + 1.105}]
+    half m4 $cx $sign 8.825 [expr {$y_bar - 0.3}] 11.635 [expr {$c3 + 1.405}]
+    via2 [expr {$cx + $sign * 0.9}] $c0
+    via2 [expr {$cx + $sign * 1.45}] $c1
+    via2 [expr {$cx + $sign * 1.45}] $c2
+    via2 [expr {$cx + $sign * 7.8}] $c3
+    half m2 $cx $sign 0.8 $c0 1.0 $y_bus
+    half m2 $cx $sign 1.35 $c1 1.55 $y_bus
+    half m2 $cx $sign 7.7 $c3 7.9 $y_bus
+
+    # The fixed capacitor's bottom plate climbs on its own metal 3 to the vss rail, because
+    # any other metal 3 must keep 1.2 um from a plate.
+    half m3 $cx $sign 1.85 $c3 2.15 $y_rail
+    via2 [expr {$cx + $sign * 2.0}] $y_rail
+    via1 [expr {$cx + $sign * 2.0}] $y_rail
+
+    # bank switches: drains down to their bank, sources up to vss, gates on li to a band riser
+    set banks {{0 {0.55} 1.0} {1 {2.8 1.6} 3.55} {2 {9.0 7.8 6.6 5.4} 9.75}}
+    foreach bank $banks line {0.9 1.45 7.8} {
+        lassign $bank band units riser
+        foreach u $units {
+            place pll_ring_bit [expr {$cx + $sign * $u}] $y_bit
+            set drain [expr {$band == 0 ? $u + 0.22 : $u - 0.22}]
+            set source [expr {$band == 0 ? $u - 0.22 : $u + 0.22}]
+            half m1 $cx $sign [expr {$drain - 0.115}] [expr {$y_bus - 0.22}] [expr {$drain + 0.115}] [expr {$y_bit - 1.055}]
+            half m1 $cx $sign [expr {$source - 0.115}] [expr {$y_bit + 0.745}] [expr {$source + 0.115}] [expr {$y_rail - 0.5}]
+        }
+        set first [lindex $units 0]
+        set last [lindex $units end]
+        set ends [list [expr {$line - 0.13}] [expr {$line + 0.13}]]
+        foreach u $units {
+            set drain [expr {$band == 0 ? $u + 0.22 : $u - 0.22}]
+            lappend ends [expr {$drain - 0.115}] [expr {$drain + 0.115}]
+        }
+        set ends [lsort -real $ends]
+        half m1 $cx $sign [lindex $ends 0] [expr {$y_bus - 0.22}] [lindex $ends end] [expr {$y_bus + 0.22}]
+        via1 [expr {$cx + $sign * $line}] $y_bus
+        set gates [lsort -real [list $riser [expr {$first - 0.165}] [expr {$first + 0.165}] [expr {$last - 0.165}] [expr {$last + 0.165}]]]
+        half li $cx $sign [lindex $gates 0] [expr {$y_bit + 0.935}] [lindex $gates end] [expr {$y_bit + 1.105}]
+        set xr [expr {$cx + $sign * $riser}]
+        set yr [expr {$y_bit + 1.2}]
+        half li $cx $sign [expr {$riser - 0.165}] [expr {$y_bit + 0.935}] [expr {$riser + 0.165}] $yr
+        mcon $xr $yr
+        set yb [lindex $y_band $band]
+        half m1 $cx $sign [expr {$riser - 0.13}] $yr [expr {$riser + 0.13}] $yb
+        via1 $xr $yb
+    }
+}
+
+# delay cell: both halves, the tail and its gate line
+proc stage {cx dummy} {
+    global y_tail
+    side $cx -1 $dummy
+    side $cx 1 $dummy
+    place pll_ring_tail $cx $y_tail
+    foreach u {-2.58 0 2.58} {
+        rect m1 [expr {$cx + $u - 0.115}] 1.0 [expr {$cx + $u + 0.115}] [expr {$y_tail - 2.345}]
+    }
+    foreach u {-1.29 1.29} {
+        rect m1 [expr {$cx + $u - 0.115}] [expr {$y_tail + 2.655}] [expr {$cx + $u + 0.115}] [expr {$y_tail + 2.8}]
+    }
+    rect m1 [expr {$cx - 2.295}] [expr {$y_tail + 2.8}] [expr {$cx + 2.295}] [expr {$y_tail + 3.1}]
+    rect li [expr {$cx - 3.485}] [expr {$y_tail - 2.705}] [expr {$cx + 3.485}] [expr {$y_tail - 2.535}]
+}
+
+set centre {}
+foreach number $order position {0 1 2 3} {
+    set cx [expr {$origin + $position * $pitch}]
+    dict set centre $number $cx
+    stage $cx [expr {$number != 4}]
+}
+
+# Every ring node runs 51 um on its own channel track, the longest hop, so that all eight
+# nodes carry the same wire whatever the distance between their stages.
+set tracks {
+    s1p 1 -1 2 1
+    s2p 2 -1 3 1
+    s3p 3 -1 4 1
+    op  4 -1 1 -1
+    s1n 1 1 2 -1
+    s2n 2 1 3 -1
+    s3n 3 1 4 -1
+    on  4 1 1 1
+}
+set length [expr {2 * $pitch + 3.0}]
+set row 0
+foreach {node from fromsign to tosign} $tracks {
+    set y [expr {$y_track0 + 0.6 * $row}]
+    set xs [expr {[dict get $centre $from] + $fromsign * 2.4}]
+    set xd [expr {[dict get $centre $to] + $tosign * 0.6}]
+    set x0 [expr {min($xs, $xd)}]
+    set x1 [expr {$x0 + $length}]
+    if {$x1 > $right - 1.5} {
+        set x1 [expr {max($xs, $xd)}]
+        set x0 [expr {$x1 - $length}]
+    }
+    rect m2 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
+    via2 $xs $y
+    via2 $xd $y
+    rect m3 [expr {$xd - 0.15}] $y_gate [expr {$xd + 0.15}] $y
+    if {$node eq "op" || $node eq "on"} {
+        label_port $node m2 $x0 [expr {$y - 0.1}] [expr {$x0 + 0.4}] [expr {$y + 0.1}]
+    }
+    incr row
+}
+
+# straps across the four cells
+set x0 1.5
+set x1 [expr {$right - 1.5}]
+rect m2 $x0 1.15 $x1 1.6
+rect m2 $x0 [expr {$y_load - 2.35}] $x1 [expr {$y_load - 1.95}]
+foreach y $y_band {
+    rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
+}
+
+# n-well of the loads with its vdd taps
+rect nwell $x0 12.2 $x1 18.6
+rect nsd [expr {$x0 + 0.4}] 17.6 [expr {$x1 - 0.4}] 18.1
+rect nsc [expr {$x0 + 0.6}] 17.765 [expr {$x1 - 0.6}] 17.935
+rect li [expr {$x0 + 0.4}] 17.6 [expr {$x1 - 0.4}] 18.1
+rect mcon [expr {$x0 + 0.6}] 17.765 [expr {$x1 - 0.6}] 17.935
+rect m1 $x0 17.4 $x1 18.3
+
+# p+ guard ring to vss, its lower and upper sides under the vss rails
+foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top] {
+    rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
+    rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
+    rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
+    rect mcon [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
+    rect m1 $gx0 $gy0 $gx1 $gy1
+}
+
+# ports
+label_port vss m1 0.2 0.2 0.8 0.8
+label_port vdd m1 $x0 17.5 [expr {$x0 + 0.5}] 18.2
+label_port vbn m2 $x0 1.2 [expr {$x0 + 0.5}] 1.55
+label_port vbp m2 $x0 [expr {$y_load - 2.3}] [expr {$x0 + 0.5}] [expr {$y_load - 2.0}]
+foreach y $y_band name {band0 band1 band2} {
+    label_port $name m2 $x0 [expr {$y - 0.1}] [expr {$x0 + 0.5}] [expr {$y + 0.1}]
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/pll_ring.gds
+quit -noprompt
