@@ -50,7 +50,6 @@ xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 
 
 * band capacitors on s1p
-xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6  $ sets band 0, 1.07 GHz at ss even with 8 fF more wire
 xcap1p00 s1p bank1p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ band 1 puts 800 MHz mid-window at tt
 xbit1p0 bank1p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 0.6 kOhm at ss, 16 ps with its unit
 xcap1p10 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -63,7 +62,6 @@ xcap1p23 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit1p2 bank1p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on s1n
-xfixed1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap1n00 s1n bank1n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit1n0 bank1n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap1n10 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -76,7 +74,6 @@ xcap1n23 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit1n2 bank1n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on s2p
-xfixed2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap2p00 s2p bank2p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit2p0 bank2p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap2p10 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -89,7 +86,6 @@ xcap2p23 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit2p2 bank2p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on s2n
-xfixed2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap2n00 s2n bank2n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit2n0 bank2n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap2n10 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -102,7 +98,6 @@ xcap2n23 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit2n2 bank2n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on s3p
-xfixed3p s3p vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap3p00 s3p bank3p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit3p0 bank3p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap3p10 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -115,7 +110,6 @@ xcap3p23 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit3p2 bank3p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on s3n
-xfixed3n s3n vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap3n00 s3n bank3n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit3n0 bank3n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap3n10 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -128,7 +122,6 @@ xcap3n23 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit3n2 bank3n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on op
-xfixed4p op vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap4p00 op bank4p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit4p0 bank4p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap4p10 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
@@ -141,7 +134,6 @@ xcap4p23 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit4p2 bank4p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
 
 * band capacitors on on
-xfixed4n on vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xcap4n00 on bank4n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xbit4n0 bank4n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xcap4n10 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2

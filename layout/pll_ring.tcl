@@ -17,10 +17,11 @@ set y_load 14.8
 set y_out 15.0
 set y_gate [expr {$y_switch + 2.12}]
 set y_track0 19.4
-set y_bar 25.0
-set y_caps {28.2 33.0 37.8 42.6}
-set y_bus 45.0
-set y_bit 46.6
+set track_pitch 1.0
+set y_bar 27.8
+set y_caps {31.0 35.8 40.6 45.4}
+set y_bus 47.6
+set y_bit [expr {$y_bus + 1.6}]
 set y_band [list [expr {$y_bit + 1.7}] [expr {$y_bit + 2.3}] [expr {$y_bit + 2.9}]]
 set y_rail [expr {$y_bit + 4.0}]
 set top [expr {$y_rail + 0.5}]
@@ -91,7 +92,6 @@ device pll_ring_load pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0 botc 1}
 device pll_ring_dummy nfet_01v8 {w 1.5 l 0.15 guard 0 topc 1 botc 0 viagate 0}
 device pll_ring_bit nfet_01v8_lvt {w 1.8 l 0.15 guard 0 topc 1 botc 0 viagate 0}
 device pll_ring_unit cap_mim_m3_1 {w 3.2 l 3.2}
-device pll_ring_fixed cap_mim_m3_1 {w 2.6 l 2.6}
 
 load pll_ring
 
@@ -135,13 +135,11 @@ proc side {cx sign dummy} {
     mcon [expr {$cx + $sign * 3.4}] 1.38
     via1 [expr {$cx + $sign * 3.4}] 1.38
 
-    # capacitors: bank 2 outside, fixed, bank 1 and bank 0 inside, bottom plates reached on metal 2
+    # capacitors: bank 2 outside, bank 0 and bank 1 inside, bottom plates reached on metal 2
     set orient [expr {$sign < 0 ? "" : "h"}]
     foreach y $y_caps row {0 1 2 3} {
         place pll_ring_unit [expr {$cx + $sign * 9.5}] $y $orient
-        if {$row == 3} {
-            place pll_ring_fixed [expr {$cx + $sign * 3.15}] $y $orient
-        } else {
+        if {$row < 3} {
             place pll_ring_unit [expr {$cx + $sign * 3.15}] $y $orient
         }
     }
@@ -149,7 +147,7 @@ proc side {cx sign dummy} {
     half m3 $cx $sign 6.97 [expr {$c0 - 1.8}] 12.03 [expr {$c3 + 1.8}]
     half m3 $cx $sign 0.62 [expr {$c1 - 1.8}] 5.68 [expr {$c2 + 1.8}]
     half m4 $cx $sign 2.2 [expr {$y_bar - 0.3}] 11.635 [expr {$y_bar + 0.3}]
-    half m4 $cx $sign 2.475 [expr {$y_bar - 0.3}] 5.285 [expr {$c3 + 1.105}]
+    half m4 $cx $sign 2.475 [expr {$y_bar - 0.3}] 5.285 [expr {$c2 + 1.405}]
     half m4 $cx $sign 8.825 [expr {$y_bar - 0.3}] 11.635 [expr {$c3 + 1.405}]
     via2 [expr {$cx + $sign * 0.9}] $c0
     via2 [expr {$cx + $sign * 1.45}] $c1
@@ -158,12 +156,6 @@ proc side {cx sign dummy} {
     half m2 $cx $sign 0.8 $c0 1.0 $y_bus
     half m2 $cx $sign 1.35 $c1 1.55 $y_bus
     half m2 $cx $sign 7.7 $c3 7.9 $y_bus
-
-    # The fixed capacitor's bottom plate climbs on its own metal 3 to the vss rail, because
-    # any other metal 3 must keep 1.2 um from a plate.
-    half m3 $cx $sign 1.85 $c3 2.15 $y_rail
-    via2 [expr {$cx + $sign * 2.0}] $y_rail
-    via1 [expr {$cx + $sign * 2.0}] $y_rail
 
     # bank switches: drains down to their bank, sources up to vss, gates on li to a band riser
     set banks {{0 {0.55} 1.0} {1 {2.8 1.6} 3.55} {2 {9.0 7.8 6.6 5.4} 9.75}}
@@ -221,7 +213,7 @@ foreach number $order position {0 1 2 3} {
     stage $cx [expr {$number != 4}]
 }
 
-# Every ring node runs 51 um on its own channel track, the longest hop, so that all eight
+# Every ring node runs 54.2 um on its own channel track, the longest hop, so that all eight
 # nodes carry the same wire whatever the distance between their stages.
 set tracks {
     s1p 1 -1 2 1
@@ -236,7 +228,7 @@ set tracks {
 set length [expr {2 * $pitch + 3.0}]
 set row 0
 foreach {node from fromsign to tosign} $tracks {
-    set y [expr {$y_track0 + 0.6 * $row}]
+    set y [expr {$y_track0 + $track_pitch * $row}]
     set xs [expr {[dict get $centre $from] + $fromsign * 2.4}]
     set xd [expr {[dict get $centre $to] + $tosign * 0.6}]
     set x0 [expr {min($xs, $xd)}]
