@@ -1,9 +1,10 @@
 # pll_ring layout: four delay cells in a row, written to build/layout/pll_ring.gds
 
-# Stages sit in the order 1, 2, 4, 3 at a 24 um pitch. Each stage is mirrored about its own
+# Stages sit in the order 1, 2, 4, 3 at a 25.6 um pitch. Each stage is mirrored about its own
 # centre: the p output and its bank on the left, the n output on the right. Distances in the
 # half-stage procedures are measured outward from the centre (u), so one call draws both sides.
 
+# MIM bottom plates on different nets must stay 1.2 um apart, which sets the stage pitch.
 set pitch 25.6
 set origin 13.8
 set order {1 2 4 3}
@@ -213,8 +214,9 @@ foreach number $order position {0 1 2 3} {
     stage $cx [expr {$number != 4}]
 }
 
-# Every ring node runs 54.2 um on its own channel track, the longest hop, so that all eight
-# nodes carry the same wire whatever the distance between their stages.
+# Every ring node runs two stage pitches and 3 um on its own channel track, the longest hop,
+# so that all eight nodes carry the same wire whatever the distance between their stages.
+# The 1 um track pitch keeps the coupling between neighbouring nodes near 2.5 fF.
 set tracks {
     s1p 1 -1 2 1
     s2p 2 -1 3 1
