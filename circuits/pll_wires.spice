@@ -11,10 +11,10 @@ cw_upb upb vss 10f
 cw_dn dn vss 10f
 cw_dnb dnb vss 10f
 
-* bias lines across the ring, pumps and bias generator
+* bias lines to the pumps and bias generator; the straps across the drawn ring are in its extraction
 cw_vctrl vctrl vss 20f
-cw_vbn vbn vss 30f
-cw_vbp vbp vss 25f
+cw_vbn vbn vss 15f
+cw_vbp vbp vss 10f
 cw_prop prop vss 10f
 
 * ring to output buffer, kept short and matched

@@ -6,14 +6,14 @@ the code chosen at N = 16 in band 1 by N and by each band's effective capacitanc
 
 from pathlib import Path
 
-# Ceff of each band against band 1, taken as the inverse of the ring's mid-window frequency in
-# the tt preset runs of the loop bench (1342, 890, 653, 519, 427, 365, 317, 281 MHz)
-CEFF_RELATIVE = (0.663, 1.0, 1.362, 1.716, 2.084, 2.440, 2.810, 3.168)
+# Ceff of each band against band 1, taken as the inverse of the extracted ring's mid-window
+# frequency in the ring bench at tt (1036, 740, 569, 472, 388, 336, 295, 267 MHz)
+CEFF_RELATIVE = (0.714, 1.0, 1.301, 1.567, 1.905, 2.205, 2.506, 2.772)
 
 # code at N = 16 in band 1, where the loop runs at 800 MHz at tt: wn = fref/40 with C1 = 40 pF.
-# Code 10 gave b = 0.0152 in the model bench at tt and ff (wn near fref/51), so the code is
-# scaled by 0.0247/0.0152.
-CODE_N16_BAND1 = 16
+# Code 16 gave b = 0.0307 in the model bench at tt on the extracted ring, so the code is scaled
+# by 0.0247/0.0307.
+CODE_N16_BAND1 = 13
 
 CODES = 31
 

@@ -44,12 +44,12 @@ class Ring:
         return cycles * self.middle(band) / (divide * REFERENCE_HZ)
 
 
-# Mid-window band frequencies from the ring bench at each corner (signoff sim, schematic with wire
-# loads, first-cut output buffer). The span is the least reach of any band over the window about
-# its middle, so the stand-in never reaches further than the ring.
-TYPICAL = Ring("tt", (1362.7e6, 900.7e6, 659.9e6, 523.0e6, 430.3e6, 367.1e6, 318.7e6, 282.5e6), 0.305)
-SLOW = Ring("ss", (1059.4e6, 691.9e6, 501.4e6, 394.8e6, 323.1e6, 274.8e6, 237.9e6, 210.5e6), 0.261)
-FAST = Ring("ff", (1848.6e6, 1247.8e6, 926.6e6, 740.1e6, 612.3e6, 524.4e6, 456.7e6, 405.9e6), 0.320)
+# Mid-window band frequencies from the ring bench at each corner (signoff sim on the extracted
+# ring). The span is the least reach of any band over the window about its middle, so the
+# stand-in never reaches further than the ring.
+TYPICAL = Ring("tt", (1036.2e6, 739.9e6, 568.6e6, 472.3e6, 388.4e6, 335.6e6, 295.2e6, 266.9e6), 0.312)
+SLOW = Ring("ss", (865.1e6, 599.3e6, 450.7e6, 368.5e6, 300.6e6, 257.8e6, 225.4e6, 202.7e6), 0.262)
+FAST = Ring("ff", (1310.8e6, 969.8e6, 762.5e6, 644.0e6, 534.3e6, 465.2e6, 411.8e6, 374.8e6), 0.329)
 
 
 def nearest_bands(ring, divide):

@@ -4,7 +4,7 @@ from model.trim_table import trim_code
 
 
 def test_reference_setting():
-    assert trim_code(16, 1) == 16
+    assert trim_code(16, 1) == 13
 
 
 def test_code_halves_as_n_doubles():

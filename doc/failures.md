@@ -137,3 +137,14 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 | Divider bench took 738 CPU s at tt with four full runs | About six iterations a point for every ring period simulated | Two counted periods per N, N = 8 and 16 only in the pulsed runs, looser absolute tolerances: 349 s at tt |
 | False miscount at ff, slow run, N = 16 | A step of N landed 0.3 ns after a terminal count and took effect at once | Two whole 16-period slots are left out after each step, and each window ends a ring period later |
 | Stage 4 ran 4 ps slower than the other stages | The converters' input gates | Matching gate dummies on stages 1 to 3 |
+
+## Ring layout
+
+Figures in this section come from `signoff extract` and the ring bench on the extraction (`signoff sim signoff/pll_ring.toml ring`), unless a row says otherwise.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First draw failed capm.2b, capm.2b_a, capm.11 and m3.3d in Magic and the kit's KLayout deck | The bank columns were spaced by metal 3's own 0.3 um rule, but MIM bottom plates on different nets need 1.2 um and capm needs 1.34 um to unrelated metal 3 | Stage pitch 24 to 25.6 um, capacitor rows at a 4.8 um pitch, the via3 landing 1.4 um below the first row |
+| m1.2 at the bank-0 riser | Its contact sat 0.1 um from the bank switch's drain strip | Contact moved 1.2 um up, reached by local interconnect |
+| LVS found 19 nets against 43 | After the capacitor rows moved, the bank switches' row was still a constant and landed on the bank buses | The switch row is derived from the bus row |
+| First extraction with the fixed MIMs: band 0 reached 1030 MHz at tt (0.59 of the wired schematic's 1746) and ran at 449 MHz at the slow end at ss, under the bench's 550 MHz floor, so the run stopped with "only 3 periods"; band_high at ss projected near 790 MHz against the 800 MHz row | About 27 to 29 fF of drawn wiring on every ring node, against the 8 fF the schematic was sized for, and 1.5 to 5.9 fF from each bank node's bottom plates to the substrate in series with the off banks | The fixed 2.6 x 2.6 um MIM on every node is removed, so the wiring now sets band 0, and the channel tracks went from a 0.6 to a 1 um pitch. Band_high at ss is 1092 MHz and band overlap 24.1 %. A 2 x 2 um fixed MIM was estimated at about 885 MHz at ss with band 0's slow end near 500 MHz, under the bench floor, so it was not drawn |
