@@ -1,8 +1,9 @@
 # pll_ring layout: four delay cells in a row, written to build/layout/pll_ring.gds
 
-# Stages sit in the order 1, 2, 4, 3 at a 25.6 um pitch. Each stage is mirrored about its own
-# centre: the p output and its bank on the left, the n output on the right. Distances in the
-# half-stage procedures are measured outward from the centre (u), so one call draws both sides.
+# Stages sit in the order 1, 2, 4, 3 at a 25.6 um pitch. Each stage apart from its switch pair is
+# mirrored about its own centre: the p output and its bank on the left, the n output on the right.
+# Distances in the half-stage procedures are measured outward from the centre (u), so one call
+# draws both sides.
 
 # MIM bottom plates on different nets must stay 1.2 um apart, which sets the stage pitch.
 set pitch 25.6
@@ -12,11 +13,15 @@ set right [expr {$origin + 3.5 * $pitch}]
 
 # rows
 set y_tail 4.0
-set y_switch 9.6
+set y_switch 8.755
 set y_dummy 8.6
 set y_load 14.8
 set y_out 15.0
-set y_gate [expr {$y_switch + 2.12}]
+set y_gate_b [expr {$y_switch + 1.12}]
+set y_gate_a [expr {$y_gate_b + 0.6}]
+set y_join_b 11.55
+set y_join_a 10.95
+set y_tie [expr {$y_dummy + 0.87}]
 set y_track0 19.4
 set track_pitch 1.0
 set y_bar 27.8
@@ -87,7 +92,7 @@ proc device {cell kind params} {
 
 # Gate contacts on one end only and, where a strip must pass over them, on local interconnect
 # alone, so that every source and drain strip can leave the device on metal 1 without a jog.
-device pll_ring_switch nfet_01v8_lvt {w 4 l 0.15 guard 0 topc 1 botc 0 viagate 0}
+device pll_ring_switch nfet_01v8_lvt {w 2 l 0.15 guard 0 topc 1 botc 0 viagate 0}
 device pll_ring_tail nfet_01v8 {w 5 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0}
 device pll_ring_load pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0 botc 1}
 device pll_ring_dummy nfet_01v8 {w 1.5 l 0.15 guard 0 topc 1 botc 0 viagate 0}
@@ -98,7 +103,7 @@ load pll_ring
 
 # one half of a delay cell and its band capacitors
 proc side {cx sign dummy} {
-    global y_tail y_switch y_dummy y_load y_out y_gate y_caps y_bus y_bit y_band y_bar y_rail
+    global y_tail y_switch y_dummy y_load y_out y_caps y_bus y_bit y_band y_bar y_rail
 
     # load pair: diode outside, load inside
     place pll_ring_load [expr {$cx + $sign * 3.2}] $y_load
@@ -109,15 +114,6 @@ proc side {cx sign dummy} {
     half m1 $cx $sign 3.405 [expr {$y_load + 2.18}] 3.635 17.4
     half m1 $cx $sign 1.165 [expr {$y_load + 2.18}] 1.395 17.4
 
-    # switch, its drain up to the loads and its source down to the tail
-    place pll_ring_switch [expr {$cx + $sign * 2.4}] $y_switch
-    half m1 $cx $sign 2.505 [expr {$y_switch + 1.845}] 2.8 [expr {$y_load - 1.82}]
-    half m1 $cx $sign 2.065 [expr {$y_tail + 3.1}] 2.295 [expr {$y_switch - 2.155}]
-    half li $cx $sign 0.45 [expr {$y_switch + 2.035}] 2.565 [expr {$y_switch + 2.205}]
-    mcon [expr {$cx + $sign * 0.6}] $y_gate
-    via1 [expr {$cx + $sign * 0.6}] $y_gate
-    via2 [expr {$cx + $sign * 0.6}] $y_gate
-
     # output up to the channel and the capacitor tops
     via1 [expr {$cx + $sign * 2.4}] $y_out
     via2 [expr {$cx + $sign * 2.4}] $y_out
@@ -127,7 +123,8 @@ proc side {cx sign dummy} {
     # converter input load, held in inversion from the output
     if {$dummy} {
         place pll_ring_dummy [expr {$cx + $sign * 4.6}] $y_dummy
-        half li $cx $sign 2.6 [expr {$y_dummy + 0.785}] 4.765 [expr {$y_dummy + 0.955}]
+        set inner [expr {$sign < 0 ? 2.055 : 2.535}]
+        half li $cx $sign $inner [expr {$y_dummy + 0.785}] 4.765 [expr {$y_dummy + 0.955}]
         half m1 $cx $sign 4.265 1.0 4.495 [expr {$y_dummy - 0.905}]
         half m1 $cx $sign 4.705 1.0 4.935 [expr {$y_dummy - 0.905}]
     }
@@ -191,11 +188,64 @@ proc side {cx sign dummy} {
     }
 }
 
-# delay cell: both halves, the tail and its gate line
+# Switch pair, common centroid: fingers A B B A in one row, A driving the p output and B the n
+# output. Each finger is a device of its own, so every drain is an end strip and both outputs
+# carry the same diffusion. A's outer drains join on the lower metal 2 bar and B's inner drains
+# on the upper one. With the bars the other way round B's drains would cross A's bar once less,
+# but the p output came out 0.3 fF heavier than the n output in extraction.
+proc switches {cx} {
+    global y_tail y_switch y_gate_a y_gate_b y_join_a y_join_b y_tie y_load
+    set top [expr {$y_switch + 0.845}]
+    foreach u {-1.75 -0.65 0.65 1.75} {
+        place pll_ring_switch [expr {$cx + $u}] $y_switch
+    }
+
+    # sources down to the tail
+    foreach u {-1.53 -0.87 0.87 1.53} {
+        rect m1 [expr {$cx + $u - 0.115}] [expr {$y_tail + 3.1}] [expr {$cx + $u + 0.115}] [expr {$y_switch - 1.155}]
+    }
+
+    # drain bars and the columns up to the loads
+    foreach {u y} [list -1.97 $y_join_a 1.97 $y_join_a -0.43 $y_join_b 0.43 $y_join_b] {
+        rect m1 [expr {$cx + $u - 0.115}] $top [expr {$cx + $u + 0.115}] $y
+        via1 [expr {$cx + $u}] $y
+    }
+    rect m2 [expr {$cx - 2.53}] [expr {$y_join_a - 0.13}] [expr {$cx + 2.1}] [expr {$y_join_a + 0.13}]
+    rect m2 [expr {$cx - 0.56}] [expr {$y_join_b - 0.13}] [expr {$cx + 2.83}] [expr {$y_join_b + 0.13}]
+    via1 [expr {$cx - 2.4}] $y_join_a
+    via1 [expr {$cx + 2.7}] $y_join_b
+    rect m1 [expr {$cx - 2.515}] [expr {$y_join_a - 0.16}] [expr {$cx - 2.285}] [expr {$y_load - 1.82}]
+    rect m1 [expr {$cx + 2.585}] [expr {$y_tie - 0.175}] [expr {$cx + 2.815}] [expr {$y_load - 1.82}]
+
+    # The n column reaches down to the dummy's gate line because A's drain on the right is in
+    # the way. On the left that line runs straight into A's outer drain.
+    mcon [expr {$cx + 2.7}] $y_tie
+
+    # B's gates are joined along the contact row and A's one row higher. B's line runs on to
+    # 1.4 um either side so that the two inputs carry about the same li.
+    rect li [expr {$cx - 1.415}] [expr {$y_gate_b - 0.085}] [expr {$cx + 1.415}] [expr {$y_gate_b + 0.085}]
+    rect li [expr {$cx - 1.755}] [expr {$y_gate_a - 0.085}] [expr {$cx + 1.755}] [expr {$y_gate_a + 0.085}]
+    foreach sign {-1 1} {
+        rect li [expr {$cx + $sign * 1.585}] [expr {$y_gate_b - 0.085}] [expr {$cx + $sign * 1.755}] $y_gate_a
+    }
+    foreach {u y} [list -1.2 $y_gate_a 0 $y_gate_b] {
+        mcon [expr {$cx + $u}] $y
+        via1 [expr {$cx + $u}] $y
+        via2 [expr {$cx + $u}] $y
+    }
+
+    # The input risers keep their places 0.6 um either side of the centre, clear of the output
+    # risers, so both gate stacks step across to them on metal 3.
+    rect m3 [expr {$cx - 1.4}] [expr {$y_gate_a - 0.2}] [expr {$cx - 0.45}] [expr {$y_gate_a + 0.2}]
+    rect m3 [expr {$cx - 0.2}] [expr {$y_gate_b - 0.2}] [expr {$cx + 0.75}] [expr {$y_gate_b + 0.2}]
+}
+
+# delay cell: both halves, the switch pair, the tail and its gate line
 proc stage {cx dummy} {
     global y_tail
     side $cx -1 $dummy
     side $cx 1 $dummy
+    switches $cx
     place pll_ring_tail $cx $y_tail
     foreach u {-2.58 0 2.58} {
         rect m1 [expr {$cx + $u - 0.115}] 1.0 [expr {$cx + $u + 0.115}] [expr {$y_tail - 2.345}]
@@ -233,6 +283,7 @@ foreach {node from fromsign to tosign} $tracks {
     set y [expr {$y_track0 + $track_pitch * $row}]
     set xs [expr {[dict get $centre $from] + $fromsign * 2.4}]
     set xd [expr {[dict get $centre $to] + $tosign * 0.6}]
+    set yd [expr {$tosign < 0 ? $y_gate_a : $y_gate_b}]
     set x0 [expr {min($xs, $xd)}]
     set x1 [expr {$x0 + $length}]
     if {$x1 > $right - 1.5} {
@@ -242,7 +293,7 @@ foreach {node from fromsign to tosign} $tracks {
     rect m2 $x0 [expr {$y - 0.1}] $x1 [expr {$y + 0.1}]
     via2 $xs $y
     via2 $xd $y
-    rect m3 [expr {$xd - 0.15}] $y_gate [expr {$xd + 0.15}] $y
+    rect m3 [expr {$xd - 0.15}] $yd [expr {$xd + 0.15}] $y
     if {$node eq "op" || $node eq "on"} {
         label_port $node m2 $x0 [expr {$y - 0.1}] [expr {$x0 + 0.4}] [expr {$y + 0.1}]
     }
