@@ -1,4 +1,4 @@
 * control window, as VDD - vctrl in volts
 .param sw_min=0.8 sw_max=1.1 sw_mid=0.95
-* lowest integral-pump trim the table selects at any corner: N = 14 in band 3 at ff (model/trim_table.py)
-.param trim_code_min=9
+* lowest integral-pump trim the table selects at any corner: N = 16 in band 2 at ff (model/trim_table.py)
+.param trim_code_min=10

@@ -7,12 +7,12 @@ the code chosen at N = 16 in band 1 by N and by each band's effective capacitanc
 from pathlib import Path
 
 # Ceff of each band against band 1, taken as the inverse of the extracted ring's mid-window
-# frequency in the ring bench at tt (1036, 740, 569, 472, 388, 336, 295, 267 MHz)
-CEFF_RELATIVE = (0.714, 1.0, 1.301, 1.567, 1.905, 2.205, 2.506, 2.772)
+# frequency in the ring bench at tt (983, 712, 552, 461, 381, 330, 291, 264 MHz)
+CEFF_RELATIVE = (0.724, 1.0, 1.290, 1.544, 1.869, 2.157, 2.447, 2.702)
 
 # code at N = 16 in band 1, where the loop runs at 800 MHz at tt: wn = fref/40 with C1 = 40 pF.
-# Code 16 gave b = 0.0307 in the model bench at tt on the extracted ring, so the code is scaled
-# by 0.0247/0.0307.
+# Code 16 gave b = 0.0307 in the model bench at tt on the first extraction, whose band 1 ran 4 %
+# faster than today's, so the code is scaled by 0.0247/0.0295.
 CODE_N16_BAND1 = 13
 
 CODES = 31

@@ -44,12 +44,12 @@ class Ring:
         return cycles * self.middle(band) / (divide * REFERENCE_HZ)
 
 
-# Mid-window band frequencies from the ring bench at each corner (signoff sim on the extracted
+# Mid-window band frequencies from the ring bench at each corner (signoff/pll_ring.toml, on the extracted
 # ring). The span is the least reach of any band over the window about its middle, so the
 # stand-in never reaches further than the ring.
-TYPICAL = Ring("tt", (1036.2e6, 739.9e6, 568.6e6, 472.3e6, 388.4e6, 335.6e6, 295.2e6, 266.9e6), 0.312)
-SLOW = Ring("ss", (865.1e6, 599.3e6, 450.7e6, 368.5e6, 300.6e6, 257.8e6, 225.4e6, 202.7e6), 0.262)
-FAST = Ring("ff", (1310.8e6, 969.8e6, 762.5e6, 644.0e6, 534.3e6, 465.2e6, 411.8e6, 374.8e6), 0.329)
+TYPICAL = Ring("tt", (983.2e6, 712.1e6, 552.2e6, 461.1e6, 381.0e6, 330.1e6, 291.0e6, 263.5e6), 0.313)
+SLOW = Ring("ss", (818.2e6, 574.6e6, 436.0e6, 358.4e6, 293.6e6, 252.5e6, 221.2e6, 199.3e6), 0.259)
+FAST = Ring("ff", (1261.0e6, 946.7e6, 751.5e6, 638.1e6, 532.0e6, 464.8e6, 412.4e6, 376.0e6), 0.330)
 
 
 def nearest_bands(ring, divide):
