@@ -23,11 +23,11 @@ The analog blocks are hand-written SPICE subcircuits in `circuits/`, one leaf ce
 `circuits/pll_wires.spice`. The control window (VDD - vctrl, 0.8 to 1.1 V) and the lowest trim
 code the table selects are set once in `circuits/pll_params.spice`. The control logic is
 SystemVerilog in `rtl/`, its cocotb testbench is in `tb/`, and the phase-domain model is in
-`model/`. The ring's layout is not drawn yet.
+`model/`. The ring is drawn (`layout/pll_ring.tcl`), and every bench simulates its extraction.
 
 | Cell | What it is |
 |---|---|
-| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a 1-2-4 bank of MIM units switched to ground, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. op/on are stage 4's outputs. |
+| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a 1-2-4 bank of MIM units switched to ground, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. op/on are stage 4's outputs. The only drawn block (`layout/pll_ring.tcl`). |
 | `pll_bias` | Replica bias generator. An amplifier with NMOS and PMOS input pairs forces the replica's output `prop` to vctrl by setting vbn, and a second replica gives vbp. `kick` lifts vbn out of the zero-current state, and `hold` ties vctrl to a divider tap whose string is cut while hold is low. |
 | `pll_cp_prop` | Proportional pump at p = 0.62. UP sources into `prop` and DN sinks from it, both from copies of the replica's load with their gates on vctrl, both always on and steered by transmission gates to `prop` or to a dummy node that a native-input follower holds at vctrl. |
 | `pll_cp_int` | Integral pump of 1-2-4-8-16 replica slices (x of about 0.0055 a unit). UP and DN sources are always on and steered by identical transmission gates into vctrl or a follower-held dummy. |

@@ -148,3 +148,6 @@ Figures in this section come from `signoff extract` and the ring bench on the ex
 | m1.2 at the bank-0 riser | Its contact sat 0.1 um from the bank switch's drain strip | Contact moved 1.2 um up, reached by local interconnect |
 | LVS found 19 nets against 43 | After the capacitor rows moved, the bank switches' row was still a constant and landed on the bank buses | The switch row is derived from the bus row |
 | First extraction with the fixed MIMs: band 0 reached 1030 MHz at tt (0.59 of the wired schematic's 1746) and ran at 449 MHz at the slow end at ss, under the bench's 550 MHz floor, so the run stopped with "only 3 periods"; band_high at ss projected near 790 MHz against the 800 MHz row | About 27 to 29 fF of drawn wiring on every ring node, against the 8 fF the schematic was sized for, and 1.5 to 5.9 fF from each bank node's bottom plates to the substrate in series with the off banks | The fixed 2.6 x 2.6 um MIM on every node is removed, so the wiring now sets band 0, and the channel tracks went from a 0.6 to a 1 um pitch. Band_high at ss is 1092 MHz and band overlap 24.1 %. A 2 x 2 um fixed MIM was estimated at about 885 MHz at ss with band 0's slow end near 500 MHz, under the bench floor, so it was not drawn |
+| Common-centroid switch pairs with A's gates joined on metal 2: 8 KLayout and 40 Magic m2.2 markers | The via pads stood 0.03 um proud of a 0.26 um bar and left a notch | A bar as tall as the pads cleared it, but it coupled A's gates to the n output, so the gates are joined on local interconnect |
+| First clean common-centroid draw added 1.05 fF between the two outputs of each stage | B's drain bar ran the whole width over both of A's drains, and A's gate strip ran under A's drain metal | B's bar shortened and A's gate strip kept clear of the drains: 0.6 fF |
+| op about 1 fF heavier than on in one draft | The A input riser sat 1.2 um from the p output riser | Input risers back at 0.6 um from the centre, reached by short metal 3 steps |
