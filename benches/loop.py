@@ -21,6 +21,7 @@ TARGET = DIVIDE * REFERENCE
 STEP = 2e-9
 RUN = 1.2e-6
 SETTLE = 60e-9
+FREE_RUN_WINDOW = (SETTLE - 20e-9, SETTLE + 30e-9)
 FREE_RUNS = 4
 FREE_RUN_TOLERANCE = 3e-4
 
@@ -119,10 +120,10 @@ def main():
     # reference 2 ns ahead of one of them.
     low, _, high = window
     for attempt in range(FREE_RUNS):
-        sim.run(loop_deck(corner, band, swing, trim, 1.0, 1.0, SETTLE + 30e-9), corner.folder, f"free_run{attempt}")
+        sim.run(loop_deck(corner, band, swing, trim, 1.0, 1.0, FREE_RUN_WINDOW[1]), corner.folder, f"free_run{attempt}")
         free = read_waveforms(corner.folder / "loop.txt")
         output = measure.crossings(free["time"], free["clk_out"], corner.vdd / 2)
-        output = output[output > SETTLE - 20e-9]
+        output = output[output > FREE_RUN_WINDOW[0]]
         if output.size < 10:
             raise sim.SimulationError("clk_out gave fewer than ten edges in the free run")
         free_frequency = (output.size - 1) / (output[-1] - output[0])
@@ -174,9 +175,12 @@ def main():
     print(f"overshoot_pct = {response['overshoot_pct']:.2f}")
 
     # the model's step response at this preset, from its own block runs
-    measured = model_blocks.step_blocks(corner, band, swing, trim, DIVIDE)
-    # The model starts from the same step and from the free run's residual frequency error.
-    _, predicted = predicted_errors(measured, errors[0], errors.size, free_frequency / TARGET - 1)
+    measured, quiet = model_blocks.step_blocks(corner, band, swing, trim, DIVIDE, release + RUN)
+    # The model starts from the same step and from the free run's residual frequency error. Its ring
+    # then drifts as the chain deck's ring does without pulses, on the same time axis from the same
+    # start, about that ring's mean over the free run's window.
+    drift = model_blocks.free_run_drift(quiet, FREE_RUN_WINDOW).shifted(times[0])
+    _, predicted = predicted_errors(measured, errors[0], errors.size, free_frequency / TARGET - 1, drift)
     (corner.folder / "model_errors.csv").write_text(
         "time_ns,error_ps\n" + "".join(f"{time * 1e9:.3f},{error * 1e12:.2f}\n" for time, error in zip(times, predicted)))
     modelled = measure.step_response(times, predicted, errors[0])

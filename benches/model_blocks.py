@@ -10,7 +10,7 @@ from benches import ring
 from benches import ring_measure
 from benches import simulation as sim
 from benches import stimulus
-from model.cycle_model import ChainMeasurements
+from model.cycle_model import ChainMeasurements, Drift
 
 REFERENCE_HZ = 50e6
 GAIN_STEP_V = 0.02
@@ -23,6 +23,8 @@ FIT_S = 20e-9
 STEP_WIDTHS_S = (0.25e-9, 1e-9, 3e-9, 15e-9)
 SHORT_WIDTHS_S = (0.25e-9, 1e-9, 3e-9)
 END_WIDTHS_S = (1e-9,)
+QUIET_MARGIN_S = 10e-9
+DRIFT_CYCLES = 8
 
 # ISF run
 KICKS = 36
@@ -210,37 +212,90 @@ wrdata {name}.txt v(op)-v(on) i(vprop) i(vc1)
 """
 
 
-def edge_fit(edges, first, last):
-    """Line t = intercept + period n through the edges in [first, last], n their index in the whole run."""
+def edge_fit(edges, first, last, correction=None):
+    """Line t = intercept + period n through the edges in [first, last], n their index in the whole run.
+
+    With a correction (one value an edge), the line goes through edges - correction instead.
+    """
     index = np.nonzero((edges >= first) & (edges <= last))[0]
     if index.size < 4:
         raise sim.SimulationError(f"fewer than four ring edges between {first:.4g} s and {last:.4g} s")
-    period, intercept = np.polyfit(index.astype(float), edges[index], 1)
+    values = edges[index] if correction is None else edges[index] - correction[index]
+    period, intercept = np.polyfit(index.astype(float), values, 1)
     return intercept, period
 
 
-def step_between(edges, before, after, when):
+def step_between(edges, before, after, when, correction=None):
     """Edge advance at time `when` from the fit before a disturbance to the fit after it."""
-    intercept, period = edge_fit(edges, *before)
-    later_intercept, later_period = edge_fit(edges, *after)
+    intercept, period = edge_fit(edges, *before, correction)
+    later_intercept, later_period = edge_fit(edges, *after, correction)
     index = (when - intercept) / period
     return (intercept + period * index) - (later_intercept + later_period * index)
 
 
-def chain_curves(corner, setting, widths_s, name):
-    """Advance, charge into prop and charge into C1 of each pulse, against signed pulse width."""
+def quiet_edges(corner, setting, stop, name):
+    """Ring edges of the chain deck with no pulse at all, from the same start as the pulsed deck."""
+    sim.run(chain_deck(corner, setting, [], stop, name), corner.folder, name, minutes=30)
+    time, wave, _, _ = ring_measure.read_columns(_check_run(corner.folder, name), 3)
+    return ring_measure.rising_crossings(time, wave)
+
+
+def drift_correction(edges, quiet):
+    """How far each quiet edge lies from a straight line through them all, for the pulsed run's edges.
+
+    The ring's frequency drifts by tenths of a percent for a microsecond after its start, so a
+    straight-line fit on either side of a pulse reads the drift as part of the pulse's advance. The
+    quiet run drifts the same way, edge for edge, and its departure from a line is taken out.
+    """
+    edges = np.asarray(edges, dtype=float)
+    quiet = np.asarray(quiet, dtype=float)
+    if quiet.size < max(edges.size, 8):
+        raise sim.SimulationError(f"the quiet run gave {quiet.size} ring edges, the pulsed run {edges.size}")
+    index = np.arange(quiet.size, dtype=float)
+    straight = np.polyval(np.polyfit(index, quiet, 1), index)
+    return (quiet - straight)[:edges.size]
+
+
+def free_run_drift(edges, window):
+    """The quiet ring's frequency against time, as a fraction off its mean over window (start, stop).
+
+    One point each DRIFT_CYCLES ring cycles, at the middle of its cycles; the mean over the window is
+    taken from the first to the last edge inside it, as the loop bench reads its free run.
+    """
+    edges = np.asarray(edges, dtype=float)
+    start, stop = window
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2 * DRIFT_CYCLES or edges.size < 2 * DRIFT_CYCLES or np.any(np.diff(edges) <= 0):
+        raise sim.SimulationError("too few quiet ring edges for the ring's drift")
+    reference = (inside.size - 1) / (inside[-1] - inside[0])
+    first = edges[:-DRIFT_CYCLES:DRIFT_CYCLES]
+    last = edges[DRIFT_CYCLES::DRIFT_CYCLES]
+    frequencies = DRIFT_CYCLES / (last - first)
+    return Drift(0.5 * (first + last), frequencies / reference - 1)
+
+
+def chain_curves(corner, setting, widths_s, name, quiet=None):
+    """Advance, charge into prop and charge into C1 of each pulse, against signed pulse width.
+
+    quiet holds the ring edges of the same deck without pulses, run at least as long; without it a
+    quiet run is made here.
+    """
     schedule = pulse_schedule(widths_s)
     last_start, last_width = schedule[-1]
     stop = last_start + abs(last_width) + PULSE_SETTLE_S + FIT_S + 1e-9
     sim.run(chain_deck(corner, setting, schedule, stop, name), corner.folder, name, minutes=20)
     time, wave, prop_current, c1_current = ring_measure.read_columns(_check_run(corner.folder, name), 3)
     edges = ring_measure.rising_crossings(time, wave)
+    if quiet is None:
+        quiet = quiet_edges(corner, setting, stop + QUIET_MARGIN_S, f"{name}_quiet")
+    correction = drift_correction(edges, quiet)
 
     widths, advances, prop_charges, int_charges = [], [], [], []
     for start, width in schedule:
         end = start + abs(width)
         advance = step_between(edges, (start - FIT_S - 1e-9, start - 1e-9),
-                               (end + PULSE_SETTLE_S, end + PULSE_SETTLE_S + FIT_S), start + abs(width) / 2)
+                               (end + PULSE_SETTLE_S, end + PULSE_SETTLE_S + FIT_S), start + abs(width) / 2,
+                               correction)
         window = (start - 0.5e-9, abs(width) + 3.5e-9)
         prop_charge = pump_measure.window_charges(time, prop_current, [window[0]], window[1])[0]
         int_charge = pump_measure.window_charges(time, c1_current, [window[0]], window[1])[0]
@@ -284,25 +339,27 @@ print capacitance
     return capacitance
 
 
-def chain_measurements(corner, setting, widths_s=STEP_WIDTHS_S):
+def chain_measurements(corner, setting, widths_s=STEP_WIDTHS_S, quiet=None):
     """What the cycle model's step response needs at one setting, on the real chain."""
-    curves = chain_curves(corner, setting, widths_s, f"chain_n{setting.divide}")
+    curves = chain_curves(corner, setting, widths_s, f"chain_n{setting.divide}", quiet)
     check_polarity(curves)
     return ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
                              setting.kvctrl_hz_per_v, c1_capacitance_f(corner), setting.divide), curves
 
 
-def step_blocks(corner, band, swing_v, trim, divide):
-    """Measurements for the loop bench's model overlay at its preset, in a few CPU minutes.
+def step_blocks(corner, band, swing_v, trim, divide, stop_s):
+    """Measurements for the loop bench's model overlay at its preset.
 
-    Returns the ChainMeasurements that model.cycle_model.predicted_errors takes.
+    Returns the ChainMeasurements that model.cycle_model.predicted_errors takes, and the ring edges
+    of the chain deck left without pulses until stop_s, from which the ring's own drift is read.
     """
     target = divide * REFERENCE_HZ
     faster = ring_frequency(corner, "step_kvctrl_up", band, swing_v + GAIN_STEP_V, target, periods=16)[0]
     slower = ring_frequency(corner, "step_kvctrl_down", band, swing_v - GAIN_STEP_V, target, periods=16)[0]
     gain = ring_measure.slope(swing_v - GAIN_STEP_V, slower, swing_v + GAIN_STEP_V, faster)
     setting = Setting(divide, band, swing_v, trim, 0.5 * (faster + slower), gain)
-    return chain_measurements(corner, setting)[0]
+    quiet = quiet_edges(corner, setting, stop_s, f"chain_n{divide}_quiet")
+    return chain_measurements(corner, setting, quiet=quiet)[0], quiet
 
 
 # pump curve, charge per cycle against offset

@@ -77,6 +77,38 @@ class LoopBlocks:
 
 
 @dataclass
+class Drift:
+    """The free-running ring's own frequency offset against time, as a fraction of its frequency.
+
+    Linear between the points and held past the ends.
+    """
+    times_s: np.ndarray
+    fractions: np.ndarray
+
+    def __post_init__(self):
+        self.times_s = np.asarray(self.times_s, dtype=float)
+        self.fractions = np.asarray(self.fractions, dtype=float)
+        if self.times_s.ndim != 1 or self.times_s.shape != self.fractions.shape or self.times_s.size < 2:
+            raise ValueError("a drift needs matching times and fractions, two points or more")
+        if not (np.all(np.isfinite(self.times_s)) and np.all(np.isfinite(self.fractions))):
+            raise ValueError("a drift holds a value that is not finite")
+        if np.any(np.diff(self.times_s) <= 0):
+            raise ValueError("drift times must rise strictly")
+        if np.any(np.abs(self.fractions) >= 0.5):
+            raise ValueError("a drift of half the frequency or more is not a drift")
+
+    def __call__(self, time_s):
+        return float(np.interp(time_s, self.times_s, self.fractions))
+
+    def shifted(self, offset_s):
+        """The same drift on a time axis that starts offset_s later."""
+        return Drift(self.times_s - offset_s, self.fractions)
+
+
+NO_DRIFT = Drift([0.0, 1.0], [0.0, 0.0])
+
+
+@dataclass
 class Run:
     """Edge times of one model run, and the pulses the PFD made."""
     reference_edges: np.ndarray
@@ -85,39 +117,52 @@ class Run:
 
 
 class _Ring:
-    """Ring and divider: phase counted in ring cycles, frequency set by VDD - vctrl."""
+    """Ring and divider: phase counted in ring cycles, frequency set by VDD - vctrl and the ring's own drift."""
 
-    def __init__(self, blocks, frequency_hz, phase_cycles):
+    def __init__(self, blocks, frequency_error, drift, phase_cycles):
         self.blocks = blocks
-        self.start_hz = frequency_hz
+        self.frequency_error = frequency_error
+        self.drift = drift
         self.swing_step_v = 0.0
         self.phase = phase_cycles
 
-    @property
-    def frequency_hz(self):
-        return max(self.start_hz + self.blocks.kvctrl_hz_per_v * self.swing_step_v, 1e3)
+    def frequency_hz(self, time_s):
+        free = self.blocks.output_hz * (1 + self.frequency_error + self.drift(time_s))
+        return max(free + self.blocks.kvctrl_hz_per_v * self.swing_step_v, 1e3)
 
-    @property
-    def count_rate_hz(self):
+    def count_rate_hz(self, time_s):
         # Past its speed limit the divider drops more edges the faster the ring runs, so fdiv looks
         # slower and the loop runs away to the top, as a real TSPC stage does.
-        frequency = self.frequency_hz
+        frequency = self.frequency_hz(time_s)
         limit = self.blocks.divider_limit_hz
         return frequency if frequency <= limit else limit * limit / frequency
 
-    def run_to(self, elapsed_s):
-        self.phase += self.count_rate_hz * elapsed_s
+    def mean_rate_hz(self, start_s, stop_s):
+        return 0.5 * (self.count_rate_hz(start_s) + self.count_rate_hz(stop_s))
 
-    def apply(self, advance_s, charge_c):
-        self.phase += advance_s * self.count_rate_hz
+    def time_to(self, start_s, cycles):
+        """When the phase will have moved on by cycles from start_s."""
+        if cycles <= 0:
+            return start_s
+        stop = start_s + cycles / self.count_rate_hz(start_s)
+        for _ in range(3):
+            stop = start_s + cycles / self.mean_rate_hz(start_s, stop)
+        return stop
+
+    def run_to(self, start_s, stop_s):
+        self.phase += self.mean_rate_hz(start_s, stop_s) * (stop_s - start_s)
+
+    def apply(self, time_s, advance_s, charge_c):
+        self.phase += advance_s * self.count_rate_hz(time_s)
         self.swing_step_v += charge_c / self.blocks.c1_f
 
 
-def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
+def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO_DRIFT):
     """Run the loop for a number of reference cycles, reference edges at k Tref.
 
-    The ring starts at N fref (1 + frequency_error) and its first divided edge comes at
-    first_feedback_s, which must lie within half a reference period of zero.
+    The ring starts at N fref (1 + frequency_error + drift(0)) and its first divided edge comes at
+    first_feedback_s, which must lie within half a reference period of zero. Left alone, the ring
+    would run at N fref (1 + frequency_error + drift(t)) on the same time axis.
 
     Convention: a pulse's signed width is t_fb - t_ref as the PFD sees it (positive for UP). Its
     whole proportional advance and its whole charge into C1 land when the pulse ends, so they move
@@ -133,8 +178,8 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
         raise ValueError("run two cycles or more")
 
     start = -period / 2
-    ring = _Ring(blocks, blocks.output_hz * (1 + frequency_error), 0.0)
-    ring.phase = -(first_feedback_s - start) * ring.count_rate_hz
+    ring = _Ring(blocks, frequency_error, drift, 0.0)
+    ring.phase = -(first_feedback_s - start) * ring.mean_rate_hz(start, first_feedback_s)
     target = 0.0
     now = start
 
@@ -144,20 +189,19 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
 
     def deliver(width_s):
         nonlocal delivered
-        ring.apply(blocks.advance(width_s) - blocks.advance(delivered), blocks.charge(width_s) - blocks.charge(delivered))
+        ring.apply(now, blocks.advance(width_s) - blocks.advance(delivered), blocks.charge(width_s) - blocks.charge(delivered))
         delivered = width_s
 
     index = 0
     stop = reference_edges[-1] + period / 2
     while now < stop:
-        rate = ring.count_rate_hz
-        next_feedback = now + max(target - ring.phase, 0.0) / rate
+        next_feedback = ring.time_to(now, target - ring.phase)
         next_reference = reference_edges[index] if index < cycles else math.inf
         if min(next_feedback, next_reference) > stop:
             break
 
         if next_feedback < next_reference:
-            ring.run_to(next_feedback - now)
+            ring.run_to(now, next_feedback)
             now = next_feedback
             target += blocks.divide
             feedback_edges.append(now)
@@ -170,7 +214,7 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
             else:
                 deliver(-(now - pulse_start))
         else:
-            ring.run_to(next_reference - now)
+            ring.run_to(now, next_reference)
             now = next_reference
             index += 1
             if state == 0:
@@ -185,9 +229,9 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0):
     return Run(reference_edges, np.array(feedback_edges), pulses)
 
 
-def step_response(blocks, initial_error_s, cycles, frequency_error=0.0):
-    """Per-cycle t_fb - t_ref after a phase step, with the ring at N fref (1 + frequency_error): (reference edge times, errors)."""
-    run = simulate(blocks, cycles, frequency_error, initial_error_s)
+def step_response(blocks, initial_error_s, cycles, frequency_error=0.0, drift=NO_DRIFT):
+    """Per-cycle t_fb - t_ref after a phase step, with the ring at N fref (1 + frequency_error + drift(t)): (reference edge times, errors)."""
+    run = simulate(blocks, cycles, frequency_error, initial_error_s, drift)
     return phase_errors(run.reference_edges, run.feedback_edges)
 
 
@@ -224,6 +268,6 @@ def blocks_from_chain(measured, divider_limit_hz=math.inf, reference_hz=REFERENC
                       measured.kvctrl_hz_per_v, measured.c1_f, measured.divide, reference_hz, divider_limit_hz)
 
 
-def predicted_errors(measured, initial_error_s, cycles, frequency_error=0.0):
+def predicted_errors(measured, initial_error_s, cycles, frequency_error=0.0, drift=NO_DRIFT):
     """The model's per-cycle t_fb - t_ref after a phase step, from chain measurements: (times, errors)."""
-    return step_response(blocks_from_chain(measured), initial_error_s, cycles, frequency_error)
+    return step_response(blocks_from_chain(measured), initial_error_s, cycles, frequency_error, drift)

@@ -89,3 +89,45 @@ def test_bias_points_leave_out_the_crossings():
     assert 0.0 not in phases and 0.5 not in phases
     assert len(points) == 10
     assert all(abs(high - low) >= 0.3 for _, high, low in points)
+
+
+def edges_of(frequency_hz, count, stop=1.5e-6):
+    """Rising edges of a ring whose frequency follows frequency_hz(t), the first at its first cycle."""
+    time = np.linspace(0.0, stop, 600001)
+    rate = frequency_hz(time)
+    phase = np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+    return np.interp(np.arange(1, count + 1), phase, time)
+
+
+def test_drift_correction_takes_the_ring_drift_out_of_an_advance():
+    quiet = edges_of(lambda t: 800e6 * (1 + 6e-3 * (1 - np.exp(-t / 200e-9))), 600)
+    pulse = 40e-9
+    pulsed = np.where(quiet > pulse, quiet - 50e-12 - 1e-3 * (quiet - pulse), quiet)
+    before, after = (pulse - 21e-9, pulse - 1e-9), (pulse + 15e-9, pulse + 35e-9)
+    correction = blocks.drift_correction(pulsed, quiet)
+    assert blocks.step_between(pulsed, before, after, pulse, correction) == pytest.approx(50e-12, abs=0.5e-12)
+    # without it the drift reads as several picoseconds of advance
+    assert abs(blocks.step_between(pulsed, before, after, pulse) - 50e-12) > 3e-12
+
+
+def test_a_short_quiet_run_is_refused():
+    edges = 1e-9 + PERIOD * np.arange(100)
+    with pytest.raises(sim.SimulationError):
+        blocks.drift_correction(edges, edges[:90])
+
+
+@pytest.mark.parametrize("slope", [2e3, -2e3])
+def test_free_run_drift_is_read_against_the_window(slope):
+    edges = edges_of(lambda t: 800e6 * (1 + slope * t), 900, stop=1.3e-6)
+    drift = blocks.free_run_drift(edges, (40e-9, 90e-9))
+    middle = 0.5 * (edges[edges >= 40e-9][0] + edges[edges <= 90e-9][-1])
+    expected = slope * (600e-9 - middle) / (1 + slope * middle)
+    assert drift(600e-9) == pytest.approx(expected, rel=0.02)
+
+
+def test_free_run_drift_needs_edges_in_the_window():
+    edges = 1e-9 + PERIOD * np.arange(400)
+    with pytest.raises(sim.SimulationError):
+        blocks.free_run_drift(edges, (600e-9, 605e-9))
+    with pytest.raises(sim.SimulationError):
+        blocks.free_run_drift(edges[::-1], (40e-9, 90e-9))

@@ -106,3 +106,37 @@ def test_a_fast_start_pulls_the_feedback_edges_early():
     assert fast[1] - still[1] == pytest.approx(-20e-12, abs=3e-12)
     assert slow[1] - still[1] == pytest.approx(20e-12, abs=3e-12)
     assert fast[3] < still[3] < slow[3]
+
+
+def test_a_steady_drift_acts_as_a_frequency_error():
+    loop = blocks(0.314, 0.314)
+    _, offset = model.step_response(loop, 2e-9, 20, frequency_error=1e-3)
+    _, drifting = model.step_response(loop, 2e-9, 20, drift=model.Drift([0.0, 1e-6], [1e-3, 1e-3]))
+    assert np.allclose(drifting, offset, atol=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_drifting_ring_is_tracked_with_a_lag(sign):
+    # A ramp of r in fraction per second leaves e = -r Tref^2 / b once settled, 16.2 ps here.
+    ramp = sign * 1e3
+    drift = model.Drift([0.0, 10e-6], [0.0, ramp * 10e-6])
+    _, errors = model.step_response(blocks(0.314, 0.314), 2e-9, 150, drift=drift)
+    assert np.mean(errors[-20:]) == pytest.approx(-sign * 1e3 / REFERENCE**2 / 0.0247, rel=0.05)
+
+
+def test_a_drift_is_read_on_its_own_time_axis():
+    drift = model.Drift([0.0, 1e-6], [0.0, 1e-3])
+    assert drift(0.5e-6) == pytest.approx(0.5e-3)
+    assert drift.shifted(0.25e-6)(0.5e-6) == pytest.approx(0.75e-3)
+    assert drift(-1.0) == 0.0 and drift(1.0) == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("times, fractions", [
+    ([0.0], [0.0]),
+    ([0.0, 1e-6, 0.5e-6], [0.0, 0.0, 0.0]),
+    ([0.0, 1e-6], [0.0, float("nan")]),
+    ([0.0, 1e-6], [0.0, 0.7]),
+])
+def test_garbled_drifts_are_refused(times, fractions):
+    with pytest.raises(ValueError):
+        model.Drift(times, fractions)
