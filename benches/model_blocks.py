@@ -20,7 +20,7 @@ SOURCE_EDGE_S = 100e-12
 CHAIN_SETTLE_S = 25e-9
 PULSE_SETTLE_S = 15e-9
 FIT_S = 20e-9
-STEP_WIDTHS_S = (0.25e-9, 1e-9, 3e-9, 15e-9)
+STEP_WIDTHS_S = (0.0, 0.25e-9, 1e-9, 3e-9, 15e-9)
 SHORT_WIDTHS_S = (0.25e-9, 1e-9, 3e-9)
 END_WIDTHS_S = (1e-9,)
 QUIET_MARGIN_S = 10e-9
@@ -130,11 +130,14 @@ def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6
 # real chain: PFD, both pumps, bias generator, ring and output buffer
 
 def pulse_schedule(widths_s):
-    """(start, signed width) of each pulse, UP then DN for each width, with room to settle and fit."""
+    """(start, signed width) of each pulse, UP then DN for each width, with room to settle and fit.
+
+    A zero width gives one pulse, with the reference and feedback edges together.
+    """
     schedule = []
     start = CHAIN_SETTLE_S
     for width in widths_s:
-        for sign in (1, -1):
+        for sign in ((1,) if width == 0 else (1, -1)):
             schedule.append((start, sign * width))
             start += width + PULSE_SETTLE_S + FIT_S
     return schedule

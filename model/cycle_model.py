@@ -185,12 +185,13 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
 
     reference_edges = period * np.arange(cycles)
     feedback_edges, pulses = [], []
-    state, pulse_start, delivered = 0, None, 0.0
+    state, pulse_start, delivered = 0, None, (0.0, 0.0)
 
     def deliver(width_s):
         nonlocal delivered
-        ring.apply(now, blocks.advance(width_s) - blocks.advance(delivered), blocks.charge(width_s) - blocks.charge(delivered))
-        delivered = width_s
+        advance, charge = blocks.advance(width_s), blocks.charge(width_s)
+        ring.apply(now, advance - delivered[0], charge - delivered[1])
+        delivered = advance, charge
 
     index = 0
     stop = reference_edges[-1] + period / 2
@@ -206,7 +207,7 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
             target += blocks.divide
             feedback_edges.append(now)
             if state == 0:
-                state, pulse_start, delivered = -1, now, 0.0
+                state, pulse_start, delivered = -1, now, (0.0, 0.0)
             elif state == 1:
                 deliver(now - pulse_start)
                 pulses.append((pulse_start, now))
@@ -218,7 +219,7 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
             now = next_reference
             index += 1
             if state == 0:
-                state, pulse_start, delivered = 1, now, 0.0
+                state, pulse_start, delivered = 1, now, (0.0, 0.0)
             elif state == -1:
                 deliver(-(now - pulse_start))
                 pulses.append((pulse_start, now))
@@ -247,14 +248,21 @@ class ChainMeasurements:
 
 
 def measured_curve(widths_s, values):
-    """A pulse curve through the measured points and zero, held past the ends at the slope of the last two."""
+    """A pulse curve through the measured points, held past the ends at the slope of the last two.
+
+    At zero width it goes through the measured zero-width pulse (the PFD's reset pulse alone), or
+    through zero when none was measured.
+    """
     widths = np.asarray(widths_s, dtype=float)
     values = np.asarray(values, dtype=float)
     if widths.shape != values.shape or np.count_nonzero(widths > 0) < 2 or np.count_nonzero(widths < 0) < 2:
         raise ValueError("a measured curve needs two UP and two DN widths or more")
-    keep = widths != 0
-    widths = np.append(widths[keep], 0.0)
-    values = np.append(values[keep], 0.0)
+    zero = widths == 0
+    if np.count_nonzero(zero) > 1:
+        raise ValueError("a measured curve takes one zero-width pulse at most")
+    at_zero = float(values[zero][0]) if zero.any() else 0.0
+    widths = np.append(widths[~zero], 0.0)
+    values = np.append(values[~zero], at_zero)
     order = np.argsort(widths)
     widths, values = widths[order], values[order]
     held_up = (values[-1] - values[-2]) / (widths[-1] - widths[-2])

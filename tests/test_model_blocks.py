@@ -55,6 +55,12 @@ def test_pulse_schedule_alternates_sides_with_room_to_fit():
     assert starts[1] - starts[0] == pytest.approx(1e-9 + blocks.PULSE_SETTLE_S + blocks.FIT_S)
 
 
+def test_a_zero_width_gives_one_pulse():
+    schedule = blocks.pulse_schedule((0.0, 1e-9))
+    assert [width for _, width in schedule] == [0.0, 1e-9, -1e-9]
+    assert schedule[1][0] - schedule[0][0] == pytest.approx(blocks.PULSE_SETTLE_S + blocks.FIT_S)
+
+
 def test_effective_capacitance():
     assert blocks.effective_capacitance_f(400e-6, 800e6, 1.0) == pytest.approx(125e-15)
 

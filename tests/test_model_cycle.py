@@ -140,3 +140,33 @@ def test_a_drift_is_read_on_its_own_time_axis():
 def test_garbled_drifts_are_refused(times, fractions):
     with pytest.raises(ValueError):
         model.Drift(times, fractions)
+
+
+def offset_curve(slope, at_zero, longest=15e-9):
+    return model.PulseCurve([-longest, 0.0, longest], [at_zero - slope * longest, at_zero, at_zero + slope * longest],
+                            slope, slope)
+
+
+def test_the_reset_pulse_advance_lands_with_every_pulse():
+    loop = blocks(0.314, 0.314, advance=offset_curve(0.314, -15e-12))
+    _, errors = model.step_response(loop, 200e-12, 3)
+    assert errors[1] == pytest.approx(200e-12 * (1 - 0.314 - 0.0247) + 15e-12, rel=2e-3)
+
+
+@pytest.mark.parametrize("zero_at", [-20e-12, 20e-12])
+def test_the_charge_curve_zero_sets_the_static_error(zero_at):
+    current = 0.0247 * C1 * 16 * REFERENCE * REFERENCE / RING_GAIN
+    loop = blocks(0.314, 0.314, advance=offset_curve(0.314, -15e-12))
+    loop.charge = offset_curve(current, -current * zero_at)
+    _, errors = model.step_response(loop, 2e-9, 120)
+    assert np.mean(errors[-20:]) == pytest.approx(zero_at, abs=1e-12)
+
+
+def test_a_measured_zero_width_pulse_replaces_the_origin():
+    widths = np.array([-1e-9, -0.25e-9, 0.0, 0.25e-9, 1e-9])
+    curve = model.measured_curve(widths, 0.3 * widths - 15e-12)
+    assert curve(0.0) == pytest.approx(-15e-12)
+    assert curve(-0.125e-9) == pytest.approx(-0.3 * 0.125e-9 - 15e-12)
+    assert model.measured_curve(widths[widths != 0], 0.3 * widths[widths != 0])(0.0) == 0.0
+    with pytest.raises(ValueError):
+        model.measured_curve(np.append(widths, 0.0), np.append(0.3 * widths, 0.0))
