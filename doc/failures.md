@@ -113,7 +113,7 @@ the fix, or the state it was left in. Figures are from the schematic with estima
 |---|---|---|
 | Peaking at N = 16 and ss read 2.11 dB in the model bench, over the 2 dB row (damping 0.73 at ss, 0.82 at tt, 0.98 at ff) | With the trim refitted to b = 0.022 to 0.028, the proportional pump at p = 0.51 gave a = 0.21 to 0.30 in the model bench's chain runs, lower than the 0.28 to 0.35 of the advance bench's 2 ns pulses, and a falls at ss | p raised to 0.62 (UP source and DN copy 5/0.35), which the sampled loop puts at damping 0.87 at ss and 1.18 at ff |
 | Overshoot of the model 24 % away from the transistor loop's at tt (22.3 % against 16.9 %), settling within 4 % | The transistor run started 0.09 % fast from its free run, which pulls the feedback edges early by about 18 ps a cycle until the integral path takes it out, and the model started at the target frequency | The free run is trimmed to 0.03 %, and the model starts from the free run's residual frequency error. With p = 0.62 the overshoot then agrees within 20.2 % at tt and 26.2 % at ss (13.4 % against 16.8 %, 15.5 % against 20.9 %), so the row stays open. The model still lands each pulse's whole advance when the pulse ends, from isolated pulses, while 17 % of a 2 ns pulse's advance lands later at ss |
-| Third attempt: the model still 20.2 % (tt) and 26.2 % (ss) away, after starting from the free run's residual error | Every deck started from its `.ic` has a ring that keeps speeding up through the run (+0.42 % at tt, +0.48 % at ss, +0.12 % at ff by 1.2 us against the free run's window, in a chain run with no pulses). The transistor loop tracks that ramp with its integral path, which deepens its undershoot, while the model's ring held its frequency. The same drift biased the chain's straight-line advance fits by up to 14 ps on the smallest pulses, and the model's curves went through zero at zero width, where the reset pulse alone advances the edges by -10 to -12 ps and puts +0.5 to +0.8 fC on C1 | A run of the chain with no pulses, as long as the loop run, straightens the advance fits edge by edge, and its frequency against time drives the model's ring. A zero-width pulse is measured on the chain and is the curves' value at zero width. On the wired schematic the overshoot then agrees within 5.05 % (tt), 1.95 % (ss) and 15.64 % (ff), and settling within 4.17, 0.00 and 13.64 % (`signoff sim` loop runs). The drift itself comes from the off bank capacitors' bottom plates, which have no DC level (see ring-ripple-pushing in `signoff/pending`) |
+| Third attempt: the model still 20.2 % (tt) and 26.2 % (ss) away, after starting from the free run's residual error | Every deck started from its `.ic` has a ring that keeps speeding up through the run (+0.42 % at tt, +0.48 % at ss, +0.12 % at ff by 1.2 us against the free run's window, in a chain run with no pulses). The transistor loop tracks that ramp with its integral path, which deepens its undershoot, while the model's ring held its frequency. The same drift biased the chain's straight-line advance fits by up to 14 ps on the smallest pulses, and the model's curves went through zero at zero width, where the reset pulse alone advances the edges by -10 to -12 ps and puts +0.5 to +0.8 fC on C1 | A run of the chain with no pulses, as long as the loop run, straightens the advance fits edge by edge, and its frequency against time drives the model's ring. A zero-width pulse is measured on the chain and is the curves' value at zero width. On the wired schematic the overshoot then agrees within 5.05 % (tt), 1.95 % (ss) and 15.64 % (ff), and settling within 4.17, 0.00 and 13.64 % (`signoff sim` loop runs). The drift is likely the off bank capacitors' bottom plates pumping up, since they have no DC level (ring-ripple-pushing in `signoff/pending`), but no run has separated that cause |
 
 ## Start-up
 
