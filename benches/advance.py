@@ -89,7 +89,8 @@ vddb vddb 0 {vdd}
 
 {model_blocks.chain()}
 
-.ic v(vctrl)={vdd - swing:.5f} v(xring.s1p)={vdd} v(xring.s1n)={vdd - swing:.5f}
+.ic v(vctrl)={vdd - swing:.5f}
+{ring.start('xring', vdd, swing)}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale

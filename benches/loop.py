@@ -83,10 +83,9 @@ xclear_flop ref_pfd clear_next logic_reset_b 0 0 vddb vddb clear sky130_fd_sc_hd
 xclear_toggle clear 0 0 vddb vddb clear_next sky130_fd_sc_hd__inv_2
 xsample_flop ref_pfd phase_error logic_reset_b 0 0 vddb vddb phase_error_sampled sky130_fd_sc_hd__dfrtn_1
 cload clk_out 0 100f
-* Stage 1 is held at its two levels for the operating point, so that the ring starts the same way
-* in the free run and in the loop run. Holding one side alone leaves the output buffer's
-* converters without a DC solution at ss.
-.ic v(vctrl)={corner.vdd - swing:.5f} v(xpll.xring.s1p)={corner.vdd} v(xpll.xring.s1n)={corner.vdd - swing:.5f}
+* the ring starts the same way in the free run and in the loop run
+.ic v(vctrl)={corner.vdd - swing:.5f}
+{ring.start('xpll.xring', corner.vdd, swing)}
 .tran 5p {stop:.12g} 0 20p
 .control
 run

@@ -204,7 +204,8 @@ vddb vddb 0 {vdd}
 {chain()}
 
 .nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
-.ic v(vctrl)={vdd - setting.swing_v:.5f} v(xring.s1p)={vdd} v(xring.s1n)={vdd - setting.swing_v:.5f}
+.ic v(vctrl)={vdd - setting.swing_v:.5f}
+{ring.start('xring', vdd, setting.swing_v)}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale
@@ -452,7 +453,7 @@ def isf(corner, setting):
     points = ["0 0"]
     for kick in kicks:
         points += [f"{kick:.6e} 0", f"{kick + KICK_LENGTH_S / 2:.6e} {height:.6e}", f"{kick + KICK_LENGTH_S:.6e} 0"]
-    extra = f"* charge kicks into op\nikick 0 op pwl({' '.join(points)})\n.ic v(xring.s1p)={corner.vdd} v(xring.s1n)={corner.vdd - setting.swing_v:.5f}"
+    extra = f"* charge kicks into op\nikick 0 op pwl({' '.join(points)})\n" + ring.start('xring', corner.vdd, setting.swing_v)
     stop = kicks[-1] + KICK_SPACING_PERIODS * period
     step = period / ISF_POINTS
     name = "isf"

@@ -27,6 +27,19 @@ def floor(band):
     return FLOOR_BAND0 / (1 + CAPACITANCE_PER_CODE * band)
 
 
+def start(ring, vdd, swing):
+    """Operating-point lines that start the ring `ring` (an instance path) from stage 1.
+
+    Stage 1 is held at its two levels for the operating point, which releases it at t = 0; holding
+    one side alone leaves the output buffer's converters without a DC solution at ss. The bank
+    nodes are guessed at ground, where their off switches leak them: with every switch off they
+    have no other DC path, and the extracted ring's operating point at ss then fails.
+    """
+    banks = " ".join(f"v({ring}.bank{stage}{side}{bit})=0" for stage in range(1, 5) for side in "pn" for bit in range(3))
+    return (f".nodeset {banks}\n"
+            f".ic v({ring}.s1p)={vdd} v({ring}.s1n)={vdd - swing:.5f}")
+
+
 def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp_swing=None, outputs=False):
     """One transient of the ring, its output buffer and, unless vbn is held, its bias generator.
 
@@ -71,9 +84,7 @@ xwires 0 0 0 0 0 0 {wires} op on clk_div 0 0 pll_wires
 cload clk_out 0 100f
 xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
 
-* The ring starts from stage 1 held at its two levels; the op point keeps it there and releases it
-* at t = 0. Holding one side alone leaves the output buffer's converters without a DC solution at ss.
-.ic v(xring.s1p)={vdd} v(xring.s1n)={vdd - swing:.5f}
+{start('xring', vdd, swing)}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale
