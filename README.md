@@ -60,9 +60,70 @@ correction arrives as one step a cycle, which adds phase lead near a tenth of th
 model therefore computes bandwidth and peaking on H(z).
 
 The integral-pump trim is chosen per N and per band, from a table whose defaults follow
-1/(N Ceff) (`model/trim_table.py`, which also writes `rtl/pll_trim_defaults.svh`). The table was
-scaled to the integral gain that the model bench measured (b = 0.0152 at code 10), which puts code
-16 at N = 16 in band 1 and the lowest selected code at 9.
+1/(N Ceff) (`model/trim_table.py`, which also writes `rtl/pll_trim_defaults.svh`). Both the
+band ratios and the scale come from the extracted ring: Ceff per band from the ring bench's
+mid-window frequencies at tt, and the scale from the integral gain that the model bench measured
+(b = 0.0307 at code 16 on the first extraction). That puts code 13 at N = 16 in band 1 and the
+lowest selected code at 10.
+
+## Ring layout
+
+The ring is the one drawn block. `layout/pll_ring.tcl` is a Magic script that places the kit's
+device generators with the schematic's sizes and wires them by hand-placed rectangles, and writes
+`build/layout/pll_ring.gds` (`make layout`). `signoff/pll_ring.toml` checks it against the
+schematic (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction with capacitance
+only) and runs the ring bench on the extraction. `signoff/pll.toml` gives `pll_ring` its layout,
+so every bench simulates the extracted ring, and the ring's straps have left
+`circuits/pll_wires.spice`.
+
+![Ring layout](doc/pll_ring_layout.png)
+
+The four delay cells sit in a row in the order 1, 2, 4, 3 at a 25.6 µm pitch, and each is
+mirrored about its centre line, with the p output and its bank on the left and the n output on
+the right. The tail is on the centre line and the switch pair above it is common-centroid: each
+switch is two 2/0.15 fingers in the order A B B A, and both outputs carry the same drain
+diffusion and the same drain wiring. The four tails are identical and face the same way. Each
+output's MIM bank sits above its own half cell, with the bank switches in a row above the banks.
+Every ring node has its own metal-2 channel track, 54.2 µm long (two stage pitches and 3 µm,
+the longest hop), so all eight nodes carry the same wire whatever the distance between their
+stages. Metal-2 straps carry vbn, vbp and band0 to band2 across all four cells, metal-1 rails
+carry vss and vdd, and a p+ guard ring tied to vss runs round the block.
+
+| Figure | Value |
+|---|---|
+| Size | 103.4 x 53.7 µm, `pll_ring.area_um2` = 5552.6 |
+| Extracted wiring, whole cell (`pll_ring.wiring_fF`) | 484.2 fF |
+| Extracted capacitance on each ring node | 26.8 to 28.5 fF (op 28.1, on 27.7) |
+| Extracted capacitance on vbn, vbp | 31.9, 14.1 fF |
+
+The drawn wiring made the fixed MIMs redundant. With them, the first extraction ran band 0 at
+0.59 of the wired schematic at tt and would have missed 800 MHz at ss, so they were removed and
+the wiring now sets band 0. The extracted ring runs at these fractions of its bare schematic, at
+the top of the control window (band 0 is the fastest):
+
+| Band | tt | ss | ff |
+|---|---|---|---|
+| 0 | 0.48 | 0.48 | 0.48 |
+| 1 | 0.59 | 0.60 | 0.59 |
+| 2 | 0.68 | 0.69 | 0.68 |
+| 3 | 0.75 | 0.76 | 0.75 |
+| 4 | 0.78 | 0.79 | 0.77 |
+| 5 | 0.81 | 0.82 | 0.80 |
+| 6 | 0.83 | 0.84 | 0.83 |
+| 7 | 0.86 | 0.87 | 0.86 |
+
+The extracted figures come from `signoff run signoff/pll_ring.toml` (ring bench at each corner),
+and the bare schematic's from `signoff sim signoff/pll_ring.toml ring --schematic` on the same
+schematic, without wire loads on the ring's internal nodes. At the window's slow end the ratios
+are within 0.02 of these. Against the wired schematic that the loop was first designed on (with
+its fixed MIMs), the extracted ring's fastest band reaches 0.74, 0.78 and 0.71 of that design's
+1746, 1318 and 2372 MHz at tt, ss and ff, inside the 0.45 to 0.8 that the plan expected.
+
+The layout fault in `tests/faults/layout_cut_tail_strap.patch` cuts stage 3's tail from vbn, and
+`signoff run signoff/pll_ring.toml` catches it in LVS. That run ends SIGNOFF OPEN with one open
+item: `extracted_range_high` is met on the extraction at every corner, but signoff holds the row
+open while the bias generator and the output buffer, which the ring bench also simulates, have no
+layout.
 
 ## Results
 
@@ -183,6 +244,8 @@ recalibrate bit says. The first APB access must wait three cycles after reset re
 | Bias amplifier with NMOS and PMOS input pairs | At the window's fast end vctrl sits near 0.6 V at ss, and an NMOS pair alone starves whenever `prop` dips, which made DN corrections half as strong as UP. |
 | DC-coupled output buffer | The ac-coupled inverters of the first cut gained or lost a ring edge on the 0.2 V common-mode step of a long UP pulse, and passed supply ripple into stage 4. The converter keeps every edge through a 0.2 V common-mode step at 0.2 V of swing at every corner. |
 | Integral pump steered by identical transmission gates | An NMOS UP switch against a PMOS DN switch gave UP a window about 100 ps shorter, and 61 ps of static phase error at code 6. |
+| No fixed capacitor on the ring nodes (forced by the extraction) | The drawn wiring puts about 28 fF on every ring node, against the 8 fF the schematic was sized for. With the 2.6 um fixed MIMs still in, the extracted ring would have missed 800 MHz at ss in band 0. Without them the wiring sets band 0, which reaches 1030 MHz at ss, and the band overlap is 25.5 % or more. |
+| Trim table and loop gains refitted to the extraction (forced by the extraction) | The extracted ring's bands sit closer together (band 0 runs at 0.48 of its bare schematic, band 7 at 0.87), so Ceff per band and the integral gain per code were measured again on the extraction. |
 
 ## Use
 
