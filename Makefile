@@ -21,7 +21,9 @@ signoff: layout
 signoff-ring: layout
 	$(SIGNOFF) run $(RING_CONFIG)
 
-test: unit signoff-ring signoff
+# the two sign-off runs share the cores: the loop bench's three runs leave most of them idle
+test: unit
+	$(MAKE) -j 2 signoff-ring signoff
 
 # logic: lint in Verilator and Yosys (no latches, no initial values), then the cocotb bench
 LOGIC_TOP := pll_ctrl
