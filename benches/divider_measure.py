@@ -72,8 +72,27 @@ def fastest(edges):
     return 1 / periods.min()
 
 
+def aligned(ring, output):
+    """Output edges moved by one offset to the middle of the ring period where they fall on average.
+
+    The divider's delay puts every output edge at about the same place in a ring period. Where that
+    place is close to a ring edge, the delay's jitter alone moves that ring edge from one count to
+    the next (7 and 9 in place of 8 and 8), so the counting boundaries are kept half a ring period
+    away from the ring edges. A lost or gained edge still changes a count.
+    """
+    index = np.searchsorted(ring, output, side="right") - 1
+    inside = (index >= 0) & (index < ring.size - 1)
+    if not np.any(inside):
+        raise MeasureError("no output edge falls between two ring edges")
+    before, after = ring[index[inside]], ring[index[inside] + 1]
+    phase = (output[inside] - before) / (after - before)
+    mean_phase = (np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)) % 1
+    return output - (mean_phase - 0.5) * np.median(np.diff(ring))
+
+
 def periods_per_output(ring, output, start, stop=np.inf):
-    """Ring rising edges in each output period that lies between start and stop."""
+    """Ring rising edges in each output period that lies between start and stop, counted between
+    output edges moved to the middle of a ring period (aligned)."""
     ring = np.asarray(ring, dtype=float)
     output = np.asarray(output, dtype=float)
     if ring.ndim != 1 or output.ndim != 1:
@@ -85,6 +104,8 @@ def periods_per_output(ring, output, start, stop=np.inf):
     if not start < stop:
         raise MeasureError("the count must start before it stops")
     output = output[(output >= start) & (output <= min(stop, ring[-1]))]
+    if output.size > 1:
+        output = aligned(ring, output)
     return np.array([np.count_nonzero((ring >= begin) & (ring < end)) for begin, end in zip(output[:-1], output[1:])],
                     dtype=int)
 

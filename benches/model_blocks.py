@@ -117,13 +117,18 @@ def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6
         stepped = ring_frequency(corner, f"push_{name}", setting.band, setting.swing_v, setting.frequency_hz, 20,
                                  supply=f"{stepped_vdd:.5f}")[0]
         static.append(ring_measure.pushing_pct_per_pct(nominal, stepped, vdd, stepped_vdd))
+    # As in the ring bench, an equal run without ripple is subtracted: the off band capacitors'
+    # plates pump up from their operating point through the run, and that drift is no ripple.
     amplitude = ripple_pp_v / 2
     periods = 1.25 * setting.frequency_hz / ripple_hz
-    _, _, _, _, (time, wave, start) = ring.run(corner, "push_ripple", setting.band, setting.swing_v,
-                                               setting.frequency_hz, periods, settle_periods=8, points=50,
-                                               supply=f"sin({vdd} {amplitude} {ripple_hz:.6g})")
-    times, frequencies = ring_measure.cycle_frequencies(time, wave, start)
-    dynamic = ring_measure.ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, amplitude / vdd)
+    cycles = {}
+    for name, supply in (("push_ripple", f"sin({vdd} {amplitude} {ripple_hz:.6g})"), ("push_ripple_reference", None)):
+        _, _, _, _, (time, wave, start) = ring.run(corner, name, setting.band, setting.swing_v,
+                                                   setting.frequency_hz, periods, settle_periods=8, points=50,
+                                                   supply=supply)
+        cycles[name] = ring_measure.cycle_frequencies(time, wave, start)
+    dynamic = ring_measure.ripple_pushing_pct_per_pct(*cycles["push_ripple"], ripple_hz, amplitude / vdd,
+                                                      reference=cycles["push_ripple_reference"])
     return ring_measure.worst_magnitude(static), dynamic
 
 

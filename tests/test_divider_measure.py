@@ -173,3 +173,27 @@ def test_fastest_refuses_garbled_edges():
         measure.fastest([1e-9, 1e-9, 2e-9])
     with pytest.raises(measure.MeasureError):
         measure.fastest(np.zeros((2, 3)))
+
+
+def test_jitter_about_a_ring_edge_is_no_miscount():
+    ring = np.arange(0, 60e-9, 1e-9) + 0.1e-12
+    for sign in (1, -1):
+        output = np.arange(8e-9, 57e-9, 8e-9) + sign * 0.02e-9 * (-1) ** np.arange(7)
+        unaligned = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(output[:-1], output[1:])]
+        assert sorted(set(unaligned)) == [7, 9]
+        assert measure.periods_per_output(ring, output, 1e-9).tolist() == [8] * 6
+
+
+def test_a_lost_ring_edge_still_counts_after_alignment():
+    ring = np.delete(np.arange(0, 60e-9, 1e-9) + 0.1e-12, 30)
+    output = np.arange(8e-9, 57e-9, 8e-9) + 0.02e-9 * (-1) ** np.arange(7)
+    counts = measure.periods_per_output(ring, output, 1e-9).tolist()
+    assert sorted(counts) == [7, 8, 8, 8, 8, 8]
+
+
+def test_alignment_offset():
+    ring = np.arange(0, 20e-9, 1e-9)
+    assert measure.aligned(ring, np.array([4.9e-9, 12.9e-9])) == pytest.approx([4.5e-9, 12.5e-9])
+    assert measure.aligned(ring, np.array([4.1e-9, 12.1e-9])) == pytest.approx([4.5e-9, 12.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.aligned(ring, np.array([30e-9]))
