@@ -72,27 +72,32 @@ def fastest(edges):
     return 1 / periods.min()
 
 
-def aligned(ring, output):
-    """Output edges moved by one offset to the middle of the ring period where they fall on average.
+def aligned(ring, output, steps=200):
+    """Output edges moved back by the one delay that keeps them furthest from every ring edge.
 
-    The divider's delay puts every output edge at about the same place in a ring period. Where that
-    place is close to a ring edge, the delay's jitter alone moves that ring edge from one count to
-    the next (7 and 9 in place of 8 and 8), so the counting boundaries are kept half a ring period
-    away from the ring edges. A lost or gained edge still changes a count.
+    Each output edge follows the ring edge that made it by the divider's delay. Where that delay
+    puts the output edges close to ring edges, its jitter alone moves a ring edge from one count to
+    the next (7 and 9 in place of 8 and 8), and when pulses stretch the ring's period the output
+    edges wander across whole periods. So the counting boundaries are moved back by one time
+    offset, chosen from a grid over the longest ring period to leave the most room to the nearest
+    ring edge. A lost or gained edge changes a count whatever the offset.
     """
-    index = np.searchsorted(ring, output, side="right") - 1
-    inside = (index >= 0) & (index < ring.size - 1)
-    if not np.any(inside):
-        raise MeasureError("no output edge falls between two ring edges")
-    before, after = ring[index[inside]], ring[index[inside] + 1]
-    phase = (output[inside] - before) / (after - before)
-    mean_phase = (np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)) % 1
-    return output - (mean_phase - 0.5) * np.median(np.diff(ring))
+    if ring.size < 2 or output.size < 1:
+        raise MeasureError("too few edges to align")
+    longest = np.diff(ring).max()
+
+    def room(boundaries):
+        index = np.clip(np.searchsorted(ring, boundaries), 1, ring.size - 1)
+        return np.minimum(np.abs(boundaries - ring[index - 1]), np.abs(ring[index] - boundaries)).min()
+
+    offsets = np.arange(steps) * longest / steps
+    best = max(offsets, key=lambda offset: room(output - offset))
+    return output - best
 
 
 def periods_per_output(ring, output, start, stop=np.inf):
     """Ring rising edges in each output period that lies between start and stop, counted between
-    output edges moved to the middle of a ring period (aligned)."""
+    output edges moved back by the divider's delay (aligned)."""
     ring = np.asarray(ring, dtype=float)
     output = np.asarray(output, dtype=float)
     if ring.ndim != 1 or output.ndim != 1:

@@ -193,7 +193,19 @@ def test_a_lost_ring_edge_still_counts_after_alignment():
 
 def test_alignment_offset():
     ring = np.arange(0, 20e-9, 1e-9)
-    assert measure.aligned(ring, np.array([4.9e-9, 12.9e-9])) == pytest.approx([4.5e-9, 12.5e-9])
-    assert measure.aligned(ring, np.array([4.1e-9, 12.1e-9])) == pytest.approx([4.5e-9, 12.5e-9])
+    for output in (np.array([4.9e-9, 12.9e-9]), np.array([4.1e-9, 12.1e-9])):
+        moved = measure.aligned(ring, output)
+        assert np.all(moved <= output)
+        assert (moved * 1e9) % 1 == pytest.approx([0.5, 0.5], abs=0.01)
     with pytest.raises(measure.MeasureError):
-        measure.aligned(ring, np.array([30e-9]))
+        measure.aligned(ring[:1], np.array([4.9e-9]))
+
+
+def test_alignment_holds_while_pulses_stretch_the_ring():
+    periods = np.where((np.arange(120) // 10) % 2 == 0, 0.5e-9, 0.8e-9)
+    ring = np.concatenate([[0.0], np.cumsum(periods)])
+    delay = 0.7e-9
+    output = ring[8:-8:8] + delay
+    unaligned = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(output[:-1], output[1:])]
+    assert unaligned != [8] * len(unaligned)
+    assert measure.periods_per_output(ring, output, 1e-9).tolist() == [8] * (output.size - 1)

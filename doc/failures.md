@@ -152,3 +152,11 @@ Figures in this section come from `signoff extract` and the ring bench on the ex
 | Common-centroid switch pairs with A's gates joined on metal 2: 8 KLayout and 40 Magic m2.2 markers | The via pads stood 0.03 um proud of a 0.26 um bar and left a notch | A bar as tall as the pads cleared it, but it coupled A's gates to the n output, so the gates are joined on local interconnect |
 | First clean common-centroid draw added 1.05 fF between the two outputs of each stage | B's drain bar ran the whole width over both of A's drains, and A's gate strip ran under A's drain metal | B's bar shortened and A's gate strip kept clear of the drains: 0.6 fF |
 | op about 1 fF heavier than on in one draft | The A input riser sat 1.2 um from the p output riser | Input risers back at 0.6 um from the centre, reached by short metal 3 steps |
+
+## Benches on the extracted ring
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Loop bench at ss stopped: the free run's ngspice had not finished after 30 minutes | At ss the loop runs in band 0, where every band switch is off, and the 24 bank nodes then have no DC path but the off switches' leakage. Gmin and source stepping failed on the extracted ring, and the pseudo-transient operating point did not finish | Every deck that starts the ring sets `.nodeset` on the bank nodes at ground, where their switches leak them (`ring.start`). The operating point then converges at once |
+| Divider bench read 1 or 2 miscounts at every corner in the pulsed runs, counts such as 7, 9, 8, 7, 9 at N = 8 | No edge was lost: each pair summed to 2N. The extracted ring's delay to fdiv put the output edges within a few ps of a ring edge, and the pulses' jitter moved that ring edge from one count to the next | Counts are taken between output edges moved by one offset to the middle of a ring period (`divider_measure.aligned`). A lost or gained edge still changes a count, which the tests check |
+| Model's ripple jitter 31.4 ps at ss, over the 30 ps row, with ripple pushing of 0.29 %/% in the model bench against 0.17 %/% in the ring bench | The model bench read the ring's start-up drift in band 0 as ripple, while the ring bench subtracts an equal run without ripple | The model bench subtracts the same reference run |
