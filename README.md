@@ -129,9 +129,11 @@ layout.
 
 Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone (the run that
 `make test` makes), at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C,
-high passives) and ff (1.89 V, -40 °C, low passives). Transistor rows come from the schematic with
-junction areas and estimated wire loads. Model rows come from the phase-domain model, fitted at
-each corner to block runs of the same schematic. Random jitter is an estimate from the impulse
+high passives) and ff (1.89 V, -40 °C, low passives). Transistor rows come from the extracted
+ring with the other blocks' schematics, which carry junction areas and estimated wire loads between
+the blocks. Model rows come from the phase-domain model, fitted at each corner to block runs of the
+same netlists. The column before drawing holds the last clean-clone run on the wired schematic, with
+its fixed capacitors and its trim table. Random jitter is an estimate from the impulse
 sensitivity function and `.noise` at the cycle's bias points, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
@@ -160,9 +162,13 @@ noise analysis and its devices are silent in transient.
 | logic_reset | `logic.unknown_outputs` | 0 | 0 | | | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 | | | Icarus |
 
-The flow rows wait for the logic's OpenROAD flow and are listed in `signoff/pending` with the
-model's overshoot agreement. The model's overshoot is lower than the transistor loop's at tt and
-ss (13.4 % against 16.8 %, 15.5 % against 20.9 %), while settling agrees within 14 %.
+The flow rows wait for the logic's OpenROAD flow and are listed in `signoff/pending`. The model
+follows the transistor loop's phase-step response once it carries the ring's own start-up drift,
+read from a run of the pump chain with no pulses, and the PFD's reset pulse measured on its own.
+
+At ss the loop runs in band 0, where every band switch is off and the bank nodes have no DC level.
+The ring then drifts faster through the run, and the loop's integral path tracks that ramp, which
+shows as the larger static phase error at ss.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
 same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
@@ -171,14 +177,14 @@ circuits.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.121 | 0.212 | 0.080 | ring |
-| Duty cycle of clk_out at 800 MHz (%) | 48.0 | 48.6 | 47.6 | ring |
-| Output buffer power at 800 MHz with 100 fF (mW) | 1.03 | 0.86 | 1.27 | ring |
-| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.20, 2.60 | 2.52, 2.59 | 1.98, 2.59 | advance |
-| Correction ratio a, UP and DN, mid-window | 0.35, 0.41 | 0.34, 0.35 | 0.38, 0.50 | advance |
-| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.85 | 1.26 | 0.76 | advance |
-| Ring with UP held, band 0, fast end (MHz) | 2179 | 1540 | 3150 | advance |
-| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 99.2, 72.1° | 77.0, 73.4° | 128.5, 69.9° | bias |
+| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.097 | 0.171 | 0.071 | ring |
+| Duty cycle of clk_out at 800 MHz (%) | 47.9 | 48.5 | 47.5 | ring |
+| Output buffer power at 800 MHz with 100 fF (mW) | 1.03 | 0.85 | 1.27 | ring |
+| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.27, 2.64 | 2.25, 2.44 | 1.95, 2.54 | advance |
+| Correction ratio a, UP and DN, mid-window | 0.36, 0.42 | 0.31, 0.33 | 0.37, 0.49 | advance |
+| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.86 | 1.21 | 0.77 | advance |
+| Ring with UP held, band 0, fast end (MHz) | 1611 | 1202 | 2231 | advance |
+| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.7, 72.2° | 76.2, 73.5° | 126.8, 70.1° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | lockdet |
 | Start-up from the kick (ns), and kick and settling over it | 815, 2.95 | 1116, 2.15 | 487, 4.93 | startup |
 | Damping and natural frequency at N = 16 (model) | 0.94, 1.35 MHz | 0.82, 1.19 MHz | 1.14, 1.21 MHz | model |
