@@ -158,5 +158,5 @@ Figures in this section come from `signoff extract` and the ring bench on the ex
 | What failed | Cause | Fix |
 |---|---|---|
 | Loop bench at ss stopped: the free run's ngspice had not finished after 30 minutes | At ss the loop runs in band 0, where every band switch is off, and the 24 bank nodes then have no DC path but the off switches' leakage. Gmin and source stepping failed on the extracted ring, and the pseudo-transient operating point did not finish | Every deck that starts the ring sets `.nodeset` on the bank nodes at ground, where their switches leak them (`ring.start`). The operating point then converges at once |
-| Divider bench read 1 or 2 miscounts at every corner in the pulsed runs, counts such as 7, 9, 8, 7, 9 at N = 8 | No edge was lost: each pair summed to 2N. The extracted ring's delay to fdiv put the output edges within a few ps of a ring edge, and the pulses' jitter moved that ring edge from one count to the next | Counts are taken between output edges moved by one offset to the middle of a ring period (`divider_measure.aligned`). A lost or gained edge still changes a count, which the tests check |
+| Divider bench read 1 or 2 miscounts at every corner in the pulsed runs, counts such as 7, 9, 8, 7, 9 at N = 8 | No edge was lost: each pair summed to 2N. The extracted ring's delay to fdiv put the output edges within a few ps of a ring edge, and the pulses' jitter moved that ring edge from one count to the next | Counts are taken between output edges moved back by one time offset, the divider's delay, chosen to keep them furthest from every ring edge (`divider_measure.aligned`). A first fix that moved them by their mean phase in the ring period left 2 miscounts at ff, where the pulses stretch the ring's period by half and the output edges wander across whole periods. A lost or gained edge still changes a count, which the tests check. 0 miscounts at tt, ss and ff (`signoff sim` divider runs) |
 | Model's ripple jitter 31.4 ps at ss, over the 30 ps row, with ripple pushing of 0.29 %/% in the model bench against 0.17 %/% in the ring bench | The model bench read the ring's start-up drift in band 0 as ripple, while the ring bench subtracts an equal run without ripple | The model bench subtracts the same reference run |
