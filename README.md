@@ -172,8 +172,9 @@ shows as the larger static phase error at ss.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
 same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
-leaves them out, and their figures come from `signoff sim` runs at each corner on the same
-circuits.
+leaves them out. The advance, bias and start-up figures come from `signoff sim` runs at each
+corner on the extracted ring. The lock detector's bench holds no ring, and its figures come from
+the runs made before the ring was drawn, on the same detector, PFD and pumps.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -186,7 +187,7 @@ circuits.
 | Ring with UP held, band 0, fast end (MHz) | 1611 | 1202 | 2231 | advance |
 | Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.7, 72.2° | 76.2, 73.5° | 126.8, 70.1° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | lockdet |
-| Start-up from the kick (ns), and kick and settling over it | 815, 2.95 | 1116, 2.15 | 487, 4.93 | startup |
+| Start-up from the kick (ns), and kick and settling over it | 812, 2.96 | 1114, 2.15 | 496, 4.84 | startup |
 | Damping and natural frequency at N = 16 (model) | 0.94, 1.35 MHz | 0.82, 1.19 MHz | 1.14, 1.21 MHz | model |
 
 The hold gate's off leakage into vctrl is 0.121 nA at ff and 105 °C, and the hold divider draws
