@@ -257,8 +257,10 @@ recalibrate bit says. The first APB access must wait three cycles after reset re
 ## Use
 
 ```
+make layout        # the ring's GDS, build/layout/pll_ring.gds (Magic)
+make vco-layout    # the drawn ring's sign-off, then the loop on the extracted ring at tt, ss and ff
 make loop          # the whole loop on transistors at the typical corner (CORNER=ss|ff for the others)
-make test          # the tests, then signoff run signoff/pll.toml
+make test          # the tests, then both sign-off runs
 ```
 
 `make benches CORNER=ss` runs the ring, pump, divider, advance, lock detector and start-up
@@ -270,10 +272,12 @@ in `doc/failures.md`, and the design review's findings with the tests that cover
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines. `make test`
-ends with `signoff run signoff/pll.toml`, which runs every bench at the typical, slow and fast
-corners and on the fixed-seed mismatch samples, and holds each figure to the specification's rows.
-Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
+The project needs `signoff`, the sign-off command installed on the design machines, and Magic,
+Netgen and KLayout for the ring's layout. `make test` ends with two runs side by side.
+`signoff run signoff/pll_ring.toml` checks the drawn ring (DRC, LVS, extraction, the ring bench on
+the extraction and the layout fault). `signoff run signoff/pll.toml` runs every bench at the
+typical, slow and fast corners and on the fixed-seed mismatch samples, with the extracted ring, and
+holds each figure to the specification's rows. Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ## Simulation time
