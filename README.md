@@ -137,30 +137,30 @@ its fixed capacitors and its trim table. Random jitter is an estimate from the i
 sensitivity function and `.noise` at the cycle's bias points, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-| Row | Figure | Limit | tt | ss | ff | From |
-|---|---|---|---|---|---|---|
-| range_low | `ring.band_low_mhz` | at most 400 MHz | 188.5 | 146.9 | 262.9 | schematic |
-| range_high | `ring.band_high_mhz` | at least 800 MHz (1070 at ss until drawn) | 1746.4 | 1318.4 | 2372.3 | schematic |
-| band_overlap | `ring.overlap_min_pct` | at least 10 % | 28.96 | 17.60 | 36.62 | schematic |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0468 | 0.1874 | 0.0520 | schematic |
-| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.37 (sample 2) | | | schematic |
-| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | schematic |
-| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | schematic |
-| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 25.64 | 28.55 | 13.56 | schematic |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.13 | 5.74 | 7.97 | schematic |
-| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 8.33 | 10.71 | 13.64 | model and schematic |
-| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 20.24 | 26.24 | 17.20 | model and schematic, open |
-| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 4.009 | 3.105 | 4.183 | model |
-| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 4.006 | 3.631 | 4.297 | model |
-| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.490 | 1.788 | 1.093 | model |
-| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.304 | 1.532 | 1.101 | model |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 19.16 | 24.09 | 7.79 | model |
-| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 8.02 | 6.95 | 5.69 | model |
-| lock_time | `model.lock_time_us` | at most 8 µs | 7.24 | 7.14 | 7.54 | model |
-| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.09 | -38.67 | -39.18 | model |
-| logic_bench | `logic.failed_tests` | 0 | 0 | | | Icarus |
-| logic_reset | `logic.unknown_outputs` | 0 | 0 | | | Icarus |
-| logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 | | | Icarus |
+| Row | Figure | Limit | tt | ss | ff | Schematic before drawing: tt, ss, ff | From |
+|---|---|---|---|---|---|---|---|
+| range_low | `ring.band_low_mhz` | at most 400 MHz | 177.2 | 140 | 246.4 | 188.5, 146.9, 262.9 | extracted ring |
+| range_high | `ring.band_high_mhz` | at least 800 MHz | 1293.1 | 1030.4 | 1681.8 | 1746.4, 1318.4, 2372.3 | extracted ring |
+| band_overlap | `ring.overlap_min_pct` | at least 10 % | 40.49 | 25.53 | 51.06 | 28.96, 17.6, 36.62 | extracted ring |
+| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0479 | 0.0796 | 0.0312 | 0.0468, 0.1874, 0.052 | extracted ring |
+| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.37 (sample 2) |  |  | 39.37 (sample 2) | schematic (the pump bench holds no ring) |
+| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0, 0, 0 | extracted ring |
+| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1, 1, 1 | extracted ring |
+| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 24.4 | 55.29 | 14.48 | 25.64, 28.55, 13.56 | extracted ring |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 6.566 |  |  | 5.131 | extracted ring |
+| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 4 | 6.45 | 8.7 | 8.33, 10.71, 13.64 | model and extracted ring |
+| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 6.57 | 0.93 | 15 | 20.24, 26.24, 17.2 | model and extracted ring |
+| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.652 | 3.399 | 4.141 | 4.009, 3.105, 4.183 | model, fitted on the extracted ring |
+| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.88 | 3.817 | 4.291 | 4.006, 3.631, 4.297 | model, fitted on the extracted ring |
+| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.416 | 1.529 | 1.189 | 1.49, 1.788, 1.093 | model, fitted on the extracted ring |
+| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.361 | 1.421 | 1.206 | 1.304, 1.532, 1.101 | model, fitted on the extracted ring |
+| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 10.02 | 18.4 | 7.05 | 19.16, 24.09, 7.79 | model, fitted on the extracted ring |
+| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.401 | 7.972 | 5.873 | 8.024, 6.951, 5.69 | model, fitted on the extracted ring |
+| lock_time | `model.lock_time_us` | at most 8 µs | 7.28 | 7.22 | 7.44 | 7.24, 7.14, 7.54 | model, fitted on the extracted ring |
+| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -37.9 | -35.08 | -38.78 | -36.09, -38.67, -39.18 | model, fitted on the extracted ring |
+| logic_bench | `logic.failed_tests` | 0 | 0 |  |  | unchanged | Icarus |
+| logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  | unchanged | Icarus |
+| logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  | unchanged | Icarus |
 
 The flow rows wait for the logic's OpenROAD flow and are listed in `signoff/pending`. The model
 follows the transistor loop's phase-step response once it carries the ring's own start-up drift,
@@ -188,7 +188,7 @@ the runs made before the ring was drawn, on the same detector, PFD and pumps.
 | Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.7, 72.2° | 76.2, 73.5° | 126.8, 70.1° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | lockdet |
 | Start-up from the kick (ns), and kick and settling over it | 812, 2.96 | 1114, 2.15 | 496, 4.84 | startup |
-| Damping and natural frequency at N = 16 (model) | 0.94, 1.35 MHz | 0.82, 1.19 MHz | 1.14, 1.21 MHz | model |
+| Damping and natural frequency at N = 16 (model) | 0.96, 1.23 MHz | 0.91, 1.20 MHz | 1.08, 1.25 MHz | model |
 
 The hold gate's off leakage into vctrl is 0.121 nA at ff and 105 °C, and the hold divider draws
 0.087 nA there with hold low (`python3 benches/bias_loop.py --temperature 105` with the ff
@@ -201,7 +201,7 @@ models, an operating-point run).
 ![Ring tuning per band at tt](doc/ring_tuning_tt.png)
 
 The plots were made from the same run's folders by `doc/plot_lock.py`, `doc/plot_phase_noise.py`
-and `doc/plot_tuning.py`.
+and `doc/plot_tuning.py`, and the layout picture from the GDS by `doc/plot_layout.py`.
 
 ## Control logic
 
@@ -286,19 +286,19 @@ CPU seconds of each bench in the same run, on one core a run (`cpu_s` as each be
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 201 | 186 | 224 |
-| pump, each of the 20 mismatch samples at tt | 114 to 140 | | |
-| divider | 350 | 374 | 569 |
-| loop (band scan, free runs, 1.2 µs loop, the model's block runs) | 1608 | 1584 | 1778 |
-| model | 523 | 516 | 522 |
+| ring | 324 | 300 | 379 |
+| pump, each of the 20 mismatch samples at tt | 112 to 157 | | |
+| divider | 548 | 575 | 916 |
+| loop (band scan, free runs, 1.2 µs loop, the model's block runs and quiet chain) | 2874 | 2665 | 3165 |
+| model | 1270 | 1250 | 1302 |
 | logic (no corner) | about 10 | | |
-| advance (`signoff sim`) | 346 | 308 | 373 |
-| lockdet (`signoff sim`) | 223 | 205 | 255 |
-| bias (`signoff sim`) | 9 | 9 | 9 |
-| startup (`signoff sim`) | 587 | 468 | 1294 |
+| advance (`signoff sim`) | 376 | 339 | 477 |
+| lockdet (`signoff sim`, before the ring was drawn) | 223 | 205 | 255 |
+| bias (`signoff sim`) | 10 | 9 | 13 |
+| startup (`signoff sim`) | 859 | 689 | 1879 |
 
-Every loop run stays under 30 CPU minutes, so the loop runs whole at each corner and the two-run
-fallback is not needed. The whole `signoff run` took 37 minutes of wall time on 8 cores. The
-advance, lock detector, start-up and bias benches feed no row, so `signoff run` leaves them out.
-`make benches` runs them, and the figures above come from `signoff sim` runs of them at each
-corner on the same commit.
+The loop runs whole at each corner, in at most 53 CPU minutes, and the two-run fallback is not
+needed. `make test` took 65 minutes of wall time on 8 cores, with the two sign-off runs side by
+side; the ring's own run took 10 of them. The advance, lock detector, start-up and bias benches
+feed no row, so `signoff run` leaves them out. `make benches` runs them, and the figures above
+come from `signoff sim` runs of them at each corner.
