@@ -11,8 +11,9 @@ from pathlib import Path
 CEFF_RELATIVE = (0.724, 1.0, 1.290, 1.544, 1.869, 2.157, 2.447, 2.702)
 
 # code at N = 16 in band 1, where the loop runs at 800 MHz at tt: wn = fref/40 with C1 = 40 pF.
-# Code 16 gave b = 0.0307 in the model bench at tt on the first extraction, whose band 1 ran 4 %
-# faster than today's, so the code is scaled by 0.0247/0.0295.
+# Code 16 gave b = 0.0307 in the model bench at tt on the first extraction. Band 1 of today's
+# layout runs 4 % slower, so b at code 16 was estimated at 0.0295 and the code scaled by
+# 0.0247/0.0295. Code 13 then measured b = 0.0238 at tt in the model bench of a signoff run.
 CODE_N16_BAND1 = 13
 
 CODES = 31
