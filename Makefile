@@ -44,6 +44,30 @@ layout:
 vco-layout: signoff-ring
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss,ff -j 3 --out build/vco-layout
 
-sweeps datasheet:
+sweeps:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
+
+# the datasheet and its plots, from a sign-off run's build folder (a clean clone's, for the committed one)
+SIGNOFF_BUILD ?= build
+SWEEPS ?= doc/sweeps
+DATASHEET_DOC ?= doc
+PYTHON_EXE ?= python3
+RUNS := $(SIGNOFF_BUILD)/signoff/pll/spec
+
+datasheet:
+	mkdir -p $(DATASHEET_DOC)
+	for corner in tt ss ff; do \
+	    python3 doc/plot_tuning.py $(RUNS)/ring/$$corner/command.log circuits/pll_params.spice \
+	        $(DATASHEET_DOC)/ring_tuning_$$corner.png "Ring tuning per band at $$corner (extracted ring)" || exit 1; \
+	done
+	python3 doc/plot_tuning.py --sweep $(SWEEPS)/ring_tuning.csv $(DATASHEET_DOC)/ring_tuning_temperature.png \
+	    "Ring tuning per band against temperature (window ends and middle)"
+	python3 doc/plot_lock.py $(RUNS)/loop/tt 1.8 $(DATASHEET_DOC)/lock_transient_tt.png \
+	    "Lock from a 2 ns step at tt, N = 16: transistors and model"
+	python3 doc/plot_phase_noise.py $(RUNS)/model/tt/phase_noise.csv $(DATASHEET_DOC)/phase_noise_tt.png \
+	    "Phase noise at 800 MHz by source at tt, an estimate"
+	python3 doc/plot_bandwidth.py $(SWEEPS)/model_n.csv $(DATASHEET_DOC)/bandwidth_n.png \
+	    "Closed-loop bandwidth against N (model)"
+	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_ring.gds $(DATASHEET_DOC)/pll_ring_layout.png
+	python3 doc/datasheet.py --build $(SIGNOFF_BUILD) --sweeps $(SWEEPS) --output $(DATASHEET_DOC)/datasheet.md

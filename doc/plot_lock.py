@@ -15,6 +15,8 @@ from benches.loop import read_waveforms  # noqa: E402
 
 
 def errors(path):
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing")
     data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
     if data.shape[1] != 2 or data.shape[0] < 2:
         raise SystemExit(f"{path} is not a table of time and phase error")
@@ -27,10 +29,8 @@ def main(folder, vdd, output, title):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.2), dpi=110)
     times, measured = errors(folder / "loop_errors.csv")
     top.plot(times * 1e-3, measured, marker=".", markersize=3, label="transistors")
-    model = folder / "model_errors.csv"
-    if model.exists():
-        model_times, predicted = errors(model)
-        top.plot(model_times * 1e-3, predicted, linestyle="--", label="model")
+    model_times, predicted = errors(folder / "model_errors.csv")
+    top.plot(model_times * 1e-3, predicted, linestyle="--", label="model")
     top.axhspan(-150, 150, color="0.9", zorder=0)
     top.set_ylabel("t_fb - t_ref (ps)")
     top.set_title(title, fontsize=9)

@@ -1,12 +1,18 @@
-"""Ring tuning curves per band, from the figures a ring bench run printed (its command.log)."""
+"""Ring tuning curves per band, from a ring bench run's command.log or from the sweep's ring_tuning.csv."""
 
 import re
 import sys
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from datasheet import SWEEP_COLUMNS, DatasheetError, read_csv  # noqa: E402
 
 POINTS = ("lo", "mid", "hi")
 
@@ -38,7 +44,67 @@ def main(log_path, params_path, output, title):
     figure.savefig(output)
 
 
+def read_sweep(path):
+    """{(process, vdd): {band: {point: [(temperature, frequency)]}}} from ring_tuning.csv."""
+    try:
+        rows = read_csv(path, SWEEP_COLUMNS["ring_tuning.csv"])
+    except DatasheetError as error:
+        raise SystemExit(str(error))
+    conditions = {}
+    for row in rows:
+        bands = conditions.setdefault((row["process"], row["vdd_v"]), {})
+        bands.setdefault(row["band"], {}).setdefault(row["point"], []).append((row["temp_c"], row["frequency_mhz"]))
+    for (process, vdd), bands in conditions.items():
+        for band, points in bands.items():
+            temperatures = [sorted(temp for temp, _ in points.get(point, [])) for point in POINTS]
+            if not temperatures[0] or temperatures.count(temperatures[0]) != len(POINTS):
+                raise SystemExit(f"{path}: {process} at {vdd:g} V, band {band} lacks a point at some temperature")
+    return conditions
+
+
+def sweep(table, output, title):
+    conditions = read_sweep(table)
+    count = len(conditions)
+    figure, panels = plt.subplots(1, count, sharey=True, figsize=(2.6 * count + 1.2, 3.6), dpi=100, squeeze=False)
+    order = {"tt": 0, "ss": 1, "ff": 2}
+    for axes, ((process, vdd), bands) in zip(panels[0], sorted(conditions.items(),
+                                                                key=lambda item: (order.get(item[0][0], 3), item[0]))):
+        temperatures = [temp for points in bands.values() for temp, _ in points["mid"]]
+        coldest, hottest = min(temperatures), max(temperatures)
+        span = max(hottest - coldest, 40)
+        shift = span * 0.012
+        axes.set_xlim((coldest + hottest) / 2 - 0.6 * span, (coldest + hottest) / 2 + 0.6 * span)
+        for band in sorted(bands):
+            edges = {point: dict(bands[band][point]) for point in POINTS}
+            temperatures = sorted(edges["mid"])
+            middle = [edges["mid"][temp] for temp in temperatures]
+            low = [edges["mid"][temp] - edges["lo"][temp] for temp in temperatures]
+            high = [edges["hi"][temp] - edges["mid"][temp] for temp in temperatures]
+            axes.errorbar([temp + (band - 3.5) * shift for temp in temperatures], middle, yerr=[low, high],
+                          marker="o", markersize=3, capsize=2, label=f"band {band}")
+        axes.axhspan(400, 800, color="0.9", zorder=0)
+        axes.set_yscale("log")
+        axes.set_xlabel("temperature (°C)")
+        axes.set_title(f"{process}, {vdd:g} V", fontsize=8)
+        axes.grid(True, which="both", alpha=0.3)
+    first = panels[0][0]
+    bottom, top = first.get_ylim()
+    first.set_yticks([tick for tick in (100, 200, 400, 800, 1600, 3200) if bottom <= tick <= top])
+    first.set_ylim(bottom, top)
+    first.yaxis.set_major_formatter(ScalarFormatter())
+    first.yaxis.set_minor_formatter(NullFormatter())
+    first.set_ylabel("ring frequency (MHz)")
+    panels[0][-1].legend(fontsize=6, ncol=2)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        raise SystemExit("usage: plot_tuning.py COMMAND_LOG PLL_PARAMS OUTPUT.png TITLE")
-    main(*sys.argv[1:])
+    if len(sys.argv) == 5 and sys.argv[1] == "--sweep":
+        sweep(*sys.argv[2:])
+    elif len(sys.argv) == 5:
+        main(*sys.argv[1:])
+    else:
+        raise SystemExit("usage: plot_tuning.py COMMAND_LOG PLL_PARAMS OUTPUT.png TITLE\n"
+                         "       plot_tuning.py --sweep RING_TUNING.csv OUTPUT.png TITLE")

@@ -1,0 +1,883 @@
+"""Writes doc/datasheet.md from a sign-off build folder, the sweeps' results and the design's sources."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches.ring_measure import MeasurementError, band_figures  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+GENERATOR = "doc/datasheet.py"
+PNG_LIMIT = 100_000
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
+WHERE = re.compile(r"(\w+)(?: sample (\d+))?")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def fail(message):
+    raise DatasheetError(message)
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path}: missing")
+    return path.read_text()
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
+
+
+def even_n(text):
+    value = int(text)
+    if value % 2 or not 8 <= value <= 16:
+        raise ValueError(f"N = {value} is not even from 8 to 16")
+    return value
+
+
+def code(limit):
+    def convert(text):
+        value = int(text)
+        if not 0 <= value <= limit:
+            raise ValueError(f"{value} is outside 0 to {limit}")
+        return value
+    return convert
+
+
+def one_of(*words):
+    def convert(text):
+        if text not in words:
+            raise ValueError(f"{text!r} is not one of {', '.join(words)}")
+        return text
+    return convert
+
+
+def text_field(text):
+    if not text.strip():
+        raise ValueError("empty")
+    return text.strip()
+
+
+def optional(convert):
+    return lambda text: convert(text) if text.strip() else None
+
+
+def read_csv(path, columns):
+    """Rows of a CSV file as dicts, each field through its converter; one leading # line is allowed."""
+    lines = read_text(path).splitlines()
+    first = 1
+    if lines and lines[0].startswith("#"):
+        lines, first = lines[1:], 2
+    if not lines or [name.strip() for name in lines[0].split(",")] != list(columns):
+        fail(f"{path}: the header must be {','.join(columns)}")
+    rows = []
+    for number_, fields in enumerate(csv.reader(lines[1:]), start=first + 1):
+        if len(fields) != len(columns):
+            fail(f"{path}:{number_}: {len(fields)} fields where {len(columns)} are expected")
+        row = {}
+        for (name, convert), field in zip(columns.items(), fields):
+            try:
+                row[name] = convert(field.strip())
+            except ValueError as error:
+                fail(f"{path}:{number_}: {name}: {error}")
+        rows.append(row)
+    if not rows:
+        fail(f"{path}: no data")
+    return rows
+
+
+def read_figures(path):
+    """The `name = number` lines of a bench's command.log; other lines are free text."""
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", read_text(path), re.M):
+        try:
+            figures[name] = number(value)
+        except ValueError:
+            fail(f"{path}: {name} = {value} is not a number")
+    return figures
+
+
+def read_json(path):
+    try:
+        return json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        fail(f"{path}: {error}")
+
+
+def value_text(value):
+    return f"{value:.5g}"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    fail(f"row {row['name']} has no limit")
+
+
+def margin(row, value):
+    bars = [(1, row.get("min")), (-1, row.get("max"))]
+    return min(sign * (value - bar) for sign, bar in bars if bar is not None)
+
+
+# configuration
+
+def load_config(root, path):
+    config = tomllib.loads(read_text(root / path))
+    limits = tomllib.loads(read_text(root / config["include"])) if "include" in config else {}
+    rows = limits.get("spec", []) + config.get("spec", [])
+    corners = limits.get("corner", []) + config.get("corner", [])
+    if not rows or not corners:
+        fail(f"{path}: no [[spec]] rows or no [[corner]] entries")
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    drawn = {cell["name"]: cell["layout"] for cell in config.get("cell", []) if cell.get("layout")}
+    return {"rows": rows, "corners": corners, "benches": benches, "drawn": drawn}
+
+
+# sign-off results
+
+def read_table(path):
+    lines = read_text(path).splitlines()
+    if len(lines) < 2 or [cell.strip() for cell in lines[0].strip("|").split("|")] != TABLE_HEADER:
+        fail(f"{path}: not a sign-off table")
+    rows = []
+    for number_, line in enumerate(lines[2:], start=3):
+        cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+        if len(cells) != len(TABLE_HEADER) or not STATUS.fullmatch(cells[-1]):
+            fail(f"{path}:{number_}: unparsed line {line!r}")
+        rows.append(dict(zip(TABLE_HEADER, cells)))
+    return rows
+
+
+def status_of(text):
+    word, _, stretch = STATUS.fullmatch(text).groups()
+    return word + (" (stretch)" if stretch else "")
+
+
+def where_of(text):
+    match = WHERE.fullmatch(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a corner or a sample")
+    return match.group(1), int(match.group(2)) if match.group(2) else None
+
+
+def read_results(spec_folder, config):
+    """Each row of the configuration with its table line and its values, checked against each other."""
+    table = read_table(spec_folder / "table.md")
+    rows = config["rows"]
+    if len(table) != len(rows):
+        fail(f"{spec_folder / 'table.md'}: {len(table)} rows where the configuration has {len(rows)}")
+    names = {row["name"] for row in rows}
+    values = read_csv(spec_folder / "values.csv", {
+        "row": one_of(*names), "where": text_field, "value": number, "unit": str,
+        "netlist": one_of("schematic", "configured", "layout")})
+    corners = {corner["name"] for corner in config["corners"]}
+    results = []
+    for row, line in zip(rows, table):
+        about = row.get("about", row["name"])
+        if line["Row"] != about:
+            fail(f"table.md row {line['Row']!r} does not match the configuration's {row['name']}")
+        found = [entry for entry in values if entry["row"] == row["name"]]
+        for entry in found:
+            corner, _ = where_of(entry["where"])
+            if corner not in corners:
+                fail(f"values.csv: {row['name']} at unknown corner {entry['where']!r}")
+            if entry["unit"] != row.get("unit", ""):
+                fail(f"values.csv: {row['name']} in {entry['unit']!r}, the row's unit is {row.get('unit', '')!r}")
+        status = status_of(line["Status"])
+        if found:
+            worst = min(found, key=lambda entry: margin(row, entry["value"]))
+            numbers = [entry["value"] for entry in found]
+            if f"{worst['value']:.5g}" != line["Worst"] or worst["where"] != line["Where"]:
+                fail(f"{row['name']}: values.csv's worst {worst['value']} at {worst['where']} is not table.md's "
+                     f"{line['Worst']} at {line['Where']}")
+            if [f"{min(numbers):.5g}", f"{max(numbers):.5g}"] != [line["Least"], line["Greatest"]]:
+                fail(f"{row['name']}: values.csv runs from {min(numbers)} to {max(numbers)}, table.md from "
+                     f"{line['Least']} to {line['Greatest']}")
+        elif status != "not measured":
+            fail(f"{row['name']}: no values, yet table.md says {line['Status']!r}")
+        results.append({"row": row, "values": found, "status": status})
+    return results
+
+
+def extracted_cells(netlists, drawn):
+    """The drawn cells that the run simulated from their extraction, judged by the netlist it used."""
+    found = []
+    for cell in drawn:
+        path = netlists / f"{cell}.spice"
+        if path.is_file():
+            if "extracted" not in path.read_text().split("\n", 1)[0]:
+                fail(f"{path}: a drawn cell's netlist that does not say it was extracted")
+            found.append(cell)
+        elif not (netlists / f"{cell}.schematic.spice").is_file():
+            fail(f"{netlists}: no netlist of {cell}")
+    return found
+
+
+def source_of(row, config, extracted):
+    bench = row["figure"].split(".")[0]
+    if bench == "logic":
+        return "RTL in Icarus"
+    if bench == "flow":
+        return "OpenROAD flow"
+    if bench not in config["benches"]:
+        fail(f"row {row['name']} reads bench {bench}, which the configuration does not have")
+    cells = config["benches"][bench].get("cell", [])
+    drawn = [cell for cell in cells if cell in extracted]
+    netlist = f"extracted {', '.join(drawn)}" if drawn else "schematics only"
+    if bench == "model":
+        return f"model fitted to block runs ({netlist})"
+    if "model against" in row.get("about", ""):
+        return f"model against the loop bench ({netlist})"
+    return f"{bench} bench, transistors ({netlist})"
+
+
+def short_about(row):
+    return re.sub(r"\s*\([^()]*\)$", "", row.get("about", row["name"]))
+
+
+def unit_text(unit):
+    return "µs" if unit == "us" else unit
+
+
+def judged_corners(row):
+    if row.get("corners"):
+        return row["corners"]
+    return ["tt"] if row.get("samples") else list(CORNERS)
+
+
+def cell_text(result, corner):
+    row, found = result["row"], result["values"]
+    here = [entry for entry in found if where_of(entry["where"])[0] == corner]
+    if not found:
+        return ""
+    if corner not in judged_corners(row):
+        return "–"
+    if not here:
+        fail(f"{row['name']} has no value at {corner}")
+    if len(here) == 1:
+        return value_text(here[0]["value"])
+    worst = min(here, key=lambda entry: margin(row, entry["value"]))
+    return f"{value_text(worst['value'])} (sample {where_of(worst['where'])[1]}, worst of {len(here)})"
+
+
+# design sources
+
+def bus(ports):
+    """Numbered ports (band0 band1 band2) as buses (band[2:0]), in first-seen order."""
+    grouped = {}
+    for port in ports:
+        match = re.fullmatch(r"([a-z_]+?)(\d+)", port)
+        name, index = (match.group(1), int(match.group(2))) if match else (port, None)
+        grouped.setdefault(name, []).append(index)
+    names = []
+    for name, indices in grouped.items():
+        if indices == [None]:
+            names.append(name)
+        elif sorted(indices) == list(range(len(indices))):
+            names.append(f"{name}[{len(indices) - 1}:0]")
+        else:
+            fail(f"ports of {name} are not numbered from 0: {indices}")
+    return names
+
+
+def subckt_ports(path, name):
+    text = re.sub(r"\n\+", " ", read_text(path))
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        fail(f"{path}: no .subckt {name}")
+    return bus(match.group(1).split())
+
+
+def module_ports(path):
+    text = read_text(path)
+    header = re.search(r"module\s+\w+\s*(?:#\s*\(.*?\)\s*)?\((.*?)\);", text, re.S)
+    if not header:
+        fail(f"{path}: no module header")
+    ports = re.findall(r"^\s*(input|output|inout)\s+logic\s*(\[[^\]]+\])?\s*(\w+)", header.group(1), re.M)
+    if not ports:
+        fail(f"{path}: no ports")
+    return [(direction, name + (width or "")) for direction, width, name in ports]
+
+
+def literal(text):
+    text = text.strip()
+    if re.fullmatch(r"'[01]", text):
+        return int(text[1])
+    match = re.fullmatch(r"\d*'([bdh])([0-9a-fA-F_]+)", text)
+    if not match:
+        return None
+    return int(match.group(2).replace("_", ""), {"b": 2, "d": 10, "h": 16}[match.group(1)])
+
+
+def register_map(path):
+    """Registers, fields with their bits, and reset values, read from the register block's RTL."""
+    text = read_text(path)
+    widths = {}
+    for dims, name in re.findall(r"^\s*(?:input|output)?\s*logic\s*((?:\[[^\]]+\]\s*)*)(\w+)", text, re.M):
+        last = re.findall(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*$", dims.strip())
+        widths[name] = int(last[0][0]) - int(last[0][1]) + 1 if last else 1
+    words = {name: literal(value) for name, value in
+             re.findall(r"localparam\s+logic\s*\[[^\]]+\]\s*(\w+)\s*=\s*([^;]+);", text)}
+    entries = re.search(r"localparam\s+int\s+ENTRIES\s*=\s*(\d+);", text)
+    resets = {}
+    block = re.search(r"if \(!rst_n\) begin(.*?)end else", text, re.S)
+    if not block or not entries:
+        fail(f"{path}: no reset block or no ENTRIES")
+    for name, value in re.findall(r"(\w+)\s*<=\s*([^;]+);", block.group(1)):
+        resets[name] = literal(value)
+    mux = re.search(r"case \(word\)(.*?)endcase", text, re.S)
+    if not mux:
+        fail(f"{path}: no read mux")
+    registers = []
+    for label, fields in re.findall(r"(\w+):\s*(?:if \(\w+\)\s*)?read_data\s*=\s*\{(.*?)\};", mux.group(1), re.S):
+        name = "TABLE" if label == "default" else label
+        if name not in words:
+            fail(f"{path}: read mux entry {label} has no address")
+        bit, parsed = 0, []
+        for item in reversed([item.strip() for item in fields.split(",")]):
+            width = re.fullmatch(r"(\d+)'b0", item)
+            if width:
+                bit += int(width.group(1))
+                continue
+            signal = item.split("[")[0]
+            if signal not in widths:
+                fail(f"{path}: no width for {item}")
+            high = bit + widths[signal] - 1
+            parsed.append({"signal": item, "bits": f"[{high}:{bit}]" if high > bit else f"[{bit}]",
+                           "reset": resets.get(signal)})
+            bit = high + 1
+        if bit != 32:
+            fail(f"{path}: register {name} reads {bit} bits, not 32")
+        registers.append({"name": name, "address": words[name] * 4, "fields": parsed})
+    return registers, int(entries.group(1))
+
+
+def states(path):
+    found = re.findall(r"^\s*(\w+)\s*=\s*3'd(\d)", read_text(path), re.M)
+    if not found:
+        fail(f"{path}: no state encoding")
+    return [(int(value), name) for name, value in found]
+
+
+# descriptions of what the sources declare; a port or field missing here fails the generator
+
+ANALOG_PORTS = {
+    "ref_pfd": ("input", "Reference clock at the PFD, 50 MHz, from the reference buffer"),
+    "rst": ("input", "Holds the PFD's UP and DN off (the logic's pfd_rst)"),
+    "kick": ("input", "Start-up pulse that lifts the bias generator out of its zero-current state"),
+    "hold": ("input", "Ties vctrl to the mid-window hold level during the band search"),
+    "band[2:0]": ("input", "Ring band, 0 is the fastest"),
+    "trim[4:0]": ("input", "Integral-pump trim code"),
+    "load[2:0]": ("input", "Divider counter load, N/2 - 1"),
+    "clear": ("input", "Clears the lock detector's latch, once a reference cycle (the logic's lockdet_clear)"),
+    "phase_error": ("output", "Set by an UP or DN pulse longer than about 1 ns"),
+    "clk_out": ("output", "Output clock, 400 to 800 MHz, rated for 100 fF"),
+    "fdiv": ("output", "Divided clock, clk_out / N, to the PFD and the logic"),
+    "vctrl": ("analog", "Control voltage on C1, 0.8 to 1.1 V below VDD in lock. For probing only."),
+    "vdd": ("supply", "1.8 V supply"),
+    "vss": ("supply", "Ground"),
+}
+
+LOGIC_PORTS = {
+    "clk_ref": "Reference clock, 50 MHz",
+    "rst_n": "Asynchronous reset, active low, released through a synchronizer",
+    "fdiv": "Divided clock from the macro, counted in its own domain",
+    "phase_error": "Lock detector output from the macro",
+    "psel": "APB select",
+    "penable": "APB enable",
+    "pwrite": "APB write",
+    "paddr": "APB byte address",
+    "pwdata": "APB write data",
+    "prdata": "APB read data",
+    "pready": "APB ready, always high",
+    "pslverr": "APB error, asserted for a write of an illegal N",
+    "kick": "To the macro's kick",
+    "hold": "To the macro's hold",
+    "pfd_rst": "To the macro's rst",
+    "band": "To the macro's band[2:0]",
+    "trim": "To the macro's trim[4:0]",
+    "load": "To the macro's load[2:0]",
+    "lockdet_clear": "To the macro's clear",
+    "lock": "Lock status",
+    "irq": "Interrupt, the OR of loss of lock, calibration failure and illegal N",
+}
+
+FIELDS = {
+    "enable": ("RW", "Runs the sequence. Low returns the sequencer to IDLE."),
+    "recal_on_loss": ("RW", "On a loss of lock, restart from the kick when set, or return to acquisition when clear"),
+    "manual_band_en": ("RW", "Skip the band search and use manual_band"),
+    "manual_band": ("RW", "Band used when manual_band_en is set"),
+    "manual_trim_en": ("RW", "Use manual_trim instead of the trim table"),
+    "manual_trim": ("RW", "Trim used when manual_trim_en is set"),
+    "divide": ("RW", "N, even from 8 to 16. Any other value is refused with pslverr and flagged, "
+                     "and a write that changes N restarts the sequence from the kick."),
+    "load": ("RO", "Counter load, N/2 - 1"),
+    "lock": ("RO", "Locked"),
+    "loss_sticky": ("W1C", "Lock was lost"),
+    "cal_fail": ("RO", "Calibration failed (the kept band's count was zero or more than 5 off 32)"),
+    "divide_error": ("W1C", "An illegal N was written"),
+    "state_code": ("RO", "Sequencer state"),
+    "band": ("RO", "Band in use"),
+    "trim": ("RO", "Trim in use"),
+    "cal_count": ("RO", "fdiv count of the kept band over 32 reference cycles"),
+    "table_q[entry]": ("RW", "Trim of entry 8 (N/2 - 4) + band, reset from rtl/pll_trim_defaults.svh"),
+}
+
+# bench figures that no row reads: (bench, figure, label)
+EXTRA_FIGURES = [
+    ("ring", "ripple_pushing_pct_per_pct", "Ripple pushing at 10 MHz (%/%)"),
+    ("ring", "kvctrl_mhz_per_v", "Ring gain from vctrl at 800 MHz (MHz/V)"),
+    ("ring", "duty_cycle_pct_800", "clk_out duty cycle at 800 MHz (%)"),
+    ("ring", "outbuf_power_mw_800", "Output buffer power at 800 MHz with 100 fF (mW)"),
+    ("loop", "preset_band", "Loop band at N = 16"),
+    ("loop", "trim_code", "Loop trim code at N = 16"),
+    ("loop", "frequency_error_ppm", "Loop frequency error in lock (ppm)"),
+    ("loop", "settling_ns", "Settling of the 2 ns phase step, transistors (ns)"),
+    ("loop", "model_settling_ns", "Settling of the 2 ns phase step, model (ns)"),
+    ("loop", "overshoot_pct", "Overshoot of the phase step, transistors (%)"),
+    ("loop", "model_overshoot_pct", "Overshoot of the phase step, model (%)"),
+    ("model", "damping_n16", "Damping at N = 16 (model)"),
+    ("model", "natural_n16_mhz", "Natural frequency at N = 16 (model, MHz)"),
+    ("model", "damping_n8", "Damping at N = 8 (model)"),
+    ("model", "natural_n8_mhz", "Natural frequency at N = 8 (model, MHz)"),
+    ("model", "reset_pulse_ps", "PFD reset pulse (ps)"),
+    ("model", "random_jitter_ring_ps", "Random jitter from the ring, an estimate (ps rms)"),
+    ("model", "random_jitter_bias_ps", "Random jitter from the bias generator, an estimate (ps rms)"),
+    ("model", "random_jitter_prop_pump_ps", "Random jitter from the proportional pump, an estimate (ps rms)"),
+    ("model", "random_jitter_int_pump_ps", "Random jitter from the integral pump, an estimate (ps rms)"),
+]
+
+SWEEP_COLUMNS = {
+    "model_n.csv": {"corner": one_of(*CORNERS), "n": even_n, "band": code(7), "trim": code(31),
+                    "bandwidth_mhz": number, "peaking_db": number, "lock_time_us": number},
+    "ring_tuning.csv": {"process": one_of(*CORNERS), "temp_c": number, "vdd_v": number, "band": code(7),
+                        "point": one_of("lo", "mid", "hi"), "swing_v": number, "frequency_mhz": number},
+    "crossings.csv": {"crossing": text_field, "bench": text_field, "figure": text_field,
+                      "value": optional(number), "unit": str, "row": str, "limit": str,
+                      "status": one_of("met", "missed", "failed to run")},
+}
+
+PLOTS = {
+    "tuning": [f"ring_tuning_{corner}.png" for corner in CORNERS],
+    "temperature": ["ring_tuning_temperature.png"],
+    "lock": ["lock_transient_tt.png"],
+    "noise": ["phase_noise_tt.png"],
+    "bandwidth": ["bandwidth_n.png"],
+    "layout": ["pll_ring_layout.png"],
+}
+
+
+def check_plots(folder):
+    for names in PLOTS.values():
+        for name in names:
+            path = folder / name
+            if not path.is_file():
+                fail(f"{path}: missing plot")
+            if path.stat().st_size > PNG_LIMIT:
+                fail(f"{path}: {path.stat().st_size} bytes, over {PNG_LIMIT}")
+
+
+# writing
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def image(name, caption):
+    return f"![{caption}]({name})\n"
+
+
+def run_line(build, report_path, report):
+    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    commit = subprocess.run(["git", "-C", str(build.resolve().parent), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    at = f" on commit {commit.stdout.strip()}" if commit.returncode == 0 else ""
+    return f"report written {stamp}{at}, signoff {report.get('version', 'of unknown version')}, verdict {report['verdict']}"
+
+
+def open_items(report):
+    items = []
+    for check, body in report.get("checks", {}).items():
+        items += [f"{check}:{item['name']}" for item in body.get("items", []) if item["status"] not in ("pass",)]
+    return items
+
+
+def section_intro(config):
+    vdds = [corner["vdd"] for corner in config["corners"]]
+    temps = [corner["temp"] for corner in config["corners"]]
+    out = ["# gatewayfabricpll\n",
+           "gatewayfabricpll is a self-biased, adaptive-bandwidth charge-pump PLL after Maneatis, built for "
+           "SKY130 at 1.8 V ±5 % and -40 to 105 °C. It multiplies a 50 MHz reference by an even N from 8 to 16 "
+           "and gives a 400 to 800 MHz clock. There is no filter resistor. The proportional pump steers its current into the bias "
+           "generator's sensing replica instead, and every current in the loop is a fixed ratio of the ring's "
+           "tail current, so the natural frequency (fref/40) and the damping (near 1) follow the reference and "
+           "not the process.\n\n",
+           "The IP has two parts. The analog macro `pll_top` holds the PFD, both charge pumps, C1, the "
+           "replica bias generator, the four-stage ring with its eight bands, the output buffer, the divider "
+           "and the lock detector. The control logic `pll_ctrl` runs on the reference clock. It starts the "
+           "bias, picks the band by counting fdiv, loads the integral-pump trim for the chosen N and band, "
+           "closes the loop and reports lock through an APB register block.\n",
+           "## Operating conditions\n",
+           table(["Parameter", "Min", "Typ", "Max", "Unit"], [
+               ["Reference frequency", "", "50", "", "MHz"],
+               ["Output frequency", "400", "", "800", "MHz"],
+               ["Divide ratio N (even)", "8", "", "16", ""],
+               ["Supply", f"{min(vdds):g}", "1.8", f"{max(vdds):g}", "V"],
+               ["Temperature", f"{min(temps):g}", "27", f"{max(temps):g}", "°C"],
+               ["clk_out load", "", "100", "", "fF"],
+           ]),
+           "\nThe results below are judged at these corners:\n",
+           table(["Corner", "Process", "Supply (V)", "Temperature (°C)", "Resistors and capacitors"],
+                 [[corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+                   corner.get("res", "typical")] for corner in config["corners"]])]
+    return out
+
+
+def section_pins(root):
+    out = ["\n## Pins\n", "The analog macro (`circuits/pll_top.spice`):\n"]
+    rows = []
+    for port in subckt_ports(root / "circuits" / "pll_top.spice", "pll_top"):
+        if port not in ANALOG_PORTS:
+            fail(f"pll_top port {port} has no description in {GENERATOR}")
+        rows.append([f"`{port}`", *ANALOG_PORTS[port]])
+    out.append(table(["Pin", "Type", "Function"], rows))
+    out.append("\nThe control logic (`rtl/pll_ctrl.sv`), whose analog-side ports connect one to one "
+               "to the macro's:\n")
+    rows = []
+    for direction, port in module_ports(root / "rtl" / "pll_ctrl.sv"):
+        base = port.split("[")[0]
+        if base not in LOGIC_PORTS:
+            fail(f"pll_ctrl port {port} has no description in {GENERATOR}")
+        rows.append([f"`{port}`", direction, LOGIC_PORTS[base]])
+    out.append(table(["Port", "Direction", "Function"], rows))
+    return out
+
+
+def section_registers(root):
+    registers, entries = register_map(root / "rtl" / "pll_regs.sv")
+    out = ["\n## Registers\n",
+           "The registers sit on the APB port in the reference domain. Reads are registered in the setup "
+           "phase, so pready is always high. Unaligned addresses read zero and ignore writes. The first "
+           "access must wait three reference cycles after reset release.\n"]
+    rows = []
+    for register in registers:
+        for field in register["fields"]:
+            signal = field["signal"]
+            if signal not in FIELDS:
+                fail(f"register field {signal} has no description in {GENERATOR}")
+            access, what = FIELDS[signal]
+            if register["name"] == "TABLE":
+                address = f"0x{register['address']:02X} + 4 entry ({entries} entries)"
+            else:
+                address = f"0x{register['address']:02X}"
+            reset = "" if field["reset"] is None else str(field["reset"])
+            rows.append([address, register["name"], field["bits"], f"`{signal}`", access, reset, what])
+    out.append(table(["Address", "Register", "Bits", "Field", "Access", "Reset", "Function"], rows))
+    encoding = states(root / "rtl" / "pll_sequencer.sv")
+    out.append("\nThe sequencer state in STATUS[6:4] reads " +
+               ", ".join(f"{value} {name}" for value, name in encoding) + ". "
+               "Fields without a reset value follow the logic's state, and the trim table is reset from "
+               "`rtl/pll_trim_defaults.svh`.\n")
+    return out
+
+
+def section_results(build, config, results, report, report_path, extracted):
+    spec = build / "signoff" / "pll" / "spec"
+    out = ["\n## Results\n",
+           f"Every row below comes from one `signoff run signoff/pll.toml` ({run_line(build, report_path, report)}). "
+           "Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build "
+           "folder, which holds its decks and its command.log.\n\n"]
+    if extracted:
+        out.append(f"The drawn {', '.join(extracted)} is simulated from its extraction in every bench that "
+                   "holds it, and the other blocks from their schematics, which carry junction areas and "
+                   "estimated wire loads between the blocks. Sign-off's values table labels these rows "
+                   "`schematic`, because some blocks in each bench have no layout. Model rows come from the "
+                   "phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows "
+                   "come from the cocotb bench under Icarus, which has no process corner.\n")
+    else:
+        out.append("Every block is simulated from its schematic, with junction areas and estimated wire loads. "
+                   "Model rows come from the phase-domain model, fitted at each corner to block runs of the "
+                   "same netlists.\n")
+    rows = []
+    for result in results:
+        row = result["row"]
+        name = row["name"] + (" (estimate)" if "estimate" in row.get("about", "") else "")
+        unit = row.get("unit", "")
+        rows.append([name, short_about(row), f"{limit_text(row)} {unit_text(unit)}".strip(),
+                     *[cell_text(result, corner) for corner in CORNERS], result["status"],
+                     source_of(row, config, extracted)])
+    out.append(table(["Row", "Requirement", "Limit", *CORNERS, "Status", "From"], rows))
+    notes, reasons = [], {}
+    for result in results:
+        row = result["row"]
+        if not result["values"]:
+            continue
+        if row.get("samples"):
+            notes.append(f"`{row['name']}` is judged on {row['samples']} fixed-seed mismatch samples at tt.")
+        elif row.get("reason"):
+            reasons.setdefault(row["reason"], []).append(row["name"])
+    notes += [f"{', '.join(f'`{name}`' for name in names)}: {reason}." for reason, names in reasons.items()]
+    out.append("\nA dash marks a corner that the row does not judge. " + " ".join(notes) + "\n")
+    estimates = [result["row"]["name"] for result in results if "estimate" in result["row"].get("about", "")]
+    if estimates:
+        out.append(f"\n{', '.join(f'`{name}`' for name in estimates)} is an estimate. ngspice has no periodic noise analysis and its "
+                   "devices are silent in transient, so the model combines the ring's impulse sensitivity "
+                   "function, from small charge kicks in one transient, with `.noise` at the cycle's bias "
+                   "points.\n")
+    missed = [result for result in results if result["status"].startswith("missed")]
+    unmeasured = [result["row"]["name"] for result in results if result["status"] == "not measured"]
+    for result in missed:
+        row = result["row"]
+        worst = min(result["values"], key=lambda entry: margin(row, entry["value"]))
+        value = f"{value_text(worst['value'])} {unit_text(row.get('unit', ''))}".strip()
+        out.append(f"\n`{row['name']}` is missed: {value} at {worst['where']}, against {limit_text(row)}.\n")
+    if not missed:
+        out.append("\nEvery measured row is met.")
+    if unmeasured:
+        out.append(f" These rows were not measured in this run and are open: {', '.join(unmeasured)}.")
+    items = open_items(report)
+    out.append(f" Sign-off lists as failing: {', '.join(items)}.\n" if items else "\n")
+    out.append("\n\n" + image("lock_transient_tt.png", "Lock transient at tt, transistors with the model's response"))
+    out.append("\nThe lock transient at tt starts from a 2 ns phase step at N = 16. The transistor loop's "
+               "phase error is drawn with the model's step response, computed by the loop bench from the "
+               "same run, and the lower panel shows the control voltage.\n")
+    out.append("\n" + image("phase_noise_tt.png", "Phase noise at 800 MHz by source at tt, an estimate"))
+    out.append("\nThe phase noise at 800 MHz by source comes from the model bench at tt and is an estimate, as "
+               "is the random jitter row it integrates to.\n")
+    out += section_extra(spec)
+    return out
+
+
+def section_extra(spec):
+    out = ["\n### Further bench figures\n",
+           "The same run's benches print figures that no row reads:\n"]
+    logs = {(bench, corner): read_figures(spec / bench / corner / "command.log")
+            for bench in sorted({bench for bench, _, _ in EXTRA_FIGURES}) for corner in CORNERS}
+    rows = []
+    for bench, figure, label in EXTRA_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            if figure not in logs[bench, corner]:
+                fail(f"{spec / bench / corner / 'command.log'}: no {figure}")
+            cells.append(value_text(logs[bench, corner][figure]))
+        rows.append([label, f"`{bench}.{figure}`", *cells])
+    out.append(table(["Figure", "Printed as", *CORNERS], rows))
+    return out
+
+
+def section_ring(build):
+    ring = build / "signoff" / "pll_ring"
+    report_path = ring / "report.json"
+    report = read_json(report_path)
+    figures = report.get("figures", {})
+    for key in ("pll_ring.area_um2", "pll_ring.wiring_fF"):
+        if key not in figures:
+            fail(f"{report_path}: no {key}")
+    checks = report.get("checks", {})
+    lines = []
+    for check in ("drc", "lvs", "pex", "faults"):
+        body = checks.get(check)
+        if body is None:
+            fail(f"{report_path}: no {check} check")
+        for item in body.get("items", []):
+            lines.append([check, item["name"], item["status"], item["text"]])
+    values = read_csv(ring / "spec" / "values.csv", {
+        "row": text_field, "where": one_of(*CORNERS), "value": number, "unit": str,
+        "netlist": one_of("schematic", "configured", "layout")})
+    rows = []
+    for name in dict.fromkeys(entry["row"] for entry in values):
+        here = {entry["where"]: entry for entry in values if entry["row"] == name}
+        unit = next(iter(here.values()))["unit"]
+        rows.append([name, unit, *[value_text(here[corner]["value"]) if corner in here else "" for corner in CORNERS]])
+    out = ["\n## Drawn ring\n",
+           "The ring is the one drawn block, placed from the kit's device generators by `layout/pll_ring.tcl` "
+           f"and checked by `signoff run signoff/pll_ring.toml` ({run_line(build, report_path, report)}). "
+           f"It covers {figures['pll_ring.area_um2']:.1f} µm² and its extracted wiring adds "
+           f"{figures['pll_ring.wiring_fF']:.1f} fF (capacitance only).\n",
+           "\n" + image("pll_ring_layout.png", "Ring layout"),
+           "\n" + table(["Check", "Item", "Status", "Result"], lines),
+           "\nThe same run's ring bench simulates the extracted ring with its bias generator and output buffer, "
+           "which are schematics:\n",
+           table(["Row", "Unit", *CORNERS], rows)]
+    failing = [(check, item) for check, body in checks.items() for item in body.get("items", [])
+               if item["status"] != "pass"]
+    if failing:
+        out.append(f"\nThe run's verdict is {report['verdict']}. Failing: " +
+                   ", ".join(f"{check}:{item['name']} ({item['text']})" for check, item in failing) + ".\n")
+    return out
+
+
+def section_sweeps(sweeps):
+    model = read_csv(sweeps / "model_n.csv", SWEEP_COLUMNS["model_n.csv"])
+    tuning = read_csv(sweeps / "ring_tuning.csv", SWEEP_COLUMNS["ring_tuning.csv"])
+    crossings = read_csv(sweeps / "crossings.csv", SWEEP_COLUMNS["crossings.csv"])
+    if not read_text(sweeps / "runs.md").strip():
+        fail(f"{sweeps / 'runs.md'}: empty")
+
+    out = ["\n## Sweeps\n",
+           "The sweeps run outside sign-off. Their commands, date and times are in `doc/sweeps/runs.md`.\n",
+           "\n### Model against N\n",
+           "The model, fitted at each corner, at every even N with the band and trim that the logic picks:\n\n"]
+    seen = set()
+    for entry in model:
+        key = (entry["corner"], entry["n"])
+        if key in seen:
+            fail(f"model_n.csv: two rows for {key[0]} at N = {key[1]}")
+        seen.add(key)
+    rows = []
+    for n in sorted({entry["n"] for entry in model}):
+        cells = []
+        for corner in CORNERS:
+            match = [entry for entry in model if entry["corner"] == corner and entry["n"] == n]
+            cells.append(f"{match[0]['band']}, {match[0]['trim']}, {match[0]['bandwidth_mhz']:.3g}, "
+                         f"{match[0]['peaking_db']:.3g}, {match[0]['lock_time_us']:.3g}" if match else "")
+        rows.append([str(n), *cells])
+    out.append(table(["N", *[f"{corner}: band, trim, MHz, dB, µs" for corner in CORNERS]], rows))
+    low = min(model, key=lambda entry: entry["bandwidth_mhz"])
+    high = max(model, key=lambda entry: entry["bandwidth_mhz"])
+    peak = max(model, key=lambda entry: entry["peaking_db"])
+    slow = max(model, key=lambda entry: entry["lock_time_us"])
+    out.append(f"\nThe bandwidth runs from {low['bandwidth_mhz']:.3g} MHz ({low['corner']}, N = {low['n']}) to "
+               f"{high['bandwidth_mhz']:.3g} MHz ({high['corner']}, N = {high['n']}), against 2 to 5 MHz. "
+               f"Peaking is at most {peak['peaking_db']:.3g} dB ({peak['corner']}, N = {peak['n']}) against 2 dB, "
+               f"and lock takes at most {slow['lock_time_us']:.3g} µs ({slow['corner']}, N = {slow['n']}) "
+               "against 8 µs.")
+    outside = [entry for entry in model if not 2 <= entry["bandwidth_mhz"] <= 5 or entry["peaking_db"] > 2
+               or entry["lock_time_us"] > 8]
+    if outside:
+        out.append(" Outside a limit: " + ", ".join(f"{entry['corner']} at N = {entry['n']}" for entry in outside)
+                   + ".")
+    out.append("\n\n" + image("bandwidth_n.png", "Closed-loop bandwidth against N (model)"))
+
+    out += ["\n### Ring tuning against temperature\n",
+            "The sweep runs the ring bench across temperature and reads every band at the slow end, the middle "
+            "and the fast end of the control window. Band 0 is the fastest, and the overlap of adjacent bands "
+            "is taken as a share of the faster band's lower edge.\n\n"]
+    rows = []
+    conditions = {(entry["process"], entry["vdd_v"], entry["temp_c"]) for entry in tuning}
+    for process, vdd, temp in sorted(conditions, key=lambda key: (CORNERS.index(key[0]), key[1], key[2])):
+        points = {(entry["band"], entry["point"]): entry["frequency_mhz"] for entry in tuning
+                  if (entry["process"], entry["vdd_v"], entry["temp_c"]) == (process, vdd, temp)}
+        if sorted({band for band, _ in points}) != list(range(8)) or len(points) != 24:
+            fail(f"ring_tuning.csv: {process}, {vdd:g} V, {temp:g} °C does not hold three points of eight bands")
+        try:
+            lowest, highest, overlap = band_figures([(points[band, "lo"], points[band, "hi"]) for band in range(8)])
+        except MeasurementError as error:
+            fail(f"ring_tuning.csv: {process}, {vdd:g} V, {temp:g} °C: {error}")
+        covered = "yes" if lowest <= 400 and highest >= 800 and overlap >= 10 else "no"
+        rows.append([process, f"{vdd:g}", f"{temp:g}", f"{lowest:.1f}", f"{highest:.1f}", f"{overlap:.1f}", covered])
+    out.append(table(["Process", "Supply (V)", "Temperature (°C)", "Lowest (MHz)", "Highest (MHz)",
+                      "Least overlap (%)", "400 to 800 MHz with 10 % overlap"], rows))
+    gaps = [row for row in rows if row[-1] == "no"]
+    if gaps:
+        out.append("\nNot covered: " + ", ".join(f"{row[0]} at {row[1]} V and {row[2]} °C" for row in gaps) + ".\n")
+    out.append("\n" + image("ring_tuning_temperature.png", "Ring tuning per band against temperature"))
+
+    out += ["\n### Crossings\n",
+            "The crossings hold the benches to the sign-off rows at corners that the specification's ranges "
+            "allow beyond the three above:\n\n"]
+    rows = [[entry["crossing"], entry["bench"], f"`{entry['figure']}`",
+             "" if entry["value"] is None else f"{value_text(entry['value'])} {entry['unit']}".strip(),
+             entry["row"], entry["limit"], entry["status"]] for entry in crossings]
+    out.append(table(["Crossing", "Bench", "Figure", "Value", "Row", "Limit", "Status"], rows))
+    for entry in crossings:
+        if entry["status"] == "met" and entry["value"] is None:
+            fail(f"crossings.csv: {entry['crossing']} {entry['figure']} is met with no value")
+        if entry["status"] == "missed":
+            if entry["value"] is None:
+                fail(f"crossings.csv: {entry['crossing']} {entry['figure']} is missed with no value")
+            value = f"{value_text(entry['value'])} {entry['unit']}".strip()
+            out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench reads {entry['figure']} = {value}, "
+                       f"which misses {entry['row']} ({entry['limit']}).\n")
+        if entry["status"] == "failed to run":
+            out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench failed to run, so {entry['figure']} "
+                       "has no value there.\n")
+    return out
+
+
+def section_tuning():
+    return ["\n## Ring tuning\n",
+            "The ring's frequency per band against its swing (VDD - vctrl) over the control window, from the "
+            "ring bench at each corner of the same sign-off run. The shaded band is 400 to 800 MHz.\n\n",
+            *[image(name, f"Ring tuning per band at {corner}") + "\n" for corner, name in zip(CORNERS, PLOTS["tuning"])]]
+
+
+def build_datasheet(root, build, sweeps, plots, config_path="signoff/pll.toml"):
+    """The datasheet's text. The plots must sit in the folder that the datasheet is written to."""
+    config = load_config(root, config_path)
+    report_path = build / "signoff" / "pll" / "report.json"
+    report = read_json(report_path)
+    if "verdict" not in report:
+        fail(f"{report_path}: no verdict")
+    results = read_results(build / "signoff" / "pll" / "spec", config)
+    extracted = extracted_cells(build / "signoff" / "pll" / "netlists", config["drawn"])
+    check_plots(plots)
+    parts = [f"<!-- Generated by {GENERATOR} (make datasheet) from a sign-off build folder and doc/sweeps. "
+             "Edit the generator, not this file. -->\n"]
+    parts += section_intro(config)
+    parts += section_pins(root)
+    parts += section_registers(root)
+    parts += section_results(build, config, results, report, report_path, extracted)
+    parts += section_tuning()
+    parts += section_ring(build)
+    parts += section_sweeps(sweeps)
+    return tidy("".join(parts))
+
+
+def tidy(text):
+    """One blank line around headings, tables and pictures, as Markdown needs."""
+    lines = []
+    for line in text.split("\n"):
+        previous = lines[-1] if lines else ""
+        starts_block = line.startswith(("#", "![")) or line.startswith("|") and not previous.startswith("|")
+        ends_block = previous.startswith(("#", "![")) or previous.startswith("|") and not line.startswith("|")
+        if line and previous and not previous.startswith("<!--") and (starts_block or ends_block):
+            lines.append("")
+        if line or previous:
+            lines.append(line)
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", type=Path, default=ROOT / "build", help="build folder of a sign-off run")
+    parser.add_argument("--sweeps", type=Path, default=ROOT / "doc" / "sweeps")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "datasheet.md")
+    arguments = parser.parse_args(argv)
+    try:
+        text = build_datasheet(ROOT, arguments.build, arguments.sweeps, arguments.output.parent)
+    except (DatasheetError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    arguments.output.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
