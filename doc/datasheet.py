@@ -515,10 +515,11 @@ def image(name, caption):
 
 def run_line(build, report_path, report):
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    commit = subprocess.run(["git", "-C", str(build.resolve().parent), "rev-parse", "--short", "HEAD"],
+    commit = subprocess.run(["git", "-C", str(build.resolve().parent), "describe", "--always", "--dirty"],
                             capture_output=True, text=True)
-    at = f" on commit {commit.stdout.strip()}" if commit.returncode == 0 else ""
-    return f"report written {stamp}{at}, signoff {report.get('version', 'of unknown version')}, verdict {report['verdict']}"
+    at = f" in a clone at {commit.stdout.strip()}" if commit.returncode == 0 else ""
+    return (f"its report.json dated {stamp}{at}, signoff {report.get('version', 'of unknown version')}, "
+            f"verdict {report['verdict']}")
 
 
 def open_items(report):
@@ -616,8 +617,9 @@ def section_results(build, config, results, report, report_path, extracted):
     if extracted:
         out.append(f"The drawn {', '.join(extracted)} is simulated from its extraction in every bench that "
                    "holds it, and the other blocks from their schematics, which carry junction areas and "
-                   "estimated wire loads between the blocks. Sign-off's values table labels these rows "
-                   "`schematic`, because some blocks in each bench have no layout. Model rows come from the "
+                   "estimated wire loads between the blocks. Sign-off's values table labels the transistor and "
+                   "model rows `schematic`, because some blocks in each bench have no layout, and the logic rows "
+                   "`configured`. Model rows come from the "
                    "phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows "
                    "come from the cocotb bench under Icarus, which has no process corner.\n")
     else:
