@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -538,7 +539,8 @@ def section_intro(config):
            "and gives a 400 to 800 MHz clock. There is no filter resistor. The proportional pump steers its current into the bias "
            "generator's sensing replica instead, and every current in the loop is a fixed ratio of the ring's "
            "tail current, so the natural frequency (fref/40) and the damping (near 1) follow the reference and "
-           "not the process.\n\n",
+           "not the process. The loop follows Chapter 2, \"Self Biased Adaptive Bandwidth PLL\" (a doctoral "
+           "thesis chapter), sections 2.1 and 2.3.\n\n",
            "The IP has two parts. The analog macro `pll_top` holds the PFD, both charge pumps, C1, the "
            "replica bias generator, the four-stage ring with its eight bands, the output buffer, the divider "
            "and the lock detector. The control logic `pll_ctrl` runs on the reference clock. It starts the "
@@ -735,7 +737,7 @@ def section_ring(build):
     return out
 
 
-def section_sweeps(sweeps):
+def section_sweeps(sweeps, folder):
     model = read_csv(sweeps / "model_n.csv", SWEEP_COLUMNS["model_n.csv"])
     tuning = read_csv(sweeps / "ring_tuning.csv", SWEEP_COLUMNS["ring_tuning.csv"])
     crossings = read_csv(sweeps / "crossings.csv", SWEEP_COLUMNS["crossings.csv"])
@@ -743,9 +745,10 @@ def section_sweeps(sweeps):
         fail(f"{sweeps / 'runs.md'}: empty")
 
     out = ["\n## Sweeps\n",
-           "The sweeps run outside sign-off. Their commands, date and times are in `doc/sweeps/runs.md`.\n",
+           "The sweeps run outside sign-off. Their commands, date and times are in "
+           f"[runs.md]({os.path.relpath(sweeps / 'runs.md', folder)}).\n",
            "\n### Model against N\n",
-           "The model, fitted at each corner, at every even N with the band and trim that the logic picks:\n\n"]
+           "The model, fitted at each corner, at every even N with the band and trim of each run:\n\n"]
     seen = set()
     for entry in model:
         key = (entry["corner"], entry["n"])
@@ -825,8 +828,9 @@ def section_sweeps(sweeps):
 
 def section_tuning():
     return ["\n## Ring tuning\n",
-            "The ring's frequency per band against its swing (VDD - vctrl) over the control window, from the "
-            "ring bench at each corner of the same sign-off run. The shaded band is 400 to 800 MHz.\n\n",
+            "These curves give the ring's frequency per band against its swing (VDD - vctrl) over the control "
+            "window. They come from the ring bench at each corner of the same sign-off run, and the shaded band "
+            "is 400 to 800 MHz.\n\n",
             *[image(name, f"Ring tuning per band at {corner}") + "\n" for corner, name in zip(CORNERS, PLOTS["tuning"])]]
 
 
@@ -848,7 +852,7 @@ def build_datasheet(root, build, sweeps, plots, config_path="signoff/pll.toml"):
     parts += section_results(build, config, results, report, report_path, extracted)
     parts += section_tuning()
     parts += section_ring(build)
-    parts += section_sweeps(sweeps)
+    parts += section_sweeps(sweeps, plots)
     return tidy("".join(parts))
 
 
