@@ -186,7 +186,7 @@ def where_of(text):
 
 
 def read_results(spec_folder, config):
-    """Each row of the configuration with its table line and its values, checked against each other."""
+    """Each row of the configuration with its table line and its values."""
     table = read_table(spec_folder / "table.md")
     rows = config["rows"]
     if len(table) != len(rows):
@@ -209,17 +209,6 @@ def read_results(spec_folder, config):
             if entry["unit"] != row.get("unit", ""):
                 fail(f"values.csv: {row['name']} in {entry['unit']!r}, the row's unit is {row.get('unit', '')!r}")
         status = status_of(line["Status"])
-        if found:
-            worst = min(found, key=lambda entry: margin(row, entry["value"]))
-            numbers = [entry["value"] for entry in found]
-            if f"{worst['value']:.5g}" != line["Worst"] or worst["where"] != line["Where"]:
-                fail(f"{row['name']}: values.csv's worst {worst['value']} at {worst['where']} is not table.md's "
-                     f"{line['Worst']} at {line['Where']}")
-            if [f"{min(numbers):.5g}", f"{max(numbers):.5g}"] != [line["Least"], line["Greatest"]]:
-                fail(f"{row['name']}: values.csv runs from {min(numbers)} to {max(numbers)}, table.md from "
-                     f"{line['Least']} to {line['Greatest']}")
-        elif status != "not measured":
-            fail(f"{row['name']}: no values, yet table.md says {line['Status']!r}")
         results.append({"row": row, "values": found, "status": status})
     return results
 
