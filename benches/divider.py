@@ -1,5 +1,5 @@
 """Divider driven by the ring through the output buffer, at the ring's fastest and slowest and with the
-proportional pump pulsed, N = 8 to 16."""
+proportional pump pulsed, N = 8 to 16, and ten reference cycles of the whole loop from the fast end."""
 
 import sys
 from pathlib import Path
@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider_measure as measure  # noqa: E402
+from benches import loop  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 
@@ -191,6 +192,55 @@ def count(corner, name, swing, estimate):
     return counts, measure.frequency(ring_edges), measure.fastest(counted)
 
 
+# whole loop from band 0 at the window's fast end, the reference 15 ns ahead of fdiv
+TEN_CYCLES = 10
+TEN_CYCLE_LEAD = 15e-9
+TEN_CYCLE_FREE_RUN = 90e-9
+TEN_CYCLE_RELEASE = 1.7e-9
+
+
+def ten_cycle(corner, swing):
+    """Ring periods per fdiv period over ten reference cycles of the whole loop at N = 16, the lead
+    used, and the first fdiv period after release over the free run's.
+
+    A lead of up to 15 ns holds UP for most of the first cycle, so the ring runs past its fast end
+    just as the counter has to keep up with it. A ratio below 1 is a correction of the right sign.
+    """
+    band = 0
+    trim = loop.trim_code(loop.DIVIDE, band)
+    sim.run(loop.loop_deck(corner, band, swing, trim, 1.0, 1.0, TEN_CYCLE_FREE_RUN), corner.folder, "ten_cycle_free")
+    free = loop.read_waveforms(corner.folder / "loop.txt")
+    all_edges = measure.logic_edges(free["time"], free["fdiv"], corner.vdd)
+    free_edges = all_edges[all_edges > loop.SETTLE - 20e-9]
+    if free_edges.size < 2:
+        raise sim.SimulationError("the divider gave fewer than two edges in the free run")
+    free_period = free_edges[1] - free_edges[0]
+
+    # At the fast end fdiv can run faster than the reference, and a lead longer than its period would
+    # read as fdiv leading. The lead then stops 1.7 ns short of that period, and the PFD is released
+    # just after the previous fdiv edge: it needs more than a nanosecond out of reset before the
+    # reference edge, or its reference latch is not precharged and that edge is lost.
+    lead = min(TEN_CYCLE_LEAD, free_period - TEN_CYCLE_RELEASE)
+    reference_edge = free_edges[0] - lead
+    release = reference_edge - 5e-9
+    before = all_edges[all_edges < reference_edge]
+    if before.size and before[-1] > release:
+        release = before[-1] + 200e-12
+    period = 1 / loop.REFERENCE
+    reference_delay = reference_edge - period * np.floor(reference_edge / period) - 50e-12
+    stop = release + (TEN_CYCLES + 0.5) * period
+    sim.run(loop.loop_deck(corner, band, swing, trim, reference_delay, release, stop), corner.folder, "ten_cycle",
+            minutes=25)
+    wave = loop.read_waveforms(corner.folder / "loop.txt")
+    output = measure.logic_edges(wave["time"], wave["clk_out"], corner.vdd)
+    feedback = measure.logic_edges(wave["time"], wave["fdiv"], corner.vdd)
+    feedback = feedback[feedback > release]
+    if feedback.size < 2:
+        raise sim.SimulationError("the divider gave fewer than two edges after release")
+    counts = measure.periods_per_output(output, feedback, feedback[0])
+    return counts, lead, (feedback[1] - feedback[0]) / free_period, measure.fastest(output[output > release])
+
+
 def main():
     corner = sim.corner()
     low, _, high = stimulus.window()
@@ -210,7 +260,16 @@ def main():
             miscounts += wrong
             print(f"{name} {frequencies[name] / 1e6:.1f} MHz, N {divide}: ring periods per fdiv period "
                   f"{periods.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
+    counts, lead, first_ratio, ten_cycle_fastest = ten_cycle(corner, high)
+    wrong = measure.miscounted(counts, loop.DIVIDE, TEN_CYCLES - 2)
+    miscounts += wrong
+    print(f"ten cycles of the loop, N {loop.DIVIDE}: ring periods per fdiv period "
+          f"{counts.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
     print(f"miscounts = {miscounts}")
+    print(f"ten_cycle_miscounted = {int(wrong)}")
+    print(f"ten_cycle_lead_ns = {lead * 1e9:.2f}")
+    print(f"ten_cycle_first_period_ratio = {first_ratio:.4f}")
+    print(f"ten_cycle_peak_mhz = {ten_cycle_fastest / 1e6:.1f}")
     print(f"f_fast_mhz = {frequencies['fast'] / 1e6:.1f}")
     print(f"f_slow_mhz = {frequencies['slow'] / 1e6:.1f}")
     print(f"f_fast_pulsed_peak_mhz = {fastest['fast_pulsed'] / 1e6:.1f}")

@@ -46,9 +46,12 @@ First review
        edge drops edges, fdiv looks slow and the loop latches at the top of the band.
      - The divide-by-2 and counter are rated to the ring's fastest at each corner (band 0, fast
        end of the window, proportional pump on).
-     - ``divider.miscounts`` at every corner, driven by the ring itself. The ten-cycle transistor
-       run at ss from the fast end with a 15 ns phase error is not written yet.
-     - partly
+     - ``divider.miscounts`` at every corner, driven by the ring itself, and ten reference cycles
+       of the whole transistor loop from band 0 at the window's fast end with the reference up to
+       15 ns ahead (13.8 ns at ss, where fdiv's period is 15.5 ns): 16 ring periods in each of the
+       ten fdiv periods, the first one 0.903 of the free run's, ring up to 1200 MHz
+       (``signoff sim`` divider at ss).
+     - yes
    * - DR-4
      - serious
      - Settling measured about zero turns a 55 to 60 ps static phase error into a 21 to 23 %
