@@ -5,7 +5,7 @@ RING_CONFIG := signoff/pll_ring.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps datasheet
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps datasheet flow
 
 benches: ring pump divider advance lockdet startup
 
@@ -33,6 +33,18 @@ logic:
 	verilator --lint-only -Wall --quiet -Irtl --top-module $(LOGIC_TOP) $(LOGIC_RTL)
 	yosys -q -e '.*' -p 'read_slang -I rtl --top $(LOGIC_TOP) $(LOGIC_RTL); synth -top $(LOGIC_TOP); select -assert-none t:$$_DLATCH* t:$$_SR_* a:init'
 	python3 tb/run.py
+
+# flow: the logic through the stock OpenROAD flow on sky130hd, from scratch, into build/flow,
+# then its figures from the flow's own reports. The flow's log goes to build/flow/flow.log, so
+# that only the figures reach the bench. The flow's own lvs target fails as installed and is left out.
+FLOW_WORK := $(CURDIR)/build/flow
+
+flow:
+	rm -rf $(FLOW_WORK)
+	mkdir -p $(FLOW_WORK)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) FLOW_VARIANT=base NUM_CORES=2 finish \
+		>$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
+	python3 flow/report.py $(FLOW_WORK)
 
 # the drawn ring: its GDS, then DRC, LVS and extraction with the ring bench, then the loop on the extraction
 layout:

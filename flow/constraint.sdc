@@ -1,0 +1,44 @@
+# pll_ctrl timing: the 50 MHz reference domain and the fdiv count domain
+source /opt/signoff/sdc.tcl
+
+# clocks
+create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
+create_clock -name fdiv -period 10.0 [get_ports fdiv]
+set_clock_uncertainty -setup 0.2 [all_clocks]
+set_clock_uncertainty -hold 0.1 [all_clocks]
+
+# 5 % on every cell and net delay, both sides
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# port electricals
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# reference-domain ports
+# Every data input and output belongs to the reference domain and gets 30 % of its period. The
+# delays count from the tree's mean arrival once the tree is built (at_mean_arrival).
+set outside [at_mean_arrival clk_ref]
+set data_inputs [get_ports {rst_n phase_error psel penable pwrite paddr[*] pwdata[*]}]
+set_input_delay {*}$outside -max 6.0 $data_inputs
+set_input_delay {*}$outside -min 0.1 $data_inputs
+set_output_delay {*}$outside -max 6.0 [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
+
+# reset
+# rst_n is released through the two-stage synchroniser, so its removal at those flops is not a
+# real check. Recovery stays timed, to keep a bound on the port.
+set_false_path -hold -from [get_ports rst_n]
+
+# fdiv to clk_ref crossing
+# The only path from fdiv to clk_ref is the Gray count into its first synchroniser stage. We time
+# it as a data path of at most half an fdiv period, so the bits of one code land well inside one
+# fdiv cycle of each other, and drop its hold check. No clock groups here: they would cut this
+# bound too.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]
+
+# clk_ref to fdiv
+# Only rst_n reaches the fdiv flops, at their asynchronous clear, and the count tolerates a release
+# at any fdiv phase.
+set_false_path -from [get_clocks clk_ref] -to [get_clocks fdiv]
