@@ -36,7 +36,8 @@ logic:
 
 # flow: the logic through the stock OpenROAD flow on sky130hd, from scratch, into build/flow,
 # then its figures from the flow's own reports. The flow's log goes to build/flow/flow.log, so
-# that only the figures reach the bench. The flow's own lvs target fails as installed and is left out.
+# that only the figures reach the bench. The flow's own lvs target is left out because it fails as
+# installed: KLayout can't read the platform's CDL of conb_1, whose ties are resistors valued 'short'.
 FLOW_WORK := $(CURDIR)/build/flow
 
 flow:
