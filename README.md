@@ -238,6 +238,31 @@ sticky loss-of-lock bit.
 A write that changes N clears lock and restarts the whole sequence from the kick, whatever the
 recalibrate bit says. The first APB access must wait three cycles after reset release.
 
+## Logic layout
+
+The control logic (`pll_ctrl`) goes through the stock OpenROAD flow on sky130hd with `make flow`.
+Our part is the configuration in `flow/` (`config.mk`, `constraint.sdc`, the repair step after the
+clock tree and a per-corner slack report); the results land in `build/flow`. Synthesis reads the
+SystemVerilog through the flow's slang front end. The logic is timed at the slow (ss, 100 °C,
+1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5 % derate on every delay, against the
+50 MHz reference and a 100 MHz `fdiv`. The only path between the two clocks, the Gray count into
+its first synchronizer stage, is bounded at 5 ns; nothing else crosses.
+
+| Figure | Value |
+|---|---|
+| Standard cells (with 468 taps) | 2549 |
+| Cell area | 23092 µm² |
+| Die | 38451 µm² |
+| Utilisation | 63 % |
+| Route DRC and antenna violations | 0 and 0 |
+| Worst setup slack, slow and fast | 2.64 and 3.42 ns |
+| Worst hold slack, slow and fast | 0.477 and 0.099 ns |
+
+The figures come from the routed layout with the flow's own extraction, in the run
+`signoff sim signoff/pll.toml flow --corner tt` at commit 2c65f50 (1009 s of flow wall time,
+1687 CPU s on two cores). The flow's own `make lvs` is left out: KLayout stops on the platform's
+CDL, which models the tie cell's outputs as resistors of value `short`.
+
 ## Changes from the original design
 
 | Change | Why |
