@@ -160,3 +160,25 @@ Figures in this section come from `signoff extract` and the ring bench on the ex
 | Loop bench at ss stopped: the free run's ngspice had not finished after 30 minutes | At ss the loop runs in band 0, where every band switch is off, and the 24 bank nodes then have no DC path but the off switches' leakage. Gmin and source stepping failed on the extracted ring, and the pseudo-transient operating point did not finish | Every deck that starts the ring sets `.nodeset` on the bank nodes at ground, where their switches leak them (`ring.start`). The operating point then converges at once |
 | Divider bench read 1 or 2 miscounts at every corner in the pulsed runs, counts such as 7, 9, 8, 7, 9 at N = 8 | No edge was lost: each pair summed to 2N. The extracted ring's delay to fdiv put the output edges within a few ps of a ring edge, and the pulses' jitter moved that ring edge from one count to the next | Counts are taken between output edges moved back by one time offset, the divider's delay, chosen to keep them furthest from every ring edge (`divider_measure.aligned`). A first fix that moved them by their mean phase in the ring period left 2 miscounts at ff, where the pulses stretch the ring's period by half and the output edges wander across whole periods. A lost or gained edge still changes a count, which the tests check. 0 miscounts at tt, ss and ff (`signoff sim` divider runs) |
 | Model's ripple jitter 31.4 ps at ss, over the 30 ps row, with ripple pushing of 0.29 %/% in the model bench against 0.17 %/% in the ring bench | The model bench read the ring's start-up drift in band 0 as ripple, while the ring bench subtracts an equal run without ripple | The model bench subtracts the same reference run |
+
+## Off band plates
+
+The off capacitors' bottom plates have no DC level (ring-bank-dc-level and ring-ripple-pushing in `signoff/pending`). Three attempts on the ring's schematic, each a `signoff sim signoff/pll.toml ring --corner ss --schematic` run against the same run without a change: ripple pushing 0.115 %/%, static pushing 0.111 %/%, band 0 at 2127 MHz at the fast end. The schematic runs have no wiring, so their bands sit higher than the extraction's.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First attempt: a 0.42/8 PMOS from each plate to VDD, gated by its band bit, cut ripple pushing to 0.035 %/% but took band 0 from 2127 to 1311 MHz | The long device's channel is on while the switch is off, and its 29 fF of gate capacitance hangs on the plate | Dropped: a pull must not add capacitance |
+| Second attempt: 200 kOhm of xhigh_po poly from each plate to ground raised ripple pushing to 0.165 %/% (band 0 2022 MHz) | Holding the plate's mean at 0 V forward-biases the switch's drain junction on every negative swing, which is the pumping itself | Pull the plate to VDD instead |
+| Third attempt: 200 kOhm of xhigh_po poly (0.35 x 35 um) from each plate to VDD: ripple pushing 0.025 %/%, static pushing 0.104 %/%, band 0 2202 MHz | Works on the schematic. The reverse-biased plate also lowers the off capacitance. It costs 9 uA for each switch that is on (72 uA in band 1) | Not drawn yet: the 24 resistors need a place in `layout/pll_ring.tcl`, a new extraction and the trim table refitted, so the row stays open |
+
+## Divider's ten-cycle loop run
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First run at ss: no UP pulse at all, the ring never sped up and the first fdiv period was 1.009 of the free run's | At the window's fast end fdiv (15.5 ns) runs faster than the reference, so a 15 ns lead put the previous fdiv edge 0.7 ns before the reference edge. Released 5 ns early, the PFD took that fdiv edge first; released just after it, the reference latch had only 170 ps out of reset to precharge and lost the reference edge | The lead stops 1.7 ns short of fdiv's period (13.8 ns at ss, 7.8 ns at ff) and the PFD is released 0.2 ns after the previous fdiv edge: first period 0.903 (ss) and 0.929 (ff) of the free run's, 16 ring periods in every fdiv period |
+
+## Logic flow
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The flow's own `make lvs` stops in KLayout with "Can't find a value for a R, C or L device" | The platform's CDL models the tie cell's outputs as resistors of value `short` | Left out of `make flow`; the logic's layout is checked by the flow's DRC and antenna reports only |
