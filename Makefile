@@ -15,8 +15,12 @@ ring pump divider advance lockdet startup loop model: layout
 unit:
 	python3 -m pytest
 
+# Each of the three faults gets a third of the cores once the rows are done, and nine gives the
+# jitter fault's three model runs a core each.
+SIGNOFF_CORES ?= 9
+
 signoff: layout
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_CORES)
 
 signoff-ring: layout
 	$(SIGNOFF) run $(RING_CONFIG)

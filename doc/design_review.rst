@@ -28,7 +28,9 @@ First review
      - After the three steps the logic counts the neighbour on the other side of the target and
        keeps the nearer count.
      - Logic bench cases with the target at 1.01 times one band's middle and 0.99 times the next,
-       counts 31 to 33, and the fastest band too slow.
+       counts 31 to 33, and the fastest band too slow. The planted fault
+       ``tests/faults/logic_no_neighbour_count.patch`` drops the neighbour's count, and 5 of the
+       10 logic tests then fail.
      - yes
    * - DR-2
      - serious
@@ -68,8 +70,12 @@ First review
      - The pump bench sweeps net charge against offset over ±200 ps in 10 ps steps at the
        window's ends and middle, and the model will use the whole curve.
      - Pump bench sweep, which the model reads for its jitter and spur rows. The planted fault
-       that removes the PFD reset delay is not written yet.
-     - partly
+       ``tests/faults/pfd_no_reset_overlap.patch`` removes the reset delay and lets the reset blank
+       UP and DN, which leaves a dead zone of about 90 ps at tt; ``model.random_jitter_rms_ps``
+       then reads 21.4, 25.5 and 17.9 ps at tt, ss and ff against 12 (fault runs of
+       ``signoff run``). The spur model reads the net charge at the operating point only, so the
+       dead zone makes the spur read lower, not higher.
+     - yes
    * - DR-6
      - serious
      - A 15 % margin over 800 MHz on the wired schematic covers an extraction loss to 0.87 only,

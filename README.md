@@ -305,6 +305,22 @@ typical, slow and fast corners and on the fixed-seed mismatch samples, with the 
 holds each figure to the specification's rows. Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
+must turn a passing row into a failing one. The ring's layout fault belongs to
+`signoff/pll_ring.toml`, the other three to `signoff/pll.toml`.
+
+| Patch | The slip | Row it fails, figure with the fault |
+|---|---|---|
+| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `random_jitter`: 21.4, 25.5 and 17.9 ps at tt, ss and ff (model estimate, limit 12) |
+| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_count`: 8 at every corner |
+| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 5 of 10 tests fail |
+| `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` |
+
+The figures come from the fault runs of `signoff run signoff/pll.toml --only faults` on the
+schematics with the extracted ring; the layout fault from `signoff run signoff/pll_ring.toml`.
+
 ## Simulation time
 
 CPU seconds of each bench in the same run, on one core a run (`cpu_s` as each bench prints it):
