@@ -182,3 +182,10 @@ The off capacitors' bottom plates have no DC level (ring-bank-dc-level and ring-
 | What failed | Cause | Fix |
 |---|---|---|
 | The flow's own `make lvs` stops in KLayout with "Can't find a value for a R, C or L device" | The platform's CDL models the tie cell's outputs as resistors of value `short` | Left out of `make flow`; the logic's layout is checked by the flow's DRC and antenna reports only |
+
+## Planted faults
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The PFD fault with only the two delay inverters bypassed failed no row (jitter estimate 7.15 ps, spur -38.4 dBc at tt) | The latch's own reset path still left a 90 ps pulse, which the pumps follow | The planted PFD also lets the reset blank UP and DN, so they never overlap and a dead zone opens |
+| The pump bench on that faulted PFD stops with "no pulse between 4.201e-07 s and 4.351e-07 s" instead of failing its row | With no overlap there is no pulse at zero offset to time | The fault is aimed at the model bench, whose pump curve reads a zero pulse and a dead zone |
