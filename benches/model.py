@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner, the fit, and the phase-domain model's figures."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -25,7 +26,10 @@ SMALL_WIDTH_S = 1.1e-9
 
 # Ring frequency above which the counter miscounted when clocked alone from kit inverters
 # (3.0, 4.0 and 5.0 GHz at ss, tt and ff in the divider's own runs; doc/failures.md).
+# Keyed by process, so a corner of another name (ss_cold) finds its process's figure.
 DIVIDER_LIMIT_HZ = {"ss": 3.0e9, "tt": 4.0e9, "ff": 5.0e9}
+
+EVERY_N = (8, 10, 12, 14, 16)
 
 
 def side_slope(widths, values, sign):
@@ -187,16 +191,52 @@ def write_phase_noise(folder, estimate):
     (folder / "phase_noise.csv").write_text("\n".join(rows) + "\n")
 
 
+def divider_limit_hz(environ=os.environ):
+    process = environ.get("SIGNOFF_PROCESS")
+    if process not in DIVIDER_LIMIT_HZ:
+        raise sim.SimulationError(f"no divider speed limit is recorded for process {process!r}")
+    return DIVIDER_LIMIT_HZ[process]
+
+
 def lock_row(corner, middles, settings, measured):
     """Worst lock time of N = 8 and 16, with the divider's limit at this corner."""
-    limit = DIVIDER_LIMIT_HZ.get(corner.name)
-    if limit is None:
-        raise sim.SimulationError(f"no divider speed limit is recorded for corner {corner.name}")
+    limit = divider_limit_hz()
     search_errors = {divide: middles[setting.band][0] / TARGETS_HZ[divide] - 1 for divide, setting in settings.items()}
     for divide, error in search_errors.items():
         print(f"search_error_n{divide}_pct = {error * 100:.2f}")
     return lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
                                         for divide in measured}, search_errors)
+
+
+def every_n(corner, window, middles, settings, measured, gains, c1_f):
+    """Bandwidth, peaking and lock time at every even N, for the sweeps (--every-n).
+
+    N = 8 and 16 reuse the runs above and add only their own lock time, so no figure is printed twice.
+    """
+    limit = divider_limit_hz()
+    for divide in EVERY_N:
+        target = divide * REFERENCE_HZ
+        if divide in settings:
+            setting, chain, gain = settings[divide], measured[divide], gains[divide]
+        else:
+            band = blocks.chosen_band([frequency for frequency, _ in middles], target)
+            setting = blocks.operating_point(corner, window, band, target, middles[band][0],
+                                             trim_code(divide, band), divide)
+            curves = blocks.chain_curves(corner, setting, blocks.SHORT_WIDTHS_S, f"chain_n{divide}")
+            blocks.check_polarity(curves)
+            chain = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
+                                                  setting.kvctrl_hz_per_v, c1_f, divide)
+            gain = small_signal(curves, setting, c1_f)
+            print(f"band_n{divide} = {setting.band}")
+            print(f"trim_n{divide} = {setting.trim}")
+            print(f"swing_n{divide}_v = {setting.swing_v:.4f}")
+            print(f"ring_n{divide}_mhz = {setting.frequency_hz / 1e6:.2f}")
+            print(f"bandwidth_n{divide}_mhz = {sampled_loop.bandwidth_hz(gain['a'], gain['b']) / 1e6:.3f}")
+            print(f"peaking_n{divide}_db = {sampled_loop.peaking_db(gain['a'], gain['b']):.3f}")
+        search_error = middles[setting.band][0] / target - 1
+        lock = lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(chain, limit)},
+                                           {divide: search_error})
+        print(f"lock_time_n{divide}_us = {lock * 1e6:.3f}")
 
 
 def main():
@@ -226,6 +266,8 @@ def main():
     print(f"random_jitter_rms_ps = {random_rms * 1e12:.3f}")
     print(f"lock_time_us = {lock * 1e6:.3f}")
     print(f"reference_spur_dbc = {spur_dbc:.2f}")
+    if "--every-n" in sys.argv[1:]:
+        every_n(corner, window, middles, settings, measured, gains, c1_f)
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
