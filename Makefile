@@ -80,7 +80,7 @@ $(foreach corner,tt ss ff,$(eval SWEEP_RUNS += model_n_$(corner)) \
 	$(eval $(call sweep_run,model_n_$(corner),model_n --corner $(corner))))
 
 $(foreach corner,tt ss ff,$(foreach temp,$(TEMPS),$(eval SWEEP_RUNS += tuning_$(corner)_$(temp)) \
-	$(eval $(call sweep_run,tuning_$(corner)_$(temp),ring --corner $(corner) --at temp=$(temp)))))
+	$(eval $(call sweep_run,tuning_$(corner)_$(temp),tuning --corner $(corner) --at temp=$(temp)))))
 
 sweeps: layout
 	rm -rf $(SWEEPS)

@@ -22,6 +22,10 @@ FLOOR_BAND0 = 0.55e9
 CAPACITANCE_PER_CODE = 0.5
 FASTEST_OVER_FLOOR = 4
 
+# --tuning prints the tuning table alone, from runs sized on a third of the floor. At ss and -40 C
+# the ring runs at about half the floor at the window's slow end, which the full bench refuses.
+TUNING_FLOOR_SCALE = 1 / 3
+
 
 def floor(band):
     return FLOOR_BAND0 / (1 + CAPACITANCE_PER_CODE * band)
@@ -120,6 +124,8 @@ def main():
     window = stimulus.window()
     names = ("lo", "mid", "hi")
     vdd = corner.vdd
+    tuning_only = "--tuning" in sys.argv[1:]
+    scale = TUNING_FLOOR_SCALE if tuning_only else 1
 
     # tuning at the window's ends and middle
     table = []
@@ -127,14 +133,21 @@ def main():
     for band in range(BANDS):
         row = []
         for name, swing in zip(names, window):
-            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, floor(band), 5,
-                                        settle_periods=2.5, points=40 * FASTEST_OVER_FLOOR)
+            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, floor(band) * scale, 5,
+                                        settle_periods=2.5, points=40 * FASTEST_OVER_FLOOR / scale)
             row.append(found)
             replica_error = max(replica_error, abs(error))
             print(f"f_b{band}_{name}_mhz = {found / 1e6:.1f}")
         table.append(row)
     edges = [(row[0], row[-1]) for row in table]
     band_low, band_high, overlap = measure.band_figures(edges)
+    if tuning_only:
+        print(f"band_low_mhz = {band_low / 1e6:.1f}")
+        print(f"band_high_mhz = {band_high / 1e6:.1f}")
+        print(f"overlap_min_pct = {overlap:.2f}")
+        print(f"replica_error_max_mv = {replica_error * 1e3:.2f}")
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
+        return
 
     # static pushing, VDD - vctrl held
     pushes = []

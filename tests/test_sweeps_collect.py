@@ -71,7 +71,7 @@ def project(tmp_path):
     for corner in collect.TUNING_CORNERS:
         add_run(build, f"model_n_{corner}", "model_n", corner, model_figures(), process=corner)
         for temp in collect.TUNING_TEMPS:
-            add_run(build, f"tuning_{corner}_{temp}", "ring", corner, tuning_figures(1200), process=corner,
+            add_run(build, f"tuning_{corner}_{temp}", "tuning", corner, tuning_figures(1200), process=corner,
                     temp=temp, swing=(0.55, 0.8, 1.05))
     for crossing in collect.CROSSINGS:
         for bench in collect.CROSSING_BENCHES:
