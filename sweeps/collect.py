@@ -61,7 +61,8 @@ def signoff_outcome(log, bench):
         return tail[-1] if tail else "signoff printed nothing"
     for line in lines:
         _, _, rest = line.partition(": ")
-        pairs = [pair.replace(" ", "") for pair in rest.split(", ")]
+        # signoff shortens a long list to its first figures and "and N more"
+        pairs = [pair.replace(" ", "") for pair in re.sub(r" and \d+ more$", "", rest).split(", ")]
         if not rest or not all(PAIR.match(pair) for pair in pairs):
             return rest or line
     return ""

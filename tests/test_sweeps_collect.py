@@ -164,6 +164,8 @@ def test_judge_against_a_row(value, row, expected):
 
 def test_signoff_lines_that_are_not_figures_are_a_failure():
     assert collect.signoff_outcome("ring tt: band_low_mhz=177.2, band_high_mhz=1293.1\n", "ring") == ""
+    assert collect.signoff_outcome("ring tt: band_low_mhz=177.2, band_high_mhz=1293.1 and 10 more\n", "ring") == ""
+    assert collect.signoff_outcome("ring tt: band_low_mhz=177.2 and then it stopped\n", "ring") != ""
     assert "exited" in collect.signoff_outcome("ring tt: the command of bench ring exited with 1\n", "ring")
     assert collect.signoff_outcome("", "ring") == "signoff printed nothing"
     assert collect.signoff_outcome("Traceback\nKeyError: 'x'\n", "ring") == "KeyError: 'x'"
