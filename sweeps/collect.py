@@ -215,9 +215,10 @@ def write_csv(path, header, rows):
 
 def write_runs(path, runs, crossing_table):
     lines = [f"<!-- {GENERATED} -->", "# Sweep runs", "",
-             f"Collected on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC from `make sweeps`. Every run is one "
-             "`signoff sim` of one bench at one corner, started from the project root with its own output "
-             "folder under `build/sweeps/`. CPU time counts the bench's ngspice runs.", "",
+             f"Collected on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC from the runs in `build/sweeps/`, "
+             "each started by a rule of the Makefile's sweeps target. Every run is one `signoff sim` of one bench "
+             "at one corner, from the project root with its own output folder. CPU time counts the bench's "
+             "ngspice runs.", "",
              "| Run | Command | Started (UTC) | Wall (min) | CPU (min) | Result |", "|---|---|---|---|---|---|"]
     for run in runs.values():
         result = "ran" if run.ran else f"failed: {run.failure}"
@@ -232,7 +233,7 @@ def write_runs(path, runs, crossing_table):
     lines += [f"- {run.name}: {run.failure}" for run in failed] or ["None."]
     missed = [row for row in crossing_table if row[7] == "missed"]
     lines += ["", "## Rows missed at the crossings", ""]
-    lines += [f"- {row[0]}, {row[5]}: {row[2]} = {row[3]} {row[4]} ({row[6]})".replace(" )", ")")
+    lines += [f"- {row[0]}, {row[5]}: {row[2]} = {' '.join(filter(None, row[3:5]))} ({row[6]})"
               for row in missed] or ["None."]
     lines += ["", "The pump bench runs at a crossing without mismatch samples, so its figure is the nominal "
               "static phase error judged against the mismatch row's bound. Rows that the specification gives "
