@@ -468,7 +468,7 @@ SWEEP_COLUMNS = {
                         "point": one_of("lo", "mid", "hi"), "swing_v": number, "frequency_mhz": number},
     "crossings.csv": {"crossing": text_field, "bench": text_field, "figure": text_field,
                       "value": optional(number), "unit": str, "row": str, "limit": str,
-                      "status": one_of("met", "missed", "failed to run")},
+                      "status": one_of("met", "missed", "failed to run", "not judged")},
 }
 
 PLOTS = {

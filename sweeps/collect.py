@@ -24,12 +24,13 @@ MODEL_CORNERS = ("tt", "ss", "ff") + CROSSINGS
 TUNING_CORNERS = ("tt", "ss", "ff")
 TUNING_TEMPS = (-40, 27, 105)
 
-# model_n prints the model bench's figures under the same names, so the model's rows judge it
+# model_n prints the model bench's figures under the same names, so they are listed beside the model's rows
 ROW_BENCH = {"model_n": "model"}
 EVERY_N = (8, 10, 12, 14, 16)
 BANDS = 8
 POINTS = ("lo", "mid", "hi")
 
+VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b", re.M)
 PAIR = re.compile(r"^[A-Za-z_]\w*=[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
 
@@ -45,6 +46,7 @@ class Run:
     wall_s: float = 0.0
     cpu_s: float = 0.0
     figures: dict = field(default_factory=dict)
+    verdicts: dict = field(default_factory=dict)
     failure: str = ""
     folder: Path = None
 
@@ -92,7 +94,9 @@ def read_run(build, name):
     log_path = build / f"{name}.log"
     if not log_path.exists():
         raise CollectError(f"{log_path} is missing")
-    run.failure = signoff_outcome(log_path.read_text(), bench)
+    log = log_path.read_text()
+    run.failure = signoff_outcome(log, bench)
+    run.verdicts = dict(VERDICT.findall(log))
     if returncode not in (0, 1) and not run.failure:
         run.failure = f"signoff exited with {returncode}"
 
@@ -177,15 +181,16 @@ def limit_text(row):
     return ", ".join(parts)
 
 
-def judge(value, row):
-    """met or missed against a row's bounds; a lone max of zero or more is not met by a negative value."""
-    if "min" in row and value < row["min"]:
-        return "missed"
-    if "max" in row and value > row["max"]:
-        return "missed"
-    if "max" in row and "min" not in row and row["max"] >= 0 and value < 0:
-        return "missed"
-    return "met"
+def status_of(run, row, value):
+    """signoff's own word on a row at the crossing: met, missed or failed to run. A figure that signoff
+    printed but judged under no row (a bench of the sweeps' own, or a mismatch row run without samples)
+    is not judged here either."""
+    word = run.verdicts.get(row)
+    if word == "not measured" or value is None:
+        return "failed to run"
+    if word is None:
+        return "not judged"
+    return word
 
 
 def crossing_rows(runs, specs):
@@ -199,7 +204,7 @@ def crossing_rows(runs, specs):
             for spec in judged:
                 name = spec["figure"].split(".", 1)[1]
                 value = run.figures.get(name) if run.ran else None
-                status = "failed to run" if value is None else judge(value, spec)
+                status = status_of(run, spec["name"], value)
                 rows.append([crossing, bench, name, "" if value is None else f"{value:g}", spec.get("unit", ""),
                              spec["name"], limit_text(spec), status])
     return rows
@@ -235,8 +240,9 @@ def write_runs(path, runs, crossing_table):
     lines += ["", "## Rows missed at the crossings", ""]
     lines += [f"- {row[0]}, {row[5]}: {row[2]} = {' '.join(filter(None, row[3:5]))} ({row[6]})"
               for row in missed] or ["None."]
-    lines += ["", "The pump bench runs at a crossing without mismatch samples, so its figure is the nominal "
-              "static phase error judged against the mismatch row's bound. Rows that the specification gives "
+    lines += ["", "Each status is signoff's own line for that row in the run's log. signoff judges no figure of the "
+              "model_n bench (a bench of the sweeps' own) and no figure of the pump bench run without mismatch "
+              "samples, so those are listed beside their rows as not judged. Rows that the specification gives "
               "at the typical corner alone (power, lock_typical) are judged at the crossings for information."]
     path.write_text("\n".join(lines) + "\n")
 

@@ -32,13 +32,15 @@ HEADER = """* {corner}
 """
 
 
-def add_run(build, name, bench, corner, figures, failure=None, process="tt", temp=27, vdd=1.8, swing=None):
+def add_run(build, name, bench, corner, figures, failure=None, process="tt", temp=27, vdd=1.8, swing=None,
+            verdicts=()):
     command = f"signoff sim sweeps/crossings.toml {bench} --corner {corner} -j 1 --out build/sweeps/{name}"
     (build / f"{name}.json").write_text(json.dumps({"command": command, "started_utc": "2026-01-01 08:00:00",
                                                      "wall_s": 120.0, "cpu_s": 90.0,
                                                      "returncode": 1 if failure else 0}))
     line = failure or ", ".join(f"{key}={value}" for key, value in figures.items())
-    (build / f"{name}.log").write_text(f"{bench} {corner}: {line}\nNot a sign-off.\n")
+    rows = "".join(f"row {row}, {word} on the schematic: 1 at {corner}\n" for row, word in verdicts)
+    (build / f"{name}.log").write_text(f"{bench} {corner}: {line}\n{rows}Not a sign-off.\n")
     folder = build / name / "spec" / bench / corner
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(HEADER.format(corner=corner, process=process, temp=temp, vdd=vdd))
@@ -78,7 +80,9 @@ def project(tmp_path):
             figures = {"band_high_mhz": 1000.0} if bench == "ring" else {"miscounts": 0} if bench == "divider" else {}
             if bench == "model_n":
                 figures = model_figures(scale=2.0 if crossing == "ff_hot" else 1.0)
-            add_run(build, f"{bench}_{crossing}", bench, crossing, figures or {"cpu_s": 1.0})
+            verdicts = {"ring": [("range_high", "met")], "divider": [("divider_count", "missed" if crossing == "ss_cold" else "met")]}
+            add_run(build, f"{bench}_{crossing}", bench, crossing, figures or {"cpu_s": 1.0},
+                    verdicts=verdicts.get(bench, ()))
     return build, limits, tmp_path / "doc"
 
 
@@ -108,10 +112,13 @@ def test_every_file_is_written_with_known_values(project):
 
     crossings = read(doc / "crossings.csv")
     status = {(row["crossing"], row["row"]): row["status"] for row in crossings}
-    assert status[("ss_cold", "bandwidth_n16")] == "met"
-    assert status[("ff_hot", "bandwidth_n16")] == "missed"
+    # the model_n bench has no rows of its own, so signoff judges none of its figures
+    assert status[("ss_cold", "bandwidth_n16")] == "not judged"
+    assert status[("ff_hot", "bandwidth_n16")] == "not judged"
     assert status[("ff_hot", "range_high")] == "met"
-    assert "ff_hot, bandwidth_n16: bandwidth_n16_mhz = 7 MHz" in (doc / "runs.md").read_text()
+    assert status[("ss_cold", "divider_count")] == "missed"
+    assert status[("ff_hot", "divider_count")] == "met"
+    assert "ss_cold, divider_count: miscounts = 0" in (doc / "runs.md").read_text()
 
 
 def test_a_crashed_or_missing_run_is_written_down_as_failed(project):
@@ -148,18 +155,16 @@ def test_a_missing_build_folder_fails(tmp_path):
     assert collect.main([str(tmp_path / "none")]) == 2
 
 
-@pytest.mark.parametrize("value, row, expected", [
-    (3.0, {"min": 2, "max": 5}, "met"),
-    (1.5, {"min": 2, "max": 5}, "missed"),
-    (5.5, {"min": 2, "max": 5}, "missed"),
-    (-0.5, {"max": 0.2}, "missed"),
-    (-36.0, {"max": -35}, "met"),
-    (-34.0, {"max": -35}, "missed"),
-    (0, {"max": 0}, "met"),
-    (1, {"max": 0}, "missed"),
-])
-def test_judge_against_a_row(value, row, expected):
-    assert collect.judge(value, row) == expected
+def test_signoff_row_lines_give_the_status():
+    log = ("row band_overlap, missed on the schematic: 6.74 % (at least 10) at ff_hot\n"
+           "row range_high, met on the schematic: 1623.8 MHz (at least 800) at ff_hot\n"
+           "row lock, not measured: 1 of 1 runs gave no value\n")
+    run = collect.Run("ring_ff_hot", verdicts=dict(collect.VERDICT.findall(log)))
+    assert collect.status_of(run, "band_overlap", 6.74) == "missed"
+    assert collect.status_of(run, "range_high", 1623.8) == "met"
+    assert collect.status_of(run, "lock", 1.0) == "failed to run"
+    assert collect.status_of(run, "range_low", 270.3) == "not judged"
+    assert collect.status_of(run, "range_high", None) == "failed to run"
 
 
 def test_signoff_lines_that_are_not_figures_are_a_failure():
