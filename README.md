@@ -162,7 +162,7 @@ noise analysis and its devices are silent in transient.
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  | unchanged | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  | unchanged | Icarus |
 
-The flow rows wait for the logic's OpenROAD flow and are listed in `signoff/pending`. The model
+The model
 follows the transistor loop's phase-step response once it carries the ring's own start-up drift,
 read from a run of the pump chain with no pulses, and the PFD's reset pulse measured on its own.
 
@@ -202,6 +202,50 @@ models, an operating-point run).
 
 The plots were made from the same run's folders by `doc/plot_lock.py`, `doc/plot_phase_noise.py`
 and `doc/plot_tuning.py`, and the layout picture from the GDS by `doc/plot_layout.py`.
+
+## Sweeps and crossings
+
+`make sweeps` runs, outside CI, the model at every even N, the ring's tuning at -40, 27 and 105 °C
+at each process corner, and every bench at two crossings of the specification's ranges that the
+three corners miss. Each is a `signoff sim` run on the extracted ring (about 300 CPU minutes, four
+at a time), and `sweeps/collect.py` writes the results to `doc/sweeps/`, with the commands, times
+and failed runs in `doc/sweeps/runs.md`. The figures below come from the run of 21 December 2026
+listed there.
+
+The model meets the bandwidth, peaking and lock-time limits at every N (bandwidth MHz, peaking dB,
+lock time µs):
+
+| Corner | N = 8 | N = 10 | N = 12 | N = 14 | N = 16 |
+|---|---|---|---|---|---|
+| tt | 3.88, 1.36, 7.26 | 3.77, 1.33, 7.30 | 3.74, 1.35, 7.30 | 3.84, 1.41, 7.22 | 3.65, 1.42, 7.28 |
+| ss | 3.82, 1.42, 7.18 | 3.18, 1.69, 7.14 | 3.42, 1.53, 7.18 | 3.69, 1.45, 7.38 | 3.40, 1.53, 7.22 |
+| ff | 4.29, 1.21, 7.38 | 4.30, 1.18, 7.36 | 4.23, 1.19, 7.36 | 4.23, 1.30, 7.30 | 4.14, 1.19, 7.44 |
+| ff_hot | 2.62, 1.59, 7.38 | 2.75, 1.41, 7.54 | 2.76, 1.37, 7.56 | 2.86, 1.39, 7.52 | 2.50, 1.60, 7.48 |
+
+Ring tuning against temperature (slowest band's low end, fastest band's high end, least overlap):
+
+| Process, supply | -40 °C | 27 °C | 105 °C |
+|---|---|---|---|
+| tt, 1.8 V | 128.5, 1247.9 MHz, 77.1 % | 177.2, 1294.9 MHz, 40.6 % | 227.7, 1331.1 MHz, 19.9 % |
+| ss, 1.71 V | 58.4, 884.2 MHz, 128.6 % | 96.1, 964.7 MHz, 59.6 % | 140.0, 1031.5 MHz, 25.7 % |
+| ff, 1.89 V | 246.4, 1683.8 MHz, 51.1 % | 301.2, 1681.5 MHz, 29.7 % | 350.3, 1673.4 MHz, 16.7 % |
+
+This ring runs slower cold than hot at the slow process, so ss at -40 °C (884 MHz) is its tightest
+top end, not the locked ss corner.
+
+The crossings are `ss_cold` (ss, 1.71 V, -40 °C, resistors and capacitors low) and `ff_hot` (ff,
+1.71 V, 105 °C, resistors and capacitors high), each with the passives at the extreme opposite
+to the transistors. Not everything survives them, and the failures are listed under `crossings` in
+`signoff/pending`:
+
+- At ff_hot the band overlap falls to 6.74 % between bands 0 and 1 (row: at least 10 %). The loop
+  bench's operating point did not finish in 30 minutes. The other rows hold, including the model's
+  (bandwidth 2.50 MHz at N = 16, lock time 7.48 µs).
+- At ss_cold the divider bench reads 7 miscounts: fdiv gave no edges with the ring at its slowest
+  (76 MHz, band 7). The ring, advance and model benches size their runs from a 550 MHz floor in band
+  0 and refuse a ring that runs at 262 MHz there. The loop bench's operating point fails every
+  stepping method and loses its initial conditions, and start-up has not settled 2 µs after the
+  kick. The pump and lock detector benches hold.
 
 ## Control logic
 
@@ -286,6 +330,9 @@ make layout        # the ring's GDS, build/layout/pll_ring.gds (Magic)
 make vco-layout    # the drawn ring's sign-off, then the loop on the extracted ring at tt, ss and ff
 make loop          # the whole loop on transistors at the typical corner (CORNER=ss|ff for the others)
 make test          # the tests, then both sign-off runs
+make flow          # the control logic through the stock OpenROAD flow, into build/flow
+make sweeps        # model against N, tuning over temperature and the crossings, into doc/sweeps (hours)
+make datasheet SIGNOFF_BUILD=path/to/build   # doc/datasheet.md and its plots from a sign-off build
 ```
 
 `make benches CORNER=ss` runs the ring, pump, divider, advance, lock detector and start-up
