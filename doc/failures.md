@@ -189,3 +189,14 @@ The off capacitors' bottom plates have no DC level (ring-bank-dc-level and ring-
 |---|---|---|
 | The PFD fault with only the two delay inverters bypassed failed no row (jitter estimate 7.15 ps, spur -38.4 dBc at tt) | The latch's own reset path still left a 90 ps pulse, which the pumps follow | The planted PFD also lets the reset blank UP and DN, so they never overlap and a dead zone opens |
 | The pump bench on that faulted PFD stops with "no pulse between 4.201e-07 s and 4.351e-07 s" instead of failing its row | With no overlap there is no pulse at zero offset to time | The fault is aimed at the model bench, whose pump curve reads a zero pulse and a dead zone |
+
+## Crossings
+
+Runs of `make sweeps` at ss_cold (ss, 1.71 V, -40 °C, passives low) and ff_hot (ff, 1.71 V, 105 °C, passives high); `doc/sweeps/runs.md` lists them.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Divider bench at ss_cold: 7 miscounts, no fdiv edges with the ring at its slowest (76 MHz, band 7, slow end) | A hand run of the bench's deck (700 ns, probes inside the counter) shows clk_out, clk_div and the divide-by-2 toggling, and the counter counting down through all eight states, but its terminal-count flop never raises tc at a 36 MHz clock, so it never loads. The flop's dynamic output was sized to hold for half a counter period with band 7 at 146 MHz at the hot ss corner | Not mended. A terminal-count stage that holds its output statically is the likely fix |
+| Ring, advance and model benches at ss_cold refuse the ring ("only 1 periods") | They size their runs from a 550 MHz floor in band 0, and at ss and -40 °C band 0 runs at 262.5 MHz at the window's slow end; this ring runs slower cold than hot at the slow process | The tuning sweep runs with a third of the floor (`ring.py --tuning`); the benches' own floor is not lowered, since that lengthens every CI run |
+| Loop bench at both crossings: the operating point fails dynamic gmin, true gmin and source stepping; at ss_cold the transient operating point drops the .ic (vctrl at 1.073 V) and at ff_hot it had not finished after 30 minutes | Likely the same floating bank nodes as at the locked corners (ring-bank-dc-level), which the benches' .nodeset covers only there | Not mended |
+| Band overlap 6.74 % between bands 0 and 1 at ff_hot | The low supply at 105 °C narrows band 0's range more than the step to band 1 | Not mended; the band step sizes are set by the drawn banks |
