@@ -44,10 +44,12 @@ logic:
 # installed: KLayout can't read the platform's CDL of conb_1, whose ties are resistors valued 'short'.
 FLOW_WORK := $(CURDIR)/build/flow
 
+# The flow's own make runs without our make's flags: under sign-off it is started from make -j 2,
+# and the stock Makefile lost its floorplan step's SDC under an inherited -j.
 flow:
 	rm -rf $(FLOW_WORK)
 	mkdir -p $(FLOW_WORK)
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) FLOW_VARIANT=base NUM_CORES=2 finish \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) FLOW_VARIANT=base NUM_CORES=2 finish \
 		>$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 	python3 flow/report.py $(FLOW_WORK)
 
