@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from benches.ring_measure import MeasurementError, band_figures  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
+SWEEP_CORNERS = CORNERS + ("ss_cold", "ff_hot")
 GENERATOR = "doc/datasheet.py"
 PNG_LIMIT = 100_000
 
@@ -462,11 +463,11 @@ EXTRA_FIGURES = [
 ]
 
 SWEEP_COLUMNS = {
-    "model_n.csv": {"corner": one_of(*CORNERS), "n": even_n, "band": code(7), "trim": code(31),
+    "model_n.csv": {"corner": one_of(*SWEEP_CORNERS), "n": even_n, "band": code(7), "trim": code(31),
                     "bandwidth_mhz": number, "peaking_db": number, "lock_time_us": number},
     "ring_tuning.csv": {"process": one_of(*CORNERS), "temp_c": number, "vdd_v": number, "band": code(7),
                         "point": one_of("lo", "mid", "hi"), "swing_v": number, "frequency_mhz": number},
-    "crossings.csv": {"crossing": text_field, "bench": text_field, "figure": text_field,
+    "crossings.csv": {"crossing": text_field, "bench": text_field, "figure": str,
                       "value": optional(number), "unit": str, "row": str, "limit": str,
                       "status": one_of("met", "missed", "failed to run", "not judged")},
 }
@@ -810,8 +811,8 @@ def section_sweeps(sweeps, folder):
             out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench reads {entry['figure']} = {value}, "
                        f"which misses {entry['row']} ({entry['limit']}).\n")
         if entry["status"] == "failed to run":
-            out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench failed to run, so {entry['figure']} "
-                       "has no value there.\n")
+            what = f"so {entry['figure']} has no value there" if entry["figure"] else "and it feeds no row"
+            out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench failed to run, {what}.\n")
     return out
 
 

@@ -50,9 +50,9 @@ First review
        end of the window, proportional pump on).
      - ``divider.miscounts`` at every corner, driven by the ring itself, and ten reference cycles
        of the whole transistor loop from band 0 at the window's fast end with the reference up to
-       15 ns ahead (13.8 ns at ss, where fdiv's period is 15.5 ns): 16 ring periods in each of the
-       ten fdiv periods, the first one 0.903 of the free run's, ring up to 1200 MHz
-       (``signoff sim`` divider at ss).
+       15 ns ahead (10.7, 13.8 and 7.8 ns at tt, ss and ff, where fdiv runs faster than the
+       reference): 16 ring periods in every fdiv period, the first one 0.93, 0.90 and 0.93 of the
+       free run's, ring up to 1598, 1200 and 2179 MHz (divider bench in ``signoff run``).
      - yes
    * - DR-4
      - serious

@@ -161,6 +161,9 @@ noise analysis and its devices are silent in transient.
 | logic_bench | `logic.failed_tests` | 0 | 0 |  |  | unchanged | Icarus |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  | unchanged | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  | unchanged | Icarus |
+| flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  | not run | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.6422, 0.477 |  |  | not run | OpenROAD flow, ss 100 °C 1.60 V Liberty |
+| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.4236, 0.0994 |  |  | not run | OpenROAD flow, ff -40 °C 1.95 V Liberty |
 
 The model
 follows the transistor loop's phase-step response once it carries the ring's own start-up drift,
@@ -302,9 +305,9 @@ its first synchronizer stage, is bounded at 5 ns; nothing else crosses.
 | Worst setup slack, slow and fast | 2.64 and 3.42 ns |
 | Worst hold slack, slow and fast | 0.477 and 0.099 ns |
 
-The figures come from the routed layout with the flow's own extraction, in the run
-`signoff sim signoff/pll.toml flow --corner tt` at commit 2c65f50 (1009 s of flow wall time,
-1687 CPU s on two cores). The flow's own `make lvs` is left out: KLayout stops on the platform's
+The figures come from the routed layout with the flow's own extraction, in the clean-clone
+sign-off run of the Results section (939 s of flow wall time, 1534 CPU s on two cores); an earlier
+`signoff sim signoff/pll.toml flow --corner tt` gave the same six figures. The flow's own `make lvs` is left out: KLayout stops on the platform's
 CDL, which models the tie cell's outputs as resistors of value `short`.
 
 ## Changes from the original design
@@ -365,8 +368,11 @@ must turn a passing row into a failing one. The ring's layout fault belongs to
 | `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 5 of 10 tests fail |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` |
 
-The figures come from the fault runs of `signoff run signoff/pll.toml --only faults` on the
-schematics with the extracted ring; the layout fault from `signoff run signoff/pll_ring.toml`.
+The figures come from the fault runs of the clean-clone `signoff run signoff/pll.toml` of the
+Results section (which ended SIGNOFF PASS, with all 28 rows met and the three faults caught), on
+the schematics with the extracted ring; the layout fault from `signoff run signoff/pll_ring.toml`.
+The datasheet, `doc/datasheet.md`, is generated from that run's build folder and `doc/sweeps/` by
+`make datasheet` (`doc/datasheet.py`).
 
 ## Simulation time
 
@@ -374,19 +380,20 @@ CPU seconds of each bench in the same run, on one core a run (`cpu_s` as each be
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| ring | 324 | 300 | 379 |
-| pump, each of the 20 mismatch samples at tt | 112 to 157 | | |
-| divider | 548 | 575 | 916 |
-| loop (band scan, free runs, 1.2 µs loop, the model's block runs and quiet chain) | 2874 | 2665 | 3165 |
-| model | 1270 | 1250 | 1302 |
+| ring | 372 | 342 | 420 |
+| pump, each of the 20 mismatch samples at tt | 155 to 180 | | |
+| divider, with the ten-cycle loop run | 1166 | 1139 | 1621 |
+| loop (band scan, free runs, 1.2 µs loop, the model's block runs and quiet chain) | 2873 | 2623 | 3108 |
+| model | 1500 | 1409 | 1580 |
 | logic (no corner) | about 10 | | |
+| flow (no corner; the flow's wall and CPU time on two cores) | 939 wall, 1534 CPU | | |
 | advance (`signoff sim`) | 376 | 339 | 477 |
 | lockdet (`signoff sim`, before the ring was drawn) | 223 | 205 | 255 |
 | bias (`signoff sim`) | 10 | 9 | 13 |
 | startup (`signoff sim`) | 859 | 689 | 1879 |
 
-The loop runs whole at each corner, in at most 53 CPU minutes, and the two-run fallback is not
-needed. `make test` took 65 minutes of wall time on 8 cores, with the two sign-off runs side by
-side; the ring's own run took 10 of them. The advance, lock detector, start-up and bias benches
+The loop runs whole at each corner, in at most 52 CPU minutes, and the two-run fallback is not
+needed. `make test` took 100 minutes of wall time on 8 cores, with the two sign-off runs side by
+side and the three planted faults after the rows. The advance, lock detector, start-up and bias benches
 feed no row, so `signoff run` leaves them out. `make benches` runs them, and the figures above
 come from `signoff sim` runs of them at each corner.
