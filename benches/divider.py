@@ -194,16 +194,16 @@ def count(corner, name, swing, estimate):
 
 # whole loop from band 0 at the window's fast end, the reference 15 ns ahead of fdiv
 TEN_CYCLES = 10
-TEN_CYCLE_LEAD = 15e-9
+TEN_CYCLE_OFFSET = 15e-9
 TEN_CYCLE_FREE_RUN = 90e-9
 TEN_CYCLE_RELEASE = 1.7e-9
 
 
 def ten_cycle(corner, swing):
-    """Ring periods per fdiv period over ten reference cycles of the whole loop at N = 16, the lead
+    """Ring periods per fdiv period over ten reference cycles of the whole loop at N = 16, the offset
     used, and the first fdiv period after release over the free run's.
 
-    A lead of up to 15 ns holds UP for most of the first cycle, so the ring runs past its fast end
+    A reference edge up to 15 ns ahead of fdiv holds UP for most of the first cycle, so the ring runs past its fast end
     just as the counter has to keep up with it. A ratio below 1 is a correction of the right sign.
     """
     band = 0
@@ -216,12 +216,12 @@ def ten_cycle(corner, swing):
         raise sim.SimulationError("the divider gave fewer than two edges in the free run")
     free_period = free_edges[1] - free_edges[0]
 
-    # At the fast end fdiv can run faster than the reference, and a lead longer than its period would
-    # read as fdiv leading. The lead then stops 1.7 ns short of that period, and the PFD is released
+    # At the fast end fdiv can run faster than the reference, and an offset longer than its period would
+    # read as fdiv ahead. The offset then stops 1.7 ns short of that period, and the PFD is released
     # just after the previous fdiv edge: it needs more than a nanosecond out of reset before the
     # reference edge, or its reference latch is not precharged and that edge is lost.
-    lead = min(TEN_CYCLE_LEAD, free_period - TEN_CYCLE_RELEASE)
-    reference_edge = free_edges[0] - lead
+    offset = min(TEN_CYCLE_OFFSET, free_period - TEN_CYCLE_RELEASE)
+    reference_edge = free_edges[0] - offset
     release = reference_edge - 5e-9
     before = all_edges[all_edges < reference_edge]
     if before.size and before[-1] > release:
@@ -238,7 +238,7 @@ def ten_cycle(corner, swing):
     if feedback.size < 2:
         raise sim.SimulationError("the divider gave fewer than two edges after release")
     counts = measure.periods_per_output(output, feedback, feedback[0])
-    return counts, lead, (feedback[1] - feedback[0]) / free_period, measure.fastest(output[output > release])
+    return counts, offset, (feedback[1] - feedback[0]) / free_period, measure.fastest(output[output > release])
 
 
 def main():
@@ -260,14 +260,14 @@ def main():
             miscounts += wrong
             print(f"{name} {frequencies[name] / 1e6:.1f} MHz, N {divide}: ring periods per fdiv period "
                   f"{periods.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
-    counts, lead, first_ratio, ten_cycle_fastest = ten_cycle(corner, high)
+    counts, offset, first_ratio, ten_cycle_fastest = ten_cycle(corner, high)
     wrong = measure.miscounted(counts, loop.DIVIDE, TEN_CYCLES - 2)
     miscounts += wrong
     print(f"ten cycles of the loop, N {loop.DIVIDE}: ring periods per fdiv period "
           f"{counts.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
     print(f"miscounts = {miscounts}")
     print(f"ten_cycle_miscounted = {int(wrong)}")
-    print(f"ten_cycle_lead_ns = {lead * 1e9:.2f}")
+    print(f"ten_cycle_offset_ns = {offset * 1e9:.2f}")
     print(f"ten_cycle_first_period_ratio = {first_ratio:.4f}")
     print(f"ten_cycle_peak_mhz = {ten_cycle_fastest / 1e6:.1f}")
     print(f"f_fast_mhz = {frequencies['fast'] / 1e6:.1f}")

@@ -56,7 +56,7 @@ The correction lands once a reference cycle, so the loop is a sampled one,
 H(z) = (a(z - 1) + b z) / ((z - 1)^2 + a(z - 1) + b z), with b = (ωn Tref)^2. At ωn = fref/40 and
 damping near 1 (a = 0.314, b = 0.0247) its -3 dB bandwidth is 3.86 MHz and its peaking 1.34 dB.
 The continuous formula gives 3.1 MHz for the same ωn and damping, because it ignores that the
-correction arrives as one step a cycle, which adds phase lead near a tenth of the reference. The
+correction arrives as one step a cycle, which adds phase advance near a tenth of the reference. The
 model therefore computes bandwidth and peaking on H(z).
 
 The integral-pump trim is chosen per N and per band, from a table whose defaults follow

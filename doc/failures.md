@@ -175,7 +175,7 @@ The off capacitors' bottom plates have no DC level (ring-bank-dc-level and ring-
 
 | What failed | Cause | Fix |
 |---|---|---|
-| First run at ss: no UP pulse at all, the ring never sped up and the first fdiv period was 1.009 of the free run's | At the window's fast end fdiv (15.5 ns) runs faster than the reference, so a 15 ns lead put the previous fdiv edge 0.7 ns before the reference edge. Released 5 ns early, the PFD took that fdiv edge first; released just after it, the reference latch had only 170 ps out of reset to precharge and lost the reference edge | The lead stops 1.7 ns short of fdiv's period (13.8 ns at ss, 7.8 ns at ff) and the PFD is released 0.2 ns after the previous fdiv edge: first period 0.903 (ss) and 0.929 (ff) of the free run's, 16 ring periods in every fdiv period |
+| First run at ss: no UP pulse at all, the ring never sped up and the first fdiv period was 1.009 of the free run's | At the window's fast end fdiv (15.5 ns) runs faster than the reference, so a reference 15 ns ahead put the previous fdiv edge 0.7 ns before the reference edge. Released 5 ns early, the PFD took that fdiv edge first; released just after it, the reference latch had only 170 ps out of reset to precharge and lost the reference edge | The offset stops 1.7 ns short of fdiv's period (13.8 ns at ss, 7.8 ns at ff) and the PFD is released 0.2 ns after the previous fdiv edge: first period 0.903 (ss) and 0.929 (ff) of the free run's, 16 ring periods in every fdiv period |
 
 ## Logic flow
 
