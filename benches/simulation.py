@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -64,6 +65,7 @@ def run(deck, folder, name, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    before = _children_cpu()
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)
@@ -71,6 +73,9 @@ def run(deck, folder, name, minutes=30):
         raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
+    # CPU of each run, for finding where a bench spends its time
+    with open(folder / "cpu_runs.csv", "a") as record:
+        record.write(f"{name},{_children_cpu() - before:.2f}\n")
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
@@ -91,6 +96,11 @@ def figures(log, *names):
     if missing:
         raise SimulationError(f"the log has no value for {', '.join(missing)}")
     return [found[name.lower()] for name in names]
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def cpu_seconds():
