@@ -266,3 +266,95 @@ Review of the revised plan
      - ``python3 benches/bias_loop.py --temperature 105`` at ff, recorded in the README:
        0.121 nA.
      - yes
+
+Review of the signed-off loop
+-----------------------------
+
+The third review read the signed-off design (netlists, RTL, benches and the sweeps' tables) and
+ran the loop bench again at tt outside the project's own cases. Its cases came from the committed
+sweep tables and the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 20 6
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Exists
+   * - DR-20
+     - serious
+     - The band search counts with ``vctrl`` at the hold tap, 17/36 of VDD (0.911 V below VDD at
+       1.71 V, 1.007 V at 1.89 V), and fails calibration when the kept count is more than 5 off
+       32. At ss, 1.71 V, -40 °C band 0 runs 474 MHz at the hold level, so N = 16 counts 19 and
+       fails, although band 0 reaches 884 MHz at the window's fast end.
+     - The search keeps the nearest band (a zero count still fails), and the closed loop decides
+       whether it reaches: acquisition has a time-out, and a loop that rails steps one band toward
+       the target. Calibration fails only when the extreme band rails.
+     - Logic bench rings from the sweeps and from the two new corners, every N locking, and a
+       calibration-failure case on a ring that cannot reach. The ``ss_cold`` and ``ff_hot`` rings
+       are in the logic bench now, with their failing cases listed; the revised search is not
+       built yet.
+     - no
+   * - DR-21
+     - serious
+     - Temperature drift after calibration leaves the kept band short of the target, and the
+       logic never recovers: ACQUIRE has no time-out and a loss returns to ACQUIRE in the same
+       band.
+     - A time-out in ACQUIRE, and a loss in LOCKED whose count shows a railed loop, step the band
+       toward the target with no register write.
+     - A drift case in the logic bench (-40 °C table to 105 °C over 100 µs and back, at ss and tt,
+       every N). Not built yet.
+     - no
+   * - DR-22
+     - minor
+     - ``pfd_rst`` is released on the reference's rising edge, so that edge is lost and
+       acquisition starts with a DN pulse of up to 20 ns.
+     - Release the PFD so that the next reference edge reaches it, and start the model's
+       acquisition as the RTL does.
+     - Logic bench assertion on the first PFD edge after release, and the model's lock time from
+       that start. Not built yet.
+     - no
+   * - DR-23
+     - minor
+     - The model rows at N = 8 and 10 are computed in the band nearest at 0.95 V, not the band the
+       logic keeps, and ``trim_code_min`` is not the lowest code selected.
+     - One rule for the kept band, shared by the logic bench, the model and the pump bench, and
+       the lowest code taken from it over every corner and N.
+     - Model rows in the kept band, and the pump bench at the lowest kept code. Not built yet.
+     - no
+   * - DR-24
+     - minor
+     - If the reference stops, ``lock`` stays 1 and nothing fires the kick when it returns.
+     - A reference-loss detector clocked from fdiv clears lock, sets a status bit and restarts
+       the sequence when the reference returns.
+     - Logic bench case with the reference stopped for 2 µs while locked. Not built yet.
+     - no
+   * - DR-25
+     - minor
+     - The lock-time model counts 281 cycles to hold release where the RTL takes 285, accepts one
+       good 16-cycle window where the RTL needs two, and uses a 1 ns detector threshold at every
+       corner.
+     - The model's lock time follows the RTL's sequence and the detector's measured threshold at
+       each corner.
+     - Model pytest against the RTL's cycle counts. Not built yet.
+     - no
+   * - DR-26
+     - serious
+     - Sign-off missed the specification's own worst conditions (ss, 1.71 V, -40 °C and ff,
+       1.71 V, 105 °C) and had no time left to add them.
+     - ``ss_cold`` and ``ff_hot`` join both sign-off configurations, paid for by cheaper benches.
+     - SIMULATION_TIME_RUN
+     - yes
+   * - DR-27
+     - minor
+     - The drawn ring's row was listed as a ``tool:`` exception, but signoff applies its
+       documented rule: an analog row holds on the extracted netlists of every cell its bench
+       simulates, and the ring bench holds the undrawn bias generator and output buffer.
+     - The pending reason states the design state. Drawing the bias generator and the output
+       buffer closes the row.
+     - The row met on extraction once both are drawn. Until then ``pll_ring:spec:extracted_range_high``
+       stands in ``signoff/pending`` with the extracted figures at five corners.
+     - no
