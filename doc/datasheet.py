@@ -17,9 +17,11 @@ sys.path.insert(0, str(ROOT))
 
 from benches.ring_measure import MeasurementError, band_figures  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
-SWEEP_CORNERS = CORNERS + ("ss_cold", "ff_hot")
+CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
+PROCESSES = ("tt", "ss", "ff")
+EVERY_N = (8, 10, 12, 14, 16)
 GENERATOR = "doc/datasheet.py"
+RING_CONFIG = "signoff/pll_ring.toml"
 PNG_LIMIT = 100_000
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -77,10 +79,6 @@ def text_field(text):
     if not text.strip():
         raise ValueError("empty")
     return text.strip()
-
-
-def optional(convert):
-    return lambda text: convert(text) if text.strip() else None
 
 
 def read_csv(path, columns):
@@ -154,6 +152,10 @@ def load_config(root, path):
     corners = limits.get("corner", []) + config.get("corner", [])
     if not rows or not corners:
         fail(f"{path}: no [[spec]] rows or no [[corner]] entries")
+    names = [corner["name"] for corner in corners]
+    if sorted(names) != sorted(CORNERS):
+        fail(f"{path}: corners {', '.join(names)}, where the datasheet tabulates {', '.join(CORNERS)}")
+    corners = sorted(corners, key=lambda corner: CORNERS.index(corner["name"]))
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
     drawn = {cell["name"]: cell["layout"] for cell in config.get("cell", []) if cell.get("layout")}
     return {"rows": rows, "corners": corners, "benches": benches, "drawn": drawn}
@@ -182,12 +184,43 @@ def status_of(text):
 def where_of(text):
     match = WHERE.fullmatch(text)
     if not match:
-        raise ValueError(f"{text!r} is not a corner or a sample")
+        fail(f"values.csv: {text!r} is not a corner or a sample")
     return match.group(1), int(match.group(2)) if match.group(2) else None
 
 
-def read_results(spec_folder, config):
-    """Each row of the configuration with its table line and its values."""
+def spec_items(report, report_path):
+    spec = report.get("checks", {}).get("spec")
+    if not spec or not isinstance(spec.get("items"), list):
+        fail(f"{report_path}: no spec check with items")
+    items = {}
+    for item in spec["items"]:
+        if not {"name", "status", "text"} <= item.keys():
+            fail(f"{report_path}: a spec item without its name, status or text")
+        items[item["name"]] = item
+    return items
+
+
+def judgement(row, status, items, report_path):
+    """signoff's own item for a binding row, checked against the table's status, and its pending reason.
+
+    A row whose blocks are not all drawn gets two items in an analog configuration: ROW, open for the
+    missing layout, and ROW/schematic, which holds the row's own verdict.
+    """
+    if row.get("stretch"):
+        return None, None
+    name = row["name"]
+    if name not in items:
+        fail(f"{report_path}: no spec item for row {name}")
+    judged = items.get(f"{name}/schematic", items[name])
+    if (judged["status"] == "pass") != status.startswith("met"):
+        fail(f"{report_path}: row {name} is {judged['status']} where table.md reads {status}")
+    reasons = [item["pending"] for item in (items[name], judged) if item.get("pending")]
+    return judged, reasons[0] if reasons else None
+
+
+def read_results(spec_folder, config, report, report_path):
+    """Each row of the configuration with its table line, its values and signoff's item for it."""
+    items = spec_items(report, report_path)
     table = read_table(spec_folder / "table.md")
     rows = config["rows"]
     if len(table) != len(rows):
@@ -210,7 +243,15 @@ def read_results(spec_folder, config):
             if entry["unit"] != row.get("unit", ""):
                 fail(f"values.csv: {row['name']} in {entry['unit']!r}, the row's unit is {row.get('unit', '')!r}")
         status = status_of(line["Status"])
-        results.append({"row": row, "values": found, "status": status})
+        if (status == "not measured") != (not found):
+            fail(f"{spec_folder}: row {row['name']} is {status} with {len(found)} values")
+        if found and not any(entry["where"] == line["Where"] and value_text(entry["value"]) == line["Worst"]
+                             for entry in found):
+            fail(f"{spec_folder}: row {row['name']} is worst at {line['Where']} in table.md with "
+                 f"{line['Worst']}, which values.csv does not hold")
+        item, pending = judgement(row, status, items, report_path)
+        results.append({"row": row, "values": found, "status": status, "line": line, "item": item,
+                        "pending": pending})
     return results
 
 
@@ -463,13 +504,10 @@ EXTRA_FIGURES = [
 ]
 
 SWEEP_COLUMNS = {
-    "model_n.csv": {"corner": one_of(*SWEEP_CORNERS), "n": even_n, "band": code(7), "trim": code(31),
+    "model_n.csv": {"corner": one_of(*CORNERS), "n": even_n, "band": code(7), "trim": code(31),
                     "bandwidth_mhz": number, "peaking_db": number, "lock_time_us": number},
-    "ring_tuning.csv": {"process": one_of(*CORNERS), "temp_c": number, "vdd_v": number, "band": code(7),
+    "ring_tuning.csv": {"process": one_of(*PROCESSES), "temp_c": number, "vdd_v": number, "band": code(7),
                         "point": one_of("lo", "mid", "hi"), "swing_v": number, "frequency_mhz": number},
-    "crossings.csv": {"crossing": text_field, "bench": text_field, "figure": str,
-                      "value": optional(number), "unit": str, "row": str, "limit": str,
-                      "status": one_of("met", "missed", "failed to run", "not judged")},
 }
 
 PLOTS = {
@@ -514,10 +552,56 @@ def run_line(build, report_path, report):
 
 
 def open_items(report):
-    items = []
+    """The items that signoff did not pass, as (pending, failing) lists of CHECK:ITEM."""
+    pending, failing = [], []
     for check, body in report.get("checks", {}).items():
-        items += [f"{check}:{item['name']}" for item in body.get("items", []) if item["status"] not in ("pass",)]
-    return items
+        for item in body.get("items", []):
+            if item["status"] != "pass":
+                (pending if item.get("pending") else failing).append(f"{check}:{item['name']}")
+    return pending, failing
+
+
+def verdict_text(report):
+    pending, failing = open_items(report)
+    text = f"Sign-off's verdict is {report['verdict']}."
+    if pending:
+        text += f" Open on the pending list: {', '.join(pending)}."
+    if failing:
+        text += f" Failing: {', '.join(failing)}."
+    return text
+
+
+def status_text(result):
+    return result["status"] + (", pending" if result["pending"] else "")
+
+
+def pending_text(result, subject="It is"):
+    if result["pending"]:
+        return f" {subject} on the pending list: {result['pending']}."
+    if result["row"].get("stretch"):
+        return f" {subject} a stretch row, which gates nothing."
+    return f" {subject} not on the pending list, so sign-off fails."
+
+
+def open_rows(results):
+    """A sentence for each missed row and for each group of rows that were not measured, in signoff's words."""
+    out = []
+    for result in results:
+        if result["status"].startswith("missed"):
+            row, line = result["row"], result["line"]
+            value = f"{line['Worst']} {unit_text(line['Unit'])}".strip()
+            out.append(f"\n`{row['name']}` is missed at {line['Where']}: {value} against {limit_text(row)}."
+                       + pending_text(result) + "\n")
+    groups = {}
+    for result in results:
+        if result["status"] == "not measured":
+            why = result["item"]["text"] if result["item"] else "no value"
+            groups.setdefault((why, result["pending"], bool(result["row"].get("stretch"))), []).append(result)
+    for (why, _, _), group in groups.items():
+        names = ", ".join(f"`{result['row']['name']}`" for result in group)
+        verb, subject = ("was", "It is") if len(group) == 1 else ("were", "They are")
+        out.append(f"\n{names} {verb} not measured ({why})." + pending_text(group[0], subject) + "\n")
+    return out
 
 
 def section_intro(config):
@@ -624,7 +708,7 @@ def section_results(build, config, results, report, report_path, extracted):
         name = row["name"] + (" (estimate)" if "estimate" in row.get("about", "") else "")
         unit = row.get("unit", "")
         rows.append([name, short_about(row), f"{limit_text(row)} {unit_text(unit)}".strip(),
-                     *[cell_text(result, corner) for corner in CORNERS], result["status"],
+                     *[cell_text(result, corner) for corner in CORNERS], status_text(result),
                      source_of(row, config, extracted)])
     out.append(table(["Row", "Requirement", "Limit", *CORNERS, "Status", "From"], rows))
     notes, reasons = [], {}
@@ -644,19 +728,10 @@ def section_results(build, config, results, report, report_path, extracted):
                    "devices are silent in transient, so the model combines the ring's impulse sensitivity "
                    "function, from small charge kicks in one transient, with `.noise` at the cycle's bias "
                    "points.\n")
-    missed = [result for result in results if result["status"].startswith("missed")]
-    unmeasured = [result["row"]["name"] for result in results if result["status"] == "not measured"]
-    for result in missed:
-        row = result["row"]
-        worst = min(result["values"], key=lambda entry: margin(row, entry["value"]))
-        value = f"{value_text(worst['value'])} {unit_text(row.get('unit', ''))}".strip()
-        out.append(f"\n`{row['name']}` is missed: {value} at {worst['where']}, against {limit_text(row)}.\n")
-    if not missed:
+    out += open_rows(results)
+    if not any(result["status"].startswith("missed") for result in results):
         out.append("\nEvery measured row is met.")
-    if unmeasured:
-        out.append(f" These rows were not measured in this run and are open: {', '.join(unmeasured)}.")
-    items = open_items(report)
-    out.append(f" Sign-off lists as failing: {', '.join(items)}.\n" if items else "\n")
+    out.append("\n" + verdict_text(report) + "\n")
     out.append("\n\n" + image("lock_transient_tt.png", "Lock transient at tt, transistors with the model's response"))
     out.append("\nThe lock transient at tt starts from a 2 ns phase step at N = 16. The transistor loop's "
                "phase error is drawn with the model's step response, computed by the loop bench from the "
@@ -685,7 +760,7 @@ def section_extra(spec):
     return out
 
 
-def section_ring(build):
+def section_ring(root, build):
     ring = build / "signoff" / "pll_ring"
     report_path = ring / "report.json"
     report = read_json(report_path)
@@ -701,14 +776,9 @@ def section_ring(build):
             fail(f"{report_path}: no {check} check")
         for item in body.get("items", []):
             lines.append([check, item["name"], item["status"], item["text"]])
-    values = read_csv(ring / "spec" / "values.csv", {
-        "row": text_field, "where": one_of(*CORNERS), "value": number, "unit": str,
-        "netlist": one_of("schematic", "configured", "layout")})
-    rows = []
-    for name in dict.fromkeys(entry["row"] for entry in values):
-        here = {entry["where"]: entry for entry in values if entry["row"] == name}
-        unit = next(iter(here.values()))["unit"]
-        rows.append([name, unit, *[value_text(here[corner]["value"]) if corner in here else "" for corner in CORNERS]])
+    results = read_results(ring / "spec", load_config(root, RING_CONFIG), report, report_path)
+    rows = [[result["row"]["name"], unit_text(result["row"].get("unit", "")),
+             *[cell_text(result, corner) for corner in CORNERS], status_text(result)] for result in results]
     out = ["\n## Drawn ring\n",
            "The ring is the one drawn block, placed from the kit's device generators by `layout/pll_ring.tcl` "
            f"and checked by `signoff run signoff/pll_ring.toml` ({run_line(build, report_path, report)}). "
@@ -718,19 +788,22 @@ def section_ring(build):
            "\n" + table(["Check", "Item", "Status", "Result"], lines),
            "\nThe same run's ring bench simulates the extracted ring with its bias generator and output buffer, "
            "which are schematics:\n",
-           table(["Row", "Unit", *CORNERS], rows)]
-    failing = [(check, item) for check, body in checks.items() for item in body.get("items", [])
-               if item["status"] != "pass"]
-    if failing:
-        out.append(f"\nThe run's verdict is {report['verdict']}. Failing: " +
-                   ", ".join(f"{check}:{item['name']} ({item['text']})" for check, item in failing) + ".\n")
+           table(["Row", "Unit", *CORNERS, "Status"], rows)]
+    out += open_rows(results)
+    out.append(f"\nThe run's verdict is {report['verdict']}.")
+    for check, body in checks.items():
+        for item in body.get("items", []):
+            if item["status"] != "pass":
+                listed = (f"It is on the pending list: {item['pending']}." if item.get("pending")
+                          else "It is not on the pending list.")
+                out.append(f" `{check}:{item['name']}` did not pass ({item['text']}). {listed}")
+    out.append("\n")
     return out
 
 
 def section_sweeps(sweeps, folder):
     model = read_csv(sweeps / "model_n.csv", SWEEP_COLUMNS["model_n.csv"])
     tuning = read_csv(sweeps / "ring_tuning.csv", SWEEP_COLUMNS["ring_tuning.csv"])
-    crossings = read_csv(sweeps / "crossings.csv", SWEEP_COLUMNS["crossings.csv"])
     if not read_text(sweeps / "runs.md").strip():
         fail(f"{sweeps / 'runs.md'}: empty")
 
@@ -739,21 +812,21 @@ def section_sweeps(sweeps, folder):
            f"[runs.md]({os.path.relpath(sweeps / 'runs.md', folder)}).\n",
            "\n### Model against N\n",
            "The model, fitted at each corner, at every even N with the band and trim of each run:\n\n"]
-    seen = set()
+    found = {}
     for entry in model:
         key = (entry["corner"], entry["n"])
-        if key in seen:
+        if key in found:
             fail(f"model_n.csv: two rows for {key[0]} at N = {key[1]}")
-        seen.add(key)
+        found[key] = entry
     rows = []
-    for n in sorted({entry["n"] for entry in model}):
-        cells = []
-        for corner in CORNERS:
-            match = [entry for entry in model if entry["corner"] == corner and entry["n"] == n]
-            cells.append(f"{match[0]['band']}, {match[0]['trim']}, {match[0]['bandwidth_mhz']:.3g}, "
-                         f"{match[0]['peaking_db']:.3g}, {match[0]['lock_time_us']:.3g}" if match else "")
-        rows.append([str(n), *cells])
-    out.append(table(["N", *[f"{corner}: band, trim, MHz, dB, µs" for corner in CORNERS]], rows))
+    for corner in CORNERS:
+        for n in EVERY_N:
+            if (corner, n) not in found:
+                fail(f"model_n.csv: no row for {corner} at N = {n}")
+            entry = found[corner, n]
+            rows.append([corner, str(n), str(entry["band"]), str(entry["trim"]), f"{entry['bandwidth_mhz']:.3g}",
+                         f"{entry['peaking_db']:.3g}", f"{entry['lock_time_us']:.3g}"])
+    out.append(table(["Corner", "N", "Band", "Trim", "Bandwidth (MHz)", "Peaking (dB)", "Lock time (µs)"], rows))
     low = min(model, key=lambda entry: entry["bandwidth_mhz"])
     high = max(model, key=lambda entry: entry["bandwidth_mhz"])
     peak = max(model, key=lambda entry: entry["peaking_db"])
@@ -776,7 +849,10 @@ def section_sweeps(sweeps, folder):
             "is taken as a share of the faster band's lower edge.\n\n"]
     rows = []
     conditions = {(entry["process"], entry["vdd_v"], entry["temp_c"]) for entry in tuning}
-    for process, vdd, temp in sorted(conditions, key=lambda key: (CORNERS.index(key[0]), key[1], key[2])):
+    missing = [process for process in PROCESSES if process not in {key[0] for key in conditions}]
+    if missing:
+        fail(f"ring_tuning.csv: no tuning at {', '.join(missing)}")
+    for process, vdd, temp in sorted(conditions, key=lambda key: (PROCESSES.index(key[0]), key[1], key[2])):
         points = {(entry["band"], entry["point"]): entry["frequency_mhz"] for entry in tuning
                   if (entry["process"], entry["vdd_v"], entry["temp_c"]) == (process, vdd, temp)}
         if sorted({band for band, _ in points}) != list(range(8)) or len(points) != 24:
@@ -794,25 +870,6 @@ def section_sweeps(sweeps, folder):
         out.append("\nNot covered: " + ", ".join(f"{row[0]} at {row[1]} V and {row[2]} °C" for row in gaps) + ".\n")
     out.append("\n" + image("ring_tuning_temperature.png", "Ring tuning per band against temperature"))
 
-    out += ["\n### Crossings\n",
-            "The crossings hold the benches to the sign-off rows at corners that the specification's ranges "
-            "allow beyond the three above:\n\n"]
-    rows = [[entry["crossing"], entry["bench"], f"`{entry['figure']}`",
-             "" if entry["value"] is None else f"{value_text(entry['value'])} {entry['unit']}".strip(),
-             entry["row"], entry["limit"], entry["status"]] for entry in crossings]
-    out.append(table(["Crossing", "Bench", "Figure", "Value", "Row", "Limit", "Status"], rows))
-    for entry in crossings:
-        if entry["status"] == "met" and entry["value"] is None:
-            fail(f"crossings.csv: {entry['crossing']} {entry['figure']} is met with no value")
-        if entry["status"] == "missed":
-            if entry["value"] is None:
-                fail(f"crossings.csv: {entry['crossing']} {entry['figure']} is missed with no value")
-            value = f"{value_text(entry['value'])} {entry['unit']}".strip()
-            out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench reads {entry['figure']} = {value}, "
-                       f"which misses {entry['row']} ({entry['limit']}).\n")
-        if entry["status"] == "failed to run":
-            what = f"so {entry['figure']} has no value there" if entry["figure"] else "and it feeds no row"
-            out.append(f"\nAt {entry['crossing']}, the {entry['bench']} bench failed to run, {what}.\n")
     return out
 
 
@@ -831,7 +888,7 @@ def build_datasheet(root, build, sweeps, plots, config_path="signoff/pll.toml"):
     report = read_json(report_path)
     if "verdict" not in report:
         fail(f"{report_path}: no verdict")
-    results = read_results(build / "signoff" / "pll" / "spec", config)
+    results = read_results(build / "signoff" / "pll" / "spec", config, report, report_path)
     extracted = extracted_cells(build / "signoff" / "pll" / "netlists", config["drawn"])
     check_plots(plots)
     parts = [f"<!-- Generated by {GENERATOR} (make datasheet) from a sign-off build folder and doc/sweeps. "
@@ -841,7 +898,7 @@ def build_datasheet(root, build, sweeps, plots, config_path="signoff/pll.toml"):
     parts += section_registers(root)
     parts += section_results(build, config, results, report, report_path, extracted)
     parts += section_tuning()
-    parts += section_ring(build)
+    parts += section_ring(root, build)
     parts += section_sweeps(sweeps, plots)
     return tidy("".join(parts))
 

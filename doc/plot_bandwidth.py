@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from datasheet import SWEEP_CORNERS as CORNERS, SWEEP_COLUMNS, DatasheetError, read_csv  # noqa: E402
+from datasheet import CORNERS, SWEEP_COLUMNS, DatasheetError, read_csv  # noqa: E402
 
 LOW_MHZ = 2
 HIGH_MHZ = 5

@@ -58,14 +58,29 @@ def test_first_line_names_the_generator(inputs):
 
 def test_rows_carry_every_corner_limit_and_source(inputs):
     text = make(inputs)
+    assert "| Row | Requirement | Limit | tt | ss | ff | ss_cold | ff_hot | Status | From |" in text
     cells = row_line(text, "range_high")
-    assert cells[2:7] == ["at least 800 MHz", "1293.1", "1030.4", "1681.8", "met"]
-    assert cells[7] == "ring bench, transistors (extracted pll_ring)"
-    assert row_line(text, "static_phase_error_mismatch")[3:6] == ["39.37 (sample 2, worst of 20)", "–", "–"]
-    assert row_line(text, "static_phase_error_mismatch")[7] == "pump bench, transistors (schematics only)"
-    assert row_line(text, "bandwidth_n16")[7].startswith("model fitted to block runs")
-    assert row_line(text, "power")[3:6] == ["6.566", "–", "–"]
-    assert row_line(text, "logic_reset")[7] == "RTL in Icarus"
+    assert cells[2:9] == ["at least 800 MHz", "1293.1", "1030.4", "1681.8", "884.2", "1623.8", "met"]
+    assert cells[9] == "ring bench, transistors (extracted pll_ring)"
+    assert row_line(text, "static_phase_error_mismatch")[3:8] == ["39.37 (sample 2, worst of 20)", "–", "–", "–", "–"]
+    assert row_line(text, "static_phase_error_mismatch")[9] == "pump bench, transistors (schematics only)"
+    assert row_line(text, "bandwidth_n16")[9].startswith("model fitted to block runs")
+    assert row_line(text, "power")[3:8] == ["6.566", "–", "–", "–", "–"]
+    assert row_line(text, "logic_reset")[9] == "RTL in Icarus"
+
+
+def test_corners_are_listed_in_table_order(inputs):
+    text = make(inputs).split("judged at these corners")[1].split("## Pins")[0]
+    lines = [line.split(" | ")[0][2:] for line in text.splitlines() if line.startswith("| ") and "Corner" not in line]
+    assert lines == ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+    assert "| ss_cold | ss | 1.71 | -40 | low |" in text
+    assert "| ff_hot | ff | 1.71 | 105 | high |" in text
+
+
+def test_a_configuration_with_other_corners_fails(inputs, monkeypatch):
+    monkeypatch.setattr(datasheet, "CORNERS", ("tt", "ss", "ff"))
+    with pytest.raises(datasheet.DatasheetError, match="ss_cold"):
+        make(inputs)
 
 
 def test_random_jitter_is_labelled_an_estimate(inputs):
@@ -74,40 +89,120 @@ def test_random_jitter_is_labelled_an_estimate(inputs):
     assert "`random_jitter` is an estimate" in text
 
 
-def test_unmeasured_rows_are_written_down(inputs):
+def test_unmeasured_rows_are_written_down_with_the_pending_reason(inputs):
     text = make(inputs)
-    assert row_line(text, "flow_antenna")[3:7] == ["", "", "", "not measured"]
-    assert "not measured in this run and are open: flow_route_drc, flow_antenna" in text
+    assert row_line(text, "flow_antenna")[3:9] == ["", "", "", "", "", "not measured, pending"]
+    assert ("`flow_route_drc` was not measured (there is no [[bench]] named flow yet). It is on the pending "
+            "list: the logic's stock OpenROAD flow on sky130hd is not set up yet (flow/config.mk") in text
+    assert "`flow_antenna`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast` were not" in text
 
 
-def test_a_missed_row_is_written_down_with_its_figure(inputs):
-    build = inputs[0] / "signoff" / "pll" / "spec"
-    edit(build / "values.csv", "power,tt,6.566,mW", "power,tt,16.5,mW")
-    edit(build / "table.md", "| at most 14 | 6.566 | mW | tt | 6.566 | 6.566 | met on the schematic |",
+def test_pending_misses_at_the_new_corners_carry_their_reasons(inputs):
+    text = make(inputs)
+    assert row_line(text, "band_overlap")[3:9] == ["40.49", "25.53", "51.06", "128.61", "6.74", "missed, pending"]
+    assert row_line(text, "divider_count")[3:9] == ["0", "0", "0", "7", "0", "missed, pending"]
+    assert ("`band_overlap` is missed at ff_hot: 6.74 % against at least 10. It is on the pending list: at ff_hot "
+            "the overlap of bands 0 and 1 is 6.74 %") in text
+    assert "`divider_count` is missed at ss_cold: 7 against at most 0. It is on the pending list: at ss_cold" in text
+    assert "Sign-off's verdict is OPEN. Open on the pending list: spec:band_overlap, spec:divider_count," in text
+    assert "Failing:" not in text.split("## Ring tuning")[0]
+
+
+def test_a_missed_stretch_row_gates_nothing(inputs):
+    text = make(inputs)
+    assert row_line(text, "ripple_jitter_stretch")[8] == "missed (stretch)"
+    assert "`ripple_jitter_stretch` is missed at ss_cold: 21.3 ps against at most 20. It is a stretch row" in text
+
+
+def test_a_missed_row_off_the_pending_list_fails_sign_off(inputs):
+    build = inputs[0] / "signoff" / "pll"
+    edit(build / "spec" / "values.csv", "power,tt,6.566,mW", "power,tt,16.5,mW")
+    edit(build / "spec" / "table.md", "| at most 14 | 6.566 | mW | tt | 6.566 | 6.566 | met on the schematic |",
          "| at most 14 | 16.5 | mW | tt | 16.5 | 16.5 | missed on the schematic |")
+    report = json.loads((build / "report.json").read_text())
+    item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "power")
+    item.update(status="fail", text="16.5 mW (at most 14) at tt")
+    (build / "report.json").write_text(json.dumps(report))
     text = make(inputs)
-    assert row_line(text, "power")[6] == "missed"
-    assert "`power` is missed: 16.5 mW at tt, against at most 14." in text
+    assert row_line(text, "power")[8] == "missed"
+    assert "`power` is missed at tt: 16.5 mW against at most 14. It is not on the pending list, so sign-off fails." in text
+    assert "Failing: spec:power." in text
+
+
+@pytest.mark.parametrize("status, text", [("fail", "6.566 mW (at most 14) at tt"), ("pass", None)])
+def test_a_table_and_report_that_disagree_fail(inputs, status, text):
+    build = inputs[0] / "signoff" / "pll"
+    if text:
+        report = json.loads((build / "report.json").read_text())
+        item = next(item for item in report["checks"]["spec"]["items"] if item["name"] == "power")
+        item.update(status=status, text=text)
+        (build / "report.json").write_text(json.dumps(report))
+    else:
+        edit(build / "spec" / "table.md", "| 6.566 | 6.566 | met on the schematic |",
+             "| 6.566 | 6.566 | missed on the schematic |")
+    with pytest.raises(datasheet.DatasheetError, match="power is"):
+        make(inputs)
+
+
+def test_a_row_without_its_report_item_fails(inputs):
+    path = inputs[0] / "signoff" / "pll" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"] if item["name"] != "lock"]
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="no spec item for row lock"):
+        make(inputs)
+
+
+def test_a_value_missing_at_a_new_corner_fails(inputs):
+    edit(inputs[0] / "signoff" / "pll" / "spec" / "values.csv", "range_low,ss_cold,58.4,MHz,schematic\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="range_low has no value at ss_cold"):
+        make(inputs)
+
+
+def test_a_table_worst_that_values_do_not_hold_fails(inputs):
+    edit(inputs[0] / "signoff" / "pll" / "spec" / "values.csv", "power,tt,6.566,mW", "power,tt,16.5,mW")
+    with pytest.raises(datasheet.DatasheetError, match="power is worst at tt"):
+        make(inputs)
 
 
 def test_further_figures_come_from_the_command_logs(inputs):
     text = make(inputs)
     line = [line for line in text.splitlines() if "`ring.duty_cycle_pct_800`" in line][0]
-    assert line.endswith("| 47.92 | 48.45 | 47.49 |")
+    assert line.endswith("| 47.92 | 48.45 | 47.49 | 46.81 | 48.02 |")
+    line = [line for line in text.splitlines() if "`loop.trim_code`" in line][0]
+    assert line.endswith("| 13 | 18 | 10 | 21 | 10 |")
+
+
+@pytest.mark.parametrize("bench, corner, figure", [("loop", "ff_hot", "preset_band"), ("model", "ss_cold", "reset_pulse_ps"),
+                                                   ("ring", "ss_cold", "kvctrl_mhz_per_v")])
+def test_a_figure_that_a_bench_no_longer_prints_fails(inputs, bench, corner, figure):
+    path = inputs[0] / "signoff" / "pll" / "spec" / bench / corner / "command.log"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines()
+                            if not line.startswith(f"{figure} = ")))
+    with pytest.raises(datasheet.DatasheetError, match=f"{bench}/{corner}/command.log: no {figure}"):
+        make(inputs)
 
 
 def test_drawn_ring_figures(inputs):
     text = make(inputs)
     assert "It covers 5552.6 µm² and its extracted wiring adds 484.2 fF" in text
     assert "| lvs | pll_ring | pass | 114 devices and 9 ports match |" in text
-    assert "| extracted_range_high | MHz | 1293.1 | 1030.4 | 1681.8 |" in text
+    assert "| extracted_range_high | MHz | 1293.1 | 1030.4 | 1681.8 | 884.2 | 1623.8 | met, pending |" in text
+    assert ("`spec:extracted_range_high` did not pass (pll_bias, pll_outbuf has no layout yet; met on the "
+            "schematic). It is on the pending list: the extracted ring reaches") in text
+
+
+def test_a_drawn_ring_value_missing_at_a_corner_fails(inputs):
+    edit(inputs[0] / "signoff" / "pll_ring" / "spec" / "values.csv", "extracted_range_high,ff_hot,1623.8,MHz,schematic\n", "")
+    with pytest.raises(datasheet.DatasheetError, match="extracted_range_high has no value at ff_hot"):
+        make(inputs)
 
 
 def test_a_ring_run_on_its_schematic_is_not_called_extracted(inputs):
     netlists = inputs[0] / "signoff" / "pll" / "netlists"
     (netlists / "pll_ring.spice").rename(netlists / "pll_ring.schematic.spice")
     text = make(inputs)
-    assert row_line(text, "range_high")[7] == "ring bench, transistors (schematics only)"
+    assert row_line(text, "range_high")[9] == "ring bench, transistors (schematics only)"
     assert "extracted pll_ring" not in text
 
 
@@ -132,9 +227,23 @@ def test_model_sweep_extremes_in_either_row_order(inputs):
     for order in (lines[2:], lines[2:][::-1], random.Random(3).sample(lines[2:], len(lines) - 2)):
         path.write_text("\n".join(lines[:2] + order) + "\n")
         text = make(inputs)
-        assert "The bandwidth runs from 3.4 MHz (ss, N = 16) to 4.29 MHz (ff, N = 8)" in text
-        assert "Peaking is at most 1.53 dB (ss, N = 16)" in text
+        assert "The bandwidth runs from 2.5 MHz (ff_hot, N = 16) to 4.29 MHz (ff, N = 8)" in text
+        assert "Peaking is at most 1.62 dB (ss_cold, N = 16)" in text
+        assert "lock takes at most 7.62 µs (ss_cold, N = 8)" in text
         assert "Outside a limit" not in text
+
+
+def test_model_sweep_covers_every_corner(inputs):
+    text = make(inputs)
+    assert "| ss_cold | 12 | 1 | 20 | 3.28 | 1.59 | 7.45 |" in text
+    assert "| ff_hot | 16 | 2 | 10 | 2.5 | 1.6 | 7.48 |" in text
+
+
+@pytest.mark.parametrize("line", ["ss_cold,12,1,20,3.280,1.590,7.45\n", "ff_hot,8,6,11,2.622,1.586,7.38\n"])
+def test_model_sweep_missing_a_corner_at_some_n_fails(inputs, line):
+    edit(inputs[1] / "model_n.csv", line, "")
+    with pytest.raises(datasheet.DatasheetError, match="no row for"):
+        make(inputs)
 
 
 def test_model_sweep_outside_a_limit_is_named(inputs):
@@ -142,10 +251,11 @@ def test_model_sweep_outside_a_limit_is_named(inputs):
     assert "Outside a limit: tt at N = 12." in make(inputs)
 
 
-def test_crossings_missed_and_failed_are_written_down(inputs):
-    text = make(inputs)
-    assert "At ss_cold, the ring bench reads ring.overlap_min_pct = 8.2 %, which misses band_overlap" in text
-    assert "At ff_hot, the divider bench failed to run" in text
+def test_a_tuning_sweep_without_a_process_fails(inputs):
+    path = inputs[1] / "ring_tuning.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("ff,")))
+    with pytest.raises(datasheet.DatasheetError, match="no tuning at ff"):
+        make(inputs)
 
 
 def test_an_uncovered_tuning_condition_is_named(inputs):
@@ -212,9 +322,11 @@ def test_a_port_without_a_description_fails(inputs, monkeypatch):
 
 @pytest.mark.parametrize("path", [
     "build/signoff/pll/spec/values.csv", "build/signoff/pll/spec/table.md", "build/signoff/pll/report.json",
-    "build/signoff/pll_ring/report.json", "build/signoff/pll/spec/model/ss/command.log",
-    "sweeps/model_n.csv", "sweeps/ring_tuning.csv", "sweeps/crossings.csv", "sweeps/runs.md",
-    "doc/bandwidth_n.png"])
+    "build/signoff/pll_ring/report.json", "build/signoff/pll_ring/spec/values.csv",
+    "build/signoff/pll_ring/spec/table.md", "build/signoff/pll/spec/model/ss/command.log",
+    "build/signoff/pll/spec/loop/ff_hot/command.log", "build/signoff/pll/spec/ring/ss_cold/command.log",
+    "sweeps/model_n.csv", "sweeps/ring_tuning.csv", "sweeps/runs.md", "doc/bandwidth_n.png",
+    "doc/ring_tuning_ss_cold.png", "doc/ring_tuning_ff_hot.png"])
 def test_a_missing_input_fails(inputs, path):
     (inputs[0].parent / path).unlink()
     with pytest.raises(datasheet.DatasheetError, match="missing"):
@@ -227,7 +339,7 @@ def test_a_missing_input_fails(inputs, path):
     ("build/signoff/pll/spec/values.csv", "range_low,ss,140.0,MHz", "range_low,ss,140.0,GHz"),
     ("build/signoff/pll/spec/values.csv", "range_low,ss,140.0", "range_lo,ss,140.0"),
     ("build/signoff/pll/spec/table.md", "| met on the schematic |", "| fine |"),
-    ("build/signoff/pll/spec/table.md", "| 246.4 | MHz | ff |", "| 246.4 | MHz |"),
+    ("build/signoff/pll/spec/table.md", "| 270.3 | MHz | ff_hot |", "| 270.3 | MHz |"),
     ("build/signoff/pll/spec/model/ss/command.log", "damping_n16 = ", "damping_16 = "),
     ("build/signoff/pll/spec/model/ss/command.log", "damping_n16 = 0.914", "damping_n16 = nan"),
     ("sweeps/model_n.csv", "tt,10,3,11,3.820", "tt,11,3,11,3.820"),
@@ -235,8 +347,14 @@ def test_a_missing_input_fails(inputs, path):
     ("sweeps/model_n.csv", "corner,n,band", "corner,divide,band"),
     ("sweeps/ring_tuning.csv", "tt,27,1.8,3,mid", "tt,27,1.8,3,middle"),
     ("sweeps/ring_tuning.csv", "tt,27,1.8,3,mid,0.95,461.1\n", ""),
-    ("sweeps/crossings.csv", ",met\n", ",passed\n"),
-    ("sweeps/crossings.csv", "1102.5,MHz", "1102.5,MHz,extra"),
+    ("sweeps/ring_tuning.csv", "tt,27,1.8,3,mid", "ss_cold,27,1.8,3,mid"),
+    ("sweeps/model_n.csv", "ff_hot,10,4", "ff_warm,10,4"),
+    ("sweeps/model_n.csv", "ss_cold,10,1,22,3.310", "ss_cold,10,1,22,3.310,0"),
+    ("build/signoff/pll/spec/values.csv", "band_overlap,ff_hot,6.74,%", "band_overlap,ff_cold,6.74,%"),
+    ("build/signoff/pll/spec/values.csv", "divider_count,ss_cold,7.0", "divider_count,ss_cold,seven"),
+    ("build/signoff/pll/spec/table.md", "| 7 |  | ss_cold |", "| 7 |  | ss cold |"),
+    ("build/signoff/pll/report.json", '"spec": {', '"spec_rows": {'),
+    ("build/signoff/pll_ring/spec/table.md", "| met on the schematic |", "| met on the layout |"),
 ])
 def test_a_garbled_input_fails(inputs, path, old, new):
     edit(inputs[0].parent / path, old, new)
@@ -251,12 +369,12 @@ def test_an_oversized_plot_fails(inputs):
 
 
 def test_the_command_exits_non_zero_on_bad_input(inputs, tmp_path):
-    (inputs[1] / "crossings.csv").unlink()
+    (inputs[1] / "model_n.csv").unlink()
     done = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet.py"), "--build", str(inputs[0]),
                            "--sweeps", str(inputs[1]), "--output", str(inputs[2] / "datasheet.md")],
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "crossings.csv: missing" in done.stderr
+    assert "model_n.csv: missing" in done.stderr
     assert not (inputs[2] / "datasheet.md").exists()
 
 
@@ -270,7 +388,8 @@ def test_the_command_writes_the_datasheet(inputs):
 
 def test_bandwidth_plot_lines_per_corner(tmp_path):
     found = plot_bandwidth.lines(FIXTURES / "sweeps" / "model_n.csv")
-    assert list(found) == ["tt", "ss", "ff"]
+    assert list(found) == ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+    assert found["ff_hot"] == ([8, 10, 12, 14, 16], [2.622, 2.75, 2.757, 2.858, 2.495])
     assert found["ss"] == ([8, 10, 12, 14, 16], [3.817, 3.7, 3.6, 3.5, 3.399])
     plot_bandwidth.main(FIXTURES / "sweeps" / "model_n.csv", tmp_path / "n.png", "test")
     assert 0 < (tmp_path / "n.png").stat().st_size < datasheet.PNG_LIMIT
