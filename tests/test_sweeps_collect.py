@@ -5,26 +5,6 @@ import pytest
 
 from sweeps import collect
 
-LIMITS = """
-[[spec]]
-name = "range_high"
-figure = "ring.band_high_mhz"
-min = 800
-unit = "MHz"
-
-[[spec]]
-name = "bandwidth_n16"
-figure = "model.bandwidth_n16_mhz"
-min = 2
-max = 5
-unit = "MHz"
-
-[[spec]]
-name = "divider_count"
-figure = "divider.miscounts"
-max = 0
-"""
-
 HEADER = """* {corner}
 .include /pdk/combined/continuous/parameters_fet_{process}.spice
 .temp {temp}
@@ -32,15 +12,13 @@ HEADER = """* {corner}
 """
 
 
-def add_run(build, name, bench, corner, figures, failure=None, process="tt", temp=27, vdd=1.8, swing=None,
-            verdicts=()):
+def add_run(build, name, bench, corner, figures, process="tt", temp=27, vdd=1.8, swing=None):
     command = f"signoff sim sweeps/crossings.toml {bench} --corner {corner} -j 1 --out build/sweeps/{name}"
     (build / f"{name}.json").write_text(json.dumps({"command": command, "started_utc": "2026-01-01 08:00:00",
                                                      "wall_s": 120.0, "cpu_s": 90.0,
-                                                     "returncode": 1 if failure else 0}))
-    line = failure or ", ".join(f"{key}={value}" for key, value in figures.items())
-    rows = "".join(f"row {row}, {word} on the schematic: 1 at {corner}\n" for row, word in verdicts)
-    (build / f"{name}.log").write_text(f"{bench} {corner}: {line}\n{rows}Not a sign-off.\n")
+                                                     "returncode": 0}))
+    line = ", ".join(f"{key}={value}" for key, value in figures.items())
+    (build / f"{name}.log").write_text(f"{bench} {corner}: {line}\nNot a sign-off.\n")
     folder = build / name / "spec" / bench / corner
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(HEADER.format(corner=corner, process=process, temp=temp, vdd=vdd))
@@ -55,8 +33,11 @@ def model_figures(scale=1.0):
     figures = {}
     for divide in collect.EVERY_N:
         figures.update({f"band_n{divide}": 1, f"trim_n{divide}": 13, f"bandwidth_n{divide}_mhz": 3.5 * scale,
-                        f"peaking_n{divide}_db": 1.25, f"lock_time_n{divide}_us": divide / 2})
+                        f"peaking_n{divide}_db": 1.25, f"lock_time_n{divide}_us": divide / 2 * scale})
     return figures
+
+
+SCALES = {"tt": 1.0, "ss": 0.9, "ff": 1.1, "ss_cold": 0.8, "ff_hot": 0.7}
 
 
 def tuning_figures(top_mhz):
@@ -68,22 +49,15 @@ def tuning_figures(top_mhz):
 def project(tmp_path):
     build = tmp_path / "build"
     build.mkdir()
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
+    for corner in collect.MODEL_CORNERS:
+        add_run(build, f"model_n_{corner}", "model_n", corner, model_figures(SCALES[corner]), process=corner[:2])
+    vdds = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
     for corner in collect.TUNING_CORNERS:
-        add_run(build, f"model_n_{corner}", "model_n", corner, model_figures(), process=corner)
         for temp in collect.TUNING_TEMPS:
-            add_run(build, f"tuning_{corner}_{temp}", "tuning", corner, tuning_figures(1200), process=corner,
-                    temp=temp, swing=(0.55, 0.8, 1.05))
-    for crossing in collect.CROSSINGS:
-        for bench in collect.CROSSING_BENCHES:
-            figures = {"band_high_mhz": 1000.0} if bench == "ring" else {"miscounts": 0} if bench == "divider" else {}
-            if bench == "model_n":
-                figures = model_figures(scale=2.0 if crossing == "ff_hot" else 1.0)
-            verdicts = {"ring": [("range_high", "met")], "divider": [("divider_count", "missed" if crossing == "ss_cold" else "met")]}
-            add_run(build, f"{bench}_{crossing}", bench, crossing, figures or {"cpu_s": 1.0},
-                    verdicts=verdicts.get(bench, ()))
-    return build, limits, tmp_path / "doc"
+            top = 1200 if corner == "tt" else 900 if corner == "ss" else 1500
+            add_run(build, f"tuning_{corner}_{temp}", "tuning", corner, tuning_figures(top + temp), process=corner,
+                    temp=temp, vdd=vdds[corner], swing=(0.55, 0.8, 1.05))
+    return build, tmp_path / "doc"
 
 
 def read(path):
@@ -93,78 +67,89 @@ def read(path):
 
 
 def test_every_file_is_written_with_known_values(project):
-    build, limits, doc = project
-    assert collect.main([str(build), "--doc", str(doc), "--limits", str(limits)]) == 0
+    build, doc = project
+    doc.mkdir()
+    (doc / "crossings.csv").write_text("# an older sweep's table\n")
+    assert collect.main([str(build), "--doc", str(doc)]) == 0
+    assert sorted(path.name for path in doc.iterdir()) == ["model_n.csv", "ring_tuning.csv", "runs.md"]
 
     model = read(doc / "model_n.csv")
-    assert len(model) == len(collect.MODEL_CORNERS) * len(collect.EVERY_N)
+    assert [row["corner"] for row in model[::len(collect.EVERY_N)]] == ["tt", "ss", "ff", "ss_cold", "ff_hot"]
+    assert len(model) == 5 * len(collect.EVERY_N)
     row = next(row for row in model if row["corner"] == "ff_hot" and row["n"] == "12")
-    assert float(row["bandwidth_mhz"]) == pytest.approx(7.0)
-    assert float(row["lock_time_us"]) == pytest.approx(6.0)
+    assert float(row["bandwidth_mhz"]) == pytest.approx(2.45)
+    assert float(row["lock_time_us"]) == pytest.approx(4.2)
+    row = next(row for row in model if row["corner"] == "ss_cold" and row["n"] == "16")
+    assert float(row["bandwidth_mhz"]) == pytest.approx(2.8)
+    assert float(row["lock_time_us"]) == pytest.approx(6.4)
 
     tuning = read(doc / "ring_tuning.csv")
     assert len(tuning) == 9 * collect.BANDS * 3
     row = next(row for row in tuning if row["process"] == "ss" and row["temp_c"] == "-40" and row["band"] == "1"
                and row["point"] == "lo")
     assert float(row["swing_v"]) == pytest.approx(0.55)
-    assert float(row["frequency_mhz"]) == pytest.approx(300.0)
-    assert row["vdd_v"] == "1.8"
+    assert float(row["frequency_mhz"]) == pytest.approx(215.0)
+    assert row["vdd_v"] == "1.71"
+    row = next(row for row in tuning if row["process"] == "ff" and row["temp_c"] == "105" and row["band"] == "0"
+               and row["point"] == "hi")
+    assert float(row["frequency_mhz"]) == pytest.approx(1605.0)
+    assert row["vdd_v"] == "1.89"
 
-    crossings = read(doc / "crossings.csv")
-    status = {(row["crossing"], row["row"]): row["status"] for row in crossings}
-    # the model_n bench has no rows of its own, so signoff judges none of its figures
-    assert status[("ss_cold", "bandwidth_n16")] == "not judged"
-    assert status[("ff_hot", "bandwidth_n16")] == "not judged"
-    assert status[("ff_hot", "range_high")] == "met"
-    assert status[("ss_cold", "divider_count")] == "missed"
-    assert status[("ff_hot", "divider_count")] == "met"
-    assert "ss_cold, divider_count: miscounts = 0" in (doc / "runs.md").read_text()
+    runs = (doc / "runs.md").read_text()
+    assert "| model_n_ss_cold | `signoff sim sweeps/crossings.toml model_n --corner ss_cold" in runs
+    assert "## Failed runs\n\nNone." in runs
+    assert "crossing" not in runs.replace("crossings.toml", "")
 
 
 def test_a_crashed_or_missing_run_is_written_down_as_failed(project):
-    build, limits, doc = project
-    (build / "divider_ss_cold.json").unlink()
-    (build / "ring_ff_hot.log").write_text("ring ff_hot: the command of bench ring exited with 1: boom\n")
-    (build / "bias_ss_cold.log").write_text("bias ss_cold: the command of bench bias exited with 1\n")
-    assert collect.main([str(build), "--doc", str(doc), "--limits", str(limits)]) == 1
+    build, doc = project
+    (build / "model_n_ss_cold.json").unlink()
+    (build / "tuning_ff_-40.log").write_text("tuning ff: the command of bench tuning exited with 1: boom\n")
+    assert collect.main([str(build), "--doc", str(doc)]) == 1
 
-    crossings = read(doc / "crossings.csv")
-    status = {(row["crossing"], row["bench"], row["figure"]): row["status"] for row in crossings}
-    assert status[("ss_cold", "divider", "miscounts")] == "failed to run"
-    assert status[("ff_hot", "ring", "band_high_mhz")] == "failed to run"
-    assert status[("ss_cold", "bias", "")] == "failed to run"
-    assert status[("ss_cold", "ring", "band_high_mhz")] == "met"
+    model = read(doc / "model_n.csv")
+    assert {row["corner"] for row in model} == {"tt", "ss", "ff", "ff_hot"}
+    tuning = read(doc / "ring_tuning.csv")
+    assert ("ff", "-40") not in {(row["process"], row["temp_c"]) for row in tuning}
+    assert len(tuning) == 8 * collect.BANDS * 3
     runs = (doc / "runs.md").read_text()
-    assert "divider_ss_cold: no record" in runs and "ring_ff_hot: the command of bench ring exited" in runs
+    assert "- model_n_ss_cold: no record" in runs
+    assert "- tuning_ff_-40: the command of bench tuning exited with 1: boom" in runs
 
 
-def test_a_garbled_record_fails_the_collector(project):
-    build, limits, doc = project
-    (build / "loop_ff_hot.json").write_text("{not json")
-    assert collect.main([str(build), "--doc", str(doc), "--limits", str(limits)]) == 2
+@pytest.mark.parametrize("name, text", [("model_n_ff_hot.json", "{not json"),
+                                        ("tuning_tt_27.json", '{"command": "signoff sim"}')])
+def test_a_garbled_record_fails_the_collector(project, name, text):
+    build, doc = project
+    (build / name).write_text(text)
+    assert collect.main([str(build), "--doc", str(doc)]) == 2
 
 
-def test_a_run_that_ran_without_a_figure_it_needs_fails(project):
-    build, limits, doc = project
-    folder = build / "model_n_tt" / "spec" / "model_n" / "tt"
-    (folder / "command.log").write_text("bandwidth_n16_mhz = 3.5\n")
-    assert collect.main([str(build), "--doc", str(doc), "--limits", str(limits)]) == 2
+def test_a_missing_log_fails_the_collector(project):
+    build, doc = project
+    (build / "model_n_ff.log").unlink()
+    assert collect.main([str(build), "--doc", str(doc)]) == 2
+
+
+@pytest.mark.parametrize("name, bench, corner, kept", [
+    ("model_n_ff_hot", "model_n", "ff_hot", "bandwidth_n16_mhz = 3.5\n"),
+    ("model_n_ss_cold", "model_n", "ss_cold",
+     "".join(f"{key} = {value}\n" for key, value in model_figures().items() if key != "lock_time_n12_us")),
+    ("tuning_ss_105", "tuning", "ss", "f_b0_lo_mhz = nan\nf_b0_mid_mhz = 300.0\n")])
+def test_a_run_that_ran_without_a_figure_it_needs_fails(project, name, bench, corner, kept):
+    build, doc = project
+    (build / name / "spec" / bench / corner / "command.log").write_text(kept)
+    assert collect.main([str(build), "--doc", str(doc)]) == 2
+
+
+def test_a_tuning_run_without_its_deck_fails(project):
+    build, doc = project
+    (build / "tuning_tt_105" / "spec" / "tuning" / "tt" / "tune_b3_mid.sp").unlink()
+    assert collect.main([str(build), "--doc", str(doc)]) == 2
 
 
 def test_a_missing_build_folder_fails(tmp_path):
     assert collect.main([str(tmp_path / "none")]) == 2
-
-
-def test_signoff_row_lines_give_the_status():
-    log = ("row band_overlap, missed on the schematic: 6.74 % (at least 10) at ff_hot\n"
-           "row range_high, met on the schematic: 1623.8 MHz (at least 800) at ff_hot\n"
-           "row lock, not measured: 1 of 1 runs gave no value\n")
-    run = collect.Run("ring_ff_hot", verdicts=dict(collect.VERDICT.findall(log)))
-    assert collect.status_of(run, "band_overlap", 6.74) == "missed"
-    assert collect.status_of(run, "range_high", 1623.8) == "met"
-    assert collect.status_of(run, "lock", 1.0) == "failed to run"
-    assert collect.status_of(run, "range_low", 270.3) == "not judged"
-    assert collect.status_of(run, "range_high", None) == "failed to run"
 
 
 def test_signoff_lines_that_are_not_figures_are_a_failure():
