@@ -1,4 +1,4 @@
-# gatewayfabricpll: benches, the transistor loop and the tests, at one corner with CORNER=tt|ss|ff
+# gatewayfabricpll: benches, the transistor loop and the tests, at one corner with CORNER=tt|ss|ff|ss_cold|ff_hot
 CORNER ?= tt
 CONFIG := signoff/pll.toml
 RING_CONFIG := signoff/pll_ring.toml
@@ -60,16 +60,21 @@ layout:
 	$(MAGIC) layout/pll_ring.tcl </dev/null
 	test -s build/layout/pll_ring.gds
 
-vco-layout: signoff-ring
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt,ss,ff -j 3 --out build/vco-layout
+# sign-off corners, in the datasheet's order
+SIGNOFF_CORNERS := tt ss ff ss_cold ff_hot
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
-# sweeps: the model against N, the ring's tuning over temperature and every bench at the two crossings.
+vco-layout: signoff-ring
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) -j $(words $(SIGNOFF_CORNERS)) --out build/vco-layout
+
+# sweeps: the model against N at every sign-off corner and the ring's tuning over temperature at each process.
 # Outside CI; each run is one signoff sim with its own folder, at most SWEEP_JOBS of them (one ngspice each) at once.
 SWEEP_OUT := build/sweeps
 SWEEP_CONFIG := sweeps/crossings.toml
 SWEEP_JOBS ?= 4
-CROSSINGS := ss_cold ff_hot
-CROSSING_BENCHES := ring divider advance lockdet startup bias model_n
+TUNING_CORNERS := tt ss ff
 TEMPS := -40 27 105
 
 # one run: its record and log land beside its output folder
@@ -79,22 +84,12 @@ $(SWEEP_OUT)/$(1).json:
 	python3 sweeps/run.py $$@ -- $(SIGNOFF) sim $(SWEEP_CONFIG) $(2) -j 1 --out $(SWEEP_OUT)/$(1)
 endef
 
-# loop runs are the longest, so they come first
+# model runs are the longest, so they come first
 SWEEP_RUNS :=
-$(foreach corner,$(CROSSINGS),$(eval SWEEP_RUNS += loop_$(corner)) \
-	$(eval $(call sweep_run,loop_$(corner),loop --corner $(corner))))
-
-# the pump's only row is a mismatch row, so at a crossing its bench runs once without samples
-$(foreach corner,$(CROSSINGS),$(eval SWEEP_RUNS += pump_$(corner)) \
-	$(eval $(call sweep_run,pump_$(corner),pump --corner $(corner) --samples 0)))
-
-$(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval SWEEP_RUNS += $(bench)_$(corner)) \
-	$(eval $(call sweep_run,$(bench)_$(corner),$(bench) --corner $(corner)))))
-
-$(foreach corner,tt ss ff,$(eval SWEEP_RUNS += model_n_$(corner)) \
+$(foreach corner,$(SIGNOFF_CORNERS),$(eval SWEEP_RUNS += model_n_$(corner)) \
 	$(eval $(call sweep_run,model_n_$(corner),model_n --corner $(corner))))
 
-$(foreach corner,tt ss ff,$(foreach temp,$(TEMPS),$(eval SWEEP_RUNS += tuning_$(corner)_$(temp)) \
+$(foreach corner,$(TUNING_CORNERS),$(foreach temp,$(TEMPS),$(eval SWEEP_RUNS += tuning_$(corner)_$(temp)) \
 	$(eval $(call sweep_run,tuning_$(corner)_$(temp),tuning --corner $(corner) --at temp=$(temp)))))
 
 sweeps: layout
@@ -116,7 +111,7 @@ RUNS := $(SIGNOFF_BUILD)/signoff/pll/spec
 
 datasheet:
 	mkdir -p $(DATASHEET_DOC)
-	for corner in tt ss ff; do \
+	for corner in $(SIGNOFF_CORNERS); do \
 	    python3 doc/plot_tuning.py $(RUNS)/ring/$$corner/command.log circuits/pll_params.spice \
 	        $(DATASHEET_DOC)/ring_tuning_$$corner.png "Ring tuning per band at $$corner (extracted ring)" || exit 1; \
 	done
