@@ -72,7 +72,7 @@ def band_middles(corner, swing):
     """Ring frequency and current of every band at the window's middle."""
     middles = []
     for band in range(8):
-        found, current, _ = ring_frequency(corner, f"middle_b{band}", band, swing, ring.floor(band))
+        found, current, _ = ring_frequency(corner, f"middle_b{band}", band, swing, ring.floor(band, corner))
         middles.append((found, current))
     return middles
 
@@ -89,7 +89,7 @@ def operating_point(corner, window, band, target_hz, middle_hz, trim, divide):
     """VDD - vctrl that puts the band at the target, and the ring gain there from +-20 mV runs."""
     low, middle, high = window
     edge = high if middle_hz < target_hz else low
-    edge_hz = ring_frequency(corner, f"edge_n{divide}", band, edge, ring.floor(band))[0]
+    edge_hz = ring_frequency(corner, f"edge_n{divide}", band, edge, ring.floor(band, corner))[0]
     swing = float(np.clip(middle + (target_hz - middle_hz) * (edge - middle) / (edge_hz - middle_hz), low, high))
     faster = ring_frequency(corner, f"kvctrl_n{divide}_up", band, swing + GAIN_STEP_V, target_hz, periods=16)[0]
     slower = ring_frequency(corner, f"kvctrl_n{divide}_down", band, swing - GAIN_STEP_V, target_hz, periods=16)[0]
