@@ -7,8 +7,6 @@ from benches.waveform import series as _series
 from benches.waveform import crossings  # noqa: F401
 
 
-
-
 def _nearest(time, when):
     """Index of the time point nearest each instant of when."""
     index = np.clip(np.searchsorted(time, when), 1, time.size - 1)
@@ -69,8 +67,8 @@ def zero_crossings(offsets, charges):
     return np.sort(np.array(found))
 
 
-def static_phase_error(offsets, charges):
-    """Magnitude of the zero crossing of the charge curve.
+def farthest_crossing(offsets, charges):
+    """The zero crossing of the charge curve farthest from zero offset, with its sign.
 
     Noise inside a dead zone can cross zero several times; we take the crossing farthest from zero
     offset, because the loop can come to rest at any of them.
@@ -78,7 +76,42 @@ def static_phase_error(offsets, charges):
     found = zero_crossings(offsets, charges)
     if found.size == 0:
         raise MeasureError("the charge never crosses zero over the swept offsets")
-    return float(np.max(np.abs(found)))
+    return float(found[np.argmax(np.abs(found))])
+
+
+def static_phase_error(offsets, charges):
+    """Magnitude of the zero crossing of the charge curve."""
+    return abs(farthest_crossing(offsets, charges))
+
+
+def refinement_grid(center, step, reach):
+    """Grid offsets (multiples of step) within reach of center, in rising order, led by the grid point below.
+
+    The lead point only settles the pumps, so every point after it follows its grid neighbour as in
+    the full sweep and carries the same charge over from the cycle before.
+    """
+    if step <= 0 or reach < step or not np.isfinite(center):
+        raise MeasureError("a refinement needs a finite centre and a reach of one step or more")
+    first = int(np.ceil((center - reach) / step - 1e-9))
+    last = int(np.floor((center + reach) / step + 1e-9))
+    return step * np.arange(first - 1, last + 1)
+
+
+def next_to_refine(estimates, refined, shortfall):
+    """The key with the largest coarse estimate not yet refined, or None once none can be the worst.
+
+    A coarse estimate reads at most shortfall below the refined figure, so a key whose estimate plus
+    shortfall stays under the worst refined figure cannot hold the worst.
+    """
+    if not estimates or not all(np.isfinite(value) for value in estimates.values()):
+        raise MeasureError("no coarse estimates to choose from")
+    left = [key for key in estimates if key not in refined]
+    if not left:
+        return None
+    key = max(left, key=lambda name: estimates[name])
+    if refined and estimates[key] + shortfall < max(refined.values()):
+        return None
+    return key
 
 
 def worst(values):
@@ -115,3 +148,27 @@ def pulse(time, value, level, start, stop):
     if falls.size == 0 or falls[0] >= stop:
         raise MeasureError(f"the pulse that starts at {rises[0]:.4g} s does not end before {stop:.4g} s")
     return float(rises[0]), float(falls[0])
+
+
+def lock_gain(offsets, charges, reach, low, high, span):
+    """Gain of the charge curve near its zero crossings, and farther out, both as magnitudes.
+
+    The near gain is the smallest least-squares slope over three neighbouring points no wider than
+    span whose middle lies within reach of a crossing. The far gain is pump_current over low to high.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    far = pump_current(offsets, charges, low, high)
+    found = zero_crossings(offsets, charges)
+    if found.size == 0:
+        raise MeasureError("the charge never crosses zero over the swept offsets")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    slopes = []
+    for i in range(1, offsets.size - 1):
+        if offsets[i + 1] - offsets[i - 1] > span or np.min(np.abs(found - offsets[i])) > reach:
+            continue
+        slopes.append(-np.polyfit(offsets[i - 1:i + 2], charges[i - 1:i + 2], 1)[0])
+    if not slopes:
+        raise MeasureError("no three close points around the zero crossing")
+    return float(min(slopes)), far

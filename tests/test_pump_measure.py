@@ -1,7 +1,12 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from benches import pump
 from benches import pump_measure as measure
+from benches import simulation as sim
 
 RESET = 200e-12
 
@@ -140,3 +145,92 @@ def test_pulse_refuses_a_pulse_that_never_ends():
     time = np.linspace(0, 10e-9, 1001)
     with pytest.raises(measure.MeasureError):
         measure.pulse(time, (time > 2e-9).astype(float), 0.5, 1e-9, 5e-9)
+
+
+# farthest crossing and refinement
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_farthest_crossing_keeps_its_sign_whichever_side_is_farther(side):
+    offsets = np.arange(-200e-12, 201e-12, 10e-12)
+    # one crossing 42 ps out on one side, another 15 ps out on the other
+    charges = -(offsets + side * 42e-12) * (offsets - side * 15e-12) * 1e3
+    assert measure.farthest_crossing(offsets, charges) == pytest.approx(-side * 42e-12, abs=1e-12)
+    assert measure.static_phase_error(offsets, charges) == pytest.approx(42e-12, abs=1e-12)
+
+
+def test_refinement_grid_spans_the_reach_with_a_lead_point_below():
+    grid = measure.refinement_grid(-53.2e-12, 10e-12, 20e-12)
+    assert np.allclose(grid, 1e-12 * np.array([-80, -70, -60, -50, -40]))
+    grid = measure.refinement_grid(27e-12, 10e-12, 20e-12)
+    assert np.allclose(grid, 1e-12 * np.array([0, 10, 20, 30, 40]))
+
+
+@pytest.mark.parametrize("center, step, reach", [(float("nan"), 10e-12, 20e-12), (0.0, 10e-12, 5e-12), (0.0, 0.0, 20e-12)])
+def test_refinement_grid_refuses_a_bad_request(center, step, reach):
+    with pytest.raises(measure.MeasureError):
+        measure.refinement_grid(center, step, reach)
+
+
+@pytest.mark.parametrize("estimates", [{"a": 30e-12, "b": 12e-12, "c": 27e-12}, {"c": 27e-12, "b": 12e-12, "a": 30e-12}])
+def test_refinement_runs_worst_first_and_stops_when_nothing_else_can_be_worst(estimates):
+    assert measure.next_to_refine(estimates, {}, 5e-12) == "a"
+    # a refined to 26 ps: c (27 + 5) could still be worse, b (12 + 5) could not
+    assert measure.next_to_refine(estimates, {"a": 26e-12}, 5e-12) == "c"
+    assert measure.next_to_refine(estimates, {"a": 26e-12, "c": 25e-12}, 5e-12) is None
+    assert measure.next_to_refine(estimates, {"a": 26e-12, "c": 25e-12}, 20e-12) == "b"
+
+
+@pytest.mark.parametrize("estimates", [{}, {"a": float("nan")}])
+def test_refinement_refuses_missing_estimates(estimates):
+    with pytest.raises(measure.MeasureError):
+        measure.next_to_refine(estimates, {}, 5e-12)
+
+
+# gain near lock
+
+def kinked_curve(near_gain, far_gain, offset_zero=8e-12, knee=40e-12):
+    """Charge of a pump whose gain is near_gain within knee of the crossing and far_gain beyond."""
+    fine = np.arange(-70e-12, 71e-12, 10e-12)
+    offsets = np.concatenate(([-200e-12, -150e-12, -100e-12], fine, [100e-12, 140e-12, 180e-12]))
+    shifted = offsets - offset_zero
+    inner = np.clip(shifted, -knee, knee)
+    return offsets, -(near_gain * inner + far_gain * (shifted - inner))
+
+
+@pytest.mark.parametrize("near_gain, far_gain", [(80e-6, 40e-6), (40e-6, 80e-6)])
+def test_lock_gain_reads_both_gains(near_gain, far_gain):
+    offsets, charges = kinked_curve(near_gain, far_gain)
+    near, far = measure.lock_gain(offsets, charges, 20e-12, 60e-12, 200e-12, 30e-12)
+    assert near == pytest.approx(near_gain, rel=1e-6)
+    assert far == pytest.approx(far_gain, rel=1e-6)
+
+
+def test_a_dead_zone_reads_no_gain_near_lock():
+    offsets, charges = kinked_curve(40e-6, 40e-6, offset_zero=0.0)
+    dead = np.abs(offsets) <= 45e-12
+    charges = np.where(dead, 0.0, charges - np.sign(charges) * 40e-6 * 45e-12)
+    charges[dead] = 1e-18 * np.where(np.arange(offsets.size)[dead] % 2, 1, -1)
+    near, far = measure.lock_gain(offsets, charges, 20e-12, 60e-12, 200e-12, 30e-12)
+    assert abs(near) < 0.05 * far
+
+
+def test_lock_gain_refuses_a_curve_without_a_crossing_or_close_points():
+    offsets, charges = kinked_curve(80e-6, 40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_gain(offsets, charges + 50e-15, 20e-12, 60e-12, 200e-12, 30e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_gain(offsets, charges, 20e-12, 60e-12, 200e-12, 15e-12)
+
+
+# held deck
+
+def test_a_resweep_sends_the_clocks_and_run_of_a_fresh_deck():
+    corner = sim.Corner("tt", 1.8, 27.0, Path("header.spice"), Path("cells.spice"), Path("."), "")
+    schedule = 1e-12 * np.array([-70, -60, -50, -40])
+    text, _ = pump.deck(corner, 0.95, 31, schedule)
+    commands = pump.resweep(corner, schedule, "again")
+    for source in ("ref_source", "fb_source"):
+        fresh = re.search(rf"^v_{source} \S+ 0 pwl\((.*)\)$", text, re.M).group(1)
+        assert f"alter @v_{source}[pwl] = [ {fresh} ]" in commands
+    assert f"tran {re.search(r'^.tran (.*)$', text, re.M).group(1)}" in commands
+    assert "wrdata again.txt" in commands
