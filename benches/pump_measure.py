@@ -151,17 +151,18 @@ def pulse(time, value, level, start, stop):
 
 
 def lock_gain(offsets, charges, reach, low, high, span):
-    """Gain of the charge curve near its zero crossings, and farther out, both as magnitudes.
+    """Gain of the charge curve near its zero crossings, and its gain farther out.
 
-    The near gain is the smallest least-squares slope over three neighbouring points no wider than
-    span whose middle lies within reach of a crossing. The far gain is pump_current over low to high.
+    The near gain is the smallest least-squares slope, as charge falling with offset, over three
+    neighbouring points no wider than span whose middle lies within reach of a crossing. It keeps its
+    sign, so a curve of the wrong polarity reads negative. The far gain is pump_current over low to high.
     """
-    offsets = np.asarray(offsets, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    far = pump_current(offsets, charges, low, high)
     found = zero_crossings(offsets, charges)
     if found.size == 0:
         raise MeasureError("the charge never crosses zero over the swept offsets")
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    far = pump_current(offsets, charges, low, high)
     order = np.argsort(offsets)
     offsets, charges = offsets[order], charges[order]
     slopes = []

@@ -205,6 +205,24 @@ def test_lock_gain_reads_both_gains(near_gain, far_gain):
     assert far == pytest.approx(far_gain, rel=1e-6)
 
 
+@pytest.mark.parametrize("below, above", [(60e-6, 90e-6), (90e-6, 60e-6)])
+def test_lock_gain_takes_the_weaker_side_of_the_crossing(below, above):
+    offsets, charges = kinked_curve(40e-6, 40e-6)
+    shifted = offsets - 8e-12
+    inner = np.clip(shifted, -40e-12, 40e-12)
+    charges -= np.where(inner < 0, below - 40e-6, above - 40e-6) * inner
+    near, far = measure.lock_gain(offsets, charges, 20e-12, 60e-12, 200e-12, 30e-12)
+    assert near == pytest.approx(60e-6, rel=1e-6)
+    assert far == pytest.approx(40e-6, rel=1e-6)
+
+
+def test_a_curve_of_the_wrong_polarity_reads_a_negative_gain_near_lock():
+    offsets, charges = kinked_curve(80e-6, 40e-6)
+    near, far = measure.lock_gain(offsets, -charges, 20e-12, 60e-12, 200e-12, 30e-12)
+    assert near == pytest.approx(-80e-6, rel=1e-6)
+    assert far == pytest.approx(40e-6, rel=1e-6)
+
+
 def test_a_dead_zone_reads_no_gain_near_lock():
     offsets, charges = kinked_curve(40e-6, 40e-6, offset_zero=0.0)
     dead = np.abs(offsets) <= 45e-12
@@ -220,6 +238,21 @@ def test_lock_gain_refuses_a_curve_without_a_crossing_or_close_points():
         measure.lock_gain(offsets, charges + 50e-15, 20e-12, 60e-12, 200e-12, 30e-12)
     with pytest.raises(measure.MeasureError):
         measure.lock_gain(offsets, charges, 20e-12, 60e-12, 200e-12, 15e-12)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "shared offset", "empty"])
+def test_lock_gain_refuses_a_garbled_curve(garble):
+    offsets, charges = kinked_curve(80e-6, 40e-6)
+    if garble == "short":
+        charges = charges[:-1]
+    elif garble == "nan":
+        charges[0] = float("nan")
+    elif garble == "shared offset":
+        offsets[9] = offsets[8]
+    else:
+        offsets, charges = offsets[:0], charges[:0]
+    with pytest.raises(measure.MeasureError):
+        measure.lock_gain(offsets, charges, 20e-12, 60e-12, 200e-12, 30e-12)
 
 
 # held deck
