@@ -32,7 +32,7 @@ COARSE = 1e-12 * np.array([-60, 0, 60])
 # The middle of the window also gives the pump currents, so it carries the full sweep's points over
 # the 60 to 200 ps fit, each after its 10 ps neighbour as in the full sweep. A pump carries a little
 # charge from one cycle into the next, and three points a side after 50 ps jumps read the currents
-# 0.5 to 3 % off. The drivers move a measured offset -5 to +17 ps from the one sent, so the rising side
+# up to 3.6 % off. The drivers move a measured offset -5 to +17 ps from the one sent, so the rising side
 # starts at +50 ps, after a point at +40 ps that only settles the pumps.
 COARSE_MIDDLE = np.concatenate((OFFSET_STEP * np.arange(-20, -5), [0.0], OFFSET_STEP * np.arange(4, 21)))
 WIDE = 40e-12 * np.arange(-5, 6)
