@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model_blocks as blocks  # noqa: E402
+from benches import ring  # noqa: E402
 from benches import ring_measure  # noqa: E402
 from benches.loop_measure import step_response  # noqa: E402
 from benches import simulation as sim  # noqa: E402
@@ -92,7 +93,7 @@ def measure_chains(corner, settings, c1_f):
     chains, measured, gains = {}, {}, {}
     for divide, setting in settings.items():
         widths = blocks.STEP_WIDTHS_S if divide == 16 else blocks.SHORT_WIDTHS_S
-        curves = blocks.chain_curves(corner, setting, widths, f"chain_n{divide}")
+        curves = blocks.model_chain_curves(corner, setting, widths, f"chain_n{divide}")
         blocks.check_polarity(curves)
         chains[divide] = curves
         measured[divide] = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"],
@@ -103,11 +104,18 @@ def measure_chains(corner, settings, c1_f):
 
 
 def window_ends(corner, window, setting):
-    """Proportional gain UP and DN at the window's ends, in the N = 16 band."""
+    """Proportional gain UP and DN at the window's ends, in the N = 16 band.
+
+    The ring runs faster than the setting at the fast end. At the slow end its frequency is taken
+    from the tangent at the setting, which lies under the tuning curve, and it sizes the step and fits.
+    """
     for name, swing in (("lo", window[0]), ("hi", window[2])):
-        end = blocks.Setting(setting.divide, setting.band, swing, setting.trim, setting.frequency_hz,
-                             setting.kvctrl_hz_per_v)
-        curves = blocks.chain_curves(corner, end, blocks.END_WIDTHS_S, f"chain_{name}")
+        frequency = setting.frequency_hz
+        if swing < setting.swing_v:
+            tangent = setting.frequency_hz + setting.kvctrl_hz_per_v * (swing - setting.swing_v)
+            frequency = max(tangent, ring.floor(setting.band))
+        end = blocks.Setting(setting.divide, setting.band, swing, setting.trim, frequency, setting.kvctrl_hz_per_v)
+        curves = blocks.model_chain_curves(corner, end, blocks.END_WIDTHS_S, f"chain_{name}")
         blocks.check_polarity(curves)
         up = side_slope(curves["widths_s"], curves["advance_s"], 1)
         down = side_slope(curves["widths_s"], curves["advance_s"], -1)
@@ -222,7 +230,7 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f):
             band = blocks.chosen_band([frequency for frequency, _ in middles], target)
             setting = blocks.operating_point(corner, window, band, target, middles[band][0],
                                              trim_code(divide, band), divide)
-            curves = blocks.chain_curves(corner, setting, blocks.SHORT_WIDTHS_S, f"chain_n{divide}")
+            curves = blocks.model_chain_curves(corner, setting, blocks.SHORT_WIDTHS_S, f"chain_n{divide}")
             blocks.check_polarity(curves)
             chain = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
                                                   setting.kvctrl_hz_per_v, c1_f, divide)

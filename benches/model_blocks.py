@@ -16,6 +16,13 @@ REFERENCE_HZ = 50e6
 GAIN_STEP_V = 0.02
 SOURCE_EDGE_S = 100e-12
 
+# time steps a ring cycle: frequency figures (tuning, kvctrl, pushing, advance) and jitter (ISF)
+FREQUENCY_POINTS = 50
+
+# The first band middle has no measured neighbour to be sized from. The middle of the window runs
+# about twice the floor at tt (1.8 to 2.2 over the bands), so its step is set for that.
+MIDDLE_OVER_FLOOR = 2
+
 # chain runs
 CHAIN_SETTLE_S = 25e-9
 PULSE_SETTLE_S = 15e-9
@@ -25,6 +32,12 @@ SHORT_WIDTHS_S = (0.25e-9, 1e-9, 3e-9)
 END_WIDTHS_S = (1e-9,)
 QUIET_MARGIN_S = 10e-9
 DRIFT_CYCLES = 8
+
+# The model bench's own chain timing. With the quiet run's drift taken out, the advances read from
+# 10 ns of settling and 8-cycle fits land within 1 ps of those from 15 ns and 20 ns fits at tt.
+MODEL_FIRST_PULSE_S = 15e-9
+MODEL_PULSE_SETTLE_S = 10e-9
+FIT_CYCLES = 8
 
 # ISF run
 KICKS = 36
@@ -61,19 +74,38 @@ def _check_run(folder, name):
 
 # ring tuning
 
-def ring_frequency(corner, title, band, swing, guess_hz, periods=5, **options):
-    """Frequency, ring current and waveform of the ring with its bias generator at one VDD - vctrl."""
+def ring_frequency(corner, title, band, swing, guess_hz, periods=5, points=40 * ring.FASTEST_OVER_FLOOR, **options):
+    """Frequency, ring current and waveform of the ring with its bias generator at one VDD - vctrl.
+
+    The run lasts settle and periods cycles of guess_hz, at points steps a cycle of guess_hz.
+    """
     found, current, _, _, wave = ring.run(corner, title, band, swing, guess_hz, periods, settle_periods=2.5,
-                                          points=40 * ring.FASTEST_OVER_FLOOR, **options)
+                                          points=points, **options)
     return found, current, wave
 
 
+def tuning_point(corner, title, band, swing, slowest_hz, expected_hz):
+    """Frequency and current of a ring that runs no slower than slowest_hz and near expected_hz.
+
+    The run is as long as the slowest ring needs, and its step is 50 points a cycle of the faster
+    of the two, so a ring at either frequency gets 50 points a cycle or fewer.
+    """
+    points = FREQUENCY_POINTS * max(expected_hz, slowest_hz) / slowest_hz
+    return ring_frequency(corner, title, band, swing, slowest_hz, points=points)
+
+
 def band_middles(corner, swing):
-    """Ring frequency and current of every band at the window's middle."""
+    """Ring frequency and current of every band at the window's middle.
+
+    Each band's step is sized from the band before it, scaled by their floors.
+    """
     middles = []
+    expected = MIDDLE_OVER_FLOOR * ring.floor(0)
     for band in range(8):
-        found, current, _ = ring_frequency(corner, f"middle_b{band}", band, swing, ring.floor(band))
+        found, current, _ = tuning_point(corner, f"middle_b{band}", band, swing, ring.floor(band), expected)
         middles.append((found, current))
+        if band < 7:
+            expected = found * ring.floor(band + 1) / ring.floor(band)
     return middles
 
 
@@ -89,10 +121,14 @@ def operating_point(corner, window, band, target_hz, middle_hz, trim, divide):
     """VDD - vctrl that puts the band at the target, and the ring gain there from +-20 mV runs."""
     low, middle, high = window
     edge = high if middle_hz < target_hz else low
-    edge_hz = ring_frequency(corner, f"edge_n{divide}", band, edge, ring.floor(band))[0]
+    # the fast end runs above the middle, the slow end above the floor
+    expected = middle_hz if edge == high else ring.floor(band)
+    edge_hz = tuning_point(corner, f"edge_n{divide}", band, edge, ring.floor(band), expected)[0]
     swing = float(np.clip(middle + (target_hz - middle_hz) * (edge - middle) / (edge_hz - middle_hz), low, high))
-    faster = ring_frequency(corner, f"kvctrl_n{divide}_up", band, swing + GAIN_STEP_V, target_hz, periods=16)[0]
-    slower = ring_frequency(corner, f"kvctrl_n{divide}_down", band, swing - GAIN_STEP_V, target_hz, periods=16)[0]
+    faster = ring_frequency(corner, f"kvctrl_n{divide}_up", band, swing + GAIN_STEP_V, target_hz, periods=16,
+                            points=FREQUENCY_POINTS)[0]
+    slower = ring_frequency(corner, f"kvctrl_n{divide}_down", band, swing - GAIN_STEP_V, target_hz, periods=16,
+                            points=FREQUENCY_POINTS)[0]
     gain = ring_measure.slope(swing - GAIN_STEP_V, slower, swing + GAIN_STEP_V, faster)
     if gain <= 0:
         raise sim.SimulationError(f"band {band}: the ring slows as VDD - vctrl rises")
@@ -107,44 +143,59 @@ def effective_capacitance_f(ring_current_a, frequency_hz, swing_v):
 
 # supply pushing
 
-def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6):
-    """Static pushing (worse of +-2 %) and dynamic pushing at 10 MHz, both in %/%."""
+def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6, periods=20):
+    """Static pushing (worse of +-2 %) and dynamic pushing at 10 MHz, both in %/%.
+
+    Every run is the same deck and step but for its supply and length. The nominal point of the
+    static pushing is read from the ripple bench's unrippled run over the stepped runs' window.
+    """
     vdd = corner.vdd
-    nominal = ring_frequency(corner, "push_nominal", setting.band, setting.swing_v, setting.frequency_hz, 20)[0]
-    static = []
-    for sign, name in ((1, "up"), (-1, "down")):
-        stepped_vdd = vdd * (1 + sign * supply_step)
-        stepped = ring_frequency(corner, f"push_{name}", setting.band, setting.swing_v, setting.frequency_hz, 20,
-                                 supply=f"{stepped_vdd:.5f}")[0]
-        static.append(ring_measure.pushing_pct_per_pct(nominal, stepped, vdd, stepped_vdd))
+    frequency = setting.frequency_hz
+
     # As in the ring bench, an equal run without ripple is subtracted: the off band capacitors'
     # plates pump up from their operating point through the run, and that drift is no ripple.
     amplitude = ripple_pp_v / 2
-    periods = 1.25 * setting.frequency_hz / ripple_hz
-    cycles = {}
+    ripple_periods = 1.25 * frequency / ripple_hz
+    cycles, waves = {}, {}
     for name, supply in (("push_ripple", f"sin({vdd} {amplitude} {ripple_hz:.6g})"), ("push_ripple_reference", None)):
-        _, _, _, _, (time, wave, start) = ring.run(corner, name, setting.band, setting.swing_v,
-                                                   setting.frequency_hz, periods, settle_periods=8, points=50,
+        _, _, _, _, (time, wave, start) = ring.run(corner, name, setting.band, setting.swing_v, frequency,
+                                                   ripple_periods, settle_periods=8, points=FREQUENCY_POINTS,
                                                    supply=supply)
         cycles[name] = ring_measure.cycle_frequencies(time, wave, start)
+        waves[name] = time, wave
     dynamic = ring_measure.ripple_pushing_pct_per_pct(*cycles["push_ripple"], ripple_hz, amplitude / vdd,
                                                       reference=cycles["push_ripple_reference"])
+
+    # static steps
+    start = 1e-9 + 2.5 / frequency
+    stop = start + periods / frequency
+    time, wave = waves["push_ripple_reference"]
+    if time[-1] < stop:
+        raise sim.SimulationError("the unrippled run is shorter than the static pushing window")
+    inside = time <= stop
+    nominal = ring_measure.frequency(time[inside], wave[inside], start)
+    static = []
+    for sign, name in ((1, "up"), (-1, "down")):
+        stepped_vdd = vdd * (1 + sign * supply_step)
+        stepped = ring_frequency(corner, f"push_{name}", setting.band, setting.swing_v, frequency, periods,
+                                 points=FREQUENCY_POINTS, supply=f"{stepped_vdd:.5f}")[0]
+        static.append(ring_measure.pushing_pct_per_pct(nominal, stepped, vdd, stepped_vdd))
     return ring_measure.worst_magnitude(static), dynamic
 
 
 # real chain: PFD, both pumps, bias generator, ring and output buffer
 
-def pulse_schedule(widths_s):
+def pulse_schedule(widths_s, first_s=CHAIN_SETTLE_S, settle_s=PULSE_SETTLE_S, fit_s=FIT_S):
     """(start, signed width) of each pulse, UP then DN for each width, with room to settle and fit.
 
     A zero width gives one pulse, with the reference and feedback edges together.
     """
     schedule = []
-    start = CHAIN_SETTLE_S
+    start = first_s
     for width in widths_s:
         for sign in ((1,) if width == 0 else (1, -1)):
             schedule.append((start, sign * width))
-            start += width + PULSE_SETTLE_S + FIT_S
+            start += width + settle_s + fit_s
     return schedule
 
 
@@ -178,7 +229,7 @@ cload clk_out 0 100f
 xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}"""
 
 
-def chain_deck(corner, setting, schedule, stop, name):
+def chain_deck(corner, setting, schedule, stop, name, points=60):
     vdd = corner.vdd
     reference, feedback, falls = [], [], []
     for start, width in schedule:
@@ -191,7 +242,7 @@ def chain_deck(corner, setting, schedule, stop, name):
         last = max(ref_edge, fb_edge) + fall_after
         reference_points += clock_points([ref_edge], last - ref_edge)[1:]
         feedback_points += clock_points([fb_edge], last - fb_edge)[1:]
-    step = 1 / (60 * setting.frequency_hz)
+    step = 1 / (points * setting.frequency_hz)
     return f"""* model bench, pump chain: band {setting.band}, trim {setting.trim}, VDD - vctrl = {setting.swing_v:.4f} V
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
 vdd vdd 0 {vdd}
@@ -283,28 +334,32 @@ def free_run_drift(edges, window):
     return Drift(0.5 * (first + last), frequencies / reference - 1)
 
 
-def chain_curves(corner, setting, widths_s, name, quiet=None):
+def chain_curves(corner, setting, widths_s, name, quiet=None, points=60, first_s=CHAIN_SETTLE_S,
+                 settle_s=PULSE_SETTLE_S, fit_s=FIT_S):
     """Advance, charge into prop and charge into C1 of each pulse, against signed pulse width.
 
     quiet holds the ring edges of the same deck without pulses, run at least as long; without it a
-    quiet run is made here.
+    quiet run is made here, at the same step.
     """
-    schedule = pulse_schedule(widths_s)
+    schedule = pulse_schedule(widths_s, first_s, settle_s, fit_s)
     last_start, last_width = schedule[-1]
-    stop = last_start + abs(last_width) + PULSE_SETTLE_S + FIT_S + 1e-9
-    sim.run(chain_deck(corner, setting, schedule, stop, name), corner.folder, name, minutes=20)
+    stop = last_start + abs(last_width) + settle_s + fit_s + 1e-9
+    sim.run(chain_deck(corner, setting, schedule, stop, name, points), corner.folder, name, minutes=20)
     time, wave, prop_current, c1_current = ring_measure.read_columns(_check_run(corner.folder, name), 3)
     edges = ring_measure.rising_crossings(time, wave)
     if quiet is None:
-        quiet = quiet_edges(corner, setting, stop + QUIET_MARGIN_S, f"{name}_quiet")
+        quiet_name = f"{name}_quiet"
+        sim.run(chain_deck(corner, setting, [], stop + QUIET_MARGIN_S, quiet_name, points), corner.folder, quiet_name,
+                minutes=30)
+        quiet_time, quiet_wave, _, _ = ring_measure.read_columns(_check_run(corner.folder, quiet_name), 3)
+        quiet = ring_measure.rising_crossings(quiet_time, quiet_wave)
     correction = drift_correction(edges, quiet)
 
     widths, advances, prop_charges, int_charges = [], [], [], []
     for start, width in schedule:
         end = start + abs(width)
-        advance = step_between(edges, (start - FIT_S - 1e-9, start - 1e-9),
-                               (end + PULSE_SETTLE_S, end + PULSE_SETTLE_S + FIT_S), start + abs(width) / 2,
-                               correction)
+        advance = step_between(edges, (start - fit_s - 1e-9, start - 1e-9),
+                               (end + settle_s, end + settle_s + fit_s), start + abs(width) / 2, correction)
         window = (start - 0.5e-9, abs(width) + 3.5e-9)
         prop_charge = pump_measure.window_charges(time, prop_current, [window[0]], window[1])[0]
         int_charge = pump_measure.window_charges(time, c1_current, [window[0]], window[1])[0]
@@ -316,6 +371,12 @@ def chain_curves(corner, setting, widths_s, name, quiet=None):
     return {key: np.asarray(values)[order] for key, values in
             (("widths_s", widths), ("advance_s", advances), ("prop_charge_c", prop_charges),
              ("int_charge_c", int_charges))}
+
+
+def model_chain_curves(corner, setting, widths_s, name):
+    """chain_curves at the model bench's step and timing, the fits sized in ring cycles."""
+    return chain_curves(corner, setting, widths_s, name, points=FREQUENCY_POINTS, first_s=MODEL_FIRST_PULSE_S,
+                        settle_s=MODEL_PULSE_SETTLE_S, fit_s=FIT_CYCLES / setting.frequency_hz)
 
 
 def check_polarity(curves):

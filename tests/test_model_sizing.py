@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from benches import model_blocks as blocks
+from benches import ring
+from benches import simulation as sim
+from benches.ring_measure import MeasurementError
+
+
+class Corner:
+    vdd = 1.8
+
+
+def square_wave(frequency_hz, stop_s, points=60):
+    time = np.linspace(0.0, stop_s, int(stop_s * frequency_hz * points) + 1)
+    return time, np.sin(2 * np.pi * frequency_hz * time + 0.1)
+
+
+def recording_run(frequencies, calls):
+    """A ring.run stand-in that records each run's sizing and returns a ring at frequencies[title]."""
+
+    def run(corner, title, band, swing, frequency, periods, settle_periods=3, points=60, supply=None, **options):
+        start = 1e-9 + settle_periods / frequency
+        stop = start + periods / frequency
+        calls[title] = {"step": 1 / (points * frequency), "stop": stop, "start": start, "supply": supply}
+        found = frequencies[title](supply) if callable(frequencies[title]) else frequencies[title]
+        time, wave = square_wave(found, stop)
+        return found, 1e-3, 0.6, 0.0, (time, wave, start)
+
+    return run
+
+
+def test_band_middles_step_from_the_band_before(monkeypatch):
+    ratios = [2.2, 2.2, 2.2, 1.8, 2.2, 2.2, 2.2, 2.2]
+    truth = {f"middle_b{band}": ratio * ring.floor(band) for band, ratio in enumerate(ratios)}
+    calls = {}
+    monkeypatch.setattr(ring, "run", recording_run(truth, calls))
+    middles = blocks.band_middles(Corner(), 0.95)
+    assert [found for found, _ in middles] == [truth[f"middle_b{band}"] for band in range(8)]
+    points = [1 / (calls[f"middle_b{band}"]["step"] * truth[f"middle_b{band}"]) for band in range(8)]
+    # band 0 from the guess of twice the floor; band 4 is stepped for band 3's slower ratio
+    assert points == pytest.approx([50 * 2 / 2.2, 50, 50, 50 * 2.2 / 1.8, 50 * 1.8 / 2.2, 50, 50, 50])
+    for band in range(8):
+        call = calls[f"middle_b{band}"]
+        assert call["stop"] - call["start"] == pytest.approx(5 / ring.floor(band))
+
+
+@pytest.mark.parametrize("expected, slowest", [(800e6, 400e6), (300e6, 400e6)])
+def test_tuning_point_steps_for_the_faster_and_lasts_for_the_slower(monkeypatch, expected, slowest):
+    calls = {}
+    monkeypatch.setattr(ring, "run", recording_run({"point": 500e6}, calls))
+    blocks.tuning_point(Corner(), "point", 1, 0.95, slowest, expected)
+    call = calls["point"]
+    assert call["step"] * max(expected, slowest) == pytest.approx(1 / 50)
+    assert call["stop"] - call["start"] == pytest.approx(5 / slowest)
+
+
+def setting(frequency_hz=800e6):
+    return blocks.Setting(16, 1, 1.0, 13, frequency_hz, 1.6e9)
+
+
+@pytest.mark.parametrize("up, down, worst", [(1.01, 0.995, 0.5), (1.002, 0.99, 0.5), (1.004, 0.994, 0.3)])
+def test_static_pushing_reads_the_nominal_from_the_unrippled_run(monkeypatch, up, down, worst):
+    vdd = Corner.vdd
+    nominal = 800e6
+
+    def stepped(supply):
+        if supply is None:
+            return nominal
+        if supply.startswith("sin"):
+            return nominal
+        return nominal * (up if float(supply) > vdd else down)
+
+    frequencies = {name: stepped for name in ("push_up", "push_down", "push_ripple", "push_ripple_reference")}
+    calls = {}
+    monkeypatch.setattr(ring, "run", recording_run(frequencies, calls))
+    monkeypatch.setattr(blocks.ring_measure, "ripple_pushing_pct_per_pct", lambda *args, **kwargs: 0.1)
+    static, dynamic = blocks.pushing(Corner(), setting(nominal))
+    expected = max(abs(up - 1), abs(down - 1)) / 0.02
+    assert static == pytest.approx(expected, rel=2e-3)
+    assert static == pytest.approx(worst, rel=2e-3)
+    assert dynamic == 0.1
+    # the stepped runs and the ripple runs share one step
+    assert len({round(call["step"] * 1e15, 6) for call in calls.values()}) == 1
+    assert "push_nominal" not in calls
+
+
+def test_static_pushing_fails_when_the_unrippled_run_is_short(monkeypatch):
+    calls = {}
+    monkeypatch.setattr(ring, "run", recording_run({name: 800e6 for name in
+                                                    ("push_up", "push_down", "push_ripple", "push_ripple_reference")},
+                                                   calls))
+    monkeypatch.setattr(blocks.ring_measure, "ripple_pushing_pct_per_pct", lambda *args, **kwargs: 0.1)
+    with pytest.raises(sim.SimulationError):
+        blocks.pushing(Corner(), setting(), periods=200)
+
+
+def test_static_pushing_refuses_a_stopped_ring(monkeypatch):
+    def run(corner, title, band, swing, frequency, periods, settle_periods=3, points=60, supply=None, **options):
+        start = 1e-9 + settle_periods / frequency
+        stop = start + periods / frequency
+        time = np.linspace(0, stop, 5000)
+        return 0.0, 0.0, 0.0, 0.0, (time, np.full_like(time, -0.1), start)
+
+    monkeypatch.setattr(ring, "run", run)
+    with pytest.raises(MeasurementError):
+        blocks.pushing(Corner(), setting())
+
+
+def test_pulse_schedule_takes_the_model_timing():
+    schedule = blocks.pulse_schedule((0.0, 2e-9), first_s=15e-9, settle_s=10e-9, fit_s=10e-9)
+    assert [start for start, _ in schedule] == pytest.approx([15e-9, 35e-9, 57e-9])
+    assert [width for _, width in schedule] == [0.0, 2e-9, -2e-9]
+
+
+@pytest.mark.parametrize("swing, slow_hz, fast_hz", [(1.0, 800e6 - 1.6e9 * 0.2, 800e6), (1.1, 400e6, 800e6)])
+def test_window_ends_size_the_slow_end_from_the_tangent(monkeypatch, capsys, swing, slow_hz, fast_hz):
+    from benches import model as bench
+
+    seen = {}
+
+    def curves(corner, setting, widths, name):
+        seen[name] = setting
+        widths = np.array([-1e-9, 1e-9])
+        return {"widths_s": widths, "advance_s": np.array([-0.3e-9, 0.25e-9]),
+                "prop_charge_c": 100e-6 * widths, "int_charge_c": 10e-6 * widths}
+
+    monkeypatch.setattr(bench.blocks, "model_chain_curves", curves)
+    monkeypatch.setattr(bench.ring, "floor", lambda band: 400e6)
+    bench.window_ends(None, (0.8, 0.95, 1.1), blocks.Setting(16, 1, swing, 13, 800e6, 1.6e9))
+    assert seen["chain_lo"].frequency_hz == pytest.approx(slow_hz)
+    assert seen["chain_hi"].frequency_hz == pytest.approx(fast_hz)
+    assert (seen["chain_lo"].swing_v, seen["chain_hi"].swing_v) == (0.8, 1.1)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["a_up_lo"]) == pytest.approx(0.25) and float(printed["a_dn_lo"]) == pytest.approx(0.3)
