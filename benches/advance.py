@@ -170,7 +170,7 @@ def held_band0(corner, fast, trim):
     """Ring frequency with UP held, band 0 at the window's fast end: the divider's fastest case."""
     stop = START + HELD + 1e-9
     edges, _, _, _ = simulate(corner, "held_band0", 0, fast, trim, "up", [START], [START + HELD], stop,
-                              ring.floor(0) * ring.FASTEST_OVER_FLOOR)
+                              ring.floor(0, corner) * ring.FASTEST_OVER_FLOOR)
     return measure.frequency(edges, FIT, START), measure.frequency(edges, START + HELD_SETTLE, START + HELD)
 
 

@@ -32,7 +32,7 @@ def ring_frequency(corner, band, swing):
     Runs are sized as in the ring bench, from the slowest the band can run, so a slow band at ss
     still gives enough periods.
     """
-    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, ring.floor(band), 5, settle_periods=2.5,
+    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, ring.floor(band, corner), 5, settle_periods=2.5,
                     points=40 * ring.FASTEST_OVER_FLOOR)[0]
 
 

@@ -113,7 +113,7 @@ def window_ends(corner, window, setting):
         frequency = setting.frequency_hz
         if swing < setting.swing_v:
             tangent = setting.frequency_hz + setting.kvctrl_hz_per_v * (swing - setting.swing_v)
-            frequency = max(tangent, ring.floor(setting.band))
+            frequency = max(tangent, ring.floor(setting.band, corner))
         end = blocks.Setting(setting.divide, setting.band, swing, setting.trim, frequency, setting.kvctrl_hz_per_v)
         curves = blocks.model_chain_curves(corner, end, blocks.END_WIDTHS_S, f"chain_{name}")
         blocks.check_polarity(curves)

@@ -19,8 +19,8 @@ SOURCE_EDGE_S = 100e-12
 # time steps a ring cycle: frequency figures (tuning, kvctrl, pushing, advance) and jitter (ISF)
 FREQUENCY_POINTS = 50
 
-# The first band middle has no measured neighbour to be sized from. The middle of the window runs
-# about twice the floor at tt (1.8 to 2.2 over the bands), so its step is set for that.
+# Band 0's middle has no measured neighbour to size its step from. The window's middle runs about
+# 1.5 times its slow end (band 1 at tt: 713 against 483 MHz), which is twice the ring's floor.
 MIDDLE_OVER_FLOOR = 2
 
 # chain runs
@@ -100,12 +100,12 @@ def band_middles(corner, swing):
     Each band's step is sized from the band before it, scaled by their floors.
     """
     middles = []
-    expected = MIDDLE_OVER_FLOOR * ring.floor(0)
+    expected = MIDDLE_OVER_FLOOR * ring.floor(0, corner)
     for band in range(8):
-        found, current, _ = tuning_point(corner, f"middle_b{band}", band, swing, ring.floor(band), expected)
+        found, current, _ = tuning_point(corner, f"middle_b{band}", band, swing, ring.floor(band, corner), expected)
         middles.append((found, current))
         if band < 7:
-            expected = found * ring.floor(band + 1) / ring.floor(band)
+            expected = found * ring.floor(band + 1, corner) / ring.floor(band, corner)
     return middles
 
 
@@ -122,8 +122,9 @@ def operating_point(corner, window, band, target_hz, middle_hz, trim, divide):
     low, middle, high = window
     edge = high if middle_hz < target_hz else low
     # the fast end runs above the middle, the slow end above the floor
-    expected = middle_hz if edge == high else ring.floor(band)
-    edge_hz = tuning_point(corner, f"edge_n{divide}", band, edge, ring.floor(band), expected)[0]
+    slowest = ring.floor(band, corner)
+    expected = middle_hz if edge == high else slowest
+    edge_hz = tuning_point(corner, f"edge_n{divide}", band, edge, slowest, expected)[0]
     swing = float(np.clip(middle + (target_hz - middle_hz) * (edge - middle) / (edge_hz - middle_hz), low, high))
     faster = ring_frequency(corner, f"kvctrl_n{divide}_up", band, swing + GAIN_STEP_V, target_hz, periods=16,
                             points=FREQUENCY_POINTS)[0]

@@ -16,19 +16,30 @@ RIPPLE_PP = 10e-3
 GAIN_STEP = 0.02
 TARGETS = (400e6, 800e6)
 
-# The slowest each band runs at the window's slow end over corners, with margin. Runs are
-# sized from it and the measure refuses fewer than four periods, so a stopped ring fails.
-FLOOR_BAND0 = 0.55e9
+# Runs are sized from floor(band, corner), the slowest a band can run at the window's slow end at
+# this corner, with margin. One probe of band 0 at the slow end measures it once per process, and
+# the measure refuses fewer than four periods, so a stopped ring fails.
 CAPACITANCE_PER_CODE = 0.5
+FLOOR_MARGIN = 0.75
 FASTEST_OVER_FLOOR = 4
 
-# --tuning prints the tuning table alone, from runs sized on a third of the floor. At ss and -40 C
-# the ring runs at about half the floor at the window's slow end, which the full bench refuses.
-TUNING_FLOOR_SCALE = 1 / 3
+# The probe runs long enough for band 0 at half its slowest in the sweeps (262 MHz at ss, 1.71 V,
+# -40 C). Its step gives 20 points a cycle at 1.3 GHz, above the fastest slow end seen (1114 MHz at
+# ff, 1.89 V, 105 C), which reads within 0.1 % of a fine step and is ample for a floor.
+PROBE_SLOWEST = 130e6
+PROBE_FASTEST = 1.3e9
+PROBE_POINTS = 20
+
+_probed = {}
 
 
-def floor(band):
-    return FLOOR_BAND0 / (1 + CAPACITANCE_PER_CODE * band)
+def floor(band, corner):
+    key = (corner.name, corner.vdd, corner.temp, str(corner.header), str(corner.netlist))
+    if key not in _probed:
+        slow_end = stimulus.window()[0]
+        _probed[key] = run(corner, "floor_probe", 0, slow_end, PROBE_SLOWEST, 5, settle_periods=2.5,
+                           points=PROBE_POINTS * PROBE_FASTEST / PROBE_SLOWEST)[0]
+    return FLOOR_MARGIN * _probed[key] / (1 + CAPACITANCE_PER_CODE * band)
 
 
 def start(ring, vdd, swing):
@@ -125,7 +136,6 @@ def main():
     names = ("lo", "mid", "hi")
     vdd = corner.vdd
     tuning_only = "--tuning" in sys.argv[1:]
-    scale = TUNING_FLOOR_SCALE if tuning_only else 1
 
     # tuning at the window's ends and middle
     table = []
@@ -133,8 +143,8 @@ def main():
     for band in range(BANDS):
         row = []
         for name, swing in zip(names, window):
-            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, floor(band) * scale, 5,
-                                        settle_periods=2.5, points=40 * FASTEST_OVER_FLOOR / scale)
+            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, floor(band, corner), 5,
+                                        settle_periods=2.5, points=40 * FASTEST_OVER_FLOOR)
             row.append(found)
             replica_error = max(replica_error, abs(error))
             print(f"f_b{band}_{name}_mhz = {found / 1e6:.1f}")

@@ -32,7 +32,8 @@ def recording_run(frequencies, calls):
 
 def test_band_middles_step_from_the_band_before(monkeypatch):
     ratios = [2.2, 2.2, 2.2, 1.8, 2.2, 2.2, 2.2, 2.2]
-    truth = {f"middle_b{band}": ratio * ring.floor(band) for band, ratio in enumerate(ratios)}
+    monkeypatch.setattr(ring, "floor", lambda band, corner: 400e6 / (1 + 0.5 * band))
+    truth = {f"middle_b{band}": ratio * ring.floor(band, None) for band, ratio in enumerate(ratios)}
     calls = {}
     monkeypatch.setattr(ring, "run", recording_run(truth, calls))
     middles = blocks.band_middles(Corner(), 0.95)
@@ -42,7 +43,7 @@ def test_band_middles_step_from_the_band_before(monkeypatch):
     assert points == pytest.approx([50 * 2 / 2.2, 50, 50, 50 * 2.2 / 1.8, 50 * 1.8 / 2.2, 50, 50, 50])
     for band in range(8):
         call = calls[f"middle_b{band}"]
-        assert call["stop"] - call["start"] == pytest.approx(5 / ring.floor(band))
+        assert call["stop"] - call["start"] == pytest.approx(5 / ring.floor(band, None))
 
 
 @pytest.mark.parametrize("expected, slowest", [(800e6, 400e6), (300e6, 400e6)])
@@ -126,7 +127,7 @@ def test_window_ends_size_the_slow_end_from_the_tangent(monkeypatch, capsys, swi
                 "prop_charge_c": 100e-6 * widths, "int_charge_c": 10e-6 * widths}
 
     monkeypatch.setattr(bench.blocks, "model_chain_curves", curves)
-    monkeypatch.setattr(bench.ring, "floor", lambda band: 400e6)
+    monkeypatch.setattr(bench.ring, "floor", lambda band, corner: 400e6)
     bench.window_ends(None, (0.8, 0.95, 1.1), blocks.Setting(16, 1, swing, 13, 800e6, 1.6e9))
     assert seen["chain_lo"].frequency_hz == pytest.approx(slow_hz)
     assert seen["chain_hi"].frequency_hz == pytest.approx(fast_hz)

@@ -7,7 +7,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches import ring  # noqa: E402
 from benches import ring_measure as measure  # noqa: E402
+from benches import simulation as sim  # noqa: E402
+from benches import stimulus  # noqa: E402
 
 STEP = 2e-12
 
@@ -284,3 +287,43 @@ def test_read_columns_missing_or_garbled(tmp_path):
     np.savetxt(short, np.column_stack([np.arange(5), np.arange(5)]))
     with pytest.raises(measure.MeasurementError):
         measure.read_columns(short, 2)
+
+
+# floor
+
+def corner_at(name, temp):
+    return sim.Corner(name, 1.71, temp, Path("header.spice"), Path("cells.spice"), Path("."), "")
+
+
+@pytest.fixture
+def probe(monkeypatch):
+    calls = []
+
+    def fake_run(corner, title, band, swing, frequency, periods, **options):
+        calls.append((corner.name, title, band, swing, frequency))
+        return ({"slow": 262e6, "fast": 1100e6}[corner.name],)
+
+    monkeypatch.setattr(ring, "_probed", {})
+    monkeypatch.setattr(ring, "run", fake_run)
+    return calls
+
+
+def test_floor_from_one_probe_per_corner(probe):
+    slow, fast = corner_at("slow", -40), corner_at("fast", 105)
+    assert ring.floor(0, slow) == pytest.approx(0.75 * 262e6)
+    assert ring.floor(7, slow) == pytest.approx(0.75 * 262e6 / 4.5)
+    assert ring.floor(2, fast) == pytest.approx(0.75 * 1100e6 / 2)
+    assert ring.floor(0, fast) > ring.floor(0, slow)
+    assert len(probe) == 2
+    assert {call[1:4] for call in probe} == {("floor_probe", 0, stimulus.window()[0])}
+    assert all(call[4] == ring.PROBE_SLOWEST for call in probe)
+
+
+def test_floor_fails_on_a_stopped_ring(monkeypatch):
+    def stopped(*arguments, **options):
+        raise measure.MeasurementError("only 0 periods after 2e-08 s: the ring is not running")
+
+    monkeypatch.setattr(ring, "_probed", {})
+    monkeypatch.setattr(ring, "run", stopped)
+    with pytest.raises(measure.MeasurementError):
+        ring.floor(0, corner_at("slow", -40))
