@@ -34,10 +34,13 @@ QUIET_MARGIN_S = 10e-9
 DRIFT_CYCLES = 8
 
 # The model bench's own chain timing. With the quiet run's drift taken out, the advances read from
-# 10 ns of settling and 8-cycle fits land within 1 ps of those from 15 ns and 20 ns fits at tt.
+# 8 ns of settling and 6-cycle fits land within 1 ps of those from 15 ns and 20 ns fits at tt. The
+# quiet run goes on 4 cycles past the pulsed one, more than the net advance of its pulses.
 MODEL_FIRST_PULSE_S = 15e-9
-MODEL_PULSE_SETTLE_S = 10e-9
-FIT_CYCLES = 8
+MODEL_FIT_START_S = 4e-9
+MODEL_PULSE_SETTLE_S = 8e-9
+FIT_CYCLES = 6
+QUIET_MARGIN_CYCLES = 4
 
 # ISF run
 KICKS = 36
@@ -336,7 +339,7 @@ def free_run_drift(edges, window):
 
 
 def chain_curves(corner, setting, widths_s, name, quiet=None, points=60, first_s=CHAIN_SETTLE_S,
-                 settle_s=PULSE_SETTLE_S, fit_s=FIT_S):
+                 settle_s=PULSE_SETTLE_S, fit_s=FIT_S, quiet_margin_s=QUIET_MARGIN_S):
     """Advance, charge into prop and charge into C1 of each pulse, against signed pulse width.
 
     quiet holds the ring edges of the same deck without pulses, run at least as long; without it a
@@ -350,7 +353,7 @@ def chain_curves(corner, setting, widths_s, name, quiet=None, points=60, first_s
     edges = ring_measure.rising_crossings(time, wave)
     if quiet is None:
         quiet_name = f"{name}_quiet"
-        sim.run(chain_deck(corner, setting, [], stop + QUIET_MARGIN_S, quiet_name, points), corner.folder, quiet_name,
+        sim.run(chain_deck(corner, setting, [], stop + quiet_margin_s, quiet_name, points), corner.folder, quiet_name,
                 minutes=30)
         quiet_time, quiet_wave, _, _ = ring_measure.read_columns(_check_run(corner.folder, quiet_name), 3)
         quiet = ring_measure.rising_crossings(quiet_time, quiet_wave)
@@ -375,9 +378,15 @@ def chain_curves(corner, setting, widths_s, name, quiet=None, points=60, first_s
 
 
 def model_chain_curves(corner, setting, widths_s, name):
-    """chain_curves at the model bench's step and timing, the fits sized in ring cycles."""
-    return chain_curves(corner, setting, widths_s, name, points=FREQUENCY_POINTS, first_s=MODEL_FIRST_PULSE_S,
-                        settle_s=MODEL_PULSE_SETTLE_S, fit_s=FIT_CYCLES / setting.frequency_hz)
+    """chain_curves at the model bench's step and timing, the fits sized in ring cycles.
+
+    The first fit starts 4 ns in, once the ring is running, and the first pulse no sooner than 15 ns.
+    """
+    period = 1 / setting.frequency_hz
+    fit = FIT_CYCLES * period
+    return chain_curves(corner, setting, widths_s, name, points=FREQUENCY_POINTS,
+                        first_s=max(MODEL_FIRST_PULSE_S, MODEL_FIT_START_S + fit + 1e-9),
+                        settle_s=MODEL_PULSE_SETTLE_S, fit_s=fit, quiet_margin_s=QUIET_MARGIN_CYCLES * period)
 
 
 def check_polarity(curves):

@@ -134,3 +134,14 @@ def test_window_ends_size_the_slow_end_from_the_tangent(monkeypatch, capsys, swi
     assert (seen["chain_lo"].swing_v, seen["chain_hi"].swing_v) == (0.8, 1.1)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["a_up_lo"]) == pytest.approx(0.25) and float(printed["a_dn_lo"]) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("frequency_hz, fit_s, first_s", [(800e6, 7.5e-9, 15e-9), (400e6, 15e-9, 20e-9)])
+def test_model_chain_fits_are_sized_in_ring_cycles(monkeypatch, frequency_hz, fit_s, first_s):
+    seen = {}
+    monkeypatch.setattr(blocks, "chain_curves", lambda *args, **options: seen.update(options))
+    blocks.model_chain_curves(None, setting(frequency_hz), (1e-9,), "chain")
+    assert seen["fit_s"] == pytest.approx(fit_s)
+    assert seen["first_s"] == pytest.approx(first_s)
+    assert seen["quiet_margin_s"] == pytest.approx(4 / frequency_hz)
+    assert (seen["points"], seen["settle_s"]) == (50, 8e-9)
