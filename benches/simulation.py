@@ -3,6 +3,7 @@
 import os
 import re
 import resource
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -91,14 +92,21 @@ def run(deck, folder, name, minutes=30):
 
 
 def _simulate(folder, name, minutes):
+    # The limit is on ngspice's CPU time, not the clock: a niced run on a shared machine can wait
+    # for a core far longer than it computes.
+    seconds = max(1, round(minutes * 60))
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+
     before = _children_cpu()
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+                              preexec_fn=limit)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
+    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SimulationError(f"{name}: ngspice had used {minutes:g} CPU minutes without finishing")
     # CPU of each run, for finding where a bench spends its time
     with open(folder / "cpu_runs.csv", "a") as record:
         record.write(f"{name},{_children_cpu() - before:.2f}\n")

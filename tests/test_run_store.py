@@ -138,3 +138,20 @@ def test_ngspice_run_read_back_matches(tmp_path, monkeypatch):
     assert (folder / "second.txt").read_text() == (folder / "first.txt").read_text()
     assert float((folder / "first.txt").read_text().split()[1]) == pytest.approx(0.5 / 1.5 * 1.0, rel=1e-6)
     assert [line.split(",")[1] for line in (folder / "cpu_runs.csv").read_text().split()][1] == "0.00"
+
+
+def test_ngspice_is_stopped_at_its_cpu_limit(tmp_path, monkeypatch):
+    monkeypatch.setattr(run_store, "STORE", tmp_path / "runs")
+    text = """* long transient
+vin a 0 sin(0 1 1g)
+r1 a b 1k
+c1 b 0 1p
+.tran 1e-15 1e-5 0 1e-15
+.control
+run
+.endc
+.end
+"""
+    with pytest.raises(sim.SimulationError, match="CPU minutes"):
+        sim.run(text, tmp_path / "bench", "long", minutes=1 / 60)
+    assert not list((tmp_path / "runs").glob("*/log"))
