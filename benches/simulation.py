@@ -3,9 +3,12 @@
 import os
 import re
 import resource
+import signal
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from benches import run_store
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -60,19 +63,50 @@ def include(name):
 
 
 def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode and return its log. Any error, or a failed measure, raises."""
+    """Run one deck in batch mode and return its log. Any error, or a failed measure, raises.
+
+    A deck that was run before with the same includes is not run again: its log and outputs are
+    copied in from build/runs under this run's name, and it costs no CPU.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    digest = run_store.key(deck, name, folder)
+    if digest is None:
+        return _simulate(folder, name, minutes)
+    with run_store.claimed(digest):
+        kept = run_store.fetch(digest, folder, name)
+        if kept is not None:
+            log, source = kept
+            (folder / f"{name}.log").write_text(log)
+            with open(folder / "cpu_runs.csv", "a") as record:
+                record.write(f"{name},0.00\n")
+            with open(folder / "reused_runs.csv", "a") as record:
+                record.write(f"{name},{source}\n")
+            return log
+        before = run_store.snapshot(folder)
+        log = _simulate(folder, name, minutes)
+        run_store.keep(digest, folder, name, log, run_store.written(before, run_store.snapshot(folder), name))
+        return log
+
+
+def _simulate(folder, name, minutes):
+    # The limit is on ngspice's CPU time, not the clock: a niced run on a shared machine can wait
+    # for a core far longer than it computes.
+    seconds = max(1, round(minutes * 60))
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))
+
     before = _children_cpu()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice had not finished after {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              preexec_fn=limit)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
+    if done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SimulationError(f"{name}: ngspice had used {minutes:g} CPU minutes without finishing")
     # CPU of each run, for finding where a bench spends its time
     with open(folder / "cpu_runs.csv", "a") as record:
         record.write(f"{name},{_children_cpu() - before:.2f}\n")
