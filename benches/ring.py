@@ -3,6 +3,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import ring_measure as measure  # noqa: E402
@@ -15,6 +17,19 @@ RIPPLE_HZ = 10e6
 RIPPLE_PP = 10e-3
 GAIN_STEP = 0.02
 TARGETS = (400e6, 800e6)
+NAMES = ("lo", "mid", "hi")
+
+# points a cycle, and run lengths in periods of the run's frequency
+POINTS = 50
+PUSH_SETTLE = 3
+PUSH_PERIODS = 20
+GAIN_PERIODS = 8
+RIPPLE_SETTLE = 8
+RIPPLE_PERIODS = 1.25 * 800e6 / RIPPLE_HZ
+
+# Band 0's rise from one window point to the next, for the step of its middle and fast-end runs.
+# The sweeps give 1.45 to 2.1 and 1.3 to 1.6, so the step stays near 50 points a cycle.
+BAND0_RISE = (1.5, 1.33)
 
 # Runs are sized from floor(band, corner), the slowest a band can run at the window's slow end at
 # this corner, with margin. One probe of band 0 at the slow end measures it once per process, and
@@ -25,7 +40,8 @@ FASTEST_OVER_FLOOR = 4
 
 # The probe runs long enough for band 0 at half its slowest in the sweeps (262 MHz at ss, 1.71 V,
 # -40 C). Its step gives 20 points a cycle at 1.3 GHz, above the fastest slow end seen (1114 MHz at
-# ff, 1.89 V, 105 C), which reads within 0.1 % of a fine step and is ample for a floor.
+# ff, 1.89 V, 105 C). One period of settling is enough, since the ring's start-up settles within
+# about 5 ns.
 PROBE_SLOWEST = 130e6
 PROBE_FASTEST = 1.3e9
 PROBE_POINTS = 20
@@ -33,13 +49,17 @@ PROBE_POINTS = 20
 _probed = {}
 
 
-def floor(band, corner):
+def slow_end(corner):
+    """Band 0's frequency at the window's slow end, from the probe."""
     key = (corner.name, corner.vdd, corner.temp, str(corner.header), str(corner.netlist))
     if key not in _probed:
-        slow_end = stimulus.window()[0]
-        _probed[key] = run(corner, "floor_probe", 0, slow_end, PROBE_SLOWEST, 5, settle_periods=2.5,
+        _probed[key] = run(corner, "floor_probe", 0, stimulus.window()[0], PROBE_SLOWEST, 5, settle_periods=1,
                            points=PROBE_POINTS * PROBE_FASTEST / PROBE_SLOWEST)[0]
-    return FLOOR_MARGIN * _probed[key] / (1 + CAPACITANCE_PER_CODE * band)
+    return _probed[key]
+
+
+def floor(band, corner):
+    return FLOOR_MARGIN * slow_end(corner) / (1 + CAPACITANCE_PER_CODE * band)
 
 
 def start(ring, vdd, swing):
@@ -118,7 +138,23 @@ def run(corner, title, band, swing, frequency, periods, settle_periods=3, points
     stop = start + periods / frequency
     step = 1 / (points * frequency)
     sim.run(deck(corner, title, band, swing, stop, step, outputs=outputs, **options), corner.folder, title)
+    return measured(corner, title, start, stop, outputs)
+
+
+def measured(corner, title, start, stop, outputs=False):
+    """The figures of run() for the part of a run's waveforms from start to stop.
+
+    A longer run can stand in for a shorter one of the same deck: the samples are cut at stop,
+    with the point at stop interpolated, so the window matches the shorter run's.
+    """
     columns = measure.read_columns(corner.folder / f"{title}.txt", 6 if outputs else 4)
+    time = columns[0]
+    # the deck holds stop to six digits
+    if time[-1] < stop * (1 - 1e-5):
+        raise measure.MeasurementError(f"{title} ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    stop = min(stop, time[-1])
+    keep = time < stop
+    columns = [np.append(column[keep], np.interp(stop, time, column)) for column in columns]
     time, ring, current, vbn, extra = columns[:5]
     found = measure.frequency(time, ring, start)
     result = (found, measure.window_mean(time, current, start), measure.window_mean(time, vbn, start),
@@ -130,25 +166,58 @@ def run(corner, title, band, swing, frequency, periods, settle_periods=3, points
     return result
 
 
-def main():
-    corner = sim.corner()
-    window = stimulus.window()
-    names = ("lo", "mid", "hi")
-    vdd = corner.vdd
-    tuning_only = "--tuning" in sys.argv[1:]
+def tuning(corner, window):
+    """Frequency of every band at the window's points, and the largest replica error.
 
-    # tuning at the window's ends and middle
+    Every run settles for 2.5 periods of its band's floor. Its step is set for the frequency
+    expected there: the band above scaled by the capacitance codes, or for band 0 the probe and
+    the point below.
+    """
     table = []
     replica_error = 0.0
     for band in range(BANDS):
         row = []
-        for name, swing in zip(names, window):
-            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, floor(band, corner), 5,
-                                        settle_periods=2.5, points=40 * FASTEST_OVER_FLOOR)
+        lowest = floor(band, corner)
+        for point, (name, swing) in enumerate(zip(NAMES, window)):
+            if band:
+                expected = table[band - 1][point] * (1 + CAPACITANCE_PER_CODE * (band - 1)) / (
+                    1 + CAPACITANCE_PER_CODE * band)
+            elif point:
+                expected = row[-1] * BAND0_RISE[point - 1]
+            else:
+                expected = slow_end(corner)
+            # A band runs faster up the window, so past the slow end five periods of three quarters of
+            # the point below are measured. The settling time stays the floor's.
+            pace = max(lowest, FLOOR_MARGIN * row[-1]) if point else lowest
+            found, _, _, error, _ = run(corner, f"tune_b{band}_{name}", band, swing, lowest, 5 * lowest / pace,
+                                        settle_periods=2.5, points=POINTS * expected / lowest)
             row.append(found)
             replica_error = max(replica_error, abs(error))
             print(f"f_b{band}_{name}_mhz = {found / 1e6:.1f}")
         table.append(row)
+    return table, replica_error
+
+
+def pushing(corner, label, band, swing, target, nominal):
+    """Pushing of the two supply steps about a nominal run of PUSH_PERIODS at target."""
+    vdd = corner.vdd
+    pushes = []
+    for sign, direction in ((1, "up"), (-1, "down")):
+        stepped_vdd = vdd * (1 + sign * SUPPLY_STEP)
+        stepped = run(corner, f"push{label}_{direction}", band, swing, target, PUSH_PERIODS,
+                      settle_periods=PUSH_SETTLE, points=POINTS, supply=f"{stepped_vdd:.5f}")
+        pushes.append(measure.pushing_pct_per_pct(nominal[0], stepped[0], vdd, stepped_vdd))
+    return pushes
+
+
+def main():
+    corner = sim.corner()
+    window = stimulus.window()
+    vdd = corner.vdd
+    tuning_only = "--tuning" in sys.argv[1:]
+
+    # tuning at the window's ends and middle
+    table, replica_error = tuning(corner, window)
     edges = [(row[0], row[-1]) for row in table]
     band_low, band_high, overlap = measure.band_figures(edges)
     if tuning_only:
@@ -158,23 +227,7 @@ def main():
         print(f"replica_error_max_mv = {replica_error * 1e3:.2f}")
         print(f"cpu_s = {sim.cpu_seconds():.1f}")
         return
-
-    # static pushing, VDD - vctrl held
-    pushes = []
-    settings = {}
-    nominals = {}
-    for target in TARGETS:
-        band, swing = measure.setting_for(window, table, target)
-        settings[target] = (band, swing)
-        label = f"{target / 1e6:.0f}"
-        nominal = nominals[target] = run(corner, f"push{label}_nominal", band, swing, target, 20, outputs=True)
-        for sign, direction in ((1, "up"), (-1, "down")):
-            stepped_vdd = vdd * (1 + sign * SUPPLY_STEP)
-            stepped = run(corner, f"push{label}_{direction}", band, swing, target, 20,
-                          supply=f"{stepped_vdd:.5f}")
-            pushes.append(measure.pushing_pct_per_pct(nominal[0], stepped[0], vdd, stepped_vdd))
-        print(f"f_push_{label}_mhz = {nominal[0] / 1e6:.1f}")
-        print(f"band_push_{label} = {band}")
+    settings = {target: measure.setting_for(window, table, target) for target in TARGETS}
 
     # 10 MHz ripple at 800 MHz
     # The plates of the off band capacitors start at 0 V and pump up for several hundred ns, which
@@ -183,22 +236,42 @@ def main():
     amplitude = RIPPLE_PP / 2
     rippled = f"sin({vdd} {amplitude} {RIPPLE_HZ:.6g})"
     cycles = {}
-    for name, supply in (("ripple800", rippled), ("ripple800_reference", None)):
-        time, ring, start = run(corner, name, band, swing, 800e6, 1.25 * 800e6 / RIPPLE_HZ,
-                                settle_periods=8, points=50, supply=supply)[4]
+    for name, supply, outputs in (("ripple800", rippled, False), ("ripple800_reference", None, True)):
+        time, ring, start = run(corner, name, band, swing, 800e6, RIPPLE_PERIODS, settle_periods=RIPPLE_SETTLE,
+                                points=POINTS, supply=supply, outputs=outputs)[4]
         cycles[name] = measure.cycle_frequencies(time, ring, start)
     ripple = measure.ripple_pushing_pct_per_pct(*cycles["ripple800"], RIPPLE_HZ, amplitude / vdd,
                                                 reference=cycles["ripple800_reference"])
 
+    # static pushing, VDD - vctrl held
+    # The ripple reference is the 800 MHz nominal deck run longer, so its first PUSH_PERIODS serve.
+    pushes = []
+    nominals = {}
+    for target in TARGETS:
+        band, swing = settings[target]
+        label = f"{target / 1e6:.0f}"
+        start = 1e-9 + PUSH_SETTLE / target
+        if target == 800e6:
+            nominal = measured(corner, "ripple800_reference", start, start + PUSH_PERIODS / target, outputs=True)
+        else:
+            nominal = run(corner, f"push{label}_nominal", band, swing, target, PUSH_PERIODS,
+                          settle_periods=PUSH_SETTLE, points=POINTS, outputs=True)
+        nominals[target] = nominal
+        pushes += pushing(corner, label, band, swing, target, nominal)
+        print(f"f_push_{label}_mhz = {nominal[0] / 1e6:.1f}")
+        print(f"band_push_{label} = {band}")
+
     # oscillator gains near 800 MHz: vctrl with the bias generator closed, vbp with vbn held
-    faster = run(corner, "kvctrl_faster", band, swing + GAIN_STEP, 800e6, 16)[0]
-    slower = run(corner, "kvctrl_slower", band, swing - GAIN_STEP, 800e6, 16)[0]
+    band, swing = settings[800e6]
+    gain_run = dict(settle_periods=PUSH_SETTLE, points=POINTS)
+    faster = run(corner, "kvctrl_faster", band, swing + GAIN_STEP, 800e6, GAIN_PERIODS, **gain_run)[0]
+    slower = run(corner, "kvctrl_slower", band, swing - GAIN_STEP, 800e6, GAIN_PERIODS, **gain_run)[0]
     kvctrl = measure.slope(vdd - (swing - GAIN_STEP), slower, vdd - (swing + GAIN_STEP), faster)
     held_vbn = nominals[800e6][2]
-    faster = run(corner, "kvbp_faster", band, swing, 800e6, 16, held_vbn=held_vbn,
-                 vbp_swing=swing + GAIN_STEP)[0]
-    slower = run(corner, "kvbp_slower", band, swing, 800e6, 16, held_vbn=held_vbn,
-                 vbp_swing=swing - GAIN_STEP)[0]
+    faster = run(corner, "kvbp_faster", band, swing, 800e6, GAIN_PERIODS, held_vbn=held_vbn,
+                 vbp_swing=swing + GAIN_STEP, **gain_run)[0]
+    slower = run(corner, "kvbp_slower", band, swing, 800e6, GAIN_PERIODS, held_vbn=held_vbn,
+                 vbp_swing=swing - GAIN_STEP, **gain_run)[0]
     kvbp = measure.slope(vdd - (swing - GAIN_STEP), slower, vdd - (swing + GAIN_STEP), faster)
 
     print(f"band_low_mhz = {band_low / 1e6:.1f}")

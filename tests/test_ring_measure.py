@@ -327,3 +327,79 @@ def test_floor_fails_on_a_stopped_ring(monkeypatch):
     monkeypatch.setattr(ring, "run", stopped)
     with pytest.raises(measure.MeasurementError):
         ring.floor(0, corner_at("slow", -40))
+
+
+# part of a longer run
+
+def write_run(folder, title, frequency, stop, step=5e-12):
+    time = np.linspace(0, stop, round(stop / step) + 1)
+    phase = 2 * np.pi * frequency * time
+    ring_signal = 0.45 * np.sin(phase)
+    current = 1e-3 + 0 * time
+    vbn = 0.7 + 0.1 * time / stop
+    extra = np.full_like(time, 2e-3)
+    clock = np.where(np.sin(phase) > 0, 1.8, 0.0)
+    buffer_current = np.full_like(time, 0.5e-3)
+    columns = [time, ring_signal, current, vbn, extra, clock, buffer_current]
+    np.savetxt(folder / f"{title}.txt", np.column_stack(columns))
+
+
+def test_measured_window_of_a_longer_run(tmp_path):
+    corner = sim.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), tmp_path, "")
+    write_run(tmp_path, "long", 800e6, 60e-9)
+    write_run(tmp_path, "short", 800e6, 20e-9)
+    long = ring.measured(corner, "long", 5e-9, 20e-9, outputs=True)
+    short = ring.measured(corner, "short", 5e-9, 20e-9, outputs=True)
+    assert long[0] == pytest.approx(800e6, rel=1e-6)
+    assert long[0] == pytest.approx(short[0], rel=1e-9)
+    # vbn ramps over the run, so its mean tells which window was taken
+    assert short[2] == pytest.approx(0.7 + 0.1 * 12.5e-9 / 20e-9, rel=1e-4)
+    assert long[2] == pytest.approx(0.7 + 0.1 * 12.5e-9 / 60e-9, rel=1e-4)
+    assert long[5] == pytest.approx(0.5, abs=0.01)
+    assert long[6] == pytest.approx(0.5e-3)
+
+
+def test_measured_refuses_a_run_too_short_or_missing(tmp_path):
+    corner = sim.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), tmp_path, "")
+    write_run(tmp_path, "short", 800e6, 20e-9)
+    with pytest.raises(measure.MeasurementError):
+        ring.measured(corner, "short", 5e-9, 30e-9, outputs=True)
+    with pytest.raises(measure.MeasurementError):
+        ring.measured(corner, "absent", 5e-9, 20e-9)
+    # four columns where six are expected
+    with pytest.raises(measure.MeasurementError):
+        np.savetxt(tmp_path / "narrow.txt", np.column_stack([np.arange(10) * 1e-9] + [np.ones(10)] * 4))
+        ring.measured(corner, "narrow", 1e-9, 5e-9, outputs=True)
+
+
+def test_tuning_steps_follow_the_expected_frequency(monkeypatch):
+    # a ring that rises and divides exactly as the sizing assumes gets 50 points a cycle everywhere
+    band0 = [300e6, 300e6 * 1.5, 300e6 * 1.5 * 1.33]
+    steps = {}
+
+    def fake_run(corner, title, band, swing, frequency, periods, points=60, **options):
+        point = ring.NAMES.index(title.split("_")[-1]) if title.startswith("tune") else 0
+        found = band0[point] / (1 + 0.5 * band)
+        steps[title] = (1 / (points * frequency), found, frequency, periods / frequency)
+        return found, 0.0, 0.0, 1e-3 * (band + 1), None
+
+    monkeypatch.setattr(ring, "_probed", {})
+    monkeypatch.setattr(ring, "run", fake_run)
+    table, replica_error = ring.tuning(corner_at("slow", -40), stimulus.window())
+    assert table[7][2] == pytest.approx(band0[2] / 4.5)
+    assert replica_error == pytest.approx(8e-3)
+    for title, (step, found, frequency, measured) in steps.items():
+        if title.startswith("tune"):
+            band = int(title[6])
+            assert 1 / (step * found) == pytest.approx(50), title
+            assert frequency == pytest.approx(0.75 * 300e6 / (1 + 0.5 * band)), title
+    # five periods of the floor at the slow end, then of three quarters of the point below
+    assert steps["tune_b2_lo"][3] == pytest.approx(5 / (0.75 * 150e6))
+    assert steps["tune_b2_mid"][3] == pytest.approx(5 / (0.75 * 150e6))
+    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * 225e6))
+
+
+def test_measured_takes_the_stop_the_deck_rounded(tmp_path):
+    corner = sim.Corner("tt", 1.8, 27, Path("header.spice"), Path("cells.spice"), tmp_path, "")
+    write_run(tmp_path, "rounded", 800e6, 2.00001e-08)
+    assert ring.measured(corner, "rounded", 5e-9, 2.000014e-08, outputs=True)[0] == pytest.approx(800e6, rel=1e-6)
