@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from tb.results import ResultsError, bench_figures, failed_tests, report
+from tb.results import ResultsError, bench_figures, failed_tests, judged, report
 
 EXPECTED = ["test_one", "test_two", "test_three"]
 
@@ -30,7 +30,8 @@ def test_known_counts(tmp_path, capsys):
     assert bench_figures(data) == (2, 1, {"lock_cycles_tt_n16": 249})
     assert report(xml, data, EXPECTED) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-3:] == ["failed_tests = 1", "unknown_outputs = 2", "calibration_failure_flagged = 1"]
+    assert lines[-4:] == ["listed_misses_failed = 0", "failed_tests = 1", "unknown_outputs = 2",
+                          "calibration_failure_flagged = 1"]
 
 
 def test_error_skip_and_missing_test_count_as_failed(tmp_path):
@@ -75,3 +76,45 @@ def test_figures_not_counted_fail(tmp_path, figures):
 def test_missing_figures_fail(tmp_path):
     xml, _ = write(tmp_path)
     assert report(xml, tmp_path / "absent.json", EXPECTED) != 0
+
+
+# listed misses
+
+def test_listed_miss_that_fails_is_not_counted(tmp_path, capsys):
+    xml, data = write(tmp_path)
+    listed = {"test_two": "band search refuses the count (DR-20)"}
+    assert judged(xml, EXPECTED, listed) == ([], ["test_two"], [])
+    assert report(xml, data, EXPECTED, listed) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "logic bench: test_two failed, a listed miss (band search refuses the count (DR-20))" in lines
+    assert "listed_misses_failed = 1" in lines
+    assert "failed_tests = 0" in lines
+
+
+def test_unlisted_failure_counts_beside_a_passing_listed_miss(tmp_path, capsys):
+    xml, data = write(tmp_path)
+    listed = {"test_three": "expected to fail"}
+    assert judged(xml, EXPECTED, listed) == (["test_two"], [], ["test_three"])
+    assert report(xml, data, EXPECTED, listed) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "logic bench: test_two failed" in lines
+    assert "logic bench: test_three passed, listed as a miss (expected to fail)" in lines
+    assert "listed_misses_failed = 0" in lines
+    assert "failed_tests = 1" in lines
+
+
+def test_two_listed_and_one_unlisted(tmp_path):
+    results = RESULTS.replace('name="test_one" time="0.1" />', 'name="test_one"><error /></testcase>')
+    xml, _ = write(tmp_path, results)
+    assert judged(xml, EXPECTED, {"test_two": "a", "test_three": "b"}) == (["test_one"], ["test_two"], ["test_three"])
+    assert judged(xml, EXPECTED, {"test_one": "a", "test_two": "b"}) == ([], ["test_one", "test_two"], [])
+
+
+@pytest.mark.parametrize("listed", [{"test_four": "never ran"}, {"test_five": "not a test of the bench"}])
+def test_listed_miss_that_never_ran_is_an_error(tmp_path, capsys, listed):
+    xml, data = write(tmp_path)
+    expected = EXPECTED + ["test_four"]
+    with pytest.raises(ResultsError):
+        judged(xml, expected, listed)
+    assert report(xml, data, expected, listed) != 0
+    assert "failed_tests" not in capsys.readouterr().out
