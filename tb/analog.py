@@ -33,6 +33,18 @@ class Ring:
         """A ring whose bands follow the trim table's capacitance ratios from band 1."""
         return cls(name, tuple(band1_hz / ratio for ratio in CEFF_RELATIVE), span)
 
+    @classmethod
+    def from_tuning(cls, name, rows):
+        """A ring from the ring bench's tuning table, one (lo, mid, hi) row in MHz for each band.
+
+        The span is the least reach of any band over the window about its middle, so the stand-in
+        never reaches further than the ring.
+        """
+        if len(rows) != 8 or any(len(row) != 3 or not 0 < row[0] < row[1] < row[2] for row in rows):
+            raise ValueError(f"{name}: the tuning table needs eight rising rows of lo, mid and hi")
+        span = min(min(middle - low, high - middle) / middle for low, middle, high in rows)
+        return cls(name, tuple(middle * 1e6 for _, middle, _ in rows), span)
+
     def middle(self, band):
         return self.middles[band]
 
@@ -50,6 +62,29 @@ class Ring:
 TYPICAL = Ring("tt", (983.2e6, 712.1e6, 552.2e6, 461.1e6, 381.0e6, 330.1e6, 291.0e6, 263.5e6), 0.313)
 SLOW = Ring("ss", (818.2e6, 574.6e6, 436.0e6, 358.4e6, 293.6e6, 252.5e6, 221.2e6, 199.3e6), 0.259)
 FAST = Ring("ff", (1261.0e6, 946.7e6, 751.5e6, 638.1e6, 532.0e6, 464.8e6, 412.4e6, 376.0e6), 0.330)
+
+# f_b*_lo, mid and hi in MHz as printed by `signoff sim signoff/pll.toml ring --corner ss_cold` and
+# `--corner ff_hot` on the extracted ring, run on 21 December 2026
+SS_COLD = Ring.from_tuning("ss_cold", (
+    (266.7, 556.8, 895.6),
+    (195.5, 411.1, 669.1),
+    (153.8, 324.3, 528.8),
+    (130.1, 274.7, 448.0),
+    (108.2, 228.5, 372.7),
+    (94.3, 199.2, 325.2),
+    (83.6, 176.6, 288.4),
+    (76.2, 160.8, 262.8),
+))
+FF_HOT = Ring.from_tuning("ff_hot", (
+    (1096.1, 1371.9, 1624.3),
+    (773.5, 978.4, 1169.5),
+    (588.6, 746.5, 894.8),
+    (484.5, 615.1, 738.1),
+    (397.4, 504.7, 606.0),
+    (341.9, 434.4, 521.7),
+    (299.7, 380.8, 457.4),
+    (270.0, 343.0, 412.1),
+))
 
 
 def nearest_bands(ring, divide):

@@ -4,7 +4,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
 
-from analog import FAST, SLOW, TYPICAL, Analog, Ring, known, nearest_bands
+from analog import FAST, FF_HOT, SLOW, SS_COLD, TYPICAL, Analog, Ring, known, nearest_bands
 from bench import (ACQUIRE, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, LOCK,
                    LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, SEARCH,
                    STATUS, bring_up, record, registers_ready, reset_pulse, state_of, table_address, wait_for)
@@ -12,6 +12,7 @@ from model.trim_table import CEFF_RELATIVE, trim_code
 
 LOCK_LIMIT = 1000
 STAY_LOCKED = 100
+DIVIDES = (16, 8, 10, 12, 14)
 
 
 def sequencer_state(analog):
@@ -36,6 +37,8 @@ async def lock_after(analog, apb, start, divide, label):
     best, bands = nearest_bands(analog.ring, divide)
     analog.dut._log.info("%s: band %d trim %d count %d status 0x%02x, nearest bands %s (%.1f counts off)",
                          label, band, trim, count, status, bands, best)
+    record(f"kept_band_{label}", band)
+    record(f"count_{label}", count)
 
     if not status & LOCK:
         misses.append(f"{label}: no lock ({'calibration failed' if status & CAL_FAIL else 'timed out'}, "
@@ -67,7 +70,7 @@ async def lock_after(analog, apb, start, divide, label):
 async def every_divide(dut, ring):
     analog, apb, start = await bring_up(dut, ring)
     misses = []
-    for divide in (16, 8, 10, 12, 14):
+    for divide in DIVIDES:
         if divide != 16:
             assert await apb.write(DIVIDE, divide) == 0
             start = analog.cycle
@@ -85,6 +88,30 @@ async def test_slow_corner_locks(dut):
 async def test_fast_corner_locks(dut):
     """The fast ring locks at every N with the nearest band and its table trim."""
     await every_divide(dut, FAST)
+
+
+async def one_divide(dut, ring, divide):
+    analog, apb, start = await bring_up(dut, ring)
+    if divide != 16:
+        assert await apb.write(DIVIDE, divide) == 0
+        start = analog.cycle
+    misses = await lock_after(analog, apb, start, divide, f"{ring.name}_n{divide}")
+    assert not misses, "; ".join(misses)
+
+
+# One test for each N at the two corners beyond the locked three, so that a listed miss names one N.
+@cocotb.test()
+@cocotb.parametrize(divide=DIVIDES)
+async def test_ss_cold_locks(dut, divide):
+    """The ss_cold ring locks at N = divide with the nearest band and its table trim."""
+    await one_divide(dut, SS_COLD, divide)
+
+
+@cocotb.test()
+@cocotb.parametrize(divide=DIVIDES)
+async def test_ff_hot_locks(dut, divide):
+    """The ff_hot ring locks at N = divide with the nearest band and its table trim."""
+    await one_divide(dut, FF_HOT, divide)
 
 
 @cocotb.test()
