@@ -23,9 +23,12 @@ NAMES = ("lo", "mid", "hi")
 POINTS = 50
 PUSH_SETTLE = 3
 PUSH_PERIODS = 20
-GAIN_PERIODS = 8
 RIPPLE_SETTLE = 8
 RIPPLE_PERIODS = 1.25 * 800e6 / RIPPLE_HZ
+
+# The gain runs still settle by up to 0.3 % over their first ten periods, and differently at the
+# two vbp settings. Eight periods read kvbp 1 % above a settled run at tt, and sixteen 0.4 %.
+GAIN_PERIODS = 16
 
 # Band 0's rise from one window point to the next, for the step of its middle and fast-end runs.
 # The sweeps give 1.45 to 2.1 and 1.3 to 1.6, so the step stays near 50 points a cycle.
