@@ -24,23 +24,33 @@ SETTLE = 60e-9
 FREE_RUN_WINDOW = (SETTLE - 20e-9, SETTLE + 30e-9)
 FREE_RUNS = 4
 FREE_RUN_TOLERANCE = 3e-4
+POINTS_PER_CYCLE = 50
+SAVED = ("v(ref_pfd)", "v(fdiv)", "v(clk_out)", "i(vdd)", "v(vctrl)", "v(phase_error_sampled)")
 
 
-def ring_frequency(corner, band, swing):
+def ring_frequency(corner, band, swing, guess=None):
     """Frequency of the ring with its bias generator and output buffer, vctrl held at VDD - swing.
 
     Runs are sized as in the ring bench, from the slowest the band can run, so a slow band at ss
-    still gives enough periods.
+    still gives enough periods. Once the band's frequency near the swing is known (guess), the step
+    is taken from it instead, 50 points a cycle.
     """
-    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, ring.floor(band, corner), 5, settle_periods=2.5,
-                    points=40 * ring.FASTEST_OVER_FLOOR)[0]
+    floor = ring.floor(band, corner)
+    points = 40 * ring.FASTEST_OVER_FLOOR if guess is None else POINTS_PER_CYCLE * guess / floor
+    return ring.run(corner, f"preset_b{band}_{swing:.4f}", band, swing, floor, 5, settle_periods=2.5,
+                    points=points)[0]
 
 
 def preset(corner, window):
     """The band whose middle is nearest the target, and the swing that gives the target in it."""
     low, middle, high = window
-    middles = {band: ring_frequency(corner, band, middle) for band in range(8)}
-    for band in sorted(middles, key=lambda band: abs(np.log(middles[band] / TARGET))):
+    middles = {}
+
+    def middle_frequency(band):
+        middles[band] = ring_frequency(corner, band, middle)
+        return middles[band]
+
+    for band in measure.bands_by_distance(middle_frequency, TARGET):
         swings, frequencies = [middle], [middles[band]]
         edge = high if middles[band] < TARGET else low
         swings.append(edge)
@@ -51,12 +61,27 @@ def preset(corner, window):
             slope = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
             swing = float(np.clip(swings[-1] + (TARGET - frequencies[-1]) / slope, low, high))
             swings.append(swing)
-            frequencies.append(ring_frequency(corner, band, swing))
+            frequencies.append(ring_frequency(corner, band, swing, guess=TARGET))
             if abs(frequencies[-1] / TARGET - 1) < 2e-3:
                 break
         slope = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
         return band, swings[-1], frequencies[-1], slope
     raise sim.SimulationError(f"no band reaches {TARGET / 1e6:.0f} MHz inside the control window at {corner.name}")
+
+
+def divider_start(vdd):
+    """Operating-point lines that start the divide-by-2 and the counter in one state.
+
+    With clk_div high at t = 0 the TSPC stages have storage nodes that only leakage defines, and at
+    ss_cold and ff_hot gmin and source stepping fail on them. The pseudo-transient that follows lost
+    the .ic on vctrl at ss_cold and did not finish at ff_hot. We hold the divide-by-2 with its output
+    low, so the counter's clock is low too, and hold the counter's outputs at a count of 7, where
+    every other node is driven. They are released at t = 0, as the ring's stage 1 is.
+    """
+    return ("* divider and counter held for the operating point\n"
+            f".ic v(xpll.xdiv2.tsecond)=0 v(xpll.xcount.bit0)={vdd} v(xpll.xcount.bit1)={vdd} "
+            f"v(xpll.xcount.bit2)={vdd} v(xpll.xcount.tc)=0\n"
+            f".nodeset v(xpll.xdiv2.state)={vdd} v(xpll.xdiv2.tfirst)=0 v(xpll.xdiv2.tstack1)={vdd}")
 
 
 def loop_deck(corner, band, swing, trim, reference_delay, release, stop):
@@ -85,11 +110,17 @@ xsample_flop ref_pfd phase_error logic_reset_b 0 0 vddb vddb phase_error_sampled
 cload clk_out 0 100f
 * the ring starts the same way in the free run and in the loop run
 .ic v(vctrl)={corner.vdd - swing:.5f}
+.nodeset v(xpll.vbn)={0.6 + 0.3 * swing:.3f}
 {ring.start('xpll.xring', corner.vdd, swing)}
-.tran 5p {stop:.12g} 0 20p
+{divider_start(corner.vdd)}
+
+* Keep only what the bench reads. Storing all 1500 or so node vectors over some 50000 time points
+* costs memory and time.
+.save {' '.join(SAVED)}
+.tran 5p {stop:.12g} 0 {1 / (POINTS_PER_CYCLE * TARGET):.4g}
 .control
 run
-wrdata loop.txt v(ref_pfd) v(fdiv) v(clk_out) i(vdd) v(vctrl) v(phase_error_sampled)
+wrdata loop.txt {' '.join(SAVED)}
 .endc
 .end
 """

@@ -434,12 +434,17 @@ def step_blocks(corner, band, swing_v, trim, divide, stop_s):
     of the chain deck left without pulses until stop_s, from which the ring's own drift is read.
     """
     target = divide * REFERENCE_HZ
-    faster = ring_frequency(corner, "step_kvctrl_up", band, swing_v + GAIN_STEP_V, target, periods=16)[0]
-    slower = ring_frequency(corner, "step_kvctrl_down", band, swing_v - GAIN_STEP_V, target, periods=16)[0]
+    faster, slower = (ring.run(corner, f"step_kvctrl_{name}", band, swing_v + sign * GAIN_STEP_V, target, 16,
+                               settle_periods=2.5, points=50)[0]
+                      for name, sign in (("up", 1), ("down", -1)))
     gain = ring_measure.slope(swing_v - GAIN_STEP_V, slower, swing_v + GAIN_STEP_V, faster)
     setting = Setting(divide, band, swing_v, trim, 0.5 * (faster + slower), gain)
     quiet = quiet_edges(corner, setting, stop_s, f"chain_n{divide}_quiet")
-    return chain_measurements(corner, setting, quiet=quiet)[0], quiet
+
+    # The step starts at 2 ns and only shrinks, so no pulse past 3 ns is needed. The curves are
+    # linear between measured widths, and the 15 ns pulses took a quarter of the deck.
+    widths = (0.0, 0.25e-9, 1e-9, 3e-9)
+    return chain_measurements(corner, setting, widths, quiet)[0], quiet
 
 
 # pump curve, charge per cycle against offset
