@@ -31,6 +31,8 @@ STEP_WIDTHS_S = (0.0, 0.25e-9, 1e-9, 3e-9, 15e-9)
 SHORT_WIDTHS_S = (0.25e-9, 1e-9, 3e-9)
 END_WIDTHS_S = (1e-9,)
 QUIET_MARGIN_S = 10e-9
+CHAIN_POINTS = 60
+QUIET_POINTS = 50
 DRIFT_CYCLES = 8
 
 # The model bench's own chain timing. With the quiet run's drift taken out, the advances read from
@@ -233,7 +235,7 @@ cload clk_out 0 100f
 xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}"""
 
 
-def chain_deck(corner, setting, schedule, stop, name, points=60):
+def chain_deck(corner, setting, schedule, stop, name, points=CHAIN_POINTS):
     vdd = corner.vdd
     reference, feedback, falls = [], [], []
     for start, width in schedule:
@@ -297,9 +299,9 @@ def step_between(edges, before, after, when, correction=None):
     return (intercept + period * index) - (later_intercept + later_period * index)
 
 
-def quiet_edges(corner, setting, stop, name):
+def quiet_edges(corner, setting, stop, name, points=CHAIN_POINTS):
     """Ring edges of the chain deck with no pulse at all, from the same start as the pulsed deck."""
-    sim.run(chain_deck(corner, setting, [], stop, name), corner.folder, name, minutes=30)
+    sim.run(chain_deck(corner, setting, [], stop, name, points), corner.folder, name, minutes=30)
     time, wave, _, _ = ring_measure.read_columns(_check_run(corner.folder, name), 3)
     return ring_measure.rising_crossings(time, wave)
 
@@ -439,7 +441,11 @@ def step_blocks(corner, band, swing_v, trim, divide, stop_s):
                       for name, sign in (("up", 1), ("down", -1)))
     gain = ring_measure.slope(swing_v - GAIN_STEP_V, slower, swing_v + GAIN_STEP_V, faster)
     setting = Setting(divide, band, swing_v, trim, 0.5 * (faster + slower), gain)
-    quiet = quiet_edges(corner, setting, stop_s, f"chain_n{divide}_quiet")
+
+    # The quiet run spans the whole loop run and gives the ring's drift, a frequency, so it takes
+    # 50 points a cycle, not the pulsed run's 60. At tt that moved its correction of the pulsed
+    # edges by at most 5.4 ps and the model's phase errors by 1.2 ps.
+    quiet = quiet_edges(corner, setting, stop_s, f"chain_n{divide}_quiet", QUIET_POINTS)
 
     # The step starts at 2 ns and only shrinks, so no pulse past 3 ns is needed. The curves are
     # linear between measured widths, and the 15 ns pulses took a quarter of the deck.
