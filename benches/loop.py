@@ -114,8 +114,8 @@ cload clk_out 0 100f
 {ring.start('xpll.xring', corner.vdd, swing)}
 {divider_start(corner.vdd)}
 
-* Keep only what the bench reads. Storing all 1500 or so node vectors over some 50000 time points
-* costs memory and time.
+* Keep only what the bench reads, so some 50000 time points don't hold all 1500 or so node vectors
+* in memory. On the chain deck this saved no CPU time.
 .save {' '.join(SAVED)}
 .tran 5p {stop:.12g} 0 {1 / (POINTS_PER_CYCLE * TARGET):.4g}
 .control
