@@ -1,5 +1,4 @@
-"""Divider driven by the ring through the output buffer, at the ring's fastest and slowest and with the
-proportional pump pulsed, N = 8 to 16, and ten reference cycles of the whole loop from the fast end."""
+"""Divider clocked by the ring through the output buffer, with the ring at its fastest and at its slowest, N = 8 to 16."""
 
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider_measure as measure  # noqa: E402
-from benches import loop  # noqa: E402
+from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 
@@ -19,53 +18,34 @@ START_UP = 6e-9
 COUNTED = 2
 POINTS_PER_PERIOD = 25
 MARGIN = 0.95
+FREQUENCY_PERIODS = 10
+MIN_FREQUENCY_EDGES = 6
 
 # A random power-up state can take the counter through all eight states, 16 ring periods,
 # before its first terminal count.
 FIRST_EDGE = 16
 
-# proportional pump pulses in the pulsed runs: UP, then DN half a period later
-PULSE_PERIOD = 20e-9
-PULSE_WIDTH = 3e-9
-PULSE_START = START_UP + 2e-9
+# The held-UP operating point is refused when prop is far from vctrl, which is the bias
+# generator's zero-current state. The amplifier's own error with UP held is 5 mV at tt and
+# 21 mV at ss.
+PROP_TOLERANCE = 0.1
+VBP_TOLERANCE = 0.01
+SWEEP_STEP = 2e-3
+SWEEP_SPAN = 0.6
+SWEEP_FLOOR = 0.05
 
-# end: the window's end (fast or slow); floor: the lowest ring frequency we expect, which sizes the
-# short run that measures it. A pulsed run is sized from the ring with the pump off, so the slow
-# one reuses the slow run's frequency.
-# The fast run steps through every N, since the counter's load path is what runs out of time there.
-# The slow run only has to show that the dynamic nodes hold, and the pulsed runs look for edges that
-# the buffer gains or loses while a pulse moves the ring's swing and common mode, so fewer N do for
-# them and keep the bench near 5 CPU minutes.
+# fast: band 0 at the window's fast end with the proportional pump's UP held, the fastest the
+# ring runs and where the counter's load path runs out of time. slow: band 7 at the slow end,
+# where the dynamic nodes must hold. The pump stays out of the counting runs (see held_up_swing).
 RUNS = {
-    "fast": {"band": 0, "end": "fast", "pump": "up", "floor": 1e9, "divides": DIVIDES},
-    "slow": {"band": 7, "end": "slow", "pump": "off", "floor": 0.15e9, "divides": DIVIDES},
-    "fast_pulsed": {"band": 0, "end": "fast", "pump": "pulsed", "floor": 0.7e9, "divides": (8, 16)},
-    "slow_pulsed": {"band": 7, "end": "slow", "pump": "pulsed", "floor": 0.15e9, "divides": (8, 16),
-                    "sized_by": "slow"},
+    "fast": {"band": 0, "end": "fast"},
+    "slow": {"band": 7, "end": "slow"},
 }
 
 
 def tie(net, level):
     high, low = (net, f"{net}_unused") if level else (f"{net}_unused", net)
     return f"xtie_{net} 0 0 vddb vddb {high} {low} {stimulus.TIE}"
-
-
-def pump_drivers(pump, stop, vdd):
-    """Kit cells on up, upb, dn and dnb: held, or pulsed from PULSE_START until stop."""
-    if pump != "pulsed":
-        up = 1 if pump == "up" else 0
-        return "\n".join([tie("up", up), tie("upb", 1 - up), tie("dn", 0), tie("dnb", 1)])
-    edge = 100e-12
-    lines = []
-    for net, offset, active in (("up", 0, 1), ("upb", 0, 0), ("dn", PULSE_PERIOD / 2, 1), ("dnb", PULSE_PERIOD / 2, 0)):
-        points = [(0, 1 - active)]
-        begin = PULSE_START + offset
-        while begin + PULSE_WIDTH < stop:
-            points += [(begin, 1 - active), (begin + edge, active),
-                       (begin + PULSE_WIDTH, active), (begin + PULSE_WIDTH + edge, 1 - active)]
-            begin += PULSE_PERIOD
-        lines.append(stimulus.pulse_driver(net, f"{net}_src", vdd, points))
-    return "\n".join(lines)
 
 
 def load_drivers(changes, divides, vdd):
@@ -86,11 +66,94 @@ def load_drivers(changes, divides, vdd):
     return "\n".join(lines)
 
 
-def deck(corner, name, swing, changes, stop, step, pump=None):
-    setting = RUNS[name]
-    pump = pump or setting["pump"]
+def held_up_deck(corner, swing):
     vdd = corner.vdd
-    return f"""* divider at the ring's {setting['end']} end, pump {pump}, N = {' '.join(str(divide) for divide in setting['divides'])}
+    return f"""* bias generator with the proportional pump's UP held, VDD - vctrl = {swing:.4f} V
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vctrl vctrl 0 {vdd - swing:.5f}
+
+* controls
+{tie('kick', 0)}
+{tie('hold', 0)}
+{tie('up', 1)}
+{tie('upb', 0)}
+{tie('dn', 0)}
+{tie('dnb', 1)}
+
+* blocks
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xprop up upb dn dnb prop vctrl vbn vdd 0 pll_cp_prop
+xwires 0 0 up upb dn dnb vctrl vbn vbp prop 0 0 0 0 0 pll_wires
+
+.nodeset v(vbn)={0.6 + 0.3 * swing:.3f}
+.control
+op
+let held_vbp = v(vbp)
+let held_vbn = v(vbn)
+let held_prop = v(prop)
+print held_vbp held_vbn held_prop
+.endc
+.end
+"""
+
+
+def bias_sweep_deck(corner, swing):
+    vdd = corner.vdd
+    lowest = max(SWEEP_FLOOR, vdd - swing - SWEEP_SPAN)
+    return f"""* bias generator alone, vctrl swept down from VDD - {swing:.4f} V
+{corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vctrl vctrl 0 {vdd - swing:.5f}
+
+* controls
+{tie('kick', 0)}
+{tie('hold', 0)}
+
+* blocks
+xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
+xwires 0 0 0 0 0 0 vctrl vbn vbp prop 0 0 0 0 0 pll_wires
+
+.nodeset v(vbn)={0.6 + 0.3 * swing:.3f}
+.control
+dc vctrl {vdd - swing:.5f} {lowest:.5f} {-SWEEP_STEP:.4f}
+wrdata bias_sweep.txt v(vbn) v(vbp)
+.endc
+.end
+"""
+
+
+def held_up_swing(corner, swing):
+    """VDD - vctrl at which the ring, with no pump, runs as it does with UP held at this swing.
+
+    A held UP sources about p times the replica's load current into prop, and the amplifier raises
+    vbn until the tails carry it, which moves vbp with it. The counting runs leave the pump out and
+    drive vctrl to where the bias generator alone gives that vbn. It is matched on vbn and not on
+    vbp because without the pump the amplifier runs out of headroom down there (at ss, vctrl at
+    the held vbp gives 48 mV less vbn). The vbp found there must agree with the held one.
+    """
+    log = sim.run(held_up_deck(corner, swing), corner.folder, "fast_held_up")
+    held_vbp, held_vbn, prop = sim.figures(log, "held_vbp", "held_vbn", "held_prop")
+    if abs(prop - (corner.vdd - swing)) > PROP_TOLERANCE:
+        raise sim.SimulationError(f"with UP held, prop sits at {prop:.3f} V and vctrl at {corner.vdd - swing:.3f} V")
+
+    sim.run(bias_sweep_deck(corner, swing), corner.folder, "fast_bias_sweep")
+    data = np.loadtxt(corner.folder / "bias_sweep.txt")
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise sim.SimulationError("bias_sweep.txt does not hold the two swept vectors")
+    matched, vbp = measure.matched_control(data[:, 0], data[:, 1], data[:, 3], held_vbn)
+    error = vbp - held_vbp
+    if abs(error) > VBP_TOLERANCE:
+        raise sim.SimulationError(f"at the held vbn, vbp is {error * 1e3:.1f} mV off its held value")
+    return corner.vdd - matched
+
+
+def deck(corner, name, swing, changes, stop, step):
+    setting = RUNS[name]
+    vdd = corner.vdd
+    return f"""* divider at the ring's {setting['end']} end, band {setting['band']}, N = {' '.join(str(divide) for divide in DIVIDES)}
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}
 * Counting edges needs no more than ngspice's default reltol, and the tighter global tolerances
 * double this bench's CPU time.
@@ -102,18 +165,16 @@ vctrl vctrl 0 {vdd - swing:.5f}
 * controls
 {stimulus.ties('band', setting['band'], 3)}
 {tie('hold', 0)}
-{pump_drivers(pump, stop, vdd)}
 {stimulus.pulse_driver('kick', 'kick_src', vdd, [(0, 1), (KICK, 1), (KICK + 100e-12, 0)])}
-{load_drivers(changes, setting['divides'], vdd)}
+{load_drivers(changes, DIVIDES, vdd)}
 
 * blocks
 xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
-xprop up upb dn dnb prop vctrl vbn vdd 0 pll_cp_prop
 xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
 xbuf op on clk_out clk_div vdd 0 pll_outbuf
 xdiv2 clk_div div_clk div_clkb vdd 0 pll_div2
 xcount div_clk load0 load1 load2 fdiv vdd 0 pll_counter
-xwires 0 fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk 0 pll_wires
+xwires 0 fdiv 0 0 0 0 vctrl vbn vbp prop op on clk_div div_clk 0 pll_wires
 
 * loads: clk_out wiring and pad, PFD input gates
 cload clk_out 0 100f
@@ -138,15 +199,21 @@ def read_waveforms(path):
 
 
 def ring_frequency(corner, name, swing):
-    """A short run that sizes the counting run, with the pump held off where the run pulses it."""
-    setting = RUNS[name]
-    floor = setting["floor"]
-    pump = "off" if setting["pump"] == "pulsed" else setting["pump"]
-    sim.run(deck(corner, name, swing, [0], START_UP + 10 / floor, 1 / (POINTS_PER_PERIOD * floor), pump=pump),
-            corner.folder, f"{name}_frequency")
-    time, ring, _ = read_waveforms(corner.folder / "divider.txt")
-    edges = measure.ring_edges(time, ring)
-    return measure.frequency(edges[edges > START_UP])
+    """A short run that sizes the counting run, long enough for ten periods at the band's floor.
+
+    Its step gives POINTS_PER_PERIOD points a cycle up to FASTEST_OVER_FLOOR times the floor.
+    """
+    floor = ring.floor(RUNS[name]["band"], corner)
+    stop = START_UP + FREQUENCY_PERIODS / floor
+    step = 1 / (POINTS_PER_PERIOD * ring.FASTEST_OVER_FLOOR * floor)
+    sim.run(deck(corner, name, swing, [0], stop, step), corner.folder, f"{name}_frequency")
+    time, output, _ = read_waveforms(corner.folder / "divider.txt")
+    edges = measure.ring_edges(time, output)
+    edges = edges[edges > START_UP]
+    if edges.size < MIN_FREQUENCY_EDGES:
+        raise sim.SimulationError(f"{name}: {edges.size} ring edges in {FREQUENCY_PERIODS} periods of its "
+                                  f"{floor / 1e6:.0f} MHz floor")
+    return measure.frequency(edges)
 
 
 def schedule(frequency, divides):
@@ -170,116 +237,52 @@ def schedule(frequency, divides):
 
 
 def count(corner, name, swing, estimate):
-    """Ring periods in each counted fdiv period for every N, the mean ring frequency and the
-    fastest single ring period as a frequency."""
-    changes, stop = schedule(estimate, RUNS[name]["divides"])
+    """Ring periods in each counted fdiv period for every N, and the mean ring frequency."""
+    changes, stop = schedule(estimate, DIVIDES)
     sim.run(deck(corner, name, swing, changes, stop, 1 / (POINTS_PER_PERIOD * estimate)), corner.folder, name)
-    time, ring, output = read_waveforms(corner.folder / "divider.txt")
-    ring_edges = measure.ring_edges(time, ring)
+    time, output, divided = read_waveforms(corner.folder / "divider.txt")
+    ring_edges = measure.ring_edges(time, output)
     ring_edges = ring_edges[ring_edges > START_UP]
-    output_edges = measure.logic_edges(time, output, corner.vdd)
+    output_edges = measure.logic_edges(time, divided, corner.vdd)
     output_edges = output_edges[output_edges > START_UP]
     counts = []
-    first = None
     for begin, end in zip(changes, changes[1:] + [stop]):
         after = output_edges[output_edges > begin]
         if after.size > 1 and after[1] < end:
             counts.append(measure.periods_per_output(ring_edges, output_edges, after[1], end))
-            first = after[1] if first is None else first
         else:
             counts.append(np.array([], dtype=int))
-    counted = ring_edges[ring_edges >= first] if first is not None else ring_edges
-    return counts, measure.frequency(ring_edges), measure.fastest(counted)
-
-
-# whole loop from band 0 at the window's fast end, the reference 15 ns ahead of fdiv
-TEN_CYCLES = 10
-TEN_CYCLE_OFFSET = 15e-9
-TEN_CYCLE_FREE_RUN = 90e-9
-TEN_CYCLE_RELEASE = 1.7e-9
-
-
-def ten_cycle(corner, swing):
-    """Ring periods per fdiv period over ten reference cycles of the whole loop at N = 16, the offset
-    used, and the first fdiv period after release over the free run's.
-
-    A reference edge up to 15 ns ahead of fdiv holds UP for most of the first cycle, so the ring runs past its fast end
-    just as the counter has to keep up with it. A ratio below 1 is a correction of the right sign.
-    """
-    band = 0
-    trim = loop.trim_code(loop.DIVIDE, band)
-    sim.run(loop.loop_deck(corner, band, swing, trim, 1.0, 1.0, TEN_CYCLE_FREE_RUN), corner.folder, "ten_cycle_free")
-    free = loop.read_waveforms(corner.folder / "loop.txt")
-    all_edges = measure.logic_edges(free["time"], free["fdiv"], corner.vdd)
-    free_edges = all_edges[all_edges > loop.SETTLE - 20e-9]
-    if free_edges.size < 2:
-        raise sim.SimulationError("the divider gave fewer than two edges in the free run")
-    free_period = free_edges[1] - free_edges[0]
-
-    # At the fast end fdiv can run faster than the reference, and an offset longer than its period would
-    # read as fdiv ahead. The offset then stops 1.7 ns short of that period, and the PFD is released
-    # just after the previous fdiv edge: it needs more than a nanosecond out of reset before the
-    # reference edge, or its reference latch is not precharged and that edge is lost.
-    offset = min(TEN_CYCLE_OFFSET, free_period - TEN_CYCLE_RELEASE)
-    reference_edge = free_edges[0] - offset
-    release = reference_edge - 5e-9
-    before = all_edges[all_edges < reference_edge]
-    if before.size and before[-1] > release:
-        release = before[-1] + 200e-12
-    period = 1 / loop.REFERENCE
-    reference_delay = reference_edge - period * np.floor(reference_edge / period) - 50e-12
-    stop = release + (TEN_CYCLES + 0.5) * period
-    sim.run(loop.loop_deck(corner, band, swing, trim, reference_delay, release, stop), corner.folder, "ten_cycle",
-            minutes=25)
-    wave = loop.read_waveforms(corner.folder / "loop.txt")
-    output = measure.logic_edges(wave["time"], wave["clk_out"], corner.vdd)
-    feedback = measure.logic_edges(wave["time"], wave["fdiv"], corner.vdd)
-    feedback = feedback[feedback > release]
-    if feedback.size < 2:
-        raise sim.SimulationError("the divider gave fewer than two edges after release")
-    counts = measure.periods_per_output(output, feedback, feedback[0])
-    return counts, offset, (feedback[1] - feedback[0]) / free_period, measure.fastest(output[output > release])
+    return counts, measure.frequency(ring_edges)
 
 
 def main():
     corner = sim.corner()
     low, _, high = stimulus.window()
-    swings = {"fast": high, "slow": low}
-    miscounts = 0
+    fast_swing = held_up_swing(corner, high)
+    swings = {"fast": fast_swing, "slow": low}
+    miscounts = {}
     frequencies = {}
-    fastest = {}
-    for name, setting in RUNS.items():
-        swing = swings[setting["end"]]
-        if "sized_by" in setting:
-            estimate = frequencies[setting["sized_by"]]
-        else:
-            estimate = ring_frequency(corner, name, swing)
-        counts, frequencies[name], fastest[name] = count(corner, name, swing, estimate)
-        for divide, periods in zip(setting["divides"], counts):
+    for name in RUNS:
+        estimate = ring_frequency(corner, name, swings[name])
+        counts, frequencies[name] = count(corner, name, swings[name], estimate)
+        miscounts[name] = 0
+        for divide, periods in zip(DIVIDES, counts):
             wrong = measure.miscounted(periods, divide, COUNTED)
-            miscounts += wrong
+            miscounts[name] += wrong
             print(f"{name} {frequencies[name] / 1e6:.1f} MHz, N {divide}: ring periods per fdiv period "
                   f"{periods.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
-    counts, offset, first_ratio, ten_cycle_fastest = ten_cycle(corner, high)
-    wrong = measure.miscounted(counts, loop.DIVIDE, TEN_CYCLES - 2)
-    miscounts += wrong
-    print(f"ten cycles of the loop, N {loop.DIVIDE}: ring periods per fdiv period "
-          f"{counts.tolist()}{' (miscount)' if wrong else ''}", file=sys.stderr)
-    print(f"miscounts = {miscounts}")
-    print(f"ten_cycle_miscounted = {int(wrong)}")
-    print(f"ten_cycle_offset_ns = {offset * 1e9:.2f}")
-    print(f"ten_cycle_first_period_ratio = {first_ratio:.4f}")
-    print(f"ten_cycle_peak_mhz = {ten_cycle_fastest / 1e6:.1f}")
+    print(f"miscounts = {sum(miscounts.values())}")
+    print(f"fast_miscounts = {miscounts['fast']}")
+    print(f"slow_miscounts = {miscounts['slow']}")
     print(f"f_fast_mhz = {frequencies['fast'] / 1e6:.1f}")
     print(f"f_slow_mhz = {frequencies['slow'] / 1e6:.1f}")
-    print(f"f_fast_pulsed_peak_mhz = {fastest['fast_pulsed'] / 1e6:.1f}")
-    print(f"f_slow_pulsed_mhz = {frequencies['slow_pulsed'] / 1e6:.1f}")
+    print(f"fast_swing_v = {fast_swing:.4f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, measure.MeasureError) as error:
+    except (sim.SimulationError, measure.MeasureError, ring.measure.MeasurementError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -121,3 +121,26 @@ def miscounted(counts, divide, needed):
         raise MeasureError("the division and the number of periods must be positive")
     counts = np.asarray(counts)
     return bool(counts.size < needed or np.any(counts != divide))
+
+
+def matched_control(vctrl, vbn, vbp, held_vbn):
+    """The vctrl of a swept bias generator at which vbn equals held_vbn, and vbp there.
+
+    The sweep runs with vctrl falling, over which vbn must rise steadily.
+    """
+    vctrl = np.asarray(vctrl, dtype=float)
+    vbn = np.asarray(vbn, dtype=float)
+    vbp = np.asarray(vbp, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != vbn.shape or vctrl.shape != vbp.shape or vctrl.size < 2:
+        raise MeasureError("the sweep must hold equal 1-D vctrl, vbn and vbp of two points or more")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(vbn)) and np.all(np.isfinite(vbp))):
+        raise MeasureError("the sweep holds a non-finite point")
+    if not np.isfinite(held_vbn):
+        raise MeasureError("the held vbn is not a number")
+    if np.any(np.diff(vctrl) >= 0):
+        raise MeasureError("vctrl must fall through the sweep")
+    if np.any(np.diff(vbn) <= 0):
+        raise MeasureError("vbn does not rise steadily as vctrl falls")
+    if not vbn[0] <= held_vbn <= vbn[-1]:
+        raise MeasureError(f"the sweep does not reach vbn = {held_vbn:.3f} V (it spans {vbn[0]:.3f} to {vbn[-1]:.3f} V)")
+    return float(np.interp(held_vbn, vbn, vctrl)), float(np.interp(held_vbn, vbn, vbp))

@@ -209,3 +209,46 @@ def test_alignment_holds_while_pulses_stretch_the_ring():
     unaligned = [np.count_nonzero((ring >= a) & (ring < b)) for a, b in zip(output[:-1], output[1:])]
     assert unaligned != [8] * len(unaligned)
     assert measure.periods_per_output(ring, output, 1e-9).tolist() == [8] * (output.size - 1)
+
+
+def bias_sweep():
+    vctrl = np.linspace(0.7, 0.1, 301)
+    vbn = 1.0 + 0.5 * (0.7 - vctrl)
+    vbp = vctrl - 0.02
+    return vctrl, vbn, vbp
+
+
+def test_matched_control_finds_the_held_vbn():
+    vctrl, vbn, vbp = bias_sweep()
+    matched, found_vbp = measure.matched_control(vctrl, vbn, vbp, 1.1)
+    assert matched == pytest.approx(0.5, abs=1e-9)
+    assert found_vbp == pytest.approx(0.48, abs=1e-9)
+    assert measure.matched_control(vctrl, vbn, vbp, 1.2)[0] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_matched_control_refuses_a_held_vbn_outside_the_sweep():
+    vctrl, vbn, vbp = bias_sweep()
+    for held in (0.99, 1.31, np.nan):
+        with pytest.raises(measure.MeasureError):
+            measure.matched_control(vctrl, vbn, vbp, held)
+
+
+@pytest.mark.parametrize("garble", ["rising vctrl", "falling vbn", "flat vbn", "nan", "short", "unequal"])
+def test_matched_control_refuses_a_garbled_sweep(garble):
+    vctrl, vbn, vbp = bias_sweep()
+    if garble == "rising vctrl":
+        vctrl, vbn, vbp = vctrl[::-1], vbn[::-1], vbp[::-1]
+    elif garble == "falling vbn":
+        vbn = vbn[::-1]
+    elif garble == "flat vbn":
+        vbn = vbn.copy()
+        vbn[100:110] = vbn[100]
+    elif garble == "nan":
+        vbp = vbp.copy()
+        vbp[5] = np.nan
+    elif garble == "short":
+        vctrl, vbn, vbp = vctrl[:1], vbn[:1], vbp[:1]
+    else:
+        vbp = vbp[:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.matched_control(vctrl, vbn, vbp, 1.1)
