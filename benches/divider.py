@@ -140,10 +140,8 @@ def held_up_swing(corner, swing):
         raise sim.SimulationError(f"with UP held, prop sits at {prop:.3f} V and vctrl at {corner.vdd - swing:.3f} V")
 
     sim.run(bias_sweep_deck(corner, swing), corner.folder, "fast_bias_sweep")
-    data = np.loadtxt(corner.folder / "bias_sweep.txt")
-    if data.ndim != 2 or data.shape[1] != 4:
-        raise sim.SimulationError("bias_sweep.txt does not hold the two swept vectors")
-    matched, vbp = measure.matched_control(data[:, 0], data[:, 1], data[:, 3], held_vbn)
+    vctrl, vbn, vbp = measure.read_sweep(corner.folder / "bias_sweep.txt")
+    matched, vbp = measure.matched_control(vctrl, vbn, vbp, held_vbn)
     error = vbp - held_vbp
     if abs(error) > VBP_TOLERANCE:
         raise sim.SimulationError(f"at the held vbn, vbp is {error * 1e3:.1f} mV off its held value")

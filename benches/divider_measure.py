@@ -1,5 +1,7 @@
 """Ring periods counted in each divider output period."""
 
+from pathlib import Path
+
 import numpy as np
 
 from benches.waveform import MeasureError  # noqa: F401
@@ -144,3 +146,21 @@ def matched_control(vctrl, vbn, vbp, held_vbn):
     if not vbn[0] <= held_vbn <= vbn[-1]:
         raise MeasureError(f"the sweep does not reach vbn = {held_vbn:.3f} V (it spans {vbn[0]:.3f} to {vbn[-1]:.3f} V)")
     return float(np.interp(held_vbn, vbn, vctrl)), float(np.interp(held_vbn, vbn, vbp))
+
+
+def read_sweep(path):
+    """vctrl, vbn and vbp from the bias sweep's wrdata file, which repeats vctrl before each vector."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    if not path.read_text().strip():
+        raise MeasureError(f"{path} is empty")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a table of numbers: {error}") from None
+    if data.shape[1] != 4:
+        raise MeasureError(f"{path} has shape {data.shape}, expected vctrl, vbn, vctrl and vbp in each row")
+    if not np.array_equal(data[:, 0], data[:, 2]):
+        raise MeasureError(f"{path} gives vbn and vbp at different vctrl")
+    return data[:, 0], data[:, 1], data[:, 3]

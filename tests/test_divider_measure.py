@@ -252,3 +252,35 @@ def test_matched_control_refuses_a_garbled_sweep(garble):
         vbp = vbp[:-1]
     with pytest.raises(measure.MeasureError):
         measure.matched_control(vctrl, vbn, vbp, 1.1)
+
+
+def write_sweep(path, vctrl, vbn, vbp, second=None):
+    second = vctrl if second is None else second
+    np.savetxt(path, np.column_stack([vctrl, vbn, second, vbp]))
+    return path
+
+
+def test_read_sweep_gives_the_columns_in_order(tmp_path):
+    vctrl, vbn, vbp = bias_sweep()
+    read = measure.read_sweep(write_sweep(tmp_path / "bias_sweep.txt", vctrl, vbn, vbp))
+    for found, written in zip(read, (vctrl, vbn, vbp)):
+        assert found == pytest.approx(written, abs=1e-12)
+    matched, found_vbp = measure.matched_control(*read, 1.1)
+    assert matched == pytest.approx(0.5, abs=1e-9)
+    assert found_vbp == pytest.approx(0.48, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["missing", "empty", "text", "three columns", "vctrl differs"])
+def test_read_sweep_refuses_a_missing_or_garbled_file(tmp_path, garble):
+    vctrl, vbn, vbp = bias_sweep()
+    path = tmp_path / "bias_sweep.txt"
+    if garble == "empty":
+        path.write_text("")
+    elif garble == "text":
+        path.write_text("vctrl vbn vctrl vbp\n0.7 1.0 0.7 0.68\n")
+    elif garble == "three columns":
+        np.savetxt(path, np.column_stack([vctrl, vbn, vbp]))
+    elif garble == "vctrl differs":
+        write_sweep(path, vctrl, vbn, vbp, second=vctrl - 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.read_sweep(path)
