@@ -1,6 +1,7 @@
 """Power-up from zero with the logic's kick: bias generator, C1, ring in band 4, output buffer, divider, PFD in reset and both pumps."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import divider_measure as edges_of  # noqa: E402
+from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import startup_measure as measure  # noqa: E402
 from benches import stimulus  # noqa: E402
@@ -30,7 +32,20 @@ SETTLED_DRIFT = 0.01
 BAND = 4
 TRIM = 31
 DIVIDE = 16
-MAX_STEP = 100e-12
+POINTS = 50
+
+
+def max_step(corner):
+    """At most POINTS a cycle of the slowest this band runs at the corner, so a cold ring is not oversampled."""
+    return 1 / (POINTS * ring.floor(BAND, corner))
+
+
+def hold_tap():
+    """The divider node that the hold gate ties vctrl to, read from pll_bias."""
+    found = re.search(r"^xgaten\s+vctrl\s+hold\s+(\S+)", (sim.CIRCUITS / "pll_bias.spice").read_text(), re.M)
+    if not found:
+        raise sim.SimulationError("pll_bias has no hold gate (xgaten vctrl hold TAP)")
+    return f"xbias.{found.group(1)}"
 
 
 def timing():
@@ -50,6 +65,7 @@ def reference_points(start, stop):
 def deck(corner, kick_on):
     vdd = corner.vdd
     kick, kick_end, _, stop = timing()
+    step = max_step(corner)
     kick_points = [(0, 0), (kick, 0), (kick + 100e-12, 1), (kick_end, 1), (kick_end + 100e-12, 0)]
     kick_line = (stimulus.pulse_driver('kick', 'kick_source', vdd, kick_points) if kick_on
                  else "xtie_kick 0 0 vdd vdd kick_unused kick sky130_fd_sc_hd__conb_1")
@@ -86,12 +102,12 @@ xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk 0 pll
 * clk_out wiring and pad
 cload clk_out 0 100f
 
-.tran 10p {stop:.6g} 0 {MAX_STEP:.3g} uic
+.tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(op) v(on) v(vctrl) v(vbn)
+wrdata startup.txt v(op) v(on) v(vctrl) v(vbn) v({hold_tap()})
 quit
 .endc
 .end
@@ -105,11 +121,11 @@ def simulate(corner, kick_on):
     if not path.exists():
         raise sim.SimulationError(f"{name}: ngspice wrote no waveforms")
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 5:
-        raise sim.SimulationError(f"{path} does not hold the four saved vectors")
+    if data.ndim != 2 or data.shape[1] != 6:
+        raise sim.SimulationError(f"{path} does not hold the five saved vectors")
     keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-    time, op, on, vctrl, vbn = data[keep].T
-    return time, op - on, vctrl, vbn
+    time, op, on, vctrl, vbn, tap = data[keep].T
+    return time, op - on, vctrl, vbn, tap
 
 
 def main():
@@ -118,14 +134,15 @@ def main():
     options = parser.parse_args()
     corner = sim.corner()
     kick, _, search, stop = timing()
-    time, ring, vctrl, vbn = simulate(corner, not options.no_kick)
+    time, ring_output, vctrl, vbn, tap = simulate(corner, not options.no_kick)
 
     # A ring that never moved has no swing to scale the hysteresis from.
-    swing = np.ptp(ring[time > kick])
-    edges = edges_of.ring_edges(time, ring) if swing > 0.05 else np.array([])
+    swing = np.ptp(ring_output[time > kick])
+    edges = edges_of.ring_edges(time, ring_output) if swing > 0.05 else np.array([])
     running = edges[edges > stop - SETTLED_WINDOW].size >= 2
     print(f"vctrl_end_v = {vctrl[-1]:.4f}")
     print(f"vbn_end_v = {vbn[-1]:.4f}")
+    print(f"vctrl_from_hold_mv = {1e3 * (vctrl[-1] - tap[-1]):.2f}")
     if options.no_kick:
         print(f"ring_running = {int(running)}")
         if running:
@@ -135,17 +152,23 @@ def main():
     if not running:
         raise measure.MeasureError("the ring is not running at the end of the run")
 
-    final = measure.settled_frequency(edges, stop - SETTLED_WINDOW)
-    before = measure.settled_frequency(edges[edges < stop - SETTLED_WINDOW], stop - 2 * SETTLED_WINDOW)
-    if abs(final / before - 1) > SETTLED_DRIFT:
-        raise measure.MeasureError(f"the ring still drifts {100 * (final / before - 1):.2f} % in the last "
-                                   f"{SETTLED_WINDOW * 1e9:.0f} ns, so it has not settled")
-    startup = measure.settling_time(edges, final, kick, stop)
-    print(f"startup_ns = {startup * 1e9:.1f}")
-    print(f"settled_mhz = {final / 1e6:.2f}")
-    print(f"settled_drift_pct = {100 * (final / before - 1):.3f}")
+    # verdict
+    final, drift = measure.end_drift(edges, stop, SETTLED_WINDOW)
+    settled = abs(drift) <= SETTLED_DRIFT
+    print(f"settled = {int(settled)}")
+    print(f"settled_drift_pct = {100 * drift:.3f}")
     print(f"kick_and_settle_ns = {(search - kick) * 1e9:.0f}")
-    print(f"kick_and_settle_over_startup = {(search - kick) / startup:.2f}")
+    if settled:
+        startup = measure.settling_time(edges, final, kick, stop)
+        print(f"settled_mhz = {final / 1e6:.2f}")
+        print(f"startup_ns = {startup * 1e9:.1f}")
+        print(f"kick_and_settle_over_startup = {(search - kick) / startup:.2f}")
+    else:
+        # A ring still drifting at the end has not started up within the run, so the run after the
+        # kick is a lower bound on its start-up and we give the ratio as an upper bound.
+        print(f"end_mhz = {final / 1e6:.2f}")
+        print(f"startup_min_ns = {(stop - kick) * 1e9:.0f}")
+        print(f"kick_and_settle_over_startup_max = {(search - kick) / (stop - kick):.2f}")
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 

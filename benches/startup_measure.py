@@ -30,6 +30,14 @@ def settled_frequency(edges, start):
     return (late.size - 1) / (late[-1] - late[0])
 
 
+def end_drift(edges, stop, window):
+    """Mean frequency over the last window before stop, and its change from the window before (a fraction)."""
+    edges = np.asarray(edges, dtype=float)
+    final = settled_frequency(edges, stop - window)
+    before = settled_frequency(edges[(edges < stop - window) & (edges >= stop - 2 * window)], stop - 2 * window)
+    return final, final / before - 1
+
+
 def settling_time(edges, final, kick, stop):
     """Time from the kick until every cycle frequency up to stop stays within TOLERANCE of final.
 

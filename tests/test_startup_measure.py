@@ -58,3 +58,30 @@ def test_garbled_edges_fail(edges):
 def test_no_edges_in_the_settled_window_fails():
     with pytest.raises(measure.MeasureError):
         measure.settled_frequency(ring(120e-9, 170e-9, 300e-9), 400e-9)
+
+
+# drift at the end of the run
+
+def test_a_ring_speeding_up_at_the_end_drifts_upward():
+    edges = ring(120e-9, 400e-9, 500e-9)
+    final, drift = measure.end_drift(edges, 500e-9, 100e-9)
+    assert final == pytest.approx(800e6, rel=1e-3)
+    assert drift == pytest.approx(800 / 600 - 1, rel=2e-2)
+
+
+def test_a_ring_slowing_down_at_the_end_drifts_downward():
+    edges = ring(120e-9, 400e-9, 500e-9, slow=800e6, fast=600e6)
+    final, drift = measure.end_drift(edges, 500e-9, 100e-9)
+    assert final == pytest.approx(600e6, rel=1e-3)
+    assert drift == pytest.approx(600 / 800 - 1, rel=2e-2)
+
+
+def test_a_steady_ring_does_not_drift():
+    edges = ring(120e-9, 170e-9, 500e-9)
+    assert measure.end_drift(edges, 500e-9, 100e-9)[1] == pytest.approx(0, abs=1e-3)
+
+
+def test_drift_with_no_edges_in_the_window_before_fails():
+    edges = np.arange(420e-9, 500e-9, 1 / 800e6)
+    with pytest.raises(measure.MeasureError):
+        measure.end_drift(edges, 500e-9, 100e-9)
