@@ -28,10 +28,10 @@ GUARD = 0.5e-9
 HELD = 20e-9
 HELD_SETTLE = 8e-9
 
-# Fit windows hold five periods of the slowest the ring runs in them: the window's slow end (0.65 of
-# mid-window) after a pulse, and about half of that with DN held.
-SLOW_END = 0.65
-SLOW_HELD = 0.35
+# Fit windows hold five periods of the slowest the band runs at the window's slow end at this corner
+# (ring.floor), and the held window five at half of that, since a held DN roughly halves the ring's speed.
+SLOW_HELD = 0.5
+START_PERIODS = 2.5
 LANDED_AFTER = 5e-9
 SOURCE_EDGE = 100e-12
 POINTS = 25
@@ -40,17 +40,18 @@ NAMES = ("lo", "mid", "hi")
 CLOCK = "sky130_fd_sc_hd__clkbuf_4"
 
 
-def timing(frequency):
-    """Fit window and held length for a ring that runs at frequency mid-window."""
-    fit = max(FIT, FIT_PERIODS / (SLOW_END * frequency))
-    held = max(HELD, HELD_SETTLE + FIT_PERIODS / (SLOW_HELD * frequency))
-    return fit, held
+def timing(floor):
+    """Start of the first fit window, fit window and held length for a band whose floor is floor."""
+    first = max(START, 1e-9 + START_PERIODS / floor)
+    fit = max(FIT, FIT_PERIODS / floor)
+    held = max(HELD, HELD_SETTLE + FIT_PERIODS / (SLOW_HELD * floor))
+    return first, fit, held
 
 
-def schedule(fit, held):
+def schedule(first, fit, held):
     """Pulse starts, the held pulse's start and the end of the run."""
     starts = []
-    time = START + fit + GUARD
+    time = first + fit + GUARD
     for width in WIDTHS:
         starts.append(time)
         time += width + SETTLE + fit + GUARD
@@ -101,11 +102,11 @@ wrdata {title}.txt v(op)-v(on) i(vprop) i(vc1)
 """
 
 
-def simulate(corner, title, band, swing, trim, sign, leading, trailing, stop, floor):
+def simulate(corner, title, band, swing, trim, sign, leading, trailing, stop, fastest):
     """Edge times of the ring and the waveforms of the charge into prop and into C1."""
     if sign not in SIGNS:
         raise sim.SimulationError(f"unknown sign {sign}")
-    text = deck(corner, f"{title}_{sign}", band, swing, trim, sign, leading, trailing, stop, 1 / (POINTS * floor))
+    text = deck(corner, f"{title}_{sign}", band, swing, trim, sign, leading, trailing, stop, 1 / (POINTS * fastest))
     sim.run(text, corner.folder, f"{title}_{sign}")
     time, differential, prop, integral = ring.measure.read_columns(corner.folder / f"{title}_{sign}.txt", 3)
     return measure.edge_times(time, differential), time, prop, integral
@@ -120,18 +121,18 @@ def centroid(time, current, start, stop):
     return float(np.sum(time[inside] * weight) / weight.sum())
 
 
-def sweep(corner, name, band, swing, trim, sign, floor):
+def sweep(corner, name, band, swing, trim, sign, preset):
     """Advance, charges and profile for each width, then the held pulse, in one transient."""
-    fit, length = timing(floor)
-    starts, held, stop = schedule(fit, length)
+    first, fit, length = timing(ring.floor(band, corner))
+    starts, held, stop = schedule(first, fit, length)
     ends = starts + np.array(WIDTHS)
     leading = list(starts) + [held]
     trailing = list(ends) + [held + length]
     edges, time, prop, integral = simulate(corner, f"advance_{name}", band, swing, trim, sign, leading, trailing,
-                                           stop, floor)
+                                           stop, preset)
     rows = []
     profiles = []
-    before = (START, starts[0] - GUARD)
+    before = (first, starts[0] - GUARD)
     for index, (start, end) in enumerate(zip(starts, ends)):
         after = (end + SETTLE, end + SETTLE + fit)
         window = (start - GUARD, end + SETTLE)
@@ -168,10 +169,13 @@ def preset_band(corner, middle):
 
 def held_band0(corner, fast, trim):
     """Ring frequency with UP held, band 0 at the window's fast end: the divider's fastest case."""
-    stop = START + HELD + 1e-9
-    edges, _, _, _ = simulate(corner, "held_band0", 0, fast, trim, "up", [START], [START + HELD], stop,
-                              ring.floor(0, corner) * ring.FASTEST_OVER_FLOOR)
-    return measure.frequency(edges, FIT, START), measure.frequency(edges, START + HELD_SETTLE, START + HELD)
+    floor = ring.floor(0, corner)
+    first, fit, _ = timing(floor)
+    start = first + fit + GUARD
+    stop = start + HELD + 1e-9
+    edges, _, _, _ = simulate(corner, "held_band0", 0, fast, trim, "up", [start], [start + HELD], stop,
+                              floor * ring.FASTEST_OVER_FLOOR)
+    return measure.frequency(edges, first, first + fit), measure.frequency(edges, start + HELD_SETTLE, start + HELD)
 
 
 def main():
@@ -179,7 +183,6 @@ def main():
     window = stimulus.window()
     band, preset = preset_band(corner, window[1])
     trim = trim_code(DIVIDE, band)
-    floor = preset
     print(f"band = {band}")
     print(f"trim_code = {trim}")
     print(f"f_mid_mhz = {preset / 1e6:.1f}")
@@ -189,7 +192,7 @@ def main():
     shape = ["swing_v,sign,width_ns,time_ns,advance_ps"]
     for name, swing in zip(NAMES, window):
         for sign in SIGNS:
-            rows, profiles, held = sweep(corner, name, band, swing, trim, sign, floor)
+            rows, profiles, held = sweep(corner, name, band, swing, trim, sign, preset)
             results[(name, sign)] = (rows, held)
             for row in rows:
                 curve.append(f"{swing:.4f},{sign},{row['width'] * 1e9:.2f},{row['prop'] * 1e15:.3f},"
