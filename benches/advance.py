@@ -42,6 +42,8 @@ CLOCK = "sky130_fd_sc_hd__clkbuf_4"
 
 def timing(floor):
     """Start of the first fit window, fit window and held length for a band whose floor is floor."""
+    if not (np.isfinite(floor) and floor > 0):
+        raise measure.MeasureError(f"a ring floor of {floor} Hz sizes no window")
     first = max(START, 1e-9 + START_PERIODS / floor)
     fit = max(FIT, FIT_PERIODS / floor)
     held = max(HELD, HELD_SETTLE + FIT_PERIODS / (SLOW_HELD * floor))

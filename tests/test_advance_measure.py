@@ -193,3 +193,25 @@ def test_margins_refuse_a_garbled_table(change):
         frequency = frequency[::-1]
     with pytest.raises(measure.MeasureError):
         measure.margins(frequency, magnitude, phase)
+
+
+# window sizing from the ring's floor
+
+def test_windows_hold_five_periods_of_a_slow_floor():
+    from benches import advance
+    first, fit, held = advance.timing(100e6)
+    assert fit == pytest.approx(50e-9)
+    assert held == pytest.approx(advance.HELD_SETTLE + 100e-9)
+    assert first == pytest.approx(26e-9)
+
+
+def test_a_fast_floor_keeps_the_shortest_windows():
+    from benches import advance
+    assert advance.timing(2e9) == (advance.START, advance.FIT, advance.HELD)
+
+
+@pytest.mark.parametrize("floor", [0.0, -100e6, float("nan")])
+def test_a_missing_floor_fails(floor):
+    from benches import advance
+    with pytest.raises(measure.MeasureError):
+        advance.timing(floor)
