@@ -23,8 +23,10 @@ REFERENCE_START = RAMP + 10e-9
 KICK = REFERENCE_START + 5 * PERIOD + 300e-12
 KICK_CYCLES = 8
 SETTLE_CYCLES = 112
-# C1 reaches the hold level through the bias generator's divider, hundreds of ns after a fast ramp
-RUN = 2e-6
+# C1 reaches the hold level through the bias generator's divider, hundreds of ns after a fast ramp.
+# A ring still drifting at the end of the first run is run again for the longer time, from the
+# start, since a cold slow corner takes over 2 us.
+RUNS = (2e-6, 4e-6)
 SETTLED_WINDOW = 100e-9
 SETTLED_DRIFT = 0.01
 # The logic holds band 0 from reset until the search starts in band 4. Band 4 is run throughout,
@@ -48,10 +50,10 @@ def hold_tap():
     return f"xbias.{found.group(1)}"
 
 
-def timing():
+def timing(run):
     kick_end = KICK + KICK_CYCLES * PERIOD
     search = kick_end + SETTLE_CYCLES * PERIOD
-    return KICK, kick_end, search, KICK + RUN
+    return KICK, kick_end, search, KICK + run
 
 
 def reference_points(start, stop):
@@ -62,9 +64,9 @@ def reference_points(start, stop):
     return points
 
 
-def deck(corner, kick_on):
+def deck(corner, kick_on, run, name):
     vdd = corner.vdd
-    kick, kick_end, _, stop = timing()
+    kick, kick_end, _, stop = timing(run)
     step = max_step(corner)
     kick_points = [(0, 0), (kick, 0), (kick + 100e-12, 1), (kick_end, 1), (kick_end + 100e-12, 0)]
     kick_line = (stimulus.pulse_driver('kick', 'kick_source', vdd, kick_points) if kick_on
@@ -107,17 +109,19 @@ cload clk_out 0 100f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.txt v(op) v(on) v(vctrl) v(vbn) v({hold_tap()})
+wrdata {name}.txt v(op) v(on) v(vctrl) v(vbn) v({hold_tap()})
 quit
 .endc
 .end
 """
 
 
-def simulate(corner, kick_on):
+def simulate(corner, kick_on, run):
     name = "startup" if kick_on else "startup_no_kick"
-    sim.run(deck(corner, kick_on), corner.folder, name, minutes=40)
-    path = corner.folder / "startup.txt"
+    if run != RUNS[0]:
+        name += f"_{run * 1e6:g}us"
+    sim.run(deck(corner, kick_on, run, name), corner.folder, name, minutes=40)
+    path = corner.folder / f"{name}.txt"
     if not path.exists():
         raise sim.SimulationError(f"{name}: ngspice wrote no waveforms")
     data = np.loadtxt(path, skiprows=1)
@@ -133,13 +137,25 @@ def main():
     parser.add_argument("--no-kick", action="store_true", help="tie kick low and report what the ring does")
     options = parser.parse_args()
     corner = sim.corner()
-    kick, _, search, stop = timing()
-    time, ring_output, vctrl, vbn, tap = simulate(corner, not options.no_kick)
 
-    # A ring that never moved has no swing to scale the hysteresis from.
-    swing = np.ptp(ring_output[time > kick])
-    edges = edges_of.ring_edges(time, ring_output) if swing > 0.05 else np.array([])
-    running = edges[edges > stop - SETTLED_WINDOW].size >= 2
+    for run in RUNS[:1] if options.no_kick else RUNS:
+        kick, _, search, stop = timing(run)
+        time, ring_output, vctrl, vbn, tap = simulate(corner, not options.no_kick, run)
+
+        # A ring that never moved has no swing to scale the hysteresis from.
+        swing = np.ptp(ring_output[time > kick])
+        edges = edges_of.ring_edges(time, ring_output) if swing > 0.05 else np.array([])
+        running = edges[edges > stop - SETTLED_WINDOW].size >= 2
+        if options.no_kick:
+            break
+        if not running:
+            raise measure.MeasureError(f"the ring is not running at the end of the {run * 1e6:g} us run")
+        final, drift = measure.end_drift(edges, stop, SETTLED_WINDOW)
+        settled = abs(drift) <= SETTLED_DRIFT
+        if settled:
+            break
+
+    print(f"run_after_kick_ns = {(stop - kick) * 1e9:.0f}")
     print(f"vctrl_end_v = {vctrl[-1]:.4f}")
     print(f"vbn_end_v = {vbn[-1]:.4f}")
     print(f"vctrl_from_hold_mv = {1e3 * (vctrl[-1] - tap[-1]):.2f}")
@@ -149,12 +165,8 @@ def main():
             print(f"settled_mhz = {measure.settled_frequency(edges, stop - SETTLED_WINDOW) / 1e6:.2f}")
         print(f"cpu_s = {sim.cpu_seconds():.1f}")
         return
-    if not running:
-        raise measure.MeasureError("the ring is not running at the end of the run")
 
     # verdict
-    final, drift = measure.end_drift(edges, stop, SETTLED_WINDOW)
-    settled = abs(drift) <= SETTLED_DRIFT
     print(f"settled = {int(settled)}")
     print(f"settled_drift_pct = {100 * drift:.3f}")
     print(f"kick_and_settle_ns = {(search - kick) * 1e9:.0f}")
