@@ -48,11 +48,13 @@ First review
        edge drops edges, fdiv looks slow and the loop latches at the top of the band.
      - The divide-by-2 and counter are rated to the ring's fastest at each corner (band 0, fast
        end of the window, proportional pump on).
-     - ``divider.miscounts`` at every corner, driven by the ring itself, and ten reference cycles
-       of the whole transistor loop from band 0 at the window's fast end with the reference up to
-       15 ns ahead (10.7, 13.8 and 7.8 ns at tt, ss and ff, where fdiv runs faster than the
-       reference): 16 ring periods in every fdiv period, the first one 0.93, 0.90 and 0.93 of the
-       free run's, ring up to 1598, 1200 and 2179 MHz (divider bench in ``signoff run``).
+     - ``divider.miscounts`` at every corner, driven by the ring itself at its fastest (band 0,
+       fast end of the window, UP held) and slowest, every N (divider bench in ``signoff run``).
+       Ten reference cycles of the whole transistor loop from band 0 at the window's fast end with
+       the reference up to 15 ns ahead run in their own bench, ``ten_cycle``, with
+       ``signoff sim`` and outside any row: 16 ring periods in every fdiv period, the first one
+       0.93 of the free run's, ring up to 1598 MHz at tt (10.67 ns offset). Earlier runs inside
+       the divider bench read 0.90 and 0.93, 1200 and 2179 MHz at ss and ff.
      - yes
    * - DR-4
      - serious
@@ -296,7 +298,7 @@ sweep tables and the RTL.
      - Logic bench rings from the sweeps and from the two new corners, every N locking, and a
        calibration-failure case on a ring that cannot reach. The ``ss_cold`` and ``ff_hot`` rings
        are in the logic bench now, with their failing cases listed; the revised search is not
-       built yet.
+       built yet (``dr-20-band-choice`` in ``signoff/pending``).
      - no
    * - DR-21
      - serious
@@ -306,7 +308,7 @@ sweep tables and the RTL.
      - A time-out in ACQUIRE, and a loss in LOCKED whose count shows a railed loop, step the band
        toward the target with no register write.
      - A drift case in the logic bench (-40 °C table to 105 °C over 100 µs and back, at ss and tt,
-       every N). Not built yet.
+       every N). Not built yet (``dr-21-recovery`` in ``signoff/pending``).
      - no
    * - DR-22
      - minor
@@ -315,7 +317,7 @@ sweep tables and the RTL.
      - Release the PFD so that the next reference edge reaches it, and start the model's
        acquisition as the RTL does.
      - Logic bench assertion on the first PFD edge after release, and the model's lock time from
-       that start. Not built yet.
+       that start. Not built yet (``dr-22-pfd-release`` in ``signoff/pending``).
      - no
    * - DR-23
      - minor
@@ -323,14 +325,15 @@ sweep tables and the RTL.
        logic keeps, and ``trim_code_min`` is not the lowest code selected.
      - One rule for the kept band, shared by the logic bench, the model and the pump bench, and
        the lowest code taken from it over every corner and N.
-     - Model rows in the kept band, and the pump bench at the lowest kept code. Not built yet.
+     - Model rows in the kept band, and the pump bench at the lowest kept code. Not built yet (``dr-23-kept-band`` in ``signoff/pending``).
      - no
    * - DR-24
      - minor
      - If the reference stops, ``lock`` stays 1 and nothing fires the kick when it returns.
      - A reference-loss detector clocked from fdiv clears lock, sets a status bit and restarts
        the sequence when the reference returns.
-     - Logic bench case with the reference stopped for 2 µs while locked. Not built yet.
+     - Logic bench case with the reference stopped for 2 µs while locked. Not built yet (``dr-24-reference-loss`` in
+       ``signoff/pending``).
      - no
    * - DR-25
      - minor
@@ -339,7 +342,8 @@ sweep tables and the RTL.
        corner.
      - The model's lock time follows the RTL's sequence and the detector's measured threshold at
        each corner.
-     - Model pytest against the RTL's cycle counts. Not built yet.
+     - Model pytest against the RTL's cycle counts. Not built yet (``dr-25-lock-time-sequence`` in
+       ``signoff/pending``).
      - no
    * - DR-26
      - serious

@@ -206,14 +206,15 @@ models, an operating-point run).
 The plots were made from the same run's folders by `doc/plot_lock.py`, `doc/plot_phase_noise.py`
 and `doc/plot_tuning.py`, and the layout picture from the GDS by `doc/plot_layout.py`.
 
-## Sweeps and crossings
+## Sweeps
 
-`make sweeps` runs, outside CI, the model at every even N, the ring's tuning at -40, 27 and 105 °C
-at each process corner, and every bench at two crossings of the specification's ranges that the
-three corners miss. Each is a `signoff sim` run on the extracted ring (about 300 CPU minutes, four
-at a time), and `sweeps/collect.py` writes the results to `doc/sweeps/`, with the commands, times
-and failed runs in `doc/sweeps/runs.md`. The figures below come from the run of 21 December 2026
-listed there.
+`make sweeps` runs, outside CI, the model at every even N at each of sign-off's five corners and
+the ring's tuning at -40, 27 and 105 °C at each process corner. Each is a `signoff sim` run on the
+extracted ring, and `sweeps/collect.py` writes the results to `doc/sweeps/`, with the commands,
+times and failed runs in `doc/sweeps/runs.md`. The figures below come from the run of 21 December
+2026 listed there, which was made before the benches were resized for the two new corners, so its
+ss_cold runs of the model stopped and its tables have no ss_cold row. The same run also ran every
+bench at ss_cold and ff_hot, which are sign-off corners now (see Results).
 
 The model meets the bandwidth, peaking and lock-time limits at every N (bandwidth MHz, peaking dB,
 lock time µs):
@@ -235,20 +236,6 @@ Ring tuning against temperature (slowest band's low end, fastest band's high end
 
 This ring runs slower cold than hot at the slow process, so ss at -40 °C (884 MHz) is its tightest
 top end, not the locked ss corner.
-
-The crossings are `ss_cold` (ss, 1.71 V, -40 °C, resistors and capacitors low) and `ff_hot` (ff,
-1.71 V, 105 °C, resistors and capacitors high), each with the passives at the extreme opposite
-to the transistors. Not everything survives them, and the failures are listed under `crossings` in
-`signoff/pending`:
-
-- At ff_hot the band overlap falls to 6.74 % between bands 0 and 1 (row: at least 10 %). The loop
-  bench's operating point did not finish in 30 minutes. The other rows hold, including the model's
-  (bandwidth 2.50 MHz at N = 16, lock time 7.48 µs).
-- At ss_cold the divider bench reads 7 miscounts: fdiv gave no edges with the ring at its slowest
-  (76 MHz, band 7). The ring, advance and model benches size their runs from a 550 MHz floor in band
-  0 and refuse a ring that runs at 262 MHz there. The loop bench's operating point fails every
-  stepping method and loses its initial conditions, and start-up has not settled 2 µs after the
-  kick. The pump and lock detector benches hold.
 
 ## Control logic
 
@@ -330,11 +317,11 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 
 ```
 make layout        # the ring's GDS, build/layout/pll_ring.gds (Magic)
-make vco-layout    # the drawn ring's sign-off, then the loop on the extracted ring at tt, ss and ff
+make vco-layout    # the drawn ring's sign-off, then the loop on the extracted ring at all five corners
 make loop          # the whole loop on transistors at the typical corner (CORNER=ss|ff for the others)
 make test          # the tests, then both sign-off runs
 make flow          # the control logic through the stock OpenROAD flow, into build/flow
-make sweeps        # model against N, tuning over temperature and the crossings, into doc/sweeps (hours)
+make sweeps        # model against N and tuning over temperature, into doc/sweeps (hours)
 make datasheet SIGNOFF_BUILD=path/to/build   # doc/datasheet.md and its plots from a sign-off build
 ```
 
@@ -349,10 +336,14 @@ in `doc/failures.md`, and the design review's findings with the tests that cover
 
 The project needs `signoff`, the sign-off command installed on the design machines, and Magic,
 Netgen and KLayout for the ring's layout. `make test` ends with two runs side by side.
-`signoff run signoff/pll_ring.toml` checks the drawn ring (DRC, LVS, extraction, the ring bench on
-the extraction and the layout fault). `signoff run signoff/pll.toml` runs every bench at the
-typical, slow and fast corners and on the fixed-seed mismatch samples, with the extracted ring, and
-holds each figure to the specification's rows. Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
+`signoff run signoff/pll_ring.toml` checks the drawn ring (DRC, LVS, extraction, the ring's tuning
+on the extraction and the layout fault). `signoff run signoff/pll.toml` runs every bench that a row
+reads at five corners and on the fixed-seed mismatch samples, with the extracted ring, and holds
+each figure to the specification's rows. The corners are the locked tt (1.8 V, 27 °C), ss (1.71 V,
+105 °C, passives high) and ff (1.89 V, -40 °C, passives low), and two more at the specification's
+worst conditions for this ring: ss_cold (ss, 1.71 V, -40 °C, passives low), where the ring is
+slowest, and ff_hot (ff, 1.71 V, 105 °C, passives high), where the bands overlap least. Both
+configurations solve with KLU. Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ### Planted faults

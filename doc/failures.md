@@ -200,3 +200,27 @@ Runs of `make sweeps` at ss_cold (ss, 1.71 V, -40 °C, passives low) and ff_hot 
 | Ring, advance and model benches at ss_cold refuse the ring ("only 1 periods") | They size their runs from a 550 MHz floor in band 0, and at ss and -40 °C band 0 runs at 262.5 MHz at the window's slow end; this ring runs slower cold than hot at the slow process | The tuning sweep runs with a third of the floor (`ring.py --tuning`); the benches' own floor is not lowered, since that lengthens every CI run |
 | Loop bench at both crossings: the operating point fails dynamic gmin, true gmin and source stepping; at ss_cold the transient operating point drops the .ic (vctrl at 1.073 V) and at ff_hot it had not finished after 30 minutes | Likely the same floating bank nodes as at the locked corners (ring-bank-dc-level), which the benches' .nodeset covers only there | Not mended |
 | Band overlap 6.74 % between bands 0 and 1 at ff_hot | The low supply at 105 °C narrows band 0's range more than the step to band 1 | Not mended; the band step sizes are set by the drawn banks |
+
+## Five corners in sign-off
+
+The benches were made cheaper and run at ss_cold and ff_hot with `signoff sim`, one bench and corner at a time, before the clean-clone run. Where a figure moved by more than its noise, the cause is given.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The three-corner baseline run shared the machine with `nice -n 19` bench runs, which still took about half the CPU for its first 13 minutes | The kernel's autogroup scheduling shares the CPU between sessions before it applies nice, so nice only ranked processes inside one session | Autogroup turned off (`kernel.sched_autogroup_enabled = 0`) for the rest of that run; the baseline's wall time is an upper bound for that reason |
+| CPU seconds of one deck varied up to 1.8 times between runs (`chain_n16` 52.4 s quiet, 93.3 s at a load of 19) | Eight busy cores share caches and memory bandwidth | Time points per run are compared where CPU seconds disagree; the table in the README compares two full CI runs at the same `-j` |
+| The pump bench's coarse sweep with three points a side moved the pump-current figures by up to 3.6 % | A pump carries some charge from one cycle into the next, so after 50 ps jumps the points read 0.3 to 0.8 % low, and a three-point fit adds up to 1.5 % of its own | The middle of the window sweeps every 10 ps point of the 60 to 200 ps fit again; the largest shift on the 20 samples is now 0.22 % |
+| `lock_gain` raised an IndexError on a short curve | It fitted before checking its input | It checks the curve first and raises a measurement error |
+| pump_lock at ss and the divider at ff stopped at their time-outs (10 and 20 minutes) | The niced runs got 1 to 2 % of a core while the baseline ran | 30 and 40 minutes; a time-out changes no figure |
+| The model bench's runs stopped on `sim.run`'s 30 and 20 minute clock limits with under a minute of CPU each | The same starvation | The limit counts ngspice's CPU seconds instead of the clock |
+| Eight-period gain runs read kvbp 0.6 % high at tt (504.4 against 501.6 MHz/V) | The runs are still settling over their first 10 periods | Back to 16 periods (501.9) |
+| Tuning figures read about 0.1 % low at every corner | Trap's phase error at 50 points a cycle is about 0.13 %, against 110 to 130 points before | Kept; every tuning row has far more margin |
+| The model's ripple jitter at tt moved from 10.02 to 10.38 ps, its ISF mean from 0.495 to 0.438 and its static pushing from 0.0411 to 0.0432 %/% | The edge and gain runs at 50 points a cycle moved the operating point by 1 mV (1.0058 to 1.0068 V); rerun at the old setting the figures return to 0.0982 %/% ripple pushing and 0.504 ISF mean | Kept; random jitter moves by 0.5 % |
+| The loop's static phase error at tt moved from 24.40 to 25.44 ps, and its settling from 500 to 520 ns | The loop deck's step went from 20 to 25 ps and the preset landed 0.4 mV higher; the cycle at 500 ns now sits 94.2 ps from the final value against a 92.9 ps band | Kept; the settling is one reference cycle at the band's edge |
+| The advance per fC for UP moved -1.3 % at tt | The fit windows now hold five periods of the band's floor (about 13 ns) instead of 10 ns, and cover more of the ring's slow recovery | Kept; no row reads it |
+| The logic bench's ff_hot stand-in ring was a copy of the ff ring | Written before the ring bench ran at ff_hot | Built from the ring bench's ff_hot tuning table, which showed the N = 8 band tie now listed as a miss |
+| A scratch run of a bench's deck gave the ring 2.1 % slow and used several threads | ngspice started without signoff's start-up file (`ngbehavior=hsa`, `num_threads=1`) | Scratch runs set `SPICE_USERINIT_DIR` to the run's `spice` folder |
+| `signoff sim` in a fresh checkout stopped with no `build/layout/pll_ring.gds` | The make targets draw the ring first, `signoff sim` does not | `make layout` before `signoff sim` |
+| Start-up at ss_cold had not settled 2 µs after the kick, and the bench stopped | vctrl falls from 1.26 V to the hold tap at about 0.2 V/µs | The bench runs again for 4 µs when the ring still drifts; it settles in 2159 ns, listed as `startup-ss-cold` |
+| The divider bench's miscounts at ss_cold fell from 7 to 5 | The row's bench no longer adds the two pulsed runs and the ten-cycle run, which moved to `benches/ten_cycle.py` | Kept; the bench counts the ring at its fastest and slowest at every N |
+| The datasheet tests failed after each new row | The fixture's table must hold one line for every row of the configuration | The fixture carries the new rows |
