@@ -631,7 +631,9 @@ def read_noise(folder, name):
 def ring_node_noise(corner, setting, points):
     """Short-circuit current noise (A^2/Hz) into op with the ring frozen at each bias point."""
     _, op, on = points[0]
-    extra = ("* op and on held at one bias point, the current into op sensed\n"
+    # .noise does not run under KLU, which the configurations choose for every other run
+    extra = (".option sparse\n"
+             "* op and on held at one bias point, the current into op sensed\n"
              f"vhold_op op_hold 0 dc {op:.5f}\nvsense_op op_hold op 0\n"
              f"vhold_on on 0 dc {on:.5f} ac 1\nhsense sense 0 vsense_op 1")
     control = []
@@ -675,6 +677,8 @@ xbias vctrl kick hold prop vbn vbp vdd 0 pll_bias
 xring band0 band1 band2 vbn vbp op on vdd 0 pll_ring
 xwires 0 0 up upb dn dnb vctrl vbn vbp prop op on 0 0 0 pll_wires
 
+* .noise does not run under KLU
+.option sparse
 .nodeset v(vbn)={0.6 + 0.3 * setting.swing_v:.3f}
 .control
 {noise_control("v(vbn)", "vhold", name + "_bias", 1)}
