@@ -224,3 +224,6 @@ The benches were made cheaper and run at ss_cold and ff_hot with `signoff sim`, 
 | Start-up at ss_cold had not settled 2 µs after the kick, and the bench stopped | vctrl falls from 1.26 V to the hold tap at about 0.2 V/µs | The bench runs again for 4 µs when the ring still drifts; it settles in 2159 ns, listed as `startup-ss-cold` |
 | The divider bench's miscounts at ss_cold fell from 7 to 5 | The row's bench no longer adds the two pulsed runs and the ten-cycle run, which moved to `benches/ten_cycle.py` | Kept; the bench counts the ring at its fastest and slowest at every N |
 | The datasheet tests failed after each new row | The fixture's table must hold one line for every row of the configuration | The fixture carries the new rows |
+| The first clean-clone run with KLU stopped the model bench at every corner ("Noise simulation is not (yet) supported with 'option KLU'") | ngspice 45 runs `.noise` only with its sparse solver | The model's two noise decks set `.option sparse`; every other run keeps KLU |
+| With KLU the divider bench at ss_cold read 4 miscounts where the sparse solver read 5 (N = 8 now counts, N = 12 and 16 now give no period) | The terminal-count flop at its 38 MHz clock sits at the edge of failing, so round-off moves which N miss | Kept; the flop's repair is open (`pll:spec:divider_count`) |
+| The loop's overshoot agreement at ff moved from 15.0 to 17.27 % (limit 20) | The quiet chain run at 50 points a cycle and the loop deck's 25 ps step; the replay of the stored tt runs moved it by 0.1 point only, and ff was not replayed | Kept; listed here because it is the thinnest margin of the agreement rows |
