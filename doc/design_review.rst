@@ -350,7 +350,10 @@ sweep tables and the RTL.
      - Sign-off missed the specification's own worst conditions (ss, 1.71 V, -40 °C and ff,
        1.71 V, 105 °C) and had no time left to add them.
      - ``ss_cold`` and ``ff_hot`` join both sign-off configurations, paid for by cheaper benches.
-     - SIMULATION_TIME_RUN
+     - Both configurations at five corners in the clean-clone ``.ci/run``, with every row and
+       fault judged there; the misses at the new corners stand in ``signoff/pending`` with their
+       figures. The README's Simulation time section gives CPU per bench, corner and fault for the
+       three-corner baseline and the five-corner run, from one machine.
      - yes
    * - DR-27
      - minor

@@ -128,42 +128,53 @@ layout.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone (the run that
-`make test` makes), at the corners of the locked limits: tt (1.8 V, 27 °C), ss (1.71 V, 105 °C,
-high passives) and ff (1.89 V, -40 °C, low passives). Transistor rows come from the extracted
-ring with the other blocks' schematics, which carry junction areas and estimated wire loads between
-the blocks. Model rows come from the phase-domain model, fitted at each corner to block runs of the
-same netlists. The column before drawing holds the last clean-clone run on the wired schematic, with
-its fixed capacitors and its trim table. Random jitter is an estimate from the impulse
+`make test` makes, on 21 December 2026), at the five corners of the Sign-off section: the locked
+tt, ss and ff, and ss_cold and ff_hot at the specification's worst conditions for this ring.
+Transistor rows come from the extracted ring with the other blocks' schematics, which carry
+junction areas and estimated wire loads between the blocks. Model rows come from the phase-domain
+model, fitted at each corner to block runs of the same netlists. The baseline column holds the
+three-corner run of the same design made earlier that day on the same machine, before the benches
+were made cheaper and the solver set to KLU (`doc/failures.md` gives the cause of each figure that
+moved by more than its noise). Random jitter is an estimate from the impulse
 sensitivity function and `.noise` at the cycle's bias points, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-| Row | Figure | Limit | tt | ss | ff | Schematic before drawing: tt, ss, ff | From |
-|---|---|---|---|---|---|---|---|
-| range_low | `ring.band_low_mhz` | at most 400 MHz | 177.2 | 140 | 246.4 | 188.5, 146.9, 262.9 | extracted ring |
-| range_high | `ring.band_high_mhz` | at least 800 MHz | 1293.1 | 1030.4 | 1681.8 | 1746.4, 1318.4, 2372.3 | extracted ring |
-| band_overlap | `ring.overlap_min_pct` | at least 10 % | 40.49 | 25.53 | 51.06 | 28.96, 17.6, 36.62 | extracted ring |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0479 | 0.0796 | 0.0312 | 0.0468, 0.1874, 0.052 | extracted ring |
-| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.37 (sample 2) |  |  | 39.37 (sample 2) | schematic (the pump bench holds no ring) |
-| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0, 0, 0 | extracted ring |
-| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1, 1, 1 | extracted ring |
-| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 24.4 | 55.29 | 14.48 | 25.64, 28.55, 13.56 | extracted ring |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 6.566 |  |  | 5.131 | extracted ring |
-| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 4 | 6.45 | 8.7 | 8.33, 10.71, 13.64 | model and extracted ring |
-| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 6.57 | 0.93 | 15 | 20.24, 26.24, 17.2 | model and extracted ring |
-| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.652 | 3.399 | 4.141 | 4.009, 3.105, 4.183 | model, fitted on the extracted ring |
-| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.88 | 3.817 | 4.291 | 4.006, 3.631, 4.297 | model, fitted on the extracted ring |
-| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.416 | 1.529 | 1.189 | 1.49, 1.788, 1.093 | model, fitted on the extracted ring |
-| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.361 | 1.421 | 1.206 | 1.304, 1.532, 1.101 | model, fitted on the extracted ring |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 10.02 | 18.4 | 7.05 | 19.16, 24.09, 7.79 | model, fitted on the extracted ring |
-| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.401 | 7.972 | 5.873 | 8.024, 6.951, 5.69 | model, fitted on the extracted ring |
-| lock_time | `model.lock_time_us` | at most 8 µs | 7.28 | 7.22 | 7.44 | 7.24, 7.14, 7.54 | model, fitted on the extracted ring |
-| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -37.9 | -35.08 | -38.78 | -36.09, -38.67, -39.18 | model, fitted on the extracted ring |
-| logic_bench | `logic.failed_tests` | 0 | 0 |  |  | unchanged | Icarus |
-| logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  | unchanged | Icarus |
-| logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  | unchanged | Icarus |
-| flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  | not run | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.6422, 0.477 |  |  | not run | OpenROAD flow, ss 100 °C 1.60 V Liberty |
-| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.4236, 0.0994 |  |  | not run | OpenROAD flow, ff -40 °C 1.95 V Liberty |
+| Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Three-corner baseline: tt, ss, ff | From |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | `ring.band_low_mhz` | at most 400 MHz | 176.9 | 139.7 | 246 | 76.2 | 270 | 177.2, 140, 246.4 | extracted ring |
+| range_high | `ring.band_high_mhz` | at least 800 MHz | 1291.9 | 1029.2 | 1681.2 | 895.6 | 1624.3 | 1293.1, 1030.4, 1681.8 | extracted ring |
+| band_overlap | `ring.overlap_min_pct` | at least 10 % | 40.5 | 25.57 | 51.19 | 150.93 | 6.7 | 40.49, 25.53, 51.06 | extracted ring |
+| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0474 | 0.0794 | 0.0329 | 0.0365 | 0.1066 | 0.0479, 0.0796, 0.0312 | extracted ring |
+| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.46 (sample 2) |  |  |  |  | 39.37 (sample 2) | schematic (the pump bench holds no ring) |
+| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 4 | 0 | 0, 0, 0 | extracted ring |
+| divider_fast_count (project row) | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | not a row then | extracted ring |
+| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1 | extracted ring |
+| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 25.44 | 56.45 | 13.4 | 54.04 | 12.17 | 24.4, 55.29, 14.48 | extracted ring |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 6.572 |  |  |  |  | 6.566 | extracted ring |
+| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 0 | 3.33 | 8.7 | 0 | 3.13 | 4, 6.45, 8.7 | model and extracted ring |
+| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 6.84 | 0.86 | 17.27 | 0.44 | 0.56 | 6.57, 0.93, 15 | model and extracted ring |
+| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.647 | 3.385 | 4.123 | 4.671 | 2.494 | 3.652, 3.399, 4.141 | model, fitted on the extracted ring |
+| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.905 | 3.769 | 4.325 | 5.188 | 2.628 | 3.88, 3.817, 4.291 | model, fitted on the extracted ring |
+| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.42 | 1.542 | 1.187 | 2.024 | 1.601 | 1.416, 1.529, 1.189 | model, fitted on the extracted ring |
+| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.354 | 1.429 | 1.203 | 2.09 | 1.603 | 1.361, 1.421, 1.206 | model, fitted on the extracted ring |
+| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 10.38 | 18.44 | 7 | 6.67 | 12.04 | 10.02, 18.4, 7.05 | model, fitted on the extracted ring |
+| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.431 | 7.864 | 5.863 | 8.313 | 6.361 | 6.401, 7.972, 5.873 | model, fitted on the extracted ring |
+| lock_time | `model.lock_time_us` | at most 8 µs | 7.28 | 7.22 | 7.44 | 6.78 | 7.46 | 7.28, 7.22, 7.44 | model, fitted on the extracted ring |
+| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -37.92 | -35.12 | -38.91 | -31.32 | -52.82 | -37.9, -35.08, -38.78 | model, fitted on the extracted ring |
+| logic_bench | `logic.failed_tests` | 0 | 0 |  |  |  |  | 0 | Icarus |
+| logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  |  |  | 0 | Icarus |
+| logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  |  |  | 1 | Icarus |
+| flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  |  |  | 0, 0 | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.6422, 0.477 |  |  |  |  | 2.6422, 0.477 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
+| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.4236, 0.0994 |  |  |  |  | 3.4236, 0.0994 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
+| pump_gain_at_lock (project row) | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.628 | 1.455 | 1.781 | 1.475 | 1.688 | not a row then | schematic (the pump_lock bench holds no ring) |
+
+The run ended SIGNOFF OPEN, with 25 of the spec check's 30 items passed and every miss on the
+pending list, all at the two new corners. At ff_hot bands 0 and 1 overlap by only 6.70 %. At
+ss_cold the counter's terminal-count flop stops with the ring at its slowest (76 MHz in band 7),
+and the model's bandwidth at N = 8 and peaking at both N sit just outside their limits, because
+the ring's gain there is about 1.5 times that at tt in the bands the loop runs in. The stretch
+spur reads -31.32 dBc at ss_cold. The repairs are the next work on the ring, divider and loop.
 
 The model
 follows the transistor loop's phase-step response once it carries the ring's own start-up drift,
@@ -175,23 +186,27 @@ shows as the larger static phase error at ss.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
 same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
-leaves them out. The advance, bias and start-up figures come from `signoff sim` runs at each
-corner on the extracted ring. The lock detector's bench holds no ring, and its figures come from
-the runs made before the ring was drawn, on the same detector, PFD and pumps.
+leaves them out. Their tt, ss and ff figures come from `signoff sim` runs at those corners on the
+extracted ring made for the three-corner sign-off (the lock detector's before the ring was drawn,
+on the same detector, PFD and pumps), and their ss_cold and ff_hot figures from `signoff sim` runs
+of the present benches. Start-up at ff_hot was not run.
 
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.097 | 0.171 | 0.071 | ring |
-| Duty cycle of clk_out at 800 MHz (%) | 47.9 | 48.5 | 47.5 | ring |
-| Output buffer power at 800 MHz with 100 fF (mW) | 1.03 | 0.85 | 1.27 | ring |
-| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.27, 2.64 | 2.25, 2.44 | 1.95, 2.54 | advance |
-| Correction ratio a, UP and DN, mid-window | 0.36, 0.42 | 0.31, 0.33 | 0.37, 0.49 | advance |
-| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.86 | 1.21 | 0.77 | advance |
-| Ring with UP held, band 0, fast end (MHz) | 1611 | 1202 | 2231 | advance |
-| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.7, 72.2° | 76.2, 73.5° | 126.8, 70.1° | bias |
-| Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | lockdet |
-| Start-up from the kick (ns), and kick and settling over it | 812, 2.96 | 1114, 2.15 | 496, 4.84 | startup |
-| Damping and natural frequency at N = 16 (model) | 0.96, 1.23 MHz | 0.91, 1.20 MHz | 1.08, 1.25 MHz | model |
+| Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.0996 | 0.1719 | 0.0684 | 0.0594 | 0.1151 | ring |
+| Duty cycle of clk_out at 800 MHz (%) | 47.92 | 48.46 | 47.52 | 45.83 | 48.39 | ring |
+| Output buffer power at 800 MHz with 100 fF (mW) | 1.03 | 0.85 | 1.27 | 0.91 | 0.90 | ring |
+| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.27, 2.64 | 2.25, 2.44 | 1.95, 2.54 | 4.53, 4.72 | 1.44, 1.39 | advance |
+| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.86 | 1.21 | 0.77 | 0.94 | 1.34 | advance |
+| Ring with UP held, band 0, fast end (MHz) | 1611 | 1202 | 2231 | 1180 | 1845 | advance |
+| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.7, 72.2° | 76.2, 73.5° | 126.8, 70.1° | 50.0, 74.4° | 64.3, 73.3° | bias |
+| Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | 0.83, 0.82, 0 | 1.08, 1.12, 0 | lockdet |
+| Start-up from the kick (ns), and kick and settling over it | 812, 2.96 | 1114, 2.15 | 496, 4.84 | 2159, 1.11 | not run | startup |
+| Damping and natural frequency at N = 16 (model) | 0.96, 1.23 MHz | 0.91, 1.20 MHz | 1.08, 1.24 MHz | 0.77, 1.71 MHz | 0.88, 0.95 MHz | model |
+
+At ss_cold start-up takes 1.11 of the logic's kick and settling time where the review asked for
+at least 2, and at ff_hot the advance ratio is 1.34 at the window's fast end, where the bias
+amplifier has only 19.2 dB of gain. Both stand in `signoff/pending`.
 
 The hold gate's off leakage into vctrl is 0.121 nA at ff and 105 °C, and the hold divider draws
 0.087 nA there with hold low (`python3 benches/bias_loop.py --temperature 105` with the ff
@@ -349,42 +364,63 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 ### Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
-must turn a passing row into a failing one. The ring's layout fault belongs to
-`signoff/pll_ring.toml`, the other three to `signoff/pll.toml`.
+must turn a passing row into a failing one at every corner. The ring's layout fault belongs to
+`signoff/pll_ring.toml`, the other three to `signoff/pll.toml`. Each is aimed at a short bench: the
+PFD fault at `pump_gain_at_lock`, a row of our own on the pump_lock bench (the pump chain's charge
+per cycle against offset within 20 ps of lock, which a dead zone flattens), and the counter fault
+at `divider_fast_count`, the divider bench's count with the ring at its fastest alone, because
+`divider_count` itself is missed at ss_cold on the clean design.
 
-| Patch | The slip | Row it fails, figure with the fault |
-|---|---|---|
-| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `random_jitter`: 21.4, 25.5 and 17.9 ps at tt, ss and ff (model estimate, limit 12) |
-| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_count`: 8 at every corner |
-| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 5 of 10 tests fail |
-| `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` |
+| Patch | The slip | Row it fails, figure with the fault (clean design) | Bench, CPU s over five corners |
+|---|---|---|---|
+| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 27 |
+| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, 735 |
+| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 7 of 20 tests fail (0, with 3 listed misses) | logic, no corner, about 10 s of wall time |
+| `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
-The figures come from the fault runs of the clean-clone `signoff run signoff/pll.toml` of the
-Results section (which ended SIGNOFF PASS, with all 28 rows met and the three faults caught), on
-the schematics with the extracted ring; the layout fault from `signoff run signoff/pll_ring.toml`.
-The datasheet, `doc/datasheet.md`, is generated from that run's build folder and `doc/sweeps/` by
-`make datasheet` (`doc/datasheet.py`).
+The figures come from the fault runs of the clean-clone run of the Results section, on the
+schematics with the extracted ring; the layout fault from `signoff run signoff/pll_ring.toml` in
+the same `make test`. The datasheet, `doc/datasheet.md`, is generated by `make datasheet`
+(`doc/datasheet.py`) from a sign-off build folder and `doc/sweeps/`. The committed one still comes
+from the three-corner run before this one, because the sweeps have no ss_cold model runs yet.
 
 ## Simulation time
 
-CPU seconds of each bench in the same run, on one core a run (`cpu_s` as each bench prints it):
+Both runs below were made on 21 December 2026 on one machine (8 cores, AMD EPYC), each a clean
+clone of main running `.ci/run` with an empty HOME: the baseline on the three locked corners before
+the benches were made cheaper, and the run of the Results section on five corners. Figures are the
+CPU seconds that each bench prints (`cpu_s`, the sum of its ngspice runs, one core a run), and the
+flow's own `flow_cpu_s`. The logic bench prints no CPU time and runs for about 10 s.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| ring | 372 | 342 | 420 |
-| pump, each of the 20 mismatch samples at tt | 155 to 180 | | |
-| divider, with the ten-cycle loop run | 1166 | 1139 | 1621 |
-| loop (band scan, free runs, 1.2 µs loop, the model's block runs and quiet chain) | 2873 | 2623 | 3108 |
-| model | 1500 | 1409 | 1580 |
-| logic (no corner) | about 10 | | |
-| flow (no corner; the flow's wall and CPU time on two cores) | 939 wall, 1534 CPU | | |
-| advance (`signoff sim`) | 376 | 339 | 477 |
-| lockdet (`signoff sim`, before the ring was drawn) | 223 | 205 | 255 |
-| bias (`signoff sim`) | 10 | 9 | 13 |
-| startup (`signoff sim`) | 859 | 689 | 1879 |
+| Bench | tt | ss | ff | ss_cold | ff_hot | Baseline, three corners | Now, five corners |
+|---|---|---|---|---|---|---|---|
+| ring (`signoff/pll.toml`) | 306 / 173 | 280 / 166 | 344 / 191 | 193 | 160 | 930 | 883 |
+| ring tuning (`signoff/pll_ring.toml`) | 334 / 106 | 302 / 101 | 375 / 119 | 128 | 92 | 1010 | 546 |
+| pump, 20 mismatch samples at tt (98 to 145 each before, 30 to 49 now) | 2462 / 834 | | | | | 2462 | 834 |
+| pump_lock (new) | 7 | 6 | 7 | 7 | 6 | | 34 |
+| divider | 1183 / 142 | 1089 / 134 | 1411 / 214 | 187 | 124 | 3682 | 801 |
+| loop | 2543 / 958 | 2444 / 895 | 2873 / 1057 | 980 | 868 | 7861 | 4758 |
+| model | 1235 / 360 | 1161 / 344 | 1298 / 399 | 368 | 327 | 3693 | 1798 |
+| flow (no corner) | 1051 / 926 | | | | | 1051 | 926 |
+| PFD fault: model bench before, pump_lock now | 808 / 5 | 843 / 6 | 909 / 6 | 6 | 4 | 2560 | 27 |
+| counter fault: divider bench | 821 / 121 | 907 / 113 | 1150 / 192 | 184 | 126 | 2879 | 735 |
+| Total | | | | | | 26128 | 11341 |
 
-The loop runs whole at each corner, in at most 52 CPU minutes, and the two-run fallback is not
-needed. `make test` took 100 minutes of wall time on 8 cores, with the two sign-off runs side by
-side and the three planted faults after the rows. The advance, lock detector, start-up and bias benches
-feed no row, so `signoff run` leaves them out. `make benches` runs them, and the figures above
-come from `signoff sim` runs of them at each corner.
+Where a cell holds two figures, the first is the baseline's and the second the present run's.
+The benches now cost 0.43 of the baseline's CPU with two more corners. `.ci/run` took 29.9 minutes
+of wall time and 11539 CPU seconds (user and system, every process), against 92.7 minutes and
+26386 CPU seconds for the baseline, ratios of 0.32 and 0.44. Note that nice-19 bench runs of the
+development work shared the machine with the baseline (for its first 13 minutes they got about
+half the CPU, because the kernel's autogroups ignored nice), so its wall time is an upper bound;
+the present run had the machine to itself. CPU seconds of one deck also vary by up to 1.8 times
+with the machine's load, so only the totals of two full runs at the same `-j` are compared.
+
+Most of the saving comes from these changes. Both configurations solve with KLU, which ran the loop
+deck 1.5 times faster with the same edges. The faults moved to short benches. The benches step at
+50 points a ring cycle where the figure is a frequency, and size their runs from the ring's
+measured floor at each corner. Each bench reads back a run whose deck, included files and ngspice
+it has already simulated (`benches/run_store.py`, kept in `build/runs`), so a CPU figure must come
+from a clean clone or with `build/runs` removed. The pump bench sweeps coarsely and refines only
+the curves that can hold the worst static phase error. The advance, lock detector, start-up and
+bias benches feed no row, so `signoff run` leaves them out, and so does the ten-cycle whole-loop
+run of DR-3 (`benches/ten_cycle.py`, 490 CPU s at tt with `signoff sim`).
