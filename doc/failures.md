@@ -192,7 +192,7 @@ The off capacitors' bottom plates have no DC level (ring-bank-dc-level and ring-
 
 ## Crossings
 
-Runs of `make sweeps` at ss_cold (ss, 1.71 V, -40 °C, passives low) and ff_hot (ff, 1.71 V, 105 °C, passives high); `doc/sweeps/runs.md` lists them.
+Runs of `make sweeps` at ss_cold (ss, 1.71 V, -40 °C, passives low) and ff_hot (ff, 1.71 V, 105 °C, passives high); `doc/sweeps/runs.md` lists them. Both are sign-off corners now. The benches' floor and the loop bench's operating point were mended there (next section); the divider and the band overlap were not.
 
 | What failed | Cause | Fix |
 |---|---|---|
