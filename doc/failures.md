@@ -207,6 +207,8 @@ The benches were made cheaper and run at ss_cold and ff_hot with `signoff sim`, 
 
 | What failed | Cause | Fix |
 |---|---|---|
+| The ring, advance and model benches refused the ring at ss_cold ("only 1 periods") | Their runs were sized from a fixed 550 MHz floor in band 0, and band 0 runs at 262 MHz at the window's slow end there | One probe of band 0 at the slow end measures the floor at each corner, and every ring run is sized from three quarters of it |
+| The loop bench's operating point failed gmin and source stepping at ss_cold and ff_hot, and at ss_cold came up with vctrl at 1.07 V | The divide-by-2 and counter hold their state on nodes with leakage only | The operating point starts them from one held state (`.ic` on their storage nodes); vctrl now starts at the preset |
 | The three-corner baseline run shared the machine with `nice -n 19` bench runs, which still took about half the CPU for its first 13 minutes | The kernel's autogroup scheduling shares the CPU between sessions before it applies nice, so nice only ranked processes inside one session | Autogroup turned off (`kernel.sched_autogroup_enabled = 0`) for the rest of that run; the baseline's wall time is an upper bound for that reason |
 | CPU seconds of one deck varied up to 1.8 times between runs (`chain_n16` 52.4 s quiet, 93.3 s at a load of 19) | Eight busy cores share caches and memory bandwidth | Time points per run are compared where CPU seconds disagree; the table in the README compares two full CI runs at the same `-j` |
 | The pump bench's coarse sweep with three points a side moved the pump-current figures by up to 3.6 % | A pump carries some charge from one cycle into the next, so after 50 ps jumps the points read 0.3 to 0.8 % low, and a three-point fit adds up to 1.5 % of its own | The middle of the window sweeps every 10 ps point of the 60 to 200 ps fit again; the largest shift on the 20 samples is now 0.22 % |
