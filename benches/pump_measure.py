@@ -85,9 +85,9 @@ def static_phase_error(offsets, charges):
 
 
 def refinement_grid(center, step, reach):
-    """Grid offsets (multiples of step) within reach of center, in rising order, led by the grid point below.
+    """Grid offsets (multiples of step) within reach of center, in rising order, starting at the grid point below.
 
-    The lead point only settles the pumps, so every point after it follows its grid neighbour as in
+    The first point only settles the pumps, so every point after it follows its grid neighbour as in
     the full sweep and carries the same charge over from the cycle before.
     """
     if step <= 0 or reach < step or not np.isfinite(center):

@@ -8,7 +8,6 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from benches import run_store
 
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
@@ -63,32 +62,12 @@ def include(name):
 
 
 def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode and return its log. Any error, or a failed measure, raises.
-
-    A deck that was run before with the same includes is not run again: its log and outputs are
-    copied in from build/runs under this run's name, and it costs no CPU.
-    """
+    """Run one deck in batch mode and return its log. Any error, or a failed measure, raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    digest = run_store.key(deck, name, folder)
-    if digest is None:
-        return _simulate(folder, name, minutes)
-    with run_store.claimed(digest):
-        kept = run_store.fetch(digest, folder, name)
-        if kept is not None:
-            log, source = kept
-            (folder / f"{name}.log").write_text(log)
-            with open(folder / "cpu_runs.csv", "a") as record:
-                record.write(f"{name},0.00\n")
-            with open(folder / "reused_runs.csv", "a") as record:
-                record.write(f"{name},{source}\n")
-            return log
-        before = run_store.snapshot(folder)
-        log = _simulate(folder, name, minutes)
-        run_store.keep(digest, folder, name, log, run_store.written(before, run_store.snapshot(folder), name))
-        return log
+    return _simulate(folder, name, minutes)
 
 
 def _simulate(folder, name, minutes):

@@ -418,9 +418,7 @@ with the machine's load, so only the totals of two full runs at the same `-j` ar
 Most of the saving comes from these changes. Both configurations solve with KLU, which ran the loop
 deck 1.5 times faster with the same edges. The faults moved to short benches. The benches step at
 50 points a ring cycle where the figure is a frequency, and size their runs from the ring's
-measured floor at each corner. Each bench reads back a run whose deck, included files and ngspice
-it has already simulated (`benches/run_store.py`, kept in `build/runs`), so a CPU figure must come
-from a clean clone or with `build/runs` removed. The pump bench sweeps coarsely and refines only
+measured floor at each corner. The pump bench sweeps coarsely and refines only
 the curves that can hold the worst static phase error. The advance, lock detector, start-up and
 bias benches feed no row, so `signoff run` leaves them out, and so does the ten-cycle whole-loop
 run of DR-3 (`benches/ten_cycle.py`, 490 CPU s at tt with `signoff sim`).
