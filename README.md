@@ -373,8 +373,8 @@ at `divider_fast_count`, the divider bench's count with the ring at its fastest 
 
 | Patch | The slip | Row it fails, figure with the fault (clean design) | Bench, CPU s over five corners |
 |---|---|---|---|
-| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 27 |
-| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, 735 |
+| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 23 |
+| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, 736 |
 | `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 7 of 20 tests fail (0, with 3 listed misses) | logic, no corner, about 10 s of wall time |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
@@ -394,22 +394,22 @@ flow's own `flow_cpu_s`. The logic bench prints no CPU time and runs for about 1
 
 | Bench | tt | ss | ff | ss_cold | ff_hot | Baseline, three corners | Now, five corners |
 |---|---|---|---|---|---|---|---|
-| ring (`signoff/pll.toml`) | 306 / 173 | 280 / 166 | 344 / 191 | 193 | 160 | 930 | 883 |
-| ring tuning (`signoff/pll_ring.toml`) | 334 / 106 | 302 / 101 | 375 / 119 | 128 | 92 | 1010 | 546 |
-| pump, 20 mismatch samples at tt (98 to 145 each before, 30 to 49 now) | 2462 / 834 | | | | | 2462 | 834 |
-| pump_lock (new) | 7 | 6 | 7 | 7 | 6 | | 34 |
-| divider | 1183 / 142 | 1089 / 134 | 1411 / 214 | 187 | 124 | 3682 | 801 |
-| loop | 2543 / 958 | 2444 / 895 | 2873 / 1057 | 980 | 868 | 7861 | 4758 |
-| model | 1235 / 360 | 1161 / 344 | 1298 / 399 | 368 | 327 | 3693 | 1798 |
-| flow (no corner) | 1051 / 926 | | | | | 1051 | 926 |
-| PFD fault: model bench before, pump_lock now | 808 / 5 | 843 / 6 | 909 / 6 | 6 | 4 | 2560 | 27 |
-| counter fault: divider bench | 821 / 121 | 907 / 113 | 1150 / 192 | 184 | 126 | 2879 | 735 |
-| Total | | | | | | 26128 | 11341 |
+| ring (`signoff/pll.toml`) | 306 / 138 | 280 / 133 | 344 / 158 | 162 | 126 | 930 | 717 |
+| ring tuning (`signoff/pll_ring.toml`) | 334 / 80 | 302 / 78 | 375 / 91 | 102 | 68 | 1010 | 419 |
+| pump, 20 mismatch samples at tt (98 to 145 each before, 29 to 41 now) | 2462 / 691 | | | | | 2462 | 691 |
+| pump_lock (new) | 6 | 6 | 7 | 7 | 5 | | 31 |
+| divider | 1183 / 119 | 1089 / 114 | 1411 / 188 | 156 | 104 | 3682 | 680 |
+| loop | 2543 / 877 | 2444 / 794 | 2873 / 986 | 900 | 817 | 7861 | 4374 |
+| model | 1235 / 340 | 1161 / 313 | 1298 / 394 | 364 | 362 | 3693 | 1773 |
+| flow (no corner) | 1051 / 890 | | | | | 1051 | 890 |
+| PFD fault: model bench before, pump_lock now | 808 / 4 | 843 / 5 | 909 / 4 | 5 | 4 | 2560 | 23 |
+| counter fault: divider bench | 821 / 125 | 907 / 121 | 1150 / 199 | 177 | 115 | 2879 | 736 |
+| Total | | | | | | 26128 | 10334 |
 
 Where a cell holds two figures, the first is the baseline's and the second the present run's.
-The benches now cost 0.43 of the baseline's CPU with two more corners. `.ci/run` took 29.9 minutes
-of wall time and 11539 CPU seconds (user and system, every process), against 92.7 minutes and
-26386 CPU seconds for the baseline, ratios of 0.32 and 0.44. Note that nice-19 bench runs of the
+The benches now cost 0.40 of the baseline's CPU with two more corners. `.ci/run` took 27.6 minutes
+of wall time and 10487 CPU seconds (user and system, every process), against 92.7 minutes and
+26386 CPU seconds for the baseline, ratios of 0.30 and 0.40. Note that nice-19 bench runs of the
 development work shared the machine with the baseline (for its first 13 minutes they got about
 half the CPU, because the kernel's autogroups ignored nice), so its wall time is an upper bound;
 the present run had the machine to itself. CPU seconds of one deck also vary by up to 1.8 times
