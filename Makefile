@@ -5,7 +5,7 @@ RING_CONFIG := signoff/pll_ring.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweep-runs sweep-collect datasheet flow
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweep-runs sweep-collect datasheet flow ring-tables
 
 benches: ring pump divider advance lockdet startup
 
@@ -125,3 +125,10 @@ datasheet:
 	    "Closed-loop bandwidth against N (model)"
 	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_ring.gds $(DATASHEET_DOC)/pll_ring_layout.png
 	python3 doc/datasheet.py --build $(SIGNOFF_BUILD) --sweeps $(SWEEPS) --output $(DATASHEET_DOC)/datasheet.md
+
+# the ring's tuning tables, then the trim table from them, out of a sign-off run's ring bench; both are
+# committed, and RING_RUN names the run in the tables' header
+ring-tables:
+	test -n "$(RING_RUN)" || { echo "ring-tables: set RING_RUN to the run's name"; exit 1; }
+	python3 -m model.fit_ring $(RUNS)/ring "$(RING_RUN)"
+	python3 -m model.trim_table

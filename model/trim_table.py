@@ -1,22 +1,34 @@
 """Default integral-pump trim per N and band.
 
-x must follow 1/(N * Ceff) so that wn and damping hold as N and the band change. The table scales
-the code chosen at N = 16 in band 1 by N and by each band's effective capacitance.
+x must follow 1/(N * Ceff) so that wn and damping hold as N and the band change.
 """
 
 from pathlib import Path
 
-# Ceff of each band against band 1, taken as the inverse of the extracted ring's mid-window
-# frequency in the ring bench at tt (983, 712, 552, 461, 381, 330, 291, 264 MHz)
-CEFF_RELATIVE = (0.724, 1.0, 1.290, 1.544, 1.869, 2.157, 2.447, 2.702)
+from model.ring_tables import TABLES
 
-# code at N = 16 in band 1, where the loop runs at 800 MHz at tt: wn = fref/40 with C1 = 40 pF.
-# Code 16 gave b = 0.0307 in the model bench at tt on the first extraction. Band 1 of today's
-# layout runs 4 % slower, so b at code 16 was estimated at 0.0295 and the code scaled by
-# 0.0247/0.0295. Code 13 then measured b = 0.0238 at tt in the model bench of a signoff run.
-CODE_N16_BAND1 = 13
+# Code 13 at N = 16 measured b = 0.0238 at tt in the model bench of a sign-off run, in band 1 of the
+# ring drawn then, whose middle ran at 712.1 MHz. The code scales with the band's middle frequency,
+# because the pump's unit current follows the ring's tail current, which a faster band needs less of.
+REFERENCE_CODE = 13
+REFERENCE_DIVIDE = 16
+REFERENCE_MIDDLE_HZ = 712.1e6
+
+# mid-window frequency of each band at tt, from the ring bench on the extracted ring
+MIDDLES_TT = tuple(middle * 1e6 for _, middle, _ in TABLES["tt"])
+
+# Ceff of each band against band 1, and the ideal code at N = 16 in band 1
+CEFF_RELATIVE = tuple(MIDDLES_TT[1] / middle for middle in MIDDLES_TT)
 
 CODES = 31
+
+
+def ideal_code(divide, middle_hz):
+    """The unrounded trim code at N = divide in a band whose middle runs at middle_hz at tt."""
+    return REFERENCE_CODE * (REFERENCE_DIVIDE / divide) * (middle_hz / REFERENCE_MIDDLE_HZ)
+
+
+CODE_N16_BAND1 = ideal_code(16, MIDDLES_TT[1])
 
 
 def trim_code(divide, band):
@@ -25,8 +37,7 @@ def trim_code(divide, band):
         raise ValueError(f"N = {divide} is not even from 8 to 16")
     if band not in range(8):
         raise ValueError(f"band {band} is not 0 to 7")
-    ideal = CODE_N16_BAND1 * (16 / divide) / CEFF_RELATIVE[band]
-    return max(1, min(CODES, round(ideal)))
+    return max(1, min(CODES, round(ideal_code(divide, MIDDLES_TT[band]))))
 
 
 # register-table reset values for the control logic

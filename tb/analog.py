@@ -8,6 +8,7 @@ import cocotb
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import Logic
 
+from model.ring_tables import TABLES
 from model.trim_table import CEFF_RELATIVE, CODE_N16_BAND1
 
 REFERENCE_PS = 20_000
@@ -56,35 +57,12 @@ class Ring:
         return cycles * self.middle(band) / (divide * REFERENCE_HZ)
 
 
-# Mid-window band frequencies from the ring bench at each corner (signoff/pll_ring.toml, on the extracted
-# ring). The span is the least reach of any band over the window about its middle, so the
-# stand-in never reaches further than the ring.
-TYPICAL = Ring("tt", (983.2e6, 712.1e6, 552.2e6, 461.1e6, 381.0e6, 330.1e6, 291.0e6, 263.5e6), 0.313)
-SLOW = Ring("ss", (818.2e6, 574.6e6, 436.0e6, 358.4e6, 293.6e6, 252.5e6, 221.2e6, 199.3e6), 0.259)
-FAST = Ring("ff", (1261.0e6, 946.7e6, 751.5e6, 638.1e6, 532.0e6, 464.8e6, 412.4e6, 376.0e6), 0.330)
-
-# f_b*_lo, mid and hi in MHz as printed by `signoff sim signoff/pll.toml ring --corner ss_cold` and
-# `--corner ff_hot` on the extracted ring, run on 21 December 2026
-SS_COLD = Ring.from_tuning("ss_cold", (
-    (266.7, 556.8, 895.6),
-    (195.5, 411.1, 669.1),
-    (153.8, 324.3, 528.8),
-    (130.1, 274.7, 448.0),
-    (108.2, 228.5, 372.7),
-    (94.3, 199.2, 325.2),
-    (83.6, 176.6, 288.4),
-    (76.2, 160.8, 262.8),
-))
-FF_HOT = Ring.from_tuning("ff_hot", (
-    (1096.1, 1371.9, 1624.3),
-    (773.5, 978.4, 1169.5),
-    (588.6, 746.5, 894.8),
-    (484.5, 615.1, 738.1),
-    (397.4, 504.7, 606.0),
-    (341.9, 434.4, 521.7),
-    (299.7, 380.8, 457.4),
-    (270.0, 343.0, 412.1),
-))
+# stand-in rings from the ring bench's tuning tables on the extracted ring (model/ring_tables.py)
+TYPICAL = Ring.from_tuning("tt", TABLES["tt"])
+SLOW = Ring.from_tuning("ss", TABLES["ss"])
+FAST = Ring.from_tuning("ff", TABLES["ff"])
+SS_COLD = Ring.from_tuning("ss_cold", TABLES["ss_cold"])
+FF_HOT = Ring.from_tuning("ff_hot", TABLES["ff_hot"])
 
 
 def nearest_bands(ring, divide):

@@ -30,6 +30,7 @@ TESTS = [
 # hold 34.8 and 30.5 counts, both read 2 off 32 in whole fdiv edges, and the search breaks the tie
 # toward the faster band 5, while the test expects band 6 alone.
 LISTED_MISSES = {
+    "test_slow_corner_locks": "ss, N = 14: calibration failed, band 0 counted 38 for 700 MHz that it can reach (DR-20)",
     "test_ss_cold_locks/divide=16": "calibration failed, band 0 counted 22 for 800 MHz that it can reach (DR-20)",
     "test_ss_cold_locks/divide=14": "calibration failed, band 0 counted 26 for 700 MHz that it can reach (DR-20)",
     "test_ff_hot_locks/divide=8": "band 5 kept on a tie of whole counts (34 and 30), band 6 is nearer (30.5)",

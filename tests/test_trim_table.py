@@ -1,6 +1,6 @@
 import pytest
 
-from model.trim_table import trim_code
+from model.trim_table import ideal_code, trim_code
 
 
 def test_reference_setting():
@@ -22,3 +22,9 @@ def test_code_falls_as_the_band_slows():
 def test_settings_outside_the_table_are_refused(divide, band):
     with pytest.raises(ValueError):
         trim_code(divide, band)
+
+
+def test_reference_code_scales_with_the_middle_and_with_one_over_n():
+    assert ideal_code(16, 712.1e6) == pytest.approx(13)
+    assert ideal_code(8, 712.1e6) == pytest.approx(26)
+    assert ideal_code(16, 356.05e6) == pytest.approx(6.5)
