@@ -237,7 +237,8 @@ def schedule(frequency, divides):
 def count(corner, name, swing, estimate):
     """Ring periods in each counted fdiv period for every N, and the mean ring frequency."""
     changes, stop = schedule(estimate, DIVIDES)
-    sim.run(deck(corner, name, swing, changes, stop, 1 / (POINTS_PER_PERIOD * estimate)), corner.folder, name)
+    step = measure.counting_step(estimate, POINTS_PER_PERIOD)
+    sim.run(deck(corner, name, swing, changes, stop, step), corner.folder, name)
     time, output, divided = read_waveforms(corner.folder / "divider.txt")
     ring_edges = measure.ring_edges(time, output)
     ring_edges = ring_edges[ring_edges > START_UP]

@@ -9,6 +9,14 @@ from benches.waveform import series as _series
 
 HYSTERESIS = 0.1
 
+# Counting runs are integrated in steps of 50 ps at most, however slow the ring. The counter's
+# closest race is in its terminal-count flop, whose second stage must discharge before the state
+# bits, through the NAND, pull its first stage low again, which they do 116 ps later at ff and
+# 189 ps later at ss_cold. With the ring at 72 MHz a 526 ps limit let one 430 ps step carry the
+# clock edge and that whole path, ngspice settled the race the wrong way round, and terminal
+# counts were lost.
+LONGEST_STEP = 50e-12
+
 
 def rising_edges(time, value, low, high):
     """Times where the waveform rises through the middle of low and high, after being below low.
@@ -61,6 +69,15 @@ def frequency(edges):
     if np.any(np.diff(edges) <= 0):
         raise MeasureError("edge times must rise strictly")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def counting_step(frequency, points):
+    """Longest time step of a counting run: points to a ring period, and LONGEST_STEP at most."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError("the ring frequency must be positive")
+    if not points >= 1:
+        raise MeasureError("a ring period needs at least one point")
+    return min(1 / (points * frequency), LONGEST_STEP)
 
 
 def fastest(edges):

@@ -284,3 +284,20 @@ def test_read_sweep_refuses_a_missing_or_garbled_file(tmp_path, garble):
         write_sweep(path, vctrl, vbn, vbp, second=vctrl - 0.01)
     with pytest.raises(measure.MeasureError):
         measure.read_sweep(path)
+
+
+def test_counting_step_follows_a_fast_ring():
+    assert measure.counting_step(1.6e9, 25) == pytest.approx(25e-12)
+    assert measure.counting_step(1.6e9, 50) == pytest.approx(12.5e-12)
+
+
+def test_counting_step_is_capped_for_a_slow_ring():
+    assert measure.counting_step(76e6, 25) == pytest.approx(measure.LONGEST_STEP)
+    assert measure.counting_step(76e6, 25) < 1 / (25 * 76e6) / 10
+    assert measure.LONGEST_STEP == pytest.approx(50e-12)
+
+
+@pytest.mark.parametrize("frequency, points", [(0, 25), (-76e6, 25), (np.nan, 25), (np.inf, 25), (76e6, 0), (76e6, np.nan)])
+def test_counting_step_refuses_garbled_input(frequency, points):
+    with pytest.raises(measure.MeasureError):
+        measure.counting_step(frequency, points)
