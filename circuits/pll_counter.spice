@@ -100,7 +100,7 @@ xmnone0 oneb bitb2 onestack1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 a
 xmnone1 onestack1 bitb1 onestack2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmnone2 onestack2 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * The mux reads tc straight off the flop's dynamic output, which floats while clock is low
-* and must hold for half a counter period (6.8 ns with the ring at 146 MHz, band 7 at ss).
+* and must hold for half a counter period (7.1 ns with the ring at 140 MHz, band 7 at ss).
 xmptc1 tcstack1 oneb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmptc2 tcfirst clock tcstack1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmntc1 tcfirst oneb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
