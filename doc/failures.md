@@ -196,7 +196,7 @@ Runs of `make sweeps` at ss_cold (ss, 1.71 V, -40 °C, passives low) and ff_hot 
 
 | What failed | Cause | Fix |
 |---|---|---|
-| Divider bench at ss_cold: 7 miscounts, no fdiv edges with the ring at its slowest (76 MHz, band 7, slow end) | A hand run of the bench's deck (700 ns, probes inside the counter) shows clk_out, clk_div and the divide-by-2 toggling, and the counter counting down through all eight states, but its terminal-count flop never raises tc at a 36 MHz clock, so it never loads. The flop's dynamic output was sized to hold for half a counter period with band 7 at 146 MHz at the hot ss corner | Not mended. A terminal-count stage that holds its output statically is the likely fix |
+| Divider bench at ss_cold: 7 miscounts, no fdiv edges with the ring at its slowest (76 MHz, band 7, slow end) | A hand run of the bench's deck (700 ns, probes inside the counter) shows clk_out, clk_div and the divide-by-2 toggling, and the counter counting down through all eight states, but its terminal-count flop never raises tc at a 36 MHz clock, so it never loads. The flop's dynamic output was sized to hold for half a counter period with band 7 at 146 MHz at the hot ss corner | Mended in the bench, not the flop: see "Repairs at five corners" |
 | Ring, advance and model benches at ss_cold refuse the ring ("only 1 periods") | They size their runs from a 550 MHz floor in band 0, and at ss and -40 °C band 0 runs at 262.5 MHz at the window's slow end; this ring runs slower cold than hot at the slow process | The tuning sweep runs with a third of the floor (`ring.py --tuning`); the benches' own floor is not lowered, since that lengthens every CI run |
 | Loop bench at both crossings: the operating point fails dynamic gmin, true gmin and source stepping; at ss_cold the transient operating point drops the .ic (vctrl at 1.073 V) and at ff_hot it had not finished after 30 minutes | Likely the same floating bank nodes as at the locked corners (ring-bank-dc-level), which the benches' .nodeset covers only there | Not mended |
 | Band overlap 6.74 % between bands 0 and 1 at ff_hot | The low supply at 105 °C narrows band 0's range more than the step to band 1 | Not mended; the band step sizes are set by the drawn banks |
@@ -227,5 +227,15 @@ The benches were made cheaper and run at ss_cold and ff_hot with `signoff sim`, 
 | The divider bench's miscounts at ss_cold fell from 7 to 5 | The row's bench no longer adds the two pulsed runs and the ten-cycle run, which moved to `benches/ten_cycle.py` | Kept; the bench counts the ring at its fastest and slowest at every N |
 | The datasheet tests failed after each new row | The fixture's table must hold one line for every row of the configuration | The fixture carries the new rows |
 | The first clean-clone run with KLU stopped the model bench at every corner ("Noise simulation is not (yet) supported with 'option KLU'") | ngspice 45 runs `.noise` only with its sparse solver | The model's two noise decks set `.option sparse`; every other run keeps KLU |
-| With KLU the divider bench at ss_cold read 4 miscounts where the sparse solver read 5 (N = 8 now counts, N = 12 and 16 now give no period) | The terminal-count flop at its 38 MHz clock sits at the edge of failing, so round-off moves which N miss | Kept; the flop's repair is open (`pll:spec:divider_count`) |
+| With KLU the divider bench at ss_cold read 4 miscounts where the sparse solver read 5 (N = 8 now counts, N = 12 and 16 now give no period) | The terminal-count flop at its 38 MHz clock sits at the edge of failing, so round-off moves which N miss | The cause was the bench's time step, see "Repairs at five corners" |
 | The loop's overshoot agreement at ff moved from 15.0 to 17.27 % (limit 20) | The quiet chain run at 50 points a cycle and the loop deck's 25 ps step; the replay of the stored tt runs moved it by 0.1 point only, and ff was not replayed | Kept; listed here because it is the thinnest margin of the agreement rows |
+
+## Repairs at five corners
+
+The ring, divider, PFD and start-up were repaired at the five sign-off corners. Figures come from `signoff sim` of one bench at one corner unless a row says otherwise.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Divider bench at ss_cold, slow run: no fdiv period for most N, and which N missed depended on the solver | No circuit fault. The step limit of 526 ps at a 72 MHz ring let one 430 ps step carry the clock edge, the state bits and the NAND into the terminal-count flop's first stage, and ngspice resolved the flop's 189 ps hold race the wrong way. With steps of 20 ps the same deck counts right. The flops' hold margins at 10 ps steps are 116 to 189 ps (tc), least at ff | Counting runs step 50 ps at most (`divider_measure.counting_step`), under half the closest race: 0 miscounts at every corner at both speeds. The divider bench's CPU over the five corners rose from 498 to 704 s |
+| A tried fix in the flop: an NMOS on clockb in series with the tc flop's first-stage pull-down, so that the stage holds while the clock is high | With the same 526 ps steps N = 8, 10 and 12 then counted right, but N = 14 gave a 15-clock period, a terminal count lost elsewhere in the counter | Dropped. No flop change makes counting valid with steps longer than the logic's races |
+
