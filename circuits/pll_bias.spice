@@ -36,8 +36,7 @@ xpout vbn pmirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 xkick vdd kick vbn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ follower, lifts vbn to about 1.1 V
 
 * hold level, tap at 17/36 of VDD (VDD - sw_mid at 1.8 V)
-* The string is cut at its top while hold is low, so it draws no current and its tap sits at vss. The
-* gate's NMOS then sees no gate drive and leaks, its PMOS is held off by a reverse gate bias.
+* The string is cut at its top while hold is low, so it draws no current and its tap sits at vss.
 xdiv_cut div0 holdb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ hvt: leaks under 1 nA hot; about 200 Ohm, 1 % of the string
 xdiv0 div0 div1 vss sky130_fd_pr__res_high_po_1p41 l=1  $ 0.5 kOhm units, 100 ns with C1
 xdiv1 div1 div2 vss sky130_fd_pr__res_high_po_1p41 l=1
@@ -77,8 +76,15 @@ xdiv34 div34 div35 vss sky130_fd_pr__res_high_po_1p41 l=1
 xdiv35 div35 vss vss sky130_fd_pr__res_high_po_1p41 l=1
 
 * hold switch
+* Cold at ss the tap sits at 0.75 V, so a regular NMOS with its gate at VDD is at threshold and passes
+* about 7 uA, and a regular PMOS turns off once vctrl falls below 1.05 V. Both sides are lvt and wide.
+* The lvt NMOS would leak into vctrl with hold low, so it is split in two and the midpoint is parked at
+* VDD, which holds the vctrl side at a negative gate-source voltage. The PMOS needs no split, since
+* holdb at VDD reverse-biases its gate.
 xholdn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xholdp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgaten vctrl hold div19 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 1 kOhm with the p side, small against the divider
-xgatep vctrl holdb div19 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass_vctrl vctrl hold pass_mid vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpass_tap pass_mid hold div19 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpark pass_mid hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_p vctrl holdb div19 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 .ends
