@@ -21,11 +21,9 @@ REFERENCE_START = RAMP + 10e-9
 # The reset synchronizer lets the logic go five reference cycles after the supply is up, and kick
 # follows a reference edge by a flip-flop's clock-to-output.
 KICK = REFERENCE_START + 5 * PERIOD + 300e-12
-KICK_CYCLES = 8
-SETTLE_CYCLES = 112
+SEQUENCER = Path(__file__).resolve().parent.parent / "rtl" / "pll_sequencer.sv"
 # C1 reaches the hold level through the bias generator's divider, hundreds of ns after a fast ramp.
-# A ring still drifting at the end of the first run is run again for the longer time, from the
-# start, since a cold slow corner takes over 2 us.
+# A ring still drifting at the end of the first run is run again for the longer time, from the start.
 RUNS = (2e-6, 4e-6)
 SETTLED_WINDOW = 100e-9
 SETTLED_DRIFT = 0.01
@@ -43,16 +41,24 @@ def max_step(corner):
 
 
 def hold_tap():
-    """The divider node that the hold gate ties vctrl to, read from pll_bias."""
-    found = re.search(r"^xgaten\s+vctrl\s+hold\s+(\S+)", (sim.CIRCUITS / "pll_bias.spice").read_text(), re.M)
+    """The divider node that the hold switch ties vctrl to, read from pll_bias."""
+    found = re.search(r"^xpass_p\s+vctrl\s+holdb\s+(\S+)", (sim.CIRCUITS / "pll_bias.spice").read_text(), re.M)
     if not found:
-        raise sim.SimulationError("pll_bias has no hold gate (xgaten vctrl hold TAP)")
+        raise sim.SimulationError("pll_bias has no hold switch (xpass_p vctrl holdb TAP)")
     return f"xbias.{found.group(1)}"
 
 
+def logic_cycles():
+    """The kick's and the settling's length in reference cycles, from the sequencer's parameters."""
+    if not SEQUENCER.exists():
+        raise sim.SimulationError(f"{SEQUENCER} is missing")
+    return measure.sequencer_cycles(SEQUENCER.read_text())
+
+
 def timing(run):
-    kick_end = KICK + KICK_CYCLES * PERIOD
-    search = kick_end + SETTLE_CYCLES * PERIOD
+    kick_cycles, settle_cycles = logic_cycles()
+    kick_end = KICK + kick_cycles * PERIOD
+    search = kick_end + settle_cycles * PERIOD
     return KICK, kick_end, search, KICK + run
 
 

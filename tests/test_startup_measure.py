@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -85,3 +87,51 @@ def test_drift_with_no_edges_in_the_window_before_fails():
     edges = np.arange(420e-9, 500e-9, 1 / 800e6)
     with pytest.raises(measure.MeasureError):
         measure.end_drift(edges, 500e-9, 100e-9)
+
+
+# the logic's kick and settle from the sequencer
+
+SEQUENCER = """module pll_sequencer #(
+    parameter int KICK_CYCLES   = 8,
+    // settle (in reference cycles, see the bench)
+    parameter int SETTLE_CYCLES = 112
+) (
+    input  logic clk
+);
+    localparam logic [6:0] KICK_LAST = 7'(KICK_CYCLES - 1);
+endmodule
+"""
+
+
+def test_sequencer_cycles_read_from_the_parameter_list():
+    assert measure.sequencer_cycles(SEQUENCER) == (8, 112)
+
+
+def test_sequencer_cycles_keep_their_names_in_either_order():
+    swapped = """module pll_sequencer #(parameter int SETTLE_CYCLES = 5, parameter int KICK_CYCLES = 40) (input clk);"""
+    assert measure.sequencer_cycles(swapped) == (40, 5)
+
+
+def test_sequencer_cycles_ignore_commented_parameters():
+    commented = SEQUENCER.replace("    parameter int KICK_CYCLES   = 8,\n",
+                                  "    // parameter int KICK_CYCLES = 99,\n    parameter int KICK_CYCLES   = 8,\n")
+    assert measure.sequencer_cycles(commented) == (8, 112)
+
+
+def test_sequencer_cycles_of_the_project_logic():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "pll_sequencer.sv").read_text()
+    kick, settle = measure.sequencer_cycles(text)
+    assert kick > 0 and settle > 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SEQUENCER.replace("pll_sequencer", "pll_band_search"),
+    SEQUENCER.replace("    parameter int KICK_CYCLES   = 8,\n", ""),
+    SEQUENCER.replace("= 112", "= SETTLE_DEFAULT"),
+    SEQUENCER.replace("= 112", "= 0"),
+    SEQUENCER.replace("= 8,", "= 8, parameter int KICK_CYCLES = 9,"),
+])
+def test_missing_or_garbled_sequencer_parameters_fail(text):
+    with pytest.raises(measure.MeasureError):
+        measure.sequencer_cycles(text)
