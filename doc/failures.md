@@ -238,4 +238,6 @@ The ring, divider, PFD and start-up were repaired at the five sign-off corners. 
 |---|---|---|
 | Divider bench at ss_cold, slow run: no fdiv period for most N, and which N missed depended on the solver | No circuit fault. The step limit of 526 ps at a 72 MHz ring let one 430 ps step carry the clock edge, the state bits and the NAND into the terminal-count flop's first stage, and ngspice resolved the flop's 189 ps hold race the wrong way. With steps of 20 ps the same deck counts right. The flops' hold margins at 10 ps steps are 116 to 189 ps (tc), least at ff | Counting runs step 50 ps at most (`divider_measure.counting_step`), under half the closest race: 0 miscounts at every corner at both speeds. The divider bench's CPU over the five corners rose from 498 to 704 s |
 | A tried fix in the flop: an NMOS on clockb in series with the tc flop's first-stage pull-down, so that the stage holds while the clock is high | With the same 526 ps steps N = 8, 10 and 12 then counted right, but N = 14 gave a 15-clock period, a terminal count lost elsewhere in the counter | Dropped. No flop change makes counting valid with steps longer than the logic's races |
+| Start-up 2181 ns after the kick at ss_cold (ratio 1.10 to the logic's kick and settle) and 1116 ns at ss, with vctrl falling about 0.2 V/µs from 1.26 V | The regular hold-switch NMOS had its source at the 0.75 V tap, so its threshold with body effect (0.94 V) matched its gate drive and it passed 5 to 7 µA in saturation, and the PMOS was off below 1.05 V. The kick and the bias generator's state made no difference, and an ideal switch settled in 186 ns | The hold switch is rebuilt on lvt devices, the NMOS split with its midpoint held at VDD while hold is low: 351, 567, 181, 368 and 437 ns at tt, ss, ff, ss_cold and ff_hot (ratios 6.85, 4.23, 13.26, 6.53, 5.50). Leakage at ff_hot fell from 0.100 to 0.019 nA |
+| First tries of the hold switch: an lvt NMOS split switch alone (w = 2, 4, 8), then with the old regular PMOS | Without the PMOS vctrl left the ramp at 1.33 to 1.50 V, and the lvt threshold with body effect is still near 0.78 V (2200, 1330, 908 ns at ss_cold in a small deck); the regular PMOS stays off below 1.05 V (772, 660 ns) | An lvt PMOS (16/0.35) beside the split NMOS: 418 ns in the small deck, 367.5 ns on the bench |
 
