@@ -48,102 +48,146 @@ xdummy2n vss s2n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 xdummy3p vss s3p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* band banks
+* The three bits weigh about 1 : 2.3 : 5.2, not 1 : 2 : 4, so that the largest step between
+* neighbouring bands stays near 1.25:1 when each band spans only 1.48:1 (ff, 1.71 V, 105 C).
+* A fixed MIM on every node slows band 0 to about 1.1 GHz there, since the band 7 slow end
+* must stay under 364 MHz and a faster band 0 would need a wider bank and coarser steps.
+* Every plate is pulled to VDD through its own poly resistor while its bit is off, so that it
+* sits at a known level and never swings below ground. Each bit's pull PMOS turns off with its
+* switch, so the pull draws no current when the bank is in.
 
-* band capacitors on s1p
-* No fixed capacitor: the drawn wiring (about 28 fF a node) sets band 0, 1.03 GHz at ss extracted.
-xcap1p00 s1p bank1p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2  $ band 1 holds 800 MHz at tt, extracted
-xbit1p0 bank1p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 0.6 kOhm at ss, 16 ps with its unit
-xcap1p10 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1p11 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit1p1 bank1p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap1p20 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1p21 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1p22 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1p23 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit1p2 bank1p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* s1p
+xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55  $ 6 fF, sets band 0 near 1.1 GHz at ff_hot
+xcap1p00 s1p bank1p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ about 14 fF
+xbit1p0 bank1p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 0.8 kOhm at ss, 13 ps with its unit
+xpull1p0 bank1p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ 150 kOhm at tt, well above the plate impedance at 300 MHz
+xcap1p10 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65  $ 31 fF in two units
+xcap1p11 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit1p1 bank1p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull1p1 bank1p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap1p20 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77  $ 70 fF in four units
+xcap1p21 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap1p22 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap1p23 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit1p2 bank1p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull1p2 bank1p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on s1n
-xcap1n00 s1n bank1n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit1n0 bank1n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap1n10 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1n11 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit1n1 bank1n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap1n20 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1n21 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1n22 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap1n23 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit1n2 bank1n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* s1n
+xfixed1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap1n00 s1n bank1n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit1n0 bank1n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull1n0 bank1n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap1n10 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap1n11 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit1n1 bank1n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull1n1 bank1n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap1n20 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap1n21 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap1n22 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap1n23 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit1n2 bank1n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull1n2 bank1n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on s2p
-xcap2p00 s2p bank2p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit2p0 bank2p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap2p10 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2p11 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit2p1 bank2p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap2p20 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2p21 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2p22 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2p23 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit2p2 bank2p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* s2p
+xfixed2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap2p00 s2p bank2p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit2p0 bank2p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull2p0 bank2p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap2p10 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap2p11 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit2p1 bank2p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull2p1 bank2p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap2p20 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap2p21 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap2p22 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap2p23 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit2p2 bank2p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull2p2 bank2p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on s2n
-xcap2n00 s2n bank2n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit2n0 bank2n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap2n10 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2n11 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit2n1 bank2n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap2n20 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2n21 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2n22 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap2n23 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit2n2 bank2n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* s2n
+xfixed2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap2n00 s2n bank2n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit2n0 bank2n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull2n0 bank2n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap2n10 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap2n11 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit2n1 bank2n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull2n1 bank2n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap2n20 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap2n21 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap2n22 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap2n23 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit2n2 bank2n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull2n2 bank2n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on s3p
-xcap3p00 s3p bank3p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit3p0 bank3p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap3p10 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3p11 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit3p1 bank3p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap3p20 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3p21 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3p22 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3p23 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit3p2 bank3p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* s3p
+xfixed3p s3p vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap3p00 s3p bank3p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit3p0 bank3p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull3p0 bank3p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap3p10 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap3p11 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit3p1 bank3p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull3p1 bank3p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap3p20 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap3p21 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap3p22 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap3p23 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit3p2 bank3p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull3p2 bank3p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on s3n
-xcap3n00 s3n bank3n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit3n0 bank3n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap3n10 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3n11 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit3n1 bank3n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap3n20 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3n21 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3n22 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap3n23 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit3n2 bank3n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* s3n
+xfixed3n s3n vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap3n00 s3n bank3n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit3n0 bank3n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull3n0 bank3n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap3n10 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap3n11 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit3n1 bank3n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull3n1 bank3n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap3n20 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap3n21 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap3n22 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap3n23 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit3n2 bank3n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull3n2 bank3n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on op
-xcap4p00 op bank4p0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit4p0 bank4p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap4p10 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4p11 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit4p1 bank4p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap4p20 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4p21 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4p22 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4p23 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit4p2 bank4p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* op
+xfixed4p op vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap4p00 op bank4p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit4p0 bank4p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull4p0 bank4p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap4p10 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap4p11 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit4p1 bank4p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull4p1 bank4p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap4p20 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap4p21 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap4p22 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap4p23 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit4p2 bank4p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull4p2 bank4p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* band capacitors on on
-xcap4n00 on bank4n0 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit4n0 bank4n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xcap4n10 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4n11 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit4n1 bank4n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-xcap4n20 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4n21 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4n22 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xcap4n23 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-xbit4n2 bank4n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 nf=4 ad=1.044 as=1.566 pd=8.36 ps=12.54
+* on
+xfixed4n on vss sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+xcap4n00 on bank4n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xbit4n0 bank4n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpull4n0 bank4n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap4n10 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xcap4n11 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
+xbit4n1 bank4n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
+xpull4n1 bank4n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xcap4n20 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap4n21 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap4n22 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xcap4n23 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.77 l=2.77
+xbit4n2 bank4n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
+xpull4n2 bank4n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+
+* plate pulls, one a bit
+xgate0 pull0 band0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, behind the resistors
+xgate1 pull1 band1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgate2 pull2 band2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends

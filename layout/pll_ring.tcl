@@ -30,7 +30,16 @@ set y_bus 47.6
 set y_bit [expr {$y_bus + 1.6}]
 set y_band [list [expr {$y_bit + 1.7}] [expr {$y_bit + 2.3}] [expr {$y_bit + 2.9}]]
 set y_rail [expr {$y_bit + 4.0}]
-set top [expr {$y_rail + 0.5}]
+set y_res [expr {$y_rail + 13.78}]
+set y_gate [expr {$y_res + 14.02}]
+set y_pull [list [expr {$y_gate + 1.2}] [expr {$y_gate + 1.8}] [expr {$y_gate + 2.4}]]
+set y_vdd [expr {$y_gate + 3.3}]
+set top [expr {$y_vdd + 2.3}]
+
+# band capacitor sizes (bits 0 to 2) and the fixed capacitor
+set unit_sizes {2.5 2.65 2.77}
+set fixed_size 1.55
+set bit_width 1.3
 
 proc rect {layer x0 y0 x1 y1} {
     if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
@@ -96,14 +105,20 @@ device pll_ring_switch nfet_01v8_lvt {w 2 l 0.15 guard 0 topc 1 botc 0 viagate 0
 device pll_ring_tail nfet_01v8 {w 5 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0}
 device pll_ring_load pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0 botc 1}
 device pll_ring_dummy nfet_01v8 {w 1.5 l 0.15 guard 0 topc 1 botc 0 viagate 0}
-device pll_ring_bit nfet_01v8_lvt {w 1.8 l 0.15 guard 0 topc 1 botc 0 viagate 0}
-device pll_ring_unit cap_mim_m3_1 {w 3.2 l 3.2}
+device pll_ring_bit nfet_01v8_lvt [list w $bit_width l 0.15 guard 0 topc 1 botc 0 viagate 0]
+foreach bit {0 1 2} size $unit_sizes {
+    device pll_ring_unit$bit cap_mim_m3_1 [list w $size l $size]
+}
+device pll_ring_fixed cap_mim_m3_1 [list w $fixed_size l $fixed_size]
+device pll_ring_pull res_xhigh_po_0p35 {l 20 guard 0}
+device pll_ring_gate pfet_01v8_lvt {w 0.42 l 0.35 guard 0 topc 0 botc 1}
 
 load pll_ring
 
 # one half of a delay cell and its band capacitors
 proc side {cx sign dummy} {
-    global y_tail y_switch y_dummy y_load y_out y_caps y_bus y_bit y_band y_bar y_rail
+    global y_tail y_switch y_dummy y_load y_out y_caps y_bus y_bit y_band y_bar y_rail y_res y_pull
+    global unit_sizes fixed_size bit_width
 
     # load pair: diode outside, load inside
     place pll_ring_load [expr {$cx + $sign * 3.2}] $y_load
@@ -133,20 +148,29 @@ proc side {cx sign dummy} {
     mcon [expr {$cx + $sign * 3.4}] 1.38
     via1 [expr {$cx + $sign * 3.4}] 1.38
 
-    # capacitors: bank 2 outside, bank 0 and bank 1 inside, bottom plates reached on metal 2
+    # capacitors: bank 2 outside; bank 0, bank 1 and the fixed one inside; bottom plates reached
+    # on metal 2. The kit's MIM cell has its top plate centred 0.73 um off its origin.
     set orient [expr {$sign < 0 ? "" : "h"}]
-    foreach y $y_caps row {0 1 2 3} {
-        place pll_ring_unit [expr {$cx + $sign * 9.5}] $y $orient
-        if {$row < 3} {
-            place pll_ring_unit [expr {$cx + $sign * 3.15}] $y $orient
-        }
+    foreach y $y_caps inner {pll_ring_unit0 pll_ring_unit1 pll_ring_unit1 pll_ring_fixed} {
+        place pll_ring_unit2 [expr {$cx + $sign * 9.5}] $y $orient
+        place $inner [expr {$cx + $sign * 3.15}] $y $orient
     }
     lassign $y_caps c0 c1 c2 c3
-    half m3 $cx $sign 6.97 [expr {$c0 - 1.8}] 12.03 [expr {$c3 + 1.8}]
-    half m3 $cx $sign 0.62 [expr {$c1 - 1.8}] 5.68 [expr {$c2 + 1.8}]
-    half m4 $cx $sign 2.2 [expr {$y_bar - 0.3}] 11.635 [expr {$y_bar + 0.3}]
-    half m4 $cx $sign 2.475 [expr {$y_bar - 0.3}] 5.285 [expr {$c2 + 1.405}]
-    half m4 $cx $sign 8.825 [expr {$y_bar - 0.3}] 11.635 [expr {$c3 + 1.405}]
+    lassign $unit_sizes s0 s1 s2
+    set outer [expr {$s2 / 2 + 0.93}]
+    half m3 $cx $sign [expr {9.5 - $outer}] [expr {$c0 - $s2 / 2 - 0.2}] [expr {9.5 + $outer}] [expr {$c3 + $s2 / 2 + 0.2}]
+    set inner [expr {$s1 / 2 + 0.93}]
+    half m3 $cx $sign [expr {3.15 - $inner}] [expr {$c1 - $s1 / 2 - 0.2}] [expr {3.15 + $inner}] [expr {$c2 + $s1 / 2 + 0.2}]
+    set outer [expr {$s2 / 2 - 0.195}]
+    set inner [expr {$fixed_size / 2 - 0.195}]
+    half m4 $cx $sign 2.2 [expr {$y_bar - 0.3}] [expr {10.23 + $outer}] [expr {$y_bar + 0.3}]
+    half m4 $cx $sign [expr {3.88 - $inner}] [expr {$y_bar - 0.3}] [expr {3.88 + $inner}] [expr {$c3 + $inner}]
+    half m4 $cx $sign [expr {10.23 - $outer}] [expr {$y_bar - 0.3}] [expr {10.23 + $outer}] [expr {$c3 + $outer}]
+
+    # fixed capacitor's bottom plate up to the vss rail
+    half m3 $cx $sign 4.15 $c3 4.45 $y_rail
+    via2 [expr {$cx + $sign * 4.3}] $y_rail
+    via1 [expr {$cx + $sign * 4.3}] $y_rail
     via2 [expr {$cx + $sign * 0.9}] $c0
     via2 [expr {$cx + $sign * 1.45}] $c1
     via2 [expr {$cx + $sign * 1.45}] $c2
@@ -156,15 +180,17 @@ proc side {cx sign dummy} {
     half m2 $cx $sign 7.7 $c3 7.9 $y_bus
 
     # bank switches: drains down to their bank, sources up to vss, gates on li to a band riser
-    set banks {{0 {0.55} 1.0} {1 {2.8 1.6} 3.55} {2 {9.0 7.8 6.6 5.4} 9.75}}
+    # The kit's cell puts the channel from w/2 + 0.155 below its origin to w/2 - 0.155 above.
+    set half_width [expr {$bit_width / 2}]
+    set banks {{0 {0.55} 1.0 0.9} {1 {2.8 1.6} 3.55 2.2} {2 {9.0 7.8 6.6 5.4} 9.75 7.0}}
     foreach bank $banks line {0.9 1.45 7.8} {
-        lassign $bank band units riser
+        lassign $bank band units riser pull
         foreach u $units {
             place pll_ring_bit [expr {$cx + $sign * $u}] $y_bit
             set drain [expr {$band == 0 ? $u + 0.22 : $u - 0.22}]
             set source [expr {$band == 0 ? $u - 0.22 : $u + 0.22}]
-            half m1 $cx $sign [expr {$drain - 0.115}] [expr {$y_bus - 0.22}] [expr {$drain + 0.115}] [expr {$y_bit - 1.055}]
-            half m1 $cx $sign [expr {$source - 0.115}] [expr {$y_bit + 0.745}] [expr {$source + 0.115}] [expr {$y_rail - 0.5}]
+            half m1 $cx $sign [expr {$drain - 0.115}] [expr {$y_bus - 0.22}] [expr {$drain + 0.115}] [expr {$y_bit - $half_width - 0.155}]
+            half m1 $cx $sign [expr {$source - 0.115}] [expr {$y_bit + $half_width - 0.155}] [expr {$source + 0.115}] [expr {$y_rail - 0.5}]
         }
         set first [lindex $units 0]
         set last [lindex $units end]
@@ -177,14 +203,27 @@ proc side {cx sign dummy} {
         half m1 $cx $sign [lindex $ends 0] [expr {$y_bus - 0.22}] [lindex $ends end] [expr {$y_bus + 0.22}]
         via1 [expr {$cx + $sign * $line}] $y_bus
         set gates [lsort -real [list $riser [expr {$first - 0.165}] [expr {$first + 0.165}] [expr {$last - 0.165}] [expr {$last + 0.165}]]]
-        half li $cx $sign [lindex $gates 0] [expr {$y_bit + 0.935}] [lindex $gates end] [expr {$y_bit + 1.105}]
+        half li $cx $sign [lindex $gates 0] [expr {$y_bit + $half_width + 0.035}] [lindex $gates end] [expr {$y_bit + $half_width + 0.205}]
         set xr [expr {$cx + $sign * $riser}]
-        set yr [expr {$y_bit + 1.2}]
-        half li $cx $sign [expr {$riser - 0.165}] [expr {$y_bit + 0.935}] [expr {$riser + 0.165}] $yr
+        set yr [expr {$y_bit + $half_width + 0.3}]
+        half li $cx $sign [expr {$riser - 0.165}] [expr {$y_bit + $half_width + 0.035}] [expr {$riser + 0.165}] $yr
         mcon $xr $yr
         set yb [lindex $y_band $band]
         half m1 $cx $sign [expr {$riser - 0.13}] $yr [expr {$riser + 0.13}] $yb
         via1 $xr $yb
+
+        # plate pull: metal 3 from the bank up to its resistor, whose far end joins the bit's pull line
+        set xp [expr {$cx + $sign * $pull}]
+        set yp [expr {$y_res - 11.0}]
+        via1 $xp $y_bus
+        via2 $xp $y_bus
+        rect m3 [expr {$xp - 0.15}] $y_bus [expr {$xp + 0.15}] $yp
+        via2 $xp $yp
+        via1 $xp $yp
+        place pll_ring_pull $xp $y_res
+        set yl [lindex $y_pull $band]
+        rect m1 [expr {$xp - 0.13}] [expr {$y_res + 10.0}] [expr {$xp + 0.13}] $yl
+        via1 $xp $yl
     }
 }
 
@@ -309,6 +348,39 @@ foreach y $y_band {
     rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
+# pull PMOS, one a bit, at the left end: gates up from the band straps on metal 3, drains to
+# the pull lines, sources to a vdd line fed on metal 4 from the loads' n-well taps
+set x_strap {2.05 2.8 3.55}
+set x_gate {3.0 4.4 5.8}
+set y_jog {58.0 57.0 56.0}
+foreach band {0 1 2} xs $x_strap xg $x_gate yj $y_jog yb $y_band yl $y_pull {
+    via1 $xs $yb
+    via2 $xs $yb
+    rect m3 [expr {$xs - 0.15}] $yb [expr {$xs + 0.15}] $yj
+    rect m3 [expr {$xs - 0.15}] [expr {$yj - 0.15}] [expr {$xg + 0.15}] [expr {$yj + 0.15}]
+    rect m3 [expr {$xg - 0.15}] $yj [expr {$xg + 0.15}] [expr {$y_gate - 0.53}]
+    via2 $xg [expr {$y_gate - 0.53}]
+    via1 $xg [expr {$y_gate - 0.53}]
+    place pll_ring_gate $xg $y_gate
+    rect m1 [expr {$xg - 0.435}] $y_gate [expr {$xg - 0.205}] $y_vdd
+    rect m1 [expr {$xg + 0.205}] $y_gate [expr {$xg + 0.435}] $yl
+    via1 [expr {$xg + 0.32}] $yl
+    rect m2 [expr {$xg + 0.19}] [expr {$yl - 0.15}] [expr {$right - 1.5}] [expr {$yl + 0.15}]
+}
+rect nwell 2.1 [expr {$y_gate - 1.0}] 6.6 [expr {$y_vdd + 0.6}]
+rect nsd 2.4 [expr {$y_vdd - 0.25}] 6.3 [expr {$y_vdd + 0.25}]
+rect nsc 2.6 [expr {$y_vdd - 0.085}] 6.1 [expr {$y_vdd + 0.085}]
+rect li 2.4 [expr {$y_vdd - 0.25}] 6.3 [expr {$y_vdd + 0.25}]
+rect mcon 2.6 [expr {$y_vdd - 0.085}] 6.1 [expr {$y_vdd + 0.085}]
+rect m1 1.35 [expr {$y_vdd - 0.25}] 6.3 [expr {$y_vdd + 0.25}]
+foreach y [list 17.85 $y_vdd] {
+    via1 1.6 $y
+    via2 1.6 $y
+    via3 1.6 $y
+    rect m3 1.35 [expr {$y - 0.25}] 1.85 [expr {$y + 0.25}]
+}
+rect m4 1.45 17.85 1.75 $y_vdd
+
 # n-well of the loads with its vdd taps
 rect nwell $x0 12.2 $x1 18.6
 rect nsd [expr {$x0 + 0.4}] 17.6 [expr {$x1 - 0.4}] 18.1
@@ -317,8 +389,9 @@ rect li [expr {$x0 + 0.4}] 17.6 [expr {$x1 - 0.4}] 18.1
 rect mcon [expr {$x0 + 0.6}] 17.765 [expr {$x1 - 0.6}] 17.935
 rect m1 $x0 17.4 $x1 18.3
 
-# p+ guard ring to vss, its lower and upper sides under the vss rails
-foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top] {
+# p+ guard ring to vss, its lower side and a strip across it under the vss rails
+set rail [list 0 [expr {$y_rail - 0.5}] $right [expr {$y_rail + 0.5}]]
+foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top {*}$rail] {
     rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
     rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
     rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
