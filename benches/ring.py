@@ -37,7 +37,10 @@ BAND0_RISE = (1.5, 1.33)
 # Runs are sized from floor(band, corner), the slowest a band can run at the window's slow end at
 # this corner, with margin. One probe of band 0 at the slow end measures it once per process, and
 # the measure refuses fewer than four periods, so a stopped ring fails.
-CAPACITANCE_PER_CODE = 0.5
+# Each bank bit slows the slow end by its own share of band 0's period. The extracted ring gives
+# 0.25, 0.58 and 1.28 at ff_hot and ss_cold; the corners spread by a few percent and the margin
+# covers that.
+BIT_SLOWDOWN = (0.25, 0.58, 1.28)
 FLOOR_MARGIN = 0.75
 FASTEST_OVER_FLOOR = 4
 
@@ -61,21 +64,22 @@ def slow_end(corner):
     return _probed[key]
 
 
+def slowdown(band):
+    """A band's period over band 0's at the window's slow end, from the bits it switches in."""
+    return 1 + sum(share for bit, share in enumerate(BIT_SLOWDOWN) if band >> bit & 1)
+
+
 def floor(band, corner):
-    return FLOOR_MARGIN * slow_end(corner) / (1 + CAPACITANCE_PER_CODE * band)
+    return FLOOR_MARGIN * slow_end(corner) / slowdown(band)
 
 
 def start(ring, vdd, swing):
     """Operating-point lines that start the ring `ring` (an instance path) from stage 1.
 
     Stage 1 is held at its two levels for the operating point, which releases it at t = 0; holding
-    one side alone leaves the output buffer's converters without a DC solution at ss. The bank
-    nodes are guessed at ground, where their off switches leak them: with every switch off they
-    have no other DC path, and the extracted ring's operating point at ss then fails.
+    one side alone leaves the output buffer's converters without a DC solution at ss.
     """
-    banks = " ".join(f"v({ring}.bank{stage}{side}{bit})=0" for stage in range(1, 5) for side in "pn" for bit in range(3))
-    return (f".nodeset {banks}\n"
-            f".ic v({ring}.s1p)={vdd} v({ring}.s1n)={vdd - swing:.5f}")
+    return f".ic v({ring}.s1p)={vdd} v({ring}.s1n)={vdd - swing:.5f}"
 
 
 def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp_swing=None, outputs=False):
@@ -173,8 +177,8 @@ def tuning(corner, window):
     """Frequency of every band at the window's points, and the largest replica error.
 
     Every run settles for 2.5 periods of its band's floor. Its step is set for the frequency
-    expected there: the band above scaled by the capacitance codes, or for band 0 the probe and
-    the point below.
+    expected there: the band above scaled by the bits' slowdown, or for band 0 the probe and the
+    point below.
     """
     table = []
     replica_error = 0.0
@@ -183,8 +187,7 @@ def tuning(corner, window):
         lowest = floor(band, corner)
         for point, (name, swing) in enumerate(zip(NAMES, window)):
             if band:
-                expected = table[band - 1][point] * (1 + CAPACITANCE_PER_CODE * (band - 1)) / (
-                    1 + CAPACITANCE_PER_CODE * band)
+                expected = table[band - 1][point] * slowdown(band - 1) / slowdown(band)
             elif point:
                 expected = row[-1] * BAND0_RISE[point - 1]
             else:
@@ -233,8 +236,8 @@ def main():
     settings = {target: measure.setting_for(window, table, target) for target in TARGETS}
 
     # 10 MHz ripple at 800 MHz
-    # The plates of the off band capacitors start at 0 V and pump up for several hundred ns, which
-    # drifts the frequency by about 0.2 % over this run. An equal run without ripple is subtracted.
+    # An equal run without ripple is subtracted, so that any drift left from the start-up does not
+    # read as pushing.
     band, swing = settings[800e6]
     amplitude = RIPPLE_PP / 2
     rippled = f"sin({vdd} {amplitude} {RIPPLE_HZ:.6g})"

@@ -311,12 +311,18 @@ def probe(monkeypatch):
 def test_floor_from_one_probe_per_corner(probe):
     slow, fast = corner_at("slow", -40), corner_at("fast", 105)
     assert ring.floor(0, slow) == pytest.approx(0.75 * 262e6)
-    assert ring.floor(7, slow) == pytest.approx(0.75 * 262e6 / 4.5)
-    assert ring.floor(2, fast) == pytest.approx(0.75 * 1100e6 / 2)
+    assert ring.floor(7, slow) == pytest.approx(0.75 * 262e6 / 3.11)
+    assert ring.floor(2, fast) == pytest.approx(0.75 * 1100e6 / 1.58)
     assert ring.floor(0, fast) > ring.floor(0, slow)
     assert len(probe) == 2
     assert {call[1:4] for call in probe} == {("floor_probe", 0, stimulus.window()[0])}
     assert all(call[4] == ring.PROBE_SLOWEST for call in probe)
+
+
+def test_slowdown_of_each_band():
+    assert [ring.slowdown(band) for band in range(8)] == pytest.approx([1, 1.25, 1.58, 1.83, 2.28, 2.53, 2.86, 3.11])
+    # band 7 slowest, each band slower than the one before
+    assert all(ring.slowdown(band + 1) > ring.slowdown(band) for band in range(7))
 
 
 def test_floor_fails_on_a_stopped_ring(monkeypatch):
@@ -379,24 +385,24 @@ def test_tuning_steps_follow_the_expected_frequency(monkeypatch):
 
     def fake_run(corner, title, band, swing, frequency, periods, points=60, **options):
         point = ring.NAMES.index(title.split("_")[-1]) if title.startswith("tune") else 0
-        found = band0[point] / (1 + 0.5 * band)
+        found = band0[point] / ring.slowdown(band)
         steps[title] = (1 / (points * frequency), found, frequency, periods / frequency)
         return found, 0.0, 0.0, 1e-3 * (band + 1), None
 
     monkeypatch.setattr(ring, "_probed", {})
     monkeypatch.setattr(ring, "run", fake_run)
     table, replica_error = ring.tuning(corner_at("slow", -40), stimulus.window())
-    assert table[7][2] == pytest.approx(band0[2] / 4.5)
+    assert table[7][2] == pytest.approx(band0[2] / 3.11)
     assert replica_error == pytest.approx(8e-3)
     for title, (step, found, frequency, measured) in steps.items():
         if title.startswith("tune"):
             band = int(title[6])
             assert 1 / (step * found) == pytest.approx(50), title
-            assert frequency == pytest.approx(0.75 * 300e6 / (1 + 0.5 * band)), title
+            assert frequency == pytest.approx(0.75 * 300e6 / ring.slowdown(band)), title
     # five periods of the floor at the slow end, then of three quarters of the point below
-    assert steps["tune_b2_lo"][3] == pytest.approx(5 / (0.75 * 150e6))
-    assert steps["tune_b2_mid"][3] == pytest.approx(5 / (0.75 * 150e6))
-    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * 225e6))
+    assert steps["tune_b2_lo"][3] == pytest.approx(5 / (0.75 * 300e6 / 1.58))
+    assert steps["tune_b2_mid"][3] == pytest.approx(5 / (0.75 * 300e6 / 1.58))
+    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * 450e6 / 1.58))
 
 
 def test_measured_takes_the_stop_the_deck_rounded(tmp_path):
