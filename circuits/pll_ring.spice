@@ -53,9 +53,10 @@ xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * neighbouring bands stays near 1.25:1 when each band spans only 1.48:1 (ff, 1.71 V, 105 C).
 * A fixed MIM on every node slows band 0 to about 1.1 GHz there, since the band 7 slow end
 * must stay under 364 MHz and a faster band 0 would need a wider bank and coarser steps.
-* Every plate is pulled to VDD through its own poly resistor while its bit is off, so that it
-* sits at a known level and never swings below ground. Each bit's pull PMOS turns off with its
-* switch, so the pull draws no current when the bank is in.
+* Every plate is held through its own poly resistor at 0.6 VDD while its bit is off, so that it
+* sits at a known level and its swing stays inside the rails (with a pull to VDD the plates
+* reached 0.33 V over VDD at ff). Each bit's divider hangs from a PMOS that turns off with its
+* switches, so the divider draws nothing while the bank is in.
 
 * s1p
 xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ 2.6 fF, the smallest MIM, trims band 0 to 1.08 GHz at ff_hot
@@ -185,9 +186,24 @@ xcap4n23 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
 xbit4n2 bank4n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull4n2 bank4n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
-* plate pulls, one a bit
-xgate0 pull0 band0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, behind the resistors
-xgate1 pull1 band1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgate2 pull2 band2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* plate dividers, one a bit: 300 kOhm from the PMOS to the pull line, 450 kOhm on to vss
+xgate0 feed0 band0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest, behind the resistors
+xupper00 feed0 upper0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xupper01 upper0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower00 pull0 lower00 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower01 lower00 lower01 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower02 lower01 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xgate1 feed1 band1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xupper10 feed1 upper1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xupper11 upper1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower10 pull1 lower10 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower11 lower10 lower11 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower12 lower11 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xgate2 feed2 band2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xupper20 feed2 upper2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xupper21 upper2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower20 pull2 lower20 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower21 lower20 lower21 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
+xlower22 lower21 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 .ends

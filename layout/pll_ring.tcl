@@ -31,8 +31,9 @@ set y_bit [expr {$y_bus + 1.6}]
 set y_band [list [expr {$y_bit + 1.7}] [expr {$y_bit + 2.3}] [expr {$y_bit + 2.9}]]
 set y_rail [expr {$y_bit + 4.0}]
 set y_res [expr {$y_rail + 13.78}]
-set y_gate [expr {$y_res + 14.02}]
-set y_pull [list [expr {$y_gate + 1.2}] [expr {$y_gate + 1.8}] [expr {$y_gate + 2.4}]]
+set y_pull [list [expr {$y_res + 12.82}] [expr {$y_res + 13.42}] [expr {$y_res + 14.02}]]
+set y_gate [expr {$y_res + 15.42}]
+set y_feed [list [expr {$y_gate + 1.2}] [expr {$y_gate + 1.8}] [expr {$y_gate + 2.4}]]
 set y_vdd [expr {$y_gate + 3.3}]
 set top [expr {$y_vdd + 2.3}]
 
@@ -348,12 +349,13 @@ foreach y $y_band {
     rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
 }
 
-# pull PMOS, one a bit, at the left end: gates up from the band straps on metal 3, drains to
-# the pull lines, sources to a vdd line fed on metal 4 from the loads' n-well taps
+# divider PMOS, one a bit, at the left end: gates up from the band straps on metal 3, drains to
+# the feed lines, sources to a vdd line fed on metal 4 from the loads' n-well taps
 set x_strap {2.05 2.8 3.55}
 set x_gate {3.0 4.4 5.8}
 set y_jog {58.0 57.0 56.0}
-foreach band {0 1 2} xs $x_strap xg $x_gate yj $y_jog yb $y_band yl $y_pull {
+set x_divider {26.6 52.2 77.8}
+foreach band {0 1 2} xs $x_strap xg $x_gate yj $y_jog yb $y_band yf $y_feed xd $x_divider {
     via1 $xs $yb
     via2 $xs $yb
     rect m3 [expr {$xs - 0.15}] $yb [expr {$xs + 0.15}] $yj
@@ -363,9 +365,36 @@ foreach band {0 1 2} xs $x_strap xg $x_gate yj $y_jog yb $y_band yl $y_pull {
     via1 $xg [expr {$y_gate - 0.53}]
     place pll_ring_gate $xg $y_gate
     rect m1 [expr {$xg - 0.435}] $y_gate [expr {$xg - 0.205}] $y_vdd
-    rect m1 [expr {$xg + 0.205}] $y_gate [expr {$xg + 0.435}] $yl
-    via1 [expr {$xg + 0.32}] $yl
-    rect m2 [expr {$xg + 0.19}] [expr {$yl - 0.15}] [expr {$right - 1.5}] [expr {$yl + 0.15}]
+    rect m1 [expr {$xg + 0.205}] $y_gate [expr {$xg + 0.435}] $yf
+    via1 [expr {$xg + 0.32}] $yf
+    rect m2 [expr {$xg + 0.19}] [expr {$yf - 0.15}] [expr {$xd - 2.47}] [expr {$yf + 0.15}]
+}
+
+# pull lines across the block
+foreach yl $y_pull {
+    rect m2 6.3 [expr {$yl - 0.15}] [expr {$right - 1.5}] [expr {$yl + 0.15}]
+}
+
+# Each bit's divider stands between two stages: two resistors from the feed line down and up to
+# the pull line, and three on down to the vss rail, joined end to end on metal 1.
+foreach band {0 1 2} xd $x_divider yf $y_feed yl $y_pull {
+    set strips {}
+    foreach offset {-2.6 -1.3 0 1.3 2.6} {
+        set x [expr {$xd + $offset}]
+        lappend strips $x
+        place pll_ring_pull $x $y_res
+    }
+    lassign $strips upper0 upper1 lower0 lower1 lower2
+    set low [expr {$y_res - 11.0}]
+    set high [expr {$y_res + 11.0}]
+    foreach {x y} [list $upper0 $yf $upper1 $yl $lower0 $yl] {
+        rect m1 [expr {$x - 0.13}] [expr {$y_res + 10.0}] [expr {$x + 0.13}] $y
+        via1 $x $y
+    }
+    foreach {from to y} [list $upper0 $upper1 $low $lower0 $lower1 $low $lower1 $lower2 $high] {
+        rect m1 [expr {$from - 0.13}] [expr {$y - 0.15}] [expr {$to + 0.13}] [expr {$y + 0.15}]
+    }
+    rect m1 [expr {$lower2 - 0.13}] [expr {$y_rail + 0.3}] [expr {$lower2 + 0.13}] [expr {$y_res - 10.0}]
 }
 rect nwell 2.1 [expr {$y_gate - 1.0}] 6.6 [expr {$y_vdd + 0.6}]
 rect nsd 2.4 [expr {$y_vdd - 0.25}] 6.3 [expr {$y_vdd + 0.25}]
