@@ -49,7 +49,7 @@ xdummy3p vss s3p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * band banks
-* The three bits weigh about 1 : 2.3 : 5.2, not 1 : 2 : 4, so that the largest step between
+* The three bits weigh about 1 : 2.3 : 5.1, not 1 : 2 : 4, so that the largest step between
 * neighbouring bands stays near 1.25:1 when each band spans only 1.48:1 (ff, 1.71 V, 105 C).
 * A fixed MIM on every node slows band 0 to about 1.1 GHz there, since the band 7 slow end
 * must stay under 364 MHz and a faster band 0 would need a wider bank and coarser steps.
@@ -59,130 +59,130 @@ xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * switches, so the divider draws nothing while the bank is in.
 
 * s1p
-xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1  $ 2.6 fF, the smallest MIM, trims band 0 to 1.08 GHz at ff_hot
-xcap1p00 s1p bank1p0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52  $ about 14 fF
+xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15  $ 3.4 fF, trims band 0 to 1.07 GHz at ff_hot
+xcap1p00 s1p bank1p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ about 14 fF
 xbit1p0 bank1p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 0.8 kOhm at ss, 13 ps with its unit
 xpull1p0 bank1p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ 150 kOhm at tt, well above the plate impedance at 300 MHz
-xcap1p10 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62  $ 31 fF in two units
-xcap1p11 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap1p10 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58  $ 30 fF in two units
+xcap1p11 s1p bank1p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit1p1 bank1p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull1p1 bank1p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap1p20 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75  $ 68 fF in four units
-xcap1p21 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap1p22 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap1p23 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap1p20 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71  $ 65 fF in four units
+xcap1p21 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap1p22 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap1p23 s1p bank1p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit1p2 bank1p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull1p2 bank1p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * s1n
-xfixed1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap1n00 s1n bank1n0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed1n s1n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap1n00 s1n bank1n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit1n0 bank1n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull1n0 bank1n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap1n10 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap1n11 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap1n10 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap1n11 s1n bank1n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit1n1 bank1n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull1n1 bank1n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap1n20 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap1n21 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap1n22 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap1n23 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap1n20 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap1n21 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap1n22 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap1n23 s1n bank1n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit1n2 bank1n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull1n2 bank1n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * s2p
-xfixed2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap2p00 s2p bank2p0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed2p s2p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap2p00 s2p bank2p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit2p0 bank2p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull2p0 bank2p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap2p10 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap2p11 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap2p10 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap2p11 s2p bank2p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit2p1 bank2p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull2p1 bank2p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap2p20 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap2p21 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap2p22 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap2p23 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap2p20 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap2p21 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap2p22 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap2p23 s2p bank2p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit2p2 bank2p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull2p2 bank2p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * s2n
-xfixed2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap2n00 s2n bank2n0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed2n s2n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap2n00 s2n bank2n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit2n0 bank2n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull2n0 bank2n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap2n10 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap2n11 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap2n10 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap2n11 s2n bank2n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit2n1 bank2n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull2n1 bank2n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap2n20 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap2n21 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap2n22 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap2n23 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap2n20 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap2n21 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap2n22 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap2n23 s2n bank2n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit2n2 bank2n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull2n2 bank2n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * s3p
-xfixed3p s3p vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap3p00 s3p bank3p0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed3p s3p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap3p00 s3p bank3p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit3p0 bank3p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull3p0 bank3p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap3p10 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap3p11 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap3p10 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap3p11 s3p bank3p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit3p1 bank3p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull3p1 bank3p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap3p20 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap3p21 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap3p22 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap3p23 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap3p20 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap3p21 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap3p22 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap3p23 s3p bank3p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit3p2 bank3p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull3p2 bank3p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * s3n
-xfixed3n s3n vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap3n00 s3n bank3n0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed3n s3n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap3n00 s3n bank3n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit3n0 bank3n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull3n0 bank3n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap3n10 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap3n11 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap3n10 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap3n11 s3n bank3n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit3n1 bank3n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull3n1 bank3n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap3n20 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap3n21 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap3n22 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap3n23 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap3n20 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap3n21 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap3n22 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap3n23 s3n bank3n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit3n2 bank3n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull3n2 bank3n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * op
-xfixed4p op vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap4p00 op bank4p0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed4p op vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap4p00 op bank4p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit4p0 bank4p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull4p0 bank4p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap4p10 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap4p11 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap4p10 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap4p11 op bank4p1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit4p1 bank4p1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull4p1 bank4p1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap4p20 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap4p21 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap4p22 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap4p23 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap4p20 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap4p21 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap4p22 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap4p23 op bank4p2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit4p2 bank4p2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull4p2 bank4p2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 
 * on
-xfixed4n on vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcap4n00 on bank4n0 sky130_fd_pr__cap_mim_m3_1 w=2.52 l=2.52
+xfixed4n on vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xcap4n00 on bank4n0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 xbit4n0 bank4n0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xpull4n0 bank4n0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap4n10 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
-xcap4n11 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=2.62 l=2.62
+xcap4n10 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
+xcap4n11 on bank4n1 sky130_fd_pr__cap_mim_m3_1 w=2.58 l=2.58
 xbit4n1 bank4n1 band1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 nf=2 ad=0.377 as=0.754 pd=3.18 ps=6.36
 xpull4n1 bank4n1 pull1 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
-xcap4n20 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap4n21 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap4n22 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
-xcap4n23 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75
+xcap4n20 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap4n21 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap4n22 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
+xcap4n23 on bank4n2 sky130_fd_pr__cap_mim_m3_1 w=2.71 l=2.71
 xbit4n2 bank4n2 band2 vss vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.15 nf=4 ad=0.754 as=1.131 pd=6.36 ps=9.54
 xpull4n2 bank4n2 pull2 vss sky130_fd_pr__res_xhigh_po_0p35 l=20
 

@@ -38,8 +38,8 @@ set y_vdd [expr {$y_gate + 3.3}]
 set top [expr {$y_vdd + 2.3}]
 
 # band capacitor sizes (bits 0 to 2) and the fixed capacitor
-set unit_sizes {2.52 2.62 2.75}
-set fixed_size 1.0
+set unit_sizes {2.5 2.58 2.71}
+set fixed_size 1.15
 set bit_width 1.3
 
 proc rect {layer x0 y0 x1 y1} {
