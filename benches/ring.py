@@ -38,8 +38,8 @@ BAND0_RISE = (1.5, 1.33)
 # this corner, with margin. One probe of band 0 at the slow end measures it once per process, and
 # the measure refuses fewer than four periods, so a stopped ring fails.
 # Each bank bit slows the slow end by its own share of band 0's period. The extracted ring gives
-# 0.25, 0.57 and 1.25 to 1.28 at tt, ss_cold and ff_hot, and from 0.21, 0.49 and 1.07 at ff to
-# 0.27, 0.63 and 1.38 at ss; the floor's margin covers that spread.
+# 0.24, 0.54 and 1.18 at tt, and from 0.21, 0.47 and 1.03 at ff to 0.27, 0.60 and 1.32 at ss.
+# The table sits near the slow end of that spread, and the floor's margin covers the rest.
 BIT_SLOWDOWN = (0.25, 0.58, 1.28)
 FLOOR_MARGIN = 0.75
 FASTEST_OVER_FLOOR = 4
