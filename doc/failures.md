@@ -169,7 +169,7 @@ The off capacitors' bottom plates have no DC level (ring-bank-dc-level and ring-
 |---|---|---|
 | First attempt: a 0.42/8 PMOS from each plate to VDD, gated by its band bit, cut ripple pushing to 0.035 %/% but took band 0 from 2127 to 1311 MHz | The long device's channel is on while the switch is off, and its 29 fF of gate capacitance hangs on the plate | Dropped: a pull must not add capacitance |
 | Second attempt: 200 kOhm of xhigh_po poly from each plate to ground raised ripple pushing to 0.165 %/% (band 0 2022 MHz) | Holding the plate's mean at 0 V forward-biases the switch's drain junction on every negative swing, which is the pumping itself | Pull the plate to VDD instead |
-| Third attempt: 200 kOhm of xhigh_po poly (0.35 x 35 um) from each plate to VDD: ripple pushing 0.025 %/%, static pushing 0.104 %/%, band 0 2202 MHz | Works on the schematic. The reverse-biased plate also lowers the off capacitance. It costs 9 uA for each switch that is on (72 uA in band 1) | Not drawn yet: the 24 resistors need a place in `layout/pll_ring.tcl`, a new extraction and the trim table refitted, so the row stays open |
+| Third attempt: 200 kOhm of xhigh_po poly (0.35 x 35 um) from each plate to VDD: ripple pushing 0.025 %/%, static pushing 0.104 %/%, band 0 2202 MHz | Works on the schematic. The reverse-biased plate also lowers the off capacitance. It costs 9 uA for each switch that is on (72 uA in band 1) | Drawn with a divider per bit at 0.6 VDD instead of VDD, see "Repairs at five corners" |
 
 ## Divider's ten-cycle loop run
 
@@ -199,7 +199,7 @@ Runs of `make sweeps` at ss_cold (ss, 1.71 V, -40 °C, passives low) and ff_hot 
 | Divider bench at ss_cold: 7 miscounts, no fdiv edges with the ring at its slowest (76 MHz, band 7, slow end) | A hand run of the bench's deck (700 ns, probes inside the counter) shows clk_out, clk_div and the divide-by-2 toggling, and the counter counting down through all eight states, but its terminal-count flop never raises tc at a 36 MHz clock, so it never loads. The flop's dynamic output was sized to hold for half a counter period with band 7 at 146 MHz at the hot ss corner | Mended in the bench, not the flop: see "Repairs at five corners" |
 | Ring, advance and model benches at ss_cold refuse the ring ("only 1 periods") | They size their runs from a 550 MHz floor in band 0, and at ss and -40 °C band 0 runs at 262.5 MHz at the window's slow end; this ring runs slower cold than hot at the slow process | The tuning sweep runs with a third of the floor (`ring.py --tuning`); the benches' own floor is not lowered, since that lengthens every CI run |
 | Loop bench at both crossings: the operating point fails dynamic gmin, true gmin and source stepping; at ss_cold the transient operating point drops the .ic (vctrl at 1.073 V) and at ff_hot it had not finished after 30 minutes | Likely the same floating bank nodes as at the locked corners (ring-bank-dc-level), which the benches' .nodeset covers only there | Not mended |
-| Band overlap 6.74 % between bands 0 and 1 at ff_hot | The low supply at 105 °C narrows band 0's range more than the step to band 1 | Not mended; the band step sizes are set by the drawn banks |
+| Band overlap 6.74 % between bands 0 and 1 at ff_hot | The low supply at 105 °C narrows band 0's range more than the step to band 1 | Mended by a non-binary bank, see "Repairs at five corners" |
 
 ## Five corners in sign-off
 
@@ -240,4 +240,9 @@ The ring, divider, PFD and start-up were repaired at the five sign-off corners. 
 | A tried fix in the flop: an NMOS on clockb in series with the tc flop's first-stage pull-down, so that the stage holds while the clock is high | With the same 526 ps steps N = 8, 10 and 12 then counted right, but N = 14 gave a 15-clock period, a terminal count lost elsewhere in the counter | Dropped. No flop change makes counting valid with steps longer than the logic's races |
 | Start-up 2181 ns after the kick at ss_cold (ratio 1.10 to the logic's kick and settle) and 1116 ns at ss, with vctrl falling about 0.2 V/µs from 1.26 V | The regular hold-switch NMOS had its source at the 0.75 V tap, so its threshold with body effect (0.94 V) matched its gate drive and it passed 5 to 7 µA in saturation, and the PMOS was off below 1.05 V. The kick and the bias generator's state made no difference, and an ideal switch settled in 186 ns | The hold switch is rebuilt on lvt devices, the NMOS split with its midpoint held at VDD while hold is low: 351, 567, 181, 368 and 437 ns at tt, ss, ff, ss_cold and ff_hot (ratios 6.85, 4.23, 13.26, 6.53, 5.50). Leakage at ff_hot fell from 0.100 to 0.019 nA |
 | First tries of the hold switch: an lvt NMOS split switch alone (w = 2, 4, 8), then with the old regular PMOS | Without the PMOS vctrl left the ramp at 1.33 to 1.50 V, and the lvt threshold with body effect is still near 0.78 V (2200, 1330, 908 ns at ss_cold in a small deck); the regular PMOS stays off below 1.05 V (772, 660 ns) | An lvt PMOS (16/0.35) beside the split NMOS: 418 ns in the small deck, 367.5 ns on the bench |
+| Band overlap 6.70 % at ff_hot, between bands 0 and 1 (extracted ring) | A band spans only 1.48:1 over the window hot at low supply, and the binary bank's first step, from wiring alone to one unit, was 1.40:1 | Bits weighted about 1 : 2.3 : 5.1 with a fixed 1.15 µm MIM on every node: least overlap 54.1, 39.4, 63.8, 157.2 and 20.0 % at tt, ss, ff, ss_cold and ff_hot, band_high 917.2 MHz at ss_cold and band_low 349.9 MHz at ff_hot |
+| First smaller bank (2.45, 2.6 and 2.8 µm MIMs, 1.3 µm switches, no fixed capacitor), sized on the old extraction with the bank edited in | Band 0's slow end at ff_hot rose to 1275 MHz, so holding band 7 under 364 MHz needed a wide bank with coarse steps: 14.69 % overlap, band_low 352.3 MHz | A fixed MIM on each node slows band 0 to about 1.07 GHz at ff_hot |
+| First drawing of the new bank (fixed 1.55 µm, bits 2.5, 2.65 and 2.77 µm): band_high 883.8 MHz at ss_cold, 0.4 % over the 880 MHz aim, with 19.33 % overlap | The risers to the resistor row, the resistor heads and the coupling between plates put 6.7, 9.2 and 14 fF on the bit 0, 1 and 2 plates, against about 1 fF each estimated | Two trims, each on a new extraction: the fixed MIM at the kit's 1.0 µm minimum (934.1 MHz, 19.06 %), then 1.15 µm with the bits 2 to 3 % smaller (917.2 MHz, 20.03 %) |
+| Off plates pulled to VDD through 150 kΩ and a PMOS gated by each bit: ripple pushing under 0.1 %/% everywhere, but the off plates swung 0.33 V above VDD at ff (2.22 V on an off switch's drain with VDD at 1.89 V) | A plate held at VDD rides the ring node's swing through its capacitor | A 300 kΩ over 450 kΩ divider per bit holds the pull line at 0.6 VDD, so the plates stay between 0.34 and 1.50 V at ff. Ripple pushing is 0.056, 0.093, 0.042, 0.014 and 0.072 %/% at the five corners, and every bench's `.nodeset` on the plates is gone. The loop at ss now reads 23.2 ps of static phase error and -25 ppm (55.3 ps and -134 ppm before) |
+| Supply pushing at ss rose from 0.079 to 0.100 %/% with the new bank | Not separated | Kept; the row's limit is 0.2 %/% |
 
