@@ -1,10 +1,11 @@
 import pytest
 
-from model.trim_table import ideal_code, trim_code
+from model.trim_table import MIDDLES_TT, ideal_code, trim_code
 
 
-def test_reference_setting():
-    assert trim_code(16, 1) == 13
+def test_codes_round_the_ideal_code_of_each_band_at_tt():
+    for band, middle in enumerate(MIDDLES_TT):
+        assert trim_code(16, band) == max(1, min(31, round(ideal_code(16, middle))))
 
 
 def test_code_halves_as_n_doubles():
