@@ -13,6 +13,11 @@ from model.ring_tables import TABLES
 REFERENCE_CODE = 13
 REFERENCE_DIVIDE = 16
 REFERENCE_MIDDLE_HZ = 712.1e6
+REFERENCE_B = 0.0238
+
+# b at tt, 15 % under the 0.0247 of wn = fref/40: cold at ss the ring's kvctrl lifts b by 1.8 to 2.1
+# times, and the damping there must stay near 0.8 to hold peaking under 2 dB
+TARGET_B = 0.021
 
 # mid-window frequency of each band at tt, from the ring bench on the extracted ring
 MIDDLES_TT = tuple(middle * 1e6 for _, middle, _ in TABLES["tt"])
@@ -25,7 +30,7 @@ CODES = 31
 
 def ideal_code(divide, middle_hz):
     """The unrounded trim code at N = divide in a band whose middle runs at middle_hz at tt."""
-    return REFERENCE_CODE * (REFERENCE_DIVIDE / divide) * (middle_hz / REFERENCE_MIDDLE_HZ)
+    return REFERENCE_CODE * (TARGET_B / REFERENCE_B) * (REFERENCE_DIVIDE / divide) * (middle_hz / REFERENCE_MIDDLE_HZ)
 
 
 CODE_N16_BAND1 = ideal_code(16, MIDDLES_TT[1])
