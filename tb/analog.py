@@ -9,7 +9,7 @@ from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import Logic
 
 from model.ring_tables import TABLES
-from model.trim_table import CEFF_RELATIVE, CODE_N16_BAND1
+from model.trim_table import CEFF_RELATIVE, CODE_N16_BAND1, TARGET_B
 
 REFERENCE_PS = 20_000
 REFERENCE_HZ = 50e6
@@ -18,7 +18,7 @@ CLEAR_DELAY_PS = 200
 
 # sampled loop at the reference setting: proportional advance and integral gain per cycle
 PROPORTIONAL = 0.33
-INTEGRAL = 0.0247
+INTEGRAL = TARGET_B
 
 
 @dataclass(frozen=True)

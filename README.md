@@ -27,7 +27,7 @@ SystemVerilog in `rtl/`, its cocotb testbench is in `tb/`, and the phase-domain 
 
 | Cell | What it is |
 |---|---|
-| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a 1-2-4 bank of MIM units switched to ground, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. op/on are stage 4's outputs. The only drawn block (`layout/pll_ring.tcl`). |
+| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a three-bit bank of MIM units switched to ground, weighted about 1 : 2.3 : 5.1, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. Each off plate is held at 0.6 VDD through 150 kΩ of poly. op/on are stage 4's outputs. The only drawn block (`layout/pll_ring.tcl`). |
 | `pll_bias` | Replica bias generator. An amplifier with NMOS and PMOS input pairs forces the replica's output `prop` to vctrl by setting vbn, and a second replica gives vbp. `kick` lifts vbn out of the zero-current state, and `hold` ties vctrl to a divider tap whose string is cut while hold is low. |
 | `pll_cp_prop` | Proportional pump at p = 0.62. UP sources into `prop` and DN sinks from it, both from copies of the replica's load with their gates on vctrl, both always on and steered by transmission gates to `prop` or to a dummy node that a native-input follower holds at vctrl. |
 | `pll_cp_int` | Integral pump of 1-2-4-8-16 replica slices (x of about 0.0055 a unit). UP and DN sources are always on and steered by identical transmission gates into vctrl or a follower-held dummy. |
@@ -60,11 +60,13 @@ correction arrives as one step a cycle, which adds phase advance near a tenth of
 model therefore computes bandwidth and peaking on H(z).
 
 The integral-pump trim is chosen per N and per band, from a table whose defaults follow
-1/(N Ceff) (`model/trim_table.py`, which also writes `rtl/pll_trim_defaults.svh`). Both the
-band ratios and the scale come from the extracted ring: Ceff per band from the ring bench's
-mid-window frequencies at tt, and the scale from the integral gain that the model bench measured
-(b = 0.0307 at code 16 on the first extraction). That puts code 13 at N = 16 in band 1 and the
-lowest selected code at 10.
+1/(N Ceff) (`model/trim_table.py`, which also writes `rtl/pll_trim_defaults.svh`). Ceff per band
+comes from the ring bench's mid-window frequencies at tt on the extracted ring, which
+`model/fit_ring.py` copies into `model/ring_tables.py` (`make ring-tables`). The scale comes from
+one measurement of the model bench (code 13 gave b = 0.0238 at N = 16 in a band whose middle ran at
+712 MHz). The table aims at b = 0.021 at tt, under the 0.0247 of ωn = fref/40, because cold at the
+slow corner the ring's kvctrl nearly doubles b and the damping would fall under 0.8. That puts code
+13 at N = 16 in band 1 and the lowest selected code at 9.
 
 ## Ring layout
 
@@ -83,41 +85,32 @@ mirrored about its centre line, with the p output and its bank on the left and t
 the right. The tail is on the centre line and the switch pair above it is common-centroid: each
 switch is two 2/0.15 fingers in the order A B B A, and both outputs carry the same drain
 diffusion and the same drain wiring. The four tails are identical and face the same way. Each
-output's MIM bank sits above its own half cell, with the bank switches in a row above the banks.
-Every ring node has its own metal-2 channel track, 54.2 µm long (two stage pitches and 3 µm,
-the longest hop), so all eight nodes carry the same wire whatever the distance between their
-stages. Metal-2 straps carry vbn, vbp and band0 to band2 across all four cells, metal-1 rails
-carry vss and vdd, and a p+ guard ring tied to vss runs round the block.
+output's MIM bank sits above its own half cell, with the bank switches in a row above the banks,
+and the plate resistors stand in a row on top. Every ring node has its own metal-2 channel track,
+54.2 µm long (two stage pitches and 3 µm, the longest hop), so all eight nodes carry the same wire
+whatever the distance between their stages. Metal-2 straps carry vbn, vbp and band0 to band2
+across all four cells, metal-1 rails carry vss and vdd, and a p+ guard ring tied to vss runs
+round the block.
+
+The bank's three bits weigh about 1 : 2.3 : 5.1 and not 1 : 2 : 4. Hot at low supply on the fast
+process a band spans only 1.48:1 over the control window, and a binary bank's first step (from
+wiring alone to one unit) was 1.40:1 there, which left 6.7 % of overlap. With these weights the
+widest step is near 1.25:1. A small fixed MIM on every node slows band 0 just enough that band 7
+stays under 364 MHz at ff_hot while band 0 still reaches 917 MHz at ss_cold.
+
+An off bank's plate would float, so each plate has its own 150 kΩ xhigh_po resistor to a pull line
+for its bit. The line is the tap of a 300 kΩ over 450 kΩ divider that hangs from a PMOS gated by
+the bit, so an off plate sits at 0.6 VDD and the divider draws nothing while the bank is in (about
+2.4 µA for each bit that is off). A pull to VDD worked as well for the ring's pushing, but the
+plates then rode 0.33 V over VDD at ff. With a DC level on every plate no bench needs a `.nodeset`
+on them, and the ring no longer drifts at the start of a run: the loop's static phase error at ss
+fell from 55 to 23 ps.
 
 | Figure | Value |
 |---|---|
-| Size | 103.4 x 53.7 µm, `pll_ring.area_um2` = 5552.6 |
-| Extracted wiring, whole cell (`pll_ring.wiring_fF`) | 484.2 fF |
-| Extracted capacitance on each ring node | 26.8 to 28.5 fF (op 28.1, on 27.7) |
-| Extracted capacitance on vbn, vbp | 31.9, 14.1 fF |
-
-The drawn wiring made the fixed MIMs redundant. With them, the first extraction ran band 0 at
-0.59 of the wired schematic at tt and would have missed 800 MHz at ss, so they were removed and
-the wiring now sets band 0. The extracted ring runs at these fractions of its bare schematic, at
-the top of the control window (band 0 is the fastest):
-
-| Band | tt | ss | ff |
-|---|---|---|---|
-| 0 | 0.48 | 0.48 | 0.48 |
-| 1 | 0.59 | 0.60 | 0.59 |
-| 2 | 0.68 | 0.69 | 0.68 |
-| 3 | 0.75 | 0.76 | 0.75 |
-| 4 | 0.78 | 0.79 | 0.77 |
-| 5 | 0.81 | 0.82 | 0.80 |
-| 6 | 0.83 | 0.84 | 0.83 |
-| 7 | 0.86 | 0.87 | 0.86 |
-
-The extracted figures come from `signoff run signoff/pll_ring.toml` (ring bench at each corner),
-and the bare schematic's from `signoff sim signoff/pll_ring.toml ring --schematic` on the same
-schematic, without wire loads on the ring's internal nodes. At the window's slow end the ratios
-are within 0.02 of these. Against the wired schematic that the loop was first designed on (with
-its fixed MIMs), the extracted ring's fastest band reaches 0.74, 0.78 and 0.71 of that design's
-1746, 1318 and 2372 MHz at tt, ss and ff, inside the 0.45 to 0.8 that the plan expected.
+| Size | 103.4 x 88.0 µm, `pll_ring.area_um2` = 9099.2 |
+| Extracted wiring, whole cell (`pll_ring.wiring_fF`) | 576.1 fF |
+| Extracted wiring on each ring node | 25.7 to 26.6 fF |
 
 The layout fault in `tests/faults/layout_cut_tail_strap.patch` cuts stage 3's tail from vbn, and
 `signoff run signoff/pll_ring.toml` catches it in LVS. That run ends SIGNOFF OPEN with one open

@@ -245,4 +245,5 @@ The ring, divider, PFD and start-up were repaired at the five sign-off corners. 
 | First drawing of the new bank (fixed 1.55 µm, bits 2.5, 2.65 and 2.77 µm): band_high 883.8 MHz at ss_cold, 0.4 % over the 880 MHz aim, with 19.33 % overlap | The risers to the resistor row, the resistor heads and the coupling between plates put 6.7, 9.2 and 14 fF on the bit 0, 1 and 2 plates, against about 1 fF each estimated | Two trims, each on a new extraction: the fixed MIM at the kit's 1.0 µm minimum (934.1 MHz, 19.06 %), then 1.15 µm with the bits 2 to 3 % smaller (917.2 MHz, 20.03 %) |
 | Off plates pulled to VDD through 150 kΩ and a PMOS gated by each bit: ripple pushing under 0.1 %/% everywhere, but the off plates swung 0.33 V above VDD at ff (2.22 V on an off switch's drain with VDD at 1.89 V) | A plate held at VDD rides the ring node's swing through its capacitor | A 300 kΩ over 450 kΩ divider per bit holds the pull line at 0.6 VDD, so the plates stay between 0.34 and 1.50 V at ff. Ripple pushing is 0.056, 0.093, 0.042, 0.014 and 0.072 %/% at the five corners, and every bench's `.nodeset` on the plates is gone. The loop at ss now reads 23.2 ps of static phase error and -25 ppm (55.3 ps and -134 ppm before) |
 | Supply pushing at ss rose from 0.079 to 0.100 %/% with the new bank | Not separated | Kept; the row's limit is 0.2 %/% |
+| On the new ring the model at ss_cold read peaking 2.011 and 2.059 dB at N = 16 and 8 against 2, and bandwidth 4.986 MHz at N = 8 against 5 (model bench; 2.024, 2.09 dB and 5.188 MHz on the old ring) | Cold at ss the ring's kvctrl is 1.3 to 1.6 times that at tt in the bands N = 8 and 16 run in there, and C1 reads low, so b rises to 0.044 to 0.052 against 0.025 at tt, while the proportional share a rises less, and the damping falls to 0.77. The trim table scales the code with each band's capacitance and 1/N, which holds b across bands and N but not across temperature and process | The table now aims at b = 0.021 at tt instead of the 0.0247 of wn = fref/40: at ss_cold peaking 1.889 and 1.830 dB and bandwidth 4.849 MHz; at ff_hot bandwidth 2.483 MHz at N = 16 (2.574) and lock 7.82 µs (7.6); at tt bandwidth 3.629 MHz and peaking 1.295 dB. The lowest code selected falls from 10 to 9 |
 
