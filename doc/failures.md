@@ -246,4 +246,8 @@ The ring, divider, PFD and start-up were repaired at the five sign-off corners. 
 | Off plates pulled to VDD through 150 kΩ and a PMOS gated by each bit: ripple pushing under 0.1 %/% everywhere, but the off plates swung 0.33 V above VDD at ff (2.22 V on an off switch's drain with VDD at 1.89 V) | A plate held at VDD rides the ring node's swing through its capacitor | A 300 kΩ over 450 kΩ divider per bit holds the pull line at 0.6 VDD, so the plates stay between 0.34 and 1.50 V at ff. Ripple pushing is 0.056, 0.093, 0.042, 0.014 and 0.072 %/% at the five corners, and every bench's `.nodeset` on the plates is gone. The loop at ss now reads 23.2 ps of static phase error and -25 ppm (55.3 ps and -134 ppm before) |
 | Supply pushing at ss rose from 0.079 to 0.100 %/% with the new bank | Not separated | Kept; the row's limit is 0.2 %/% |
 | On the new ring the model at ss_cold read peaking 2.011 and 2.059 dB at N = 16 and 8 against 2, and bandwidth 4.986 MHz at N = 8 against 5 (model bench; 2.024, 2.09 dB and 5.188 MHz on the old ring) | Cold at ss the ring's kvctrl is 1.3 to 1.6 times that at tt in the bands N = 8 and 16 run in there, and C1 reads low, so b rises to 0.044 to 0.052 against 0.025 at tt, while the proportional share a rises less, and the damping falls to 0.77. The trim table scales the code with each band's capacitance and 1/N, which holds b across bands and N but not across temperature and process | The table now aims at b = 0.021 at tt instead of the 0.0247 of wn = fref/40: at ss_cold peaking 1.889 and 1.830 dB and bandwidth 4.849 MHz; at ff_hot bandwidth 2.483 MHz at N = 16 (2.574) and lock 7.82 µs (7.6); at tt bandwidth 3.629 MHz and peaking 1.295 dB. The lowest code selected falls from 10 to 9 |
+| PFD reset pulse 137.7 ps at ff against the plan's 150 to 250 ps, first try: an RC delay of xhigh_po poly | The poly's negative temperature coefficient holds it within about ±3 % over the corners, but the delay still spread 1.1 to 1.36:1, because the driving inverter and the slow-ramp receiver track the transistors. About one run in seven also stopped with KLU "singular matrix" or an overflow inside the resistor's model expression | Dropped |
+| Second try: a delay stage starved from a resistor-fed diode mirror | The starved part spread about 1.2:1 and the whole loop 1.49:1. The rest of the reset loop would have to stay under 100 ps at ff for a real margin, and no sizing got there, so the margin (about 6 ps) was no better than sizing alone. It also drew about 20 µA | Dropped |
+| Third try: a starved stage on a bias current referenced to a threshold voltage | The first sizing never regulated (its follower sat in triode), and the starved delay spread 1.9:1 | Not finished |
+| Fourth try: the reset loop's delay set by PMOS pull-ups, which spread 1.00 to 1.48 times their ff delay against 1.42 to 2.11 for an NMOS fall, and the latch evaluate devices and output inverters widened for skew. Reset pulse 155.7 to 244.7 ps at the five corners, UP/DN skew 0.89 to 6.09 ps over the 20 samples (2.31 to 15.39 before) | The pumps' charge gain near lock follows the PFD's output edges and pulse shape, and fell by about 30 % at tt (74.9 to 52.6 µA in pump_lock). On the extracted ring the loop then settled more slowly: static phase error 31.2 and 39.1 ps at tt and ss against 18.6 and 23.7, frequency error -118 ppm against -21 at the end of the run (loop bench, `signoff sim` at tt and ss) | Reverted. The pumps' switching charge must first be made independent of the PFD's edge rate; `pfd-reset-ff` and `pfd-skew-mismatch` stay pending |
 
