@@ -612,8 +612,9 @@ def section_intro(config):
            "SKY130 at 1.8 V ±5 % and -40 to 105 °C. It multiplies a 50 MHz reference by an even N from 8 to 16 "
            "and gives a 400 to 800 MHz clock. There is no filter resistor. The proportional pump steers its current into the bias "
            "generator's sensing replica instead, and every current in the loop is a fixed ratio of the ring's "
-           "tail current, so the natural frequency (fref/40) and the damping (near 1) follow the reference and "
-           "not the process. The loop follows Chapter 2, \"Self Biased Adaptive Bandwidth PLL\" (a doctoral "
+           "tail current, so the natural frequency (near fref/43) and the damping follow the reference and, to "
+           "first order, not the process. Over the five corners the model puts the damping at N = 16 between 0.8 "
+           "and 1.2. The loop follows Chapter 2, \"Self Biased Adaptive Bandwidth PLL\" (a doctoral "
            "thesis chapter), sections 2.1 and 2.3.\n\n",
            "The IP has two parts. The analog macro `pll_top` holds the PFD, both charge pumps, C1, the "
            "replica bias generator, the four-stage ring with its eight bands, the output buffer, the divider "
