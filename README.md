@@ -120,90 +120,87 @@ layout.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone (the run that
-`make test` makes, on 21 December 2026), at the five corners of the Sign-off section: the locked
-tt, ss and ff, and ss_cold and ff_hot at the specification's worst conditions for this ring.
-Transistor rows come from the extracted ring with the other blocks' schematics, which carry
-junction areas and estimated wire loads between the blocks. Model rows come from the phase-domain
-model, fitted at each corner to block runs of the same netlists. The baseline column holds the
-three-corner run of the same design made earlier that day on the same machine, before the benches
-were made cheaper and the solver set to KLU (`doc/failures.md` gives the cause of each figure that
-moved by more than its noise). Random jitter is an estimate from the impulse
-sensitivity function and `.noise` at the cycle's bias points, because ngspice has no periodic
-noise analysis and its devices are silent in transient.
+Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone of main (the
+run that `make test` makes, on 21 December 2026 at 23:09 UTC, with the sweeps running beside it),
+at the five corners of the Sign-off section: the locked tt, ss and ff, and ss_cold and ff_hot at
+the specification's worst conditions for this ring. Transistor rows come from the extracted ring
+with the other blocks' schematics, which carry junction areas and estimated wire loads between the
+blocks. Model rows come from the phase-domain model, fitted at each corner to block runs of the
+same netlists. The last column but one holds the five-corner run of the same day before the ring
+was drawn again and the divider, start-up and trim table were repaired (`doc/failures.md`,
+"Repairs at five corners"). Random jitter is an estimate from the impulse sensitivity function and
+`.noise` at the cycle's bias points, because ngspice has no periodic noise analysis and its
+devices are silent in transient.
 
-| Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Three-corner baseline: tt, ss, ff | From |
+| Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Before the repairs: tt, ss, ff, ss_cold, ff_hot | From |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | `ring.band_low_mhz` | at most 400 MHz | 176.9 | 139.7 | 246 | 76.2 | 270 | 177.2, 140, 246.4 | extracted ring |
-| range_high | `ring.band_high_mhz` | at least 800 MHz | 1291.9 | 1029.2 | 1681.2 | 895.6 | 1624.3 | 1293.1, 1030.4, 1681.8 | extracted ring |
-| band_overlap | `ring.overlap_min_pct` | at least 10 % | 40.5 | 25.57 | 51.19 | 150.93 | 6.7 | 40.49, 25.53, 51.06 | extracted ring |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0474 | 0.0794 | 0.0329 | 0.0365 | 0.1066 | 0.0479, 0.0796, 0.0312 | extracted ring |
-| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.46 (sample 2) |  |  |  |  | 39.37 (sample 2) | schematic (the pump bench holds no ring) |
-| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 4 | 0 | 0, 0, 0 | extracted ring |
-| divider_fast_count (project row) | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | not a row then | extracted ring |
-| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1 | extracted ring |
-| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 25.44 | 56.45 | 13.4 | 54.04 | 12.17 | 24.4, 55.29, 14.48 | extracted ring |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 6.572 |  |  |  |  | 6.566 | extracted ring |
-| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 0 | 3.33 | 8.7 | 0 | 3.13 | 4, 6.45, 8.7 | model and extracted ring |
-| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 6.84 | 0.86 | 17.27 | 0.44 | 0.56 | 6.57, 0.93, 15 | model and extracted ring |
-| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.647 | 3.385 | 4.123 | 4.671 | 2.494 | 3.652, 3.399, 4.141 | model, fitted on the extracted ring |
-| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.905 | 3.769 | 4.325 | 5.188 | 2.628 | 3.88, 3.817, 4.291 | model, fitted on the extracted ring |
-| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.42 | 1.542 | 1.187 | 2.024 | 1.601 | 1.416, 1.529, 1.189 | model, fitted on the extracted ring |
-| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.354 | 1.429 | 1.203 | 2.09 | 1.603 | 1.361, 1.421, 1.206 | model, fitted on the extracted ring |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 10.38 | 18.44 | 7 | 6.67 | 12.04 | 10.02, 18.4, 7.05 | model, fitted on the extracted ring |
-| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.431 | 7.864 | 5.863 | 8.313 | 6.361 | 6.401, 7.972, 5.873 | model, fitted on the extracted ring |
-| lock_time | `model.lock_time_us` | at most 8 µs | 7.28 | 7.22 | 7.44 | 6.78 | 7.46 | 7.28, 7.22, 7.44 | model, fitted on the extracted ring |
-| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -37.92 | -35.12 | -38.91 | -31.32 | -52.82 | -37.9, -35.08, -38.78 | model, fitted on the extracted ring |
+| range_low | `ring.band_low_mhz` | at most 400 MHz | 230.7 | 181.9 | 320.9 | 99.7 | 349.9 | 176.9, 139.7, 246, 76.2, 270 | extracted ring |
+| range_high | `ring.band_high_mhz` | at least 800 MHz | 1280.3 | 1008.4 | 1679.8 | 917.2 | 1559.2 | 1291.9, 1029.2, 1681.2, 895.6, 1624.3 | extracted ring |
+| band_overlap | `ring.overlap_min_pct` | at least 10 % | 54.13 | 39.36 | 63.79 | 157.17 | 20.03 | 40.50, 25.57, 51.19, 150.93, 6.70 | extracted ring |
+| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0537 | 0.1004 | 0.0389 | 0.0417 | 0.0882 | 0.0474, 0.0794, 0.0329, 0.0365, 0.1066 | extracted ring |
+| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.46 (sample 2) |  |  |  |  | 39.46 (sample 2) | schematic (the pump bench holds no ring) |
+| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 4, 0 | extracted ring |
+| divider_fast_count (project row) | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
+| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 | extracted ring |
+| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 18.58 | 23.67 | 7.23 | 51.65 | 3.43 | 25.44, 56.45, 13.40, 54.04, 12.17 | extracted ring |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.721 |  |  |  |  | 6.572 | extracted ring |
+| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 0 | 4.55 | 9.52 | 5.88 | 7.14 | 0, 3.33, 8.70, 0, 3.13 | model and extracted ring |
+| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 0.16 | 16.38 | 16.25 | 4.23 | 10.26 | 6.84, 0.86, 17.27, 0.44, 0.56 | model and extracted ring |
+| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.629 | 3.225 | 4.015 | 4.431 | 2.483 | 3.647, 3.385, 4.123, 4.671, 2.494 | model, fitted on the extracted ring |
+| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.859 | 3.088 | 4.333 | 4.849 | 2.901 | 3.905, 3.769, 4.325, 5.188, 2.628 | model, fitted on the extracted ring |
+| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.295 | 1.447 | 1.054 | 1.889 | 1.399 | 1.420, 1.542, 1.187, 2.024, 1.601 | model, fitted on the extracted ring |
+| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.212 | 1.432 | 1.080 | 1.830 | 1.211 | 1.354, 1.429, 1.203, 2.090, 1.603 | model, fitted on the extracted ring |
+| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.92 | 9.94 | 4.13 | 1.64 | 7.45 | 10.38, 18.44, 7, 6.67, 12.04 | model, fitted on the extracted ring |
+| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.950 | 7.377 | 6.142 | 8.213 | 6.076 | 6.431, 7.864, 5.863, 8.313, 6.361 | model, fitted on the extracted ring |
+| lock_time | `model.lock_time_us` | at most 8 µs | 7.360 | 7.340 | 7.780 | 6.860 | 7.820 | 7.280, 7.220, 7.440, 6.780, 7.460 | model, fitted on the extracted ring |
+| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.96 | -35.59 | -39.14 | -31.49 | -51.83 | -37.92, -35.12, -38.91, -31.32, -52.82 | model, fitted on the extracted ring |
 | logic_bench | `logic.failed_tests` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  |  |  | 1 | Icarus |
 | flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  |  |  | 0, 0 | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.6422, 0.477 |  |  |  |  | 2.6422, 0.477 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
-| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.4236, 0.0994 |  |  |  |  | 3.4236, 0.0994 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
-| pump_gain_at_lock (project row) | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.628 | 1.455 | 1.781 | 1.475 | 1.688 | not a row then | schematic (the pump_lock bench holds no ring) |
+| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.6379, 0.4528 |  |  |  |  | 2.6422, 0.477 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
+| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.4204, 0.0951 |  |  |  |  | 3.4236, 0.0994 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
+| pump_gain_at_lock (project row) | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.628 | 1.455 | 1.781 | 1.475 | 1.688 | 1.628, 1.455, 1.781, 1.475, 1.688 | schematic (the pump_lock bench holds no ring) |
 
-The run ended SIGNOFF OPEN, with 25 of the spec check's 30 items passed and every miss on the
-pending list, all at the two new corners. At ff_hot bands 0 and 1 overlap by only 6.70 %. At
-ss_cold the counter's terminal-count flop stops with the ring at its slowest (76 MHz in band 7),
-and the model's bandwidth at N = 8 and peaking at both N sit just outside their limits, because
-the ring's gain there is about 1.5 times that at tt in the bands the loop runs in. The stretch
-spur reads -31.32 dBc at ss_cold. The repairs are the next work on the ring, divider and loop.
+The run ended SIGNOFF PASS: all 30 items of the spec check pass at every corner, and every fault
+is caught. The new bank holds 20 % of band overlap hot at low supply, where the binary bank left
+6.7 %. The divider's misses at ss_cold came from the bench's time step and not the counter. The
+trim table now aims at a lower integral gain, so that cold at the slow corner, where the ring's
+gain nearly doubles b, the damping stays at 0.8 and peaking under 2 dB. The thinnest margins are
+the model's overshoot agreement at ss and ff (16.4 and 16.3 % against 20), the lock time at
+ff_hot (7.82 µs against 8) and the bandwidth at N = 8 at ss_cold (4.85 MHz against 5). The stretch
+spur reads -31.49 dBc at ss_cold. Outside the five corners the tuning sweep finds the slowest band
+at 453 MHz at ff, 1.89 V and 105 °C, so 400 MHz is out of reach there (see Sweeps).
 
-The model
-follows the transistor loop's phase-step response once it carries the ring's own start-up drift,
-read from a run of the pump chain with no pulses, and the PFD's reset pulse measured on its own.
-
-At ss the loop runs in band 0, where every band switch is off and the bank nodes have no DC level.
-The ring then drifts faster through the run, and the loop's integral path tracks that ramp, which
-shows as the larger static phase error at ss.
+The model follows the transistor loop's phase-step response once it carries the ring's own
+start-up drift, read from a run of the pump chain with no pulses, and the PFD's reset pulse
+measured on its own. Every bank plate now has a DC level, so the ring no longer drifts at the
+start of a run, and the static phase error at ss fell from 56 to 24 ps.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
 same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
-leaves them out. Their tt, ss and ff figures come from `signoff sim` runs at those corners on the
-extracted ring made for the three-corner sign-off (the lock detector's before the ring was drawn,
-on the same detector, PFD and pumps), and their ss_cold and ff_hot figures from `signoff sim` runs
-of the present benches. Start-up at ff_hot was not run.
+leaves them out, and their figures come from `signoff sim` runs of each at the five corners on the
+same commit and extraction, made the same evening.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.0996 | 0.1719 | 0.0684 | 0.0594 | 0.1151 | ring |
-| Duty cycle of clk_out at 800 MHz (%) | 47.92 | 48.46 | 47.52 | 45.83 | 48.39 | ring |
+| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.0564 | 0.0931 | 0.0416 | 0.0142 | 0.0722 | ring |
+| Duty cycle of clk_out at 800 MHz (%) | 47.28 | 47.46 | 47.15 | 45.04 | 48.02 | ring |
 | Output buffer power at 800 MHz with 100 fF (mW) | 1.03 | 0.85 | 1.27 | 0.91 | 0.90 | ring |
-| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.27, 2.64 | 2.25, 2.44 | 1.95, 2.54 | 4.53, 4.72 | 1.44, 1.39 | advance |
-| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.86 | 1.21 | 0.77 | 0.94 | 1.34 | advance |
-| Ring with UP held, band 0, fast end (MHz) | 1611 | 1202 | 2231 | 1180 | 1845 | advance |
-| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.7, 72.2° | 76.2, 73.5° | 126.8, 70.1° | 50.0, 74.4° | 64.3, 73.3° | bias |
+| Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.21, 2.54 | 2.20, 2.41 | 1.90, 2.51 | 4.34, 4.51 | 1.43, 1.39 | advance |
+| Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.86 | 1.22 | 0.75 | 0.94 | 1.34 | advance |
+| Ring with UP held, band 0, fast end (MHz) | 1582 | 1170 | 2210 | 1193 | 1765 | advance |
+| Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.8, 72.2° | 76.2, 73.5° | 126.9, 70.1° | 50.0, 74.5° | 64.3, 73.3° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | 0.83, 0.82, 0 | 1.08, 1.12, 0 | lockdet |
-| Start-up from the kick (ns), and kick and settling over it | 812, 2.96 | 1114, 2.15 | 496, 4.84 | 2159, 1.11 | not run | startup |
-| Damping and natural frequency at N = 16 (model) | 0.96, 1.23 MHz | 0.91, 1.20 MHz | 1.08, 1.24 MHz | 0.77, 1.71 MHz | 0.88, 0.95 MHz | model |
+| Start-up from the kick (ns), and kick and settling over it | 344, 6.98 | 561, 4.28 | 173, 13.87 | 368, 6.52 | 431, 5.57 | startup |
+| Damping and natural frequency at N = 16 (model) | 1.02, 1.17 MHz | 0.95, 1.12 MHz | 1.17, 1.15 MHz | 0.80, 1.60 MHz | 0.96, 0.89 MHz | model |
 
-At ss_cold start-up takes 1.11 of the logic's kick and settling time where the review asked for
-at least 2, and at ff_hot the advance ratio is 1.34 at the window's fast end, where the bias
-amplifier has only 19.2 dB of gain. Both stand in `signoff/pending`.
+At ff_hot the advance ratio is 1.34 at the window's fast end, where the bias amplifier has only
+19.2 dB of gain, and it stands in `signoff/pending`. Start-up now takes at most 0.23 of the logic's
+kick and settling.
 
-The hold gate's off leakage into vctrl is 0.121 nA at ff and 105 °C, and the hold divider draws
-0.087 nA there with hold low (`python3 benches/bias_loop.py --temperature 105` with the ff
-models, an operating-point run).
+The hold switch's off leakage into vctrl is at most 0.019 nA (ss and ff_hot), and the hold
+divider draws 0.072 nA at ff_hot with hold low (bias bench, `signoff sim` at each corner).
 
 ![Lock transient at tt with the model's response](doc/lock_transient_tt.png)
 
@@ -218,32 +215,33 @@ and `doc/plot_tuning.py`, and the layout picture from the GDS by `doc/plot_layou
 
 `make sweeps` runs, outside CI, the model at every even N at each of sign-off's five corners and
 the ring's tuning at -40, 27 and 105 °C at each process corner. Each is a `signoff sim` run on the
-extracted ring, and `sweeps/collect.py` writes the results to `doc/sweeps/`, with the commands,
-times and failed runs in `doc/sweeps/runs.md`. The figures below come from the run of 21 December
-2026 listed there, which was made before the benches were resized for the two new corners, so its
-ss_cold runs of the model stopped and its tables have no ss_cold row. The same run also ran every
-bench at ss_cold and ff_hot, which are sign-off corners now (see Results).
+extracted ring, and `sweeps/collect.py` writes the results to `doc/sweeps/`, with the commands and
+times in `doc/sweeps/runs.md`. The figures below come from the run of 21 December 2026 listed
+there, made on the design of the Results section.
 
 The model meets the bandwidth, peaking and lock-time limits at every N (bandwidth MHz, peaking dB,
 lock time µs):
 
 | Corner | N = 8 | N = 10 | N = 12 | N = 14 | N = 16 |
 |---|---|---|---|---|---|
-| tt | 3.88, 1.36, 7.26 | 3.77, 1.33, 7.30 | 3.74, 1.35, 7.30 | 3.84, 1.41, 7.22 | 3.65, 1.42, 7.28 |
-| ss | 3.82, 1.42, 7.18 | 3.18, 1.69, 7.14 | 3.42, 1.53, 7.18 | 3.69, 1.45, 7.38 | 3.40, 1.53, 7.22 |
-| ff | 4.29, 1.21, 7.38 | 4.30, 1.18, 7.36 | 4.23, 1.19, 7.36 | 4.23, 1.30, 7.30 | 4.14, 1.19, 7.44 |
-| ff_hot | 2.62, 1.59, 7.38 | 2.75, 1.41, 7.54 | 2.76, 1.37, 7.56 | 2.86, 1.39, 7.52 | 2.50, 1.60, 7.48 |
+| tt | 3.86, 1.21, 7.34 | 3.65, 1.26, 7.36 | 3.68, 1.23, 7.42 | 3.63, 1.26, 7.40 | 3.63, 1.29, 7.36 |
+| ss | 3.09, 1.43, 7.34 | 3.50, 1.39, 7.28 | 3.53, 1.34, 7.30 | 3.07, 1.42, 7.36 | 3.23, 1.45, 7.32 |
+| ff | 4.33, 1.08, 7.78 | 4.20, 1.04, 7.54 | 4.14, 1.06, 7.60 | 4.05, 1.11, 7.54 | 4.01, 1.05, 7.60 |
+| ss_cold | 4.85, 1.83, 6.82 | 4.71, 1.88, 6.82 | 4.62, 1.91, 6.80 | 4.49, 1.87, 6.84 | 4.43, 1.89, 6.86 |
+| ff_hot | 2.90, 1.21, 7.82 | 2.57, 1.47, 7.52 | 2.66, 1.32, 7.64 | 2.82, 1.26, 7.72 | 2.48, 1.40, 7.66 |
 
 Ring tuning against temperature (slowest band's low end, fastest band's high end, least overlap):
 
 | Process, supply | -40 °C | 27 °C | 105 °C |
 |---|---|---|---|
-| tt, 1.8 V | 128.5, 1247.9 MHz, 77.1 % | 177.2, 1294.9 MHz, 40.6 % | 227.7, 1331.1 MHz, 19.9 % |
-| ss, 1.71 V | 58.4, 884.2 MHz, 128.6 % | 96.1, 964.7 MHz, 59.6 % | 140.0, 1031.5 MHz, 25.7 % |
-| ff, 1.89 V | 246.4, 1683.8 MHz, 51.1 % | 301.2, 1681.5 MHz, 29.7 % | 350.3, 1673.4 MHz, 16.7 % |
+| tt, 1.8 V | 167.5, 1230.8 MHz, 92.6 % | 230.7, 1280.3 MHz, 54.1 % | 295.6, 1317.9 MHz, 31.4 % |
+| ss, 1.71 V | 75.9, 861.1 MHz, 145.1 % | 124.9, 941.5 MHz, 75.9 % | 181.9, 1008.4 MHz, 39.4 % |
+| ff, 1.89 V | 320.9, 1679.8 MHz, 63.8 % | 391.0, 1680.6 MHz, 39.5 % | 453.4, 1673.2 MHz, 24.0 % |
 
-This ring runs slower cold than hot at the slow process, so ss at -40 °C (884 MHz) is its tightest
-top end, not the locked ss corner.
+This ring runs slower cold than hot at the slow process, so ss at -40 °C (861 MHz with the
+passives high) is its tightest top end. At the fast process, 1.89 V and 105 °C, the slowest band
+no longer reaches 400 MHz (453.4 MHz). No sign-off corner sits there, since ff_hot is at 1.71 V,
+and the bank was sized for ff_hot. The miss is listed as `ring-range-low-ff-high-supply-hot`.
 
 ## Control logic
 
@@ -260,12 +258,13 @@ counter and read through a two-flop synchronizer, which is the only crossing.
 | Acquire | `hold` off, pumps on | |
 | Lock | `phase_error` clear for 32 cycles and each 16-cycle count within 16 ± 1 | 32 or more |
 
-The settling is 112 cycles because the start-up bench measured the ring within 5 % of its settled
-frequency 1.12 µs after the kick at ss (1 µs supply ramp), and kick plus settling must last at
-least twice that. Most of it is C1 settling to the hold level through the divider.
+The settling is 112 cycles. With the hold switch on lvt devices the start-up bench puts the ring
+within 5 % of its settled frequency at most 0.57 µs after the kick (ss, 1 µs supply ramp), so kick
+plus settling lasts over four times the worst start-up and could be shortened.
 Calibration fails, with a status bit and no lock, when the kept band's count is more than five
-(15.6 %) off 32 or is zero. Five counts rather than four because 800 MHz sits 15.6 % above band
-1's middle at ss, and every band reaches at least 26 % above its middle over the window there.
+(15.6 %) off 32 or is zero. That also refuses a few targets that a band reaches only away from
+the window's middle: N = 8 at ff and N = 14 and 16 at ss_cold on the logic bench's stand-in rings
+(listed misses, DR-20).
 Once locked, `phase_error` in 4 of 16 cycles or a count off by 2 or more drops lock and sets a
 sticky loss-of-lock bit.
 
@@ -292,13 +291,13 @@ its first synchronizer stage, is bounded at 5 ns; nothing else crosses.
 
 | Figure | Value |
 |---|---|
-| Standard cells (with 468 taps) | 2549 |
-| Cell area | 23092 µm² |
-| Die | 38451 µm² |
+| Standard cells (with 468 taps) | 2548 |
+| Cell area | 23125 µm² |
+| Die | 38471 µm² |
 | Utilisation | 63 % |
 | Route DRC and antenna violations | 0 and 0 |
 | Worst setup slack, slow and fast | 2.64 and 3.42 ns |
-| Worst hold slack, slow and fast | 0.477 and 0.099 ns |
+| Worst hold slack, slow and fast | 0.453 and 0.095 ns |
 
 The figures come from the routed layout with the flow's own extraction, in the clean-clone
 sign-off run of the Results section (939 s of flow wall time, 1534 CPU s on two cores); an earlier
@@ -361,31 +360,38 @@ must turn a passing row into a failing one at every corner. The ring's layout fa
 `signoff/pll_ring.toml`, the other three to `signoff/pll.toml`. Each is aimed at a short bench: the
 PFD fault at `pump_gain_at_lock`, a row of our own on the pump_lock bench (the pump chain's charge
 per cycle against offset within 20 ps of lock, which a dead zone flattens), and the counter fault
-at `divider_fast_count`, the divider bench's count with the ring at its fastest alone, because
-`divider_count` itself is missed at ss_cold on the clean design.
+at `divider_fast_count`, the divider bench's count with the ring at its fastest alone, where the
+crossed load bits divide wrong at every corner.
 
 | Patch | The slip | Row it fails, figure with the fault (clean design) | Bench, CPU s over five corners |
 |---|---|---|---|
-| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 23 |
-| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, 736 |
-| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 7 of 20 tests fail (0, with 3 listed misses) | logic, no corner, about 10 s of wall time |
+| `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 19 |
+| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, 1256 |
+| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 6 of 20 tests fail (0, with 5 listed misses) | logic, no corner, about 10 s of wall time |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
 The figures come from the fault runs of the clean-clone run of the Results section, on the
 schematics with the extracted ring; the layout fault from `signoff run signoff/pll_ring.toml` in
 the same `make test`. The datasheet, `doc/datasheet.md`, is generated by `make datasheet`
-(`doc/datasheet.py`) from a sign-off build folder and `doc/sweeps/`. The committed one still comes
-from the three-corner run before this one, because the sweeps have no ss_cold model runs yet.
+(`doc/datasheet.py`) from a sign-off build folder and `doc/sweeps/`. The committed one comes from
+the run of the Results section and the sweeps of the same evening.
 
 ## Simulation time
 
-Both runs below were made on 21 December 2026 on one machine (8 cores, AMD EPYC), each a clean
-clone of main running `.ci/run` with an empty HOME: the baseline on the three locked corners before
-the benches were made cheaper, and the run of the Results section on five corners. Figures are the
+The run of the Results section took 36.6 minutes of wall time and 12419 CPU seconds of `.ci/run`
+(user and system, every process) on one machine (8 cores, AMD EPYC), while the sweeps and other
+`signoff sim` runs shared it at nice 19. Its benches printed 12299 CPU seconds, the flow's 674
+among them. The divider bench's counting runs now step 50 ps at most, which raised that bench to
+1200 CPU seconds over five corners and its fault to 1256. A loaded machine stretches each deck's
+CPU time, so this run is not set against the table below.
+
+Both runs in the table were made on 21 December 2026 on the same machine, each a clean clone of
+main running `.ci/run` with an empty HOME: the baseline on the three locked corners before the
+benches were made cheaper, and the five-corner run before the repairs of the Results section. Figures are the
 CPU seconds that each bench prints (`cpu_s`, the sum of its ngspice runs, one core a run), and the
 flow's own `flow_cpu_s`. The logic bench prints no CPU time and runs for about 10 s.
 
-| Bench | tt | ss | ff | ss_cold | ff_hot | Baseline, three corners | Now, five corners |
+| Bench | tt | ss | ff | ss_cold | ff_hot | Baseline, three corners | Five corners, before the repairs |
 |---|---|---|---|---|---|---|---|
 | ring (`signoff/pll.toml`) | 306 / 138 | 280 / 133 | 344 / 158 | 162 | 126 | 930 | 717 |
 | ring tuning (`signoff/pll_ring.toml`) | 334 / 80 | 302 / 78 | 375 / 91 | 102 | 68 | 1010 | 419 |
@@ -399,13 +405,13 @@ flow's own `flow_cpu_s`. The logic bench prints no CPU time and runs for about 1
 | counter fault: divider bench | 821 / 125 | 907 / 121 | 1150 / 199 | 177 | 115 | 2879 | 736 |
 | Total | | | | | | 26128 | 10334 |
 
-Where a cell holds two figures, the first is the baseline's and the second the present run's.
-The benches now cost 0.40 of the baseline's CPU with two more corners. `.ci/run` took 27.6 minutes
+Where a cell holds two figures, the first is the baseline's and the second the five-corner run's.
+The benches then cost 0.40 of the baseline's CPU with two more corners. `.ci/run` took 27.6 minutes
 of wall time and 10487 CPU seconds (user and system, every process), against 92.7 minutes and
 26386 CPU seconds for the baseline, ratios of 0.30 and 0.40. Note that nice-19 bench runs of the
 development work shared the machine with the baseline (for its first 13 minutes they got about
 half the CPU, because the kernel's autogroups ignored nice), so its wall time is an upper bound;
-the present run had the machine to itself. CPU seconds of one deck also vary by up to 1.8 times
+the five-corner run had the machine to itself. CPU seconds of one deck also vary by up to 1.8 times
 with the machine's load, so only the totals of two full runs at the same `-j` are compared.
 
 Most of the saving comes from these changes. Both configurations solve with KLU, which ran the loop
