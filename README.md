@@ -317,8 +317,10 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 | Bias amplifier with NMOS and PMOS input pairs | At the window's fast end vctrl sits near 0.6 V at ss, and an NMOS pair alone starves whenever `prop` dips, which made DN corrections half as strong as UP. |
 | DC-coupled output buffer | The ac-coupled inverters of the first cut gained or lost a ring edge on the 0.2 V common-mode step of a long UP pulse, and passed supply ripple into stage 4. The converter keeps every edge through a 0.2 V common-mode step at 0.2 V of swing at every corner. |
 | Integral pump steered by identical transmission gates | An NMOS UP switch against a PMOS DN switch gave UP a window about 100 ps shorter, and 61 ps of static phase error at code 6. |
-| No fixed capacitor on the ring nodes (forced by the extraction) | The drawn wiring puts about 28 fF on every ring node, against the 8 fF the schematic was sized for. With the 2.6 um fixed MIMs still in, the extracted ring would have missed 800 MHz at ss in band 0. Without them the wiring sets band 0, which reaches 1030 MHz at ss, and the band overlap is 25.5 % or more. |
-| Trim table and loop gains refitted to the extraction (forced by the extraction) | The extracted ring's bands sit closer together (band 0 runs at 0.48 of its bare schematic, band 7 at 0.87), so Ceff per band and the integral gain per code were measured again on the extraction. |
+| A small fixed capacitor and a non-binary bank on every ring node | The extraction first made the fixed MIMs redundant, since the drawn wiring puts about 26 fF on every node. Hot at low supply on the fast process a band spans only 1.48:1, and the binary bank's first step of 1.40:1 left 6.7 % of overlap there. Bits weighted about 1 : 2.3 : 5.1 and a 1.15 µm fixed MIM hold 20 % of overlap at every corner and band 0 over 880 MHz cold at the slow corner. |
+| Off bank plates held at 0.6 VDD | The plates floated when their switch was off, so every bench guessed them with `.nodeset`, and the ring drifted about 0.5 % in the first microsecond at ss. |
+| Hold switch on low-threshold devices | The regular NMOS, with its source at the hold tap, sat at its threshold cold at the slow corner and passed about 7 µA, so vctrl took 2 µs to reach the hold level. |
+| Trim table and loop gains refitted to the extraction (forced by the extraction) | Ceff per band comes from the extracted ring's tuning at tt (`model/fit_ring.py`), and the table aims at b = 0.021 instead of 0.0247, because cold at the slow corner the ring's gain nearly doubles b. |
 
 ## Use
 
