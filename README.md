@@ -381,11 +381,13 @@ the run of the Results section and the sweeps of the same evening.
 ## Simulation time
 
 The run of the Results section took 36.6 minutes of wall time and 12419 CPU seconds of `.ci/run`
-(user and system, every process) on one machine (8 cores, AMD EPYC), while the sweeps and other
-`signoff sim` runs shared it at nice 19. Its benches printed 12299 CPU seconds, the flow's 674
-among them. The divider bench's counting runs now step 50 ps at most, which raised that bench to
-1200 CPU seconds over five corners and its fault to 1256. A loaded machine stretches each deck's
-CPU time, so this run is not set against the table below.
+(user and system, every process) on one machine (8 cores, AMD EPYC), while the sweeps shared it at
+nice 19. A second clean-clone run at 9f5fe3d, whose commits after it change only the
+documentation, had the machine to itself and gave every figure identically in 37.5 minutes and
+12817 CPU seconds. Its benches printed 12689 CPU seconds, against 10334 before the repairs. The
+divider bench's counting runs now step 50 ps at most, which took that bench and its fault from
+1416 to 2627 CPU seconds over five corners, and the loop, model and ring decks grew by 4 to 15 %
+with the plate resistors and their dividers in the extracted ring.
 
 Both runs in the table were made on 21 December 2026 on the same machine, each a clean clone of
 main running `.ci/run` with an empty HOME: the baseline on the three locked corners before the
