@@ -386,8 +386,9 @@ nice 19. A second clean-clone run at 9f5fe3d, whose commits after it change only
 documentation, had the machine to itself and gave every figure identically in 37.5 minutes and
 12817 CPU seconds. Its benches printed 12689 CPU seconds, against 10334 before the repairs. The
 divider bench's counting runs now step 50 ps at most, which took that bench and its fault from
-1416 to 2627 CPU seconds over five corners, and the loop, model and ring decks grew by 4 to 15 %
-with the plate resistors and their dividers in the extracted ring.
+1416 to 2627 CPU seconds over five corners. The loop, model and ring benches grew by 15, 28 and
+44 % (5038, 2277 and 1035 CPU seconds). Their extracted ring now carries the plate resistors and
+dividers and starts without a `.nodeset` on the plates, and no run has separated the two causes.
 
 Both runs in the table were made on 21 December 2026 on the same machine, each a clean clone of
 main running `.ci/run` with an empty HOME: the baseline on the three locked corners before the
