@@ -172,10 +172,10 @@ ff_hot (7.82 µs against 8) and the bandwidth at N = 8 at ss_cold (4.85 MHz agai
 spur reads -31.49 dBc at ss_cold. Outside the five corners the tuning sweep finds the slowest band
 at 453 MHz at ff, 1.89 V and 105 °C, so 400 MHz is out of reach there (see Sweeps).
 
-The model follows the transistor loop's phase-step response once it carries the ring's own
-start-up drift, read from a run of the pump chain with no pulses, and the PFD's reset pulse
-measured on its own. Every bank plate now has a DC level, so the ring no longer drifts at the
-start of a run, and the static phase error at ss fell from 56 to 24 ps.
+The model follows the transistor loop's phase-step response. It takes the ring's frequency
+against time from a run of the pump chain with no pulses, and the PFD's reset pulse from a run of
+its own. Every bank plate now has a DC level, so the ring no longer drifts at the start of a run,
+and the static phase error at ss fell from 56 to 24 ps.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
 same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
