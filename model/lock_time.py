@@ -7,7 +7,7 @@ from model import cycle_model
 
 # logic sequence, in reference cycles
 KICK_CYCLES = 8
-KICK_SETTLE_CYCLES = 112
+KICK_SETTLE_CYCLES = 52
 SEARCH_STEPS = 3
 SEARCH_SETTLE_CYCLES = 8
 SEARCH_COUNT_CYCLES = 32

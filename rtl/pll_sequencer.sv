@@ -6,10 +6,10 @@
 // calibration parks the loop with the pumps off until the next restart.
 module pll_sequencer #(
     parameter int KICK_CYCLES   = 8,
-    // The ring runs within 5 % of its settled frequency at most 0.57 us after the kick, at ss
+    // The ring runs within 5 % of its settled frequency at most 561 ns after the kick, at ss
     // (start-up bench at five corners, 1 us supply ramp). Kick and settling together must last at
-    // least twice that.
-    parameter int SETTLE_CYCLES = 112
+    // least twice that: 60 cycles are 1.2 us.
+    parameter int SETTLE_CYCLES = 52
 ) (
     input  logic       clk,
     input  logic       rst_n,

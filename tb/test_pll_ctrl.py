@@ -301,12 +301,12 @@ async def test_reset_with_unknown_inputs(dut):
     record("unknown_outputs", len(unknown))
     assert not unknown, f"unknown after reset: {sorted(unknown)}"
 
-    # kick 8, settle 112, four counts of 8 + 32 with one cycle to hand over, trim 1
+    # kick 8, settle 52, four counts of 8 + 32 with one cycle to hand over, trim 1
     dut._log.info("after reset release: kick at %s, hold at %s, lock at %s", changes.get("kick"),
                   changes.get("hold"), changes.get("lock"))
     kick_on, kick_off = changes["kick"]
     assert kick_off - kick_on == 8
-    assert changes["hold"] == [kick_off + 112 + 4 * 40 + 1 + 1]
+    assert changes["hold"] == [kick_off + 52 + 4 * 40 + 1 + 1]
     assert changes["lock"][0] - changes["hold"][0] >= 32
 
 
