@@ -40,16 +40,24 @@ def parameter(module, name, rtl=RTL):
 KICK_START_CYCLES = 4
 # TRIM, and the hold output's register
 HANDOVER_CYCLES = 2
-SEARCH_STEPS = 4
+# the search's two short binary trials, then the third and the neighbour at full length
+FIRST_STEPS = 2
+FULL_STEPS = 2
+
+
+def search_cycles(rtl=RTL):
+    """Reference cycles of the band search, whatever band it keeps."""
+    settle = parameter("pll_band_search", "SETTLE_CYCLES", rtl)
+    first = parameter("pll_band_search", "FIRST_COUNT_CYCLES", rtl)
+    count = parameter("pll_band_search", "COUNT_CYCLES", rtl)
+    return FIRST_STEPS * (settle + first) + FULL_STEPS * (settle + count)
 
 
 def hold_release_cycles(rtl=RTL):
     """Reference cycles from reset release to the edge at which hold reads low."""
     kick = parameter("pll_sequencer", "KICK_CYCLES", rtl)
     settle = parameter("pll_sequencer", "SETTLE_CYCLES", rtl)
-    search_settle = parameter("pll_band_search", "SETTLE_CYCLES", rtl)
-    count = parameter("pll_band_search", "COUNT_CYCLES", rtl)
-    return KICK_START_CYCLES + kick + settle + SEARCH_STEPS * (search_settle + count) + HANDOVER_CYCLES
+    return KICK_START_CYCLES + kick + settle + search_cycles(rtl) + HANDOVER_CYCLES
 
 
 def lock_detector(rtl=RTL):

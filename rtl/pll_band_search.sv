@@ -1,14 +1,13 @@
-// Band search by counting fdiv against the reference, with vctrl held mid-window.
-// Three trials set the band bits from the top, each after a settling time, and a bit is kept
-// when its count reaches the target (band 0 is the fastest). The band just across the target
-// from the last trial is counted as well, and whichever of the two counts lies nearer the
-// target wins. Calibration fails when the winning count is zero or off by more than TOLERANCE.
+// Band search by counting fdiv against the reference, with vctrl held on the hold tap.
+// Three trials set the band bits from the top (band 0 is the fastest): the first two count for
+// FIRST_COUNT_CYCLES, the third for COUNT_CYCLES. The band just across the target from the third
+// trial is then counted for COUNT_CYCLES as well, and whichever of the two counts lies nearer the
+// target is kept. Only a zero count fails, because a count far from the target says nothing
+// about what the band reaches with the loop closed.
 module pll_band_search #(
-    parameter int SETTLE_CYCLES = 8,
-    parameter int COUNT_CYCLES  = 32,
-    // Five counts (15.6 %) because 800 MHz sits 15.6 % above band 1's middle at ss, inside the
-    // band's reach of 26 % over the window.
-    parameter int TOLERANCE     = 5
+    parameter int SETTLE_CYCLES      = 4,
+    parameter int FIRST_COUNT_CYCLES = 16,
+    parameter int COUNT_CYCLES       = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,8 +20,10 @@ module pll_band_search #(
     output logic [7:0] kept_count
 );
 
+    localparam logic [7:0] FIRST_TARGET = 8'(FIRST_COUNT_CYCLES);
     localparam logic [7:0] TARGET = 8'(COUNT_CYCLES);
     localparam logic [5:0] SETTLE_LAST = 6'(SETTLE_CYCLES - 1);
+    localparam logic [5:0] FIRST_COUNT_LAST = 6'(FIRST_COUNT_CYCLES - 1);
     localparam logic [5:0] COUNT_LAST = 6'(COUNT_CYCLES - 1);
 
     typedef enum logic [1:0] {
@@ -36,6 +37,8 @@ module pll_band_search #(
     logic [1:0] step;
     logic [7:0] snapshot;
     logic [7:0] measured;
+    logic       first;
+    logic       count_end;
     logic       fast;
 
     logic [2:0] last_band;
@@ -46,12 +49,10 @@ module pll_band_search #(
         return (value >= TARGET) ? value - TARGET : TARGET - value;
     endfunction
 
-    function automatic logic too_far(input logic [7:0] value);
-        return (value == 8'd0) || (distance(value) > 8'(TOLERANCE));
-    endfunction
-
-    assign measured = fdiv_count - snapshot;
-    assign fast     = measured >= TARGET;
+    assign measured  = fdiv_count - snapshot;
+    assign first     = step < 2'd2;
+    assign count_end = timer == (first ? FIRST_COUNT_LAST : COUNT_LAST);
+    assign fast      = measured >= (first ? FIRST_TARGET : TARGET);
 
     // ties go to the faster band
     assign neighbour_wins = (distance(measured) < distance(last_count))
@@ -92,44 +93,46 @@ module pll_band_search #(
                     end
 
                     COUNT: begin
-                        if (timer == COUNT_LAST) begin
+                        if (count_end) begin
                             phase <= SETTLE;
                             timer <= '0;
                             step  <= step + 1'b1;
 
-                            // binary trials, bit 2 down to bit 0
-                            if (step != 2'd3) begin
-                                last_band  <= band;
-                                last_count <= measured;
-                            end
-                            case (step)
-                                2'd0: band <= {fast, 2'b10};
-                                2'd1: band <= {band[2], fast, 1'b1};
-                                2'd2: begin
-                                    if (fast && band == 3'd7) begin
-                                        phase      <= IDLE;
-                                        done       <= 1'b1;
-                                        kept_count <= measured;
-                                        fail       <= too_far(measured);
-                                    end else begin
-                                        band <= fast ? band + 1'b1 : band - 1'b1;
+                            if (measured == 8'd0) begin
+                                // dead ring
+                                phase      <= IDLE;
+                                done       <= 1'b1;
+                                fail       <= 1'b1;
+                                kept_count <= '0;
+                            end else begin
+                                case (step)
+                                    // binary trials, bit 2 down to bit 0
+                                    2'd0: band <= {fast, 2'b10};
+                                    2'd1: band <= {band[2], fast, 1'b1};
+                                    2'd2: begin
+                                        last_band  <= band;
+                                        last_count <= measured;
+                                        // Band 7 fast has no slower neighbour, so it is counted
+                                        // again to keep the search's length fixed.
+                                        if (fast && band != 3'd7)
+                                            band <= band + 1'b1;
+                                        else if (!fast)
+                                            band <= band - 1'b1;
                                     end
-                                end
 
-                                // neighbour across the target
-                                default: begin
-                                    phase <= IDLE;
-                                    done  <= 1'b1;
-                                    if (neighbour_wins) begin
-                                        kept_count <= measured;
-                                        fail       <= too_far(measured);
-                                    end else begin
-                                        band       <= last_band;
-                                        kept_count <= last_count;
-                                        fail       <= too_far(last_count);
+                                    // neighbour across the target
+                                    default: begin
+                                        phase <= IDLE;
+                                        done  <= 1'b1;
+                                        if (neighbour_wins) begin
+                                            kept_count <= measured;
+                                        end else begin
+                                            band       <= last_band;
+                                            kept_count <= last_count;
+                                        end
                                     end
-                                end
-                            endcase
+                                endcase
+                            end
                         end
                     end
 

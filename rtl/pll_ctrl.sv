@@ -1,6 +1,8 @@
 // Control logic of the PLL, on the reference clock.
 // It starts the ring, picks its band by counting fdiv, loads the integral-pump trim for the
-// chosen N and band, closes the loop and watches lock, all under an APB register block.
+// chosen N and band, closes the loop and watches lock, all under an APB register block. A
+// detector on the fdiv side resets the sequence while the reference is stopped, so that lock
+// drops, the pumps stop and vctrl is held, and the sequence starts again when it returns.
 module pll_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -34,6 +36,9 @@ module pll_ctrl (
 );
 
     logic       rst_ref_n;
+    logic       rst_sequence_n;
+    logic       sequence_reset_n;
+    logic       ref_lost;
     logic [7:0] fdiv_count;
 
     logic       enable;
@@ -57,17 +62,39 @@ module pll_ctrl (
     logic       detect_locked;
     logic       lock_ok;
     logic       loss;
+    logic       slip_clear;
+    logic       railed_slow;
+    logic       railed_fast;
 
     logic       cal_fail;
     logic       loss_event;
     logic       loss_sticky;
     logic       divide_error;
+    logic       ref_loss_sticky;
+    logic       band_step;
     logic [2:0] state_code;
 
     pll_reset_sync reset_sync (
         .clk        (clk_ref),
         .rst_n      (rst_n),
         .rst_sync_n (rst_ref_n)
+    );
+
+    // sequence reset, also asserted at once by a lost reference
+    assign sequence_reset_n = rst_n && !ref_lost;
+
+    pll_reset_sync sequence_reset_sync (
+        .clk        (clk_ref),
+        .rst_n      (sequence_reset_n),
+        .rst_sync_n (rst_sequence_n)
+    );
+
+    pll_ref_loss ref_loss (
+        .clk_ref   (clk_ref),
+        .rst_ref_n (rst_ref_n),
+        .fdiv      (fdiv),
+        .rst_n     (rst_n),
+        .ref_lost  (ref_lost)
     );
 
     pll_fdiv_count fdiv_counter (
@@ -106,13 +133,16 @@ module pll_ctrl (
         .band           (band),
         .trim           (trim),
         .cal_count      (cal_count),
+        .band_step      (band_step),
+        .ref_lost       (ref_lost),
         .loss_sticky    (loss_sticky),
-        .divide_error   (divide_error)
+        .divide_error   (divide_error),
+        .ref_loss_sticky(ref_loss_sticky)
     );
 
     pll_sequencer sequencer (
         .clk            (clk_ref),
-        .rst_n          (rst_ref_n),
+        .rst_n          (rst_sequence_n),
         .enable         (enable),
         .restart        (restart),
         .recal_on_loss  (recal_on_loss),
@@ -120,6 +150,7 @@ module pll_ctrl (
         .manual_band    (manual_band),
         .manual_trim_en (manual_trim_en),
         .manual_trim    (manual_trim),
+        .fdiv_count     (fdiv_count),
         .search_start   (search_start),
         .search_cancel  (search_cancel),
         .search_done    (search_done),
@@ -129,8 +160,11 @@ module pll_ctrl (
         .table_trim     (table_trim),
         .detect_active  (detect_active),
         .detect_locked  (detect_locked),
+        .slip_clear     (slip_clear),
         .lock_ok        (lock_ok),
         .loss           (loss),
+        .railed_slow    (railed_slow),
+        .railed_fast    (railed_fast),
         .kick           (kick),
         .hold           (hold),
         .pfd_rst        (pfd_rst),
@@ -139,12 +173,13 @@ module pll_ctrl (
         .lock           (lock),
         .cal_fail       (cal_fail),
         .loss_event     (loss_event),
+        .band_step      (band_step),
         .state_code     (state_code)
     );
 
     pll_band_search band_search (
         .clk        (clk_ref),
-        .rst_n      (rst_ref_n),
+        .rst_n      (rst_sequence_n),
         .start      (search_start),
         .cancel     (search_cancel),
         .fdiv_count (fdiv_count),
@@ -156,16 +191,19 @@ module pll_ctrl (
 
     pll_lock_detect lock_detect (
         .clk           (clk_ref),
-        .rst_n         (rst_ref_n),
+        .rst_n         (rst_sequence_n),
         .phase_error   (phase_error),
         .active        (detect_active),
         .locked        (detect_locked),
         .fdiv_count    (fdiv_count),
+        .slip_clear    (slip_clear),
         .lockdet_clear (lockdet_clear),
         .lock_ok       (lock_ok),
-        .loss          (loss)
+        .loss          (loss),
+        .railed_slow   (railed_slow),
+        .railed_fast   (railed_fast)
     );
 
-    assign irq = loss_sticky || cal_fail || divide_error;
+    assign irq = loss_sticky || cal_fail || divide_error || ref_loss_sticky;
 
 endmodule

@@ -4,10 +4,13 @@
 // set-dominant latch. Lock is reported once the samples have stayed clear for CLEAR_CYCLES
 // cycles and the last two WINDOW_CYCLES-cycle counts of fdiv were within one of WINDOW_CYCLES.
 // Once locked, ERROR_LIMIT errors among the last 16 samples or a count off by two report a loss.
+// The counts' errors also add up to the fdiv cycles slipped against the reference, which stay
+// bounded while the loop acquires and grow without end once it has railed.
 module pll_lock_detect #(
     parameter int CLEAR_CYCLES  = 32,
     parameter int WINDOW_CYCLES = 16,
-    parameter int ERROR_LIMIT   = 4
+    parameter int ERROR_LIMIT   = 4,
+    parameter int RAIL_SLIP     = 24
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,14 +18,18 @@ module pll_lock_detect #(
     input  logic       active,
     input  logic       locked,
     input  logic [7:0] fdiv_count,
+    input  logic       slip_clear,
     output logic       lockdet_clear,
     output logic       lock_ok,
-    output logic       loss
+    output logic       loss,
+    output logic       railed_slow,
+    output logic       railed_fast
 );
 
     localparam logic [5:0] CLEAR_DONE = 6'(CLEAR_CYCLES);
     localparam logic [3:0] WINDOW_LAST = 4'(WINDOW_CYCLES - 1);
     localparam logic [7:0] EXPECTED = 8'(WINDOW_CYCLES);
+    localparam logic signed [7:0] SLIP_LIMIT = 8'(RAIL_SLIP);
 
     logic        error_sample;
     logic [5:0]  clear_run;
@@ -34,6 +41,9 @@ module pll_lock_detect #(
     logic        window_good;
     logic        window_bad;
     logic [1:0]  good_windows;
+    logic signed [7:0] window_error;
+    logic signed [7:0] slip;
+    logic signed [7:0] slip_step;
 
     function automatic logic [4:0] ones(input logic [15:0] bits);
         logic [4:0] total;
@@ -59,6 +69,23 @@ module pll_lock_detect #(
     assign window_end   = window_timer == WINDOW_LAST;
     assign window_good  = (window_count >= EXPECTED - 8'd1) && (window_count <= EXPECTED + 8'd1);
     assign window_bad   = (window_count <= EXPECTED - 8'd2) || (window_count >= EXPECTED + 8'd2);
+
+    // slip in fdiv cycles, one window's error clamped to the limit
+    assign window_error = window_count - EXPECTED;
+    assign slip_step    = (window_error > SLIP_LIMIT) ? SLIP_LIMIT
+                        : (window_error < -SLIP_LIMIT) ? -SLIP_LIMIT : window_error;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            slip <= '0;
+        else if (slip_clear)
+            slip <= '0;
+        else if (active && window_end && !railed_slow && !railed_fast)
+            slip <= slip + slip_step;
+    end
+
+    assign railed_slow = slip <= -SLIP_LIMIT;
+    assign railed_fast = slip >= SLIP_LIMIT;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -1,7 +1,7 @@
 // APB register block and the trim table, in the reference domain.
 // Reads are registered in the setup phase, so pready is always high, and unaligned addresses
 // read zero. A write of an illegal N is refused with pslverr and flagged, and a write that changes
-// N restarts the sequence.
+// N, or a write of CTRL's recalibrate bit, restarts the sequence.
 module pll_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -38,8 +38,11 @@ module pll_regs (
     input  logic [2:0]  band,
     input  logic [4:0]  trim,
     input  logic [7:0]  cal_count,
+    input  logic        band_step,
+    input  logic        ref_lost,
     output logic        loss_sticky,
-    output logic        divide_error
+    output logic        divide_error,
+    output logic        ref_loss_sticky
 );
 
     `include "pll_trim_defaults.svh"
@@ -64,6 +67,9 @@ module pll_regs (
     logic [ENTRIES-1:0][4:0] table_q;
     logic [31:0]            read_data;
     logic [5:0]             lookup_entry;
+    logic                   ref_lost_meta;
+    logic                   ref_lost_sync;
+    logic                   step_sticky;
 
     // entry 8 * (N / 2 - 4) + band
     function automatic logic [5:0] table_index(input logic [2:0] half_n, input logic [2:0] b);
@@ -100,6 +106,10 @@ module pll_regs (
             restart        <= 1'b0;
             loss_sticky    <= 1'b0;
             divide_error   <= 1'b0;
+            ref_lost_meta  <= 1'b0;
+            ref_lost_sync  <= 1'b0;
+            ref_loss_sticky <= 1'b0;
+            step_sticky    <= 1'b0;
             table_q        <= TRIM_DEFAULTS;
         end else begin
             restart <= 1'b0;
@@ -111,6 +121,7 @@ module pll_regs (
                 manual_trim_en <= pwdata[3];
                 manual_band    <= pwdata[6:4];
                 manual_trim    <= pwdata[12:8];
+                restart        <= pwdata[7];
             end
 
             if (divide_write) begin
@@ -127,11 +138,23 @@ module pll_regs (
                     loss_sticky <= 1'b0;
                 if (pwdata[3])
                     divide_error <= 1'b0;
+                if (pwdata[8])
+                    ref_loss_sticky <= 1'b0;
+                if (pwdata[9])
+                    step_sticky <= 1'b0;
             end
 
-            // a new loss wins over a clear in the same cycle
+            // a new event wins over a clear in the same cycle
             if (loss_event)
                 loss_sticky <= 1'b1;
+            if (band_step)
+                step_sticky <= 1'b1;
+
+            // reference loss, seen once the reference is back
+            ref_lost_meta <= ref_lost;
+            ref_lost_sync <= ref_lost_meta;
+            if (ref_lost_sync)
+                ref_loss_sticky <= 1'b1;
 
             if (write && entry_valid)
                 table_q[entry] <= pwdata[4:0];
@@ -145,7 +168,8 @@ module pll_regs (
             CTRL:    read_data = {19'b0, manual_trim, 1'b0, manual_band, manual_trim_en, manual_band_en,
                                   recal_on_loss, enable};
             DIVIDE:  read_data = {21'b0, load, 3'b0, divide};
-            STATUS:  read_data = {25'b0, state_code, divide_error, cal_fail, loss_sticky, lock};
+            STATUS:  read_data = {22'b0, step_sticky, ref_loss_sticky, 1'b0, state_code, divide_error, cal_fail,
+                                  loss_sticky, lock};
             CAL:     read_data = {8'b0, cal_count, 3'b0, trim, 5'b0, band};
             default: if (entry_valid) read_data = {27'b0, table_q[entry]};
         endcase

@@ -1,15 +1,20 @@
 // Start-up and lock sequencer on the reference clock.
 // After reset release, or any restart, it fires the kick, lets the bias settle and runs the band
 // search with the pumps forced off and vctrl held mid-window. It then loads the trim for the
-// chosen N and band, releases hold and the pumps, and waits for the lock detector. A loss of lock
-// restarts the whole sequence or returns to acquisition, as recal_on_loss selects, and a failed
-// calibration parks the loop with the pumps off until the next restart.
+// chosen N and band, releases hold and the pumps, and waits for the lock detector. A loop that
+// rails steps one band toward the target and acquires again, and calibration fails only when the
+// extreme band rails or a step would undo the last one. A rail shows either as fdiv cycles slipped
+// or, while the proportional path still holds the phase, as an acquisition that times out: the
+// loop is then held again, and a held count off the target steps the band toward it.
 module pll_sequencer #(
-    parameter int KICK_CYCLES   = 8,
+    parameter int KICK_CYCLES    = 8,
     // The ring runs within 5 % of its settled frequency at most 561 ns after the kick, at ss
     // (start-up bench at five corners, 1 us supply ramp). Kick and settling together must last at
-    // least twice that: 60 cycles are 1.2 us.
-    parameter int SETTLE_CYCLES = 52
+    // least twice that: 60 cycles are 1.2 us. The hold level settles as fast from a rail.
+    parameter int SETTLE_CYCLES  = 52,
+    parameter int ACQUIRE_CYCLES = 256,
+    // held count at the end of every settling, against as many reference cycles
+    parameter int HELD_COUNT_CYCLES = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,6 +27,7 @@ module pll_sequencer #(
     input  logic [2:0] manual_band,
     input  logic       manual_trim_en,
     input  logic [4:0] manual_trim,
+    input  logic [7:0] fdiv_count,
 
     // band search and trim table
     output logic       search_start,
@@ -35,8 +41,11 @@ module pll_sequencer #(
     // lock detector
     output logic       detect_active,
     output logic       detect_locked,
+    output logic       slip_clear,
     input  logic       lock_ok,
     input  logic       loss,
+    input  logic       railed_slow,
+    input  logic       railed_fast,
 
     // analog controls
     output logic       kick,
@@ -49,11 +58,15 @@ module pll_sequencer #(
     output logic       lock,
     output logic       cal_fail,
     output logic       loss_event,
+    output logic       band_step,
     output logic [2:0] state_code
 );
 
-    localparam logic [6:0] KICK_LAST = 7'(KICK_CYCLES - 1);
-    localparam logic [6:0] SETTLE_LAST = 7'(SETTLE_CYCLES - 1);
+    localparam logic [8:0] KICK_LAST = 9'(KICK_CYCLES - 1);
+    localparam logic [8:0] SETTLE_LAST = 9'(SETTLE_CYCLES - 1);
+    localparam logic [8:0] ACQUIRE_LAST = 9'(ACQUIRE_CYCLES - 1);
+    localparam logic [8:0] HELD_START = 9'(SETTLE_CYCLES - 1 - HELD_COUNT_CYCLES);
+    localparam logic [7:0] HELD_TARGET = 8'(HELD_COUNT_CYCLES);
 
     typedef enum logic [2:0] {
         IDLE    = 3'd0,
@@ -66,10 +79,67 @@ module pll_sequencer #(
         FAILED  = 3'd7
     } state_t;
 
+    typedef enum logic [1:0] {
+        NO_STEP,
+        STEP_FASTER,
+        STEP_SLOWER
+    } step_t;
+
     state_t     state;
     state_t     state_next;
-    logic [6:0] timer;
+    logic [8:0] timer;
     logic [4:0] table_trim_q;
+    logic [2:0] kept_band;
+    logic       keep_band;
+    logic       reversed;
+    step_t      last_step;
+    logic       pfd_rst_q;
+    logic       timed_out;
+    logic [7:0] held_snapshot;
+    logic [7:0] held_count;
+    step_t      held_step;
+
+    // railed loop: what it does next
+    logic       settle_end;
+    logic       rail_check;
+    step_t      step_request;
+    logic       step_blocked;
+    logic       step_reversal;
+    logic       stepping;
+    logic       recalibrating;
+
+    assign settle_end = (state == SETTLE) && (timer == SETTLE_LAST);
+    assign held_count = fdiv_count - held_snapshot;
+
+    // A count within one of the target is no direction: one is the synchroniser's uncertainty, and
+    // a band held within 12 % of the target reaches it.
+    always_comb begin
+        held_step = NO_STEP;
+        if (held_count + 8'd1 < HELD_TARGET)
+            held_step = STEP_FASTER;
+        else if (held_count > HELD_TARGET + 8'd1)
+            held_step = STEP_SLOWER;
+    end
+
+    always_comb begin
+        step_request = NO_STEP;
+        if (settle_end) begin
+            if (timed_out)
+                step_request = held_step;
+        end else if (railed_slow) begin
+            step_request = STEP_FASTER;
+        end else if (railed_fast) begin
+            step_request = STEP_SLOWER;
+        end
+    end
+
+    // checked when the slip runs out in ACQUIRE or at a loss, and after a time-out's re-hold
+    assign rail_check = (step_request != NO_STEP) && !manual_band_en
+                     && ((state == ACQUIRE) || (state == LOCKED && loss && !recal_on_loss) || settle_end);
+
+    assign step_blocked  = ((step_request == STEP_FASTER) && (kept_band == 3'd0))
+                        || ((step_request == STEP_SLOWER) && (kept_band == 3'd7));
+    assign step_reversal = (step_request != NO_STEP) && (last_step != NO_STEP) && (step_request != last_step);
 
     always_comb begin
         state_next = state;
@@ -78,8 +148,8 @@ module pll_sequencer #(
             KICK:    if (timer == KICK_LAST) state_next = SETTLE;
             SETTLE: begin
                 if (timer == SETTLE_LAST) begin
-                    if (manual_band_en) state_next = TRIM;
-                    else                state_next = SEARCH;
+                    if (manual_band_en || keep_band) state_next = TRIM;
+                    else                             state_next = SEARCH;
                 end
             end
             SEARCH: begin
@@ -89,15 +159,37 @@ module pll_sequencer #(
                 end
             end
             TRIM:    state_next = ACQUIRE;
-            ACQUIRE: if (lock_ok) state_next = LOCKED;
+            ACQUIRE: begin
+                if (lock_ok)
+                    state_next = LOCKED;
+                else if (step_request != NO_STEP || timer == ACQUIRE_LAST)
+                    state_next = SETTLE;
+            end
             LOCKED: begin
                 if (loss) begin
-                    if (recal_on_loss) state_next = KICK;
-                    else               state_next = ACQUIRE;
+                    if (recal_on_loss)                state_next = KICK;
+                    else if (step_request != NO_STEP) state_next = SETTLE;
+                    else                              state_next = ACQUIRE;
                 end
             end
             default: state_next = FAILED;
         endcase
+
+        // A railed loop steps its band, unless it is the extreme band, the band is set by hand or
+        // the step would undo the last one. A first reversal recalibrates, a second one fails.
+        stepping      = 1'b0;
+        recalibrating = 1'b0;
+        if (rail_check) begin
+            if (step_blocked || (step_reversal && reversed)) begin
+                state_next = FAILED;
+            end else if (step_reversal) begin
+                recalibrating = 1'b1;
+                state_next    = KICK;
+            end else begin
+                stepping   = 1'b1;
+                state_next = SETTLE;
+            end
+        end
 
         if (!enable)
             state_next = IDLE;
@@ -107,40 +199,89 @@ module pll_sequencer #(
 
     assign search_start  = (state_next == SEARCH) && (state != SEARCH);
     assign search_cancel = (state == SEARCH) && (state_next != SEARCH);
-    assign band_select   = manual_band_en ? manual_band : search_band;
+    assign band_select   = manual_band_en ? manual_band : kept_band;
     assign detect_active = (state == ACQUIRE) || (state == LOCKED);
     assign detect_locked = state == LOCKED;
     assign loss_event    = (state == LOCKED) && loss;
     assign cal_fail      = state == FAILED;
     assign state_code    = state;
+    assign band_step     = stepping;
+
+    // Slip counts from lock, or from the band's first release, and carries over a time-out's
+    // re-hold, so that a loop railed by a small margin still adds up to a step.
+    assign slip_clear = (state == IDLE) || (state == KICK) || (state == SEARCH) || (state == FAILED)
+                     || stepping || ((state_next == LOCKED) && (state != LOCKED));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             timer        <= '0;
             table_trim_q <= '0;
+            held_snapshot <= '0;
+            timed_out    <= 1'b0;
+            kept_band    <= '0;
+            keep_band    <= 1'b0;
+            reversed     <= 1'b0;
+            last_step    <= NO_STEP;
             kick         <= 1'b0;
             hold         <= 1'b1;
-            pfd_rst      <= 1'b1;
+            pfd_rst_q    <= 1'b1;
             band         <= '0;
             trim         <= '0;
             lock         <= 1'b0;
         end else begin
             state <= state_next;
-            timer <= (state_next == state) ? timer + 1'b1 : '0;
+            timer <= (state_next == state && !stepping) ? timer + 1'b1 : '0;
+
+            // held count over the end of each settling
+            if (state == SETTLE && timer == HELD_START)
+                held_snapshot <= fdiv_count;
+            if (state == ACQUIRE && state_next == SETTLE)
+                timed_out <= !stepping;
+            else if (state_next != SETTLE || stepping)
+                timed_out <= 1'b0;
 
             if (state == TRIM)
                 table_trim_q <= table_trim;
 
+            // kept band and the steps taken since the last lock
+            if (search_done && !search_fail)
+                kept_band <= search_band;
+            if (stepping) begin
+                kept_band <= (step_request == STEP_FASTER) ? kept_band - 1'b1 : kept_band + 1'b1;
+                last_step <= step_request;
+            end
+            if (state_next == KICK) begin
+                keep_band <= 1'b0;
+                last_step <= NO_STEP;
+                reversed  <= recalibrating || (reversed && state == KICK);
+            end else if (state_next == SETTLE && (state == ACQUIRE || state == LOCKED)) begin
+                keep_band <= 1'b1;
+            end
+            if (state_next == LOCKED) begin
+                last_step <= NO_STEP;
+                reversed  <= 1'b0;
+            end
+            if (restart || !enable)
+                reversed <= 1'b0;
+
             // registered so the analog lines never glitch
-            kick    <= state_next == KICK;
-            hold    <= !((state_next == ACQUIRE) || (state_next == LOCKED));
-            pfd_rst <= !((state_next == ACQUIRE) || (state_next == LOCKED));
-            lock    <= state_next == LOCKED;
-            band    <= band_select;
-            trim    <= manual_trim_en ? manual_trim
-                     : (state == TRIM) ? table_trim : table_trim_q;
+            kick      <= state_next == KICK;
+            hold      <= !((state_next == ACQUIRE) || (state_next == LOCKED));
+            pfd_rst_q <= !((state_next == ACQUIRE) || (state_next == LOCKED));
+            lock      <= state_next == LOCKED;
+            band      <= manual_band_en ? manual_band : (state == SEARCH) ? search_band : kept_band;
+            trim      <= manual_trim_en ? manual_trim
+                       : (state == TRIM) ? table_trim : table_trim_q;
         end
+    end
+
+    // The PFD leaves reset on the falling edge, so the next rising edge of the reference reaches it.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pfd_rst <= 1'b1;
+        else
+            pfd_rst <= pfd_rst_q;
     end
 
 endmodule

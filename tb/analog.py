@@ -4,77 +4,141 @@ import heapq
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
 from cocotb.types import Logic
+from cocotb.utils import get_sim_time
 
+from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_band
 from model.ring_tables import TABLES
-from model.trim_table import CEFF_RELATIVE, CODE_N16_BAND1, TARGET_B
+from model.sweep_tables import table
+from model.trim_table import CEFF_RELATIVE, MIDDLES_TT, TARGET_B, ideal_code
 
 REFERENCE_PS = 20_000
 REFERENCE_HZ = 50e6
 DETECTOR_PS = 1_000
 CLEAR_DELAY_PS = 200
 
-# sampled loop at the reference setting: proportional advance and integral gain per cycle
+# proportional advance per cycle at the reference setting
 PROPORTIONAL = 0.33
-INTEGRAL = TARGET_B
+
+# the clamp of a pump's correction, and the held DN's pull each fdiv cycle with the reference stopped
+LOWEST_SWING = WINDOW_SWINGS[0]
+HIGHEST_SWING = WINDOW_SWINGS[-1]
+HELD_DOWN_SWING = 0.01
 
 
 @dataclass(frozen=True)
 class Ring:
-    """Ring frequency against band and the normalised control u (-1 to 1 across the window)."""
+    """Ring frequency against band and swing (VDD - vctrl), piecewise linear over the tuning table.
+
+    rows holds (lo, mid, hi) in MHz for each band at swings of 0.8, 0.95 and 1.1 V, and the swing
+    clamps at the window's ends.
+    """
 
     name: str
-    middles: tuple
-    span: float
+    rows: tuple
+    vdd: float
 
     @classmethod
-    def scaled(cls, name, band1_hz, span):
-        """A ring whose bands follow the trim table's capacitance ratios from band 1."""
-        return cls(name, tuple(band1_hz / ratio for ratio in CEFF_RELATIVE), span)
+    def scaled(cls, name, band1_hz, span, vdd=1.8):
+        """A ring whose bands follow the trim table's capacitance ratios from band 1, reaching span either way."""
+        middles = [band1_hz / ratio / 1e6 for ratio in CEFF_RELATIVE]
+        return cls.from_tuning(name, [(middle * (1 - span), middle, middle * (1 + span)) for middle in middles], vdd)
 
     @classmethod
-    def from_tuning(cls, name, rows):
-        """A ring from the ring bench's tuning table, one (lo, mid, hi) row in MHz for each band.
-
-        The span is the least reach of any band over the window about its middle, so the stand-in
-        never reaches further than the ring.
-        """
+    def from_tuning(cls, name, rows, vdd):
+        """A ring from the ring bench's tuning table, one (lo, mid, hi) row in MHz for each band."""
         if len(rows) != 8 or any(len(row) != 3 or not 0 < row[0] < row[1] < row[2] for row in rows):
             raise ValueError(f"{name}: the tuning table needs eight rising rows of lo, mid and hi")
-        span = min(min(middle - low, high - middle) / middle for low, middle, high in rows)
-        return cls(name, tuple(middle * 1e6 for _, middle, _ in rows), span)
+        if not 0 < vdd:
+            raise ValueError(f"{name}: no supply")
+        return cls(name, tuple(tuple(float(value) for value in row) for row in rows), float(vdd))
 
-    def middle(self, band):
-        return self.middles[band]
+    def rows_at(self, time_ps):
+        return self.rows
 
-    def frequency(self, band, control):
-        return self.middle(band) * (1 + self.span * control)
+    def frequency(self, band, swing, time_ps=0):
+        swing = min(HIGHEST_SWING, max(LOWEST_SWING, swing))
+        return frequency_at(self.rows_at(time_ps)[band], swing)
+
+    def swing_for(self, band, frequency, time_ps=0):
+        """The swing at which the band runs at frequency, clamped to the window."""
+        low, middle, high = (1e6 * value for value in self.rows_at(time_ps)[band])
+        return float(np.interp(frequency, (low, middle, high), WINDOW_SWINGS))
+
+    def held(self, band, time_ps=0):
+        """The band's frequency in Hz with vctrl on the hold tap."""
+        return self.frequency(band, hold_swing(self.vdd), time_ps)
 
     def count(self, band, divide, cycles=32):
-        """fdiv edges in `cycles` reference cycles with vctrl held mid-window."""
-        return cycles * self.middle(band) / (divide * REFERENCE_HZ)
+        """fdiv edges in `cycles` reference cycles with vctrl held."""
+        return cycles * self.held(band) / (divide * REFERENCE_HZ)
+
+
+@dataclass(frozen=True)
+class Drift:
+    """A ring that moves linearly from one tuning table to another over duration_ps from start_ps."""
+
+    name: str
+    start: Ring
+    end: Ring
+    start_ps: float
+    duration_ps: float
+
+    def __post_init__(self):
+        if self.start.vdd != self.end.vdd:
+            raise ValueError(f"{self.name}: the two tables are at different supplies")
+        if not self.duration_ps > 0:
+            raise ValueError(f"{self.name}: the drift needs a duration")
+
+    @property
+    def vdd(self):
+        return self.start.vdd
+
+    def fraction(self, time_ps):
+        return min(1.0, max(0.0, (time_ps - self.start_ps) / self.duration_ps))
+
+    def rows_at(self, time_ps):
+        x = self.fraction(time_ps)
+        return tuple(tuple(a + (b - a) * x for a, b in zip(first, last))
+                     for first, last in zip(self.start.rows, self.end.rows))
+
+    frequency = Ring.frequency
+    swing_for = Ring.swing_for
+    held = Ring.held
+    count = Ring.count
 
 
 # stand-in rings from the ring bench's tuning tables on the extracted ring (model/ring_tables.py)
-TYPICAL = Ring.from_tuning("tt", TABLES["tt"])
-SLOW = Ring.from_tuning("ss", TABLES["ss"])
-FAST = Ring.from_tuning("ff", TABLES["ff"])
-SS_COLD = Ring.from_tuning("ss_cold", TABLES["ss_cold"])
-FF_HOT = Ring.from_tuning("ff_hot", TABLES["ff_hot"])
+SUPPLIES = corner_supplies()
+TYPICAL = Ring.from_tuning("tt", TABLES["tt"], SUPPLIES["tt"])
+SLOW = Ring.from_tuning("ss", TABLES["ss"], SUPPLIES["ss"])
+FAST = Ring.from_tuning("ff", TABLES["ff"], SUPPLIES["ff"])
+SS_COLD = Ring.from_tuning("ss_cold", TABLES["ss_cold"], SUPPLIES["ss_cold"])
+FF_HOT = Ring.from_tuning("ff_hot", TABLES["ff_hot"], SUPPLIES["ff_hot"])
+
+
+def sweep_ring(name, process, temp_c):
+    """A stand-in ring from the sweeps' tuning table at one process and temperature."""
+    rows, vdd = table(process, temp_c)
+    return Ring.from_tuning(name, rows, vdd)
 
 
 def nearest_bands(ring, divide):
-    """Bands whose held count is nearest 32, with any band within one count of the best."""
-    distance = {band: abs(ring.count(band, divide) - 32) for band in range(8)}
-    best = min(distance.values())
-    return best, sorted(band for band in distance if distance[band] - best < 1)
+    """The kept band's distance from 32 counts, and every band within one count of it."""
+    target = divide * REFERENCE_HZ
+    held = [ring.held(band) for band in range(8)]
+    distance = [abs(32 * frequency / target - 32) for frequency in held]
+    best = distance[kept_band(held, target)]
+    return best, [band for band in range(8) if distance[band] - best < 1]
 
 
 def integral_gain(trim, divide, band):
-    """Per-cycle integral gain b, which the trim table holds at the reference setting."""
-    return INTEGRAL * (trim / CODE_N16_BAND1) * (divide / 16) * CEFF_RELATIVE[band]
+    """Per-cycle integral gain b: TARGET_B at the trim table's own code, in proportion to the code."""
+    return TARGET_B * trim / ideal_code(divide, MIDDLES_TT[band])
 
 
 def known(value):
@@ -86,9 +150,11 @@ class Analog:
 
     The bench owns clk_ref, fdiv and phase_error. Each PFD pulse of signed width e (fdiv late is
     positive) advances the next fdiv edge by PROPORTIONAL * e and shortens the fdiv period by
-    b * e, with the control clamped to the window. The detector cell sets phase_error once a
-    pulse has lasted DETECTOR_PS and clears on every edge of lockdet_clear unless a long pulse
-    is still on.
+    b * e, and the ring's swing follows, clamped to the window. The PFD reads pfd_rst as it is at
+    each edge, so a reference edge that comes with the release is lost. The detector cell sets
+    phase_error once a pulse has lasted DETECTOR_PS and clears on every edge of lockdet_clear
+    unless a long pulse is still on. While the reference is stopped a DN held by the PFD pulls the
+    swing down each fdiv cycle.
     """
 
     def __init__(self, dut, ring):
@@ -105,25 +171,33 @@ class Analog:
         self.sequence = 0
         self.pulse_id = 0
         self.detector_sets = 0
+        self.stopped_until = -1
+        self.last_reference_ps = 0
         self.reset_state()
 
     def reset_state(self):
         self.running = False
-        self.control = 0.0
+        self.swing = hold_swing(self.ring.vdd)
         self.period = None
         self.fdiv = 0
+        self.fdiv_edges = 0
         self.next_toggle = math.inf
         self.up = self.down = False
         self.pulse_start = 0
         self.first_edge = "ref"
         self.lock_edges = []
+        self.band_changes = []
         self.errors = []
         self.phase_error = 0
         self.clear_seen = None
+        self.pfd_reset = 1
+        self.released = None
+        self.pfd_starts = []
         self.outputs = dict(kick=0, hold=1, pfd_rst=1, band=0, trim=0, load=7, lock=0)
 
     # control
     def start(self):
+        self.origin = get_sim_time(unit="ps")
         self.push(self.now + REFERENCE_PS, "ref_rise")
         self.task = cocotb.start_soon(self.run())
 
@@ -134,18 +208,19 @@ class Analog:
             return
         if offset is None:
             frequency = self.divide * 1e12 / self.period
-            middle = self.ring.middle(self.outputs["band"])
-            self.control = min(1.0, max(-1.0, (frequency / middle - 1) / self.ring.span))
-            self.period = self.divide * 1e12 / self.frequency()
-        else:
-            self.update_period()
+            self.swing = self.ring.swing_for(self.outputs["band"], frequency, self.now)
+        self.update_period()
+
+    def stop_reference(self, duration_ps):
+        """No reference edges for duration_ps from the next one on."""
+        self.stopped_until = self.now + duration_ps
 
     @property
     def divide(self):
         return 2 * (self.outputs["load"] + 1)
 
     def frequency(self):
-        return self.ring.frequency(self.outputs["band"], self.control)
+        return self.ring.frequency(self.outputs["band"], self.swing, self.now)
 
     async def cycles(self, count):
         for _ in range(count):
@@ -170,23 +245,40 @@ class Analog:
 
     # reference
     def ref_rise(self, _):
+        self.push(self.now + REFERENCE_PS, "ref_rise")
+        if self.now < self.stopped_until:
+            self.read_pfd_reset()
+            return
         self.read_outputs()
         self.dut.clk_ref.value = 1
         self.cycle += 1
+        self.last_reference_ps = self.now
         self.push(self.now + CLEAR_DELAY_PS, "clear_check")
         self.push(self.now + REFERENCE_PS // 2, "ref_fall")
-        self.push(self.now + REFERENCE_PS, "ref_rise")
-        if self.outputs["pfd_rst"]:
+        if self.pfd_reset:
             self.up = self.down = False
         elif not self.up:
             self.up = True
-            self.edge_arrived()
+            self.edge_arrived("ref")
 
     def ref_fall(self, _):
         self.dut.clk_ref.value = 0
         self.push(self.now + CLEAR_DELAY_PS, "clear_check")
 
+    def read_pfd_reset(self):
+        """pfd_rst as the PFD sees it now; a release is noted with the edge that first follows it."""
+        value = self.dut.pfd_rst.value
+        if not known(value):
+            return
+        value = int(value)
+        if self.pfd_reset and not value:
+            self.released = self.cycle
+        self.pfd_reset = value
+        if value:
+            self.up = self.down = False
+
     def read_outputs(self):
+        self.read_pfd_reset()
         for name in self.outputs:
             value = getattr(self.dut, name).value
             if known(value):
@@ -194,11 +286,13 @@ class Analog:
         last = self.lock_edges[-1][1] if self.lock_edges else 0
         if self.outputs["lock"] != last:
             self.lock_edges.append((self.cycle, self.outputs["lock"]))
+        if not self.band_changes or self.band_changes[-1][1] != self.outputs["band"]:
+            self.band_changes.append((self.cycle, self.outputs["band"]))
         if self.outputs["kick"] and not self.running and self.alive:
             self.running = True
             self.next_toggle = self.now + REFERENCE_PS // 4
         if self.outputs["hold"]:
-            self.control = 0.0
+            self.swing = hold_swing(self.ring.vdd)
         if self.running:
             self.update_period()
         self.drive_inputs()
@@ -206,7 +300,7 @@ class Analog:
     def update_period(self):
         if self.pinned is not None:
             self.period = 1e12 / (REFERENCE_HZ * (1 + self.pinned))
-        elif self.period is None or self.outputs["hold"]:
+        else:
             self.period = self.divide * 1e12 / self.frequency()
 
     def drive_inputs(self):
@@ -220,15 +314,36 @@ class Analog:
     # divider output
     def toggle(self):
         self.fdiv ^= 1
+        self.fdiv_edges += self.fdiv
         if not self.unknown_inputs:
             self.dut.fdiv.value = self.fdiv
+        if self.now < self.stopped_until:
+            self.without_reference()
         self.next_toggle = self.now + round(self.period / 2)
-        if self.fdiv and not self.outputs["pfd_rst"] and not self.down:
+        if not self.fdiv:
+            return
+        self.read_pfd_reset()
+        if self.pfd_reset:
+            return
+        if not self.down:
             self.down = True
-            self.edge_arrived()
+            self.edge_arrived("fdiv")
+        elif self.now < self.stopped_until and self.pumps and self.pinned is None:
+            self.swing = max(LOWEST_SWING, self.swing - HELD_DOWN_SWING)
+            self.update_period()
+
+    def without_reference(self):
+        """With no reference edges the logic's hold reaches the ring only through the lines themselves."""
+        value = self.dut.hold.value
+        if known(value) and int(value):
+            self.swing = hold_swing(self.ring.vdd)
+            self.update_period()
 
     # PFD and pumps
-    def edge_arrived(self):
+    def edge_arrived(self, kind):
+        if self.released is not None:
+            self.pfd_starts.append((self.released, self.cycle, kind, self.now - self.last_reference_ps))
+            self.released = None
         if self.up and self.down:
             width = self.now - self.pulse_start
             error = width if self.first_edge == "ref" else -width
@@ -249,9 +364,8 @@ class Analog:
         gain = integral_gain(self.outputs["trim"], self.divide, self.outputs["band"])
         period = max(self.period - gain * error, 0.5 * self.period)
         frequency = self.divide * 1e12 / period
-        middle = self.ring.middle(self.outputs["band"])
-        self.control = min(1.0, max(-1.0, (frequency / middle - 1) / self.ring.span))
-        self.period = self.divide * 1e12 / self.frequency()
+        self.swing = self.ring.swing_for(self.outputs["band"], frequency, self.now)
+        self.update_period()
         advance = max(-self.period / 4, min(self.period / 4, PROPORTIONAL * error))
         self.next_toggle = max(self.now + 1, round(self.next_toggle - advance))
 

@@ -20,12 +20,15 @@ ENABLE = 1 << 0
 RECAL_ON_LOSS = 1 << 1
 MANUAL_BAND = 1 << 2
 MANUAL_TRIM = 1 << 3
+RECALIBRATE = 1 << 7
 
 # STATUS fields
 LOCK = 1 << 0
 LOSS = 1 << 1
 CAL_FAIL = 1 << 2
 DIVIDE_ERROR = 1 << 3
+REF_LOSS = 1 << 8
+BAND_STEP = 1 << 9
 
 # sequencer states
 IDLE, KICK, SETTLE, SEARCH, TRIM, ACQUIRE, LOCKED, FAILED = range(8)

@@ -4,7 +4,8 @@ import json
 import xml.etree.ElementTree as ElementTree
 
 
-RECORDED = ("lock_cycles_", "kept_band_", "count_")
+RECORDED = ("lock_cycles_", "kept_band_", "count_", "hold_release_cycles", "band_steps_", "unlocked_cycles_",
+            "relock_cycles_", "ref_loss_", "first_pfd_")
 
 
 class ResultsError(Exception):

@@ -22,20 +22,17 @@ TESTS = [
     "test_divide_write_restarts",
     "test_reset_with_unknown_inputs",
     "test_registers",
-] + [f"test_{corner}_locks/divide={divide}" for corner in ("ss_cold", "ff_hot") for divide in (16, 8, 10, 12, 14)]
+    "test_recalibrate_bit",
+    "test_reference_loss",
+] + [f"test_{ring}_locks/divide={divide}" for ring in ("ss_cold", "ff_hot", "tt", "ss_27c", "ff_105c")
+     for divide in (16, 8, 10, 12, 14)] \
+  + [f"test_drift/process={process}/warming={warming}/divide={divide}" for process in ("tt", "ss")
+     for warming in (True, False) for divide in (16, 8, 10, 12, 14)]
 
-# Known failures still run and print their figures, but stay out of failed_tests. The band search
-# counts each band mid-window and fails calibration once the count is more than 5 off 32, even where
-# the band reaches the target over the window (DR-20): band 0 at ss_cold reaches 917 MHz at the fast
-# end but counts 585 MHz, and band 7 at ff reaches 321 MHz at the slow end but counts 489 MHz. Where
-# two bands read equally far from 32 in whole fdiv edges the search keeps the faster one, while the
-# test expects the band whose middle is nearer.
+# Known failures still run and print their figures, but stay out of failed_tests.
 LISTED_MISSES = {
-    "test_fast_corner_locks": "ff, N = 8: calibration failed, band 7 counted 39 for 400 MHz that it can reach (DR-20)",
-    "test_ss_cold_locks/divide=16": "calibration failed, band 0 counted 23 for 800 MHz that it can reach (DR-20)",
-    "test_ss_cold_locks/divide=14": "calibration failed, band 0 counted 26 for 700 MHz that it can reach (DR-20)",
-    "test_ff_hot_locks/divide=10": "band 5 kept on a tie of whole counts (34 and 30), band 6 is nearer (30.7)",
-    "test_divide_write_restarts": "tt, N = 12: band 2 kept on a tie of whole counts (34 and 30), band 3 is nearer (30.9)",
+    "test_ff_105c_locks/divide=8": "band 7 reaches only 453.4 MHz at the window's slow end at ff, 1.89 V, 105 C, "
+                                   "so 400 MHz is out of reach and calibration fails (ring-range-low-ff-high-supply-hot)",
 }
 
 

@@ -1,18 +1,30 @@
 """Self-checking tests of the control logic around the phase-domain stand-in."""
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import First, FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic, LogicArray
+from cocotb.utils import get_sim_time
 
-from analog import FAST, FF_HOT, SLOW, SS_COLD, TYPICAL, Analog, Ring, known, nearest_bands
-from bench import (ACQUIRE, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, LOCK,
-                   LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, SEARCH,
-                   STATUS, bring_up, record, registers_ready, reset_pulse, state_of, table_address, wait_for)
+from analog import (FAST, FF_HOT, REFERENCE_PS, SLOW, SS_COLD, TYPICAL, Analog, Drift, Ring, known,
+                    nearest_bands, sweep_ring)
+from bench import (ACQUIRE, BAND_STEP, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, KICK, LOCK,
+                   LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, RECALIBRATE, REF_LOSS,
+                   SEARCH, SETTLE, STATUS, TRIM, bring_up, record, registers_ready, reset_pulse, state_of,
+                   table_address, wait_for)
+from model.logic_sequence import hold_release_cycles
 from model.trim_table import CEFF_RELATIVE, trim_code
 
 LOCK_LIMIT = 1000
 STAY_LOCKED = 100
 DIVIDES = (16, 8, 10, 12, 14)
+
+# the sweeps' rings, and the two ends of each drift
+SS_27C = sweep_ring("ss_27c", "ss", 27)
+FF_105C = sweep_ring("ff_105c", "ff", 105)
+DRIFT_ENDS = {process: (sweep_ring(f"{process}_cold", process, -40), sweep_ring(f"{process}_hot", process, 105))
+              for process in ("tt", "ss")}
+DRIFT_PS = 100_000_000
+AFTER_DRIFT_CYCLES = 1500
 
 
 def sequencer_state(analog):
@@ -48,6 +60,9 @@ async def lock_after(analog, apb, start, divide, label):
     record(f"lock_cycles_{label}", cycles)
     analog.dut._log.info("%s: locked %d reference cycles (%.2f us) after start", label, cycles, cycles / 50)
 
+    if status & BAND_STEP:
+        misses.append(f"{label}: the band was stepped on the way to lock")
+    misses += first_pfd_edges(analog, label)
     if band not in bands:
         misses.append(f"{label}: band {band}, expected {bands}")
     if trim != trim_code(divide, band):
@@ -64,6 +79,18 @@ async def lock_after(analog, apb, start, divide, label):
     lost = await wait_for(analog, lambda: not analog.outputs["lock"], STAY_LOCKED)
     if lost is not None:
         misses.append(f"{label}: lock dropped {lost - done} cycles after it was asserted")
+    return misses
+
+
+def first_pfd_edges(analog, label):
+    """Every release of the PFD lets the next reference edge through, and no fdiv edge leads by half a cycle."""
+    misses = []
+    for released, cycle, kind, after_reference in analog.pfd_starts:
+        if kind == "ref" and cycle != released + 1:
+            misses.append(f"{label}: PFD released at cycle {released}, first reference edge at {cycle}")
+        if kind == "fdiv" and after_reference < REFERENCE_PS // 2:
+            misses.append(f"{label}: fdiv reached the PFD {after_reference} ps after a reference edge, before the release")
+    analog.pfd_starts.clear()
     return misses
 
 
@@ -115,6 +142,27 @@ async def test_ff_hot_locks(dut, divide):
 
 
 @cocotb.test()
+@cocotb.parametrize(divide=DIVIDES)
+async def test_tt_locks(dut, divide):
+    """The tt ring locks at N = divide with the nearest band and its table trim."""
+    await one_divide(dut, TYPICAL, divide)
+
+
+@cocotb.test()
+@cocotb.parametrize(divide=DIVIDES)
+async def test_ss_27c_locks(dut, divide):
+    """The sweeps' ring at ss, 1.71 V, 27 C locks at N = divide."""
+    await one_divide(dut, SS_27C, divide)
+
+
+@cocotb.test()
+@cocotb.parametrize(divide=DIVIDES)
+async def test_ff_105c_locks(dut, divide):
+    """The sweeps' ring at ff, 1.89 V, 105 C locks at N = divide."""
+    await one_divide(dut, FF_105C, divide)
+
+
+@cocotb.test()
 async def test_search_keeps_nearer_band(dut):
     """With the target 1 % either side of a band's middle, that band is kept."""
     target = 16 * 50e6
@@ -122,7 +170,7 @@ async def test_search_keeps_nearer_band(dut):
     misses = []
     for band in range(8):
         for factor in (1.01, 0.99):
-            ring = Ring.scaled(f"b{band}x{factor}", target / factor * CEFF_RELATIVE[band], TYPICAL.span)
+            ring = Ring.scaled(f"b{band}x{factor}", target / factor * CEFF_RELATIVE[band], 0.3)
             analog.ring = ring
             await reset_pulse(dut, analog)
             done = await wait_for(analog, lambda: not analog.outputs["hold"] or dut.irq.value == 1, 400)
@@ -138,32 +186,72 @@ async def calibration_fails(dut, analog, apb, ring, alive, expected_band, expect
     analog.ring = ring
     analog.alive = alive
     start = await reset_pulse(dut, analog)
-    failed = await wait_for(analog, lambda: dut.irq.value == 1, 400)
-    assert failed is not None, "no calibration failure within 400 cycles"
+    failed = await wait_for(analog, lambda: dut.irq.value == 1, 3000)
+    assert failed is not None, f"{ring.name}: no calibration failure within 3000 cycles"
     await analog.cycles(600)
     status = await apb.read(STATUS)
     calibration = await apb.read(CAL)
     band, count = calibration & 7, (calibration >> 16) & 255
-    dut._log.info("%s: failure after %d cycles, status 0x%02x, band %d, count %d", ring.name,
-                  failed - start, status, band, count)
-    assert status & CAL_FAIL and state_of(status) == FAILED and not status & LOCK
-    assert not analog.lock_edges, "lock was asserted"
+    steps = len(analog.band_changes) - 1
+    dut._log.info("%s: failure after %d cycles, status 0x%03x, band %d, count %d, bands %s", ring.name,
+                  failed - start, status, band, count, [value for _, value in analog.band_changes])
+    assert status & CAL_FAIL and state_of(status) == FAILED and not status & LOCK, f"{ring.name}: status {status:#x}"
+    assert not analog.lock_edges, f"{ring.name}: lock was asserted"
     assert analog.outputs["hold"] == 1 and analog.outputs["pfd_rst"] == 1
-    assert band == expected_band
+    assert band == expected_band, f"{ring.name}: failed in band {band}"
     if expected_count is not None:
         assert count == expected_count
+    return steps
+
+
+def gap_ring(name, target, band):
+    """A ring that reaches 20 % either way, band under the target at its fast end and band - 1 over it at its slow end."""
+    middles = [0.8 * target * 1.6 ** (band - index) / 1e6 for index in range(8)]
+    return Ring.from_tuning(name, [(0.8 * middle, middle, 1.2 * middle) for middle in middles], 1.8)
 
 
 @cocotb.test()
 async def test_fastest_band_too_slow(dut):
-    """Band 0 20 % slow (and band 7 20 % fast) fails calibration and never locks."""
+    """A target out of reach fails calibration and never locks.
+
+    Band 0 at its fast end under the target, band 7 at its slow end over it, and a gap between
+    bands 3 and 4 where each rails the other way.
+    """
     record("calibration_failure_flagged", 0)
     target = 16 * 50e6
     analog, apb, _ = await bring_up(dut, TYPICAL)
-    for ring, band in ((Ring.scaled("band0_slow", 0.8 * target * CEFF_RELATIVE[0], 0.31), 0),
-                       (Ring.scaled("band7_fast", 1.25 * target * CEFF_RELATIVE[7], 0.31), 7)):
-        await calibration_fails(dut, analog, apb, ring, True, band)
+
+    short = Ring.scaled("band0_short", 0.7 * target * CEFF_RELATIVE[0], 0.2)
+    assert short.frequency(0, 1.1) < target
+    await calibration_fails(dut, analog, apb, short, True, 0)
+
+    over = Ring.scaled("band7_over", 1.4 * target * CEFF_RELATIVE[7], 0.2)
+    assert over.frequency(7, 0.8) > target
+    await calibration_fails(dut, analog, apb, over, True, 7)
+
+    gap = gap_ring("gap_3_4", target, 4)
+    assert gap.frequency(4, 1.1) < target < gap.frequency(3, 0.8)
+    assert all(gap.frequency(band, 1.1) < target for band in range(4, 8))
+    assert all(gap.frequency(band, 0.8) > target for band in range(4))
+    changes = await calibration_fails_any_band(dut, analog, apb, gap, (3, 4))
+    dut._log.info("gap ring: %d band changes before the failure", changes)
     record("calibration_failure_flagged", 1)
+
+
+async def calibration_fails_any_band(dut, analog, apb, ring, bands):
+    analog.ring = ring
+    analog.alive = True
+    start = await reset_pulse(dut, analog)
+    failed = await wait_for(analog, lambda: dut.irq.value == 1, 6000)
+    assert failed is not None, f"{ring.name}: no calibration failure within 6000 cycles"
+    await analog.cycles(100)
+    status = await apb.read(STATUS)
+    band = await apb.read(CAL) & 7
+    dut._log.info("%s: failure after %d cycles, status 0x%03x, band %d, bands %s", ring.name, failed - start,
+                  status, band, [value for _, value in analog.band_changes])
+    assert status & CAL_FAIL and state_of(status) == FAILED and not analog.lock_edges
+    assert band in bands
+    return len(analog.band_changes) - 1
 
 
 @cocotb.test()
@@ -186,7 +274,8 @@ async def held_off(dut, analog, apb, offset=None, pumps=True):
     dut._log.info("offset %s, pumps %s: %d detector sets, status 0x%02x", offset, pumps,
                   analog.detector_sets, status)
     assert not analog.lock_edges, f"lock asserted at cycle {analog.lock_edges[0][0]}"
-    assert state_of(status) == ACQUIRE
+    # a ring held off may rail, step its band, recalibrate or fail, but never locks
+    assert state_of(status) != LOCKED and not status & LOCK
 
 
 @cocotb.test()
@@ -301,12 +390,13 @@ async def test_reset_with_unknown_inputs(dut):
     record("unknown_outputs", len(unknown))
     assert not unknown, f"unknown after reset: {sorted(unknown)}"
 
-    # kick 8, settle 52, four counts of 8 + 32 with one cycle to hand over, trim 1
+    # kick 8, settle 52, two counts of 4 + 16 and two of 4 + 32, trim 1
     dut._log.info("after reset release: kick at %s, hold at %s, lock at %s", changes.get("kick"),
                   changes.get("hold"), changes.get("lock"))
     kick_on, kick_off = changes["kick"]
     assert kick_off - kick_on == 8
-    assert changes["hold"] == [kick_off + 52 + 4 * 40 + 1 + 1]
+    record("hold_release_cycles", changes["hold"][0])
+    assert changes["hold"] == [hold_release_cycles()], f"hold released at {changes['hold']}, the model says {hold_release_cycles()}"
     assert changes["lock"][0] - changes["hold"][0] >= 32
 
 
@@ -318,6 +408,7 @@ async def test_registers(dut):
 
     # reset values
     assert await apb.read(CTRL) == ENABLE
+    assert await apb.read(STATUS) & (REF_LOSS | BAND_STEP | LOSS | CAL_FAIL | DIVIDE_ERROR) == 0
     assert await apb.read(DIVIDE) == 16 | (7 << 8)
     for divide in range(8, 17, 2):
         for band in range(8):
@@ -365,3 +456,103 @@ async def test_registers(dut):
     assert state_of(await apb.read(STATUS)) == 0 and analog.outputs["hold"] and not analog.outputs["lock"]
     await apb.write(CTRL, ENABLE)
     assert await wait_for(analog, lambda: analog.outputs["kick"], 4) is not None
+
+
+@cocotb.test()
+async def test_recalibrate_bit(dut):
+    """CTRL's recalibrate bit restarts from the kick once, reads back as zero, and the loop locks again."""
+    analog, apb, start = await bring_up(dut, TYPICAL)
+    assert await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT) is not None
+    await analog.cycles(20)
+    await apb.write(CTRL, ENABLE | RECALIBRATE)
+    written = analog.cycle
+    assert await wait_for(analog, lambda: analog.outputs["kick"], 4) is not None, "no kick after the write"
+    assert await apb.read(CTRL) == ENABLE
+    while analog.outputs["kick"]:
+        await analog.cycles(1)
+    relocked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert relocked is not None, "no lock after the recalibration"
+    assert sequencer_state(analog) == LOCKED and not analog.outputs["kick"]
+    dut._log.info("locked again %d cycles after the recalibrate write", relocked - written)
+    assert not await apb.read(STATUS) & LOSS, "a recalibration set the loss-of-lock bit"
+
+
+async def drift(dut, process, warming, divide):
+    """Calibrate at one end of the temperature range, move the ring to the other over 100 us and watch lock."""
+    cold, hot = DRIFT_ENDS[process]
+    first, last = (cold, hot) if warming else (hot, cold)
+    label = f"{process}_{'warming' if warming else 'cooling'}_n{divide}"
+    analog, apb, start = await bring_up(dut, first)
+    if divide != 16:
+        assert await apb.write(DIVIDE, divide) == 0
+        start = analog.cycle
+    locked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert locked is not None, f"{label}: no lock before the drift"
+    band = analog.outputs["band"]
+    analog.ring = Drift(label, first, last, analog.now, DRIFT_PS)
+    changes = len(analog.band_changes)
+
+    unlocked = 0
+    last_loss = None
+    for _ in range(DRIFT_PS // REFERENCE_PS + AFTER_DRIFT_CYCLES):
+        await RisingEdge(dut.clk_ref)
+        if not analog.outputs["lock"]:
+            unlocked += 1
+            last_loss = analog.cycle
+    bands = [value for _, value in analog.band_changes[changes - 1:]]
+    status = await apb.read(STATUS)
+    record(f"unlocked_cycles_{label}", unlocked)
+    record(f"band_steps_{label}", len(bands) - 1)
+    dut._log.info("%s: %d cycles without lock, bands %s, status 0x%03x, locked at the end %s", label, unlocked,
+                  bands, status, bool(analog.outputs["lock"]))
+    assert status & LOCK, f"{label}: no lock at the end ({unlocked} cycles without it, bands {bands})"
+    assert analog.cycle - last_loss > STAY_LOCKED if last_loss else True
+
+
+@cocotb.test()
+@cocotb.parametrize(process=("tt", "ss"), warming=(True, False), divide=DIVIDES)
+async def test_drift(dut, process, warming, divide):
+    """Drift from -40 C to 105 C or back over 100 us after calibration: lock held, or regained."""
+    await drift(dut, process, warming, divide)
+
+
+@cocotb.test()
+async def test_reference_loss(dut):
+    """The reference stopped for 2 us while locked: lock drops, hold goes on, the bit is set and lock returns."""
+    analog, apb, start = await bring_up(dut, TYPICAL)
+    assert await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT) is not None
+    await analog.cycles(50)
+    assert await apb.read(STATUS) & (LOCK | REF_LOSS) == LOCK
+
+    # stop after the next edge
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ps")
+    analog.stop_reference(2_000_000)
+    stopped = analog.origin + analog.last_reference_ps
+    await First(FallingEdge(dut.lock), Timer(2_000_000, unit="ps"))
+    dropped = get_sim_time(unit="ps")
+    assert not int(dut.lock.value), "lock held with the reference stopped"
+    drop_ns = (dropped - stopped) / 1000
+    record("ref_loss_lock_drop_ns", round(drop_ns))
+    dut._log.info("lock dropped %.0f ns after the last reference edge", drop_ns)
+    await Timer(10_000, unit="ps")
+    assert int(dut.hold.value) == 1 and int(dut.pfd_rst.value) == 1 and int(dut.lock.value) == 0
+    assert int(dut.kick.value) == 0
+
+    # the reference returns
+    await Timer(stopped + 2_000_000 + REFERENCE_PS - get_sim_time(unit="ps"), unit="ps")
+    back = analog.cycle
+    swing_error = abs(analog.ring.frequency(analog.outputs["band"], analog.swing) / analog.ring.held(analog.outputs["band"]) - 1)
+    assert swing_error < 1e-9, "the ring left the hold level with the reference stopped"
+    assert await wait_for(analog, lambda: analog.outputs["kick"], 30) is not None, "no kick once the reference was back"
+    relocked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert relocked is not None, "no lock after the reference came back"
+    record("ref_loss_relock_cycles", relocked - back)
+    dut._log.info("locked again %d cycles (%.2f us) after the reference came back", relocked - back,
+                  (relocked - back) / 50)
+    status = await apb.read(STATUS)
+    assert status & REF_LOSS and dut.irq.value == 1, f"status {status:#x}"
+    await apb.write(STATUS, REF_LOSS)
+    assert not await apb.read(STATUS) & REF_LOSS
+    await analog.cycles(1)
+    assert dut.irq.value == 0
