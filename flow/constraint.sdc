@@ -30,15 +30,19 @@ set_output_delay {*}$outside -min 0.0 [all_outputs]
 # real check. Recovery stays timed, to keep a bound on the port.
 set_false_path -hold -from [get_ports rst_n]
 
-# fdiv to clk_ref crossing
-# The only path from fdiv to clk_ref is the Gray count into its first synchroniser stage. We time
-# it as a data path of at most half an fdiv period, so the bits of one code land well inside one
-# fdiv cycle of each other, and drop its hold check. No clock groups here: they would cut this
-# bound too.
+# fdiv to clk_ref crossings
+# The Gray count goes into its first synchroniser stage, and the reference-loss flag into its own
+# synchroniser in the register block and into the sequence's reset synchroniser, which it clears
+# at once. We time them as data paths of at most half an fdiv period, so the bits of one code land
+# well inside one fdiv cycle of each other, and drop their hold and removal checks. No clock groups
+# here: they would cut this bound too.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]
 
-# clk_ref to fdiv
-# Only rst_n reaches the fdiv flops, at their asynchronous clear, and the count tolerates a release
-# at any fdiv phase.
-set_false_path -from [get_clocks clk_ref] -to [get_clocks fdiv]
+# clk_ref to fdiv crossing
+# The reference-loss detector's toggle goes into a two-flop synchroniser clocked by fdiv, bounded
+# like the count. rst_n also reaches the fdiv flops, at their asynchronous clear, and the count and
+# the detector tolerate a release at any fdiv phase.
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fdiv]
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]
+set_false_path -from [get_ports rst_n] -to [get_clocks fdiv]

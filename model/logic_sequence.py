@@ -22,7 +22,8 @@ def parameters(module, rtl=RTL):
         raise SequenceError(f"{path}: no parameter list for {module}")
     body = re.sub(r"//[^\n]*", "", header.group(1))
     found = {}
-    for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,\s]+)", body):
+    for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,]+)", body):
+        value = value.strip()
         if not value.isdigit():
             raise SequenceError(f"{path}: {name} = {value} is not a plain integer")
         found[name] = int(value)

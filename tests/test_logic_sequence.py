@@ -14,8 +14,9 @@ endmodule
 """
 
 SEARCH = """module pll_band_search #(
-    parameter int SETTLE_CYCLES = 4,
-    parameter int COUNT_CYCLES  = 32
+    parameter int SETTLE_CYCLES      = 4,
+    parameter int FIRST_COUNT_CYCLES = 16,
+    parameter int COUNT_CYCLES       = 32
 ) (
     input logic clk
 );
@@ -34,10 +35,25 @@ def test_parameters_read_past_comments(tmp_path):
 
 
 def test_hold_release_adds_every_step(tmp_path):
-    # 4 to the kick, 8 + 52, four steps of 4 + 32, 2 to hand over
-    assert logic_sequence.hold_release_cycles(write(tmp_path)) == 4 + 60 + 144 + 2
+    # 4 to the kick, 8 + 52, two steps of 4 + 16 and two of 4 + 32, 2 to hand over
+    assert logic_sequence.hold_release_cycles(write(tmp_path)) == 4 + 60 + 40 + 72 + 2
     longer = SEQUENCER.replace("= 52", "= 62")
-    assert logic_sequence.hold_release_cycles(write(tmp_path, sequencer=longer)) == 220
+    assert logic_sequence.hold_release_cycles(write(tmp_path, sequencer=longer)) == 188
+
+
+@pytest.mark.parametrize("search, cycles", [
+    (SEARCH, 112),
+    (SEARCH.replace("= 16", "= 24"), 128),
+    (SEARCH.replace("= 32", "= 48"), 144),
+    (SEARCH.replace("= 4,", "= 8,"), 128),
+])
+def test_search_counts_short_and_full_steps_apart(tmp_path, search, cycles):
+    assert logic_sequence.search_cycles(write(tmp_path, search=search)) == cycles
+
+
+def test_the_rtl_on_disk_gives_the_bench_figure():
+    # the logic bench measures 178 from reset release to hold low
+    assert logic_sequence.hold_release_cycles() == 178
 
 
 @pytest.mark.parametrize("sequencer", [SEQUENCER.replace("= 52", "= SETTLE"), SEQUENCER.replace("SETTLE_CYCLES", "WAIT"),
@@ -45,6 +61,12 @@ def test_hold_release_adds_every_step(tmp_path):
 def test_missing_or_garbled_parameters_fail(tmp_path, sequencer):
     with pytest.raises(SequenceError):
         logic_sequence.hold_release_cycles(write(tmp_path, sequencer=sequencer))
+
+
+@pytest.mark.parametrize("search", [SEARCH.replace("FIRST_COUNT_CYCLES", "FIRST"), SEARCH.replace("= 16", "= 2 * 8")])
+def test_missing_or_garbled_search_parameters_fail(tmp_path, search):
+    with pytest.raises(SequenceError):
+        logic_sequence.hold_release_cycles(write(tmp_path, search=search))
 
 
 def test_missing_source_fails(tmp_path):
