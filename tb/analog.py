@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import numpy as np
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
@@ -193,6 +193,7 @@ class Analog:
         self.pfd_reset = 1
         self.released = None
         self.pfd_starts = []
+        self.pfd_releases = []
         self.outputs = dict(kick=0, hold=1, pfd_rst=1, band=0, trim=0, load=7, lock=0)
 
     # control
@@ -200,6 +201,13 @@ class Analog:
         self.origin = get_sim_time(unit="ps")
         self.push(self.now + REFERENCE_PS, "ref_rise")
         self.task = cocotb.start_soon(self.run())
+        self.watch = cocotb.start_soon(self.watch_pfd_reset())
+
+    async def watch_pfd_reset(self):
+        """Every release of pfd_rst, as the time since the last reference edge."""
+        while True:
+            await FallingEdge(self.dut.pfd_rst)
+            self.pfd_releases.append(get_sim_time(unit="ps") - self.origin - self.last_reference_ps)
 
     def pin(self, offset):
         """Hold the ring at N * fref * (1 + offset) whatever the pumps do; None releases it."""

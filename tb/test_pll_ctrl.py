@@ -83,8 +83,12 @@ async def lock_after(analog, apb, start, divide, label):
 
 
 def first_pfd_edges(analog, label):
-    """Every release of the PFD lets the next reference edge through, and no fdiv edge leads by half a cycle."""
+    """Every release of the PFD comes after a falling edge and lets the next reference edge through."""
     misses = []
+    for after_reference in analog.pfd_releases:
+        if not REFERENCE_PS // 2 <= after_reference < REFERENCE_PS:
+            misses.append(f"{label}: pfd_rst released {after_reference} ps after a reference edge")
+    analog.pfd_releases.clear()
     for released, cycle, kind, after_reference in analog.pfd_starts:
         if kind == "ref" and cycle != released + 1:
             misses.append(f"{label}: PFD released at cycle {released}, first reference edge at {cycle}")
