@@ -10,6 +10,9 @@ module pll_lock_detect #(
     parameter int CLEAR_CYCLES  = 32,
     parameter int WINDOW_CYCLES = 16,
     parameter int ERROR_LIMIT   = 4,
+    // A normal acquisition slipped at most 9 cycles in the logic bench, from 42 % slow (ss,
+    // -40 C, N = 16). A loop railed beyond the proportional path's reach slips 24 within a few
+    // windows.
     parameter int RAIL_SLIP     = 24
 ) (
     input  logic       clk,

@@ -1,19 +1,18 @@
 // Start-up and lock sequencer on the reference clock.
 // After reset release, or any restart, it fires the kick, lets the bias settle and runs the band
-// search with the pumps forced off and vctrl held mid-window. It then loads the trim for the
-// chosen N and band, releases hold and the pumps, and waits for the lock detector. A loop that
-// rails steps one band toward the target and acquires again, and calibration fails only when the
-// extreme band rails or a step would undo the last one. A rail shows either as fdiv cycles slipped
-// or, while the proportional path still holds the phase, as an acquisition that times out: the
-// loop is then held again, and a held count off the target steps the band toward it.
+// search with the pumps off and vctrl held, then loads the trim, releases hold and the pumps and
+// waits for the lock detector. A loop that rails steps one band toward the target and acquires
+// again, and calibration fails only when the extreme band rails or a step would undo the last one.
 module pll_sequencer #(
     parameter int KICK_CYCLES    = 8,
     // The ring runs within 5 % of its settled frequency at most 561 ns after the kick, at ss
     // (start-up bench at five corners, 1 us supply ramp). Kick and settling together must last at
     // least twice that: 60 cycles are 1.2 us. The hold level settles as fast from a rail.
     parameter int SETTLE_CYCLES  = 52,
+    // Twice the longest acquisition seen in the logic bench (81 cycles from hold release) and more
+    // than the model's longest. A loop still not locked by then is held again.
     parameter int ACQUIRE_CYCLES = 256,
-    // held count at the end of every settling, against as many reference cycles
+    // fdiv counted over the end of every settling, against as many reference cycles
     parameter int HELD_COUNT_CYCLES = 16
 ) (
     input  logic       clk,
@@ -99,7 +98,7 @@ module pll_sequencer #(
     logic [7:0] held_count;
     step_t      held_step;
 
-    // railed loop: what it does next
+    // railed loop
     logic       settle_end;
     logic       rail_check;
     step_t      step_request;
@@ -133,7 +132,10 @@ module pll_sequencer #(
         end
     end
 
-    // checked when the slip runs out in ACQUIRE or at a loss, and after a time-out's re-hold
+    // A rail shows as fdiv cycles slipped, in ACQUIRE or at a loss of lock. While the proportional
+    // path still holds the phase it slips nothing, so the acquisition times out instead, and the
+    // held count after the re-hold gives the direction: the loop rails on the side the hold
+    // level misses the target.
     assign rail_check = (step_request != NO_STEP) && !manual_band_en
                      && ((state == ACQUIRE) || (state == LOCKED && loss && !recal_on_loss) || settle_end);
 
@@ -216,24 +218,24 @@ module pll_sequencer #(
         if (!rst_n) begin
             state        <= IDLE;
             timer        <= '0;
-            table_trim_q <= '0;
+            table_trim_q  <= '0;
             held_snapshot <= '0;
-            timed_out    <= 1'b0;
-            kept_band    <= '0;
-            keep_band    <= 1'b0;
-            reversed     <= 1'b0;
-            last_step    <= NO_STEP;
-            kick         <= 1'b0;
-            hold         <= 1'b1;
-            pfd_rst_q    <= 1'b1;
-            band         <= '0;
-            trim         <= '0;
-            lock         <= 1'b0;
+            timed_out     <= 1'b0;
+            kept_band     <= '0;
+            keep_band     <= 1'b0;
+            reversed      <= 1'b0;
+            last_step     <= NO_STEP;
+            kick          <= 1'b0;
+            hold          <= 1'b1;
+            pfd_rst_q     <= 1'b1;
+            band          <= '0;
+            trim          <= '0;
+            lock          <= 1'b0;
         end else begin
             state <= state_next;
             timer <= (state_next == state && !stepping) ? timer + 1'b1 : '0;
 
-            // held count over the end of each settling
+            // held count, and whether the settling follows a time-out
             if (state == SETTLE && timer == HELD_START)
                 held_snapshot <= fdiv_count;
             if (state == ACQUIRE && state_next == SETTLE)

@@ -34,6 +34,20 @@ def test_known_counts(tmp_path, capsys):
                           "calibration_failure_flagged = 1"]
 
 
+def test_sequence_drift_and_reference_figures_are_printed(tmp_path, capsys):
+    figures = {"unknown_outputs": 0, "calibration_failure_flagged": 1, "hold_release_cycles": 178,
+               "unlocked_cycles_tt_warming_n16": 426, "band_steps_tt_warming_n16": 1,
+               "ref_loss_lock_drop_ns": 1237, "ref_loss_relock_cycles": 230, "other_figure": 5}
+    xml, data = write(tmp_path, figures=figures)
+    printed = bench_figures(data)[2]
+    assert printed == {name: value for name, value in figures.items()
+                       if name not in ("unknown_outputs", "calibration_failure_flagged", "other_figure")}
+    report(xml, data, EXPECTED)
+    out = capsys.readouterr().out
+    assert "hold_release_cycles = 178" in out and "ref_loss_relock_cycles = 230" in out
+    assert "other_figure" not in out
+
+
 def test_error_skip_and_missing_test_count_as_failed(tmp_path):
     results = RESULTS.replace('<testcase classname="test_pll_ctrl" name="test_three" time="0.3" />',
                               '<testcase classname="test_pll_ctrl" name="test_three"><skipped /></testcase>')
