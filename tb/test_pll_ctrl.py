@@ -90,6 +90,8 @@ def first_pfd_edges(analog, label):
             misses.append(f"{label}: pfd_rst released {after_reference} ps after a reference edge")
     analog.pfd_releases.clear()
     for released, cycle, kind, after_reference in analog.pfd_starts:
+        analog.dut._log.info("%s: first PFD edge after the release at cycle %d: %s, %d ps after a reference edge",
+                             label, released, kind, after_reference)
         if kind == "ref" and cycle != released + 1:
             misses.append(f"{label}: PFD released at cycle {released}, first reference edge at {cycle}")
         if kind == "fdiv" and after_reference < REFERENCE_PS // 2:
@@ -510,7 +512,8 @@ async def drift(dut, process, warming, divide):
     dut._log.info("%s: %d cycles without lock, bands %s, status 0x%03x, locked at the end %s", label, unlocked,
                   bands, status, bool(analog.outputs["lock"]))
     assert status & LOCK, f"{label}: no lock at the end ({unlocked} cycles without it, bands {bands})"
-    assert analog.cycle - last_loss > STAY_LOCKED if last_loss else True
+    if last_loss is not None:
+        assert analog.cycle - last_loss > STAY_LOCKED, f"{label}: lock lost again {analog.cycle - last_loss} cycles before the end"
 
 
 @cocotb.test()
