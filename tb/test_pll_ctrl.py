@@ -512,6 +512,9 @@ async def drift(dut, process, warming, divide):
     dut._log.info("%s: %d cycles without lock, bands %s, status 0x%03x, locked at the end %s", label, unlocked,
                   bands, status, bool(analog.outputs["lock"]))
     assert status & LOCK, f"{label}: no lock at the end ({unlocked} cycles without it, bands {bands})"
+    assert bool(status & BAND_STEP) == (len(bands) > 1), f"{label}: step bit {status & BAND_STEP:#x}, bands {bands}"
+    await apb.write(STATUS, BAND_STEP)
+    assert not await apb.read(STATUS) & BAND_STEP
     if last_loss is not None:
         assert analog.cycle - last_loss > STAY_LOCKED, f"{label}: lock lost again {analog.cycle - last_loss} cycles before the end"
 
