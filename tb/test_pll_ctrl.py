@@ -7,10 +7,9 @@ from cocotb.utils import get_sim_time
 
 from analog import (FAST, FF_HOT, REFERENCE_PS, SLOW, SS_COLD, TYPICAL, Analog, Drift, Ring, known,
                     nearest_bands, sweep_ring)
-from bench import (ACQUIRE, BAND_STEP, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, KICK, LOCK,
-                   LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, RECALIBRATE, REF_LOSS,
-                   SEARCH, SETTLE, STATUS, TRIM, bring_up, record, registers_ready, reset_pulse, state_of,
-                   table_address, wait_for)
+from bench import (ACQUIRE, BAND_STEP, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED, LOCK, LOCKED,
+                   LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, RECAL_ON_LOSS, RECALIBRATE, REF_LOSS, SEARCH, STATUS,
+                   bring_up, record, registers_ready, reset_pulse, state_of, table_address, wait_for)
 from model.logic_sequence import hold_release_cycles
 from model.trim_table import CEFF_RELATIVE, trim_code
 
