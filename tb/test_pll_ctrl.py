@@ -493,7 +493,11 @@ async def drift(dut, process, warming, divide):
         start = analog.cycle
     locked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
     assert locked is not None, f"{label}: no lock before the drift"
-    band = analog.outputs["band"]
+    misses = []
+    _, bands = nearest_bands(first, divide)
+    if analog.outputs["band"] not in bands:
+        count = (await apb.read(CAL) >> 16) & 255
+        misses.append(f"{label}: calibrated in band {analog.outputs['band']} at count {count}, expected {bands}")
     analog.ring = Drift(label, first, last, analog.now, DRIFT_PS)
     changes = len(analog.band_changes)
 
@@ -514,6 +518,7 @@ async def drift(dut, process, warming, divide):
     assert bool(status & BAND_STEP) == (len(bands) > 1), f"{label}: step bit {status & BAND_STEP:#x}, bands {bands}"
     await apb.write(STATUS, BAND_STEP)
     assert not await apb.read(STATUS) & BAND_STEP
+    assert not misses, "; ".join(misses)
     if last_loss is not None:
         assert analog.cycle - last_loss > STAY_LOCKED, f"{label}: lock lost again {analog.cycle - last_loss} cycles before the end"
 
