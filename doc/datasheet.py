@@ -455,7 +455,7 @@ LOGIC_PORTS = {
     "load": "To the macro's load[2:0]",
     "lockdet_clear": "To the macro's clear",
     "lock": "Lock status",
-    "irq": "Interrupt, the OR of loss of lock, calibration failure and illegal N",
+    "irq": "Interrupt, the OR of loss of lock, calibration failure, reference loss and illegal N",
 }
 
 FIELDS = {
@@ -470,9 +470,12 @@ FIELDS = {
     "load": ("RO", "Counter load, N/2 - 1"),
     "lock": ("RO", "Locked"),
     "loss_sticky": ("W1C", "Lock was lost"),
-    "cal_fail": ("RO", "Calibration failed (the kept band's count was zero or more than 5 off 32)"),
+    "cal_fail": ("RO", "Calibration failed: the search counted zero (dead ring), the fastest band railed slow or "
+                       "the slowest railed fast, or a band step reversed twice before lock"),
     "divide_error": ("W1C", "An illegal N was written"),
     "state_code": ("RO", "Sequencer state"),
+    "ref_loss_sticky": ("W1C", "The reference stopped. Set once it returns, when the sequence restarts from the kick."),
+    "step_sticky": ("W1C", "The band was stepped after the search because the loop railed (not in irq)"),
     "band": ("RO", "Band in use"),
     "trim": ("RO", "Trim in use"),
     "cal_count": ("RO", "fdiv count of the kept band over 32 reference cycles"),
@@ -681,7 +684,8 @@ def section_registers(root):
     out.append("\nThe sequencer state in STATUS[6:4] reads " +
                ", ".join(f"{value} {name}" for value, name in encoding) + ". "
                "Fields without a reset value follow the logic's state, and the trim table is reset from "
-               "`rtl/pll_trim_defaults.svh`.\n")
+               "`rtl/pll_trim_defaults.svh`. Writing 1 to CTRL[7] restarts the whole sequence from the kick, "
+               "a full recalibration, and the bit reads 0.\n")
     return out
 
 
