@@ -5,9 +5,9 @@ import numpy as np
 from benches.waveform import MeasureError  # noqa: F401
 from benches.waveform import series as _series
 from benches.waveform import crossings  # noqa: F401
+from model import edges
+from model.edges import LOCK_CYCLES, LOCK_WINDOW_S
 
-LOCK_CYCLES = 25
-LOCK_WINDOW = 150e-12
 FREQUENCY_TOLERANCE = 5e-4
 SETTLING_BAND = 0.05
 
@@ -56,29 +56,11 @@ def bands_by_distance(middle, target_hz, bands=8):
 
 
 def phase_errors(reference_edges, feedback_edges):
-    """t_fb - t_ref for each reference edge, paired with the nearest feedback edge.
-
-    Each feedback edge serves one reference edge at most. A reference edge with no feedback edge
-    within half a period gets nan, so a dropped edge is never hidden by pairing a neighbour twice.
-    """
-    reference = np.asarray(reference_edges, dtype=float)
-    feedback = np.asarray(feedback_edges, dtype=float)
-    if reference.size < 2 or feedback.size < 2:
-        raise MeasureError("fewer than two edges on an input")
-    period = np.median(np.diff(reference))
-    times, errors = [], []
-    used = set()
-    for edge in reference:
-        nearest = int(np.argmin(np.abs(feedback - edge)))
-        times.append(edge)
-        if nearest in used or abs(feedback[nearest] - edge) > period / 2:
-            errors.append(np.nan)
-            continue
-        used.add(nearest)
-        errors.append(feedback[nearest] - edge)
-    if np.count_nonzero(np.isfinite(errors)) < 2:
-        raise MeasureError("no reference edge has a feedback edge within half a period")
-    return np.array(times), np.array(errors)
+    """t_fb - t_ref for each reference edge, as model.edges pairs them, with its refusals as MeasureError."""
+    try:
+        return edges.phase_errors(reference_edges, feedback_edges)
+    except edges.EdgeError as error:
+        raise MeasureError(str(error)) from error
 
 
 def lock(reference_edges, feedback_edges, output_edges, target_hz, start=None):
@@ -107,7 +89,7 @@ def lock(reference_edges, feedback_edges, output_edges, target_hz, start=None):
     if not np.all(np.isfinite(last)):
         return {"locked": 0, "static_phase_error_s": float(np.nanmean(last)), "frequency_hz": frequency,
                 "frequency_error": frequency_error, "worst_error_s": float("inf")}
-    locked = bool(np.all(np.abs(last) < LOCK_WINDOW) and abs(frequency_error) < FREQUENCY_TOLERANCE)
+    locked = bool(np.all(np.abs(last) < LOCK_WINDOW_S) and abs(frequency_error) < FREQUENCY_TOLERANCE)
     return {"locked": int(locked), "static_phase_error_s": float(np.mean(last)), "frequency_hz": frequency,
             "frequency_error": frequency_error, "worst_error_s": float(np.max(np.abs(last)))}
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches.loop_measure import phase_errors
+from model.edges import phase_errors
 
 REFERENCE_HZ = 50e6
 

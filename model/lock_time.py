@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from benches.loop_measure import phase_errors
+from model.edges import phase_errors
 from model import cycle_model
 
 # logic sequence, in reference cycles
