@@ -5,7 +5,7 @@ RING_CONFIG := signoff/pll_ring.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweep-runs sweep-collect datasheet flow ring-tables
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweep-runs sweep-collect datasheet flow ring-tables lockdet-tables
 
 benches: ring pump divider advance lockdet startup
 
@@ -132,3 +132,11 @@ ring-tables:
 	test -n "$(RING_RUN)" || { echo "ring-tables: set RING_RUN to the run's name"; exit 1; }
 	python3 -m model.fit_ring $(RUNS)/ring "$(RING_RUN)"
 	python3 -m model.trim_table
+
+# the lock detector's UP and DN thresholds at each corner, out of one run's lockdet bench logs
+# (a sign-off run's unless LOCKDET_LOGS says otherwise); committed, and LOCKDET_RUN names the run
+LOCKDET_LOGS ?= $(RUNS)/lockdet/{corner}/command.log
+
+lockdet-tables:
+	test -n "$(LOCKDET_RUN)" || { echo "lockdet-tables: set LOCKDET_RUN to the run's name"; exit 1; }
+	python3 -m model.fit_lockdet "$(LOCKDET_LOGS)" "$(LOCKDET_RUN)"
