@@ -113,7 +113,8 @@ class Run:
     """Edge times of one model run, and the pulses the PFD made."""
     reference_edges: np.ndarray
     feedback_edges: np.ndarray
-    pulses: list                 # (start, end) of every PFD pulse, in time order
+    pulses: list                 # (start, end, sign) of every PFD pulse in time order, sign 1 for UP
+    start_feedback_period_s: float   # fdiv's period before the PFD acts
 
 
 class _Ring:
@@ -162,7 +163,9 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
 
     The ring starts at N fref (1 + frequency_error + drift(0)) and its first divided edge comes at
     first_feedback_s, which must lie within half a reference period of zero. Left alone, the ring
-    would run at N fref (1 + frequency_error + drift(t)) on the same time axis.
+    would run at N fref (1 + frequency_error + drift(t)) on the same time axis. The PFD starts half
+    a reference period before the first reference edge, so that edge reaches it and a feedback
+    edge in between starts a DN pulse.
 
     Convention: a pulse's signed width is t_fb - t_ref as the PFD sees it (positive for UP). Its
     whole proportional advance and its whole charge into C1 land when the pulse ends, so they move
@@ -182,6 +185,7 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
     ring.phase = -(first_feedback_s - start) * ring.mean_rate_hz(start, first_feedback_s)
     target = 0.0
     now = start
+    start_period = blocks.divide / ring.count_rate_hz(start)
 
     reference_edges = period * np.arange(cycles)
     feedback_edges, pulses = [], []
@@ -210,7 +214,7 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
                 state, pulse_start, delivered = -1, now, (0.0, 0.0)
             elif state == 1:
                 deliver(now - pulse_start)
-                pulses.append((pulse_start, now))
+                pulses.append((pulse_start, now, 1))
                 state = 0
             else:
                 deliver(-(now - pulse_start))
@@ -222,12 +226,12 @@ def simulate(blocks, cycles, frequency_error=0.0, first_feedback_s=0.0, drift=NO
                 state, pulse_start, delivered = 1, now, (0.0, 0.0)
             elif state == -1:
                 deliver(-(now - pulse_start))
-                pulses.append((pulse_start, now))
+                pulses.append((pulse_start, now, -1))
                 state = 0
             else:
                 deliver(now - pulse_start)
 
-    return Run(reference_edges, np.array(feedback_edges), pulses)
+    return Run(reference_edges, np.array(feedback_edges), pulses, start_period)
 
 
 def step_response(blocks, initial_error_s, cycles, frequency_error=0.0, drift=NO_DRIFT):
