@@ -16,8 +16,9 @@ from benches.loop_measure import step_response  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 from benches.waveform import MeasureError  # noqa: E402
-from model import cycle_model, jitter, lock_time, loop_gains, ripple, sampled_loop, spur  # noqa: E402
-from model.trim_table import trim_code  # noqa: E402
+from model import cycle_model, jitter, kept_band, lock_time, logic_sequence, loop_gains  # noqa: E402
+from model import ripple, sampled_loop, spur  # noqa: E402
+from model.ring_tables import TABLES  # noqa: E402
 
 REFERENCE_HZ = 50e6
 TARGETS_HZ = {16: 800e6, 8: 400e6}
@@ -74,17 +75,33 @@ def write_curves(folder, chains):
     (folder / "model_curves.csv").write_text("\n".join(rows) + "\n")
 
 
+def tuning_table(corner):
+    """The ring bench's tuning table at this corner, from which the logic's kept band is found."""
+    if corner.name not in TABLES:
+        raise sim.SimulationError(f"no ring tuning table for corner {corner.name!r}, so no kept band")
+    return TABLES[corner.name]
+
+
+def kept_operating_point(corner, window, middles, divide):
+    """The band and trim code that the logic keeps at N = divide, at the swing that puts that band at N fref."""
+    band, trim = kept_band.kept_setting(tuning_table(corner), corner.vdd, divide)
+    return blocks.operating_point(corner, window, band, divide * REFERENCE_HZ, middles[band][0], trim, divide)
+
+
+def search_error(corner, setting):
+    """The kept band's frequency at the hold level against the target, where acquisition starts."""
+    held = kept_band.held_frequencies(tuning_table(corner), corner.vdd)[setting.band]
+    return held / (setting.divide * REFERENCE_HZ) - 1
+
+
 def choose_settings(corner, window):
     """Band, VDD - vctrl and trim for 800 and 400 MHz, as the logic's search and table give them."""
+    tuning_table(corner)
     middles = blocks.band_middles(corner, window[1])
     for band, (frequency, current) in enumerate(middles):
         ceff = blocks.effective_capacitance_f(current, frequency, window[1])
         print(f"ceff_b{band}_ff = {ceff * 1e15:.1f}")
-    settings = {}
-    for divide, target in TARGETS_HZ.items():
-        band = blocks.chosen_band([frequency for frequency, _ in middles], target)
-        settings[divide] = blocks.operating_point(corner, window, band, target, middles[band][0],
-                                                  trim_code(divide, band), divide)
+    settings = {divide: kept_operating_point(corner, window, middles, divide) for divide in TARGETS_HZ}
     return middles, settings
 
 
@@ -206,14 +223,18 @@ def divider_limit_hz(environ=os.environ):
     return DIVIDER_LIMIT_HZ[process]
 
 
-def lock_row(corner, middles, settings, measured):
-    """Worst lock time of N = 8 and 16, with the divider's limit at this corner."""
+def lock_row(corner, settings, measured):
+    """Worst lock time of N = 8 and 16, with the divider's limit and the lock detector's threshold at this corner."""
     limit = divider_limit_hz()
-    search_errors = {divide: middles[setting.band][0] / TARGETS_HZ[divide] - 1 for divide, setting in settings.items()}
+    thresholds = lock_time.detector_thresholds_s(corner.name)
+    print(f"hold_release_cycles = {logic_sequence.hold_release_cycles()}")
+    print(f"lockdet_threshold_up_ns = {thresholds[0] * 1e9:.3f}")
+    print(f"lockdet_threshold_dn_ns = {thresholds[1] * 1e9:.3f}")
+    search_errors = {divide: search_error(corner, setting) for divide, setting in settings.items()}
     for divide, error in search_errors.items():
         print(f"search_error_n{divide}_pct = {error * 100:.2f}")
     return lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
-                                        for divide in measured}, search_errors)
+                                        for divide in measured}, thresholds, search_errors)
 
 
 def every_n(corner, window, middles, settings, measured, gains, c1_f):
@@ -222,14 +243,12 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f):
     N = 8 and 16 reuse the runs above and add only their own lock time, so no figure is printed twice.
     """
     limit = divider_limit_hz()
+    thresholds = lock_time.detector_thresholds_s(corner.name)
     for divide in EVERY_N:
-        target = divide * REFERENCE_HZ
         if divide in settings:
             setting, chain, gain = settings[divide], measured[divide], gains[divide]
         else:
-            band = blocks.chosen_band([frequency for frequency, _ in middles], target)
-            setting = blocks.operating_point(corner, window, band, target, middles[band][0],
-                                             trim_code(divide, band), divide)
+            setting = kept_operating_point(corner, window, middles, divide)
             curves = blocks.model_chain_curves(corner, setting, blocks.SHORT_WIDTHS_S, f"chain_n{divide}")
             blocks.check_polarity(curves)
             chain = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
@@ -241,9 +260,8 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f):
             print(f"ring_n{divide}_mhz = {setting.frequency_hz / 1e6:.2f}")
             print(f"bandwidth_n{divide}_mhz = {sampled_loop.bandwidth_hz(gain['a'], gain['b']) / 1e6:.3f}")
             print(f"peaking_n{divide}_db = {sampled_loop.peaking_db(gain['a'], gain['b']):.3f}")
-        search_error = middles[setting.band][0] / target - 1
-        lock = lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(chain, limit)},
-                                           {divide: search_error})
+        lock = lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(chain, limit)}, thresholds,
+                                           {divide: search_error(corner, setting)})
         print(f"lock_time_n{divide}_us = {lock * 1e6:.3f}")
 
 
@@ -264,7 +282,7 @@ def main():
 
     ripple_pp = ripple_jitter(corner, settings[16], gains[16])
     spur_dbc, random_rms = spur_and_jitter(corner, settings[16], gains[16], c1_f)
-    lock = lock_row(corner, middles, settings, measured)
+    lock = lock_row(corner, settings, measured)
 
     print(f"bandwidth_n16_mhz = {response[16][0] / 1e6:.3f}")
     print(f"bandwidth_n8_mhz = {response[8][0] / 1e6:.3f}")
@@ -282,6 +300,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, ring_measure.MeasurementError, MeasureError, ValueError) as error:
+    except (sim.SimulationError, ring_measure.MeasurementError, MeasureError, ValueError, kept_band.KeptBandError,
+            logic_sequence.SequenceError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

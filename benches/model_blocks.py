@@ -114,14 +114,6 @@ def band_middles(corner, swing):
     return middles
 
 
-def chosen_band(middle_frequencies, target_hz):
-    """The band whose middle-window frequency is nearest the target, as the search's counts compare."""
-    frequencies = np.asarray(middle_frequencies, dtype=float)
-    if frequencies.size != 8 or not np.all(frequencies > 0):
-        raise sim.SimulationError("the band search needs a positive frequency for each of 8 bands")
-    return int(np.argmin(np.abs(frequencies - target_hz)))
-
-
 def operating_point(corner, window, band, target_hz, middle_hz, trim, divide):
     """VDD - vctrl that puts the band at the target, and the ring gain there from +-20 mV runs."""
     low, middle, high = window

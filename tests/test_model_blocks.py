@@ -37,17 +37,6 @@ def test_step_between_removes_a_frequency_change():
     assert advance == pytest.approx(50e-12, abs=1e-14)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_band_nearest_the_target_wins(order):
-    middles = [1360e6, 900e6, 660e6, 523e6, 430e6, 367e6, 319e6, 282e6]
-    assert blocks.chosen_band(middles, 800e6) == 1
-    assert blocks.chosen_band(middles, 400e6) == 4
-    flipped = middles[::order]
-    assert flipped[blocks.chosen_band(flipped, 790e6)] == 900e6
-    with pytest.raises(sim.SimulationError):
-        blocks.chosen_band(middles[:7], 800e6)
-
-
 def test_pulse_schedule_alternates_sides_with_room_to_fit():
     schedule = blocks.pulse_schedule((1e-9, 3e-9))
     assert [width for _, width in schedule] == [1e-9, -1e-9, 3e-9, -3e-9]

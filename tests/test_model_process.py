@@ -3,6 +3,7 @@ import pytest
 from benches import model as bench
 from benches import model_blocks as blocks
 from benches import simulation as sim
+from model.trim_table import trim_code
 
 
 def test_divider_limit_follows_the_process_not_the_corner_name():
@@ -18,26 +19,67 @@ def test_divider_limit_without_a_known_process_fails(environ):
         bench.divider_limit_hz(environ)
 
 
+ROWS = tuple((100.0 * (8 - band), 100.0 * (8 - band) + 50, 100.0 * (8 - band) + 100) for band in range(8))
+
+
+class Corner:
+    def __init__(self, name="tt", vdd=1.8):
+        self.name, self.vdd = name, vdd
+
+
 def test_every_n_prints_lock_time_alone_for_the_settings_already_run(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setattr(bench.cycle_model, "blocks_from_chain", lambda chain, limit: (chain, limit))
     seen = {}
 
-    def worst(blocks_by_divide, search_errors):
+    def worst(blocks_by_divide, thresholds, search_errors):
         (divide, (chain, limit)), = blocks_by_divide.items()
-        seen[divide] = (limit, search_errors[divide])
+        seen[divide] = (limit, thresholds, search_errors[divide])
         return divide * 1e-7
 
     monkeypatch.setattr(bench.lock_time, "worst_lock_time_s", worst)
-    middles = [(1000e6, 0.0), (840e6, 0.0), (600e6, 0.0), (420e6, 0.0)]
+    monkeypatch.setattr(bench, "TABLES", {"tt": ROWS})
+    monkeypatch.setattr(bench.lock_time, "detector_thresholds_s", lambda corner: {"tt": (1.1e-9, 0.9e-9)}[corner])
     settings = {divide: blocks.Setting(divide, band, 0.9, 10, divide * 50e6, 2e9)
-                for divide, band in zip(bench.EVERY_N, (3, 2, 2, 1, 1))}
-    bench.every_n(None, None, middles, settings, {divide: divide for divide in settings},
+                for divide, band in zip(bench.EVERY_N, (5, 4, 3, 2, 1))}
+    bench.every_n(Corner(), None, None, settings, {divide: divide for divide in settings},
                   {divide: {} for divide in settings}, 40e-12)
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert sorted(printed) == sorted(f"lock_time_n{divide}_us" for divide in bench.EVERY_N)
     assert float(printed["lock_time_n8_us"]) == pytest.approx(0.8)
     assert float(printed["lock_time_n16_us"]) == pytest.approx(1.6)
-    assert seen[16] == (4.0e9, pytest.approx(840 / 800 - 1))
-    assert seen[8] == (4.0e9, pytest.approx(420 / 400 - 1))
+    # held at 1.8 V on the table's middle points: band 1 at 750 MHz, band 5 at 350 MHz
+    assert seen[16] == (4.0e9, (1.1e-9, 0.9e-9), pytest.approx(750 / 800 - 1))
+    assert seen[8] == (4.0e9, (1.1e-9, 0.9e-9), pytest.approx(350 / 400 - 1))
+
+
+def test_settings_take_the_kept_band_not_the_nearest_middle(monkeypatch, capsys):
+    # at ss_cold, 1.71 V, band 2's middle (392.9 MHz) is nearest 400 MHz, but at the hold level
+    # band 1 is (404.0 against 325.6 MHz), and the logic keeps band 1
+    seen = {}
+
+    def operating_point(corner, window, band, target, middle_hz, trim, divide):
+        seen[divide] = (band, trim, middle_hz)
+        return blocks.Setting(divide, band, 0.95, trim, target, 2e9)
+
+    middles = [(middle * 1e6, 1e-3) for _, middle, _ in bench.TABLES["ss_cold"]]
+    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: middles)
+    monkeypatch.setattr(bench.blocks, "operating_point", operating_point)
+    bench.choose_settings(Corner("ss_cold", 1.71), (0.8, 0.95, 1.1))
+    assert seen[8] == (1, trim_code(8, 1), middles[1][0])
+    assert seen[16] == (0, trim_code(16, 0), middles[0][0])
+
+
+def test_search_error_is_the_held_frequency_against_the_target():
+    setting = blocks.Setting(16, 0, 1.047, 16, 800e6, 2e9)
+    error = bench.search_error(Corner("ss_cold", 1.71), setting)
+    assert error == pytest.approx(-0.383, abs=0.001)
+    fast = blocks.Setting(8, 7, 0.87, 11, 400e6, 2e9)
+    assert bench.search_error(Corner("ff", 1.89), fast) == pytest.approx(0.363, abs=0.001)
+
+
+def test_a_corner_without_a_tuning_table_fails(monkeypatch):
+    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: pytest.fail("ran the ring"))
+    with pytest.raises(sim.SimulationError):
+        bench.choose_settings(Corner("nokit"), (0.8, 0.95, 1.1))
