@@ -96,6 +96,7 @@ def search_error(corner, setting):
 
 def choose_settings(corner, window):
     """Band, VDD - vctrl and trim for 800 and 400 MHz, as the logic's search and table give them."""
+    # a corner without a table fails before any run
     tuning_table(corner)
     middles = blocks.band_middles(corner, window[1])
     for band, (frequency, current) in enumerate(middles):
@@ -223,10 +224,9 @@ def divider_limit_hz(environ=os.environ):
     return DIVIDER_LIMIT_HZ[process]
 
 
-def lock_row(corner, settings, measured):
-    """Worst lock time of N = 8 and 16, with the divider's limit and the lock detector's threshold at this corner."""
+def lock_row(corner, settings, measured, thresholds):
+    """Worst lock time of N = 8 and 16, with the divider's limit and the lock detector's thresholds at this corner."""
     limit = divider_limit_hz()
-    thresholds = lock_time.detector_thresholds_s(corner.name)
     print(f"hold_release_cycles = {logic_sequence.hold_release_cycles()}")
     print(f"lockdet_threshold_up_ns = {thresholds[0] * 1e9:.3f}")
     print(f"lockdet_threshold_dn_ns = {thresholds[1] * 1e9:.3f}")
@@ -237,13 +237,12 @@ def lock_row(corner, settings, measured):
                                         for divide in measured}, thresholds, search_errors)
 
 
-def every_n(corner, window, middles, settings, measured, gains, c1_f):
+def every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds):
     """Bandwidth, peaking and lock time at every even N, for the sweeps (--every-n).
 
     N = 8 and 16 reuse the runs above and add only their own lock time, so no figure is printed twice.
     """
     limit = divider_limit_hz()
-    thresholds = lock_time.detector_thresholds_s(corner.name)
     for divide in EVERY_N:
         if divide in settings:
             setting, chain, gain = settings[divide], measured[divide], gains[divide]
@@ -267,6 +266,7 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f):
 
 def main():
     corner = sim.corner()
+    thresholds = lock_time.detector_thresholds_s(corner.name)
     window = stimulus.window()
     middles, settings = choose_settings(corner, window)
     c1_f = blocks.c1_capacitance_f(corner)
@@ -282,7 +282,7 @@ def main():
 
     ripple_pp = ripple_jitter(corner, settings[16], gains[16])
     spur_dbc, random_rms = spur_and_jitter(corner, settings[16], gains[16], c1_f)
-    lock = lock_row(corner, settings, measured)
+    lock = lock_row(corner, settings, measured, thresholds)
 
     print(f"bandwidth_n16_mhz = {response[16][0] / 1e6:.3f}")
     print(f"bandwidth_n8_mhz = {response[8][0] / 1e6:.3f}")
@@ -293,7 +293,7 @@ def main():
     print(f"lock_time_us = {lock * 1e6:.3f}")
     print(f"reference_spur_dbc = {spur_dbc:.2f}")
     if "--every-n" in sys.argv[1:]:
-        every_n(corner, window, middles, settings, measured, gains, c1_f)
+        every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds)
     print(f"cpu_s = {sim.cpu_seconds():.1f}")
 
 

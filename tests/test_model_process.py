@@ -39,11 +39,10 @@ def test_every_n_prints_lock_time_alone_for_the_settings_already_run(monkeypatch
 
     monkeypatch.setattr(bench.lock_time, "worst_lock_time_s", worst)
     monkeypatch.setattr(bench, "TABLES", {"tt": ROWS})
-    monkeypatch.setattr(bench.lock_time, "detector_thresholds_s", lambda corner: {"tt": (1.1e-9, 0.9e-9)}[corner])
     settings = {divide: blocks.Setting(divide, band, 0.9, 10, divide * 50e6, 2e9)
                 for divide, band in zip(bench.EVERY_N, (5, 4, 3, 2, 1))}
     bench.every_n(Corner(), None, None, settings, {divide: divide for divide in settings},
-                  {divide: {} for divide in settings}, 40e-12)
+                  {divide: {} for divide in settings}, 40e-12, (1.1e-9, 0.9e-9))
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert sorted(printed) == sorted(f"lock_time_n{divide}_us" for divide in bench.EVERY_N)
@@ -83,3 +82,23 @@ def test_a_corner_without_a_tuning_table_fails(monkeypatch):
     monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: pytest.fail("ran the ring"))
     with pytest.raises(sim.SimulationError):
         bench.choose_settings(Corner("nokit"), (0.8, 0.95, 1.1))
+
+
+def test_lock_row_starts_each_n_from_its_kept_band(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setattr(bench.cycle_model, "blocks_from_chain", lambda chain, limit: (chain, limit))
+    seen = {}
+
+    def worst(blocks_by_divide, thresholds, search_errors):
+        seen.update(blocks=blocks_by_divide, thresholds=thresholds, errors=search_errors)
+        return 5e-6
+
+    monkeypatch.setattr(bench.lock_time, "worst_lock_time_s", worst)
+    settings = {16: blocks.Setting(16, 4, 0.9, 7, 800e6, 2e9), 8: blocks.Setting(8, 7, 0.87, 11, 400e6, 2e9)}
+    assert bench.lock_row(Corner("ff", 1.89), settings, {16: "n16", 8: "n8"}, (0.83e-9, 0.82e-9)) == 5e-6
+    assert seen["blocks"] == {16: ("n16", 5.0e9), 8: ("n8", 5.0e9)}
+    assert seen["thresholds"] == (0.83e-9, 0.82e-9)
+    assert seen["errors"][8] == pytest.approx(0.363, abs=0.001)
+    assert seen["errors"][16] == pytest.approx(-0.104, abs=0.001)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["lockdet_threshold_up_ns"] == "0.830"
