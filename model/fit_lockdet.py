@@ -1,6 +1,6 @@
 """Writes model/lockdet_thresholds.py from the lockdet bench's logs of one run at every sign-off corner.
 
-    python3 -m model.fit_lockdet "build/signoff/pll/spec/lockdet/{corner}/command.log" "clean-clone sign-off run of 22 December 2026"
+    python3 -m model.fit_lockdet "build/signoff/pll/spec/lockdet/{corner}/command.log" "clean-clone sign-off run"
 """
 
 import re
