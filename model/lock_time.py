@@ -6,6 +6,7 @@ import numpy as np
 
 from model import cycle_model, logic_sequence
 from model.edges import LOCK_CYCLES, LOCK_WINDOW_S, phase_errors
+from model.lockdet_thresholds import THRESHOLDS_NS
 
 # fdiv's count reaches the lock detector through two synchroniser flops and the count register
 COUNT_LATENCY_CYCLES = 3
@@ -16,10 +17,8 @@ ACQUISITION_CYCLES = 500
 FREQUENCY_ERRORS = (-0.08, 0.0, 0.08)
 
 
-def detector_thresholds_s(corner, table=None):
+def detector_thresholds_s(corner, table=THRESHOLDS_NS):
     """(UP, DN) pulse in s past which the lock detector sets phase_error at a sign-off corner."""
-    if table is None:
-        from model.lockdet_thresholds import THRESHOLDS_NS as table
     if corner not in table:
         raise ValueError(f"no lock detector threshold for corner {corner!r} in the lockdet table")
     up, down = table[corner]

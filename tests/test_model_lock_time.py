@@ -149,7 +149,7 @@ def test_thresholds_come_from_the_corners_table():
     assert lock_time.detector_thresholds_s("fast", table) == pytest.approx((0.83e-9, 0.82e-9))
 
 
-@pytest.mark.parametrize("corner, table", [("nokit", None), ("tt", {"tt": (0.0, 1.0)}),
+@pytest.mark.parametrize("corner, table", [("nokit", THRESHOLDS_NS), ("tt", {"tt": (0.0, 1.0)}),
                                            ("tt", {"tt": (1.0, float("nan"))})])
 def test_an_unknown_corner_or_garbled_threshold_fails(corner, table):
     with pytest.raises(ValueError):
