@@ -292,59 +292,77 @@ sweep tables and the RTL.
        1.71 V, 1.007 V at 1.89 V), and fails calibration when the kept count is more than 5 off
        32. At ss, 1.71 V, -40 °C band 0 runs 474 MHz at the hold level, so N = 16 counts 19 and
        fails, although band 0 reaches 884 MHz at the window's fast end.
-     - The search keeps the nearest band (a zero count still fails), and the closed loop decides
-       whether it reaches: acquisition has a time-out, and a loop that rails steps one band toward
-       the target. Calibration fails only when the extreme band rails.
-     - Logic bench rings from the sweeps and from the two new corners, every N locking, and a
-       calibration-failure case on a ring that cannot reach. The ``ss_cold`` and ``ff_hot`` rings
-       are in the logic bench now, with their failing cases listed; the revised search is not
-       built yet (``dr-20-band-choice`` in ``signoff/pending``).
-     - no
+     - The search keeps the nearest band and fails only on a zero count. The closed loop decides
+       whether the band reaches: a loop that has slipped 24 fdiv cycles, or whose acquisition
+       times out after 256 cycles with a held count 2 or more off, steps one band toward the
+       target. Calibration fails only when band 0 rails slow or band 7 rails fast.
+     - Logic bench (``make logic``): ``test_tt_locks``, ``test_ss_cold_locks``,
+       ``test_ff_hot_locks``, ``test_slow_corner_locks`` and ``test_fast_corner_locks`` on the
+       ring bench's tables, and ``test_ss_27c_locks`` and ``test_ff_105c_locks`` on the sweeps'
+       tables, every N. All lock but N = 8 on the ff, 1.89 V, 105 °C table, where band 7 reaches
+       only 453.4 MHz (listed, ``ring-range-low-ff-high-supply-hot``).
+       ``test_fastest_band_too_slow`` runs rings that cannot reach (band 0 short at its fast end,
+       band 7 over at its slow end, a gap between bands 3 and 4) and ``test_dead_ring`` the dead
+       ring.
+     - yes
    * - DR-21
      - serious
      - Temperature drift after calibration leaves the kept band short of the target, and the
        logic never recovers: ACQUIRE has no time-out and a loss returns to ACQUIRE in the same
        band.
-     - A time-out in ACQUIRE, and a loss in LOCKED whose count shows a railed loop, step the band
-       toward the target with no register write.
-     - A drift case in the logic bench (-40 °C table to 105 °C over 100 µs and back, at ss and tt,
-       every N). Not built yet (``dr-21-recovery`` in ``signoff/pending``).
-     - no
+     - Acquisition times out. A loss whose slip shows a railed loop steps the band toward the
+       target, and any other loss acquires again, with no register write. CTRL[7] forces a full
+       recalibration.
+     - ``test_drift`` in the logic bench, -40 °C table to 105 °C over 100 µs and back, at ss and
+       tt, every N: every case locks again, with cycles without lock and band steps printed.
+       At tt lock is lost twice (``drift-tt-lock-held`` in ``signoff/pending``).
+       ``test_recalibrate_bit`` covers the forced recalibration.
+     - yes
    * - DR-22
      - minor
      - ``pfd_rst`` is released on the reference's rising edge, so that edge is lost and
        acquisition starts with a DN pulse of up to 20 ns.
-     - Release the PFD so that the next reference edge reaches it, and start the model's
-       acquisition as the RTL does.
-     - Logic bench assertion on the first PFD edge after release, and the model's lock time from
-       that start. Not built yet (``dr-22-pfd-release`` in ``signoff/pending``).
-     - no
+     - ``pfd_rst`` comes from a flop on the falling edge, so the next reference edge reaches the
+       PFD. The model starts acquisition at that edge.
+     - Every lock case of the logic bench checks that each release of ``pfd_rst`` lands on a
+       falling edge and that the next reference edge reaches the PFD, and
+       ``tests/test_model_lock_time.py`` checks the model's start. An ``fdiv`` edge can still come
+       in the half cycle before that reference edge, which gave a DN pulse of 0.25 to 8.8 ns in
+       20 of 36 releases.
+     - yes
    * - DR-23
      - minor
      - The model rows at N = 8 and 10 are computed in the band nearest at 0.95 V, not the band the
        logic keeps, and ``trim_code_min`` is not the lowest code selected.
-     - One rule for the kept band, shared by the logic bench, the model and the pump bench, and
-       the lowest code taken from it over every corner and N.
-     - Model rows in the kept band, and the pump bench at the lowest kept code. Not built yet (``dr-23-kept-band`` in ``signoff/pending``).
-     - no
+     - ``model/kept_band.py`` keeps the band whose frequency at the hold level is nearest the
+       target, from the ring bench's tables at the corner's supply. The logic bench's expected
+       band, the model bench, the loop bench and the pump bench all take it, and the pump's
+       mismatch samples run at the lowest code it keeps over every corner and N (7, at ff N = 16).
+     - ``tests/test_kept_band.py``; the model bench prints the kept band and code at N = 8 and 16
+       at every corner, the loop bench its band and code, and the pump bench the code its
+       samples ran at.
+     - yes
    * - DR-24
      - minor
      - If the reference stops, ``lock`` stays 1 and nothing fires the kick when it returns.
-     - A reference-loss detector clocked from fdiv clears lock, sets a status bit and restarts
-       the sequence when the reference returns.
-     - Logic bench case with the reference stopped for 2 µs while locked. Not built yet (``dr-24-reference-loss`` in
-       ``signoff/pending``).
-     - no
+     - A detector clocked from ``fdiv`` resets the sequencer once 48 ``fdiv`` edges pass with no
+       sign of the reference, and the sequence restarts from the kick when it returns, setting a
+       sticky status bit.
+     - ``test_reference_loss``: the reference stopped for 2 µs while locked, lock drops 1237 ns
+       after its last edge, the bit is set and the loop locks 230 cycles after it returns.
+     - yes
    * - DR-25
      - minor
      - The lock-time model counts 281 cycles to hold release where the RTL takes 285, accepts one
        good 16-cycle window where the RTL needs two, and uses a 1 ns detector threshold at every
        corner.
-     - The model's lock time follows the RTL's sequence and the detector's measured threshold at
-       each corner.
-     - Model pytest against the RTL's cycle counts. Not built yet (``dr-25-lock-time-sequence`` in
-       ``signoff/pending``).
-     - no
+     - ``model/logic_sequence.py`` reads the sequence's cycle counts from the RTL's parameters,
+       and the model judges lock as the RTL does (32 clear samples, the last two windows good,
+       the count's 3-cycle latency) with the lock detector's UP and DN thresholds measured at each
+       corner (``model/lockdet_thresholds.py``, generated).
+     - ``tests/test_logic_sequence.py`` and ``tests/test_model_lock_time.py``; the logic bench
+       asserts that hold is released at ``hold_release_cycles()``.
+     - yes
    * - DR-26
      - serious
      - Sign-off missed the specification's own worst conditions (ss, 1.71 V, -40 °C and ff,

@@ -246,38 +246,81 @@ and the bank was sized for ff_hot. The miss is listed as `ring-range-low-ff-high
 ## Control logic
 
 The logic runs on the reference clock. The divided clock is counted in its own domain by a Gray
-counter and read through a two-flop synchronizer, which is the only crossing.
+counter and read through a two-flop synchronizer. A small reference-loss detector also runs on
+`fdiv`, so that it keeps working when the reference stops.
 
 | Step | Action | Reference cycles |
 |---|---|---|
-| Reset release | pumps forced off (`pfd_rst`), `hold` on | 0 to 4 |
+| Reset release | pumps forced off (`pfd_rst`), `hold` on | 4 |
 | Kick | `kick` high | 8 |
-| Settle | ring and hold level settle | 112 |
-| Band search | three binary steps and the neighbour across the target, each 8 cycles of settling and 32 of counting; the count nearer 32 wins | 161 |
-| Trim | trim(N, band) from the table, unless overridden | 1 |
-| Acquire | `hold` off, pumps on | |
-| Lock | `phase_error` clear for 32 cycles and each 16-cycle count within 16 ± 1 | 32 or more |
+| Settle | ring and hold level settle | 52 |
+| Band search | two binary steps counting 16 cycles, the third step and the neighbour across the target counting 32, each after 4 cycles of settling; the nearer of the last two counts is kept | 112 |
+| Trim | trim(N, band) from the table, unless overridden | 2 |
+| Acquire | `hold` off, pumps on; `pfd_rst` is released on the falling edge, so the next reference edge reaches the PFD | |
+| Lock | `phase_error` clear for 32 cycles and the last two 16-cycle counts within 16 ± 1 | 33 or more |
 
-The settling is 112 cycles. With the hold switch on lvt devices the start-up bench puts the ring
-within 5 % of its settled frequency at most 0.57 µs after the kick (ss, 1 µs supply ramp), so kick
-plus settling lasts over four times the worst start-up and could be shortened.
-Calibration fails, with a status bit and no lock, when the kept band's count is more than five
-(15.6 %) off 32 or is zero. That also refuses a few targets that a band reaches only away from
-the window's middle: N = 8 at ff and N = 14 and 16 at ss_cold on the logic bench's stand-in rings
-(listed misses, DR-20).
-Once locked, `phase_error` in 4 of 16 cycles or a count off by 2 or more drops lock and sets a
-sticky loss-of-lock bit.
+Hold is released 178 cycles (3.56 µs) after reset release. The settling of 52 cycles makes kick
+plus settling 1.2 µs, twice the start-up bench's worst 561 ns at ss. The search counts the ring
+with `vctrl` on the hold tap (17/36 of VDD) and keeps the band whose count is nearest the target.
+A count far from the target is no verdict, because a band reaches well past its hold-level
+frequency over the control window. For example, at ss_cold and N = 16 band 0 counts 19 of 32 at
+the hold level and still locks at 800 MHz. Only a zero count fails at once (a dead ring).
+`model/kept_band.py` states the same rule for the model and the benches.
+
+Whether the kept band reaches the target is decided with the loop closed. The lock detector adds
+up the fdiv cycles slipped against the reference over its 16-cycle windows, and a loop that has
+slipped 24 cycles has railed. Acquisition also times out after 256 cycles. The loop is then held
+again for 52 cycles, and a count over the last 16 of them that is 2 or more off gives the
+direction. A railed loop steps one band toward the target (band 0 is the fastest), takes that
+band's trim, is held for 52 cycles and acquires again. Calibration fails, with its status bit and
+the pumps off, only when band 0 rails slow or band 7 rails fast. A step that would undo the last
+one restarts from the kick once, and a second reversal before lock fails. The normal acquisitions
+of the logic bench slip at most 9 cycles, from 42 % slow at ss, -40 °C and N = 16, and none of
+them steps.
+
+Once locked, `phase_error` in 4 of 16 cycles or a count off by 2 or more drops lock and sets the
+sticky loss bit. The logic recovers by itself. A loop that has railed steps its band (the ring
+drifting with temperature after calibration, for example), and any other loss acquires again in
+the same band. With the recalibrate-on-loss bit set, a loss restarts from the kick instead, and
+writing CTRL[7] forces a full recalibration at any time.
+
+If the reference stops, the detector on the `fdiv` side sees no change of a reference-domain
+toggle for 48 `fdiv` edges (about 1 µs) and resets the sequencer at once. Lock drops, `hold` goes
+on and the pumps stop, so the ring keeps running mid-window instead of being driven to its slow end
+by a held DN. When the reference returns, the sequence restarts from the kick and the sticky
+reference-loss bit is set.
 
 | Address | Register | Fields |
 |---|---|---|
-| 0x00 | CTRL | [0] enable (reset 1), [1] recalibrate on loss, [2] manual band enable, [6:4] manual band, [3] manual trim enable, [12:8] manual trim |
+| 0x00 | CTRL | [0] enable (reset 1), [1] recalibrate on loss, [2] manual band enable, [3] manual trim enable, [6:4] manual band, [7] recalibrate (write 1, reads 0), [12:8] manual trim |
 | 0x04 | DIVIDE | [4:0] N (reset 16; an odd or out-of-range N is refused with `pslverr`), [10:8] load = N/2 - 1 (read only) |
-| 0x08 | STATUS | [0] lock, [1] loss of lock (sticky, write 1 to clear), [2] calibration failure, [3] illegal N written (write 1 to clear), [6:4] sequencer state |
-| 0x0C | CAL | [2:0] band, [12:8] trim, [23:16] kept count |
+| 0x08 | STATUS | [0] lock, [1] loss of lock (sticky, W1C), [2] calibration failure, [3] illegal N written (W1C), [6:4] sequencer state, [8] reference loss (sticky, W1C), [9] band stepped after the search (sticky, W1C, not in `irq`) |
+| 0x0C | CAL | [2:0] band, [12:8] trim, [23:16] kept 32-cycle count |
 | 0x40 + 4 (8 (N/2 - 4) + band) | TRIM | [4:0] trim entry, reset from the table |
 
-A write that changes N clears lock and restarts the whole sequence from the kick, whatever the
-recalibrate bit says. The first APB access must wait three cycles after reset release.
+`irq` is the OR of the loss, calibration-failure, illegal-N and reference-loss bits. A write that
+changes N clears lock and restarts the whole sequence from the kick. The first APB access must
+wait three cycles after reset release.
+
+### Logic bench
+
+The cocotb bench (`make logic`) runs the RTL under Icarus around a phase-domain stand-in of the
+analog part. Its rings follow the ring bench's tuning tables piecewise between the window's ends
+and middle, and each is counted at its own supply's hold level. Every N must lock, in the band the
+shared rule keeps, on the tables of the five sign-off corners and on the sweeps' tables at ss,
+1.71 V, 27 °C and ff, 1.89 V, 105 °C. Figures below are from one `make logic` run (stand-in,
+not transistors).
+
+| Case | Figure |
+|---|---|
+| Hold release after reset release | 178 cycles, equal to `model.logic_sequence.hold_release_cycles()` |
+| Lock from reset release, worst over every ring and N | 275 cycles (5.5 µs), ss_cold N = 16 from 40 % slow |
+| ff, 1.89 V, 105 °C, N = 8 | calibration fails: band 7 reaches only 453.4 MHz (listed miss) |
+| Unreachable rings (band 0 short, band 7 over) | calibration fails after 486 cycles, in band 0 and band 7 |
+| Ring with a gap between bands 3 and 4 | fails after 1690 cycles, with one recalibration |
+| Dead ring | fails after 85 cycles with count 0 |
+| Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 16 of 20 cases; lost and regained with one band step in 417 to 429 cycles (tt N = 16 warming, tt N = 12 cooling, ss N = 10 warming), two steps in 853 cycles (ss N = 8 warming) |
+| Reference stopped for 2 µs while locked | lock drops 1237 ns after the last reference edge and returns 230 cycles after the reference does |
 
 ## Logic layout
 
