@@ -252,3 +252,16 @@ The ring, divider, PFD and start-up were repaired at the five sign-off corners. 
 | Fourth try: the reset loop's delay set by PMOS pull-ups, which spread 1.00 to 1.48 times their ff delay against 1.42 to 2.11 for an NMOS fall, and the latch evaluate devices and output inverters widened for skew. Reset pulse 155.7 to 244.7 ps at the five corners, UP/DN skew 0.89 to 6.09 ps over the 20 samples (2.31 to 15.39 before) | The pumps' charge gain near lock follows the PFD's output edges and pulse shape, and fell by about 30 % at tt (74.9 to 52.6 µA in pump_lock). On the extracted ring the loop then settled more slowly: static phase error 31.2 and 39.1 ps at tt and ss against 18.6 and 23.7, frequency error -118 ppm against -21 at the end of the run (loop bench, `signoff sim` at tt and ss) | Reverted. The pumps' switching charge must first be made independent of the PFD's edge rate; `pfd-reset-ff` and `pfd-skew-mismatch` stay pending |
 | The tuning sweep after the new bank put band 7's slow end at 453.4 MHz at ff, 1.89 V, 105 °C, over 400 MHz (350.3 MHz with the binary bank) | The bank's total ratio was cut to what ff_hot (1.71 V) needs, and the ring runs faster at 1.89 V than at 1.71 V hot, while no sign-off corner sits at high supply and high temperature on the fast process | Not mended yet (`ring-range-low-ff-high-supply-hot`). A bank about 1.25 times wider in total holds 364 MHz there, but three bits then step about 1.31:1 and leave about 11 % of overlap at ff_hot; a fourth bit would hold both |
 
+
+## Calibration over the whole range
+
+The band choice moved to the closed loop, and the logic recovers from drift and from a lost reference. Figures come from the logic bench (stand-in, `make logic`) unless a row says otherwise.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| A railed loop did not show in the 16-cycle count as planned. In the stand-in its count stayed at 16 while the phase error persisted | The proportional path holds the phase of a loop railed by up to about 25 % of frequency, so whole fdiv edges are not lost within a window | The lock detector adds up the slip over its windows, and a time-out of 256 cycles catches a loop that slips nothing: it is held again and a held count over the last 16 cycles of the settling gives the direction |
+| With the slip alone as the rail test (a limit of 6, then 8, carried over re-holds), band 0 read as railed at ss_cold and at ss, -40 °C, N = 16, and calibration failed on rings that lock | Normal acquisitions from 40 to 42 % slow slipped 6 to 9 cycles while pulling in | A slip limit of 24 cycles, with the time-out behind it |
+| With the pumps off the held count stepped the band and then reversed | One count of the synchronizer's uncertainty read as a direction | A held count within one of 16 gives no direction |
+| The first ring with a gap between bands locked | It was the tt table with two bands scaled, and band 1 still reached 800 MHz | A ring built from its own table, with the reaches asserted in the test |
+| A reference toggle changing every cycle could alias against `fdiv` | With `fdiv` near 25/k MHz the synchronized toggle can look still for many edges, which would flag a loss during the search | The toggle changes every 8 reference cycles (160 ns), longer than `fdiv`'s slowest period in the search (85 ns) |
+| Two bands read equally far from 32 in whole counts: ss, 1.71 V, -40 °C, N = 8 keeps band 0 (36) where band 1 is nearer (28.4 against 36.9) | 32-cycle counts resolve one count, and the known ratio between bands adds nothing to a tie | Not mended: longer counts would add to the lock time (`logic-count-ties`). The loop locks in band 0 |
