@@ -1,4 +1,4 @@
-"""Closed loop on transistors at N = 16: preset band and vctrl from short ring runs, then 1.2 us from a 2 ns phase error."""
+"""Closed loop on transistors at N = 16: the band and code the logic keeps, vctrl preset from short ring runs, then 1.2 us from a 2 ns phase error."""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,8 @@ from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 from model.cycle_model import predicted_errors  # noqa: E402
-from model.trim_table import trim_code  # noqa: E402
+from model.kept_band import KeptBandError, kept_setting  # noqa: E402
+from model.ring_tables import TABLES  # noqa: E402
 
 REFERENCE = 50e6
 DIVIDE = 16
@@ -41,32 +42,54 @@ def ring_frequency(corner, band, swing, guess=None):
                     points=points)[0]
 
 
-def preset(corner, window):
-    """The band whose middle is nearest the target, and the swing that gives the target in it."""
+def kept(corner):
+    """The band and trim code that the logic keeps at this corner, N = 16."""
+    if corner.name not in TABLES:
+        raise sim.SimulationError(f"no ring table for {corner.name}, so the band the logic keeps is unknown")
+    try:
+        return kept_setting(TABLES[corner.name], corner.vdd, DIVIDE)
+    except KeptBandError as error:
+        raise sim.SimulationError(f"no kept band at {corner.name}: {error}") from None
+
+
+def preset_swing(frequency, window, label):
+    """The swing that gives the target in one band, its frequency there and the slope.
+
+    frequency(swing, guess) runs the band's ring. The search starts mid-window, steps to the
+    window's edge on the target's side, then follows the secant.
+    """
     low, middle, high = window
-    middles = {}
 
-    def middle_frequency(band):
-        middles[band] = ring_frequency(corner, band, middle)
-        return middles[band]
+    def run(swing, guess=None):
+        value = float(frequency(swing, guess))
+        if not (np.isfinite(value) and value > 0):
+            raise sim.SimulationError(f"{label} gave {value!r} Hz at VDD - vctrl = {swing:.4f} V")
+        return value
 
-    for band in measure.bands_by_distance(middle_frequency, TARGET):
-        swings, frequencies = [middle], [middles[band]]
-        edge = high if middles[band] < TARGET else low
-        swings.append(edge)
-        frequencies.append(ring_frequency(corner, band, edge))
-        if (frequencies[0] - TARGET) * (frequencies[1] - TARGET) > 0:
-            continue
-        for _ in range(4):
-            slope = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
-            swing = float(np.clip(swings[-1] + (TARGET - frequencies[-1]) / slope, low, high))
-            swings.append(swing)
-            frequencies.append(ring_frequency(corner, band, swing, guess=TARGET))
-            if abs(frequencies[-1] / TARGET - 1) < 2e-3:
-                break
-        slope = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
-        return band, swings[-1], frequencies[-1], slope
-    raise sim.SimulationError(f"no band reaches {TARGET / 1e6:.0f} MHz inside the control window at {corner.name}")
+    swings = [middle]
+    frequencies = [run(middle)]
+    swings.append(high if frequencies[0] < TARGET else low)
+    frequencies.append(run(swings[-1]))
+    if (frequencies[0] - TARGET) * (frequencies[1] - TARGET) > 0:
+        reach = sorted(frequencies)
+        raise sim.SimulationError(f"{label} runs {reach[0] / 1e6:.1f} to {reach[1] / 1e6:.1f} MHz from the window's middle "
+                                  f"to its edge, so it can't reach {TARGET / 1e6:.0f} MHz")
+
+    def slope():
+        rise = (frequencies[-1] - frequencies[-2]) / (swings[-1] - swings[-2])
+        if not rise > 0:
+            raise sim.SimulationError(f"{label} does not speed up with the swing near {swings[-1]:.4f} V")
+        return rise
+
+    for _ in range(4):
+        swing = float(np.clip(swings[-1] + (TARGET - frequencies[-1]) / slope(), low, high))
+        if swing == swings[-1]:
+            break
+        swings.append(swing)
+        frequencies.append(run(swing, TARGET))
+        if abs(frequencies[-1] / TARGET - 1) < 2e-3:
+            break
+    return swings[-1], frequencies[-1], slope()
 
 
 def divider_start(vdd):
@@ -138,8 +161,9 @@ def read_waveforms(path):
 def main():
     corner = sim.corner()
     window = stimulus.window()
-    band, swing, frequency, slope = preset(corner, window)
-    trim = trim_code(DIVIDE, band)
+    band, trim = kept(corner)
+    swing, frequency, slope = preset_swing(lambda swing, guess: ring_frequency(corner, band, swing, guess), window,
+                                           f"band {band} at {corner.name}")
     print(f"preset_band = {band}")
     print(f"preset_mhz = {frequency / 1e6:.2f}")
     print(f"trim_code = {trim}")

@@ -1,7 +1,14 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
+from benches import loop
 from benches import loop_measure as measure
+from benches import simulation as sim
+from model.kept_band import corner_supplies, kept_setting
+from model.ring_tables import TABLES
+from model.trim_table import trim_code
 
 REFERENCE_PERIOD = 20e-9
 OMEGA_N = 2 * np.pi * 1.25e6
@@ -213,3 +220,89 @@ def test_band_search_refuses_a_bad_target():
     middle, _ = counted(BANDS_MHZ)
     with pytest.raises(measure.MeasureError):
         next(measure.bands_by_distance(middle, 0.0))
+
+
+# the loop's start: the kept band and the swing that gives the target in it
+
+WINDOW = (0.8, 0.95, 1.1)
+
+
+def corner_at(name, vdd):
+    return sim.Corner(name, vdd, 27.0, Path("header.spice"), Path("cells.spice"), Path("."), "")
+
+
+@pytest.mark.parametrize("name", sorted(TABLES))
+def test_loop_starts_from_the_kept_band_and_code(name):
+    vdd = corner_supplies()[name]
+    assert loop.kept(corner_at(name, vdd)) == kept_setting(TABLES[name], vdd, 16)
+
+
+def test_kept_band_is_read_at_the_hold_level_not_mid_window(monkeypatch):
+    # band 2 runs exactly 800 MHz mid-window, but at 1.71 V the hold level reads 784 MHz in band 1
+    # and 724 MHz in band 2
+    rows = ((700.0, 1000.0, 1300.0), (600.0, 870.0, 1100.0), (560.0, 800.0, 1000.0), (450.0, 650.0, 850.0),
+            (400.0, 580.0, 760.0), (350.0, 500.0, 650.0), (300.0, 430.0, 560.0), (250.0, 360.0, 470.0))
+    monkeypatch.setattr(loop, "TABLES", {"slow_edge": rows})
+    assert loop.kept(corner_at("slow_edge", 1.71)) == (1, trim_code(16, 1))
+
+
+def test_a_corner_without_a_ring_table_fails():
+    with pytest.raises(sim.SimulationError):
+        loop.kept(corner_at("nokit", 1.8))
+
+
+def test_a_corner_with_a_garbled_table_fails(monkeypatch):
+    monkeypatch.setattr(loop, "TABLES", {"short": ((700.0, 1000.0, 1300.0),) * 7})
+    with pytest.raises(sim.SimulationError):
+        loop.kept(corner_at("short", 1.8))
+
+
+def ring(law):
+    calls = []
+
+    def frequency(swing, guess):
+        calls.append(swing)
+        return law(swing)
+    return frequency, calls
+
+
+def test_swing_of_a_linear_ring_in_one_secant_step():
+    frequency, calls = ring(lambda swing: 500e6 + 1.2e9 * (swing - 0.8))
+    swing, found, slope = loop.preset_swing(frequency, WINDOW, "band 1")
+    assert swing == pytest.approx(1.05, abs=1e-9)
+    assert found == pytest.approx(800e6)
+    assert slope == pytest.approx(1.2e9)
+    assert calls[:2] == [0.95, 1.1] and len(calls) == 3
+
+
+def test_swing_of_a_curved_ring_above_the_target_mid_window():
+    frequency, calls = ring(lambda swing: 800e6 * (swing / 0.9) ** 2)
+    swing, found, _ = loop.preset_swing(frequency, WINDOW, "band 1")
+    assert abs(found / 800e6 - 1) < 2e-3
+    assert swing == pytest.approx(0.9, abs=1e-3)
+    assert calls[1] == 0.8 and len(calls) <= 6
+
+
+def test_a_ring_that_reaches_the_target_at_the_window_edge_stops_there():
+    frequency, calls = ring(lambda swing: 500e6 + 1e9 * (swing - 0.8))
+    swing, found, _ = loop.preset_swing(frequency, WINDOW, "band 1")
+    assert swing == 1.1 and found == pytest.approx(800e6)
+    assert len(calls) == 2
+
+
+@pytest.mark.parametrize("law", [
+    lambda swing: 500e6 + 0.5e9 * (swing - 0.8),
+    lambda swing: 900e6 + 1e9 * (swing - 0.8),
+    lambda swing: 1.6e9 - 1e9 * swing,
+])
+def test_a_band_that_cannot_reach_the_target_fails(law):
+    frequency, _ = ring(law)
+    with pytest.raises(sim.SimulationError, match="can't reach 800 MHz"):
+        loop.preset_swing(frequency, WINDOW, "band 0 at ss_cold")
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -1e6])
+def test_a_garbled_ring_run_fails(value):
+    frequency, _ = ring(lambda swing: value)
+    with pytest.raises(sim.SimulationError):
+        loop.preset_swing(frequency, WINDOW, "band 1")
