@@ -14,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import pump_measure as measure  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
+from model.kept_band import KeptBandError, lowest_kept_code  # noqa: E402
+from model.ring_tables import TABLES  # noqa: E402
 
 PERIOD = 20e-9
 SOURCE_EDGE = 100e-12
@@ -22,7 +24,6 @@ SETTLE_CYCLES = 1
 OFFSET_STEP = 10e-12
 OFFSET_SPAN = 200e-12
 HIGHEST_CODE = 31
-LOWEST_CODE = 6
 FIT_FROM = 60e-12
 MAX_STEP = 5e-9
 SAVED = "v(ref_pfd) v(fdiv) v(up) v(dn) i(vc1) i(vprop) i(vtail)"
@@ -53,10 +54,14 @@ def offsets():
     return OFFSET_STEP * np.arange(-steps, steps + 1)
 
 
-def lowest_code():
-    text = (sim.CIRCUITS / "pll_params.spice").read_text()
-    found = re.search(r"\btrim_code_min\s*=\s*\{?\s*(\d+)", text)
-    return int(found.group(1)) if found else LOWEST_CODE
+def lowest_code(tables=TABLES, supplies=None):
+    """The lowest trim code that the logic keeps at any corner and N."""
+    if not tables:
+        raise sim.SimulationError("no ring table, so no lowest kept code")
+    try:
+        return lowest_kept_code(tables, supplies)
+    except KeptBandError as error:
+        raise sim.SimulationError(f"no lowest kept code: {error}") from None
 
 
 def clock_points(rises, falls):

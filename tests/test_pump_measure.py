@@ -7,6 +7,8 @@ import pytest
 from benches import pump
 from benches import pump_measure as measure
 from benches import simulation as sim
+from model.kept_band import kept_settings
+from model.ring_tables import TABLES
 
 RESET = 200e-12
 
@@ -267,3 +269,26 @@ def test_a_resweep_sends_the_clocks_and_run_of_a_fresh_deck():
         assert f"alter @v_{source}[pwl] = [ {fresh} ]" in commands
     assert f"tran {re.search(r'^.tran (.*)$', text, re.M).group(1)}" in commands
     assert "wrdata again.txt" in commands
+
+
+# trim code of the mismatch runs
+
+def test_mismatch_runs_at_the_lowest_code_kept_anywhere():
+    codes = [code for _, code in kept_settings().values()]
+    assert pump.lowest_code() == min(codes)
+    assert pump.lowest_code() < pump.HIGHEST_CODE
+
+
+def test_lowest_code_follows_the_tables_it_is_given():
+    fast = tuple((2 * low, 2 * middle, 2 * high) for low, middle, high in TABLES["tt"])
+    assert pump.lowest_code({"tt": fast}, {"tt": 1.8}) < pump.lowest_code({"tt": TABLES["tt"]}, {"tt": 1.8})
+
+
+@pytest.mark.parametrize("tables, supplies", [
+    ({"nokit": TABLES["tt"]}, {"tt": 1.8}),
+    ({"tt": TABLES["tt"][:7]}, {"tt": 1.8}),
+    ({}, {"tt": 1.8}),
+])
+def test_no_lowest_code_without_a_table_and_supply(tables, supplies):
+    with pytest.raises(sim.SimulationError):
+        pump.lowest_code(tables, supplies)
