@@ -12,49 +12,6 @@ FREQUENCY_TOLERANCE = 5e-4
 SETTLING_BAND = 0.05
 
 
-def bands_by_distance(middle, target_hz, bands=8):
-    """Band codes in order of |log(f / target)| of their mid-window frequency, nearest first.
-
-    middle(band) runs the ring and is called only when the order needs it. Bands slow down as the
-    code rises, so a bisection finds the two bands either side of the target in four runs instead
-    of eight; a band that breaks that order stops the search, since the answer would then be wrong.
-    """
-    if target_hz <= 0 or bands < 1:
-        raise MeasureError("the band search needs a positive target and at least one band")
-    known = {}
-
-    def frequency(band):
-        if band not in known:
-            value = float(middle(band))
-            if not (np.isfinite(value) and value > 0):
-                raise MeasureError(f"band {band} gave {value!r} Hz at mid-window")
-            for other, found in known.items():
-                if (other - band) * (found - value) >= 0:
-                    raise MeasureError(f"band {band} ({value / 1e6:.1f} MHz) is out of order with band {other} "
-                                       f"({found / 1e6:.1f} MHz)")
-            known[band] = value
-        return known[band]
-
-    # first band slower than the target
-    low, high = 0, bands
-    while low < high:
-        split = (low + high) // 2
-        if frequency(split) < target_hz:
-            high = split
-        else:
-            low = split + 1
-
-    faster, slower = low - 1, low
-    while faster >= 0 or slower < bands:
-        if slower >= bands or (faster >= 0 and
-                               abs(np.log(frequency(faster) / target_hz)) <= abs(np.log(frequency(slower) / target_hz))):
-            yield faster
-            faster -= 1
-        else:
-            yield slower
-            slower += 1
-
-
 def phase_errors(reference_edges, feedback_edges):
     """t_fb - t_ref for each reference edge, as model.edges pairs them, with its refusals as MeasureError."""
     try:

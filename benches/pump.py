@@ -56,8 +56,6 @@ def offsets():
 
 def lowest_code(tables=TABLES, supplies=None):
     """The lowest trim code that the logic keeps at any corner and N."""
-    if not tables:
-        raise sim.SimulationError("no ring table, so no lowest kept code")
     try:
         return lowest_kept_code(tables, supplies)
     except KeptBandError as error:

@@ -80,6 +80,8 @@ def corner_supplies(config=ROOT / "signoff" / "pll.toml"):
 
 def kept_settings(tables=TABLES, supplies=None):
     """{(corner, N): (band, trim code)} over every corner with a tuning table and every N."""
+    if not tables:
+        raise KeptBandError("no tuning table to keep a band from")
     supplies = supplies if supplies is not None else corner_supplies()
     missing = sorted(set(tables) - set(supplies))
     if missing:

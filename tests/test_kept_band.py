@@ -63,3 +63,8 @@ def test_lowest_code_is_the_least_kept():
 def test_missing_corner_supply_fails():
     with pytest.raises(KeptBandError):
         lowest_kept_code({"nokit_corner": ROWS}, {"tt": 1.8})
+
+
+def test_no_tables_fails():
+    with pytest.raises(KeptBandError):
+        lowest_kept_code({}, {"tt": 1.8})

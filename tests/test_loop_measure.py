@@ -167,61 +167,6 @@ def test_trailing_clear_refuses_no_samples():
         measure.trailing_clear([])
 
 
-# band search
-
-def counted(frequencies):
-    calls = []
-
-    def middle(band):
-        calls.append(band)
-        return frequencies[band]
-    return middle, calls
-
-
-BANDS_MHZ = [1400e6, 1120e6, 930e6, 800e6 * 0.97, 690e6, 610e6, 545e6, 490e6]
-
-
-def test_band_search_puts_the_nearest_band_first_in_four_runs():
-    middle, calls = counted(BANDS_MHZ)
-    order = measure.bands_by_distance(middle, 800e6)
-    assert next(order) == 3
-    assert len(set(calls)) <= 4
-
-
-@pytest.mark.parametrize("target, first, second", [(820e6, 3, 2), (900e6, 2, 3), (500e6, 7, 6), (2e9, 0, 1)])
-def test_band_search_order_goes_outward_from_the_target(target, first, second):
-    middle, _ = counted(BANDS_MHZ)
-    order = list(measure.bands_by_distance(middle, target))
-    assert order[:2] == [first, second]
-    assert sorted(order) == list(range(8))
-
-
-def test_band_search_weighs_distance_as_a_ratio():
-    # 600 MHz is 1.33 times under 800 MHz and 1000 MHz 1.25 times over, so the faster band wins
-    middle, _ = counted([1000e6, 600e6])
-    assert list(measure.bands_by_distance(middle, 800e6, bands=2)) == [0, 1]
-    middle, _ = counted([1100e6, 620e6])
-    assert list(measure.bands_by_distance(middle, 800e6, bands=2)) == [1, 0]
-
-
-@pytest.mark.parametrize("frequencies", [
-    [1400e6, 1120e6, 930e6, 400e6, 690e6, 610e6, 545e6, 490e6],
-    [1400e6, 1120e6, 930e6, 800e6, 690e6, 610e6, 545e6, 0.0],
-    [1400e6, 1120e6, 930e6, float("nan"), 690e6, 610e6, 545e6, 490e6],
-    [1400e6, 1120e6, 930e6, 930e6, 690e6, 610e6, 545e6, 490e6],
-])
-def test_band_search_refuses_garbled_or_unordered_bands(frequencies):
-    middle, _ = counted(frequencies)
-    with pytest.raises(measure.MeasureError):
-        list(measure.bands_by_distance(middle, 800e6))
-
-
-def test_band_search_refuses_a_bad_target():
-    middle, _ = counted(BANDS_MHZ)
-    with pytest.raises(measure.MeasureError):
-        next(measure.bands_by_distance(middle, 0.0))
-
-
 # the loop's start: the kept band and the swing that gives the target in it
 
 WINDOW = (0.8, 0.95, 1.1)
