@@ -364,6 +364,8 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 | Off bank plates held at 0.6 VDD | The plates floated when their switch was off, so every bench guessed them with `.nodeset`, and the ring drifted about 0.5 % in the first microsecond at ss. |
 | Hold switch on low-threshold devices | The regular NMOS, with its source at the hold tap, sat at its threshold cold at the slow corner and passed about 7 µA, so vctrl took 2 µs to reach the hold level. |
 | Trim table and loop gains refitted to the extraction (forced by the extraction) | Ceff per band comes from the extracted ring's tuning at tt (`model/fit_ring.py`), and the table aims at b = 0.021 instead of 0.0247, because cold at the slow corner the ring's gain nearly doubles b. |
+| Band reach decided with the loop closed | The search counts each band with vctrl on the hold tap, where a band runs far from what it reaches over the window, so a count far from the target refused bands that lock (N = 16 at ss, 1.71 V, -40 °C, for example). The search now keeps the nearest band, and a loop that rails steps one band and acquires again. |
+| Recovery without a register write, and a reference-loss detector on fdiv | A ring that drifts with temperature after calibration, or a reference that stops, left the loop unlocked until software restarted it. |
 
 ## Use
 
