@@ -265,3 +265,4 @@ The band choice moved to the closed loop, and the logic recovers from drift and 
 | The first ring with a gap between bands locked | It was the tt table with two bands scaled, and band 1 still reached 800 MHz | A ring built from its own table, with the reaches asserted in the test |
 | A reference toggle changing every cycle could alias against `fdiv` | With `fdiv` near 25/k MHz the synchronized toggle can look still for many edges, which would flag a loss during the search | The toggle changes every 8 reference cycles (160 ns), longer than `fdiv`'s slowest period in the search (85 ns) |
 | Two bands read equally far from 32 in whole counts: ss, 1.71 V, -40 °C, N = 8 keeps band 0 (36) where band 1 is nearer (28.4 against 36.9) | 32-cycle counts resolve one count, and the known ratio between bands adds nothing to a tie | Not mended: longer counts would add to the lock time (`logic-count-ties`). The loop locks in band 0 |
+| The model's lock time is 5.30, 5.26, 5.96, 4.80 and 5.62 µs at tt, ss, ff, ss_cold and ff_hot against the plan's 5 µs (the row's 8 µs is met; it was 7.36 to 7.82 µs) | Hold release comes 178 reference cycles after reset release, and the worst acquisition takes 62 to 120 more. At ff N = 8 keeps band 7, which the search counts 36 % fast at the hold level, and the loop pulls in across its window | Three cuts, each from a figure: the settling after the kick from 112 to 52 cycles (twice the start-up bench's worst 561 ns), the first two search steps counting 16 cycles instead of 32, and 4 cycles of settling after a band change instead of 8 (the count's synchronizer needs 3). Listed as `lock-time-target` |
