@@ -216,19 +216,19 @@ and `doc/plot_tuning.py`, and the layout picture from the GDS by `doc/plot_layou
 `make sweeps` runs, outside CI, the model at every even N at each of sign-off's five corners and
 the ring's tuning at -40, 27 and 105 °C at each process corner. Each is a `signoff sim` run on the
 extracted ring, and `sweeps/collect.py` writes the results to `doc/sweeps/`, with the commands and
-times in `doc/sweeps/runs.md`. The figures below come from the run of 21 December 2026 listed
+times in `doc/sweeps/runs.md`. The figures below come from the run of 22 December 2026 listed
 there, made on the design of the Results section.
 
-The model meets the bandwidth, peaking and lock-time limits at every N (bandwidth MHz, peaking dB,
-lock time µs):
+The model meets the bandwidth, peaking and lock-time limits at every N, each computed in the band
+and trim code that the logic keeps (bandwidth MHz, peaking dB, lock time µs):
 
 | Corner | N = 8 | N = 10 | N = 12 | N = 14 | N = 16 |
 |---|---|---|---|---|---|
-| tt | 3.86, 1.21, 7.34 | 3.65, 1.26, 7.36 | 3.68, 1.23, 7.42 | 3.63, 1.26, 7.40 | 3.63, 1.29, 7.36 |
-| ss | 3.09, 1.43, 7.34 | 3.50, 1.39, 7.28 | 3.53, 1.34, 7.30 | 3.07, 1.42, 7.36 | 3.23, 1.45, 7.32 |
-| ff | 4.33, 1.08, 7.78 | 4.20, 1.04, 7.54 | 4.14, 1.06, 7.60 | 4.05, 1.11, 7.54 | 4.01, 1.05, 7.60 |
-| ss_cold | 4.85, 1.83, 6.82 | 4.71, 1.88, 6.82 | 4.62, 1.91, 6.80 | 4.49, 1.87, 6.84 | 4.43, 1.89, 6.86 |
-| ff_hot | 2.90, 1.21, 7.82 | 2.57, 1.47, 7.52 | 2.66, 1.32, 7.64 | 2.82, 1.26, 7.72 | 2.48, 1.40, 7.66 |
+| tt | 3.86, 1.21, 5.28 | 3.65, 1.26, 5.30 | 3.68, 1.23, 5.36 | 3.63, 1.26, 5.34 | 3.63, 1.29, 5.30 |
+| ss | 3.72, 1.34, 5.20 | 3.50, 1.39, 5.22 | 3.53, 1.34, 5.24 | 3.49, 1.33, 5.26 | 3.23, 1.45, 5.26 |
+| ff | 4.33, 1.08, 5.96 | 4.20, 1.04, 5.52 | 4.11, 1.03, 5.60 | 4.05, 1.11, 5.48 | 3.85, 0.94, 5.80 |
+| ss_cold | 4.98, 1.93, 4.70 | 4.79, 1.97, 4.70 | 4.62, 1.91, 4.74 | 4.49, 1.87, 4.78 | 4.43, 1.89, 4.80 |
+| ff_hot | 2.90, 1.21, 5.62 | 2.85, 1.25, 5.60 | 2.66, 1.32, 5.58 | 2.82, 1.26, 5.62 | 2.78, 1.28, 5.62 |
 
 Ring tuning against temperature (slowest band's low end, fastest band's high end, least overlap):
 
