@@ -617,13 +617,15 @@ def section_intro(config):
            "generator's sensing replica instead, and every current in the loop is a fixed ratio of the ring's "
            "tail current, so the natural frequency (near fref/43) and the damping follow the reference and, to "
            "first order, not the process. Over the five corners the model puts the damping at N = 16 between 0.8 "
-           "and 1.2. The loop follows Chapter 2, \"Self Biased Adaptive Bandwidth PLL\" (a doctoral "
+           "and 1.25. The loop follows Chapter 2, \"Self Biased Adaptive Bandwidth PLL\" (a doctoral "
            "thesis chapter), sections 2.1 and 2.3.\n\n",
            "The IP has two parts. The analog macro `pll_top` holds the PFD, both charge pumps, C1, the "
            "replica bias generator, the four-stage ring with its eight bands, the output buffer, the divider "
            "and the lock detector. The control logic `pll_ctrl` runs on the reference clock. It starts the "
            "bias, picks the band by counting fdiv, loads the integral-pump trim for the chosen N and band, "
-           "closes the loop and reports lock through an APB register block.\n",
+           "closes the loop and reports lock through an APB register block. A loop that cannot reach the "
+           "target in the chosen band steps to the next band by itself, and the sequence restarts from the "
+           "kick when a stopped reference returns.\n",
            "## Operating conditions\n",
            table(["Parameter", "Min", "Typ", "Max", "Unit"], [
                ["Reference frequency", "", "50", "", "MHz"],

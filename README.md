@@ -121,56 +121,59 @@ layout.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone of main (the
-run that `make test` makes, on 21 December 2026 at 23:09 UTC, with the sweeps running beside it),
+run that `make test` makes, on 22 December 2026 at 03:41 UTC, with the sweeps running beside it),
 at the five corners of the Sign-off section: the locked tt, ss and ff, and ss_cold and ff_hot at
 the specification's worst conditions for this ring. Transistor rows come from the extracted ring
 with the other blocks' schematics, which carry junction areas and estimated wire loads between the
 blocks. Model rows come from the phase-domain model, fitted at each corner to block runs of the
-same netlists. The last column but one holds the five-corner run of the same day before the ring
-was drawn again and the divider, start-up and trim table were repaired (`doc/failures.md`,
-"Repairs at five corners"). Random jitter is an estimate from the impulse sensitivity function and
+same netlists. The last column but one holds the clean-clone run of 21 December on the design
+before the calibration was moved to the closed loop (`doc/failures.md`, "Calibration over the
+whole range"). Random jitter is an estimate from the impulse sensitivity function and
 `.noise` at the cycle's bias points, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
 
-| Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Before the repairs: tt, ss, ff, ss_cold, ff_hot | From |
+| Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Before this change: tt, ss, ff, ss_cold, ff_hot | From |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | `ring.band_low_mhz` | at most 400 MHz | 230.7 | 181.9 | 320.9 | 99.7 | 349.9 | 176.9, 139.7, 246, 76.2, 270 | extracted ring |
-| range_high | `ring.band_high_mhz` | at least 800 MHz | 1280.3 | 1008.4 | 1679.8 | 917.2 | 1559.2 | 1291.9, 1029.2, 1681.2, 895.6, 1624.3 | extracted ring |
-| band_overlap | `ring.overlap_min_pct` | at least 10 % | 54.13 | 39.36 | 63.79 | 157.17 | 20.03 | 40.50, 25.57, 51.19, 150.93, 6.70 | extracted ring |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0537 | 0.1004 | 0.0389 | 0.0417 | 0.0882 | 0.0474, 0.0794, 0.0329, 0.0365, 0.1066 | extracted ring |
+| range_low | `ring.band_low_mhz` | at most 400 MHz | 230.7 | 181.9 | 320.9 | 99.7 | 349.9 | 230.7, 181.9, 320.9, 99.7, 349.9 | extracted ring |
+| range_high | `ring.band_high_mhz` | at least 800 MHz | 1280.3 | 1008.4 | 1679.8 | 917.2 | 1559.2 | 1280.3, 1008.4, 1679.8, 917.2, 1559.2 | extracted ring |
+| band_overlap | `ring.overlap_min_pct` | at least 10 % | 54.13 | 39.36 | 63.79 | 157.17 | 20.03 | 54.13, 39.36, 63.79, 157.17, 20.03 | extracted ring |
+| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0537 | 0.1004 | 0.0389 | 0.0417 | 0.0882 | 0.0537, 0.1004, 0.0389, 0.0417, 0.0882 | extracted ring |
 | static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.46 (sample 2) |  |  |  |  | 39.46 (sample 2) | schematic (the pump bench holds no ring) |
-| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 4, 0 | extracted ring |
+| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
 | divider_fast_count (project row) | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
 | lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 | extracted ring |
-| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 18.58 | 23.67 | 7.23 | 51.65 | 3.43 | 25.44, 56.45, 13.40, 54.04, 12.17 | extracted ring |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.721 |  |  |  |  | 6.572 | extracted ring |
-| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 0 | 4.55 | 9.52 | 5.88 | 7.14 | 0, 3.33, 8.70, 0, 3.13 | model and extracted ring |
-| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 0.16 | 16.38 | 16.25 | 4.23 | 10.26 | 6.84, 0.86, 17.27, 0.44, 0.56 | model and extracted ring |
-| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.629 | 3.225 | 4.015 | 4.431 | 2.483 | 3.647, 3.385, 4.123, 4.671, 2.494 | model, fitted on the extracted ring |
-| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.859 | 3.088 | 4.333 | 4.849 | 2.901 | 3.905, 3.769, 4.325, 5.188, 2.628 | model, fitted on the extracted ring |
-| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.295 | 1.447 | 1.054 | 1.889 | 1.399 | 1.420, 1.542, 1.187, 2.024, 1.601 | model, fitted on the extracted ring |
-| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.212 | 1.432 | 1.080 | 1.830 | 1.211 | 1.354, 1.429, 1.203, 2.090, 1.603 | model, fitted on the extracted ring |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.92 | 9.94 | 4.13 | 1.64 | 7.45 | 10.38, 18.44, 7, 6.67, 12.04 | model, fitted on the extracted ring |
-| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.950 | 7.377 | 6.142 | 8.213 | 6.076 | 6.431, 7.864, 5.863, 8.313, 6.361 | model, fitted on the extracted ring |
-| lock_time | `model.lock_time_us` | at most 8 µs | 7.360 | 7.340 | 7.780 | 6.860 | 7.820 | 7.280, 7.220, 7.440, 6.780, 7.460 | model, fitted on the extracted ring |
-| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.96 | -35.59 | -39.14 | -31.49 | -51.83 | -37.92, -35.12, -38.91, -31.32, -52.82 | model, fitted on the extracted ring |
+| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 18.58 | 23.67 | 7.10 | 51.65 | 9.72 | 18.58, 23.67, 7.23, 51.65, 3.43 | extracted ring |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.721 |  |  |  |  | 5.721 | extracted ring |
+| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 0 | 4.55 | 4.17 | 5.88 | 8 | 0, 4.55, 9.52, 5.88, 7.14 | model and extracted ring |
+| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 0.16 | 16.38 | 13.68 | 4.23 | 7.09 | 0.16, 16.38, 16.25, 4.23, 10.26 | model and extracted ring |
+| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.629 | 3.225 | 3.854 | 4.431 | 2.782 | 3.629, 3.225, 4.015, 4.431, 2.483 | model, fitted on the extracted ring |
+| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.859 | 3.720 | 4.333 | 4.978 | 2.901 | 3.859, 3.088, 4.333, 4.849, 2.901 | model, fitted on the extracted ring |
+| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.295 | 1.447 | 0.939 | 1.889 | 1.278 | 1.295, 1.447, 1.054, 1.889, 1.399 | model, fitted on the extracted ring |
+| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.212 | 1.336 | 1.080 | 1.933 | 1.211 | 1.212, 1.432, 1.080, 1.830, 1.211 | model, fitted on the extracted ring |
+| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.92 | 9.94 | 3.22 | 1.64 | 2.88 | 5.92, 9.94, 4.13, 1.64, 7.45 | model, fitted on the extracted ring |
+| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.950 | 7.377 | 5.104 | 8.213 | 6.716 | 6.950, 7.377, 6.142, 8.213, 6.076 | model, fitted on the extracted ring |
+| lock_time | `model.lock_time_us` | at most 8 µs | 5.300 | 5.260 | 5.960 | 4.800 | 5.620 | 7.360, 7.340, 7.780, 6.860, 7.820 | model, fitted on the extracted ring |
+| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.96 | -35.59 | -41.33 | -31.49 | -43.66 | -36.96, -35.59, -39.14, -31.49, -51.83 | model, fitted on the extracted ring |
 | logic_bench | `logic.failed_tests` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  |  |  | 1 | Icarus |
 | flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  |  |  | 0, 0 | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.6379, 0.4528 |  |  |  |  | 2.6422, 0.477 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
-| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.4204, 0.0951 |  |  |  |  | 3.4236, 0.0994 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
+| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.3306, 0.4638 |  |  |  |  | 2.6379, 0.4528 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
+| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.3595, 0.1057 |  |  |  |  | 3.4204, 0.0951 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
 | pump_gain_at_lock (project row) | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.628 | 1.455 | 1.781 | 1.475 | 1.688 | 1.628, 1.455, 1.781, 1.475, 1.688 | schematic (the pump_lock bench holds no ring) |
 
 The run ended SIGNOFF PASS: all 30 items of the spec check pass at every corner, and every fault
-is caught. The new bank holds 20 % of band overlap hot at low supply, where the binary bank left
-6.7 %. The divider's misses at ss_cold came from the bench's time step and not the counter. The
-trim table now aims at a lower integral gain, so that cold at the slow corner, where the ring's
-gain nearly doubles b, the damping stays at 0.8 and peaking under 2 dB. The thinnest margins are
-the model's overshoot agreement at ss and ff (16.4 and 16.3 % against 20), the lock time at
-ff_hot (7.82 µs against 8) and the bandwidth at N = 8 at ss_cold (4.85 MHz against 5). The stretch
-spur reads -31.49 dBc at ss_cold. Outside the five corners the tuning sweep finds the slowest band
-at 453 MHz at ff, 1.89 V and 105 °C, so 400 MHz is out of reach there (see Sweeps).
+is caught. The ring, divider and pump figures did not change. The model's rows and the loop bench
+now run in the band and trim code that the logic keeps, which moved N = 16 at ff from band 3 to
+band 4 (code 7) and at ff_hot from band 3 to band 2, and N = 8 at ss from band 4 to band 3 and at
+ss_cold from band 2 to band 1. The lock time fell from 6.86 to 7.82 µs to 4.80 to 5.96 µs, since
+hold is now released 178 cycles after reset instead of 226 and the settling after the kick is
+half as long. It still misses the plan's 5 µs at four corners (`lock-time-target` in
+`signoff/pending`). The thinnest margins are the bandwidth at N = 8 at ss_cold (4.98 MHz against
+5) and its peaking (1.93 dB against 2). There the logic keeps band 1, which runs at half its
+typical frequency, and the trim table, which holds no corner, sets b at about twice its aim. The
+stretch spur reads -31.49 dBc at ss_cold. Outside the five corners the tuning sweep finds the
+slowest band at 453 MHz at ff, 1.89 V and 105 °C, so 400 MHz is out of reach there (see Sweeps).
 
 The model follows the transistor loop's phase-step response. It takes the ring's frequency
 against time from a run of the pump chain with no pulses, and the PFD's reset pulse from a run of
@@ -179,8 +182,11 @@ and the static phase error at ss fell from 56 to 24 ps.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
 same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
-leaves them out, and their figures come from `signoff sim` runs of each at the five corners on the
-same commit and extraction, made the same evening.
+leaves them out, and their figures come from `signoff sim` runs of each at the five corners. The
+advance and bias figures are from the runs of 21 December, since no circuit or bench they hold
+has changed since. The lock detector's are from the runs of 22 December that made
+`model/lockdet_thresholds.py`, and the start-up figures from runs of the same day with the
+settling of 52 cycles.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -192,12 +198,12 @@ same commit and extraction, made the same evening.
 | Ring with UP held, band 0, fast end (MHz) | 1582 | 1170 | 2210 | 1193 | 1765 | advance |
 | Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.8, 72.2° | 76.2, 73.5° | 126.9, 70.1° | 50.0, 74.5° | 64.3, 73.3° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | 0.83, 0.82, 0 | 1.08, 1.12, 0 | lockdet |
-| Start-up from the kick (ns), and kick and settling over it | 344, 6.98 | 561, 4.28 | 173, 13.87 | 368, 6.52 | 431, 5.57 | startup |
-| Damping and natural frequency at N = 16 (model) | 1.02, 1.17 MHz | 0.95, 1.12 MHz | 1.17, 1.15 MHz | 0.80, 1.60 MHz | 0.96, 0.89 MHz | model |
+| Start-up from the kick (ns), and kick and settling over it | 344, 3.49 | 561, 2.14 | 173, 6.94 | 368, 3.26 | 431, 2.78 | startup |
+| Damping and natural frequency at N = 16 (model) | 1.02, 1.17 MHz | 0.95, 1.12 MHz | 1.25, 1.06 MHz | 0.80, 1.60 MHz | 1.02, 0.94 MHz | model |
 
 At ff_hot the advance ratio is 1.34 at the window's fast end, where the bias amplifier has only
-19.2 dB of gain, and it stands in `signoff/pending`. Start-up now takes at most 0.23 of the logic's
-kick and settling.
+19.2 dB of gain, and it stands in `signoff/pending`. The kick and settling now last 1.2 µs, and
+start-up takes at most 0.47 of that (at ss).
 
 The hold switch's off leakage into vctrl is at most 0.019 nA (ss and ff_hot), and the hold
 divider draws 0.072 nA at ff_hot with hold low (bias bench, `signoff sim` at each corner).
@@ -329,22 +335,23 @@ Our part is the configuration in `flow/` (`config.mk`, `constraint.sdc`, the rep
 clock tree and a per-corner slack report); the results land in `build/flow`. Synthesis reads the
 SystemVerilog through the flow's slang front end. The logic is timed at the slow (ss, 100 °C,
 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5 % derate on every delay, against the
-50 MHz reference and a 100 MHz `fdiv`. The only path between the two clocks, the Gray count into
-its first synchronizer stage, is bounded at 5 ns; nothing else crosses.
+50 MHz reference and a 100 MHz `fdiv`. Three paths cross between the two clocks, each into a
+synchronizer and each bounded at 5 ns: the Gray count, the reference-loss flag (into the register
+block and into the sequence's reset synchronizer) and the reference's toggle into the detector.
 
 | Figure | Value |
 |---|---|
-| Standard cells (with 468 taps) | 2548 |
-| Cell area | 23125 µm² |
-| Die | 38471 µm² |
-| Utilisation | 63 % |
+| Standard cells (with 532 taps) | 2690 |
+| Cell area | 26173 µm² |
+| Die | 43200 µm² |
+| Utilisation | 64 % |
 | Route DRC and antenna violations | 0 and 0 |
-| Worst setup slack, slow and fast | 2.64 and 3.42 ns |
-| Worst hold slack, slow and fast | 0.453 and 0.095 ns |
+| Worst setup slack, slow and fast | 2.33 and 3.36 ns |
+| Worst hold slack, slow and fast | 0.464 and 0.106 ns |
 
 The figures come from the routed layout with the flow's own extraction, in the clean-clone
-sign-off run of the Results section (939 s of flow wall time, 1534 CPU s on two cores); an earlier
-`signoff sim signoff/pll.toml flow --corner tt` gave the same six figures. The flow's own `make lvs` is left out: KLayout stops on the platform's
+sign-off run of the Results section (463 s of flow wall time, 796 CPU s on two cores); an earlier
+`signoff sim signoff/pll.toml flow --corner tt` of the same RTL gave the same six figures. The flow's own `make lvs` is left out: KLayout stops on the platform's
 CDL, which models the tie cell's outputs as resistors of value `short`.
 
 ## Changes from the original design
@@ -414,7 +421,7 @@ crossed load bits divide wrong at every corner.
 |---|---|---|---|
 | `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 19 |
 | `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, 1256 |
-| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 6 of 20 tests fail (0, with 5 listed misses) | logic, no corner, about 10 s of wall time |
+| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 14 of 57 tests fail (0, with 2 listed misses) | logic, no corner, about a minute of wall time |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
 The figures come from the fault runs of the clean-clone run of the Results section, on the
@@ -425,15 +432,13 @@ the run of the Results section and the sweeps of the same evening.
 
 ## Simulation time
 
-The run of the Results section took 36.6 minutes of wall time and 12419 CPU seconds of `.ci/run`
+The run of the Results section took 36.7 minutes of wall time and 13348 CPU seconds of `.ci/run`
 (user and system, every process) on one machine (8 cores, AMD EPYC), while the sweeps shared it at
-nice 19. A second clean-clone run at 9f5fe3d, whose commits after it change only the
-documentation, had the machine to itself and gave every figure identically in 37.5 minutes and
-12817 CPU seconds. Its benches printed 12689 CPU seconds, against 10334 before the repairs. The
-divider bench's counting runs now step 50 ps at most, which took that bench and its fault from
-1416 to 2627 CPU seconds over five corners. The loop, model and ring benches grew by 15, 28 and
-44 % (5038, 2277 and 1035 CPU seconds). Their extracted ring now carries the plate resistors and
-dividers and starts without a `.nodeset` on the plates, and no run has separated the two causes.
+nice 19 for its first 25 minutes. Its benches printed 12343 CPU seconds (the loop 4933, the model
+2353, the divider and its fault 2482, the ring in both configurations 1898), against 12689 in the
+last run before this change, a clean clone of 766706f on the same machine with the machine to
+itself (38.2 minutes, 13219 CPU seconds). The logic bench now runs 57 cases, 20 of them drift runs
+of 100 µs, in about a minute, and prints no CPU time.
 
 Both runs in the table were made on 21 December 2026 on the same machine, each a clean clone of
 main running `.ci/run` with an empty HOME: the baseline on the three locked corners before the
