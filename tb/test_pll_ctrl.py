@@ -131,7 +131,7 @@ async def one_divide(dut, ring, divide):
     assert not misses, "; ".join(misses)
 
 
-# One test for each N at the two corners beyond the locked three, so that a listed miss names one N.
+# One test for each ring and N, so that a listed miss names one N.
 @cocotb.test()
 @cocotb.parametrize(divide=DIVIDES)
 async def test_ss_cold_locks(dut, divide):
