@@ -1,7 +1,6 @@
 """Power-up from zero with the logic's kick: bias generator, C1, ring in band 4, output buffer, divider, PFD in reset and both pumps."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import startup_measure as measure  # noqa: E402
 from benches import stimulus  # noqa: E402
+from model import kept_band, logic_sequence  # noqa: E402
 
 RAMP = 1e-6
 PERIOD = 20e-9
@@ -42,17 +42,22 @@ def max_step(corner):
 
 def hold_tap():
     """The divider node that the hold switch ties vctrl to, read from pll_bias."""
-    found = re.search(r"^xpass_p\s+vctrl\s+holdb\s+(\S+)", (sim.CIRCUITS / "pll_bias.spice").read_text(), re.M)
-    if not found:
-        raise sim.SimulationError("pll_bias has no hold switch (xpass_p vctrl holdb TAP)")
-    return f"xbias.{found.group(1)}"
+    try:
+        return f"xbias.{kept_band.hold_tap_node((sim.CIRCUITS / 'pll_bias.spice').read_text())}"
+    except kept_band.KeptBandError as error:
+        raise sim.SimulationError(str(error)) from None
 
 
 def logic_cycles():
     """The kick's and the settling's length in reference cycles, from the sequencer's parameters."""
-    if not SEQUENCER.exists():
-        raise sim.SimulationError(f"{SEQUENCER} is missing")
-    return measure.sequencer_cycles(SEQUENCER.read_text())
+    try:
+        cycles = tuple(logic_sequence.parameter("pll_sequencer", name, SEQUENCER.parent)
+                       for name in ("KICK_CYCLES", "SETTLE_CYCLES"))
+    except logic_sequence.SequenceError as error:
+        raise sim.SimulationError(str(error)) from None
+    if min(cycles) == 0:
+        raise sim.SimulationError(f"pll_sequencer's kick and settling are {cycles} cycles")
+    return cycles
 
 
 def timing(run):

@@ -1,7 +1,5 @@
 """Start-up time of the ring from its edges: when the cycle frequency settles within a tolerance of its final value."""
 
-import re
-
 import numpy as np
 
 from benches.waveform import MeasureError
@@ -58,22 +56,3 @@ def settling_time(edges, final, kick, stop):
     else:
         settled = times[outside[-1]]
     return max(settled - kick, 0.0)
-
-
-def sequencer_cycles(source):
-    """KICK_CYCLES and SETTLE_CYCLES, the defaults in pll_sequencer's parameter list (SystemVerilog text)."""
-    code = re.sub(r"/\*.*?\*/", " ", source, flags=re.S)
-    code = re.sub(r"//[^\n]*", " ", code)
-    header = re.search(r"\bmodule\s+pll_sequencer\s*#\s*\((.*?)\)\s*\(", code, re.S)
-    if not header:
-        raise MeasureError("no parameter list of module pll_sequencer")
-    cycles = []
-    for name in ("KICK_CYCLES", "SETTLE_CYCLES"):
-        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*([^,]*)", header.group(1))
-        if len(found) != 1:
-            raise MeasureError(f"pll_sequencer sets {name} {len(found)} times, not once")
-        value = found[0].strip()
-        if not value.isdigit() or int(value) == 0:
-            raise MeasureError(f"pll_sequencer's {name} is {value!r}, not a positive whole number")
-        cycles.append(int(value))
-    return tuple(cycles)

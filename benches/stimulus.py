@@ -1,8 +1,7 @@
 """Bench drivers from kit cells, so that every control bit and clock reaches a block with real edges."""
 
-import re
-
 from benches import simulation as sim
+from model import kept_band
 
 TIE = "sky130_fd_sc_hd__conb_1"
 BUFFER = "sky130_fd_sc_hd__buf_2"
@@ -33,12 +32,7 @@ def level_driver(net, level, vdd):
 
 def window():
     """The control window (VDD - vctrl at its slow end, middle and fast end) from pll_params.spice."""
-    text = (sim.CIRCUITS / "pll_params.spice").read_text()
-    values = dict(re.findall(r"\b(sw_min|sw_mid|sw_max)\s*=\s*([-+0-9.eE]+)", text))
-    missing = [name for name in ("sw_min", "sw_mid", "sw_max") if name not in values]
-    if missing:
-        raise sim.SimulationError(f"pll_params.spice does not set {', '.join(missing)}")
-    low, middle, high = (float(values[name]) for name in ("sw_min", "sw_mid", "sw_max"))
-    if not low < middle < high:
-        raise sim.SimulationError("the control window must have sw_min < sw_mid < sw_max")
-    return low, middle, high
+    try:
+        return kept_band.window_swings(sim.CIRCUITS / "pll_params.spice")
+    except kept_band.KeptBandError as error:
+        raise sim.SimulationError(str(error)) from None

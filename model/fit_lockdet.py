@@ -3,11 +3,10 @@
     python3 -m model.fit_lockdet "build/signoff/pll/spec/lockdet/{corner}/command.log" "clean-clone sign-off run"
 """
 
-import re
 import sys
 from pathlib import Path
 
-from model.fit_ring import CORNERS
+from model.fit_ring import CORNERS, FitError, read_figures
 
 THRESHOLDS = Path(__file__).resolve().parent / "lockdet_thresholds.py"
 NAMES = ("threshold_up_ns", "threshold_dn_ns", "misses")
@@ -16,26 +15,9 @@ NAMES = ("threshold_up_ns", "threshold_dn_ns", "misses")
 LONGEST_NS = 15.0
 
 
-class FitError(Exception):
-    pass
-
-
 def read_thresholds(log):
     """(UP, DN) threshold in ns from one lockdet bench log, which must have read every error right."""
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise FitError(f"{log}: {error.strerror}") from error
-    found = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE):
-        if name not in NAMES:
-            continue
-        if name in found:
-            raise FitError(f"{log}: {name} printed twice")
-        try:
-            found[name] = float(value)
-        except ValueError as error:
-            raise FitError(f"{log}: {name} = {value} is not a number") from error
+    found = read_figures(log, "|".join(NAMES))
     missing = [name for name in NAMES if name not in found]
     if missing:
         raise FitError(f"{log}: no {', '.join(missing)}")

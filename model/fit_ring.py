@@ -18,20 +18,26 @@ class FitError(Exception):
     pass
 
 
-def read_table(log):
-    """Eight (lo, mid, hi) rows in MHz from one ring bench log."""
+def read_figures(log, names):
+    """The figures of one bench log whose names match the pattern names, each printed once as a number."""
     try:
         text = Path(log).read_text()
     except OSError as error:
         raise FitError(f"{log}: {error.strerror}") from error
     found = {}
-    for name, value in re.findall(r"^(f_b\d_(?:lo|mid|hi)_mhz) = (\S+)$", text, re.MULTILINE):
+    for name, value in re.findall(rf"^({names}) = (\S+)$", text, re.MULTILINE):
         if name in found:
             raise FitError(f"{log}: {name} printed twice")
         try:
             found[name] = float(value)
         except ValueError as error:
             raise FitError(f"{log}: {name} = {value} is not a number") from error
+    return found
+
+
+def read_table(log):
+    """Eight (lo, mid, hi) rows in MHz from one ring bench log."""
+    found = read_figures(log, r"f_b\d_(?:lo|mid|hi)_mhz")
     rows = []
     for band in BANDS:
         names = [f"f_b{band}_{point}_mhz" for point in POINTS]

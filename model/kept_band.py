@@ -4,6 +4,7 @@ The search counts fdiv with vctrl on the hold tap and keeps the band whose count
 target, so the rule takes each band's frequency at the hold level from the ring bench's tuning table.
 """
 
+import re
 import tomllib
 from pathlib import Path
 
@@ -13,17 +14,77 @@ from model.ring_tables import TABLES
 from model.trim_table import DIVIDES, trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
 REFERENCE_HZ = 50e6
-
-# VDD - vctrl at the tuning table's lo, mid and hi points
-WINDOW_SWINGS = (0.8, 0.95, 1.1)
-
-# pll_bias ties vctrl to a tap at 17/36 of VDD while hold is high
-HOLD_TAP = 17 / 36
 
 
 class KeptBandError(Exception):
     pass
+
+
+def read_circuit(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise KeptBandError(f"{path}: {error.strerror}") from error
+
+
+def window_swings(path=CIRCUITS / "pll_params.spice"):
+    """VDD - vctrl at the control window's slow end, middle and fast end, the tuning table's lo, mid and hi."""
+    values = dict(re.findall(r"\b(sw_min|sw_mid|sw_max)\s*=\s*([-+0-9.eE]+)", read_circuit(path)))
+    missing = [name for name in ("sw_min", "sw_mid", "sw_max") if name not in values]
+    if missing:
+        raise KeptBandError(f"{path} does not set {', '.join(missing)}")
+    try:
+        swings = tuple(float(values[name]) for name in ("sw_min", "sw_mid", "sw_max"))
+    except ValueError as error:
+        raise KeptBandError(f"{path}: {error}") from error
+    if not swings[0] < swings[1] < swings[2]:
+        raise KeptBandError(f"{path}: the control window must have sw_min < sw_mid < sw_max")
+    return swings
+
+
+def hold_tap_node(text):
+    """The divider node that pll_bias's hold switch ties vctrl to."""
+    found = re.search(r"^xpass_p\s+vctrl\s+holdb\s+(\S+)", text, re.M)
+    if not found:
+        raise KeptBandError("pll_bias has no hold switch (xpass_p vctrl holdb TAP)")
+    return found.group(1)
+
+
+def hold_tap(path=CIRCUITS / "pll_bias.spice"):
+    """The hold tap's share of VDD: the units of the hold divider below the tap over all of them.
+
+    The divider is a string of equal poly units from the top switch's node down to vss.
+    """
+    text = read_circuit(path)
+    tap = hold_tap_node(text)
+    units = re.findall(r"^xdiv\d+\s+(\S+)\s+(\S+)\s+vss\s+(sky130_fd_pr__res\S+.*?)\s*(?:\$.*)?$", text, re.M)
+    if not units:
+        raise KeptBandError(f"{path}: no hold divider (xdivN TOP BOTTOM vss sky130_fd_pr__res...)")
+    if len({device for _, _, device in units}) != 1:
+        raise KeptBandError(f"{path}: the hold divider's units are not all alike")
+    below = {top: bottom for top, bottom, _ in units}
+    if len(below) != len(units):
+        raise KeptBandError(f"{path}: two divider units leave one node")
+    tops = set(below) - set(below.values())
+    if len(tops) != 1:
+        raise KeptBandError(f"{path}: the hold divider is not one string")
+    chain = [tops.pop()]
+    while chain[-1] != "vss":
+        if chain[-1] not in below or len(chain) > len(units):
+            raise KeptBandError(f"{path}: the hold divider does not reach vss")
+        chain.append(below[chain[-1]])
+    if len(chain) - 1 != len(units):
+        raise KeptBandError(f"{path}: the hold divider is not one string")
+    if tap not in chain[:-1]:
+        raise KeptBandError(f"{path}: the hold tap {tap} is not on the divider")
+    return (len(chain) - 1 - chain.index(tap)) / len(units)
+
+
+# VDD - vctrl at the tuning table's lo, mid and hi points, and the hold tap's share of VDD
+WINDOW_SWINGS = window_swings()
+HOLD_TAP = hold_tap()
 
 
 def hold_swing(vdd):

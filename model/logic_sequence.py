@@ -10,24 +10,35 @@ class SequenceError(Exception):
     pass
 
 
+def parameters_in(text, module):
+    """The integer parameter defaults in a module's parameter list (SystemVerilog text), by name."""
+    code = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    code = re.sub(r"//[^\n]*", " ", code)
+    header = re.search(r"\bmodule\s+" + module + r"\s*#\s*\((.*?)\)\s*\(", code, re.S)
+    if not header:
+        raise SequenceError(f"no parameter list for {module}")
+    found = {}
+    for name, value in re.findall(r"\bparameter\s+int\s+(\w+)\s*=\s*([^,]+)", header.group(1)):
+        value = value.strip()
+        if name in found:
+            raise SequenceError(f"{module} sets {name} twice")
+        if not value.isdigit():
+            raise SequenceError(f"{module}: {name} = {value} is not a plain integer")
+        found[name] = int(value)
+    return found
+
+
 def parameters(module, rtl=RTL):
-    """The integer parameter defaults of one module, by name."""
+    """The integer parameter defaults of one module in the RTL folder, by name."""
     path = Path(rtl) / f"{module}.sv"
     try:
         text = path.read_text()
     except OSError as error:
         raise SequenceError(f"{path}: {error.strerror}") from error
-    header = re.search(r"module\s+" + module + r"\s*#\s*\((.*?)\)\s*\(", text, re.S)
-    if not header:
-        raise SequenceError(f"{path}: no parameter list for {module}")
-    body = re.sub(r"//[^\n]*", "", header.group(1))
-    found = {}
-    for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*([^,]+)", body):
-        value = value.strip()
-        if not value.isdigit():
-            raise SequenceError(f"{path}: {name} = {value} is not a plain integer")
-        found[name] = int(value)
-    return found
+    try:
+        return parameters_in(text, module)
+    except SequenceError as error:
+        raise SequenceError(f"{path}: {error}") from None
 
 
 def parameter(module, name, rtl=RTL):

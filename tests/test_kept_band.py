@@ -1,6 +1,7 @@
 import pytest
 
-from model.kept_band import (KeptBandError, corner_supplies, frequency_at, held_frequencies, hold_swing,
+from model.kept_band import (HOLD_TAP, WINDOW_SWINGS, KeptBandError, corner_supplies, frequency_at,
+                             held_frequencies, hold_swing, hold_tap, window_swings,
                              kept_band, kept_setting, lowest_kept_code)
 from model.trim_table import trim_code
 
@@ -68,3 +69,52 @@ def test_missing_corner_supply_fails():
 def test_no_tables_fails():
     with pytest.raises(KeptBandError):
         lowest_kept_code({}, {"tt": 1.8})
+
+
+# window and hold tap, read from the netlists
+
+def test_project_window_and_hold_tap():
+    assert WINDOW_SWINGS == (0.8, 0.95, 1.1)
+    assert HOLD_TAP == pytest.approx(17 / 36)
+
+
+def divider(units, tap, extra=""):
+    lines = [f"xpass_p vctrl holdb d{tap} vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35"]
+    lines += [f"xdiv{k} d{k} {'vss' if k == units - 1 else f'd{k + 1}'} vss sky130_fd_pr__res_high_po_1p41 l=1  $ unit"
+              for k in range(units)]
+    return "\n".join(lines) + "\n" + extra
+
+
+@pytest.mark.parametrize("units, tap, share", [(4, 1, 0.75), (4, 3, 0.25), (10, 7, 0.3)])
+def test_hold_tap_counts_units_below_the_tap(tmp_path, units, tap, share):
+    path = tmp_path / "pll_bias.spice"
+    path.write_text(divider(units, tap))
+    assert hold_tap(path) == pytest.approx(share)
+
+
+@pytest.mark.parametrize("text", [
+    divider(4, 1).replace("xpass_p", "xpass_n"),
+    divider(4, 1).replace("d1 vss", "d1 vss", 1).replace("xdiv2 d2 d3 vss sky130_fd_pr__res_high_po_1p41 l=1",
+                                                          "xdiv2 d2 d3 vss sky130_fd_pr__res_high_po_1p41 l=2"),
+    divider(4, 1).replace("xdiv3 d3 vss", "xdiv3 d3 d9"),
+    divider(4, 1, "xdiv9 d7 d8 vss sky130_fd_pr__res_high_po_1p41 l=1\n"),
+    divider(4, 1).replace("holdb d1", "holdb d7"),
+    "",
+])
+def test_broken_divider_fails(tmp_path, text):
+    path = tmp_path / "pll_bias.spice"
+    path.write_text(text)
+    with pytest.raises(KeptBandError):
+        hold_tap(path)
+
+
+def test_window_read_and_checked(tmp_path):
+    path = tmp_path / "pll_params.spice"
+    path.write_text(".param sw_min=0.7 sw_max=1.2 sw_mid=0.9\n")
+    assert window_swings(path) == (0.7, 0.9, 1.2)
+    for text in (".param sw_min=0.7 sw_max=1.2\n", ".param sw_min=1.3 sw_max=1.2 sw_mid=0.9\n"):
+        path.write_text(text)
+        with pytest.raises(KeptBandError):
+            window_swings(path)
+    with pytest.raises(KeptBandError):
+        window_swings(tmp_path / "none.spice")

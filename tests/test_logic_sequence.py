@@ -72,3 +72,38 @@ def test_missing_or_garbled_search_parameters_fail(tmp_path, search):
 def test_missing_source_fails(tmp_path):
     with pytest.raises(SequenceError):
         logic_sequence.parameters("pll_sequencer", tmp_path)
+
+
+# the parameter reader, shared with the start-up bench
+
+def test_parameters_in_either_order_past_block_comments():
+    text = """module pll_sequencer #(/* KICK_CYCLES = 99, ( */ parameter int SETTLE_CYCLES = 5, parameter int KICK_CYCLES = 40) (input clk);"""
+    assert logic_sequence.parameters_in(text, "pll_sequencer") == {"SETTLE_CYCLES": 5, "KICK_CYCLES": 40}
+
+
+def test_commented_parameter_ignored():
+    commented = SEQUENCER.replace("    parameter int KICK_CYCLES   = 8,\n",
+                                  "    // parameter int KICK_CYCLES = 99,\n    parameter int KICK_CYCLES   = 8,\n")
+    assert logic_sequence.parameters_in(commented, "pll_sequencer")["KICK_CYCLES"] == 8
+
+
+@pytest.mark.parametrize("text", [SEQUENCER.replace("pll_sequencer", "pll_band_search"),
+                                  SEQUENCER.replace("= 8,", "= 8, parameter int KICK_CYCLES = 9,")])
+def test_other_module_or_doubled_parameter_fails(text):
+    with pytest.raises(SequenceError):
+        logic_sequence.parameters_in(text, "pll_sequencer")
+
+
+def test_start_up_bench_reads_the_project_sequencer():
+    from benches import startup
+    kick, settle = startup.logic_cycles()
+    assert kick == logic_sequence.parameter("pll_sequencer", "KICK_CYCLES") and settle > 0
+
+
+def test_start_up_bench_refuses_a_zero_settling(tmp_path, monkeypatch):
+    from benches import simulation as sim
+    from benches import startup
+    write(tmp_path, sequencer=SEQUENCER.replace("= 52", "= 0"))
+    monkeypatch.setattr(startup, "SEQUENCER", tmp_path / "pll_sequencer.sv")
+    with pytest.raises(sim.SimulationError):
+        startup.logic_cycles()
