@@ -296,6 +296,7 @@ def main():
     corner = sim.corner()
     window = stimulus.window()
     codes = (HIGHEST_CODE, lowest_code())
+    print(f"lowest_code = {codes[1]}")
     keys = [(swing, code) for swing in window for code in codes]
     sessions, coarse, sweeps, refined = {}, {}, {}, {}
     try:
