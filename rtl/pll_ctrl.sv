@@ -2,7 +2,8 @@
 // It starts the ring, picks its band by counting fdiv, loads the integral-pump trim for the
 // chosen N and band, closes the loop and watches lock, all under an APB register block. A
 // detector on the fdiv side resets the sequence while the reference is stopped, so that lock
-// drops, the pumps stop and vctrl is held, and the sequence starts again when it returns.
+// drops, the pumps stop and vctrl is held in the band the loop had, and the sequence starts again
+// when it returns.
 // In power-down everything but the register block and the power-down control runs on a gated
 // clock, which stops on the edge that raises pd.
 module pll_ctrl (
@@ -46,6 +47,7 @@ module pll_ctrl (
     logic       clock_enable;
     logic       pd_next;
     logic       bypass_request;
+    logic       rst_gated_n;
     logic       rst_sequence_n;
     logic       sequence_reset_n;
     logic       ref_lost;
@@ -58,6 +60,7 @@ module pll_ctrl (
     logic       manual_trim_en;
     logic [4:0] manual_trim;
     logic       restart;
+    logic       band_written;
     logic [2:0] band_select;
     logic [4:0] table_trim;
 
@@ -116,6 +119,13 @@ module pll_ctrl (
         .rst_sync_n (rst_sequence_n)
     );
 
+    // the logic's own reset on the gated clock, for what a lost reference must keep
+    pll_reset_sync gated_reset_sync (
+        .clk        (clk_gated),
+        .rst_n      (rst_n),
+        .rst_sync_n (rst_gated_n)
+    );
+
     pll_ref_loss ref_loss (
         .clk_ref   (clk_gated),
         .rst_ref_n (rst_ref_n),
@@ -151,6 +161,7 @@ module pll_ctrl (
         .manual_trim    (manual_trim),
         .load           (load),
         .restart        (restart),
+        .band_written   (band_written),
         .bypass_request (bypass_request),
         .lookup_band    (band_select),
         .lookup_trim    (table_trim),
@@ -173,7 +184,8 @@ module pll_ctrl (
 
     pll_sequencer sequencer (
         .clk            (clk_gated),
-        .rst_n          (rst_sequence_n),
+        .rst_n          (rst_gated_n),
+        .sequence_rst_n (rst_sequence_n),
         .enable         (enable),
         .pd_next        (pd_next),
         .bypass_request (bypass_request),
@@ -181,6 +193,7 @@ module pll_ctrl (
         .recal_on_loss  (recal_on_loss),
         .manual_band_en (manual_band_en),
         .manual_band    (manual_band),
+        .band_written   (band_written),
         .manual_trim_en (manual_trim_en),
         .manual_trim    (manual_trim),
         .fdiv_count     (fdiv_count),

@@ -1,9 +1,10 @@
 // APB register block and the trim table, in the reference domain.
 // Reads are registered in the setup phase, so pready is always high, and unaligned addresses
 // read zero. A write of an illegal N is refused with pslverr and flagged, and a write that changes
-// N, or a write of CTRL's recalibrate bit, restarts the sequence. The trim table and the read
-// data, most of the block's flops, are clocked only by their own accesses through clock gates, so
-// that they draw nothing in power-down or while the loop runs.
+// N, or a write of CTRL's recalibrate bit, restarts the sequence. A CTRL write that changes the
+// manual band's enable, or the band while it is enabled, has the sequencer acquire again. The
+// trim table and the read data, most of the block's flops, are clocked only by their own accesses
+// through clock gates, so that they draw nothing in power-down or while the loop runs.
 module pll_regs (
     input  logic        clk,
     input  logic        rst_n,
@@ -27,6 +28,7 @@ module pll_regs (
     output logic [4:0]  manual_trim,
     output logic [2:0]  load,
     output logic        restart,
+    output logic        band_written,
     output logic        bypass_request,
 
     // trim table lookup
@@ -116,6 +118,7 @@ module pll_regs (
             manual_trim    <= '0;
             divide         <= 5'd16;
             restart        <= 1'b0;
+            band_written   <= 1'b0;
             bypass_request <= 1'b0;
             loss_sticky    <= 1'b0;
             divide_error   <= 1'b0;
@@ -124,7 +127,8 @@ module pll_regs (
             ref_loss_sticky <= 1'b0;
             step_sticky    <= 1'b0;
         end else begin
-            restart <= 1'b0;
+            restart      <= 1'b0;
+            band_written <= 1'b0;
 
             if (write && word == CTRL) begin
                 enable         <= pwdata[0];
@@ -135,6 +139,7 @@ module pll_regs (
                 manual_trim    <= pwdata[12:8];
                 restart        <= pwdata[7];
                 bypass_request <= pwdata[13];
+                band_written   <= (pwdata[2] != manual_band_en) || (pwdata[2] && pwdata[6:4] != manual_band);
             end
 
             if (divide_write) begin

@@ -2,9 +2,10 @@
 // After reset release, or any restart, it fires the kick, lets the bias settle and runs the band
 // search with the pumps off and vctrl held, then loads the trim, releases hold and the pumps and
 // waits for the lock detector. A loop that rails steps one band toward the target and acquires
-// again, and calibration fails only when the extreme band rails or a step would undo the last one.
-// On the edge that raises pd it parks the analog lines in their power-down state, and the clock
-// gate then stops it there until the wake.
+// again, and calibration fails when the extreme band or a band set by hand rails, or when a step
+// would undo the last one. A lost reference resets the sequence but not the band or the trim, so
+// the ring waits at the hold level in the band it had. On the edge that raises pd it parks the
+// analog lines in their power-down state, and the clock gate then stops it there until the wake.
 module pll_sequencer #(
     parameter int KICK_CYCLES    = 8,
     // The ring runs within 5 % of its settled frequency at most 561 ns after the kick, at ss
@@ -18,7 +19,10 @@ module pll_sequencer #(
     parameter int HELD_COUNT_CYCLES = 16
 ) (
     input  logic       clk,
+    // sequence_rst_n is also asserted while the reference is lost, and leaves the band, the kept
+    // band and the trim to rst_n
     input  logic       rst_n,
+    input  logic       sequence_rst_n,
 
     // control
     input  logic       enable,
@@ -28,6 +32,7 @@ module pll_sequencer #(
     input  logic       recal_on_loss,
     input  logic       manual_band_en,
     input  logic [2:0] manual_band,
+    input  logic       band_written,
     input  logic       manual_trim_en,
     input  logic [4:0] manual_trim,
     input  logic [7:0] fdiv_count,
@@ -113,6 +118,9 @@ module pll_sequencer #(
     logic       stepping;
     logic       recalibrating;
 
+    // manual band written
+    logic       band_restart;
+
     // output switch
     logic       ring_locked;
     logic       ring_locked_next;
@@ -146,8 +154,12 @@ module pll_sequencer #(
     // path still holds the phase it slips nothing, so the acquisition times out instead, and the
     // held count after the re-hold gives the direction: the loop rails on the side the hold
     // level misses the target.
-    assign rail_check = (step_request != NO_STEP) && !manual_band_en
+    assign rail_check = (step_request != NO_STEP) && !band_restart
                      && ((state == ACQUIRE) || (state == LOCKED && loss && !recal_on_loss) || settle_end);
+
+    // A new manual band, or the manual enable changed, re-holds and acquires again from SETTLE. The
+    // kick and IDLE are left to run, because the end of the settling reads the manual band anyway.
+    assign band_restart = band_written && enable && !restart && (state != IDLE) && (state != KICK);
 
     assign step_blocked  = ((step_request == STEP_FASTER) && (kept_band == 3'd0))
                         || ((step_request == STEP_SLOWER) && (kept_band == 3'd7));
@@ -192,7 +204,7 @@ module pll_sequencer #(
         stepping      = 1'b0;
         recalibrating = 1'b0;
         if (rail_check) begin
-            if (step_blocked || (step_reversal && reversed)) begin
+            if (manual_band_en || step_blocked || (step_reversal && reversed)) begin
                 state_next = FAILED;
             end else if (step_reversal) begin
                 recalibrating = 1'b1;
@@ -202,6 +214,9 @@ module pll_sequencer #(
                 state_next = SETTLE;
             end
         end
+
+        if (band_restart)
+            state_next = SETTLE;
 
         if (!enable)
             state_next = IDLE;
@@ -227,52 +242,41 @@ module pll_sequencer #(
     // Slip counts from lock, or from the band's first release, and carries over a time-out's
     // re-hold, so that a loop railed by a small margin still adds up to a step.
     assign slip_clear = (state == IDLE) || (state == KICK) || (state == SEARCH) || (state == FAILED)
-                     || stepping || ((state_next == LOCKED) && (state != LOCKED));
+                     || stepping || band_restart || ((state_next == LOCKED) && (state != LOCKED));
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            state        <= IDLE;
-            timer        <= '0;
-            table_trim_q  <= '0;
+    always_ff @(posedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n) begin
+            state         <= IDLE;
+            timer         <= '0;
             held_snapshot <= '0;
             timed_out     <= 1'b0;
-            kept_band     <= '0;
             keep_band     <= 1'b0;
             reversed      <= 1'b0;
             last_step     <= NO_STEP;
             kick          <= 1'b0;
             hold          <= 1'b1;
             pfd_rst_q     <= 1'b1;
-            band          <= '0;
-            trim          <= '0;
             lock          <= 1'b0;
             ring_locked   <= 1'b0;
             ring_on       <= 1'b0;
-            // A lost reference resets the sequencer while the ring runs, and ring_stop clears the
+            // A lost reference resets the sequence while the ring runs, and ring_stop clears the
             // switch's ring-side flops at once, so it must not rise then.
             ring_stop     <= 1'b0;
         end else begin
             state <= state_next;
-            timer <= (state_next == state && !stepping) ? timer + 1'b1 : '0;
+            timer <= (state_next == state && !stepping && !band_restart) ? timer + 1'b1 : '0;
 
             // held count, and whether the settling follows a time-out
             if (state == SETTLE && timer == HELD_START)
                 held_snapshot <= fdiv_count;
             if (state == ACQUIRE && state_next == SETTLE)
-                timed_out <= !stepping;
-            else if (state_next != SETTLE || stepping)
+                timed_out <= !stepping && !band_restart;
+            else if (state_next != SETTLE || stepping || band_restart)
                 timed_out <= 1'b0;
 
-            if (state == TRIM)
-                table_trim_q <= table_trim;
-
-            // kept band and the steps taken since the last lock
-            if (search_done && !search_fail)
-                kept_band <= search_band;
-            if (stepping) begin
-                kept_band <= (step_request == STEP_FASTER) ? kept_band - 1'b1 : kept_band + 1'b1;
+            // steps taken since the last lock
+            if (stepping)
                 last_step <= step_request;
-            end
             if (state_next == KICK) begin
                 keep_band <= 1'b0;
                 last_step <= NO_STEP;
@@ -284,6 +288,11 @@ module pll_sequencer #(
                 last_step <= NO_STEP;
                 reversed  <= 1'b0;
             end
+            if (band_restart) begin
+                keep_band <= 1'b0;
+                last_step <= NO_STEP;
+                reversed  <= 1'b0;
+            end
             if (restart || !enable)
                 reversed <= 1'b0;
 
@@ -292,11 +301,6 @@ module pll_sequencer #(
             hold      <= !pd_next && !((state_next == ACQUIRE) || (state_next == LOCKED));
             pfd_rst_q <= !((state_next == ACQUIRE) || (state_next == LOCKED));
             lock      <= state_next == LOCKED;
-            // every bank bit on in power-down, so the plate dividers draw nothing
-            band      <= pd_next ? 3'd7
-                       : manual_band_en ? manual_band : (state == SEARCH) ? search_band : kept_band;
-            trim      <= manual_trim_en ? manual_trim
-                       : (state == TRIM) ? table_trim : table_trim_q;
 
             ring_locked <= ring_locked_next;
             ring_on     <= enable && !bypass_request && !pd_next && ring_locked_next;
@@ -304,9 +308,34 @@ module pll_sequencer #(
         end
     end
 
+    // Band and trim sit outside the sequence's reset. Band 0's hold level runs the ring up to 3.5
+    // times the set frequency, so a lost reference must leave the band it found.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kept_band    <= '0;
+            table_trim_q <= '0;
+            band         <= '0;
+            trim         <= '0;
+        end else begin
+            if (search_done && !search_fail)
+                kept_band <= search_band;
+            if (stepping)
+                kept_band <= (step_request == STEP_FASTER) ? kept_band - 1'b1 : kept_band + 1'b1;
+
+            if (state == TRIM)
+                table_trim_q <= table_trim;
+
+            // every bank bit on in power-down, so the plate dividers draw nothing
+            band <= pd_next ? 3'd7
+                  : manual_band_en ? manual_band : (state == SEARCH) ? search_band : kept_band;
+            trim <= manual_trim_en ? manual_trim
+                  : (state == TRIM) ? table_trim : table_trim_q;
+        end
+    end
+
     // The PFD leaves reset on the falling edge, so the next rising edge of the reference reaches it.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+    always_ff @(negedge clk or negedge sequence_rst_n) begin
+        if (!sequence_rst_n)
             pfd_rst <= 1'b1;
         else
             pfd_rst <= pfd_rst_q;
