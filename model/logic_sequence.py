@@ -48,11 +48,16 @@ def parameter(module, name, rtl=RTL):
     return found[name]
 
 
-# reset synchroniser (two flops), IDLE and the kick's output register
-KICK_START_CYCLES = 4
-# from the edge that writes enable = 1 in power-down: the next opens the clock gate, the sequencer's
-# first edge after it raises the kick, which reads high on the third
-WAKE_START_CYCLES = 3
+# reset synchroniser (two flops) and IDLE
+KICK_START_CYCLES = 3
+# from the edge that writes enable = 1 in power-down: the next opens the clock gate, and the
+# sequencer enters KICK on the one after
+WAKE_START_CYCLES = 2
+# from the edge that writes CTRL's manual band or its enable: the sequencer sees the register
+# block's pulse on the next and enters SETTLE
+BAND_WRITE_START_CYCLES = 1
+# SEARCH lasts one cycle longer than the search, because its done flag is registered
+SEARCH_DONE_CYCLES = 1
 # TRIM, and the hold output's register
 HANDOVER_CYCLES = 2
 # the search's two short binary trials, then the third and the neighbour at full length
@@ -72,12 +77,22 @@ def hold_release_cycles(rtl=RTL):
     """Reference cycles from reset release to the edge at which hold reads low."""
     kick = parameter("pll_sequencer", "KICK_CYCLES", rtl)
     settle = parameter("pll_sequencer", "SETTLE_CYCLES", rtl)
-    return KICK_START_CYCLES + kick + settle + search_cycles(rtl) + HANDOVER_CYCLES
+    return KICK_START_CYCLES + kick + settle + SEARCH_DONE_CYCLES + search_cycles(rtl) + HANDOVER_CYCLES
 
 
 def wake_hold_release_cycles(rtl=RTL):
     """Reference cycles from the edge that writes enable = 1 in power-down to the edge at which hold reads low."""
     return hold_release_cycles(rtl) - KICK_START_CYCLES + WAKE_START_CYCLES
+
+
+def band_write_hold_release_cycles(search, rtl=RTL):
+    """Reference cycles from the edge that writes a manual band, or clears its enable, to the edge at which hold reads low.
+
+    A new manual band is held for the settling alone. Clearing the enable runs the search after it.
+    """
+    settle = parameter("pll_sequencer", "SETTLE_CYCLES", rtl)
+    cycles = BAND_WRITE_START_CYCLES + settle + HANDOVER_CYCLES
+    return cycles + SEARCH_DONE_CYCLES + search_cycles(rtl) if search else cycles
 
 
 def ring_off_cycles(rtl=RTL):

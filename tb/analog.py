@@ -154,8 +154,8 @@ class Analog:
     each edge, so a reference edge that comes with the release is lost. The detector cell sets
     phase_error once a pulse has lasted DETECTOR_PS and clears on every edge of lockdet_clear
     unless a long pulse is still on. While the reference is stopped a DN held by the PFD pulls the
-    swing down each fdiv cycle. While pd is high the ring and the divider stop with fdiv low, and
-    only the kick starts them again.
+    swing down each fdiv cycle, and the ring follows band and hold as the logic drives them. While
+    pd is high the ring and the divider stop with fdiv low, and only the kick starts them again.
     """
 
     def __init__(self, dut, ring):
@@ -359,11 +359,13 @@ class Analog:
             self.update_period()
 
     def without_reference(self):
-        """With no reference edges the logic's hold reaches the ring only through the lines themselves."""
-        value = self.dut.hold.value
-        if known(value) and int(value):
+        """With no reference edges the logic's band and hold reach the ring only through the lines themselves."""
+        band, hold = self.dut.band.value, self.dut.hold.value
+        if known(band):
+            self.outputs["band"] = int(band)
+        if known(hold) and int(hold):
             self.swing = hold_swing(self.ring.vdd)
-            self.update_period()
+        self.update_period()
 
     # PFD and pumps
     def edge_arrived(self, kind):

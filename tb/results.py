@@ -5,7 +5,7 @@ import xml.etree.ElementTree as ElementTree
 
 
 RECORDED = ("lock_cycles_", "kept_band_", "count_", "hold_release_cycles", "band_steps_", "unlocked_cycles_",
-            "relock_cycles_", "ref_loss_", "first_pfd_", "wake_", "ring_off_to_pd_")
+            "relock_cycles_", "ref_loss_", "first_pfd_", "wake_", "ring_off_to_pd_", "manual_")
 
 
 class ResultsError(Exception):

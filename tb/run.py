@@ -16,6 +16,7 @@ TESTS = [
     "test_fast_corner_locks",
     "test_search_keeps_nearer_band",
     "test_fastest_band_too_slow",
+    "test_manual_band",
     "test_dead_ring",
     "test_held_off_never_locks",
     "test_loss_of_lock",

@@ -1,7 +1,7 @@
 """Self-checking tests of the control logic around the phase-domain stand-in."""
 
 import cocotb
-from cocotb.triggers import First, FallingEdge, RisingEdge, Timer, ValueChange
+from cocotb.triggers import First, FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 from cocotb.types import Logic, LogicArray
 from cocotb.utils import get_sim_time
 
@@ -11,7 +11,8 @@ from bench import (ACQUIRE, BAND_STEP, BYPASS, BYPASS_ON, CAL, CAL_FAIL, CTRL, D
                    LOCK, LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, POWERED_DOWN, RECAL_ON_LOSS, RECALIBRATE,
                    REF_LOSS, RING_ON, SEARCH, STATUS, bring_up, record, registers_ready, reset_pulse, state_of,
                    table_address, wait_for)
-from model.logic_sequence import hold_release_cycles, ring_off_cycles, wake_hold_release_cycles
+from model.logic_sequence import (band_write_hold_release_cycles, hold_release_cycles, ring_off_cycles,
+                                  wake_hold_release_cycles)
 from model.trim_table import CEFF_RELATIVE, trim_code
 
 LOCK_LIMIT = 1000
@@ -279,6 +280,129 @@ async def test_dead_ring(dut):
     """A ring that never starts counts zero and fails calibration."""
     analog, apb, _ = await bring_up(dut, TYPICAL)
     await calibration_fails(dut, analog, apb, TYPICAL, False, 0, expected_count=0)
+
+
+# tt, N = 12 (600 MHz): band 5 reaches only 554 MHz at the window's fast end, band 4 617 MHz
+MANUAL_DIVIDE = 12
+MANUAL_SHORT = 5
+MANUAL_REACHES = 4
+MANUAL_FAIL_LIMIT = 1000
+
+
+def slip(dut):
+    return dut.lock_detect.slip.value.to_signed()
+
+
+async def band_write(analog, apb, control, until, limit):
+    """Write CTRL, then wait for until().
+
+    Returns the cycles from the write to until() (None if it never held) and to the edge at which
+    hold reads low after the write has raised it.
+    """
+    await apb.write(CTRL, control)
+    written = analog.cycle
+    held = False
+    release = None
+    while analog.cycle - written < limit:
+        await RisingEdge(analog.dut.clk_ref)
+        if analog.outputs["hold"]:
+            held = True
+        elif held and release is None:
+            release = analog.cycle - written
+        if until():
+            return analog.cycle - written, release
+    return None, release
+
+
+async def manual_fails(dut, analog, apb, label):
+    """Write the short manual band and check that calibration fails in it, with its flag and irq."""
+    control = ENABLE | MANUAL_BAND | (MANUAL_SHORT << 4)
+    cycles, release = await band_write(analog, apb, control, lambda: sequencer_state(analog) == FAILED,
+                                       MANUAL_FAIL_LIMIT)
+    assert cycles is not None, f"{label}: no calibration failure within {MANUAL_FAIL_LIMIT} cycles of the write"
+    await analog.cycles(2)
+    status = await apb.read(STATUS)
+    calibration = await apb.read(CAL)
+    band, trim = calibration & 7, (calibration >> 8) & 31
+    record(f"manual_fail_cycles_band{MANUAL_SHORT}_{label}", cycles)
+    record(f"manual_fail_trim_band{MANUAL_SHORT}_{label}", trim)
+    dut._log.info("%s: manual band %d failed %d cycles after the write (hold released at %s), band %d trim %d, "
+                  "status 0x%03x", label, MANUAL_SHORT, cycles, release, band, trim, status)
+    assert status & CAL_FAIL and state_of(status) == FAILED and not status & LOCK, f"{label}: status {status:#x}"
+    assert dut.irq.value == 1, f"{label}: no irq with calibration failed"
+    assert band == MANUAL_SHORT and trim == trim_code(MANUAL_DIVIDE, MANUAL_SHORT), f"{label}: band {band} trim {trim}"
+    assert analog.outputs["hold"] == 1 and analog.outputs["pfd_rst"] == 1
+    assert release == band_write_hold_release_cycles(False), \
+        f"{label}: hold released {release} cycles after the write, the model says {band_write_hold_release_cycles(False)}"
+
+
+async def locks_after_write(dut, analog, apb, control, search, label):
+    """Write CTRL and check lock, the hold release against the model, band and trim; returns the band."""
+    cycles, release = await band_write(analog, apb, control, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    calibration = await apb.read(CAL)
+    band, trim = calibration & 7, (calibration >> 8) & 31
+    status = await apb.read(STATUS)
+    dut._log.info("%s: lock %s cycles after the write (hold released at %s), band %d trim %d, status 0x%03x", label,
+                  cycles, release, band, trim, status)
+    assert cycles is not None, f"{label}: no lock within {LOCK_LIMIT} cycles of the write (status {status:#x})"
+    record(f"manual_lock_cycles_{label}", cycles)
+    record(f"manual_lock_band_{label}", band)
+    record(f"manual_lock_trim_{label}", trim)
+    assert not status & CAL_FAIL and dut.irq.value == 0, f"{label}: status {status:#x}, irq {dut.irq.value}"
+    assert trim == trim_code(MANUAL_DIVIDE, band), f"{label}: trim {trim} in band {band}"
+    assert release == band_write_hold_release_cycles(search), \
+        f"{label}: hold released {release} cycles after the write, the model says {band_write_hold_release_cycles(search)}"
+    error_ppm = (analog.divide * 1e12 / analog.period / (MANUAL_DIVIDE * 50e6) - 1) * 1e6
+    assert abs(error_ppm) < 1000, f"{label}: locked {error_ppm:.0f} ppm off"
+    lost = await wait_for(analog, lambda: not analog.outputs["lock"], STAY_LOCKED)
+    assert lost is None, f"{label}: lock dropped within {STAY_LOCKED} cycles"
+    return band
+
+
+@cocotb.test()
+async def test_manual_band(dut):
+    """A manual band that can't reach fails calibration, one that can locks, and the search returns with the enable.
+
+    The tt ring at N = 12: band 5 written after lock fails, band 4 written then locks, band 4
+    written while band 5 slips clears the slip and locks, and after another failure in band 5 the
+    manual enable cleared runs the search and locks in the band it keeps.
+    """
+    label = f"tt_n{MANUAL_DIVIDE}"
+    analog, apb, _ = await bring_up(dut, TYPICAL)
+    await registers_ready(analog)
+    assert TYPICAL.frequency(MANUAL_SHORT, 1.1) < MANUAL_DIVIDE * 50e6 < TYPICAL.frequency(MANUAL_REACHES, 1.1)
+    assert await apb.write(DIVIDE, MANUAL_DIVIDE) == 0
+    assert await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT) is not None, f"{label}: no first lock"
+
+    # short band from lock, then a band that reaches from the failure
+    await manual_fails(dut, analog, apb, f"{label}_from_lock")
+    band = await locks_after_write(dut, analog, apb, ENABLE | MANUAL_BAND | (MANUAL_REACHES << 4), False,
+                                   f"band{MANUAL_REACHES}_{label}")
+    assert band == MANUAL_REACHES
+
+    # the short band slipping, then the band that reaches
+    cycles, _ = await band_write(analog, apb, ENABLE | MANUAL_BAND | (MANUAL_SHORT << 4),
+                                 lambda: slip(dut) < 0 and sequencer_state(analog) == ACQUIRE, MANUAL_FAIL_LIMIT)
+    assert cycles is not None, f"{label}: band {MANUAL_SHORT} never slipped in acquisition"
+    slipped = slip(dut)
+    await apb.write(CTRL, ENABLE | MANUAL_BAND | (MANUAL_REACHES << 4))
+    await RisingEdge(dut.clk_ref)
+    await ReadOnly()
+    cleared = slip(dut)
+    await RisingEdge(dut.clk_ref)
+    record(f"manual_slip_at_write_{label}", slipped)
+    dut._log.info("%s: band %d written with %d cycles slipped, slip %d after the write", label, MANUAL_REACHES,
+                  slipped, cleared)
+    assert cleared == 0, f"{label}: slip {cleared} after the band was written"
+    relocked = await wait_for(analog, lambda: analog.outputs["lock"] or sequencer_state(analog) == FAILED, LOCK_LIMIT)
+    assert relocked is not None and analog.outputs["lock"], f"{label}: no lock in band {MANUAL_REACHES} after the slip"
+    assert analog.outputs["band"] == MANUAL_REACHES
+
+    # failed again, then the search
+    await manual_fails(dut, analog, apb, f"{label}_from_band{MANUAL_REACHES}")
+    band = await locks_after_write(dut, analog, apb, ENABLE, True, f"enable_cleared_{label}")
+    _, bands = nearest_bands(TYPICAL, MANUAL_DIVIDE)
+    assert band in bands, f"{label}: the search kept band {band}, expected {bands}"
 
 
 async def held_off(dut, analog, apb, offset=None, pumps=True):
@@ -553,15 +677,20 @@ async def test_drift(dut, process, warming, divide):
 
 @cocotb.test()
 async def test_reference_loss(dut):
-    """The reference stopped for 2 us while locked: lock drops, hold goes on, the bit is set and lock returns."""
+    """The reference stopped for 2 us while locked: lock drops, hold goes on, the bit is set and lock returns.
+
+    Band and trim stay as they were locked, so the ring waits at its own band's hold level.
+    """
     analog, apb, start = await bring_up(dut, TYPICAL)
     assert await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT) is not None
     await analog.cycles(50)
     assert await apb.read(STATUS) & (LOCK | REF_LOSS) == LOCK
+    band, trim = int(dut.band.value), int(dut.trim.value)
 
     # stop after the next edge
     await RisingEdge(dut.clk_ref)
     await Timer(1, unit="ps")
+    log = Changes(dut, ("band", "trim"))
     analog.stop_reference(2_000_000)
     stopped = analog.origin + analog.last_reference_ps
     await First(FallingEdge(dut.lock), Timer(2_000_000, unit="ps"))
@@ -574,11 +703,23 @@ async def test_reference_loss(dut):
     assert int(dut.hold.value) == 1 and int(dut.pfd_rst.value) == 1 and int(dut.lock.value) == 0
     assert int(dut.kick.value) == 0
 
+    # just before the reference returns: the ring in its locked band at the hold level
+    await Timer(stopped + 2_000_000 - 1_000 - get_sim_time(unit="ps"), unit="ps")
+    log.stop()
+    running = analog.divide * 1e12 / analog.period
+    held = analog.ring.held(band)
+    record("ref_loss_ring_mhz", round(running / 1e6, 1))
+    record("ref_loss_held_mhz", round(held / 1e6, 1))
+    dut._log.info("reference stopped: band %d trim %d, ring %.1f MHz against band %d's %.1f MHz at the hold level "
+                  "(band 0's is %.1f MHz)", int(dut.band.value), int(dut.trim.value), running / 1e6, band,
+                  held / 1e6, analog.ring.held(0) / 1e6)
+    assert not log.changes, f"band or trim moved with the reference stopped: {log.changes}"
+    assert (int(dut.band.value), int(dut.trim.value)) == (band, trim)
+    assert abs(running / held - 1) < 1e-9, f"the ring ran at {running / 1e6:.1f} MHz, band {band} holds {held / 1e6:.1f} MHz"
+
     # the reference returns
     await Timer(stopped + 2_000_000 + REFERENCE_PS - get_sim_time(unit="ps"), unit="ps")
     back = analog.cycle
-    swing_error = abs(analog.ring.frequency(analog.outputs["band"], analog.swing) / analog.ring.held(analog.outputs["band"]) - 1)
-    assert swing_error < 1e-9, "the ring left the hold level with the reference stopped"
     assert await wait_for(analog, lambda: analog.outputs["kick"], 30) is not None, "no kick once the reference was back"
     relocked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
     assert relocked is not None, "no lock after the reference came back"

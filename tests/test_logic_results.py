@@ -48,6 +48,16 @@ def test_sequence_drift_and_reference_figures_are_printed(tmp_path, capsys):
     assert "other_figure" not in out
 
 
+def test_manual_band_figures_are_printed(tmp_path, capsys):
+    figures = {"unknown_outputs": 0, "calibration_failure_flagged": 1, "manual_fail_cycles_band5_tt_n12": 363,
+               "manual_lock_cycles_band4_tt_n12": 129, "band_manual_other": 3}
+    xml, data = write(tmp_path, figures=figures)
+    assert bench_figures(data)[2] == {"manual_fail_cycles_band5_tt_n12": 363, "manual_lock_cycles_band4_tt_n12": 129}
+    report(xml, data, EXPECTED)
+    out = capsys.readouterr().out
+    assert "manual_fail_cycles_band5_tt_n12 = 363" in out and "band_manual_other" not in out
+
+
 def test_error_skip_and_missing_test_count_as_failed(tmp_path):
     results = RESULTS.replace('<testcase classname="test_pll_ctrl" name="test_three" time="0.3" />',
                               '<testcase classname="test_pll_ctrl" name="test_three"><skipped /></testcase>')

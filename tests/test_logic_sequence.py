@@ -35,8 +35,8 @@ def test_parameters_read_past_comments(tmp_path):
 
 
 def test_hold_release_adds_every_step(tmp_path):
-    # 4 to the kick, 8 + 52, two steps of 4 + 16 and two of 4 + 32, 2 to hand over
-    assert logic_sequence.hold_release_cycles(write(tmp_path)) == 4 + 60 + 40 + 72 + 2
+    # 3 to the kick, 8 + 52, the search's done flag, two steps of 4 + 16 and two of 4 + 32, 2 to hand over
+    assert logic_sequence.hold_release_cycles(write(tmp_path)) == 3 + 60 + 1 + 40 + 72 + 2
     longer = SEQUENCER.replace("= 52", "= 62")
     assert logic_sequence.hold_release_cycles(write(tmp_path, sequencer=longer)) == 188
 
@@ -109,6 +109,42 @@ def test_start_up_bench_refuses_a_zero_settling(tmp_path, monkeypatch):
         startup.logic_cycles()
 
 
+# manual band written
+
+def test_band_write_holds_for_the_settling_alone(tmp_path):
+    # 1 to the sequencer, 52 of settling, 2 to hand over
+    assert logic_sequence.band_write_hold_release_cycles(False, write(tmp_path)) == 1 + 52 + 2
+    longer = SEQUENCER.replace("= 52", "= 62")
+    assert logic_sequence.band_write_hold_release_cycles(False, write(tmp_path, sequencer=longer)) == 65
+
+
+def test_manual_enable_cleared_runs_the_search_as_well(tmp_path):
+    assert logic_sequence.band_write_hold_release_cycles(True, write(tmp_path)) == 1 + 52 + 1 + 112 + 2
+    shorter = SEARCH.replace("= 32", "= 16")
+    assert logic_sequence.band_write_hold_release_cycles(True, write(tmp_path, search=shorter)) == 136
+
+
+def test_the_rtl_on_disk_gives_the_bench_band_write_figures():
+    # the logic bench measures 55 and 168 from the write to hold low
+    assert logic_sequence.band_write_hold_release_cycles(False) == 55
+    assert logic_sequence.band_write_hold_release_cycles(True) == 168
+
+
+@pytest.mark.parametrize("sequencer", [SEQUENCER.replace("= 52", "= 50 + 2"), SEQUENCER.replace("SETTLE_CYCLES", "HOLD"),
+                                       ""])
+def test_missing_or_garbled_settling_fails_a_band_write(tmp_path, sequencer):
+    with pytest.raises(SequenceError):
+        logic_sequence.band_write_hold_release_cycles(False, write(tmp_path, sequencer=sequencer))
+
+
+def test_missing_search_fails_a_cleared_enable(tmp_path):
+    write(tmp_path)
+    (tmp_path / "pll_band_search.sv").unlink()
+    assert logic_sequence.band_write_hold_release_cycles(False, tmp_path) == 55
+    with pytest.raises(SequenceError):
+        logic_sequence.band_write_hold_release_cycles(True, tmp_path)
+
+
 # power-down
 
 POWER = """module pll_power #(
@@ -122,8 +158,8 @@ endmodule
 
 
 def test_wake_starts_one_cycle_sooner_than_reset(tmp_path):
-    # 3 to the kick from the write of enable, then as after reset
-    assert logic_sequence.wake_hold_release_cycles(write(tmp_path)) == 3 + 60 + 40 + 72 + 2
+    # 2 to the kick from the write of enable, then as after reset
+    assert logic_sequence.wake_hold_release_cycles(write(tmp_path)) == 2 + 60 + 1 + 40 + 72 + 2
     longer = SEQUENCER.replace("= 8,", "= 18,")
     assert logic_sequence.wake_hold_release_cycles(write(tmp_path, sequencer=longer)) == 187
 
