@@ -461,6 +461,35 @@ figures and the RTL.
        clean-clone runs took 14,674 and 14,741 CPU s against 13,500, so the budget is missed and
        stands in ``signoff/pending`` (``ci-cpu-budget``)
      - yes
+   * - DR-33
+     - serious
+     - With a manual band the loop could hang without a flag. At tt, N = 12, manual band 5 (280 to
+       554 MHz) rails, ACQUIRE asks for a step that the manual band blocks, and the sequencer
+       cycled ACQUIRE, SETTLE and TRIM for ever with ``cal_fail`` and ``irq`` at 0. Writing a band
+       that reaches did not clear the slip.
+     - A CTRL write that changes the manual band or its enable holds the ring again in the new band,
+       clears the slip and acquires again, with the search first when the enable is cleared. A
+       manual band that rails, by slip or by the held count after a time-out, fails calibration.
+     - ``test_manual_band`` in the logic bench (tt, N = 12): band 5 fails 363 cycles after the
+       write with its status bit and ``irq``, band 4 then locks in 129 cycles, a write of band 4
+       clears 2 cycles of slip, and clearing the enable after another failure runs the search,
+       which keeps band 3 and locks in 213 cycles. On the RTL before the fix no failure came within
+       1000 cycles.
+     - yes
+   * - DR-34
+     - serious
+     - A lost reference reset the whole sequencer, whose reset sets the band to 0, the fastest. With
+       ``hold`` on the ring then ran at band 0's hold level, 984 MHz at tt where N = 8 had locked
+       at 400 MHz (1.75 to 3.5 times the set frequency over the corners), until the search after
+       the reference returned.
+     - A lost reference resets only the state, ``hold``, ``pfd_rst``, the kick and lock (and
+       ``ring_on`` with them). Band, kept band and trim are cleared only by the logic's own reset.
+     - ``test_reference_loss`` checks that band and trim do not change while the reference is
+       stopped and compares the stand-in ring with the locked band's hold-level frequency: band 1
+       and 804.7 MHz at tt, N = 16, where the RTL before the fix gave band 0 and 984.2 MHz. The
+       stand-in now follows the band lines while the reference is stopped. Lock returns 229 cycles
+       after the reference.
+     - yes
    * - DR-37
      - minor
      - The first wording of the hot range row ran only at 1.89 V, but the passives weigh as much as

@@ -380,10 +380,10 @@ slipped 24 cycles has railed. Acquisition also times out after 256 cycles. The l
 again for 52 cycles, and a count over the last 16 of them that is 2 or more off gives the
 direction. A railed loop steps one band toward the target (band 0 is the fastest), takes that
 band's trim, is held for 52 cycles and acquires again. Calibration fails, with its status bit and
-the pumps off, only when band 0 rails slow or band 7 rails fast. A step that would undo the last
-one restarts from the kick once, and a second reversal before lock fails. The normal acquisitions
-of the logic bench slip at most 9 cycles, from 42 % slow at ss, -40 °C and N = 16, and none of
-them steps.
+the pumps off, only when band 0 rails slow, band 7 rails fast or a band set by hand rails. A step
+that would undo the last one restarts from the kick once, and a second reversal before lock fails.
+The normal acquisitions of the logic bench slip at most 9 cycles, from 42 % slow at ss, -40 °C
+and N = 16, and none of them steps.
 
 Once locked, `phase_error` in 4 of 16 cycles or a count off by 2 or more drops lock and sets the
 sticky loss bit. The logic recovers by itself. A loop that has railed steps its band (the ring
@@ -391,18 +391,35 @@ drifting with temperature after calibration, for example), and any other loss ac
 the same band. With the recalibrate-on-loss bit set, a loss restarts from the kick instead, and
 writing CTRL[7] forces a full recalibration at any time.
 
+A band set by hand (CTRL[2] with the band in CTRL[6:4]) is never stepped. A CTRL write that
+changes the manual band while it is enabled, or sets or clears the enable, holds the ring again in
+the new band for the 52 settling cycles, clears the slip and acquires again, so hold is released
+55 cycles after the write. Clearing the enable runs the band search after the settling, and hold
+is released 168 cycles after the write. A write that leaves both fields as they were changes
+nothing, and one that lands in the kick takes effect at the end of the settling that follows. If a
+manual band rails, whether the slip reaches 24 or the held count after a time-out is 2 or more off,
+calibration fails. For example, at tt and N = 12 band 5 reaches only 554 MHz at the window's fast
+end. In the logic bench the proportional path holds the phase, so band 5 slips only 2 cycles and
+the acquisition times out after 256 cycles. The held count then points to a faster band, and
+calibration fails 363 cycles after the write. Writing band 4, which reaches 617 MHz, locks 129
+cycles after the write.
+
 If the reference stops, the detector on the `fdiv` side sees no change of a reference-domain
-toggle for 48 `fdiv` edges (about 1 µs) and resets the sequencer at once. Lock drops, `hold` goes
-on and the pumps stop, so the ring keeps running mid-window instead of being driven to its slow end
-by a held DN. When the reference returns, the sequence restarts from the kick and the sticky
+toggle for 48 `fdiv` edges (about 1 µs) and resets the sequence at once. The state, `hold`,
+`pfd_rst`, the kick, lock and `ring_on` return to their reset values. The band, the kept band and
+the trim do not, because only the logic's own reset (`rst_n`) clears them. Lock drops, `hold` goes
+on and the pumps stop, so the ring keeps running mid-window in the band it was locked in, instead
+of being driven to its slow end by a held DN. At tt and N = 16, for example, the ring waits at
+band 1's hold level of 804.7 MHz. Had the band been reset to 0, the fastest, it would run at
+984.2 MHz. When the reference returns, the sequence restarts from the kick and the sticky
 reference-loss bit is set.
 
 | Address | Register | Fields |
 |---|---|---|
-| 0x00 | CTRL | [0] enable (reset 1; 0 powers the IP down), [1] recalibrate on loss, [2] manual band enable, [3] manual trim enable, [6:4] manual band, [7] recalibrate (write 1, reads 0), [12:8] manual trim, [13] bypass (reset 0) |
+| 0x00 | CTRL | [0] enable (reset 1; 0 powers the IP down), [1] recalibrate on loss, [2] manual band enable, [3] manual trim enable, [6:4] manual band (a change of it while enabled, or of its enable, restarts acquisition), [7] recalibrate (write 1, reads 0), [12:8] manual trim, [13] bypass (reset 0) |
 | 0x04 | DIVIDE | [4:0] N (reset 16; an odd or out-of-range N is refused with `pslverr`), [10:8] load = N/2 - 1 (read only) |
-| 0x08 | STATUS | [0] lock, [1] loss of lock (sticky, W1C), [2] calibration failure, [3] illegal N written (W1C), [6:4] sequencer state, [8] reference loss (sticky, W1C), [9] band stepped after the search (sticky, W1C, not in `irq`), [10] `ring_on`, [11] `bypass`, [12] `pd` |
-| 0x0C | CAL | [2:0] band, [12:8] trim, [23:16] kept 32-cycle count |
+| 0x08 | STATUS | [0] lock, [1] loss of lock (sticky, W1C), [2] calibration failure (also a railed manual band), [3] illegal N written (W1C), [6:4] sequencer state, [8] reference loss (sticky, W1C), [9] band stepped after the search (sticky, W1C, not in `irq`), [10] `ring_on`, [11] `bypass`, [12] `pd` |
+| 0x0C | CAL | [2:0] band, [12:8] trim (both kept through a reference loss), [23:16] kept 32-cycle count |
 | 0x40 + 4 (8 (N/2 - 4) + band) | TRIM | [4:0] trim entry, reset from the table |
 
 `irq` is the OR of the loss, calibration-failure, illegal-N and reference-loss bits. A write that
@@ -440,7 +457,7 @@ low. `ring_on` is high while `enable` is set, bypass is not, and the loop has lo
 sequence last started. It stays high through a later loss of lock, because the ring still runs
 then, and falls in the kick, in power-down and after a failed calibration. `ring_stop` is high in
 power-down, during the kick and after a failed calibration, which are the times the ring is known
-to be stopped. It resets to 0, because a lost reference resets the sequencer while the ring still
+to be stopped. It resets to 0, because a lost reference resets the sequence while the ring still
 runs, and a rising `ring_stop` then would clear the switch's ring-side flops in mid-pulse.
 
 ### Logic bench
@@ -461,7 +478,11 @@ not transistors).
 | Ring with a gap between bands 3 and 4 | fails after 1690 cycles, with one recalibration |
 | Dead ring | fails after 85 cycles with count 0 |
 | Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 16 of 20 cases; lost and regained with one band step in 417 to 429 cycles (tt N = 16 warming, tt N = 12 cooling, ss N = 10 warming), two steps in 853 cycles (ss N = 8 warming) |
-| Reference stopped for 2 µs while locked | lock drops 1237 ns after the last reference edge and returns 230 cycles after the reference does |
+| Reference stopped for 2 µs while locked (tt, N = 16) | lock drops 1237 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 229 cycles after the reference does |
+| Manual band 5 at tt, N = 12, written after lock and again after a lock in band 4 | calibration fails 363 cycles after the write, in band 5 with trim 9, with its status bit and `irq` |
+| Manual band 4 written after the failure | lock 129 cycles after the write, band 4, trim 10 |
+| Manual band 4 written while band 5 acquires with 2 cycles slipped | slip cleared by the write, lock in band 4 |
+| Manual enable cleared after the failure | the search runs and keeps band 3, lock 213 cycles after the write with trim 12 |
 | Power-down and wake, ss_cold ring, N = 8, 10, 12, 14, 16 | nothing the logic drives moves for 100 cycles in power-down, no kick while `pd` is high; lock 226, 226, 247, 261 and 274 cycles after the wake (4.52 to 5.48 µs) |
 | Bypass then power-down, and power-down then bypass (tt, N = 16) | `ring_on` falls 2 cycles before `pd` rises, `bypass` changes only with the reference low; lock 228 cycles (4.56 µs) after the wake |
 

@@ -366,3 +366,15 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The counter fault reran the whole divider bench at every corner (about 1,200 s in the run before the modes) | A fault reruns its row's bench, and the divider bench's slow run adds nothing once the fast run miscounts | Third saving: the bench ends after a fast run that miscounts, leaving the total unprinted, so the fault costs 365 s |
 | After the three savings `.ci/run` took 14,674 CPU s on a clean clone with the machine to itself, 1,174 s over the budget | Against the run before the modes the ring bench in both configurations grew from 1,898 to 2,411 s at the corners' own conditions (duty runs, the exit run, the switch and corrector in its decks), and by 1,222 s at the range rows' conditions, where signoff runs the whole bench five more times. The model bench grew by 271 s, and the bypass and powerdown benches add 398 s | Not mended (`ci-cpu-budget`). The next candidates are the loop bench's quiet chain run, which still costs about 160 s a corner, and a ring bench whose runs at conditions other than a corner's own stop after the tuning |
 | With track loaded by a kit inv_2 (the buffer's hold switches now present 3.68 um of gate), the bypass bench at ff stopped in its measure: "clk_out has no settled stretch on the off after 0.00 ns" | Dynamic gmin stepping failed and true gmin stepping ended on an operating point with every net near half the supply, so the logic lines crossed half the supply in the first picoseconds and read as a write at t = 0 | A `.nodeset` of the driven nets and the switch's outputs at their levels at t = 0. Runts 0 at ff and tt afterwards, shortest pulse 8.6 and 7.1 ps above the threshold at ff (800 and 400 MHz) and 10.0 and 8.6 ps at tt (`signoff sim`) |
+
+## Manual band and lost reference in the logic
+
+The logic's repairs for review findings DR-33 and DR-34. Figures come from the logic bench (`make logic`, stand-in, not transistors) on the tt ring. Runs of the new cases on the RTL before the repair used the same bench with the earlier `rtl/` folder.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Manual band 5 at tt, N = 12 (reaches 554 MHz, 600 MHz wanted) raised no calibration failure within 1000 cycles of the write, on the RTL before the repair | A manual band blocked every step, and the sequencer held the loop again and acquired again in the same band for ever, with the slip never cleared | A railed manual band fails calibration, and a write that changes the manual band or its enable clears the slip and acquires again. Band 5 now fails 363 cycles after the write, and band 4 then locks in 129 |
+| With the reference stopped the RTL before the repair set band 0 and trim 0, and the ring ran at 984.2 MHz against band 1's 804.7 MHz at the hold level (tt, N = 16) | The reference-loss detector reset the whole sequencer, and its reset value of the band is 0 | Band, kept band and trim leave the reference loss's reset and keep their values. Band 1, trim 13 and 804.7 MHz afterwards |
+| The reference-loss test passed on the RTL before the repair | The stand-in read the logic's outputs only on reference edges, so while the reference was stopped its ring kept the band it had last seen, and the test compared it with whatever band was out | While the reference is stopped the stand-in takes band and hold from the lines on every fdiv edge, and the test compares the ring with the band held at lock |
+| The first slip-clear case waited for band 5 to slip 12 cycles and never saw it. Slip stayed at -2 in band 5 and at -11 in band 7 (23 % short), while the acquisition timed out | The stand-in's proportional path advances each fdiv edge by up to a quarter period, enough to hold the phase of a band 23 % short, so its short bands fail by the time-out's held count and not by slip | The case writes band 4 once band 5 has slipped at all (2 cycles) and checks that the write clears it. The slip path of a manual band stays unexercised by the stand-in |
+| The model gave 167 cycles from the write that clears the manual enable to hold release, and the bench measured 168 | The model's reset count put 4 cycles before the kick, where there are 3, and left out the cycle that SEARCH outlasts the search for its registered done. The two errors cancel in the reset and wake counts | `model/logic_sequence.py` counts 3 cycles to the kick after reset, 2 after a wake write, and 1 for the search's done flag. The reset and wake figures stay at 178 and 177 |
