@@ -1,11 +1,13 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
+from cocotb.types import LogicArray
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from analog import Drift, Ring, integral_gain, nearest_bands  # noqa: E402
+from analog import Analog, Drift, Ring, integral_gain, nearest_bands  # noqa: E402
 from model.trim_table import MIDDLES_TT, TARGET_B, ideal_code, trim_code  # noqa: E402
 
 # every band 100 MHz at the middle, 50 MHz either way; band 0 runs twice as fast
@@ -98,3 +100,30 @@ def test_short_or_falling_tables_are_refused(rows):
 def test_a_ring_without_a_supply_is_refused():
     with pytest.raises(ValueError):
         Ring.from_tuning("test", EVEN, 0.0)
+
+
+# the ring with the reference stopped
+
+def stopped_reference(band, hold, last_band=1, swing=1.1):
+    lines = SimpleNamespace(band=SimpleNamespace(value=LogicArray(band)), hold=SimpleNamespace(value=LogicArray(hold)))
+    analog = Analog(lines, Ring.from_tuning("test", FAST_BAND_0, 1.8))
+    analog.outputs["band"] = last_band
+    analog.swing = swing
+    analog.without_reference()
+    # N = 16 from the reset value of load
+    return 16e12 / analog.period
+
+
+@pytest.mark.parametrize("band, last_band, held", [("000", 1, 200e6), ("001", 0, 100e6)])
+def test_stopped_reference_runs_the_band_on_the_lines_at_the_hold_level(band, last_band, held):
+    assert stopped_reference(band, "1", last_band) == pytest.approx(held)
+
+
+def test_stopped_reference_without_hold_keeps_the_swing():
+    # band 0 at the window's fast end
+    assert stopped_reference("000", "0") == pytest.approx(260e6)
+
+
+@pytest.mark.parametrize("band", ["0X1", "ZZZ"])
+def test_stopped_reference_with_an_unknown_band_keeps_the_last(band):
+    assert stopped_reference(band, "1", last_band=0) == pytest.approx(200e6)
