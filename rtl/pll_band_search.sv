@@ -5,9 +5,14 @@
 // target is kept. Only a zero count fails, because a count far from the target says nothing
 // about what the band reaches with the loop closed.
 module pll_band_search #(
-    parameter int SETTLE_CYCLES      = 4,
-    parameter int FIRST_COUNT_CYCLES = 16,
-    parameter int COUNT_CYCLES       = 32
+    // The count reaches us 3 cycles late and the band one cycle after the trial's start, so with
+    // 4 cycles the window opened on the last edge of the band before (the first trial read band
+    // 4 one count fast after band 0, ss stand-in at N = 8).
+    parameter int SETTLE_CYCLES      = 5,
+    // The binary trials only steer, since the neighbour compare that follows takes back a wrong
+    // step next to the target.
+    parameter int FIRST_COUNT_CYCLES = 8,
+    parameter int COUNT_CYCLES       = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,

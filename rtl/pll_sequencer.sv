@@ -7,10 +7,11 @@
 // gate then stops it there until the wake.
 module pll_sequencer #(
     parameter int KICK_CYCLES    = 8,
-    // The ring runs within 5 % of its settled frequency at most 561 ns after the kick, at ss
-    // (start-up bench at five corners, 1 us supply ramp). Kick and settling together must last at
-    // least twice that: 60 cycles are 1.2 us. The hold level settles as fast from a rail.
-    parameter int SETTLE_CYCLES  = 52,
+    // Kick and settling last 57 cycles (1.14 us). A cold start puts the ring within 5 % of its
+    // settled frequency 561 ns after the kick at worst (ss), and a power-down exit, which must first
+    // pull C1 from VDD to the hold level, 1005 ns after it (ss), so this covers twice the first and
+    // 1.13 times the second. The first count opens 4 cycles later still.
+    parameter int SETTLE_CYCLES  = 49,
     // Twice the longest acquisition seen in the logic bench (81 cycles from hold release) and more
     // than the model's longest. A loop still not locked by then is held again.
     parameter int ACQUIRE_CYCLES = 256,

@@ -12,6 +12,7 @@ from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_band
+from model.logic_sequence import parameter
 from model.ring_tables import TABLES
 from model.sweep_tables import table
 from model.trim_table import CEFF_RELATIVE, MIDDLES_TT, TARGET_B, ideal_code
@@ -28,6 +29,8 @@ PROPORTIONAL = 0.33
 LOWEST_SWING = WINDOW_SWINGS[0]
 HIGHEST_SWING = WINDOW_SWINGS[-1]
 HELD_DOWN_SWING = 0.01
+
+SEARCH_COUNT_CYCLES = parameter("pll_band_search", "COUNT_CYCLES")
 
 
 @dataclass(frozen=True)
@@ -127,11 +130,11 @@ def sweep_ring(name, process, temp_c):
     return Ring.from_tuning(name, rows, vdd)
 
 
-def nearest_bands(ring, divide):
-    """The kept band's distance from 32 counts, and every band within one count of it."""
+def nearest_bands(ring, divide, cycles=SEARCH_COUNT_CYCLES):
+    """The kept band's distance from the target in counts of the search's last two trials, and every band within one count of it."""
     target = divide * REFERENCE_HZ
     held = [ring.held(band) for band in range(8)]
-    distance = [abs(32 * frequency / target - 32) for frequency in held]
+    distance = [abs(cycles * frequency / target - cycles) for frequency in held]
     best = distance[kept_band(held, target)]
     return best, [band for band in range(8) if distance[band] - best < 1]
 

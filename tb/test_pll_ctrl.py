@@ -5,13 +5,13 @@ from cocotb.triggers import First, FallingEdge, RisingEdge, Timer, ValueChange
 from cocotb.types import Logic, LogicArray
 from cocotb.utils import get_sim_time
 
-from analog import (FAST, FF_HOT, REFERENCE_PS, SLOW, SS_COLD, TYPICAL, Analog, Drift, Ring, known,
-                    nearest_bands, sweep_ring)
+from analog import (FAST, FF_HOT, REFERENCE_PS, SEARCH_COUNT_CYCLES, SLOW, SS_COLD, TYPICAL, Analog, Drift, Ring,
+                    known, nearest_bands, sweep_ring)
 from bench import (ACQUIRE, BAND_STEP, BYPASS, BYPASS_ON, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED,
                    LOCK, LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, POWERED_DOWN, RECAL_ON_LOSS, RECALIBRATE,
                    REF_LOSS, RING_ON, SEARCH, STATUS, bring_up, record, registers_ready, reset_pulse, state_of,
                    table_address, wait_for)
-from model.logic_sequence import hold_release_cycles, ring_off_cycles, wake_hold_release_cycles
+from model.logic_sequence import hold_release_cycles, parameter, ring_off_cycles, wake_hold_release_cycles
 from model.trim_table import CEFF_RELATIVE, trim_code
 
 LOCK_LIMIT = 1000
@@ -192,7 +192,7 @@ async def test_search_keeps_nearer_band(dut):
             calibration = await apb.read(CAL)
             kept, count = calibration & 7, (calibration >> 16) & 255
             dut._log.info("target %.2f x band %d middle: kept band %d, count %d", factor, band, kept, count)
-            if done is None or kept != band or not 31 <= count <= 33:
+            if done is None or kept != band or abs(count - SEARCH_COUNT_CYCLES) > 1:
                 misses.append(f"{factor} x band {band}: kept band {kept} with count {count}")
     assert not misses, "; ".join(misses)
 
@@ -413,11 +413,10 @@ async def test_reset_with_unknown_inputs(dut):
     record("unknown_outputs", len(unknown))
     assert not unknown, f"unknown after reset: {sorted(unknown)}"
 
-    # kick 8, settle 52, two counts of 4 + 16 and two of 4 + 32, trim 1
     dut._log.info("after reset release: kick at %s, hold at %s, lock at %s", changes.get("kick"),
                   changes.get("hold"), changes.get("lock"))
     kick_on, kick_off = changes["kick"]
-    assert kick_off - kick_on == 8
+    assert kick_off - kick_on == parameter("pll_sequencer", "KICK_CYCLES")
     record("hold_release_cycles", changes["hold"][0])
     assert changes["hold"] == [hold_release_cycles()], f"hold released at {changes['hold']}, the model says {hold_release_cycles()}"
     assert changes["lock"][0] - changes["hold"][0] >= 32

@@ -68,11 +68,26 @@ def test_drift_refuses_two_supplies_or_no_time():
 def test_nearest_bands_within_one_count_of_the_kept_band():
     # N = 8 aims at 400 MHz: band 0 counts 16, band 1 32 * 390 / 400 = 31.2, band 2 30.4
     rows = [(100.0, 200.0, 300.0), (195.0, 390.0, 585.0), (190.0, 380.0, 570.0)] + EVEN[3:]
-    assert nearest_bands(Ring.from_tuning("test", rows, 1.8), 8) == (pytest.approx(0.8), [1, 2])
+    assert nearest_bands(Ring.from_tuning("test", rows, 1.8), 8, 32) == (pytest.approx(0.8), [1, 2])
     swapped = [rows[0], rows[2], rows[1]] + rows[3:]
-    assert nearest_bands(Ring.from_tuning("test", swapped, 1.8), 8) == (pytest.approx(0.8), [1, 2])
+    assert nearest_bands(Ring.from_tuning("test", swapped, 1.8), 8, 32) == (pytest.approx(0.8), [1, 2])
     apart = [rows[0], rows[1], (150.0, 300.0, 450.0)] + rows[3:]
-    assert nearest_bands(Ring.from_tuning("test", apart, 1.8), 8)[1] == [1]
+    assert nearest_bands(Ring.from_tuning("test", apart, 1.8), 8, 32)[1] == [1]
+
+
+def test_nearest_bands_widen_with_shorter_counts():
+    # band 1 at 390 MHz and band 2 at 370 MHz: 31.2 and 29.6 of 32, but 15.6 and 14.8 of 16
+    rows = [(100.0, 200.0, 300.0), (195.0, 390.0, 585.0), (185.0, 370.0, 555.0)] + EVEN[3:]
+    ring = Ring.from_tuning("test", rows, 1.8)
+    assert nearest_bands(ring, 8, 32) == (pytest.approx(0.8), [1])
+    assert nearest_bands(ring, 8, 16) == (pytest.approx(0.4), [1, 2])
+
+
+def test_nearest_bands_follow_the_search_in_the_rtl():
+    from model.logic_sequence import parameter
+    rows = [(100.0, 200.0, 300.0), (195.0, 390.0, 585.0), (185.0, 370.0, 555.0)] + EVEN[3:]
+    ring = Ring.from_tuning("test", rows, 1.8)
+    assert nearest_bands(ring, 8) == nearest_bands(ring, 8, parameter("pll_band_search", "COUNT_CYCLES"))
 
 
 @pytest.mark.parametrize("divide, band", [(16, 1), (8, 7), (12, 3)])
