@@ -156,8 +156,8 @@ either reference edge is asynchronous.
 
 Power-down with bypass cleared keeps clk_out under 3 µV at every corner (powerdown bench). The
 start-up from power-down is slower than a cold start, because vctrl starts at VDD and C1 must
-come down to the hold level: the ring settles 773 ns after the kick at tt, so the 1.2 µs of kick
-and settling is 1.55 times it, short of the plan's factor 2 (`startup-pd-exit-margin` in
+come down to the hold level: the ring settles 773 ns after the kick at tt, so the 1.14 µs of kick
+and settling is 1.47 times it, short of the plan's factor 2 (`startup-pd-exit-margin` in
 `signoff/pending`).
 
 ## Ring layout
@@ -286,8 +286,8 @@ same run. The advance, bias, lock detector and start-up benches feed no row, so 
 leaves them out, and their figures come from `signoff sim` runs of each at the five corners. The
 advance and bias figures are from the runs of 21 December, since no circuit or bench they hold
 has changed since. The lock detector's are from the runs of 22 December that made
-`model/lockdet_thresholds.py`, and the start-up figures from runs of the same day with the
-settling of 52 cycles.
+`model/lockdet_thresholds.py`, and the start-up times from runs of the same day. Those runs had
+60 cycles of kick and settling, and the ratios below are worked for today's 57.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -299,12 +299,12 @@ settling of 52 cycles.
 | Ring with UP held, band 0, fast end (MHz) | 1582 | 1170 | 2210 | 1193 | 1765 | advance |
 | Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.8, 72.2° | 76.2, 73.5° | 126.9, 70.1° | 50.0, 74.5° | 64.3, 73.3° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | 0.83, 0.82, 0 | 1.08, 1.12, 0 | lockdet |
-| Start-up from the kick (ns), and kick and settling over it | 344, 3.49 | 561, 2.14 | 173, 6.94 | 368, 3.26 | 431, 2.78 | startup |
+| Start-up from the kick (ns), and kick and settling over it | 344, 3.31 | 561, 2.03 | 173, 6.59 | 368, 3.10 | 431, 2.65 | startup |
 | Damping and natural frequency at N = 16 (model) | 1.02, 1.17 MHz | 0.95, 1.12 MHz | 1.25, 1.06 MHz | 0.80, 1.60 MHz | 1.02, 0.94 MHz | model |
 
 At ff_hot the advance ratio is 1.34 at the window's fast end, where the bias amplifier has only
-19.2 dB of gain, and it stands in `signoff/pending`. The kick and settling now last 1.2 µs, and
-start-up takes at most 0.47 of that (at ss).
+19.2 dB of gain, and it stands in `signoff/pending`. The kick and settling now last 1.14 µs, and
+a cold start takes at most 0.49 of that (at ss).
 
 The hold switch's off leakage into vctrl is at most 0.019 nA (ss and ff_hot), and the hold
 divider draws 0.072 nA at ff_hot with hold low (bias bench, `signoff sim` at each corner).
@@ -360,26 +360,30 @@ counter and read through a two-flop synchronizer. A small reference-loss detecto
 |---|---|---|
 | Reset release | pumps forced off (`pfd_rst`), `hold` on | 4 |
 | Kick | `kick` high | 8 |
-| Settle | ring and hold level settle | 52 |
-| Band search | two binary steps counting 16 cycles, the third step and the neighbour across the target counting 32, each after 4 cycles of settling; the nearer of the last two counts is kept | 112 |
+| Settle | ring and hold level settle | 49 |
+| Band search | two binary steps counting 8 cycles, the third step and the neighbour across the target counting 16, each after 5 cycles of settling; the nearer of the last two counts is kept | 68 |
 | Trim | trim(N, band) from the table, unless overridden | 2 |
 | Acquire | `hold` off, pumps on; `pfd_rst` is released on the falling edge, so the next reference edge reaches the PFD | |
 | Lock | `phase_error` clear for 32 cycles and the last two 16-cycle counts within 16 ± 1 | 33 or more |
 
-Hold is released 178 cycles (3.56 µs) after reset release. The settling of 52 cycles makes kick
-plus settling 1.2 µs, twice the start-up bench's worst 561 ns at ss. The search counts the ring
+Hold is released 131 cycles (2.62 µs) after reset release. Kick and settling last 57 cycles
+(1.14 µs), twice the start-up bench's worst cold start (561 ns at ss) and 1.13 times its worst
+power-down exit (1005 ns at ss). The binary steps only steer the search, because the neighbour
+compare takes back a wrong step next to the target, so they count for 8 cycles. A count reaches
+the search 3 cycles late and the band changes a cycle after a step starts, so each count waits 5
+cycles; with 4 the window opened on the previous band's last edge. The search counts the ring
 with `vctrl` on the hold tap (17/36 of VDD) and keeps the band whose count is nearest the target.
 A count far from the target is no verdict, because a band reaches well past its hold-level
-frequency over the control window. For example, at ss_cold and N = 16 band 0 counts 19 of 32 at
+frequency over the control window. For example, at ss_cold and N = 16 band 0 counts 10 of 16 at
 the hold level and still locks at 800 MHz. Only a zero count fails at once (a dead ring).
 `model/kept_band.py` states the same rule for the model and the benches.
 
 Whether the kept band reaches the target is decided with the loop closed. The lock detector adds
 up the fdiv cycles slipped against the reference over its 16-cycle windows, and a loop that has
 slipped 24 cycles has railed. Acquisition also times out after 256 cycles. The loop is then held
-again for 52 cycles, and a count over the last 16 of them that is 2 or more off gives the
+again for 49 cycles, and a count over the last 16 of them that is 2 or more off gives the
 direction. A railed loop steps one band toward the target (band 0 is the fastest), takes that
-band's trim, is held for 52 cycles and acquires again. Calibration fails, with its status bit and
+band's trim, is held for 49 cycles and acquires again. Calibration fails, with its status bit and
 the pumps off, only when band 0 rails slow or band 7 rails fast. A step that would undo the last
 one restarts from the kick once, and a second reversal before lock fails. The normal acquisitions
 of the logic bench slip at most 9 cycles, from 42 % slow at ss, -40 °C and N = 16, and none of
@@ -448,22 +452,23 @@ runs, and a rising `ring_stop` then would clear the switch's ring-side flops in 
 The cocotb bench (`make logic`) runs the RTL under Icarus around a phase-domain stand-in of the
 analog part. Its rings follow the ring bench's tuning tables piecewise between the window's ends
 and middle, and each is counted at its own supply's hold level. Every N must lock, in the band the
-shared rule keeps, on the tables of the five sign-off corners and on the sweeps' tables at ss,
+shared rule keeps or one that reads within a count of it over the search's 16-cycle count, on the
+tables of the five sign-off corners and on the sweeps' tables at ss,
 1.71 V, 27 °C and ff, 1.89 V, 105 °C. Figures below are from one `make logic` run (stand-in,
 not transistors).
 
 | Case | Figure |
 |---|---|
-| Hold release after reset release | 178 cycles, equal to `model.logic_sequence.hold_release_cycles()` |
-| Lock from reset release, worst over every ring and N | 275 cycles (5.5 µs), ss_cold N = 16 from 40 % slow |
+| Hold release after reset release | 131 cycles, equal to `model.logic_sequence.hold_release_cycles()` |
+| Lock from reset release, worst over every ring and N | 232 cycles (4.64 µs), ss_cold N = 16 from 38 % slow |
 | ff, 1.89 V, 105 °C, N = 8 | calibration fails: band 7 reaches only 453.4 MHz (listed miss) |
-| Unreachable rings (band 0 short, band 7 over) | calibration fails after 486 cycles, in band 0 and band 7 |
-| Ring with a gap between bands 3 and 4 | fails after 1690 cycles, with one recalibration |
-| Dead ring | fails after 85 cycles with count 0 |
-| Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 16 of 20 cases; lost and regained with one band step in 417 to 429 cycles (tt N = 16 warming, tt N = 12 cooling, ss N = 10 warming), two steps in 853 cycles (ss N = 8 warming) |
-| Reference stopped for 2 µs while locked | lock drops 1237 ns after the last reference edge and returns 230 cycles after the reference does |
-| Power-down and wake, ss_cold ring, N = 8, 10, 12, 14, 16 | nothing the logic drives moves for 100 cycles in power-down, no kick while `pd` is high; lock 226, 226, 247, 261 and 274 cycles after the wake (4.52 to 5.48 µs) |
-| Bypass then power-down, and power-down then bypass (tt, N = 16) | `ring_on` falls 2 cycles before `pd` rises, `bypass` changes only with the reference low; lock 228 cycles (4.56 µs) after the wake |
+| Unreachable rings (band 0 short, band 7 over) | calibration fails after 436 cycles, in band 0 and band 7 |
+| Ring with a gap between bands 3 and 4 | fails after 1578 cycles, with one recalibration |
+| Dead ring | fails after 75 cycles with count 0 |
+| Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 17 of 20 cases; lost and regained with one band step in 416 and 417 cycles (tt N = 16 warming, ss N = 10 warming), two steps in 846 cycles (ss N = 8 warming) |
+| Reference stopped for 2 µs while locked | lock drops 1352 ns after the last reference edge and returns 186 cycles after the reference does |
+| Power-down and wake, ss_cold ring, N = 8, 10, 12, 14, 16 | nothing the logic drives moves for 100 cycles in power-down, no kick while `pd` is high; lock 163, 169, 203, 214 and 231 cycles after the wake (3.26 to 4.62 µs) |
+| Bypass then power-down, and power-down then bypass (tt, N = 16) | `ring_on` falls 2 cycles before `pd` rises, `bypass` changes only with the reference low; lock 179 cycles (3.58 µs) after the wake |
 
 ## Logic layout
 

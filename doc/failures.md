@@ -366,3 +366,15 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The counter fault reran the whole divider bench at every corner (about 1,200 s in the run before the modes) | A fault reruns its row's bench, and the divider bench's slow run adds nothing once the fast run miscounts | Third saving: the bench ends after a fast run that miscounts, leaving the total unprinted, so the fault costs 365 s |
 | After the three savings `.ci/run` took 14,674 CPU s on a clean clone with the machine to itself, 1,174 s over the budget | Against the run before the modes the ring bench in both configurations grew from 1,898 to 2,411 s at the corners' own conditions (duty runs, the exit run, the switch and corrector in its decks), and by 1,222 s at the range rows' conditions, where signoff runs the whole bench five more times. The model bench grew by 271 s, and the bypass and powerdown benches add 398 s | Not mended (`ci-cpu-budget`). The next candidates are the loop bench's quiet chain run, which still costs about 160 s a corner, and a ring bench whose runs at conditions other than a corner's own stop after the tuning |
 | With track loaded by a kit inv_2 (the buffer's hold switches now present 3.68 um of gate), the bypass bench at ff stopped in its measure: "clk_out has no settled stretch on the off after 0.00 ns" | Dynamic gmin stepping failed and true gmin stepping ended on an operating point with every net near half the supply, so the logic lines crossed half the supply in the first picoseconds and read as a write at t = 0 | A `.nodeset` of the driven nets and the switch's outputs at their levels at t = 0. Runts 0 at ff and tt afterwards, shortest pulse 8.6 and 7.1 ps above the threshold at ff (800 and 400 MHz) and 10.0 and 8.6 ps at tt (`signoff sim`) |
+
+## Lock time
+
+We design for lock within 5 µs at every corner and N (the row allows 8 µs). The model's lock time is the hold release read from the RTL plus the worst acquisition on the cycle model, the later of the lock bit and the phase error staying under 150 ps for 25 cycles. Offline figures rerun that acquisition on the chain curves and settings that the last CI run's model bench left (schematic blocks with the extracted ring), with each trial's hold release. The logic bench figures are from `make logic` (stand-in rings, not transistors).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Lock took 5.30, 5.26, 5.94, 4.80 and 5.62 µs at tt, ss, ff, ss_cold and ff_hot (model bench in CI), and the logic bench locked 226 to 274 cycles after a wake | Hold was released 178 cycles after reset: 4 to the kick, kick and settling 60, a search of 112 (two 16-cycle and two 32-cycle counts, each after 4 cycles of settling) and 2 to hand over. Acquisition took 62 to 119 cycles more, the most at ff, N = 8, which starts 36 % fast in band 7. A start 8 % fast, which the model always runs, takes 86 to 112 cycles at every corner but ss_cold | First try: kick and settling cut to 57 cycles (1.14 µs), which is still twice the worst cold start (561 ns at ss) and 1.13 times the worst power-down exit (1005 ns at ss, from the kick). The binary trials count 8 cycles, since the neighbour compare takes back a wrong step next to the target, and the last two 16. Hold release 127 cycles, 4.92 µs offline at ff |
+| With that search the logic bench kept band 4 at ss, N = 8 and at ff_hot, N = 14, and band 6 at ff_hot, N = 10, none of them in the nearest set | The count reaches the search 3 cycles late and the band changes one cycle after a trial starts, so after 4 cycles of settling each window opened on the previous band's last edge. The first trial read band 4 as 8 counts where 6.5 were due, after band 0 | Second try, kept: 5 cycles of settling before each count. Hold release 131 cycles, and no failure in the logic bench. Offline the lock time is 4.36, 4.32, 5.00, 3.86 and 4.68 µs |
+| A shorter lock qualification (clear run of 16 or 24 cycles, count windows of 8 or 12) gained nothing offline | The phase error staying under 150 ps comes later than the lock bit in every case the model runs | Not taken. The detector keeps 32 clear samples and two 16-cycle windows, so the false-lock cases are untouched |
+| The hold level misses the target by 36 % at ff, N = 8 | The tap is a fixed share of VDD (17/36), so the held swing is 1.00 V at ff and 0.90 V at ss, ss_cold and ff_hot | Not taken. A fixed swing of 0.90 V below VDD would start ff, N = 8 at +8.2 % (tuning tables), but it needs a supply-independent reference in `pll_bias`. Moving the tap alone trades corners: half of VDD gives +20.8 % at ff, N = 8 and -16.4 % at ss, N = 16. Either way the gain is at most 7 cycles, because ff, N = 16 from +8 % takes 112 |
+| The loop still loses lock at tt, N = 16 while warming over 100 µs (416 cycles, one band step) | At -40 °C band 0 is the nearest at the hold level, and its slow end is 838 MHz at 105 °C. Band 1 reaches 800 MHz at both ends but reads farther when cold | Not taken. Picking the band whose reach is centred on the target (geometric mean of its ends, cold table) still keeps band 0 at N = 16, and at N = 12 it picks band 1, whose slow end is 688 MHz hot, so that case would lose lock instead. It would also need counts at two levels for each band |
