@@ -269,8 +269,8 @@ The output buffer now carries the corrector and its power-down devices, and the 
 it in every deck that reads clk_out, so the figures of the loop and of every bench that holds the
 buffer moved a little. The loop's power at tt rose from 5.72 to 5.96 mW, its static phase error
 fell at every corner but ff (44.8 ps at ss_cold, from 51.7), and the model's rows moved by under
-1 %. The lock time still misses the plan's 5 µs at four corners (`lock-time-target` in
-`signoff/pending`). The thinnest margins are still the bandwidth at N = 8 at ss_cold (4.97 MHz
+1 %. The lock time of that run missed the plan's 5 µs at four corners; see the Lock time section
+below for the shorter sequence that followed. The thinnest margins are still the bandwidth at N = 8 at ss_cold (4.97 MHz
 against 5) and its peaking (1.94 dB against 2). There the logic keeps band 1, which runs at half
 its typical frequency, and the trim table, which holds no corner, sets b at about twice its aim.
 The stretch spur reads -31.5 dBc at ss_cold, and the stretch row of the power-down current reads
@@ -349,6 +349,27 @@ This ring runs slower cold than hot at the slow process, so ss at -40 °C (861 M
 passives high) is its tightest top end. At the fast process, 1.89 V and 105 °C, the slowest band
 no longer reaches 400 MHz (453.4 MHz). No sign-off corner sits there, since ff_hot is at 1.71 V,
 and the bank was sized for ff_hot. The miss is listed under `pll:spec:range_low_hot`.
+
+## Lock time
+
+After that run the band search and the settling were shortened, so hold is released 131 cycles
+after reset release instead of 178 (Control logic, below). Acquisition does not depend on what
+comes before hold release, so the model's lock time falls by 0.94 µs at every corner and N. At ff,
+N = 8 the loop starts 36 % fast in band 7 and takes 119 cycles to lock, which puts it exactly on
+the plan's 5 µs. One more cycle there would miss it.
+
+| Corner | Lock time (µs) | N = 8, 10, 12, 14, 16 (µs) | Source |
+|---|---|---|---|
+| tt | 4.360 | | `signoff sim` of the model bench (501.5 CPU s), schematic blocks with the extracted ring |
+| ss | 4.32 | | the CI run's acquisition with 131 cycles to hold release |
+| ff | 5.000 | 5.000, 4.600, 4.660, 4.540, 4.860 | `signoff sim` of `sweeps/crossings.toml` model_n (837 CPU s), schematic blocks with the extracted ring |
+| ss_cold | 3.86 | | the CI run's acquisition with 131 cycles to hold release |
+| ff_hot | 4.68 | | the CI run's acquisition with 131 cycles to hold release |
+
+Every corner but ss_cold has a case that starts 8 % fast, which the model always runs, and it
+takes 86 to 112 cycles. The loop's own settling sets that time, so a shorter lock qualification
+gains nothing (`doc/failures.md`, Lock time). The logic bench locks at most 232 cycles (4.64 µs)
+after reset release and 231 after a wake.
 
 ## Control logic
 

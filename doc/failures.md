@@ -378,3 +378,5 @@ We design for lock within 5 µs at every corner and N (the row allows 8 µs). Th
 | A shorter lock qualification (clear run of 16 or 24 cycles, count windows of 8 or 12) gained nothing offline | The phase error staying under 150 ps comes later than the lock bit in every case the model runs | Not taken. The detector keeps 32 clear samples and two 16-cycle windows, so the false-lock cases are untouched |
 | The hold level misses the target by 36 % at ff, N = 8 | The tap is a fixed share of VDD (17/36), so the held swing is 1.00 V at ff and 0.90 V at ss, ss_cold and ff_hot | Not taken. A fixed swing of 0.90 V below VDD would start ff, N = 8 at +8.2 % (tuning tables), but it needs a supply-independent reference in `pll_bias`. Moving the tap alone trades corners: half of VDD gives +20.8 % at ff, N = 8 and -16.4 % at ss, N = 16. Either way the gain is at most 7 cycles, because ff, N = 16 from +8 % takes 112 |
 | The loop still loses lock at tt, N = 16 while warming over 100 µs (416 cycles, one band step) | At -40 °C band 0 is the nearest at the hold level, and its slow end is 838 MHz at 105 °C. Band 1 reaches 800 MHz at both ends but reads farther when cold | Not taken. Picking the band whose reach is centred on the target (geometric mean of its ends, cold table) still keeps band 0 at N = 16, and at N = 12 it picks band 1, whose slow end is 688 MHz hot, so that case would lose lock instead. It would also need counts at two levels for each band |
+
+With the second try the model bench printed lock_time_us = 5.000 at ff (N = 8; 4.600, 4.660, 4.540 and 4.860 at N = 10, 12, 14 and 16) from `signoff sim` of `sweeps/crossings.toml` model_n, and 4.360 at tt from `signoff sim` of the model bench (501.5 CPU s), both on schematic blocks with the extracted ring. The plan's 5 µs is met at every corner and N, with no margin at ff, N = 8. At ff, N = 16 the logic can also keep band 3, which starts 10.7 % fast (DR-36), and offline that case also takes 119 cycles with band 4's curves, so 5.00 µs as well.
