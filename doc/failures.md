@@ -378,3 +378,17 @@ The logic's repairs for review findings DR-33 and DR-34. Figures come from the l
 | The reference-loss test passed on the RTL before the repair | The stand-in read the logic's outputs only on reference edges, so while the reference was stopped its ring kept the band it had last seen, and the test compared it with whatever band was out | While the reference is stopped the stand-in takes band and hold from the lines on every fdiv edge, and the test compares the ring with the band held at lock |
 | The first slip-clear case waited for band 5 to slip 12 cycles and never saw it. Slip stayed at -2 in band 5 and at -11 in band 7 (23 % short), while the acquisition timed out | The stand-in's proportional path advances each fdiv edge by up to a quarter period, enough to hold the phase of a band 23 % short, so its short bands fail by the time-out's held count and not by slip | The case writes band 4 once band 5 has slipped at all (2 cycles) and checks that the write clears it. The slip path of a manual band stays unexercised by the stand-in |
 | The model gave 167 cycles from the write that clears the manual enable to hold release, and the bench measured 168 | The model's reset count put 4 cycles before the kick, where there are 3, and left out the cycle that SEARCH outlasts the search for its registered done. The two errors cancel in the reset and wake counts | `model/logic_sequence.py` counts 3 cycles to the kick after reset, 2 after a wake write, and 1 for the search's done flag. The reset and wake figures stay at 178 and 177 |
+
+## Lock time
+
+We design for lock within 5 µs at every corner and N (the row allows 8 µs). The model's lock time is the hold release read from the RTL plus the worst acquisition on the cycle model, the later of the lock bit and the phase error staying under 150 ps for 25 cycles. Offline figures rerun that acquisition on the chain curves and settings that the last CI run's model bench left (schematic blocks with the extracted ring), with each trial's hold release. The logic bench figures are from `make logic` (stand-in rings, not transistors).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Lock took 5.30, 5.26, 5.94, 4.80 and 5.62 µs at tt, ss, ff, ss_cold and ff_hot (model bench in CI), and the logic bench locked 226 to 274 cycles after a wake | Hold was released 178 cycles after reset: 4 to the kick, kick and settling 60, a search of 112 (two 16-cycle and two 32-cycle counts, each after 4 cycles of settling) and 2 to hand over. Acquisition took 62 to 119 cycles more, the most at ff, N = 8, which starts 36 % fast in band 7. A start 8 % fast, which the model always runs, takes 86 to 112 cycles at every corner but ss_cold | First try: kick and settling cut to 57 cycles (1.14 µs), which is still twice the worst cold start (561 ns at ss) and 1.13 times the worst power-down exit (1005 ns at ss, from the kick). The binary trials count 8 cycles, since the neighbour compare takes back a wrong step next to the target, and the last two 16. Hold release 127 cycles, 4.92 µs offline at ff |
+| With that search the logic bench kept band 4 at ss, N = 8 and at ff_hot, N = 14, and band 6 at ff_hot, N = 10, none of them in the nearest set | The count reaches the search 3 cycles late and the band changes one cycle after a trial starts, so after 4 cycles of settling each window opened on the previous band's last edge. The first trial read band 4 as 8 counts where 6.5 were due, after band 0 | Second try, kept: 5 cycles of settling before each count. Hold release 131 cycles, and no failure in the logic bench. Offline the lock time is 4.36, 4.32, 5.00, 3.86 and 4.68 µs |
+| A shorter lock qualification (clear run of 16 or 24 cycles, count windows of 8 or 12) gained nothing offline | The phase error staying under 150 ps comes later than the lock bit in every case the model runs | Not taken. The detector keeps 32 clear samples and two 16-cycle windows, so the false-lock cases are untouched |
+| The hold level misses the target by 36 % at ff, N = 8 | The tap is a fixed share of VDD (17/36), so the held swing is 1.00 V at ff and 0.90 V at ss, ss_cold and ff_hot | Not taken. A fixed swing of 0.90 V below VDD would start ff, N = 8 at +8.2 % (tuning tables), but it needs a supply-independent reference in `pll_bias`. Moving the tap alone trades corners: half of VDD gives +20.8 % at ff, N = 8 and -16.4 % at ss, N = 16. Either way the gain is at most 7 cycles, because ff, N = 16 from +8 % takes 112 |
+| The loop still loses lock at tt, N = 16 while warming over 100 µs (416 cycles, one band step) | At -40 °C band 0 is the nearest at the hold level, and its slow end is 838 MHz at 105 °C. Band 1 reaches 800 MHz at both ends but reads farther when cold | Not taken. Picking the band whose reach is centred on the target (geometric mean of its ends, cold table) still keeps band 0 at N = 16, and at N = 12 it picks band 1, whose slow end is 688 MHz hot, so that case would lose lock instead. It would also need counts at two levels for each band |
+
+With the second try the model bench printed lock_time_us = 5.000 at ff (N = 8; 4.600, 4.660, 4.540 and 4.860 at N = 10, 12, 14 and 16) from `signoff sim` of `sweeps/crossings.toml` model_n, and 4.360 at tt from `signoff sim` of the model bench (501.5 CPU s), both on schematic blocks with the extracted ring. The plan's 5 µs is met at every corner and N, with no margin at ff, N = 8. At ff, N = 16 the logic can also keep band 3, which starts 10.7 % fast (DR-36), and offline that case also takes 119 cycles with band 4's curves, so 5.00 µs as well.
