@@ -418,15 +418,15 @@ writing CTRL[7] forces a full recalibration at any time.
 
 A band set by hand (CTRL[2] with the band in CTRL[6:4]) is never stepped. A CTRL write that
 changes the manual band while it is enabled, or sets or clears the enable, holds the ring again in
-the new band for the 52 settling cycles, clears the slip and acquires again, so hold is released
-55 cycles after the write. Clearing the enable runs the band search after the settling, and hold
-is released 168 cycles after the write. A write that leaves both fields as they were changes
+the new band for the 49 settling cycles, clears the slip and acquires again, so hold is released
+52 cycles after the write. Clearing the enable runs the band search after the settling, and hold
+is released 121 cycles after the write. A write that leaves both fields as they were changes
 nothing, and one that lands in the kick takes effect at the end of the settling that follows. If a
 manual band rails, whether the slip reaches 24 or the held count after a time-out is 2 or more off,
 calibration fails. For example, at tt and N = 12 band 5 reaches only 554 MHz at the window's fast
 end. In the logic bench the proportional path holds the phase, so band 5 slips only 2 cycles and
 the acquisition times out after 256 cycles. The held count then points to a faster band, and
-calibration fails 363 cycles after the write. Writing band 4, which reaches 617 MHz, locks 129
+calibration fails 357 cycles after the write. Writing band 4, which reaches 617 MHz, locks 129
 cycles after the write.
 
 If the reference stops, the detector on the `fdiv` side sees no change of a reference-domain
@@ -504,11 +504,11 @@ not transistors).
 | Ring with a gap between bands 3 and 4 | fails after 1578 cycles, with one recalibration |
 | Dead ring | fails after 75 cycles with count 0 |
 | Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 17 of 20 cases; lost and regained with one band step in 416 and 417 cycles (tt N = 16 warming, ss N = 10 warming), two steps in 846 cycles (ss N = 8 warming) |
-| Reference stopped for 2 µs while locked (tt, N = 16) | lock drops 1237 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 229 cycles after the reference does |
-| Manual band 5 at tt, N = 12, written after lock and again after a lock in band 4 | calibration fails 363 cycles after the write, in band 5 with trim 9, with its status bit and `irq` |
-| Manual band 4 written after the failure | lock 129 cycles after the write, band 4, trim 10 |
+| Reference stopped for 2 µs while locked (tt, N = 16) | lock drops 1352 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 186 cycles after the reference does |
+| Manual band 5 at tt, N = 12, written after lock and again after a lock in band 4 | calibration fails 357 cycles after the write, in band 5 with trim 9, with its status bit and `irq` |
+| Manual band 4 written after the failure | lock 128 cycles after the write, band 4, trim 10 |
 | Manual band 4 written while band 5 acquires with 2 cycles slipped | slip cleared by the write, lock in band 4 |
-| Manual enable cleared after the failure | the search runs and keeps band 3, lock 213 cycles after the write with trim 12 |
+| Manual enable cleared after the failure | the search runs and keeps band 3, lock 181 cycles after the write with trim 12 |
 | Power-down and wake, ss_cold ring, N = 8, 10, 12, 14, 16 | nothing the logic drives moves for 100 cycles in power-down, no kick while `pd` is high; lock 163, 169, 203, 214 and 231 cycles after the wake (3.26 to 4.62 µs) |
 | Bypass then power-down, and power-down then bypass (tt, N = 16) | `ring_on` falls 2 cycles before `pd` rises, `bypass` changes only with the reference low; lock 179 cycles (3.58 µs) after the wake |
 
