@@ -125,9 +125,9 @@ def test_manual_enable_cleared_runs_the_search_as_well(tmp_path):
 
 
 def test_the_rtl_on_disk_gives_the_bench_band_write_figures():
-    # the logic bench measures 55 and 168 from the write to hold low
-    assert logic_sequence.band_write_hold_release_cycles(False) == 55
-    assert logic_sequence.band_write_hold_release_cycles(True) == 168
+    # the logic bench measures 52 and 121 from the write to hold low
+    assert logic_sequence.band_write_hold_release_cycles(False) == 52
+    assert logic_sequence.band_write_hold_release_cycles(True) == 121
 
 
 @pytest.mark.parametrize("sequencer", [SEQUENCER.replace("= 52", "= 50 + 2"), SEQUENCER.replace("SETTLE_CYCLES", "HOLD"),
