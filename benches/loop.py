@@ -13,7 +13,7 @@ from benches import ring  # noqa: E402
 from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 from model.cycle_model import predicted_errors  # noqa: E402
-from model.kept_band import KeptBandError, kept_setting  # noqa: E402
+from model.kept_band import KeptBandError, likeliest_setting  # noqa: E402
 from model.ring_tables import TABLES  # noqa: E402
 
 REFERENCE = 50e6
@@ -43,11 +43,11 @@ def ring_frequency(corner, band, swing, guess=None):
 
 
 def kept(corner):
-    """The band and trim code that the logic keeps at this corner, N = 16."""
+    """The band and trim code that the logic keeps most often at this corner, N = 16."""
     if corner.name not in TABLES:
         raise sim.SimulationError(f"no ring table for {corner.name}, so the band the logic keeps is unknown")
     try:
-        return kept_setting(TABLES[corner.name], corner.vdd, DIVIDE)
+        return likeliest_setting(TABLES[corner.name], corner.vdd, DIVIDE)
     except KeptBandError as error:
         raise sim.SimulationError(f"no kept band at {corner.name}: {error}") from None
 

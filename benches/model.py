@@ -1,8 +1,12 @@
 """Model bench: block runs at the corner, the fit, and the phase-domain model's figures."""
 
+import dataclasses
+import io
 import math
 import os
 import sys
+import tomllib
+from contextlib import contextmanager, redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +23,10 @@ from benches.waveform import MeasureError  # noqa: E402
 from model import cycle_model, jitter, kept_band, lock_time, logic_sequence, loop_gains  # noqa: E402
 from model import ripple, sampled_loop, spur  # noqa: E402
 from model.ring_tables import TABLES  # noqa: E402
+from model.trim_table import trim_code  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
 
 REFERENCE_HZ = 50e6
 TARGETS_HZ = {16: 800e6, 8: 400e6}
@@ -76,16 +84,22 @@ def write_curves(folder, chains):
 
 
 def tuning_table(corner):
-    """The ring bench's tuning table at this corner, from which the logic's kept band is found."""
+    """The ring bench's tuning table at this corner, from which the logic's kept bands are found."""
     if corner.name not in TABLES:
         raise sim.SimulationError(f"no ring tuning table for corner {corner.name!r}, so no kept band")
     return TABLES[corner.name]
 
 
-def kept_operating_point(corner, window, middles, divide):
-    """The band and trim code that the logic keeps at N = divide, at the swing that puts that band at N fref."""
-    band, trim = kept_band.kept_setting(tuning_table(corner), corner.vdd, divide)
+def kept_operating_point(corner, window, middles, divide, band):
+    """The band's trim code at N = divide, at the swing that puts that band at N fref."""
+    trim = trim_code(divide, band)
     return blocks.operating_point(corner, window, band, divide * REFERENCE_HZ, middles[band][0], trim, divide)
+
+
+def kept_odds(corner, divide):
+    """{band: odds} of every band that the logic can keep at N = divide, the likeliest first."""
+    odds = kept_band.setting_odds(tuning_table(corner), corner.vdd, divide)
+    return {band: odds[band] for band in sorted(odds, key=lambda band: (-odds[band], band))}
 
 
 def search_error(corner, setting):
@@ -95,28 +109,37 @@ def search_error(corner, setting):
 
 
 def choose_settings(corner, window):
-    """Band, VDD - vctrl and trim for 800 and 400 MHz, as the logic's search and table give them."""
+    """Band, VDD - vctrl and trim for 800 and 400 MHz in the band the logic keeps most often, and every band's odds."""
     # a corner without a table fails before any run
     tuning_table(corner)
     middles = blocks.band_middles(corner, window[1])
     for band, (frequency, current) in enumerate(middles):
         ceff = blocks.effective_capacitance_f(current, frequency, window[1])
         print(f"ceff_b{band}_ff = {ceff * 1e15:.1f}")
-    settings = {divide: kept_operating_point(corner, window, middles, divide) for divide in TARGETS_HZ}
-    return middles, settings
+    odds = {divide: kept_odds(corner, divide) for divide in TARGETS_HZ}
+    for divide, shares in odds.items():
+        for band, share in shares.items():
+            print(f"kept_odds_n{divide}_b{band}_pct = {100 * share:.1f}")
+    settings = {divide: kept_operating_point(corner, window, middles, divide, next(iter(odds[divide])))
+                for divide in TARGETS_HZ}
+    return middles, settings, odds
+
+
+def chain_gains(corner, setting, c1_f, name):
+    """Pulse curves on the real chain at one setting, the model's measurements and small-signal gains."""
+    widths = blocks.STEP_WIDTHS_S if setting.divide == 16 else blocks.SHORT_WIDTHS_S
+    curves = blocks.model_chain_curves(corner, setting, widths, name)
+    blocks.check_polarity(curves)
+    measured = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
+                                             setting.kvctrl_hz_per_v, c1_f, setting.divide)
+    return curves, measured, small_signal(curves, setting, c1_f)
 
 
 def measure_chains(corner, settings, c1_f):
     """Pulse curves on the real chain at each setting, the model's measurements and small-signal gains."""
     chains, measured, gains = {}, {}, {}
     for divide, setting in settings.items():
-        widths = blocks.STEP_WIDTHS_S if divide == 16 else blocks.SHORT_WIDTHS_S
-        curves = blocks.model_chain_curves(corner, setting, widths, f"chain_n{divide}")
-        blocks.check_polarity(curves)
-        chains[divide] = curves
-        measured[divide] = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"],
-                                                         curves["int_charge_c"], setting.kvctrl_hz_per_v, c1_f, divide)
-        gains[divide] = small_signal(curves, setting, c1_f)
+        chains[divide], measured[divide], gains[divide] = chain_gains(corner, setting, c1_f, f"chain_n{divide}")
     write_curves(corner.folder, chains)
     return measured, gains
 
@@ -225,7 +248,7 @@ def divider_limit_hz(environ=os.environ):
 
 
 def lock_row(corner, settings, measured, thresholds):
-    """Worst lock time of N = 8 and 16, with the divider's limit and the lock detector's thresholds at this corner."""
+    """Lock time of each N given, with the divider's limit and the lock detector's thresholds at this corner."""
     limit = divider_limit_hz()
     print(f"hold_release_cycles = {logic_sequence.hold_release_cycles()}")
     print(f"lockdet_threshold_up_ns = {thresholds[0] * 1e9:.3f}")
@@ -233,12 +256,76 @@ def lock_row(corner, settings, measured, thresholds):
     search_errors = {divide: search_error(corner, setting) for divide, setting in settings.items()}
     for divide, error in search_errors.items():
         print(f"search_error_n{divide}_pct = {error * 100:.2f}")
-    return lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)
-                                        for divide in measured}, thresholds, search_errors)
+    return {divide: lock_time.worst_lock_time_s({divide: cycle_model.blocks_from_chain(measured[divide], limit)},
+                                                thresholds, {divide: search_errors[divide]})
+            for divide in measured}
+
+
+def band_rows(corner, setting, gain, c1_f):
+    """The rows' figures of one N in one band but lock time: loop response, and the jitter rows at N = 16."""
+    divide = setting.divide
+    bandwidth, peaking = loop_response(setting, gain)
+    rows = {f"bandwidth_n{divide}_mhz": bandwidth / 1e6, f"peaking_n{divide}_db": peaking}
+    if divide == 16:
+        rows["ripple_jitter_pp_ps"] = ripple_jitter(corner, setting, gain) * 1e12
+        spur_dbc, random_rms = spur_and_jitter(corner, setting, gain, c1_f)
+        rows["random_jitter_rms_ps"] = random_rms * 1e12
+        rows["reference_spur_dbc"] = spur_dbc
+    return rows
+
+
+@contextmanager
+def printed_for_band(divide, band):
+    """Print the figures made inside under names of their own (n16_b4_band_n16).
+
+    The runs in a second band print the same names as the first, and a name printed twice would
+    be read as two figures of one row.
+    """
+    buffer = io.StringIO()
+    try:
+        with redirect_stdout(buffer):
+            yield
+    finally:
+        for line in buffer.getvalue().splitlines():
+            name, equals, value = line.partition(" = ")
+            print(f"n{divide}_b{band}_{name} = {value}" if equals else line)
+
+
+def row_bars(name, path=LIMITS):
+    """(min, max) of every row that reads model.name, either one None where the row has no such bar."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise sim.SimulationError(f"can't read the rows from {path}: {error}") from None
+    bars = [(row.get("min"), row.get("max")) for row in rows if row.get("figure") == f"model.{name}"]
+    if not bars:
+        raise sim.SimulationError(f"no row in {path} reads model.{name}")
+    return bars
+
+
+def margin(bars, value):
+    """The least room that value leaves to any bar."""
+    room = [value - low for low, _ in bars if low is not None] + [high - value for _, high in bars if high is not None]
+    if not room:
+        raise sim.SimulationError("a row with neither a min nor a max")
+    return min(room)
+
+
+def worst_rows(cases, path=LIMITS):
+    """{figure: value}, each figure from the case that leaves the least room to its rows."""
+    worst = {}
+    for rows in cases:
+        for name, value in rows.items():
+            if not math.isfinite(value):
+                raise sim.SimulationError(f"{name} is {value}")
+            room = margin(row_bars(name, path), value)
+            if name not in worst or room < worst[name][1]:
+                worst[name] = (value, room)
+    return {name: value for name, (value, _) in worst.items()}
 
 
 def every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds):
-    """Bandwidth, peaking and lock time at every even N, for the sweeps (--every-n).
+    """Bandwidth, peaking and lock time at every even N in the band kept most often, for the sweeps (--every-n).
 
     N = 8 and 16 reuse the runs above and add only their own lock time, so no figure is printed twice.
     """
@@ -247,12 +334,9 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds
         if divide in settings:
             setting, chain, gain = settings[divide], measured[divide], gains[divide]
         else:
-            setting = kept_operating_point(corner, window, middles, divide)
-            curves = blocks.model_chain_curves(corner, setting, blocks.SHORT_WIDTHS_S, f"chain_n{divide}")
-            blocks.check_polarity(curves)
-            chain = cycle_model.ChainMeasurements(curves["widths_s"], curves["advance_s"], curves["int_charge_c"],
-                                                  setting.kvctrl_hz_per_v, c1_f, divide)
-            gain = small_signal(curves, setting, c1_f)
+            band = next(iter(kept_odds(corner, divide)))
+            setting = kept_operating_point(corner, window, middles, divide, band)
+            _, chain, gain = chain_gains(corner, setting, c1_f, f"chain_n{divide}")
             print(f"band_n{divide} = {setting.band}")
             print(f"trim_n{divide} = {setting.trim}")
             print(f"swing_n{divide}_v = {setting.swing_v:.4f}")
@@ -264,34 +348,51 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds
         print(f"lock_time_n{divide}_us = {lock * 1e6:.3f}")
 
 
+ROW_FORMATS = {"bandwidth_n16_mhz": ".3f", "bandwidth_n8_mhz": ".3f", "peaking_n16_db": ".3f", "peaking_n8_db": ".3f",
+               "ripple_jitter_pp_ps": ".2f", "random_jitter_rms_ps": ".3f", "lock_time_us": ".3f",
+               "reference_spur_dbc": ".2f"}
+
+
 def main():
     corner = sim.corner()
     thresholds = lock_time.detector_thresholds_s(corner.name)
     window = stimulus.window()
-    middles, settings = choose_settings(corner, window)
+    middles, settings, odds = choose_settings(corner, window)
     c1_f = blocks.c1_capacitance_f(corner)
     print(f"c1_pf = {c1_f * 1e12:.2f}")
     measured, gains = measure_chains(corner, settings, c1_f)
     window_ends(corner, window, settings[16])
-    response = {divide: loop_response(settings[divide], gains[divide]) for divide in settings}
 
     times, errors = cycle_model.predicted_errors(measured[16], 2e-9, 60)
     step = step_response(times, errors, errors[0])
     print(f"step_settling_n16_ns = {step['settling_s'] * 1e9:.1f}")
     print(f"step_overshoot_n16_pct = {step['overshoot_pct']:.2f}")
 
-    ripple_pp = ripple_jitter(corner, settings[16], gains[16])
-    spur_dbc, random_rms = spur_and_jitter(corner, settings[16], gains[16], c1_f)
-    lock = lock_row(corner, settings, measured, thresholds)
+    # rows in every band the logic can keep
+    cases = {(divide, setting.band): band_rows(corner, setting, gains[divide], c1_f)
+             for divide, setting in settings.items()}
+    for divide, lock in lock_row(corner, settings, measured, thresholds).items():
+        cases[divide, settings[divide].band]["lock_time_us"] = lock * 1e6
+    extra_start = sim.cpu_seconds()
+    for divide, shares in odds.items():
+        for band in list(shares)[1:]:
+            # A second band's runs go to a folder of their own so that the first band's decks and
+            # curves stay as the datasheet and the plots read them.
+            band_corner = dataclasses.replace(corner, folder=corner.folder / f"n{divide}_b{band}")
+            with printed_for_band(divide, band):
+                setting = kept_operating_point(band_corner, window, middles, divide, band)
+                _, chain, gain = chain_gains(band_corner, setting, c1_f, f"chain_n{divide}")
+                cases[divide, band] = band_rows(band_corner, setting, gain, c1_f)
+                lock = lock_row(band_corner, {divide: setting}, {divide: chain}, thresholds)[divide]
+            cases[divide, band]["lock_time_us"] = lock * 1e6
+    print(f"extra_bands_cpu_s = {sim.cpu_seconds() - extra_start:.1f}")
+    for (divide, band), rows in cases.items():
+        for name, value in rows.items():
+            print(f"n{divide}_b{band}_{name} = {value:{ROW_FORMATS[name]}}")
 
-    print(f"bandwidth_n16_mhz = {response[16][0] / 1e6:.3f}")
-    print(f"bandwidth_n8_mhz = {response[8][0] / 1e6:.3f}")
-    print(f"peaking_n16_db = {response[16][1]:.3f}")
-    print(f"peaking_n8_db = {response[8][1]:.3f}")
-    print(f"ripple_jitter_pp_ps = {ripple_pp * 1e12:.2f}")
-    print(f"random_jitter_rms_ps = {random_rms * 1e12:.3f}")
-    print(f"lock_time_us = {lock * 1e6:.3f}")
-    print(f"reference_spur_dbc = {spur_dbc:.2f}")
+    worst = worst_rows(cases.values())
+    for name in ROW_FORMATS:
+        print(f"{name} = {worst[name]:{ROW_FORMATS[name]}}")
     if "--every-n" in sys.argv[1:]:
         every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds)
     print(f"cpu_s = {sim.cpu_seconds():.1f}")

@@ -1,15 +1,18 @@
-"""The band and trim code that the logic keeps, one rule for the logic bench, the model and the pump bench.
+"""The bands and trim codes that the logic can keep, one rule for the logic bench, the model and the pump bench.
 
-The search counts fdiv with vctrl on the hold tap and keeps the band whose count is nearest the
-target, so the rule takes each band's frequency at the hold level from the ring bench's tuning table.
+The search counts fdiv with vctrl on the hold tap, so the rule takes each band's frequency at the
+hold level from the ring bench's tuning table. It follows the RTL's trials on whole fdiv edges,
+and since a window can catch one edge more or less, it returns every band the search can end in.
 """
 
+import math
 import re
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from model.logic_sequence import SequenceError, parameters
 from model.ring_tables import TABLES
 from model.trim_table import DIVIDES, trim_code
 
@@ -109,17 +112,92 @@ def held_frequencies(rows, vdd):
     return tuple(frequency_at(row, hold_swing(vdd)) for row in rows)
 
 
-def kept_band(frequencies_hz, target_hz):
-    """The band whose held frequency is nearest the target, as the search's counts compare."""
+def search_lengths(rtl=None):
+    """Reference cycles of the search's two short trials and of its full-length ones, from the RTL."""
+    try:
+        found = parameters("pll_band_search") if rtl is None else parameters("pll_band_search", rtl)
+    except SequenceError as error:
+        raise KeptBandError(str(error)) from None
+    missing = [name for name in ("FIRST_COUNT_CYCLES", "COUNT_CYCLES") if name not in found]
+    if missing:
+        raise KeptBandError(f"pll_band_search has no {', '.join(missing)}")
+    first, full = found["FIRST_COUNT_CYCLES"], found["COUNT_CYCLES"]
+    if not (0 < first and 0 < full):
+        raise KeptBandError(f"pll_band_search counts for {first} and {full} cycles")
+    return first, full
+
+
+def whole_counts(exact):
+    """The whole edge counts a window can catch, with their odds for a window placed at random."""
+    # Rounded so that a count which is whole on paper does not pick up an edge from float error.
+    exact = round(exact, 9)
+    low = math.floor(exact)
+    share = exact - low
+    if share == 0:
+        return ((low, 1.0),)
+    return ((low, 1 - share), (low + 1, share))
+
+
+def keep_odds(frequencies_hz, target_hz, lengths=None):
+    """{band: odds} of every band the search can keep, with ties to the faster band as in the RTL.
+
+    Each count is the floor or the ceiling of its exact count, the ceiling with odds equal to the
+    fraction, and the four windows are taken as independent.
+    """
     frequencies = np.asarray(frequencies_hz, dtype=float)
     if frequencies.size != 8 or not np.all(np.isfinite(frequencies) & (frequencies > 0)):
         raise KeptBandError("the band search needs a positive frequency for each of 8 bands")
-    return int(np.argmin(np.abs(frequencies - target_hz)))
+    if not (math.isfinite(target_hz) and target_hz > 0):
+        raise KeptBandError(f"the band search needs a positive target, not {target_hz}")
+    first, full = lengths if lengths is not None else search_lengths()
+
+    def counts(band, cycles):
+        found = whole_counts(cycles * float(frequencies[band]) / target_hz)
+        if found[0][0] == 0:
+            raise KeptBandError(f"band {band} can count no edge in {cycles} cycles, and the search fails")
+        if found[-1][0] > 255:
+            raise KeptBandError(f"band {band} counts {found[-1][0]} edges in {cycles} cycles, past the 8-bit count")
+        return found
+
+    odds = {}
+    for count0, odds0 in counts(4, first):
+        second = 6 if count0 >= first else 2
+        for count1, odds1 in counts(second, first):
+            third = (second & 4) | (2 if count1 >= first else 0) | 1
+            for count2, odds2 in counts(third, full):
+                fast = count2 >= full
+                # band 7 fast is counted again
+                neighbour = third + 1 if fast and third != 7 else third if fast else third - 1
+                for count3, odds3 in counts(neighbour, full):
+                    near, far = abs(count3 - full), abs(count2 - full)
+                    kept = neighbour if near < far or (near == far and neighbour < third) else third
+                    odds[kept] = odds.get(kept, 0.0) + odds0 * odds1 * odds2 * odds3
+    return dict(sorted(odds.items()))
 
 
-def kept_setting(rows, vdd, divide):
-    """(band, trim code) that the logic keeps at N = divide on a ring with this tuning table."""
-    band = kept_band(held_frequencies(rows, vdd), divide * REFERENCE_HZ)
+def kept_bands(frequencies_hz, target_hz, lengths=None):
+    """Every band the search can keep."""
+    return frozenset(keep_odds(frequencies_hz, target_hz, lengths))
+
+
+def likeliest(odds):
+    """The band kept most often, the faster of two equally likely."""
+    return min(odds, key=lambda band: (-odds[band], band))
+
+
+def setting_odds(rows, vdd, divide, lengths=None):
+    """{band: odds} of every band the logic can keep at N = divide on a ring with this tuning table."""
+    return keep_odds(held_frequencies(rows, vdd), divide * REFERENCE_HZ, lengths)
+
+
+def kept_codes(rows, vdd, divide, lengths=None):
+    """{band: trim code} over every band the logic can keep at N = divide."""
+    return {band: trim_code(divide, band) for band in setting_odds(rows, vdd, divide, lengths)}
+
+
+def likeliest_setting(rows, vdd, divide, lengths=None):
+    """(band, trim code) that the logic keeps most often at N = divide."""
+    band = likeliest(setting_odds(rows, vdd, divide, lengths))
     return band, trim_code(divide, band)
 
 
@@ -139,24 +217,31 @@ def corner_supplies(config=ROOT / "signoff" / "pll.toml"):
     return supplies
 
 
-def kept_settings(tables=TABLES, supplies=None):
-    """{(corner, N): (band, trim code)} over every corner with a tuning table and every N."""
+def kept_settings(tables=TABLES, supplies=None, lengths=None):
+    """{(corner, N): {band: odds}} over every corner with a tuning table and every N."""
     if not tables:
         raise KeptBandError("no tuning table to keep a band from")
     supplies = supplies if supplies is not None else corner_supplies()
     missing = sorted(set(tables) - set(supplies))
     if missing:
         raise KeptBandError(f"no supply for the corners {missing}")
-    return {(corner, divide): kept_setting(rows, supplies[corner], divide)
+    lengths = lengths if lengths is not None else search_lengths()
+    return {(corner, divide): setting_odds(rows, supplies[corner], divide, lengths)
             for corner, rows in tables.items() for divide in DIVIDES}
 
 
-def lowest_kept_code(tables=TABLES, supplies=None):
-    """The lowest trim code kept over every corner and N."""
-    return min(code for _, code in kept_settings(tables, supplies).values())
+def lowest_kept_code(tables=TABLES, supplies=None, lengths=None):
+    """The lowest trim code of any band kept at any corner and N."""
+    return min(trim_code(divide, band) for (_, divide), odds in kept_settings(tables, supplies, lengths).items()
+               for band in odds)
 
 
 if __name__ == "__main__":
-    for (corner, divide), (band, code) in sorted(kept_settings().items()):
-        print(f"{corner:8s} N = {divide:2d}: band {band}, trim {code}")
+    first, full = search_lengths()
+    print(f"trials of {first}, {first}, {full} and {full} reference cycles")
+    for (corner, divide), odds in sorted(kept_settings().items()):
+        held = held_frequencies(TABLES[corner], corner_supplies()[corner])
+        kept = ", ".join(f"band {band} ({full * held[band] / (divide * REFERENCE_HZ):.2f} counts, "
+                         f"trim {trim_code(divide, band)}, {100 * share:.0f} %)" for band, share in odds.items())
+        print(f"{corner:8s} N = {divide:2d}: {kept}")
     print(f"lowest kept code: {lowest_kept_code()}")

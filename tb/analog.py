@@ -11,7 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
-from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_band
+from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_bands
 from model.ring_tables import TABLES
 from model.sweep_tables import table
 from model.trim_table import CEFF_RELATIVE, MIDDLES_TT, TARGET_B, ideal_code
@@ -127,13 +127,9 @@ def sweep_ring(name, process, temp_c):
     return Ring.from_tuning(name, rows, vdd)
 
 
-def nearest_bands(ring, divide):
-    """The kept band's distance from 32 counts, and every band within one count of it."""
-    target = divide * REFERENCE_HZ
-    held = [ring.held(band) for band in range(8)]
-    distance = [abs(32 * frequency / target - 32) for frequency in held]
-    best = distance[kept_band(held, target)]
-    return best, [band for band in range(8) if distance[band] - best < 1]
+def keepable_bands(ring, divide):
+    """Every band that the search can keep on this ring at N = divide, fastest first."""
+    return sorted(kept_bands([ring.held(band) for band in range(8)], divide * REFERENCE_HZ))
 
 
 def integral_gain(trim, divide, band):

@@ -36,9 +36,6 @@ TESTS = [
 LISTED_MISSES = {
     "test_ff_105c_locks/divide=8": "band 7 reaches only 453.4 MHz at the window's slow end at ff, 1.89 V, 105 C, "
                                    "so 400 MHz is out of reach and calibration fails (pll:spec:range_low_hot)",
-    "test_drift/process=ss/warming=True/divide=8": "ss, 1.71 V, -40 C: band 0 kept on a tie of whole counts (36 and 28), "
-                                                   "band 1 is nearer (28.4 against 36.9); it then locks and follows the drift "
-                                                   "(logic-count-ties)",
 }
 
 

@@ -5,8 +5,8 @@ from cocotb.triggers import First, FallingEdge, RisingEdge, Timer, ValueChange
 from cocotb.types import Logic, LogicArray
 from cocotb.utils import get_sim_time
 
-from analog import (FAST, FF_HOT, REFERENCE_PS, SLOW, SS_COLD, TYPICAL, Analog, Drift, Ring, known,
-                    nearest_bands, sweep_ring)
+from analog import (FAST, FF_HOT, REFERENCE_PS, SLOW, SS_COLD, TYPICAL, Analog, Drift, Ring, keepable_bands,
+                    known, sweep_ring)
 from bench import (ACQUIRE, BAND_STEP, BYPASS, BYPASS_ON, CAL, CAL_FAIL, CTRL, DIVIDE, DIVIDE_ERROR, ENABLE, FAILED,
                    LOCK, LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, POWERED_DOWN, RECAL_ON_LOSS, RECALIBRATE,
                    REF_LOSS, RING_ON, SEARCH, STATUS, bring_up, record, registers_ready, reset_pulse, state_of,
@@ -55,9 +55,9 @@ async def lock_after(analog, apb, start, divide, label):
     calibration = await apb.read(CAL)
     band, trim, count = calibration & 7, (calibration >> 8) & 31, (calibration >> 16) & 255
     status = await apb.read(STATUS)
-    best, bands = nearest_bands(analog.ring, divide)
-    analog.dut._log.info("%s: band %d trim %d count %d status 0x%02x, nearest bands %s (%.1f counts off)",
-                         label, band, trim, count, status, bands, best)
+    bands = keepable_bands(analog.ring, divide)
+    analog.dut._log.info("%s: band %d trim %d count %d status 0x%02x, the search can keep %s",
+                         label, band, trim, count, status, bands)
     record(f"kept_band_{label}", band)
     record(f"count_{label}", count)
 
@@ -122,13 +122,13 @@ async def every_divide(dut, ring):
 
 @cocotb.test()
 async def test_slow_corner_locks(dut):
-    """The slow ring locks at every N with the nearest band and its table trim."""
+    """The slow ring locks at every N in a band the search can keep, with its table trim."""
     await every_divide(dut, SLOW)
 
 
 @cocotb.test()
 async def test_fast_corner_locks(dut):
-    """The fast ring locks at every N with the nearest band and its table trim."""
+    """The fast ring locks at every N in a band the search can keep, with its table trim."""
     await every_divide(dut, FAST)
 
 
@@ -145,21 +145,21 @@ async def one_divide(dut, ring, divide):
 @cocotb.test()
 @cocotb.parametrize(divide=DIVIDES)
 async def test_ss_cold_locks(dut, divide):
-    """The ss_cold ring locks at N = divide with the nearest band and its table trim."""
+    """The ss_cold ring locks at N = divide in a band the search can keep, with its table trim."""
     await one_divide(dut, SS_COLD, divide)
 
 
 @cocotb.test()
 @cocotb.parametrize(divide=DIVIDES)
 async def test_ff_hot_locks(dut, divide):
-    """The ff_hot ring locks at N = divide with the nearest band and its table trim."""
+    """The ff_hot ring locks at N = divide in a band the search can keep, with its table trim."""
     await one_divide(dut, FF_HOT, divide)
 
 
 @cocotb.test()
 @cocotb.parametrize(divide=DIVIDES)
 async def test_tt_locks(dut, divide):
-    """The tt ring locks at N = divide with the nearest band and its table trim."""
+    """The tt ring locks at N = divide in a band the search can keep, with its table trim."""
     await one_divide(dut, TYPICAL, divide)
 
 
@@ -515,7 +515,7 @@ async def drift(dut, process, warming, divide):
     locked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
     assert locked is not None, f"{label}: no lock before the drift"
     misses = []
-    _, bands = nearest_bands(first, divide)
+    bands = keepable_bands(first, divide)
     if analog.outputs["band"] not in bands:
         count = (await apb.read(CAL) >> 16) & 255
         misses.append(f"{label}: calibrated in band {analog.outputs['band']} at count {count}, expected {bands}")

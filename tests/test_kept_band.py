@@ -1,8 +1,10 @@
 import pytest
 
 from model.kept_band import (HOLD_TAP, WINDOW_SWINGS, KeptBandError, corner_supplies, frequency_at,
-                             held_frequencies, hold_swing, hold_tap, window_swings,
-                             kept_band, kept_setting, lowest_kept_code)
+                             held_frequencies, hold_swing, hold_tap, keep_odds, kept_bands, kept_codes,
+                             likeliest, likeliest_setting, lowest_kept_code, search_lengths, setting_odds,
+                             whole_counts, window_swings)
+from model.ring_tables import TABLES
 from model.trim_table import trim_code
 
 ROWS = tuple((100.0 * (8 - band), 150.0 * (8 - band), 200.0 * (8 - band)) for band in range(8))
@@ -26,25 +28,103 @@ def test_outside_the_window_or_falling_fails(row, swing):
         frequency_at(row, swing)
 
 
-def test_nearest_band_either_side():
-    frequencies = [1000e6, 820e6, 700e6, 600e6, 500e6, 420e6, 380e6, 340e6]
-    assert kept_band(frequencies, 800e6) == 1
-    assert kept_band(frequencies, 770e6) == 1
-    assert kept_band(frequencies, 740e6) == 2
-    assert kept_band(list(reversed(frequencies)), 740e6) == 5
+# the search on whole edges, 16-cycle then 32-cycle trials
+
+def counted(counts):
+    """Held frequencies that count these edges over 32 cycles at N = 16 (25 MHz an edge)."""
+    return [25e6 * count for count in counts]
 
 
-@pytest.mark.parametrize("frequencies", [[1e9] * 7, [1e9] * 7 + [0.0], [1e9] * 7 + [float("nan")]])
-def test_short_dead_or_garbled_bands_fail(frequencies):
+def test_whole_counts_and_their_odds():
+    assert whole_counts(28.75) == ((28, pytest.approx(0.25)), (29, pytest.approx(0.75)))
+    assert whole_counts(32.0) == ((32, 1.0),)
+    assert whole_counts(31.9999999999) == ((32, 1.0),)
+
+
+def test_search_on_whole_counts():
+    # band 4 counts 14 of 16 (slow), band 2 22 (fast), band 3 33 of 32, then band 4 28: band 3
+    counts = [60, 52, 44, 33, 28, 24, 20, 16]
+    assert keep_odds(counted(counts), 800e6, (16, 32)) == {3: 1.0}
+    assert kept_bands(counted(counts), 800e6, (16, 32)) == {3}
+
+
+def test_tie_goes_to_the_faster_band_either_way_round():
+    # third trial band 3 (36, 4 over), neighbour band 4 (28, 4 under): band 3 stays
+    third_faster = [60, 52, 44, 36, 28, 24, 20, 16]
+    assert kept_bands(counted(third_faster), 800e6, (16, 32)) == {3}
+    assert kept_bands(counted(third_faster[:4] + [29] + third_faster[5:]), 800e6, (16, 32)) == {4}
+    # third trial band 5 (28, 4 under), neighbour band 4 (36, 4 over): band 4 wins
+    neighbour_faster = [60, 52, 46, 40, 36, 28, 24, 20]
+    assert kept_bands(counted(neighbour_faster), 800e6, (16, 32)) == {4}
+    assert kept_bands(counted(neighbour_faster[:4] + [37] + neighbour_faster[5:]), 800e6, (16, 32)) == {5}
+
+
+def test_a_count_between_two_edges_keeps_either_band():
+    # band 3 reads 35 or 36 and band 4 28 or 29 with even odds: band 4 only on 36 against 29
+    counts = [60, 52, 44, 35.5, 28.5, 24, 20, 16]
+    odds = keep_odds(counted(counts), 800e6, (16, 32))
+    assert odds == {3: pytest.approx(0.75), 4: pytest.approx(0.25)}
+    assert likeliest(odds) == 3
+    assert likeliest({5: 0.5, 2: 0.5}) == 2
+
+
+def test_ff_at_n16_keeps_band_3_or_4():
+    # 35.42 and 28.67 counts: band 4 only when band 3 reads 36 and band 4 reads 29
+    odds = setting_odds(TABLES["ff"], corner_supplies()["ff"], 16)
+    assert odds == {3: pytest.approx(0.72, abs=0.01), 4: pytest.approx(0.28, abs=0.01)}
+    assert likeliest_setting(TABLES["ff"], corner_supplies()["ff"], 16) == (3, trim_code(16, 3))
+
+
+def test_longer_counts_follow_the_rtl(tmp_path):
+    text = """module pll_band_search #(
+    parameter int SETTLE_CYCLES      = 4,
+    parameter int FIRST_COUNT_CYCLES = 32,  // first two trials
+    parameter int COUNT_CYCLES       = 64
+) ();
+endmodule
+"""
+    (tmp_path / "pll_band_search.sv").write_text(text)
+    assert search_lengths(tmp_path) == (32, 64)
+    assert search_lengths() == (16, 32)
+    # band 3 at 35.25 counts and band 4 at 28.5: over 32 cycles band 4 wins on 36 against 29, over
+    # 64 cycles band 3 reads 70 or 71 and band 4 exactly 57, never nearer
+    counts = [60, 52, 44, 35.25, 28.5, 24, 20, 16]
+    assert keep_odds(counted(counts), 800e6, (16, 32)) == {3: pytest.approx(0.875), 4: pytest.approx(0.125)}
+    assert keep_odds(counted(counts), 800e6, search_lengths(tmp_path)) == {3: 1.0}
+
+
+@pytest.mark.parametrize("text", ["", "module pll_band_search #(parameter int COUNT_CYCLES = 32) ();",
+                                  "module pll_band_search #(parameter int FIRST_COUNT_CYCLES = 16, "
+                                  "parameter int COUNT_CYCLES = 2 * 16) ();",
+                                  "module pll_band_search #(parameter int FIRST_COUNT_CYCLES = 0, "
+                                  "parameter int COUNT_CYCLES = 32) ();"])
+def test_unreadable_count_lengths_fail(tmp_path, text):
+    (tmp_path / "pll_band_search.sv").write_text(text)
     with pytest.raises(KeptBandError):
-        kept_band(frequencies, 800e6)
+        search_lengths(tmp_path)
+    with pytest.raises(KeptBandError):
+        search_lengths(tmp_path / "none")
+
+
+@pytest.mark.parametrize("frequencies, target", [
+    ([1e9] * 7, 800e6),
+    ([1e9] * 7 + [0.0], 800e6),
+    ([1e9] * 7 + [float("nan")], 800e6),
+    ([1e9] * 8, 0.0),
+    ([1e9] * 8, float("nan")),
+    # a count past 255 wraps the 8-bit counter, and a zero count fails the search
+    ([8e9] * 8, 800e6),
+    ([20e6] * 8, 800e6),
+])
+def test_short_dead_or_garbled_bands_fail(frequencies, target):
+    with pytest.raises(KeptBandError):
+        keep_odds(frequencies, target, (16, 32))
 
 
 def test_setting_at_the_hold_level():
     # at 1.71 V the hold level sits 47.5 mV toward the slow end: band 4 runs 600 - 63.3 MHz
     assert held_frequencies(ROWS, 1.71)[4] == pytest.approx(536.7e6, rel=1e-3)
-    band, code = kept_setting(ROWS, 1.71, 8)
-    assert band == 5 and code == trim_code(8, 5)
+    assert kept_codes(ROWS, 1.71, 8) == {5: trim_code(8, 5)}
 
 
 def test_corner_supplies_read_from_the_configuration():
@@ -56,9 +136,14 @@ def test_lowest_code_is_the_least_kept():
     slow = tuple((low / 2, middle / 2, high / 2) for low, middle, high in ROWS)
     tables = {"fast": ROWS, "slow": slow}
     supplies = {"fast": 1.8, "slow": 1.8}
-    codes = [trim_code(divide, kept_setting(rows, 1.8, divide)[0]) for rows in tables.values()
-             for divide in range(8, 17, 2)]
+    codes = [code for rows in tables.values() for divide in range(8, 17, 2)
+             for code in kept_codes(rows, 1.8, divide).values()]
     assert lowest_kept_code(tables, supplies) == min(codes)
+
+
+def test_lowest_code_counts_every_band_that_can_be_kept():
+    # at ff, N = 16 band 4 (trim 7) is kept less often than band 3 (trim 9) but still counts
+    assert lowest_kept_code({"ff": TABLES["ff"]}, {"ff": 1.89}) == trim_code(16, 4) == 7
 
 
 def test_missing_corner_supply_fails():

@@ -5,7 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from analog import Drift, Ring, integral_gain, nearest_bands  # noqa: E402
+from analog import Drift, Ring, integral_gain, keepable_bands  # noqa: E402
+from model.sweep_tables import table  # noqa: E402
 from model.trim_table import MIDDLES_TT, TARGET_B, ideal_code, trim_code  # noqa: E402
 
 # every band 100 MHz at the middle, 50 MHz either way; band 0 runs twice as fast
@@ -65,14 +66,20 @@ def test_drift_refuses_two_supplies_or_no_time():
         Drift("drift", cold, cold, 0, 0)
 
 
-def test_nearest_bands_within_one_count_of_the_kept_band():
-    # N = 8 aims at 400 MHz: band 0 counts 16, band 1 32 * 390 / 400 = 31.2, band 2 30.4
-    rows = [(100.0, 200.0, 300.0), (195.0, 390.0, 585.0), (190.0, 380.0, 570.0)] + EVEN[3:]
-    assert nearest_bands(Ring.from_tuning("test", rows, 1.8), 8) == (pytest.approx(0.8), [1, 2])
-    swapped = [rows[0], rows[2], rows[1]] + rows[3:]
-    assert nearest_bands(Ring.from_tuning("test", swapped, 1.8), 8) == (pytest.approx(0.8), [1, 2])
-    apart = [rows[0], rows[1], (150.0, 300.0, 450.0)] + rows[3:]
-    assert nearest_bands(Ring.from_tuning("test", apart, 1.8), 8)[1] == [1]
+def test_keepable_bands_follow_the_whole_count_search():
+    # N = 8 aims at 400 MHz, 12.5 MHz an edge over 32 cycles. Band 4 reads 300 MHz (12 of 16, slow),
+    # band 2 450 MHz (18, fast), band 3 437.5 MHz (35) and then band 4 (24): band 3 alone.
+    rows = [(400.0 * k, 500.0 * k, 600.0 * k) for k in (1.4, 1.2, 0.9, 0.875, 0.6, 0.5, 0.4, 0.3)]
+    assert keepable_bands(Ring.from_tuning("test", rows, 1.8), 8) == [3]
+    # band 4 at 356.25 MHz counts 28.5: 28 ties with band 3's 36 at 4 off, 29 wins
+    tied = rows[:3] + [(360.0, 450.0, 540.0), (285.0, 356.25, 427.5)] + rows[5:]
+    assert keepable_bands(Ring.from_tuning("test", tied, 1.8), 8) == [3, 4]
+
+
+def test_ss_cold_end_of_the_drift_keeps_either_band_at_n8():
+    # ss, 1.71 V, -40 C: band 0 reads 36 or 37 and band 1 28 or 29, and 36 ties with 28
+    ring = Ring.from_tuning("ss_cold", table("ss", -40)[0], table("ss", -40)[1])
+    assert keepable_bands(ring, 8) == [0, 1]
 
 
 @pytest.mark.parametrize("divide, band", [(16, 1), (8, 7), (12, 3)])

@@ -6,7 +6,7 @@ import pytest
 from benches import loop
 from benches import loop_measure as measure
 from benches import simulation as sim
-from model.kept_band import corner_supplies, kept_setting
+from model.kept_band import corner_supplies, likeliest_setting
 from model.ring_tables import TABLES
 from model.trim_table import trim_code
 
@@ -179,7 +179,12 @@ def corner_at(name, vdd):
 @pytest.mark.parametrize("name", sorted(TABLES))
 def test_loop_starts_from_the_kept_band_and_code(name):
     vdd = corner_supplies()[name]
-    assert loop.kept(corner_at(name, vdd)) == kept_setting(TABLES[name], vdd, 16)
+    assert loop.kept(corner_at(name, vdd)) == likeliest_setting(TABLES[name], vdd, 16)
+
+
+def test_loop_runs_the_band_kept_most_often():
+    # at ff the search keeps band 3 in about 72 % of calibrations and band 4 in the rest
+    assert loop.kept(corner_at("ff", 1.89)) == (3, trim_code(16, 3))
 
 
 def test_kept_band_is_read_at_the_hold_level_not_mid_window(monkeypatch):

@@ -90,15 +90,17 @@ def test_lock_row_starts_each_n_from_its_kept_band(monkeypatch, capsys):
     seen = {}
 
     def worst(blocks_by_divide, thresholds, search_errors):
-        seen.update(blocks=blocks_by_divide, thresholds=thresholds, errors=search_errors)
-        return 5e-6
+        (divide, blocks_one), = blocks_by_divide.items()
+        seen[divide] = (blocks_one, thresholds, search_errors[divide])
+        return 5e-6 if divide == 16 else 6e-6
 
     monkeypatch.setattr(bench.lock_time, "worst_lock_time_s", worst)
     settings = {16: blocks.Setting(16, 4, 0.9, 7, 800e6, 2e9), 8: blocks.Setting(8, 7, 0.87, 11, 400e6, 2e9)}
-    assert bench.lock_row(Corner("ff", 1.89), settings, {16: "n16", 8: "n8"}, (0.83e-9, 0.82e-9)) == 5e-6
-    assert seen["blocks"] == {16: ("n16", 5.0e9), 8: ("n8", 5.0e9)}
-    assert seen["thresholds"] == (0.83e-9, 0.82e-9)
-    assert seen["errors"][8] == pytest.approx(0.363, abs=0.001)
-    assert seen["errors"][16] == pytest.approx(-0.104, abs=0.001)
+    assert bench.lock_row(Corner("ff", 1.89), settings, {16: "n16", 8: "n8"}, (0.83e-9, 0.82e-9)) == {16: 5e-6,
+                                                                                                     8: 6e-6}
+    assert seen[16][:2] == (("n16", 5.0e9), (0.83e-9, 0.82e-9))
+    assert seen[8][:2] == (("n8", 5.0e9), (0.83e-9, 0.82e-9))
+    assert seen[8][2] == pytest.approx(0.363, abs=0.001)
+    assert seen[16][2] == pytest.approx(-0.104, abs=0.001)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["lockdet_threshold_up_ns"] == "0.830"

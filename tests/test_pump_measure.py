@@ -9,6 +9,7 @@ from benches import pump_measure as measure
 from benches import simulation as sim
 from model.kept_band import kept_settings
 from model.ring_tables import TABLES
+from model.trim_table import trim_code
 
 RESET = 200e-12
 
@@ -274,7 +275,7 @@ def test_a_resweep_sends_the_clocks_and_run_of_a_fresh_deck():
 # trim code of the mismatch runs
 
 def test_mismatch_runs_at_the_lowest_code_kept_anywhere():
-    codes = [code for _, code in kept_settings().values()]
+    codes = [trim_code(divide, band) for (_, divide), odds in kept_settings().items() for band in odds]
     assert pump.lowest_code() == min(codes)
     assert pump.lowest_code() < pump.HIGHEST_CODE
 
