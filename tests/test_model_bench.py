@@ -3,6 +3,7 @@ import pytest
 
 from benches import model as bench
 from benches import model_blocks as blocks
+from benches import simulation as sim
 from benches.waveform import MeasureError
 
 WIDTHS = np.array([-15e-9, -1e-9, -0.25e-9, 0.25e-9, 1e-9, 15e-9])
@@ -41,3 +42,52 @@ def test_charge_curve_holds_its_outer_slope():
     curve = bench.charge_curve(offsets, 20e-6 * offsets)
     assert curve(400e-12) == pytest.approx(20e-6 * 400e-12)
     assert curve(-300e-12) == pytest.approx(-20e-6 * 300e-12)
+
+
+# the worst of the bands the logic can keep
+
+def test_bandwidth_worst_is_the_one_nearer_either_bar():
+    # the rows hold 2 to 5 MHz: 4.9 leaves 0.1, 2.5 leaves 0.5, and 2.05 leaves 0.05
+    for cases in ([{"bandwidth_n16_mhz": 4.9}, {"bandwidth_n16_mhz": 2.5}],
+                  [{"bandwidth_n16_mhz": 2.5}, {"bandwidth_n16_mhz": 4.9}]):
+        assert bench.worst_rows(cases) == {"bandwidth_n16_mhz": 4.9}
+    for cases in ([{"bandwidth_n8_mhz": 2.05}, {"bandwidth_n8_mhz": 4.5}],
+                  [{"bandwidth_n8_mhz": 4.5}, {"bandwidth_n8_mhz": 2.05}]):
+        assert bench.worst_rows(cases) == {"bandwidth_n8_mhz": 2.05}
+
+
+def test_upper_bound_rows_take_the_larger_value_either_way_round():
+    first = {"lock_time_us": 5.30, "reference_spur_dbc": -38.0, "random_jitter_rms_ps": 2.1}
+    second = {"lock_time_us": 5.96, "reference_spur_dbc": -41.0, "random_jitter_rms_ps": 1.9}
+    expected = {"lock_time_us": 5.96, "reference_spur_dbc": -38.0, "random_jitter_rms_ps": 2.1}
+    assert bench.worst_rows([first, second]) == expected
+    assert bench.worst_rows([second, first]) == expected
+
+
+def test_a_missing_or_unread_figure_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        bench.worst_rows([{"lock_time_us": float("nan")}])
+    with pytest.raises(sim.SimulationError):
+        bench.worst_rows([{"lock_time_ms": 5.0}])
+    with pytest.raises(sim.SimulationError):
+        bench.worst_rows([{"lock_time_us": 5.0}], tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(sim.SimulationError):
+        bench.worst_rows([{"lock_time_us": 5.0}], garbled)
+    barless = tmp_path / "barless.toml"
+    barless.write_text('[[spec]]\nname = "lock_time"\nfigure = "model.lock_time_us"\n')
+    with pytest.raises(sim.SimulationError):
+        bench.worst_rows([{"lock_time_us": 5.0}], barless)
+
+
+def test_a_second_band_prints_under_its_own_names(capsys):
+    with bench.printed_for_band(16, 4):
+        print("damping_n16 = 1.050")
+        print("a note")
+    assert capsys.readouterr().out.splitlines() == ["n16_b4_damping_n16 = 1.050", "a note"]
+    with pytest.raises(sim.SimulationError):
+        with bench.printed_for_band(8, 6):
+            print("band_n8 = 6")
+            raise sim.SimulationError("a run failed")
+    assert capsys.readouterr().out.splitlines() == ["n8_b6_band_n8 = 6"]

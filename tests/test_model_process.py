@@ -70,6 +70,26 @@ def test_settings_take_the_kept_band_not_the_nearest_middle(monkeypatch, capsys)
     assert seen[16] == (0, trim_code(16, 0), middles[0][0])
 
 
+def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, capsys):
+    # at ff, N = 16 the search keeps band 3 (35.42 counts) in 72 % of calibrations and band 4 (28.67) in 28 %
+    seen = {}
+
+    def operating_point(corner, window, band, target, middle_hz, trim, divide):
+        seen[divide] = band
+        return blocks.Setting(divide, band, 0.95, trim, target, 2e9)
+
+    middles = [(middle * 1e6, 1e-3) for _, middle, _ in bench.TABLES["ff"]]
+    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: middles)
+    monkeypatch.setattr(bench.blocks, "operating_point", operating_point)
+    _, settings, odds = bench.choose_settings(Corner("ff", 1.89), (0.8, 0.95, 1.1))
+    assert seen == {16: 3, 8: 7} and settings[16].trim == trim_code(16, 3)
+    assert list(odds[16]) == [3, 4] and list(odds[8]) == [7]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["kept_odds_n16_b3_pct"]) == pytest.approx(72, abs=1)
+    assert float(printed["kept_odds_n16_b4_pct"]) == pytest.approx(28, abs=1)
+    assert float(printed["kept_odds_n8_b7_pct"]) == 100
+
+
 def test_search_error_is_the_held_frequency_against_the_target():
     setting = blocks.Setting(16, 0, 1.047, 16, 800e6, 2e9)
     error = bench.search_error(Corner("ss_cold", 1.71), setting)
