@@ -368,11 +368,23 @@ counter and read through a two-flop synchronizer. A small reference-loss detecto
 
 Hold is released 178 cycles (3.56 µs) after reset release. The settling of 52 cycles makes kick
 plus settling 1.2 µs, twice the start-up bench's worst 561 ns at ss. The search counts the ring
-with `vctrl` on the hold tap (17/36 of VDD) and keeps the band whose count is nearest the target.
-A count far from the target is no verdict, because a band reaches well past its hold-level
-frequency over the control window. For example, at ss_cold and N = 16 band 0 counts 19 of 32 at
-the hold level and still locks at 800 MHz. Only a zero count fails at once (a dead ring).
-`model/kept_band.py` states the same rule for the model and the benches.
+with `vctrl` on the hold tap (17/36 of VDD) and keeps whichever of the last two counts is nearer
+the target, the faster band on a tie. A count far from the target is no verdict, because a band
+reaches well past its hold-level frequency over the control window. For example, at ss_cold and
+N = 16 band 0 counts 19 of 32 at the hold level and still locks at 800 MHz. Only a zero count
+fails at once (a dead ring).
+
+`model/kept_band.py` repeats the search for the model and the benches. It takes each band's
+frequency at the hold level from the ring bench's tuning table and the count lengths from the
+RTL's parameters, and follows the trials on whole edges. A window catches the floor or the ceiling
+of its exact count, so where two bands read nearly equally far from the target the logic can keep
+either, and the rule returns both with their odds (the ceiling's odds are the fraction). At ff and
+N = 16, for example, band 3 reads 35.42 counts and band 4 28.67. Band 3 reads 35 or 36 and band 4
+28 or 29, and band 4 is kept only on 36 against 29, in about 28 % of calibrations. Every other
+corner keeps one band at N = 8 and 16 (`python3 -m model.kept_band` prints the whole table). The
+model bench runs its rows in each band the logic can keep and prints the worst, the loop bench
+runs the band kept most often, the pump bench's mismatch samples take the lowest code of any band
+that can be kept, and the logic bench accepts any of them.
 
 Whether the kept band reaches the target is decided with the loop closed. The lock detector adds
 up the fdiv cycles slipped against the reference over its 16-cycle windows, and a loop that has
@@ -447,8 +459,8 @@ runs, and a rising `ring_stop` then would clear the switch's ring-side flops in 
 
 The cocotb bench (`make logic`) runs the RTL under Icarus around a phase-domain stand-in of the
 analog part. Its rings follow the ring bench's tuning tables piecewise between the window's ends
-and middle, and each is counted at its own supply's hold level. Every N must lock, in the band the
-shared rule keeps, on the tables of the five sign-off corners and on the sweeps' tables at ss,
+and middle, and each is counted at its own supply's hold level. Every N must lock, in a band that the
+shared rule says the search can keep, on the tables of the five sign-off corners and on the sweeps' tables at ss,
 1.71 V, 27 °C and ff, 1.89 V, 105 °C. Figures below are from one `make logic` run (stand-in,
 not transistors).
 
@@ -565,7 +577,7 @@ the fault costs a third of the bench.
 |---|---|---|---|
 | `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 21 |
 | `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, ending after its fast run, 365 |
-| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 21 tests fail (0, with 2 listed misses) | logic, no corner, about a minute of wall time |
+| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 17 tests fail (0, with 1 listed miss), from `make logic` on a patched copy once the logic bench accepted every band the search can keep (DR-36); 21 in the clean-clone run | logic, no corner, about a minute of wall time |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
 The figures come from the fault runs of the clean-clone run of the Results section, on the
