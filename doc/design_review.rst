@@ -461,6 +461,20 @@ figures and the RTL.
        clean-clone runs took 14,674 and 14,741 CPU s against 13,500, so the budget is missed and
        stands in ``signoff/pending`` (``ci-cpu-budget``)
      - yes
+   * - DR-36
+     - minor
+     - At ff, N = 16 the shared kept-band rule keeps band 4 (28.7 counts, 3.33 from 32) over band 3
+       (35.4, 3.42), but the RTL counts whole edges and gives ties to the faster band, so it keeps
+       band 3 in about 72 % of calibrations. The model's rows at ff describe band 4.
+     - ``model/kept_band.py`` repeats the search on whole edges with the RTL's count lengths and
+       tie rule, and returns every band the logic can keep with its odds. The model's rows run in
+       each and print the worst, the loop bench runs the band kept most often, and the logic bench
+       accepts any band of the set.
+     - ``tests/test_kept_band.py``. The model bench at ff ran bands 3 (71.7 %) and 4 (28.3 %) at
+       N = 16, and every row is met in both (``signoff sim`` of the model bench at ff, extracted
+       ring). The logic bench's drift case at ss, -40 °C, N = 8, which kept band 0 on a tie, passes
+       and is no longer a listed miss.
+     - yes
    * - DR-37
      - minor
      - The first wording of the hot range row ran only at 1.89 V, but the passives weigh as much as

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.logic_sequence import SequenceError, parameters
+from model.logic_sequence import RTL, SequenceError, parameters
 from model.ring_tables import TABLES
 from model.trim_table import DIVIDES, trim_code
 
@@ -112,10 +112,10 @@ def held_frequencies(rows, vdd):
     return tuple(frequency_at(row, hold_swing(vdd)) for row in rows)
 
 
-def search_lengths(rtl=None):
+def search_lengths(rtl=RTL):
     """Reference cycles of the search's two short trials and of its full-length ones, from the RTL."""
     try:
-        found = parameters("pll_band_search") if rtl is None else parameters("pll_band_search", rtl)
+        found = parameters("pll_band_search", rtl)
     except SequenceError as error:
         raise KeptBandError(str(error)) from None
     missing = [name for name in ("FIRST_COUNT_CYCLES", "COUNT_CYCLES") if name not in found]
@@ -165,9 +165,13 @@ def keep_odds(frequencies_hz, target_hz, lengths=None):
         for count1, odds1 in counts(second, first):
             third = (second & 4) | (2 if count1 >= first else 0) | 1
             for count2, odds2 in counts(third, full):
-                fast = count2 >= full
-                # band 7 fast is counted again
-                neighbour = third + 1 if fast and third != 7 else third if fast else third - 1
+                if count2 < full:
+                    neighbour = third - 1
+                elif third != 7:
+                    neighbour = third + 1
+                else:
+                    # band 7 fast is counted again
+                    neighbour = third
                 for count3, odds3 in counts(neighbour, full):
                     near, far = abs(count3 - full), abs(count2 - full)
                     kept = neighbour if near < far or (near == far and neighbour < third) else third

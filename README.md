@@ -386,6 +386,28 @@ model bench runs its rows in each band the logic can keep and prints the worst, 
 runs the band kept most often, the pump bench's mismatch samples take the lowest code of any band
 that can be kept, and the logic bench accepts any of them.
 
+The model bench prints each band's odds (`kept_odds_n16_b3_pct`), each band's row figures
+(`n16_b3_bandwidth_n16_mhz`) and, under the row's own name, the figure that leaves the least room
+to its row. A second band's other figures carry the same prefix, and its runs go to a folder of
+their own. At ff the two bands read as follows (`signoff sim` of the model and loop benches at ff,
+extracted ring with the other blocks' schematics). The figures at N = 8 come from band 7, the only
+band kept there.
+
+| Figure at ff, N = 16 | Band 3 (71.7 %) | Band 4 (28.3 %) |
+|---|---|---|
+| `bandwidth_n16_mhz` | 3.999 | 3.834 |
+| `peaking_n16_db` | 1.059 | 0.941 |
+| `ripple_jitter_pp_ps` | 4.19 | 2.64 |
+| `random_jitter_rms_ps`, an estimate | 6.142 | 5.106 |
+| `reference_spur_dbc` | -39.15 | -41.47 |
+| lock time at N = 16 (µs) | 5.62 | 5.80 |
+| loop bench in band 3: `locked`, `static_phase_error_ps`, settling and overshoot agreement (%) | 1, 7.15, 9.52, 13.65 | |
+
+Band 3 sets every N = 16 row at ff, and `lock_time_us` stays at 5.94 µs from N = 8. The second
+band cost 362.8 CPU s of the bench's 952.4 at ff (`extra_bands_cpu_s`). The other four corners
+keep one band at N = 8 and 16, so they add nothing, and tt read the same figures as before in
+537.4 CPU s.
+
 Whether the kept band reaches the target is decided with the loop closed. The lock detector adds
 up the fdiv cycles slipped against the reference over its 16-cycle windows, and a loop that has
 slipped 24 cycles has railed. Acquisition also times out after 256 cycles. The loop is then held

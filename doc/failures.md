@@ -366,3 +366,12 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The counter fault reran the whole divider bench at every corner (about 1,200 s in the run before the modes) | A fault reruns its row's bench, and the divider bench's slow run adds nothing once the fast run miscounts | Third saving: the bench ends after a fast run that miscounts, leaving the total unprinted, so the fault costs 365 s |
 | After the three savings `.ci/run` took 14,674 CPU s on a clean clone with the machine to itself, 1,174 s over the budget | Against the run before the modes the ring bench in both configurations grew from 1,898 to 2,411 s at the corners' own conditions (duty runs, the exit run, the switch and corrector in its decks), and by 1,222 s at the range rows' conditions, where signoff runs the whole bench five more times. The model bench grew by 271 s, and the bypass and powerdown benches add 398 s | Not mended (`ci-cpu-budget`). The next candidates are the loop bench's quiet chain run, which still costs about 160 s a corner, and a ring bench whose runs at conditions other than a corner's own stop after the tuning |
 | With track loaded by a kit inv_2 (the buffer's hold switches now present 3.68 um of gate), the bypass bench at ff stopped in its measure: "clk_out has no settled stretch on the off after 0.00 ns" | Dynamic gmin stepping failed and true gmin stepping ended on an operating point with every net near half the supply, so the logic lines crossed half the supply in the first picoseconds and read as a write at t = 0 | A `.nodeset` of the driven nets and the switch's outputs at their levels at t = 0. Runts 0 at ff and tt afterwards, shortest pulse 8.6 and 7.1 ps above the threshold at ff (800 and 400 MHz) and 10.0 and 8.6 ps at tt (`signoff sim`) |
+
+## Kept band on whole counts
+
+The rule in `model/kept_band.py` now repeats the band search on whole fdiv edges. Figures come from `signoff sim` of the model and loop benches at ff (extracted ring, the other blocks' schematics) and from the logic bench (stand-in, `signoff sim signoff/pll.toml logic`).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| At ff, N = 16 the model's rows ran in band 4 (28.67 counts), where the logic keeps band 3 (35.42 counts) in about 72 % of calibrations | The shared rule kept the band whose exact held frequency was nearest the target. The RTL compares whole counts over 32 cycles, and band 3's 35 or 36 against band 4's 28 or 29 keeps band 3 unless it reads 36 and band 4 29. On a tie (36 against 28) the faster band wins | The rule follows the RTL's four trials on the floor and ceiling of each exact count, with the RTL's count lengths and tie rule, and returns every band that can be kept with its odds. The model's rows run in each band and take the worst. In band 3 the random jitter estimate is 6.142 ps against 5.106 in band 4, the ripple jitter 4.19 against 2.64 ps and the spur -39.15 against -41.47 dBc, all met |
+| The logic bench's drift case at ss, 1.71 V, -40 °C, N = 8 kept band 0 where the rule expected band 1 (the listed miss `logic-count-ties`, and the row "Two bands read equally far from 32" of "Calibration over the whole range") | The same rule. Band 0 read 36 and band 1 28, both 4 off, and the tie went to band 0 | The bench accepts any band of the set, here bands 0 and 1. The case passes, and it is no longer a listed miss |
