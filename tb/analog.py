@@ -11,7 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
-from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_band
+from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_bands
 from model.logic_sequence import parameter
 from model.ring_tables import TABLES
 from model.sweep_tables import table
@@ -130,13 +130,9 @@ def sweep_ring(name, process, temp_c):
     return Ring.from_tuning(name, rows, vdd)
 
 
-def nearest_bands(ring, divide, cycles=SEARCH_COUNT_CYCLES):
-    """The kept band's distance from the target in counts of the search's last two trials, and every band within one count of it."""
-    target = divide * REFERENCE_HZ
-    held = [ring.held(band) for band in range(8)]
-    distance = [abs(cycles * frequency / target - cycles) for frequency in held]
-    best = distance[kept_band(held, target)]
-    return best, [band for band in range(8) if distance[band] - best < 1]
+def keepable_bands(ring, divide):
+    """Every band that the search can keep on this ring at N = divide, fastest first."""
+    return sorted(kept_bands([ring.held(band) for band in range(8)], divide * REFERENCE_HZ))
 
 
 def integral_gain(trim, divide, band):

@@ -70,6 +70,26 @@ def test_settings_take_the_kept_band_not_the_nearest_middle(monkeypatch, capsys)
     assert seen[16] == (0, trim_code(16, 0), middles[0][0])
 
 
+def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, capsys):
+    # at ff, N = 16 the search keeps band 3 (35.42 counts) in 72 % of calibrations and band 4 (28.67) in 28 %
+    seen = {}
+
+    def operating_point(corner, window, band, target, middle_hz, trim, divide):
+        seen[divide] = band
+        return blocks.Setting(divide, band, 0.95, trim, target, 2e9)
+
+    middles = [(middle * 1e6, 1e-3) for _, middle, _ in bench.TABLES["ff"]]
+    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: middles)
+    monkeypatch.setattr(bench.blocks, "operating_point", operating_point)
+    _, settings, odds = bench.choose_settings(Corner("ff", 1.89), (0.8, 0.95, 1.1))
+    assert seen == {16: 3, 8: 7} and settings[16].trim == trim_code(16, 3)
+    assert list(odds[16]) == [3, 4] and list(odds[8]) == [7]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["kept_odds_n16_b3_pct"]) == pytest.approx(72, abs=1)
+    assert float(printed["kept_odds_n16_b4_pct"]) == pytest.approx(28, abs=1)
+    assert float(printed["kept_odds_n8_b7_pct"]) == 100
+
+
 def test_search_error_is_the_held_frequency_against_the_target():
     setting = blocks.Setting(16, 0, 1.047, 16, 800e6, 2e9)
     error = bench.search_error(Corner("ss_cold", 1.71), setting)
@@ -90,15 +110,17 @@ def test_lock_row_starts_each_n_from_its_kept_band(monkeypatch, capsys):
     seen = {}
 
     def worst(blocks_by_divide, thresholds, search_errors):
-        seen.update(blocks=blocks_by_divide, thresholds=thresholds, errors=search_errors)
-        return 5e-6
+        (divide, blocks_one), = blocks_by_divide.items()
+        seen[divide] = (blocks_one, thresholds, search_errors[divide])
+        return 5e-6 if divide == 16 else 6e-6
 
     monkeypatch.setattr(bench.lock_time, "worst_lock_time_s", worst)
     settings = {16: blocks.Setting(16, 4, 0.9, 7, 800e6, 2e9), 8: blocks.Setting(8, 7, 0.87, 11, 400e6, 2e9)}
-    assert bench.lock_row(Corner("ff", 1.89), settings, {16: "n16", 8: "n8"}, (0.83e-9, 0.82e-9)) == 5e-6
-    assert seen["blocks"] == {16: ("n16", 5.0e9), 8: ("n8", 5.0e9)}
-    assert seen["thresholds"] == (0.83e-9, 0.82e-9)
-    assert seen["errors"][8] == pytest.approx(0.363, abs=0.001)
-    assert seen["errors"][16] == pytest.approx(-0.104, abs=0.001)
+    assert bench.lock_row(Corner("ff", 1.89), settings, {16: "n16", 8: "n8"}, (0.83e-9, 0.82e-9)) == {16: 5e-6,
+                                                                                                     8: 6e-6}
+    assert seen[16][:2] == (("n16", 5.0e9), (0.83e-9, 0.82e-9))
+    assert seen[8][:2] == (("n8", 5.0e9), (0.83e-9, 0.82e-9))
+    assert seen[8][2] == pytest.approx(0.363, abs=0.001)
+    assert seen[16][2] == pytest.approx(-0.104, abs=0.001)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["lockdet_threshold_up_ns"] == "0.830"

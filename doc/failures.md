@@ -392,3 +392,12 @@ We design for lock within 5 µs at every corner and N (the row allows 8 µs). Th
 | The loop still loses lock at tt, N = 16 while warming over 100 µs (416 cycles, one band step) | At -40 °C band 0 is the nearest at the hold level, and its slow end is 838 MHz at 105 °C. Band 1 reaches 800 MHz at both ends but reads farther when cold | Not taken. Picking the band whose reach is centred on the target (geometric mean of its ends, cold table) still keeps band 0 at N = 16, and at N = 12 it picks band 1, whose slow end is 688 MHz hot, so that case would lose lock instead. It would also need counts at two levels for each band |
 
 With the second try the model bench printed lock_time_us = 5.000 at ff (N = 8; 4.600, 4.660, 4.540 and 4.860 at N = 10, 12, 14 and 16) from `signoff sim` of `sweeps/crossings.toml` model_n, and 4.360 at tt from `signoff sim` of the model bench (501.5 CPU s), both on schematic blocks with the extracted ring. The plan's 5 µs is met at every corner and N, with no margin at ff, N = 8. At ff, N = 16 the logic can also keep band 3, which starts 10.7 % fast (DR-36), and offline that case also takes 119 cycles with band 4's curves, so 5.00 µs as well.
+
+## Kept band on whole counts
+
+The rule in `model/kept_band.py` now repeats the band search on whole fdiv edges. Figures come from `signoff sim` of the model and loop benches at ff (extracted ring, the other blocks' schematics) and from the logic bench (stand-in, `signoff sim signoff/pll.toml logic`).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| At ff, N = 16 the model's rows ran in band 4 (28.67 counts), where the logic keeps band 3 (35.42 counts) in about 72 % of calibrations | The shared rule kept the band whose exact held frequency was nearest the target. The RTL compares whole counts over 32 cycles, and band 3's 35 or 36 against band 4's 28 or 29 keeps band 3 unless it reads 36 and band 4 29. On a tie (36 against 28) the faster band wins | The rule follows the RTL's four trials on the floor and ceiling of each exact count, with the RTL's count lengths and tie rule, and returns every band that can be kept with its odds. The model's rows run in each band and take the worst. In band 3 the random jitter estimate is 6.142 ps against 5.106 in band 4, the ripple jitter 4.19 against 2.64 ps and the spur -39.15 against -41.47 dBc, all met |
+| The logic bench's drift case at ss, 1.71 V, -40 °C, N = 8 kept band 0 where the rule expected band 1 (the listed miss `logic-count-ties`, and the row "Two bands read equally far from 32" of "Calibration over the whole range") | The same rule. Band 0 read 36 and band 1 28, both 4 off, and the tie went to band 0 | The bench accepts any band of the set, here bands 0 and 1. The case passes, and it is no longer a listed miss |
