@@ -69,9 +69,10 @@ def test_a_count_between_two_edges_keeps_either_band():
 
 
 def test_ff_at_n16_keeps_band_3_or_4():
-    # 35.42 and 28.67 counts: band 4 only when band 3 reads 36 and band 4 reads 29
+    # 17.71 and 14.33 counts of 16: band 4 when band 3 reads 18 and band 4 reads 15, or when the
+    # binary trials land on its side
     odds = setting_odds(TABLES["ff"], corner_supplies()["ff"], 16)
-    assert odds == {3: pytest.approx(0.72, abs=0.01), 4: pytest.approx(0.28, abs=0.01)}
+    assert odds == {3: pytest.approx(0.635, abs=0.01), 4: pytest.approx(0.365, abs=0.01)}
     assert likeliest_setting(TABLES["ff"], corner_supplies()["ff"], 16) == (3, trim_code(16, 3))
 
 
@@ -85,7 +86,7 @@ endmodule
 """
     (tmp_path / "pll_band_search.sv").write_text(text)
     assert search_lengths(tmp_path) == (32, 64)
-    assert search_lengths() == (16, 32)
+    assert search_lengths() == (8, 16)
     # band 3 at 35.25 counts and band 4 at 28.5: over 32 cycles band 4 wins on 36 against 29, over
     # 64 cycles band 3 reads 70 or 71 and band 4 exactly 57, never nearer
     counts = [60, 52, 44, 35.25, 28.5, 24, 20, 16]

@@ -71,7 +71,7 @@ def test_settings_take_the_kept_band_not_the_nearest_middle(monkeypatch, capsys)
 
 
 def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, capsys):
-    # at ff, N = 16 the search keeps band 3 (35.42 counts) in 72 % of calibrations and band 4 (28.67) in 28 %
+    # at ff, N = 16 the search keeps band 3 (17.71 counts of 16) in 64 % of calibrations and band 4 (14.33) in 36 %
     seen = {}
 
     def operating_point(corner, window, band, target, middle_hz, trim, divide):
@@ -85,8 +85,8 @@ def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, c
     assert seen == {16: 3, 8: 7} and settings[16].trim == trim_code(16, 3)
     assert list(odds[16]) == [3, 4] and list(odds[8]) == [7]
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["kept_odds_n16_b3_pct"]) == pytest.approx(72, abs=1)
-    assert float(printed["kept_odds_n16_b4_pct"]) == pytest.approx(28, abs=1)
+    assert float(printed["kept_odds_n16_b3_pct"]) == pytest.approx(63.5, abs=1)
+    assert float(printed["kept_odds_n16_b4_pct"]) == pytest.approx(36.5, abs=1)
     assert float(printed["kept_odds_n8_b7_pct"]) == 100
 
 
