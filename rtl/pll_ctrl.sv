@@ -1,8 +1,8 @@
 // Control logic of the PLL, on the reference clock.
 // It starts the ring, picks its band by counting fdiv, loads the integral-pump trim for the
 // chosen N and band, closes the loop and watches lock, all under an APB register block. A
-// detector on the fdiv side resets the sequence while the reference is stopped, so that lock
-// drops, the pumps stop and vctrl is held, and the sequence starts again when it returns.
+// detector on the fdiv side parks the pumps soon after the reference stops and then resets the
+// sequence, so that lock drops and vctrl is held, and the sequence starts again when it returns.
 // In power-down everything but the register block and the power-down control runs on a gated
 // clock, which stops on the edge that raises pd.
 module pll_ctrl (
@@ -49,6 +49,8 @@ module pll_ctrl (
     logic       rst_sequence_n;
     logic       sequence_reset_n;
     logic       ref_lost;
+    logic       park;
+    logic       sequence_pfd_rst;
     logic [7:0] fdiv_count;
 
     logic       enable;
@@ -121,6 +123,8 @@ module pll_ctrl (
         .rst_ref_n (rst_ref_n),
         .fdiv      (fdiv),
         .rst_n     (rst_n),
+        .pd        (pd),
+        .park      (park),
         .ref_lost  (ref_lost)
     );
 
@@ -200,7 +204,7 @@ module pll_ctrl (
         .railed_fast    (railed_fast),
         .kick           (kick),
         .hold           (hold),
-        .pfd_rst        (pfd_rst),
+        .pfd_rst        (sequence_pfd_rst),
         .band           (band),
         .trim           (trim),
         .ring_on        (ring_on),
@@ -238,6 +242,10 @@ module pll_ctrl (
         .railed_slow   (railed_slow),
         .railed_fast   (railed_fast)
     );
+
+    // The park reaches the PFD without the reference clock, since the sequencer's own reset waits
+    // for the loss count.
+    assign pfd_rst = sequence_pfd_rst || park;
 
     assign irq = loss_sticky || cal_fail || divide_error || ref_loss_sticky;
 
