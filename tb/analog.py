@@ -24,10 +24,16 @@ CLEAR_DELAY_PS = 200
 # proportional advance per cycle at the reference setting
 PROPORTIONAL = 0.33
 
-# the clamp of a pump's correction, and the held DN's pull each fdiv cycle with the reference stopped
+# the clamp of a pump's correction
 LOWEST_SWING = WINDOW_SWINGS[0]
 HIGHEST_SWING = WINDOW_SWINGS[-1]
-HELD_DOWN_SWING = 0.01
+
+# With the reference stopped and DN held, the ring drops to HELD_DOWN_CUT of its frequency as soon
+# as DN is on (proportional pump) and then by HELD_DOWN_RATIO each fdiv cycle (integral pump). Both
+# are fitted to the transistor loop at ss_cold, N = 16, which gave fdiv edges 8, 16 and 24 at 314,
+# 764 and 1377 ns after the stop and 163 MHz after 26 edges; these give 316, 758, 1376 ns and 165 MHz.
+HELD_DOWN_CUT = 0.59
+HELD_DOWN_RATIO = 0.959
 
 
 @dataclass(frozen=True)
@@ -153,9 +159,9 @@ class Analog:
     b * e, and the ring's swing follows, clamped to the window. The PFD reads pfd_rst as it is at
     each edge, so a reference edge that comes with the release is lost. The detector cell sets
     phase_error once a pulse has lasted DETECTOR_PS and clears on every edge of lockdet_clear
-    unless a long pulse is still on. While the reference is stopped a DN held by the PFD pulls the
-    swing down each fdiv cycle. While pd is high the ring and the divider stop with fdiv low, and
-    only the kick starts them again.
+    unless a long pulse is still on. While the reference is stopped a DN held by the PFD slows the
+    ring at once and then each fdiv cycle, until the PFD is reset. While pd is high the ring and the
+    divider stop with fdiv low, and only the kick starts them again.
     """
 
     def __init__(self, dut, ring):
@@ -174,11 +180,14 @@ class Analog:
         self.detector_sets = 0
         self.stopped_until = -1
         self.last_reference_ps = 0
+        self.parks = []
         self.reset_state()
 
     def reset_state(self):
         self.running = False
         self.swing = hold_swing(self.ring.vdd)
+        self.held_down = False
+        self.slowdown = 1.0
         self.period = None
         self.fdiv = 0
         self.fdiv_edges = 0
@@ -204,12 +213,19 @@ class Analog:
         self.push(self.now + REFERENCE_PS, "ref_rise")
         self.task = cocotb.start_soon(self.run())
         self.watch = cocotb.start_soon(self.watch_pfd_reset())
+        self.watch_parks = cocotb.start_soon(self.watch_park())
 
     async def watch_pfd_reset(self):
         """Every release of pfd_rst, as the time since the last reference edge."""
         while True:
             await FallingEdge(self.dut.pfd_rst)
             self.pfd_releases.append(get_sim_time(unit="ps") - self.origin - self.last_reference_ps)
+
+    async def watch_park(self):
+        """Every rise of the park flop, with whether the reference was running then."""
+        while True:
+            await RisingEdge(self.dut.ref_loss.park)
+            self.parks.append((get_sim_time(unit="ps") - self.origin, self.now >= self.stopped_until))
 
     def pin(self, offset):
         """Hold the ring at N * fref * (1 + offset) whatever the pumps do; None releases it."""
@@ -219,6 +235,7 @@ class Analog:
         if offset is None:
             frequency = self.divide * 1e12 / self.period
             self.swing = self.ring.swing_for(self.outputs["band"], frequency, self.now)
+            self.slowdown = 1.0
         self.update_period()
 
     def stop_reference(self, duration_ps):
@@ -230,7 +247,8 @@ class Analog:
         return 2 * (self.outputs["load"] + 1)
 
     def frequency(self):
-        return self.ring.frequency(self.outputs["band"], self.swing, self.now)
+        cut = HELD_DOWN_CUT if self.held_down else 1.0
+        return self.ring.frequency(self.outputs["band"], self.swing, self.now) * self.slowdown * cut
 
     async def cycles(self, count):
         for _ in range(count):
@@ -286,6 +304,7 @@ class Analog:
         self.pfd_reset = value
         if value:
             self.up = self.down = False
+            self.release_down()
 
     def read_outputs(self):
         self.read_pfd_reset()
@@ -305,6 +324,7 @@ class Analog:
             self.next_toggle = self.now + REFERENCE_PS // 4
         if self.outputs["hold"]:
             self.swing = hold_swing(self.ring.vdd)
+            self.slowdown = 1.0
         if self.running:
             self.update_period()
         self.drive_inputs()
@@ -351,18 +371,30 @@ class Analog:
         self.read_pfd_reset()
         if self.pfd_reset:
             return
+        pulling = self.now < self.stopped_until and self.pumps and self.pinned is None
         if not self.down:
             self.down = True
             self.edge_arrived("fdiv")
-        elif self.now < self.stopped_until and self.pumps and self.pinned is None:
-            self.swing = max(LOWEST_SWING, self.swing - HELD_DOWN_SWING)
+            if pulling and self.down:
+                self.held_down = True
+                self.update_period()
+        elif pulling:
+            self.slowdown *= HELD_DOWN_RATIO
             self.update_period()
+
+    def release_down(self):
+        """The PFD's reset ends a held DN's proportional cut; the integral pump's part stays on C1."""
+        if self.held_down:
+            self.held_down = False
+            if self.running:
+                self.update_period()
 
     def without_reference(self):
         """With no reference edges the logic's hold reaches the ring only through the lines themselves."""
         value = self.dut.hold.value
         if known(value) and int(value):
             self.swing = hold_swing(self.ring.vdd)
+            self.slowdown = 1.0
             self.update_period()
 
     # PFD and pumps
@@ -391,6 +423,7 @@ class Analog:
         period = max(self.period - gain * error, 0.5 * self.period)
         frequency = self.divide * 1e12 / period
         self.swing = self.ring.swing_for(self.outputs["band"], frequency, self.now)
+        self.slowdown = 1.0
         self.update_period()
         advance = max(-self.period / 4, min(self.period / 4, PROPORTIONAL * error))
         self.next_toggle = max(self.now + 1, round(self.next_toggle - advance))

@@ -24,6 +24,7 @@ TESTS = [
     "test_registers",
     "test_recalibrate_bit",
     "test_reference_loss",
+    "test_reference_loss_slowing_ring",
     "test_bypass_then_power_down",
     "test_power_down_then_bypass",
 ] + [f"test_power_down_and_wake/divide={divide}" for divide in (16, 8, 10, 12, 14)] \

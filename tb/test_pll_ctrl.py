@@ -11,7 +11,7 @@ from bench import (ACQUIRE, BAND_STEP, BYPASS, BYPASS_ON, CAL, CAL_FAIL, CTRL, D
                    LOCK, LOCKED, LOSS, MANUAL_BAND, MANUAL_TRIM, OUTPUTS, POWERED_DOWN, RECAL_ON_LOSS, RECALIBRATE,
                    REF_LOSS, RING_ON, SEARCH, STATUS, bring_up, record, registers_ready, reset_pulse, state_of,
                    table_address, wait_for)
-from model.logic_sequence import hold_release_cycles, ring_off_cycles, wake_hold_release_cycles
+from model.logic_sequence import hold_release_cycles, parameters, ring_off_cycles, wake_hold_release_cycles
 from model.trim_table import CEFF_RELATIVE, trim_code
 
 LOCK_LIMIT = 1000
@@ -28,12 +28,14 @@ AFTER_DRIFT_CYCLES = 1500
 
 # the lock-time row, 8 us
 WAKE_LOCK_LIMIT = 400
+# the held DN slows the ring, so at 800 MHz the loss count takes about 2.1 us
+STOPPED_PS = 4_000_000
 POWERED_DOWN_CYCLES = 100
 # lines to the macro, then what the gated clock drives
 MACRO_LINES = ("kick", "hold", "pfd_rst", "band", "trim", "load", "lockdet_clear", "pd", "bypass", "ring_on",
                "ring_stop", "lock")
 GATED = ("clk_gated", "sequencer.state", "sequencer.timer", "band_search.timer", "lock_detect.error_sample",
-         "lock_detect.window_timer", "fdiv_counter.count", "ref_loss.divider")
+         "lock_detect.window_timer", "fdiv_counter.count", "ref_loss.gray")
 
 
 def sequencer_state(analog):
@@ -72,6 +74,9 @@ async def lock_after(analog, apb, start, divide, label):
     if status & BAND_STEP:
         misses.append(f"{label}: the band was stepped on the way to lock")
     misses += first_pfd_edges(analog, label)
+    if any(running for _, running in analog.parks):
+        misses.append(f"{label}: the pumps were parked while the reference ran")
+    analog.parks.clear()
     if band not in bands:
         misses.append(f"{label}: band {band}, expected {bands}")
     if trim != trim_code(divide, band):
@@ -553,7 +558,7 @@ async def test_drift(dut, process, warming, divide):
 
 @cocotb.test()
 async def test_reference_loss(dut):
-    """The reference stopped for 2 us while locked: lock drops, hold goes on, the bit is set and lock returns."""
+    """The reference stopped for 4 us while locked: lock drops, hold goes on, the bit is set and lock returns."""
     analog, apb, start = await bring_up(dut, TYPICAL)
     assert await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT) is not None
     await analog.cycles(50)
@@ -562,9 +567,9 @@ async def test_reference_loss(dut):
     # stop after the next edge
     await RisingEdge(dut.clk_ref)
     await Timer(1, unit="ps")
-    analog.stop_reference(2_000_000)
+    analog.stop_reference(STOPPED_PS)
     stopped = analog.origin + analog.last_reference_ps
-    await First(FallingEdge(dut.lock), Timer(2_000_000, unit="ps"))
+    await First(FallingEdge(dut.lock), Timer(STOPPED_PS, unit="ps"))
     dropped = get_sim_time(unit="ps")
     assert not int(dut.lock.value), "lock held with the reference stopped"
     drop_ns = (dropped - stopped) / 1000
@@ -575,7 +580,7 @@ async def test_reference_loss(dut):
     assert int(dut.kick.value) == 0
 
     # the reference returns
-    await Timer(stopped + 2_000_000 + REFERENCE_PS - get_sim_time(unit="ps"), unit="ps")
+    await Timer(stopped + STOPPED_PS + REFERENCE_PS - get_sim_time(unit="ps"), unit="ps")
     back = analog.cycle
     swing_error = abs(analog.ring.frequency(analog.outputs["band"], analog.swing) / analog.ring.held(analog.outputs["band"]) - 1)
     assert swing_error < 1e-9, "the ring left the hold level with the reference stopped"
@@ -591,6 +596,60 @@ async def test_reference_loss(dut):
     assert not await apb.read(STATUS) & REF_LOSS
     await analog.cycles(1)
     assert dut.irq.value == 0
+
+
+@cocotb.test()
+async def test_reference_loss_slowing_ring(dut):
+    """ss_cold, N = 16: with the reference stopped the held DN slows the ring, the pumps park and the loss still sets."""
+    detector = parameters("pll_ref_loss")
+    park_edges, loss_edges = detector["PARK_EDGES"], detector["LOSS_EDGES"]
+    analog, apb, start = await bring_up(dut, SS_COLD)
+    assert await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT) is not None
+    await analog.cycles(50)
+    locked_hz = analog.frequency()
+
+    await RisingEdge(dut.clk_ref)
+    await Timer(1, unit="ps")
+    analog.stop_reference(STOPPED_PS)
+    stopped = analog.origin + analog.last_reference_ps
+    first_edge = analog.fdiv_edges
+
+    # The sync flops take three edges to see the last count, so the park comes on edge 19.
+    await First(RisingEdge(dut.ref_loss.park), Timer(STOPPED_PS, unit="ps"))
+    assert int(dut.ref_loss.park.value) == 1, "the pumps were never parked"
+    parked = analog.fdiv_edges - first_edge
+    park_ns = (get_sim_time(unit="ps") - stopped) / 1000
+    park_hz = analog.frequency()
+    await RisingEdge(dut.fdiv)
+    await Timer(1, unit="ps")
+    assert int(dut.pfd_rst.value) == 1 and not analog.held_down, "the park did not reach the PFD"
+    away_hz = analog.frequency()
+
+    await First(RisingEdge(dut.ref_lost), Timer(STOPPED_PS, unit="ps"))
+    assert int(dut.ref_lost.value) == 1, "the reference loss never set"
+    lost = analog.fdiv_edges - first_edge
+    lost_ns = (get_sim_time(unit="ps") - stopped) / 1000
+    lost_hz = analog.frequency()
+    await Timer(10_000, unit="ps")
+    assert int(dut.lock.value) == 0 and int(dut.hold.value) == 1
+
+    for name, value in (("park_edges", parked), ("park_ns", round(park_ns)), ("park_mhz", round(park_hz / 1e6)),
+                        ("away_mhz", round(away_hz / 1e6)), ("lost_edges", lost), ("lost_ns", round(lost_ns))):
+        record(f"ref_loss_ss_cold_{name}", value)
+    dut._log.info("ring %.0f MHz locked, %.0f MHz at the park on fdiv edge %d (%.0f ns), %.0f MHz parked, "
+                  "loss on edge %d (%.0f ns)", locked_hz / 1e6, park_hz / 1e6, parked, park_ns, away_hz / 1e6,
+                  lost, lost_ns)
+    assert park_edges <= parked <= park_edges + 3, f"parked on fdiv edge {parked}"
+    assert loss_edges <= lost <= loss_edges + 3, f"loss set on fdiv edge {lost}"
+    assert abs(lost_hz / away_hz - 1) < 1e-9, "the parked ring still slowed"
+
+    # the reference returns, the park lets go and the loop locks again
+    await Timer(stopped + STOPPED_PS + REFERENCE_PS - get_sim_time(unit="ps"), unit="ps")
+    back = analog.cycle
+    relocked = await wait_for(analog, lambda: analog.outputs["lock"], LOCK_LIMIT)
+    assert int(dut.ref_loss.park.value) == 0, "the park held after the reference came back"
+    assert relocked is not None, "no lock after the reference came back"
+    record("ref_loss_ss_cold_relock_cycles", relocked - back)
 
 
 class Changes:

@@ -1,11 +1,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from analog import Drift, Ring, integral_gain, nearest_bands  # noqa: E402
+from analog import HELD_DOWN_CUT, HELD_DOWN_RATIO, Drift, Ring, integral_gain, nearest_bands  # noqa: E402
 from model.trim_table import MIDDLES_TT, TARGET_B, ideal_code, trim_code  # noqa: E402
 
 # every band 100 MHz at the middle, 50 MHz either way; band 0 runs twice as fast
@@ -98,3 +99,11 @@ def test_short_or_falling_tables_are_refused(rows):
 def test_a_ring_without_a_supply_is_refused():
     with pytest.raises(ValueError):
         Ring.from_tuning("test", EVEN, 0.0)
+
+
+def test_held_down_follows_the_transistor_loop():
+    # ss_cold, N = 16, from 798 MHz: fdiv edges 8, 16 and 24 at 314, 764 and 1377 ns, 163 MHz after 26
+    ring_hz = 798e6 * HELD_DOWN_CUT * HELD_DOWN_RATIO ** np.arange(26)
+    edges = np.cumsum(16 / ring_hz)
+    assert edges[[7, 15, 23]] == pytest.approx([314e-9, 764e-9, 1377e-9], rel=0.02)
+    assert ring_hz[-1] == pytest.approx(163e6, rel=0.03)
