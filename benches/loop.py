@@ -107,16 +107,31 @@ def divider_start(vdd):
             f".nodeset v(xpll.xdiv2.state)={vdd} v(xpll.xdiv2.tfirst)=0 v(xpll.xdiv2.tstack1)={vdd}")
 
 
-def loop_deck(corner, band, swing, trim, reference_delay, release, stop):
-    """The whole PLL, the PFD held in reset until release, the reference from a kit clock buffer."""
+def reference_source(vdd, delay, reference_stop=None):
+    """The reference's source: a pulse train, or one that stops low after the last cycle to start before reference_stop."""
     period = 1 / REFERENCE
+    if reference_stop is None:
+        return f"vref ref_src 0 pulse(0 {vdd} {delay:.12g} 100p 100p {period / 2 - 100e-12:.12g} {period:.12g})"
+    points = []
+    start = delay
+    while start < reference_stop:
+        points += [(start, 0), (start + 100e-12, vdd), (start + period / 2, vdd), (start + period / 2 + 100e-12, 0)]
+        start += period
+    return "vref ref_src 0 pwl(" + " ".join(f"{time:.12g} {level:.4g}" for time, level in points) + ")"
+
+
+def loop_deck(corner, band, swing, trim, reference_delay, release, stop, reference_stop=None, park=None):
+    """The whole PLL, the PFD held in reset until release (and again from park), the reference from a kit clock buffer."""
+    reset = [(0, 1), (release, 1), (release + 100e-12, 0)]
+    if park is not None:
+        reset += [(park, 0), (park + 100e-12, 1)]
     return f"""* closed loop, N = {DIVIDE}, band {band}, trim {trim}
 {corner.includes}{sim.include('pll_params.spice')}{sim.include('pll_wires.spice')}{sim.include('pll_top.spice')}
 vdd vdd 0 {corner.vdd}
 vddb vddb 0 {corner.vdd}
-vref ref_src 0 pulse(0 {corner.vdd} {reference_delay:.12g} 100p 100p {period / 2 - 100e-12:.12g} {period:.12g})
+{reference_source(corner.vdd, reference_delay, reference_stop)}
 xrefbuf ref_src 0 0 vddb vddb ref_pfd sky130_fd_sc_hd__clkbuf_4
-{stimulus.pulse_driver('rst', 'rst_src', corner.vdd, [(0, 1), (release, 1), (release + 100e-12, 0)])}
+{stimulus.pulse_driver('rst', 'rst_src', corner.vdd, reset)}
 {stimulus.level_driver('kick', 0, corner.vdd)}
 {stimulus.level_driver('hold', 0, corner.vdd)}
 {stimulus.ties('band', band, 3)}
