@@ -40,8 +40,9 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks 
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]
 
 # clk_ref to fdiv crossing
-# The reference-loss detector's toggle goes into a two-flop synchroniser clocked by fdiv, bounded
-# like the count. rst_n also reaches the fdiv flops, at their asynchronous clear, and the count and
+# The reference-loss detector's Gray count of reference cycles goes into a two-flop synchroniser
+# clocked by fdiv, bounded like the count. pd reaches the detector's park flop unsynchronised,
+# since it is held for the whole power-down while fdiv is stopped. rst_n also reaches the fdiv flops, at their asynchronous clear, and the count and
 # the detector tolerate a release at any fdiv phase.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fdiv]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]

@@ -473,8 +473,9 @@ clock tree and a per-corner slack report); the results land in `build/flow`. Syn
 SystemVerilog through the flow's slang front end. The logic is timed at the slow (ss, 100 °C,
 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5 % derate on every delay, against the
 50 MHz reference and a 100 MHz `fdiv`. Three paths cross between the two clocks, each into a
-synchronizer and each bounded at 5 ns: the Gray count, the reference-loss flag (into the register
-block and into the sequence's reset synchronizer) and the reference's toggle into the detector.
+synchronizer and each bounded at 5 ns: the fdiv count, the reference-loss flag (into the register
+block and into the sequence's reset synchronizer) and the detector's count of reference cycles.
+The detector's park flop also reaches the `pfd_rst` output, through one OR gate.
 
 | Figure | Value |
 |---|---|
