@@ -39,6 +39,11 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]
 
+# The detector's park reaches pfd_rst through one OR gate and holds the PFD's reset while the
+# reference is stopped. We drop this path from the output budget, which is the reference's, since
+# the park has no phase relation to the reference.
+set_false_path -from [get_clocks fdiv] -to [get_ports pfd_rst]
+
 # clk_ref to fdiv crossing
 # The reference-loss detector's Gray count of reference cycles goes into a two-flop synchroniser
 # clocked by fdiv, bounded like the count. pd reaches the detector's park flop unsynchronised,

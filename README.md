@@ -391,11 +391,21 @@ drifting with temperature after calibration, for example), and any other loss ac
 the same band. With the recalibrate-on-loss bit set, a loss restarts from the kick instead, and
 writing CTRL[7] forces a full recalibration at any time.
 
-If the reference stops, the detector on the `fdiv` side sees no change of a reference-domain
-toggle for 48 `fdiv` edges (about 1 µs) and resets the sequencer at once. Lock drops, `hold` goes
-on and the pumps stop, so the ring keeps running mid-window instead of being driven to its slow end
-by a held DN. When the reference returns, the sequence restarts from the kick and the sticky
-reference-loss bit is set.
+If the reference stops, the PFD is left holding DN, since `fdiv` edges keep coming and no
+reference edge resets them. The proportional pump then cuts the ring's current at once and the
+integral pump pulls `vctrl` toward VDD, so the ring slows with every `fdiv` cycle. At ss_cold and
+N = 16 a held DN takes the ring from 798 to 187 MHz in 1.3 µs, and 48 `fdiv` edges would take
+well over 3.8 µs. We therefore count in two steps on the `fdiv` side. A 3-bit Gray count of
+reference cycles is synchronised into the `fdiv` domain, and after 16 `fdiv` edges without a
+change the detector parks the pumps by holding the PFD in reset (`pfd_rst`). After 48 such edges
+it sets the reference loss, which resets the sequencer at once: lock drops and `hold` goes on.
+When the reference returns, the park clears on the first change of the count and the loss on the
+second, the sequence restarts from the kick and the sticky reference-loss bit is set.
+
+The count moves every 20 ns, so a running reference leaves at most about six quiet edges even at
+the fastest `fdiv` (210 MHz), and it can't alias unless `fdiv` falls below 6.25 MHz. The park
+comes from a flop and only reaches the PFD through one OR gate with the sequencer's `pfd_rst`. In
+power-down the ring is stopped, and the park flop is held off by `pd` as well.
 
 | Address | Register | Fields |
 |---|---|---|
@@ -452,6 +462,14 @@ shared rule keeps, on the tables of the five sign-off corners and on the sweeps'
 1.71 V, 27 °C and ff, 1.89 V, 105 °C. Figures below are from one `make logic` run (stand-in,
 not transistors).
 
+With the reference stopped, a held DN cuts the stand-in ring to 0.59 of its frequency at once and
+by a further 4.1 % every `fdiv` cycle. The two factors are fitted to the transistor loop at
+ss_cold, N = 16 with DN held, where `fdiv` edges 8, 16 and 24 came 314, 764 and 1377 ns after the
+stop (the design review's run of the loop bench, DR-35; the first run of the `ref_loss` bench
+below gives the same 314 and 764 ns). The stand-in gives 316, 758 and 1376 ns. It counts edges
+from 1 ps after the last reference edge, which leaves out the locked `fdiv` edge that comes with
+it, so its park and loss read one edge earlier than the transistor bench's.
+
 | Case | Figure |
 |---|---|
 | Hold release after reset release | 178 cycles, equal to `model.logic_sequence.hold_release_cycles()` |
@@ -461,7 +479,8 @@ not transistors).
 | Ring with a gap between bands 3 and 4 | fails after 1690 cycles, with one recalibration |
 | Dead ring | fails after 85 cycles with count 0 |
 | Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 16 of 20 cases; lost and regained with one band step in 417 to 429 cycles (tt N = 16 warming, tt N = 12 cooling, ss N = 10 warming), two steps in 853 cycles (ss N = 8 warming) |
-| Reference stopped for 2 µs while locked | lock drops 1237 ns after the last reference edge and returns 230 cycles after the reference does |
+| Reference stopped for 4 µs while locked | lock drops 2136 ns after the last reference edge and returns 221 cycles after the reference does |
+| Reference stopped for 4 µs, ss_cold, N = 16 | pumps parked on `fdiv` edge 18 (819 ns, ring at 232 MHz), ring at 393 MHz once parked, loss on edge 50 (2136 ns), lock 282 cycles after the reference returns |
 | Power-down and wake, ss_cold ring, N = 8, 10, 12, 14, 16 | nothing the logic drives moves for 100 cycles in power-down, no kick while `pd` is high; lock 226, 226, 247, 261 and 274 cycles after the wake (4.52 to 5.48 µs) |
 | Bypass then power-down, and power-down then bypass (tt, N = 16) | `ring_on` falls 2 cycles before `pd` rises, `bypass` changes only with the reference low; lock 228 cycles (4.56 µs) after the wake |
 
@@ -489,7 +508,10 @@ The detector's park flop also reaches the `pfd_rst` output, through one OR gate.
 
 The figures come from the routed layout with the flow's own extraction, in the clean-clone
 sign-off run of the Results section (463 s of flow wall time, 796 CPU s on two cores); an earlier
-`signoff sim signoff/pll.toml flow --corner tt` of the same RTL gave the same six figures. The flow's own `make lvs` is left out: KLayout stops on the platform's
+`signoff sim signoff/pll.toml flow --corner tt` of the same RTL gave the same six figures. With the
+reference-loss park in the RTL, `signoff sim signoff/pll.toml flow` gave 2708 cells, 25828 µm² of
+cell area, setup slack of 2.02 and 3.27 ns and hold slack of 0.356 and 0.097 ns (slow and fast),
+with no route DRC or antenna violations. The flow's own `make lvs` is left out: KLayout stops on the platform's
 CDL, which models the tie cell's outputs as resistors of value `short`.
 
 ## Changes from the original design
