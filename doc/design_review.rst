@@ -461,6 +461,21 @@ figures and the RTL.
        clean-clone runs took 14,674 and 14,741 CPU s against 13,500, so the budget is missed and
        stands in ``signoff/pending`` (``ci-cpu-budget``)
      - yes
+   * - DR-35
+     - serious (by hand, then one review run)
+     - When the reference stops, the PFD holds DN. The proportional pump cuts the ring's current
+       and the integral pump drives ``vctrl`` toward VDD, so at ss_cold, N = 16, band 0 the ring
+       slows every ``fdiv`` cycle and the detector's 48 edges may never come. A review run of the
+       loop bench, reference stopped after 1.2 µs, gave ``fdiv`` edge 8 at 314 ns, 16 at 764 ns
+       and 24 at 1377 ns, with ``clk_out`` falling from 798 to 163 MHz. Lock would stay 1.
+     - The ``fdiv`` side parks the pumps: a 3-bit Gray count of reference cycles is synchronised
+       into the ``fdiv`` domain, and after 16 ``fdiv`` edges without a change a flop holds the
+       PFD in reset until the count moves again. The loss still sets after 48.
+     - Logic bench ``test_reference_loss_slowing_ring`` at the ss_cold stand-in, N = 16, with
+       the held DN fitted to the transistor loop: park on edge 18, loss on edge 50 (2136 ns). The
+       ``ref_loss`` bench at ss_cold (no row, ``signoff sim``): park on edge 19 at 973 ns with
+       VDD - ``vctrl`` at 0.880 V, the ring at 443 MHz while parked, loss on edge 51 at 2131 ns.
+     - yes
    * - DR-37
      - minor
      - The first wording of the hot range row ran only at 1.89 V, but the passives weigh as much as

@@ -394,18 +394,37 @@ writing CTRL[7] forces a full recalibration at any time.
 If the reference stops, the PFD is left holding DN, since `fdiv` edges keep coming and no
 reference edge resets them. The proportional pump then cuts the ring's current at once and the
 integral pump pulls `vctrl` toward VDD, so the ring slows with every `fdiv` cycle. At ss_cold and
-N = 16 a held DN takes the ring from 798 to 187 MHz in 1.3 µs, and 48 `fdiv` edges would take
-well over 3.8 µs. We therefore count in two steps on the `fdiv` side. A 3-bit Gray count of
-reference cycles is synchronised into the `fdiv` domain, and after 16 `fdiv` edges without a
-change the detector parks the pumps by holding the PFD in reset (`pfd_rst`). After 48 such edges
-it sets the reference loss, which resets the sequencer at once: lock drops and `hold` goes on.
-When the reference returns, the park clears on the first change of the count and the loss on the
-second, the sequence restarts from the kick and the sticky reference-loss bit is set.
+N = 16 a held DN slows the ring to under a quarter of its frequency in 1.3 µs (table below), and
+48 `fdiv` edges would take more than 3.8 µs. We therefore count in two steps on the `fdiv` side.
+A 3-bit Gray count of reference cycles is synchronised into the `fdiv` domain, and after 16
+`fdiv` edges without a change the detector parks the pumps by holding the PFD in reset
+(`pfd_rst`). After 48 such edges it sets the reference loss, which resets the sequencer at once,
+so lock drops and `hold` goes on. When the reference returns, the park clears on the first change
+of the count and the loss on the second, the sequence restarts from the kick and the sticky
+reference-loss bit is set.
 
 The count moves every 20 ns, so a running reference leaves at most about six quiet edges even at
 the fastest `fdiv` (210 MHz), and it can't alias unless `fdiv` falls below 6.25 MHz. The park
 comes from a flop and only reaches the PFD through one OR gate with the sequencer's `pfd_rst`. In
 power-down the ring is stopped, and the park flop is held off by `pd` as well.
+
+The `ref_loss` bench checks the park on transistors at ss_cold and N = 16, in band 0 with trim 16,
+on the extracted ring and the other blocks' schematics. It is outside the rows. The loop starts
+locked at 800 MHz (within 25 ps over its last five cycles) and the reference stops after 10
+cycles. A first run leaves DN held, as the PFD would without the logic, and the RTL's detector is
+replayed on its edges to find the park edge. A second run of the same deck then holds the PFD in
+reset from 0.5 ns after that edge. The figures below come from one run of
+`signoff sim signoff/pll.toml ref_loss --corner ss_cold` (2252 CPU s) and are counted from the last
+reference edge.
+
+| Figure | DN held | Pumps parked |
+|---|---|---|
+| `fdiv` edges | 23 in 1.31 µs | park on edge 19 (973 ns), loss on edge 51 (2131 ns) |
+| VDD - `vctrl` | 1.048 V at the stop, 0.847 V at the end | 0.880 V at the park and at the loss |
+| Ring frequency | 800 MHz at the stop, 187 MHz at the end | 443 MHz from the park to the loss |
+
+Once parked, the ring gains back the proportional pump's cut and keeps the swing that the integral
+pump had reached, so the loss comes 1.16 µs after the park.
 
 | Address | Register | Fields |
 |---|---|---|

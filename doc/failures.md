@@ -366,3 +366,14 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The counter fault reran the whole divider bench at every corner (about 1,200 s in the run before the modes) | A fault reruns its row's bench, and the divider bench's slow run adds nothing once the fast run miscounts | Third saving: the bench ends after a fast run that miscounts, leaving the total unprinted, so the fault costs 365 s |
 | After the three savings `.ci/run` took 14,674 CPU s on a clean clone with the machine to itself, 1,174 s over the budget | Against the run before the modes the ring bench in both configurations grew from 1,898 to 2,411 s at the corners' own conditions (duty runs, the exit run, the switch and corrector in its decks), and by 1,222 s at the range rows' conditions, where signoff runs the whole bench five more times. The model bench grew by 271 s, and the bypass and powerdown benches add 398 s | Not mended (`ci-cpu-budget`). The next candidates are the loop bench's quiet chain run, which still costs about 160 s a corner, and a ring bench whose runs at conditions other than a corner's own stop after the tuning |
 | With track loaded by a kit inv_2 (the buffer's hold switches now present 3.68 um of gate), the bypass bench at ff stopped in its measure: "clk_out has no settled stretch on the off after 0.00 ns" | Dynamic gmin stepping failed and true gmin stepping ended on an operating point with every net near half the supply, so the logic lines crossed half the supply in the first picoseconds and read as a write at t = 0 | A `.nodeset` of the driven nets and the switch's outputs at their levels at t = 0. Runts 0 at ff and tt afterwards, shortest pulse 8.6 and 7.1 ps above the threshold at ff (800 and 400 MHz) and 10.0 and 8.6 ps at tt (`signoff sim`) |
+
+## Reference loss with DN held
+
+Figures from `signoff sim signoff/pll.toml ref_loss --corner ss_cold` (extracted ring, other blocks
+from their schematics), from `make logic` (stand-in) and from `signoff sim signoff/pll.toml flow`.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With the reference stopped at ss_cold, N = 16, the transistor loop gave only 23 `fdiv` edges in the 1.31 µs that followed, the ring falling from 800 to 187 MHz and VDD - `vctrl` from 1.048 to 0.847 V (first run of the `ref_loss` bench). The detector's 48 edges would come after more than 3.8 µs, if at all | The PFD holds DN with no reference edge to reset it, so the proportional pump cuts the ring's current and the integral pump keeps pulling `vctrl` toward VDD | The detector parks the pumps after 16 quiet `fdiv` edges. The second run parks on edge 19 at 973 ns, the ring then holds 443 MHz, and the loss sets on edge 51 at 2131 ns |
+| The logic bench's `test_reference_loss` failed with "lock held with the reference stopped" once the stand-in ring slowed under the held DN as the transistors do | At 800 MHz the loss now takes 2136 ns, longer than the case's 2 µs stop, so the reference came back before the loss could set | The case stops the reference for 4 µs. A shorter stop is not a reference loss; the park holds `vctrl` and the loop acquires again when the reference returns |
+| The flow missed setup by 2.52 ns at the slow corner and 1.48 ns at the fast one | The path from the park flop (clocked by `fdiv`) to the `pfd_rst` port was timed against the 5 ns crossing bound less the reference's 6 ns output delay | The path is a false path from `fdiv` to `pfd_rst`, since the park has no phase relation to the reference. Setup slack is then 2.02 and 3.27 ns and hold slack 0.356 and 0.097 ns |
