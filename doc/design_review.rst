@@ -348,8 +348,8 @@ sweep tables and the RTL.
      - A detector clocked from ``fdiv`` resets the sequencer once 48 ``fdiv`` edges pass with no
        sign of the reference, and the sequence restarts from the kick when it returns, setting a
        sticky status bit.
-     - ``test_reference_loss``: the reference stopped for 2 µs while locked, lock drops 1237 ns
-       after its last edge, the bit is set and the loop locks 230 cycles after it returns.
+     - ``test_reference_loss``: the reference stopped for 4 µs while locked, lock drops 2136 ns
+       after its last edge, the bit is set and the loop locks 221 cycles after it returns.
      - yes
    * - DR-25
      - minor

@@ -375,5 +375,5 @@ from their schematics), from `make logic` (stand-in) and from `signoff sim signo
 | What failed | Cause | Fix |
 |---|---|---|
 | With the reference stopped at ss_cold, N = 16, the transistor loop gave only 23 `fdiv` edges in the 1.31 µs that followed, the ring falling from 800 to 187 MHz and VDD - `vctrl` from 1.048 to 0.847 V (first run of the `ref_loss` bench). The detector's 48 edges would come after more than 3.8 µs, if at all | The PFD holds DN with no reference edge to reset it, so the proportional pump cuts the ring's current and the integral pump keeps pulling `vctrl` toward VDD | The detector parks the pumps after 16 quiet `fdiv` edges. The second run parks on edge 19 at 973 ns, the ring then holds 443 MHz, and the loss sets on edge 51 at 2131 ns |
-| The logic bench's `test_reference_loss` failed with "lock held with the reference stopped" once the stand-in ring slowed under the held DN as the transistors do | At 800 MHz the loss now takes 2136 ns, longer than the case's 2 µs stop, so the reference came back before the loss could set | The case stops the reference for 4 µs. A shorter stop is not a reference loss; the park holds `vctrl` and the loop acquires again when the reference returns |
+| The logic bench's `test_reference_loss` failed with "lock held with the reference stopped" once the stand-in ring slowed under the held DN as the transistors do | At 800 MHz the loss now takes 2136 ns, longer than the case's 2 µs stop, so the reference came back before the loss could set | The case stops the reference for 4 µs. A shorter stop is not a reference loss. The park holds `vctrl`, and the loop acquires again when the reference returns |
 | The flow missed setup by 2.52 ns at the slow corner and 1.48 ns at the fast one | The path from the park flop (clocked by `fdiv`) to the `pfd_rst` port was timed against the 5 ns crossing bound less the reference's 6 ns output delay | The path is a false path from `fdiv` to `pfd_rst`, since the park has no phase relation to the reference. Setup slack is then 2.02 and 3.27 ns and hold slack 0.356 and 0.097 ns |
