@@ -85,3 +85,15 @@ def test_frequency_of_edges():
         frequency(edges, 10e-9, 11e-9)
     with pytest.raises(MeasureError):
         frequency([1e-9], 0, 1)
+
+
+def test_stopped_reference_ends_low_after_its_last_cycle():
+    from benches.loop import reference_source
+
+    line = reference_source(1.8, 5e-9, 50e-9)
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = times[1:][(levels[:-1] == 0) & (levels[1:] > 0)]
+    assert rises == pytest.approx([5.1e-9, 25.1e-9, 45.1e-9])
+    assert levels[-1] == 0 and times[-1] == pytest.approx(55.1e-9)
+    assert "pulse(0 1.8 5e-09" in reference_source(1.8, 5e-9)
