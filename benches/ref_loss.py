@@ -15,10 +15,11 @@ from benches import simulation as sim  # noqa: E402
 from benches import stimulus  # noqa: E402
 
 LOCKED_CYCLES = 10
-# long enough for the park edge at the review's slow-down (edge 16 came 764 ns after the stop)
+# The held ring reaches fdiv edge 19 about 970 ns after the stop.
 HELD_RUN = 1.3e-6
 # the park flop and the PFD's reset buffer after the fdiv edge that sets it
 PARK_DELAY = 0.5e-9
+# second run's length past the loss, at the park's fdiv rate
 LOSS_MARGIN = 1.25
 
 
@@ -48,7 +49,7 @@ def preset(corner):
     return band, trim, swing, free_frequency, edges[0]
 
 
-def edges_of(corner, name):
+def edges_of(corner):
     wave = loop.read_waveforms(corner.folder / "loop.txt")
     level = corner.vdd / 2
     return wave, {key: loop_measure.crossings(wave["time"], wave[key], level) for key in ("ref", "fdiv", "clk_out")}
@@ -69,10 +70,10 @@ def main():
     stop = first + (LOCKED_CYCLES - 0.5) * period
     park_edges, loss_edges = measure.detector_edges()
 
-    # first run: DN held from the stop on, as the review run had it
+    # first run: DN held from the stop on
     sim.run(loop.loop_deck(corner, band, swing, trim, delay, release, stop + HELD_RUN, reference_stop=stop),
             corner.folder, "ref_loss_held", minutes=60)
-    held_wave, held = edges_of(corner, "held")
+    held_wave, held = edges_of(corner)
     reference = held["ref"][held["ref"] > release]
     last = reference[-1]
     _, errors = loop_measure.phase_errors(reference, held["fdiv"])
@@ -92,7 +93,7 @@ def main():
     end = park_time + LOSS_MARGIN * (loss_edges - park_edges) / park_fdiv + 50e-9
     sim.run(loop.loop_deck(corner, band, swing, trim, delay, release, end, reference_stop=stop, park=park_time),
             corner.folder, "ref_loss_parked", minutes=120)
-    wave, parked = edges_of(corner, "parked")
+    wave, parked = edges_of(corner)
     park_again, loss = measure.replay(parked["ref"], parked["fdiv"], park_edges, loss_edges)
     if park_again != park:
         raise sim.SimulationError(f"the parked run's park edge {park_again} differs from the held run's {park}")
