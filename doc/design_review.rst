@@ -348,8 +348,8 @@ sweep tables and the RTL.
      - A detector clocked from ``fdiv`` resets the sequencer once 48 ``fdiv`` edges pass with no
        sign of the reference, and the sequence restarts from the kick when it returns, setting a
        sticky status bit.
-     - ``test_reference_loss``: the reference stopped for 2 µs while locked, lock drops 1237 ns
-       after its last edge, the bit is set and the loop locks 230 cycles after it returns.
+     - ``test_reference_loss``: the reference stopped for 4 µs while locked, lock drops 2136 ns
+       after its last edge, the bit is set and the loop locks 221 cycles after it returns.
      - yes
    * - DR-25
      - minor
@@ -470,10 +470,10 @@ figures and the RTL.
      - A CTRL write that changes the manual band or its enable holds the ring again in the new band,
        clears the slip and acquires again, with the search first when the enable is cleared. A
        manual band that rails, by slip or by the held count after a time-out, fails calibration.
-     - ``test_manual_band`` in the logic bench (tt, N = 12): band 5 fails 363 cycles after the
-       write with its status bit and ``irq``, band 4 then locks in 129 cycles, a write of band 4
+     - ``test_manual_band`` in the logic bench (tt, N = 12): band 5 fails 357 cycles after the
+       write with its status bit and ``irq``, band 4 then locks in 128 cycles, a write of band 4
        clears 2 cycles of slip, and clearing the enable after another failure runs the search,
-       which keeps band 3 and locks in 213 cycles. On the RTL before the fix no failure came within
+       which keeps band 3 and locks in 181 cycles. On the RTL before the fix no failure came within
        1000 cycles.
      - yes
    * - DR-34
@@ -487,8 +487,24 @@ figures and the RTL.
      - ``test_reference_loss`` checks that band and trim do not change while the reference is
        stopped and compares the stand-in ring with the locked band's hold-level frequency: band 1
        and 804.7 MHz at tt, N = 16, where the RTL before the fix gave band 0 and 984.2 MHz. The
-       stand-in now follows the band lines while the reference is stopped. Lock returns 229 cycles
+       stand-in now follows the band lines while the reference is stopped. Lock returns 221 cycles
        after the reference.
+     - yes
+   * - DR-35
+     - serious (by hand, then one review run)
+     - When the reference stops, the PFD holds DN. The proportional pump cuts the ring's current
+       and the integral pump drives ``vctrl`` toward VDD, so at ss_cold, N = 16, band 0 the ring
+       slows every ``fdiv`` cycle and the detector's 48 edges may never come. A review run of the
+       loop bench, reference stopped after 1.2 µs, gave ``fdiv`` edge 8 at 314 ns, 16 at 764 ns
+       and 24 at 1377 ns, with ``clk_out`` falling from 798 to 163 MHz. Lock would stay 1.
+     - The ``fdiv`` side parks the pumps: a 3-bit Gray count of reference cycles is synchronised
+       into the ``fdiv`` domain, and after 16 ``fdiv`` edges without a change a flop holds the
+       PFD in reset until the count moves again. The loss still sets after 48.
+     - Logic bench ``test_reference_loss_slowing_ring`` at the ss_cold stand-in, N = 16, with
+       the held DN fitted to the transistor loop: park on edge 18, loss on edge 50 (2136 ns). The
+       ``ref_loss`` bench at ss_cold (no row, ``signoff sim``): park on edge 19 at 973 ns with
+       VDD - ``vctrl`` at 0.880 V, the ring at 443 MHz while parked, loss on edge 51 at 2131 ns.
+     - yes
    * - DR-36
      - minor
      - At ff, N = 16 the shared kept-band rule keeps band 4 (28.7 counts, 3.33 from 32) over band 3
@@ -498,9 +514,10 @@ figures and the RTL.
        tie rule, and returns every band the logic can keep with its odds. The model's rows run in
        each and print the worst, the loop bench runs the band kept most often, and the logic bench
        accepts any band of the set.
-     - ``tests/test_kept_band.py``. The model bench at ff ran bands 3 (71.7 %) and 4 (28.3 %) at
-       N = 16, and every row is met in both (``signoff sim`` of the model bench at ff, extracted
-       ring). The logic bench's drift case at ss, -40 °C, N = 8, which kept band 0 on a tie, passes
+     - ``tests/test_kept_band.py``. With the 8- and 16-cycle search counts of the shorter start
+       sequence the search keeps band 3 (64 %) or band 4 (36 %) at ff, N = 16, and band 5 or 6 at
+       tt, N = 8, and the model bench runs its rows in both (figures in the README's Results, from
+       the clean-clone run). The logic bench's drift case at ss, -40 °C, N = 8, which kept band 0 on a tie, passes
        and is no longer a listed miss.
      - yes
    * - DR-37

@@ -39,9 +39,15 @@ set_false_path -hold -from [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks clk_ref]
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks clk_ref]
 
+# The detector's park reaches pfd_rst through one OR gate and holds the PFD's reset while the
+# reference is stopped. We drop this path from the output budget, which is the reference's, since
+# the park has no phase relation to the reference.
+set_false_path -from [get_clocks fdiv] -to [get_ports pfd_rst]
+
 # clk_ref to fdiv crossing
-# The reference-loss detector's toggle goes into a two-flop synchroniser clocked by fdiv, bounded
-# like the count. rst_n also reaches the fdiv flops, at their asynchronous clear, and the count and
+# The reference-loss detector's Gray count of reference cycles goes into a two-flop synchroniser
+# clocked by fdiv, bounded like the count. pd reaches the detector's park flop unsynchronised,
+# since it is held for the whole power-down while fdiv is stopped. rst_n also reaches the fdiv flops, at their asynchronous clear, and the count and
 # the detector tolerate a release at any fdiv phase.
 set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks fdiv]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks fdiv]

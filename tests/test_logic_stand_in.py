@@ -2,12 +2,13 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 from cocotb.types import LogicArray
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
-from analog import Analog, Drift, Ring, integral_gain, keepable_bands  # noqa: E402
+from analog import HELD_DOWN_CUT, HELD_DOWN_RATIO, Analog, Drift, Ring, integral_gain, keepable_bands  # noqa: E402
 from model.sweep_tables import table  # noqa: E402
 from model.trim_table import MIDDLES_TT, TARGET_B, ideal_code, trim_code  # noqa: E402
 
@@ -134,3 +135,11 @@ def test_stopped_reference_without_hold_keeps_the_swing():
 @pytest.mark.parametrize("band", ["0X1", "ZZZ"])
 def test_stopped_reference_with_an_unknown_band_keeps_the_last(band):
     assert stopped_reference(band, "1", last_band=0) == pytest.approx(200e6)
+
+
+def test_held_down_follows_the_transistor_loop():
+    # ss_cold, N = 16, from 798 MHz: fdiv edges 8, 16 and 24 at 314, 764 and 1377 ns, 163 MHz after 26
+    ring_hz = 798e6 * HELD_DOWN_CUT * HELD_DOWN_RATIO ** np.arange(26)
+    edges = np.cumsum(16 / ring_hz)
+    assert edges[[7, 15, 23]] == pytest.approx([314e-9, 764e-9, 1377e-9], rel=0.02)
+    assert ring_hz[-1] == pytest.approx(163e6, rel=0.03)

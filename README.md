@@ -444,18 +444,47 @@ manual band rails, whether the slip reaches 24 or the held count after a time-ou
 calibration fails. For example, at tt and N = 12 band 5 reaches only 554 MHz at the window's fast
 end. In the logic bench the proportional path holds the phase, so band 5 slips only 2 cycles and
 the acquisition times out after 256 cycles. The held count then points to a faster band, and
-calibration fails 357 cycles after the write. Writing band 4, which reaches 617 MHz, locks 129
+calibration fails 357 cycles after the write. Writing band 4, which reaches 617 MHz, locks 128
 cycles after the write.
 
-If the reference stops, the detector on the `fdiv` side sees no change of a reference-domain
-toggle for 48 `fdiv` edges (about 1 µs) and resets the sequence at once. The state, `hold`,
-`pfd_rst`, the kick, lock and `ring_on` return to their reset values. The band, the kept band and
-the trim do not, because only the logic's own reset (`rst_n`) clears them. Lock drops, `hold` goes
-on and the pumps stop, so the ring keeps running mid-window in the band it was locked in, instead
-of being driven to its slow end by a held DN. At tt and N = 16, for example, the ring waits at
-band 1's hold level of 804.7 MHz. Had the band been reset to 0, the fastest, it would run at
-984.2 MHz. When the reference returns, the sequence restarts from the kick and the sticky
+If the reference stops, the PFD is left holding DN, since `fdiv` edges keep coming and no
+reference edge resets them. The proportional pump then cuts the ring's current at once and the
+integral pump pulls `vctrl` toward VDD, so the ring slows with every `fdiv` cycle. At ss_cold and
+N = 16 a held DN slows the ring to under a quarter of its frequency in 1.3 µs (table below), and
+48 `fdiv` edges would take more than 3.8 µs. We therefore count in two steps on the `fdiv` side.
+A 3-bit Gray count of reference cycles is synchronised into the `fdiv` domain, and after 16
+`fdiv` edges without a change the detector parks the pumps by holding the PFD in reset
+(`pfd_rst`). After 48 such edges it sets the reference loss, which resets the sequence at once:
+the state, `hold`, `pfd_rst`, the kick, lock and `ring_on` return to their reset values. The
+band, the kept band and the trim do not, because only the logic's own reset (`rst_n`) clears them,
+so the ring waits at the hold level in the band it was locked in. At tt and N = 16, for example,
+it waits at band 1's hold level of 804.7 MHz, where band 0, the reset value, would run at
+984.2 MHz. When the reference returns, the park clears on the first change
+of the count and the loss on the second, the sequence restarts from the kick and the sticky
 reference-loss bit is set.
+
+The count moves every 20 ns, so a running reference leaves at most about six quiet edges even at
+the fastest `fdiv` (210 MHz), and it can't alias unless `fdiv` falls below 6.25 MHz. The park
+comes from a flop and only reaches the PFD through one OR gate with the sequencer's `pfd_rst`. In
+power-down the ring is stopped, and the park flop is held off by `pd` as well.
+
+The `ref_loss` bench checks the park on transistors at ss_cold and N = 16, in band 0 with trim 16,
+on the extracted ring and the other blocks' schematics. It is outside the rows. The loop starts
+locked at 800 MHz (within 25 ps over its last five cycles) and the reference stops after 10
+cycles. A first run leaves DN held, as the PFD would without the logic, and the RTL's detector is
+replayed on its edges to find the park edge. A second run of the same deck then holds the PFD in
+reset from 0.5 ns after that edge. The figures below come from one run of
+`signoff sim signoff/pll.toml ref_loss --corner ss_cold` (2252 CPU s) and are counted from the last
+reference edge.
+
+| Figure | DN held | Pumps parked |
+|---|---|---|
+| `fdiv` edges | 23 in 1.31 µs | park on edge 19 (973 ns), loss on edge 51 (2131 ns) |
+| VDD - `vctrl` | 1.048 V at the stop, 0.847 V at the end | 0.880 V at the park and at the loss |
+| Ring frequency | 800 MHz at the stop, 187 MHz at the end | 443 MHz from the park to the loss |
+
+Once parked, the ring gains back the proportional pump's cut and keeps the swing that the integral
+pump had reached, so the loss comes 1.16 µs after the park.
 
 | Address | Register | Fields |
 |---|---|---|
@@ -512,6 +541,14 @@ shared rule says the search can keep, on the tables of the five sign-off corners
 1.71 V, 27 °C and ff, 1.89 V, 105 °C. Figures below are from one `make logic` run (stand-in,
 not transistors).
 
+With the reference stopped, a held DN cuts the stand-in ring to 0.59 of its frequency at once and
+by a further 4.1 % every `fdiv` cycle. The two factors are fitted to the transistor loop at
+ss_cold, N = 16 with DN held, where `fdiv` edges 8, 16 and 24 came 314, 764 and 1377 ns after the
+stop (the design review's run of the loop bench, DR-35; the first run of the `ref_loss` bench
+below gives the same 314 and 764 ns). The stand-in gives 316, 758 and 1376 ns. It counts edges
+from 1 ps after the last reference edge, which leaves out the locked `fdiv` edge that comes with
+it, so its park and loss read one edge earlier than the transistor bench's.
+
 | Case | Figure |
 |---|---|
 | Hold release after reset release | 131 cycles, equal to `model.logic_sequence.hold_release_cycles()` |
@@ -521,7 +558,8 @@ not transistors).
 | Ring with a gap between bands 3 and 4 | fails after 1578 cycles, with one recalibration |
 | Dead ring | fails after 75 cycles with count 0 |
 | Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 17 of 20 cases; lost and regained with one band step in 416 and 417 cycles (tt N = 16 warming, ss N = 10 warming), two steps in 846 cycles (ss N = 8 warming) |
-| Reference stopped for 2 µs while locked (tt, N = 16) | lock drops 1352 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 186 cycles after the reference does |
+| Reference stopped for 4 µs while locked (tt, N = 16) | lock drops 2136 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 221 cycles after the reference does |
+| Reference stopped for 4 µs, ss_cold, N = 16 | pumps parked on `fdiv` edge 18 (819 ns, ring at 232 MHz), ring at 393 MHz once parked, loss on edge 50 (2136 ns), lock 282 cycles after the reference returns |
 | Manual band 5 at tt, N = 12, written after lock and again after a lock in band 4 | calibration fails 357 cycles after the write, in band 5 with trim 9, with its status bit and `irq` |
 | Manual band 4 written after the failure | lock 128 cycles after the write, band 4, trim 10 |
 | Manual band 4 written while band 5 acquires with 2 cycles slipped | slip cleared by the write, lock in band 4 |
@@ -537,8 +575,9 @@ clock tree and a per-corner slack report); the results land in `build/flow`. Syn
 SystemVerilog through the flow's slang front end. The logic is timed at the slow (ss, 100 °C,
 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners with a 5 % derate on every delay, against the
 50 MHz reference and a 100 MHz `fdiv`. Three paths cross between the two clocks, each into a
-synchronizer and each bounded at 5 ns: the Gray count, the reference-loss flag (into the register
-block and into the sequence's reset synchronizer) and the reference's toggle into the detector.
+synchronizer and each bounded at 5 ns: the fdiv count, the reference-loss flag (into the register
+block and into the sequence's reset synchronizer) and the detector's count of reference cycles.
+The detector's park flop also reaches the `pfd_rst` output, through one OR gate.
 
 | Figure | Value |
 |---|---|
@@ -552,7 +591,10 @@ block and into the sequence's reset synchronizer) and the reference's toggle int
 
 The figures come from the routed layout with the flow's own extraction, in the clean-clone
 sign-off run of the Results section (463 s of flow wall time, 796 CPU s on two cores); an earlier
-`signoff sim signoff/pll.toml flow --corner tt` of the same RTL gave the same six figures. The flow's own `make lvs` is left out: KLayout stops on the platform's
+`signoff sim signoff/pll.toml flow --corner tt` of the same RTL gave the same six figures. With the
+reference-loss park in the RTL, `signoff sim signoff/pll.toml flow` gave 2708 cells, 25828 µm² of
+cell area, setup slack of 2.02 and 3.27 ns and hold slack of 0.356 and 0.097 ns (slow and fast),
+with no route DRC or antenna violations. The flow's own `make lvs` is left out: KLayout stops on the platform's
 CDL, which models the tie cell's outputs as resistors of value `short`.
 
 ## Changes from the original design
