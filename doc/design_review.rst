@@ -349,7 +349,7 @@ sweep tables and the RTL.
        sign of the reference, and the sequence restarts from the kick when it returns, setting a
        sticky status bit.
      - ``test_reference_loss``: the reference stopped for 4 µs while locked, lock drops 2136 ns
-       after its last edge, the bit is set and the loop locks 221 cycles after it returns.
+       after its last edge, the bit is set and the loop locks 168 cycles after it returns.
      - yes
    * - DR-25
      - minor
@@ -487,7 +487,7 @@ figures and the RTL.
      - ``test_reference_loss`` checks that band and trim do not change while the reference is
        stopped and compares the stand-in ring with the locked band's hold-level frequency: band 1
        and 804.7 MHz at tt, N = 16, where the RTL before the fix gave band 0 and 984.2 MHz. The
-       stand-in now follows the band lines while the reference is stopped. Lock returns 221 cycles
+       stand-in now follows the band lines while the reference is stopped. Lock returns 168 cycles
        after the reference.
      - yes
    * - DR-35

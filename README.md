@@ -558,8 +558,8 @@ it, so its park and loss read one edge earlier than the transistor bench's.
 | Ring with a gap between bands 3 and 4 | fails after 1578 cycles, with one recalibration |
 | Dead ring | fails after 75 cycles with count 0 |
 | Drift, -40 to 105 °C over 100 µs and back, tt and ss, every N | lock held in 17 of 20 cases; lost and regained with one band step in 416 and 417 cycles (tt N = 16 warming, ss N = 10 warming), two steps in 846 cycles (ss N = 8 warming) |
-| Reference stopped for 4 µs while locked (tt, N = 16) | lock drops 2136 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 221 cycles after the reference does |
-| Reference stopped for 4 µs, ss_cold, N = 16 | pumps parked on `fdiv` edge 18 (819 ns, ring at 232 MHz), ring at 393 MHz once parked, loss on edge 50 (2136 ns), lock 282 cycles after the reference returns |
+| Reference stopped for 4 µs while locked (tt, N = 16) | lock drops 2136 ns after the last reference edge, band 1 and trim 13 stay as they were with the ring at band 1's hold level (804.7 MHz), and lock returns 168 cycles after the reference does |
+| Reference stopped for 4 µs, ss_cold, N = 16 | pumps parked on `fdiv` edge 18 (819 ns, ring at 232 MHz), ring at 393 MHz once parked, loss on edge 50 (2136 ns), lock 236 cycles after the reference returns |
 | Manual band 5 at tt, N = 12, written after lock and again after a lock in band 4 | calibration fails 357 cycles after the write, in band 5 with trim 9, with its status bit and `irq` |
 | Manual band 4 written after the failure | lock 128 cycles after the write, band 4, trim 10 |
 | Manual band 4 written while band 5 acquires with 2 cycles slipped | slip cleared by the write, lock in band 4 |
