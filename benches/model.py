@@ -264,8 +264,27 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds
         print(f"lock_time_n{divide}_us = {lock * 1e6:.3f}")
 
 
+def loop_only(corner):
+    """Bandwidth and peaking at N = 8 alone, from the same runs and code as the whole bench (--loop)."""
+    tuning_table(corner)
+    window = stimulus.window()
+    middles = blocks.band_middles(corner, window[1])
+    setting = kept_operating_point(corner, window, middles, 8)
+    c1_f = blocks.c1_capacitance_f(corner)
+    print(f"c1_pf = {c1_f * 1e12:.2f}")
+    curves = blocks.model_chain_curves(corner, setting, blocks.SHORT_WIDTHS_S, "chain_n8")
+    blocks.check_polarity(curves)
+    bandwidth, peaking = loop_response(setting, small_signal(curves, setting, c1_f))
+    print(f"bandwidth_n8_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peaking_n8_db = {peaking:.3f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
 def main():
     corner = sim.corner()
+    if "--loop" in sys.argv[1:]:
+        loop_only(corner)
+        return
     thresholds = lock_time.detector_thresholds_s(corner.name)
     window = stimulus.window()
     middles, settings = choose_settings(corner, window)
