@@ -344,7 +344,11 @@ def main():
     corner = sim.corner()
     window = stimulus.window()
     vdd = corner.vdd
+    # Away from the corner's own supply or temperature signoff judges only the range rows stated
+    # there, which read the tuning, so we stop after it. A later row stated there on another ring
+    # figure will read as unmeasured and fail, never pass.
     tuning_only = "--tuning" in sys.argv[1:]
+    off_corner = not tuning_only and sim.off_corner(corner)
     cold_start = "--cold-start" in sys.argv[1:]
 
     # tuning at the window's ends and middle
@@ -355,7 +359,10 @@ def main():
     print(f"band_high_mhz = {band_high / 1e6:.1f}")
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"replica_error_max_mv = {replica_error * 1e3:.2f}")
-    if tuning_only:
+    if tuning_only or off_corner:
+        if off_corner:
+            print(f"ring bench: {vdd} V and {corner.temp:g} C are not {corner.name}'s own conditions, so it ends "
+                  "after the tuning", file=sys.stderr)
         print(f"cpu_s = {sim.cpu_seconds():.1f}")
         return
     # Where no band reaches a target (400 MHz at ff, 105 C) no run has failed, so the bench ends

@@ -5,6 +5,7 @@ import re
 import resource
 import signal
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -51,6 +52,34 @@ def corner():
     return Corner(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_TEMP"]),
                   Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]),
                   environ.get("SIGNOFF_SEED", ""))
+
+
+def stated_corners(config=ROOT / "signoff" / "pll.toml"):
+    """{name: (vdd, temp)} of every sign-off corner, from the configuration and the limits it includes."""
+    config = Path(config)
+    try:
+        settings = tomllib.loads(config.read_text())
+        corners = list(settings.get("corner", []))
+        if "include" in settings:
+            corners += tomllib.loads((config.parent.parent / settings["include"]).read_text()).get("corner", [])
+        stated = {entry["name"]: (float(entry["vdd"]), float(entry["temp"])) for entry in corners}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"can't read the corners from {config}: {error}") from None
+    if not stated:
+        raise SimulationError(f"{config} names no corner")
+    return stated
+
+
+def off_corner(corner, stated=None):
+    """True when signoff runs this corner at another supply or temperature, as a row's `at` asks.
+
+    A row at the corner's own conditions can't be told apart from the corner's own run.
+    """
+    stated = stated_corners() if stated is None else stated
+    if corner.name not in stated:
+        raise SimulationError(f"corner {corner.name!r} is not in the sign-off configuration")
+    vdd, temp = stated[corner.name]
+    return abs(corner.vdd - vdd) > 1e-6 or abs(corner.temp - temp) > 1e-6
 
 
 def include(name):
