@@ -41,3 +41,49 @@ def test_charge_curve_holds_its_outer_slope():
     curve = bench.charge_curve(offsets, 20e-6 * offsets)
     assert curve(400e-12) == pytest.approx(20e-6 * 400e-12)
     assert curve(-300e-12) == pytest.approx(-20e-6 * 300e-12)
+
+
+def loop_only_with(monkeypatch, chain, corner_name="tt", runs=None):
+    """loop_only on stand-in runs, N = 8 at 400 MHz in band 5."""
+    runs = [] if runs is None else runs
+    setting = blocks.Setting(8, 5, 0.93, 13, 400e6, 9e8)
+    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: runs.append("middles") or [(7e8, 1e-3)] * 8)
+    monkeypatch.setattr(bench, "kept_operating_point", lambda corner, window, middles, divide: setting)
+    monkeypatch.setattr(bench.blocks, "c1_capacitance_f", lambda corner: 40e-12)
+    monkeypatch.setattr(bench.blocks, "model_chain_curves", lambda corner, setting, widths, name: chain)
+    corner = type("Corner", (), {"name": corner_name})()
+    bench.loop_only(corner)
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_loop_only_prints_the_sampled_loop_at_n8(monkeypatch, capsys):
+    loop_only_with(monkeypatch, curves(a_up=0.35, a_down=0.25))
+    figures = printed(capsys.readouterr().out)
+    b = 9e8 * 12e-6 / (40e-12 * 400e6 * 50e6)
+    assert figures["b_n8"] == pytest.approx(b, rel=1e-3)
+    assert figures["peaking_n8_db"] == pytest.approx(bench.sampled_loop.peaking_db(0.3, b), abs=1e-3)
+    assert figures["bandwidth_n8_mhz"] == pytest.approx(bench.sampled_loop.bandwidth_hz(0.3, b) / 1e6, abs=1e-3)
+
+
+def test_loop_only_halved_a_peaks_higher(monkeypatch, capsys):
+    loop_only_with(monkeypatch, curves(a_up=0.35, a_down=0.25))
+    clean = printed(capsys.readouterr().out)["peaking_n8_db"]
+    loop_only_with(monkeypatch, curves(a_up=0.175, a_down=0.125))
+    assert printed(capsys.readouterr().out)["peaking_n8_db"] > clean + 1
+
+
+def test_loop_only_refuses_a_chain_of_the_wrong_sign(monkeypatch):
+    chain = curves()
+    chain["advance_s"] = -chain["advance_s"]
+    with pytest.raises(bench.sim.SimulationError):
+        loop_only_with(monkeypatch, chain)
+
+
+def test_loop_only_fails_before_any_run_without_a_tuning_table(monkeypatch):
+    runs = []
+    with pytest.raises(bench.sim.SimulationError):
+        loop_only_with(monkeypatch, curves(), corner_name="sf", runs=runs)
+    assert runs == []

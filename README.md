@@ -554,17 +554,31 @@ failed is on the list of open items in `signoff/pending`, which CI prints.
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each
 must turn a passing row into a failing one at every corner. The ring's layout fault belongs to
-`signoff/pll_ring.toml`, the other three to `signoff/pll.toml`. Each is aimed at a short bench: the
+`signoff/pll_ring.toml`, the other four to `signoff/pll.toml`. Each is aimed at a short bench: the
 PFD fault at `pump_gain_at_lock`, a locked row on the pump_lock bench (the pump chain's charge
 per cycle against offset within 20 ps of lock, which a dead zone flattens), and the counter fault
 at `divider_fast_count`, the divider bench's count with the ring at its fastest alone, where the
 crossed load bits divide wrong at every corner. The divider bench then stops after that run, so
 the fault costs a third of the bench.
 
+The pump fault moves a row of the model. It sizes the proportional pump's source and DN copy from
+one device of the replica's load instead of two, so the pump delivers about half its charge and the
+loop's a falls to about 0.6 of its value. The peaking at N = 8 then rises past 2 dB at every
+corner. A fault on the locked `peaking_n8` row would rerun the whole model bench at five corners,
+about 2,600 CPU s, so the fault aims at the project's row `peaking_n8_loop` instead. That row
+holds the same 2 dB limit and reads `peaking_n8_db` from the bench `model_loop`
+(`python3 benches/model.py --loop`), which makes only the model bench's runs at N = 8 (floor
+probe, band middles, operating point, C1 and the pump chain with its quiet run) and prints the
+same figure as the whole bench. It costs about 620 CPU s over five corners in the clean run and
+as much again under the fault, about 1,240 s in all. Its figures in the table below come from
+`signoff sim` of `model_loop` at each corner, on a patched copy and on the clean tree (schematics
+with the extracted ring), not from the clean-clone run.
+
 | Patch | The slip | Row it fails, figure with the fault (clean design) | Bench, CPU s over five corners |
 |---|---|---|---|
 | `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 21 |
 | `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, ending after its fast run, 365 |
+| `prop_pump_half_current.patch` | Proportional pump's UP source and DN copy sized from one device of the replica's load instead of its two, so the pump runs at about half its current | `peaking_n8_loop`: 2.572, 2.721, 2.381, 3.727 and 2.474 dB at tt, ss, ff, ss_cold and ff_hot against at most 2 (1.207, 1.339, 1.090, 1.944 and 1.227) | model_loop, 615 |
 | `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 21 tests fail (0, with 2 listed misses) | logic, no corner, about a minute of wall time |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
