@@ -283,7 +283,7 @@ def source_of(row, config, extracted):
     cells = config["benches"][bench].get("cell", [])
     drawn = [cell for cell in cells if cell in extracted]
     netlist = f"extracted {', '.join(drawn)}" if drawn else "schematics only"
-    if bench == "model":
+    if bench in ("model", "model_loop"):
         return f"model fitted to block runs ({netlist})"
     if "model against" in row.get("about", ""):
         return f"model against the loop bench ({netlist})"

@@ -65,6 +65,7 @@ def test_rows_carry_every_corner_limit_and_source(inputs):
     assert row_line(text, "static_phase_error_mismatch")[3:8] == ["39.37 (sample 2, worst of 20)", "–", "–", "–", "–"]
     assert row_line(text, "static_phase_error_mismatch")[9] == "pump bench, transistors (schematics only)"
     assert row_line(text, "bandwidth_n16")[9].startswith("model fitted to block runs")
+    assert row_line(text, "peaking_n8_loop")[9].startswith("model fitted to block runs")
     assert row_line(text, "power")[3:8] == ["6.566", "–", "–", "–", "–"]
     assert row_line(text, "logic_reset")[9] == "RTL in Icarus"
 
