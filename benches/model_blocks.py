@@ -35,15 +35,15 @@ CHAIN_POINTS = 60
 QUIET_POINTS = 50
 DRIFT_CYCLES = 8
 
-# The loop bench's quiet run stops at 600 ns, where the ring's drift has died out, and the model
+# The loop bench's quiet run stops at 400 ns, where most of the ring's drift is over, and the model
 # holds the drift at its last value after that. If the ring's frequency over the last 100 ns still
-# moved by 10 ppm or more from the 100 ns before, the quiet run is made again over the whole loop
-# run. Against the whole-run quiet deck this halved its time points, moved no settling figure at
-# the five corners, and moved the overshoot agreement by at most 0.39 points (ff_hot, 7.09 to
-# 7.48 %; ss 16.38 to 16.50 %).
-STEP_QUIET_S = 600e-9
+# moved by 30 ppm or more from the 100 ns before, the quiet run is made again over the whole loop
+# run. At 400 ns the five corners read 5 to 27 ppm there. Replaying a sign-off build with its
+# 600 ns quiet runs cut at 400 ns moved no settling figure and the overshoot agreement by at most
+# 0.15 points (ff, 14.20 to 14.05 %).
+STEP_QUIET_S = 400e-9
 DRIFT_SETTLED_S = 100e-9
-DRIFT_SETTLED = 10e-6
+DRIFT_SETTLED = 30e-6
 
 # The model bench's own chain timing. With the quiet run's drift taken out, the advances read from
 # 8 ns of settling and 6-cycle fits land within 1 ps of those from 15 ns and 20 ns fits at tt. The
@@ -55,7 +55,9 @@ FIT_CYCLES = 6
 QUIET_MARGIN_CYCLES = 4
 
 # ISF run
-KICKS = 36
+# Twenty kicks. Replaying the 36-kick runs of a sign-off build with every other kick moved random
+# jitter by at most 1 % at the five corners, about as far as the odd kicks and the even ones differ.
+KICKS = 20
 KICK_CHARGE_C = 1e-15
 KICK_LENGTH_S = 10e-12
 KICK_SPACING_PERIODS = 7

@@ -177,3 +177,10 @@ def test_a_drifting_quiet_run_spans_the_loop_run(monkeypatch, sign):
     stops, quiet = step_blocks_with(monkeypatch, lambda t: 800e6 * (1 + sign * 2e-3 * (1 - np.exp(-t / 400e-9))))
     assert stops == [("chain_n16_quiet", blocks.STEP_QUIET_S), ("chain_n16_quiet_whole", 1.25e-6)]
     assert quiet[-1] > 1.2e-6
+
+
+@pytest.mark.parametrize("ppm, reruns", [(20, False), (40, True)])
+def test_the_drift_guard_sits_at_30_ppm_over_the_last_100_ns(monkeypatch, ppm, reruns):
+    # a ring whose frequency climbs by ppm over every 100 ns
+    stops, _ = step_blocks_with(monkeypatch, lambda t: 800e6 * (1 + ppm * 1e-6 * t / 100e-9))
+    assert (len(stops) == 2) == reruns
