@@ -643,15 +643,16 @@ one corner. No clean-clone run has been made since, so the totals below are esti
 | Change | Run | CPU s before | CPU s after | Figures |
 |---|---|---|---|---|
 | The ring bench ends after its tuning away from a corner's own supply or temperature | ring at ff_hot, 1.89 V, 105 °C | 320.6 | 99.9 | band_low_mhz 350.3, band_high_mhz 1585.7 and overlap_min_pct 21.39 in both |
+| The same | ring at ss, 1.71 V, -40 °C | 358.4 | 131.3 | band_high_mhz 861.2 and band_low_mhz 75.9 in both |
 | The ISF run makes 20 kicks instead of 36 | model at tt | 510.3 | 438.1 | random_jitter 6.951 and 6.913 ps, every other row the same |
 | The loop bench's quiet chain run stops at 400 ns instead of 600 | loop at ss | 807.4 | 747.2 | locked, static phase error (20.16 ps), power and settling agreement (4.55 %) the same, overshoot agreement 14.50 and 14.60 % |
-| New: `model_loop`, the model's runs at N = 8 for `peaking_n8_loop` | model_loop at the five corners | | 621.8 (97.7 to 159.5 a corner) | peaking_n8_db equal to the model bench's at every corner |
+| New: `model_loop`, the model's runs at N = 8 for `peaking_n8_loop` | model_loop at the five corners | | 621.8 (97.7 to 159.5 a corner) | peaking_n8_db equal to the model bench's in the clean-clone run, at every corner |
 | New: the pump fault on `model_loop` | model_loop, patched, at the five corners | | 615.3 | |
 
-Over a CI run we expect about 430 s saved on the ring bench (ff_hot at 1.89 V and ss at 1.71 V,
--40 °C, where the tuning is about 115 and 128 s of 320 and 341), about 360 s on the model bench
-and about 250 s on the loop bench, about 1,040 s in all. The new bench and its fault add
-about 1,240 s, so `.ci/run` would still take about 14,870 CPU s against the 13,500 s budget.
+Over a CI run we expect about 450 s saved on the ring bench (the two runs above), about 360 s on
+the model bench and about 250 s on the loop bench, about 1,060 s in all. The new bench and its
+fault add about 1,240 s, so `.ci/run` would still take about 14,850 CPU s against the 13,500 s
+budget.
 
 ### Earlier runs
 
