@@ -366,9 +366,9 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The counter fault reran the whole divider bench at every corner (about 1,200 s in the run before the modes) | A fault reruns its row's bench, and the divider bench's slow run adds nothing once the fast run miscounts | Third saving: the bench ends after a fast run that miscounts, leaving the total unprinted, so the fault costs 365 s |
 | After the three savings `.ci/run` took 14,674 CPU s on a clean clone with the machine to itself, 1,174 s over the budget | Against the run before the modes the ring bench in both configurations grew from 1,898 to 2,411 s at the corners' own conditions (duty runs, the exit run, the switch and corrector in its decks), and by 1,222 s at the range rows' conditions, where signoff runs the whole bench five more times. The model bench grew by 271 s, and the bypass and powerdown benches add 398 s | Not mended (`ci-cpu-budget`). The next candidates are the loop bench's quiet chain run, which still costs about 160 s a corner, and a ring bench whose runs at conditions other than a corner's own stop after the tuning |
 | With track loaded by a kit inv_2 (the buffer's hold switches now present 3.68 um of gate), the bypass bench at ff stopped in its measure: "clk_out has no settled stretch on the off after 0.00 ns" | Dynamic gmin stepping failed and true gmin stepping ended on an operating point with every net near half the supply, so the logic lines crossed half the supply in the first picoseconds and read as a write at t = 0 | A `.nodeset` of the driven nets and the switch's outputs at their levels at t = 0. Runts 0 at ff and tt afterwards, shortest pulse 8.6 and 7.1 ps above the threshold at ff (800 and 400 MHz) and 10.0 and 8.6 ps at tt (`signoff sim`) |
-| At a range row's stated conditions the ring bench ran whole again (1,222 s of the 14,674), though signoff judges only `range_low_hot` and `range_high_cold_passives_high` there (the CI report lists 5 values for `range_low`, 4 for `range_low_hot` and 1 for `range_high_cold_passives_high`) | The bench did not know that the run was away from its corner, and both rows read only the tuning | Fourth saving: where `SIGNOFF_VDD` or `SIGNOFF_TEMP` differs from the corner's own in `signoff/pll.toml`, the bench ends after the tuning. At ff_hot, 1.89 V, 105 °C it printed 320.6 CPU s before and 99.9 after, side by side on one machine, with band_low_mhz 350.3, band_high_mhz 1585.7 and overlap_min_pct 21.39 in both runs. At ss, 1.71 V, -40 °C it printed 358.4 and 131.3 s, with band_high_mhz 861.2 in both. ff at both supplies already ended after its tuning, and ff_hot at 1.71 V, 105 °C can't be told from ff_hot's own run, so it still runs whole |
-| The model bench's ISF run cost 127 to 154 s a corner | 36 kicks, each followed by 7 ring periods at 150 points a period | Fifth saving: 20 kicks. At tt the bench printed 510.3 CPU s before and 438.1 after (the ISF run 148.3 and 82.6), side by side. random_jitter_rms_ps went from 6.951 to 6.913 and every other row's figure stayed the same. The printed ISF figures, which no row reads, moved more (isf_rms_ps_per_fc 2.155 to 1.949, isf_mean_ps_per_fc 0.557 to 0.045), so the ISF's mean is poorly resolved by either count |
-| The loop bench's quiet chain run cost 145 to 160 s a corner | It ran 600 ns, and its drift guard (10 ppm over the last 100 ns) would have rerun it over the whole 1.2 us at 400 ns, where the five corners read 5 to 27 ppm | Sixth saving: the quiet run stops at 400 ns, and the guard reruns it past 30 ppm. Replaying the CI build's five corners with the quiet edges cut at 400 ns moved no settling agreement and the overshoot agreement by at most 0.15 points. At ss the bench printed 807.4 CPU s before and 747.2 after (the quiet run 144.8 and 97.1), side by side, with the same lock, static phase error, power and settling agreement, and the overshoot agreement at 14.60 % instead of 14.50 |
+| At a range row's stated conditions the ring bench ran whole again (1,222 s of the 14,674), though signoff judges only `range_low_hot` and `range_high_cold_passives_high` there (the CI report lists 5 values for `range_low`, 4 for `range_low_hot` and 1 for `range_high_cold_passives_high`) | The bench did not know that the run was away from its corner, and both rows read only the tuning | Fourth saving: where `SIGNOFF_VDD` or `SIGNOFF_TEMP` differs from the corner's own in `signoff/pll.toml`, the bench ends after the tuning. At ff_hot, 1.89 V, 105 °C it printed 320.6 CPU s before and 99.9 after in `signoff sim` runs side by side on one machine (schematics with the extracted ring), with band_low_mhz 350.3, band_high_mhz 1585.7 and overlap_min_pct 21.39 in both runs. At ss, 1.71 V, -40 °C it printed 358.4 and 131.3 s, with band_high_mhz 861.2 in both. ff at both supplies already ended after its tuning, and ff_hot at 1.71 V, 105 °C can't be told from ff_hot's own run, so it still runs whole |
+| The model bench's ISF run cost 127 to 154 s a corner | 36 kicks, each followed by 7 ring periods at 150 points a period | Fifth saving: 20 kicks. At tt the bench printed 510.3 CPU s before and 438.1 after (the ISF run 148.3 and 82.6) in `signoff sim` runs side by side. random_jitter_rms_ps went from 6.951 to 6.913 and every other row's figure stayed the same. The printed ISF figures, which no row reads, moved more (isf_rms_ps_per_fc 2.155 to 1.949, isf_mean_ps_per_fc 0.557 to 0.045), so the ISF's mean is poorly resolved by either count |
+| The loop bench's quiet chain run cost 145 to 160 s a corner | It ran 600 ns, and its drift guard (10 ppm over the last 100 ns) would have rerun it over the whole 1.2 us at 400 ns, where the five corners read 5 to 27 ppm | Sixth saving: the quiet run stops at 400 ns, and the guard reruns it past 30 ppm. Replaying the CI build's five corners with the quiet edges cut at 400 ns moved no settling agreement and the overshoot agreement by at most 0.15 points. At ss the bench printed 807.4 CPU s before and 747.2 after (the quiet run 144.8 and 97.1) in `signoff sim` runs side by side, with the same lock, static phase error, power and settling agreement, and the overshoot agreement at 14.60 % instead of 14.50 |
 | The divider bench's slow run costs 110 to 289 s a corner | Its 50 ps step limit is set by the terminal-count flop's hold race (see "Repairs at five corners"), and its length by two counted periods and two 16-period gaps for each N | Not changed. No cut was found that keeps the step limit and the gaps that the false miscount at ff needed |
 | The pump fault adds the bench `model_loop` at five corners in the clean run (621.8 CPU s in `signoff sim` runs) and again under the fault (615.3 s) | A fault reruns its row's bench at every corner, and the row must pass in the clean run | Kept, since the locked `peaking_n8` row would have rerun the whole model bench, about 2,600 s (see "Pump fault on a model row"). The savings above come to about 1,060 s a CI run against about 1,240 s added, so `ci-cpu-budget` stays open until a clean-clone run |
 
