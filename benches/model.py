@@ -6,7 +6,7 @@ import math
 import os
 import sys
 import tomllib
-from contextlib import contextmanager, redirect_stdout
+from contextlib import contextmanager, nullcontext, redirect_stdout
 from pathlib import Path
 
 import numpy as np
@@ -353,8 +353,37 @@ ROW_FORMATS = {"bandwidth_n16_mhz": ".3f", "bandwidth_n8_mhz": ".3f", "peaking_n
                "reference_spur_dbc": ".2f"}
 
 
+def loop_only(corner):
+    """Bandwidth and peaking at N = 8 in every band the logic can keep, from the same runs and code as the whole bench (--loop)."""
+    tuning_table(corner)
+    window = stimulus.window()
+    middles = blocks.band_middles(corner, window[1])
+    c1_f = blocks.c1_capacitance_f(corner)
+    print(f"c1_pf = {c1_f * 1e12:.2f}")
+    cases = {}
+    for band in kept_odds(corner, 8):
+        first = not cases
+        band_corner = corner if first else dataclasses.replace(corner, folder=corner.folder / f"n8_b{band}")
+        with nullcontext() if first else printed_for_band(8, band):
+            setting = kept_operating_point(band_corner, window, middles, 8, band)
+            curves = blocks.model_chain_curves(band_corner, setting, blocks.SHORT_WIDTHS_S, "chain_n8")
+            blocks.check_polarity(curves)
+            bandwidth, peaking = loop_response(setting, small_signal(curves, setting, c1_f))
+        cases[band] = {"bandwidth_n8_mhz": bandwidth / 1e6, "peaking_n8_db": peaking}
+    for band, rows in cases.items():
+        for name, value in rows.items():
+            print(f"n8_b{band}_{name} = {value:{ROW_FORMATS[name]}}")
+    worst = worst_rows(cases.values())
+    print(f"bandwidth_n8_mhz = {worst['bandwidth_n8_mhz']:.3f}")
+    print(f"peaking_n8_db = {worst['peaking_n8_db']:.3f}")
+    print(f"cpu_s = {sim.cpu_seconds():.1f}")
+
+
 def main():
     corner = sim.corner()
+    if "--loop" in sys.argv[1:]:
+        loop_only(corner)
+        return
     thresholds = lock_time.detector_thresholds_s(corner.name)
     window = stimulus.window()
     middles, settings, odds = choose_settings(corner, window)
