@@ -108,15 +108,25 @@ def search_error(corner, setting):
     return held / (setting.divide * REFERENCE_HZ) - 1
 
 
+def measure_middles(corner, swing, middles, bands):
+    """Add the window's middle of each band not yet in middles, with its Ceff printed."""
+    for band in sorted(set(bands) - set(middles)):
+        frequency, current = middles[band] = blocks.band_middle(corner, band, swing)
+        ceff = blocks.effective_capacitance_f(current, frequency, swing)
+        print(f"ceff_b{band}_ff = {ceff * 1e15:.1f}")
+
+
 def choose_settings(corner, window):
-    """Band, VDD - vctrl and trim for 800 and 400 MHz in the band the logic keeps most often, and every band's odds."""
+    """Band, VDD - vctrl and trim for 800 and 400 MHz in the band the logic keeps most often, and every band's odds.
+
+    Only the bands the logic can keep get a middle run here. The second band's runs take their
+    middles from this folder too, so its own folder holds only its chain, pump and noise runs.
+    """
     # a corner without a table fails before any run
     tuning_table(corner)
-    middles = blocks.band_middles(corner, window[1])
-    for band, (frequency, current) in enumerate(middles):
-        ceff = blocks.effective_capacitance_f(current, frequency, window[1])
-        print(f"ceff_b{band}_ff = {ceff * 1e15:.1f}")
     odds = {divide: kept_odds(corner, divide) for divide in TARGETS_HZ}
+    middles = {}
+    measure_middles(corner, window[1], middles, [band for shares in odds.values() for band in shares])
     for divide, shares in odds.items():
         for band, share in shares.items():
             print(f"kept_odds_n{divide}_b{band}_pct = {100 * share:.1f}")
@@ -335,6 +345,7 @@ def every_n(corner, window, middles, settings, measured, gains, c1_f, thresholds
             setting, chain, gain = settings[divide], measured[divide], gains[divide]
         else:
             band = next(iter(kept_odds(corner, divide)))
+            measure_middles(corner, window[1], middles, [band])
             setting = kept_operating_point(corner, window, middles, divide, band)
             _, chain, gain = chain_gains(corner, setting, c1_f, f"chain_n{divide}")
             print(f"band_n{divide} = {setting.band}")
@@ -357,11 +368,13 @@ def loop_only(corner):
     """Bandwidth and peaking at N = 8 in every band the logic can keep, from the same runs and code as the whole bench (--loop)."""
     tuning_table(corner)
     window = stimulus.window()
-    middles = blocks.band_middles(corner, window[1])
+    odds = kept_odds(corner, 8)
+    middles = {}
+    measure_middles(corner, window[1], middles, odds)
     c1_f = blocks.c1_capacitance_f(corner)
     print(f"c1_pf = {c1_f * 1e12:.2f}")
     cases = {}
-    for band in kept_odds(corner, 8):
+    for band in odds:
         first = not cases
         band_corner = corner if first else dataclasses.replace(corner, folder=corner.folder / f"n8_b{band}")
         with nullcontext() if first else printed_for_band(8, band):

@@ -11,6 +11,7 @@ from benches import ring_measure
 from benches import simulation as sim
 from benches import stimulus
 from model.cycle_model import ChainMeasurements, Drift
+from model.ring_tables import TABLES
 
 REFERENCE_HZ = 50e6
 GAIN_STEP_V = 0.02
@@ -19,8 +20,8 @@ SOURCE_EDGE_S = 100e-12
 # time steps a ring cycle: frequency figures (tuning, kvctrl, pushing, advance) and jitter (ISF)
 FREQUENCY_POINTS = 50
 
-# Band 0's middle has no measured neighbour to size its step from. The window's middle runs about
-# 1.5 times its slow end (band 1 at tt: 713 against 483 MHz), which is twice the ring's floor.
+# A corner without a tuning table sizes a band's middle run from its floor. The window's middle
+# runs about 1.5 times its slow end (band 1 at tt: 713 against 483 MHz), which is twice the floor.
 MIDDLE_OVER_FLOOR = 2
 
 # chain runs
@@ -111,19 +112,18 @@ def tuning_point(corner, title, band, swing, slowest_hz, expected_hz):
     return ring_frequency(corner, title, band, swing, slowest_hz, points=points)
 
 
-def band_middles(corner, swing):
-    """Ring frequency and current of every band at the window's middle.
+def band_middle(corner, band, swing):
+    """Ring frequency and current of one band at the window's middle.
 
-    Each band's step is sized from the band before it, scaled by their floors.
+    The step is sized from the tuning table's middle of that band, or from twice its floor at a
+    corner with no table.
     """
-    middles = []
-    expected = MIDDLE_OVER_FLOOR * ring.floor(0, corner)
-    for band in range(8):
-        found, current, _ = tuning_point(corner, f"middle_b{band}", band, swing, ring.floor(band, corner), expected)
-        middles.append((found, current))
-        if band < 7:
-            expected = found * ring.floor(band + 1, corner) / ring.floor(band, corner)
-    return middles
+    if corner.name in TABLES:
+        expected = TABLES[corner.name][band][1] * 1e6
+    else:
+        expected = MIDDLE_OVER_FLOOR * ring.floor(band, corner)
+    found, current, _ = tuning_point(corner, f"middle_b{band}", band, swing, ring.floor(band, corner), expected)
+    return found, current
 
 
 def operating_point(corner, window, band, target_hz, middle_hz, trim, divide):

@@ -97,7 +97,7 @@ def loop_only_with(monkeypatch, chain, corner_name="tt", runs=None):
     """loop_only on stand-in runs, N = 8 at 400 MHz in band 5."""
     runs = [] if runs is None else runs
     setting = blocks.Setting(8, 5, 0.93, 13, 400e6, 9e8)
-    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: runs.append("middles") or [(7e8, 1e-3)] * 8)
+    monkeypatch.setattr(bench.blocks, "band_middle", lambda corner, band, swing: runs.append(band) or (7e8, 1e-3))
     monkeypatch.setattr(bench, "kept_odds", lambda corner, divide: {5: 1.0})
     monkeypatch.setattr(bench, "kept_operating_point", lambda corner, window, middles, divide, band: setting)
     monkeypatch.setattr(bench.blocks, "c1_capacitance_f", lambda corner: 40e-12)
@@ -144,7 +144,8 @@ def test_loop_only_fails_before_any_run_without_a_tuning_table(monkeypatch):
 def test_loop_only_prints_the_worst_band_at_n8(monkeypatch, capsys, tmp_path, order):
     # band 6 runs with half the proportional gain, so it peaks higher whichever band is likelier
     monkeypatch.setattr(bench, "kept_odds", lambda corner, divide: {order[0]: 0.6, order[1]: 0.4})
-    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: [(7e8, 1e-3)] * 8)
+    runs = []
+    monkeypatch.setattr(bench.blocks, "band_middle", lambda corner, band, swing: runs.append(band) or (7e8, 1e-3))
     monkeypatch.setattr(bench, "kept_operating_point",
                         lambda corner, window, middles, divide, band: blocks.Setting(8, band, 0.93, 13, 400e6, 9e8))
     monkeypatch.setattr(bench.blocks, "c1_capacitance_f", lambda corner: 40e-12)
@@ -156,3 +157,5 @@ def test_loop_only_prints_the_worst_band_at_n8(monkeypatch, capsys, tmp_path, or
     assert figures["n8_b6_peaking_n8_db"] > figures["n8_b5_peaking_n8_db"] + 1
     assert figures["peaking_n8_db"] == figures["n8_b6_peaking_n8_db"]
     assert f"n8_b{order[1]}_band_n8" in figures
+    # only the kept bands' middles run, each once
+    assert sorted(runs) == [5, 6]

@@ -63,7 +63,7 @@ def test_settings_take_the_kept_band_not_the_nearest_middle(monkeypatch, capsys)
         return blocks.Setting(divide, band, 0.95, trim, target, 2e9)
 
     middles = [(middle * 1e6, 1e-3) for _, middle, _ in bench.TABLES["ss_cold"]]
-    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: middles)
+    monkeypatch.setattr(bench.blocks, "band_middle", lambda corner, band, swing: middles[band])
     monkeypatch.setattr(bench.blocks, "operating_point", operating_point)
     bench.choose_settings(Corner("ss_cold", 1.71), (0.8, 0.95, 1.1))
     assert seen[8] == (1, trim_code(8, 1), middles[1][0])
@@ -79,7 +79,7 @@ def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, c
         return blocks.Setting(divide, band, 0.95, trim, target, 2e9)
 
     middles = [(middle * 1e6, 1e-3) for _, middle, _ in bench.TABLES["ff"]]
-    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: middles)
+    monkeypatch.setattr(bench.blocks, "band_middle", lambda corner, band, swing: middles[band])
     monkeypatch.setattr(bench.blocks, "operating_point", operating_point)
     _, settings, odds = bench.choose_settings(Corner("ff", 1.89), (0.8, 0.95, 1.1))
     assert seen == {16: 3, 8: 7} and settings[16].trim == trim_code(16, 3)
@@ -99,7 +99,7 @@ def test_search_error_is_the_held_frequency_against_the_target():
 
 
 def test_a_corner_without_a_tuning_table_fails(monkeypatch):
-    monkeypatch.setattr(bench.blocks, "band_middles", lambda corner, swing: pytest.fail("ran the ring"))
+    monkeypatch.setattr(bench.blocks, "band_middle", lambda corner, band, swing: pytest.fail("ran the ring"))
     with pytest.raises(sim.SimulationError):
         bench.choose_settings(Corner("nokit"), (0.8, 0.95, 1.1))
 
@@ -124,3 +124,35 @@ def test_lock_row_starts_each_n_from_its_kept_band(monkeypatch, capsys):
     assert seen[16][2] == pytest.approx(-0.104, abs=0.001)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["lockdet_threshold_up_ns"] == "0.830"
+
+
+def test_settings_run_only_the_middles_of_the_bands_the_logic_can_keep(monkeypatch, capsys):
+    # at ff the logic keeps band 3 or 4 at N = 16 and band 7 at N = 8
+    runs = []
+
+    def middle(corner, band, swing):
+        runs.append(band)
+        return 500e6, 1e-3 * (band + 1)
+
+    monkeypatch.setattr(bench.blocks, "band_middle", middle)
+    monkeypatch.setattr(bench.blocks, "operating_point",
+                        lambda corner, window, band, target, middle_hz, trim, divide:
+                        blocks.Setting(divide, band, 0.95, trim, target, 2e9))
+    middles, _, _ = bench.choose_settings(Corner("ff", 1.89), (0.8, 0.95, 1.1))
+    assert runs == [3, 4, 7]
+    assert sorted(middles) == [3, 4, 7]
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(name for name in printed if name.startswith("ceff")) == ["ceff_b3_ff", "ceff_b4_ff", "ceff_b7_ff"]
+    # Ceff = I / 4 / (f swing): band 3 at 4 mA, 500 MHz and 0.95 V
+    assert float(printed["ceff_b3_ff"]) == pytest.approx(4e-3 / 4 / (500e6 * 0.95) * 1e15, abs=0.1)
+
+
+def test_middles_add_each_new_band_once(monkeypatch, capsys):
+    runs = []
+    monkeypatch.setattr(bench.blocks, "band_middle", lambda corner, band, swing: runs.append(band) or (5e8, 1e-3))
+    middles = {4: (6e8, 2e-3)}
+    bench.measure_middles(Corner(), 0.95, middles, [6, 4, 2, 6])
+    bench.measure_middles(Corner(), 0.95, middles, [2])
+    assert runs == [2, 6]
+    assert middles[4] == (6e8, 2e-3)
+    assert capsys.readouterr().out.count("ceff_") == 2

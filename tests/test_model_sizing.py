@@ -8,6 +8,7 @@ from benches.ring_measure import MeasurementError
 
 
 class Corner:
+    name = "tt"
     vdd = 1.8
 
 
@@ -30,20 +31,19 @@ def recording_run(frequencies, calls):
     return run
 
 
-def test_band_middles_step_from_the_band_before(monkeypatch):
-    ratios = [2.2, 2.2, 2.2, 1.8, 2.2, 2.2, 2.2, 2.2]
+@pytest.mark.parametrize("name, expected_hz", [("tt", 653.0e6), ("sf", 2 * 400e6 / 2)])
+def test_band_middle_steps_from_the_table_or_twice_the_floor(monkeypatch, name, expected_hz):
+    # band 2 of the tt table runs 653.0 MHz at the window's middle; sf has no table
     monkeypatch.setattr(ring, "floor", lambda band, corner: 400e6 / (1 + 0.5 * band))
-    truth = {f"middle_b{band}": ratio * ring.floor(band, None) for band, ratio in enumerate(ratios)}
     calls = {}
-    monkeypatch.setattr(ring, "run", recording_run(truth, calls))
-    middles = blocks.band_middles(Corner(), 0.95)
-    assert [found for found, _ in middles] == [truth[f"middle_b{band}"] for band in range(8)]
-    points = [1 / (calls[f"middle_b{band}"]["step"] * truth[f"middle_b{band}"]) for band in range(8)]
-    # band 0 from the guess of twice the floor; band 4 is stepped for band 3's slower ratio
-    assert points == pytest.approx([50 * 2 / 2.2, 50, 50, 50 * 2.2 / 1.8, 50 * 1.8 / 2.2, 50, 50, 50])
-    for band in range(8):
-        call = calls[f"middle_b{band}"]
-        assert call["stop"] - call["start"] == pytest.approx(5 / ring.floor(band, None))
+    monkeypatch.setattr(ring, "run", recording_run({"middle_b2": 700e6}, calls))
+    corner = Corner()
+    corner.name = name
+    found, current = blocks.band_middle(corner, 2, 0.95)
+    assert (found, current) == (700e6, 1e-3)
+    call = calls["middle_b2"]
+    assert call["step"] == pytest.approx(1 / (50 * expected_hz))
+    assert call["stop"] - call["start"] == pytest.approx(5 / 200e6)
 
 
 @pytest.mark.parametrize("expected, slowest", [(800e6, 400e6), (300e6, 400e6)])
