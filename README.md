@@ -674,9 +674,10 @@ corner. A fault on the locked `peaking_n8` row would rerun the whole model bench
 about 2,600 CPU s, so the fault aims at the project's row `peaking_n8_loop` instead. That row
 holds the same 2 dB limit and reads `peaking_n8_db` from the bench `model_loop`
 (`python3 benches/model.py --loop`), which makes only the model bench's runs at N = 8 (floor
-probe, band middles, operating point, C1 and the pump chain with its quiet run) and prints the
-same figure as the whole bench. It costs about 620 CPU s over five corners in the clean run and
-as much again under the fault, about 1,240 s in all. Its figures in the table below come from
+probe, the middles of the bands the logic can keep at N = 8, operating point, C1 and the pump
+chain with its quiet run) and prints the same figure as the whole bench. It cost about 620 CPU s
+over five corners in the clean run and as much again under the fault, about 1,240 s in all,
+before it stopped running the other bands' middles. Its figures in the table below come from
 `signoff sim` of `model_loop` at each corner, on a patched copy and on the clean tree (schematics
 with the extracted ring), not from the clean-clone run.
 
@@ -742,7 +743,7 @@ the same `-j` are compared.
 
 ### Since that run
 
-Three more savings are in, and the pump fault brought a new bench. Each saving was measured with
+Four more savings are in, and the pump fault brought a new bench. Each saving was measured with
 `signoff sim` of the bench before and after the change, both runs side by side on one machine, at
 one corner. No clean-clone run has been made since, so the totals below are estimates.
 
@@ -754,11 +755,15 @@ one corner. No clean-clone run has been made since, so the totals below are esti
 | The loop bench's quiet chain run stops at 400 ns instead of 600 | loop at ss | 807.4 | 747.2 | locked, static phase error (20.16 ps), power and settling agreement (4.55 %) the same, overshoot agreement 14.50 and 14.60 % |
 | New: `model_loop`, the model's runs at N = 8 for `peaking_n8_loop` | model_loop at the five corners | | 621.8 (97.7 to 159.5 a corner) | peaking_n8_db equal to the model bench's in the clean-clone run, at every corner |
 | New: the pump fault on `model_loop` | model_loop, patched, at the five corners | | 615.3 | |
+| The model benches run the middles of the bands the logic can keep, not all eight | model at tt | 524.9 | 501.3 | bandwidth_n16 3.626 and 3.624 MHz, bandwidth_n8 3.871 and 3.880 MHz, peaking_n8 1.238 and 1.232 dB, ripple jitter 5.76 and 5.82 ps, random jitter 6.913 and 6.906 ps, lock time and spur the same |
+| The same | model_loop at tt | 190.7 | 158.1 | peaking_n8_db 1.238 and 1.232, equal to the model bench's in each pair |
 
 Over a CI run we expect about 450 s saved on the ring bench (the two runs above), about 360 s on
 the model bench and about 250 s on the loop bench, about 1,060 s in all. The new bench and its
 fault add about 1,240 s, so `.ci/run` would still take about 14,850 CPU s against the 13,500 s
-budget.
+budget. Running only the kept bands' middles takes off about 450 s more (about 130 s in the model
+bench, and 160 s in `model_loop` in the clean run and again under the fault, from the middle runs
+of the clean-clone run's logs), which leaves about 14,400 s.
 
 ### Earlier runs
 
