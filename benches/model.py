@@ -119,8 +119,7 @@ def measure_middles(corner, swing, middles, bands):
 def choose_settings(corner, window):
     """Band, VDD - vctrl and trim for 800 and 400 MHz in the band the logic keeps most often, and every band's odds.
 
-    Only the bands the logic can keep get a middle run here. The second band's runs take their
-    middles from this folder too, so its own folder holds only its chain, pump and noise runs.
+    Every band that the logic can keep at either N gets its middle run here, the second bands' too.
     """
     # a corner without a table fails before any run
     tuning_table(corner)
