@@ -757,6 +757,7 @@ one corner. No clean-clone run has been made since, so the totals below are esti
 | New: the pump fault on `model_loop` | model_loop, patched, at the five corners | | 615.3 | |
 | The model benches run the middles of the bands the logic can keep, not all eight | model at tt | 524.9 | 501.3 | bandwidth_n16 3.626 and 3.624 MHz, bandwidth_n8 3.871 and 3.880 MHz, peaking_n8 1.238 and 1.232 dB, ripple jitter 5.76 and 5.82 ps, random jitter 6.913 and 6.906 ps, lock time and spur the same |
 | The same | model_loop at tt | 190.7 | 158.1 | peaking_n8_db 1.238 and 1.232, equal to the model bench's in each pair |
+| The same | model at ff | 878.9 | 881.3 | middle runs 49.3 and 19.6 s, the rest moved with the machine's load. Band 4 equal in both, band 3's ripple jitter 4.19 and 4.64 ps (its pushing reads 0.040 to 0.047 %/% within 0.1 mV of that swing), lock time 5.00 and 5.02 us |
 
 Over a CI run we expect about 450 s saved on the ring bench (the two runs above), about 360 s on
 the model bench and about 250 s on the loop bench, about 1,060 s in all. The new bench and its

@@ -371,7 +371,7 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The loop bench's quiet chain run cost 145 to 160 s a corner | It ran 600 ns, and its drift guard (10 ppm over the last 100 ns) would have rerun it over the whole 1.2 us at 400 ns, where the five corners read 5 to 27 ppm | Sixth saving: the quiet run stops at 400 ns, and the guard reruns it past 30 ppm. Replaying the CI build's five corners with the quiet edges cut at 400 ns moved no settling agreement and the overshoot agreement by at most 0.15 points. At ss the bench printed 807.4 CPU s before and 747.2 after (the quiet run 144.8 and 97.1) in `signoff sim` runs side by side, with the same lock, static phase error, power and settling agreement, and the overshoot agreement at 14.60 % instead of 14.50 |
 | The divider bench's slow run costs 110 to 289 s a corner | Its 50 ps step limit is set by the terminal-count flop's hold race (see "Repairs at five corners"), and its length by two counted periods and two 16-period gaps for each N | Not changed. No cut was found that keeps the step limit and the gaps that the false miscount at ff needed |
 | The pump fault adds the bench `model_loop` at five corners in the clean run (621.8 CPU s in `signoff sim` runs) and again under the fault (615.3 s) | A fault reruns its row's bench at every corner, and the row must pass in the clean run | Kept, since the locked `peaking_n8` row would have rerun the whole model bench, about 2,600 s (see "Pump fault on a model row"). The savings above come to about 1,060 s a CI run against about 1,240 s added, so `ci-cpu-budget` stays open until a clean-clone run |
-| The model bench ran the window's middle of all eight bands at every corner (31 to 49 CPU s a corner in the clean-clone run), and `model_loop` did the same in the clean run and again under the pump fault | Only the bands that the logic can keep at N = 8 and 16 set an operating point, and `model_loop` needs those of N = 8 alone. Each band's step was sized from the band before it, so every band had to run | Seventh saving: a band's middle runs only when a kept band needs it, and its step is sized from that band's middle in the tuning table (`model/ring_tables.py`), or from twice its floor at a corner with no table. `--every-n` adds the bands of the other N as it reaches them. In `signoff sim` runs side by side at tt (schematics with the extracted ring) the model bench printed 524.9 CPU s before and 501.3 after (the middle runs 41.4 and 16.3 s), and `model_loop` 190.7 and 158.1 (38.3 and 9.7 s). Band 1's middle moved with its step, so the N = 16 setting ran at 799.97 MHz instead of 800.04 and the runs sized from it moved their steps. Bandwidth went from 3.626 to 3.624 MHz at N = 16 and from 3.871 to 3.880 at N = 8, peaking from 1.298 to 1.299 dB and from 1.238 to 1.232, ripple jitter from 5.76 to 5.82 ps and random jitter from 6.913 to 6.906 ps. Lock time (4.36 us) and the spur (-36.97 dBc) stayed the same, and `model_loop` printed the model bench's N = 8 figures in both runs. The middle runs left out come to about 130 s of the model bench and 160 s of `model_loop` in the clean-clone run's logs, so about 450 s a CI run with the fault |
+| The model bench ran the window's middle of all eight bands at every corner (31 to 49 CPU s a corner in the clean-clone run), and `model_loop` did the same in the clean run and again under the pump fault | Only the bands that the logic can keep at N = 8 and 16 set an operating point, and `model_loop` needs those of N = 8 alone. Each band's step was sized from the band before it, so every band had to run | Seventh saving: a band's middle runs only when a kept band needs it, and its step is sized from that band's middle in the tuning table (`model/ring_tables.py`), or from twice its floor at a corner with no table. `--every-n` adds the bands of the other N as it reaches them. In `signoff sim` runs side by side at tt (schematics with the extracted ring) the model bench printed 524.9 CPU s before and 501.3 after (the middle runs 41.4 and 16.3 s), and `model_loop` 190.7 and 158.1 (38.3 and 9.7 s). Band 1's middle moved with its step, so the N = 16 setting ran at 799.97 MHz instead of 800.04 and the runs sized from it moved their steps. Bandwidth went from 3.626 to 3.624 MHz at N = 16 and from 3.871 to 3.880 at N = 8, peaking from 1.298 to 1.299 dB and from 1.238 to 1.232, ripple jitter from 5.76 to 5.82 ps and random jitter from 6.913 to 6.906 ps. Lock time (4.36 us) and the spur (-36.97 dBc) stayed the same, and `model_loop` printed the model bench's N = 8 figures in both runs. At ff, run the same way, the totals were 878.9 and 881.3 CPU s with the middle runs 49.3 and 19.6 s, because decks equal in both trees varied by up to 1.5 times with the machine's load (push_up 7.50 and 11.28 s). Band 4 at N = 16 gave equal figures in both runs. Band 3's swing moved by 0.1 mV, and its ripple jitter went from 4.19 to 4.64 ps (ripple pushing 0.0422 to 0.0468 %/%), and lock time from 5.00 to 5.02 us. A scratch `signoff sim` of band 3's pushing runs alone gave 0.0402, 0.0468 and 0.0460 %/% at 0.9514, 0.9513 and 0.95135 V (800.19, 800.02 and 800.10 MHz), so that figure resolves no better than about 8 % at this setting whichever way the middles are run. Under the pump fault `model_loop` at tt still misses `peaking_n8_loop` (2.635 dB, 178.1 CPU s). The middle runs left out come to about 130 s of the model bench and 160 s of `model_loop` in the clean-clone run's logs, so about 450 s a CI run with the fault |
 
 ## Manual band and lost reference in the logic
 
