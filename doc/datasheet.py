@@ -476,8 +476,10 @@ LOGIC_PORTS = {
 FIELDS = {
     "enable": ("RW", "Runs the sequence from the kick when set, and powers the IP down when clear."),
     "recal_on_loss": ("RW", "On a loss of lock, restart from the kick when set, or return to acquisition when clear"),
-    "manual_band_en": ("RW", "Skip the band search and use manual_band"),
-    "manual_band": ("RW", "Band used when manual_band_en is set"),
+    "manual_band_en": ("RW", "Skip the band search and use manual_band. Setting or clearing it holds the ring "
+                             "again and acquires with the slip cleared, after a search when cleared."),
+    "manual_band": ("RW", "Band used when manual_band_en is set, never stepped. A change while enabled holds the "
+                          "ring again in the new band and acquires with the slip cleared."),
     "manual_trim_en": ("RW", "Use manual_trim instead of the trim table"),
     "manual_trim": ("RW", "Trim used when manual_trim_en is set"),
     "bypass_request": ("RW", "Puts the reference on clk_out, in run mode and in power-down alike"),
@@ -487,17 +489,18 @@ FIELDS = {
     "lock": ("RO", "Locked"),
     "loss_sticky": ("W1C", "Lock was lost"),
     "cal_fail": ("RO", "Calibration failed: the search counted zero (dead ring), the fastest band railed slow or "
-                       "the slowest railed fast, or a band step reversed twice before lock"),
+                       "the slowest railed fast, a band set by hand railed, or a band step reversed twice before lock"),
     "divide_error": ("W1C", "An illegal N was written"),
     "state_code": ("RO", "Sequencer state"),
-    "ref_loss_sticky": ("W1C", "The reference stopped. Set once it returns, when the sequence restarts from the kick."),
+    "ref_loss_sticky": ("W1C", "The reference stopped. Set once it returns, when the sequence restarts from the kick "
+                               "in the band and with the trim it had."),
     "step_sticky": ("W1C", "The band was stepped after the search because the loop railed (not in irq)"),
     "ring_on": ("RO", "The ring may be on clk_out, because the loop has locked since the sequence started"),
     "bypass": ("RO", "The reference is selected for clk_out"),
     "pd": ("RO", "The IP is powered down"),
     "band": ("RO", "Band in use"),
     "trim": ("RO", "Trim in use"),
-    "cal_count": ("RO", "fdiv count of the kept band over 32 reference cycles"),
+    "cal_count": ("RO", "fdiv count of the kept band over the search's last count, 16 reference cycles"),
     "table_q[entry]": ("RW", "Trim of entry 8 (N/2 - 4) + band, reset from rtl/pll_trim_defaults.svh"),
 }
 
