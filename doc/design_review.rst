@@ -457,9 +457,10 @@ figures and the RTL.
      - Each new bench is timed once and has its line in the README's table, the corrector is
        preset from short runs, the bypass switchings run on the switch leaf, and ``.ci/run`` stays
        within 13,500 CPU s on a quiet machine.
-     - The README's Simulation time table from one clean-clone run: the
-       clean-clone runs took 14,674 and 14,741 CPU s against 13,500, so the budget is missed and
-       stands in ``signoff/pending`` (``ci-cpu-budget``)
+     - The README's Simulation time table from one clean-clone run. The clean-clone runs after the
+       modes took 14,674 and 14,741 CPU s against 13,500, and the run after the model-row fault and
+       the kept-band rule 16,145 s, so the budget is missed and stands in ``signoff/pending``
+       (``ci-cpu-budget``).
      - yes
    * - DR-33
      - serious

@@ -213,68 +213,77 @@ layout.
 ## Results
 
 Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone of main (the
-run that `make test` makes in `.ci/run`, on 22 December 2026 from 19:43 UTC, with the machine to
+run that `make test` makes in `.ci/run`, on 23 December 2026 from 00:30 UTC, with the machine to
 itself), at the five corners of the Sign-off section: the locked tt, ss and ff, and ss_cold and
 ff_hot at the specification's worst conditions for this ring. The two range rows with conditions
 of their own run the ring bench at those conditions on the corners they name. Transistor rows come
 from the extracted ring with the other blocks' schematics, which carry junction areas and
 estimated wire loads between the blocks. Model rows come from the phase-domain model, fitted at
-each corner to block runs of the same netlists. The last column but one holds the clean-clone run
-of 22 December at 03:41 UTC, before the modes were added. Random jitter is an estimate from the
-impulse sensitivity function and `.noise` at the cycle's bias points, because ngspice has no
+each corner to block runs of the same netlists, and each is the worst over the bands that the logic
+can keep at that corner (Control logic). The last column but one holds the clean-clone run of
+22 December from 19:43 UTC, before the manual-band and reference-loss repairs, the shorter start
+sequence, the kept-band rule on whole counts and the pump fault. Random jitter is an estimate from
+the impulse sensitivity function and `.noise` at the cycle's bias points, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
 
 | Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Before this change: tt, ss, ff, ss_cold, ff_hot | From |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | `ring.band_low_mhz` | at most 400 MHz | 230.6 | 181.8 | 320.8 | 99.7 | 349.8 | 230.7, 181.9, 320.9, 99.7, 349.9 | extracted ring |
-| range_high | `ring.band_high_mhz` | at least 800 MHz | 1280 | 1008.3 | 1679.3 | 917.2 | 1558.9 | 1280.3, 1008.4, 1679.8, 917.2, 1559.2 | extracted ring |
-| band_overlap | `ring.overlap_min_pct` | at least 10 % | 54.15 | 39.39 | 63.77 | 157.22 | 20.04 | 54.13, 39.36, 63.79, 157.17, 20.03 | extracted ring |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0519 | 0.0997 | 0.042 | 0.0477 | 0.0882 | 0.0537, 0.1004, 0.0389, 0.0417, 0.0882 | extracted ring |
-| range_low_hot | `ring.band_low_mhz` at 105 °C, 1.71 and 1.89 V | at most 400 MHz |  |  | 452.5, 453.2 |  | 349.8, 350.3 | new row | extracted ring |
-| range_high_cold_passives_high | `ring.band_high_mhz` at -40 °C, 1.71 V, passives high | at least 800 MHz |  | 861.2 |  |  |  | new row | extracted ring |
-| duty_cycle_error | `ring.duty_cycle_error_pct` | at most 2 % | 0.21 | 0.27 | 0.27 | 0.62 | 0.16 | new row | extracted ring |
-| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.25 (sample 2) |  |  |  |  | 39.46 (sample 2) | schematic (the pump bench holds no ring) |
+| range_low | `ring.band_low_mhz` | at most 400 MHz | 230.6 | 181.8 | 320.8 | 99.7 | 349.8 | 230.6, 181.8, 320.8, 99.7, 349.8 | extracted ring |
+| range_high | `ring.band_high_mhz` | at least 800 MHz | 1280 | 1008.3 | 1679.3 | 917.2 | 1558.9 | 1280, 1008.3, 1679.3, 917.2, 1558.9 | extracted ring |
+| band_overlap | `ring.overlap_min_pct` | at least 10 % | 54.15 | 39.39 | 63.77 | 157.22 | 20.04 | 54.15, 39.39, 63.77, 157.22, 20.04 | extracted ring |
+| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0519 | 0.0997 | 0.042 | 0.0477 | 0.0882 | 0.0519, 0.0997, 0.042, 0.0477, 0.0882 | extracted ring |
+| range_low_hot | `ring.band_low_mhz` at 105 °C, 1.71 and 1.89 V | at most 400 MHz |  |  | 452.5, 453.2 |  | 349.8, 350.3 | 452.5, 453.2 (ff); 349.8, 350.3 (ff_hot) | extracted ring |
+| range_high_cold_passives_high | `ring.band_high_mhz` at -40 °C, 1.71 V, passives high | at least 800 MHz |  | 861.2 |  |  |  | 861.2 | extracted ring |
+| duty_cycle_error | `ring.duty_cycle_error_pct` | at most 2 % | 0.21 | 0.27 | 0.27 | 0.62 | 0.16 | 0.21, 0.27, 0.27, 0.62, 0.16 | extracted ring |
+| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.25 (sample 2) |  |  |  |  | 39.25 (sample 2) | schematic (the pump bench holds no ring) |
 | divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
 | divider_fast_count | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
 | lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 | extracted ring |
-| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 15.23 | 20.16 | 7.28 | 44.84 | 8.63 | 18.58, 23.67, 7.10, 51.65, 9.72 | extracted ring |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.957 |  |  |  |  | 5.721 | extracted ring |
-| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 4.55 | 4.55 | 4.17 | 5.88 | 3.85 | 0, 4.55, 4.17, 5.88, 8 | model and extracted ring |
-| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 0.26 | 14.5 | 14.2 | 2.04 | 6.1 | 0.16, 16.38, 13.68, 4.23, 7.09 | model and extracted ring |
-| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.626 | 3.221 | 3.834 | 4.42 | 2.775 | 3.629, 3.225, 3.854, 4.431, 2.782 | model, fitted on the extracted ring |
-| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.871 | 3.727 | 4.336 | 4.966 | 2.899 | 3.859, 3.720, 4.333, 4.978, 2.901 | model, fitted on the extracted ring |
-| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.298 | 1.451 | 0.941 | 1.899 | 1.285 | 1.295, 1.447, 0.939, 1.889, 1.278 | model, fitted on the extracted ring |
-| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.207 | 1.339 | 1.09 | 1.944 | 1.227 | 1.212, 1.336, 1.080, 1.933, 1.211 | model, fitted on the extracted ring |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.76 | 9.89 | 2.64 | 2.16 | 2.94 | 5.92, 9.94, 3.22, 1.64, 2.88 | model, fitted on the extracted ring |
-| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.951 | 7.378 | 5.106 | 8.222 | 6.724 | 6.950, 7.377, 5.104, 8.213, 6.716 | model, fitted on the extracted ring |
-| lock_time | `model.lock_time_us` | at most 8 µs | 5.3 | 5.26 | 5.94 | 4.8 | 5.62 | 5.300, 5.260, 5.960, 4.800, 5.620 | model, fitted on the extracted ring |
-| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.97 | -35.6 | -41.47 | -31.5 | -43.67 | -36.96, -35.59, -41.33, -31.49, -43.66 | model, fitted on the extracted ring |
+| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 15.23 | 20.16 | 7.15 | 44.84 | 8.63 | 15.23, 20.16, 7.28, 44.84, 8.63 | extracted ring |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.957 |  |  |  |  | 5.957 | extracted ring |
+| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 4.55 | 4.55 | 9.52 | 5.88 | 3.85 | 4.55, 4.55, 4.17, 5.88, 3.85 | model and extracted ring |
+| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 0.3 | 14.6 | 13.79 | 2.04 | 6.06 | 0.26, 14.5, 14.2, 2.04, 6.1 | model and extracted ring |
+| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.624 | 3.221 | 4.008 | 4.419 | 2.777 | 3.626, 3.221, 3.834, 4.42, 2.775 | model, fitted on the extracted ring |
+| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.88 | 3.72 | 4.314 | 4.98 | 2.899 | 3.871, 3.727, 4.336, 4.966, 2.899 | model, fitted on the extracted ring |
+| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.299 | 1.452 | 1.047 | 1.892 | 1.287 | 1.298, 1.451, 0.941, 1.899, 1.285 | model, fitted on the extracted ring |
+| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | 1.207, 1.339, 1.09, 1.944, 1.227 | model, fitted on the extracted ring |
+| peaking_n8_loop (project row, the pump fault's) | `model_loop.peaking_n8_db` | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | new row | model, fitted on the extracted ring |
+| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.82 | 9.9 | 4.64 | 2.17 | 2.94 | 5.76, 9.89, 2.64, 2.16, 2.94 | model, fitted on the extracted ring |
+| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.906 | 7.366 | 6.129 | 8.209 | 6.702 | 6.951, 7.378, 5.106, 8.222, 6.724 | model, fitted on the extracted ring |
+| lock_time | `model.lock_time_us` | at most 8 µs | 4.36 | 4.32 | 5.02 | 3.86 | 4.66 | 5.3, 5.26, 5.94, 4.8, 5.62 | model, fitted on the extracted ring |
+| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.97 | -35.6 | -39.14 | -31.5 | -43.67 | -36.97, -35.6, -41.47, -31.5, -43.67 | model, fitted on the extracted ring |
 | logic_bench | `logic.failed_tests` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  |  |  | 1 | Icarus |
 | flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  |  |  | 0, 0 | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.3713, 0.4146 |  |  |  |  | 2.3306, 0.4638 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
-| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.3547, 0.1003 |  |  |  |  | 3.3595, 0.1057 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
-| pump_gain_at_lock | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.627 | 1.455 | 1.781 | 1.475 | 1.688 | 1.628, 1.455, 1.781, 1.475, 1.688 | schematic (the pump_lock bench holds no ring) |
-| powerdown_current | `powerdown.supply_ua`, judged at tt (every corner printed by a stretch row) | at most 5 µA | 0.113 | 0.570 | 0.0278 | 0.00184 | 20.7 | new row | extracted ring |
-| bypass_runt_pulses | `bypass.runt_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | new row | schematic of the switch with stand-in clocks |
+| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.2044, 0.2821 |  |  |  |  | 2.3713, 0.4146 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
+| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.3401, 0.0704 |  |  |  |  | 3.3547, 0.1003 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
+| pump_gain_at_lock | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.627 | 1.455 | 1.781 | 1.475 | 1.688 | 1.627, 1.455, 1.781, 1.475, 1.688 | schematic (the pump_lock bench holds no ring) |
+| powerdown_current | `powerdown.supply_ua`, judged at tt (every corner printed by a stretch row) | at most 5 µA | 0.113 | 0.57 | 0.0278 | 0.00184 | 20.7 | 0.113, 0.570, 0.0278, 0.00184, 20.7 | extracted ring |
+| bypass_runt_pulses | `bypass.runt_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | schematic of the switch with stand-in clocks |
 
-The run ended SIGNOFF OPEN: 34 of the 35 items of the spec check pass at every corner they are
-judged at, and every fault is caught. The one open item is `range_low_hot`, which reads 452.5 and
-453.2 MHz at 1.71 and 1.89 V at ff, 105 °C, where no band reaches 400 MHz; it stands in
+The run ended SIGNOFF OPEN: 35 of the 36 items of the spec check pass at every corner they are
+judged at, and all four faults are caught. The one open item is `range_low_hot`, which reads 452.5
+and 453.2 MHz at 1.71 and 1.89 V at ff, 105 °C, where no band reaches 400 MHz; it stands in
 `signoff/pending` until the bank is widened. With high passives (ff_hot) it reads 349.8 and
 350.3 MHz, and `range_high_cold_passives_high` reads 861.2 MHz at ss, 1.71 V, -40 °C.
+`signoff/pll_ring.toml` ended OPEN on `extracted_range_high` alone, which waits for the bias
+generator and the output buffer to be drawn.
 
-The output buffer now carries the corrector and its power-down devices, and the switch sits after
-it in every deck that reads clk_out, so the figures of the loop and of every bench that holds the
-buffer moved a little. The loop's power at tt rose from 5.72 to 5.96 mW, its static phase error
-fell at every corner but ff (44.8 ps at ss_cold, from 51.7), and the model's rows moved by under
-1 %. The lock time of that run missed the plan's 5 µs at four corners; see the Lock time section
-below for the shorter sequence that followed. The thinnest margins are still the bandwidth at N = 8 at ss_cold (4.97 MHz
-against 5) and its peaking (1.94 dB against 2). There the logic keeps band 1, which runs at half
-its typical frequency, and the trim table, which holds no corner, sets b at about twice its aim.
-The stretch spur reads -31.5 dBc at ss_cold, and the stretch row of the power-down current reads
-20.7 µA at ff_hot (`powerdown-ff-hot`).
+The lock time fell by 0.94 µs at every corner with the shorter start sequence, and it now meets
+the plan's 5 µs everywhere but at ff, where N = 8 reads 5.02 µs (Lock time, below). At ff the
+logic keeps band 3 or band 4 at N = 16, and the model's N = 16 rows there now come from band 3,
+which the logic keeps more often: 4.008 MHz, 1.047 dB, 4.64 ps of ripple jitter and 6.129 ps of
+random jitter, where band 4 reads 3.834 MHz, 0.941 dB, 2.64 ps and 5.072 ps. The loop bench at ff
+runs band 3 too, which moved its settling agreement from 4.17 to 9.52 %. At tt the logic keeps band
+5 or 6 at N = 8, and band 6 sets `peaking_n8` (1.232 dB, against 1.211 in band 5). The new row
+`peaking_n8_loop` reads the same figures from the model's N = 8 runs alone, for the pump fault.
+
+The thinnest margins are still the bandwidth at N = 8 at ss_cold (4.98 MHz against 5) and its
+peaking (1.94 dB against 2). There the logic keeps band 1, which runs at half its typical
+frequency, and the trim table, which holds no corner, sets b at about twice its aim. The stretch
+spur reads -31.5 dBc at ss_cold, and the stretch row of the power-down current reads 20.7 µA at
+ff_hot (`powerdown-ff-hot`).
 
 The model follows the transistor loop's phase-step response. It takes the ring's frequency
 against time from a run of the pump chain with no pulses, and the PFD's reset pulse from a run of
@@ -352,24 +361,26 @@ and the bank was sized for ff_hot. The miss is listed under `pll:spec:range_low_
 
 ## Lock time
 
-After that run the band search and the settling were shortened, so hold is released 131 cycles
-after reset release instead of 178 (Control logic, below). Acquisition does not depend on what
-comes before hold release, so the model's lock time falls by 0.94 µs at every corner and N. At ff,
-N = 8 the loop starts 36 % fast in band 7 and takes 119 cycles to lock, which puts it exactly on
-the plan's 5 µs. One more cycle there would miss it.
+Hold is released 131 cycles after reset release (Control logic, below), and the loop then locks in
+the time its own settling takes, which the search's frequency error sets. The model's lock time is
+the worst over N = 8 and 16, over every band the logic can keep, over starting errors of -8, 0 and
++8 % and the search's own error, and over 12 starting phases. Figures come from the clean-clone
+run of the Results section (model bench).
 
-| Corner | Lock time (µs) | N = 8, 10, 12, 14, 16 (µs) | Source |
+| Corner | Lock time (µs) | N = 16, by band kept (µs) | N = 8, by band kept (µs) |
 |---|---|---|---|
-| tt | 4.360 | | `signoff sim` of the model bench (501.5 CPU s), schematic blocks with the extracted ring |
-| ss | 4.32 | | the CI run's acquisition with 131 cycles to hold release |
-| ff | 5.000 | 5.000, 4.600, 4.660, 4.540, 4.860 | `signoff sim` of `sweeps/crossings.toml` model_n (837 CPU s), schematic blocks with the extracted ring |
-| ss_cold | 3.86 | | the CI run's acquisition with 131 cycles to hold release |
-| ff_hot | 4.68 | | the CI run's acquisition with 131 cycles to hold release |
+| tt | 4.36 | band 1: 4.36 | band 5: 4.34, band 6: 4.36 |
+| ss | 4.32 | band 0: 4.32 | band 3: 4.26 |
+| ff | 5.02 | band 3: 4.72, band 4: 4.86 | band 7: 5.02 |
+| ss_cold | 3.86 | band 0: 3.86 | band 1: 3.74 |
+| ff_hot | 4.66 | band 2: 4.66 | band 7: 4.66 |
 
-Every corner but ss_cold has a case that starts 8 % fast, which the model always runs, and it
-takes 86 to 112 cycles. The loop's own settling sets that time, so a shorter lock qualification
-gains nothing (`doc/failures.md`, Lock time). The logic bench locks at most 232 cycles (4.64 µs)
-after reset release and 231 after a wake.
+At ff, N = 8 the loop starts 36 % fast in band 7, the slowest, and takes 120 cycles to lock, one
+more than the plan's 5 µs allows (`lock-time-target` in `signoff/pending`). Every other corner
+has a case that starts 8 % fast, which the model always runs, and it takes 86 to 112 cycles. The
+loop's own settling sets that time, so a shorter lock qualification gains nothing
+(`doc/failures.md`, Lock time). The logic bench locks at most 232 cycles (4.64 µs) after reset
+release and 231 after a wake.
 
 ## Control logic
 
@@ -675,18 +686,15 @@ about 2,600 CPU s, so the fault aims at the project's row `peaking_n8_loop` inst
 holds the same 2 dB limit and reads `peaking_n8_db` from the bench `model_loop`
 (`python3 benches/model.py --loop`), which makes only the model bench's runs at N = 8 (floor
 probe, the middles of the bands the logic can keep at N = 8, operating point, C1 and the pump
-chain with its quiet run) and prints the same figure as the whole bench. It cost about 620 CPU s
-over five corners in the clean run and as much again under the fault, about 1,240 s in all,
-before it stopped running the other bands' middles. Its figures in the table below come from
-`signoff sim` of `model_loop` at each corner, on a patched copy and on the clean tree (schematics
-with the extracted ring), not from the clean-clone run.
+chain with its quiet run) and prints the same figure as the whole bench. In the clean-clone run it
+cost 532 CPU s over five corners, and as much again under the fault (527 s).
 
 | Patch | The slip | Row it fails, figure with the fault (clean design) | Bench, CPU s over five corners |
 |---|---|---|---|
 | `pfd_no_reset_overlap.patch` | PFD without its reset delay, the reset also blanking UP and DN, so they never overlap and a dead zone of about 90 ps opens | `pump_gain_at_lock`: -0.002, -0.001, -0.012, -0.007 and 0.001 at tt, ss, ff, ss_cold and ff_hot against at least 0.5 (1.455 to 1.781) | pump_lock, 21 |
-| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, ending after its fast run, 365 |
-| `prop_pump_half_current.patch` | Proportional pump's UP source and DN copy sized from one device of the replica's load instead of its two, so the pump runs at about half its current | `peaking_n8_loop`: 2.572, 2.721, 2.381, 3.727 and 2.474 dB at tt, ss, ff, ss_cold and ff_hot against at most 2 (1.207, 1.339, 1.090, 1.944 and 1.227) | model_loop, 615 |
-| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 17 tests fail (0, with 1 listed miss), from `make logic` on a patched copy once the logic bench accepted every band the search can keep (DR-36); 21 in the clean-clone run | logic, no corner, about a minute of wall time |
+| `counter_load_bits_crossed.patch` | load1 and load2 crossed at the counter's load mux, so N = 8, 10 and 12 divide by 12, 6 and 8 | `divider_fast_count`: 3 at every corner (0) | divider, ending after its fast run, 393 |
+| `prop_pump_half_current.patch` | Proportional pump's UP source and DN copy sized from one device of the replica's load instead of its two, so the pump runs at about half its current | `peaking_n8_loop`: 2.635, 2.732, 2.362, 3.713 and 2.474 dB at tt, ss, ff, ss_cold and ff_hot against at most 2 (1.232, 1.337, 1.083, 1.936 and 1.227) | model_loop, 527 |
+| `logic_no_neighbour_count.patch` | Band search without its neighbour count (DR-1) | `logic_bench`: 14 tests fail (0, with 1 listed miss) | logic, no corner, about a minute of wall time |
 | `layout_cut_tail_strap.patch` | Stage 3's tail cut from vbn in the ring's layout | LVS of `pll_ring` | LVS, 5 s of wall time |
 
 The figures come from the fault runs of the clean-clone run of the Results section, on the
@@ -697,55 +705,50 @@ the run of the Results section and the sweeps of the same evening.
 
 ## Simulation time
 
-The run of the Results section took 35.6 minutes of wall time and 14,674 CPU seconds of `.ci/run`
+The run of the Results section took 37.8 minutes of wall time and 16,145 CPU seconds of `.ci/run`
 (user and system, every process, `make test` at its usual `-j 2` with signoff's `-j 9`) on one
-machine (8 cores, AMD EPYC) that it had to itself. That is 1,174 s over the 13,500 s budget
-(`ci-cpu-budget` in `signoff/pending`), against 13,348 s for the run of 22 December at 03:41 UTC
-before the modes were added. The benches printed 14,505 CPU seconds, each the sum of its ngspice
-runs (`cpu_s`, one core a run), and the flow its own `flow_cpu_s`.
+machine (8 cores, AMD EPYC) that it had to itself. That is 2,645 s over the 13,500 s budget
+(`ci-cpu-budget` in `signoff/pending`). The benches printed 15,945 CPU seconds, each the sum of its
+ngspice runs (`cpu_s`, one core a run), and the flow its own `flow_cpu_s`. The last column holds
+the clean-clone run of 22 December from 19:43 UTC on the same machine, which took 14,674 s of
+`.ci/run`.
 
-After a review of the change, `.ci/run` ran once more on a clean clone of the final commit, with
-the bypass bench's `track` loaded by a kit inv_2 and its operating point guided by `.nodeset`, and
-with two measures sharing one runt counter. It passed with the same verdict in 36.4 minutes and
-14,741 CPU s. The bypass figures of the Modes section come from that run; the table below is the
-first run's.
-
-| Bench | tt | ss | ff | ss_cold | ff_hot | At the range rows' conditions | Total | Before the modes |
+| Bench | tt | ss | ff | ss_cold | ff_hot | At the range rows' conditions | Total | 22 December, 19:43 |
 |---|---|---|---|---|---|---|---|---|
-| ring (`signoff/pll.toml`) | 337 | 315 | 415 | 368 | 315 | 1222 (ff at 1.71 and 1.89 V, 105 °C: 117 and 119, tuning only; ff_hot at both: 317 and 328; ss at 1.71 V, -40 °C: 342) | 2972 | 1898 with the next line |
-| ring tuning (`signoff/pll_ring.toml`) | 126 | 120 | 145 | 156 | 115 | | 661 | |
-| bypass (new; the switch leaf on stand-in clocks) | 62 | 60 | 65 | 68 | 64 | | 319 | |
-| powerdown (new) | 9 | 9 | 13 | 36 | 12 | | 79 | |
-| pump, 20 mismatch samples at tt | 460 | | | | | | 460 | |
-| pump_lock | 4 | 4 | 5 | 5 | 4 | | 22 | |
-| divider | 224 | 238 | 288 | 366 | 179 | | 1295 | 2482 with its fault |
-| loop | 955 | 842 | 1104 | 970 | 923 | | 4793 | 4933 |
-| model | 522 | 488 | 581 | 558 | 476 | | 2624 | 2353 |
-| flow (no corner) | 893 | | | | | | 893 | |
-| PFD fault, pump_lock bench | 4 | 4 | 5 | 4 | 4 | | 21 | |
-| counter fault, divider bench, ending after the fast run | 73 | 64 | 84 | 73 | 72 | | 365 | |
-| Total | | | | | | | 14505 | 12343 |
+| ring (`signoff/pll.toml`) | 384 | 356 | 488 | 434 | 362 | 880 (ff at 1.71 and 1.89 V, 105 °C: 122 and 123; ff_hot at 1.71 V: 363, its own conditions; ff_hot at 1.89 V: 117; ss at 1.71 V, -40 °C: 154) | 2905 | 2972 |
+| ring tuning (`signoff/pll_ring.toml`) | 138 | 128 | 154 | 166 | 119 | | 705 | 661 |
+| bypass | 70 | 67 | 70 | 77 | 72 | | 356 | 319 |
+| powerdown | 13 | 19 | 16 | 34 | 8 | | 90 | 79 |
+| pump, 20 mismatch samples at tt | 536 | | | | | | 536 | 460 |
+| pump_lock | 5 | 5 | 5 | 5 | 5 | | 25 | 22 |
+| divider | 260 | 281 | 333 | 422 | 207 | | 1503 | 1295 |
+| loop | 986 | 850 | 1133 | 1010 | 979 | | 4959 | 4793 |
+| model | 533 | 420 | 855 | 474 | 457 | | 2739 | 2624 |
+| model_loop (new) | 164 | 80 | 120 | 87 | 81 | | 532 | |
+| flow (no corner) | 655 | | | | | | 655 | 893 |
+| PFD fault, pump_lock bench | 4 | 4 | 5 | 4 | 4 | | 21 | 21 |
+| counter fault, divider bench, ending after the fast run | 75 | 76 | 96 | 80 | 66 | | 393 | 365 |
+| pump fault (new), model_loop bench | 166 | 79 | 116 | 82 | 83 | | 527 | |
+| Total | | | | | | | 15945 | 14505 |
 
-The benches printed 2,162 CPU s more than before the modes. The ring bench grew most: its duty runs and
-the bypass exit (about 60 s a corner), the switch and corrector in its decks, and five more runs at
-the range rows' conditions, where signoff runs the whole bench again (ff_hot's 1.71 V point repeats
-its own run). Three savings paid for part of it. The switch is a leaf of its own, so the benches
-that read no clk_out leave it out (inside `pll_outbuf` it cost the ring bench 1.7 times its CPU).
-The bypass bench runs the switch alone on stand-in clocks, 319 s in all where the whole ring cost
-about 600 s a corner. The divider bench stops after its fast run once that run miscounts, since
-the slow run could only add to a count that already fails both rows, so the counter fault costs
-365 s instead of about 1,200. The loop bench's quiet chain run now stops at 600 ns once the ring's
-drift has settled.
+The benches printed 1,440 CPU s more than in the run before. The new model-row fault brought 1,059 s
+(`model_loop` and its fault), and the second band that the logic can keep at ff (N = 16) and at
+tt (N = 8) 411 s of the model bench (`extra_bands_cpu_s`). By the side-by-side runs of the table below, the
+savings took off about 1,300 s: the ring bench stops after its tuning at the range rows' own conditions, the
+ISF run makes 20 kicks, the loop bench's quiet run stops at 400 ns and the model benches run the
+middles of the kept bands alone. The benches whose decks did not change (divider, bypass, pump)
+printed 12 to 16 % more than in the run before, so part of the rise is the machine's own speed on
+the day. The one further saving left that is as large as the miss is in the loop bench, whose
+transistor run of 1.2 µs costs about 530 s a corner.
 
 The logic bench prints no CPU time and runs for about a minute. CPU seconds of one deck vary by up
 to 1.8 times with the machine's load, so only the totals of two full runs on the same machine at
 the same `-j` are compared.
 
-### Since that run
+### Savings
 
-Four more savings are in, and the pump fault brought a new bench. Each saving was measured with
-`signoff sim` of the bench before and after the change, both runs side by side on one machine, at
-one corner. No clean-clone run has been made since, so the totals below are estimates.
+Each saving was measured with `signoff sim` of the bench before and after the change, both runs
+side by side on one machine, at one corner.
 
 | Change | Run | CPU s before | CPU s after | Figures |
 |---|---|---|---|---|
@@ -758,13 +761,6 @@ one corner. No clean-clone run has been made since, so the totals below are esti
 | The model benches run the middles of the bands the logic can keep, not all eight | model at tt | 524.9 | 501.3 | bandwidth_n16 3.626 and 3.624 MHz, bandwidth_n8 3.871 and 3.880 MHz, peaking_n8 1.238 and 1.232 dB, ripple jitter 5.76 and 5.82 ps, random jitter 6.913 and 6.906 ps, lock time and spur the same |
 | The same | model_loop at tt | 190.7 | 158.1 | peaking_n8_db 1.238 and 1.232, equal to the model bench's in each pair |
 | The same | model at ff | 878.9 | 881.3 | middle runs 49.3 and 19.6 s, the rest moved with the machine's load. Band 4 equal in both, band 3's ripple jitter 4.19 and 4.64 ps (its pushing reads 0.040 to 0.047 %/% within 0.1 mV of that swing), lock time 5.00 and 5.02 us |
-
-Over a CI run we expect about 450 s saved on the ring bench (the two runs above), about 360 s on
-the model bench and about 250 s on the loop bench, about 1,060 s in all. The new bench and its
-fault add about 1,240 s, so `.ci/run` would still take about 14,850 CPU s against the 13,500 s
-budget. Running only the kept bands' middles takes off about 450 s more (about 130 s in the model
-bench, and 160 s in `model_loop` in the clean run and again under the fault, from the middle runs
-of the clean-clone run's logs), which leaves about 14,400 s.
 
 ### Earlier runs
 

@@ -89,33 +89,33 @@ The registers sit on the APB port in the reference domain. Reads are registered 
 |---|---|---|---|---|---|---|
 | 0x00 | CTRL | [0] | `enable` | RW | 1 | Runs the sequence from the kick when set, and powers the IP down when clear. |
 | 0x00 | CTRL | [1] | `recal_on_loss` | RW | 0 | On a loss of lock, restart from the kick when set, or return to acquisition when clear |
-| 0x00 | CTRL | [2] | `manual_band_en` | RW | 0 | Skip the band search and use manual_band |
+| 0x00 | CTRL | [2] | `manual_band_en` | RW | 0 | Skip the band search and use manual_band. Setting or clearing it holds the ring again and acquires with the slip cleared, after a search when cleared. |
 | 0x00 | CTRL | [3] | `manual_trim_en` | RW | 0 | Use manual_trim instead of the trim table |
-| 0x00 | CTRL | [6:4] | `manual_band` | RW | 0 | Band used when manual_band_en is set |
+| 0x00 | CTRL | [6:4] | `manual_band` | RW | 0 | Band used when manual_band_en is set, never stepped. A change while enabled holds the ring again in the new band and acquires with the slip cleared. |
 | 0x00 | CTRL | [12:8] | `manual_trim` | RW | 0 | Trim used when manual_trim_en is set |
 | 0x00 | CTRL | [13] | `bypass_request` | RW | 0 | Puts the reference on clk_out, in run mode and in power-down alike |
 | 0x04 | DIVIDE | [4:0] | `divide` | RW | 16 | N, even from 8 to 16. Any other value is refused with pslverr and flagged, and a write that changes N restarts the sequence from the kick. |
 | 0x04 | DIVIDE | [10:8] | `load` | RO |  | Counter load, N/2 - 1 |
 | 0x08 | STATUS | [0] | `lock` | RO |  | Locked |
 | 0x08 | STATUS | [1] | `loss_sticky` | W1C | 0 | Lock was lost |
-| 0x08 | STATUS | [2] | `cal_fail` | RO |  | Calibration failed: the search counted zero (dead ring), the fastest band railed slow or the slowest railed fast, or a band step reversed twice before lock |
+| 0x08 | STATUS | [2] | `cal_fail` | RO |  | Calibration failed: the search counted zero (dead ring), the fastest band railed slow or the slowest railed fast, a band set by hand railed, or a band step reversed twice before lock |
 | 0x08 | STATUS | [3] | `divide_error` | W1C | 0 | An illegal N was written |
 | 0x08 | STATUS | [6:4] | `state_code` | RO |  | Sequencer state |
-| 0x08 | STATUS | [8] | `ref_loss_sticky` | W1C | 0 | The reference stopped. Set once it returns, when the sequence restarts from the kick. |
+| 0x08 | STATUS | [8] | `ref_loss_sticky` | W1C | 0 | The reference stopped. Set once it returns, when the sequence restarts from the kick in the band and with the trim it had. |
 | 0x08 | STATUS | [9] | `step_sticky` | W1C | 0 | The band was stepped after the search because the loop railed (not in irq) |
 | 0x08 | STATUS | [10] | `ring_on` | RO |  | The ring may be on clk_out, because the loop has locked since the sequence started |
 | 0x08 | STATUS | [11] | `bypass` | RO |  | The reference is selected for clk_out |
 | 0x08 | STATUS | [12] | `pd` | RO |  | The IP is powered down |
 | 0x0C | CAL | [2:0] | `band` | RO |  | Band in use |
 | 0x0C | CAL | [12:8] | `trim` | RO |  | Trim in use |
-| 0x0C | CAL | [23:16] | `cal_count` | RO |  | fdiv count of the kept band over 32 reference cycles |
+| 0x0C | CAL | [23:16] | `cal_count` | RO |  | fdiv count of the kept band over the search's last count, 16 reference cycles |
 | 0x40 + 4 entry (40 entries) | TABLE | [4:0] | `table_q[entry]` | RW |  | Trim of entry 8 (N/2 - 4) + band, reset from rtl/pll_trim_defaults.svh |
 
 The sequencer state in STATUS[6:4] reads 0 IDLE, 1 KICK, 2 SETTLE, 3 SEARCH, 4 TRIM, 5 ACQUIRE, 6 LOCKED, 7 FAILED. Fields without a reset value follow the logic's state, and the trim table is reset from `rtl/pll_trim_defaults.svh`. Writing 1 to CTRL[7] restarts the whole sequence from the kick, a full recalibration, and the bit reads 0.
 
 ## Results
 
-Every row below comes from one `signoff run signoff/pll.toml` (its report.json dated 2026-12-22 20:18 UTC in a clone at 210a509, signoff 1.6c, verdict OPEN). Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build folder, which holds its decks and its command.log.
+Every row below comes from one `signoff run signoff/pll.toml` (its report.json dated 2026-12-23 01:07 UTC in a clone at d3f6e73, signoff 1.6c, verdict OPEN). Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build folder, which holds its decks and its command.log.
 
 The drawn pll_ring is simulated from its extraction in every bench that holds it, and the other blocks from their schematics, which carry junction areas and estimated wire loads between the blocks. Sign-off's values table labels the transistor and model rows `schematic`, because some blocks in each bench have no layout, and the logic rows `configured`. Model rows come from the phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows come from the cocotb bench under Icarus, which has no process corner.
 
@@ -136,29 +136,30 @@ The drawn pll_ring is simulated from its extraction in every bench that holds it
 | bypass_runt_pulses | high or low pulses of clk_out shorter, by more than 10 ps, than the shortest high or low time that either source clock shows on its own in the same run, over 20 switchings each way between the ring's clock and the reference at fixed-seed phases, and with the ring stopped | at most 0 | 0 | 0 | 0 | 0 | 0 | met | bypass bench, transistors (schematics only) |
 | lock_typical | loop reaches and holds lock from preset codes and a phase error, N = 16 | at least 1 | 1 | – | – | – | – | met | loop bench, transistors (extracted pll_ring) |
 | lock | loop reaches and holds lock from preset codes and a phase error, N = 16 | at least 1 | 1 | 1 | 1 | 1 | 1 | met | loop bench, transistors (extracted pll_ring) |
-| static_phase_error | untrimmed static phase error magnitude in lock, N = 16 | at most 100 ps | 15.23 | 20.16 | 7.28 | 44.84 | 8.63 | met | loop bench, transistors (extracted pll_ring) |
+| static_phase_error | untrimmed static phase error magnitude in lock, N = 16 | at most 100 ps | 15.23 | 20.16 | 7.15 | 44.84 | 8.63 | met | loop bench, transistors (extracted pll_ring) |
 | power | supply power in lock at 800 MHz, output buffer driving 100 fF | at most 14 mW | 5.957 | – | – | – | – | met | loop bench, transistors (extracted pll_ring) |
-| model_settling_agreement | settling time of the phase-step response, model against transistors | at most 20 % | 4.55 | 4.55 | 4.17 | 5.88 | 3.85 | met | model against the loop bench (extracted pll_ring) |
-| model_overshoot_agreement | overshoot of the phase-step response, model against transistors | at most 20 % | 0.26 | 14.5 | 14.2 | 2.04 | 6.1 | met | model against the loop bench (extracted pll_ring) |
-| bandwidth_n16 | closed-loop -3 dB bandwidth at N = 16, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.626 | 3.221 | 3.834 | 4.42 | 2.775 | met | model fitted to block runs (extracted pll_ring) |
-| bandwidth_n8 | closed-loop -3 dB bandwidth at N = 8, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.871 | 3.727 | 4.336 | 4.966 | 2.899 | met | model fitted to block runs (extracted pll_ring) |
-| peaking_n16 | closed-loop peaking at N = 16 | at most 2 dB | 1.298 | 1.451 | 0.941 | 1.899 | 1.285 | met | model fitted to block runs (extracted pll_ring) |
-| peaking_n8 | closed-loop peaking at N = 8 | at most 2 dB | 1.207 | 1.339 | 1.09 | 1.944 | 1.227 | met | model fitted to block runs (extracted pll_ring) |
-| ripple_jitter | deterministic peak-to-peak jitter at 800 MHz under 10 mV peak-to-peak, 10 MHz supply ripple | at most 30 ps | 5.76 | 9.89 | 2.64 | 2.16 | 2.94 | met | model fitted to block runs (extracted pll_ring) |
-| random_jitter (estimate) | integrated random jitter 10 kHz to 25 MHz at 800 MHz, an estimate from .noise and the impulse sensitivity function | at most 12 ps | 6.951 | 7.378 | 5.106 | 8.222 | 6.724 | met | model fitted to block runs (extracted pll_ring) |
-| lock_time | lock from reset release, band search included, worst of N = 8 and 16: the later of the lock status and the phase error staying under 150 ps | at most 8 µs | 5.3 | 5.26 | 5.94 | 4.8 | 5.62 | met | model fitted to block runs (extracted pll_ring) |
-| reference_spur | reference spur from pump ripple and ring gain | at most -35 dBc | -36.97 | -35.6 | -41.47 | -31.5 | -43.67 | missed (stretch) | model fitted to block runs (extracted pll_ring) |
-| ripple_jitter_stretch | ripple jitter, stretch goal | at most 20 ps | 5.76 | 9.89 | 2.64 | 2.16 | 2.94 | met (stretch) | model fitted to block runs (extracted pll_ring) |
+| model_settling_agreement | settling time of the phase-step response, model against transistors | at most 20 % | 4.55 | 4.55 | 9.52 | 5.88 | 3.85 | met | model against the loop bench (extracted pll_ring) |
+| model_overshoot_agreement | overshoot of the phase-step response, model against transistors | at most 20 % | 0.3 | 14.6 | 13.79 | 2.04 | 6.06 | met | model against the loop bench (extracted pll_ring) |
+| bandwidth_n16 | closed-loop -3 dB bandwidth at N = 16, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.624 | 3.221 | 4.008 | 4.419 | 2.777 | met | model fitted to block runs (extracted pll_ring) |
+| bandwidth_n8 | closed-loop -3 dB bandwidth at N = 8, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.88 | 3.72 | 4.314 | 4.98 | 2.899 | met | model fitted to block runs (extracted pll_ring) |
+| peaking_n16 | closed-loop peaking at N = 16 | at most 2 dB | 1.299 | 1.452 | 1.047 | 1.892 | 1.287 | met | model fitted to block runs (extracted pll_ring) |
+| peaking_n8 | closed-loop peaking at N = 8 | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | met | model fitted to block runs (extracted pll_ring) |
+| ripple_jitter | deterministic peak-to-peak jitter at 800 MHz under 10 mV peak-to-peak, 10 MHz supply ripple | at most 30 ps | 5.82 | 9.9 | 4.64 | 2.17 | 2.94 | met | model fitted to block runs (extracted pll_ring) |
+| random_jitter (estimate) | integrated random jitter 10 kHz to 25 MHz at 800 MHz, an estimate from .noise and the impulse sensitivity function | at most 12 ps | 6.906 | 7.366 | 6.129 | 8.209 | 6.702 | met | model fitted to block runs (extracted pll_ring) |
+| lock_time | lock from reset release, band search included, worst of N = 8 and 16: the later of the lock status and the phase error staying under 150 ps | at most 8 µs | 4.36 | 4.32 | 5.02 | 3.86 | 4.66 | met | model fitted to block runs (extracted pll_ring) |
+| reference_spur | reference spur from pump ripple and ring gain | at most -35 dBc | -36.97 | -35.6 | -39.14 | -31.5 | -43.67 | missed (stretch) | model fitted to block runs (extracted pll_ring) |
+| ripple_jitter_stretch | ripple jitter, stretch goal | at most 20 ps | 5.82 | 9.9 | 4.64 | 2.17 | 2.94 | met (stretch) | model fitted to block runs (extracted pll_ring) |
 | logic_bench | failed tests of the self-checking bench that closes its loops around the model | at most 0 | 0 | – | – | – | – | met | RTL in Icarus |
 | logic_reset | outputs holding X or Z after reset in Icarus | at most 0 | 0 | – | – | – | – | met | RTL in Icarus |
 | logic_calibration_failure | the case where calibration can't succeed raises its status and never asserts lock | at least 1 | 1 | – | – | – | – | met | RTL in Icarus |
 | flow_route_drc | detailed-route DRC violations of the logic in the stock OpenROAD flow | at most 0 | 0 | – | – | – | – | met | OpenROAD flow |
 | flow_antenna | antenna violations of the routed logic | at most 0 | 0 | – | – | – | – | met | OpenROAD flow |
-| flow_setup_slow | worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 2.3713 | – | – | – | – | met | OpenROAD flow |
-| flow_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.4146 | – | – | – | – | met | OpenROAD flow |
-| flow_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 3.3547 | – | – | – | – | met | OpenROAD flow |
-| flow_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.1003 | – | – | – | – | met | OpenROAD flow |
+| flow_setup_slow | worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 2.2044 | – | – | – | – | met | OpenROAD flow |
+| flow_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.2821 | – | – | – | – | met | OpenROAD flow |
+| flow_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 3.3401 | – | – | – | – | met | OpenROAD flow |
+| flow_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.0704 | – | – | – | – | met | OpenROAD flow |
 | powerdown_current_every_corner | supply current of the whole analog macro in power-down at every corner, reference running, output loaded | at most 5 uA | 0.11297 | 0.5701 | 0.027832 | 0.0018392 | 20.706 | missed (stretch) | powerdown bench, transistors (extracted pll_ring) |
+| peaking_n8_loop | closed-loop peaking at N = 8, the locked row peaking_n8 read from the model bench's loop runs alone | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | met | model fitted to block runs (extracted pll_ring) |
 
 A dash marks a corner that the row does not judge. `static_phase_error_mismatch` is judged on 20 fixed-seed mismatch samples at tt. `range_low_hot`: the fast process at 105 C runs the slowest band fastest, at either supply and with either passives, conditions inside the specification's range that only ff_hot's own meets; range_low holds every corner's own conditions. `range_high_cold_passives_high`: the slow process at 1.71 V and -40 C with high passives runs the fastest band slowest, a condition inside the specification's range at no corner (ss_cold has the passives low); range_high holds every corner's own conditions. `powerdown_current`: power is stated at the typical corner; the bench prints every corner's figure for the datasheet. `lock_typical`: the first closed loop on transistors is judged at the typical corner alone, and the row lock holds it at every corner. `power`: the specification states power at the typical corner only. `logic_bench`, `logic_reset`, `logic_calibration_failure`: the RTL bench runs once under Icarus with no process corner. `flow_route_drc`, `flow_antenna`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`: the flow script times its own slow and fast corners in one run.
 
@@ -190,22 +191,22 @@ The same run's benches print figures that no row reads:
 | Ring gain from vctrl at 800 MHz (MHz/V) | `ring.kvctrl_mhz_per_v` | -1694.6 | -1459.3 | -1832.4 | -2249.3 | -1033.3 |
 | clk_out duty cycle at 800 MHz (%) | `ring.duty_cycle_pct_800` | 50.21 | 50.1 | 50.27 | 50.62 | 49.84 |
 | Output buffer power at 800 MHz with 100 fF (mW) | `ring.outbuf_power_mw_800` | 0.7898 | 0.632 | 1.0077 | 0.6887 | 0.6845 |
-| Loop band at N = 16 | `loop.preset_band` | 1 | 0 | 4 | 0 | 2 |
-| Loop trim code at N = 16 | `loop.trim_code` | 13 | 16 | 7 | 16 | 11 |
-| Loop frequency error in lock (ppm) | `loop.frequency_error_ppm` | -16.8 | -27.8 | -8.3 | -3.4 | -52.6 |
-| Settling of the 2 ns phase step, transistors (ns) | `loop.settling_ns` | 440 | 440 | 480 | 340 | 520 |
-| Settling of the 2 ns phase step, model (ns) | `loop.model_settling_ns` | 460 | 460 | 500 | 360 | 540 |
-| Overshoot of the phase step, transistors (%) | `loop.overshoot_pct` | 11.69 | 10.11 | 12.13 | 16.78 | 10.22 |
-| Overshoot of the phase step, model (%) | `loop.model_overshoot_pct` | 11.72 | 11.58 | 10.41 | 17.12 | 10.84 |
-| Damping at N = 16 (model) | `model.damping_n16` | 1.019 | 0.944 | 1.248 | 0.8 | 1.016 |
-| Natural frequency at N = 16 (model, MHz) | `model.natural_n16_mhz` | 1.174 | 1.123 | 1.056 | 1.604 | 0.945 |
-| Damping at N = 8 (model) | `model.damping_n8` | 1.069 | 0.999 | 1.145 | 0.792 | 1.047 |
-| Natural frequency at N = 8 (model, MHz) | `model.natural_n8_mhz` | 1.194 | 1.216 | 1.239 | 1.762 | 0.959 |
-| PFD reset pulse (ps) | `model.reset_pulse_ps` | 178.1 | 238.7 | 137.3 | 218.1 | 174 |
-| Random jitter from the ring, an estimate (ps rms) | `model.random_jitter_ring_ps` | 5.042 | 5.586 | 3.62 | 5.295 | 5.169 |
-| Random jitter from the bias generator, an estimate (ps rms) | `model.random_jitter_bias_ps` | 4.767 | 4.8 | 3.585 | 6.264 | 4.285 |
-| Random jitter from the proportional pump, an estimate (ps rms) | `model.random_jitter_prop_pump_ps` | 0.371 | 0.405 | 0.282 | 0.523 | 0.31 |
-| Random jitter from the integral pump, an estimate (ps rms) | `model.random_jitter_int_pump_ps` | 0.174 | 0.187 | 0.17 | 0.249 | 0.171 |
+| Loop band at N = 16 | `loop.preset_band` | 1 | 0 | 3 | 0 | 2 |
+| Loop trim code at N = 16 | `loop.trim_code` | 13 | 16 | 9 | 16 | 11 |
+| Loop frequency error in lock (ppm) | `loop.frequency_error_ppm` | -16.8 | -27.8 | -0.7 | -3.4 | -52.6 |
+| Settling of the 2 ns phase step, transistors (ns) | `loop.settling_ns` | 440 | 440 | 420 | 340 | 520 |
+| Settling of the 2 ns phase step, model (ns) | `loop.model_settling_ns` | 460 | 460 | 460 | 360 | 540 |
+| Overshoot of the phase step, transistors (%) | `loop.overshoot_pct` | 11.69 | 10.11 | 12.49 | 16.78 | 10.22 |
+| Overshoot of the phase step, model (%) | `loop.model_overshoot_pct` | 11.73 | 11.59 | 10.76 | 17.12 | 10.84 |
+| Damping at N = 16 (model) | `model.damping_n16` | 1.018 | 0.943 | 1.171 | 0.802 | 1.014 |
+| Natural frequency at N = 16 (model, MHz) | `model.natural_n16_mhz` | 1.174 | 1.124 | 1.148 | 1.601 | 0.946 |
+| Damping at N = 8 (model) | `model.damping_n8` | 1.068 | 1 | 1.15 | 0.794 | 1.047 |
+| Natural frequency at N = 8 (model, MHz) | `model.natural_n8_mhz` | 1.198 | 1.213 | 1.231 | 1.763 | 0.959 |
+| PFD reset pulse (ps) | `model.reset_pulse_ps` | 178.1 | 238.7 | 136.1 | 218.1 | 174 |
+| Random jitter from the ring, an estimate (ps rms) | `model.random_jitter_ring_ps` | 4.982 | 5.57 | 4.4 | 5.276 | 5.14 |
+| Random jitter from the bias generator, an estimate (ps rms) | `model.random_jitter_bias_ps` | 4.765 | 4.8 | 4.252 | 6.262 | 4.285 |
+| Random jitter from the proportional pump, an estimate (ps rms) | `model.random_jitter_prop_pump_ps` | 0.371 | 0.405 | 0.32 | 0.522 | 0.31 |
+| Random jitter from the integral pump, an estimate (ps rms) | `model.random_jitter_int_pump_ps` | 0.174 | 0.187 | 0.145 | 0.249 | 0.171 |
 
 ## Ring tuning
 
@@ -223,7 +224,7 @@ These curves give the ring's frequency per band against its swing (VDD - vctrl) 
 
 ## Drawn ring
 
-The ring is the one drawn block, placed from the kit's device generators by `layout/pll_ring.tcl` and checked by `signoff run signoff/pll_ring.toml` (its report.json dated 2026-12-22 19:48 UTC in a clone at 210a509, signoff 1.6c, verdict OPEN). It covers 9099.2 µm² and its extracted wiring adds 576.1 fF (capacitance only).
+The ring is the one drawn block, placed from the kit's device generators by `layout/pll_ring.tcl` and checked by `signoff run signoff/pll_ring.toml` (its report.json dated 2026-12-23 00:35 UTC in a clone at d3f6e73, signoff 1.6c, verdict OPEN). It covers 9099.2 µm² and its extracted wiring adds 576.1 fF (capacitance only).
 
 ![Ring layout](pll_ring_layout.png)
 

@@ -372,6 +372,7 @@ The ring bench's 800 MHz duty run is now a bypass exit. It starts with clk_out o
 | The divider bench's slow run costs 110 to 289 s a corner | Its 50 ps step limit is set by the terminal-count flop's hold race (see "Repairs at five corners"), and its length by two counted periods and two 16-period gaps for each N | Not changed. No cut was found that keeps the step limit and the gaps that the false miscount at ff needed |
 | The pump fault adds the bench `model_loop` at five corners in the clean run (621.8 CPU s in `signoff sim` runs) and again under the fault (615.3 s) | A fault reruns its row's bench at every corner, and the row must pass in the clean run | Kept, since the locked `peaking_n8` row would have rerun the whole model bench, about 2,600 s (see "Pump fault on a model row"). The savings above come to about 1,060 s a CI run against about 1,240 s added, so `ci-cpu-budget` stays open until a clean-clone run |
 | The model bench ran the window's middle of all eight bands at every corner (31 to 49 CPU s a corner in the clean-clone run), and `model_loop` did the same in the clean run and again under the pump fault | Only the bands that the logic can keep at N = 8 and 16 set an operating point, and `model_loop` needs those of N = 8 alone. Each band's step was sized from the band before it, so every band had to run | Seventh saving: a band's middle runs only when a kept band needs it, and its step is sized from that band's middle in the tuning table (`model/ring_tables.py`), or from twice its floor at a corner with no table. `--every-n` adds the bands of the other N as it reaches them. In `signoff sim` runs side by side at tt (schematics with the extracted ring) the model bench printed 524.9 CPU s before and 501.3 after (the middle runs 41.4 and 16.3 s), and `model_loop` 190.7 and 158.1 (38.3 and 9.7 s). Band 1's middle moved with its step, so the N = 16 setting ran at 799.97 MHz instead of 800.04 and the runs sized from it moved their steps. Bandwidth went from 3.626 to 3.624 MHz at N = 16 and from 3.871 to 3.880 at N = 8, peaking from 1.298 to 1.299 dB and from 1.238 to 1.232, ripple jitter from 5.76 to 5.82 ps and random jitter from 6.913 to 6.906 ps. Lock time (4.36 us) and the spur (-36.97 dBc) stayed the same, and `model_loop` printed the model bench's N = 8 figures in both runs. At ff, run the same way, the totals were 878.9 and 881.3 CPU s with the middle runs 49.3 and 19.6 s, because decks equal in both trees varied by up to 1.5 times with the machine's load (push_up 7.50 and 11.28 s). Band 4 at N = 16 gave equal figures in both runs. Band 3's swing moved by 0.1 mV, and its ripple jitter went from 4.19 to 4.64 ps (ripple pushing 0.0422 to 0.0468 %/%), and lock time from 5.00 to 5.02 us. A scratch `signoff sim` of band 3's pushing runs alone gave 0.0402, 0.0468 and 0.0460 %/% at 0.9514, 0.9513 and 0.95135 V (800.19, 800.02 and 800.10 MHz), so that figure resolves no better than about 8 % at this setting whichever way the middles are run. Under the pump fault `model_loop` at tt still misses `peaking_n8_loop` (2.635 dB, 178.1 CPU s). The middle runs left out come to about 130 s of the model bench and 160 s of `model_loop` in the clean-clone run's logs, so about 450 s a CI run with the fault |
+| With the pump fault on a model row, the second kept bands and four more savings, `.ci/run` took 16,145 CPU s on a clean clone with the machine to itself (the benches printed 15,945), 2,645 s over the budget | `model_loop` and its fault added 1,059 s and the second bands 411 s, against about 1,300 s saved; the benches whose decks did not change printed 12 to 16 % more than in the run before | Not mended. The largest cost left is the loop bench's 1.2 µs transistor run (about 530 s a corner), which the plan fixes; `ci-cpu-budget` stays in `signoff/pending` |
 
 ## Manual band and lost reference in the logic
 
@@ -396,6 +397,7 @@ We design for lock within 5 µs at every corner and N (the row allows 8 µs). Th
 | A shorter lock qualification (clear run of 16 or 24 cycles, count windows of 8 or 12) gained nothing offline | The phase error staying under 150 ps comes later than the lock bit in every case the model runs | Not taken. The detector keeps 32 clear samples and two 16-cycle windows, so the false-lock cases are untouched |
 | The hold level misses the target by 36 % at ff, N = 8 | The tap is a fixed share of VDD (17/36), so the held swing is 1.00 V at ff and 0.90 V at ss, ss_cold and ff_hot | Not taken. A fixed swing of 0.90 V below VDD would start ff, N = 8 at +8.2 % (tuning tables), but it needs a supply-independent reference in `pll_bias`. Moving the tap alone trades corners: half of VDD gives +20.8 % at ff, N = 8 and -16.4 % at ss, N = 16. Either way the gain is at most 7 cycles, because ff, N = 16 from +8 % takes 112 |
 | The loop still loses lock at tt, N = 16 while warming over 100 µs (416 cycles, one band step) | At -40 °C band 0 is the nearest at the hold level, and its slow end is 838 MHz at 105 °C. Band 1 reaches 800 MHz at both ends but reads farther when cold | Not taken. Picking the band whose reach is centred on the target (geometric mean of its ends, cold table) still keeps band 0 at N = 16, and at N = 12 it picks band 1, whose slow end is 688 MHz hot, so that case would lose lock instead. It would also need counts at two levels for each band |
+| The clean-clone run after the merge read 5.02 µs at ff (N = 8, band 7), where the run before the middles' change read 5.00 | Band 7's operating point moved with its middle run's step (bandwidth_n8 4.336 to 4.314 MHz), and the loop then needs 120 cycles after hold release from 36 % fast, one more than 5 µs allows | Not mended here. Band 7 is the slowest band and still 36 % fast at the hold level at ff, N = 8, so the fix is in the range work (a wider bank, or a hold level nearer the target); `lock-time-target` stays in `signoff/pending` |
 
 With the second try the model bench printed lock_time_us = 5.000 at ff (N = 8; 4.600, 4.660, 4.540 and 4.860 at N = 10, 12, 14 and 16) from `signoff sim` of `sweeps/crossings.toml` model_n, and 4.360 at tt from `signoff sim` of the model bench (501.5 CPU s), both on schematic blocks with the extracted ring. The plan's 5 µs is met at every corner and N, with no margin at ff, N = 8. At ff, N = 16 the logic can also keep band 3, which starts 10.7 % fast (DR-36), and offline that case also takes 119 cycles with band 4's curves, so 5.00 µs as well.
 
