@@ -630,6 +630,11 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 | Power-down, bypass and a duty-cycle corrector | The IP can be turned off, to 0.11 µA at tt, hands clk_out to the reference without a runt, and holds clk_out's duty cycle at 50 %, which the serializers need since they use both edges. |
 | Bypass switch and clk_out driver in a leaf of their own (`pll_clksel`) | Inside `pll_outbuf` the switch's transistors cost every bench that holds the buffer, though only the benches that read clk_out need them. |
 | Corrector sensing clk_out after the switch, average and trim held while the ring is off clk_out | Sensing before the switch would leave the pad's driver outside the loop, and a running integrator would reach a rail during a long bypass. |
+| A manual band restarts acquisition and fails calibration when it rails (DR-33) | A band set by hand blocked every band step, so a band that could not reach hung the sequencer between acquisition and settling with no flag, and writing a band that reaches left the slip where it was. |
+| A lost reference keeps band, kept band and trim (DR-34) | Its reset set band 0, the fastest, so the ring ran up to 3.5 times the set frequency until the reference returned. |
+| The pumps parked from the fdiv side after 16 quiet edges (DR-35) | A held DN slows the ring every fdiv cycle, so at ss_cold the detector's 48 edges took over 3.8 µs on transistors, or never came. |
+| Shorter start sequence (hold released at 131 cycles, not 178) | Kick and settling sized to the worst start, and search counts of 8 and 16 cycles, bring the lock time within 5 µs at four corners. |
+| The kept band counted on whole edges, every keepable band run by the model (DR-36) | The logic compares whole counts and gives ties to the faster band, so near a tie it keeps either of two bands, and the model's rows must hold in both. |
 
 ## Use
 
