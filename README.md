@@ -457,6 +457,8 @@ end. In the logic bench the proportional path holds the phase, so band 5 slips o
 the acquisition times out after 256 cycles. The held count then points to a faster band, and
 calibration fails 357 cycles after the write. Writing band 4, which reaches 617 MHz, locks 128
 cycles after the write.
+The stand-in's proportional path holds the phase of a band up to 23 % short, so no case of the
+bench brings a manual band to the slip limit, and that path to the failure is not run.
 
 If the reference stops, the PFD is left holding DN, since `fdiv` edges keep coming and no
 reference edge resets them. The proportional pump then cuts the ring's current at once and the
