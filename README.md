@@ -719,6 +719,8 @@ machine (8 cores, AMD EPYC) that it had to itself. That is 2,645 s over the 13,5
 ngspice runs (`cpu_s`, one core a run), and the flow its own `flow_cpu_s`. The last column holds
 the clean-clone run of 22 December from 19:43 UTC on the same machine, which took 14,674 s of
 `.ci/run`.
+A second clean-clone run, of the final commit after the documents were brought up to date, passed
+with the same verdict and figures in 36.6 minutes and 15,562 CPU s (15,360 printed by the benches).
 
 | Bench | tt | ss | ff | ss_cold | ff_hot | At the range rows' conditions | Total | 22 December, 19:43 |
 |---|---|---|---|---|---|---|---|---|
