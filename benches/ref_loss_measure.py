@@ -3,20 +3,18 @@
 import numpy as np
 
 from benches.waveform import MeasureError
-from model.logic_sequence import SequenceError, parameters
+from model.logic_sequence import SequenceError, required
 
 GRAY_BITS = 3
 
 
 def detector_edges(rtl=None):
     """PARK_EDGES and LOSS_EDGES from the RTL's own source."""
+    names = ("PARK_EDGES", "LOSS_EDGES")
     try:
-        found = parameters("pll_ref_loss") if rtl is None else parameters("pll_ref_loss", rtl)
+        found = required("pll_ref_loss", names) if rtl is None else required("pll_ref_loss", names, rtl)
     except SequenceError as error:
         raise MeasureError(str(error)) from error
-    missing = [name for name in ("PARK_EDGES", "LOSS_EDGES") if name not in found]
-    if missing:
-        raise MeasureError(f"pll_ref_loss has no {', '.join(missing)}")
     park, loss = found["PARK_EDGES"], found["LOSS_EDGES"]
     if not 0 < park < loss:
         raise MeasureError(f"PARK_EDGES = {park} and LOSS_EDGES = {loss} are out of order")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.logic_sequence import RTL, SequenceError, parameters
+from model.logic_sequence import RTL, SequenceError, required
 from model.ring_tables import TABLES
 from model.trim_table import DIVIDES, trim_code
 
@@ -115,12 +115,9 @@ def held_frequencies(rows, vdd):
 def search_lengths(rtl=RTL):
     """Reference cycles of the search's two short trials and of its full-length ones, from the RTL."""
     try:
-        found = parameters("pll_band_search", rtl)
+        found = required("pll_band_search", ("FIRST_COUNT_CYCLES", "COUNT_CYCLES"), rtl)
     except SequenceError as error:
         raise KeptBandError(str(error)) from None
-    missing = [name for name in ("FIRST_COUNT_CYCLES", "COUNT_CYCLES") if name not in found]
-    if missing:
-        raise KeptBandError(f"pll_band_search has no {', '.join(missing)}")
     first, full = found["FIRST_COUNT_CYCLES"], found["COUNT_CYCLES"]
     if not (0 < first and 0 < full):
         raise KeptBandError(f"pll_band_search counts for {first} and {full} cycles")

@@ -100,10 +100,15 @@ def ring_off_cycles(rtl=RTL):
     return parameter("pll_power", "RING_OFF_CYCLES", rtl)
 
 
+def required(module, names, rtl=RTL):
+    """The module's parameters by name, failing on any of names that it does not set."""
+    found = parameters(module, rtl)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SequenceError(f"{module} has no {', '.join(missing)}")
+    return found
+
+
 def lock_detector(rtl=RTL):
     """CLEAR_CYCLES, WINDOW_CYCLES and ERROR_LIMIT of the lock detector."""
-    found = parameters("pll_lock_detect", rtl)
-    missing = [name for name in ("CLEAR_CYCLES", "WINDOW_CYCLES", "ERROR_LIMIT") if name not in found]
-    if missing:
-        raise SequenceError(f"pll_lock_detect has no {', '.join(missing)}")
-    return found
+    return required("pll_lock_detect", ("CLEAR_CYCLES", "WINDOW_CYCLES", "ERROR_LIMIT"), rtl)

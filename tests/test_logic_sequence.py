@@ -186,3 +186,10 @@ def test_missing_or_garbled_ring_off_fails(tmp_path, text):
 def test_missing_power_control_fails(tmp_path):
     with pytest.raises(SequenceError):
         logic_sequence.ring_off_cycles(tmp_path)
+
+
+def test_required_names_every_missing_parameter(tmp_path):
+    (tmp_path / "pll_ref_loss.sv").write_text("module pll_ref_loss #(\n    parameter int PARK_EDGES = 16\n) ();\nendmodule\n")
+    assert logic_sequence.required("pll_ref_loss", ("PARK_EDGES",), tmp_path)["PARK_EDGES"] == 16
+    with pytest.raises(logic_sequence.SequenceError, match="LOSS_EDGES"):
+        logic_sequence.required("pll_ref_loss", ("PARK_EDGES", "LOSS_EDGES"), tmp_path)

@@ -673,11 +673,8 @@ def test_setting_for_tells_an_unreachable_target_from_a_bad_table():
     assert not isinstance(error.value, measure.UnreachableTarget)
 
 
-def test_bench_ends_after_its_tuning_where_no_band_reaches(monkeypatch, capsys, tmp_path):
-    corner = sim.Corner("ff_hot", 1.71, 105, Path("header.spice"), Path("cells.spice"), tmp_path, "")
-    # every band above 400 MHz, as at ff, 105 C
-    table = [[f * 1e6 for f in (1100 - 80 * band, 1400 - 100 * band, 1700 - 120 * band)] for band in range(8)]
-
+def tuning_only(monkeypatch, capsys, corner, table):
+    """The ring bench's output on a stand-in tuning table, failing if it runs anything past the tuning."""
     def no_more(*arguments, **options):
         raise AssertionError("the bench ran past its tuning")
 
@@ -686,7 +683,14 @@ def test_bench_ends_after_its_tuning_where_no_band_reaches(monkeypatch, capsys, 
     monkeypatch.setattr(ring, "run", no_more)
     monkeypatch.setattr(sys, "argv", ["ring.py"])
     ring.main()
-    out, err = capsys.readouterr()
+    return capsys.readouterr()
+
+
+def test_bench_ends_after_its_tuning_where_no_band_reaches(monkeypatch, capsys, tmp_path):
+    corner = sim.Corner("ff_hot", 1.71, 105, Path("header.spice"), Path("cells.spice"), tmp_path, "")
+    # every band above 400 MHz, as at ff, 105 C
+    table = [[f * 1e6 for f in (1100 - 80 * band, 1400 - 100 * band, 1700 - 120 * band)] for band in range(8)]
+    out, err = tuning_only(monkeypatch, capsys, corner, table)
     assert "band_low_mhz = 540.0" in out
     assert "band_high_mhz = 1700.0" in out
     assert "cpu_s = " in out
@@ -697,16 +701,7 @@ def test_bench_ends_after_its_tuning_where_no_band_reaches(monkeypatch, capsys, 
 def test_bench_ends_after_its_tuning_away_from_the_corner(monkeypatch, capsys, tmp_path, name, vdd, temp):
     corner = sim.Corner(name, vdd, temp, Path("header.spice"), Path("cells.spice"), tmp_path, "")
     table = [[f * 1e6 for f in (1100 - 100 * band, 1400 - 130 * band, 1700 - 160 * band)] for band in range(8)]
-
-    def no_more(*arguments, **options):
-        raise AssertionError("the bench ran past its tuning")
-
-    monkeypatch.setattr(sim, "corner", lambda: corner)
-    monkeypatch.setattr(ring, "tuning", lambda corner, window: (table, 2e-3))
-    monkeypatch.setattr(ring, "run", no_more)
-    monkeypatch.setattr(sys, "argv", ["ring.py"])
-    ring.main()
-    out, err = capsys.readouterr()
+    out, err = tuning_only(monkeypatch, capsys, corner, table)
     assert "band_low_mhz = 400.0" in out and "band_high_mhz = 1700.0" in out
     assert f"not {name}'s own conditions" in err
 
