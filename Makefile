@@ -56,12 +56,13 @@ flow:
 		>$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 	python3 flow/report.py $(FLOW_WORK)
 
-# the drawn ring: its GDS, then DRC, LVS and extraction with the ring bench, then the loop on the extraction
+# the drawn blocks' GDS, one line a cell; each script writes build/layout/CELL.gds
+draw = rm -f build/layout/$(1).gds && $(MAGIC) layout/$(1).tcl </dev/null && test -s build/layout/$(1).gds
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/pll_ring.gds
-	$(MAGIC) layout/pll_ring.tcl </dev/null
-	test -s build/layout/pll_ring.gds
+	$(call draw,pll_ring)
+	$(call draw,pll_bias)
 
 # sign-off corners, in the datasheet's order
 SIGNOFF_CORNERS := tt ss ff ss_cold ff_hot
