@@ -28,7 +28,7 @@ set y_rail 37.95
 set track_pitch 0.7
 set channels {
     A 2.2 {common mirror pmirror kick_supply pdb pd_mid holdb vctrl pass_mid tap}
-    B 14.8 {vbn pmirror kick pd pdb hold prop vctrl vbp mirror holdb}
+    B 14.8 {vbn pmirror kick pd pdb hold vss prop vctrl vbp mirror holdb vdd}
     C 27.8 {mirror amp_supply vbn pcommon pmirror kick_supply pdb vbp vctrl pd_mid div0 holdb pass_mid tap}
     D 39.6 {tap div0}
 }
@@ -103,6 +103,7 @@ device pll_bias_load pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0 botc 1}
 foreach {cell kind w l nf} {
     pll_bias_ntail nfet_01v8 2.5 1 1
     pll_bias_npair nfet_01v8_lvt 4 0.5 2
+    pll_bias_ndummy nfet_01v8_lvt 4 0.5 1
     pll_bias_nmirror nfet_01v8 4 1 1
     pll_bias_none nfet_01v8 1 0.15 1
     pll_bias_nmin nfet_01v8 0.42 0.15 1
@@ -114,6 +115,7 @@ foreach {cell kind w l nf} {
 foreach {cell kind w l nf} {
     pll_bias_pmirror pfet_01v8_lvt 4 1 1
     pll_bias_ppair pfet_01v8_lvt 4 1 2
+    pll_bias_pdummy pfet_01v8_lvt 4 1 1
     pll_bias_ptail pfet_01v8_lvt 4 0.35 1
     pll_bias_pswitch pfet_01v8 4 0.15 1
     pll_bias_pinv pfet_01v8 0.84 0.15 1
@@ -256,9 +258,9 @@ proc mos {cell x nets {gate_offset 0}} {
     # strips
     foreach net [lrange $nets 1 end] k [lsearch -all [lrange $nets 1 end] *] {
         set xs [expr {$left + $k * $pitch}]
-        if {$net eq "vss"} {
+        if {$net eq "vss" && $nmos} {
             set end 1.0
-        } elseif {$net eq "vdd"} {
+        } elseif {$net eq "vdd" && !$nmos} {
             set end $y_rail
         } elseif {$net eq "vbn" && $nmos} {
             set end $y_strap
@@ -295,10 +297,12 @@ proc row {start entries} {
 # hold inverter and the NMOS pass gates
 set nmos_row {
     {pll_bias_ntail {vbn vss common}}
+    {pll_bias_ndummy {vss vss vss}}
     {pll_bias_npair {prop common mirror common}}
     {pll_bias_npair {vctrl common vbn common}}
     {pll_bias_npair {vctrl common vbn common}}
     {pll_bias_npair {prop common mirror common}}
+    {pll_bias_ndummy {vss vss vss}}
     {pll_bias_nmirror {pmirror vss pmirror}}
     {pll_bias_nmirror {pmirror vbn vss}}
     {pll_bias_none {kick kick_supply vbn}}
@@ -306,10 +310,10 @@ set nmos_row {
     {pll_bias_nmin {pd pdb vss}}
     {pll_bias_nmin {pdb vss pd_mid}}
     {pll_bias_nhold {hold vss holdb}}
-    {pll_bias_npass {hold vctrl pass_mid} -0.45}
-    {pll_bias_npass {hold pass_mid vctrl} -0.45}
-    {pll_bias_npass {hold pass_mid tap} -0.45}
-    {pll_bias_npass {hold tap pass_mid} -0.45}
+    {pll_bias_npass {hold vctrl pass_mid} 0.45}
+    {pll_bias_npass {hold pass_mid vctrl} 0.45}
+    {pll_bias_npass {hold pass_mid tap} 0.45}
+    {pll_bias_npass {hold tap pass_mid} 0.45}
 }
 
 # PMOS row: mirror M O O M, enable, tail, input pair A B B A, power-down and hold devices
@@ -320,10 +324,12 @@ set pmos_row {
     {pll_bias_pmirror {mirror mirror amp_supply}}
     {pll_bias_pswitch {pd vdd amp_supply}}
     {pll_bias_ptail {vbp vdd pcommon}}
+    {pll_bias_pdummy {vdd vdd vdd}}
     {pll_bias_ppair {prop pcommon pmirror pcommon}}
     {pll_bias_ppair {vctrl pcommon vbn pcommon}}
     {pll_bias_ppair {vctrl pcommon vbn pcommon}}
     {pll_bias_ppair {prop pcommon pmirror pcommon}}
+    {pll_bias_pdummy {vdd vdd vdd}}
     {pll_bias_pswitch {pd vdd kick_supply}}
     {pll_bias_pinv {pd vdd pdb}}
     {pll_bias_pone {pdb vdd vbp}}
@@ -398,9 +404,10 @@ rect m1 1.0 [expr {$y - 0.25}] $x [expr {$y + 0.25}]
 
 # links across the channels, one metal 3 line a net
 set links {
-    mirror 22.8 vbn 29.2 vbp 31.2 pmirror 34.0 kick_supply 42.5 pd_mid 43.3 pdb 45.0
-    vctrl 47.9 holdb 50.8 pass_mid 51.6 tap 52.4 div0 54.0
+    vbn 20.2 vss 22.4 mirror 25.3 vbp 31.2 pmirror 37.9 vdd 41.0 kick_supply 44.0 pd_mid 48.6
+    pdb 49.4 vctrl 50.2 holdb 51.0 pass_mid 53.4 tap 55.0 div0 56.6
 }
+set rails [list vss 0.5 vdd $y_rail]
 foreach {net x} $links {
     set ys {}
     foreach channel {A B C D} {
@@ -412,6 +419,11 @@ foreach {net x} $links {
     if {$net eq "vbn"} {
         lappend ys $y_strap
         touch A vbn $x
+    }
+    if {[dict exists $rails $net]} {
+        set y [dict get $rails $net]
+        lappend ys $y
+        via1 $x $y
     }
     set ys [lsort -real $ys]
     if {[llength $ys] < 2} {error "link $net joins [llength $ys] track"}
