@@ -128,6 +128,7 @@ datasheet:
 	python3 doc/plot_bandwidth.py $(SWEEPS)/model_n.csv $(DATASHEET_DOC)/bandwidth_n.png \
 	    "Closed-loop bandwidth against N (model)"
 	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_ring.gds $(DATASHEET_DOC)/pll_ring_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_bias.gds $(DATASHEET_DOC)/pll_bias_layout.png
 	python3 doc/datasheet.py --build $(SIGNOFF_BUILD) --sweeps $(SWEEPS) --output $(DATASHEET_DOC)/datasheet.md
 
 # the ring's tuning tables, then the trim table from them, out of a sign-off run's ring bench; both are

@@ -1,4 +1,4 @@
-"""Renders build/layout/pll_ring.gds to doc/pll_ring_layout.png with KLayout (run with $PYTHON_EXE)."""
+"""Renders a drawn block's GDS (the ring's unless named) to a PNG with KLayout (run with $PYTHON_EXE)."""
 
 import os
 import struct
@@ -40,7 +40,7 @@ def tag(png, text):
 
 def main(gds=GDS, png=PNG):
     if not Path(gds).is_file():
-        sys.exit(f"no layout at {gds}: run layout/pll_ring.tcl first")
+        sys.exit(f"no layout at {gds}: run make layout first")
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(properties()))

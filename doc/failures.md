@@ -429,3 +429,14 @@ The specification wants one circuit fault that moves a row of the model. The fau
 |---|---|---|
 | A fault on the locked `peaking_n8` row would rerun the whole model bench at every corner, about 2,600 CPU s (476 to 581 s a corner in CI) | The model bench runs every block run of the model, and the ISF run alone is 127 to 154 s | The fault aims at the project's row `peaking_n8_loop`, with the locked row's 2 dB limit, on the bench `model_loop` (`benches/model.py --loop`), which makes only the runs that N = 8 needs: 97.7 to 159.5 s a corner, 621.8 s over five. Its figures equal the whole bench's at all five corners (1.207, 1.339, 1.090, 1.944 and 1.227 dB at tt, ss, ff, ss_cold and ff_hot) |
 | The fault was first estimated from halving a, which gives 2.9 to 4.7 dB, but the runs gave less | The pump's charge per pulse falls to about half (0.57 for UP and 0.48 for DN at tt), but the advance per charge rises by 7 to 16 % on the smaller pulses, so a falls only to 0.57 to 0.60 of its value (tt: a_up 0.268 to 0.175, a_dn 0.374 to 0.193) | None needed. The fault reads 2.572, 2.721, 2.381, 3.727 and 2.474 dB, so it is caught at every corner. The least margin is 0.38 dB, at ff |
+
+## Bias generator layout
+
+Figures in this section come from `signoff run signoff/pll_bias.toml --only drc,lvs` on the drafts of `layout/pll_bias.tcl`.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first draft stopped in Magic with "wrong # args: should be "snap value"" before any device was drawn | The script's rounding helper was named `snap`, which replaced Magic's own `snap` command, and Magic calls that command itself while it loads a cell | The helper is `on_grid`. A helper proc must not take the name of a Magic command (`snap`, `box`, `label`, `select` and so on) |
+| LVS found 109 nets in the layout against 23 in the schematic | No metal 2 track was drawn. `dict lappend reach $channel $net $x` treats `$net` and `$x` as values, not as a second key, so the channel's entry became a flat list and the track loop found no net in it | The connections of each track are read and written with `dict get` and `dict set` on both keys |
+| LVS: port vbn lacked three NMOS source/drain terminals | The vbn strap was drawn only as far as vbn's metal 3 link, and the strips of the PMOS pair's mirror, the kick follower and the vbn pull-down land further right | The strap runs to the last strip that lands on it |
+| The script's own check stopped the draft: the hold gate's riser met the pd riser of the kick enable in the gate channel | The NMOS pass gates and the PMOS row's kick enable and power-down inverter stand at nearly the same x, and a rising hold riser (to its track at 18.3 um) overlaps a falling pd riser (to 16.9 um) | The pass gates' risers sit 0.45 um right of the device's centre. The check stays in the script because any move of a device can bring this back |
