@@ -23,21 +23,21 @@ set replicas {5.2 13.2}
 set x_start 18.4
 set y_strap 1.375
 set y_ntop 13.4
-set y_pbottom 23.1
-set y_rail 37.95
+set y_pbottom 24.4
+set y_rail 39.25
 set track_pitch 0.7
 set channels {
     A 2.2 {common mirror pmirror kick_supply pdb pd_mid holdb vctrl pass_mid tap}
     B 14.8 {vbn pmirror kick pd pdb hold vss prop vctrl vbp mirror holdb vdd}
-    C 27.8 {mirror amp_supply vbn pcommon pmirror kick_supply pdb vbp vctrl pd_mid div0 holdb pass_mid tap}
-    D 39.6 {tap div0}
+    C 29.1 {mirror amp_supply vbn pcommon pmirror kick_supply pdb vbp vctrl pd_mid div0 holdb pass_mid tap}
+    D 40.9 {tap div0}
 }
 
 # hold string: two rows of 18 units
 set string_x 3.2
 set string_pitch 2.6
-set string_rows {44.0 50.6}
-set top 54.6
+set string_rows {45.3 51.9}
+set top 55.9
 
 proc on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
