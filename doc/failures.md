@@ -440,3 +440,4 @@ Figures in this section come from `signoff run signoff/pll_bias.toml --only drc,
 | LVS found 109 nets in the layout against 23 in the schematic | No metal 2 track was drawn. `dict lappend reach $channel $net $x` treats `$net` and `$x` as values, not as a second key, so the channel's entry became a flat list and the track loop found no net in it | The connections of each track are read and written with `dict get` and `dict set` on both keys |
 | LVS: port vbn lacked three NMOS source/drain terminals | The vbn strap was drawn only as far as vbn's metal 3 link, and the strips of the PMOS pair's mirror, the kick follower and the vbn pull-down land further right | The strap runs to the last strip that lands on it |
 | The script's own check stopped the draft: the hold gate's riser met the pd riser of the kick enable in the gate channel | The NMOS pass gates and the PMOS row's kick enable and power-down inverter stand at nearly the same x, and a rising hold riser (to its track at 18.3 um) overlaps a falling pd riser (to 16.9 um) | The pass gates' risers sit 0.45 um right of the device's centre. The check stays in the script because any move of a device can bring this back |
+| DRC and LVS passed, but the gate channel's top track (vdd, for the PMOS dummies' gates) ran at 23.0 to 23.4 um, across the lower edge of the PMOS row, so it crossed every PMOS strip and the dummies' gate risers climbed into the row | The channel grew by two tracks (the vss track under prop and vctrl, and vdd) while the PMOS row stayed at 23.1 um. Neither check looks at where a track runs | The PMOS row, channel C, the rail and the string moved up 1.3 um. A new track in a channel must move the rows above it |
