@@ -275,7 +275,7 @@ proc mos {cell x nets {gate_offset 0}} {
     }
 }
 
-# a row: cells left to right with 1 um between neighbouring strips' outer edges
+# a row: cells left to right, 1.2 um from one cell's last strip to the next cell's first
 proc row {start entries} {
     global shape
     set x $start
@@ -293,8 +293,9 @@ proc row {start entries} {
     return $placed
 }
 
-# NMOS row: amplifier tail, input pair A B B A, PMOS pair's mirror, kick follower, power-down,
-# hold inverter and the NMOS pass gates
+# NMOS row: amplifier tail, input pair A B B A between dummies, PMOS pair's mirror, kick follower,
+# power-down, hold inverter and the NMOS pass gates. The pass gates' risers stand 0.45 um right of
+# their centres, clear of the pd risers that come down from the PMOS row above them.
 set nmos_row {
     {pll_bias_ntail {vbn vss common}}
     {pll_bias_ndummy {vss vss vss}}
@@ -316,7 +317,7 @@ set nmos_row {
     {pll_bias_npass {hold tap pass_mid} 0.45}
 }
 
-# PMOS row: mirror M O O M, enable, tail, input pair A B B A, power-down and hold devices
+# PMOS row: mirror M O O M, enable, tail, input pair A B B A between dummies, power-down and hold devices
 set pmos_row {
     {pll_bias_pmirror {mirror amp_supply mirror}}
     {pll_bias_pmirror {mirror amp_supply vbn}}
