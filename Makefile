@@ -56,12 +56,18 @@ flow:
 		>$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 	python3 flow/report.py $(FLOW_WORK)
 
-# the drawn ring: its GDS, then DRC, LVS and extraction with the ring bench, then the loop on the extraction
+# the drawn cells: their GDS, then DRC, LVS and extraction with the ring bench, then the loop on the extraction
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/pll_ring.gds
 	$(MAGIC) layout/pll_ring.tcl </dev/null
 	test -s build/layout/pll_ring.gds
+	rm -f build/layout/pll_outbuf.gds
+	$(MAGIC) layout/pll_outbuf.tcl </dev/null
+	test -s build/layout/pll_outbuf.gds
+	rm -f build/layout/pll_clksel.gds
+	$(MAGIC) layout/pll_clksel.tcl </dev/null
+	test -s build/layout/pll_clksel.gds
 
 # sign-off corners, in the datasheet's order
 SIGNOFF_CORNERS := tt ss ff ss_cold ff_hot

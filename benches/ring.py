@@ -350,6 +350,7 @@ def main():
     tuning_only = "--tuning" in sys.argv[1:]
     off_corner = not tuning_only and sim.off_corner(corner)
     cold_start = "--cold-start" in sys.argv[1:]
+    duty_only = "--duty" in sys.argv[1:]
 
     # tuning at the window's ends and middle
     table, replica_error = tuning(corner, window)
@@ -400,6 +401,10 @@ def main():
     print(f"duty_cycle_error_pct = {measure.duty_cycle_error_pct([duty for duty, _, _, _ in duties.values()]):.2f}")
     print(f"outbuf_power_mw_800 = {duties[800e6][1] * 1e3:.4f}")
     print(f"clksel_power_mw_800 = {duties[800e6][3] * 1e3:.4f}")
+    # The output buffer's own configuration reads the duty cycle alone, so its bench stops here.
+    if duty_only:
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
+        return
     # The corrector's settling from cold takes a 1.2 us run, so it is left to --cold-start, which
     # ends the bench there.
     if cold_start:
