@@ -1,0 +1,490 @@
+# pll_outbuf layout: converters, clock chains and the duty-cycle corrector, written to build/layout/pll_outbuf.gds
+
+# Devices stand in columns of two rows: NMOS below with gates up, PMOS above, flipped, with gates
+# down. Every terminal drops on metal 1 to its own track in the channel on its side, tracks run on
+# metal 2 and a net that spans channels is joined by a metal 3 column. Drains and sources of NMOS
+# meet in the channel below their row, gates of both rows in the channel between, and PMOS drains
+# and sources in the channel above. vss and vdd terminals drop straight onto the tap strips.
+
+set track_pitch 0.6
+set gap 0.5
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc place {cell x y {orient ""}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc label_port {name layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+proc device {cell kind params} {
+    load $cell
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
+}
+
+# channel bookkeeping
+# track: channel,net -> y; strip: channel,net -> y of a tap strip on metal 1;
+# drops: channel -> {net x y}; reach: channel,net -> x of every via on the track
+array set track {}
+array set strip {}
+array set drops {}
+array set reach {}
+
+proc channel {name y0 tracks} {
+    global track track_pitch
+    set y [expr {$y0 + 0.4}]
+    foreach entry $tracks {
+        foreach net $entry {
+            set track($name,$net) $y
+        }
+        set y [expr {$y + $track_pitch}]
+    }
+    return [expr {$y - $track_pitch + 0.4}]
+}
+
+proc drop {chan net x y} {
+    global drops
+    lappend drops($chan) [list $net $x $y]
+}
+
+# tap strip across the block: p+ to vss or n+ to vdd
+proc tap {kind x0 x1 y {metal 1}} {
+    set implant [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $implant [expr {$x0 + 0.2}] [expr {$y - 0.25}] [expr {$x1 - 0.2}] [expr {$y + 0.25}]
+    rect $contact [expr {$x0 + 0.4}] [expr {$y - 0.085}] [expr {$x1 - 0.4}] [expr {$y + 0.085}]
+    rect li [expr {$x0 + 0.2}] [expr {$y - 0.25}] [expr {$x1 - 0.2}] [expr {$y + 0.25}]
+    if {!$metal} return
+    rect mcon [expr {$x0 + 0.4}] [expr {$y - 0.085}] [expr {$x1 - 0.4}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
+
+# A row of transistor columns. Each column holds an NMOS and a PMOS (or "-"), with its drain and
+# source nets; a mirrored column swaps the two diffusion strips. Returns the x of every column.
+# Rows: n = {base sdchannel gatechannel}, p = {top sdchannel gatechannel}.
+proc half_width {spec} {
+    if {$spec eq "-"} {return 0.4}
+    return [expr {[lindex $spec 3] / 2.0 + 0.29}]
+}
+
+proc mos {spec x side row mirrored} {
+    global prefix
+    if {$spec eq "-"} return
+    lassign $spec name kind w l drain gate source
+    set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+    set offset [expr {[string match p* $kind] ? 0.18 : 0.155}]
+    set pad [expr {[string match p* $kind] ? 0.14 : 0.12}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    lassign $row edge sd gatechannel
+    if {$mirrored} {lassign [list $source $drain] drain source}
+    if {$side eq "n"} {
+        set y [expr {$edge + $w / 2.0 + $offset}]
+        place $cell $x $y
+        set gate_y [expr {$y + $w / 2.0 + $pad}]
+    } else {
+        set y [expr {$edge - $w / 2.0 - $offset}]
+        place $cell $x $y v
+        set gate_y [expr {$y - $w / 2.0 - $pad}]
+    }
+    drop $sd $drain [expr {$x - $strip}] $edge
+    drop $sd $source [expr {$x + $strip}] $edge
+    drop $gatechannel $gate $x $gate_y
+}
+
+proc columns {x spec nrow prow} {
+    set xs {}
+    set previous 0
+    foreach column $spec {
+        lassign $column ndev pdev mirrored
+        if {$mirrored eq ""} {set mirrored 0}
+        if {$ndev eq "gap"} {
+            set x [expr {$x + $pdev}]
+            lappend xs $x
+            continue
+        }
+        set width [expr {max([half_width $ndev], [half_width $pdev])}]
+        set x [expr {$x + $previous + $width}]
+        mos $ndev $x n $nrow $mirrored
+        mos $pdev $x p $prow $mirrored
+        lappend xs $x
+        set previous [expr {$width + $::gap}]
+    }
+    return [list $xs [expr {$x + $previous}]]
+}
+
+# the cells the generator draws, one per kind and size
+proc cells {specs} {
+    global prefix
+    set done {}
+    foreach column $specs {
+        foreach spec [lrange $column 0 1] {
+            if {$spec eq "-" || $spec eq "gap" || [string is double $spec]} continue
+            lassign $spec name kind w l
+            set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+            if {$cell in $done} continue
+            lappend done $cell
+            device $cell $kind [list w $w l $l guard 0 topc 1 botc 0]
+        }
+    }
+}
+
+# a metal 3 column joining a net's tracks; a point {m1 y} is a metal 1 pad, {m4 y} a top plate lead
+proc link {net x points} {
+    global track strip reach
+    set ys {}
+    foreach point $points {
+        if {[llength $point] == 2} {
+            lassign $point layer y
+            if {$layer eq "m1"} {
+                via1 $x $y
+                via2 $x $y
+            } else {
+                via3 $x $y
+            }
+        } elseif {[info exists strip($point,$net)]} {
+            set y $strip($point,$net)
+            via1 $x $y
+            via2 $x $y
+        } else {
+            set y $track($point,$net)
+            via2 $x $y
+            lappend reach($point,$net) $x
+        }
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+}
+
+# drops and tracks of every channel
+proc wire {} {
+    global drops track strip reach
+    foreach chan [array names drops] {
+        foreach item $drops($chan) {
+            lassign $item net x y
+            if {[info exists strip($chan,$net)]} {
+                rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $strip($chan,$net)
+                continue
+            }
+            if {![info exists track($chan,$net)]} {
+                error "no track for $net in $chan"
+            }
+            set yt $track($chan,$net)
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yt
+            via1 $x $yt
+            lappend reach($chan,$net) $x
+        }
+    }
+    foreach key [array names reach] {
+        lassign [split $key ,] chan net
+        set xs [lsort -real $reach($key)]
+        set yt $track($key)
+        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.185}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.185}]
+    }
+}
+
+set prefix pll_outbuf
+
+# clock path columns: trim floor, trim stage, ring gate, ring inverter, cross pair, first
+# inverter, power-down pair, then converter a and its mirror image b about the centre
+set n_sd {}
+set clock_left {
+    {{xtrimfloorn nfet_01v8 0.42 0.3 trim_sink vdd vss} {xtrimfloorp pfet_01v8 0.42 0.3 trim_source vss vdd}}
+    {{xtrimsinkn nfet_01v8 0.5 0.15 trim_sink trim vss} {xtrimsourcep pfet_01v8 3 0.15 trim_source trim vdd}}
+    {{xtrimn nfet_01v8 0.5 0.15 ring_trimmed ring_skew trim_sink} {xtrimp pfet_01v8 3 0.15 ring_trimmed ring_skew trim_source}}
+    {{xringgaten nfet_01v8 1 0.15 clk_ring ring_trimmed vss} {xringgatep pfet_01v8 2.5 0.15 ring_gate_stack ring_trimmed vdd}}
+    {{xringgatenb nfet_01v8 1 0.15 clk_ring pd vss} {xringgatepb pfet_01v8 2.5 0.15 clk_ring pd ring_gate_stack}}
+    {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
+    {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
+    {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
+    {{xpdlowa nfet_01v8 0.42 0.15 amplifiera pd vss} {xpdidlea pfet_01v8 0.42 0.15 amplifiera vdd vdd}}
+    {{xpusha nfet_01v8 1 0.15 amplifiera turna vss} {xpulla pfet_01v8_lvt 4 0.35 amplifiera loadpa vdd}}
+    {{xturna nfet_01v8 1 0.15 turna turna vss} {xcopya pfet_01v8_lvt 4 0.35 turna loadna vdd}}
+    {{xtaila nfet_01v8 8 0.5 taila reference vss} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd}}
+    {{xinna nfet_01v8 1 0.15 loadna on taila} {xloadpa pfet_01v8_lvt 4 0.35 loadpa loadpa vdd}}
+    {{xinpa nfet_01v8 1 0.15 loadpa op taila} -}
+}
+set clock_right {
+    {{xinpb nfet_01v8 1 0.15 loadpb on tailb} - 1}
+    {{xinnb nfet_01v8 1 0.15 loadnb op tailb} {xloadpb pfet_01v8_lvt 4 0.35 loadpb loadpb vdd} 1}
+    {{xtailb nfet_01v8 8 0.5 tailb reference vss} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd} 1}
+    {{xturnb nfet_01v8 1 0.15 turnb turnb vss} {xcopyb pfet_01v8_lvt 4 0.35 turnb loadnb vdd} 1}
+    {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd} 1}
+    {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd} 1}
+    {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd} 1}
+    {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd} 1}
+    {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
+    {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
+    {{xmref nfet_01v8 2 0.5 reference reference vss} -}
+    {{xrefoff nfet_01v8 0.42 0.15 reference pd vss} {xrefon pfet_01v8 4 0.15 reference_top pd vdd}}
+    {{xpdinvn nfet_01v8 0.42 0.15 pdb pd vss} {xpdinvp pfet_01v8 0.84 0.15 pdb pd vdd}}
+}
+
+# corrector columns: hold switches, track inverter, divider switch, the OTA about its tail, the
+# sense switch, and a gap for the sense side's column under the average resistor
+set corrector {
+    {{xholdn nfet_01v8 0.42 0.15 ota_out track trim} {xholdp pfet_01v8 0.42 0.15 ota_out trackb trim}}
+    {{xtrackinvn nfet_01v8 0.42 0.15 trackb track vss} {xtrackinvp pfet_01v8 0.84 0.15 trackb track vdd}}
+    {{xhalfoff nfet_01v8 4 0.15 half_bottom pdb vss} -}
+    {{xotaplus nfet_01v8_lvt 2 1 ota_mirror half ota_tail} {xotaloadd pfet_01v8 2 1 ota_mirror ota_mirror vdd} 1}
+    {{xotatail nfet_01v8 1 0.5 ota_tail reference vss} -}
+    {{xotaminus nfet_01v8_lvt 2 1 ota_out average ota_tail} {xotaloado pfet_01v8 2 1 ota_out ota_mirror vdd}}
+    {{xsensen nfet_01v8 2 0.15 sense track sense_gated} {xsensep pfet_01v8 5 0.15 sense trackb sense_gated}}
+}
+
+cells [concat $clock_left $clock_right $corrector]
+foreach {name l} {xaverage 55 xhalf 62 xref 7} kind {res_high_po_0p35 res_xhigh_po_0p35 res_xhigh_po_0p35} {
+    device ${prefix}_$name $kind [list l $l guard 0]
+}
+foreach {name size} {average 11 trim 32} {
+    device ${prefix}_cap_$name cap_mim_m3_1 [list w $size l $size]
+}
+
+load pll_outbuf
+
+# spine of long columns on the left: vdd, reference, trim, pdb
+set spine {vdd 1.9 reference 2.7 trim 3.5 pdb 4.3}
+set x_first 5.2
+
+# clock path, bottom pair of rows
+proc tallest {specs side} {
+    set top 0
+    foreach column $specs {
+        set spec [lindex $column [expr {$side eq "n" ? 0 : 1}]]
+        if {$spec eq "-" || $spec eq "gap"} continue
+        set top [expr {max($top, [lindex $spec 2])}]
+    }
+    return $top
+}
+set clock [concat $clock_left $clock_right]
+set y_ptap1 1.6
+set strip(C0,vss) $y_ptap1
+set y [channel C0 [expr {$y_ptap1 + 0.3}] {
+    trim_sink ring_trimmed clk_ring ring_skew squarea squareb {amplifiera amplifierb} {turna turnb}
+    {taila tailb} {loadna loadnb} {loadpa loadpb} diva clk_div reference pdb
+}]
+set n_base1 [expr {$y + 0.3}]
+# The 8 um tails reach too far from the tap strip below, so a second strip runs above the NMOS
+# gates on local interconnect alone, under the gate drops.
+set y_ptap_gates [expr {$n_base1 + [tallest $clock n] + 0.85}]
+set y [expr {$y_ptap_gates + 0.4}]
+set y [channel C1 $y {
+    pd vdd vss pdb {turna turnb} reference on op {loadpa loadpb} {loadna loadnb} ring_trimmed ring_skew
+    trim squarea {amplifiera amplifierb} squareb diva
+}]
+set p_edge1 [expr {$y + 0.5 + [tallest $clock p] + 0.4}]
+set y [channel C2 [expr {$p_edge1 + 0.3}] {
+    trim_source ring_trimmed ring_gate_stack clk_ring ring_skew squarea squareb {amplifiera amplifierb}
+    {turna turnb} {loadna loadnb} {loadpa loadpb} diva clk_div reference_top pdb
+}]
+set y_ntap1 [expr {$y + 0.3}]
+set strip(C2,vdd) $y_ntap1
+
+lassign [columns $x_first $clock_left [list $n_base1 C0 C1] [list $p_edge1 C2 C1]] left_xs x_centre
+set x_centre [expr {$x_centre - $gap / 2.0}]
+set right_xs {}
+foreach x [lrange [lreverse $left_xs] 0 7] {
+    lappend right_xs [expr {2 * $x_centre - $x}]
+}
+# the mirror image: b's columns at the reflected places, then the clk_div chain and the bias
+foreach column [lrange $clock_right 0 7] x $right_xs {
+    lassign $column ndev pdev
+    mos $ndev $x n [list $n_base1 C0 C1] 1
+    mos $pdev $x p [list $p_edge1 C2 C1] 1
+}
+set x_last [lindex $right_xs 7]
+lassign [columns [expr {$x_last + 0.365 + $gap}] [lrange $clock_right 8 end] [list $n_base1 C0 C1] [list $p_edge1 C2 C1]] extra_xs x_end
+set clock_xs [concat $left_xs $right_xs $extra_xs]
+set right [expr {max($x_end + 1.5, 64.0)}]
+
+# columns of the clock path
+proc at {index} {lindex $::clock_xs $index}
+link vss [at 0] {C1 C0}
+link vdd [at 1] {C1 C2}
+link ring_trimmed [at 2] {C0 C1 C2}
+link clk_ring [at 3] {C0 C2}
+link ring_skew [at 5] {C0 C1 C2}
+link squarea [at 6] {C0 C1 C2}
+link amplifiera [at 7] {C0 C1 C2}
+link turna [at 10] {C0 C1 C2}
+link loadna [at 11] {C0 C1 C2}
+link loadpa [at 12] {C0 C1 C2}
+link loadpb [at 15] {C0 C1 C2}
+link loadnb [at 16] {C0 C1 C2}
+link turnb [at 17] {C0 C1 C2}
+link amplifierb [at 20] {C0 C1 C2}
+link squareb [at 21] {C0 C1 C2}
+link diva [at 22] {C0 C1 C2}
+link clk_div [at 23] {C0 C2}
+link reference [at 24] {C0 C1}
+link pdb [at 26] {C0 C1 C2}
+
+# n-well of the clock path's PMOS
+set nwell_low [expr {$p_edge1 - [tallest $clock p] - 0.9}]
+rect nwell 1.2 $nwell_low [expr {$right - 1.2}] [expr {$y_ntap1 + 0.7}]
+tap n 1.5 [expr {$right - 1.5}] $y_ntap1
+
+# corrector, upper pair of rows
+set y_ptap2 [expr {$y_ntap1 + 1.8}]
+set strip(C0b,vss) $y_ptap2
+set y [channel C0b [expr {$y_ptap2 + 0.3}] {
+    sense sense_gated ota_tail ota_mirror ota_out half_bottom trackb trim
+}]
+set n_base2 [expr {$y + 0.3}]
+set y [expr {$n_base2 + [tallest $corrector n] + 0.7}]
+set y [channel C1b $y {track average half reference pdb trackb ota_mirror}]
+set p_edge2 [expr {$y + 0.5 + [tallest $corrector p] + 0.4}]
+set y [channel C2b [expr {$p_edge2 + 0.3}] {sense sense_gated ota_mirror ota_out trackb trim}]
+set y_ntap2 [expr {$y + 0.3}]
+set strip(C2b,vdd) $y_ntap2
+set strip(C3,vdd) $y_ntap2
+lassign [columns $x_first [concat $corrector {{gap 1.2}}] [list $n_base2 C0b C1b] [list $p_edge2 C2b C1b]] corrector_xs x_corrector
+lassign $corrector_xs x_hold x_track x_halfoff x_plus x_tail x_minus x_sense x_gated
+link ota_out $x_hold {C0b C2b}
+link trackb $x_track {C0b C1b C2b}
+link ota_mirror $x_plus {C0b C1b C2b}
+link sense $x_sense {C0b C2b}
+set nwell_low [expr {$p_edge2 - [tallest $corrector p] - 0.9}]
+rect nwell 1.2 $nwell_low [expr {$right - 1.2}] [expr {$y_ntap2 + 0.7}]
+tap n 1.5 [expr {$right - 1.5}] $y_ntap2
+
+# passives: channel C3 above the corrector, the resistors standing on it, the trim MIM above it
+# and the two 11 um MIMs on top, mirror images about the trim MIM's axis
+set y [channel C3 [expr {$y_ntap2 + 0.8}] {sense_gated half_bottom reference trim average half}]
+set res_base [expr {$y + 0.3}]
+link half_bottom $x_halfoff {C0b C3}
+link half $x_tail {C1b C3}
+link average $x_minus {C1b C3}
+link sense_gated $x_gated {C0b C2b C3}
+
+# Resistors: the average one beside the sense switch, then the divider's two. The upper divider
+# resistor stands on its vdd end, which drops through C3 onto the tap strip.
+proc resistor {cell l x bottom top} {
+    set y [expr {$::res_base + $l / 2.0 + 2.05}]
+    place $cell $x $y
+    drop C3 $bottom $x $::res_base
+    set y_top [expr {$y + $l / 2.0 + 1.0}]
+    link $top $x [list C3 [list m1 $y_top]]
+    return [expr {$y_top + 1.05}]
+}
+set x_res [expr {$x_gated + 1.2}]
+set res_top [resistor ${prefix}_xaverage 55 $x_res sense_gated average]
+set res_top [expr {max($res_top, [resistor ${prefix}_xhalf 62 [expr {$x_res + 2.0}] vdd half])}]
+set res_top [expr {max($res_top, [resistor ${prefix}_xhalf 62 [expr {$x_res + 4.0}] half_bottom half])}]
+
+# bias resistor over the bias columns, its top joined to the reference PMOS's drain
+set x_ref [at 25]
+set y_ref [expr {$res_base + 3.5 + 2.05}]
+place ${prefix}_xref $x_ref $y_ref
+drop C3 reference $x_ref $res_base
+link reference_top $x_ref [list C2 [list m1 [expr {$y_ref + 4.5}]]]
+
+# Trim MIM, its lead straight down to C3 clear of the bias resistor's column. Unrelated metal 3
+# keeps 1.34 um from a MIM, which sets the leads' distance from the trim MIM's axis.
+set lead_offset 18.5
+set x_trim [expr {$x_res + 5.2 + $lead_offset}]
+set y_trim [expr {$res_base + 14.0 + 16.2}]
+place ${prefix}_cap_trim $x_trim $y_trim
+set y_via [expr {$y_trim - 17.6}]
+set x_lead_trim [expr {$x_trim + 3.0}]
+rect m4 [expr {$x_lead_trim - 0.3}] $y_via [expr {$x_lead_trim + 0.3}] [expr {$y_trim - 15.0}]
+link trim $x_lead_trim [list C3 [list m4 $y_via]]
+
+# Average and half MIMs, the half one mirrored: each top plate leaves outward on metal 4 and
+# comes down beside the trim MIM, so both leads are equal.
+set y_pair [expr {$y_trim + 16.2 + 1.5 + 5.7}]
+set x_pair 7.43
+place ${prefix}_cap_average [expr {$x_trim - $x_pair}] $y_pair
+place ${prefix}_cap_average [expr {$x_trim + $x_pair}] $y_pair h
+foreach sign {-1 1} net {average half} {
+    set plate [expr {$x_trim + $sign * ($x_pair + 5.5)}]
+    set lead [expr {$x_trim + $sign * $lead_offset}]
+    rect m4 $plate [expr {$y_pair - 0.3}] [expr {$lead + $sign * 0.3}] [expr {$y_pair + 0.3}]
+    link $net $lead [list C3 [list m4 $y_pair]]
+}
+
+# bottom plates: all three joined on metal 3 and taken up to the top of the guard ring
+set top [expr {max($res_top, $y_pair + 5.7 + 1.0) + 2.0}]
+rect m3 [expr {$x_trim - 13.0}] [expr {$y_trim + 16.0}] [expr {$x_trim + 13.0}] [expr {$y_pair - 5.5}]
+foreach sign {-1 1} {
+    set x [expr {$x_trim + $sign * $x_pair}]
+    rect m3 [expr {$x - 4.0}] [expr {$y_pair + 5.5}] [expr {$x + 4.0}] [expr {$top - 0.1}]
+    rect via2 [expr {$x - 3.8}] [expr {$top - 0.85}] [expr {$x + 3.8}] [expr {$top - 0.15}]
+    rect m2 [expr {$x - 4.0}] [expr {$top - 0.95}] [expr {$x + 4.0}] [expr {$top - 0.05}]
+    rect via1 [expr {$x - 3.8}] [expr {$top - 0.85}] [expr {$x + 3.8}] [expr {$top - 0.15}]
+}
+set right [expr {max($right, $x_trim + $lead_offset + 1.5)}]
+
+# spine
+foreach {net x} $spine {
+    switch $net {
+        vdd {link vdd $x {C2 C2b}}
+        reference {link reference $x {C1 C1b C3}}
+        trim {link trim $x {C1 C0b C2b C3}}
+        pdb {link pdb $x {C1 C1b}}
+    }
+}
+
+wire
+
+# p+ guard ring to vss, with a strip across under each pair of rows
+foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top] {
+    rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
+    rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
+    rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
+    rect mcon [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
+    rect m1 $gx0 $gy0 $gx1 $gy1
+}
+tap p 0 $right $y_ptap1
+tap p 0 $right $y_ptap2
+tap p 0 $right $y_ptap_gates 0
+
+# ports
+proc track_port {name chan} {
+    set y $::track($chan,$name)
+    set x [lindex [lsort -real $::reach($chan,$name)] 0]
+    label_port $name m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+label_port vss m1 0.2 0.2 0.8 0.8
+label_port vdd m1 1.6 [expr {$y_ntap1 - 0.2}] 2.0 [expr {$y_ntap1 + 0.2}]
+foreach {name chan} {op C1 on C1 pd C1 clk_ring C0 clk_div C0 sense C0b track C1b} {
+    track_port $name $chan
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/pll_outbuf.gds
+quit -noprompt
