@@ -1,0 +1,359 @@
+# pll_clksel layout: the bypass switch's flops, selection gate and clk_out driver, written to build/layout/pll_clksel.gds
+
+# Devices stand in columns of two rows: NMOS below with gates up, PMOS above, flipped, with gates
+# down. Every terminal drops on metal 1 to its own track in the channel on its side, tracks run on
+# metal 2 and a net that spans channels is joined by a metal 3 column. Drains and sources of NMOS
+# meet in the channel below their row, gates of both rows in the channel between, and PMOS drains
+# and sources in the channel above. vss and vdd terminals drop straight onto the tap strips.
+
+set track_pitch 0.6
+set gap 0.5
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc place {cell x y {orient ""}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc label_port {name layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+proc device {cell kind params} {
+    load $cell
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
+}
+
+# channel bookkeeping
+# track: channel,net -> y; strip: channel,net -> y of a tap strip on metal 1;
+# drops: channel -> {net x y}; reach: channel,net -> x of every via on the track
+array set track {}
+array set strip {}
+array set drops {}
+array set reach {}
+
+proc channel {name y0 tracks} {
+    global track track_pitch
+    set y [expr {$y0 + 0.4}]
+    foreach entry $tracks {
+        foreach net $entry {
+            set track($name,$net) $y
+        }
+        set y [expr {$y + $track_pitch}]
+    }
+    return [expr {$y - $track_pitch + 0.4}]
+}
+
+proc drop {chan net x y} {
+    global drops
+    lappend drops($chan) [list $net $x $y]
+}
+
+# tap strip across the block: p+ to vss or n+ to vdd
+proc tap {kind x0 x1 y {metal 1}} {
+    set implant [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $implant [expr {$x0 + 0.2}] [expr {$y - 0.25}] [expr {$x1 - 0.2}] [expr {$y + 0.25}]
+    rect $contact [expr {$x0 + 0.4}] [expr {$y - 0.085}] [expr {$x1 - 0.4}] [expr {$y + 0.085}]
+    rect li [expr {$x0 + 0.2}] [expr {$y - 0.25}] [expr {$x1 - 0.2}] [expr {$y + 0.25}]
+    if {!$metal} return
+    rect mcon [expr {$x0 + 0.4}] [expr {$y - 0.085}] [expr {$x1 - 0.4}] [expr {$y + 0.085}]
+    rect m1 $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+}
+
+# A row of transistor columns. Each column holds an NMOS and a PMOS (or "-"), with its drain and
+# source nets; a mirrored column swaps the two diffusion strips. Returns the x of every column.
+# Rows: n = {base sdchannel gatechannel}, p = {top sdchannel gatechannel}.
+proc half_width {spec} {
+    if {$spec eq "-"} {return 0.4}
+    return [expr {[lindex $spec 3] / 2.0 + 0.29}]
+}
+
+proc mos {spec x side row mirrored} {
+    global prefix
+    if {$spec eq "-"} return
+    lassign $spec name kind w l drain gate source
+    set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+    set offset [expr {[string match p* $kind] ? 0.18 : 0.155}]
+    set pad [expr {[string match p* $kind] ? 0.14 : 0.12}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    lassign $row edge sd gatechannel
+    if {$mirrored} {lassign [list $source $drain] drain source}
+    if {$side eq "n"} {
+        set y [expr {$edge + $w / 2.0 + $offset}]
+        place $cell $x $y
+        set gate_y [expr {$y + $w / 2.0 + $pad}]
+    } else {
+        set y [expr {$edge - $w / 2.0 - $offset}]
+        place $cell $x $y v
+        set gate_y [expr {$y - $w / 2.0 - $pad}]
+    }
+    drop $sd $drain [expr {$x - $strip}] $edge
+    drop $sd $source [expr {$x + $strip}] $edge
+    drop $gatechannel $gate $x $gate_y
+}
+
+proc columns {x spec nrow prow} {
+    set xs {}
+    set previous 0
+    foreach column $spec {
+        lassign $column ndev pdev mirrored
+        if {$mirrored eq ""} {set mirrored 0}
+        if {$ndev eq "gap"} {
+            set x [expr {$x + $pdev}]
+            lappend xs $x
+            continue
+        }
+        set width [expr {max([half_width $ndev], [half_width $pdev])}]
+        set x [expr {$x + $previous + $width}]
+        mos $ndev $x n $nrow $mirrored
+        mos $pdev $x p $prow $mirrored
+        lappend xs $x
+        set previous [expr {$width + $::gap}]
+    }
+    return [list $xs [expr {$x + $previous}]]
+}
+
+# the cells the generator draws, one per kind and size
+proc cells {specs} {
+    global prefix
+    set done {}
+    foreach column $specs {
+        foreach spec [lrange $column 0 1] {
+            if {$spec eq "-" || $spec eq "gap" || [string is double $spec]} continue
+            lassign $spec name kind w l
+            set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+            if {$cell in $done} continue
+            lappend done $cell
+            device $cell $kind [list w $w l $l guard 0 topc 1 botc 0]
+        }
+    }
+}
+
+# a metal 3 column joining a net's tracks; a point {m1 y} is a metal 1 pad, {m4 y} a top plate lead
+proc link {net x points} {
+    global track strip reach
+    set ys {}
+    foreach point $points {
+        if {[llength $point] == 2} {
+            lassign $point layer y
+            if {$layer eq "m1"} {
+                via1 $x $y
+                via2 $x $y
+            } else {
+                via3 $x $y
+            }
+        } elseif {[info exists strip($point,$net)]} {
+            set y $strip($point,$net)
+            via1 $x $y
+            via2 $x $y
+        } else {
+            set y $track($point,$net)
+            via2 $x $y
+            lappend reach($point,$net) $x
+        }
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    rect m3 [expr {$x - 0.15}] [lindex $ys 0] [expr {$x + 0.15}] [lindex $ys end]
+}
+
+# drops and tracks of every channel
+proc wire {} {
+    global drops track strip reach
+    foreach chan [array names drops] {
+        foreach item $drops($chan) {
+            lassign $item net x y
+            if {[info exists strip($chan,$net)]} {
+                rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $strip($chan,$net)
+                continue
+            }
+            if {![info exists track($chan,$net)]} {
+                error "no track for $net in $chan"
+            }
+            set yt $track($chan,$net)
+            rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $yt
+            via1 $x $yt
+            lappend reach($chan,$net) $x
+        }
+    }
+    foreach key [array names reach] {
+        lassign [split $key ,] chan net
+        set xs [lsort -real $reach($key)]
+        set yt $track($key)
+        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.185}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.185}]
+    }
+}
+
+set prefix pll_clksel
+
+# Columns in signal order: the ring side's clear and flops, track, the selection gate and the
+# clk_out driver in the middle, then the reference gate and the reference side's flops. Each
+# column's two devices share a gate net, so no gate drop crosses another net's drop.
+set switch {
+    {{xringclearbn nfet_01v8 0.42 0.15 ring_clearb ring_stop vss} {xringclearbp pfet_01v8 0.84 0.15 ring_clear_stack ring_stop vdd}}
+    {{xringclearbnb nfet_01v8 0.42 0.15 ring_clearb pd vss} {xringclearbpb pfet_01v8 0.84 0.15 ring_clearb pd ring_clear_stack}}
+    {{xringclearn nfet_01v8 0.42 0.15 ring_clear ring_clearb vss} {xringclearp pfet_01v8 0.84 0.15 ring_clear ring_clearb vdd}}
+    {- {xringenableclearp pfet_01v8 0.42 0.15 ring_enableb ring_clearb vdd}}
+    {{xringsamplen nfet_01v8 0.42 0.15 ring_sample ring_on ring_sample_stack} {xringsamplep pfet_01v8 0.42 0.15 ring_sample_pull ring_on vdd}}
+    {{xringsamplenb nfet_01v8 0.42 0.15 ring_sample_stack reference_claimb vss} {xringsamplepb pfet_01v8 0.42 0.15 ring_sample_pull reference_claimb vdd}}
+    {{xringevaluatefootn nfet_01v8 0.42 0.15 ring_evaluate_foot clk_ring vss} {xringsampleclockp pfet_01v8 0.42 0.15 ring_sample clk_ring ring_sample_pull}}
+    {{xringsyncn nfet_01v8 0.42 0.15 ring_syncb clk_ring ring_sync_stack} {xringprechargep pfet_01v8 0.42 0.15 ring_precharge clk_ring vdd}}
+    {{xringdischargen nfet_01v8 0.42 0.15 ring_hold clk_ring vss} {xringchargeclockp pfet_01v8 0.84 0.15 ring_charge clk_ring vdd}}
+    {{xringclockn nfet_01v8 0.75 0.15 clk_ringb clk_ring vss} {xringenablebp pfet_01v8 0.42 0.15 ring_enableb clk_ring ring_enable_stack}}
+    {- {xringclockp pfet_01v8 1.5 0.15 clk_ringb clk_ring vdd}}
+    {{xringevaluateclearn nfet_01v8 0.42 0.15 ring_evaluate ring_clear vss} {xringprechargeclearp pfet_01v8 0.42 0.15 ring_evaluate ring_clear ring_precharge}}
+    {{xringholdclearn nfet_01v8 0.42 0.15 ring_hold ring_clear vss} -}
+    {{xringevaluaten nfet_01v8 0.42 0.15 ring_evaluate ring_sample ring_evaluate_foot} -}
+    {{xringsyncnb nfet_01v8 0.42 0.15 ring_sync_stack ring_evaluate vss} {xringsyncp pfet_01v8 0.42 0.15 ring_syncb ring_evaluate vdd}}
+    {- {xringchargep pfet_01v8 0.84 0.15 ring_hold ring_syncb ring_charge}}
+    {{xringenablebn nfet_01v8 0.42 0.15 ring_enableb ring_hold vss} {xringenablebpb pfet_01v8 0.42 0.15 ring_enable_stack ring_hold vdd}}
+    {{xtrackn nfet_01v8 0.42 0.15 track ring_enableb vss} {xtrackp pfet_01v8 0.84 0.15 track ring_enableb vdd}}
+    {{xselectringnb nfet_01v8 1.5 0.15 selected ring_enableb select_stack} {xselectringpb pfet_01v8 3 0.15 selected ring_enableb ring_select_stack}}
+    {{xselectringn nfet_01v8 1.5 0.15 selected clk_ringb select_stack} {xselectringp pfet_01v8 3 0.15 ring_select_stack clk_ringb vdd}}
+    {{xdrivern nfet_01v8 2 0.15 outa selected vss} {xdriverp pfet_01v8 4 0.15 outa selected vdd}}
+    {{xoutn nfet_01v8 4 0.15 clk_out outa vss} {xoutp pfet_01v8 12 0.15 clk_out outa vdd}}
+    {{xselectreferencen nfet_01v8 1.5 0.15 select_stack gated_referenceb vss} {xselectreferencep pfet_01v8 3 0.15 reference_select_stack gated_referenceb vdd}}
+    {{xselectreferencenb nfet_01v8 1.5 0.15 select_stack reference_enableb vss} {xselectreferencepb pfet_01v8 3 0.15 selected reference_enableb reference_select_stack}}
+    {{xclaimsamplen nfet_01v8 0.42 0.15 claim_sample ring_enableb vss} {xclaimsamplep pfet_01v8 0.42 0.15 claim_sample_pull ring_enableb vdd}}
+    {{xgatedn nfet_01v8 0.42 0.15 gated_reference gated_referenceb vss} {xgatedp pfet_01v8 0.84 0.15 gated_reference gated_referenceb vdd}}
+    {{xgaten nfet_01v8 1 0.15 gated_referenceb ref gate_stack} {xgatep pfet_01v8 1 0.15 gated_referenceb ref vdd}}
+    {{xgatenb nfet_01v8 1 0.15 gate_stack bypass vss} {xgatepb pfet_01v8 1 0.15 gated_referenceb bypass vdd}}
+    {{xbypassn nfet_01v8 0.42 0.15 bypassb bypass vss} {xbypassp pfet_01v8 0.84 0.15 bypassb bypass vdd}}
+    {{xclaimevaluateclearn nfet_01v8 0.42 0.15 claim_evaluate bypassb vss} {xclaimprechargeclearp pfet_01v8 0.42 0.15 claim_evaluate bypassb claim_precharge}}
+    {{xreferenceholdclearn nfet_01v8 0.42 0.15 reference_hold bypassb vss} -}
+    {{xclaimevaluatefootn nfet_01v8 0.42 0.15 claim_evaluate_foot gated_reference vss} {xclaimsampleclockp pfet_01v8 0.42 0.15 claim_sample gated_reference claim_sample_pull}}
+    {{xclaimn nfet_01v8 0.42 0.15 reference_claimb gated_reference claim_stack} {xclaimprechargep pfet_01v8 0.42 0.15 claim_precharge gated_reference vdd}}
+    {{xreferencedischargen nfet_01v8 0.42 0.15 reference_hold gated_reference vss} {xreferencechargeclockp pfet_01v8 0.84 0.15 reference_charge gated_reference vdd}}
+    {- {xreferenceenablebp pfet_01v8 0.42 0.15 reference_enableb gated_reference reference_enable_stack}}
+    {{xclaimevaluaten nfet_01v8 0.42 0.15 claim_evaluate claim_sample claim_evaluate_foot} -}
+    {{xclaimnb nfet_01v8 0.42 0.15 claim_stack claim_evaluate vss} {xclaimp pfet_01v8 0.42 0.15 reference_claimb claim_evaluate vdd}}
+    {- {xreferencechargep pfet_01v8 0.84 0.15 reference_hold reference_claimb reference_charge}}
+    {{xreferenceenablebn nfet_01v8 0.42 0.15 reference_enableb reference_hold vss} {xreferenceenablebpb pfet_01v8 0.42 0.15 reference_enable_stack reference_hold vdd}}
+}
+
+# Columns, counted from 1, that carry a net from channel to channel.
+set links {
+    ring_clearb 2 ring_clear 3 ring_sample 5 ring_syncb 8 ring_hold 9 clk_ringb 10 ring_evaluate 12
+    ring_enableb 17 track 18 selected 20 outa 21 clk_out 22 claim_sample 25 gated_reference 26
+    gated_referenceb 27 bypassb 29 claim_evaluate 30 reference_claimb 33 reference_hold 34 reference_enableb 39
+}
+
+cells $switch
+load pll_clksel
+
+# Tracks stack in the order the nets first appear from the left.
+proc order {side roles skip} {
+    set nets {}
+    foreach column $::switch {
+        set spec [lindex $column [expr {$side eq "n" ? 0 : 1}]]
+        if {$spec eq "-"} continue
+        foreach role $roles {
+            set net [lindex $spec $role]
+            if {$net ni $nets && $net ni $skip} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+set gates [order n 5 {}]
+foreach net [order p 5 {}] {
+    if {$net ni $gates} {lappend gates $net}
+}
+
+# One row pair. A p+ strip on local interconnect above the NMOS gates and an n+ one below the PMOS
+# gates keep every diffusion within the latch-up distance of a tap, since the channels are tall.
+set y_ptap 1.6
+set strip(C0,vss) $y_ptap
+set y [channel C0 [expr {$y_ptap + 0.3}] [order n {4 6} vss]]
+set n_base [expr {$y + 0.3}]
+set y_ptap_gates [expr {$n_base + 4 + 0.85}]
+set y [channel C1 [expr {$y_ptap_gates + 0.4}] $gates]
+set y_ntap_gates [expr {$y + 0.4}]
+set p_edge [expr {$y_ntap_gates + 0.9 + 12 + 0.4}]
+set y [channel C2 [expr {$p_edge + 0.3}] [order p {4 6} vdd]]
+set y_ntap [expr {$y + 0.3}]
+set strip(C2,vdd) $y_ntap
+set top [expr {$y_ntap + 1.8}]
+
+set x_first 3.0
+lassign [columns $x_first $switch [list $n_base C0 C1] [list $p_edge C2 C1]] xs x_end
+set right [expr {$x_end + 1.5}]
+
+foreach {net column} $links {
+    set x [lindex $xs [expr {$column - 1}]]
+    set points {}
+    foreach chan {C0 C1 C2} {
+        if {[info exists track($chan,$net)]} {lappend points $chan}
+    }
+    link $net $x $points
+}
+
+# the n+ strip under the PMOS gates joins vdd at the left end
+set x_tie 1.9
+rect mcon [expr {$x_tie - 0.085}] [expr {$y_ntap_gates - 0.085}] [expr {$x_tie + 0.085}] [expr {$y_ntap_gates + 0.085}]
+link vdd $x_tie [list [list m1 $y_ntap_gates] C2]
+
+wire
+
+rect nwell 1.2 [expr {$y_ntap_gates - 0.6}] [expr {$right - 1.2}] [expr {$y_ntap + 0.7}]
+tap n 1.5 [expr {$right - 1.5}] $y_ntap
+tap n 1.5 [expr {$right - 1.5}] $y_ntap_gates 0
+
+# p+ guard ring to vss
+foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top] {
+    rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
+    rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
+    rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
+    rect mcon [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
+    rect m1 $gx0 $gy0 $gx1 $gy1
+}
+tap p 0 $right $y_ptap
+tap p 0 $right $y_ptap_gates 0
+
+# ports
+proc track_port {name chan} {
+    set y $::track($chan,$name)
+    set x [lindex [lsort -real $::reach($chan,$name)] 0]
+    label_port $name m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+label_port vss m1 0.2 0.2 0.8 0.8
+label_port vdd m1 1.6 [expr {$y_ntap - 0.2}] 2.0 [expr {$y_ntap + 0.2}]
+foreach {name chan} {clk_ring C1 ref C1 pd C1 bypass C1 ring_on C1 ring_stop C1 track C0 clk_out C0} {
+    track_port $name $chan
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/pll_clksel.gds
+quit -noprompt
