@@ -97,14 +97,28 @@ proc tap {kind x0 x1 y {metal 1}} {
 # Rows: n = {base sdchannel gatechannel}, p = {top sdchannel gatechannel}.
 proc half_width {spec} {
     if {$spec eq "-"} {return 0.4}
-    return [expr {[lindex $spec 3] / 2.0 + 0.29}]
+    lassign $spec name kind w l drain gate source fingers
+    if {$fingers eq ""} {set fingers 1}
+    set pitch [expr {$l + 0.58 + $::gap}]
+    return [expr {($fingers * $pitch - $::gap) / 2.0}]
 }
 
+# A device given as fingers is drawn as that many equal devices side by side, which LVS merges.
 proc mos {spec x side row mirrored} {
-    global prefix
     if {$spec eq "-"} return
-    lassign $spec name kind w l drain gate source
-    set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+    lassign $spec name kind w l drain gate source fingers
+    if {$fingers eq ""} {set fingers 1}
+    set pitch [expr {$l + 0.58 + $::gap}]
+    for {set i 0} {$i < $fingers} {incr i} {
+        finger [list $kind [expr {$w / $fingers}] $l $drain $gate $source] \
+            [expr {$x + ($i - ($fingers - 1) / 2.0) * $pitch}] $side $row $mirrored
+    }
+}
+
+proc finger {spec x side row mirrored} {
+    global prefix
+    lassign $spec kind w l drain gate source
+    set cell ${prefix}_[string map {. p} "${kind}_[format %g $w]_${l}"]
     set offset [expr {[string match p* $kind] ? 0.18 : 0.155}]
     set pad [expr {[string match p* $kind] ? 0.14 : 0.12}]
     set strip [expr {$l / 2.0 + 0.145}]
@@ -152,13 +166,27 @@ proc cells {specs} {
     foreach column $specs {
         foreach spec [lrange $column 0 1] {
             if {$spec eq "-" || $spec eq "gap" || [string is double $spec]} continue
-            lassign $spec name kind w l
-            set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+            lassign $spec name kind w l drain gate source fingers
+            if {$fingers ne ""} {set w [expr {$w / $fingers}]}
+            set cell ${prefix}_[string map {. p} "${kind}_[format %g $w]_${l}"]
             if {$cell in $done} continue
             lappend done $cell
             device $cell $kind [list w $w l $l guard 0 topc 1 botc 0]
         }
     }
+}
+
+# the tallest finger of a row
+proc tallest {specs side} {
+    set top 0
+    foreach column $specs {
+        set spec [lindex $column [expr {$side eq "n" ? 0 : 1}]]
+        if {$spec eq "-" || $spec eq "gap"} continue
+        lassign $spec name kind w l drain gate source fingers
+        if {$fingers eq ""} {set fingers 1}
+        set top [expr {max($top, $w / $fingers)}]
+    }
+    return $top
 }
 
 # a metal 3 column joining a net's tracks; a point {m1 y} is a metal 1 pad, {m4 y} a top plate lead
@@ -212,7 +240,13 @@ proc wire {} {
         lassign [split $key ,] chan net
         set xs [lsort -real $reach($key)]
         set yt $track($key)
-        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.185}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.185}]
+        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.1}]
+        # Pads closer than a spacing would leave a notch in the track, so they are joined at full height.
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.6} {
+                rect m2 $a [expr {$yt - 0.185}] $b [expr {$yt + 0.185}]
+            }
+        }
     }
 }
 
@@ -243,7 +277,7 @@ set switch {
     {{xselectringnb nfet_01v8 1.5 0.15 selected ring_enableb select_stack} {xselectringpb pfet_01v8 3 0.15 selected ring_enableb ring_select_stack}}
     {{xselectringn nfet_01v8 1.5 0.15 selected clk_ringb select_stack} {xselectringp pfet_01v8 3 0.15 ring_select_stack clk_ringb vdd}}
     {{xdrivern nfet_01v8 2 0.15 outa selected vss} {xdriverp pfet_01v8 4 0.15 outa selected vdd}}
-    {{xoutn nfet_01v8 4 0.15 clk_out outa vss} {xoutp pfet_01v8 12 0.15 clk_out outa vdd}}
+    {{xoutn nfet_01v8 4 0.15 clk_out outa vss 2} {xoutp pfet_01v8 12 0.15 clk_out outa vdd 3}}
     {{xselectreferencen nfet_01v8 1.5 0.15 select_stack gated_referenceb vss} {xselectreferencep pfet_01v8 3 0.15 reference_select_stack gated_referenceb vdd}}
     {{xselectreferencenb nfet_01v8 1.5 0.15 select_stack reference_enableb vss} {xselectreferencepb pfet_01v8 3 0.15 selected reference_enableb reference_select_stack}}
     {{xclaimsamplen nfet_01v8 0.42 0.15 claim_sample ring_enableb vss} {xclaimsamplep pfet_01v8 0.42 0.15 claim_sample_pull ring_enableb vdd}}
@@ -273,35 +307,35 @@ set links {
 cells $switch
 load pll_clksel
 
-# Tracks stack in the order the nets first appear from the left.
-proc order {side roles skip} {
-    set nets {}
-    foreach column $::switch {
-        set spec [lindex $column [expr {$side eq "n" ? 0 : 1}]]
-        if {$spec eq "-"} continue
-        foreach role $roles {
-            set net [lindex $spec $role]
-            if {$net ni $nets && $net ni $skip} {lappend nets $net}
-        }
-    }
-    return $nets
-}
-set gates [order n 5 {}]
-foreach net [order p 5 {}] {
-    if {$net ni $gates} {lappend gates $net}
-}
-
 # One row pair. A p+ strip on local interconnect above the NMOS gates and an n+ one below the PMOS
 # gates keep every diffusion within the latch-up distance of a tap, since the channels are tall.
 set y_ptap 1.6
 set strip(C0,vss) $y_ptap
-set y [channel C0 [expr {$y_ptap + 0.3}] [order n {4 6} vss]]
+# Nets that never overlap share a track, and those that change channel sit nearest the rows.
+set y [channel C0 [expr {$y_ptap + 0.3}] {
+    claim_stack {ring_sync_stack claim_evaluate_foot} {reference_claimb ring_evaluate_foot}
+    {clk_ringb ring_evaluate reference_hold ring_sample_stack select_stack gate_stack}
+    {ring_clearb ring_clear ring_sample ring_syncb ring_hold ring_enableb track selected outa clk_out
+        claim_sample gated_reference gated_referenceb bypassb claim_evaluate reference_enableb}
+}]
 set n_base [expr {$y + 0.3}]
-set y_ptap_gates [expr {$n_base + 4 + 0.85}]
-set y [channel C1 [expr {$y_ptap_gates + 0.4}] $gates]
+set y_ptap_gates [expr {$n_base + [tallest $switch n] + 0.85}]
+set y [channel C1 [expr {$y_ptap_gates + 0.4}] {
+    {ring_clearb ring_sample ring_enableb gated_reference ring_stop}
+    {ring_clear selected gated_referenceb bypassb reference_hold pd} {reference_claimb ring_on}
+    {ring_syncb outa reference_enableb} {ring_hold claim_sample} {clk_ringb claim_evaluate ref bypass}
+    {ring_evaluate clk_ring}
+}]
 set y_ntap_gates [expr {$y + 0.4}]
-set p_edge [expr {$y_ntap_gates + 0.9 + 12 + 0.4}]
-set y [channel C2 [expr {$p_edge + 0.3}] [order p {4 6} vdd]]
+set p_edge [expr {$y_ntap_gates + 0.9 + [tallest $switch p] + 0.4}]
+set y [channel C2 [expr {$p_edge + 0.3}] {
+    {ring_clearb ring_clear ring_enableb track selected claim_sample reference_claimb}
+    {ring_sample ring_syncb outa clk_out gated_reference gated_referenceb bypassb claim_evaluate reference_hold
+        ring_clear_stack ring_select_stack reference_select_stack}
+    {ring_hold reference_enableb ring_sample_pull claim_sample_pull}
+    {clk_ringb ring_evaluate claim_precharge reference_charge} {ring_precharge reference_enable_stack}
+    ring_charge ring_enable_stack
+}]
 set y_ntap [expr {$y + 0.3}]
 set strip(C2,vdd) $y_ntap
 set top [expr {$y_ntap + 1.8}]

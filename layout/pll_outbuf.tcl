@@ -97,14 +97,28 @@ proc tap {kind x0 x1 y {metal 1}} {
 # Rows: n = {base sdchannel gatechannel}, p = {top sdchannel gatechannel}.
 proc half_width {spec} {
     if {$spec eq "-"} {return 0.4}
-    return [expr {[lindex $spec 3] / 2.0 + 0.29}]
+    lassign $spec name kind w l drain gate source fingers
+    if {$fingers eq ""} {set fingers 1}
+    set pitch [expr {$l + 0.58 + $::gap}]
+    return [expr {($fingers * $pitch - $::gap) / 2.0}]
 }
 
+# A device given as fingers is drawn as that many equal devices side by side, which LVS merges.
 proc mos {spec x side row mirrored} {
-    global prefix
     if {$spec eq "-"} return
-    lassign $spec name kind w l drain gate source
-    set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+    lassign $spec name kind w l drain gate source fingers
+    if {$fingers eq ""} {set fingers 1}
+    set pitch [expr {$l + 0.58 + $::gap}]
+    for {set i 0} {$i < $fingers} {incr i} {
+        finger [list $kind [expr {$w / $fingers}] $l $drain $gate $source] \
+            [expr {$x + ($i - ($fingers - 1) / 2.0) * $pitch}] $side $row $mirrored
+    }
+}
+
+proc finger {spec x side row mirrored} {
+    global prefix
+    lassign $spec kind w l drain gate source
+    set cell ${prefix}_[string map {. p} "${kind}_[format %g $w]_${l}"]
     set offset [expr {[string match p* $kind] ? 0.18 : 0.155}]
     set pad [expr {[string match p* $kind] ? 0.14 : 0.12}]
     set strip [expr {$l / 2.0 + 0.145}]
@@ -152,13 +166,27 @@ proc cells {specs} {
     foreach column $specs {
         foreach spec [lrange $column 0 1] {
             if {$spec eq "-" || $spec eq "gap" || [string is double $spec]} continue
-            lassign $spec name kind w l
-            set cell ${prefix}_[string map {. p} "${kind}_${w}_${l}"]
+            lassign $spec name kind w l drain gate source fingers
+            if {$fingers ne ""} {set w [expr {$w / $fingers}]}
+            set cell ${prefix}_[string map {. p} "${kind}_[format %g $w]_${l}"]
             if {$cell in $done} continue
             lappend done $cell
             device $cell $kind [list w $w l $l guard 0 topc 1 botc 0]
         }
     }
+}
+
+# the tallest finger of a row
+proc tallest {specs side} {
+    set top 0
+    foreach column $specs {
+        set spec [lindex $column [expr {$side eq "n" ? 0 : 1}]]
+        if {$spec eq "-" || $spec eq "gap"} continue
+        lassign $spec name kind w l drain gate source fingers
+        if {$fingers eq ""} {set fingers 1}
+        set top [expr {max($top, $w / $fingers)}]
+    }
+    return $top
 }
 
 # a metal 3 column joining a net's tracks; a point {m1 y} is a metal 1 pad, {m4 y} a top plate lead
@@ -212,42 +240,50 @@ proc wire {} {
         lassign [split $key ,] chan net
         set xs [lsort -real $reach($key)]
         set yt $track($key)
-        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.185}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.185}]
+        rect m2 [expr {[lindex $xs 0] - 0.15}] [expr {$yt - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$yt + 0.1}]
+        # Pads closer than a spacing would leave a notch in the track, so they are joined at full height.
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            if {$b - $a < 0.6} {
+                rect m2 $a [expr {$yt - 0.185}] $b [expr {$yt + 0.185}]
+            }
+        }
     }
 }
 
 set prefix pll_outbuf
 
-# clock path columns: trim floor, trim stage, ring gate, ring inverter, cross pair, first
-# inverter, power-down pair, then converter a and its mirror image b about the centre
-set n_sd {}
+# Clock path columns: converter a with its power-down pair, and b as its mirror image about the
+# centre, then the first inverters, cross pair, clk_div chain, ring inverter, trim stage, ring gate
+# and bias. Only amplifiera crosses converter b, once.
 set clock_left {
-    {{xtrimfloorn nfet_01v8 0.42 0.3 trim_sink vdd vss} {xtrimfloorp pfet_01v8 0.42 0.3 trim_source vss vdd}}
-    {{xtrimsinkn nfet_01v8 0.5 0.15 trim_sink trim vss} {xtrimsourcep pfet_01v8 3 0.15 trim_source trim vdd}}
-    {{xtrimn nfet_01v8 0.5 0.15 ring_trimmed ring_skew trim_sink} {xtrimp pfet_01v8 3 0.15 ring_trimmed ring_skew trim_source}}
-    {{xringgaten nfet_01v8 1 0.15 clk_ring ring_trimmed vss} {xringgatep pfet_01v8 2.5 0.15 ring_gate_stack ring_trimmed vdd}}
-    {{xringgatenb nfet_01v8 1 0.15 clk_ring pd vss} {xringgatepb pfet_01v8 2.5 0.15 clk_ring pd ring_gate_stack}}
-    {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
-    {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
-    {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
     {{xpdlowa nfet_01v8 0.42 0.15 amplifiera pd vss} {xpdidlea pfet_01v8 0.42 0.15 amplifiera vdd vdd}}
     {{xpusha nfet_01v8 1 0.15 amplifiera turna vss} {xpulla pfet_01v8_lvt 4 0.35 amplifiera loadpa vdd}}
     {{xturna nfet_01v8 1 0.15 turna turna vss} {xcopya pfet_01v8_lvt 4 0.35 turna loadna vdd}}
-    {{xtaila nfet_01v8 8 0.5 taila reference vss} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd}}
+    {{xtaila nfet_01v8 8 0.5 taila reference vss 4} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd}}
     {{xinna nfet_01v8 1 0.15 loadna on taila} {xloadpa pfet_01v8_lvt 4 0.35 loadpa loadpa vdd}}
     {{xinpa nfet_01v8 1 0.15 loadpa op taila} -}
 }
 set clock_right {
-    {{xinpb nfet_01v8 1 0.15 loadpb on tailb} - 1}
-    {{xinnb nfet_01v8 1 0.15 loadnb op tailb} {xloadpb pfet_01v8_lvt 4 0.35 loadpb loadpb vdd} 1}
-    {{xtailb nfet_01v8 8 0.5 tailb reference vss} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd} 1}
-    {{xturnb nfet_01v8 1 0.15 turnb turnb vss} {xcopyb pfet_01v8_lvt 4 0.35 turnb loadnb vdd} 1}
-    {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd} 1}
-    {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd} 1}
-    {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd} 1}
-    {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd} 1}
+    {{xinpb nfet_01v8 1 0.15 loadpb on tailb} -}
+    {{xinnb nfet_01v8 1 0.15 loadnb op tailb} {xloadpb pfet_01v8_lvt 4 0.35 loadpb loadpb vdd}}
+    {{xtailb nfet_01v8 8 0.5 tailb reference vss 4} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd}}
+    {{xturnb nfet_01v8 1 0.15 turnb turnb vss} {xcopyb pfet_01v8_lvt 4 0.35 turnb loadnb vdd}}
+    {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd}}
+    {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd}}
+}
+set clock_digital {
+    {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
+    {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd}}
+    {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
+    {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd}}
     {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
     {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
+    {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
+    {{xtrimn nfet_01v8 0.5 0.15 ring_trimmed ring_skew trim_sink} {xtrimp pfet_01v8 3 0.15 ring_trimmed ring_skew trim_source}}
+    {{xtrimsinkn nfet_01v8 0.5 0.15 trim_sink trim vss} {xtrimsourcep pfet_01v8 3 0.15 trim_source trim vdd}}
+    {{xtrimfloorn nfet_01v8 0.42 0.3 trim_sink vdd vss} {xtrimfloorp pfet_01v8 0.42 0.3 trim_source vss vdd}}
+    {{xringgaten nfet_01v8 1 0.15 clk_ring ring_trimmed vss} {xringgatep pfet_01v8 2.5 0.15 ring_gate_stack ring_trimmed vdd}}
+    {{xringgatenb nfet_01v8 1 0.15 clk_ring pd vss} {xringgatepb pfet_01v8 2.5 0.15 clk_ring pd ring_gate_stack}}
     {{xmref nfet_01v8 2 0.5 reference reference vss} -}
     {{xrefoff nfet_01v8 0.42 0.15 reference pd vss} {xrefon pfet_01v8 4 0.15 reference_top pd vdd}}
     {{xpdinvn nfet_01v8 0.42 0.15 pdb pd vss} {xpdinvp pfet_01v8 0.84 0.15 pdb pd vdd}}
@@ -258,14 +294,14 @@ set clock_right {
 set corrector {
     {{xholdn nfet_01v8 0.42 0.15 ota_out track trim} {xholdp pfet_01v8 0.42 0.15 ota_out trackb trim}}
     {{xtrackinvn nfet_01v8 0.42 0.15 trackb track vss} {xtrackinvp pfet_01v8 0.84 0.15 trackb track vdd}}
-    {{xhalfoff nfet_01v8 4 0.15 half_bottom pdb vss} -}
+    {{xhalfoff nfet_01v8 4 0.15 half_bottom pdb vss 2} -}
     {{xotaplus nfet_01v8_lvt 2 1 ota_mirror half ota_tail} {xotaloadd pfet_01v8 2 1 ota_mirror ota_mirror vdd} 1}
     {{xotatail nfet_01v8 1 0.5 ota_tail reference vss} -}
     {{xotaminus nfet_01v8_lvt 2 1 ota_out average ota_tail} {xotaloado pfet_01v8 2 1 ota_out ota_mirror vdd}}
     {{xsensen nfet_01v8 2 0.15 sense track sense_gated} {xsensep pfet_01v8 5 0.15 sense trackb sense_gated}}
 }
 
-cells [concat $clock_left $clock_right $corrector]
+cells [concat $clock_left $clock_right $clock_digital $corrector]
 foreach {name l} {xaverage 55 xhalf 62 xref 7} kind {res_high_po_0p35 res_xhigh_po_0p35 res_xhigh_po_0p35} {
     device ${prefix}_$name $kind [list l $l guard 0]
 }
@@ -280,35 +316,28 @@ set spine {vdd 1.9 reference 2.7 trim 3.5 pdb 4.3}
 set x_first 5.2
 
 # clock path, bottom pair of rows
-proc tallest {specs side} {
-    set top 0
-    foreach column $specs {
-        set spec [lindex $column [expr {$side eq "n" ? 0 : 1}]]
-        if {$spec eq "-" || $spec eq "gap"} continue
-        set top [expr {max($top, [lindex $spec 2])}]
-    }
-    return $top
-}
-set clock [concat $clock_left $clock_right]
+set clock [concat $clock_left $clock_right $clock_digital]
 set y_ptap1 1.6
 set strip(C0,vss) $y_ptap1
+# The clock nets take the tracks nearest the rows, for the shortest drops and columns. Nets of the
+# converters and of the digital columns share tracks, since they never overlap.
 set y [channel C0 [expr {$y_ptap1 + 0.3}] {
-    trim_sink ring_trimmed clk_ring ring_skew squarea squareb {amplifiera amplifierb} {turna turnb}
-    {taila tailb} {loadna loadnb} {loadpa loadpb} diva clk_div reference pdb
+    pdb reference {trim_sink taila tailb} {clk_div turna turnb} {clk_ring loadna loadnb} {diva loadpa loadpb}
+    ring_trimmed {squareb amplifiera amplifierb} ring_skew squarea
 }]
 set n_base1 [expr {$y + 0.3}]
-# The 8 um tails reach too far from the tap strip below, so a second strip runs above the NMOS
-# gates on local interconnect alone, under the gate drops.
+# A second tap strip runs above the NMOS gates, on local interconnect alone under the gate drops,
+# so that no NMOS is farther than the latch-up distance from a tap.
 set y_ptap_gates [expr {$n_base1 + [tallest $clock n] + 0.85}]
 set y [expr {$y_ptap_gates + 0.4}]
 set y [channel C1 $y {
-    pd vdd vss pdb {turna turnb} reference on op {loadpa loadpb} {loadna loadnb} ring_trimmed ring_skew
-    trim squarea {amplifiera amplifierb} squareb diva
+    pd vdd vss pdb reference {turna turnb trim} {on ring_trimmed} {op squarea} {loadpa loadpb diva}
+    {loadna loadnb ring_skew} amplifiera amplifierb squareb
 }]
 set p_edge1 [expr {$y + 0.5 + [tallest $clock p] + 0.4}]
 set y [channel C2 [expr {$p_edge1 + 0.3}] {
-    trim_source ring_trimmed ring_gate_stack clk_ring ring_skew squarea squareb {amplifiera amplifierb}
-    {turna turnb} {loadna loadnb} {loadpa loadpb} diva clk_div reference_top pdb
+    {squarea amplifiera amplifierb} {ring_skew turna turnb} {squareb loadna loadnb} {ring_trimmed loadpa loadpb}
+    diva clk_ring clk_div ring_gate_stack trim_source reference_top pdb
 }]
 set y_ntap1 [expr {$y + 0.3}]
 set strip(C2,vdd) $y_ntap1
@@ -316,39 +345,39 @@ set strip(C2,vdd) $y_ntap1
 lassign [columns $x_first $clock_left [list $n_base1 C0 C1] [list $p_edge1 C2 C1]] left_xs x_centre
 set x_centre [expr {$x_centre - $gap / 2.0}]
 set right_xs {}
-foreach x [lrange [lreverse $left_xs] 0 7] {
+foreach x [lreverse $left_xs] {
     lappend right_xs [expr {2 * $x_centre - $x}]
 }
-# the mirror image: b's columns at the reflected places, then the clk_div chain and the bias
-foreach column [lrange $clock_right 0 7] x $right_xs {
+# the mirror image: b's columns at the reflected places, then the digital columns
+foreach column $clock_right x $right_xs {
     lassign $column ndev pdev
     mos $ndev $x n [list $n_base1 C0 C1] 1
     mos $pdev $x p [list $p_edge1 C2 C1] 1
 }
-set x_last [lindex $right_xs 7]
-lassign [columns [expr {$x_last + 0.365 + $gap}] [lrange $clock_right 8 end] [list $n_base1 C0 C1] [list $p_edge1 C2 C1]] extra_xs x_end
+set x_last [lindex $right_xs end]
+lassign [columns [expr {$x_last + 0.365 + $gap}] $clock_digital [list $n_base1 C0 C1] [list $p_edge1 C2 C1]] extra_xs x_end
 set clock_xs [concat $left_xs $right_xs $extra_xs]
 set right [expr {max($x_end + 1.5, 64.0)}]
 
 # columns of the clock path
 proc at {index} {lindex $::clock_xs $index}
-link vss [at 0] {C1 C0}
-link vdd [at 1] {C1 C2}
-link ring_trimmed [at 2] {C0 C1 C2}
-link clk_ring [at 3] {C0 C2}
-link ring_skew [at 5] {C0 C1 C2}
-link squarea [at 6] {C0 C1 C2}
-link amplifiera [at 7] {C0 C1 C2}
-link turna [at 10] {C0 C1 C2}
-link loadna [at 11] {C0 C1 C2}
-link loadpa [at 12] {C0 C1 C2}
-link loadpb [at 15] {C0 C1 C2}
-link loadnb [at 16] {C0 C1 C2}
-link turnb [at 17] {C0 C1 C2}
-link amplifierb [at 20] {C0 C1 C2}
-link squareb [at 21] {C0 C1 C2}
-link diva [at 22] {C0 C1 C2}
-link clk_div [at 23] {C0 C2}
+link vdd [at 0] {C1 C2}
+link amplifiera [at 1] {C0 C1 C2}
+link turna [at 2] {C0 C1 C2}
+link loadna [at 3] {C0 C1 C2}
+link loadpa [at 4] {C0 C1 C2}
+link loadpb [at 7] {C0 C1 C2}
+link loadnb [at 8] {C0 C1 C2}
+link turnb [at 9] {C0 C1 C2}
+link amplifierb [at 10] {C0 C1 C2}
+link vss [at 11] {C1 C0}
+link squarea [at 12] {C0 C1 C2}
+link squareb [at 13] {C0 C1 C2}
+link diva [at 16] {C0 C1 C2}
+link clk_div [at 17] {C0 C2}
+link ring_skew [at 18] {C0 C1 C2}
+link ring_trimmed [at 19] {C0 C1 C2}
+link clk_ring [at 22] {C0 C2}
 link reference [at 24] {C0 C1}
 link pdb [at 26] {C0 C1 C2}
 
@@ -412,16 +441,16 @@ place ${prefix}_xref $x_ref $y_ref
 drop C3 reference $x_ref $res_base
 link reference_top $x_ref [list C2 [list m1 [expr {$y_ref + 4.5}]]]
 
-# Trim MIM, its lead straight down to C3 clear of the bias resistor's column. Unrelated metal 3
+# Trim MIM, its lead straight down to the trim stage's gates. Unrelated metal 3
 # keeps 1.34 um from a MIM, which sets the leads' distance from the trim MIM's axis.
 set lead_offset 18.5
 set x_trim [expr {$x_res + 5.2 + $lead_offset}]
 set y_trim [expr {$res_base + 14.0 + 16.2}]
 place ${prefix}_cap_trim $x_trim $y_trim
 set y_via [expr {$y_trim - 17.6}]
-set x_lead_trim [expr {$x_trim + 3.0}]
+set x_lead_trim [at 20]
 rect m4 [expr {$x_lead_trim - 0.3}] $y_via [expr {$x_lead_trim + 0.3}] [expr {$y_trim - 15.0}]
-link trim $x_lead_trim [list C3 [list m4 $y_via]]
+link trim $x_lead_trim [list C1 C3 [list m4 $y_via]]
 
 # Average and half MIMs, the half one mirrored: each top plate leaves outward on metal 4 and
 # comes down beside the trim MIM, so both leads are equal.
@@ -453,7 +482,7 @@ foreach {net x} $spine {
     switch $net {
         vdd {link vdd $x {C2 C2b}}
         reference {link reference $x {C1 C1b C3}}
-        trim {link trim $x {C1 C0b C2b C3}}
+        trim {link trim $x {C0b C2b C3}}
         pdb {link pdb $x {C1 C1b}}
     }
 }
