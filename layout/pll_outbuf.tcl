@@ -319,11 +319,11 @@ set x_first 5.2
 set clock [concat $clock_left $clock_right $clock_digital]
 set y_ptap1 1.6
 set strip(C0,vss) $y_ptap1
-# The clock nets take the tracks nearest the rows, for the shortest drops and columns. Nets of the
-# converters and of the digital columns share tracks, since they never overlap.
+# Nets that never overlap share a track: the converters' nets with the digital ones, and each net
+# of a with its mirror image in b. The clock nets take the tracks nearest the rows.
 set y [channel C0 [expr {$y_ptap1 + 0.3}] {
-    pdb reference {trim_sink taila tailb} {clk_div turna turnb} {clk_ring loadna loadnb} {diva loadpa loadpb}
-    ring_trimmed {squareb amplifiera amplifierb} ring_skew squarea
+    {taila tailb trim_sink} {loadna loadnb squareb clk_div ring_trimmed pdb}
+    {amplifiera amplifierb turna turnb loadpa loadpb squarea diva ring_skew clk_ring reference}
 }]
 set n_base1 [expr {$y + 0.3}]
 # A second tap strip runs above the NMOS gates, on local interconnect alone under the gate drops,
@@ -331,13 +331,13 @@ set n_base1 [expr {$y + 0.3}]
 set y_ptap_gates [expr {$n_base1 + [tallest $clock n] + 0.85}]
 set y [expr {$y_ptap_gates + 0.4}]
 set y [channel C1 $y {
-    pd vdd vss pdb reference {turna turnb trim} {on ring_trimmed} {op squarea} {loadpa loadpb diva}
-    {loadna loadnb ring_skew} amplifiera amplifierb squareb
+    pd vdd vss pdb reference {turna turnb squarea ring_trimmed} {on squareb ring_skew} {op diva trim}
+    {loadna loadnb} {loadpa loadpb} amplifiera amplifierb
 }]
 set p_edge1 [expr {$y + 0.5 + [tallest $clock p] + 0.4}]
 set y [channel C2 [expr {$p_edge1 + 0.3}] {
-    {squarea amplifiera amplifierb} {ring_skew turna turnb} {squareb loadna loadnb} {ring_trimmed loadpa loadpb}
-    diva clk_ring clk_div ring_gate_stack trim_source reference_top pdb
+    {amplifiera amplifierb turna turnb loadna loadnb loadpa loadpb squarea diva ring_skew clk_ring reference_top}
+    {squareb clk_div ring_trimmed ring_gate_stack pdb} trim_source
 }]
 set y_ntap1 [expr {$y + 0.3}]
 set strip(C2,vdd) $y_ntap1
@@ -372,7 +372,7 @@ link turnb [at 9] {C0 C1 C2}
 link amplifierb [at 10] {C0 C1 C2}
 link vss [at 11] {C1 C0}
 link squarea [at 12] {C0 C1 C2}
-link squareb [at 13] {C0 C1 C2}
+link squareb [at 15] {C0 C1 C2}
 link diva [at 16] {C0 C1 C2}
 link clk_div [at 17] {C0 C2}
 link ring_skew [at 18] {C0 C1 C2}
