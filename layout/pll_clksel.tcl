@@ -6,7 +6,7 @@
 # meet in the channel below their row, gates of both rows in the channel between, and PMOS drains
 # and sources in the channel above. vss and vdd terminals drop straight onto the tap strips.
 
-set track_pitch 0.6
+set track_pitch 0.5
 set gap 0.5
 
 proc rect {layer x0 y0 x1 y1} {
@@ -110,7 +110,7 @@ proc mos {spec x side row mirrored} {
     if {$fingers eq ""} {set fingers 1}
     set pitch [expr {$l + 0.58 + $::gap}]
     for {set i 0} {$i < $fingers} {incr i} {
-        finger [list $kind [expr {$w / $fingers}] $l $drain $gate $source] \
+        finger [list $kind [expr {double($w) / $fingers}] $l $drain $gate $source] \
             [expr {$x + ($i - ($fingers - 1) / 2.0) * $pitch}] $side $row $mirrored
     }
 }
@@ -167,7 +167,7 @@ proc cells {specs} {
         foreach spec [lrange $column 0 1] {
             if {$spec eq "-" || $spec eq "gap" || [string is double $spec]} continue
             lassign $spec name kind w l drain gate source fingers
-            if {$fingers ne ""} {set w [expr {$w / $fingers}]}
+            if {$fingers ne ""} {set w [expr {double($w) / $fingers}]}
             set cell ${prefix}_[string map {. p} "${kind}_[format %g $w]_${l}"]
             if {$cell in $done} continue
             lappend done $cell
@@ -184,7 +184,7 @@ proc tallest {specs side} {
         if {$spec eq "-" || $spec eq "gap"} continue
         lassign $spec name kind w l drain gate source fingers
         if {$fingers eq ""} {set fingers 1}
-        set top [expr {max($top, $w / $fingers)}]
+        set top [expr {max($top, double($w) / $fingers)}]
     }
     return $top
 }
@@ -274,12 +274,12 @@ set switch {
     {- {xringchargep pfet_01v8 0.84 0.15 ring_hold ring_syncb ring_charge}}
     {{xringenablebn nfet_01v8 0.42 0.15 ring_enableb ring_hold vss} {xringenablebpb pfet_01v8 0.42 0.15 ring_enable_stack ring_hold vdd}}
     {{xtrackn nfet_01v8 0.42 0.15 track ring_enableb vss} {xtrackp pfet_01v8 0.84 0.15 track ring_enableb vdd}}
-    {{xselectringnb nfet_01v8 1.5 0.15 selected ring_enableb select_stack} {xselectringpb pfet_01v8 3 0.15 selected ring_enableb ring_select_stack}}
-    {{xselectringn nfet_01v8 1.5 0.15 selected clk_ringb select_stack} {xselectringp pfet_01v8 3 0.15 ring_select_stack clk_ringb vdd}}
-    {{xdrivern nfet_01v8 2 0.15 outa selected vss} {xdriverp pfet_01v8 4 0.15 outa selected vdd}}
-    {{xoutn nfet_01v8 4 0.15 clk_out outa vss 2} {xoutp pfet_01v8 12 0.15 clk_out outa vdd 3}}
-    {{xselectreferencen nfet_01v8 1.5 0.15 select_stack gated_referenceb vss} {xselectreferencep pfet_01v8 3 0.15 reference_select_stack gated_referenceb vdd}}
-    {{xselectreferencenb nfet_01v8 1.5 0.15 select_stack reference_enableb vss} {xselectreferencepb pfet_01v8 3 0.15 selected reference_enableb reference_select_stack}}
+    {{xselectringnb nfet_01v8 1.5 0.15 selected ring_enableb select_stack} {xselectringpb pfet_01v8 3 0.15 selected ring_enableb ring_select_stack 2}}
+    {{xselectringn nfet_01v8 1.5 0.15 selected clk_ringb select_stack} {xselectringp pfet_01v8 3 0.15 ring_select_stack clk_ringb vdd 2}}
+    {{xdrivern nfet_01v8 2 0.15 outa selected vss 2} {xdriverp pfet_01v8 4 0.15 outa selected vdd 2}}
+    {{xoutn nfet_01v8 4 0.15 clk_out outa vss 4} {xoutp pfet_01v8 12 0.15 clk_out outa vdd 6}}
+    {{xselectreferencen nfet_01v8 1.5 0.15 select_stack gated_referenceb vss} {xselectreferencep pfet_01v8 3 0.15 reference_select_stack gated_referenceb vdd 2}}
+    {{xselectreferencenb nfet_01v8 1.5 0.15 select_stack reference_enableb vss} {xselectreferencepb pfet_01v8 3 0.15 selected reference_enableb reference_select_stack 2}}
     {{xclaimsamplen nfet_01v8 0.42 0.15 claim_sample ring_enableb vss} {xclaimsamplep pfet_01v8 0.42 0.15 claim_sample_pull ring_enableb vdd}}
     {{xgatedn nfet_01v8 0.42 0.15 gated_reference gated_referenceb vss} {xgatedp pfet_01v8 0.84 0.15 gated_reference gated_referenceb vdd}}
     {{xgaten nfet_01v8 1 0.15 gated_referenceb ref gate_stack} {xgatep pfet_01v8 1 0.15 gated_referenceb ref vdd}}

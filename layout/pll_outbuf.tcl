@@ -6,7 +6,7 @@
 # meet in the channel below their row, gates of both rows in the channel between, and PMOS drains
 # and sources in the channel above. vss and vdd terminals drop straight onto the tap strips.
 
-set track_pitch 0.6
+set track_pitch 0.5
 set gap 0.5
 
 proc rect {layer x0 y0 x1 y1} {
@@ -110,7 +110,7 @@ proc mos {spec x side row mirrored} {
     if {$fingers eq ""} {set fingers 1}
     set pitch [expr {$l + 0.58 + $::gap}]
     for {set i 0} {$i < $fingers} {incr i} {
-        finger [list $kind [expr {$w / $fingers}] $l $drain $gate $source] \
+        finger [list $kind [expr {double($w) / $fingers}] $l $drain $gate $source] \
             [expr {$x + ($i - ($fingers - 1) / 2.0) * $pitch}] $side $row $mirrored
     }
 }
@@ -167,7 +167,7 @@ proc cells {specs} {
         foreach spec [lrange $column 0 1] {
             if {$spec eq "-" || $spec eq "gap" || [string is double $spec]} continue
             lassign $spec name kind w l drain gate source fingers
-            if {$fingers ne ""} {set w [expr {$w / $fingers}]}
+            if {$fingers ne ""} {set w [expr {double($w) / $fingers}]}
             set cell ${prefix}_[string map {. p} "${kind}_[format %g $w]_${l}"]
             if {$cell in $done} continue
             lappend done $cell
@@ -184,7 +184,7 @@ proc tallest {specs side} {
         if {$spec eq "-" || $spec eq "gap"} continue
         lassign $spec name kind w l drain gate source fingers
         if {$fingers eq ""} {set fingers 1}
-        set top [expr {max($top, $w / $fingers)}]
+        set top [expr {max($top, double($w) / $fingers)}]
     }
     return $top
 }
@@ -253,8 +253,8 @@ proc wire {} {
 set prefix pll_outbuf
 
 # Clock path columns: converter a with its power-down pair, and b as its mirror image about the
-# centre, then the first inverters, cross pair, clk_div chain, ring inverter, trim stage, ring gate
-# and bias. Only amplifiera crosses converter b, once.
+# centre, then the clk_div chain, the first inverters about the cross pair, the ring inverter, trim
+# stage, ring gate and bias. Only amplifiera crosses converter b, once.
 set clock_left {
     {{xpdlowa nfet_01v8 0.42 0.15 amplifiera pd vss} {xpdidlea pfet_01v8 0.42 0.15 amplifiera vdd vdd}}
     {{xpusha nfet_01v8 1 0.15 amplifiera turna vss} {xpulla pfet_01v8_lvt 4 0.35 amplifiera loadpa vdd}}
@@ -272,12 +272,12 @@ set clock_right {
     {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd}}
 }
 set clock_digital {
-    {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
+    {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
+    {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
     {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd}}
     {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
     {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd}}
-    {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
-    {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
+    {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
     {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
     {{xtrimn nfet_01v8 0.5 0.15 ring_trimmed ring_skew trim_sink} {xtrimp pfet_01v8 3 0.15 ring_trimmed ring_skew trim_source}}
     {{xtrimsinkn nfet_01v8 0.5 0.15 trim_sink trim vss} {xtrimsourcep pfet_01v8 3 0.15 trim_source trim vdd}}
@@ -371,13 +371,13 @@ link loadnb [at 8] {C0 C1 C2}
 link turnb [at 9] {C0 C1 C2}
 link amplifierb [at 10] {C0 C1 C2}
 link vss [at 11] {C1 C0}
-link squarea [at 12] {C0 C1 C2}
-link squareb [at 15] {C0 C1 C2}
-link diva [at 16] {C0 C1 C2}
-link clk_div [at 17] {C0 C2}
-link ring_skew [at 18] {C0 C1 C2}
-link ring_trimmed [at 19] {C0 C1 C2}
-link clk_ring [at 22] {C0 C2}
+link clk_div [at 12] {C0 C2}
+link diva [at 13] {C0 C1 C2}
+link squareb [at 14] {C0 C1 C2}
+link squarea [at 17] {C0 C1 C2}
+link ring_skew [at 19] {C0 C1 C2}
+link ring_trimmed [at 21] {C0 C1 C2}
+link clk_ring [at 23] {C0 C2}
 link reference [at 24] {C0 C1}
 link pdb [at 26] {C0 C1 C2}
 
