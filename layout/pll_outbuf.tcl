@@ -256,28 +256,28 @@ set prefix pll_outbuf
 # centre, then the clk_div chain, the first inverters about the cross pair, the ring inverter, trim
 # stage, ring gate and bias. Only amplifiera crosses converter b, once.
 set clock_left {
-    {{xpdlowa nfet_01v8 0.42 0.15 amplifiera pd vss} {xpdidlea pfet_01v8 0.42 0.15 amplifiera vdd vdd}}
-    {{xpusha nfet_01v8 1 0.15 amplifiera turna vss} {xpulla pfet_01v8_lvt 4 0.35 amplifiera loadpa vdd}}
-    {{xturna nfet_01v8 1 0.15 turna turna vss} {xcopya pfet_01v8_lvt 4 0.35 turna loadna vdd}}
-    {{xtaila nfet_01v8 8 0.5 taila reference vss 4} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd}}
-    {{xinna nfet_01v8 1 0.15 loadna on taila} {xloadpa pfet_01v8_lvt 4 0.35 loadpa loadpa vdd}}
-    {{xinpa nfet_01v8 1 0.15 loadpa op taila} -}
+    {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd}}
+    {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd}}
+    {{xturnb nfet_01v8 1 0.15 turnb turnb vss} {xcopyb pfet_01v8_lvt 4 0.35 turnb loadnb vdd}}
+    {{xtailb nfet_01v8 8 0.5 tailb reference vss 4} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd}}
+    {{xinnb nfet_01v8 1 0.15 loadnb op tailb} {xloadpb pfet_01v8_lvt 4 0.35 loadpb loadpb vdd}}
+    {{xinpb nfet_01v8 1 0.15 loadpb on tailb} -}
 }
 set clock_right {
-    {{xinpb nfet_01v8 1 0.15 loadpb on tailb} -}
-    {{xinnb nfet_01v8 1 0.15 loadnb op tailb} {xloadpb pfet_01v8_lvt 4 0.35 loadpb loadpb vdd}}
-    {{xtailb nfet_01v8 8 0.5 tailb reference vss 4} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd}}
-    {{xturnb nfet_01v8 1 0.15 turnb turnb vss} {xcopyb pfet_01v8_lvt 4 0.35 turnb loadnb vdd}}
-    {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd}}
-    {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd}}
+    {{xinpa nfet_01v8 1 0.15 loadpa op taila} - 1}
+    {{xinna nfet_01v8 1 0.15 loadna on taila} {xloadpa pfet_01v8_lvt 4 0.35 loadpa loadpa vdd} 1}
+    {{xtaila nfet_01v8 8 0.5 taila reference vss 4} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd} 1}
+    {{xturna nfet_01v8 1 0.15 turna turna vss} {xcopya pfet_01v8_lvt 4 0.35 turna loadna vdd} 1}
+    {{xpusha nfet_01v8 1 0.15 amplifiera turna vss} {xpulla pfet_01v8_lvt 4 0.35 amplifiera loadpa vdd} 1}
+    {{xpdlowa nfet_01v8 0.42 0.15 amplifiera pd vss} {xpdidlea pfet_01v8 0.42 0.15 amplifiera vdd vdd} 1}
 }
 set clock_digital {
-    {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
-    {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
-    {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd}}
-    {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
-    {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd}}
     {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
+    {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd}}
+    {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
+    {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd}}
+    {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
+    {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
     {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
     {{xtrimn nfet_01v8 0.5 0.15 ring_trimmed ring_skew trim_sink} {xtrimp pfet_01v8 3 0.15 ring_trimmed ring_skew trim_source}}
     {{xtrimsinkn nfet_01v8 0.5 0.15 trim_sink trim vss} {xtrimsourcep pfet_01v8 3 0.15 trim_source trim vdd}}
@@ -361,20 +361,20 @@ set right [expr {max($x_end + 1.5, 64.0)}]
 
 # columns of the clock path
 proc at {index} {lindex $::clock_xs $index}
-link vdd [at 0] {C1 C2}
-link amplifiera [at 1] {C0 C1 C2}
-link turna [at 2] {C0 C1 C2}
-link loadna [at 3] {C0 C1 C2}
-link loadpa [at 4] {C0 C1 C2}
-link loadpb [at 7] {C0 C1 C2}
-link loadnb [at 8] {C0 C1 C2}
-link turnb [at 9] {C0 C1 C2}
-link amplifierb [at 10] {C0 C1 C2}
-link vss [at 11] {C1 C0}
-link clk_div [at 12] {C0 C2}
-link diva [at 13] {C0 C1 C2}
-link squareb [at 14] {C0 C1 C2}
-link squarea [at 17] {C0 C1 C2}
+link vss [at 0] {C1 C0}
+link amplifierb [at 1] {C0 C1 C2}
+link turnb [at 2] {C0 C1 C2}
+link loadnb [at 3] {C0 C1 C2}
+link loadpb [at 4] {C0 C1 C2}
+link loadpa [at 7] {C0 C1 C2}
+link loadna [at 8] {C0 C1 C2}
+link turna [at 9] {C0 C1 C2}
+link amplifiera [at 10] {C0 C1 C2}
+link vdd [at 11] {C1 C2}
+link squarea [at 12] {C0 C1 C2}
+link squareb [at 15] {C0 C1 C2}
+link diva [at 16] {C0 C1 C2}
+link clk_div [at 17] {C0 C2}
 link ring_skew [at 19] {C0 C1 C2}
 link ring_trimmed [at 21] {C0 C1 C2}
 link clk_ring [at 23] {C0 C2}
