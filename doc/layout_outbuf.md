@@ -1,0 +1,90 @@
+# Output buffer and bypass switch layout
+
+The output buffer (`pll_outbuf`) and the bypass switch (`pll_clksel`) are drawn by two Magic
+scripts, `layout/pll_outbuf.tcl` and `layout/pll_clksel.tcl`, which `make layout` runs after the
+ring's. Each writes its GDS to `build/layout/`. `signoff/pll_outbuf.toml` checks both cells against
+their schematics (DRC in Magic and in the kit's KLayout deck, LVS, extraction with capacitance
+only) and runs the ring bench's duty runs (`benches/ring.py --duty`) on the extraction of the
+ring, the buffer and the switch, with the bias generator's schematic.
+
+![Output buffer layout](pll_outbuf_layout.png)
+
+![Bypass switch layout](pll_clksel_layout.png)
+
+## How the cells are drawn
+
+Both scripts use the same plan. Every transistor comes from the kit's generator with the
+schematic's size, and the devices stand in columns of two rows: NMOS below with their gates up,
+PMOS above, flipped, with their gates down. Each terminal drops on metal 1 to a metal-2 track in
+the channel on its side, so NMOS drains and sources meet in the channel below their row, all
+gates in the channel between the rows and PMOS drains and sources in the channel above. A net
+that appears in more than one channel is joined by one metal-3 column. Nets whose spans never
+overlap share a track, which keeps the channels and columns short. vss and vdd terminals drop
+straight onto p+ and n+ tap strips, the n-wells are tied inside the cell, and a p+ guard ring to
+vss runs round each block. Every port is labelled on its own metal-2 track, vdd on the n+ strip
+and vss on the guard ring.
+
+The buffer has two pairs of rows. The lower pair holds the converters and the clock chains, the
+upper one the corrector's OTA, sense switch, hold switches and divider switch. Above them a
+channel collects the resistors' lower ends, the three resistors stand on it, and the three MIMs
+sit on top, so that their bottom plates reach the guard ring. A spine of four metal-3 columns at
+the left edge carries vdd, `reference`, `trim` and `pdb` between the pairs.
+
+## Matching
+
+The two converters are mirror images about the buffer's centre line: b's columns stand at the
+reflected places of a's, with drain and source swapped, and each net of a shares a track with its
+mirror image in b. The four input devices sit next to the centre line, so op reaches xinpa and
+xinnb, and on reaches xinna and xinpb, by routes that are each other's mirror image, one track
+apart. In the extraction op carries 2.5 fF and on 2.4 fF of wiring (run `signoff run
+signoff/pll_outbuf.toml --only drc,lvs,pex --out build/check`), so the ring's two outputs are
+loaded alike. Each 8 µm tail is drawn as four 2 µm fingers, which LVS merges, so that the rows
+stay low.
+
+In the corrector the OTA pair (xotaminus and xotaplus) stands either side of its tail, mirrored,
+with its two loads above them. The 11 µm average and half-supply MIMs are mirror images about the
+trim MIM's axis, and each top plate leaves outward on metal 4 and comes down beside the trim MIM,
+so their leads are equal. The 32 µm trim MIM sits directly above the corrector, and its lead runs
+straight down, to the right of the corrector's rows, to the trim stage's gates in the lower pair. The sense switch (xsensen 2 µm, xsensep 5 µm) stands at
+the corrector's right end, and the average resistor stands 1.2 µm from the switch's sense_gated
+column.
+
+clk_ring, clk_div and ring_trimmed stay in the lower pair of rows, and no track or column of the
+clock chain reaches the corrector's channels. The only clock net in the upper pair is `sense`,
+which is clk_out by design. In the switch the clk_out driver sits in the middle of the row, with
+xoutp drawn as six 2 µm fingers and xoutn as four 1 µm fingers, and clk_out leaves on its own
+track in each channel.
+
+## Sizes the generator does not draw
+
+The kit's MIM generator takes sides up to 30 µm in its dialog, and the trim capacitor is 32 µm
+square. The script calls the generator's draw procedure directly with w = l = 32, which gives a
+layout that passes DRC and LVS as drawn. If the generator's limit has to hold, we propose four
+16 µm units in parallel (four instances in the schematic). Their area is the same, but the
+perimeter term adds about 1.2 % (24 fF) to the 2 pF. The wide transistors are drawn as equal
+fingers in parallel (the tails, xhalfoff, and the switch's driver and selection PMOS), with the
+schematic's total width.
+
+## Figures
+
+Figures are from the extraction of `signoff run signoff/pll_outbuf.toml --only drc,lvs,pex --out build/check`
+on the committed scripts.
+
+| Figure | pll_outbuf | pll_clksel |
+|---|---|---|
+| Size (µm) | 64.0 x 116.4 | 65.4 x 21.5 |
+| Area (`area_um2`) | 7446.4 | 1402.8 |
+| Extracted wiring, whole cell (`wiring_fF`) | 487.0 fF | 235.8 fF |
+| DRC (Magic and KLayout), LVS | clean | clean |
+
+| Net | Extracted wiring (fF) |
+|---|---|
+| op / on | 2.5 / 2.4 |
+| amplifiera / amplifierb | 7.6 / 10.5 |
+| squarea / squareb | 9.2 / 9.1 |
+| ring_skew / ring_trimmed | 6.0 / 7.0 |
+| clk_ring (buffer / switch) | 4.0 / 5.7 |
+| clk_div | 4.7 |
+| selected / outa / clk_out (switch) | 11.5 / 10.4 / 10.2 |
+| average / half | 30.4 / 36.5 |
+| trim | 111.4 |
