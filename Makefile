@@ -62,12 +62,8 @@ layout:
 	rm -f build/layout/pll_ring.gds
 	$(MAGIC) layout/pll_ring.tcl </dev/null
 	test -s build/layout/pll_ring.gds
-	rm -f build/layout/pll_outbuf.gds
-	$(MAGIC) layout/pll_outbuf.tcl </dev/null
-	test -s build/layout/pll_outbuf.gds
-	rm -f build/layout/pll_clksel.gds
-	$(MAGIC) layout/pll_clksel.tcl </dev/null
-	test -s build/layout/pll_clksel.gds
+	rm -f build/layout/pll_outbuf.gds && $(MAGIC) layout/pll_outbuf.tcl </dev/null && test -s build/layout/pll_outbuf.gds
+	rm -f build/layout/pll_clksel.gds && $(MAGIC) layout/pll_clksel.tcl </dev/null && test -s build/layout/pll_clksel.gds
 
 # sign-off corners, in the datasheet's order
 SIGNOFF_CORNERS := tt ss ff ss_cold ff_hot
