@@ -1,7 +1,7 @@
 # pll_clksel layout: the bypass switch's flops, selection gate and clk_out driver, written to build/layout/pll_clksel.gds
 
 # Devices stand in columns of two rows: NMOS below with gates up, PMOS above, flipped, with gates
-# down. Every terminal drops on metal 1 to its own track in the channel on its side, tracks run on
+# down. Every terminal drops on metal 1 to its net's track in the channel on its side, tracks run on
 # metal 2 and a net that spans channels is joined by a metal 3 column. Drains and sources of NMOS
 # meet in the channel below their row, gates of both rows in the channel between, and PMOS drains
 # and sources in the channel above. vss and vdd terminals drop straight onto the tap strips.

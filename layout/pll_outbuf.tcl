@@ -1,7 +1,7 @@
 # pll_outbuf layout: converters, clock chains and the duty-cycle corrector, written to build/layout/pll_outbuf.gds
 
 # Devices stand in columns of two rows: NMOS below with gates up, PMOS above, flipped, with gates
-# down. Every terminal drops on metal 1 to its own track in the channel on its side, tracks run on
+# down. Every terminal drops on metal 1 to its net's track in the channel on its side, tracks run on
 # metal 2 and a net that spans channels is joined by a metal 3 column. Drains and sources of NMOS
 # meet in the channel below their row, gates of both rows in the channel between, and PMOS drains
 # and sources in the channel above. vss and vdd terminals drop straight onto the tap strips.
@@ -252,9 +252,10 @@ proc wire {} {
 
 set prefix pll_outbuf
 
-# Clock path columns: converter a with its power-down pair, and b as its mirror image about the
-# centre, then the clk_div chain, the first inverters about the cross pair, the ring inverter, trim
-# stage, ring gate and bias. Only amplifiera crosses converter b, once.
+# Clock path columns: converter b with its power-down pair, and a as its mirror image about the
+# centre, then the first inverters about the cross pair, the clk_div chain, the ring inverter, trim
+# stage, ring gate and bias. Converter b stands farther from the chains, so that amplifierb, on
+# the clk_div side, is the one output that crosses a converter.
 set clock_left {
     {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd}}
     {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd}}
