@@ -88,3 +88,19 @@ on the committed scripts.
 | selected / outa / clk_out (switch) | 11.5 / 10.4 / 10.2 |
 | average / half | 30.4 / 36.5 |
 | trim | 111.4 |
+
+## Sign-off
+
+`signoff run signoff/pll_outbuf.toml` passes DRC, LVS and extraction on both cells and ends
+SIGNOFF FAIL, not OPEN: the ring bench stops at ss and ss_cold, where the 800 MHz preset gives no
+clk_out edge at one end of the trim range, so `extracted_duty_cycle_error` has no value at those
+two corners. `doc/failures.md` ("Output buffer layout") gives the causes and the changes we
+propose. The other three corners, on the extraction of the ring, the buffer and the switch:
+
+| Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 50.06 / 50.55 | 0.8389 / 0.7752 | 0.55 | 1 | 182.7 |
+| ss | 49.73 / none | 0.8822 / none | none | none | 173.9 |
+| ff | 50.24 / 50.54 | 0.7865 / 0.7406 | 0.54 | 1 | 234.7 |
+| ss_cold | 50.47 / none | 0.5982 / none | none | none | 172.5 |
+| ff_hot | 49.98 / 49.91 | 0.9274 / 0.8333 | 0.09 | 0 | 209.5 |
