@@ -95,7 +95,8 @@ on the committed scripts.
 SIGNOFF FAIL, not OPEN: the ring bench stops at ss and ss_cold, where the 800 MHz preset gives no
 clk_out edge at one end of the trim range, so `extracted_duty_cycle_error` has no value at those
 two corners. `doc/failures.md` ("Output buffer layout") gives the causes and the changes we
-propose. The other three corners, on the extraction of the ring, the buffer and the switch:
+propose. The figures are on the extraction of the ring, the buffer and the switch. At ss and
+ss_cold the CPU time is the sum of the runs made before the bench stopped (`cpu_runs.csv`).
 
 | Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
 |---|---|---|---|---|---|
