@@ -56,14 +56,14 @@ flow:
 		>$(FLOW_WORK)/flow.log 2>&1 || { tail -n 40 $(FLOW_WORK)/flow.log; exit 1; }
 	python3 flow/report.py $(FLOW_WORK)
 
-# the drawn cells: their GDS, then DRC, LVS and extraction with the ring bench, then the loop on the extraction
+# the drawn blocks' GDS, one line a cell; each script writes build/layout/CELL.gds
+draw = rm -f build/layout/$(1).gds && $(MAGIC) layout/$(1).tcl </dev/null && test -s build/layout/$(1).gds
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/pll_ring.gds
-	$(MAGIC) layout/pll_ring.tcl </dev/null
-	test -s build/layout/pll_ring.gds
-	rm -f build/layout/pll_outbuf.gds && $(MAGIC) layout/pll_outbuf.tcl </dev/null && test -s build/layout/pll_outbuf.gds
-	rm -f build/layout/pll_clksel.gds && $(MAGIC) layout/pll_clksel.tcl </dev/null && test -s build/layout/pll_clksel.gds
+	$(call draw,pll_ring)
+	$(call draw,pll_outbuf)
+	$(call draw,pll_clksel)
 
 # sign-off corners, in the datasheet's order
 SIGNOFF_CORNERS := tt ss ff ss_cold ff_hot
@@ -129,6 +129,8 @@ datasheet:
 	python3 doc/plot_bandwidth.py $(SWEEPS)/model_n.csv $(DATASHEET_DOC)/bandwidth_n.png \
 	    "Closed-loop bandwidth against N (model)"
 	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_ring.gds $(DATASHEET_DOC)/pll_ring_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_outbuf.gds $(DATASHEET_DOC)/pll_outbuf_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_clksel.gds $(DATASHEET_DOC)/pll_clksel_layout.png
 	python3 doc/datasheet.py --build $(SIGNOFF_BUILD) --sweeps $(SWEEPS) --output $(DATASHEET_DOC)/datasheet.md
 
 # the ring's tuning tables, then the trim table from them, out of a sign-off run's ring bench; both are
