@@ -26,8 +26,9 @@ and vss on the guard ring.
 
 The buffer has two pairs of rows. The lower pair holds the converters and the clock chains, the
 upper one the corrector's OTA, sense switch, hold switches and divider switch. Above them a
-channel collects the resistors' lower ends, the three resistors stand on it, and the three MIMs
-sit on top, so that their bottom plates reach the guard ring. A spine of four metal-3 columns at
+channel collects the resistors' lower ends. The corrector's three resistors stand on it at the
+left and the bias resistor further right, and the three MIMs sit on top, so that their bottom
+plates reach the guard ring. A spine of four metal-3 columns at
 the left edge carries vdd, `reference`, `trim` and `pdb` between the pairs.
 
 ## Matching
