@@ -63,6 +63,8 @@ layout:
 	mkdir -p build/layout
 	$(call draw,pll_ring)
 	$(call draw,pll_bias)
+	$(call draw,pll_outbuf)
+	$(call draw,pll_clksel)
 
 # sign-off corners, in the datasheet's order
 SIGNOFF_CORNERS := tt ss ff ss_cold ff_hot
@@ -129,6 +131,8 @@ datasheet:
 	    "Closed-loop bandwidth against N (model)"
 	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_ring.gds $(DATASHEET_DOC)/pll_ring_layout.png
 	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_bias.gds $(DATASHEET_DOC)/pll_bias_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_outbuf.gds $(DATASHEET_DOC)/pll_outbuf_layout.png
+	$(PYTHON_EXE) doc/plot_layout.py $(SIGNOFF_BUILD)/layout/pll_clksel.gds $(DATASHEET_DOC)/pll_clksel_layout.png
 	python3 doc/datasheet.py --build $(SIGNOFF_BUILD) --sweeps $(SWEEPS) --output $(DATASHEET_DOC)/datasheet.md
 
 # the ring's tuning tables, then the trim table from them, out of a sign-off run's ring bench; both are

@@ -441,3 +441,17 @@ Figures in this section come from `signoff run signoff/pll_bias.toml --only drc,
 | LVS: port vbn lacked three NMOS source/drain terminals | The vbn strap was drawn only as far as vbn's metal 3 link, and the strips of the PMOS pair's mirror, the kick follower and the vbn pull-down land further right | The strap runs to the last strip that lands on it |
 | The script's own check stopped the draft: the hold gate's riser met the pd riser of the kick enable in the gate channel | The NMOS pass gates and the PMOS row's kick enable and power-down inverter stand at nearly the same x, and a rising hold riser (to its track at 18.3 um) overlaps a falling pd riser (to 16.9 um) | The pass gates' risers sit 0.45 um right of the device's centre. The check stays in the script because any move of a device can bring this back |
 | DRC and LVS passed, but the gate channel's top track (vdd, for the PMOS dummies' gates) ran at 23.0 to 23.4 um, across the lower edge of the PMOS row, so it crossed every PMOS strip and the dummies' gate risers climbed into the row | The channel grew by two tracks (the vss track under prop and vctrl, and vdd) while the PMOS row stayed at 23.1 um. Neither check looks at where a track runs | The PMOS row, channel C, the rail and the string moved up 1.3 um. A new track in a channel must move the rows above it |
+
+## Output buffer layout
+
+Figures come from `signoff run signoff/pll_outbuf.toml` (ring bench `--duty` on the extracted ring,
+output buffer and switch, bias generator from its schematic) and from single decks of that run,
+rerun with other cells or trims, which are named as such.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| First DRC of the buffer: MIM spacing to unrelated metal 3 (capm.11, capm.2b), metal-2 notches, metal-3 spacing, resistor too near the guard ring (poly.9) and NMOS farther than 15 µm from a tap (LU.2) | The MIM leads ran 0.6 µm from the trim MIM, a drop's via and a column's via sat 0.3 µm apart on one track, the bias resistor's column ran 0.6 µm from the trim lead, the resistors ended 1.2 µm from the ring, and the 8 µm tails stood 18 µm from the only tap strip | Leads 18.5 µm from the trim MIM's axis, pads closer than 0.6 µm joined at full height, trim lead moved, 2 µm to the ring, a p+ strip on local interconnect above the NMOS gates and the tails drawn as four fingers. Both cells are DRC and LVS clean |
+| With one channel for all the buffer's nets the ring bench stopped at tt: the 800 MHz preset run at trim = 1.0 V gave no clk_out edge | Every internal node carried 10 to 23 fF of wiring (squarea 22.7 fF, with 4.7 fF to squareb), against none in the schematic, so ring_trimmed reached only 1.1 V and clk_ring never fell below 1.36 V | Tracks shared between nets that never overlap, clock nets on the tracks nearest the rows, the clk_div and ring chains beside the converters and the switch's channels packed the same way. squarea now carries 9.2 fF and the bench passes at tt |
+| At ss the 800 MHz preset run at trim = 1.0 V gives no clk_out edge, so the bench stops before its duty figures | At 1.71 V and 105 °C the trim stage's starved pull-up (trim source PMOS at Vsg = 0.71 V) cannot lift ring_trimmed, with 7.0 fF of wiring, above 1.27 V in half a period. The same deck at other trims reads 46.13 % at 0.7 V and 52.24 % at 0.8 V, so the corrector has a 50 % point near 0.76 V, but the preset always starts from 0.6 and 1.0 V. The trim stage has no margin for any wiring here: with ring_trimmed's extracted capacitance scaled to 30 % (2.1 fF) the deck still stops at 1.0 V, and only with none does it read 56.88 % | Open. The preset's fixed ends are a bench limit, but a trim stage that stops the clock at one end of its range can also trap the corrector from a cold start. We propose a stronger trim floor sized on the extracted load. With xtrimfloorp at 0.84/0.3 instead of 0.42/0.3, edited into the extracted netlist, the same ss deck gives 41.47 % at 0.6 V and 54.04 % at 1.0 V, so the preset brackets 50 % again |
+| At ss_cold no trim from 0.6 to 1.0 V gives a clk_out edge at 800 MHz | Two causes, seen by swapping schematic cells into the same deck. With the schematic switch the extracted buffer gives 59.66 % at trim 0.6 V (the schematic buffer 46.90 %), so the drawn wiring skews the ring side by about 13 % and the 50 % point falls below the trim range. With the schematic buffer the extracted switch stops at trim 0.8 V (clk_ring about 60 % high), since its minimum-size ring-side flops (ring_hold 9.5 fF, ring_enableb 13.2 fF) do not charge in the short low phase | Open. The circuit was sized without internal wire loads. With the schematic switch the extracted buffer reaches 50 % only near trim = 0.5 V (41.35 % at 0.4 V, 47.91 % at 0.5 V), below the preset's range. We propose carrying the extracted loads of this layout in the schematics, resizing the ring-side chain and the trim range so that the 50 % point sits inside the range at ss_cold, and doubling the switch's ring-side flop devices that charge ring_hold |
+| The bypass exit at 800 MHz counted one runt at tt (a 597.1 ps pulse at 57.705 ns, threshold 604.4 ps) and one at ff (602.3 ps, threshold 604.7 ps); ff_hot counted none | One of the first ring pulses after the handover is 0.4 to 1.2 % short with the extracted switch and buffer. The schematic gives no runt at any corner | Open, for the owner of the bypass row: the exit runs in the ring bench of this configuration and its figure is printed, but no row of this configuration judges it |
