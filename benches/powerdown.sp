@@ -66,7 +66,6 @@ xdiv2 clk_div div_clk div_clkb vdd_div2 0 pll_div2
 xcount div_clk load0 load1 load2 fdiv vdd_counter 0 pll_counter
 
 xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk 0 pll_wires
-xwires_switch clk_ring 0 pll_wires_switch
 
 * loads
 cload clk_out 0 100f

@@ -140,7 +140,6 @@ def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp
     if switch:
         output_side = ("xbuf op on pd clk_out track clk_ring clk_div vdd_buf 0 pll_outbuf\n"
                        f"xsel clk_ring {reference} pd bypass ring_on ring_stop track clk_out vdd_sel 0 pll_clksel\n"
-                       "xwires_switch clk_ring 0 pll_wires_switch\n"
                        "cload clk_out 0 100f")
     else:
         output_side = f"xbuf op on pd clk_ring track clk_ring clk_div vdd_buf 0 pll_outbuf\n{stimulus.switch_stand_in()}"

@@ -37,10 +37,9 @@ def run_mode(supply="vddb", driven=()):
 
 def switch_stand_in(supply="vddb"):
     """In place of pll_clksel, for decks that read no clk_out: a kit buffer loads clk_ring through its
-    wire, and track is tied low, so the corrector holds. The deck ties the buffer's sense to clk_ring."""
+    input, and track is tied low, so the corrector holds. The deck ties the buffer's sense to clk_ring."""
     return (f"xtie_track 0 0 {supply} {supply} track_unused track {TIE}\n"
-            f"xswitch clk_ring 0 0 {supply} {supply} switch_unused {SWITCH_INPUT}\n"
-            "xwires_switch clk_ring 0 pll_wires_switch")
+            f"xswitch clk_ring 0 0 {supply} {supply} switch_unused {SWITCH_INPUT}")
 
 
 def pulse_driver(net, source, vdd, points):

@@ -20,5 +20,4 @@ xdiv2 clk_div div_clk div_clkb vdd vss pll_div2
 xcount div_clk load0 load1 load2 fdiv vdd vss pll_counter
 
 xwires ref_pfd fdiv up upb dn dnb vctrl vbn vbp prop op on clk_div div_clk vss pll_wires
-xwires_switch clk_ring vss pll_wires_switch
 .ends
