@@ -241,8 +241,8 @@ def measured(corner, title, start, stop, outputs=False):
     return result
 
 
-def tuning(corner, window):
-    """Frequency of every band at the window's points, and the largest replica error.
+def tuning(corner, window, bands=BANDS):
+    """Frequency of the first `bands` bands at the window's points, and the largest replica error.
 
     Every run settles for 2.5 periods of its band's floor. Its step is set for the frequency
     expected there: the band above scaled by the bits' slowdown, or for band 0 the probe and the
@@ -250,7 +250,7 @@ def tuning(corner, window):
     """
     table = []
     replica_error = 0.0
-    for band in range(BANDS):
+    for band in range(bands):
         row = []
         lowest = floor(band, corner)
         for point, (name, swing) in enumerate(zip(NAMES, window)):
@@ -347,9 +347,19 @@ def main():
     # there, which read the tuning, so we stop after it. A later row stated there on another ring
     # figure will read as unmeasured and fail, never pass.
     tuning_only = "--tuning" in sys.argv[1:]
+    fastest_only = "--fastest-band" in sys.argv[1:]
     off_corner = not tuning_only and sim.off_corner(corner)
     cold_start = "--cold-start" in sys.argv[1:]
     duty_only = "--duty" in sys.argv[1:]
+
+    # band_high_mhz is band 0's fast end in the full table too, so a run for that row alone
+    # tunes band 0 and stops
+    if fastest_only:
+        table, replica_error = tuning(corner, window, bands=1)
+        print(f"band_high_mhz = {table[0][-1] / 1e6:.1f}")
+        print(f"replica_error_band0_mv = {replica_error * 1e3:.2f}")
+        print(f"cpu_s = {sim.cpu_seconds():.1f}")
+        return
 
     # tuning at the window's ends and middle
     table, replica_error = tuning(corner, window)

@@ -714,3 +714,26 @@ def test_bench_still_fails_on_a_band_that_falls(monkeypatch, tmp_path):
     monkeypatch.setattr(sys, "argv", ["ring.py"])
     with pytest.raises(measure.MeasurementError):
         ring.main()
+
+
+def test_fastest_band_run_tunes_band_zero_alone(monkeypatch, capsys, tmp_path):
+    corner = sim.Corner("ss_cold", 1.71, -40, Path("header.spice"), Path("cells.spice"), tmp_path, "")
+    asked = []
+
+    def band_zero(corner, window, bands=ring.BANDS):
+        asked.append(bands)
+        return [[160e6, 584e6, 917.3e6]], 3.5e-3
+
+    def no_more(*arguments, **options):
+        raise AssertionError("the bench ran past band 0")
+
+    monkeypatch.setattr(sim, "corner", lambda: corner)
+    monkeypatch.setattr(ring, "tuning", band_zero)
+    monkeypatch.setattr(ring, "run", no_more)
+    monkeypatch.setattr(sys, "argv", ["ring.py", "--fastest-band"])
+    ring.main()
+    out = capsys.readouterr().out
+    assert asked == [1]
+    assert "band_high_mhz = 917.3" in out
+    assert "band_low_mhz" not in out and "overlap_min_pct" not in out
+    assert "replica_error_band0_mv = 3.50" in out
