@@ -5,7 +5,7 @@ RING_CONFIG := signoff/pll_ring.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweep-runs sweep-collect datasheet flow ring-tables lockdet-tables
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweeps-tuning sweep-runs tuning-runs sweep-collect datasheet flow ring-tables lockdet-tables
 
 benches: ring pump divider advance lockdet startup bypass powerdown
 
@@ -72,12 +72,14 @@ space := $(empty) $(empty)
 vco-layout: signoff-ring
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) -j $(words $(SIGNOFF_CORNERS)) --out build/vco-layout
 
-# sweeps: the model against N at every sign-off corner and the ring's tuning over temperature at each process.
-# Outside CI; each run is one signoff sim with its own folder, at most SWEEP_JOBS of them (one ngspice each) at once.
+# sweeps: the model against N at every sign-off corner and the ring's tuning over temperature and supply at each
+# process. Outside CI; each run is one signoff sim with its own folder, at most SWEEP_JOBS of them (one ngspice each)
+# at once. sweeps-tuning runs and collects the tuning alone, keeping the model's table and runs.
 SWEEP_OUT := build/sweeps
 SWEEP_CONFIG := sweeps/crossings.toml
 SWEEP_JOBS ?= 4
 TUNING_CORNERS := tt ss ff
+TUNING_SUPPLIES := 1.71 1.89
 TEMPS := -40 27 105
 
 # one run: its record and log land beside its output folder
@@ -88,19 +90,28 @@ $(SWEEP_OUT)/$(1).json:
 endef
 
 # model runs are the longest, so they come first
-SWEEP_RUNS :=
-$(foreach corner,$(SIGNOFF_CORNERS),$(eval SWEEP_RUNS += model_n_$(corner)) \
+MODEL_RUNS :=
+$(foreach corner,$(SIGNOFF_CORNERS),$(eval MODEL_RUNS += model_n_$(corner)) \
 	$(eval $(call sweep_run,model_n_$(corner),model_n --corner $(corner))))
 
-$(foreach corner,$(TUNING_CORNERS),$(foreach temp,$(TEMPS),$(eval SWEEP_RUNS += tuning_$(corner)_$(temp)) \
-	$(eval $(call sweep_run,tuning_$(corner)_$(temp),tuning --corner $(corner) --at temp=$(temp)))))
+TUNING_RUNS :=
+$(foreach corner,$(TUNING_CORNERS),$(foreach vdd,$(TUNING_SUPPLIES),$(foreach temp,$(TEMPS), \
+	$(eval TUNING_RUNS += tuning_$(corner)_$(vdd)_$(temp)) \
+	$(eval $(call sweep_run,tuning_$(corner)_$(vdd)_$(temp),tuning --corner $(corner) --at vdd=$(vdd) --at temp=$(temp))))))
 
 sweeps: layout
 	rm -rf $(SWEEP_OUT)
 	$(MAKE) -j $(SWEEP_JOBS) sweep-runs
 	python3 sweeps/collect.py $(SWEEP_OUT)
 
-sweep-runs: $(foreach run,$(SWEEP_RUNS),$(SWEEP_OUT)/$(run).json)
+sweeps-tuning: layout
+	rm -rf $(SWEEP_OUT)
+	$(MAKE) -j $(SWEEP_JOBS) tuning-runs
+	python3 sweeps/collect.py --only tuning $(SWEEP_OUT)
+
+sweep-runs: $(foreach run,$(MODEL_RUNS) $(TUNING_RUNS),$(SWEEP_OUT)/$(run).json)
+
+tuning-runs: $(foreach run,$(TUNING_RUNS),$(SWEEP_OUT)/$(run).json)
 
 sweep-collect:
 	python3 sweeps/collect.py $(SWEEP_OUT)

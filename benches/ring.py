@@ -56,8 +56,8 @@ COLD_TIME = 1.2e-6
 SETTLED_WITHIN = 0.005
 
 # Band 0's rise from one window point to the next, for the step of its middle and fast-end runs.
-# The sweeps give 1.45 to 2.1 and 1.3 to 1.6, so the step stays near 50 points a cycle.
-BAND0_RISE = (1.5, 1.33)
+# The sweeps give 1.48 to 3.71 and 1.18 to 1.58, so the step keeps 50 points a cycle or more.
+BAND0_RISE = (3.8, 1.6)
 
 # Runs are sized from floor(band, corner), the slowest a band can run at the window's slow end at
 # this corner, with margin. One probe of band 0 at the slow end measures it once per process, and
@@ -69,11 +69,11 @@ BIT_SLOWDOWN = (0.25, 0.58, 1.28)
 FLOOR_MARGIN = 0.75
 FASTEST_OVER_FLOOR = 4
 
-# The probe runs long enough for band 0 at half its slowest in the sweeps (262 MHz at ss, 1.71 V,
-# -40 C). Its step gives 20 points a cycle at 1.3 GHz, above the fastest slow end seen (1114 MHz at
-# ff, 1.89 V, 105 C). One period of settling is enough, since the ring's start-up settles within
-# about 5 ns.
-PROBE_SLOWEST = 130e6
+# The probe runs long enough for band 0 at under half its slowest in the sweeps (147 MHz at ss,
+# 1.71 V, -40 C). Its step gives 20 points a cycle at 1.3 GHz, above the fastest slow end seen
+# (952 MHz at ff, 1.89 V, 105 C). One period of settling is enough, since the ring's start-up
+# settles within about 5 ns.
+PROBE_SLOWEST = 65e6
 PROBE_FASTEST = 1.3e9
 PROBE_POINTS = 20
 

@@ -440,7 +440,7 @@ ANALOG_PORTS = {
     "phase_error": ("output", "Set by an UP or DN pulse longer than about 1 ns"),
     "clk_out": ("output", "Output clock, 400 to 800 MHz, rated for 100 fF"),
     "fdiv": ("output", "Divided clock, clk_out / N, to the PFD and the logic"),
-    "vctrl": ("analog", "Control voltage on C1, 0.8 to 1.1 V below VDD in lock. For probing only."),
+    "vctrl": ("analog", "Control voltage on C1, 0.7 to 1.1 V below VDD in lock. For probing only."),
     "vdd": ("supply", "1.8 V supply"),
     "vss": ("supply", "Ground"),
 }

@@ -43,8 +43,8 @@ SEARCH_COUNT_CYCLES = parameter("pll_band_search", "COUNT_CYCLES")
 class Ring:
     """Ring frequency against band and swing (VDD - vctrl), piecewise linear over the tuning table.
 
-    rows holds (lo, mid, hi) in MHz for each band at swings of 0.8, 0.95 and 1.1 V, and the swing
-    clamps at the window's ends.
+    rows holds (lo, mid, hi) in MHz for each band at the window's slow end, middle and fast end
+    (swings of 0.7, 0.95 and 1.1 V), and the swing clamps at the window's ends.
     """
 
     name: str
@@ -130,9 +130,9 @@ SS_COLD = Ring.from_tuning("ss_cold", TABLES["ss_cold"], SUPPLIES["ss_cold"])
 FF_HOT = Ring.from_tuning("ff_hot", TABLES["ff_hot"], SUPPLIES["ff_hot"])
 
 
-def sweep_ring(name, process, temp_c):
-    """A stand-in ring from the sweeps' tuning table at one process and temperature."""
-    rows, vdd = table(process, temp_c)
+def sweep_ring(name, process, temp_c, vdd):
+    """A stand-in ring from the sweeps' tuning table at one process, temperature and supply."""
+    rows, vdd = table(process, temp_c, vdd)
     return Ring.from_tuning(name, rows, vdd)
 
 

@@ -19,10 +19,11 @@ LOCK_LIMIT = 1000
 STAY_LOCKED = 100
 DIVIDES = (16, 8, 10, 12, 14)
 
-# the sweeps' rings, and the two ends of each drift
-SS_27C = sweep_ring("ss_27c", "ss", 27)
-FF_105C = sweep_ring("ff_105c", "ff", 105)
-DRIFT_ENDS = {process: (sweep_ring(f"{process}_cold", process, -40), sweep_ring(f"{process}_hot", process, 105))
+# the sweeps' rings, and the two ends of each drift at 1.71 V
+SS_27C = sweep_ring("ss_27c", "ss", 27, 1.71)
+FF_105C = sweep_ring("ff_105c", "ff", 105, 1.89)
+DRIFT_ENDS = {process: (sweep_ring(f"{process}_cold", process, -40, 1.71),
+                        sweep_ring(f"{process}_hot", process, 105, 1.71))
               for process in ("tt", "ss")}
 DRIFT_PS = 100_000_000
 AFTER_DRIFT_CYCLES = 1500

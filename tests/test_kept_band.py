@@ -18,10 +18,10 @@ def test_hold_swing_follows_the_tap():
 def test_frequency_between_the_points():
     assert frequency_at((100.0, 150.0, 200.0), 0.95) == pytest.approx(150e6)
     assert frequency_at((100.0, 150.0, 210.0), 1.025) == pytest.approx(180e6)
-    assert frequency_at((100.0, 150.0, 210.0), 0.875) == pytest.approx(125e6)
+    assert frequency_at((100.0, 150.0, 210.0), 0.825) == pytest.approx(125e6)
 
 
-@pytest.mark.parametrize("row, swing", [((100.0, 150.0, 200.0), 0.79), ((100.0, 150.0, 200.0), 1.2),
+@pytest.mark.parametrize("row, swing", [((100.0, 150.0, 200.0), 0.69), ((100.0, 150.0, 200.0), 1.2),
                                         ((150.0, 100.0, 200.0), 0.95)])
 def test_outside_the_window_or_falling_fails(row, swing):
     with pytest.raises(KeptBandError):
@@ -123,8 +123,8 @@ def test_short_dead_or_garbled_bands_fail(frequencies, target):
 
 
 def test_setting_at_the_hold_level():
-    # at 1.71 V the hold level sits 47.5 mV toward the slow end: band 4 runs 600 - 63.3 MHz
-    assert held_frequencies(ROWS, 1.71)[4] == pytest.approx(536.7e6, rel=1e-3)
+    # at 1.71 V the hold level sits 47.5 mV toward the slow end: band 4 runs 600 - 38 MHz
+    assert held_frequencies(ROWS, 1.71)[4] == pytest.approx(562e6, rel=1e-3)
     assert kept_codes(ROWS, 1.71, 8) == {5: trim_code(8, 5)}
 
 
@@ -160,7 +160,7 @@ def test_no_tables_fails():
 # window and hold tap, read from the netlists
 
 def test_project_window_and_hold_tap():
-    assert WINDOW_SWINGS == (0.8, 0.95, 1.1)
+    assert WINDOW_SWINGS == (0.7, 0.95, 1.1)
     assert HOLD_TAP == pytest.approx(17 / 36)
 
 

@@ -385,7 +385,7 @@ def test_measured_refuses_a_run_too_short_or_missing(tmp_path):
 
 def test_tuning_steps_follow_the_expected_frequency(monkeypatch):
     # a ring that rises and divides exactly as the sizing assumes gets 50 points a cycle everywhere
-    band0 = [300e6, 300e6 * 1.5, 300e6 * 1.5 * 1.33]
+    band0 = [300e6, 300e6 * ring.BAND0_RISE[0], 300e6 * ring.BAND0_RISE[0] * ring.BAND0_RISE[1]]
     steps = {}
 
     def fake_run(corner, title, band, swing, frequency, periods, points=60, **options):
@@ -407,7 +407,7 @@ def test_tuning_steps_follow_the_expected_frequency(monkeypatch):
     # five periods of the floor at the slow end, then of three quarters of the point below
     assert steps["tune_b2_lo"][3] == pytest.approx(5 / (0.75 * 300e6 / 1.58))
     assert steps["tune_b2_mid"][3] == pytest.approx(5 / (0.75 * 300e6 / 1.58))
-    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * 450e6 / 1.58))
+    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * band0[1] / 1.58))
 
 
 def test_measured_takes_the_stop_the_deck_rounded(tmp_path):

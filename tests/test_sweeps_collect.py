@@ -12,8 +12,8 @@ HEADER = """* {corner}
 """
 
 
-def add_run(build, name, bench, corner, figures, process="tt", temp=27, vdd=1.8, swing=None):
-    command = f"signoff sim sweeps/crossings.toml {bench} --corner {corner} -j 1 --out build/sweeps/{name}"
+def add_run(build, name, bench, corner, figures, process="tt", temp=27, vdd=1.8, swing=None, at=""):
+    command = f"signoff sim sweeps/crossings.toml {bench} --corner {corner}{at} -j 1 --out build/sweeps/{name}"
     (build / f"{name}.json").write_text(json.dumps({"command": command, "started_utc": "2026-01-01 08:00:00",
                                                      "wall_s": 120.0, "cpu_s": 90.0,
                                                      "returncode": 0}))
@@ -51,13 +51,18 @@ def project(tmp_path):
     build.mkdir()
     for corner in collect.MODEL_CORNERS:
         add_run(build, f"model_n_{corner}", "model_n", corner, model_figures(SCALES[corner]), process=corner[:2])
-    vdds = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
-    for corner in collect.TUNING_CORNERS:
-        for temp in collect.TUNING_TEMPS:
-            top = 1200 if corner == "tt" else 900 if corner == "ss" else 1500
-            add_run(build, f"tuning_{corner}_{temp}", "tuning", corner, tuning_figures(top + temp), process=corner,
-                    temp=temp, vdd=vdds[corner], swing=(0.55, 0.8, 1.05))
+    add_tuning_runs(build)
     return build, tmp_path / "doc"
+
+
+def add_tuning_runs(build):
+    for corner in collect.TUNING_CORNERS:
+        for vdd in collect.TUNING_SUPPLIES:
+            for temp in collect.TUNING_TEMPS:
+                top = (1200 if corner == "tt" else 900 if corner == "ss" else 1500) + 1000 * (vdd - 1.8)
+                add_run(build, f"tuning_{corner}_{vdd:g}_{temp}", "tuning", corner, tuning_figures(top + temp),
+                        process=corner, temp=temp, vdd=vdd, swing=(0.55, 0.8, 1.05),
+                        at=f" --at vdd={vdd:g} --at temp={temp}")
 
 
 def read(path):
@@ -84,16 +89,16 @@ def test_every_file_is_written_with_known_values(project):
     assert float(row["lock_time_us"]) == pytest.approx(6.4)
 
     tuning = read(doc / "ring_tuning.csv")
-    assert len(tuning) == 9 * collect.BANDS * 3
-    row = next(row for row in tuning if row["process"] == "ss" and row["temp_c"] == "-40" and row["band"] == "1"
-               and row["point"] == "lo")
+    assert len(tuning) == 18 * collect.BANDS * 3
+    row = tuning_row(tuning, "ss", "1.71", "-40", "1", "lo")
     assert float(row["swing_v"]) == pytest.approx(0.55)
-    assert float(row["frequency_mhz"]) == pytest.approx(215.0)
-    assert row["vdd_v"] == "1.71"
-    row = next(row for row in tuning if row["process"] == "ff" and row["temp_c"] == "105" and row["band"] == "0"
-               and row["point"] == "hi")
-    assert float(row["frequency_mhz"]) == pytest.approx(1605.0)
-    assert row["vdd_v"] == "1.89"
+    assert float(row["frequency_mhz"]) == pytest.approx(192.5)
+    row = tuning_row(tuning, "ss", "1.89", "-40", "1", "lo")
+    assert float(row["frequency_mhz"]) == pytest.approx(237.5)
+    row = tuning_row(tuning, "ff", "1.89", "105", "0", "hi")
+    assert float(row["frequency_mhz"]) == pytest.approx(1695.0)
+    row = tuning_row(tuning, "ff", "1.71", "105", "0", "hi")
+    assert float(row["frequency_mhz"]) == pytest.approx(1515.0)
 
     runs = (doc / "runs.md").read_text()
     assert "| model_n_ss_cold | `signoff sim sweeps/crossings.toml model_n --corner ss_cold" in runs
@@ -101,24 +106,76 @@ def test_every_file_is_written_with_known_values(project):
     assert "crossing" not in runs.replace("crossings.toml", "")
 
 
+def tuning_row(rows, process, vdd, temp, band, point):
+    found = [row for row in rows if (row["process"], row["vdd_v"], row["temp_c"], row["band"], row["point"])
+             == (process, vdd, temp, band, point)]
+    assert len(found) == 1
+    return found[0]
+
+
+def test_the_tuning_alone_carries_the_model_runs(project):
+    build, doc = project
+    assert collect.main([str(build), "--doc", str(doc)]) == 0
+    model = (doc / "model_n.csv").read_text()
+    (build / "model_n_ff.log").write_text("model_n ff: the command of bench model_n exited with 1: boom\n")
+    assert collect.main([str(build), "--doc", str(doc)]) == 1
+    failed_model = (doc / "model_n.csv").read_text()
+    runs = (doc / "runs.md").read_text()
+    assert "ff," not in failed_model.replace("ff_hot,", "")
+
+    # the model's runs are gone from the build: the failure above and the other rows carry over
+    for corner in collect.MODEL_CORNERS:
+        (build / f"model_n_{corner}.json").unlink()
+    (build / "tuning_tt_1.71_27" / "spec" / "tuning" / "tt" / "command.log").write_text(
+        "".join(f"{key} = {2 * value}\n" for key, value in tuning_figures(1200 - 90 + 27).items()))
+    assert collect.main(["--only", "tuning", str(build), "--doc", str(doc)]) == 0
+    assert (doc / "model_n.csv").read_text() == failed_model
+    carried = (doc / "runs.md").read_text()
+    rows = [line for line in carried.splitlines() if line.startswith("| model_n_")]
+    assert len(rows) == 5 and rows == [line for line in runs.splitlines() if line.startswith("| model_n_")]
+    assert "| model_n_ss_cold | `signoff sim sweeps/crossings.toml model_n --corner ss_cold" in carried
+    assert "- model_n_ff: the command of bench model_n exited with 1: boom" in carried
+    assert "carried from the previous collection" in carried
+    row = tuning_row(read(doc / "ring_tuning.csv"), "tt", "1.71", "27", "0", "hi")
+    assert float(row["frequency_mhz"]) == pytest.approx(2 * 1137.0)
+    assert model != failed_model
+
+
+def test_the_tuning_alone_fails_without_the_model_rows_to_carry(project):
+    build, doc = project
+    assert collect.main(["--only", "tuning", str(build), "--doc", str(doc)]) == 2
+    assert collect.main([str(build), "--doc", str(doc)]) == 0
+    text = (doc / "runs.md").read_text()
+    (doc / "runs.md").write_text("\n".join(line for line in text.splitlines() if not line.startswith("| model_n_ss ")))
+    assert collect.main(["--only", "tuning", str(build), "--doc", str(doc)]) == 2
+
+
+def test_a_tuning_run_at_other_conditions_than_its_name_fails(project):
+    build, doc = project
+    header = build / "tuning_ss_1.89_27" / "spec" / "tuning" / "ss" / "header.spice"
+    header.write_text(header.read_text().replace(".param vdd=1.89", ".param vdd=1.71"))
+    assert collect.main([str(build), "--doc", str(doc)]) == 2
+
+
 def test_a_crashed_or_missing_run_is_written_down_as_failed(project):
     build, doc = project
     (build / "model_n_ss_cold.json").unlink()
-    (build / "tuning_ff_-40.log").write_text("tuning ff: the command of bench tuning exited with 1: boom\n")
+    (build / "tuning_ff_1.89_-40.log").write_text("tuning ff: the command of bench tuning exited with 1: boom\n")
     assert collect.main([str(build), "--doc", str(doc)]) == 1
 
     model = read(doc / "model_n.csv")
     assert {row["corner"] for row in model} == {"tt", "ss", "ff", "ff_hot"}
     tuning = read(doc / "ring_tuning.csv")
-    assert ("ff", "-40") not in {(row["process"], row["temp_c"]) for row in tuning}
-    assert len(tuning) == 8 * collect.BANDS * 3
+    conditions = {(row["process"], row["vdd_v"], row["temp_c"]) for row in tuning}
+    assert ("ff", "1.89", "-40") not in conditions and ("ff", "1.71", "-40") in conditions
+    assert len(tuning) == 17 * collect.BANDS * 3
     runs = (doc / "runs.md").read_text()
     assert "- model_n_ss_cold: no record" in runs
-    assert "- tuning_ff_-40: the command of bench tuning exited with 1: boom" in runs
+    assert "- tuning_ff_1.89_-40: the command of bench tuning exited with 1: boom" in runs
 
 
 @pytest.mark.parametrize("name, text", [("model_n_ff_hot.json", "{not json"),
-                                        ("tuning_tt_27.json", '{"command": "signoff sim"}')])
+                                        ("tuning_tt_1.89_27.json", '{"command": "signoff sim"}')])
 def test_a_garbled_record_fails_the_collector(project, name, text):
     build, doc = project
     (build / name).write_text(text)
@@ -135,7 +192,7 @@ def test_a_missing_log_fails_the_collector(project):
     ("model_n_ff_hot", "model_n", "ff_hot", "bandwidth_n16_mhz = 3.5\n"),
     ("model_n_ss_cold", "model_n", "ss_cold",
      "".join(f"{key} = {value}\n" for key, value in model_figures().items() if key != "lock_time_n12_us")),
-    ("tuning_ss_105", "tuning", "ss", "f_b0_lo_mhz = nan\nf_b0_mid_mhz = 300.0\n")])
+    ("tuning_ss_1.71_105", "tuning", "ss", "f_b0_lo_mhz = nan\nf_b0_mid_mhz = 300.0\n")])
 def test_a_run_that_ran_without_a_figure_it_needs_fails(project, name, bench, corner, kept):
     build, doc = project
     (build / name / "spec" / bench / corner / "command.log").write_text(kept)
@@ -144,7 +201,7 @@ def test_a_run_that_ran_without_a_figure_it_needs_fails(project, name, bench, co
 
 def test_a_tuning_run_without_its_deck_fails(project):
     build, doc = project
-    (build / "tuning_tt_105" / "spec" / "tuning" / "tt" / "tune_b3_mid.sp").unlink()
+    (build / "tuning_tt_1.89_105" / "spec" / "tuning" / "tt" / "tune_b3_mid.sp").unlink()
     assert collect.main([str(build), "--doc", str(doc)]) == 2
 
 
