@@ -50,16 +50,17 @@ xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 
 * band banks
 * The three bits weigh about 1 : 2.3 : 5.1, not 1 : 2 : 4, so that the largest step between
-* neighbouring bands stays near 1.25:1 when each band spans only 1.48:1 (ff, 1.71 V, 105 C).
-* A fixed MIM on every node slows band 0 to about 1.1 GHz there, since the band 7 slow end
-* must stay under 364 MHz and a faster band 0 would need a wider bank and coarser steps.
+* neighbouring bands stays near 1.25:1. Over the window from 0.7 V each band spans at least
+* 1.74:1 (ff, 1.71 V, 105 C), which leaves about 43 % of overlap there. A fixed MIM on every node
+* slows band 0 to 1.67 GHz at its fast end at ff, 1.89 V, 105 C, since the divider must count it,
+* and a wider bank for band 7's slow end would coarsen the steps.
 * Every plate is held through its own poly resistor at 0.6 VDD while its bit is off, so that it
 * sits at a known level and its swing stays inside the rails (with a pull to VDD the plates
 * reached 0.33 V over VDD at ff). Each bit's divider hangs from a PMOS that turns off with its
 * switches, so the divider draws nothing while the bank is in.
 
 * s1p
-xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15  $ 3.4 fF, trims band 0 to 1.07 GHz at ff_hot
+xfixed1p s1p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15  $ 3.4 fF, trims band 0's slow end to 893 MHz at ff_hot
 xcap1p00 s1p bank1p0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5  $ about 14 fF
 xbit1p0 bank1p0 band0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ 0.8 kOhm at ss, 13 ps with its unit
 xpull1p0 bank1p0 pull0 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ 150 kOhm at tt, well above the plate impedance at 300 MHz

@@ -35,10 +35,7 @@ TESTS = [
      for warming in (True, False) for divide in (16, 8, 10, 12, 14)]
 
 # Known failures still run and print their figures, but stay out of failed_tests.
-LISTED_MISSES = {
-    "test_ff_105c_locks/divide=8": "band 7 reaches only 453.4 MHz at the window's slow end at ff, 1.89 V, 105 C, "
-                                   "so 400 MHz is out of reach and calibration fails (pll:spec:range_low_hot)",
-}
+LISTED_MISSES = {}
 
 
 def main():

@@ -19,8 +19,8 @@ FAST_BAND_0 = [(100.0, 200.0, 260.0)] + EVEN[1:]
 
 def test_piecewise_linear_between_the_table_points():
     ring = Ring.from_tuning("test", FAST_BAND_0, 1.8)
-    assert ring.frequency(0, 0.8) == pytest.approx(100e6)
-    assert ring.frequency(0, 0.875) == pytest.approx(150e6)
+    assert ring.frequency(0, 0.7) == pytest.approx(100e6)
+    assert ring.frequency(0, 0.825) == pytest.approx(150e6)
     assert ring.frequency(0, 1.025) == pytest.approx(230e6)
     assert ring.frequency(1, 1.1) == pytest.approx(150e6)
 
@@ -29,12 +29,12 @@ def test_clamped_at_the_window_ends():
     ring = Ring.from_tuning("test", FAST_BAND_0, 1.8)
     assert ring.frequency(0, 0.5) == pytest.approx(100e6)
     assert ring.frequency(0, 1.4) == pytest.approx(260e6)
-    assert ring.swing_for(0, 50e6) == pytest.approx(0.8)
+    assert ring.swing_for(0, 50e6) == pytest.approx(0.7)
     assert ring.swing_for(0, 400e6) == pytest.approx(1.1)
     assert ring.swing_for(0, 230e6) == pytest.approx(1.025)
 
 
-@pytest.mark.parametrize("vdd, held", [(1.8, 200e6), (1.71, 200e6 - 100e6 * 0.0475 / 0.15)])
+@pytest.mark.parametrize("vdd, held", [(1.8, 200e6), (1.71, 200e6 - 100e6 * 0.0475 / 0.25)])
 def test_held_at_the_hold_tap_of_its_own_supply(vdd, held):
     # 1.71 V holds VDD - vctrl at 0.9025 V, 47.5 mV under the middle
     ring = Ring.from_tuning("test", FAST_BAND_0, vdd)
@@ -45,7 +45,7 @@ def test_held_at_the_hold_tap_of_its_own_supply(vdd, held):
 def test_scaled_ring_reaches_its_span_either_way():
     ring = Ring.scaled("test", 800e6, 0.2)
     assert ring.held(1) == pytest.approx(800e6)
-    assert ring.frequency(1, 0.8) == pytest.approx(640e6)
+    assert ring.frequency(1, 0.7) == pytest.approx(640e6)
     assert ring.frequency(1, 1.1) == pytest.approx(960e6)
 
 
@@ -80,8 +80,8 @@ def test_keepable_bands_follow_the_whole_count_search():
 
 
 def test_ss_cold_end_of_the_drift_keeps_either_band_at_n8():
-    # ss, 1.71 V, -40 C: band 0 reads 36 or 37 and band 1 28 or 29, and 36 ties with 28
-    ring = Ring.from_tuning("ss_cold", table("ss", -40)[0], table("ss", -40)[1])
+    # ss, 1.71 V, -40 C: band 0 reads 37 or 38 and band 1 28 or 29, and the search can keep either
+    ring = Ring.from_tuning("ss_cold", *table("ss", -40, 1.71))
     assert keepable_bands(ring, 8) == [0, 1]
 
 

@@ -190,7 +190,7 @@ def test_loop_runs_the_band_kept_most_often():
 def test_kept_band_is_read_at_the_hold_level_not_mid_window(monkeypatch):
     # band 2 runs exactly 800 MHz mid-window, but at 1.71 V the hold level reads 784 MHz in band 1
     # and 724 MHz in band 2
-    rows = ((700.0, 1000.0, 1300.0), (600.0, 870.0, 1100.0), (560.0, 800.0, 1000.0), (450.0, 650.0, 850.0),
+    rows = ((700.0, 1000.0, 1300.0), (420.0, 870.0, 1100.0), (400.0, 800.0, 1000.0), (450.0, 650.0, 850.0),
             (400.0, 580.0, 760.0), (350.0, 500.0, 650.0), (300.0, 430.0, 560.0), (250.0, 360.0, 470.0))
     monkeypatch.setattr(loop, "TABLES", {"slow_edge": rows})
     assert loop.kept(corner_at("slow_edge", 1.71)) == (1, trim_code(16, 1))

@@ -93,7 +93,7 @@ def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, c
 def test_search_error_is_the_held_frequency_against_the_target():
     setting = blocks.Setting(16, 0, 1.047, 16, 800e6, 2e9)
     error = bench.search_error(Corner("ss_cold", 1.71), setting)
-    assert error == pytest.approx(-0.383, abs=0.001)
+    assert error == pytest.approx(-0.337, abs=0.001)
     fast = blocks.Setting(8, 7, 0.87, 11, 400e6, 2e9)
     assert bench.search_error(Corner("ff", 1.89), fast) == pytest.approx(0.363, abs=0.001)
 
