@@ -51,9 +51,9 @@ xdummy3n vss s3n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 
 * band banks
 * The three bits weigh about 1 : 2.3 : 5.1, not 1 : 2 : 4, so that the largest step between
 * neighbouring bands stays near 1.25:1. Over the window from 0.7 V each band spans at least
-* 1.74:1 (ff, 1.71 V, 105 C), which leaves about 43 % of overlap there. A fixed MIM on every node
-* slows band 0 to 1.67 GHz at its fast end at ff, 1.89 V, 105 C, since the divider must count it,
-* and a wider bank for band 7's slow end would coarsen the steps.
+* 1.74:1 (ff, 1.71 V, 105 C), which leaves at least 43 % of overlap. A fixed MIM on every node
+* holds band 0's fast end to 1.68 GHz at ff, since the divider must count it, and a wider bank
+* for band 7's slow end would coarsen the steps.
 * Every plate is held through its own poly resistor at 0.6 VDD while its bit is off, so that it
 * sits at a known level and its swing stays inside the rails (with a pull to VDD the plates
 * reached 0.33 V over VDD at ff). Each bit's divider hangs from a PMOS that turns off with its

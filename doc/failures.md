@@ -429,3 +429,25 @@ The specification wants one circuit fault that moves a row of the model. The fau
 |---|---|---|
 | A fault on the locked `peaking_n8` row would rerun the whole model bench at every corner, about 2,600 CPU s (476 to 581 s a corner in CI) | The model bench runs every block run of the model, and the ISF run alone is 127 to 154 s | The fault aims at the project's row `peaking_n8_loop`, with the locked row's 2 dB limit, on the bench `model_loop` (`benches/model.py --loop`), which makes only the runs that N = 8 needs: 97.7 to 159.5 s a corner, 621.8 s over five. Its figures equal the whole bench's at all five corners (1.207, 1.339, 1.090, 1.944 and 1.227 dB at tt, ss, ff, ss_cold and ff_hot) |
 | The fault was first estimated from halving a, which gives 2.9 to 4.7 dB, but the runs gave less | The pump's charge per pulse falls to about half (0.57 for UP and 0.48 for DN at tt), but the advance per charge rises by 7 to 16 % on the smaller pulses, so a falls only to 0.57 to 0.60 of its value (tt: a_up 0.268 to 0.175, a_dn 0.374 to 0.193) | None needed. The fault reads 2.572, 2.721, 2.381, 3.727 and 2.474 dB, so it is caught at every corner. The least margin is 0.38 dB, at ff |
+
+## Range at every condition
+
+The slowest band did not reach 400 MHz hot on the fast process, and the fix widens the control window at its slow end from 0.8 to 0.7 V with the bank unchanged. Figures come from the ring bench's tuning on the extracted ring (`signoff sim sweeps/crossings.toml tuning`, the bias generator and output buffer from their schematics): the sweep runs of `make sweeps-tuning` on 23 December, listed in `doc/sweeps/runs.md`, or a scratch run where a row says so. Pump, advance and bias figures come from `signoff sim signoff/pll.toml` of each bench on the schematics.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With the window at 0.8 to 1.1 V, band 7's slow end was 452.5 MHz at ff, 1.71 V, 105 °C and 453.2 MHz at 1.89 V (sign-off's `range_low_hot`), and 453.4 MHz in the sweep of 22 December | Over that window a band spans only 1.46 to 1.48:1 hot on the fast process, and the bank's total ratio had been set for the overlap at ff_hot | The slow end moved to 0.7 V. Band 7 then starts at 373.9 and 374.8 MHz at ff, 105 °C, 1.71 and 1.89 V, and at 288.7 and 289.3 MHz on ff_hot (scratch runs). Each band spans at least 1.74:1, and the least overlap is 43.2 % (ff_hot). Band 0's fast end does not move, so the divider sees no faster ring |
+| In the first runs on the new window, band 0's middle run held about 20 points a cycle at ss, 1.71 V, -40 °C and at ss_cold, and read 545.6 MHz where 51 points read 547.0 (scratch run, then the sweep) | The bench sizes band 0's middle and fast-end steps from a fixed rise over the slow end (1.5 and 1.33), and from 0.7 V band 0 rises 3.7 times to the middle cold on the slow process | The rises are 3.8 and 1.6, from the sweep's spread (1.48 to 3.71 and 1.18 to 1.58). Every run keeps 50 points a cycle or more |
+| The ring's tuning costs more CPU: 177.1 s at tt against 114 s (scratch run against the sweep of 22 December), 226.4 s against 138 s at ss, 1.71 V, -40 °C | Every run settles for 2.5 periods of its band's floor, which follows band 0's slow end, and that end fell to 0.73 of its value at tt and 0.53 at ss, -40 °C | Open. The middle and fast-end runs could settle on their own pace; that would change every tuning figure and was not tried here |
+| The kept-band rule reads a band's frequency at the hold level by straight lines between the table's three points. At 1.71 V the hold sits at 0.9025 V, and band 0 at ss_cold reads 503.1 MHz from the new points against 486.9 MHz measured there (3.3 % high), where the old points read 1.4 % high | A band's frequency bends upward over the wider stretch from 0.7 to 0.95 V | Open. `model/ring_tables.py` still holds the old points and is refitted from the next five-corner sign-off run; a point at the hold level of each supply would cut the error |
+
+The new slow end was checked at the corners that bound it:
+
+| Check | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Integral pump DN over UP at 0.7 V, codes 31 and 6 (DC, nominal) | 0.989, 1.004 | 0.988, 1.007 | 0.988, 1.002 | 0.989, 0.998 | 0.965, 1.010 |
+| Bias amplifier unity gain at 0.7 V (MHz) and phase margin | 69.6, 75.4° | 60.1, 75.7° | 86.7, 74.7° | 20.3, 81.3° | 93.9, 73.7° |
+| Replica error at 0.7 V (mV) | -4.49 | -3.77 | -5.37 | -3.83 | -4.00 |
+| Static phase error at 0.7 V, worst code, samples 1 and 2 (ps) | 22.4, 8.5 | | | 52.1, 48.8 | |
+
+The integral pump's DC currents come from a by-hand deck of the pump and bias generator with vctrl held. At ss_cold the bias amplifier keeps only 0.3 MHz over the plan's 20 MHz at 0.7 V, against 50 MHz at the old slow end, since the tails carry little current there. Band 7 still oscillates cleanly at ss_cold: 47.0 MHz, the period within 0.03 % over its last cycles and a differential swing of ±0.63 V. At ss, 1.71 V, -40 °C it runs at 35.8 MHz. The advance bench at tt reads a worst UP/DN ratio of 0.858 (0.924 at 0.7 V), as before.
