@@ -448,6 +448,7 @@ The new slow end was checked at the corners that bound it:
 | Integral pump DN over UP at 0.7 V, codes 31 and 6 (DC, nominal) | 0.989, 1.004 | 0.988, 1.007 | 0.988, 1.002 | 0.989, 0.998 | 0.965, 1.010 |
 | Bias amplifier unity gain at 0.7 V (MHz) and phase margin | 69.6, 75.4° | 60.1, 75.7° | 86.7, 74.7° | 20.3, 81.3° | 93.9, 73.7° |
 | Replica error at 0.7 V (mV) | -4.49 | -3.77 | -5.37 | -3.83 | -4.00 |
-| Static phase error at 0.7 V, worst code, samples 1 and 2 (ps) | 22.4, 8.5 | | | 52.1, 48.8 | |
+| Static phase error at 0.7 V, worst code, samples 1 and 2 (ps) | 22.4, 8.5 | – | – | 52.1, 48.8 | – |
+| Advance UP over DN at 0.7 V, 2 ns pulse | 0.924 | – | – | 1.187 | – |
 
-The integral pump's DC currents come from a by-hand deck of the pump and bias generator with vctrl held. At ss_cold the bias amplifier keeps only 0.3 MHz over the plan's 20 MHz at 0.7 V, against 50 MHz at the old slow end, since the tails carry little current there. Band 7 still oscillates cleanly at ss_cold: 47.0 MHz, the period within 0.03 % over its last cycles and a differential swing of ±0.63 V. At ss, 1.71 V, -40 °C it runs at 35.8 MHz. The advance bench at tt reads a worst UP/DN ratio of 0.858 (0.924 at 0.7 V), as before.
+The integral pump's DC currents come from a by-hand deck of the pump and bias generator with vctrl held. At ss_cold the bias amplifier keeps only 0.3 MHz over the plan's 20 MHz at 0.7 V, against 50 MHz at the old slow end, since the tails carry little current there. Band 7 still oscillates cleanly at ss_cold: 47.0 MHz, the period within 0.03 % over its last cycles and a differential swing of ±0.63 V. At ss, 1.71 V, -40 °C it runs at 35.8 MHz. The advance bench's worst UP/DN ratio over the window is 0.858 at tt, as before, and 1.187 at ss_cold, where the new slow end sets it (0.94 at the old one). Both are inside the plan's 25 %.
