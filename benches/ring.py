@@ -295,9 +295,10 @@ def corrector_preset(corner, label, band, swing, target):
     guess = measure.trim_for_half(PRESET_TRIMS, duties)
     guess_duty = duty(2, guess)
     # The guess is refined with the first run on the other side of one half, so the pair brackets
-    # it even when the guess lands on a preset trim; with none there, with the nearer.
+    # it even when the guess lands on a preset trim. With none there it is refined with the farther
+    # preset, since a guess just past the nearer one sits within the ring's cycle-to-cycle spread.
     across = [index for index in range(2) if (duties[index] - 0.5) * (guess_duty - 0.5) < 0]
-    partner = across[0] if across else min(range(2), key=lambda index: abs(PRESET_TRIMS[index] - guess))
+    partner = across[0] if across else max(range(2), key=lambda index: abs(PRESET_TRIMS[index] - guess))
     pair = sorted([(PRESET_TRIMS[partner], duties[partner]), (guess, guess_duty)])
     return measure.trim_for_half(*zip(*pair))
 

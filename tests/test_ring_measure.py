@@ -502,6 +502,23 @@ def test_preset_brackets_a_guess_that_lands_on_a_preset_trim(monkeypatch):
     assert found < guess < 1.0
 
 
+def test_preset_past_both_trims_is_refined_with_the_farther(monkeypatch):
+    # as at ff_hot on the 0.7 V window: the guess lands 11 mV past the upper preset, still under one
+    # half, and reads lower than that preset
+    def duty(trim):
+        if trim == ring.PRESET_TRIMS[0]:
+            return 0.4606
+        if trim == ring.PRESET_TRIMS[1]:
+            return 0.49892
+        return 0.4975
+
+    found = preset_with(monkeypatch, duty)
+    guess = 1.0 + (0.5 - 0.49892) * 0.4 / (0.49892 - 0.4606)
+    assert guess == pytest.approx(1.0113, abs=1e-4)
+    assert found == pytest.approx(guess + (0.5 - 0.4975) * (guess - 0.6) / (0.4975 - 0.4606), abs=1e-9)
+    assert found > guess
+
+
 def test_preset_refuses_a_duty_cycle_that_falls_with_the_trim(monkeypatch):
     with pytest.raises(measure.MeasurementError):
         preset_with(monkeypatch, lambda trim: 0.5 - 0.15 * (trim - 0.8))
