@@ -439,6 +439,7 @@ The slowest band did not reach 400 MHz hot on the fast process, and the fix wide
 | With the window at 0.8 to 1.1 V, band 7's slow end was 452.5 MHz at ff, 1.71 V, 105 °C and 453.2 MHz at 1.89 V (sign-off's `range_low_hot`), and 453.4 MHz in the sweep of 22 December | Over that window a band spans only 1.46 to 1.48:1 hot on the fast process, and the bank's total ratio had been set for the overlap at ff_hot | The slow end moved to 0.7 V. Band 7 then starts at 373.9 and 374.8 MHz at ff, 105 °C, 1.71 and 1.89 V, and at 288.7 and 289.3 MHz on ff_hot (scratch runs). Each band spans at least 1.74:1, and the least overlap is 43.2 % (ff_hot). Band 0's fast end does not move, so the divider sees no faster ring |
 | In the first runs on the new window, band 0's middle run held about 20 points a cycle at ss, 1.71 V, -40 °C and at ss_cold, and read 545.6 MHz where 51 points read 547.0 (scratch run, then the sweep) | The bench sizes band 0's middle and fast-end steps from a fixed rise over the slow end (1.5 and 1.33), and from 0.7 V band 0 rises 3.7 times to the middle cold on the slow process | The rises are 3.8 and 1.6, from the sweep's spread (1.48 to 3.71 and 1.18 to 1.58). Every run keeps 50 points a cycle or more |
 | The divider bench at ss_cold took 610.7 CPU s against 422 s in the clean-clone run of the README, 517.5 s of it in the slow run. The ring's tuning in `signoff run signoff/pll_ring.toml` took 762.3 s over the five corners against 705 s, 205.3 s against 166 s at ss_cold | The divider's slow run counts band 7 at the window's slow end, now 47.1 MHz at ss_cold against about 100 MHz, and its steps stay at 50 ps for the flops' races, so its length doubles there (1.2 to 1.45 times at the other corners). Every tuning run settles for 2.5 periods of its band's floor, which follows band 0's slow end down | Open. The divider's figure is right, and the cost adds to the CI budget's overrun (about 500 s more over the five corners, estimated from the slow ends). The tuning's middle and fast-end runs could settle on their own pace, which would move every tuning figure and was not tried here |
+| The whole ring bench at ff_hot stopped in the corrector's preset at 400 MHz: "the duty cycle does not rise with the trim" (49.89 % at trim 1.0, 49.75 % at the guess 1.011; `signoff sim signoff/pll.toml ring --corner ff,ff_hot --at vdd=1.71,1.89 --at temp=105`) | The window's middle moved from 0.95 to 0.9 V, so 400 MHz is now set in band 7 at 0.879 V. Both presets read under one half, the guess landed 11 mV past the upper one, and over so short a step the ring's cycle-to-cycle spread outweighed the slope | With no preset across one half the guess is refined with the farther preset. The whole bench at ff_hot then reads 50.18 % at 400 MHz (trim 1.039 V) and a duty-cycle error of 0.18 %, and at ss_cold 0.60 % |
 | The kept-band rule reads a band's frequency at the hold level by straight lines between the table's three points. At 1.71 V the hold sits at 0.9025 V, and band 0 at ss_cold reads 503.1 MHz from the new points against 486.9 MHz measured there (3.3 % high), where the old points read 1.4 % high | A band's frequency bends upward over the wider stretch from 0.7 to 0.95 V | Open. `model/ring_tables.py` still holds the old points and is refitted from the next five-corner sign-off run; a point at the hold level of each supply would cut the error |
 
 The new slow end was checked at the corners that bound it:
