@@ -56,8 +56,8 @@ COLD_TIME = 1.2e-6
 SETTLED_WITHIN = 0.005
 
 # Band 0's rise from one window point to the next, for the step of its middle and fast-end runs.
-# The sweeps give 1.45 to 2.1 and 1.3 to 1.6, so the step stays near 50 points a cycle.
-BAND0_RISE = (1.5, 1.33)
+# The sweeps give 1.48 to 3.71 and 1.18 to 1.58, so the step keeps 50 points a cycle or more.
+BAND0_RISE = (3.8, 1.6)
 
 # Runs are sized from floor(band, corner), the slowest a band can run at the window's slow end at
 # this corner, with margin. One probe of band 0 at the slow end measures it once per process, and
@@ -69,11 +69,11 @@ BIT_SLOWDOWN = (0.25, 0.58, 1.28)
 FLOOR_MARGIN = 0.75
 FASTEST_OVER_FLOOR = 4
 
-# The probe runs long enough for band 0 at half its slowest in the sweeps (262 MHz at ss, 1.71 V,
-# -40 C). Its step gives 20 points a cycle at 1.3 GHz, above the fastest slow end seen (1114 MHz at
-# ff, 1.89 V, 105 C). One period of settling is enough, since the ring's start-up settles within
-# about 5 ns.
-PROBE_SLOWEST = 130e6
+# The probe runs long enough for band 0 at under half its slowest in the sweeps (147 MHz at ss,
+# 1.71 V, -40 C). Its step gives 20 points a cycle at 1.3 GHz, above the fastest slow end seen
+# (952 MHz at ff, 1.89 V, 105 C). One period of settling is enough, since the ring's start-up
+# settles within about 5 ns.
+PROBE_SLOWEST = 65e6
 PROBE_FASTEST = 1.3e9
 PROBE_POINTS = 20
 
@@ -294,9 +294,10 @@ def corrector_preset(corner, label, band, swing, target):
     guess = measure.trim_for_half(PRESET_TRIMS, duties)
     guess_duty = duty(2, guess)
     # The guess is refined with the first run on the other side of one half, so the pair brackets
-    # it even when the guess lands on a preset trim; with none there, with the nearer.
+    # it even when the guess lands on a preset trim. With none there it is refined with the farther
+    # preset, since a guess just past the nearer one sits within the ring's cycle-to-cycle spread.
     across = [index for index in range(2) if (duties[index] - 0.5) * (guess_duty - 0.5) < 0]
-    partner = across[0] if across else min(range(2), key=lambda index: abs(PRESET_TRIMS[index] - guess))
+    partner = across[0] if across else max(range(2), key=lambda index: abs(PRESET_TRIMS[index] - guess))
     pair = sorted([(PRESET_TRIMS[partner], duties[partner]), (guess, guess_duty)])
     return measure.trim_for_half(*zip(*pair))
 

@@ -385,7 +385,7 @@ def test_measured_refuses_a_run_too_short_or_missing(tmp_path):
 
 def test_tuning_steps_follow_the_expected_frequency(monkeypatch):
     # a ring that rises and divides exactly as the sizing assumes gets 50 points a cycle everywhere
-    band0 = [300e6, 300e6 * 1.5, 300e6 * 1.5 * 1.33]
+    band0 = [300e6, 300e6 * ring.BAND0_RISE[0], 300e6 * ring.BAND0_RISE[0] * ring.BAND0_RISE[1]]
     steps = {}
 
     def fake_run(corner, title, band, swing, frequency, periods, points=60, **options):
@@ -407,7 +407,7 @@ def test_tuning_steps_follow_the_expected_frequency(monkeypatch):
     # five periods of the floor at the slow end, then of three quarters of the point below
     assert steps["tune_b2_lo"][3] == pytest.approx(5 / (0.75 * 300e6 / 1.58))
     assert steps["tune_b2_mid"][3] == pytest.approx(5 / (0.75 * 300e6 / 1.58))
-    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * 450e6 / 1.58))
+    assert steps["tune_b2_hi"][3] == pytest.approx(5 / (0.75 * band0[1] / 1.58))
 
 
 def test_measured_takes_the_stop_the_deck_rounded(tmp_path):
@@ -500,6 +500,23 @@ def test_preset_brackets_a_guess_that_lands_on_a_preset_trim(monkeypatch):
     guess = 0.6 + (0.5 - 0.4602) * 0.4 / (0.50015 - 0.4602)
     assert found == pytest.approx(guess - 0.00041 * (guess - 0.6) / (0.50041 - 0.4602), abs=1e-9)
     assert found < guess < 1.0
+
+
+def test_preset_past_both_trims_is_refined_with_the_farther(monkeypatch):
+    # as at ff_hot on the 0.7 V window: the guess lands 11 mV past the upper preset, still under one
+    # half, and reads lower than that preset
+    def duty(trim):
+        if trim == ring.PRESET_TRIMS[0]:
+            return 0.4606
+        if trim == ring.PRESET_TRIMS[1]:
+            return 0.49892
+        return 0.4975
+
+    found = preset_with(monkeypatch, duty)
+    guess = 1.0 + (0.5 - 0.49892) * 0.4 / (0.49892 - 0.4606)
+    assert guess == pytest.approx(1.0113, abs=1e-4)
+    assert found == pytest.approx(guess + (0.5 - 0.4975) * (guess - 0.6) / (0.4975 - 0.4606), abs=1e-9)
+    assert found > guess
 
 
 def test_preset_refuses_a_duty_cycle_that_falls_with_the_trim(monkeypatch):

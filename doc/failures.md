@@ -455,3 +455,29 @@ rerun with other cells or trims, which are named as such.
 | At ss the 800 MHz preset run at trim = 1.0 V gives no clk_out edge, so the bench stops before its duty figures | At 1.71 V and 105 °C the trim stage's starved pull-up (trim source PMOS at Vsg = 0.71 V) cannot lift ring_trimmed, with 7.0 fF of wiring, above 1.27 V in half a period. The same deck at other trims reads 46.13 % at 0.7 V and 52.24 % at 0.8 V, so the corrector has a 50 % point near 0.76 V, but the preset always starts from 0.6 and 1.0 V. The trim stage has no margin for any wiring here: with ring_trimmed's extracted capacitance scaled to 30 % (2.1 fF) the deck still stops at 1.0 V, and only with none does it read 56.88 % | Open. The preset's fixed ends are a bench limit, but a trim stage that stops the clock at one end of its range can also trap the corrector from a cold start. We propose a stronger trim floor sized on the extracted load. With xtrimfloorp at 0.84/0.3 instead of 0.42/0.3, edited into the extracted netlist, the same ss deck gives 41.47 % at 0.6 V and 54.04 % at 1.0 V, so the preset brackets 50 % again |
 | At ss_cold no trim from 0.6 to 1.0 V gives a clk_out edge at 800 MHz | Two causes, seen by swapping schematic cells into the same deck. With the schematic switch the extracted buffer gives 59.66 % at trim 0.6 V (the schematic buffer 46.90 %), so the drawn wiring skews the ring side by about 13 % and the 50 % point falls below the trim range. With the schematic buffer the extracted switch stops at trim 0.8 V (clk_ring about 60 % high), since its minimum-size ring-side flops (ring_hold 9.5 fF, ring_enableb 13.2 fF) do not charge in the short low phase | Open. The circuit was sized without internal wire loads. With the schematic switch the extracted buffer reaches 50 % only near trim = 0.5 V (41.35 % at 0.4 V, 47.91 % at 0.5 V), below the preset's range. We propose carrying the extracted loads of this layout in the schematics, resizing the ring-side chain and the trim range so that the 50 % point sits inside the range at ss_cold, and doubling the switch's ring-side flop devices that charge ring_hold |
 | The bypass exit at 800 MHz counted one runt at tt (a 597.1 ps pulse at 57.705 ns, threshold 604.4 ps) and one at ff (602.3 ps, threshold 604.7 ps); ff_hot counted none | One of the first ring pulses after the handover is 0.4 to 1.2 % short with the extracted switch and buffer. The schematic gives no runt at any corner | Open, for the owner of the bypass row: the exit runs in the ring bench of this configuration and its figure is printed, but no row of this configuration judges it |
+
+## Range at every condition
+
+The slowest band did not reach 400 MHz hot on the fast process, and the fix widens the control window at its slow end from 0.8 to 0.7 V with the bank unchanged. Figures come from the ring bench's tuning on the extracted ring (`signoff sim sweeps/crossings.toml tuning`, the bias generator and output buffer from their schematics): the sweep runs of `make sweeps-tuning` on 23 December, listed in `doc/sweeps/runs.md`, or a scratch run where a row says so. Pump, advance and bias figures come from `signoff sim signoff/pll.toml` of each bench on the schematics.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| With the window at 0.8 to 1.1 V, band 7's slow end was 452.5 MHz at ff, 1.71 V, 105 °C and 453.2 MHz at 1.89 V (sign-off's `range_low_hot`), and 453.4 MHz in the sweep of 22 December | Over that window a band spans only 1.46 to 1.48:1 hot on the fast process, and the bank's total ratio had been set for the overlap at ff_hot | The slow end moved to 0.7 V. Band 7 then starts at 373.9 and 374.8 MHz at ff, 105 °C, 1.71 and 1.89 V, and at 288.7 and 289.3 MHz on ff_hot (scratch runs). Each band spans at least 1.74:1, and the least overlap is 43.2 % (ff_hot). Band 0's fast end does not move, so the divider sees no faster ring |
+| In the first runs on the new window, band 0's middle run held about 20 points a cycle at ss, 1.71 V, -40 °C and at ss_cold, and read 545.6 MHz where 51 points read 547.0 (scratch run, then the sweep) | The bench sizes band 0's middle and fast-end steps from a fixed rise over the slow end (1.5 and 1.33), and from 0.7 V band 0 rises 3.7 times to the middle cold on the slow process | The rises are 3.8 and 1.6, from the sweep's spread (1.48 to 3.71 and 1.18 to 1.58). Every run keeps 50 points a cycle or more |
+| The divider bench at ss_cold took 610.7 CPU s against 422 s in the clean-clone run of the README, 517.5 s of it in the slow run. The ring's tuning in `signoff run signoff/pll_ring.toml` took 762.3 s over the five corners against 705 s, 205.3 s against 166 s at ss_cold | The divider's slow run counts band 7 at the window's slow end, now 47.1 MHz at ss_cold against about 100 MHz, and its steps stay at 50 ps for the flops' races, so its length doubles there (1.2 to 1.45 times at the other corners). Every tuning run settles for 2.5 periods of its band's floor, which follows band 0's slow end down | Open. The divider's figure is right, and the cost adds to the CI budget's overrun (about 500 s more over the five corners, estimated from the slow ends). The tuning's middle and fast-end runs could settle on their own pace, which would move every tuning figure and was not tried here |
+| The whole ring bench at ff_hot stopped in the corrector's preset at 400 MHz: "the duty cycle does not rise with the trim" (49.89 % at trim 1.0, 49.75 % at the guess 1.011; `signoff sim signoff/pll.toml ring --corner ff,ff_hot --at vdd=1.71,1.89 --at temp=105`) | The window's middle moved from 0.95 to 0.9 V, so 400 MHz is now set in band 7 at 0.879 V. Both presets read under one half, the guess landed 11 mV past the upper one, and over so short a step the ring's cycle-to-cycle spread outweighed the slope | With no preset across one half the guess is refined with the farther preset. The whole bench at ff_hot then reads 50.18 % at 400 MHz (trim 1.039 V) and a duty-cycle error of 0.18 %, and at ss_cold 0.60 % |
+| The kept-band rule reads a band's frequency at the hold level by straight lines between the table's three points. At 1.71 V the hold sits at 0.9025 V, and band 0 at ss_cold reads 503.1 MHz from the new points against 486.9 MHz measured there (3.3 % high), where the old points read 1.4 % high | A band's frequency bends upward over the wider stretch from 0.7 to 0.95 V | Open. `model/ring_tables.py` still holds the old points and is refitted from the next five-corner sign-off run; a point at the hold level of each supply would cut the error |
+
+The new slow end was checked at the corners that bound it:
+
+| Check | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Integral pump DN over UP at 0.7 V, codes 31 and 6 (DC, nominal) | 0.989, 1.004 | 0.988, 1.007 | 0.988, 1.001 | 0.989, 0.998 | 0.965, 1.010 |
+| Bias amplifier unity gain at 0.7 V (MHz) and phase margin | 69.6, 75.4° | 60.1, 75.7° | 86.7, 74.7° | 20.3, 81.3° | 93.9, 73.7° |
+| Replica error at 0.7 V (mV) | -4.49 | -3.77 | -5.37 | -3.83 | -4.00 |
+| Static phase error at 0.7 V, worst code, samples 1 and 2 (ps) | 22.4, 8.5 | – | – | 52.1, 48.8 | – |
+| Advance UP over DN at 0.7 V, 2 ns pulse | 0.924 | – | – | 1.187 | – |
+
+The integral pump's DC currents come from a by-hand deck of the pump and bias generator with vctrl held. At ss_cold the bias amplifier keeps only 0.3 MHz over the plan's 20 MHz at 0.7 V, against 50.0 MHz over the old window, since the tails carry little current there. Band 7 still oscillates cleanly at ss_cold: 47.0 MHz, the period within 0.03 % over its last cycles and a differential swing of ±0.63 V. At ss, 1.71 V, -40 °C it runs at 35.8 MHz. The advance bench's worst UP/DN ratio over the window is 0.858 at tt, as before, and 1.187 at ss_cold, where the new slow end sets it (0.94 at the old one). Both are inside the plan's 25 %.
+
+The whole ring bench (`signoff sim signoff/pll.toml ring` at each corner) then reads a duty-cycle error of 0.12, 0.29, 0.25, 0.60 and 0.18 % and supply pushing of 0.0688, 0.0987, 0.0458, 0.0686 and 0.0267 %/% at tt, ss, ff, ss_cold and ff_hot, for 351.9, 351.3, 472.8, 430.3 and 343.6 CPU s. Since the window's middle moved to 0.9 V, the bench may set 400 and 800 MHz in other bands than before (800 MHz is in band 2 at ff_hot), and the ripple pushing at ff_hot reads 0.0283 %/% against 0.0723 in the README. That change was not separated.
