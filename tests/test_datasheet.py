@@ -61,9 +61,9 @@ def test_rows_carry_every_corner_limit_and_source(inputs):
     assert "| Row | Requirement | Limit | tt | ss | ff | ss_cold | ff_hot | Status | From |" in text
     cells = row_line(text, "range_high")
     assert cells[2:9] == ["at least 800 MHz", "1293.1", "1030.4", "1681.8", "884.2", "1623.8", "met"]
-    assert cells[9] == "ring bench, transistors (extracted pll_ring)"
+    assert cells[9] == "ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel)"
     assert row_line(text, "static_phase_error_mismatch")[3:8] == ["39.37 (sample 2, worst of 20)", "–", "–", "–", "–"]
-    assert row_line(text, "static_phase_error_mismatch")[9] == "pump bench, transistors (schematics only)"
+    assert row_line(text, "static_phase_error_mismatch")[9] == "pump bench, transistors (extracted pll_bias)"
     assert row_line(text, "bandwidth_n16")[9].startswith("model fitted to block runs")
     assert row_line(text, "peaking_n8_loop")[9].startswith("model fitted to block runs")
     assert row_line(text, "power")[3:8] == ["6.566", "–", "–", "–", "–"]
@@ -224,8 +224,22 @@ def test_a_ring_run_on_its_schematic_is_not_called_extracted(inputs):
     netlists = inputs[0] / "signoff" / "pll" / "netlists"
     (netlists / "pll_ring.spice").rename(netlists / "pll_ring.schematic.spice")
     text = make(inputs)
-    assert row_line(text, "range_high")[9] == "ring bench, transistors (schematics only)"
+    assert row_line(text, "range_high")[9] == "ring bench, transistors (extracted pll_bias, pll_outbuf, pll_clksel)"
     assert "extracted pll_ring" not in text
+
+
+def test_a_run_on_schematics_alone_is_called_so(inputs):
+    netlists = inputs[0] / "signoff" / "pll" / "netlists"
+    for cell in ("pll_ring", "pll_bias", "pll_outbuf", "pll_clksel"):
+        (netlists / f"{cell}.spice").rename(netlists / f"{cell}.schematic.spice")
+    assert row_line(make(inputs), "range_high")[9] == "ring bench, transistors (schematics only)"
+
+
+@pytest.mark.parametrize("cell", ["pll_bias", "pll_outbuf", "pll_clksel"])
+def test_a_drawn_cell_without_a_netlist_fails(inputs, cell):
+    (inputs[0] / "signoff" / "pll" / "netlists" / f"{cell}.spice").unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"no netlist of {cell}"):
+        make(inputs)
 
 
 def test_a_drawn_netlist_that_is_not_an_extraction_fails(inputs):
