@@ -440,7 +440,7 @@ ANALOG_PORTS = {
     "phase_error": ("output", "Set by an UP or DN pulse longer than about 1 ns"),
     "clk_out": ("output", "Output clock, 400 to 800 MHz, rated for 100 fF"),
     "fdiv": ("output", "Divided clock, clk_out / N, to the PFD and the logic"),
-    "vctrl": ("analog", "Control voltage on C1, 0.7 to 1.1 V below VDD in lock. For probing only."),
+    "vctrl": ("analog", "Control voltage on C1, {sw_min:g} to {sw_max:g} V below VDD in lock. For probing only."),
     "vdd": ("supply", "1.8 V supply"),
     "vss": ("supply", "Ground"),
 }
@@ -664,13 +664,32 @@ def section_intro(config):
     return out
 
 
+def control_window(path):
+    if not path.is_file():
+        fail(f"{path}: missing")
+    params = dict(re.findall(r"\b(sw_min|sw_max)\s*=\s*([-+.\deE]+)", path.read_text()))
+    window = {}
+    for name in ("sw_min", "sw_max"):
+        if name not in params:
+            fail(f"{path}: no {name}")
+        try:
+            window[name] = float(params[name])
+        except ValueError:
+            fail(f"{path}: {name} is not a number")
+    if not window["sw_min"] < window["sw_max"]:
+        fail(f"{path}: sw_min is not below sw_max")
+    return window
+
+
 def section_pins(root):
+    window = control_window(root / "circuits" / "pll_params.spice")
     out = ["\n## Pins\n", "The analog macro (`circuits/pll_top.spice`):\n"]
     rows = []
     for port in subckt_ports(root / "circuits" / "pll_top.spice", "pll_top"):
         if port not in ANALOG_PORTS:
             fail(f"pll_top port {port} has no description in {GENERATOR}")
-        rows.append([f"`{port}`", *ANALOG_PORTS[port]])
+        kind, function = ANALOG_PORTS[port]
+        rows.append([f"`{port}`", kind, function.format(**window)])
     out.append(table(["Pin", "Type", "Function"], rows))
     out.append("\nThe control logic (`rtl/pll_ctrl.sv`), whose analog-side ports connect one to one "
                "to the macro's:\n")

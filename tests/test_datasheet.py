@@ -458,3 +458,26 @@ def test_lock_plot_needs_the_model_response(tmp_path):
 def test_report_fixture_is_a_sign_off_report():
     report = json.loads((FIXTURES / "signoff_build" / "signoff" / "pll" / "report.json").read_text())
     assert report["verdict"] in ("PASS", "OPEN", "FAIL")
+
+
+# control window
+
+def test_the_control_window_is_read_from_the_parameters(inputs, tmp_path):
+    path = tmp_path / "pll_params.spice"
+    path.write_text("* control window\n.param sw_min=0.7 sw_max=1.1 sw_mid=0.95\n")
+    assert datasheet.control_window(path) == {"sw_min": 0.7, "sw_max": 1.1}
+    assert "0.7 to 1.1 V below VDD" in make(inputs)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    (".param sw_max=1.1 sw_mid=0.95\n", "no sw_min"),
+    (".param sw_min=0.7 sw_max=1.1.1\n", "sw_max is not a number"),
+    (".param sw_min=1.1 sw_max=0.7\n", "not below"),
+])
+def test_a_missing_or_garbled_control_window_fails(tmp_path, text, message):
+    path = tmp_path / "pll_params.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.control_window(path)
