@@ -535,13 +535,15 @@ SWEEP_COLUMNS = {
                         "point": one_of("lo", "mid", "hi"), "swing_v": number, "frequency_mhz": number},
 }
 
+DRAWN_CELLS = ("pll_ring", "pll_bias", "pll_outbuf", "pll_clksel")
+
 PLOTS = {
     "tuning": [f"ring_tuning_{corner}.png" for corner in CORNERS],
     "temperature": ["ring_tuning_temperature.png"],
     "lock": ["lock_transient_tt.png"],
     "noise": ["phase_noise_tt.png"],
     "bandwidth": ["bandwidth_n.png"],
-    "layout": ["pll_ring_layout.png"],
+    "layout": [f"{cell}_layout.png" for cell in DRAWN_CELLS],
 }
 
 
@@ -828,14 +830,18 @@ def section_ring(root, build):
     rows = [[result["row"]["name"], unit_text(result["row"].get("unit", "")),
              *[cell_text(result, corner) for corner in CORNERS], status_text(result)] for result in results]
     out = ["\n## Drawn ring\n",
-           "The ring is the one drawn block, placed from the kit's device generators by `layout/pll_ring.tcl` "
+           "Four cells are drawn (the ring, the bias generator, the output buffer and the clock switch), each "
+           "by its own script in `layout/`. The ring is placed from the kit's device generators by `layout/pll_ring.tcl` "
            f"and checked by `signoff run signoff/pll_ring.toml` ({run_line(build, report_path, report)}). "
            f"It covers {figures['pll_ring.area_um2']:.1f} µm² and its extracted wiring adds "
            f"{figures['pll_ring.wiring_fF']:.1f} fF (capacitance only).\n",
            "\n" + image("pll_ring_layout.png", "Ring layout"),
+           "\n" + image("pll_bias_layout.png", "Bias generator layout"),
+           "\n" + image("pll_outbuf_layout.png", "Output buffer layout"),
+           "\n" + image("pll_clksel_layout.png", "Clock switch layout"),
            "\n" + table(["Check", "Item", "Status", "Result"], lines),
-           "\nThe same run's ring bench simulates the extracted ring with its bias generator and output buffer, "
-           "which are schematics:\n",
+           "\nThe same run's ring bench simulates the extracted ring with the extracted bias generator and "
+           "output buffer:\n",
            table(["Row", "Unit", *CORNERS, "Status"], rows)]
     out += open_rows(results)
     out.append(f"\nThe run's verdict is {report['verdict']}.")

@@ -481,3 +481,10 @@ def test_a_missing_or_garbled_control_window_fails(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(datasheet.DatasheetError, match=message):
         datasheet.control_window(path)
+
+
+@pytest.mark.parametrize("cell", ["pll_bias", "pll_outbuf", "pll_clksel"])
+def test_a_missing_layout_picture_fails(inputs, cell):
+    (inputs[2] / f"{cell}_layout.png").unlink()
+    with pytest.raises(datasheet.DatasheetError, match=f"{cell}_layout.png: missing plot"):
+        make(inputs)
