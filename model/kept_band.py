@@ -95,14 +95,33 @@ def hold_swing(vdd):
     return vdd * (1 - HOLD_TAP)
 
 
-def frequency_at(row, swing):
-    """A band's frequency in Hz at a swing inside the window, linear between the table's points."""
+def tuning_curve(row):
+    """The parabola through a band's three tuning points, as numpy polynomial coefficients in MHz.
+
+    The hold level at 1.71 V sits 0.2 V above the window's slow end, where a straight line from the
+    slow end to the middle read band 0 3.3 % fast at ss_cold, against 0.8 % for the parabola.
+    """
     low, middle, high = row
-    if not WINDOW_SWINGS[0] <= swing <= WINDOW_SWINGS[-1]:
-        raise KeptBandError(f"swing {swing:.3f} V is outside the window {WINDOW_SWINGS[0]} to {WINDOW_SWINGS[-1]} V")
     if not 0 < low < middle < high:
         raise KeptBandError(f"the band does not rise over the window: {row}")
-    return 1e6 * float(np.interp(swing, WINDOW_SWINGS, row))
+    curve = np.polyfit(WINDOW_SWINGS, row, 2)
+    slopes = np.polyval(np.polyder(curve), [WINDOW_SWINGS[0], WINDOW_SWINGS[-1]])
+    if np.any(slopes <= 0):
+        raise KeptBandError(f"the band's parabola turns inside the window: {row}")
+    return curve
+
+
+def frequency_at(row, swing):
+    """A band's frequency in Hz at a swing inside the window, on the parabola through the table's points."""
+    if not WINDOW_SWINGS[0] <= swing <= WINDOW_SWINGS[-1]:
+        raise KeptBandError(f"swing {swing:.3f} V is outside the window {WINDOW_SWINGS[0]} to {WINDOW_SWINGS[-1]} V")
+    return 1e6 * float(np.polyval(tuning_curve(row), swing))
+
+
+def swing_at(row, frequency):
+    """The swing at which a band runs at frequency (Hz), clamped to the window's ends."""
+    swings = np.linspace(WINDOW_SWINGS[0], WINDOW_SWINGS[-1], 801)
+    return float(np.interp(frequency, 1e6 * np.polyval(tuning_curve(row), swings), swings))
 
 
 def held_frequencies(rows, vdd):

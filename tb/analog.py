@@ -11,7 +11,7 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
-from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_bands
+from model.kept_band import WINDOW_SWINGS, corner_supplies, frequency_at, hold_swing, kept_bands, swing_at
 from model.logic_sequence import parameter
 from model.ring_tables import TABLES
 from model.sweep_tables import table
@@ -75,8 +75,7 @@ class Ring:
 
     def swing_for(self, band, frequency, time_ps=0):
         """The swing at which the band runs at frequency, clamped to the window."""
-        low, middle, high = (1e6 * value for value in self.rows_at(time_ps)[band])
-        return float(np.interp(frequency, (low, middle, high), WINDOW_SWINGS))
+        return swing_at(self.rows_at(time_ps)[band], frequency)
 
     def held(self, band, time_ps=0):
         """The band's frequency in Hz with vctrl on the hold tap."""

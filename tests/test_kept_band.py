@@ -3,7 +3,7 @@ import pytest
 from model.kept_band import (HOLD_TAP, WINDOW_SWINGS, KeptBandError, corner_supplies, frequency_at,
                              held_frequencies, hold_swing, hold_tap, keep_odds, kept_bands, kept_codes,
                              likeliest, likeliest_setting, lowest_kept_code, search_lengths, setting_odds,
-                             whole_counts, window_swings)
+                             swing_at, whole_counts, window_swings)
 from model.ring_tables import TABLES
 from model.trim_table import trim_code
 
@@ -17,12 +17,16 @@ def test_hold_swing_follows_the_tap():
 
 def test_frequency_between_the_points():
     assert frequency_at((100.0, 150.0, 200.0), 0.95) == pytest.approx(150e6)
-    assert frequency_at((100.0, 150.0, 210.0), 1.025) == pytest.approx(180e6)
-    assert frequency_at((100.0, 150.0, 210.0), 0.825) == pytest.approx(125e6)
+    # on the parabola through the points: slopes 200 and 400 MHz/V, curvature 500 MHz/V^2
+    assert frequency_at((100.0, 150.0, 210.0), 1.025) == pytest.approx(177.1875e6)
+    assert frequency_at((100.0, 150.0, 210.0), 0.825) == pytest.approx(117.1875e6)
+    assert swing_at((100.0, 150.0, 210.0), 117.1875e6) == pytest.approx(0.825, abs=1e-3)
+    assert swing_at((100.0, 150.0, 210.0), 50e6) == pytest.approx(0.7)
+    assert swing_at((100.0, 150.0, 210.0), 300e6) == pytest.approx(1.1)
 
 
 @pytest.mark.parametrize("row, swing", [((100.0, 150.0, 200.0), 0.69), ((100.0, 150.0, 200.0), 1.2),
-                                        ((150.0, 100.0, 200.0), 0.95)])
+                                        ((150.0, 100.0, 200.0), 0.95), ((100.0, 190.0, 200.0), 0.95)])
 def test_outside_the_window_or_falling_fails(row, swing):
     with pytest.raises(KeptBandError):
         frequency_at(row, swing)
@@ -123,8 +127,9 @@ def test_short_dead_or_garbled_bands_fail(frequencies, target):
 
 
 def test_setting_at_the_hold_level():
-    # at 1.71 V the hold level sits 47.5 mV toward the slow end: band 4 runs 600 - 38 MHz
-    assert held_frequencies(ROWS, 1.71)[4] == pytest.approx(562e6, rel=1e-3)
+    # at 1.71 V the hold level sits 47.5 mV toward the slow end: band 4 (400, 600, 800 MHz) runs
+    # 400 + 800 x 0.2025 - 1333 x 0.2025 x 0.0475 MHz on its parabola
+    assert held_frequencies(ROWS, 1.71)[4] == pytest.approx(549.175e6, rel=1e-4)
     assert kept_codes(ROWS, 1.71, 8) == {5: trim_code(8, 5)}
 
 
