@@ -64,40 +64,57 @@ def read_sweep(path):
 
 def sweep(table, output, title):
     conditions = read_sweep(table)
-    count = len(conditions)
-    figure, panels = plt.subplots(1, count, sharey=True, figsize=(2.6 * count + 1.2, 3.6), dpi=100, squeeze=False)
     order = {"tt": 0, "ss": 1, "ff": 2}
-    for axes, ((process, vdd), bands) in zip(panels[0], sorted(conditions.items(),
-                                                                key=lambda item: (order.get(item[0][0], 3), item[0]))):
-        temperatures = [temp for points in bands.values() for temp, _ in points["mid"]]
-        coldest, hottest = min(temperatures), max(temperatures)
-        span = max(hottest - coldest, 40)
-        shift = span * 0.012
-        axes.set_xlim((coldest + hottest) / 2 - 0.6 * span, (coldest + hottest) / 2 + 0.6 * span)
-        for band in sorted(bands):
-            edges = {point: dict(bands[band][point]) for point in POINTS}
-            temperatures = sorted(edges["mid"])
-            middle = [edges["mid"][temp] for temp in temperatures]
-            low = [edges["mid"][temp] - edges["lo"][temp] for temp in temperatures]
-            high = [edges["hi"][temp] - edges["mid"][temp] for temp in temperatures]
-            axes.errorbar([temp + (band - 3.5) * shift for temp in temperatures], middle, yerr=[low, high],
-                          marker="o", markersize=3, capsize=2, label=f"band {band}")
-        axes.axhspan(400, 800, color="0.9", zorder=0)
-        axes.set_yscale("log")
-        axes.set_xlabel("temperature (°C)")
-        axes.set_title(f"{process}, {vdd:g} V", fontsize=8)
-        axes.grid(True, which="both", alpha=0.3)
+    processes = sorted({process for process, _ in conditions}, key=lambda process: (order.get(process, 3), process))
+    supplies = sorted({vdd for _, vdd in conditions})
+
+    # a row of panels for each supply and a column for each process, which keeps the picture under 100 kB
+    figure, panels = plt.subplots(len(supplies), len(processes), sharex=True, sharey=True,
+                                  figsize=(2.6 * len(processes) + 1.8, 2.3 * len(supplies) + 0.6), dpi=85,
+                                  squeeze=False)
+    for row, vdd in enumerate(supplies):
+        for column, process in enumerate(processes):
+            axes = panels[row][column]
+            if (process, vdd) not in conditions:
+                axes.set_visible(False)
+                continue
+            draw_panel(axes, conditions[process, vdd])
+            axes.set_title(f"{process}, {vdd:g} V", fontsize=8)
+            if row == len(supplies) - 1:
+                axes.set_xlabel("temperature (°C)")
+
     first = panels[0][0]
     bottom, top = first.get_ylim()
     first.set_yticks([tick for tick in (100, 200, 400, 800, 1600, 3200) if bottom <= tick <= top])
     first.set_ylim(bottom, top)
     first.yaxis.set_major_formatter(ScalarFormatter())
     first.yaxis.set_minor_formatter(NullFormatter())
-    first.set_ylabel("ring frequency (MHz)")
-    panels[0][-1].legend(fontsize=6, ncol=2)
+    for row in panels:
+        row[0].set_ylabel("ring frequency (MHz)", fontsize=8)
+    handles, labels = first.get_legend_handles_labels()
+    figure.legend(handles, labels, loc="center right", fontsize=7)
     figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 0.9, 1))
     figure.savefig(output)
+
+
+def draw_panel(axes, bands):
+    temperatures = [temp for points in bands.values() for temp, _ in points["mid"]]
+    coldest, hottest = min(temperatures), max(temperatures)
+    span = max(hottest - coldest, 40)
+    shift = span * 0.012
+    axes.set_xlim((coldest + hottest) / 2 - 0.6 * span, (coldest + hottest) / 2 + 0.6 * span)
+    for band in sorted(bands):
+        edges = {point: dict(bands[band][point]) for point in POINTS}
+        temperatures = sorted(edges["mid"])
+        middle = [edges["mid"][temp] for temp in temperatures]
+        low = [edges["mid"][temp] - edges["lo"][temp] for temp in temperatures]
+        high = [edges["hi"][temp] - edges["mid"][temp] for temp in temperatures]
+        axes.errorbar([temp + (band - 3.5) * shift for temp in temperatures], middle, yerr=[low, high],
+                      marker="o", markersize=3, capsize=2, label=f"band {band}")
+    axes.axhspan(400, 800, color="0.9", zorder=0)
+    axes.set_yscale("log")
+    axes.grid(True, which="both", alpha=0.3)
 
 
 if __name__ == "__main__":
