@@ -21,7 +21,7 @@ CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 PROCESSES = ("tt", "ss", "ff")
 EVERY_N = (8, 10, 12, 14, 16)
 GENERATOR = "doc/datasheet.py"
-RING_CONFIG = "signoff/pll_ring.toml"
+DRAWN_CONFIGS = ("signoff/pll_ring.toml", "signoff/pll_bias.toml", "signoff/pll_outbuf.toml")
 PNG_LIMIT = 100_000
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -81,7 +81,7 @@ def text_field(text):
     return text.strip()
 
 
-def read_csv(path, columns):
+def read_csv(path, columns, empty=False):
     """Rows of a CSV file as dicts, each field through its converter; one leading # line is allowed."""
     lines = read_text(path).splitlines()
     first = 1
@@ -100,7 +100,7 @@ def read_csv(path, columns):
             except ValueError as error:
                 fail(f"{path}:{number_}: {name}: {error}")
         rows.append(row)
-    if not rows:
+    if not rows and not empty:
         fail(f"{path}: no data")
     return rows
 
@@ -157,8 +157,13 @@ def load_config(root, path):
         fail(f"{path}: corners {', '.join(names)}, where the datasheet tabulates {', '.join(CORNERS)}")
     corners = sorted(corners, key=lambda corner: CORNERS.index(corner["name"]))
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
-    drawn = {cell["name"]: cell["layout"] for cell in config.get("cell", []) if cell.get("layout")}
-    return {"rows": rows, "corners": corners, "benches": benches, "drawn": drawn}
+    library = config.get("library", {})
+    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
+    layouts |= {cell["name"]: cell.get("layout", layouts.get(cell["name"], library.get("layout", "")))
+                for cell in config.get("cell", [])}
+    drawn = {name: layout.format(cell=name) for name, layout in layouts.items() if layout}
+    return {"name": config.get("name", Path(path).stem), "rows": rows, "corners": corners, "benches": benches,
+            "drawn": drawn, "cells": list(layouts)}
 
 
 # sign-off results
@@ -231,7 +236,7 @@ def read_results(spec_folder, config, report, report_path):
     names = {row["name"] for row in rows}
     values = read_csv(spec_folder / "values.csv", {
         "row": one_of(*names), "where": text_field, "value": number, "unit": str,
-        "netlist": one_of("schematic", "configured", "layout")})
+        "netlist": one_of("schematic", "configured", "layout")}, empty=True)
     corners = {corner["name"] for corner in config["corners"]}
     results = []
     for row, line in zip(rows, table):
@@ -741,11 +746,13 @@ def section_results(build, config, results, report, report_path, extracted):
            "Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build "
            "folder, which holds its decks and its command.log.\n\n"]
     if extracted:
-        out.append(f"The drawn {', '.join(extracted)} is simulated from its extraction in every bench that "
-                   "holds it, and the other blocks from their schematics, which carry junction areas and "
+        subject = (f"The drawn {code_words(extracted)} is simulated from its extraction in every bench that holds it"
+                   if len(extracted) == 1 else
+                   f"The drawn {code_words(extracted)} are simulated from their extraction in every bench that holds them")
+        out.append(subject + ", and the other blocks from their schematics, which carry junction areas and "
                    "estimated wire loads between the blocks. Sign-off's values table labels the transistor and "
-                   "model rows `schematic`, because some blocks in each bench have no layout, and the logic rows "
-                   "`configured`. Model rows come from the "
+                   "model rows `schematic`, because every bench also holds blocks or the kit's standard cells that "
+                   "are simulated from their netlists, and the logic rows `configured`. Model rows come from the "
                    "phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows "
                    "come from the cocotb bench under Icarus, which has no process corner.\n")
     else:
@@ -810,40 +817,152 @@ def section_extra(spec):
     return out
 
 
-def section_ring(root, build):
-    ring = build / "signoff" / "pll_ring"
-    report_path = ring / "report.json"
+BLOCKS = {"pll_ring": "ring", "pll_bias": "bias generator", "pll_outbuf": "output buffer", "pll_clksel": "clock switch"}
+
+
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def code_words(names):
+    return words([f"`{name}`" for name in names])
+
+
+def kit_cell(name):
+    return name.startswith("sky130_")
+
+
+def read_drawn(root, build, config_path):
+    """One drawn-block configuration's report, rows and drawn checks, each drawn cell with its area and wiring."""
+    config = load_config(root, config_path)
+    folder = build / "signoff" / config["name"]
+    report_path = folder / "report.json"
     report = read_json(report_path)
-    figures = report.get("figures", {})
-    for key in ("pll_ring.area_um2", "pll_ring.wiring_fF"):
-        if key not in figures:
-            fail(f"{report_path}: no {key}")
+    if "verdict" not in report:
+        fail(f"{report_path}: no verdict")
     checks = report.get("checks", {})
-    lines = []
     for check in ("drc", "lvs", "pex", "faults"):
-        body = checks.get(check)
-        if body is None:
+        if not isinstance(checks.get(check), dict) or not isinstance(checks[check].get("items"), list):
             fail(f"{report_path}: no {check} check")
-        for item in body.get("items", []):
-            lines.append([check, item["name"], item["status"], item["text"]])
-    results = read_results(ring / "spec", load_config(root, RING_CONFIG), report, report_path)
-    rows = [[result["row"]["name"], unit_text(result["row"].get("unit", "")),
-             *[cell_text(result, corner) for corner in CORNERS], status_text(result)] for result in results]
-    out = ["\n## Drawn ring\n",
-           "Four cells are drawn (the ring, the bias generator, the output buffer and the clock switch), each "
-           "by its own script in `layout/`. The ring is placed from the kit's device generators by `layout/pll_ring.tcl` "
-           f"and checked by `signoff run signoff/pll_ring.toml` ({run_line(build, report_path, report)}). "
-           f"It covers {figures['pll_ring.area_um2']:.1f} µm² and its extracted wiring adds "
-           f"{figures['pll_ring.wiring_fF']:.1f} fF (capacitance only).\n",
-           "\n" + image("pll_ring_layout.png", "Ring layout"),
-           "\n" + image("pll_bias_layout.png", "Bias generator layout"),
-           "\n" + image("pll_outbuf_layout.png", "Output buffer layout"),
-           "\n" + image("pll_clksel_layout.png", "Clock switch layout"),
-           "\n" + table(["Check", "Item", "Status", "Result"], lines),
-           "\nThe same run's ring bench simulates the extracted ring with the extracted bias generator and "
-           "output buffer:\n",
-           table(["Row", "Unit", *CORNERS, "Status"], rows)]
-    out += open_rows(results)
+    figures = report.get("figures", {})
+    cells = {}
+    for cell in config["drawn"]:
+        for check in ("drc", "lvs", "pex"):
+            if not any(item.get("name") == cell for item in checks[check]["items"]):
+                fail(f"{report_path}: no {check} item for {cell}")
+        found = {}
+        for key in ("area_um2", "wiring_fF"):
+            try:
+                found[key] = number(str(figures[f"{cell}.{key}"]))
+            except (KeyError, ValueError):
+                fail(f"{report_path}: no {cell}.{key}")
+        cells[cell] = found
+    results = read_results(folder / "spec", config, report, report_path)
+    return {"path": config_path, "config": config, "build": build, "report": report, "report_path": report_path,
+            "cells": cells, "results": results}
+
+
+def drawn_figures(runs):
+    """Each drawn cell's area and wiring, which every configuration that draws it must agree on."""
+    cells = {}
+    for run in runs:
+        for cell, found in run["cells"].items():
+            if cell in cells:
+                first, path = cells[cell]
+                for key, value in found.items():
+                    if not math.isclose(value, first[key], rel_tol=1e-6):
+                        fail(f"{run['report_path']}: {cell}.{key} = {value:g}, where {path} has {first[key]:g}")
+            else:
+                cells[cell] = (found, run["report_path"])
+    missing = [cell for cell in DRAWN_CELLS if cell not in cells]
+    if missing:
+        fail(f"{', '.join(missing)} is drawn in none of {', '.join(DRAWN_CONFIGS)}")
+    return {cell: found for cell, (found, _) in cells.items()}
+
+
+def section_layout(root, build, folder, extracted):
+    runs = [read_drawn(root, build, path) for path in DRAWN_CONFIGS]
+    figures = drawn_figures(runs)
+    notes = {name: root / "doc" / name for name in ("layout_bias.md", "layout_outbuf.md")}
+    for path in notes.values():
+        read_text(path)
+    links = {name: os.path.relpath(path, folder) for name, path in notes.items()}
+
+    out = ["\n## Layout\n",
+           f"Four blocks are drawn: {words(f'the {BLOCKS[cell]}' for cell in DRAWN_CELLS)}. Each has its own "
+           "Magic script, `layout/CELL.tcl`, which places the kit's device generators with the schematic's sizes, "
+           "wires them by hand and writes `build/layout/CELL.gds` (`make layout`). ",
+           extraction_text(extracted),
+           f" The {len(runs)} analog configurations below "
+           "check them against their schematics (DRC in Magic and in the kit's KLayout deck, LVS, extraction "
+           "with capacitance only), and each runs the ring bench on the extraction for one row of its own.\n\n"]
+    checked = {cell: [run["path"] for run in runs if cell in run["cells"]] for cell in DRAWN_CELLS}
+    out.append(table(["Cell", "Block", "Area (µm²)", "Extracted wiring (fF)", "Checked by"],
+                     [[f"`{cell}`", BLOCKS[cell], f"{figures[cell]['area_um2']:.1f}", f"{figures[cell]['wiring_fF']:.1f}",
+                       ", ".join(f"`{path}`" for path in checked[cell])] for cell in DRAWN_CELLS]))
+    out.append("\nThe area is that of the cell's bounding box, and the wiring is the extracted capacitance of the "
+               "whole cell.\n")
+    out += ["\n" + image("pll_ring_layout.png", "Ring layout"),
+            "\nThe ring's four delay cells stand in a row in the order 1, 2, 4, 3. Each is mirrored about its own "
+            "centre, apart from its switch pair, whose fingers stand in the order A B B A. Every ring node runs on "
+            "its own channel track with the same length of wire.\n",
+            "\n" + image("pll_bias_layout.png", "Bias generator layout"),
+            "\nThe bias generator's two replicas are drawn as the left halves of ring stages, at the same offsets "
+            "and in the same direction, so that they see a ring stage's wiring. Each input pair stands in the order "
+            "A B B A with a dummy at both ends, and a p+ guard ring runs round the block "
+            f"([layout_bias.md]({links['layout_bias.md']})).\n",
+            "\n" + image("pll_outbuf_layout.png", "Output buffer layout"),
+            "\n" + image("pll_clksel_layout.png", "Clock switch layout"),
+            "\nThe output buffer's two converters are mirror images about the cell's centre line, so that the ring's "
+            "outputs op and on are loaded alike, and the corrector's capacitors are mirrored about the trim "
+            "capacitor. No clock net other than sense reaches the corrector's rows. The clock switch is drawn the "
+            "same way, with its clk_out driver in the middle of its row "
+            f"([layout_outbuf.md]({links['layout_outbuf.md']})).\n"]
+    for run in runs:
+        out += drawn_run(run)
+    return out
+
+
+def extraction_text(extracted):
+    """Which drawn cells the benches of signoff/pll.toml simulated from their extraction."""
+    schematic = [cell for cell in DRAWN_CELLS if cell not in extracted]
+    if not schematic:
+        return "Every bench of `signoff/pll.toml` that holds one of these cells simulates its extraction."
+    if not extracted:
+        return "The benches of `signoff/pll.toml` simulated every drawn cell from its schematic."
+    return (f"The benches of `signoff/pll.toml` simulated {code_words(extracted)} from the extraction and "
+            f"{code_words(schematic)} from the schematic.")
+
+
+def drawn_run(run):
+    config, report, checks = run["config"], run["report"], run["report"]["checks"]
+    drawn = sorted(run["cells"])
+    out = [f"\n### `{run['path']}`\n"]
+    text = (f"`signoff run {run['path']}` ({run_line_of(run)}) checks {code_words(drawn)}")
+    rows = [result["row"] for result in run["results"]]
+    benches = dict.fromkeys(row["figure"].split(".")[0] for row in rows)
+    parts = []
+    for name in benches:
+        bench = config["benches"].get(name)
+        if bench is None:
+            fail(f"{run['path']}: row reads bench {name}, which the configuration does not have")
+        cells = [cell for cell in bench.get("cell", []) if not kit_cell(cell)]
+        undrawn = [cell for cell in cells if cell not in config["drawn"]]
+        part = (f"runs the {name} bench (`{bench.get('command', bench.get('deck', ''))}`) on the extraction of "
+                f"{code_words([cell for cell in cells if cell in config['drawn']])}")
+        if undrawn:
+            part += f" with the schematic of {code_words(undrawn)}"
+        parts.append(part)
+    out.append(text + ", and " + "; it ".join(parts) + ".\n\n")
+    lines = [[check, item["name"], item["status"], item["text"]]
+             for check in ("drc", "lvs", "pex", "faults") for item in checks[check]["items"]]
+    out.append(table(["Check", "Item", "Status", "Result"], lines))
+    out.append("\n" + table(["Row", "Unit", *CORNERS, "Status"],
+                            [[result["row"]["name"], unit_text(result["row"].get("unit", "")),
+                              *[cell_text(result, corner) for corner in CORNERS], status_text(result)]
+                             for result in run["results"]]))
+    out += open_rows(run["results"])
     out.append(f"\nThe run's verdict is {report['verdict']}.")
     for check, body in checks.items():
         for item in body.get("items", []):
@@ -855,7 +974,11 @@ def section_ring(root, build):
     return out
 
 
-def section_sweeps(sweeps, folder):
+def run_line_of(run):
+    return run_line(run["build"], run["report_path"], run["report"])
+
+
+def section_sweeps(sweeps, folder, supplies):
     model = read_csv(sweeps / "model_n.csv", SWEEP_COLUMNS["model_n.csv"])
     tuning = read_csv(sweeps / "ring_tuning.csv", SWEEP_COLUMNS["ring_tuning.csv"])
     if not read_text(sweeps / "runs.md").strip():
@@ -898,7 +1021,8 @@ def section_sweeps(sweeps, folder):
     out.append("\n\n" + image("bandwidth_n.png", "Closed-loop bandwidth against N (model)"))
 
     out += ["\n### Ring tuning against temperature\n",
-            "The sweep runs the ring bench across temperature and reads every band at the slow end, the middle "
+            f"The sweep runs the ring bench across temperature at both ends of the supply range "
+            f"({' and '.join(f'{vdd:g}' for vdd in supplies)} V) and reads every band at the slow end, the middle "
             "and the fast end of the control window. Band 0 is the fastest, and the overlap of adjacent bands "
             "is taken as a share of the faster band's lower edge.\n\n"]
     rows = []
@@ -906,6 +1030,10 @@ def section_sweeps(sweeps, folder):
     missing = [process for process in PROCESSES if process not in {key[0] for key in conditions}]
     if missing:
         fail(f"ring_tuning.csv: no tuning at {', '.join(missing)}")
+    for process in PROCESSES:
+        for vdd in supplies:
+            if not any(key[:2] == (process, vdd) for key in conditions):
+                fail(f"ring_tuning.csv: no tuning of {process} at {vdd:g} V")
     for process, vdd, temp in sorted(conditions, key=lambda key: (PROCESSES.index(key[0]), key[1], key[2])):
         points = {(entry["band"], entry["point"]): entry["frequency_mhz"] for entry in tuning
                   if (entry["process"], entry["vdd_v"], entry["temp_c"]) == (process, vdd, temp)}
@@ -927,10 +1055,10 @@ def section_sweeps(sweeps, folder):
     return out
 
 
-def section_tuning():
+def section_tuning(window):
     return ["\n## Ring tuning\n",
             "These curves give the ring's frequency per band against its swing (VDD - vctrl) over the control "
-            "window. They come from the ring bench at each corner of the same sign-off run, and the shaded band "
+            f"window, {window['sw_min']:g} to {window['sw_max']:g} V. They come from the ring bench at each corner of the same sign-off run, and the shaded band "
             "is 400 to 800 MHz.\n\n",
             *[image(name, f"Ring tuning per band at {corner}") + "\n" for corner, name in zip(CORNERS, PLOTS["tuning"])]]
 
@@ -951,9 +1079,10 @@ def build_datasheet(root, build, sweeps, plots, config_path="signoff/pll.toml"):
     parts += section_pins(root)
     parts += section_registers(root)
     parts += section_results(build, config, results, report, report_path, extracted)
-    parts += section_tuning()
-    parts += section_ring(root, build)
-    parts += section_sweeps(sweeps, plots)
+    parts += section_tuning(control_window(root / "circuits" / "pll_params.spice"))
+    parts += section_layout(root, build, plots, extracted)
+    vdds = [corner["vdd"] for corner in config["corners"]]
+    parts += section_sweeps(sweeps, plots, (min(vdds), max(vdds)))
     return tidy("".join(parts))
 
 
