@@ -1,6 +1,8 @@
 import json
+import os
 import random
 import shutil
+import struct
 import subprocess
 import sys
 from pathlib import Path
@@ -205,19 +207,126 @@ def test_a_figure_that_a_bench_no_longer_prints_fails(inputs, bench, corner, fig
         make(inputs)
 
 
-def test_drawn_ring_figures(inputs):
+def layout_part(text, config):
+    return text.split(f"### `signoff/{config}.toml`")[1].split("\n## ")[0].split("\n### ")[0]
+
+
+def test_drawn_cells_carry_their_area_and_wiring(inputs):
     text = make(inputs)
-    assert "It covers 5552.6 µm² and its extracted wiring adds 484.2 fF" in text
-    assert "| lvs | pll_ring | pass | 114 devices and 9 ports match |" in text
-    assert "| extracted_range_high | MHz | 1293.1 | 1030.4 | 1681.8 | 884.2 | 1623.8 | met, pending |" in text
-    assert ("`spec:extracted_range_high` did not pass (pll_bias, pll_outbuf has no layout yet; met on the "
-            "schematic). It is on the pending list: the extracted ring reaches") in text
+    assert "| `pll_ring` | ring | 9099.2 | 576.1 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |" in text
+    assert "| `pll_bias` | bias generator | 3887.3 | 372.8 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml` |" in text
+    assert "| `pll_outbuf` | output buffer | 7446.4 | 487.0 | `signoff/pll_ring.toml`, `signoff/pll_outbuf.toml` |" in text
+    assert "| `pll_clksel` | clock switch | 1402.8 | 235.8 | `signoff/pll_outbuf.toml` |" in text
+    assert "Every bench of `signoff/pll.toml` that holds one of these cells simulates its extraction." in text
 
 
-def test_a_drawn_ring_value_missing_at_a_corner_fails(inputs):
-    edit(inputs[0] / "signoff" / "pll_ring" / "spec" / "values.csv", "extracted_range_high,ff_hot,1623.8,MHz,schematic\n", "")
-    with pytest.raises(datasheet.DatasheetError, match="extracted_range_high has no value at ff_hot"):
+def test_each_drawn_configuration_reports_its_checks_and_row(inputs):
+    text = make(inputs)
+    ring, bias, outbuf = (layout_part(text, name) for name in ("pll_ring", "pll_bias", "pll_outbuf"))
+    assert "| lvs | pll_ring | pass | 164 devices and 9 ports match |" in ring
+    assert "| lvs | pll_bias | pass | 71 devices and 9 ports match |" in ring
+    assert "| faults | layout_cut_tail_strap | pass |" in ring
+    assert "| extracted_range_high | MHz | 1281 | 1009 | 1680.7 | 917.9 | 1559.7 | met |" in ring
+    assert "`python3 benches/ring.py --fastest-band`" in ring and "with the schematic of" not in ring
+    assert "The run's verdict is PASS." in ring
+
+    assert "| pex | pll_bias | pass | 372.8 fF and 0 resistors" in bias and "pll_outbuf |" not in bias
+    assert "| extracted_replica_error | mV | 2.73 | 3.72 | 3.42 | 1.68 | 17.13 | met, pending |" in bias
+    assert "`python3 benches/ring.py --tuning`) on the extraction of `pll_ring` and `pll_bias` with the schematic of `pll_outbuf`." in bias
+    assert ("`spec:extracted_replica_error` did not pass (pll_outbuf has no layout yet; met on the schematic). It is on "
+            "the pending list: held open while the output buffer") in bias
+
+    assert "| lvs | pll_clksel | pass | 69 devices and 10 ports match |" in outbuf
+    assert "| extracted_duty_cycle_error | % | 0.55 | 0.71 | 0.54 | 0.83 | 0.09 | met, pending |" in outbuf
+    assert "with the schematic of `pll_bias`." in outbuf
+    assert "The run's verdict is OPEN." in outbuf
+
+
+@pytest.mark.parametrize("config, line, row", [
+    ("pll_ring", "extracted_range_high,ff_hot,1559.7,MHz,layout\n", "extracted_range_high"),
+    ("pll_bias", "extracted_replica_error,ss,3.72,mV,schematic\n", "extracted_replica_error"),
+    ("pll_outbuf", "extracted_duty_cycle_error,ss_cold,0.83,%,schematic\n", "extracted_duty_cycle_error"),
+])
+def test_a_drawn_configuration_value_missing_at_a_corner_fails(inputs, config, line, row):
+    edit(inputs[0] / "signoff" / config / "spec" / "values.csv", line, "")
+    with pytest.raises(datasheet.DatasheetError, match=row):
         make(inputs)
+
+
+def test_a_row_that_no_run_could_measure_is_written_down(inputs):
+    build = inputs[0] / "signoff" / "pll_outbuf"
+    (build / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    edit(build / "spec" / "table.md", "| at most 2 | 0.83 | % | ss_cold | 0.09 | 0.83 | met on the schematic |",
+         "| at most 2 |  | % |  |  |  | not measured |")
+    report = json.loads((build / "report.json").read_text())
+    items = report["checks"]["spec"]["items"]
+    items[0]["text"] = "pll_bias has no layout yet; not measured"
+    items[1].update(status="error", text="2 of 5 runs gave no value: at ss, the command of bench ring exited with 1")
+    report["checks"]["spec"]["status"], report["verdict"] = "error", "FAIL"
+    (build / "report.json").write_text(json.dumps(report))
+    part = layout_part(make(inputs), "pll_outbuf")
+    assert "| extracted_duty_cycle_error | % |  |  |  |  |  | not measured, pending |" in part
+    assert ("`extracted_duty_cycle_error` was not measured (2 of 5 runs gave no value: at ss, the command of bench "
+            "ring exited with 1). It is on the pending list") in part
+    assert "The run's verdict is FAIL." in part
+    assert "`spec:extracted_duty_cycle_error/schematic` did not pass" in part and "It is not on the pending list." in part
+
+
+def test_a_pending_row_with_nothing_under_it_is_named(inputs):
+    path = inputs[0] / "signoff" / "pll_ring" / "report.json"
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"].append({"name": "pending/extracted_range_high", "status": "fail", "text":
+        "nothing fails under the pending row pll_ring:spec:extracted_range_high: remove the row"})
+    report["verdict"] = "FAIL"
+    path.write_text(json.dumps(report))
+    part = layout_part(make(inputs), "pll_ring")
+    assert "The run's verdict is FAIL." in part
+    assert ("`spec:pending/extracted_range_high` did not pass (nothing fails under the pending row "
+            "pll_ring:spec:extracted_range_high: remove the row). It is not on the pending list.") in part
+
+
+@pytest.mark.parametrize("config, check, cell", [("pll_ring", "lvs", "pll_bias"), ("pll_bias", "drc", "pll_ring"),
+                                                 ("pll_outbuf", "pex", "pll_clksel")])
+def test_a_drawn_cell_without_its_check_fails(inputs, config, check, cell):
+    path = inputs[0] / "signoff" / config / "report.json"
+    report = json.loads(path.read_text())
+    body = report["checks"][check]
+    body["items"] = [item for item in body["items"] if item["name"] != cell]
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match=f"no {check} item for {cell}"):
+        make(inputs)
+
+
+@pytest.mark.parametrize("config, key", [("pll_bias", "pll_bias.area_um2"), ("pll_outbuf", "pll_clksel.wiring_fF"),
+                                         ("pll_ring", "pll_outbuf.area_um2")])
+def test_a_drawn_cell_without_its_figure_fails(inputs, config, key):
+    path = inputs[0] / "signoff" / config / "report.json"
+    report = json.loads(path.read_text())
+    del report["figures"][key]
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match=f"no {key}"):
+        make(inputs)
+
+
+def test_reports_that_disagree_on_a_cell_fail(inputs):
+    path = inputs[0] / "signoff" / "pll_outbuf" / "report.json"
+    report = json.loads(path.read_text())
+    report["figures"]["pll_ring.area_um2"] = 9200.0
+    path.write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="pll_ring.area_um2 = 9200, where .*pll_ring/report.json has 9099.2"):
+        make(inputs)
+
+
+def test_a_cell_that_no_drawn_configuration_checks_fails(inputs, monkeypatch):
+    monkeypatch.setattr(datasheet, "DRAWN_CONFIGS", ("signoff/pll_ring.toml", "signoff/pll_bias.toml"))
+    with pytest.raises(datasheet.DatasheetError, match="pll_clksel is drawn in none of"):
+        make(inputs)
+
+
+def test_the_drawn_cells_of_a_configuration_follow_its_library():
+    assert list(datasheet.load_config(ROOT, "signoff/pll_ring.toml")["drawn"]) == ["pll_ring", "pll_bias", "pll_outbuf"]
+    assert list(datasheet.load_config(ROOT, "signoff/pll_bias.toml")["drawn"]) == ["pll_bias", "pll_ring"]
+    assert sorted(datasheet.load_config(ROOT, "signoff/pll_outbuf.toml")["drawn"]) == ["pll_clksel", "pll_outbuf", "pll_ring"]
 
 
 def test_a_ring_run_on_its_schematic_is_not_called_extracted(inputs):
@@ -250,11 +359,21 @@ def test_a_drawn_netlist_that_is_not_an_extraction_fails(inputs):
 
 # sweeps
 
-def test_tuning_sweep_agrees_with_the_ring_bench(inputs):
-    # the fixture's tt rows are the ring bench's own tuning points, which printed these three figures
+def test_tuning_sweep_figures_at_both_supplies(inputs):
+    # band 7's slow end, band 0's fast end, and bands 0 and 1: (1062.7 - 503.1) / 503.1
     text = make(inputs)
-    line = [line for line in text.splitlines() if line.startswith("| tt | 1.8 | 27 |")][0]
-    assert line == "| tt | 1.8 | 27 | 177.2 | 1293.1 | 40.5 | yes |"
+    assert "| tt | 1.89 | 27 | 163.8 | 1286.2 | 111.2 | yes |" in text
+    sweep = text.split("### Ring tuning against temperature")[1]
+    assert [line.split(" | ")[1] for line in sweep.splitlines() if line.startswith("| ss | ")] == ["1.71", "1.89"]
+
+
+@pytest.mark.parametrize("process, vdd", [("tt", "1.71"), ("ff", "1.89")])
+def test_a_tuning_sweep_without_a_supply_fails(inputs, process, vdd):
+    path = inputs[1] / "ring_tuning.csv"
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if f"{process}," not in line
+                            or f",{vdd}," not in line))
+    with pytest.raises(datasheet.DatasheetError, match=f"no tuning of {process} at {vdd} V"):
+        make(inputs)
 
 
 def test_model_sweep_extremes_in_either_row_order(inputs):
@@ -295,7 +414,7 @@ def test_a_tuning_sweep_without_a_process_fails(inputs):
 
 
 def test_an_uncovered_tuning_condition_is_named(inputs):
-    edit(inputs[1] / "ring_tuning.csv", "ss,105,1.71,0,hi,1.1,1030.4", "ss,105,1.71,0,hi,1.1,780.0")
+    edit(inputs[1] / "ring_tuning.csv", "ss,105,1.71,0,hi,1.1000,1009.0", "ss,105,1.71,0,hi,1.1000,780.0")
     assert "Not covered: ss at 1.71 V and 105 °C." in make(inputs)
 
 
@@ -359,7 +478,10 @@ def test_a_port_without_a_description_fails(inputs, monkeypatch):
 @pytest.mark.parametrize("path", [
     "build/signoff/pll/spec/values.csv", "build/signoff/pll/spec/table.md", "build/signoff/pll/report.json",
     "build/signoff/pll_ring/report.json", "build/signoff/pll_ring/spec/values.csv",
-    "build/signoff/pll_ring/spec/table.md", "build/signoff/pll/spec/model/ss/command.log",
+    "build/signoff/pll_ring/spec/table.md", "build/signoff/pll_bias/report.json",
+    "build/signoff/pll_bias/spec/values.csv", "build/signoff/pll_bias/spec/table.md",
+    "build/signoff/pll_outbuf/report.json", "build/signoff/pll_outbuf/spec/values.csv",
+    "build/signoff/pll_outbuf/spec/table.md", "build/signoff/pll/spec/model/ss/command.log",
     "build/signoff/pll/spec/loop/ff_hot/command.log", "build/signoff/pll/spec/ring/ss_cold/command.log",
     "sweeps/model_n.csv", "sweeps/ring_tuning.csv", "sweeps/runs.md", "doc/bandwidth_n.png",
     "doc/ring_tuning_ss_cold.png", "doc/ring_tuning_ff_hot.png"])
@@ -381,16 +503,30 @@ def test_a_missing_input_fails(inputs, path):
     ("sweeps/model_n.csv", "tt,10,3,11,3.820", "tt,11,3,11,3.820"),
     ("sweeps/model_n.csv", "tt,10,3,11,3.820", "tt,12,3,11,3.820"),
     ("sweeps/model_n.csv", "corner,n,band", "corner,divide,band"),
-    ("sweeps/ring_tuning.csv", "tt,27,1.8,3,mid", "tt,27,1.8,3,middle"),
-    ("sweeps/ring_tuning.csv", "tt,27,1.8,3,mid,0.95,461.1\n", ""),
-    ("sweeps/ring_tuning.csv", "tt,27,1.8,3,mid", "ss_cold,27,1.8,3,mid"),
+    ("sweeps/ring_tuning.csv", "tt,27,1.89,3,mid", "tt,27,1.89,3,middle"),
+    ("sweeps/ring_tuning.csv", "tt,27,1.89,3,mid,0.9500,580.5\n", ""),
+    ("sweeps/ring_tuning.csv", "tt,27,1.89,3,mid", "ss_cold,27,1.89,3,mid"),
     ("sweeps/model_n.csv", "ff_hot,10,4", "ff_warm,10,4"),
     ("sweeps/model_n.csv", "ss_cold,10,1,22,3.310", "ss_cold,10,1,22,3.310,0"),
     ("build/signoff/pll/spec/values.csv", "band_overlap,ff_hot,6.74,%", "band_overlap,ff_cold,6.74,%"),
     ("build/signoff/pll/spec/values.csv", "divider_count,ss_cold,7.0", "divider_count,ss_cold,seven"),
     ("build/signoff/pll/spec/table.md", "| 7 |  | ss_cold |", "| 7 |  | ss cold |"),
     ("build/signoff/pll/report.json", '"spec": {', '"spec_rows": {'),
-    ("build/signoff/pll_ring/spec/table.md", "| met on the schematic |", "| met on the layout |"),
+    ("build/signoff/pll_ring/spec/table.md", "| 1680.7 | met |", "| 1680.7 | met on the layout |"),
+    ("build/signoff/pll_ring/spec/values.csv", "ss_cold,917.9,MHz,layout", "ss_cold,917.9,MHz,extracted"),
+    ("build/signoff/pll_ring/report.json", '"drc": {', '"drc_check": {'),
+    ("build/signoff/pll_bias/spec/values.csv", "extracted_replica_error,ff_hot,17.13,mV", "extracted_replica_error,ff_hot,17.13,V"),
+    ("build/signoff/pll_bias/spec/values.csv", "extracted_replica_error,tt,2.73", "extracted_replica_error,tt,low"),
+    ("build/signoff/pll_bias/spec/table.md", "| met on the schematic |", "| fine |"),
+    ("build/signoff/pll_bias/spec/table.md", "| 17.13 | mV | ff_hot |", "| 17.13 | mV | ff hot |"),
+    ("build/signoff/pll_bias/report.json", '"spec": {', '"spec_rows": {'),
+    ("build/signoff/pll_bias/report.json", '"verdict": "OPEN",', ""),
+    ("build/signoff/pll_outbuf/spec/values.csv", "extracted_duty_cycle_error,ss,0.71", "extracted_duty_cycle,ss,0.71"),
+    ("build/signoff/pll_outbuf/spec/values.csv", "extracted_duty_cycle_error,ss,0.71", "extracted_duty_cycle_error,ss,wide"),
+    ("build/signoff/pll_outbuf/spec/table.md", "| 0.83 | % | ss_cold |", "| 0.83 | % |"),
+    ("build/signoff/pll_outbuf/spec/table.md", "| 0.83 | % | ss_cold |", "| 0.84 | % | ss_cold |"),
+    ("build/signoff/pll_outbuf/report.json", '"lvs": {', '"lvs_check": {'),
+    ("build/signoff/pll_outbuf/report.json", '"pll_clksel.area_um2": 1402.83', '"pll_clksel.area_um2": "wide"'),
 ])
 def test_a_garbled_input_fails(inputs, path, old, new):
     edit(inputs[0].parent / path, old, new)
@@ -441,12 +577,33 @@ def test_bandwidth_plot_refuses_two_rows_at_one_n(tmp_path):
 def test_temperature_plot_needs_every_point(tmp_path):
     path = tmp_path / "ring_tuning.csv"
     text = (FIXTURES / "sweeps" / "ring_tuning.csv").read_text()
-    path.write_text(text.replace("ff,-40,1.89,5,hi,1.1,633.2\n", ""))
-    assert "ff,-40,1.89,5,hi,1.1,633.2\n" in text
+    path.write_text(text.replace("ff,-40,1.89,5,hi,1.1000,790.1\n", ""))
+    assert "ff,-40,1.89,5,hi,1.1000,790.1\n" in text
     with pytest.raises(SystemExit, match="band 5"):
         plot_tuning.read_sweep(path)
     plot_tuning.sweep(FIXTURES / "sweeps" / "ring_tuning.csv", tmp_path / "t.png", "test")
     assert 0 < (tmp_path / "t.png").stat().st_size < datasheet.PNG_LIMIT
+
+
+@pytest.mark.parametrize("width, height, size", [(10.0, 40.0, (275, 1100)), (40.0, 10.0, (1100, 275))])
+def test_a_layout_picture_gets_its_longer_side(tmp_path, width, height, size):
+    gds = tmp_path / "block.gds"
+    script = ("import klayout.db as db, sys; layout = db.Layout(); top = layout.create_cell('block'); "
+              "top.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, float(sys.argv[2]), float(sys.argv[3]))); "
+              "layout.write(sys.argv[1])")
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    subprocess.run([python, "-c", script, str(gds), str(width), str(height)], check=True)
+    subprocess.run([python, str(ROOT / "doc" / "plot_layout.py"), str(gds), str(tmp_path / "block.png")], check=True)
+    data = (tmp_path / "block.png").read_bytes()
+    assert data[12:16] == b"IHDR"
+    assert struct.unpack(">II", data[16:24]) == size
+
+
+def test_a_layout_picture_of_a_missing_layout_fails(tmp_path):
+    python = os.environ.get("PYTHON_EXE", sys.executable)
+    done = subprocess.run([python, str(ROOT / "doc" / "plot_layout.py"), str(tmp_path / "none.gds"),
+                           str(tmp_path / "none.png")], capture_output=True, text=True)
+    assert done.returncode != 0 and "no layout at" in done.stderr
 
 
 def test_lock_plot_needs_the_model_response(tmp_path):
