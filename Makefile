@@ -5,7 +5,7 @@ RING_CONFIG := signoff/pll_ring.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF := signoff
 
-.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring model logic layout vco-layout sweeps sweeps-tuning sweep-runs tuning-runs sweep-collect datasheet flow ring-tables lockdet-tables
+.PHONY: benches ring pump divider advance lockdet startup loop test unit signoff signoff-ring signoff-bias signoff-outbuf model logic layout vco-layout sweeps sweeps-tuning sweep-runs tuning-runs sweep-collect datasheet flow ring-tables lockdet-tables
 
 benches: ring pump divider advance lockdet startup bypass powerdown
 
@@ -24,6 +24,13 @@ signoff: layout
 
 signoff-ring: layout
 	$(SIGNOFF) run $(RING_CONFIG)
+
+# the bias generator's and the output buffer's own runs, whose builds the datasheet reads too
+signoff-bias: layout
+	$(SIGNOFF) run signoff/pll_bias.toml
+
+signoff-outbuf: layout
+	$(SIGNOFF) run signoff/pll_outbuf.toml
 
 # the two sign-off runs share the cores: the loop bench's three runs leave most of them idle
 test: unit

@@ -894,7 +894,7 @@ def section_layout(root, build, folder, extracted):
            "Magic script, `layout/CELL.tcl`, which places the kit's device generators with the schematic's sizes, "
            "wires them by hand and writes `build/layout/CELL.gds` (`make layout`). ",
            extraction_text(extracted),
-           f" The {len(runs)} analog configurations below "
+           " The analog configurations below "
            "check them against their schematics (DRC in Magic and in the kit's KLayout deck, LVS, extraction "
            "with capacitance only), and each runs the ring bench on the extraction for one row of its own.\n\n"]
     checked = {cell: [run["path"] for run in runs if cell in run["cells"]] for cell in DRAWN_CELLS}
@@ -932,7 +932,7 @@ def extraction_text(extracted):
     if not extracted:
         return "The benches of `signoff/pll.toml` simulated every drawn cell from its schematic."
     return (f"The benches of `signoff/pll.toml` simulated {code_words(extracted)} from the extraction and "
-            f"{code_words(schematic)} from the schematic.")
+            f"{code_words(schematic)} from the schematics.")
 
 
 def drawn_run(run):

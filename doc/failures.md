@@ -481,3 +481,11 @@ The new slow end was checked at the corners that bound it:
 The integral pump's DC currents come from a by-hand deck of the pump and bias generator with vctrl held. At ss_cold the bias amplifier keeps only 0.3 MHz over the plan's 20 MHz at 0.7 V, against 50.0 MHz over the old window, since the tails carry little current there. Band 7 still oscillates cleanly at ss_cold: 47.0 MHz, the period within 0.03 % over its last cycles and a differential swing of ±0.63 V. At ss, 1.71 V, -40 °C it runs at 35.8 MHz. The advance bench's worst UP/DN ratio over the window is 0.858 at tt, as before, and 1.187 at ss_cold, where the new slow end sets it (0.94 at the old one). Both are inside the plan's 25 %.
 
 The whole ring bench (`signoff sim signoff/pll.toml ring` at each corner) then reads a duty-cycle error of 0.12, 0.29, 0.25, 0.60 and 0.18 % and supply pushing of 0.0688, 0.0987, 0.0458, 0.0686 and 0.0267 %/% at tt, ss, ff, ss_cold and ff_hot, for 351.9, 351.3, 472.8, 430.3 and 343.6 CPU s. Since the window's middle moved to 0.9 V, the bench may set 400 and 800 MHz in other bands than before (800 MHz is in band 2 at ff_hot), and the ripple pushing at ff_hot reads 0.0283 %/% against 0.0723 in the README. That change was not separated.
+
+## Datasheet with four drawn cells
+
+| What failed | Cause | Fix |
+|---|---|---|
+| `make datasheet` would have stopped at the output buffer's picture, 120,022 bytes against the generator's 100,000 | `doc/plot_layout.py` gave every picture 1100 pixels of width, and the buffer is 1.8 times taller than wide, so its picture came out 2000 pixels tall | The longer side gets the 1100 pixels. The buffer's picture is now 39,860 bytes, and the other three are unchanged |
+| The temperature plot at both supplies was 111,762 bytes, over the same limit | Six panels in one row at 100 dpi | A row of panels for each supply and a column for each process at 85 dpi, with the legend beside them (89,903 bytes) |
+| A drawn-block configuration whose row was never measured would have failed the datasheet with "no data" | signoff writes `values.csv` with its header alone when no run gave a value, as `signoff/pll_outbuf.toml` did at ss and ss_cold, and the generator refused an empty table | An empty table is read, and the row's status in `table.md` must then be "not measured" |

@@ -6,7 +6,7 @@ schematic's sizes, wires them with hand-placed rectangles and writes `build/layo
 kit's KLayout deck and Magic's full rules, LVS, extraction with capacitance only) and runs the ring
 bench's tuning on the extracted bias generator with the extracted ring.
 
-![Bias generator layout](doc/pll_bias_layout.png)
+![Bias generator layout](pll_bias_layout.png)
 
 The two replicas stand at the left, and each is the left half of a ring stage as
 `layout/pll_ring.tcl` draws it, at the same offsets from its centre line. The 20/1 tail has its
