@@ -163,7 +163,7 @@ def load_config(root, path):
                 for cell in config.get("cell", [])}
     drawn = {name: layout.format(cell=name) for name, layout in layouts.items() if layout}
     return {"name": config.get("name", Path(path).stem), "rows": rows, "corners": corners, "benches": benches,
-            "drawn": drawn, "cells": list(layouts)}
+            "drawn": drawn}
 
 
 # sign-off results
