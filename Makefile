@@ -32,9 +32,9 @@ signoff-bias: layout
 signoff-outbuf: layout
 	$(SIGNOFF) run signoff/pll_outbuf.toml
 
-# the two sign-off runs share the cores: the loop bench's three runs leave most of them idle
+# the four sign-off runs share the cores two at a time, the whole loop first: its loop bench leaves most of them idle
 test: unit
-	$(MAKE) -j 2 signoff-ring signoff
+	$(MAKE) -j 2 signoff signoff-ring signoff-bias signoff-outbuf
 
 # logic: lint in Verilator and Yosys (no latches, no initial values), then the cocotb bench.
 # Verilator lints the clock gate's model and Yosys the synthesis view, with the kit's cells read

@@ -22,20 +22,22 @@ natural frequency and damping follow the reference and not the process.
 
 The analog blocks are hand-written SPICE subcircuits in `circuits/`, one leaf cell a file, and
 `circuits/pll_top.spice` wires them together with the estimated wire loads of
-`circuits/pll_wires.spice`. The control window (VDD - vctrl, 0.8 to 1.1 V) and the lowest trim
-code the table selects are set once in `circuits/pll_params.spice`. The control logic is
-SystemVerilog in `rtl/`, its cocotb testbench is in `tb/`, and the phase-domain model is in
-`model/`. The ring is drawn (`layout/pll_ring.tcl`), and every bench simulates its extraction.
+`circuits/pll_wires.spice` between the blocks not yet drawn. The control window (VDD - vctrl,
+0.7 to 1.1 V) and the lowest trim code the table selects are set once in
+`circuits/pll_params.spice`. The control logic is SystemVerilog in `rtl/`, its cocotb testbench
+is in `tb/`, and the phase-domain model is in `model/`. The ring, the bias generator, the output
+buffer and the bypass switch are drawn (`layout/*.tcl`, see Layout), and every bench simulates
+their extraction.
 
 | Cell | What it is |
 |---|---|
-| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a three-bit bank of MIM units switched to ground, weighted about 1 : 2.3 : 5.1, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. Each off plate is held at 0.6 VDD through 150 kΩ of poly. op/on are stage 4's outputs. The only drawn block (`layout/pll_ring.tcl`). |
-| `pll_bias` | Replica bias generator. An amplifier with NMOS and PMOS input pairs forces the replica's output `prop` to vctrl by setting vbn, and a second replica gives vbp. `kick` lifts vbn out of the zero-current state, and `hold` ties vctrl to a divider tap whose string is cut while hold is low. `pd` pulls vbn to vss and vbp and vctrl to VDD, gates the kick and cuts the amplifier's mirror. |
+| `pll_ring` | Four symmetric-load cells (lvt NMOS switches 4/0.15, lvt PMOS loads 4/0.35, tail 20/1), each output with a fixed MIM and a three-bit bank of MIM units switched to ground, weighted about 1 : 2.3 : 5.1, and gate dummies on stages 1 to 3 that match the output buffer's load on stage 4. Each off plate is held at 0.6 VDD through 150 kΩ of poly. op/on are stage 4's outputs. Drawn by `layout/pll_ring.tcl`. |
+| `pll_bias` | Replica bias generator. An amplifier with NMOS and PMOS input pairs forces the replica's output `prop` to vctrl by setting vbn, and a second replica gives vbp. `kick` lifts vbn out of the zero-current state, and `hold` ties vctrl to a divider tap whose string is cut while hold is low. `pd` pulls vbn to vss and vbp and vctrl to VDD, gates the kick and cuts the amplifier's mirror. Drawn by `layout/pll_bias.tcl`. |
 | `pll_cp_prop` | Proportional pump at p = 0.62. UP sources into `prop` and DN sinks from it, both from copies of the replica's load with their gates on vctrl, both always on and steered by transmission gates to `prop` or to a dummy node that a native-input follower holds at vctrl. |
 | `pll_cp_int` | Integral pump of 1-2-4-8-16 replica slices (x of about 0.0055 a unit). UP and DN sources are always on and steered by identical transmission gates into vctrl or a follower-held dummy. |
 | `pll_pfd` | Tristate PFD of two TSPC latches with a NOR reset and two delay inverters. |
-| `pll_outbuf` | Two DC-coupled converters (NMOS input pairs with mirrored rail-to-rail outputs on their own poly-referenced bias), a weak cross-coupled pair, an inverter chain to clk_div and the ring side of clk_out (`clk_ring`) through a starved inverter whose trim sets the duty cycle. The corrector's integrator (an OTA on 2 pF) compares the mean of clk_out, sensed at its load, with half the supply, and holds while the switch's `track` is low. `pd` cuts the reference and tails and holds both outputs low. |
-| `pll_clksel` | Bypass switch and clk_out driver: two TSPC flops in each clock's domain, the ring side cleared while `ring_stop` or `pd` is high, a selection gate that changes source only while both clocks are low, and `track` for the corrector. |
+| `pll_outbuf` | Two DC-coupled converters (NMOS input pairs with mirrored rail-to-rail outputs on their own poly-referenced bias), a weak cross-coupled pair, an inverter chain to clk_div and the ring side of clk_out (`clk_ring`) through a starved inverter whose trim sets the duty cycle. The corrector's integrator (an OTA on 2 pF) compares the mean of clk_out, sensed at its load, with half the supply, and holds while the switch's `track` is low. `pd` cuts the reference and tails and holds both outputs low. Drawn by `layout/pll_outbuf.tcl`. |
+| `pll_clksel` | Bypass switch and clk_out driver: two TSPC flops in each clock's domain, the ring side cleared while `ring_stop` or `pd` is high, a selection gate that changes source only while both clocks are low, and `track` for the corrector. Drawn by `layout/pll_clksel.tcl`. |
 | `pll_div2`, `pll_counter` | TSPC divide-by-2 and a 3-bit loadable down counter of TSPC flops. fdiv comes from a flip-flop. |
 | `pll_lockdet` | Pulse-width discriminator: an RC ramp on a PMOS gate behind a NOR of UP and DN sets a set-dominant latch for pulses over about 1 ns, and each edge of `clear` clears it with its own pulse of about 0.5 ns. |
 | `pll_lf` | C1 of 40 pF, 22 MIM capacitors between vctrl and VDD. |
@@ -614,7 +616,7 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 
 | Change | Why |
 |---|---|
-| Low-threshold NMOS switches in the delay cell | The ring's low level is vctrl, 0.8 to 1.1 V below VDD. Standard-threshold switches would need a smaller swing and leave the tail without headroom at ss. |
+| Low-threshold NMOS switches in the delay cell | The ring's low level is vctrl, 0.7 to 1.1 V below VDD. Standard-threshold switches would need a smaller swing and leave the tail without headroom at ss. |
 | Low-threshold PMOS symmetric loads | The standard pfet_01v8 has a threshold near 0.75 V at minimum length, which leaves almost no control window below a 1.1 V swing. |
 | 3-bit switched-capacitor band per stage | SKY130's corners spread the ring's frequency past what one control range covers, so eight bands of MIM capacitors switched to ground cover 400 to 800 MHz at every corner with overlap. |
 | Programmable N (even, 8 to 16) | A TSPC divide-by-2 feeds a loadable 3-bit down counter, so one design serves bit clocks from 400 to 800 MHz. |
