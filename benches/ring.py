@@ -33,7 +33,9 @@ GAIN_PERIODS = 16
 # The corrector's integrator is preset from short runs: two at either trim and one more at the trim
 # they point to, which is refined with the nearer of the first two. Each duty run then settles for
 # about 100 ns from the result with the average at half the supply.
-PRESET_TRIMS = (0.6, 1.0)
+# The drawn buffer puts 50 % at 800 MHz anywhere from trim = 0.63 V (ss_cold) to 0.92 V (ff_hot),
+# so the presets stand 0.1 V or more outside that spread. The switch runs at either end.
+PRESET_TRIMS = (0.5, 1.1)
 PRESET_PERIODS = 12
 DUTY_SETTLE = 100e-9
 DUTY_PERIODS = 20

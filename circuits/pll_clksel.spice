@@ -30,10 +30,10 @@ xringsyncnb ring_sync_stack ring_evaluate vss vss sky130_fd_pr__nfet_01v8 w=0.42
 
 * ring second flop, falling edge
 xringdischargen ring_hold clk_ring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xringchargep ring_hold ring_syncb ring_charge vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ stronger than the output stack, which keeps the enable from bumping at the falling edge
-xringchargeclockp ring_charge clk_ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xringchargep ring_hold ring_syncb ring_charge vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x the enable's pull-up, so ring_hold wins the race at clk_ring's fall and charges in a 30 % low phase
+xringchargeclockp ring_charge clk_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xringholdclearn ring_hold ring_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xringenablebn ring_enableb ring_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xringenablebn ring_enableb ring_hold vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clears the drawn 13 fF of ring_enableb within the short low phase at high clk_ring duty
 xringenablebp ring_enableb clk_ring ring_enable_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xringenablebpb ring_enable_stack ring_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xringenableclearp ring_enableb ring_clearb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ for a ring stopped with its clock high

@@ -65,17 +65,17 @@ xringinvp ring_skew squarea vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 a
 * One control sets both halves of a starved inverter, so trim up speeds its fall and slows its rise,
 * and both move clk_out's high time the same way. The long devices set the slowest edge at either end.
 xtrimsourcep trim_source trim vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 50 % near trim = 0.8 V at tt
-xtrimfloorp trim_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimfloorp trim_source vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ 3x the NMOS floor, so ring_trimmed still rises with its wiring at ss and trim = 1.0 V
 xtrimp ring_trimmed ring_skew trim_source vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtrimn ring_trimmed ring_skew trim_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtrimsinkn trim_sink trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrimfloorn trim_sink vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrimfloorn trim_sink vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long: at ss_cold the sink is off at low trims and this floor alone sets the fall
 
 * ring gate
 xringgaten clk_ring ring_trimmed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the ring side low in pd
 xringgatenb clk_ring pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ in series with the trim stage's pull-down path, as wide as the gate's NMOS
-xringgatep ring_gate_stack ring_trimmed vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xringgatepb clk_ring pd ring_gate_stack vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ same width as the gate's PMOS, so the stack keeps the edge
+xringgatep ring_gate_stack ring_trimmed vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, the drawn chain after it pulls the duty low
+xringgatepb clk_ring pd ring_gate_stack vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same width as the gate's PMOS, so the stack keeps the edge
 
 * duty-cycle corrector
 * The integrator compares the average of clk_out at its load (sense) with half the supply. It follows

@@ -282,9 +282,9 @@ set clock_digital {
     {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
     {{xtrimn nfet_01v8 0.5 0.15 ring_trimmed ring_skew trim_sink} {xtrimp pfet_01v8 3 0.15 ring_trimmed ring_skew trim_source}}
     {{xtrimsinkn nfet_01v8 0.5 0.15 trim_sink trim vss} {xtrimsourcep pfet_01v8 3 0.15 trim_source trim vdd}}
-    {{xtrimfloorn nfet_01v8 0.42 0.3 trim_sink vdd vss} {xtrimfloorp pfet_01v8 0.42 0.3 trim_source vss vdd}}
-    {{xringgaten nfet_01v8 1 0.15 clk_ring ring_trimmed vss} {xringgatep pfet_01v8 2.5 0.15 ring_gate_stack ring_trimmed vdd}}
-    {{xringgatenb nfet_01v8 1 0.15 clk_ring pd vss} {xringgatepb pfet_01v8 2.5 0.15 clk_ring pd ring_gate_stack}}
+    {{xtrimfloorn nfet_01v8 0.42 0.45 trim_sink vdd vss} {xtrimfloorp pfet_01v8 1.26 0.3 trim_source vss vdd}}
+    {{xringgaten nfet_01v8 1 0.15 clk_ring ring_trimmed vss} {xringgatep pfet_01v8 4 0.15 ring_gate_stack ring_trimmed vdd}}
+    {{xringgatenb nfet_01v8 1 0.15 clk_ring pd vss} {xringgatepb pfet_01v8 4 0.15 clk_ring pd ring_gate_stack}}
     {{xmref nfet_01v8 2 0.5 reference reference vss} -}
     {{xrefoff nfet_01v8 0.42 0.15 reference pd vss} {xrefon pfet_01v8 4 0.15 reference_top pd vdd}}
     {{xpdinvn nfet_01v8 0.42 0.15 pdb pd vss} {xpdinvp pfet_01v8 0.84 0.15 pdb pd vdd}}

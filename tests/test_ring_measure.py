@@ -497,9 +497,10 @@ def test_preset_brackets_a_guess_that_lands_on_a_preset_trim(monkeypatch):
         return 0.50041
 
     found = preset_with(monkeypatch, duty)
-    guess = 0.6 + (0.5 - 0.4602) * 0.4 / (0.50015 - 0.4602)
-    assert found == pytest.approx(guess - 0.00041 * (guess - 0.6) / (0.50041 - 0.4602), abs=1e-9)
-    assert found < guess < 1.0
+    low, high = ring.PRESET_TRIMS
+    guess = low + (0.5 - 0.4602) * (high - low) / (0.50015 - 0.4602)
+    assert found == pytest.approx(guess - 0.00041 * (guess - low) / (0.50041 - 0.4602), abs=1e-9)
+    assert found < guess < high
 
 
 def test_preset_refuses_a_duty_cycle_that_falls_with_the_trim(monkeypatch):
