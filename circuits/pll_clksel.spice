@@ -30,8 +30,8 @@ xringsyncnb ring_sync_stack ring_evaluate vss vss sky130_fd_pr__nfet_01v8 w=0.42
 
 * ring second flop, falling edge
 xringdischargen ring_hold clk_ring vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xringchargep ring_hold ring_syncb ring_charge vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ 4x the enable's pull-up, so ring_hold wins the race at clk_ring's fall and charges in a 30 % low phase
-xringchargeclockp ring_charge clk_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xringchargep ring_hold ring_syncb ring_charge vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ strong, so ring_hold rises and clears ring_enableb within one 0.4 ns low phase at ss_cold
+xringchargeclockp ring_charge clk_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xringholdclearn ring_hold ring_clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xringenablebn ring_enableb ring_hold vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clears the drawn 13 fF of ring_enableb within the short low phase at high clk_ring duty
 xringenablebp ring_enableb clk_ring ring_enable_stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

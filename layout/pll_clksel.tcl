@@ -264,14 +264,14 @@ set switch {
     {{xringsamplenb nfet_01v8 0.42 0.15 ring_sample_stack reference_claimb vss} {xringsamplepb pfet_01v8 0.42 0.15 ring_sample_pull reference_claimb vdd}}
     {{xringevaluatefootn nfet_01v8 0.42 0.15 ring_evaluate_foot clk_ring vss} {xringsampleclockp pfet_01v8 0.42 0.15 ring_sample clk_ring ring_sample_pull}}
     {{xringsyncn nfet_01v8 0.42 0.15 ring_syncb clk_ring ring_sync_stack} {xringprechargep pfet_01v8 0.42 0.15 ring_precharge clk_ring vdd}}
-    {{xringdischargen nfet_01v8 0.42 0.15 ring_hold clk_ring vss} {xringchargeclockp pfet_01v8 1.68 0.15 ring_charge clk_ring vdd}}
+    {{xringdischargen nfet_01v8 0.42 0.15 ring_hold clk_ring vss} {xringchargeclockp pfet_01v8 3.36 0.15 ring_charge clk_ring vdd 2}}
     {{xringclockn nfet_01v8 0.75 0.15 clk_ringb clk_ring vss} {xringenablebp pfet_01v8 0.42 0.15 ring_enableb clk_ring ring_enable_stack}}
     {- {xringclockp pfet_01v8 1.5 0.15 clk_ringb clk_ring vdd}}
     {{xringevaluateclearn nfet_01v8 0.42 0.15 ring_evaluate ring_clear vss} {xringprechargeclearp pfet_01v8 0.42 0.15 ring_evaluate ring_clear ring_precharge}}
     {{xringholdclearn nfet_01v8 0.42 0.15 ring_hold ring_clear vss} -}
     {{xringevaluaten nfet_01v8 0.42 0.15 ring_evaluate ring_sample ring_evaluate_foot} -}
     {{xringsyncnb nfet_01v8 0.42 0.15 ring_sync_stack ring_evaluate vss} {xringsyncp pfet_01v8 0.42 0.15 ring_syncb ring_evaluate vdd}}
-    {- {xringchargep pfet_01v8 1.68 0.15 ring_hold ring_syncb ring_charge}}
+    {- {xringchargep pfet_01v8 3.36 0.15 ring_hold ring_syncb ring_charge 2}}
     {{xringenablebn nfet_01v8 1.26 0.15 ring_enableb ring_hold vss} {xringenablebpb pfet_01v8 0.42 0.15 ring_enable_stack ring_hold vdd}}
     {{xtrackn nfet_01v8 0.42 0.15 track ring_enableb vss} {xtrackp pfet_01v8 0.84 0.15 track ring_enableb vdd}}
     {{xselectringnb nfet_01v8 1.5 0.15 selected ring_enableb select_stack} {xselectringpb pfet_01v8 3 0.15 selected ring_enableb ring_select_stack 2}}
