@@ -14,7 +14,7 @@ vddb vddb vdd 0
 
 * source clocks
 * The clkbuf_4 on the ring side stands in for the output buffer's ring gate (1 um NMOS, two
-* 2.5 um PMOS in series), the nearest of the kit's clock buffers.
+* 4 um PMOS in series), the nearest of the kit's clock buffers.
 xring_buffer ring_source 0 0 vddb vddb clk_ring sky130_fd_sc_hd__clkbuf_4
 xreference reference_source 0 0 vddb vddb ref_pfd sky130_fd_sc_hd__clkbuf_4
 xwires ref_pfd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pll_wires

@@ -445,13 +445,21 @@ Figures in this section come from `signoff run signoff/pll_bias.toml --only drc,
 ## Output buffer layout
 
 Figures come from `signoff run signoff/pll_outbuf.toml` (ring bench `--duty` on the extracted ring,
-output buffer and switch, bias generator from its schematic) and from single decks of that run,
-rerun with other cells or trims, which are named as such.
+output buffer and switch, bias generator from its schematic until the last rows, then extracted
+too) and from single decks of that run, rerun with other cells or trims, which are named as such.
+The sizing rows use the 800 MHz preset deck (`preset800_0`) at trims 0.6, 0.8 and 1.0 V, with the
+device edited in the extracted netlist, and give the duty cycle of clk_out.
 
 | What failed | Cause | Fix |
 |---|---|---|
 | First DRC of the buffer: MIM spacing to unrelated metal 3 (capm.11, capm.2b), metal-2 notches, metal-3 spacing, resistor too near the guard ring (poly.9) and NMOS farther than 15 µm from a tap (LU.2) | The MIM leads ran 0.6 µm from the trim MIM, a drop's via and a column's via sat 0.3 µm apart on one track, the bias resistor's column ran 0.6 µm from the trim lead, the resistors ended 1.2 µm from the ring, and the 8 µm tails stood 18 µm from the only tap strip | Leads 18.5 µm from the trim MIM's axis, pads closer than 0.6 µm joined at full height, trim lead moved, 2 µm to the ring, a p+ strip on local interconnect above the NMOS gates and the tails drawn as four fingers. Both cells are DRC and LVS clean |
 | With one channel for all the buffer's nets the ring bench stopped at tt: the 800 MHz preset run at trim = 1.0 V gave no clk_out edge | Every internal node carried 10 to 23 fF of wiring (squarea 22.7 fF, with 4.7 fF to squareb), against none in the schematic, so ring_trimmed reached only 1.1 V and clk_ring never fell below 1.36 V | Tracks shared between nets that never overlap, clock nets on the tracks nearest the rows, the clk_div and ring chains beside the converters and the switch's channels packed the same way. squarea now carries 9.2 fF and the bench passes at tt |
-| At ss the 800 MHz preset run at trim = 1.0 V gives no clk_out edge, so the bench stops before its duty figures | At 1.71 V and 105 °C the trim stage's starved pull-up (trim source PMOS at Vsg = 0.71 V) cannot lift ring_trimmed, with 7.0 fF of wiring, above 1.27 V in half a period. The same deck at other trims reads 46.13 % at 0.7 V and 52.24 % at 0.8 V, so the corrector has a 50 % point near 0.76 V, but the preset always starts from 0.6 and 1.0 V. The trim stage has no margin for any wiring here: with ring_trimmed's extracted capacitance scaled to 30 % (2.1 fF) the deck still stops at 1.0 V, and only with none does it read 56.88 % | Open. The preset's fixed ends are a bench limit, but a trim stage that stops the clock at one end of its range can also trap the corrector from a cold start. We propose a stronger trim floor sized on the extracted load. With xtrimfloorp at 0.84/0.3 instead of 0.42/0.3, edited into the extracted netlist, the same ss deck gives 41.47 % at 0.6 V and 54.04 % at 1.0 V, so the preset brackets 50 % again |
-| At ss_cold no trim from 0.6 to 1.0 V gives a clk_out edge at 800 MHz | Two causes, seen by swapping schematic cells into the same deck. With the schematic switch the extracted buffer gives 59.66 % at trim 0.6 V (the schematic buffer 46.90 %), so the drawn wiring skews the ring side by about 13 % and the 50 % point falls below the trim range. With the schematic buffer the extracted switch stops at trim 0.8 V (clk_ring about 60 % high), since its minimum-size ring-side flops (ring_hold 9.5 fF, ring_enableb 13.2 fF) do not charge in the short low phase | Open. The circuit was sized without internal wire loads. With the schematic switch the extracted buffer reaches 50 % only near trim = 0.5 V (41.35 % at 0.4 V, 47.91 % at 0.5 V), below the preset's range. We propose carrying the extracted loads of this layout in the schematics, resizing the ring-side chain and the trim range so that the 50 % point sits inside the range at ss_cold, and doubling the switch's ring-side flop devices that charge ring_hold |
+| At ss the 800 MHz preset run at trim = 1.0 V gives no clk_out edge, so the bench stops before its duty figures | At 1.71 V and 105 °C the trim stage's starved pull-up (trim source PMOS at Vsg = 0.71 V) cannot lift ring_trimmed, with 7.0 fF of wiring, above 1.27 V in half a period. The same deck at other trims reads 46.13 % at 0.7 V and 52.24 % at 0.8 V, so the corrector has a 50 % point near 0.76 V, but the preset always starts from 0.6 and 1.0 V. The trim stage has no margin for any wiring here: with ring_trimmed's extracted capacitance scaled to 30 % (2.1 fF) the deck still stops at 1.0 V, and only with none does it read 56.88 % | xtrimfloorp widened to 1.26/0.3, 3x the NMOS floor, so ring_trimmed still rises at the top of the range. The rows below give the tries on the way |
+| At ss_cold no trim from 0.6 to 1.0 V gives a clk_out edge at 800 MHz | Two causes, seen by swapping schematic cells into the same deck. With the schematic switch the extracted buffer gives 59.66 % at trim 0.6 V (the schematic buffer 46.90 %), so the drawn wiring skews the ring side by about 13 % and the 50 % point falls below the trim range. With the schematic buffer the extracted switch stops at trim 0.8 V (clk_ring about 60 % high), since its minimum-size ring-side flops (ring_hold 9.5 fF, ring_enableb 13.2 fF) do not charge in the short low phase | The ring gate's two PMOS from 2.5 to 4 µm, which raises the ring side's duty, the NMOS floor lengthened to 0.45 µm, which lowers it most where the sink is off (ss_cold), and the switch's ring-side charge stack at 3.36 µm with xringenablebn at 1.26 µm. The 50 % points at 800 MHz now lie between 0.63 V (ss_cold) and 0.92 V (ff_hot), and the switch runs from trim 0.3 to 1.5 V at ss and ss_cold (clk_ring 36 to 71 % high) |
 | The bypass exit at 800 MHz counted one runt at tt (a 597.1 ps pulse at 57.705 ns, threshold 604.4 ps) and one at ff (602.3 ps, threshold 604.7 ps); ff_hot counted none | One of the first ring pulses after the handover is 0.4 to 1.2 % short with the extracted switch and buffer. The schematic gives no runt at any corner | Open, for the owner of the bypass row: the exit runs in the ring bench of this configuration and its figure is printed, but no row of this configuration judges it |
+| xtrimfloorp at 0.84/0.3 alone, as proposed above: ss_cold read 48.5 % at trim 0.6 V and gave no clk_out edge at 0.8 and 1.0 V (clk_ring 76 and 80 % high) | The wider floor helps ss, but at ss_cold the duty still climbs steeply above 0.6 V, and the switch's flops stopped at that duty even with their charge and enable devices doubled | A wider PMOS floor, a wider ring gate and stronger flops (rows below) |
+| xtrimfloorp at 1.26/0.3 with xtrimfloorn at 0.42/0.6: 20.5 to 47.0 % at ss and 33.7 to 47.0 % at ss_cold over trims 0.6 to 1.0 V | Both floors slow ring_trimmed's fall against its rise, so the whole curve fell below 50 % | NMOS floor at 0.45 µm, and the ring gate widened |
+| xtrimfloorp at 1.26/0.3 alone: 50 % moved to the top of the range, 50.1 % at tt and 49.3 % at ff_hot with trim = 1.0 V | A stronger pull-up floor lowers the duty at every corner, and the drawn switch already sets clk_out 4 to 8 % below clk_ring | Ring gate PMOS from 2.5 to 4 µm, which raises the duty |
+| With the ring gate at 4 µm and the NMOS floor still at 0.3 µm, ss_cold read 50.7 % at trim 0.6 V, on the lower end of the range | At ss_cold the sink NMOS is off at low trims, so the NMOS floor alone sets ring_trimmed's fall and the wider gate counts for more there | NMOS floor lengthened to 0.45 µm |
+| The switch's enable pull-up (xringenablebp, xringenablebpb) doubled to 0.84 µm with the charge stack: at ss and trims 1.2 to 1.5 V ring_enableb rose to 1.16 to 1.37 V and track fell | ring_enableb is pulled up while clk_ring is low and ring_hold has not yet risen. A stronger pull-up wins that race. With the original sizes the flops stopped at ss_cold and trim 1.2 V (clk_ring 69 % high) | Pull-up kept at minimum, the charge stack made stronger and xringenablebn at 1.26 µm for the 13.8 fF of ring_enableb |
+| `signoff sim signoff/pll_outbuf.toml ring --corner ss_cold` with the charge stack at 1.68 µm and presets at 0.5 and 1.1 V: preset800_1 (trim 1.1 V) stopped the bench, its periods differing by more than 25 % | The ring enable was acquired at 7.0 ns, partly within a high phase of clk_ring, so clk_out's first pulse was 0.40 ns high against 0.85 ns | Charge stack at 3.36 µm, drawn as two fingers. The same deck then starts at 6.56 ns with a whole pulse |

@@ -5,7 +5,7 @@ scripts, `layout/pll_outbuf.tcl` and `layout/pll_clksel.tcl`, which `make layout
 ring's. Each writes its GDS to `build/layout/`. `signoff/pll_outbuf.toml` checks both cells against
 their schematics (DRC in Magic and in the kit's KLayout deck, LVS, extraction with capacitance
 only) and runs the ring bench's duty runs (`benches/ring.py --duty`) on the extraction of the
-ring, the buffer and the switch, with the bias generator's schematic.
+ring, the bias generator, the buffer and the switch.
 
 ![Output buffer layout](pll_outbuf_layout.png)
 
@@ -56,6 +56,30 @@ which is clk_out by design. In the switch the clk_out driver sits in the middle 
 xoutp drawn as six 2 µm fingers and xoutn as four 1 µm fingers, and clk_out leaves on its own
 track in each channel.
 
+## Ring side and trim range
+
+The drawn wiring slows every node of the ring side, and it does so unevenly across corners. Taken
+from the schematic sizes, the extraction put the 50 % point of clk_out near trim = 0.5 V at
+ss_cold, below the preset range, and the trim stage could not lift ring_trimmed at ss with trim =
+1.0 V. Four devices of the buffer were resized on the extraction:
+
+| Device | Was (W/L, µm) | Now (W/L, µm) | Effect |
+|---|---|---|---|
+| xtrimfloorp | 0.42/0.3 | 1.26/0.3 | ring_trimmed keeps rising when the trim source is starved |
+| xtrimfloorn | 0.42/0.3 | 0.42/0.45 | less fall at low trims, where the sink is off at ss_cold |
+| xringgatep, xringgatepb | 2.5/0.15 | 4/0.15 | raises the duty at clk_out by 5 to 10 % |
+
+At 800 MHz the 50 % point now lies between trim = 0.63 V (ss_cold) and 0.92 V (ff_hot) in the
+preset deck, so the bench's presets moved to 0.5 and 1.1 V. Note that ss_cold still sits
+0.2 to 0.3 V below the other corners, because there both starved devices run near threshold.
+
+The switch's ring-side flops must run over every duty the ring side can show before the corrector
+has settled. At ss the trim range from 0.3 to 1.5 V spans clk_ring duties from 36 to 71 %, and the
+low phase can be as short as 0.36 ns. The charge stack of ring_hold (xringchargep,
+xringchargeclockp) is 3.36 µm, drawn as two fingers, and xringenablebn is 1.26 µm, so the enable
+is acquired and held within one such low phase. The enable's pull-up stays at minimum size,
+because it races ring_hold's rise at every fall of clk_ring.
+
 ## Sizes the generator does not draw
 
 The kit's MIM generator takes sides up to 30 µm in its dialog, and the trim capacitor is 32 µm
@@ -73,9 +97,9 @@ on the committed scripts.
 
 | Figure | pll_outbuf | pll_clksel |
 |---|---|---|
-| Size (µm) | 64.0 x 116.4 | 65.4 x 21.5 |
-| Area (`area_um2`) | 7446.4 | 1402.8 |
-| Extracted wiring, whole cell (`wiring_fF`) | 487.0 fF | 235.8 fF |
+| Size (µm) | 64.0 x 116.4 | 67.8 x 21.5 |
+| Area (`area_um2`) | 7446.4 | 1454.1 |
+| Extracted wiring, whole cell (`wiring_fF`) | 487.9 fF | 244.6 fF |
 | DRC (Magic and KLayout), LVS | clean | clean |
 
 | Net | Extracted wiring (fF) |
@@ -83,10 +107,11 @@ on the committed scripts.
 | op / on | 2.5 / 2.4 |
 | amplifiera / amplifierb | 7.6 / 10.5 |
 | squarea / squareb | 9.2 / 9.1 |
-| ring_skew / ring_trimmed | 6.0 / 7.0 |
-| clk_ring (buffer / switch) | 4.0 / 5.7 |
+| ring_skew / ring_trimmed | 6.0 / 6.9 |
+| clk_ring (buffer / switch) | 4.4 / 6.4 |
 | clk_div | 4.7 |
 | selected / outa / clk_out (switch) | 11.5 / 10.4 / 10.2 |
+| ring_hold / ring_enableb (switch) | 10.9 / 13.8 |
 | average / half | 30.4 / 36.5 |
 | trim | 111.4 |
 
