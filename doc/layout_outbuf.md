@@ -117,17 +117,15 @@ on the committed scripts.
 
 ## Sign-off
 
-`signoff run signoff/pll_outbuf.toml` passes DRC, LVS and extraction on both cells and ends
-SIGNOFF FAIL, not OPEN: the ring bench stops at ss and ss_cold, where the 800 MHz preset gives no
-clk_out edge at one end of the trim range, so `extracted_duty_cycle_error` has no value at those
-two corners. `doc/failures.md` ("Output buffer layout") gives the causes and the changes we
-propose. The figures are on the extraction of the ring, the buffer and the switch. At ss and
-ss_cold the CPU time is the sum of the runs made before the bench stopped (`cpu_runs.csv`).
+`signoff run signoff/pll_outbuf.toml` checks all four cells from their layouts and runs the ring
+bench's duty runs on the extraction of the ring, the bias generator, the buffer and the switch.
+The table gives that run's figures, and the CPU time is the sum of each corner's runs
+(`cpu_runs.csv`).
 
 | Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 50.06 / 50.55 | 0.8389 / 0.7752 | 0.55 | 1 | 182.7 |
-| ss | 49.73 / none | 0.8822 / none | none | none | 173.9 |
-| ff | 50.24 / 50.54 | 0.7865 / 0.7406 | 0.54 | 1 | 234.7 |
-| ss_cold | 50.47 / none | 0.5982 / none | none | none | 172.5 |
-| ff_hot | 49.98 / 49.91 | 0.9274 / 0.8333 | 0.09 | 0 | 209.5 |
+TABLE
+
+The exit runs are printed but judged by no row of this configuration. At ss the exit starts from
+a preset that falls short of the 50 % point, so its first pulses are counted as runts until the
+corrector has pulled them in (see `doc/failures.md`, "Output buffer layout").
