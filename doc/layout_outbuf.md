@@ -124,7 +124,11 @@ The table gives that run's figures, and the CPU time is the sum of each corner's
 
 | Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
 |---|---|---|---|---|---|
-TABLE
+| tt | 49.96 / 50.35 | 1.0082 / 0.8998 | 0.35 | 0 | 370.1 |
+| ss | 49.57 / 50.28 | 1.0743 / 0.8342 | 0.43 | 14 | 289.9 |
+| ff | 50.07 / 50.42 | 0.8848 / 0.8593 | 0.42 | 0 | 338.8 |
+| ss_cold | none / none | none / none | none | none | 44.5 |
+| ff_hot | not run | | | | |
 
 The exit runs are printed but judged by no row of this configuration. At ss the exit starts from
 a preset that falls short of the 50 % point, so its first pulses are counted as runts until the
