@@ -72,6 +72,8 @@ ss_cold, below the preset range, and the trim stage could not lift ring_trimmed 
 At 800 MHz the 50 % point now lies between trim = 0.63 V (ss_cold) and 0.92 V (ff_hot) in the
 preset deck, so the bench's presets moved to 0.5 and 1.1 V. Note that ss_cold still sits
 0.2 to 0.3 V below the other corners, because there both starved devices run near threshold.
+At 400 MHz the corrector settles higher, at 1.07 V at ss and 1.01 V at tt in the sign-off run
+below, so the upper preset has little margin there.
 
 The switch's ring-side flops must run over every duty the ring side can show before the corrector
 has settled. At ss the trim range from 0.3 to 1.5 V spans clk_ring duties from 36 to 71 %, and the
