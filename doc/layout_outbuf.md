@@ -129,8 +129,8 @@ The table gives that run's figures, and the CPU time is the sum of each corner's
 | tt | 49.96 / 50.35 | 1.0082 / 0.8998 | 0.35 | 0 | 370.1 |
 | ss | 49.57 / 50.28 | 1.0743 / 0.8342 | 0.43 | 14 | 289.9 |
 | ff | 50.07 / 50.42 | 0.8848 / 0.8593 | 0.42 | 0 | 338.8 |
-| ss_cold | none / none | none / none | none | none | 44.5 |
-| ff_hot | not run | | | | |
+| ss_cold | 49.78 / 50.94 | 0.9620 / 0.6409 | 0.94 | 5 | 329.7 |
+| ff_hot | none / none | none / none | none | none | 61.4 |
 
 The exit runs are printed but judged by no row of this configuration. At ss the exit starts from
 a preset that falls short of the 50 % point, so its first pulses are counted as runts until the
