@@ -463,5 +463,5 @@ device edited in the extracted netlist, and give the duty cycle of clk_out.
 | With the ring gate at 4 µm and the NMOS floor still at 0.3 µm, ss_cold read 50.7 % at trim 0.6 V, on the lower end of the range | At ss_cold the sink NMOS is off at low trims, so the NMOS floor alone sets ring_trimmed's fall and the wider gate counts for more there | NMOS floor lengthened to 0.45 µm |
 | The switch's enable pull-up (xringenablebp, xringenablebpb) doubled to 0.84 µm with the charge stack: at ss and trims 1.2 to 1.5 V ring_enableb rose to 1.16 to 1.37 V and track fell | ring_enableb is pulled up while clk_ring is low and ring_hold has not yet risen. A stronger pull-up wins that race. With the original sizes the flops stopped at ss_cold and trim 1.2 V (clk_ring 69 % high) | Pull-up kept at minimum, the charge stack made stronger and xringenablebn at 1.26 µm for the 13.8 fF of ring_enableb |
 | `signoff sim signoff/pll_outbuf.toml ring --corner ss_cold` with the charge stack at 1.68 µm and presets at 0.5 and 1.1 V: preset800_1 (trim 1.1 V) stopped the bench, its periods differing by more than 25 % | The ring enable was acquired at 7.0 ns, partly within a high phase of clk_ring, so clk_out's first pulse was 0.40 ns high against 0.85 ns | Charge stack at 3.36 µm, drawn as two fingers. The same deck then starts at 6.56 ns with a whole pulse |
-| With main's change that simulates the drawn switch in `signoff/pll.toml`, the bypass bench (`signoff sim signoff/pll.toml bypass --corner ss`) counts 11 runts at 800 MHz, clk_out high for 170 to 270 ps once every hand-over to the reference. The switch as first drawn gives the same count (shortest 124 ps) | The ring side is released at a fall of clk_ring, when clk_out starts to rise. ring_enableb (13.8 fF drawn) must rise through the two minimum PMOS before the selection gate passes that edge, and with the wiring it does not | Open. Both enable pull-ups at 1.26 µm, edited into the extracted netlist, give no runt at ss (shortest 575 ps), and at 0.84 µm too. But at 0.84 µm the ring bench's ss_cold preset deck at trim 1.1 V starts clk_out with a 0.93 ns period against 1.25 ns, which stops the bench, since the pull-up then wins the race against ring_hold at acquisition. The release needs its own path, for example a pull-up that only the cleared sync stage enables |
+| With main's change that simulates the drawn switch in `signoff/pll.toml`, the bypass bench (`signoff sim signoff/pll.toml bypass --corner ss`) counts 11 runts at 800 MHz, clk_out high for 170 to 270 ps once every hand-over to the reference. The switch as first drawn gives the same count (shortest 124 ps). ss_cold counts one (484 ps against 535 ps), and at ff the measure finds no settled off stretch at the start, since the switch comes up selecting the ring. tt and ff_hot count none | The ring side is released at a fall of clk_ring, when clk_out starts to rise. ring_enableb (13.8 fF drawn) must rise through the two minimum PMOS before the selection gate passes that edge, and with the wiring it does not | Open. Both enable pull-ups at 1.26 µm, edited into the extracted netlist, give no runt at ss (shortest 575 ps), and at 0.84 µm too. But at 0.84 µm the ring bench's ss_cold preset deck at trim 1.1 V starts clk_out with a 0.93 ns period against 1.25 ns, which stops the bench, since the pull-up then wins the race against ring_hold at acquisition. The release needs its own path, for example a pull-up that only the cleared sync stage enables |
 | Final `signoff run signoff/pll_outbuf.toml`: the 800 MHz bypass exit at ss counts 14 runts (482 to 494 ps high, threshold 495 ps) and starts at 45.29 %, while the duty run at the same preset settles at 50.28 %. ss_cold counts 5 | At ss the duty rises steeply and not linearly with the trim (38.24 % at 0.5 V, 45.24 % at 0.755 V, 66.01 % at 1.1 V), so the preset's straight line through 0.755 and 1.1 V lands at 0.834 V, short of the 50 % point. With the presets 0.6 V apart the line is farther from the curve than before | Open. Presets nearer the spread (0.55 and 1.05 V) or a fourth preset run on the near side would tighten the estimate. The exit runs are judged by no row here |
