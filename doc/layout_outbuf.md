@@ -122,7 +122,10 @@ on the committed scripts.
 `signoff run signoff/pll_outbuf.toml` checks all four cells from their layouts and runs the ring
 bench's duty runs on the extraction of the ring, the bias generator, the buffer and the switch.
 The table gives that run's figures, and the CPU time is the sum of each corner's runs
-(`cpu_runs.csv`).
+(`cpu_runs.csv`). DRC, LVS and extraction are clean on all four cells, and
+`extracted_duty_cycle_error` holds at every corner (0.94 % at most, at ss_cold). The run still
+ends SIGNOFF FAIL, because `signoff/pending` keeps the row `pll_outbuf:spec:extracted_duty_cycle_error`,
+under which nothing fails any more.
 
 | Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
 |---|---|---|---|---|---|
@@ -130,7 +133,7 @@ The table gives that run's figures, and the CPU time is the sum of each corner's
 | ss | 49.57 / 50.28 | 1.0743 / 0.8342 | 0.43 | 14 | 289.9 |
 | ff | 50.07 / 50.42 | 0.8848 / 0.8593 | 0.42 | 0 | 338.8 |
 | ss_cold | 49.78 / 50.94 | 0.9620 / 0.6409 | 0.94 | 5 | 329.7 |
-| ff_hot | none / none | none / none | none | none | 61.4 |
+| ff_hot | 50.01 / 49.94 | 1.0019 / 0.9064 | 0.06 | 0 | 288.8 |
 
 The exit runs are printed but judged by no row of this configuration. At ss the exit starts from
 a preset that falls short of the 50 % point, so its first pulses are counted as runts until the
