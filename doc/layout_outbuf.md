@@ -5,7 +5,7 @@ scripts, `layout/pll_outbuf.tcl` and `layout/pll_clksel.tcl`, which `make layout
 ring's. Each writes its GDS to `build/layout/`. `signoff/pll_outbuf.toml` checks both cells against
 their schematics (DRC in Magic and in the kit's KLayout deck, LVS, extraction with capacitance
 only) and runs the ring bench's duty runs (`benches/ring.py --duty`) on the extraction of the
-ring, the buffer and the switch, with the bias generator's schematic.
+ring, the bias generator, the buffer and the switch.
 
 ![Output buffer layout](pll_outbuf_layout.png)
 
@@ -56,6 +56,32 @@ which is clk_out by design. In the switch the clk_out driver sits in the middle 
 xoutp drawn as six 2 µm fingers and xoutn as four 1 µm fingers, and clk_out leaves on its own
 track in each channel.
 
+## Ring side and trim range
+
+The drawn wiring slows every node of the ring side, and it does so unevenly across corners. Taken
+from the schematic sizes, the extraction put the 50 % point of clk_out near trim = 0.5 V at
+ss_cold, below the preset range, and the trim stage could not lift ring_trimmed at ss with trim =
+1.0 V. Four devices of the buffer were resized on the extraction:
+
+| Device | Was (W/L, µm) | Now (W/L, µm) | Effect |
+|---|---|---|---|
+| xtrimfloorp | 0.42/0.3 | 1.26/0.3 | ring_trimmed keeps rising when the trim source is starved |
+| xtrimfloorn | 0.42/0.3 | 0.42/0.45 | less fall at low trims, where the sink is off at ss_cold |
+| xringgatep, xringgatepb | 2.5/0.15 | 4/0.15 | raises the duty at clk_out by 5 to 10 % |
+
+At 800 MHz the 50 % point now lies between trim = 0.63 V (ss_cold) and 0.92 V (ff_hot) in the
+preset deck, so the bench's presets moved to 0.5 and 1.1 V. Note that ss_cold still sits
+0.2 to 0.3 V below the other corners, because there both starved devices run near threshold.
+At 400 MHz the corrector settles higher, at 1.07 V at ss and 1.01 V at tt in the sign-off run
+below, so the upper preset has little margin there.
+
+The switch's ring-side flops must run over every duty the ring side can show before the corrector
+has settled. At ss the trim range from 0.3 to 1.5 V spans clk_ring duties from 36 to 71 %, and the
+low phase can be as short as 0.36 ns. The charge stack of ring_hold (xringchargep,
+xringchargeclockp) is 3.36 µm, drawn as two fingers, and xringenablebn is 1.26 µm, so the enable
+is acquired and held within one such low phase. The enable's pull-up stays at minimum size,
+because it races ring_hold's rise at every fall of clk_ring.
+
 ## Sizes the generator does not draw
 
 The kit's MIM generator takes sides up to 30 µm in its dialog, and the trim capacitor is 32 µm
@@ -73,9 +99,9 @@ on the committed scripts.
 
 | Figure | pll_outbuf | pll_clksel |
 |---|---|---|
-| Size (µm) | 64.0 x 116.4 | 65.4 x 21.5 |
-| Area (`area_um2`) | 7446.4 | 1402.8 |
-| Extracted wiring, whole cell (`wiring_fF`) | 487.0 fF | 235.8 fF |
+| Size (µm) | 64.0 x 116.4 | 67.8 x 21.5 |
+| Area (`area_um2`) | 7446.4 | 1454.1 |
+| Extracted wiring, whole cell (`wiring_fF`) | 487.9 fF | 244.6 fF |
 | DRC (Magic and KLayout), LVS | clean | clean |
 
 | Net | Extracted wiring (fF) |
@@ -83,26 +109,32 @@ on the committed scripts.
 | op / on | 2.5 / 2.4 |
 | amplifiera / amplifierb | 7.6 / 10.5 |
 | squarea / squareb | 9.2 / 9.1 |
-| ring_skew / ring_trimmed | 6.0 / 7.0 |
-| clk_ring (buffer / switch) | 4.0 / 5.7 |
+| ring_skew / ring_trimmed | 6.0 / 6.9 |
+| clk_ring (buffer / switch) | 4.4 / 6.4 |
 | clk_div | 4.7 |
 | selected / outa / clk_out (switch) | 11.5 / 10.4 / 10.2 |
+| ring_hold / ring_enableb (switch) | 10.9 / 13.8 |
 | average / half | 30.4 / 36.5 |
 | trim | 111.4 |
 
 ## Sign-off
 
-`signoff run signoff/pll_outbuf.toml` passes DRC, LVS and extraction on both cells and ends
-SIGNOFF FAIL, not OPEN: the ring bench stops at ss and ss_cold, where the 800 MHz preset gives no
-clk_out edge at one end of the trim range, so `extracted_duty_cycle_error` has no value at those
-two corners. `doc/failures.md` ("Output buffer layout") gives the causes and the changes we
-propose. The figures are on the extraction of the ring, the buffer and the switch. At ss and
-ss_cold the CPU time is the sum of the runs made before the bench stopped (`cpu_runs.csv`).
+`signoff run signoff/pll_outbuf.toml` checks all four cells from their layouts and runs the ring
+bench's duty runs on the extraction of the ring, the bias generator, the buffer and the switch.
+The table gives that run's figures, and the CPU time is the sum of each corner's runs
+(`cpu_runs.csv`). DRC, LVS and extraction are clean on all four cells, and
+`extracted_duty_cycle_error` holds at every corner (0.94 % at most, at ss_cold). The run still
+ends SIGNOFF FAIL, because `signoff/pending` keeps the row `pll_outbuf:spec:extracted_duty_cycle_error`,
+under which nothing fails any more.
 
 | Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 50.06 / 50.55 | 0.8389 / 0.7752 | 0.55 | 1 | 182.7 |
-| ss | 49.73 / none | 0.8822 / none | none | none | 173.9 |
-| ff | 50.24 / 50.54 | 0.7865 / 0.7406 | 0.54 | 1 | 234.7 |
-| ss_cold | 50.47 / none | 0.5982 / none | none | none | 172.5 |
-| ff_hot | 49.98 / 49.91 | 0.9274 / 0.8333 | 0.09 | 0 | 209.5 |
+| tt | 49.96 / 50.35 | 1.0082 / 0.8998 | 0.35 | 0 | 370.1 |
+| ss | 49.57 / 50.28 | 1.0743 / 0.8342 | 0.43 | 14 | 289.9 |
+| ff | 50.07 / 50.42 | 0.8848 / 0.8593 | 0.42 | 0 | 338.8 |
+| ss_cold | 49.78 / 50.94 | 0.9620 / 0.6409 | 0.94 | 5 | 329.7 |
+| ff_hot | 50.01 / 49.94 | 1.0019 / 0.9064 | 0.06 | 0 | 288.8 |
+
+The exit runs are printed but judged by no row of this configuration. At ss the exit starts from
+a preset that falls short of the 50 % point, so its first pulses are counted as runts until the
+corrector has pulled them in (see `doc/failures.md`, "Output buffer layout").
