@@ -656,7 +656,7 @@ def read_noise(folder, name):
 def ring_node_noise(corner, setting, points):
     """Short-circuit current noise (A^2/Hz) into op with the ring frozen at each bias point."""
     _, op, on = points[0]
-    # .noise does not run under KLU, which the configurations choose for every other run
+    # .noise does not run under KLU, so the solver is named here whatever the configuration chooses
     extra = (".option sparse\n"
              "* op and on held at one bias point, the current into op sensed\n"
              f"vhold_op op_hold 0 dc {op:.5f}\nvsense_op op_hold op 0\n"

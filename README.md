@@ -162,55 +162,89 @@ come down to the hold level: the ring settles 773 ns after the kick at tt, so th
 and settling is 1.47 times it, short of the plan's factor 2 (`startup-pd-exit-margin` in
 `signoff/pending`).
 
-## Ring layout
+## Layout
 
-The ring is the one drawn block. `layout/pll_ring.tcl` is a Magic script that places the kit's
-device generators with the schematic's sizes and wires them by hand-placed rectangles, and writes
-`build/layout/pll_ring.gds` (`make layout`). `signoff/pll_ring.toml` checks it against the
-schematic (DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction with capacitance
-only) and runs the ring bench on the extraction. `signoff/pll.toml` gives `pll_ring` its layout,
-so every bench simulates the extracted ring, and the ring's straps have left
-`circuits/pll_wires.spice`.
+Four blocks are drawn: the ring, the bias generator, the output buffer and the bypass switch. Each
+has a short Magic script in `layout/` that places the kit's device generators with the
+schematic's sizes, wires them by hand-placed rectangles and writes `build/layout/CELL.gds`
+(`make layout`). Three configurations of kind analog check them against their schematics (DRC in
+the kit's KLayout deck and Magic's full rules, LVS, extraction with capacitance only) and run the
+ring bench on the extraction of every block it simulates:
+
+| Configuration | Cells drawn | Row | Ring bench path |
+|---|---|---|---|
+| `signoff/pll_ring.toml` | ring, bias generator, output buffer | `extracted_range_high` | `--fastest-band`: band 0 over the window, whose fast end is the row's figure |
+| `signoff/pll_bias.toml` | bias generator, ring, output buffer | `extracted_replica_error` | `--tuning`: every band at the window's ends and middle |
+| `signoff/pll_outbuf.toml` | output buffer, switch, ring, bias generator | `extracted_duty_cycle_error` | `--duty`: the tuning, the corrector's preset and the duty runs at 400 and 800 MHz |
+
+`signoff/pll.toml` gives all four their layout, so every bench simulates their extraction, and
+their estimated wire loads have left `circuits/pll_wires.spice`, which now holds only the wires
+between blocks not yet drawn. The layout fault `tests/faults/layout_cut_tail_strap.patch` cuts
+stage 3's tail from vbn, and `signoff run signoff/pll_ring.toml` catches it in LVS.
+
+| Cell | Size (µm) | Area (`area_um2`) | Extracted wiring (`wiring_fF`) |
+|---|---|---|---|
+| `pll_ring` | 103.4 x 88.0 | 9099.2 | 576.1 fF |
+| `pll_bias` | 69.5 x 55.9 | 3887.3 | 372.8 fF |
+| `pll_outbuf` | 64.0 x 116.4 | 7446.4 | 487.9 fF |
+| `pll_clksel` | 67.8 x 21.5 | 1454.1 | 244.6 fF |
+
+### What is matched, and how
+
+- Ring stages. The four delay cells are identical, face the same way and sit in a row in the order
+  1, 2, 4, 3, each mirrored about its centre line with the p output and its bank on the left and
+  the n output on the right. The switch pair is common-centroid (two 2/0.15 fingers each, A B B A)
+  with equal drain diffusion and wiring on both outputs. Every ring node has its own 54.2 µm
+  metal-2 track, the longest hop, so all eight nodes carry 25.7 to 26.6 fF of wiring whatever the
+  distance between their stages.
+- Replica against the delay cell. Each of the bias generator's two replicas is the left half of a
+  ring stage drawn at the same offsets from its centre line: the 20/1 tail in four 5 µm fingers,
+  the switch as the ring's two 2/0.15 fingers with their sources inward, the diode and load at the
+  ring's places. Nothing is rotated, so the current runs through the same diffusion in the same
+  direction as in a ring stage.
+- Amplifier input pairs. Each pair (NMOS and PMOS) is four two-finger cells in the order A B B A
+  on one common-source track, with a dummy finger at each end. The NMOS pair's mirror is four
+  fingers in the order M O O M.
+- vctrl and prop. They run on neighbouring tracks inside the bias generator with a vss track below
+  and vbp above, and the block carries no clock. Inside the block they carry 36.2 and 19.8 fF.
+- Converter inputs. The output buffer's two converters are mirror images about the cell's centre
+  line, with the four input devices beside it, so op and on reach their gates by mirrored routes
+  one track apart: 2.5 and 2.4 fF of wiring. The ring's stages 1 to 3 carry gate dummies that copy
+  this load.
+- Corrector. The OTA pair stands either side of its tail, mirrored, and the average and
+  half-supply MIMs are mirror images about the trim MIM's axis with equal leads. The clock nets stay
+  in the lower rows, away from the corrector's analog nodes.
+
+Every cell is ringed by a p+ guard ring tied to vss. More detail, with the ports' layers and the
+per-net wiring, is in `doc/layout_bias.md` and `doc/layout_outbuf.md`.
 
 ![Ring layout](doc/pll_ring_layout.png)
 
-The four delay cells sit in a row in the order 1, 2, 4, 3 at a 25.6 µm pitch, and each is
-mirrored about its centre line, with the p output and its bank on the left and the n output on
-the right. The tail is on the centre line and the switch pair above it is common-centroid: each
-switch is two 2/0.15 fingers in the order A B B A, and both outputs carry the same drain
-diffusion and the same drain wiring. The four tails are identical and face the same way. Each
-output's MIM bank sits above its own half cell, with the bank switches in a row above the banks,
-and the plate resistors stand in a row on top. Every ring node has its own metal-2 channel track,
-54.2 µm long (two stage pitches and 3 µm, the longest hop), so all eight nodes carry the same wire
-whatever the distance between their stages. Metal-2 straps carry vbn, vbp and band0 to band2
-across all four cells, metal-1 rails carry vss and vdd, and a p+ guard ring tied to vss runs
-round the block.
+![Bias generator layout](doc/pll_bias_layout.png)
 
-The bank's three bits weigh about 1 : 2.3 : 5.1 and not 1 : 2 : 4. Hot at low supply on the fast
-process a band spans only 1.48:1 over the control window, and a binary bank's first step (from
-wiring alone to one unit) was 1.40:1 there, which left 6.7 % of overlap. With these weights the
-widest step is near 1.25:1. A small fixed MIM on every node slows band 0 just enough that band 7
-stays under 364 MHz at ff_hot while band 0 still reaches 917 MHz at ss_cold.
+![Output buffer layout](doc/pll_outbuf_layout.png)
 
-An off bank's plate would float, so each plate has its own 150 kΩ xhigh_po resistor to a pull line
-for its bit. The line is the tap of a 300 kΩ over 450 kΩ divider that hangs from a PMOS gated by
-the bit, so an off plate sits at 0.6 VDD and the divider draws nothing while the bank is in (about
-2.4 µA for each bit that is off). A pull to VDD worked as well for the ring's pushing, but the
-plates then rode 0.33 V over VDD at ff. With a DC level on every plate no bench needs a `.nodeset`
-on them, and the ring no longer drifts at the start of a run: the loop's static phase error at ss
-fell from 55 to 23 ps.
+![Bypass switch layout](doc/pll_clksel_layout.png)
 
-| Figure | Value |
-|---|---|
-| Size | 103.4 x 88.0 µm, `pll_ring.area_um2` = 9099.2 |
-| Extracted wiring, whole cell (`pll_ring.wiring_fF`) | 576.1 fF |
-| Extracted wiring on each ring node | 25.7 to 26.6 fF |
+### Ring bank
 
-The layout fault in `tests/faults/layout_cut_tail_strap.patch` cuts stage 3's tail from vbn, and
-`signoff run signoff/pll_ring.toml` catches it in LVS. That run ends SIGNOFF OPEN with one open
-item: `extracted_range_high` is met on the extraction at every corner, but signoff holds the row
-open while the bias generator and the output buffer, which the ring bench also simulates, have no
-layout.
+The bank's three bits weigh about 1 : 2.3 : 5.1 and not 1 : 2 : 4, with a small fixed MIM on every
+node. Each off plate has its own 150 kΩ xhigh_po resistor to a pull line for its bit, the tap of a
+300 kΩ over 450 kΩ divider that hangs from a PMOS gated by the bit, so an off plate sits at
+0.6 VDD and the divider draws nothing while the bank is in. With the control window from 0.7 V a
+band spans at least 1.74:1 at every condition of the specification's range (the narrowest at ff,
+1.71 V, 105 °C), so the bank needed no change to reach 400 MHz hot on the fast process (see
+Sweeps).
+
+### Sizes changed for the drawn wiring
+
+Drawn, the output buffer's ring side ran slower and unevenly across corners: the trim stage could
+not lift its output at ss, and at ss_cold the 50 % point fell below the corrector's range. The
+trim stage's floors (xtrimfloorp 1.26/0.3, xtrimfloorn 0.42/0.45) and the ring gate's PMOS (4 µm)
+were resized on the extraction, so the 50 % point at 800 MHz now lies between trim = 0.63 V
+(ss_cold) and 0.92 V (ff_hot). The switch's ring-side hold stack (3.36 µm) and enable pull-down
+(1.26 µm) were widened so the enable is taken within the shortest low phase the ring side can
+show before the corrector settles (36 to 71 % high at ss).
 
 ## Results
 
@@ -348,18 +382,31 @@ and trim code that the logic keeps (bandwidth MHz, peaking dB, lock time µs):
 | ss_cold | 4.98, 1.93, 4.70 | 4.79, 1.97, 4.70 | 4.62, 1.91, 4.74 | 4.49, 1.87, 4.78 | 4.43, 1.89, 4.80 |
 | ff_hot | 2.90, 1.21, 5.62 | 2.85, 1.25, 5.60 | 2.66, 1.32, 5.58 | 2.82, 1.26, 5.62 | 2.78, 1.28, 5.62 |
 
-Ring tuning against temperature (slowest band's low end, fastest band's high end, least overlap):
+The model runs above are from 22 December, on the design before the control window moved to
+0.7 V and before the bias generator, output buffer and switch were drawn; `make sweeps` was not
+run again on this design.
+
+Ring tuning against temperature and supply (slowest band's low end, fastest band's high end,
+least overlap), from `make sweeps-tuning` of 23 December 2026 (04:07 to 04:31 UTC in
+`doc/sweeps/runs.md`), on the extracted ring with the bias generator and output buffer from their
+schematics, the window 0.7 to 1.1 V:
 
 | Process, supply | -40 °C | 27 °C | 105 °C |
 |---|---|---|---|
-| tt, 1.8 V | 167.5, 1230.8 MHz, 92.6 % | 230.7, 1280.3 MHz, 54.1 % | 295.6, 1317.9 MHz, 31.4 % |
-| ss, 1.71 V | 75.9, 861.1 MHz, 145.1 % | 124.9, 941.5 MHz, 75.9 % | 181.9, 1008.4 MHz, 39.4 % |
-| ff, 1.89 V | 320.9, 1679.8 MHz, 63.8 % | 391.0, 1680.6 MHz, 39.5 % | 453.4, 1673.2 MHz, 24.0 % |
+| tt, 1.71 V | 99.5, 1227.2 MHz, 208.0 % | 162.8, 1268.9 MHz, 110.5 % | 233.0, 1298.6 MHz, 61.7 % |
+| tt, 1.89 V | 100.5, 1234.4 MHz, 206.0 % | 163.8, 1286.2 MHz, 111.2 % | 234.0, 1328.0 MHz, 63.8 % |
+| ss, 1.71 V | 35.8, 861.8 MHz, 359.9 % | 78.3, 942.2 MHz, 169.3 % | 134.1, 1009.0 MHz, 84.2 % |
+| ss, 1.89 V | 36.4, 864.5 MHz, 353.7 % | 79.0, 954.7 MHz, 169.4 % | 135.0, 1035.0 MHz, 86.9 % |
+| ff, 1.71 V | 219.6, 1671.8 MHz, 130.7 % | 299.5, 1664.3 MHz, 78.6 % | 373.9, 1645.2 MHz, 47.4 % |
+| ff, 1.89 V | 220.8, 1680.7 MHz, 130.1 % | 300.5, 1681.3 MHz, 79.2 % | 374.8, 1673.8 MHz, 49.2 % |
 
-This ring runs slower cold than hot at the slow process, so ss at -40 °C (861 MHz with the
-passives high) is its tightest top end. At the fast process, 1.89 V and 105 °C, the slowest band
-no longer reaches 400 MHz (453.4 MHz). No sign-off corner sits there, since ff_hot is at 1.71 V,
-and the bank was sized for ff_hot. The miss is listed under `pll:spec:range_low_hot`.
+Every one of the 18 conditions covers 400 to 800 MHz with at least 47 % of overlap. The ring runs
+slower cold than hot at the slow process, so ss at 1.71 V and -40 °C (861.8 MHz) is its tightest
+top end, and ff at 1.89 V and 105 °C (374.8 MHz) its tightest bottom end. Moving the window's
+slow end from 0.8 to 0.7 V brought that corner down from 453.4 MHz, and each band now spans at
+least 1.74:1 where it spanned 1.46:1 before (ff, 1.71 V, 105 °C). The passives are those of each
+process's corner (typical, high for ss, low for ff); the range rows add ff and ff_hot at 105 °C
+with both passives (see Results).
 
 ## Lock time
 

@@ -499,3 +499,17 @@ The whole ring bench (`signoff sim signoff/pll.toml ring` at each corner) then r
 | `signoff sim signoff/pll_outbuf.toml ring --corner ss_cold` with the charge stack at 1.68 µm and presets at 0.5 and 1.1 V: preset800_1 (trim 1.1 V) stopped the bench, its periods differing by more than 25 % | The ring enable was acquired at 7.0 ns, partly within a high phase of clk_ring, so clk_out's first pulse was 0.40 ns high against 0.85 ns | Charge stack at 3.36 µm, drawn as two fingers. The same deck then starts at 6.56 ns with a whole pulse |
 | With main's change that simulates the drawn switch in `signoff/pll.toml`, the bypass bench (`signoff sim signoff/pll.toml bypass --corner ss`) counts 11 runts at 800 MHz, clk_out high for 170 to 270 ps once every hand-over to the reference. The switch as first drawn gives the same count (shortest 124 ps). ss_cold counts one (484 ps against 535 ps), and at ff the measure finds no settled off stretch at the start, since the switch comes up selecting the ring. tt and ff_hot count none | The ring side is released at a fall of clk_ring, when clk_out starts to rise. ring_enableb (13.8 fF drawn) must rise through the two minimum PMOS before the selection gate passes that edge, and with the wiring it does not | Open. Both enable pull-ups at 1.26 µm, edited into the extracted netlist, give no runt at ss (shortest 575 ps), and at 0.84 µm too. But at 0.84 µm the ring bench's ss_cold preset deck at trim 1.1 V starts clk_out with a 0.93 ns period against 1.25 ns, which stops the bench, since the pull-up then wins the race against ring_hold at acquisition. The release needs its own path, for example a pull-up that only the cleared sync stage enables |
 | Final `signoff run signoff/pll_outbuf.toml`: the 800 MHz bypass exit at ss counts 14 runts (482 to 494 ps high, threshold 495 ps) and starts at 45.29 %, while the duty run at the same preset settles at 50.28 %. ss_cold counts 5 | At ss the duty rises steeply and not linearly with the trim (38.24 % at 0.5 V, 45.24 % at 0.755 V, 66.01 % at 1.1 V), so the preset's straight line through 0.755 and 1.1 V lands at 0.834 V, short of the 50 % point. With the presets 0.6 V apart the line is farther from the curve than before | Open. Presets nearer the spread (0.55 and 1.05 V) or a fourth preset run on the near side would tighten the estimate. The exit runs are judged by no row here |
+
+## Benches on four extracted blocks
+
+Figures come from `signoff sim sweeps/crossings.toml tuning --corner X` runs on main with the ring,
+bias generator, output buffer and switch taken from their extraction, and from single decks of those
+runs rerun by hand with ngspice.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The ring bench's first run at ff stopped on `floor_probe`: dynamic and true gmin stepping failed and source stepping reported "singular matrix" at a node of the ring's plate divider | The KLU solver, which the configurations chose. The same deck with the wire loads of `pll_wires.spice` back failed the same way, and a vbn nodeset of 0.65 V instead of 0.81 V passed, so the operating point hung on the guess | First try: `.option rshunt=1e12`, a 1 TΩ shunt on every node. It converged at ff, but see the next rows. Then the default sparse solver, with which the unchanged deck converges by dynamic gmin stepping and no shunt |
+| At ss, `tune_b0_mid` stopped with "inf, -inf out of range" in the body of one of the output buffer's extracted poly resistors during gmin stepping | The same solver: under the sparse solver the deck converges with no stepping at all | The sparse solver |
+| With the shunts, the ring bench at ss_cold ran band 0's fast-end deck for over 10 minutes, where the whole tuning had taken 234 CPU s with the bias generator and buffer from their schematics | Under KLU every time point took about 17 Newton iterations (2 ns of that deck: 1,991 iterations and 11.4 s), against about 4 under the sparse solver (378 iterations, 1.6 s). At tt the two solvers ran the same decks in 30.8 and 30.7 s (a tuning deck) and 91.6 and 90.1 s (a duty deck) | The configurations no longer name KLU. The pump bench still asks for it in its own deck, where it has run cleanly on the extracted bias generator |
+| At ss_cold the first tuning run stopped with "Timestep too small" at the output buffer's `ring_trimmed` | The trim stage as first drawn could not move `ring_trimmed` at ss_cold (see "Output buffer layout") | The resized trim stage |
+| The model's kept-band rule read band 0 at the 1.71 V hold level 3.3 % fast at ss_cold (503.1 against 486.9 MHz measured) | With the window from 0.7 V the hold level (0.9025 V at 1.71 V) lies 0.2 V above the table's slow-end point, and the tuning curve bends between them, so a straight line from 0.7 to 0.95 V overestimates it | The model and the logic bench's stand-in rings now read a band's frequency on the parabola through its three tuning points (0.8 % fast in the same case), and fail on a row whose parabola turns inside the window |
