@@ -33,9 +33,12 @@ xsel clk_ring ref_pfd pd bypass ring_on ring_stop track clk_out vdd 0 pll_clksel
 cload clk_out 0 100f
 xtrack_load track 0 0 vddb vddb track_unused sky130_fd_sc_hd__inv_2
 
-* At ff true gmin stepping ended on a point with every net near half the supply, so the operating
-* point starts from the levels the sources give at t = 0.
-.nodeset v(clk_ring)=0 v(ref_pfd)=0 v(bypass)=0 v(ring_on)={vdd} v(pd)=0 v(ring_stop)=0 v(clk_out)=0 v(track)=0
+* At ff true gmin stepping ended on a point with every net near half the supply, the buffered
+* inputs too, and a nodeset did not keep it off that point with the drawn switch. The inputs are
+* held at the levels their sources give at t = 0 while the operating point is found, and only
+* the switch's own outputs are hinted.
+.ic v(clk_ring)=0 v(ref_pfd)=0 v(bypass)=0 v(ring_on)={vdd} v(pd)=0 v(ring_stop)=0
+.nodeset v(clk_out)=0 v(track)=0
 
 .control
 set num_threads=1

@@ -38,6 +38,14 @@ xringenablebp ring_enableb clk_ring ring_enable_stack vdd sky130_fd_pr__pfet_01v
 xringenablebpb ring_enable_stack ring_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xringenableclearp ring_enableb ring_clearb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ for a ring stopped with its clock high
 
+* ring release
+* A strong pull-up of its own raises ring_enableb at the fall of clk_ring after ring_syncb has
+* risen. It is off while the ring is acquired, so it never races ring_hold's rise.
+xringsyncinvn ring_sync ring_syncb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xringsyncinvp ring_sync ring_syncb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xringreleasep ring_release_stack ring_sync vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clears the 13.8 fF of ring_enableb before the next rise at ss
+xringreleaseclockp ring_enableb clk_ring ring_release_stack vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+
 * track
 xtrackn track ring_enableb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives only the corrector's hold switches
 xtrackp track ring_enableb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

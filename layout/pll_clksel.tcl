@@ -267,11 +267,14 @@ set switch {
     {{xringdischargen nfet_01v8 0.42 0.15 ring_hold clk_ring vss} {xringchargeclockp pfet_01v8 3.36 0.15 ring_charge clk_ring vdd 2}}
     {{xringclockn nfet_01v8 0.75 0.15 clk_ringb clk_ring vss} {xringenablebp pfet_01v8 0.42 0.15 ring_enableb clk_ring ring_enable_stack}}
     {- {xringclockp pfet_01v8 1.5 0.15 clk_ringb clk_ring vdd}}
+    {- {xringreleaseclockp pfet_01v8 1.26 0.15 ring_enableb clk_ring ring_release_stack}}
     {{xringevaluateclearn nfet_01v8 0.42 0.15 ring_evaluate ring_clear vss} {xringprechargeclearp pfet_01v8 0.42 0.15 ring_evaluate ring_clear ring_precharge}}
     {{xringholdclearn nfet_01v8 0.42 0.15 ring_hold ring_clear vss} -}
     {{xringevaluaten nfet_01v8 0.42 0.15 ring_evaluate ring_sample ring_evaluate_foot} -}
     {{xringsyncnb nfet_01v8 0.42 0.15 ring_sync_stack ring_evaluate vss} {xringsyncp pfet_01v8 0.42 0.15 ring_syncb ring_evaluate vdd}}
     {- {xringchargep pfet_01v8 3.36 0.15 ring_hold ring_syncb ring_charge 2}}
+    {{xringsyncinvn nfet_01v8 0.42 0.15 ring_sync ring_syncb vss} {xringsyncinvp pfet_01v8 0.84 0.15 ring_sync ring_syncb vdd}}
+    {- {xringreleasep pfet_01v8 1.26 0.15 ring_release_stack ring_sync vdd}}
     {{xringenablebn nfet_01v8 1.26 0.15 ring_enableb ring_hold vss} {xringenablebpb pfet_01v8 0.42 0.15 ring_enable_stack ring_hold vdd}}
     {{xtrackn nfet_01v8 0.42 0.15 track ring_enableb vss} {xtrackp pfet_01v8 0.84 0.15 track ring_enableb vdd}}
     {{xselectringnb nfet_01v8 1.5 0.15 selected ring_enableb select_stack} {xselectringpb pfet_01v8 3 0.15 selected ring_enableb ring_select_stack 2}}
@@ -299,9 +302,9 @@ set switch {
 
 # Columns, counted from 1, that carry a net from channel to channel.
 set links {
-    ring_clearb 2 ring_clear 3 ring_sample 5 ring_syncb 8 ring_hold 9 clk_ringb 10 ring_evaluate 12
-    ring_enableb 17 track 18 selected 20 outa 21 clk_out 22 claim_sample 25 gated_reference 26
-    gated_referenceb 27 bypassb 29 claim_evaluate 30 reference_claimb 33 reference_hold 34 reference_enableb 39
+    ring_clearb 2 ring_clear 3 ring_sample 5 ring_syncb 8 ring_hold 9 clk_ringb 10 ring_evaluate 13
+    ring_sync 18 ring_enableb 20 track 21 selected 23 outa 24 clk_out 25 claim_sample 28 gated_reference 29
+    gated_referenceb 30 bypassb 32 claim_evaluate 33 reference_claimb 36 reference_hold 37 reference_enableb 42
 }
 
 cells $switch
@@ -315,13 +318,13 @@ set strip(C0,vss) $y_ptap
 set y [channel C0 [expr {$y_ptap + 0.3}] {
     claim_stack {ring_sync_stack claim_evaluate_foot} {reference_claimb ring_evaluate_foot}
     {clk_ringb ring_evaluate reference_hold ring_sample_stack select_stack gate_stack}
-    {ring_clearb ring_clear ring_sample ring_syncb ring_hold ring_enableb track selected outa clk_out
+    {ring_clearb ring_clear ring_sample ring_syncb ring_hold ring_sync ring_enableb track selected outa clk_out
         claim_sample gated_reference gated_referenceb bypassb claim_evaluate reference_enableb}
 }]
 set n_base [expr {$y + 0.3}]
 set y_ptap_gates [expr {$n_base + [tallest $switch n] + 0.85}]
 set y [channel C1 [expr {$y_ptap_gates + 0.4}] {
-    {ring_clearb ring_sample ring_enableb gated_reference ring_stop}
+    {ring_clearb ring_sample ring_sync ring_enableb gated_reference ring_stop}
     {ring_clear selected gated_referenceb bypassb reference_hold pd} {reference_claimb ring_on}
     {ring_syncb outa reference_enableb} {ring_hold claim_sample} {clk_ringb claim_evaluate ref bypass}
     {ring_evaluate clk_ring}
@@ -332,9 +335,9 @@ set y [channel C2 [expr {$p_edge + 0.3}] {
     {ring_clearb ring_clear ring_enableb track selected claim_sample reference_claimb}
     {ring_sample ring_syncb outa clk_out gated_reference gated_referenceb bypassb claim_evaluate reference_hold
         ring_clear_stack ring_select_stack reference_select_stack}
-    {ring_hold reference_enableb ring_sample_pull claim_sample_pull}
+    {ring_hold ring_sync reference_enableb ring_sample_pull claim_sample_pull}
     {clk_ringb ring_evaluate claim_precharge reference_charge} {ring_precharge reference_enable_stack}
-    ring_charge ring_enable_stack
+    ring_charge ring_enable_stack ring_release_stack
 }]
 set y_ntap [expr {$y + 0.3}]
 set strip(C2,vdd) $y_ntap

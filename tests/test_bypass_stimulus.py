@@ -179,3 +179,39 @@ def test_a_phase_set_too_late_or_on_a_stopped_ring_fails():
         schedule.switching(12, 0.5, "ring")
     with pytest.raises(ValueError, match="not running"):
         schedule.stop_ring(300e-9)
+
+
+# the deck's operating point
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "bypass.sp"
+
+
+def held_levels(text):
+    """Net -> level in supplies (0 or 1) from the deck's .ic line."""
+    lines = [line for line in text.splitlines() if line.lower().startswith(".ic ")]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} .ic lines, one expected")
+    levels = {}
+    for entry in lines[0].split()[1:]:
+        name, _, value = entry.partition("=")
+        if not (name.startswith("v(") and name.endswith(")")) or value not in ("0", "{vdd}"):
+            raise ValueError(f"cannot read {entry!r}")
+        levels[name[2:-1]] = 0 if value == "0" else 1
+    return levels
+
+
+def test_operating_point_holds_every_input_at_its_starting_level(schedule):
+    levels = held_levels(DECK.read_text())
+    expected = {name: level_at(schedule, name, -1) for name in stimulus.DRIVEN}
+    expected.update(clk_ring=0, ref_pfd=0)
+    assert levels == expected
+    # the switch's own outputs stay free
+    assert "clk_out" not in levels and "track" not in levels
+
+
+def test_operating_point_reader_fails_on_missing_or_garbled_lines():
+    with pytest.raises(ValueError):
+        held_levels(".nodeset v(ring_on)={vdd}\n")
+    with pytest.raises(ValueError):
+        held_levels(".ic v(ring_on)=0.9\n")
+    assert held_levels(".ic v(ring_on)={vdd} v(pd)=0\n") == {"ring_on": 1, "pd": 0}

@@ -79,8 +79,15 @@ The switch's ring-side flops must run over every duty the ring side can show bef
 has settled. At ss the trim range from 0.3 to 1.5 V spans clk_ring duties from 36 to 71 %, and the
 low phase can be as short as 0.36 ns. The charge stack of ring_hold (xringchargep,
 xringchargeclockp) is 3.36 µm, drawn as two fingers, and xringenablebn is 1.26 µm, so the enable
-is acquired and held within one such low phase. The enable's pull-up stays at minimum size,
-because it races ring_hold's rise at every fall of clk_ring.
+is acquired and held within one such low phase. The enable's clocked pull-up (xringenablebp,
+xringenablebpb) stays at minimum size, because it races ring_hold's rise at every fall of clk_ring.
+
+The release has a pull-up of its own. xringreleasep and xringreleaseclockp (1.26 µm each) raise
+ring_enableb while clk_ring is low, but only after ring_syncb has risen, through the inverter
+xringsyncinvn/xringsyncinvp (net ring_sync). ring_syncb falls in the high phase before an
+acquisition, so this pull-up is already off when ring_hold rises and never races it. It charges
+the 15.0 fF of ring_enableb within one low phase at ss, so the ring's last pulse before a hand-over
+to the reference is whole.
 
 ## Sizes the generator does not draw
 
@@ -99,9 +106,9 @@ on the committed scripts.
 
 | Figure | pll_outbuf | pll_clksel |
 |---|---|---|
-| Size (µm) | 64.0 x 116.4 | 67.8 x 21.5 |
-| Area (`area_um2`) | 7446.4 | 1454.1 |
-| Extracted wiring, whole cell (`wiring_fF`) | 487.9 fF | 244.6 fF |
+| Size (µm) | 64.0 x 116.4 | 71.6 x 22.0 |
+| Area (`area_um2`) | 7446.4 | 1572.1 |
+| Extracted wiring, whole cell (`wiring_fF`) | 487.9 fF | 264.3 fF |
 | DRC (Magic and KLayout), LVS | clean | clean |
 
 | Net | Extracted wiring (fF) |
@@ -110,10 +117,11 @@ on the committed scripts.
 | amplifiera / amplifierb | 7.6 / 10.5 |
 | squarea / squareb | 9.2 / 9.1 |
 | ring_skew / ring_trimmed | 6.0 / 6.9 |
-| clk_ring (buffer / switch) | 4.4 / 6.4 |
+| clk_ring (buffer / switch) | 4.4 / 7.0 |
 | clk_div | 4.7 |
 | selected / outa / clk_out (switch) | 11.5 / 10.4 / 10.2 |
-| ring_hold / ring_enableb (switch) | 10.9 / 13.8 |
+| ring_hold / ring_enableb (switch) | 12.0 / 15.0 |
+| ring_syncb / ring_sync (switch) | 10.3 / 3.7 |
 | average / half | 30.4 / 36.5 |
 | trim | 111.4 |
 
