@@ -499,3 +499,23 @@ The whole ring bench (`signoff sim signoff/pll.toml ring` at each corner) then r
 | `signoff sim signoff/pll_outbuf.toml ring --corner ss_cold` with the charge stack at 1.68 µm and presets at 0.5 and 1.1 V: preset800_1 (trim 1.1 V) stopped the bench, its periods differing by more than 25 % | The ring enable was acquired at 7.0 ns, partly within a high phase of clk_ring, so clk_out's first pulse was 0.40 ns high against 0.85 ns | Charge stack at 3.36 µm, drawn as two fingers. The same deck then starts at 6.56 ns with a whole pulse |
 | With main's change that simulates the drawn switch in `signoff/pll.toml`, the bypass bench (`signoff sim signoff/pll.toml bypass --corner ss`) counts 11 runts at 800 MHz, clk_out high for 170 to 270 ps once every hand-over to the reference. The switch as first drawn gives the same count (shortest 124 ps). ss_cold counts one (484 ps against 535 ps), and at ff the measure finds no settled off stretch at the start, since the switch comes up selecting the ring. tt and ff_hot count none | The ring side is released at a fall of clk_ring, when clk_out starts to rise. ring_enableb (13.8 fF drawn) must rise through the two minimum PMOS before the selection gate passes that edge, and with the wiring it does not | Open. Both enable pull-ups at 1.26 µm, edited into the extracted netlist, give no runt at ss (shortest 575 ps), and at 0.84 µm too. But at 0.84 µm the ring bench's ss_cold preset deck at trim 1.1 V starts clk_out with a 0.93 ns period against 1.25 ns, which stops the bench, since the pull-up then wins the race against ring_hold at acquisition. The release needs its own path, for example a pull-up that only the cleared sync stage enables |
 | Final `signoff run signoff/pll_outbuf.toml`: the 800 MHz bypass exit at ss counts 14 runts (482 to 494 ps high, threshold 495 ps) and starts at 45.29 %, while the duty run at the same preset settles at 50.28 %. ss_cold counts 5 | At ss the duty rises steeply and not linearly with the trim (38.24 % at 0.5 V, 45.24 % at 0.755 V, 66.01 % at 1.1 V), so the preset's straight line through 0.755 and 1.1 V lands at 0.834 V, short of the 50 % point. With the presets 0.6 V apart the line is farther from the curve than before | Open. Presets nearer the spread (0.55 and 1.05 V) or a fourth preset run on the near side would tighten the estimate. The exit runs are judged by no row here |
+
+## Bypass switch on its extraction
+
+Figures come from `signoff sim signoff/pll.toml bypass --corner X` on the extracted switch, after
+`signoff run signoff/pll_outbuf.toml --only drc,lvs,pex` (DRC and LVS clean).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The bypass bench counted 11 runts at ss and 1 at ss_cold on the drawn switch (rows under "Output buffer layout") | At the hand-over to the reference ring_enableb must rise in one low phase of clk_ring, and its only pull-up was the clocked minimum stack that also races ring_hold at every acquisition, so it could not be widened | A release pull-up of its own, xringreleasep and xringreleaseclockp at 1.26 µm, which conducts while clk_ring is low once ring_syncb has risen. ring_sync, its gate, comes from a minimum inverter (xringsyncinvn, xringsyncinvp) and goes high in the high phase before an acquisition, so the clocked stack stays as it was. No runt at any corner (table below) |
+| At ff the bench gave no value: "clk_out has no settled stretch on the off after 0.00 ns" | A bench artefact, not the switch. True gmin stepping ended on a point with every net near half the supply, the buffered inputs too (ring_on 0.90 V against a 0.945 V threshold), so the measure read the first 0.01 ns as a write to off. The nodeset did not keep the drawn switch off that point | The deck holds the six inputs at their sources' levels at t = 0 with `.ic` and leaves only the switch's outputs to a nodeset. ff then starts at ring_on = 1.89 V with the ring selected, as the stimulus asks, and counts no runt. A test checks the `.ic` levels against the stimulus |
+
+| Corner | Runts | Shortest high at 800 MHz / threshold (ps) | Shortest high at 400 MHz / threshold (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt | 0 | 576.5 / 566.5 | 1176.1 / 1166.8 | 78.7 |
+| ss | 0 | 573.7 / 565.1 | 1170.1 / 1160.1 | 67.0 |
+| ff | 0 | 586.1 / 576.1 | 1187.2 / 1177.8 | 79.1 |
+| ss_cold | 0 | 537.1 / 527.1 | 1144.6 / 1134.6 | 70.8 |
+| ff_hot | 0 | 595.5 / 585.5 | 1194.8 / 1187.1 | 66.8 |
+
+Every corner also shows no failed hand-over, no track error and no clk_out edge in power-down.
