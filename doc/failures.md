@@ -519,3 +519,19 @@ Figures come from `signoff sim signoff/pll.toml bypass --corner X` on the extrac
 | ff_hot | 0 | 595.5 / 585.5 | 1194.8 / 1187.1 | 66.8 |
 
 Every corner also shows no failed hand-over, no track error and no clk_out edge in power-down.
+
+The ring bench's duty runs (`signoff sim signoff/pll_outbuf.toml ring --corner X`, extracted ring,
+bias generator, buffer and switch) hold at every corner with the release pull-up:
+
+| Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit duty at 800 MHz (%) | Exit runts | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 49.95 / 50.39 | 1.0014 / 0.9015 | 0.39 | 49.91 | 0 | 328.4 |
+| ss | 49.56 / 50.26 | 1.0754 / 0.8413 | 0.44 | 45.35 | 13 | 281.5 |
+| ff | 49.97 / 50.25 | 0.9633 / 0.8818 | 0.25 | 49.65 | 0 | 352.3 |
+| ss_cold | 49.51 / 50.95 | 0.9999 / 0.6740 | 0.95 | 49.38 | 0 | 389.0 |
+| ff_hot | 50.01 / 49.89 | 1.0026 / 0.8997 | 0.11 | 49.41 | 0 | 259.0 |
+
+The exit at ss_cold no longer counts runts (5 before). At ss it still counts 13, since the preset
+trim (0.8413 V) starts the exit at 45.35 %, the same shortfall as before the change, so that row of
+"Output buffer layout" stays open. The powerdown bench at tt (`signoff sim signoff/pll.toml
+powerdown --corner tt`) reads 0.116 µA, of which the switch draws 0.006 µA.
