@@ -534,4 +534,4 @@ bias generator, buffer and switch) hold at every corner with the release pull-up
 The exit at ss_cold no longer counts runts (5 before). At ss it still counts 13, since the preset
 trim (0.8413 V) starts the exit at 45.35 %, the same shortfall as before the change, so that row of
 "Output buffer layout" stays open. The powerdown bench at tt (`signoff sim signoff/pll.toml
-powerdown --corner tt`) reads 0.116 µA, of which the switch draws 0.006 µA.
+powerdown --corner tt`) reads 0.119 µA, of which the switch draws 0.006 µA.
