@@ -685,6 +685,9 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 | A lost reference keeps band, kept band and trim (DR-34) | Its reset set band 0, the fastest, so the ring ran up to 3.5 times the set frequency until the reference returned. |
 | The pumps parked from the fdiv side after 16 quiet edges (DR-35) | A held DN slows the ring every fdiv cycle, so at ss_cold the detector's 48 edges took over 3.8 µs on transistors, or never came. |
 | Shorter start sequence (hold released at 131 cycles, not 178) | Kick and settling sized to the worst start, and search counts of 8 and 16 cycles, bring the lock time within 5 µs at four corners. |
+| Control window from 0.7 V instead of 0.8 V below VDD | At the fast process, 1.89 V and 105 °C the slowest band's slow end sat at 453 MHz, and a band spanned only 1.46:1 at ff_hot. From 0.7 V every band spans at least 1.74:1, band 7 reaches 374.8 MHz there, and adjacent bands overlap by 43 % or more at every condition, with the same bank. |
+| Bias generator, output buffer and switch drawn, with the buffer's trim stage and the switch's ring-side flops resized on their extraction | The drawn wiring slowed the ring side unevenly across corners, so the trim could not reach 50 % at ss_cold and the flops missed short low phases. |
+| The model's tuning between table points on a parabola | With the window from 0.7 V the 1.71 V hold level lies far from the table's points, where a straight line read band 0 3.3 % fast at ss_cold. |
 | The kept band counted on whole edges, every keepable band run by the model (DR-36) | The logic compares whole counts and gives ties to the faster band, so near a tie it keeps either of two bands, and the model's rows must hold in both. |
 
 ## Use

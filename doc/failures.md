@@ -513,3 +513,39 @@ runs rerun by hand with ngspice.
 | With the shunts, the ring bench at ss_cold ran band 0's fast-end deck for over 10 minutes, where the whole tuning had taken 234 CPU s with the bias generator and buffer from their schematics | Under KLU every time point took about 17 Newton iterations (2 ns of that deck: 1,991 iterations and 11.4 s), against about 4 under the sparse solver (378 iterations, 1.6 s). At tt the two solvers ran the same decks in 30.8 and 30.7 s (a tuning deck) and 91.6 and 90.1 s (a duty deck) | The configurations no longer name KLU. The pump bench still asks for it in its own deck, where it has run cleanly on the extracted bias generator |
 | At ss_cold the first tuning run stopped with "Timestep too small" at the output buffer's `ring_trimmed` | The trim stage as first drawn could not move `ring_trimmed` at ss_cold (see "Output buffer layout") | The resized trim stage |
 | The model's kept-band rule read band 0 at the 1.71 V hold level 3.3 % fast at ss_cold (503.1 against 486.9 MHz measured) | With the window from 0.7 V the hold level (0.9025 V at 1.71 V) lies 0.2 V above the table's slow-end point, and the tuning curve bends between them, so a straight line from 0.7 to 0.95 V overestimates it | The model and the logic bench's stand-in rings now read a band's frequency on the parabola through its three tuning points (0.8 % fast in the same case), and fail on a row whose parabola turns inside the window |
+
+## Bypass switch on its extraction
+
+Figures come from `signoff sim signoff/pll.toml bypass --corner X` on the extracted switch, after
+`signoff run signoff/pll_outbuf.toml --only drc,lvs,pex` (DRC and LVS clean).
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The bypass bench counted 11 runts at ss and 1 at ss_cold on the drawn switch (rows under "Output buffer layout") | At the hand-over to the reference ring_enableb must rise in one low phase of clk_ring, and its only pull-up was the clocked minimum stack that also races ring_hold at every acquisition, so it could not be widened | A release pull-up of its own, xringreleasep and xringreleaseclockp at 1.26 µm, which conducts while clk_ring is low once ring_syncb has risen. ring_sync, its gate, comes from a minimum inverter (xringsyncinvn, xringsyncinvp) and goes high in the high phase before an acquisition, so the clocked stack stays as it was. No runt at any corner (table below) |
+| At ff the bench gave no value: "clk_out has no settled stretch on the off after 0.00 ns" | A bench artefact, not the switch. True gmin stepping ended on a point with every net near half the supply, the buffered inputs too (ring_on 0.90 V against a 0.945 V threshold), so the measure read the first 0.01 ns as a write to off. The nodeset did not keep the drawn switch off that point | The deck holds the six inputs at their sources' levels at t = 0 with `.ic` and leaves only the switch's outputs to a nodeset. ff then starts at ring_on = 1.89 V with the ring selected, as the stimulus asks, and counts no runt. A test checks the `.ic` levels against the stimulus |
+
+| Corner | Runts | Shortest high at 800 MHz / threshold (ps) | Shortest high at 400 MHz / threshold (ps) | CPU (s) |
+|---|---|---|---|---|
+| tt | 0 | 576.5 / 566.5 | 1176.1 / 1166.8 | 78.7 |
+| ss | 0 | 573.7 / 565.1 | 1170.1 / 1160.1 | 67.0 |
+| ff | 0 | 586.1 / 576.1 | 1187.2 / 1177.8 | 79.1 |
+| ss_cold | 0 | 537.1 / 527.1 | 1144.6 / 1134.6 | 70.8 |
+| ff_hot | 0 | 595.5 / 585.5 | 1194.8 / 1187.1 | 66.8 |
+
+Every corner also shows no failed hand-over, no track error and no clk_out edge in power-down.
+
+The ring bench's duty runs (`signoff sim signoff/pll_outbuf.toml ring --corner X`, extracted ring,
+bias generator, buffer and switch) hold at every corner with the release pull-up:
+
+| Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit duty at 800 MHz (%) | Exit runts | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 49.95 / 50.39 | 1.0014 / 0.9015 | 0.39 | 49.91 | 0 | 328.4 |
+| ss | 49.56 / 50.26 | 1.0754 / 0.8413 | 0.44 | 45.35 | 13 | 281.5 |
+| ff | 49.97 / 50.25 | 0.9633 / 0.8818 | 0.25 | 49.65 | 0 | 352.3 |
+| ss_cold | 49.51 / 50.95 | 0.9999 / 0.6740 | 0.95 | 49.38 | 0 | 389.0 |
+| ff_hot | 50.01 / 49.89 | 1.0026 / 0.8997 | 0.11 | 49.41 | 0 | 259.0 |
+
+The exit at ss_cold no longer counts runts (5 before). At ss it still counts 13, since the preset
+trim (0.8413 V) starts the exit at 45.35 %, the same shortfall as before the change, so that row of
+"Output buffer layout" stays open. The powerdown bench at tt (`signoff sim signoff/pll.toml
+powerdown --corner tt`) reads 0.119 µA, of which the switch draws 0.006 µA.
