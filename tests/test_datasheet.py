@@ -214,8 +214,8 @@ def layout_part(text, config):
 def test_drawn_cells_carry_their_area_and_wiring(inputs):
     text = make(inputs)
     assert "| `pll_ring` | ring | 9099.2 | 576.1 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |" in text
-    assert "| `pll_bias` | bias generator | 3887.3 | 372.8 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml` |" in text
-    assert "| `pll_outbuf` | output buffer | 7446.4 | 487.0 | `signoff/pll_ring.toml`, `signoff/pll_outbuf.toml` |" in text
+    assert "| `pll_bias` | bias generator | 3887.3 | 372.8 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |" in text
+    assert "| `pll_outbuf` | output buffer | 7446.4 | 487.0 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |" in text
     assert "| `pll_clksel` | clock switch | 1402.8 | 235.8 | `signoff/pll_outbuf.toml` |" in text
     assert "Every bench of `signoff/pll.toml` that holds one of these cells simulates its extraction." in text
 
@@ -230,15 +230,15 @@ def test_each_drawn_configuration_reports_its_checks_and_row(inputs):
     assert "`python3 benches/ring.py --fastest-band`" in ring and "with the schematic of" not in ring
     assert "The run's verdict is PASS." in ring
 
-    assert "| pex | pll_bias | pass | 372.8 fF and 0 resistors" in bias and "pll_outbuf |" not in bias
+    assert "| pex | pll_bias | pass | 372.8 fF and 0 resistors" in bias and "| pex | pll_outbuf | pass | 487 fF" in bias
     assert "| extracted_replica_error | mV | 2.73 | 3.72 | 3.42 | 1.68 | 17.13 | met, pending |" in bias
-    assert "`python3 benches/ring.py --tuning`) on the extraction of `pll_ring` and `pll_bias` with the schematic of `pll_outbuf`." in bias
+    assert "`python3 benches/ring.py --tuning`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`." in bias
     assert ("`spec:extracted_replica_error` did not pass (pll_outbuf has no layout yet; met on the schematic). It is on "
             "the pending list: held open while the output buffer") in bias
 
     assert "| lvs | pll_clksel | pass | 69 devices and 10 ports match |" in outbuf
     assert "| extracted_duty_cycle_error | % | 0.55 | 0.71 | 0.54 | 0.83 | 0.09 | met, pending |" in outbuf
-    assert "with the schematic of `pll_bias`." in outbuf
+    assert "on the extraction of `pll_ring`, `pll_bias`, `pll_outbuf` and `pll_clksel`." in outbuf
     assert "The run's verdict is OPEN." in outbuf
 
 
@@ -325,8 +325,8 @@ def test_a_cell_that_no_drawn_configuration_checks_fails(inputs, monkeypatch):
 
 def test_the_drawn_cells_of_a_configuration_follow_its_library():
     assert list(datasheet.load_config(ROOT, "signoff/pll_ring.toml")["drawn"]) == ["pll_ring", "pll_bias", "pll_outbuf"]
-    assert list(datasheet.load_config(ROOT, "signoff/pll_bias.toml")["drawn"]) == ["pll_bias", "pll_ring"]
-    assert sorted(datasheet.load_config(ROOT, "signoff/pll_outbuf.toml")["drawn"]) == ["pll_clksel", "pll_outbuf", "pll_ring"]
+    assert list(datasheet.load_config(ROOT, "signoff/pll_bias.toml")["drawn"]) == ["pll_bias", "pll_ring", "pll_outbuf"]
+    assert sorted(datasheet.load_config(ROOT, "signoff/pll_outbuf.toml")["drawn"]) == ["pll_bias", "pll_clksel", "pll_outbuf", "pll_ring"]
 
 
 def test_a_ring_run_on_its_schematic_is_not_called_extracted(inputs):

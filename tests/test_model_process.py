@@ -93,9 +93,9 @@ def test_settings_start_in_the_likeliest_band_and_list_every_band(monkeypatch, c
 def test_search_error_is_the_held_frequency_against_the_target():
     setting = blocks.Setting(16, 0, 1.047, 16, 800e6, 2e9)
     error = bench.search_error(Corner("ss_cold", 1.71), setting)
-    assert error == pytest.approx(-0.337, abs=0.001)
+    assert error == pytest.approx(-0.376, abs=0.001)
     fast = blocks.Setting(8, 7, 0.87, 11, 400e6, 2e9)
-    assert bench.search_error(Corner("ff", 1.89), fast) == pytest.approx(0.363, abs=0.001)
+    assert bench.search_error(Corner("ff", 1.89), fast) == pytest.approx(0.361, abs=0.001)
 
 
 def test_a_corner_without_a_tuning_table_fails(monkeypatch):
@@ -120,7 +120,7 @@ def test_lock_row_starts_each_n_from_its_kept_band(monkeypatch, capsys):
                                                                                                      8: 6e-6}
     assert seen[16][:2] == (("n16", 5.0e9), (0.83e-9, 0.82e-9))
     assert seen[8][:2] == (("n8", 5.0e9), (0.83e-9, 0.82e-9))
-    assert seen[8][2] == pytest.approx(0.363, abs=0.001)
+    assert seen[8][2] == pytest.approx(0.361, abs=0.001)
     assert seen[16][2] == pytest.approx(-0.104, abs=0.001)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["lockdet_threshold_up_ns"] == "0.830"

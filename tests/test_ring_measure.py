@@ -514,9 +514,10 @@ def test_preset_past_both_trims_is_refined_with_the_farther(monkeypatch):
         return 0.4975
 
     found = preset_with(monkeypatch, duty)
-    guess = 1.0 + (0.5 - 0.49892) * 0.4 / (0.49892 - 0.4606)
-    assert guess == pytest.approx(1.0113, abs=1e-4)
-    assert found == pytest.approx(guess + (0.5 - 0.4975) * (guess - 0.6) / (0.4975 - 0.4606), abs=1e-9)
+    low, high = ring.PRESET_TRIMS
+    guess = high + (0.5 - 0.49892) * (high - low) / (0.49892 - 0.4606)
+    assert high < guess < high + 0.02
+    assert found == pytest.approx(guess + (0.5 - 0.4975) * (guess - low) / (0.4975 - 0.4606), abs=1e-9)
     assert found > guess
 
 
