@@ -715,16 +715,19 @@ in `doc/failures.md`, and the design review's findings with the tests that cover
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, and Magic,
-Netgen and KLayout for the ring's layout. `make test` ends with two runs side by side.
-`signoff run signoff/pll_ring.toml` checks the drawn ring (DRC, LVS, extraction, the ring's tuning
-on the extraction and the layout fault). `signoff run signoff/pll.toml` runs every bench that a row
-reads at five corners and on the fixed-seed mismatch samples, with the extracted ring, and holds
-each figure to the specification's rows. The corners are the locked tt (1.8 V, 27 °C), ss (1.71 V,
-105 °C, passives high) and ff (1.89 V, -40 °C, passives low), and two more at the specification's
-worst conditions for this ring: ss_cold (ss, 1.71 V, -40 °C, passives low), where the ring is
-slowest, and ff_hot (ff, 1.71 V, 105 °C, passives high), where the bands overlap least. Both
-configurations solve with KLU. Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
-failed is on the list of open items in `signoff/pending`, which CI prints.
+Netgen and KLayout for the layouts. `make test` ends with four sign-off runs, two at a time.
+`signoff run signoff/pll.toml` runs every bench that a row reads at five corners and on the
+fixed-seed mismatch samples, with the four drawn blocks from their extraction, and holds each
+figure to the specification's rows. `signoff run signoff/pll_ring.toml`, `signoff/pll_bias.toml`
+and `signoff/pll_outbuf.toml` check the drawn blocks (DRC, LVS, extraction) and run the ring bench
+on their extraction for their one row each, and the first also runs the layout fault (see Layout).
+The corners are the locked tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff (1.89 V,
+-40 °C, passives low), and two more at the specification's worst conditions for this ring: ss_cold
+(ss, 1.71 V, -40 °C, passives low), where the ring is slowest, and ff_hot (ff, 1.71 V, 105 °C,
+passives high), where the bands overlap least. The configurations use ngspice's default sparse
+solver (KLU lost the operating point on the extracted blocks, see `doc/failures.md`, "Benches on
+four extracted blocks"). Only a last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed is on the list of open items in `signoff/pending`, which CI prints.
 
 ### Planted faults
 
