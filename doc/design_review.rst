@@ -380,9 +380,10 @@ sweep tables and the RTL.
        simulates, and the ring bench holds the undrawn bias generator and output buffer.
      - The pending reason states the design state. Drawing the bias generator and the output
        buffer closes the row.
-     - The row met on extraction once both are drawn. Until then ``pll_ring:spec:extracted_range_high``
-       stands in ``signoff/pending`` with the extracted figures at five corners.
-     - no
+     - ``signoff run signoff/pll_ring.toml`` with the ring, the bias generator and the output
+       buffer drawn: the row is judged on their extraction and the run ends SIGNOFF PASS (clean-clone
+       run of the README's Results section).
+     - yes
 
 Review of the five-corner design and of the plan for modes
 ----------------------------------------------------------

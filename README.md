@@ -187,7 +187,7 @@ stage 3's tail from vbn, and `signoff run signoff/pll_ring.toml` catches it in L
 | `pll_ring` | 103.4 x 88.0 | 9099.2 | 576.1 fF |
 | `pll_bias` | 69.5 x 55.9 | 3887.3 | 372.8 fF |
 | `pll_outbuf` | 64.0 x 116.4 | 7446.4 | 487.9 fF |
-| `pll_clksel` | 67.8 x 21.5 | 1454.1 | 244.6 fF |
+| `pll_clksel` | 71.6 x 22.0 | 1572.1 | 264.3 fF |
 
 ### What is matched, and how
 
@@ -244,7 +244,11 @@ trim stage's floors (xtrimfloorp 1.26/0.3, xtrimfloorn 0.42/0.45) and the ring g
 were resized on the extraction, so the 50 % point at 800 MHz now lies between trim = 0.63 V
 (ss_cold) and 0.92 V (ff_hot). The switch's ring-side hold stack (3.36 µm) and enable pull-down
 (1.26 µm) were widened so the enable is taken within the shortest low phase the ring side can
-show before the corrector settles (36 to 71 % high at ss).
+show before the corrector settles (36 to 71 % high at ss). The hand-over to the reference needs
+`ring_enableb` to rise within one low phase of `clk_ring`, which its minimum clocked pull-ups could
+not do on the drawn wiring at ss, and widening them let them race `ring_hold`. It has a release
+pull-up of its own (two 1.26 µm PMOS in series, on only while `clk_ring` is low and after
+`ring_syncb` has risen), which takes the bypass bench's runts at ss from 11 to 0.
 
 ## Results
 
