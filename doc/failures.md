@@ -549,3 +549,4 @@ The exit at ss_cold no longer counts runts (5 before). At ss it still counts 13,
 trim (0.8413 V) starts the exit at 45.35 %, the same shortfall as before the change, so that row of
 "Output buffer layout" stays open. The powerdown bench at tt (`signoff sim signoff/pll.toml
 powerdown --corner tt`) reads 0.119 µA, of which the switch draws 0.006 µA.
+| The first clean-clone `.ci/run` with the four configurations side by side (23 December from 06:50 UTC) lost the ring bench at every corner's own conditions: signoff stopped each after the bench's 20 minutes of wall time, in the push runs, so every ring row at the five corners would have failed | `make test` runs two sign-off runs at a time, and with `signoff/pll.toml` at nine jobs beside `pll_bias.toml` and `pll_outbuf.toml` the 8 cores carried 10 to 14 ngspice runs. The whole ring bench costs 490 to 650 CPU s on the four extracted blocks, against 360 to 490 on the extracted ring alone, and under that load it ran past 20 minutes | The ring bench's time-out in all three configurations that run it whole or in part is 60 minutes. The run was stopped and started again on a clean clone of the fix |
