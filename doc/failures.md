@@ -513,6 +513,7 @@ runs rerun by hand with ngspice.
 | With the shunts, the ring bench at ss_cold ran band 0's fast-end deck for over 10 minutes, where the whole tuning had taken 234 CPU s with the bias generator and buffer from their schematics | Under KLU every time point took about 17 Newton iterations (2 ns of that deck: 1,991 iterations and 11.4 s), against about 4 under the sparse solver (378 iterations, 1.6 s). At tt the two solvers ran the same decks in 30.8 and 30.7 s (a tuning deck) and 91.6 and 90.1 s (a duty deck) | The configurations no longer name KLU. The pump bench still asks for it in its own deck, where it has run cleanly on the extracted bias generator |
 | At ss_cold the first tuning run stopped with "Timestep too small" at the output buffer's `ring_trimmed` | The trim stage as first drawn could not move `ring_trimmed` at ss_cold (see "Output buffer layout") | The resized trim stage |
 | The model's kept-band rule read band 0 at the 1.71 V hold level 3.3 % fast at ss_cold (503.1 against 486.9 MHz measured) | With the window from 0.7 V the hold level (0.9025 V at 1.71 V) lies 0.2 V above the table's slow-end point, and the tuning curve bends between them, so a straight line from 0.7 to 0.95 V overestimates it | The model and the logic bench's stand-in rings now read a band's frequency on the parabola through its three tuning points (0.8 % fast in the same case), and fail on a row whose parabola turns inside the window |
+| The first clean-clone `.ci/run` with the four configurations side by side (23 December from 06:50 UTC) lost the ring bench at every corner's own conditions: signoff stopped each after the bench's 20 minutes of wall time, in the push runs, so every ring row at the five corners would have failed | `make test` runs two sign-off runs at a time, and with `signoff/pll.toml` at nine jobs beside `pll_bias.toml` and `pll_outbuf.toml` the 8 cores carried 10 to 14 ngspice runs. The whole ring bench costs 490 to 650 CPU s on the four extracted blocks, against 360 to 490 on the extracted ring alone, and under that load it ran past 20 minutes | The ring bench's time-out in all three configurations that run it whole or in part is 60 minutes. The run was stopped and started again on a clean clone of the fix |
 
 ## Bypass switch on its extraction
 
@@ -549,4 +550,3 @@ The exit at ss_cold no longer counts runts (5 before). At ss it still counts 13,
 trim (0.8413 V) starts the exit at 45.35 %, the same shortfall as before the change, so that row of
 "Output buffer layout" stays open. The powerdown bench at tt (`signoff sim signoff/pll.toml
 powerdown --corner tt`) reads 0.119 µA, of which the switch draws 0.006 µA.
-| The first clean-clone `.ci/run` with the four configurations side by side (23 December from 06:50 UTC) lost the ring bench at every corner's own conditions: signoff stopped each after the bench's 20 minutes of wall time, in the push runs, so every ring row at the five corners would have failed | `make test` runs two sign-off runs at a time, and with `signoff/pll.toml` at nine jobs beside `pll_bias.toml` and `pll_outbuf.toml` the 8 cores carried 10 to 14 ngspice runs. The whole ring bench costs 490 to 650 CPU s on the four extracted blocks, against 360 to 490 on the extracted ring alone, and under that load it ran past 20 minutes | The ring bench's time-out in all three configurations that run it whole or in part is 60 minutes. The run was stopped and started again on a clean clone of the fix |
