@@ -118,25 +118,29 @@ adds no edge to clk_div.
 
 ### Figures
 
-The figures below come from the clean-clone sign-off run of the Results section, with the
-extracted ring and the schematics of every other block; `signoff sim` runs of each bench at each
-corner earlier that day gave the same values.
-The rows `powerdown_current`, `bypass_runt_pulses` and `duty_cycle_error` are met at every corner
-they are judged at.
+The figures below come from the clean-clone sign-off run of the Results section, with the ring,
+bias generator, output buffer and switch from their extraction and the schematics of every other
+block. The rows `powerdown_current`, `bypass_runt_pulses` and `duty_cycle_error` are met at every
+corner they are judged at.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Supply current in power-down, whole analog macro (µA; row at tt, at most 5) | 0.113 | 0.570 | 0.029 | 0.002 | 20.7 | powerdown |
-| of which the output buffer and the switch (µA) | 0.048 | 0.228 | 0.013 | 0.001 | 7.82 | powerdown |
+| Supply current in power-down, whole analog macro (µA; row at tt, at most 5) | 0.116 | 0.578 | 0.025 | 0.002 | 21.2 | powerdown |
+| of which the output buffer and the switch (µA) | 0.051 | 0.244 | 0.010 | 0.001 | 8.11 | powerdown |
 | Runts over 20 switchings each way at 400 and 800 MHz, both orders of the writes and a dead ring (row, 0) | 0 | 0 | 0 | 0 | 0 | bypass |
-| Shortest clk_out pulse above the runt threshold, 800 / 400 MHz (ps) | 10.0 / 8.6 | 10.0 / 9.7 | 8.6 / 7.1 | 7.6 / 7.3 | 9.4 / 9.3 | bypass |
-| Duty cycle error, worst of 400 and 800 MHz (%; row, at most 2, we design for 1) | 0.21 | 0.27 | 0.27 | 0.62 | 0.16 | ring |
-| Duty cycle at 400 / 800 MHz (%) | 49.96 / 50.21 | 49.73 / 50.10 | 50.15 / 50.27 | 50.22 / 50.62 | 49.87 / 49.84 | ring |
-| Duty cycle over the first 100 cycles after a bypass exit at 800 MHz (%) | 49.83 | 49.42 | 50.07 | 50.39 | 49.71 | ring |
-| Runts at that exit, on the real ring | 0 | 0 | 0 | 0 | 0 | ring |
-| Corrector trim's drift while held in bypass (mV) | -0.017 | -0.060 | 0.026 | -0.065 | 0.145 | ring |
-| Ripple pushing at 10 MHz with the switch and corrector (%/%, plan 0.1) | 0.0547 | 0.0927 | 0.0404 | 0.0201 | 0.0723 | ring |
-| Output buffer / switch and driver power at 800 MHz, 100 fF (mW) | 0.790 / 0.479 | 0.632 / 0.439 | 1.008 / 0.522 | 0.689 / 0.422 | 0.685 / 0.443 | ring |
+| Shortest clk_out pulse above the runt threshold, 800 / 400 MHz (ps) | 10.0 / 9.3 | 8.6 / 10.0 | 10.0 / 9.3 | 10.0 / 10.0 | 9.9 / 7.6 | bypass |
+| Duty cycle error, worst of 400 and 800 MHz (%; row, at most 2, we design for 1) | 0.36 | 0.44 | 0.40 | 0.90 | 0.11 | ring |
+| Duty cycle at 400 / 800 MHz (%) | 49.95 / 50.36 | 49.56 / 50.27 | 50.26 / 50.40 | 49.69 / 50.90 | 50.01 / 49.89 | ring |
+| Duty cycle over the first 100 cycles after a bypass exit at 800 MHz (%) | 49.90 | 45.38 | 50.12 | 50.25 | 49.41 | ring |
+| Runts at that exit, on the real ring | 0 | 13 | 0 | 6 | 0 | ring |
+| Corrector trim's drift while held in bypass (mV) | -0.779 | -0.055 | -0.087 | -0.812 | -0.751 | ring |
+| Output buffer / switch and driver power at 800 MHz, 100 fF (mW) | 0.951 / 0.654 | 0.776 / 0.597 | 1.172 / 0.713 | 0.795 / 0.574 | 0.883 / 0.607 | ring |
+
+The exit runs at ss and ss_cold start from a corrector preset short of 50 % (45.4 % at ss), and
+their first pulses sit up to 9 ps under the runt threshold until the corrector pulls them in; no
+row reads the exit, and the miss stands in `signoff/pending` (`ring-exit-runts`). The drawn
+buffer and switch draw more than their schematics did: 0.951 and 0.654 mW at tt, against 0.790
+and 0.479.
 
 The corrector's own share of the buffer's power is about 0.035 mW at tt (its OTA, the half-supply
 divider and the trim stage's extra current, estimated by hand from the operating point), within
