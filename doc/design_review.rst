@@ -411,8 +411,9 @@ figures and the RTL.
      - A runt is a high or low pulse shorter, by more than 10 ps, than the shortest high or low
        time that either clock shows on its own in the same run, as the locked row words it.
      - Bypass bench at every corner (``benches/bypass_measure.py`` counts against each clock's
-       own shortest pulses in the same run): 0 runts at tt, ss, ff, ss_cold and ff_hot, the shortest pulse 7.1 ps or more above the
-       threshold (``signoff sim`` of the bench at each corner)
+       own shortest pulses in the same run): 0 runts at tt, ss, ff, ss_cold and ff_hot on the
+       extracted switch, the shortest pulse 7.6 ps or more above the threshold (clean-clone sign-off
+       run)
      - yes
    * - DR-29
      - serious
@@ -424,9 +425,10 @@ figures and the RTL.
        ``pll_clksel``, decided before the output buffer is drawn.
      - Ring bench with the switch and its 100 fF in every duty run, and its 800 MHz duty run
        starting in bypass, so it reads the trim's drift while held and the first 100 cycles after
-       the exit: duty cycle error 0.16 to 0.62 % over the five corners, 49.42 to 50.39 % over the first
-       100 cycles after the exit, the held trim moving by at most 0.145 mV (``signoff sim`` of the
-       ring bench at each corner)
+       the exit. On the extracted buffer and switch: duty cycle error 0.11 to 0.90 % over the five
+       corners, 45.38 to 50.25 % over the first 100 cycles after the exit, the held trim moving by at
+       most 0.812 mV (clean-clone sign-off run). The exits at ss and ss_cold count 13 and 6 runts from
+       a preset short of 50 %, listed as ``ring-exit-runts`` in ``signoff/pending``.
      - yes
    * - DR-30
      - serious
@@ -447,8 +449,8 @@ figures and the RTL.
      - ``clear`` is still outside acquisition and lock, the logic gates its clock in power-down
        except for the register block, and the logic's power-down figure is given beside the
        macro's.
-     - Powerdown bench at every corner: 0.113 µA at tt (row ``powerdown_current``), 0.570, 0.029,
-       0.002 and 20.7 µA at ss, ff, ss_cold and ff_hot. The flow's report_power on the routed
+     - Powerdown bench at every corner, on the four extracted blocks: 0.116 µA at tt (row
+       ``powerdown_current``), 0.578, 0.025, 0.002 and 21.2 µA at ss, ff, ss_cold and ff_hot. The flow's report_power on the routed
        logic in power-down: 140.2 µW at the slow corner and 184.3 µW at the fast one.
      - yes
    * - DR-32
@@ -528,7 +530,8 @@ figures and the RTL.
        the supply there: band 7 at ff, 105 °C reads 453 MHz at 1.89 V with low passives and
        350 MHz at 1.71 V with high ones.
      - ``range_low_hot`` runs at both supplies on ff (low passives) and ff_hot (high passives).
-     - The ring bench at those conditions: 452.5 and 453.2 MHz at 1.71 and 1.89 V on ff, a miss, and 349.8 and 350.3 MHz on
-       ff_hot (``signoff sim`` of the ring bench at each condition). The bank is widened in later work, and the row
-       stands in ``signoff/pending`` until then.
+     - The ring bench at those conditions on the four extracted blocks, with the control window from
+       0.7 V: 374.7 and 375.5 MHz at 1.71 and 1.89 V on ff, and 289.0 and 289.6 MHz on ff_hot, with
+       at least 44.6 % of overlap (clean-clone sign-off run). Before the window moved, ff read 452.5
+       and 453.2 MHz, a miss.
      - yes
