@@ -15,9 +15,10 @@ REFERENCE_DIVIDE = 16
 REFERENCE_MIDDLE_HZ = 712.1e6
 REFERENCE_B = 0.0238
 
-# b at tt, 15 % under the 0.0247 of wn = fref/40: cold at ss the ring's kvctrl lifts b by 1.8 to 2.1
-# times, and the damping there must stay near 0.8 to hold peaking under 2 dB
-TARGET_B = 0.021
+# b at tt, 19 % under the 0.0247 of wn = fref/40: cold at ss the ring's kvctrl lifts b by 1.8 to 2.1
+# times, and the damping there must stay near 0.8 to hold peaking under 2 dB. At 0.021 the model
+# read 5.023 MHz at N = 8 at ss_cold on the four extracted blocks, over the 5 MHz limit.
+TARGET_B = 0.020
 
 # mid-window frequency of each band at tt, from the ring bench on the extracted ring
 MIDDLES_TT = tuple(middle * 1e6 for _, middle, _ in TABLES["tt"])
