@@ -256,6 +256,31 @@ pull-up of its own (two 1.26 µm PMOS in series, on only while `clk_ring` is low
 
 ## Results
 
+The table of this section is still that of the clean-clone run of 23 December from 00:30 UTC, on
+the extracted ring with every other block from its schematic and the control window from 0.8 V.
+The design has moved on since: the window starts at 0.7 V, and the bias generator, output buffer
+and switch are drawn and simulated from their extraction in every bench. A clean-clone `.ci/run`
+of that design (23 December from 07:50 UTC) was under way when this was written, and gave, before
+it ended:
+
+- `signoff/pll_ring.toml`, `signoff/pll_bias.toml` and `signoff/pll_outbuf.toml` each end SIGNOFF
+  PASS. `extracted_range_high` reads 1291.2, 1016.9, 1692.0, 927.7 and 1570.6 MHz,
+  `extracted_replica_error` 4.48, 3.75, 5.40, 3.83 and 17.13 mV and `extracted_duty_cycle_error`
+  0.36, 0.44, 0.40, 0.90 and 0.11 % at tt, ss, ff, ss_cold and ff_hot.
+- The ring rows of `signoff/pll.toml` are met at every corner: band_low 163.8, 135.0, 220.4, 47.7
+  and 289.0 MHz, band_high 1291.2, 1016.9, 1692.0, 927.7 and 1570.6 MHz, overlap 110.9, 83.4,
+  130.5, 372.1 and 43.2 %, pushing at most 0.0972 %/% and duty-cycle error at most 0.90 %.
+  `range_low_hot` reads 374.7 and 375.5 MHz at 1.71 and 1.89 V on ff and 289.0 and 289.6 MHz on
+  ff_hot, and `range_high_cold_passives_high` 870.7 MHz, so both range rows are met.
+- The bypass bench counts no runt at any corner on the extracted switch.
+- The divider bench fails at every corner. On the extracted output buffer at the divider's
+  fastest rating (1563.5 MHz at tt) the converters' outputs swing only 0.49 to 1.37 V and the
+  first inverters' 1.06 to 1.75 V, so `clk_div` stays high and no `fdiv` edge comes: the
+  fast run miscounts all five N, and `divider_count` and `divider_fast_count` fail. The drawn
+  wiring on the converters' outputs (7.6 and 10.5 fF) is more than their 86 µA tails can swing at
+  that rate. This is the open failure of the drawn buffer (`doc/failures.md`, "Benches on four
+  extracted blocks"), and until it is mended `signoff/pll.toml` ends SIGNOFF FAIL.
+
 Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone of main (the
 run that `make test` makes in `.ci/run`, on 23 December 2026 from 00:30 UTC, with the machine to
 itself), at the five corners of the Sign-off section: the locked tt, ss and ff, and ss_cold and
