@@ -2,15 +2,15 @@
 .subckt pll_outbuf op on pd sense track clk_ring clk_div vdd vss
 
 * bias reference
-* The cell has no vbn port, so its tails run from their own poly reference: about 19 uA at tt,
-* 15 at ss and 24 at ff. The ring never sees this current, only the input pairs' gates.
-xref reference_top reference vss sky130_fd_pr__res_xhigh_po_0p35 l=7  $ about 45 kOhm
+* The cell has no vbn port, so its tails run from their own poly reference. The ring never sees
+* this current, only the input pairs' gates.
+xref reference_top reference vss sky130_fd_pr__res_xhigh_po_0p35 l=3.5  $ about 23 kOhm: the tails drive the drawn outputs at the divider's fastest rating
 xrefon reference_top pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide, under 1 % of the reference current
 xrefoff reference pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmref reference reference vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * converter a, follows op - on
-xtaila taila reference vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4x reference, 86 uA at tt, 2.5 GHz at ff
+xtaila taila reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8x reference: the drawn outputs swing rail to rail at the ring's fastest, 1.76 GHz at ff_hot
 xinpa loadpa op taila vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ standard Vt stays saturated with inputs near VDD; small, matched by the ring's dummies
 xinna loadna on taila vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadpa loadpa loadpa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt holds the pair's drains high
@@ -21,7 +21,7 @@ xturna turna turna vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xpusha amplifiera turna vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * converter b, follows on - op
-xtailb tailb reference vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailb tailb reference vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinpb loadpb on tailb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinnb loadnb op tailb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadpb loadpb loadpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,10 +42,10 @@ xpdhighb amplifierb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xpdidleb amplifierb vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * first inverters
-xmnia squarea amplifiera vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ light load on the converter output
-xmpia squarea amplifiera vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnib squareb amplifierb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmpib squareb amplifierb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnia squarea amplifiera vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ light load on the converter output, yet strong enough for the drawn next stage and cross pair at 1.76 GHz
+xmpia squarea amplifiera vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnib squareb amplifierb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpib squareb amplifierb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pair
 xmnka squareb squarea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, only pulls the late edge in
@@ -93,7 +93,7 @@ xhalfoff half_bottom pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1
 xhalfcap half vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ same as the average, for equal kickback
 
 * integrator
-xotatail ota_tail reference vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half the reference
+xotatail ota_tail reference vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ a quarter of the reference
 xotaplus ota_mirror half ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt for headroom at ss_cold, long for gain
 xotaminus ota_out average ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xotaloadd ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,23 +12,23 @@ set clock_left {
     {{xpdidleb nfet_01v8 0.42 0.15 amplifierb vss vss} {xpdhighb pfet_01v8 0.42 0.15 amplifierb pdb vdd}}
     {{xpushb nfet_01v8 1 0.15 amplifierb turnb vss} {xpullb pfet_01v8_lvt 4 0.35 amplifierb loadpb vdd}}
     {{xturnb nfet_01v8 1 0.15 turnb turnb vss} {xcopyb pfet_01v8_lvt 4 0.35 turnb loadnb vdd}}
-    {{xtailb nfet_01v8 8 0.5 tailb reference vss 4} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd}}
+    {{xtailb nfet_01v8 16 0.5 tailb reference vss 8} {xloadnb pfet_01v8_lvt 4 0.35 loadnb loadnb vdd}}
     {{xinnb nfet_01v8 1 0.15 loadnb op tailb} {xloadpb pfet_01v8_lvt 4 0.35 loadpb loadpb vdd}}
     {{xinpb nfet_01v8 1 0.15 loadpb on tailb} -}
 }
 set clock_right {
     {{xinpa nfet_01v8 1 0.15 loadpa op taila} - 1}
     {{xinna nfet_01v8 1 0.15 loadna on taila} {xloadpa pfet_01v8_lvt 4 0.35 loadpa loadpa vdd} 1}
-    {{xtaila nfet_01v8 8 0.5 taila reference vss 4} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd} 1}
+    {{xtaila nfet_01v8 16 0.5 taila reference vss 8} {xloadna pfet_01v8_lvt 4 0.35 loadna loadna vdd} 1}
     {{xturna nfet_01v8 1 0.15 turna turna vss} {xcopya pfet_01v8_lvt 4 0.35 turna loadna vdd} 1}
     {{xpusha nfet_01v8 1 0.15 amplifiera turna vss} {xpulla pfet_01v8_lvt 4 0.35 amplifiera loadpa vdd} 1}
     {{xpdlowa nfet_01v8 0.42 0.15 amplifiera pd vss} {xpdidlea pfet_01v8 0.42 0.15 amplifiera vdd vdd} 1}
 }
 set clock_digital {
-    {{xmnia nfet_01v8 0.5 0.15 squarea amplifiera vss} {xmpia pfet_01v8 1 0.15 squarea amplifiera vdd}}
+    {{xmnia nfet_01v8 1 0.15 squarea amplifiera vss} {xmpia pfet_01v8 2 0.15 squarea amplifiera vdd}}
     {{xmnkb nfet_01v8 0.42 0.15 squarea squareb vss} {xmpkb pfet_01v8 0.42 0.15 squarea squareb vdd}}
     {{xmnka nfet_01v8 0.42 0.15 squareb squarea vss} {xmpka pfet_01v8 0.42 0.15 squareb squarea vdd}}
-    {{xmnib nfet_01v8 0.5 0.15 squareb amplifierb vss} {xmpib pfet_01v8 1 0.15 squareb amplifierb vdd}}
+    {{xmnib nfet_01v8 1 0.15 squareb amplifierb vss} {xmpib pfet_01v8 2 0.15 squareb amplifierb vdd}}
     {{xmnda nfet_01v8 1.5 0.15 diva squareb vss} {xmpda pfet_01v8 3 0.15 diva squareb vdd}}
     {{xmndb nfet_01v8 2 0.15 clk_div diva vss} {xmpdb pfet_01v8 4 0.15 clk_div diva vdd}}
     {{xringinvn nfet_01v8 1.5 0.15 ring_skew squarea vss} {xringinvp pfet_01v8 3 0.15 ring_skew squarea vdd}}
@@ -49,13 +49,13 @@ set corrector {
     {{xtrackinvn nfet_01v8 0.42 0.15 trackb track vss} {xtrackinvp pfet_01v8 0.84 0.15 trackb track vdd}}
     {{xhalfoff nfet_01v8 4 0.15 half_bottom pdb vss 2} -}
     {{xotaplus nfet_01v8_lvt 2 1 ota_mirror half ota_tail} {xotaloadd pfet_01v8 2 1 ota_mirror ota_mirror vdd} 1}
-    {{xotatail nfet_01v8 1 0.5 ota_tail reference vss} -}
+    {{xotatail nfet_01v8 0.5 0.5 ota_tail reference vss} -}
     {{xotaminus nfet_01v8_lvt 2 1 ota_out average ota_tail} {xotaloado pfet_01v8 2 1 ota_out ota_mirror vdd}}
     {{xsensen nfet_01v8 2 0.15 sense track sense_gated} {xsensep pfet_01v8 5 0.15 sense trackb sense_gated}}
 }
 
 cells [concat $clock_left $clock_right $clock_digital $corrector]
-foreach {name l} {xaverage 55 xhalf 62 xref 7} kind {res_high_po_0p35 res_xhigh_po_0p35 res_xhigh_po_0p35} {
+foreach {name l} {xaverage 55 xhalf 62 xref 3.5} kind {res_high_po_0p35 res_xhigh_po_0p35 res_xhigh_po_0p35} {
     device ${prefix}_$name $kind [list l $l guard 0]
 }
 foreach {name size} {average 11 trim 32} {
@@ -187,12 +187,14 @@ set res_top [resistor ${prefix}_xaverage 55 $x_res sense_gated average]
 set res_top [expr {max($res_top, [resistor ${prefix}_xhalf 62 [expr {$x_res + 2.0}] vdd half])}]
 set res_top [expr {max($res_top, [resistor ${prefix}_xhalf 62 [expr {$x_res + 4.0}] half_bottom half])}]
 
-# bias resistor over the bias columns, its top joined to the reference PMOS's drain
-set x_ref [at 25]
-set y_ref [expr {$res_base + 3.5 + 2.05}]
+# bias resistor between two bias columns, clear of their drops and of the half MIM's lead, its top
+# joined to the reference PMOS's drain
+set x_ref [expr {([at 23] + [at 24]) / 2.0}]
+set l_ref 3.5
+set y_ref [expr {$res_base + $l_ref / 2.0 + 2.05}]
 place ${prefix}_xref $x_ref $y_ref
 drop C3 reference $x_ref $res_base
-link reference_top $x_ref [list C2 [list m1 [expr {$y_ref + 4.5}]]]
+link reference_top $x_ref [list C2 [list m1 [expr {$y_ref + $l_ref / 2.0 + 1.0}]]]
 
 # Trim MIM, its lead straight down to the trim stage's gates. Unrelated metal 3
 # keeps 1.34 um from a MIM, which sets the leads' distance from the trim MIM's axis.

@@ -39,7 +39,7 @@ mirror image in b. The four input devices sit next to the centre line, so op rea
 xinnb, and on reaches xinna and xinpb, by routes that are each other's mirror image, one track
 apart. In the extraction op carries 2.5 fF and on 2.4 fF of wiring (run `signoff run
 signoff/pll_outbuf.toml --only drc,lvs,pex --out build/check`), so the ring's two outputs are
-loaded alike. Each 8 µm tail is drawn as four 2 µm fingers, which LVS merges, so that the rows
+loaded alike. Each 16 µm tail is drawn as eight 2 µm fingers, which LVS merges, so that the rows
 stay low.
 
 In the corrector the OTA pair (xotaminus and xotaplus) stands either side of its tail, mirrored,
@@ -69,11 +69,11 @@ ss_cold, below the preset range, and the trim stage could not lift ring_trimmed 
 | xtrimfloorn | 0.42/0.3 | 0.42/0.45 | less fall at low trims, where the sink is off at ss_cold |
 | xringgatep, xringgatepb | 2.5/0.15 | 4/0.15 | raises the duty at clk_out by 5 to 10 % |
 
-At 800 MHz the 50 % point now lies between trim = 0.63 V (ss_cold) and 0.92 V (ff_hot) in the
-preset deck, so the bench's presets moved to 0.5 and 1.1 V. Note that ss_cold still sits
-0.2 to 0.3 V below the other corners, because there both starved devices run near threshold.
-At 400 MHz the corrector settles higher, at 1.07 V at ss and 1.01 V at tt in the sign-off run
-below, so the upper preset has little margin there.
+Before the converters' resize (see Sign-off), at 800 MHz the 50 % point lay between trim =
+0.63 V (ss_cold) and 0.92 V (ff_hot) in the preset deck, so the bench's presets moved to 0.5 and
+1.1 V; ss_cold sat 0.2 to 0.3 V below the other corners, because there both starved devices run
+near threshold. After the resize the corrector settles between 0.84 V (ss_cold, 800 MHz) and
+1.04 V (ss, 400 MHz) in the sign-off run below.
 
 The switch's ring-side flops must run over every duty the ring side can show before the corrector
 has settled. At ss the trim range from 0.3 to 1.5 V spans clk_ring duties from 36 to 71 %, and the
@@ -88,6 +88,22 @@ xringsyncinvn/xringsyncinvp (net ring_sync). ring_syncb falls in the high phase 
 acquisition, so this pull-up is already off when ring_hold rises and never races it. It charges
 the 15.0 fF of ring_enableb within one low phase at ss, so the ring's last pulse before a hand-over
 to the reference is whole.
+
+## Converter drive
+
+The divider counts the ring at its fastest, 1.76 GHz at ff_hot and 2.14 GHz at ff, through the
+converters and the first inverters. With the sizes taken from the schematic the drawn outputs
+did not swing far enough there, and no `fdiv` edge came at any corner (`doc/failures.md`,
+"Benches on four extracted blocks"). The reference, the tails, the first inverters and the
+integrator's tail were resized, and the reference resistor moved between the bias columns 23
+and 24, clear of the half MIM's lead:
+
+| Device | Was | Now | Effect |
+|---|---|---|---|
+| xref | l = 7 µm, about 45 kΩ | l = 3.5 µm | about twice the reference current |
+| xtaila, xtailb | 8/0.5 µm, four fingers | 16/0.5 µm, eight fingers | eight times the reference, and out of triode at ff_hot |
+| xmnia/xmpia, xmnib/xmpib | 0.5/1 µm | 1/2 µm | the first inverters swing rail to rail at 1.76 GHz against the drawn next stage and the cross pair |
+| xotatail | 1/0.5 µm | 0.5/0.5 µm | keeps the corrector's integrator near its old current |
 
 ## Sizes the generator does not draw
 
@@ -106,43 +122,43 @@ on the committed scripts.
 
 | Figure | pll_outbuf | pll_clksel |
 |---|---|---|
-| Size (µm) | 64.0 x 116.4 | 71.6 x 22.0 |
-| Area (`area_um2`) | 7446.4 | 1572.1 |
-| Extracted wiring, whole cell (`wiring_fF`) | 487.9 fF | 264.3 fF |
+| Size (µm) | 64.7 x 116.4 | 71.6 x 22.0 |
+| Area (`area_um2`) | 7530.2 | 1572.1 |
+| Extracted wiring, whole cell (`wiring_fF`) | 510.0 fF | 264.3 fF |
 | DRC (Magic and KLayout), LVS | clean | clean |
 
 | Net | Extracted wiring (fF) |
 |---|---|
 | op / on | 2.5 / 2.4 |
-| amplifiera / amplifierb | 7.6 / 10.5 |
-| squarea / squareb | 9.2 / 9.1 |
+| amplifiera / amplifierb | 7.5 / 11.6 |
+| squarea / squareb | 9.6 / 9.5 |
 | ring_skew / ring_trimmed | 6.0 / 6.9 |
-| clk_ring (buffer / switch) | 4.4 / 7.0 |
+| clk_ring (buffer / switch) | 4.5 / 7.0 |
 | clk_div | 4.7 |
 | selected / outa / clk_out (switch) | 11.5 / 10.4 / 10.2 |
 | ring_hold / ring_enableb (switch) | 12.0 / 15.0 |
 | ring_syncb / ring_sync (switch) | 10.3 / 3.7 |
-| average / half | 30.4 / 36.5 |
-| trim | 111.4 |
+| average / half | 30.4 / 36.6 |
+| trim | 113.2 |
 
 ## Sign-off
 
 `signoff run signoff/pll_outbuf.toml` checks all four cells from their layouts and runs the ring
 bench's duty runs on the extraction of the ring, the bias generator, the buffer and the switch.
-The table gives that run's figures, and the CPU time is the sum of each corner's runs
-(`cpu_runs.csv`). DRC, LVS and extraction are clean on all four cells, and
-`extracted_duty_cycle_error` holds at every corner (0.94 % at most, at ss_cold). The run still
-ends SIGNOFF FAIL, because `signoff/pending` keeps the row `pll_outbuf:spec:extracted_duty_cycle_error`,
-under which nothing fails any more.
+The table gives the figures of that run on the committed scripts, after the converters' tails
+and first inverters were resized (23 December 2026, SIGNOFF PASS), and the CPU time is the sum of
+each corner's runs (`cpu_runs.csv`). DRC, LVS and extraction are clean on all four cells, and
+`extracted_duty_cycle_error` holds at every corner (0.44 % at most, at ss_cold).
 
 | Corner | Duty at 400 / 800 MHz (%) | Trim at 400 / 800 MHz (V) | duty_cycle_error_pct | Exit runts | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 49.96 / 50.35 | 1.0082 / 0.8998 | 0.35 | 0 | 370.1 |
-| ss | 49.57 / 50.28 | 1.0743 / 0.8342 | 0.43 | 14 | 289.9 |
-| ff | 50.07 / 50.42 | 0.8848 / 0.8593 | 0.42 | 0 | 338.8 |
-| ss_cold | 49.78 / 50.94 | 0.9620 / 0.6409 | 0.94 | 5 | 329.7 |
-| ff_hot | 50.01 / 49.94 | 1.0019 / 0.9064 | 0.06 | 0 | 288.8 |
+| tt | 49.97 / 50.24 | 0.9698 / 0.9659 | 0.24 | 0 | 321.7 |
+| ss | 49.60 / 49.89 | 1.0433 / 1.0117 | 0.40 | 0 | 301.3 |
+| ff | 50.21 / 50.36 | 0.8882 / 0.9171 | 0.36 | 0 | 377.9 |
+| ss_cold | 49.78 / 50.44 | 0.9654 / 0.8390 | 0.44 | 0 | 380.1 |
+| ff_hot | 50.06 / 49.92 | 0.9940 / 0.9807 | 0.08 | 0 | 315.9 |
 
-The exit runs are printed but judged by no row of this configuration. At ss the exit starts from
-a preset that falls short of the 50 % point, so its first pulses are counted as runts until the
-corrector has pulled them in (see `doc/failures.md`, "Output buffer layout").
+The exit runs are printed but judged by no row of this configuration. Before the resize the exit
+at ss and ss_cold started from a preset short of the 50 % point and counted 14 and 5 runts (see
+`doc/failures.md`, "Output buffer layout"). After it no corner counted a runt in this run; which
+part of the resize did that was not separated by a run of its own.
