@@ -1,5 +1,7 @@
 # pll_bias layout: replicas, amplifier, power-down and hold string, written to build/layout/pll_bias.gds
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # The two replicas on the left copy the left half of a ring stage from layout/pll_ring.tcl: the
 # same tail, switch fingers and loads at the same offsets from their centre line. Everything else
 # stands in two rows, NMOS below with gates on top and PMOS above with gates below. Source and
@@ -39,67 +41,14 @@ set string_pitch 2.6
 set string_rows {45.3 51.9}
 set top 55.9
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    lassign [lmap value [list $x0 $y0 $x1 $y1] {on_grid $value}] x0 y0 x1 y1
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc place {cell x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
-}
-
-proc mcon {x y} {
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.175}] [expr {$x + 0.145}] [expr {$y + 0.175}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc label_port {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-# devices, each drawn once by the kit's generator in its own cell
-proc device {cell kind params} {
-    global shape
-    load $cell
-    box values 0 0 0 0
-    set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
-    sky130::sky130_fd_pr__${kind}_draw $params
-    if {[dict exists $params nf]} {
-        dict set shape $cell [list [dict get $params w] [dict get $params l] [dict get $params nf]]
-    }
-}
-
 # replica cells, exactly the ring's
 device pll_bias_switch nfet_01v8_lvt {w 2 l 0.15 guard 0 topc 1 botc 0 viagate 0}
 device pll_bias_tail nfet_01v8 {w 5 l 1 nf 4 guard 0 topc 0 botc 1 viagate 0}
 device pll_bias_load pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 0 botc 1}
 
-# NMOS row: gate contacts on top; PMOS row: below. Gates on local interconnect only.
+# NMOS row: gate contacts on top; PMOS row: below. Gates on local interconnect only. The
+# shape of each (w, l, fingers) is kept for placing it in its row.
+set shape {}
 foreach {cell kind w l nf} {
     pll_bias_ntail nfet_01v8 2.5 1 1
     pll_bias_npair nfet_01v8_lvt 4 0.5 2
@@ -111,6 +60,7 @@ foreach {cell kind w l nf} {
     pll_bias_npass nfet_01v8_lvt 4 0.15 1
 } {
     device $cell $kind [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0]
+    dict set shape $cell [list $w $l $nf]
 }
 foreach {cell kind w l nf} {
     pll_bias_pmirror pfet_01v8_lvt 4 1 1
@@ -125,6 +75,7 @@ foreach {cell kind w l nf} {
     pll_bias_ppass pfet_01v8_lvt 4 0.35 4
 } {
     device $cell $kind [list w $w l $l nf $nf guard 0 topc 0 botc 1 viagate 0]
+    dict set shape $cell [list $w $l $nf]
 }
 device pll_bias_unit res_high_po_1p41 {l 1 guard 0}
 
@@ -465,13 +416,7 @@ rect m1 1.5 [expr {$y_rail - 0.45}] $x1 [expr {$y_rail + 0.45}]
 rect m1 1.5 17.4 2.0 $y_rail
 
 # p+ guard ring to vss
-foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top] {
-    rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
-    rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
-    rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
-    rect mcon [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
-    rect m1 $gx0 $gy0 $gx1 $gy1
-}
+guard_ring $right $top
 
 # ports
 label_port vss m1 0.2 0.2 0.8 0.8

@@ -245,23 +245,12 @@ foreach {net x} $spine {
 wire
 
 # p+ guard ring to vss, with a strip across under each pair of rows
-foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top] {
-    rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
-    rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
-    rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
-    rect mcon [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
-    rect m1 $gx0 $gy0 $gx1 $gy1
-}
+guard_ring $right $top
 tap p 0 $right $y_ptap1
 tap p 0 $right $y_ptap2
 tap p 0 $right $y_ptap_gates 0
 
 # ports
-proc track_port {name chan} {
-    set y $::track($chan,$name)
-    set x [lindex [lsort -real $::reach($chan,$name)] 0]
-    label_port $name m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
 label_port vss m1 0.2 0.2 0.8 0.8
 label_port vdd m1 1.6 [expr {$y_ntap1 - 0.2}] 2.0 [expr {$y_ntap1 + 0.2}]
 foreach {name chan} {op C1 on C1 pd C1 clk_ring C0 clk_div C0 sense C0b track C1b} {

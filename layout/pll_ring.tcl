@@ -1,5 +1,7 @@
 # pll_ring layout: four delay cells in a row, written to build/layout/pll_ring.gds
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Stages sit in the order 1, 2, 4, 3 at a 25.6 um pitch. Each stage apart from its switch pair is
 # mirrored about its own centre: the p output and its bank on the left, the n output on the right.
 # Distances in the half-stage procedures are measured outward from the centre (u), so one call
@@ -42,62 +44,9 @@ set unit_sizes {2.5 2.58 2.71}
 set fixed_size 1.15
 set bit_width 1.3
 
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
 # a rectangle given by distances u0..u1 from the stage centre, on the side given by sign
 proc half {layer cx sign u0 y0 u1 y1} {
     rect $layer [expr {$cx + $sign * $u0}] $y0 [expr {$cx + $sign * $u1}] $y1
-}
-
-proc place {cell x y {orient ""}} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    if {$orient eq ""} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orient child 0 0
-    }
-}
-
-proc mcon {x y} {
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.175}] [expr {$x + 0.145}] [expr {$y + 0.175}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc label_port {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-# devices, each drawn once by the kit's generator in its own cell
-proc device {cell kind params} {
-    load $cell
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
 }
 
 # Gate contacts on one end only and, where a strip must pass over them, on local interconnect
@@ -420,13 +369,7 @@ rect m1 $x0 17.4 $x1 18.3
 
 # p+ guard ring to vss, its lower side and a strip across it under the vss rails
 set rail [list 0 [expr {$y_rail - 0.5}] $right [expr {$y_rail + 0.5}]]
-foreach {gx0 gy0 gx1 gy1} [list 0 0 $right 1.0 0 [expr {$top - 1.0}] $right $top 0 0 1.0 $top [expr {$right - 1.0}] 0 $right $top {*}$rail] {
-    rect psd [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
-    rect psc [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
-    rect li [expr {$gx0 + 0.2}] [expr {$gy0 + 0.2}] [expr {$gx1 - 0.2}] [expr {$gy1 - 0.2}]
-    rect mcon [expr {$gx0 + 0.365}] [expr {$gy0 + 0.365}] [expr {$gx1 - 0.365}] [expr {$gy1 - 0.365}]
-    rect m1 $gx0 $gy0 $gx1 $gy1
-}
+guard_ring $right $top $rail
 
 # ports
 label_port vss m1 0.2 0.2 0.8 0.8

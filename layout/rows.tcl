@@ -1,5 +1,7 @@
 # Column-and-channel placement shared by the output buffer's and the switch's layout scripts
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Devices stand in columns of two rows: NMOS below with gates up, PMOS above, flipped, with gates
 # down. Every terminal drops on metal 1 to its net's track in the channel on its side, tracks run on
 # metal 2 and a net that spans channels is joined by a metal 3 column. Drains and sources of NMOS
@@ -8,52 +10,6 @@
 
 set track_pitch 0.5
 set gap 0.5
-
-proc rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc place {cell x y {orient ""}} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    if {$orient eq ""} {
-        getcell $cell child 0 0
-    } else {
-        getcell $cell $orient child 0 0
-    }
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc via3 {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m4 [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc label_port {name layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-proc device {cell kind params} {
-    load $cell
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
-}
 
 # channel bookkeeping
 # track: channel,net -> y; strip: channel,net -> y of a tap strip on metal 1;
@@ -248,4 +204,11 @@ proc wire {} {
             }
         }
     }
+}
+
+# a port label on the track's leftmost via
+proc track_port {name chan} {
+    set y $::track($chan,$name)
+    set x [lindex [lsort -real $::reach($chan,$name)] 0]
+    label_port $name m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
