@@ -43,6 +43,13 @@ DRIFT_CYCLES = 8
 # 600 ns quiet runs cut at 400 ns moved no settling figure and the overshoot agreement by at most
 # 0.15 points (ff, 14.20 to 14.05 %).
 STEP_QUIET_S = 400e-9
+
+# The loop bench's pulse widths. The step starts near 2 ns and only shrinks, so no pulse past 2 ns
+# is needed; past it the curves run on at the slope of their last two points, and between the
+# points they are linear. With points at 1 and 3 ns only, the model advanced the step's first
+# pulse 17 ps more than the loop on transistors at ss, and with none between 0 and 0.25 ns its
+# tail settled 37 ps away from the transistors' at ff.
+LOOP_STEP_WIDTHS_S = (0.0, 0.05e-9, 0.1e-9, 0.25e-9, 1e-9, 2e-9)
 DRIFT_SETTLED_S = 100e-9
 DRIFT_SETTLED = 30e-6
 
@@ -449,12 +456,19 @@ def chain_measurements(corner, setting, widths_s=STEP_WIDTHS_S, quiet=None):
                              setting.kvctrl_hz_per_v, c1_capacitance_f(corner), setting.divide), curves
 
 
+def step_quiet_stop(stop_s):
+    """How long the loop bench's quiet chain run lasts: past the pulsed run, whose edges it corrects."""
+    last_start, last_width = pulse_schedule(LOOP_STEP_WIDTHS_S)[-1]
+    pulsed_stop = last_start + abs(last_width) + PULSE_SETTLE_S + FIT_S + 1e-9
+    return min(stop_s, max(STEP_QUIET_S, pulsed_stop + QUIET_MARGIN_S))
+
+
 def step_blocks(corner, band, swing_v, trim, divide, stop_s):
     """Measurements for the loop bench's model overlay at its preset.
 
     Returns the ChainMeasurements that model.cycle_model.predicted_errors takes, and the ring edges
     of the chain deck left without pulses, from which the ring's own drift is read. That run lasts
-    STEP_QUIET_S, or until stop_s when its drift has not settled by then.
+    step_quiet_stop(stop_s), or until stop_s when its drift has not settled by then.
     """
     target = divide * REFERENCE_HZ
     faster, slower = (ring.run(corner, f"step_kvctrl_{name}", band, swing_v + sign * GAIN_STEP_V, target, 16,
@@ -463,18 +477,12 @@ def step_blocks(corner, band, swing_v, trim, divide, stop_s):
     gain = ring_measure.slope(swing_v - GAIN_STEP_V, slower, swing_v + GAIN_STEP_V, faster)
     setting = Setting(divide, band, swing_v, trim, 0.5 * (faster + slower), gain)
 
-    # The quiet run gives the ring's drift, a frequency, so it takes 50 points a cycle, not the
-    # pulsed run's 60. At tt that moved its correction of the pulsed edges by at most 5.4 ps and the
-    # model's phase errors by 1.2 ps.
-    quiet_stop = min(stop_s, STEP_QUIET_S)
+    quiet_stop = step_quiet_stop(stop_s)
     quiet = quiet_edges(corner, setting, quiet_stop, f"chain_n{divide}_quiet", QUIET_POINTS)
     if quiet_stop < stop_s and abs(drift_change(quiet)) >= DRIFT_SETTLED:
         quiet = quiet_edges(corner, setting, stop_s, f"chain_n{divide}_quiet_whole", QUIET_POINTS)
 
-    # The step starts at 2 ns and only shrinks, so no pulse past 3 ns is needed. The curves are
-    # linear between measured widths, and the 15 ns pulses took a quarter of the deck.
-    widths = (0.0, 0.25e-9, 1e-9, 3e-9)
-    return chain_measurements(corner, setting, widths, quiet)[0], quiet
+    return chain_measurements(corner, setting, LOOP_STEP_WIDTHS_S, quiet)[0], quiet
 
 
 # pump curve, charge per cycle against offset

@@ -168,15 +168,21 @@ def step_blocks_with(monkeypatch, frequency_hz):
 
 def test_a_settled_quiet_run_stops_early(monkeypatch):
     stops, quiet = step_blocks_with(monkeypatch, lambda t: 800e6 * (1 + 2e-4 * (1 - np.exp(-t / 100e-9))))
-    assert stops == [("chain_n16_quiet", blocks.STEP_QUIET_S)]
-    assert quiet[-1] <= blocks.STEP_QUIET_S
+    assert stops == [("chain_n16_quiet", blocks.step_quiet_stop(1.25e-6))]
+    assert quiet[-1] <= blocks.step_quiet_stop(1.25e-6)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_a_drifting_quiet_run_spans_the_loop_run(monkeypatch, sign):
     stops, quiet = step_blocks_with(monkeypatch, lambda t: 800e6 * (1 + sign * 2e-3 * (1 - np.exp(-t / 400e-9))))
-    assert stops == [("chain_n16_quiet", blocks.STEP_QUIET_S), ("chain_n16_quiet_whole", 1.25e-6)]
+    assert stops == [("chain_n16_quiet", blocks.step_quiet_stop(1.25e-6)), ("chain_n16_quiet_whole", 1.25e-6)]
     assert quiet[-1] > 1.2e-6
+
+
+def test_the_quiet_run_outlasts_the_pulsed_run():
+    # the pulsed run of the loop bench's widths ends at 417.8 ns
+    assert blocks.step_quiet_stop(1.25e-6) == pytest.approx(427.8e-9, abs=0.1e-9)
+    assert blocks.step_quiet_stop(300e-9) == pytest.approx(300e-9)
 
 
 @pytest.mark.parametrize("ppm, reruns", [(20, False), (40, True)])

@@ -190,7 +190,7 @@ stage 3's tail from vbn, and `signoff run signoff/pll_ring.toml` catches it in L
 |---|---|---|---|
 | `pll_ring` | 103.4 x 88.0 | 9099.2 | 576.1 fF |
 | `pll_bias` | 69.5 x 55.9 | 3887.3 | 372.8 fF |
-| `pll_outbuf` | 64.0 x 116.4 | 7446.4 | 487.9 fF |
+| `pll_outbuf` | 64.7 x 116.4 | 7530.2 | 510.0 fF |
 | `pll_clksel` | 71.6 x 22.0 | 1572.1 | 264.3 fF |
 
 ### What is matched, and how

@@ -517,6 +517,9 @@ runs rerun by hand with ngspice.
 | The model bench read `bandwidth_n8` 5.023 MHz at ss_cold, over the 5 MHz limit (the first clean-clone run on the four extracted blocks; 4.98 on the extracted ring alone) | At ss_cold the logic keeps band 1 at N = 8 with trim code 26, and the ring's gain there lifts b to about twice the table's aim, so the thinnest margin of the design went with the extraction's slightly higher gain | The trim table aims at b = 0.020 instead of 0.021 (`model/trim_table.py`), which takes that code to 25 and every code about 5 % down; the lowest bandwidth, 2.78 MHz at ff_hot for N = 16, stays well above 2 MHz |
 | The divider bench's fast run counts no `fdiv` edge at any corner on the extracted output buffer (clean-clone run of 23 December from 07:50 UTC, and every `signoff run` since the buffer was drawn): at 1563.5 MHz at tt the converters' outputs swing only 0.49 to 1.37 V and the first inverters' 1.06 to 1.75 V, so `clk_div` stays high, and `divider_count` and `divider_fast_count` fail | The buffer's converters run from their own poly reference (86 µA a tail at tt), which the schematic sized without wiring; the drawn outputs carry 7.6 and 10.5 fF more, too much to swing at the divider's rating of 1.3 times band 0's fast end. Its `--duty` runs at 400 and 800 MHz did not show it | First try, by hand on the extracted netlist of that deck: the reference resistor at half its length (about twice the current) gives full swings at tt, `clk_div` from -0.03 to 1.85 V and `fdiv` toggling. Second try, in the schematic and layout: the reference resistor at 3.5 µm, the tails still 4 times the reference. ff_hot still counted no edge at its fastest, 1762.1 MHz: the converters' outputs swung 0.43 to 1.38 V, the tails sat in triode (taila 0.20 to 0.37 V) and the cross pair held the first inverters (squarea 0.71 to 1.57 V, squareb 0.03 to 0.68 V). By hand on that extraction a quarter-length resistor still left `clk_div` below 1.0 V. Third try, by hand and then drawn: tails of 16 µm (eight times the reference) and first inverters of 1/2 µm; the integrator's tail at 0.5 µm keeps its current near the old one. The first inverters then swing 0.01 to 1.62 V at ff_hot. DRC and LVS are clean, and `signoff sim signoff/pll.toml divider` at the five corners counts no miscount: the fast runs at 1561.6, 1167.6, 2141.4, 1177.0 and 1761.2 MHz at tt, ss, ff, ss_cold and ff_hot pass, and every slow run too. `signoff run signoff/pll_outbuf.toml` ends SIGNOFF PASS with duty errors 0.24, 0.40, 0.36, 0.44 and 0.08 %, and the powerdown bench reads 0.116 µA at tt and 21.2 µA at ff_hot, as before. The divider's CPU at ss_cold was 731.4 s, most of it the slow run |
 | The first layout of the resized buffer failed LVS: `reference_top` shorted to `half`, and after a first move to `clk_ring` | The wider tails moved the clock columns right by 12.6 µm, so the bias resistor, placed on column 25, landed on the half MIM's lead and then on column 23's own drop | The resistor stands midway between columns 23 and 24, where no column drops, 2.4 µm from the half MIM's lead. LVS and both DRC decks are clean |
+| `model_overshoot_agreement` read 20.23 % at ss in the clean-clone run on the four extracted blocks (model 10.47 %, transistors 8.71 %), against at most 20 % | The model's first cycles advance more than the loop on transistors: 17.5 ps more on the 1.84 ns first pulse at ss. The loop bench measured the chain at 1 and 3 ns only and read the step's pulses on the straight line between them, while the advance bends upward over that span | First try: the chain measured at 1, 1.5 and 2 ns instead of 1 and 3 ns. Replayed on that run's stored decks with one new chain run, the first cycle then agrees within 3 ps and the row reads 17.94 % at ss. On the design with the resized buffer, loop runs at the five corners (`signoff sim signoff/pll.toml loop`) read 1.20, 25.57, 19.46, 7.21 and 10.41 % at tt, ss, ff, ss_cold and ff_hot: the transistors' overshoot at ss fell to 7.82 %, and at ff the model's tail settled 37 ps away from the transistors' (final values -42.8 against -5.9 ps) |
+| Second try on the same runs: the model's tail at ff | Between 0 and 0.25 ns the curves were a straight line, and near lock the pulses are 5 to 50 ps wide | Widths of 0.05 and 0.1 ns added, each way, replayed on the five corners' stored decks with one new chain run each: the final values then agree within 14 ps (-19.8 against -5.9 ps at ff, -16.7 against -16.9 at ss), and the row reads 7.37, 21.67, 12.26, 12.57 and 17.52 %. Without the 1.5 ns point it reads 21.52 % at ss and 11.46 % at ff. The bench now measures 0, 0.05, 0.1, 0.25, 1 and 2 ns each way, and its quiet run outlasts the pulsed one (427.8 ns) |
+| Third try: whether part of a pulse's advance lands after the next feedback edge, which the model does not allow | At ss the model still advances the first two pulses 8 and 11 ps more than the transistors, which puts its trough 30 ps deeper | Read from the chain run at ss: at the edge one reference period after each pulse the ring has moved 104 to 107 % of its final advance, so nothing lands late that the model could hold back. The ring's drift moves the model's figure by 6 points at ss (15.58 % with no drift), but no run has shown that the loop's ring drifts differently from the chain's quiet ring. Not mended: `pll:spec:model_overshoot_agreement` is listed in `signoff/pending` with 21.52 % at ss |
 
 ## Bypass switch on its extraction
 
