@@ -15,10 +15,15 @@ REFERENCE_DIVIDE = 16
 REFERENCE_MIDDLE_HZ = 712.1e6
 REFERENCE_B = 0.0238
 
-# b at tt, 19 % under the 0.0247 of wn = fref/40: cold at ss the ring's kvctrl lifts b by 1.8 to 2.1
-# times, and the damping there must stay near 0.8 to hold peaking under 2 dB. At 0.021 the model
-# read 5.023 MHz at N = 8 at ss_cold on the four extracted blocks, over the 5 MHz limit.
+# b at tt, 19 % under the 0.0247 of wn = fref/40: cold at ss the ring's kvctrl lifts b by 1.8 to
+# 2.3 times, and the damping there must stay near 0.8 to hold peaking under 2 dB.
 TARGET_B = 0.020
+
+# N = 8 aims lower. There the proportional path is strongest (a up to 0.40 at ss_cold), and at 0.021
+# and 0.020 the model read 5.023 and 5.010 MHz at ss_cold on the four extracted blocks, over the
+# 5 MHz limit, with codes 26 and 25 in band 1. A lower aim at every N made the logic bench's ss
+# stand-in lock at N = 12 more than 1000 ppm off (-1352 ppm at 0.0185, -1150 at 0.0195).
+TARGET_B_N8 = 0.0185
 
 # mid-window frequency of each band at tt, from the ring bench on the extracted ring
 MIDDLES_TT = tuple(middle * 1e6 for _, middle, _ in TABLES["tt"])
@@ -31,7 +36,8 @@ CODES = 31
 
 def ideal_code(divide, middle_hz):
     """The unrounded trim code at N = divide in a band whose middle runs at middle_hz at tt."""
-    return REFERENCE_CODE * (TARGET_B / REFERENCE_B) * (REFERENCE_DIVIDE / divide) * (middle_hz / REFERENCE_MIDDLE_HZ)
+    target = TARGET_B_N8 if divide == 8 else TARGET_B
+    return REFERENCE_CODE * (target / REFERENCE_B) * (REFERENCE_DIVIDE / divide) * (middle_hz / REFERENCE_MIDDLE_HZ)
 
 
 CODE_N16_BAND1 = ideal_code(16, MIDDLES_TT[1])

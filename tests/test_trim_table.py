@@ -26,7 +26,8 @@ def test_settings_outside_the_table_are_refused(divide, band):
 
 
 def test_reference_code_scales_with_the_middle_and_with_one_over_n():
-    # code 13 gave b = 0.0238 there, and the table aims at b = 0.020
+    # code 13 gave b = 0.0238 there, and the table aims at b = 0.020, at N = 8 at 0.0185
     assert ideal_code(16, 712.1e6) == pytest.approx(10.924, abs=1e-3)
-    assert ideal_code(8, 712.1e6) == pytest.approx(21.849, abs=1e-3)
+    assert ideal_code(12, 712.1e6) == pytest.approx(14.566, abs=1e-3)
+    assert ideal_code(8, 712.1e6) == pytest.approx(20.210, abs=1e-3)
     assert ideal_code(16, 356.05e6) == pytest.approx(5.462, abs=1e-3)

@@ -254,6 +254,13 @@ not do on the drawn wiring at ss, and widening them let them race `ring_hold`. I
 pull-up of its own (two 1.26 µm PMOS in series, on only while `clk_ring` is low and after
 `ring_syncb` has risen), which takes the bypass bench's runts at ss from 11 to 0.
 
+The divider counts the ring at its fastest (1.76 GHz at ff_hot, 2.14 GHz at ff) through the
+converters, and with the schematic's sizes their drawn outputs did not swing there, so no `fdiv`
+edge came at any corner. The converters' reference resistor is half as long (3.5 µm), their tails
+are 16 µm (eight times the reference) and the first inverters are 1/2 µm. The integrator's tail
+is 0.5 µm, which keeps it near its old current. The divider then counts every N at every corner
+(`doc/layout_outbuf.md`, Converter drive).
+
 ## Results
 
 The table of this section is still that of the clean-clone run of 23 December from 00:30 UTC, on

@@ -515,6 +515,7 @@ runs rerun by hand with ngspice.
 | The model's kept-band rule read band 0 at the 1.71 V hold level 3.3 % fast at ss_cold (503.1 against 486.9 MHz measured) | With the window from 0.7 V the hold level (0.9025 V at 1.71 V) lies 0.2 V above the table's slow-end point, and the tuning curve bends between them, so a straight line from 0.7 to 0.95 V overestimates it | The model and the logic bench's stand-in rings now read a band's frequency on the parabola through its three tuning points (0.8 % fast in the same case), and fail on a row whose parabola turns inside the window |
 | The first clean-clone `.ci/run` with the four configurations side by side (23 December from 06:50 UTC) lost the ring bench at every corner's own conditions: signoff stopped each after the bench's 20 minutes of wall time, in the push runs, so every ring row at the five corners would have failed | `make test` runs two sign-off runs at a time, and with `signoff/pll.toml` at nine jobs beside `pll_bias.toml` and `pll_outbuf.toml` the 8 cores carried 10 to 14 ngspice runs. The whole ring bench costs 490 to 650 CPU s on the four extracted blocks, against 360 to 490 on the extracted ring alone, and under that load it ran past 20 minutes | The ring bench's time-out in all three configurations that run it whole or in part is 60 minutes. The run was stopped and started again on a clean clone of the fix |
 | The model bench read `bandwidth_n8` 5.023 MHz at ss_cold, over the 5 MHz limit (the first clean-clone run on the four extracted blocks; 4.98 on the extracted ring alone) | At ss_cold the logic keeps band 1 at N = 8 with trim code 26, and the ring's gain there lifts b to about twice the table's aim, so the thinnest margin of the design went with the extraction's slightly higher gain | The trim table aims at b = 0.020 instead of 0.021 (`model/trim_table.py`), which takes that code to 25 and every code about 5 % down; the lowest bandwidth, 2.78 MHz at ff_hot for N = 16, stays well above 2 MHz |
+| With the trim aim at b = 0.020 the model still read `bandwidth_n8` 5.010 MHz at ss_cold (clean-clone run of 23 December from 11:01 UTC, code 25 in band 1) | At N = 8 the bandwidth there is set mostly by the proportional path (a = 0.32 up, 0.40 down, b = 0.046), so one code moves it by only about 1 %: 5.010, 4.961 and 4.911 MHz at codes 25, 24 and 23, worked out from that run's a and b with the model's sampled loop | A lower aim at every N (0.0185, then 0.0195) made the logic bench's ss stand-in lock at N = 12 1352 and 1150 ppm off, over its 1000 ppm. The table now aims at 0.0185 at N = 8 alone, so N = 8 takes codes 28, 23, 19, 17, 13, 12, 11 and 10 in bands 0 to 7 and every other N keeps its codes. `signoff sim signoff/pll.toml model` at the five corners reads bandwidth_n8 3.872, 3.773, 4.396, 4.904 and 2.915 MHz and peaking_n8 at most 1.629 dB, and the logic bench reads failed_tests 0 |
 | The divider bench's fast run counts no `fdiv` edge at any corner on the extracted output buffer (clean-clone run of 23 December from 07:50 UTC, and every `signoff run` since the buffer was drawn): at 1563.5 MHz at tt the converters' outputs swing only 0.49 to 1.37 V and the first inverters' 1.06 to 1.75 V, so `clk_div` stays high, and `divider_count` and `divider_fast_count` fail | The buffer's converters run from their own poly reference (86 µA a tail at tt), which the schematic sized without wiring; the drawn outputs carry 7.6 and 10.5 fF more, too much to swing at the divider's rating of 1.3 times band 0's fast end. Its `--duty` runs at 400 and 800 MHz did not show it | First try, by hand on the extracted netlist of that deck: the reference resistor at half its length (about twice the current) gives full swings at tt, `clk_div` from -0.03 to 1.85 V and `fdiv` toggling. Second try, in the schematic and layout: the reference resistor at 3.5 µm, the tails still 4 times the reference. ff_hot still counted no edge at its fastest, 1762.1 MHz: the converters' outputs swung 0.43 to 1.38 V, the tails sat in triode (taila 0.20 to 0.37 V) and the cross pair held the first inverters (squarea 0.71 to 1.57 V, squareb 0.03 to 0.68 V). By hand on that extraction a quarter-length resistor still left `clk_div` below 1.0 V. Third try, by hand and then drawn: tails of 16 µm (eight times the reference) and first inverters of 1/2 µm; the integrator's tail at 0.5 µm keeps its current near the old one. The first inverters then swing 0.01 to 1.62 V at ff_hot. DRC and LVS are clean, and `signoff sim signoff/pll.toml divider` at the five corners counts no miscount: the fast runs at 1561.6, 1167.6, 2141.4, 1177.0 and 1761.2 MHz at tt, ss, ff, ss_cold and ff_hot pass, and every slow run too. `signoff run signoff/pll_outbuf.toml` ends SIGNOFF PASS with duty errors 0.24, 0.40, 0.36, 0.44 and 0.08 %, and the powerdown bench reads 0.116 µA at tt and 21.2 µA at ff_hot, as before. The divider's CPU at ss_cold was 731.4 s, most of it the slow run |
 | The first layout of the resized buffer failed LVS: `reference_top` shorted to `half`, and after a first move to `clk_ring` | The wider tails moved the clock columns right by 12.6 µm, so the bias resistor, placed on column 25, landed on the half MIM's lead and then on column 23's own drop | The resistor stands midway between columns 23 and 24, where no column drops, 2.4 µm from the half MIM's lead. LVS and both DRC decks are clean |
 | `model_overshoot_agreement` read 20.23 % at ss in the clean-clone run on the four extracted blocks (model 10.47 %, transistors 8.71 %), against at most 20 % | The model's first cycles advance more than the loop on transistors: 17.5 ps more on the 1.84 ns first pulse at ss. The loop bench measured the chain at 1 and 3 ns only and read the step's pulses on the straight line between them, while the advance bends upward over that span | First try: the chain measured at 1, 1.5 and 2 ns instead of 1 and 3 ns. Replayed on that run's stored decks with one new chain run, the first cycle then agrees within 3 ps and the row reads 17.94 % at ss. On the design with the resized buffer, loop runs at the five corners (`signoff sim signoff/pll.toml loop`) read 1.20, 25.57, 19.46, 7.21 and 10.41 % at tt, ss, ff, ss_cold and ff_hot: the transistors' overshoot at ss fell to 7.82 %, and at ff the model's tail settled 37 ps away from the transistors' (final values -42.8 against -5.9 ps) |
