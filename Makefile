@@ -137,7 +137,7 @@ datasheet:
 	mkdir -p $(DATASHEET_DOC)
 	for corner in $(SIGNOFF_CORNERS); do \
 	    python3 doc/plot_tuning.py $(RUNS)/ring/$$corner/command.log circuits/pll_params.spice \
-	        $(DATASHEET_DOC)/ring_tuning_$$corner.png "Ring tuning per band at $$corner (extracted ring)" || exit 1; \
+	        $(DATASHEET_DOC)/ring_tuning_$$corner.png "Ring tuning per band at $$corner (four extracted blocks)" || exit 1; \
 	done
 	python3 doc/plot_tuning.py --sweep $(SWEEPS)/ring_tuning.csv $(DATASHEET_DOC)/ring_tuning_temperature.png \
 	    "Ring tuning per band against temperature (window ends and middle)"

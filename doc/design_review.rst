@@ -425,10 +425,10 @@ figures and the RTL.
        ``pll_clksel``, decided before the output buffer is drawn.
      - Ring bench with the switch and its 100 fF in every duty run, and its 800 MHz duty run
        starting in bypass, so it reads the trim's drift while held and the first 100 cycles after
-       the exit. On the extracted buffer and switch: duty cycle error 0.11 to 0.90 % over the five
-       corners, 45.38 to 50.25 % over the first 100 cycles after the exit, the held trim moving by at
-       most 0.812 mV (clean-clone sign-off run). The exits at ss and ss_cold count 13 and 6 runts from
-       a preset short of 50 %, listed as ``ring-exit-runts`` in ``signoff/pending``.
+       the exit. On the extracted buffer and switch: duty cycle error 0.07 to 0.44 % over the five
+       corners, 48.94 to 50.28 % over the first 100 cycles after the exit, the held trim moving by at
+       most 0.808 mV, and no runt at any exit (clean-clone sign-off run of 23 December from
+       12:37 UTC).
      - yes
    * - DR-30
      - serious
@@ -531,7 +531,7 @@ figures and the RTL.
        350 MHz at 1.71 V with high ones.
      - ``range_low_hot`` runs at both supplies on ff (low passives) and ff_hot (high passives).
      - The ring bench at those conditions on the four extracted blocks, with the control window from
-       0.7 V: 374.7 and 375.5 MHz at 1.71 and 1.89 V on ff, and 289.0 and 289.6 MHz on ff_hot, with
-       at least 44.6 % of overlap (clean-clone sign-off run). Before the window moved, ff read 452.5
+       0.7 V: 374.4 and 375.3 MHz at 1.71 and 1.89 V on ff, and 288.8 and 289.4 MHz on ff_hot, with
+       at least 43.3 % of overlap (clean-clone sign-off run of 23 December from 12:37 UTC). Before the window moved, ff read 452.5
        and 453.2 MHz, a miss.
      - yes

@@ -69,9 +69,11 @@ The integral-pump trim is chosen per N and per band, from a table whose defaults
 comes from the ring bench's mid-window frequencies at tt on the extracted ring, which
 `model/fit_ring.py` copies into `model/ring_tables.py` (`make ring-tables`). The scale comes from
 one measurement of the model bench (code 13 gave b = 0.0238 at N = 16 in a band whose middle ran at
-712 MHz). The table aims at b = 0.021 at tt, under the 0.0247 of ωn = fref/40, because cold at the
-slow corner the ring's kvctrl nearly doubles b and the damping would fall under 0.8. That puts code
-13 at N = 16 in band 1 and the lowest selected code at 9.
+712 MHz). The table aims at b = 0.020 at tt, under the 0.0247 of ωn = fref/40, because cold at the
+slow corner the ring's kvctrl lifts b by up to 2.3 times and the damping would fall under 0.8. At
+N = 8 it aims at 0.0185, because there the proportional path is strongest and ss_cold's bandwidth
+sat at the 5 MHz limit (5.010 MHz with band 1 at code 25, 4.904 MHz at code 23). That puts code 12
+at N = 16 in band 1, 23 at N = 8 in band 1, and the lowest code at 5.
 
 ## Modes
 
@@ -125,29 +127,30 @@ corner they are judged at.
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Supply current in power-down, whole analog macro (µA; row at tt, at most 5) | 0.116 | 0.578 | 0.025 | 0.002 | 21.2 | powerdown |
-| of which the output buffer and the switch (µA) | 0.051 | 0.244 | 0.010 | 0.001 | 8.11 | powerdown |
+| Supply current in power-down, whole analog macro (µA; row at tt, at most 5) | 0.116 | 0.579 | 0.025 | 0.002 | 21.2 | powerdown |
+| of which the output buffer and the switch (µA) | 0.051 | 0.245 | 0.011 | 0.001 | 8.17 | powerdown |
 | Runts over 20 switchings each way at 400 and 800 MHz, both orders of the writes and a dead ring (row, 0) | 0 | 0 | 0 | 0 | 0 | bypass |
 | Shortest clk_out pulse above the runt threshold, 800 / 400 MHz (ps) | 10.0 / 9.3 | 8.6 / 10.0 | 10.0 / 9.3 | 10.0 / 10.0 | 9.9 / 7.6 | bypass |
-| Duty cycle error, worst of 400 and 800 MHz (%; row, at most 2, we design for 1) | 0.36 | 0.44 | 0.40 | 0.90 | 0.11 | ring |
-| Duty cycle at 400 / 800 MHz (%) | 49.95 / 50.36 | 49.56 / 50.27 | 50.26 / 50.40 | 49.69 / 50.90 | 50.01 / 49.89 | ring |
-| Duty cycle over the first 100 cycles after a bypass exit at 800 MHz (%) | 49.90 | 45.38 | 50.12 | 50.25 | 49.41 | ring |
-| Runts at that exit, on the real ring | 0 | 13 | 0 | 6 | 0 | ring |
-| Corrector trim's drift while held in bypass (mV) | -0.779 | -0.055 | -0.087 | -0.812 | -0.751 | ring |
-| Output buffer / switch and driver power at 800 MHz, 100 fF (mW) | 0.951 / 0.654 | 0.776 / 0.597 | 1.172 / 0.713 | 0.795 / 0.574 | 0.883 / 0.607 | ring |
+| Duty cycle error, worst of 400 and 800 MHz (%; row, at most 2, we design for 1) | 0.24 | 0.40 | 0.35 | 0.44 | 0.07 | ring |
+| Duty cycle at 400 / 800 MHz (%) | 49.98 / 50.24 | 49.60 / 49.89 | 50.22 / 50.35 | 49.73 / 50.44 | 50.04 / 49.93 | ring |
+| Duty cycle over the first 100 cycles after a bypass exit at 800 MHz (%) | 49.82 | 48.94 | 50.12 | 50.28 | 49.59 | ring |
+| Runts at that exit, on the real ring | 0 | 0 | 0 | 0 | 0 | ring |
+| Corrector trim's drift while held in bypass (mV) | -0.560 | -0.630 | -0.808 | -0.717 | -0.481 | ring |
+| Output buffer / switch and driver power at 800 MHz, 100 fF (mW) | 1.799 / 0.654 | 1.286 / 0.597 | 2.558 / 0.708 | 1.296 / 0.574 | 1.620 / 0.605 | ring |
 
-The exit runs at ss and ss_cold start from a corrector preset short of 50 % (45.4 % at ss), and
-their first pulses sit up to 9 ps under the runt threshold until the corrector pulls them in; no
-row reads the exit, and the miss stands in `signoff/pending` (`ring-exit-runts`). The drawn
-buffer and switch draw more than their schematics did: 0.951 and 0.654 mW at tt, against 0.790
-and 0.479.
+No corner counts a runt at the bypass exit any more. Before the converters were resized for the
+divider (Layout), the exits at ss and ss_cold started from a corrector preset short of 50 % and
+counted 13 and 6. The drawn buffer draws more than its schematic did, 1.799 mW at tt against
+0.790, most of it in the converters' tails, which now carry eight times a reference of twice the
+old current so that the divider counts the ring at its fastest. The loop's power at 800 MHz is
+7.10 mW at tt, against the 14 mW limit.
 
 The corrector's own share of the buffer's power is about 0.035 mW at tt (its OTA, the half-supply
 divider and the trim stage's extra current, estimated by hand from the operating point), within
 the 0.3 mW budget. From cold it settles within 0.5 % in 371 ns at tt, well inside the kick and
 settling (a 1.2 µs run of the ring bench with `--cold-start`, made once at tt on the first version of
 the buffer, before the switch moved to its own leaf and the average was held, and not repeated). The loop bench's power at 800 MHz, which includes both, rose from 5.72 to
-5.93 mW at tt. Random jitter from the model bench is 6.95 ps at tt, as before. Its noise sources are
+5.93 mW at tt when the corrector came in (7.10 mW now, with the drawn blocks). Random jitter from the model bench was 6.95 ps at tt then, as before (6.89 ps in the run of the Results section, an estimate). Its noise sources are
 the ring, the bias generator and the two pumps; the output buffer and the switch are not among them.
 
 The bypass bench runs the switch leaf alone. A stand-in ring clock at exactly 800 and then
@@ -263,80 +266,65 @@ is 0.5 µm, which keeps it near its old current. The divider then counts every N
 
 ## Results
 
-The table of this section is still that of the clean-clone run of 23 December from 00:30 UTC, on
-the extracted ring with every other block from its schematic and the control window from 0.8 V.
-The design has moved on since: the window starts at 0.7 V, and the bias generator, output buffer
-and switch are drawn and simulated from their extraction in every bench. A clean-clone `.ci/run`
-of that design (23 December from 07:50 UTC) was under way when this was written, and gave, before
-it ended:
-
-- `signoff/pll_ring.toml`, `signoff/pll_bias.toml` and `signoff/pll_outbuf.toml` each end SIGNOFF
-  PASS. `extracted_range_high` reads 1291.2, 1016.9, 1692.0, 927.7 and 1570.6 MHz,
-  `extracted_replica_error` 4.48, 3.75, 5.40, 3.83 and 17.13 mV and `extracted_duty_cycle_error`
-  0.36, 0.44, 0.40, 0.90 and 0.11 % at tt, ss, ff, ss_cold and ff_hot.
-- The ring rows of `signoff/pll.toml` are met at every corner: band_low 163.8, 135.0, 220.4, 47.7
-  and 289.0 MHz, band_high 1291.2, 1016.9, 1692.0, 927.7 and 1570.6 MHz, overlap 110.9, 83.4,
-  130.5, 372.1 and 43.2 %, pushing at most 0.0972 %/% and duty-cycle error at most 0.90 %.
-  `range_low_hot` reads 374.7 and 375.5 MHz at 1.71 and 1.89 V on ff and 289.0 and 289.6 MHz on
-  ff_hot, and `range_high_cold_passives_high` 870.7 MHz, so both range rows are met.
-- The bypass bench counts no runt at any corner on the extracted switch.
-- The divider bench fails at every corner. On the extracted output buffer at the divider's
-  fastest rating (1563.5 MHz at tt) the converters' outputs swing only 0.49 to 1.37 V and the
-  first inverters' 1.06 to 1.75 V, so `clk_div` stays high and no `fdiv` edge comes: the
-  fast run miscounts all five N, and `divider_count` and `divider_fast_count` fail. The drawn
-  wiring on the converters' outputs (7.6 and 10.5 fF) is more than their 86 µA tails can swing at
-  that rate. This is the open failure of the drawn buffer (`doc/failures.md`, "Benches on four
-  extracted blocks"), and until it is mended `signoff/pll.toml` ends SIGNOFF FAIL.
-
 Every figure below comes from one `signoff run signoff/pll.toml` on a clean clone of main (the
-run that `make test` makes in `.ci/run`, on 23 December 2026 from 00:30 UTC, with the machine to
+run that `make test` makes in `.ci/run`, on 23 December 2026 from 12:37 UTC, with the machine to
 itself), at the five corners of the Sign-off section: the locked tt, ss and ff, and ss_cold and
 ff_hot at the specification's worst conditions for this ring. The two range rows with conditions
 of their own run the ring bench at those conditions on the corners they name. Transistor rows come
-from the extracted ring with the other blocks' schematics, which carry junction areas and
-estimated wire loads between the blocks. Model rows come from the phase-domain model, fitted at
-each corner to block runs of the same netlists, and each is the worst over the bands that the logic
-can keep at that corner (Control logic). The last column but one holds the clean-clone run of
-22 December from 19:43 UTC, before the manual-band and reference-loss repairs, the shorter start
-sequence, the kept-band rule on whole counts and the pump fault. Random jitter is an estimate from
-the impulse sensitivity function and `.noise` at the cycle's bias points, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+from the extraction of the ring, bias generator, output buffer and switch, with the schematics of
+every other block, which carry junction areas and estimated wire loads between the blocks. Model
+rows come from the phase-domain model, fitted at each corner to block runs of the same netlists,
+and each is the worst over the bands that the logic can keep at that corner (Control logic). The
+last column but one holds the clean-clone run of 23 December from 00:30 UTC, on the extracted ring
+alone with the control window from 0.8 V. Random jitter is an estimate from the impulse
+sensitivity function and `.noise` at the cycle's bias points, because ngspice has no periodic
+noise analysis and its devices are silent in transient.
+
+In that run `signoff/pll_ring.toml`, `signoff/pll_bias.toml` and `signoff/pll_outbuf.toml` each
+end SIGNOFF PASS: `extracted_range_high` reads 1289.1, 1015.7, 1688.5, 926.2 and 1568.7 MHz,
+`extracted_replica_error` at most 17.13 mV (ff_hot) and `extracted_duty_cycle_error` at most
+0.44 % (ss_cold). `signoff/pll.toml` ends SIGNOFF OPEN: every row passes but
+`model_overshoot_agreement` at ss, 23.65 % against 20 %, which stands in `signoff/pending` with
+three recorded attempts (`doc/failures.md`, "Benches on four extracted blocks"). At ss the model's
+step response overshoots 9.67 % and the loop on transistors 7.82 %. The model advances the
+step's first two pulses 8 and 11 ps more than the transistors, and no cause for that has been
+found.
 
 | Row | Figure | Limit | tt | ss | ff | ss_cold | ff_hot | Before this change: tt, ss, ff, ss_cold, ff_hot | From |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | `ring.band_low_mhz` | at most 400 MHz | 230.6 | 181.8 | 320.8 | 99.7 | 349.8 | 230.6, 181.8, 320.8, 99.7, 349.8 | extracted ring |
-| range_high | `ring.band_high_mhz` | at least 800 MHz | 1280 | 1008.3 | 1679.3 | 917.2 | 1558.9 | 1280, 1008.3, 1679.3, 917.2, 1558.9 | extracted ring |
-| band_overlap | `ring.overlap_min_pct` | at least 10 % | 54.15 | 39.39 | 63.77 | 157.22 | 20.04 | 54.15, 39.39, 63.77, 157.22, 20.04 | extracted ring |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0519 | 0.0997 | 0.042 | 0.0477 | 0.0882 | 0.0519, 0.0997, 0.042, 0.0477, 0.0882 | extracted ring |
-| range_low_hot | `ring.band_low_mhz` at 105 °C, 1.71 and 1.89 V | at most 400 MHz |  |  | 452.5, 453.2 |  | 349.8, 350.3 | 452.5, 453.2 (ff); 349.8, 350.3 (ff_hot) | extracted ring |
-| range_high_cold_passives_high | `ring.band_high_mhz` at -40 °C, 1.71 V, passives high | at least 800 MHz |  | 861.2 |  |  |  | 861.2 | extracted ring |
-| duty_cycle_error | `ring.duty_cycle_error_pct` | at most 2 % | 0.21 | 0.27 | 0.27 | 0.62 | 0.16 | 0.21, 0.27, 0.27, 0.62, 0.16 | extracted ring |
-| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 39.25 (sample 2) |  |  |  |  | 39.25 (sample 2) | schematic (the pump bench holds no ring) |
-| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
-| divider_fast_count | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring |
-| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 | extracted ring |
-| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 15.23 | 20.16 | 7.15 | 44.84 | 8.63 | 15.23, 20.16, 7.28, 44.84, 8.63 | extracted ring |
-| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 5.957 |  |  |  |  | 5.957 | extracted ring |
-| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 4.55 | 4.55 | 9.52 | 5.88 | 3.85 | 4.55, 4.55, 4.17, 5.88, 3.85 | model and extracted ring |
-| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 0.3 | 14.6 | 13.79 | 2.04 | 6.06 | 0.26, 14.5, 14.2, 2.04, 6.1 | model and extracted ring |
-| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.624 | 3.221 | 4.008 | 4.419 | 2.777 | 3.626, 3.221, 3.834, 4.42, 2.775 | model, fitted on the extracted ring |
-| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.88 | 3.72 | 4.314 | 4.98 | 2.899 | 3.871, 3.727, 4.336, 4.966, 2.899 | model, fitted on the extracted ring |
-| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.299 | 1.452 | 1.047 | 1.892 | 1.287 | 1.298, 1.451, 0.941, 1.899, 1.285 | model, fitted on the extracted ring |
-| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | 1.207, 1.339, 1.09, 1.944, 1.227 | model, fitted on the extracted ring |
-| peaking_n8_loop (project row, the pump fault's) | `model_loop.peaking_n8_db` | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | new row | model, fitted on the extracted ring |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.82 | 9.9 | 4.64 | 2.17 | 2.94 | 5.76, 9.89, 2.64, 2.16, 2.94 | model, fitted on the extracted ring |
-| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.906 | 7.366 | 6.129 | 8.209 | 6.702 | 6.951, 7.378, 5.106, 8.222, 6.724 | model, fitted on the extracted ring |
-| lock_time | `model.lock_time_us` | at most 8 µs | 4.36 | 4.32 | 5.02 | 3.86 | 4.66 | 5.3, 5.26, 5.94, 4.8, 5.62 | model, fitted on the extracted ring |
-| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -36.97 | -35.6 | -39.14 | -31.5 | -43.67 | -36.97, -35.6, -41.47, -31.5, -43.67 | model, fitted on the extracted ring |
+| range_low | `ring.band_low_mhz` | at most 400 MHz | 163.7 | 134.9 | 220.3 | 47.7 | 288.8 | 230.6, 181.8, 320.8, 99.7, 349.8 | four extracted blocks |
+| range_high | `ring.band_high_mhz` | at least 800 MHz | 1289.1 | 1015.7 | 1688.5 | 926.2 | 1568.7 | 1280, 1008.3, 1679.3, 917.2, 1558.9 | four extracted blocks |
+| band_overlap | `ring.overlap_min_pct` | at least 10 % | 110.99 | 83.43 | 130.48 | 371.8 | 43.29 | 54.15, 39.39, 63.77, 157.22, 20.04 | four extracted blocks |
+| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0526 | 0.0949 | 0.0432 | 0.0704 | 0.0237 | 0.0519, 0.0997, 0.042, 0.0477, 0.0882 | four extracted blocks |
+| range_low_hot | `ring.band_low_mhz` at 105 °C, 1.71 and 1.89 V | at most 400 MHz |  |  | 374.4, 375.3 |  | 288.8, 289.4 | 452.5, 453.2 (ff); 349.8, 350.3 (ff_hot) | four extracted blocks |
+| range_high_cold_passives_high | `ring.band_high_mhz` at -40 °C, 1.71 V, passives high | at least 800 MHz |  | 869.2 |  |  |  | 861.2 | four extracted blocks |
+| duty_cycle_error | `ring.duty_cycle_error_pct` | at most 2 % | 0.24 | 0.4 | 0.35 | 0.44 | 0.07 | 0.21, 0.27, 0.27, 0.62, 0.16 | four extracted blocks |
+| static_phase_error_mismatch | `pump.static_phase_error_ps`, worst of 20 samples at tt | at most 100 ps | 38.66 (sample 2) |  |  |  |  | 39.25 (sample 2) | extracted bias generator, schematics of the PFD, pumps and filter |
+| divider_count | `divider.miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring, bias generator and buffer |
+| divider_fast_count | `divider.fast_miscounts` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted ring, bias generator and buffer |
+| lock_typical, lock | `loop.locked`, N = 16, 2 ns step | 1 | 1 | 1 | 1 | 1 | 1 | 1, 1, 1, 1, 1 | four extracted blocks |
+| static_phase_error | `loop.static_phase_error_ps` | at most 100 ps | 13.6 | 16.94 | 5.95 | 35.95 | 8.71 | 15.23, 20.16, 7.15, 44.84, 8.63 | four extracted blocks |
+| power | `loop.power_mw` at 800 MHz, 100 fF | at most 14 mW, judged at tt | 7.101 |  |  |  |  | 5.957 | four extracted blocks |
+| model_settling_agreement | `loop.settling_error_pct` | at most 20 % | 0 | 10 | 9.52 | 5.56 | 4.17 | 4.55, 4.55, 9.52, 5.88, 3.85 | model and four extracted blocks |
+| model_overshoot_agreement | `loop.overshoot_error_pct` | at most 20 % | 2.73 | 23.65 | 12.15 | 10.96 | 11.31 | 0.3, 14.6, 13.79, 2.04, 6.06 | model and four extracted blocks |
+| bandwidth_n16 | `model.bandwidth_n16_mhz` | 2 to 5 MHz | 3.646 | 3.206 | 4.011 | 4.271 | 2.788 | 3.624, 3.221, 4.008, 4.419, 2.777 | model, fitted on the four extracted blocks |
+| bandwidth_n8 | `model.bandwidth_n8_mhz` | 2 to 5 MHz | 3.872 | 3.773 | 4.396 | 4.904 | 2.915 | 3.88, 3.72, 4.314, 4.98, 2.899 | model, fitted on the four extracted blocks |
+| peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.231 | 1.297 | 1.038 | 1.63 | 1.197 | 1.299, 1.452, 1.047, 1.892, 1.287 | model, fitted on the four extracted blocks |
+| peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | 1.232, 1.337, 1.083, 1.936, 1.227 | model, fitted on the four extracted blocks |
+| peaking_n8_loop (project row, the pump fault's) | `model_loop.peaking_n8_db` | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | 1.232, 1.337, 1.083, 1.936, 1.227 | model, fitted on the four extracted blocks |
+| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.5 | 9.58 | 4.1 | 2.61 | 2.87 | 5.82, 9.9, 4.64, 2.17, 2.94 | model, fitted on the four extracted blocks |
+| random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.891 | 7.336 | 6.047 | 7.904 | 6.706 | 6.906, 7.366, 6.129, 8.209, 6.702 | model, fitted on the four extracted blocks |
+| lock_time | `model.lock_time_us` | at most 8 µs | 4.44 | 4.44 | 5.10 | 3.96 | 4.76 | 4.36, 4.32, 5.02, 3.86, 4.66 | model, fitted on the four extracted blocks |
+| reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -37.02 | -35.97 | -39.05 | -32.1 | -44.09 | -36.97, -35.6, -39.14, -31.5, -43.67 | model, fitted on the four extracted blocks |
 | logic_bench | `logic.failed_tests` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_reset | `logic.unknown_outputs` | 0 | 0 |  |  |  |  | 0 | Icarus |
 | logic_calibration_failure | `logic.calibration_failure_flagged` | 1 | 1 |  |  |  |  | 1 | Icarus |
 | flow_route_drc, flow_antenna | `flow.route_drc_violations`, `flow.antenna_violations` | 0 | 0, 0 |  |  |  |  | 0, 0 | OpenROAD flow |
-| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.2044, 0.2821 |  |  |  |  | 2.3713, 0.4146 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
-| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.3401, 0.0704 |  |  |  |  | 3.3547, 0.1003 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
-| pump_gain_at_lock | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.627 | 1.455 | 1.781 | 1.475 | 1.688 | 1.627, 1.455, 1.781, 1.475, 1.688 | schematic (the pump_lock bench holds no ring) |
-| powerdown_current | `powerdown.supply_ua`, judged at tt (every corner printed by a stretch row) | at most 5 µA | 0.113 | 0.57 | 0.0278 | 0.00184 | 20.7 | 0.113, 0.570, 0.0278, 0.00184, 20.7 | extracted ring |
-| bypass_runt_pulses | `bypass.runt_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | schematic of the switch with stand-in clocks |
+| flow_setup_slow, flow_hold_slow | `flow.setup_slack_slow_ns`, `flow.hold_slack_slow_ns` | at least 0 ns | 2.1018, 0.3935 |  |  |  |  | 2.2044, 0.2821 | OpenROAD flow, ss 100 °C 1.60 V Liberty |
+| flow_setup_fast, flow_hold_fast | `flow.setup_slack_fast_ns`, `flow.hold_slack_fast_ns` | at least 0 ns | 3.298, 0.105 |  |  |  |  | 3.3401, 0.0704 | OpenROAD flow, ff -40 °C 1.95 V Liberty |
+| pump_gain_at_lock | `pump_lock.lock_gain_ratio` | at least 0.5 | 1.557 | 1.452 | 1.813 | 1.476 | 1.688 | 1.627, 1.455, 1.781, 1.475, 1.688 | extracted bias generator, schematics of the PFD, pumps and filter |
+| powerdown_current | `powerdown.supply_ua`, judged at tt (every corner printed by a stretch row) | at most 5 µA | 0.116 | 0.579 | 0.0255 | 0.00219 | 21.2 | 0.113, 0.57, 0.0278, 0.00184, 20.7 | four extracted blocks |
+| bypass_runt_pulses | `bypass.runt_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted switch with stand-in clocks |
 
 The run ended SIGNOFF OPEN: 35 of the 36 items of the spec check pass at every corner they are
 judged at, and all four faults are caught. The one open item is `range_low_hot`, which reads 452.5
@@ -458,14 +446,14 @@ run of the Results section (model bench).
 
 | Corner | Lock time (µs) | N = 16, by band kept (µs) | N = 8, by band kept (µs) |
 |---|---|---|---|
-| tt | 4.36 | band 1: 4.36 | band 5: 4.34, band 6: 4.36 |
-| ss | 4.32 | band 0: 4.32 | band 3: 4.26 |
-| ff | 5.02 | band 3: 4.72, band 4: 4.86 | band 7: 5.02 |
-| ss_cold | 3.86 | band 0: 3.86 | band 1: 3.74 |
-| ff_hot | 4.66 | band 2: 4.66 | band 7: 4.66 |
+| tt | 4.44 | band 1: 4.38 | band 5: 4.36, band 6: 4.44 |
+| ss | 4.44 | band 0: 4.44 | band 3: 4.30 |
+| ff | 5.10 | band 3: 4.66, band 4: 4.86 | band 7: 5.10 |
+| ss_cold | 3.96 | band 0: 3.96 | band 1: 3.84 |
+| ff_hot | 4.76 | band 2: 4.74 | band 7: 4.76 |
 
-At ff, N = 8 the loop starts 36 % fast in band 7, the slowest, and takes 120 cycles to lock, one
-more than the plan's 5 µs allows (`lock-time-target` in `signoff/pending`). Every other corner
+At ff, N = 8 the loop starts 36 % fast in band 7, the slowest, and takes 124 cycles to lock, five
+more than the plan's 5 µs allows, since N = 8 now aims at a lower b (Control logic) (`lock-time-target` in `signoff/pending`). Every other corner
 has a case that starts 8 % fast, which the model always runs, and it takes 86 to 112 cycles. The
 loop's own settling sets that time, so a shorter lock qualification gains nothing
 (`doc/failures.md`, Lock time). The logic bench locks at most 232 cycles (4.64 µs) after reset
@@ -715,7 +703,7 @@ CDL, which models the tie cell's outputs as resistors of value `short`.
 | A small fixed capacitor and a non-binary bank on every ring node | The extraction first made the fixed MIMs redundant, since the drawn wiring puts about 26 fF on every node. Hot at low supply on the fast process a band spans only 1.48:1, and the binary bank's first step of 1.40:1 left 6.7 % of overlap there. Bits weighted about 1 : 2.3 : 5.1 and a 1.15 µm fixed MIM hold 20 % of overlap at every corner and band 0 over 880 MHz cold at the slow corner. |
 | Off bank plates held at 0.6 VDD | The plates floated when their switch was off, so every bench guessed them with `.nodeset`, and the ring drifted about 0.5 % in the first microsecond at ss. |
 | Hold switch on low-threshold devices | The regular NMOS, with its source at the hold tap, sat at its threshold cold at the slow corner and passed about 7 µA, so vctrl took 2 µs to reach the hold level. |
-| Trim table and loop gains refitted to the extraction (forced by the extraction) | Ceff per band comes from the extracted ring's tuning at tt (`model/fit_ring.py`), and the table aims at b = 0.021 instead of 0.0247, because cold at the slow corner the ring's gain nearly doubles b. |
+| Trim table and loop gains refitted to the extraction (forced by the extraction) | Ceff per band comes from the extracted ring's tuning at tt (`model/fit_ring.py`), and the table aims at b = 0.020 instead of 0.0247 (0.0185 at N = 8), because cold at the slow corner the ring's gain lifts b by up to 2.3 times. |
 | Band reach decided with the loop closed | The search counts each band with vctrl on the hold tap, where a band runs far from what it reaches over the window, so a count far from the target refused bands that lock (N = 16 at ss, 1.71 V, -40 °C, for example). The search now keeps the nearest band, and a loop that rails steps one band and acquires again. |
 | Recovery without a register write, and a reference-loss detector on fdiv | A ring that drifts with temperature after calibration, or a reference that stops, left the loop unlocked until software restarted it. |
 | Power-down, bypass and a duty-cycle corrector | The IP can be turned off, to 0.11 µA at tt, hands clk_out to the reference without a runt, and holds clk_out's duty cycle at 50 %, which the serializers need since they use both edges. |
@@ -807,43 +795,42 @@ the run of the Results section and the sweeps of the same evening.
 
 ## Simulation time
 
-The run of the Results section took 37.8 minutes of wall time and 16,145 CPU seconds of `.ci/run`
+The run of the Results section took 45.8 minutes of wall time and 20,364 CPU seconds of `.ci/run`
 (user and system, every process, `make test` at its usual `-j 2` with signoff's `-j 9`) on one
-machine (8 cores, AMD EPYC) that it had to itself. That is 2,645 s over the 13,500 s budget
-(`ci-cpu-budget` in `signoff/pending`). The benches printed 15,945 CPU seconds, each the sum of its
+machine (8 cores, AMD EPYC) that it had to itself. That is 6,864 s over the 13,500 s budget
+(`ci-cpu-budget` in `signoff/pending`). The benches printed 20,235 CPU seconds, each the sum of its
 ngspice runs (`cpu_s`, one core a run), and the flow its own `flow_cpu_s`. The last column holds
-the clean-clone run of 22 December from 19:43 UTC on the same machine, which took 14,674 s of
-`.ci/run`.
-A second clean-clone run, of the final commit after the documents were brought up to date, passed
-with the same verdict and figures in 36.6 minutes and 15,562 CPU s (15,360 printed by the benches).
+the clean-clone run of 23 December from 00:30 UTC on the same machine, on the extracted ring alone
+with the other blocks from their schematics, which took 16,145 s of `.ci/run`.
 
-| Bench | tt | ss | ff | ss_cold | ff_hot | At the range rows' conditions | Total | 22 December, 19:43 |
+| Bench | tt | ss | ff | ss_cold | ff_hot | At the range rows' conditions | Total | 23 December, 00:30 |
 |---|---|---|---|---|---|---|---|---|
-| ring (`signoff/pll.toml`) | 384 | 356 | 488 | 434 | 362 | 880 (ff at 1.71 and 1.89 V, 105 °C: 122 and 123; ff_hot at 1.71 V: 363, its own conditions; ff_hot at 1.89 V: 117; ss at 1.71 V, -40 °C: 154) | 2905 | 2972 |
-| ring tuning (`signoff/pll_ring.toml`) | 138 | 128 | 154 | 166 | 119 | | 705 | 661 |
-| bypass | 70 | 67 | 70 | 77 | 72 | | 356 | 319 |
-| powerdown | 13 | 19 | 16 | 34 | 8 | | 90 | 79 |
-| pump, 20 mismatch samples at tt | 536 | | | | | | 536 | 460 |
-| pump_lock | 5 | 5 | 5 | 5 | 5 | | 25 | 22 |
-| divider | 260 | 281 | 333 | 422 | 207 | | 1503 | 1295 |
-| loop | 986 | 850 | 1133 | 1010 | 979 | | 4959 | 4793 |
-| model | 533 | 420 | 855 | 474 | 457 | | 2739 | 2624 |
-| model_loop (new) | 164 | 80 | 120 | 87 | 81 | | 532 | |
-| flow (no corner) | 655 | | | | | | 655 | 893 |
-| PFD fault, pump_lock bench | 4 | 4 | 5 | 4 | 4 | | 21 | 21 |
-| counter fault, divider bench, ending after the fast run | 75 | 76 | 96 | 80 | 66 | | 393 | 365 |
-| pump fault (new), model_loop bench | 166 | 79 | 116 | 82 | 83 | | 527 | |
-| Total | | | | | | | 15945 | 14505 |
+| ring (`signoff/pll.toml`) | 472 | 440 | 574 | 570 | 455 | 1152 (ff at 1.71 and 1.89 V, 105 °C: 163 and 167; ff_hot at 1.71 V: 443, its own conditions; ff_hot at 1.89 V: 160; ss at 1.71 V, -40 °C: 219) | 3664 | 2905 |
+| ring, band 0 alone (`signoff/pll_ring.toml`) | 40 | 38 | 47 | 45 | 42 | | 212 | 705 (whole tuning) |
+| ring tuning (`signoff/pll_bias.toml`, new) | 178 | 165 | 215 | 248 | 156 | | 962 | |
+| ring duty (`signoff/pll_outbuf.toml`, new) | 314 | 300 | 379 | 397 | 286 | | 1677 | |
+| bypass | 122 | 111 | 127 | 116 | 110 | | 586 | 356 |
+| powerdown | 19 | 11 | 13 | 10 | 12 | | 66 | 90 |
+| pump, 20 mismatch samples at tt | 542 | | | | | | 542 | 536 |
+| pump_lock | 6 | 6 | 6 | 6 | 5 | | 30 | 25 |
+| divider | 369 | 407 | 376 | 706 | 293 | | 2151 | 1503 |
+| loop | 1121 | 981 | 1175 | 1070 | 1027 | | 5373 | 4959 |
+| model | 555 | 461 | 909 | 498 | 459 | | 2882 | 2739 |
+| model_loop | 169 | 88 | 116 | 93 | 87 | | 552 | 532 |
+| flow (no corner) | 552 | | | | | | 552 | 655 |
+| PFD fault, pump_lock bench | 4 | 4 | 5 | 5 | 4 | | 23 | 21 |
+| counter fault, divider bench, ending after the fast run | 85 | 79 | 98 | 87 | 83 | | 432 | 393 |
+| pump fault, model_loop bench | 164 | 82 | 114 | 88 | 82 | | 531 | 527 |
+| Total | | | | | | | 20235 | 15945 |
 
-The benches printed 1,440 CPU s more than in the run before. The new model-row fault brought 1,059 s
-(`model_loop` and its fault), and the second band that the logic can keep at ff (N = 16) and at
-tt (N = 8) 411 s of the model bench (`extra_bands_cpu_s`). By the side-by-side runs of the table below, the
-savings took off about 1,300 s: the ring bench stops after its tuning at the range rows' own conditions, the
-ISF run makes 20 kicks, the loop bench's quiet run stops at 400 ns and the model benches run the
-middles of the kept bands alone. The benches whose decks did not change (divider, bypass, pump)
-printed 12 to 16 % more than in the run before, so part of the rise is the machine's own speed on
-the day. The one further saving left that is as large as the miss is in the loop bench, whose
-transistor run of 1.2 µs costs about 530 s a corner.
+The three configurations of the drawn blocks cost 2,851 s: the buffer's duty runs 1,677, the bias
+generator's tuning 962 and the ring's band 0 212. `signoff/pll_ring.toml` now runs band 0 alone,
+which saves about 490 s against the whole tuning it ran before. In `signoff/pll.toml` every bench
+that holds the ring, bias generator and buffer now simulates their extraction, and they cost more
+than on the extracted ring alone: the ring bench 26 %, the divider 43 % (its slow run at ss_cold,
+575 s, follows band 7's slower end since the window starts at 0.7 V) and the loop 8 %. The bypass
+bench printed 65 % more on the extracted switch. The largest cost left is the loop bench's 1.2 µs
+transistor run, 620 to 769 s a corner.
 
 The logic bench prints no CPU time and runs for about a minute. CPU seconds of one deck vary by up
 to 1.8 times with the machine's load, so only the totals of two full runs on the same machine at

@@ -47,7 +47,7 @@ The analog macro (`circuits/pll_top.spice`):
 | `phase_error` | output | Set by an UP or DN pulse longer than about 1 ns |
 | `clk_out` | output | Output clock, 400 to 800 MHz, rated for 100 fF |
 | `fdiv` | output | Divided clock, clk_out / N, to the PFD and the logic |
-| `vctrl` | analog | Control voltage on C1, 0.8 to 1.1 V below VDD in lock. For probing only. |
+| `vctrl` | analog | Control voltage on C1, 0.7 to 1.1 V below VDD in lock. For probing only. |
 | `vdd` | supply | 1.8 V supply |
 | `vss` | supply | Ground |
 
@@ -115,63 +115,63 @@ The sequencer state in STATUS[6:4] reads 0 IDLE, 1 KICK, 2 SETTLE, 3 SEARCH, 4 T
 
 ## Results
 
-Every row below comes from one `signoff run signoff/pll.toml` (its report.json dated 2026-12-23 01:07 UTC in a clone at d3f6e73, signoff 1.6c, verdict OPEN). Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build folder, which holds its decks and its command.log.
+Every row below comes from one `signoff run signoff/pll.toml` (its report.json dated 2026-12-23 13:22 UTC in a clone at 9f1729f, signoff 1.6c, verdict OPEN). Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build folder, which holds its decks and its command.log.
 
-The drawn pll_ring is simulated from its extraction in every bench that holds it, and the other blocks from their schematics, which carry junction areas and estimated wire loads between the blocks. Sign-off's values table labels the transistor and model rows `schematic`, because some blocks in each bench have no layout, and the logic rows `configured`. Model rows come from the phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows come from the cocotb bench under Icarus, which has no process corner.
+The drawn `pll_bias`, `pll_ring`, `pll_outbuf` and `pll_clksel` are simulated from their extraction in every bench that holds them, and the other blocks from their schematics, which carry junction areas and estimated wire loads between the blocks. Sign-off's values table labels the transistor and model rows `schematic`, because every bench also holds blocks or the kit's standard cells that are simulated from their netlists, and the logic rows `configured`. Model rows come from the phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows come from the cocotb bench under Icarus, which has no process corner.
 
 | Row | Requirement | Limit | tt | ss | ff | ss_cold | ff_hot | Status | From |
 |---|---|---|---|---|---|---|---|---|---|
-| range_low | lowest frequency of the slowest band over the control window | at most 400 MHz | 230.6 | 181.8 | 320.8 | 99.7 | 349.8 | met | ring bench, transistors (extracted pll_ring) |
-| range_high | highest frequency of the fastest band over the control window | at least 800 MHz | 1280 | 1008.3 | 1679.3 | 917.2 | 1558.9 | met | ring bench, transistors (extracted pll_ring) |
-| band_overlap | least overlap of adjacent bands | at least 10 % | 54.15 | 39.39 | 63.77 | 157.22 | 20.04 | met | ring bench, transistors (extracted pll_ring) |
-| supply_pushing | static supply pushing of the ring with its bias generator, worst of 400 and 800 MHz | at most 0.2 %/% | 0.0519 | 0.0997 | 0.042 | 0.0477 | 0.0882 | met | ring bench, transistors (extracted pll_ring) |
-| range_low_hot | lowest frequency of the slowest band over the control window at 105 C and 1.71 and 1.89 V, fast process with low and with high passives | at most 400 MHz | – | – | 453.2 (at 1.89 V, 105 °C, worst of 2) | – | 350.3 (at 1.89 V, 105 °C, worst of 2) | missed, pending | ring bench, transistors (extracted pll_ring) |
-| range_high_cold_passives_high | highest frequency of the fastest band over the control window at 1.71 V and -40 C, slow process with high passives | at least 800 MHz | – | 861.2 | – | – | – | met | ring bench, transistors (extracted pll_ring) |
-| duty_cycle_error | largest distance of the duty cycle of clk_out from 50 %, at 400 and 800 MHz, after the bypass switch with the corrector sensing there and driving 100 fF | at most 2 % | 0.21 | 0.27 | 0.27 | 0.62 | 0.16 | met | ring bench, transistors (extracted pll_ring) |
-| static_phase_error_mismatch | untrimmed static phase error magnitude, worst over the control window, every fixed-seed mismatch sample | at most 100 ps | 39.25 (sample 2, worst of 20) | – | – | – | – | met | pump bench, transistors (schematics only) |
-| divider_count | settings of N in 8, 10, 12, 14, 16 whose output period is not N ring periods, with the ring at its fastest and at its slowest | at most 0 | 0 | 0 | 0 | 0 | 0 | met | divider bench, transistors (extracted pll_ring) |
-| divider_fast_count | settings of N in 8, 10, 12, 14, 16 whose output period is not N ring periods, with the ring at its fastest alone | at most 0 | 0 | 0 | 0 | 0 | 0 | met | divider bench, transistors (extracted pll_ring) |
-| pump_gain_at_lock | slope of net charge per cycle against offset within 20 ps of the zero crossing, as a share of the slope from 60 to 200 ps, middle of the control window, trim code 31, where a dead zone reads near 0 | at least 0.5 | 1.627 | 1.455 | 1.781 | 1.475 | 1.688 | met | pump_lock bench, transistors (schematics only) |
-| powerdown_current | supply current of the whole analog macro in power-down, reference running, output loaded | at most 5 uA | 0.11297 | – | – | – | – | met | powerdown bench, transistors (extracted pll_ring) |
-| bypass_runt_pulses | high or low pulses of clk_out shorter, by more than 10 ps, than the shortest high or low time that either source clock shows on its own in the same run, over 20 switchings each way between the ring's clock and the reference at fixed-seed phases, and with the ring stopped | at most 0 | 0 | 0 | 0 | 0 | 0 | met | bypass bench, transistors (schematics only) |
-| lock_typical | loop reaches and holds lock from preset codes and a phase error, N = 16 | at least 1 | 1 | – | – | – | – | met | loop bench, transistors (extracted pll_ring) |
-| lock | loop reaches and holds lock from preset codes and a phase error, N = 16 | at least 1 | 1 | 1 | 1 | 1 | 1 | met | loop bench, transistors (extracted pll_ring) |
-| static_phase_error | untrimmed static phase error magnitude in lock, N = 16 | at most 100 ps | 15.23 | 20.16 | 7.15 | 44.84 | 8.63 | met | loop bench, transistors (extracted pll_ring) |
-| power | supply power in lock at 800 MHz, output buffer driving 100 fF | at most 14 mW | 5.957 | – | – | – | – | met | loop bench, transistors (extracted pll_ring) |
-| model_settling_agreement | settling time of the phase-step response, model against transistors | at most 20 % | 4.55 | 4.55 | 9.52 | 5.88 | 3.85 | met | model against the loop bench (extracted pll_ring) |
-| model_overshoot_agreement | overshoot of the phase-step response, model against transistors | at most 20 % | 0.3 | 14.6 | 13.79 | 2.04 | 6.06 | met | model against the loop bench (extracted pll_ring) |
-| bandwidth_n16 | closed-loop -3 dB bandwidth at N = 16, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.624 | 3.221 | 4.008 | 4.419 | 2.777 | met | model fitted to block runs (extracted pll_ring) |
-| bandwidth_n8 | closed-loop -3 dB bandwidth at N = 8, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.88 | 3.72 | 4.314 | 4.98 | 2.899 | met | model fitted to block runs (extracted pll_ring) |
-| peaking_n16 | closed-loop peaking at N = 16 | at most 2 dB | 1.299 | 1.452 | 1.047 | 1.892 | 1.287 | met | model fitted to block runs (extracted pll_ring) |
-| peaking_n8 | closed-loop peaking at N = 8 | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | met | model fitted to block runs (extracted pll_ring) |
-| ripple_jitter | deterministic peak-to-peak jitter at 800 MHz under 10 mV peak-to-peak, 10 MHz supply ripple | at most 30 ps | 5.82 | 9.9 | 4.64 | 2.17 | 2.94 | met | model fitted to block runs (extracted pll_ring) |
-| random_jitter (estimate) | integrated random jitter 10 kHz to 25 MHz at 800 MHz, an estimate from .noise and the impulse sensitivity function | at most 12 ps | 6.906 | 7.366 | 6.129 | 8.209 | 6.702 | met | model fitted to block runs (extracted pll_ring) |
-| lock_time | lock from reset release, band search included, worst of N = 8 and 16: the later of the lock status and the phase error staying under 150 ps | at most 8 µs | 4.36 | 4.32 | 5.02 | 3.86 | 4.66 | met | model fitted to block runs (extracted pll_ring) |
-| reference_spur | reference spur from pump ripple and ring gain | at most -35 dBc | -36.97 | -35.6 | -39.14 | -31.5 | -43.67 | missed (stretch) | model fitted to block runs (extracted pll_ring) |
-| ripple_jitter_stretch | ripple jitter, stretch goal | at most 20 ps | 5.82 | 9.9 | 4.64 | 2.17 | 2.94 | met (stretch) | model fitted to block runs (extracted pll_ring) |
+| range_low | lowest frequency of the slowest band over the control window | at most 400 MHz | 163.7 | 134.9 | 220.3 | 47.7 | 288.8 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| range_high | highest frequency of the fastest band over the control window | at least 800 MHz | 1289.1 | 1015.7 | 1688.5 | 926.2 | 1568.7 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| band_overlap | least overlap of adjacent bands | at least 10 % | 110.99 | 83.43 | 130.48 | 371.8 | 43.29 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| supply_pushing | static supply pushing of the ring with its bias generator, worst of 400 and 800 MHz | at most 0.2 %/% | 0.0526 | 0.0949 | 0.0432 | 0.0704 | 0.0237 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| range_low_hot | lowest frequency of the slowest band over the control window at 105 C and 1.71 and 1.89 V, fast process with low and with high passives | at most 400 MHz | – | – | 375.3 (at 1.89 V, 105 °C, worst of 2) | – | 289.4 (at 1.89 V, 105 °C, worst of 2) | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| range_high_cold_passives_high | highest frequency of the fastest band over the control window at 1.71 V and -40 C, slow process with high passives | at least 800 MHz | – | 869.2 | – | – | – | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| duty_cycle_error | largest distance of the duty cycle of clk_out from 50 %, at 400 and 800 MHz, after the bypass switch with the corrector sensing there and driving 100 fF | at most 2 % | 0.24 | 0.4 | 0.35 | 0.44 | 0.07 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| static_phase_error_mismatch | untrimmed static phase error magnitude, worst over the control window, every fixed-seed mismatch sample | at most 100 ps | 38.66 (sample 2, worst of 20) | – | – | – | – | met | pump bench, transistors (extracted pll_bias) |
+| divider_count | settings of N in 8, 10, 12, 14, 16 whose output period is not N ring periods, with the ring at its fastest and at its slowest | at most 0 | 0 | 0 | 0 | 0 | 0 | met | divider bench, transistors (extracted pll_bias, pll_ring, pll_outbuf) |
+| divider_fast_count | settings of N in 8, 10, 12, 14, 16 whose output period is not N ring periods, with the ring at its fastest alone | at most 0 | 0 | 0 | 0 | 0 | 0 | met | divider bench, transistors (extracted pll_bias, pll_ring, pll_outbuf) |
+| pump_gain_at_lock | slope of net charge per cycle against offset within 20 ps of the zero crossing, as a share of the slope from 60 to 200 ps, middle of the control window, trim code 31, where a dead zone reads near 0 | at least 0.5 | 1.557 | 1.452 | 1.813 | 1.476 | 1.688 | met | pump_lock bench, transistors (extracted pll_bias) |
+| powerdown_current | supply current of the whole analog macro in power-down, reference running, output loaded | at most 5 uA | 0.11619 | – | – | – | – | met | powerdown bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| bypass_runt_pulses | high or low pulses of clk_out shorter, by more than 10 ps, than the shortest high or low time that either source clock shows on its own in the same run, over 20 switchings each way between the ring's clock and the reference at fixed-seed phases, and with the ring stopped | at most 0 | 0 | 0 | 0 | 0 | 0 | met | bypass bench, transistors (extracted pll_clksel) |
+| lock_typical | loop reaches and holds lock from preset codes and a phase error, N = 16 | at least 1 | 1 | – | – | – | – | met | loop bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| lock | loop reaches and holds lock from preset codes and a phase error, N = 16 | at least 1 | 1 | 1 | 1 | 1 | 1 | met | loop bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| static_phase_error | untrimmed static phase error magnitude in lock, N = 16 | at most 100 ps | 13.6 | 16.94 | 5.95 | 35.95 | 8.71 | met | loop bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| power | supply power in lock at 800 MHz, output buffer driving 100 fF | at most 14 mW | 7.101 | – | – | – | – | met | loop bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| model_settling_agreement | settling time of the phase-step response, model against transistors | at most 20 % | 0 | 10 | 9.52 | 5.56 | 4.17 | met | model against the loop bench (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| model_overshoot_agreement | overshoot of the phase-step response, model against transistors | at most 20 % | 2.73 | 23.65 | 12.15 | 10.96 | 11.31 | missed, pending | model against the loop bench (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| bandwidth_n16 | closed-loop -3 dB bandwidth at N = 16, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.646 | 3.206 | 4.011 | 4.271 | 2.788 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| bandwidth_n8 | closed-loop -3 dB bandwidth at N = 8, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.872 | 3.773 | 4.396 | 4.904 | 2.915 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| peaking_n16 | closed-loop peaking at N = 16 | at most 2 dB | 1.231 | 1.297 | 1.038 | 1.63 | 1.197 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| peaking_n8 | closed-loop peaking at N = 8 | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| ripple_jitter | deterministic peak-to-peak jitter at 800 MHz under 10 mV peak-to-peak, 10 MHz supply ripple | at most 30 ps | 5.5 | 9.58 | 4.1 | 2.61 | 2.87 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| random_jitter (estimate) | integrated random jitter 10 kHz to 25 MHz at 800 MHz, an estimate from .noise and the impulse sensitivity function | at most 12 ps | 6.891 | 7.336 | 6.047 | 7.904 | 6.706 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| lock_time | lock from reset release, band search included, worst of N = 8 and 16: the later of the lock status and the phase error staying under 150 ps | at most 8 µs | 4.44 | 4.44 | 5.1 | 3.96 | 4.76 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| reference_spur | reference spur from pump ripple and ring gain | at most -35 dBc | -37.02 | -35.97 | -39.05 | -32.1 | -44.09 | missed (stretch) | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| ripple_jitter_stretch | ripple jitter, stretch goal | at most 20 ps | 5.5 | 9.58 | 4.1 | 2.61 | 2.87 | met (stretch) | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
 | logic_bench | failed tests of the self-checking bench that closes its loops around the model | at most 0 | 0 | – | – | – | – | met | RTL in Icarus |
 | logic_reset | outputs holding X or Z after reset in Icarus | at most 0 | 0 | – | – | – | – | met | RTL in Icarus |
 | logic_calibration_failure | the case where calibration can't succeed raises its status and never asserts lock | at least 1 | 1 | – | – | – | – | met | RTL in Icarus |
 | flow_route_drc | detailed-route DRC violations of the logic in the stock OpenROAD flow | at most 0 | 0 | – | – | – | – | met | OpenROAD flow |
 | flow_antenna | antenna violations of the routed logic | at most 0 | 0 | – | – | – | – | met | OpenROAD flow |
-| flow_setup_slow | worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 2.2044 | – | – | – | – | met | OpenROAD flow |
-| flow_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.2821 | – | – | – | – | met | OpenROAD flow |
-| flow_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 3.3401 | – | – | – | – | met | OpenROAD flow |
-| flow_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.0704 | – | – | – | – | met | OpenROAD flow |
-| powerdown_current_every_corner | supply current of the whole analog macro in power-down at every corner, reference running, output loaded | at most 5 uA | 0.11297 | 0.5701 | 0.027832 | 0.0018392 | 20.706 | missed (stretch) | powerdown bench, transistors (extracted pll_ring) |
-| peaking_n8_loop | closed-loop peaking at N = 8, the locked row peaking_n8 read from the model bench's loop runs alone | at most 2 dB | 1.232 | 1.337 | 1.083 | 1.936 | 1.227 | met | model fitted to block runs (extracted pll_ring) |
+| flow_setup_slow | worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 2.1018 | – | – | – | – | met | OpenROAD flow |
+| flow_hold_slow | worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.3935 | – | – | – | – | met | OpenROAD flow |
+| flow_setup_fast | worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 3.298 | – | – | – | – | met | OpenROAD flow |
+| flow_hold_fast | worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.105 | – | – | – | – | met | OpenROAD flow |
+| powerdown_current_every_corner | supply current of the whole analog macro in power-down at every corner, reference running, output loaded | at most 5 uA | 0.11619 | 0.57883 | 0.025451 | 0.002191 | 21.222 | missed (stretch) | powerdown bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| peaking_n8_loop | closed-loop peaking at N = 8, the locked row peaking_n8 read from the model bench's loop runs alone | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
 
 A dash marks a corner that the row does not judge. `static_phase_error_mismatch` is judged on 20 fixed-seed mismatch samples at tt. `range_low_hot`: the fast process at 105 C runs the slowest band fastest, at either supply and with either passives, conditions inside the specification's range that only ff_hot's own meets; range_low holds every corner's own conditions. `range_high_cold_passives_high`: the slow process at 1.71 V and -40 C with high passives runs the fastest band slowest, a condition inside the specification's range at no corner (ss_cold has the passives low); range_high holds every corner's own conditions. `powerdown_current`: power is stated at the typical corner; the bench prints every corner's figure for the datasheet. `lock_typical`: the first closed loop on transistors is judged at the typical corner alone, and the row lock holds it at every corner. `power`: the specification states power at the typical corner only. `logic_bench`, `logic_reset`, `logic_calibration_failure`: the RTL bench runs once under Icarus with no process corner. `flow_route_drc`, `flow_antenna`, `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`: the flow script times its own slow and fast corners in one run.
 
 `random_jitter` is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model combines the ring's impulse sensitivity function, from small charge kicks in one transient, with `.noise` at the cycle's bias points.
 
-`range_low_hot` is missed at ff temp=105 vdd=1.89: 453.2 MHz against at most 400. It is on the pending list: the slowest band's slow end at 105 C on the fast process with low passives: 452.5 MHz at 1.71 V and 453.2 MHz at 1.89 V on ff, against at most 400 (ring bench at those conditions; no band reaches 400 MHz there, so the bench ends after its tuning). With high passives, on ff_hot, it reads 349.8 and 350.3 MHz and meets the row. Holding 400 MHz here needs a bank about 1.25 times wider in total (band 7 over band 0 near 3.7), which three bits give only with steps near 1.31:1, about 11 % of overlap at ff_hot. The bank is widened in later work. The logic bench's stand-in ring from ff, 1.89 V, 105 C fails calibration at N = 8 for this reason (test_ff_105c_locks, a listed miss).
+`model_overshoot_agreement` is missed at ss: 23.65 % against at most 20. It is on the pending list: the phase-step overshoot of the model agrees with the loop on transistors within 21.52 % at ss against 20 % (model 9.50 %, transistors 7.82 %; loop bench on the four extracted blocks, replayed with the committed pulse widths). With the committed widths ff reads 11.46 %; in replays with a 1.5 ns point as well, tt, ss_cold and ff_hot read 7.37, 12.57 and 17.52 %. The model advances the first two pulses of the 1.84 ns step 8 and 11 ps more than the transistors. Three attempts are recorded in doc/failures.md, "Benches on four extracted blocks": widths at 1, 1.5 and 2 ns, widths at 0.05 and 0.1 ns, and a search for advance that lands after the next edge.
 
-`reference_spur` is missed at ss_cold: -31.5 dBc against at most -35. It is a stretch row, which gates nothing.
+`reference_spur` is missed at ss_cold: -32.1 dBc against at most -35. It is a stretch row, which gates nothing.
 
-`powerdown_current_every_corner` is missed at ff_hot: 20.706 uA against at most 5. It is a stretch row, which gates nothing.
+`powerdown_current_every_corner` is missed at ff_hot: 21.222 uA against at most 5. It is a stretch row, which gates nothing.
 
-Sign-off's verdict is OPEN. Open on the pending list: spec:range_low_hot.
+Sign-off's verdict is OPEN. Open on the pending list: spec:model_overshoot_agreement.
 
 ![Lock transient at tt, transistors with the model's response](lock_transient_tt.png)
 
@@ -187,30 +187,30 @@ The same run's benches print figures that no row reads:
 
 | Figure | Printed as | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Ripple pushing at 10 MHz (%/%) | `ring.ripple_pushing_pct_per_pct` | 0.0547 | 0.0927 | 0.0404 | 0.0201 | 0.0723 |
-| Ring gain from vctrl at 800 MHz (MHz/V) | `ring.kvctrl_mhz_per_v` | -1694.6 | -1459.3 | -1832.4 | -2249.3 | -1033.3 |
-| clk_out duty cycle at 800 MHz (%) | `ring.duty_cycle_pct_800` | 50.21 | 50.1 | 50.27 | 50.62 | 49.84 |
-| Output buffer power at 800 MHz with 100 fF (mW) | `ring.outbuf_power_mw_800` | 0.7898 | 0.632 | 1.0077 | 0.6887 | 0.6845 |
+| Ripple pushing at 10 MHz (%/%) | `ring.ripple_pushing_pct_per_pct` | 0.0537 | 0.0897 | 0.0533 | 0.0235 | 0.0267 |
+| Ring gain from vctrl at 800 MHz (MHz/V) | `ring.kvctrl_mhz_per_v` | -1705.3 | -1468.6 | -1985.2 | -2262.2 | -1197.4 |
+| clk_out duty cycle at 800 MHz (%) | `ring.duty_cycle_pct_800` | 50.24 | 49.89 | 50.35 | 50.44 | 49.93 |
+| Output buffer power at 800 MHz with 100 fF (mW) | `ring.outbuf_power_mw_800` | 1.7988 | 1.2859 | 2.5578 | 1.2963 | 1.6201 |
 | Loop band at N = 16 | `loop.preset_band` | 1 | 0 | 3 | 0 | 2 |
-| Loop trim code at N = 16 | `loop.trim_code` | 13 | 16 | 9 | 16 | 11 |
-| Loop frequency error in lock (ppm) | `loop.frequency_error_ppm` | -16.8 | -27.8 | -0.7 | -3.4 | -52.6 |
-| Settling of the 2 ns phase step, transistors (ns) | `loop.settling_ns` | 440 | 440 | 420 | 340 | 520 |
-| Settling of the 2 ns phase step, model (ns) | `loop.model_settling_ns` | 460 | 460 | 460 | 360 | 540 |
-| Overshoot of the phase step, transistors (%) | `loop.overshoot_pct` | 11.69 | 10.11 | 12.49 | 16.78 | 10.22 |
-| Overshoot of the phase step, model (%) | `loop.model_overshoot_pct` | 11.73 | 11.59 | 10.76 | 17.12 | 10.84 |
-| Damping at N = 16 (model) | `model.damping_n16` | 1.018 | 0.943 | 1.171 | 0.802 | 1.014 |
-| Natural frequency at N = 16 (model, MHz) | `model.natural_n16_mhz` | 1.174 | 1.124 | 1.148 | 1.601 | 0.946 |
-| Damping at N = 8 (model) | `model.damping_n8` | 1.068 | 1 | 1.15 | 0.794 | 1.047 |
-| Natural frequency at N = 8 (model, MHz) | `model.natural_n8_mhz` | 1.198 | 1.213 | 1.231 | 1.763 | 0.959 |
-| PFD reset pulse (ps) | `model.reset_pulse_ps` | 178.1 | 238.7 | 136.1 | 218.1 | 174 |
-| Random jitter from the ring, an estimate (ps rms) | `model.random_jitter_ring_ps` | 4.982 | 5.57 | 4.4 | 5.276 | 5.14 |
-| Random jitter from the bias generator, an estimate (ps rms) | `model.random_jitter_bias_ps` | 4.765 | 4.8 | 4.252 | 6.262 | 4.285 |
-| Random jitter from the proportional pump, an estimate (ps rms) | `model.random_jitter_prop_pump_ps` | 0.371 | 0.405 | 0.32 | 0.522 | 0.31 |
-| Random jitter from the integral pump, an estimate (ps rms) | `model.random_jitter_int_pump_ps` | 0.174 | 0.187 | 0.145 | 0.249 | 0.171 |
+| Loop trim code at N = 16 | `loop.trim_code` | 12 | 15 | 9 | 15 | 10 |
+| Loop frequency error in lock (ppm) | `loop.frequency_error_ppm` | -21.5 | -36.5 | -7.8 | -2.4 | -64.5 |
+| Settling of the 2 ns phase step, transistors (ns) | `loop.settling_ns` | 420 | 400 | 420 | 360 | 480 |
+| Settling of the 2 ns phase step, model (ns) | `loop.model_settling_ns` | 420 | 440 | 460 | 380 | 500 |
+| Overshoot of the phase step, transistors (%) | `loop.overshoot_pct` | 10.6 | 7.82 | 12.37 | 13.25 | 8.82 |
+| Overshoot of the phase step, model (%) | `loop.model_overshoot_pct` | 10.89 | 9.67 | 10.86 | 14.7 | 9.82 |
+| Damping at N = 16 (model) | `model.damping_n16` | 1.054 | 1.014 | 1.177 | 0.884 | 1.062 |
+| Natural frequency at N = 16 (model, MHz) | `model.natural_n16_mhz` | 1.151 | 1.066 | 1.144 | 1.467 | 0.919 |
+| Damping at N = 8 (model) | `model.damping_n8` | 1.102 | 1.05 | 1.225 | 0.891 | 1.105 |
+| Natural frequency at N = 8 (model, MHz) | `model.natural_n8_mhz` | 1.169 | 1.186 | 1.189 | 1.62 | 0.928 |
+| PFD reset pulse (ps) | `model.reset_pulse_ps` | 178 | 238.7 | 136.1 | 218 | 174 |
+| Random jitter from the ring, an estimate (ps rms) | `model.random_jitter_ring_ps` | 4.968 | 5.522 | 4.292 | 5.099 | 5.132 |
+| Random jitter from the bias generator, an estimate (ps rms) | `model.random_jitter_bias_ps` | 4.758 | 4.808 | 4.245 | 6.013 | 4.302 |
+| Random jitter from the proportional pump, an estimate (ps rms) | `model.random_jitter_prop_pump_ps` | 0.375 | 0.413 | 0.32 | 0.509 | 0.315 |
+| Random jitter from the integral pump, an estimate (ps rms) | `model.random_jitter_int_pump_ps` | 0.173 | 0.188 | 0.145 | 0.243 | 0.174 |
 
 ## Ring tuning
 
-These curves give the ring's frequency per band against its swing (VDD - vctrl) over the control window. They come from the ring bench at each corner of the same sign-off run, and the shaded band is 400 to 800 MHz.
+These curves give the ring's frequency per band against its swing (VDD - vctrl) over the control window, 0.7 to 1.1 V. They come from the ring bench at each corner of the same sign-off run, and the shaded band is 400 to 800 MHz.
 
 ![Ring tuning per band at tt](ring_tuning_tt.png)
 
@@ -222,27 +222,112 @@ These curves give the ring's frequency per band against its swing (VDD - vctrl) 
 
 ![Ring tuning per band at ff_hot](ring_tuning_ff_hot.png)
 
-## Drawn ring
+## Layout
 
-The ring is the one drawn block, placed from the kit's device generators by `layout/pll_ring.tcl` and checked by `signoff run signoff/pll_ring.toml` (its report.json dated 2026-12-23 00:35 UTC in a clone at d3f6e73, signoff 1.6c, verdict OPEN). It covers 9099.2 µm² and its extracted wiring adds 576.1 fF (capacitance only).
+Four blocks are drawn: the ring, the bias generator, the output buffer and the clock switch. Each has its own Magic script, `layout/CELL.tcl`, which places the kit's device generators with the schematic's sizes, wires them by hand and writes `build/layout/CELL.gds` (`make layout`). Every bench of `signoff/pll.toml` that holds one of these cells simulates its extraction. The analog configurations below check them against their schematics (DRC in Magic and in the kit's KLayout deck, LVS, extraction with capacitance only), and each runs the ring bench on the extraction for one row of its own.
+
+| Cell | Block | Area (µm²) | Extracted wiring (fF) | Checked by |
+|---|---|---|---|---|
+| `pll_ring` | ring | 9099.2 | 576.1 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |
+| `pll_bias` | bias generator | 3887.3 | 372.8 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |
+| `pll_outbuf` | output buffer | 7530.2 | 510.0 | `signoff/pll_ring.toml`, `signoff/pll_bias.toml`, `signoff/pll_outbuf.toml` |
+| `pll_clksel` | clock switch | 1572.1 | 264.3 | `signoff/pll_outbuf.toml` |
+
+The area is that of the cell's bounding box, and the wiring is the extracted capacitance of the whole cell.
 
 ![Ring layout](pll_ring_layout.png)
 
+The ring's four delay cells stand in a row in the order 1, 2, 4, 3. Each is mirrored about its own centre, apart from its switch pair, whose fingers stand in the order A B B A. Every ring node runs on its own channel track with the same length of wire.
+
+![Bias generator layout](pll_bias_layout.png)
+
+The bias generator's two replicas are drawn as the left halves of ring stages, at the same offsets and in the same direction, so that they see a ring stage's wiring. Each input pair stands in the order A B B A with a dummy at both ends, and a p+ guard ring runs round the block ([layout_bias.md](layout_bias.md)).
+
+![Output buffer layout](pll_outbuf_layout.png)
+
+![Clock switch layout](pll_clksel_layout.png)
+
+The output buffer's two converters are mirror images about the cell's centre line, so that the ring's outputs op and on are loaded alike, and the corrector's capacitors are mirrored about the trim capacitor. No clock net other than sense reaches the corrector's rows. The clock switch is drawn the same way, with its clk_out driver in the middle of its row ([layout_outbuf.md](layout_outbuf.md)).
+
+### `signoff/pll_ring.toml`
+
+`signoff run signoff/pll_ring.toml` (its report.json dated 2026-12-23 12:38 UTC in a clone at 9f1729f, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --fastest-band`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`.
+
 | Check | Item | Status | Result |
 |---|---|---|---|
+| drc | pll_bias | pass | no violation |
+| drc | pll_outbuf | pass | no violation |
 | drc | pll_ring | pass | no violation |
+| lvs | pll_bias | pass | 71 devices and 9 ports match |
+| lvs | pll_bias/port_order | pass | as the configuration's ports |
+| lvs | pll_outbuf | pass | 70 devices and 9 ports match |
+| lvs | pll_outbuf/port_order | pass | as the configuration's ports |
 | lvs | pll_ring | pass | 164 devices and 9 ports match |
 | lvs | pll_ring/port_order | pass | as the configuration's ports |
+| pex | pll_bias | pass | 372.8 fF and 0 resistors of wiring in build/signoff/pll_ring/netlists/pll_bias.spice |
+| pex | pll_outbuf | pass | 510 fF and 0 resistors of wiring in build/signoff/pll_ring/netlists/pll_outbuf.spice |
 | pex | pll_ring | pass | 576.1 fF and 0 resistors of wiring in build/signoff/pll_ring/netlists/pll_ring.spice |
 | faults | layout_cut_tail_strap | pass | caught by lvs:pll_ring: 50 nets in the layout, 49 in the schematic; in the layout, port vbn lacks 1 nfet_01v8 gate; unmatched nets of the layout: net@(88.165,1.215) (1 nfet_01v8 gate) |
 
-The same run's ring bench simulates the extracted ring with its bias generator and output buffer, which are schematics:
+| Row | Unit | tt | ss | ff | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| extracted_range_high | MHz | 1289.1 | 1015.7 | 1688.5 | 926.2 | 1568.7 | met |
+
+The run's verdict is PASS.
+
+### `signoff/pll_bias.toml`
+
+`signoff run signoff/pll_bias.toml` (its report.json dated 2026-12-23 12:45 UTC in a clone at 9f1729f, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --tuning`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`.
+
+| Check | Item | Status | Result |
+|---|---|---|---|
+| drc | pll_bias | pass | no violation |
+| drc | pll_outbuf | pass | no violation |
+| drc | pll_ring | pass | no violation |
+| lvs | pll_bias | pass | 71 devices and 9 ports match |
+| lvs | pll_bias/port_order | pass | as the configuration's ports |
+| lvs | pll_outbuf | pass | 70 devices and 9 ports match |
+| lvs | pll_outbuf/port_order | pass | as the configuration's ports |
+| lvs | pll_ring | pass | 164 devices and 9 ports match |
+| lvs | pll_ring/port_order | pass | as the configuration's ports |
+| pex | pll_bias | pass | 372.8 fF and 0 resistors of wiring in build/signoff/pll_bias/netlists/pll_bias.spice |
+| pex | pll_outbuf | pass | 510 fF and 0 resistors of wiring in build/signoff/pll_bias/netlists/pll_outbuf.spice |
+| pex | pll_ring | pass | 576.1 fF and 0 resistors of wiring in build/signoff/pll_bias/netlists/pll_ring.spice |
 
 | Row | Unit | tt | ss | ff | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| extracted_range_high | MHz | 1280 | 1008.3 | 1679.3 | 917.2 | 1558.9 | met, pending |
+| extracted_replica_error | mV | 4.48 | 3.75 | 5.4 | 3.83 | 17.13 | met |
 
-The run's verdict is OPEN. `spec:extracted_range_high` did not pass (pll_bias, pll_outbuf has no layout yet; met on the schematic). It is on the pending list: held open by signoff's rule for an analog row: the row must hold on the extracted netlists of every cell its bench simulates, and the ring bench also simulates the bias generator and the output buffer, which are not drawn yet (DR-27). On the extracted ring the bench reads band_high_mhz = 1280.3, 1008.4, 1679.8, 917.2 and 1559.2 MHz at tt, ss, ff, ss_cold and ff_hot against at least 800 (signoff sim of the ring bench at each corner). Drawing the bias generator and the output buffer closes the row.
+The run's verdict is PASS.
+
+### `signoff/pll_outbuf.toml`
+
+`signoff run signoff/pll_outbuf.toml` (its report.json dated 2026-12-23 12:56 UTC in a clone at 9f1729f, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_clksel`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --duty`) on the extraction of `pll_ring`, `pll_bias`, `pll_outbuf` and `pll_clksel`.
+
+| Check | Item | Status | Result |
+|---|---|---|---|
+| drc | pll_bias | pass | no violation |
+| drc | pll_clksel | pass | no violation |
+| drc | pll_outbuf | pass | no violation |
+| drc | pll_ring | pass | no violation |
+| lvs | pll_bias | pass | 71 devices and 9 ports match |
+| lvs | pll_bias/port_order | pass | as the configuration's ports |
+| lvs | pll_clksel | pass | 73 devices and 10 ports match |
+| lvs | pll_clksel/port_order | pass | as the configuration's ports |
+| lvs | pll_outbuf | pass | 70 devices and 9 ports match |
+| lvs | pll_outbuf/port_order | pass | as the configuration's ports |
+| lvs | pll_ring | pass | 164 devices and 9 ports match |
+| lvs | pll_ring/port_order | pass | as the configuration's ports |
+| pex | pll_bias | pass | 372.8 fF and 0 resistors of wiring in build/signoff/pll_outbuf/netlists/pll_bias.spice |
+| pex | pll_clksel | pass | 264.3 fF and 0 resistors of wiring in build/signoff/pll_outbuf/netlists/pll_clksel.spice |
+| pex | pll_outbuf | pass | 510 fF and 0 resistors of wiring in build/signoff/pll_outbuf/netlists/pll_outbuf.spice |
+| pex | pll_ring | pass | 576.1 fF and 0 resistors of wiring in build/signoff/pll_outbuf/netlists/pll_ring.spice |
+
+| Row | Unit | tt | ss | ff | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| extracted_duty_cycle_error | % | 0.24 | 0.4 | 0.36 | 0.44 | 0.08 | met |
+
+The run's verdict is PASS.
 
 ## Sweeps
 
@@ -286,20 +371,27 @@ The bandwidth runs from 2.66 MHz (ff_hot, N = 12) to 4.98 MHz (ss_cold, N = 8), 
 
 ### Ring tuning against temperature
 
-The sweep runs the ring bench across temperature and reads every band at the slow end, the middle and the fast end of the control window. Band 0 is the fastest, and the overlap of adjacent bands is taken as a share of the faster band's lower edge.
+The sweep runs the ring bench across temperature at both ends of the supply range (1.71 and 1.89 V) and reads every band at the slow end, the middle and the fast end of the control window. Band 0 is the fastest, and the overlap of adjacent bands is taken as a share of the faster band's lower edge.
 
 | Process | Supply (V) | Temperature (°C) | Lowest (MHz) | Highest (MHz) | Least overlap (%) | 400 to 800 MHz with 10 % overlap |
 |---|---|---|---|---|---|---|
-| tt | 1.8 | -40 | 167.5 | 1230.8 | 92.6 | yes |
-| tt | 1.8 | 27 | 230.7 | 1280.3 | 54.1 | yes |
-| tt | 1.8 | 105 | 295.6 | 1317.9 | 31.4 | yes |
-| ss | 1.71 | -40 | 75.9 | 861.1 | 145.1 | yes |
-| ss | 1.71 | 27 | 124.9 | 941.5 | 75.9 | yes |
-| ss | 1.71 | 105 | 181.9 | 1008.4 | 39.4 | yes |
-| ff | 1.89 | -40 | 320.9 | 1679.8 | 63.8 | yes |
-| ff | 1.89 | 27 | 391.0 | 1680.6 | 39.5 | yes |
-| ff | 1.89 | 105 | 453.4 | 1673.2 | 24.0 | no |
-
-Not covered: ff at 1.89 V and 105 °C.
+| tt | 1.71 | -40 | 99.5 | 1227.2 | 208.0 | yes |
+| tt | 1.71 | 27 | 162.8 | 1268.9 | 110.5 | yes |
+| tt | 1.71 | 105 | 233.0 | 1298.6 | 61.7 | yes |
+| tt | 1.89 | -40 | 100.5 | 1234.4 | 206.0 | yes |
+| tt | 1.89 | 27 | 163.8 | 1286.2 | 111.2 | yes |
+| tt | 1.89 | 105 | 234.0 | 1328.0 | 63.8 | yes |
+| ss | 1.71 | -40 | 35.8 | 861.8 | 359.9 | yes |
+| ss | 1.71 | 27 | 78.3 | 942.2 | 169.3 | yes |
+| ss | 1.71 | 105 | 134.1 | 1009.0 | 84.2 | yes |
+| ss | 1.89 | -40 | 36.4 | 864.5 | 353.7 | yes |
+| ss | 1.89 | 27 | 79.0 | 954.7 | 169.4 | yes |
+| ss | 1.89 | 105 | 135.0 | 1035.0 | 86.9 | yes |
+| ff | 1.71 | -40 | 219.6 | 1671.8 | 130.7 | yes |
+| ff | 1.71 | 27 | 299.5 | 1664.3 | 78.6 | yes |
+| ff | 1.71 | 105 | 373.9 | 1645.2 | 47.4 | yes |
+| ff | 1.89 | -40 | 220.8 | 1680.7 | 130.1 | yes |
+| ff | 1.89 | 27 | 300.5 | 1681.3 | 79.2 | yes |
+| ff | 1.89 | 105 | 374.8 | 1673.8 | 49.2 | yes |
 
 ![Ring tuning per band against temperature](ring_tuning_temperature.png)
