@@ -44,14 +44,15 @@ DRIFT_CYCLES = 8
 # 0.15 points (ff, 14.20 to 14.05 %).
 STEP_QUIET_S = 400e-9
 
+DRIFT_SETTLED_S = 100e-9
+DRIFT_SETTLED = 30e-6
+
 # The loop bench's pulse widths. The step starts near 2 ns and only shrinks, so no pulse past 2 ns
 # is needed; past it the curves run on at the slope of their last two points, and between the
 # points they are linear. With points at 1 and 3 ns only, the model advanced the step's first
 # pulse 17 ps more than the loop on transistors at ss, and with none between 0 and 0.25 ns its
 # tail settled 37 ps away from the transistors' at ff.
 LOOP_STEP_WIDTHS_S = (0.0, 0.05e-9, 0.1e-9, 0.25e-9, 1e-9, 2e-9)
-DRIFT_SETTLED_S = 100e-9
-DRIFT_SETTLED = 30e-6
 
 # The model bench's own chain timing. With the quiet run's drift taken out, the advances read from
 # 8 ns of settling and 6-cycle fits land within 1 ps of those from 15 ns and 20 ns fits at tt. The
@@ -216,6 +217,12 @@ def pulse_schedule(widths_s, first_s=CHAIN_SETTLE_S, settle_s=PULSE_SETTLE_S, fi
     return schedule
 
 
+def schedule_stop(schedule, settle_s, fit_s):
+    """End of a pulsed chain run: the last pulse, its settling and its fit."""
+    last_start, last_width = schedule[-1]
+    return last_start + abs(last_width) + settle_s + fit_s + 1e-9
+
+
 def clock_points(edges, fall_after_s):
     half = SOURCE_EDGE_S / 2
     points = [(0.0, 0)]
@@ -375,8 +382,7 @@ def chain_curves(corner, setting, widths_s, name, quiet=None, points=60, first_s
     quiet run is made here, at the same step.
     """
     schedule = pulse_schedule(widths_s, first_s, settle_s, fit_s)
-    last_start, last_width = schedule[-1]
-    stop = last_start + abs(last_width) + settle_s + fit_s + 1e-9
+    stop = schedule_stop(schedule, settle_s, fit_s)
     sim.run(chain_deck(corner, setting, schedule, stop, name, points), corner.folder, name, minutes=20)
     time, wave, prop_current, c1_current = ring_measure.read_columns(_check_run(corner.folder, name), 3)
     edges = ring_measure.rising_crossings(time, wave)
@@ -458,8 +464,7 @@ def chain_measurements(corner, setting, widths_s=STEP_WIDTHS_S, quiet=None):
 
 def step_quiet_stop(stop_s):
     """How long the loop bench's quiet chain run lasts: past the pulsed run, whose edges it corrects."""
-    last_start, last_width = pulse_schedule(LOOP_STEP_WIDTHS_S)[-1]
-    pulsed_stop = last_start + abs(last_width) + PULSE_SETTLE_S + FIT_S + 1e-9
+    pulsed_stop = schedule_stop(pulse_schedule(LOOP_STEP_WIDTHS_S), PULSE_SETTLE_S, FIT_S)
     return min(stop_s, max(STEP_QUIET_S, pulsed_stop + QUIET_MARGIN_S))
 
 
@@ -477,6 +482,9 @@ def step_blocks(corner, band, swing_v, trim, divide, stop_s):
     gain = ring_measure.slope(swing_v - GAIN_STEP_V, slower, swing_v + GAIN_STEP_V, faster)
     setting = Setting(divide, band, swing_v, trim, 0.5 * (faster + slower), gain)
 
+    # The quiet run gives the ring's drift, a frequency, so it takes 50 points a cycle, not the
+    # pulsed run's 60. At tt that moved its correction of the pulsed edges by at most 5.4 ps and the
+    # model's phase errors by 1.2 ps.
     quiet_stop = step_quiet_stop(stop_s)
     quiet = quiet_edges(corner, setting, quiet_stop, f"chain_n{divide}_quiet", QUIET_POINTS)
     if quiet_stop < stop_s and abs(drift_change(quiet)) >= DRIFT_SETTLED:
