@@ -92,21 +92,6 @@ def preset_swing(frequency, window, label):
     return swings[-1], frequencies[-1], slope()
 
 
-def divider_start(vdd):
-    """Operating-point lines that start the divide-by-2 and the counter in one state.
-
-    With clk_div high at t = 0 the TSPC stages have storage nodes that only leakage defines, and at
-    ss_cold and ff_hot gmin and source stepping fail on them. The pseudo-transient that follows lost
-    the .ic on vctrl at ss_cold and did not finish at ff_hot. We hold the divide-by-2 with its output
-    low, so the counter's clock is low too, and hold the counter's outputs at a count of 7, where
-    every other node is driven. They are released at t = 0, as the ring's stage 1 is.
-    """
-    return ("* divider and counter held for the operating point\n"
-            f".ic v(xpll.xdiv2.tsecond)=0 v(xpll.xcount.bit0)={vdd} v(xpll.xcount.bit1)={vdd} "
-            f"v(xpll.xcount.bit2)={vdd} v(xpll.xcount.tc)=0\n"
-            f".nodeset v(xpll.xdiv2.state)={vdd} v(xpll.xdiv2.tfirst)=0 v(xpll.xdiv2.tstack1)={vdd}")
-
-
 def reference_source(vdd, delay, reference_stop=None):
     """The reference's source: a pulse train, or one that stops low after the last cycle to start before reference_stop."""
     period = 1 / REFERENCE
@@ -151,7 +136,7 @@ cload clk_out 0 100f
 .ic v(vctrl)={corner.vdd - swing:.5f}
 .nodeset v(xpll.vbn)={0.6 + 0.3 * swing:.3f}
 {ring.start('xpll.xring', corner.vdd, swing)}
-{divider_start(corner.vdd)}
+{ring.divider_start('xpll.xdiv2', 'xpll.xcount', corner.vdd)}
 
 * Keep only what the bench reads, so some 50000 time points don't hold all 1500 or so node vectors
 * in memory. On the chain deck this saved no CPU time.

@@ -200,10 +200,24 @@ def loop_response(setting, gain):
 
 
 def ripple_jitter(corner, setting, gain):
-    static, dynamic = blocks.pushing(corner, setting, ripple_pp_v=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ)
+    """The ring's peak-to-peak displacement in lock under the ripple, from its pushing alone.
+
+    clk_out's displacement in lock at either edge, and the open-loop displacements of the ring,
+    clk_out and fdiv, are printed beside it, each as its peak-to-peak with the line taken out and as
+    the peak of its tone at the ripple's frequency, and so is the ring's own share in lock.
+    """
+    static, dynamic, moved = blocks.pushing(corner, setting, ripple_pp_v=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ)
     print(f"pushing_pct_per_pct = {static:.4f}")
     print(f"ripple_pushing_pct_per_pct = {dynamic:.4f}")
-    return ripple.ripple_jitter_pp_s(dynamic, RIPPLE_PP_V, corner.vdd, RIPPLE_HZ, gain["a"], gain["b"])
+    for name, displacement in moved.items():
+        print(f"ripple_{name}_open_pp_ps = {displacement.open_pp * 1e12:.2f}")
+        print(f"ripple_{name}_tone_ps = {abs(displacement.tones[0]) * 1e12:.2f}")
+    ring_alone = ripple.ring_alone_pp_s(moved["ring"], gain["a"], gain["b"], RIPPLE_HZ)
+    print(f"ripple_jitter_ring_pp_ps = {ring_alone * 1e12:.2f}")
+    for name in ("clk_out_rise", "clk_out_fall"):
+        locked = ripple.locked_pp_s(moved[name], moved["fdiv"].tones, gain["a"], gain["b"], RIPPLE_HZ)
+        print(f"ripple_jitter_{name}_pp_ps = {locked * 1e12:.2f}")
+    return ripple.ring_pushing_pp_s(dynamic, RIPPLE_PP_V, corner.vdd, RIPPLE_HZ, gain["a"], gain["b"])
 
 
 def spur_and_jitter(corner, setting, gain, c1_f):

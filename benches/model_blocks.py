@@ -11,6 +11,7 @@ from benches import ring_measure
 from benches import simulation as sim
 from benches import stimulus
 from model.cycle_model import ChainMeasurements, Drift
+from model import ripple
 from model.ring_tables import TABLES
 
 REFERENCE_HZ = 50e6
@@ -161,28 +162,61 @@ def effective_capacitance_f(ring_current_a, frequency_hz, swing_v):
 
 # supply pushing
 
-def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6, periods=20):
-    """Static pushing (worse of +-2 %) and dynamic pushing at 10 MHz, both in %/%.
+# The rippled runs carry the switch with clk_out's load and the divider at the setting's N, as in
+# pll_top, and the edges of the ring, clk_out and fdiv are compared with an equal run's without
+# ripple over two ripple periods. They are read from 40 ns: from any power-up state the counter
+# reaches its first terminal count within 16 ring periods, 20 ns at 800 MHz.
+RIPPLE_EDGES_FROM_S = 40e-9
+RIPPLE_EDGE_PERIODS = 2
 
-    Every run is the same deck and step but for its supply and length. The nominal point of the
-    static pushing is read from the ripple bench's unrippled run over the stepped runs' window.
+
+def ripple_edges(corner, title):
+    """The ring's rising crossings (op - on), clk_out's rising and falling edges and fdiv's rising
+    edges, at half the nominal supply, from a run with the divider."""
+    time, ring_wave, clock, divided = ring_measure.read_columns(corner.folder / f"{title}_edges.txt", 3)
+    level = corner.vdd / 2
+    return {"ring": ring_measure.rising_crossings(time, ring_wave),
+            "clk_out_rise": ring_measure.level_crossings(time, clock, level),
+            "clk_out_fall": ring_measure.level_crossings(time, clock, level, rising=False),
+            "fdiv": ring_measure.level_crossings(time, divided, level)}
+
+
+def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6, periods=20):
+    """Static pushing (worse of +-2 %), the ring's dynamic pushing at the ripple's frequency, both in
+    %/%, and the edge displacement of the ring, clk_out and fdiv under the ripple.
+
+    Every run is the same deck and step but for its supply and length: the ring with its bias
+    generator, the output buffer, the switch with clk_out's load and the divider at the setting's N.
+    The nominal point of the static pushing is read from the unrippled run over the stepped runs'
+    window. The displacements are {name: ring_measure.Displacement}, for "ring", "clk_out_rise",
+    "clk_out_fall" and "fdiv", each with the ripple's harmonics that the loop's sampling sees.
     """
     vdd = corner.vdd
     frequency = setting.frequency_hz
+    output_side = {"switch": True, "divide": setting.divide}
 
     # As in the ring bench, an equal run without ripple is subtracted: the off band capacitors'
     # plates pump up from their operating point through the run, and that drift is no ripple.
     amplitude = ripple_pp_v / 2
-    ripple_periods = 1.25 * frequency / ripple_hz
-    cycles, waves = {}, {}
+    settle = 8
+    edge_window = (RIPPLE_EDGES_FROM_S, RIPPLE_EDGES_FROM_S + RIPPLE_EDGE_PERIODS / ripple_hz)
+    # the run goes on an fdiv period past the window, so a late rippled edge still has its pair
+    ripple_periods = (edge_window[1] - 1e-9) * frequency - settle + setting.divide
+    cycles, waves, edges = {}, {}, {}
     for name, supply in (("push_ripple", f"sin({vdd} {amplitude} {ripple_hz:.6g})"), ("push_ripple_reference", None)):
         _, _, _, _, (time, wave, start) = ring.run(corner, name, setting.band, setting.swing_v, frequency,
-                                                   ripple_periods, settle_periods=8, points=FREQUENCY_POINTS,
-                                                   supply=supply)
+                                                   ripple_periods, settle_periods=settle, points=FREQUENCY_POINTS,
+                                                   supply=supply, **output_side)
         cycles[name] = ring_measure.cycle_frequencies(time, wave, start)
         waves[name] = time, wave
+        edges[name] = ripple_edges(corner, name)
     dynamic = ring_measure.ripple_pushing_pct_per_pct(*cycles["push_ripple"], ripple_hz, amplitude / vdd,
                                                       reference=cycles["push_ripple_reference"])
+    displacements = {}
+    for name in edges["push_ripple"]:
+        times, moved = ring_measure.edge_displacement(edges["push_ripple"][name], edges["push_ripple_reference"][name],
+                                                      *edge_window)
+        displacements[name] = ring_measure.displacement_tones(times, moved, ripple_hz, ripple.harmonics_seen(ripple_hz))
 
     # static steps
     start = 1e-9 + 2.5 / frequency
@@ -196,9 +230,9 @@ def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6
     for sign, name in ((1, "up"), (-1, "down")):
         stepped_vdd = vdd * (1 + sign * supply_step)
         stepped = ring_frequency(corner, f"push_{name}", setting.band, setting.swing_v, frequency, periods,
-                                 points=FREQUENCY_POINTS, supply=f"{stepped_vdd:.5f}")[0]
+                                 points=FREQUENCY_POINTS, supply=f"{stepped_vdd:.5f}", **output_side)[0]
         static.append(ring_measure.pushing_pct_per_pct(nominal, stepped, vdd, stepped_vdd))
-    return ring_measure.worst_magnitude(static), dynamic
+    return ring_measure.worst_magnitude(static), dynamic, displacements
 
 
 # real chain: PFD, both pumps, bias generator, ring and output buffer

@@ -109,8 +109,23 @@ def start(ring, vdd, swing):
     return f".ic v({ring}.s1p)={vdd} v({ring}.s1n)={vdd - swing:.5f}"
 
 
+def divider_start(divide_by_2, counter, vdd):
+    """Operating-point lines that start the divide-by-2 and the counter (instance paths) in one state.
+
+    With clk_div high at t = 0 the TSPC stages have storage nodes that only leakage defines, and at
+    ss_cold and ff_hot gmin and source stepping fail on them. The pseudo-transient that follows lost
+    the .ic on vctrl at ss_cold and did not finish at ff_hot. We hold the divide-by-2 with its output
+    low, so the counter's clock is low too, and hold the counter's outputs at a count of 7, where
+    every other node is driven. They are released at t = 0, as the ring's stage 1 is.
+    """
+    return ("* divider and counter held for the operating point\n"
+            f".ic v({divide_by_2}.tsecond)=0 v({counter}.bit0)={vdd} v({counter}.bit1)={vdd} "
+            f"v({counter}.bit2)={vdd} v({counter}.tc)=0\n"
+            f".nodeset v({divide_by_2}.state)={vdd} v({divide_by_2}.tfirst)=0 v({divide_by_2}.tstack1)={vdd}")
+
+
 def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp_swing=None, outputs=False,
-         trim=None, switch=None, exit_write=None):
+         trim=None, switch=None, exit_write=None, divide=None):
     """One transient of the ring, its output buffer and, unless vbn is held, its bias generator.
 
     outputs adds clk_out, the buffer's and the switch's supply currents and the corrector's trim to the
@@ -119,6 +134,8 @@ def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp
     trim presets the corrector's integrator, with its average at half the supply.
     exit_write starts the switch on a 50 MHz reference and has the logic hand clk_out to the ring at
     that time (the time of the drivers' sources).
+    divide puts the feedback divider, set to that N and loaded as by the PFD, on clk_div in place of
+    the kit buffer (with the switch), and writes the ring, clk_out and fdiv to {title}_edges.txt.
     """
     if exit_write is not None:
         switch = True
@@ -145,6 +162,21 @@ def deck(corner, title, band, swing, stop, step, supply=None, held_vbn=None, vbp
                        "cload clk_out 0 100f")
     else:
         output_side = f"xbuf op on pd clk_ring track clk_ring clk_div vdd_buf 0 pll_outbuf\n{stimulus.switch_stand_in()}"
+    if divide is None:
+        divider = f"* a kit buffer in place of the divider's clock input\nxdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}"
+        fdiv_wire, div_clk_wire = "0", "0"
+        edges = preset_divider = ""
+    else:
+        if not switch or divide not in range(8, 17, 2):
+            raise sim.SimulationError(f"the divider runs with the switch and an even N from 8 to 16, not {divide}")
+        # as in pll_top: /2, then /(N/2) with load = N/2 - 1; fdiv drives the PFD's input gates
+        divider = (f"* the feedback divider, N = {divide}\n{stimulus.ties('load', divide // 2 - 1, 3)}\n"
+                   "xdiv2 clk_div div_clk div_clkb vdd 0 pll_div2\n"
+                   "xcount div_clk load0 load1 load2 fdiv vdd 0 pll_counter\n"
+                   "cpfd fdiv 0 4f")
+        fdiv_wire, div_clk_wire = "fdiv", "div_clk"
+        edges = f"\nwrdata {title}_edges.txt v(op)-v(on) v(clk_out) v(fdiv)"
+        preset_divider = "\n" + divider_start("xdiv2", "xcount", vdd)
     preset = "" if trim is None else f"\n.ic v(xbuf.trim)={trim:.5f} v(xbuf.average)={vdd / 2:.5f}"
     if exit_write is None:
         modes = stimulus.run_mode()
@@ -173,17 +205,16 @@ vsel vdd vdd_sel 0
 * ring, output buffer and switch
 xring band0 band1 band2 vbn vbp op on vdd_ring 0 pll_ring
 {output_side}
-xwires {reference_wire} 0 0 0 0 0 {wires} op on clk_div 0 0 pll_wires
+xwires {reference_wire} {fdiv_wire} 0 0 0 0 {wires} op on clk_div {div_clk_wire} 0 pll_wires
 
-* a kit buffer in place of the divider's clock input
-xdivider clk_div 0 0 vddb vddb divider_unused {stimulus.BUFFER}
+{divider}
 
-{start('xring', vdd, swing)}{preset}
+{start('xring', vdd, swing)}{preset}{preset_divider}
 .tran {step / 2:.3g} {stop:.6g} 0 {step:.3g}
 .control
 set wr_singlescale
 run
-wrdata {title}.txt {saved}
+wrdata {title}.txt {saved}{edges}
 .endc
 .end
 """

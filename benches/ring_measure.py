@@ -1,6 +1,7 @@
 """Frequency, band and pushing figures of the ring bench, from sampled waveforms."""
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -187,6 +188,87 @@ def ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, ripple_relative, r
     else:
         (_, sine, cosine), *_ = np.linalg.lstsq(basis, frequencies - baseline, rcond=None)
     return math.hypot(sine, cosine) / scale / ripple_relative
+
+
+def level_crossings(time, signal, level, rising=True):
+    """Times at which signal crosses level, rising or falling, interpolated between samples."""
+    time, signal = _check_waveform(time, signal)
+    return rising_crossings(time, signal - level) if rising else rising_crossings(time, level - signal)
+
+
+def edge_displacement(edges, reference_edges, start, stop):
+    """(times, displacement) of each edge of a run from start to stop against the same edge of an
+    equal run without ripple, positive where the rippled edge comes late.
+
+    The first reference edge after start is paired with the rippled run's nearest edge, and the rest
+    follow one by one. Every pair must lie within a quarter of the reference's median period, or an
+    edge was lost or gained.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    if edges.ndim != 1 or reference_edges.ndim != 1 or not (np.all(np.isfinite(edges))
+                                                             and np.all(np.isfinite(reference_edges))):
+        raise MeasurementError("edges must be one-dimensional lists of finite times")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(reference_edges) <= 0):
+        raise MeasurementError("edge times must rise")
+    if not start < stop:
+        raise MeasurementError("the window must end after it starts")
+    kept = reference_edges[(reference_edges >= start) & (reference_edges <= stop)]
+    if kept.size < 8:
+        raise MeasurementError(f"only {kept.size} reference edges from {start:.4g} to {stop:.4g} s, eight needed")
+    period = float(np.median(np.diff(kept)))
+    first = int(np.argmin(np.abs(edges - kept[0])))
+    paired = edges[first:first + kept.size]
+    if paired.size < kept.size:
+        raise MeasurementError(f"the rippled run has {paired.size} edges where the unrippled one has {kept.size}")
+    displacement = paired - kept
+    if np.any(np.abs(displacement) > period / 4):
+        raise MeasurementError("an edge moved by more than a quarter period: an edge was lost or gained")
+    return kept, displacement
+
+
+@dataclass
+class Displacement:
+    """An edge displacement with its line taken out: the edges' times, what is left of the
+    displacement, and the complex amplitudes X_m of the harmonics m = 1, 2 ... of the tone that
+    it holds, each Re(X_m exp(j 2 pi m f t)) in seconds."""
+    times: np.ndarray
+    values: np.ndarray
+    tones: list
+
+    @property
+    def open_pp(self):
+        return float(np.ptp(self.values))
+
+
+def displacement_tones(times, displacement, tone_hz, harmonics=1):
+    """A least-squares fit of a line and the first `harmonics` harmonics of tone_hz to an edge
+    displacement, with the line then taken out.
+
+    The edges must cover a whole period of the tone and sample its highest harmonic more than
+    twice a period.
+    """
+    times = np.asarray(times, dtype=float)
+    displacement = np.asarray(displacement, dtype=float)
+    if times.ndim != 1 or times.shape != displacement.shape or times.size < 8:
+        raise MeasurementError("need eight displacements or more, one for each time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(displacement))) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise and every value be finite")
+    if tone_hz <= 0 or harmonics < 1:
+        raise MeasurementError("the tone's frequency must be positive, with one harmonic or more")
+    if times[-1] - times[0] < 1 / tone_hz:
+        raise MeasurementError("the edges cover less than one period of the tone")
+    if np.max(np.diff(times)) >= 1 / (2 * harmonics * tone_hz):
+        raise MeasurementError("the edges sample the highest harmonic twice a period or less")
+    centred = times - times.mean()
+    columns = [np.ones_like(times), centred]
+    for harmonic in range(1, harmonics + 1):
+        phase = 2 * np.pi * harmonic * tone_hz * times
+        columns += [np.cos(phase), np.sin(phase)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), displacement, rcond=None)
+    # C cos(wt) + S sin(wt) is the real part of (C - jS) exp(jwt)
+    tones = [complex(cosine, -sine) for cosine, sine in zip(fit[2::2], fit[3::2])]
+    return Displacement(times, displacement - fit[0] - fit[1] * centred, tones)
 
 
 def duty_cycles(time, value, level, start):

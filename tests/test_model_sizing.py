@@ -23,7 +23,8 @@ def recording_run(frequencies, calls):
     def run(corner, title, band, swing, frequency, periods, settle_periods=3, points=60, supply=None, **options):
         start = 1e-9 + settle_periods / frequency
         stop = start + periods / frequency
-        calls[title] = {"step": 1 / (points * frequency), "stop": stop, "start": start, "supply": supply}
+        calls[title] = {"step": 1 / (points * frequency), "stop": stop, "start": start, "supply": supply,
+                        "options": options}
         found = frequencies[title](supply) if callable(frequencies[title]) else frequencies[title]
         time, wave = square_wave(found, stop)
         return found, 1e-3, 0.6, 0.0, (time, wave, start)
@@ -60,30 +61,63 @@ def setting(frequency_hz=800e6):
     return blocks.Setting(16, 1, 1.0, 13, frequency_hz, 1.6e9)
 
 
+def ripple_edge_stand_in(calls, moved_s=3e-12):
+    """A ripple_edges stand-in: edges every 1.25 ns to the end of the run, and in the rippled run
+    clk_out's rising edges moved by a 10 MHz tone of moved_s and fdiv's by half of it."""
+
+    def edges(corner, title):
+        stop = calls[title]["stop"]
+        ring_edges = np.arange(1e-9, stop, 1.25e-9)
+        tone = np.cos(2 * np.pi * 10e6 * ring_edges) if title == "push_ripple" else 0 * ring_edges
+        fdiv = ring_edges[::16]
+        fdiv_tone = np.cos(2 * np.pi * 10e6 * fdiv) if title == "push_ripple" else 0 * fdiv
+        return {"ring": ring_edges, "clk_out_rise": ring_edges + 0.3e-9 + moved_s * tone,
+                "clk_out_fall": ring_edges + 0.9e-9, "fdiv": fdiv + 0.5e-9 + moved_s / 2 * fdiv_tone}
+
+    return edges
+
+
+def pushing_frequencies(nominal, up, down):
+    def stepped(supply):
+        if supply is None or supply.startswith("sin"):
+            return nominal
+        return nominal * (up if float(supply) > Corner.vdd else down)
+
+    return {name: stepped for name in ("push_up", "push_down", "push_ripple", "push_ripple_reference")}
+
+
 @pytest.mark.parametrize("up, down, worst", [(1.01, 0.995, 0.5), (1.002, 0.99, 0.5), (1.004, 0.994, 0.3)])
 def test_static_pushing_reads_the_nominal_from_the_unrippled_run(monkeypatch, up, down, worst):
-    vdd = Corner.vdd
     nominal = 800e6
-
-    def stepped(supply):
-        if supply is None:
-            return nominal
-        if supply.startswith("sin"):
-            return nominal
-        return nominal * (up if float(supply) > vdd else down)
-
-    frequencies = {name: stepped for name in ("push_up", "push_down", "push_ripple", "push_ripple_reference")}
     calls = {}
-    monkeypatch.setattr(ring, "run", recording_run(frequencies, calls))
+    monkeypatch.setattr(ring, "run", recording_run(pushing_frequencies(nominal, up, down), calls))
     monkeypatch.setattr(blocks.ring_measure, "ripple_pushing_pct_per_pct", lambda *args, **kwargs: 0.1)
-    static, dynamic = blocks.pushing(Corner(), setting(nominal))
+    monkeypatch.setattr(blocks, "ripple_edges", ripple_edge_stand_in(calls))
+    static, dynamic, moved = blocks.pushing(Corner(), setting(nominal))
     expected = max(abs(up - 1), abs(down - 1)) / 0.02
     assert static == pytest.approx(expected, rel=2e-3)
     assert static == pytest.approx(worst, rel=2e-3)
     assert dynamic == 0.1
-    # the stepped runs and the ripple runs share one step
+    # the stepped runs and the ripple runs share one step and one deck: switch, load and divider at N
     assert len({round(call["step"] * 1e15, 6) for call in calls.values()}) == 1
+    assert all(call["options"] == {"switch": True, "divide": 16} for call in calls.values())
     assert "push_nominal" not in calls
+
+
+def test_ripple_runs_cover_the_edge_window_and_read_each_output(monkeypatch):
+    calls = {}
+    monkeypatch.setattr(ring, "run", recording_run(pushing_frequencies(800e6, 1.001, 0.999), calls))
+    monkeypatch.setattr(blocks.ring_measure, "ripple_pushing_pct_per_pct", lambda *args, **kwargs: 0.1)
+    monkeypatch.setattr(blocks, "ripple_edges", ripple_edge_stand_in(calls, moved_s=3e-12))
+    _, _, moved = blocks.pushing(Corner(), setting())
+    # an fdiv period past two ripple periods from 40 ns
+    assert calls["push_ripple"]["stop"] == pytest.approx(240e-9 + 16 / 800e6)
+    assert set(moved) == {"ring", "clk_out_rise", "clk_out_fall", "fdiv"}
+    assert abs(moved["clk_out_rise"].tones[0]) == pytest.approx(3e-12, rel=1e-6)
+    assert abs(moved["fdiv"].tones[0]) == pytest.approx(1.5e-12, rel=1e-6)
+    assert len(moved["fdiv"].tones) == 2
+    assert abs(moved["ring"].tones[0]) == pytest.approx(0, abs=1e-18)
+    assert abs(moved["clk_out_fall"].tones[0]) == pytest.approx(0, abs=1e-18)
 
 
 def test_static_pushing_fails_when_the_unrippled_run_is_short(monkeypatch):
@@ -92,8 +126,19 @@ def test_static_pushing_fails_when_the_unrippled_run_is_short(monkeypatch):
                                                     ("push_up", "push_down", "push_ripple", "push_ripple_reference")},
                                                    calls))
     monkeypatch.setattr(blocks.ring_measure, "ripple_pushing_pct_per_pct", lambda *args, **kwargs: 0.1)
+    monkeypatch.setattr(blocks, "ripple_edges", ripple_edge_stand_in(calls))
     with pytest.raises(sim.SimulationError):
-        blocks.pushing(Corner(), setting(), periods=200)
+        blocks.pushing(Corner(), setting(), periods=300)
+
+
+def test_ripple_edges_must_be_written(tmp_path):
+    corner = Corner()
+    corner.folder = tmp_path
+    with pytest.raises(MeasurementError):
+        blocks.ripple_edges(corner, "push_ripple")
+    (tmp_path / "push_ripple_edges.txt").write_text("0 0.1 0.0\n1e-9 -0.1 1.8\n")
+    with pytest.raises(MeasurementError):
+        blocks.ripple_edges(corner, "push_ripple")
 
 
 def test_static_pushing_refuses_a_stopped_ring(monkeypatch):

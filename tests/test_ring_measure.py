@@ -164,6 +164,98 @@ def test_worst_magnitude_in_both_orders():
         measure.worst_magnitude([0.1, math.nan])
 
 
+# edge displacement under ripple
+
+def test_level_crossings_rise_and_fall():
+    # a 100 MHz sine around 0.9 V, 2 ns late: rises at 2 and 12 ns, falls at 7 and 17 ns
+    time = np.arange(0, 20e-9, 1e-12)
+    signal = 0.9 + 0.9 * np.sin(2 * np.pi * 100e6 * (time - 2e-9))
+    assert np.allclose(measure.level_crossings(time, signal, 0.9), [2e-9, 12e-9], atol=1e-14)
+    assert np.allclose(measure.level_crossings(time, signal, 0.9, rising=False), [7e-9, 17e-9], atol=1e-14)
+
+
+def displaced(amplitude_s, phase, count=160, period=1.25e-9, tone_hz=10e6, slope=0.0, offset=0.0):
+    """Reference edges every period and the same edges moved by a line and a tone."""
+    reference = 1e-9 + period * np.arange(count)
+    moved = reference + offset + slope * reference + amplitude_s * np.cos(2 * np.pi * tone_hz * reference + phase)
+    return moved, reference
+
+
+@pytest.mark.parametrize("amplitude, phase", [(5e-12, 0.0), (9e-12, -2.0), (2e-12, 1.2)])
+def test_displacement_tone_known_answer(amplitude, phase):
+    # a tone under a line and an offset: the tone's complex amplitude is A exp(j phase)
+    moved, reference = displaced(amplitude, phase, slope=1e-4, offset=3e-12)
+    times, displacement = measure.edge_displacement(moved, reference, 20e-9, 220e-9)
+    assert times[0] >= 20e-9 and times[-1] <= 220e-9
+    found = measure.displacement_tones(times, displacement, 10e6)
+    assert abs(found.tones[0]) == pytest.approx(amplitude, rel=1e-6)
+    assert np.angle(found.tones[0]) == pytest.approx(phase, abs=1e-6)
+    assert found.open_pp == pytest.approx(2 * amplitude, rel=1e-3)
+    # the line is out of the values, the tone is not
+    assert np.allclose(found.values, amplitude * np.cos(2 * np.pi * 10e6 * times + phase), atol=1e-18)
+
+
+def test_displacement_keeps_its_sign_and_finds_the_second_harmonic():
+    # a late edge is a positive displacement; the second harmonic has a tone of its own
+    reference = 1e-9 + 1.25e-9 * np.arange(160)
+    late = reference + 2e-12
+    _, displacement = measure.edge_displacement(late, reference, 20e-9, 220e-9)
+    assert np.allclose(displacement, 2e-12)
+    harmonic = reference + 4e-12 * np.cos(2 * np.pi * 10e6 * reference) + 1e-12 * np.sin(2 * np.pi * 20e6 * reference)
+    found = measure.displacement_tones(*measure.edge_displacement(harmonic, reference, 20e-9, 220e-9), 10e6, 2)
+    assert found.tones[0] == pytest.approx(4e-12, abs=1e-18)
+    # sin is the real part of -j exp(jwt)
+    assert found.tones[1] == pytest.approx(-1e-12j, abs=1e-18)
+
+
+def test_fdiv_samples_carry_two_harmonics_of_a_10_mhz_tone():
+    # ten edges at 50 MHz over two ripple periods, as fdiv gives at N = 16
+    times = 41e-9 + 20e-9 * np.arange(10)
+    values = 3e-12 * np.cos(2 * np.pi * 10e6 * times + 0.5) + 2e-12 * np.cos(2 * np.pi * 20e6 * times - 1.0)
+    found = measure.displacement_tones(times, values + 1e-13 * np.arange(10), 10e6, 2)
+    assert found.tones[0] == pytest.approx(3e-12 * np.exp(0.5j), abs=1e-18)
+    assert found.tones[1] == pytest.approx(2e-12 * np.exp(-1.0j), abs=1e-18)
+
+
+def test_edge_displacement_pairs_a_rippled_run_that_starts_an_edge_apart():
+    moved, reference = displaced(3e-12, 0.4)
+    times, displacement = measure.edge_displacement(moved[3:], reference, 20e-9, 220e-9)
+    assert np.max(np.abs(displacement)) <= 3e-12 + 1e-18
+
+
+def test_edge_displacement_refuses_a_lost_edge_a_short_run_and_garbled_input():
+    moved, reference = displaced(3e-12, 0.4)
+    lost = np.delete(moved, 60)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_displacement(lost, reference, 20e-9, 220e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_displacement(moved[:100], reference, 20e-9, 220e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_displacement(moved, reference, 20e-9, 25e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_displacement(moved[::-1], reference, 20e-9, 220e-9)
+    garbled = moved.copy()
+    garbled[10] = math.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.edge_displacement(garbled, reference, 20e-9, 220e-9)
+
+
+def test_displacement_tones_refuse_too_few_or_too_sparse_edges():
+    times = np.linspace(0, 200e-9, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.displacement_tones(times[:5], np.zeros(5), 10e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.displacement_tones(np.linspace(0, 50e-9, 11), np.zeros(11), 10e6)
+    # edges every 20 ns sample 10 and 20 MHz more than twice a period, not 30 MHz
+    measure.displacement_tones(times, np.zeros(11), 10e6, 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.displacement_tones(times, np.zeros(11), 10e6, 3)
+    with pytest.raises(measure.MeasurementError):
+        measure.displacement_tones(times, np.zeros(11), 10e6, 0)
+    with pytest.raises(measure.MeasurementError):
+        measure.displacement_tones(times, np.full(11, math.nan), 10e6)
+
+
 def test_ripple_pushing_known_answer():
     # 0.3 % frequency modulation at 10 MHz from a 0.25 % supply ripple: 1.2 %/%
     times = np.linspace(0, 200e-9, 161)
