@@ -200,11 +200,11 @@ def loop_response(setting, gain):
 
 
 def ripple_jitter(corner, setting, gain):
-    """The ring's peak-to-peak displacement in lock under the ripple, from its pushing alone.
+    """clk_out's peak-to-peak displacement in lock under the ripple, the worse of its two edges.
 
-    clk_out's displacement in lock at either edge, and the open-loop displacements of the ring,
-    clk_out and fdiv, are printed beside it, each as its peak-to-peak with the line taken out and as
-    the peak of its tone at the ripple's frequency, and so is the ring's own share in lock.
+    The open-loop displacements of the ring, clk_out and fdiv are printed beside it, each as its
+    peak-to-peak with the line taken out and as the peak of its tone at the ripple's frequency, and
+    so is the ring's own share in lock.
     """
     static, dynamic, moved = blocks.pushing(corner, setting, ripple_pp_v=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ)
     print(f"pushing_pct_per_pct = {static:.4f}")
@@ -214,10 +214,11 @@ def ripple_jitter(corner, setting, gain):
         print(f"ripple_{name}_tone_ps = {abs(displacement.tones[0]) * 1e12:.2f}")
     ring_alone = ripple.ring_alone_pp_s(moved["ring"], gain["a"], gain["b"], RIPPLE_HZ)
     print(f"ripple_jitter_ring_pp_ps = {ring_alone * 1e12:.2f}")
+    edges = {}
     for name in ("clk_out_rise", "clk_out_fall"):
-        locked = ripple.locked_pp_s(moved[name], moved["fdiv"].tones, gain["a"], gain["b"], RIPPLE_HZ)
-        print(f"ripple_jitter_{name}_pp_ps = {locked * 1e12:.2f}")
-    return ripple.ring_pushing_pp_s(dynamic, RIPPLE_PP_V, corner.vdd, RIPPLE_HZ, gain["a"], gain["b"])
+        edges[name] = ripple.locked_pp_s(moved[name], moved["fdiv"].tones, gain["a"], gain["b"], RIPPLE_HZ)
+        print(f"ripple_jitter_{name}_pp_ps = {edges[name] * 1e12:.2f}")
+    return max(edges.values())
 
 
 def spur_and_jitter(corner, setting, gain, c1_f):

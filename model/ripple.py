@@ -13,8 +13,6 @@ displacement once a reference cycle, so the loop sees the harmonics below half t
 frequency; clk_out keeps all of its own displacement, harmonics and edge-to-edge pattern alike.
 """
 
-import math
-
 import numpy as np
 
 from model import sampled_loop
@@ -59,24 +57,3 @@ def ring_alone_pp_s(ring, a, b, ripple_hz, reference_hz=sampled_loop.REFERENCE_H
     """Peak-to-peak displacement of the ring's own edges in lock, were fdiv the ring delayed by a
     constant: the ring's pushing alone, through 1 - H."""
     return locked_pp_s(ring, ring.tones[:harmonics_seen(ripple_hz, reference_hz)], a, b, ripple_hz, reference_hz)
-
-
-# The row still reads the ring's pushing alone, through |1 - H|.
-
-def open_loop_peak_s(pushing_pct_per_pct, ripple_pp_v, vdd_v, ripple_hz):
-    """Peak edge displacement of the free ring: (df/f) peak integrated over the ripple's period."""
-    relative_step = pushing_pct_per_pct * (ripple_pp_v / 2) / vdd_v
-    return relative_step / (2 * math.pi * ripple_hz)
-
-
-def ring_pushing_pp_s(pushing_pct_per_pct, ripple_pp_v, vdd_v, ripple_hz, a, b,
-                       reference_hz=sampled_loop.REFERENCE_HZ):
-    """Peak-to-peak edge displacement in lock: the free ring's through |1 - H| at the ripple frequency."""
-    if pushing_pct_per_pct < 0 or ripple_pp_v <= 0 or vdd_v <= 0 or ripple_hz <= 0:
-        raise ValueError("pushing must be a magnitude and the ripple positive")
-    sampled_loop.check_gains(a, b)
-    # Past fref/2 the sampled transfer aliases; a 10 MHz tone against a 50 MHz reference is well inside.
-    if ripple_hz >= reference_hz / 2:
-        raise ValueError("the ripple must lie below half the reference frequency")
-    error = abs(sampled_loop.error_transfer(a, b, ripple_hz, reference_hz))
-    return 2 * open_loop_peak_s(pushing_pct_per_pct, ripple_pp_v, vdd_v, ripple_hz) * error

@@ -159,3 +159,24 @@ def test_loop_only_prints_the_worst_band_at_n8(monkeypatch, capsys, tmp_path, or
     assert f"n8_b{order[1]}_band_n8" in figures
     # only the kept bands' middles run, each once
     assert sorted(runs) == [5, 6]
+
+
+def tone_edges(amplitude, count=160, period=1.25e-9):
+    from benches.ring_measure import Displacement
+    times = 40e-9 + period * np.arange(count)
+    return Displacement(times, amplitude * np.cos(2 * np.pi * 10e6 * times), [complex(amplitude), 0j])
+
+
+@pytest.mark.parametrize("rise, fall", [(8e-12, 11e-12), (11e-12, 8e-12)])
+def test_ripple_jitter_is_clk_outs_worse_edge_in_lock(monkeypatch, capsys, rise, fall):
+    # fdiv quiet, so each clk_out edge keeps its own 2 x amplitude; the ring's own share is printed beside
+    moved = {"ring": tone_edges(1e-12), "clk_out_rise": tone_edges(rise), "clk_out_fall": tone_edges(fall),
+             "fdiv": tone_edges(0.0, count=10, period=20e-9)}
+    monkeypatch.setattr(blocks, "pushing", lambda *args, **kwargs: (0.05, 0.02, moved))
+    a, b = 0.3, 0.04
+    value = bench.ripple_jitter(None, None, {"a": a, "b": b})
+    assert value == pytest.approx(2 * max(rise, fall), rel=1e-3)
+    out = capsys.readouterr().out
+    assert f"ripple_clk_out_rise_open_pp_ps = {2 * rise * 1e12:.2f}" in out
+    assert f"ripple_clk_out_fall_tone_ps = {fall * 1e12:.2f}" in out
+    assert "ripple_jitter_ring_pp_ps = " in out and "ripple_pushing_pct_per_pct = 0.0200" in out

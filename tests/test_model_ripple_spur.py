@@ -87,24 +87,6 @@ def test_ripple_refuses_a_garbled_displacement():
         ripple.locked_pp_s(garbled, [1e-12], a, b, 10e6)
 
 
-def test_ripple_open_loop_arithmetic():
-    # 0.2 x 5 mV / 1.8 V = 5.56e-4 peak, over 2 pi 10 MHz: 8.84 ps peak, 17.7 ps peak to peak
-    assert 2 * ripple.open_loop_peak_s(0.2, 10e-3, 1.8, 10e6) == pytest.approx(17.68e-12, abs=0.01e-12)
-
-
-def test_ripple_in_the_sampled_loop_is_lifted_by_the_error_transfer():
-    a, b = sampled_loop.gains_from_damping(1.05, 1.25e6)
-    assert abs(sampled_loop.error_transfer(a, b, 10e6)) == pytest.approx(1.179, abs=1e-3)
-    assert ripple.ring_pushing_pp_s(0.2, 10e-3, 1.8, 10e6, a, b) == pytest.approx(20.85e-12, abs=0.01e-12)
-    assert ripple.ring_pushing_pp_s(0.1, 10e-3, 1.8, 10e6, a, b) == pytest.approx(10.42e-12, abs=0.01e-12)
-
-
-@pytest.mark.parametrize("pushing, ripple_pp, ripple_hz", [(-0.1, 10e-3, 10e6), (0.2, 0.0, 10e6), (0.2, 10e-3, 30e6)])
-def test_ripple_refuses_bad_input(pushing, ripple_pp, ripple_hz):
-    with pytest.raises(ValueError):
-        ripple.ring_pushing_pp_s(pushing, ripple_pp, 1.8, ripple_hz, 0.33, 0.0247)
-
-
 def test_spur_of_a_6_ps_step_at_800_mhz():
     assert spur.spur_dbc(6e-12, 800e6) == pytest.approx(-46.38, abs=0.01)
     assert spur.spur_dbc(-12e-12, 800e6) == pytest.approx(-46.38 + 20 * math.log10(2), abs=0.01)
