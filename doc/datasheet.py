@@ -296,7 +296,9 @@ def source_of(row, config, extracted):
 
 
 def short_about(row):
-    return re.sub(r"\s*\([^()]*\)$", "", row.get("about", row["name"]))
+    about = re.sub(r"\s*\([^()]*\)$", "", row.get("about", row["name"]))
+    condition = ROW_CONDITIONS.get(row["name"])
+    return f"{about}, {condition}" if condition else about
 
 
 def unit_text(unit):
@@ -427,8 +429,17 @@ def states(path):
     return [(int(value), name) for name, value in found]
 
 
-# descriptions of what the sources declare; a port or field missing here fails the generator
+# The ring bench reads supply pushing in one band per target; a manual band may lock where it is higher.
+PUSHING_NEAR_FAST_END = ("Near the window's fast end at ss and ff_hot the ring's supply pushing exceeds the "
+                         "specification's 0.2 %/%. The supply_pushing row holds at the lock points of the band "
+                         "search, not for a manual band that locks near that end.")
 
+# Words that a row's requirement needs beside the specification's own, where its bench reads it
+ROW_CONDITIONS = {
+    "supply_pushing": "in the band that reaches the target nearest the middle of the control window",
+}
+
+# descriptions of what the sources declare; a port or field missing here fails the generator
 ANALOG_PORTS = {
     "ref_pfd": ("input", "Reference clock at the PFD, 50 MHz, from the reference buffer"),
     "rst": ("input", "Holds the PFD's UP and DN off (the logic's pfd_rst)"),
@@ -445,7 +456,8 @@ ANALOG_PORTS = {
     "phase_error": ("output", "Set by an UP or DN pulse longer than about 1 ns"),
     "clk_out": ("output", "Output clock, 400 to 800 MHz, rated for 100 fF"),
     "fdiv": ("output", "Divided clock, clk_out / N, to the PFD and the logic"),
-    "vctrl": ("analog", "Control voltage on C1, {sw_min:g} to {sw_max:g} V below VDD in lock. For probing only."),
+    "vctrl": ("analog", "Control voltage on C1, {sw_min:g} to {sw_max:g} V below VDD in lock. For probing only. "
+                        + PUSHING_NEAR_FAST_END),
     "vdd": ("supply", "1.8 V supply"),
     "vss": ("supply", "Ground"),
 }
@@ -484,7 +496,7 @@ FIELDS = {
     "manual_band_en": ("RW", "Skip the band search and use manual_band. Setting or clearing it holds the ring "
                              "again and acquires with the slip cleared, after a search when cleared."),
     "manual_band": ("RW", "Band used when manual_band_en is set, never stepped. A change while enabled holds the "
-                          "ring again in the new band and acquires with the slip cleared."),
+                          "ring again in the new band and acquires with the slip cleared. " + PUSHING_NEAR_FAST_END),
     "manual_trim_en": ("RW", "Use manual_trim instead of the trim table"),
     "manual_trim": ("RW", "Trim used when manual_trim_en is set"),
     "bypass_request": ("RW", "Puts the reference on clk_out, in run mode and in power-down alike"),

@@ -295,7 +295,7 @@ found.
 | range_low | `ring.band_low_mhz` | at most 400 MHz | 163.7 | 134.9 | 220.3 | 47.7 | 288.8 | 230.6, 181.8, 320.8, 99.7, 349.8 | four extracted blocks |
 | range_high | `ring.band_high_mhz` | at least 800 MHz | 1289.1 | 1015.7 | 1688.5 | 926.2 | 1568.7 | 1280, 1008.3, 1679.3, 917.2, 1558.9 | four extracted blocks |
 | band_overlap | `ring.overlap_min_pct` | at least 10 % | 110.99 | 83.43 | 130.48 | 371.8 | 43.29 | 54.15, 39.39, 63.77, 157.22, 20.04 | four extracted blocks |
-| supply_pushing | `ring.pushing_pct_per_pct` | at most 0.2 %/% | 0.0526 | 0.0949 | 0.0432 | 0.0704 | 0.0237 | 0.0519, 0.0997, 0.042, 0.0477, 0.0882 | four extracted blocks |
+| supply_pushing | `ring.pushing_pct_per_pct`, worst of 400 and 800 MHz, in the band that reaches the target nearest the middle of the control window | at most 0.2 %/% | 0.0526 | 0.0949 | 0.0432 | 0.0704 | 0.0237 | 0.0519, 0.0997, 0.042, 0.0477, 0.0882 | four extracted blocks |
 | range_low_hot | `ring.band_low_mhz` at 105 °C, 1.71 and 1.89 V | at most 400 MHz |  |  | 374.4, 375.3 |  | 288.8, 289.4 | 452.5, 453.2 (ff); 349.8, 350.3 (ff_hot) | four extracted blocks |
 | range_high_cold_passives_high | `ring.band_high_mhz` at -40 °C, 1.71 V, passives high | at least 800 MHz |  | 869.2 |  |  |  | 861.2 | four extracted blocks |
 | duty_cycle_error | `ring.duty_cycle_error_pct` | at most 2 % | 0.24 | 0.4 | 0.35 | 0.44 | 0.07 | 0.21, 0.27, 0.27, 0.62, 0.16 | four extracted blocks |
