@@ -48,6 +48,17 @@ def _check_waveform(time, signal):
     return time, signal
 
 
+def _check_series(times, values, least):
+    """Times and values as equal one-dimensional arrays of at least `least` finite samples, times rising."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < least:
+        raise MeasurementError(f"need {least} samples or more, one value for each time")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
+        raise MeasurementError("times must rise and every value be finite")
+    return times, values
+
+
 def rising_crossings(time, signal):
     """Times at which signal rises through zero, interpolated between samples."""
     time, signal = _check_waveform(time, signal)
@@ -248,12 +259,7 @@ def displacement_tones(times, displacement, tone_hz, harmonics=1):
     The edges must cover a whole period of the tone and sample its highest harmonic more than
     twice a period.
     """
-    times = np.asarray(times, dtype=float)
-    displacement = np.asarray(displacement, dtype=float)
-    if times.ndim != 1 or times.shape != displacement.shape or times.size < 8:
-        raise MeasurementError("need eight displacements or more, one for each time")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(displacement))) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("times must rise and every value be finite")
+    times, displacement = _check_series(times, displacement, 8)
     if tone_hz <= 0 or harmonics < 1:
         raise MeasurementError("the tone's frequency must be positive, with one harmonic or more")
     if times[-1] - times[0] < 1 / tone_hz:
@@ -329,12 +335,7 @@ def settling_time(times, values, within):
     The final value is the mean of the last fifth of the samples, and that fifth must itself stay
     within the band, or the run ended before settling.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 10:
-        raise MeasurementError("need ten samples or more of equal length")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("times must rise and every value be finite")
+    times, values = _check_series(times, values, 10)
     tail = values[-(values.size // 5):]
     final = np.mean(tail)
     outside = np.nonzero(np.abs(values - final) > within)[0]
