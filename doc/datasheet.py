@@ -523,7 +523,7 @@ FIELDS = {
 
 # bench figures that no row reads: (bench, figure, label)
 EXTRA_FIGURES = [
-    ("ring", "ripple_pushing_pct_per_pct", "Ripple pushing at 10 MHz (%/%)"),
+    ("ring", "ripple_pushing_pct_per_pct", "Ripple pushing at 10 MHz, the ring's alone (%/%)"),
     ("ring", "kvctrl_mhz_per_v", "Ring gain from vctrl at 800 MHz (MHz/V)"),
     ("ring", "duty_cycle_pct_800", "clk_out duty cycle at 800 MHz (%)"),
     ("ring", "outbuf_power_mw_800", "Output buffer power at 800 MHz with 100 fF (mW)"),
@@ -539,6 +539,13 @@ EXTRA_FIGURES = [
     ("model", "damping_n8", "Damping at N = 8 (model)"),
     ("model", "natural_n8_mhz", "Natural frequency at N = 8 (model, MHz)"),
     ("model", "reset_pulse_ps", "PFD reset pulse (ps)"),
+    ("model", "ripple_ring_open_pp_ps", "Ring's edges under 10 mV pp of 10 MHz ripple at 800 MHz, open loop (ps pp)"),
+    ("model", "ripple_clk_out_rise_open_pp_ps", "clk_out's rising edges under the same ripple, open loop (ps pp)"),
+    ("model", "ripple_clk_out_fall_open_pp_ps", "clk_out's falling edges under the same ripple, open loop (ps pp)"),
+    ("model", "ripple_fdiv_open_pp_ps", "fdiv's edges under the same ripple, open loop (ps pp)"),
+    ("model", "ripple_jitter_ring_pp_ps", "Ripple jitter of the ring's own edges in lock (model, ps pp)"),
+    ("model", "ripple_jitter_clk_out_rise_pp_ps", "Ripple jitter at clk_out in lock, rising edges (model, ps pp)"),
+    ("model", "ripple_jitter_clk_out_fall_pp_ps", "Ripple jitter at clk_out in lock, falling edges (model, ps pp)"),
     ("model", "random_jitter_ring_ps", "Random jitter from the ring, an estimate (ps rms)"),
     ("model", "random_jitter_bias_ps", "Random jitter from the bias generator, an estimate (ps rms)"),
     ("model", "random_jitter_prop_pump_ps", "Random jitter from the proportional pump, an estimate (ps rms)"),

@@ -535,3 +535,17 @@ figures and the RTL.
        at least 43.3 % of overlap (clean-clone sign-off run of 23 December from 12:37 UTC). Before the window moved, ff read 452.5
        and 453.2 MHz, a miss.
      - yes
+   * - DR-38
+     - minor
+     - Ripple jitter left out buffer and divider: at ss_cold clk_out moved 18 to 22 ps pp open
+       loop, the ring 2.2; the model gave 2.5.
+     - The model gives clk_out in lock, x_out - H x_div.
+     - Model bench.
+     - yes
+   * - DR-39
+     - minor
+     - Pushing was stated for one band per target; a manual band near the window's fast end pushes
+       up to 0.46 %/% at ss.
+     - The row names its band; vctrl and manual_band warn.
+     - Documents only.
+     - yes

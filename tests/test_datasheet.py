@@ -195,10 +195,13 @@ def test_further_figures_come_from_the_command_logs(inputs):
     assert line.endswith("| 47.92 | 48.45 | 47.49 | 46.81 | 48.02 |")
     line = [line for line in text.splitlines() if "`loop.trim_code`" in line][0]
     assert line.endswith("| 13 | 18 | 10 | 21 | 10 |")
+    line = [line for line in text.splitlines() if "`model.ripple_jitter_clk_out_fall_pp_ps`" in line][0]
+    assert line.endswith("| 14.89 | 20.11 | 16.59 | 25.74 | 12.35 |")
 
 
 @pytest.mark.parametrize("bench, corner, figure", [("loop", "ff_hot", "preset_band"), ("model", "ss_cold", "reset_pulse_ps"),
-                                                   ("ring", "ss_cold", "kvctrl_mhz_per_v")])
+                                                   ("ring", "ss_cold", "kvctrl_mhz_per_v"),
+                                                   ("model", "tt", "ripple_fdiv_open_pp_ps")])
 def test_a_figure_that_a_bench_no_longer_prints_fails(inputs, bench, corner, figure):
     path = inputs[0] / "signoff" / "pll" / "spec" / bench / corner / "command.log"
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines()

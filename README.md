@@ -364,7 +364,7 @@ has changed since. The lock detector's are from the runs of 22 December that mad
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Ripple pushing at 10 MHz (%/%, plan's target 0.1) | 0.0547 | 0.0927 | 0.0404 | 0.0201 | 0.0723 | ring |
+| Ripple pushing at 10 MHz, the ring's alone (%/%, plan's target 0.1) | 0.0547 | 0.0927 | 0.0404 | 0.0201 | 0.0723 | ring |
 | Duty cycle of clk_out at 800 MHz, corrector preset (%) | 50.21 | 50.10 | 50.27 | 50.62 | 49.84 | ring |
 | Output buffer power at 800 MHz with 100 fF, switch not included (mW) | 0.790 | 0.632 | 1.008 | 0.689 | 0.685 | ring |
 | Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.21, 2.54 | 2.20, 2.41 | 1.90, 2.51 | 4.34, 4.51 | 1.43, 1.39 | advance |

@@ -557,3 +557,13 @@ The exit at ss_cold no longer counts runts (5 before). At ss it still counts 13,
 trim (0.8413 V) starts the exit at 45.35 %, the same shortfall as before the change, so that row of
 "Output buffer layout" stays open. The powerdown bench at tt (`signoff sim signoff/pll.toml
 powerdown --corner tt`) reads 0.119 µA, of which the switch draws 0.006 µA.
+
+## Ripple jitter at clk_out
+
+Figures come from `signoff sim signoff/pll.toml model --corner X` on main, with the ring, bias
+generator, output buffer and switch taken from their extraction.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The model's ripple jitter read 2.54 ps at ss_cold, where clk_out moved 17.98 and 22.14 ps pp (rising and falling edges) and fdiv 18.95 ps pp against the unrippled run, open loop, with the ring's own edges at 2.17 ps (the model bench with the output side in its rippled runs, row still from the ring's pushing, 24 December). The README and datasheet had the stretch row met there at 2.61 ps | The model integrated the ring's dynamic pushing through \|1 - H\| and left out the paths after the ring: the output buffer's and switch's delay follows the supply by about nine times the ring's own displacement, and the divider's delay, which the loop sees at fdiv, about as much. No bench read clk_out or fdiv under ripple | The rippled runs carry the switch with clk_out's load and the divider at N = 16, and the model takes clk_out's displacement in lock as x_out - H x_div at the harmonics that fdiv samples (10 and 20 MHz). At ss_cold the row reads 25.74 ps (21.36 on rising edges), and at tt, ss, ff and ff_hot 14.89, 20.11, 16.59 and 12.35 ps: under the row's 30 ps, over the stretch row's 20 at ss and ss_cold. No circuit was changed |
+| The rippled runs with the divider took over six CPU minutes for a 260 ns deck at ss_cold, against 35 s for the 135 ns runs without it | gmin and source stepping failed on the divider's TSPC storage nodes, which only leakage defines with its clock high, and ngspice fell back to a pseudo-transient operating point, as it had in the loop bench | The deck starts the divide-by-2 and counter from the loop bench's operating-point lines (`ring.divider_start`, now shared). The rippled runs then take 89 to 115 CPU s a corner |
