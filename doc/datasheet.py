@@ -641,7 +641,12 @@ def open_rows(results):
         if result["status"].startswith("missed"):
             row, line = result["row"], result["line"]
             value = f"{line['Worst']} {unit_text(line['Unit'])}".strip()
-            out.append(f"\n`{row['name']}` is missed at {line['Where']}: {value} against {limit_text(row)}."
+            # every other place where the row is missed, by its margin, worst first
+            others = sorted((entry for entry in result["values"]
+                             if margin(row, entry["value"]) < 0 and entry["where"] != line["Where"]),
+                            key=lambda entry: margin(row, entry["value"]))
+            also = "".join(f"; also at {entry['where']}: {value_text(entry['value'])}" for entry in others)
+            out.append(f"\n`{row['name']}` is missed at {line['Where']}: {value} against {limit_text(row)}{also}."
                        + pending_text(result) + "\n")
     groups = {}
     for result in results:

@@ -138,6 +138,19 @@ def test_a_missed_stretch_row_gates_nothing(inputs):
     assert "`ripple_jitter_stretch` is missed at ss_cold: 21.3 ps against at most 20. It is a stretch row" in text
 
 
+@pytest.mark.parametrize("ss, ff_hot, tail", [("20.5", "20.2", "; also at ss: 20.5; also at ff_hot: 20.2."),
+                                              ("20.2", "20.5", "; also at ff_hot: 20.5; also at ss: 20.2.")])
+def test_a_row_missed_at_several_corners_names_each_worst_first(inputs, ss, ff_hot, tail):
+    # ss_cold stays the worst (21.3), as table.md says; the other misses follow by their margin
+    values = inputs[0] / "signoff" / "pll" / "spec" / "values.csv"
+    text = values.read_text()
+    text = text.replace("ripple_jitter_stretch,ss,18.4,", f"ripple_jitter_stretch,ss,{ss},")
+    text = text.replace("ripple_jitter_stretch,ff_hot,12.03,", f"ripple_jitter_stretch,ff_hot,{ff_hot},")
+    values.write_text(text)
+    made = make(inputs)
+    assert f"`ripple_jitter_stretch` is missed at ss_cold: 21.3 ps against at most 20{tail} It is a stretch row" in made
+
+
 def test_a_missed_row_off_the_pending_list_fails_sign_off(inputs):
     build = inputs[0] / "signoff" / "pll"
     edit(build / "spec" / "values.csv", "power,tt,6.566,mW", "power,tt,16.5,mW")

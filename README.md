@@ -280,7 +280,11 @@ alone with the control window from 0.8 V. Random jitter is an estimate from the 
 sensitivity function and `.noise` at the cycle's bias points, because ngspice has no periodic
 noise analysis and its devices are silent in transient.
 
-In that run `signoff/pll_ring.toml`, `signoff/pll_bias.toml` and `signoff/pll_outbuf.toml` each
+The clean-clone run of 24 December 2026 from 01:41 UTC, after the model's ripple jitter took in
+clk_out and fdiv, gave every value of the table again but `ripple_jitter`, whose row holds that
+run's figures, with the model's earlier ring-only figures in the last column but one.
+
+In the run of 23 December `signoff/pll_ring.toml`, `signoff/pll_bias.toml` and `signoff/pll_outbuf.toml` each
 end SIGNOFF PASS: `extracted_range_high` reads 1289.1, 1015.7, 1688.5, 926.2 and 1568.7 MHz,
 `extracted_replica_error` at most 17.13 mV (ff_hot) and `extracted_duty_cycle_error` at most
 0.44 % (ss_cold). `signoff/pll.toml` ends SIGNOFF OPEN: every row passes but
@@ -312,7 +316,7 @@ found.
 | peaking_n16 | `model.peaking_n16_db` | at most 2 dB | 1.231 | 1.297 | 1.038 | 1.63 | 1.197 | 1.299, 1.452, 1.047, 1.892, 1.287 | model, fitted on the four extracted blocks |
 | peaking_n8 | `model.peaking_n8_db` | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | 1.232, 1.337, 1.083, 1.936, 1.227 | model, fitted on the four extracted blocks |
 | peaking_n8_loop (project row, the pump fault's) | `model_loop.peaking_n8_db` | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | 1.232, 1.337, 1.083, 1.936, 1.227 | model, fitted on the four extracted blocks |
-| ripple_jitter | `model.ripple_jitter_pp_ps` | at most 30 ps (20 stretch) | 5.5 | 9.58 | 4.1 | 2.61 | 2.87 | 5.82, 9.9, 4.64, 2.17, 2.94 | model, fitted on the four extracted blocks |
+| ripple_jitter | `model.ripple_jitter_pp_ps`, clk_out's worse edge in lock | at most 30 ps (20 stretch) | 14.89 | 20.11 | 16.59 | 25.74 | 12.35 | 5.5, 9.58, 4.1, 2.61, 2.87 (the ring's pushing alone, 23 December from 12:37 UTC) | model, fitted on the four extracted blocks; clean-clone run of 24 December from 01:41 UTC |
 | random_jitter | `model.random_jitter_rms_ps`, an estimate | at most 12 ps | 6.891 | 7.336 | 6.047 | 7.904 | 6.706 | 6.906, 7.366, 6.129, 8.209, 6.702 | model, fitted on the four extracted blocks |
 | lock_time | `model.lock_time_us` | at most 8 µs | 4.44 | 4.44 | 5.10 | 3.96 | 4.76 | 4.36, 4.32, 5.02, 3.86, 4.66 | model, fitted on the four extracted blocks |
 | reference_spur (stretch) | `model.reference_spur_dbc` | at most -35 dBc | -37.02 | -35.97 | -39.05 | -32.1 | -44.09 | -36.97, -35.6, -39.14, -31.5, -43.67 | model, fitted on the four extracted blocks |
@@ -326,36 +330,37 @@ found.
 | powerdown_current | `powerdown.supply_ua`, judged at tt (every corner printed by a stretch row) | at most 5 µA | 0.116 | 0.579 | 0.0255 | 0.00219 | 21.2 | 0.113, 0.57, 0.0278, 0.00184, 20.7 | four extracted blocks |
 | bypass_runt_pulses | `bypass.runt_pulses` | 0 | 0 | 0 | 0 | 0 | 0 | 0, 0, 0, 0, 0 | extracted switch with stand-in clocks |
 
-The run ended SIGNOFF OPEN: 35 of the 36 items of the spec check pass at every corner they are
-judged at, and all four faults are caught. The one open item is `range_low_hot`, which reads 452.5
-and 453.2 MHz at 1.71 and 1.89 V at ff, 105 °C, where no band reaches 400 MHz; it stands in
-`signoff/pending` until the bank is widened. With high passives (ff_hot) it reads 349.8 and
-350.3 MHz, and `range_high_cold_passives_high` reads 861.2 MHz at ss, 1.71 V, -40 °C.
-`signoff/pll_ring.toml` ended OPEN on `extracted_range_high` alone, which waits for the bias
-generator and the output buffer to be drawn.
+In the run of 24 December `signoff/pll.toml` ended SIGNOFF OPEN on `model_overshoot_agreement`
+alone, as before, and all four faults were caught. The stretch row `ripple_jitter_stretch` is
+missed at ss (20.11 ps) and ss_cold (25.74 ps) against 20 ps; it gates nothing, and the plan's 18 ps
+budget stands in `signoff/pending` (`ripple-jitter-target`).
 
-The lock time fell by 0.94 µs at every corner with the shorter start sequence, and it now meets
-the plan's 5 µs everywhere but at ff, where N = 8 reads 5.02 µs (Lock time, below). At ff the
-logic keeps band 3 or band 4 at N = 16, and the model's N = 16 rows there now come from band 3,
-which the logic keeps more often: 4.008 MHz, 1.047 dB, 4.64 ps of ripple jitter and 6.129 ps of
-random jitter, where band 4 reads 3.834 MHz, 0.941 dB, 2.64 ps and 5.072 ps. The loop bench at ff
-runs band 3 too, which moved its settling agreement from 4.17 to 9.52 %. At tt the logic keeps band
-5 or 6 at N = 8, and band 6 sets `peaking_n8` (1.232 dB, against 1.211 in band 5). The new row
-`peaking_n8_loop` reads the same figures from the model's N = 8 runs alone, for the pump fault.
+Ripple jitter is clk_out's displacement in lock under 10 mV pp of 10 MHz ripple at 800 MHz. The
+model bench's rippled runs hold the ring and bias generator, the output buffer, the switch with
+100 fF on clk_out, and the divider at N = 16, and compare every edge of the ring, clk_out and fdiv
+with the same edge of an unrippled run. The loop moves the ring, and every edge after it, by -H
+times what it sees at fdiv, so clk_out in lock is x_out - H x_div at each harmonic of the ripple
+below half the reference (10 and 20 MHz), and the row takes the worse of clk_out's rising and
+falling edges. At ss_cold the ring's own edges move 2.17 ps pp open loop, while clk_out's move
+17.98 and 22.14 ps and fdiv's 18.95 ps: the output buffer's and switch's delay follows the supply
+(Further figures, below). The ring's pushing alone would give 2.58 ps in lock there.
 
-The thinnest margins are still the bandwidth at N = 8 at ss_cold (4.98 MHz against 5) and its
-peaking (1.94 dB against 2). There the logic keeps band 1, which runs at half its typical
-frequency, and the trim table, which holds no corner, sets b at about twice its aim. The stretch
-spur reads -31.5 dBc at ss_cold, and the stretch row of the power-down current reads 20.7 µA at
-ff_hot (`powerdown-ff-hot`).
+At ff the logic keeps band 3 or band 4 at N = 16, and the model's N = 16 rows there come from band
+3, which the logic keeps more often: 4.011 MHz, 1.038 dB and 16.59 ps of ripple jitter, where band
+4 gives 14.73 ps. At tt the logic keeps band 5 or 6 at N = 8. The row `peaking_n8_loop` reads the
+same figures from the model's N = 8 runs alone, for the pump fault.
+
+The thinnest margins are the bandwidth at N = 8 at ss_cold (4.904 MHz against 5), where the logic
+keeps band 1 and the trim table's codes at N = 8 aim lower than at any other N, and the ripple
+jitter at ss_cold (25.74 ps against 30). The stretch spur reads -32.1 dBc at ss_cold, and the
+stretch row of the power-down current 21.2 µA at ff_hot (`powerdown-ff-hot`).
 
 The model follows the transistor loop's phase-step response. It takes the ring's frequency
 against time from a run of the pump chain with no pulses, and the PFD's reset pulse from a run of
-its own. Every bank plate now has a DC level, so the ring no longer drifts at the start of a run,
-and the static phase error at ss fell from 56 to 24 ps.
+its own.
 
 The benches also print figures that no row reads. The ring and model figures below come from the
-same run. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
+clean-clone run of 24 December from 01:41 UTC. The advance, bias, lock detector and start-up benches feed no row, so `signoff run`
 leaves them out, and their figures come from `signoff sim` runs of each at the five corners. The
 advance and bias figures are from the runs of 21 December, since no circuit or bench they hold
 has changed since. The lock detector's are from the runs of 22 December that made
@@ -364,16 +369,18 @@ has changed since. The lock detector's are from the runs of 22 December that mad
 
 | Figure | tt | ss | ff | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Ripple pushing at 10 MHz, the ring's alone (%/%, plan's target 0.1) | 0.0547 | 0.0927 | 0.0404 | 0.0201 | 0.0723 | ring |
-| Duty cycle of clk_out at 800 MHz, corrector preset (%) | 50.21 | 50.10 | 50.27 | 50.62 | 49.84 | ring |
-| Output buffer power at 800 MHz with 100 fF, switch not included (mW) | 0.790 | 0.632 | 1.008 | 0.689 | 0.685 | ring |
+| Ripple pushing at 10 MHz, the ring's alone (%/%, plan's target 0.1) | 0.0537 | 0.0897 | 0.0533 | 0.0235 | 0.0267 | ring |
+| Edge displacement under 10 mV pp of 10 MHz ripple at 800 MHz, open loop: ring, clk_out rising, clk_out falling, fdiv (ps pp) | 4.76, 12.03, 12.97, 11.42 | 8.52, 16.21, 18.13, 13.11 | 4.49, 11.61, 13.18, 14.13 | 2.17, 17.98, 22.14, 18.95 | 2.58, 9.94, 11.14, 9.26 | model |
+| Ripple jitter in lock: the ring's own edges, clk_out rising, clk_out falling (ps pp, model) | 5.57, 13.90, 14.89 | 9.69, 18.68, 20.11 | 5.08, 14.65, 16.59 | 2.58, 21.36, 25.74 | 2.91, 11.17, 12.35 | model |
+| Duty cycle of clk_out at 800 MHz, corrector preset (%) | 50.24 | 49.89 | 50.35 | 50.44 | 49.93 | ring |
+| Output buffer power at 800 MHz with 100 fF, switch not included (mW) | 1.799 | 1.286 | 2.558 | 1.296 | 1.620 | ring |
 | Advance per fC, UP and DN, 2 ns pulse, mid-window (ps/fC) | 2.21, 2.54 | 2.20, 2.41 | 1.90, 2.51 | 4.34, 4.51 | 1.43, 1.39 | advance |
 | Worst UP/DN advance ratio over the window (plan: within 25 %) | 0.86 | 1.22 | 0.75 | 0.94 | 1.34 | advance |
 | Ring with UP held, band 0, fast end (MHz) | 1582 | 1170 | 2210 | 1193 | 1765 | advance |
 | Bias amplifier unity gain (MHz) and phase margin, whole vbn load | 97.8, 72.2° | 76.2, 73.5° | 126.9, 70.1° | 50.0, 74.5° | 64.3, 73.3° | bias |
 | Lock detector threshold, UP and DN (ns), and misses | 1.03, 0.97, 0 | 1.18, 1.12, 0 | 0.83, 0.82, 0 | 0.83, 0.82, 0 | 1.08, 1.12, 0 | lockdet |
 | Start-up from the kick (ns), and kick and settling over it | 344, 3.31 | 561, 2.03 | 173, 6.59 | 368, 3.10 | 431, 2.65 | startup |
-| Damping and natural frequency at N = 16 (model) | 1.02, 1.17 MHz | 0.95, 1.12 MHz | 1.25, 1.06 MHz | 0.80, 1.60 MHz | 1.02, 0.94 MHz | model |
+| Damping and natural frequency at N = 16 (model) | 1.05, 1.15 MHz | 1.01, 1.07 MHz | 1.18, 1.14 MHz | 0.88, 1.47 MHz | 1.06, 0.92 MHz | model |
 
 At ff_hot the advance ratio is 1.34 at the window's fast end, where the bias amplifier has only
 19.2 dB of gain, and it stands in `signoff/pending`. The kick and settling now last 1.14 µs, and
@@ -831,6 +838,16 @@ than on the extracted ring alone: the ring bench 26 %, the divider 43 % (its slo
 575 s, follows band 7's slower end since the window starts at 0.7 V) and the loop 8 %. The bypass
 bench printed 65 % more on the extracted switch. The largest cost left is the loop bench's 1.2 µs
 transistor run, 620 to 769 s a corner.
+
+The clean-clone run of 24 December from 01:41 UTC ran on another machine, whose benches took 1.4
+to 1.7 times the CPU seconds of the table's (the ring bench 3,787 s at the five corners' own
+conditions against 2,512, the loop 7,163 against 5,373), and for its first 25 minutes a model run
+shared it. It took 66.6 minutes and 28,319 CPU s of `.ci/run`, and the command benches printed
+27,445 s. The model bench printed 4,787 s (880, 720, 1,562, 833 and 792 at tt, ss, ff, ss_cold and
+ff_hot), of which the rippled and stepped pushing runs, which now hold the switch, clk_out's load
+and the divider and last 260 ns, took 1,688 s over the six N = 16 bands. On the same machine the
+same runs without the output side took 86 s at ss_cold (`signoff sim` of the model bench before
+the change), against 268 s at ss_cold in this run.
 
 The logic bench prints no CPU time and runs for about a minute. CPU seconds of one deck vary by up
 to 1.8 times with the machine's load, so only the totals of two full runs on the same machine at

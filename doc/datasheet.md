@@ -47,7 +47,7 @@ The analog macro (`circuits/pll_top.spice`):
 | `phase_error` | output | Set by an UP or DN pulse longer than about 1 ns |
 | `clk_out` | output | Output clock, 400 to 800 MHz, rated for 100 fF |
 | `fdiv` | output | Divided clock, clk_out / N, to the PFD and the logic |
-| `vctrl` | analog | Control voltage on C1, 0.7 to 1.1 V below VDD in lock. For probing only. |
+| `vctrl` | analog | Control voltage on C1, 0.7 to 1.1 V below VDD in lock. For probing only. Near the window's fast end at ss and ff_hot the ring's supply pushing exceeds the specification's 0.2 %/%. The supply_pushing row holds at the lock points of the band search, not for a manual band that locks near that end. |
 | `vdd` | supply | 1.8 V supply |
 | `vss` | supply | Ground |
 
@@ -91,7 +91,7 @@ The registers sit on the APB port in the reference domain. Reads are registered 
 | 0x00 | CTRL | [1] | `recal_on_loss` | RW | 0 | On a loss of lock, restart from the kick when set, or return to acquisition when clear |
 | 0x00 | CTRL | [2] | `manual_band_en` | RW | 0 | Skip the band search and use manual_band. Setting or clearing it holds the ring again and acquires with the slip cleared, after a search when cleared. |
 | 0x00 | CTRL | [3] | `manual_trim_en` | RW | 0 | Use manual_trim instead of the trim table |
-| 0x00 | CTRL | [6:4] | `manual_band` | RW | 0 | Band used when manual_band_en is set, never stepped. A change while enabled holds the ring again in the new band and acquires with the slip cleared. |
+| 0x00 | CTRL | [6:4] | `manual_band` | RW | 0 | Band used when manual_band_en is set, never stepped. A change while enabled holds the ring again in the new band and acquires with the slip cleared. Near the window's fast end at ss and ff_hot the ring's supply pushing exceeds the specification's 0.2 %/%. The supply_pushing row holds at the lock points of the band search, not for a manual band that locks near that end. |
 | 0x00 | CTRL | [12:8] | `manual_trim` | RW | 0 | Trim used when manual_trim_en is set |
 | 0x00 | CTRL | [13] | `bypass_request` | RW | 0 | Puts the reference on clk_out, in run mode and in power-down alike |
 | 0x04 | DIVIDE | [4:0] | `divide` | RW | 16 | N, even from 8 to 16. Any other value is refused with pslverr and flagged, and a write that changes N restarts the sequence from the kick. |
@@ -115,7 +115,7 @@ The sequencer state in STATUS[6:4] reads 0 IDLE, 1 KICK, 2 SETTLE, 3 SEARCH, 4 T
 
 ## Results
 
-Every row below comes from one `signoff run signoff/pll.toml` (its report.json dated 2026-12-23 13:22 UTC in a clone at 9f1729f, signoff 1.6c, verdict OPEN). Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build folder, which holds its decks and its command.log.
+Every row below comes from one `signoff run signoff/pll.toml` (its report.json dated 2026-12-24 02:47 UTC in a clone at 06e2920, signoff 1.6c, verdict OPEN). Each bench ran once at each corner, in its own folder `signoff/pll/spec/BENCH/CORNER` of the build folder, which holds its decks and its command.log.
 
 The drawn `pll_bias`, `pll_ring`, `pll_outbuf` and `pll_clksel` are simulated from their extraction in every bench that holds them, and the other blocks from their schematics, which carry junction areas and estimated wire loads between the blocks. Sign-off's values table labels the transistor and model rows `schematic`, because every bench also holds blocks or the kit's standard cells that are simulated from their netlists, and the logic rows `configured`. Model rows come from the phase-domain model, fitted at each corner to block runs of the same netlists. Logic rows come from the cocotb bench under Icarus, which has no process corner.
 
@@ -124,7 +124,7 @@ The drawn `pll_bias`, `pll_ring`, `pll_outbuf` and `pll_clksel` are simulated fr
 | range_low | lowest frequency of the slowest band over the control window | at most 400 MHz | 163.7 | 134.9 | 220.3 | 47.7 | 288.8 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
 | range_high | highest frequency of the fastest band over the control window | at least 800 MHz | 1289.1 | 1015.7 | 1688.5 | 926.2 | 1568.7 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
 | band_overlap | least overlap of adjacent bands | at least 10 % | 110.99 | 83.43 | 130.48 | 371.8 | 43.29 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
-| supply_pushing | static supply pushing of the ring with its bias generator, worst of 400 and 800 MHz | at most 0.2 %/% | 0.0526 | 0.0949 | 0.0432 | 0.0704 | 0.0237 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
+| supply_pushing | static supply pushing of the ring with its bias generator, worst of 400 and 800 MHz, in the band that reaches the target nearest the middle of the control window | at most 0.2 %/% | 0.0526 | 0.0949 | 0.0432 | 0.0704 | 0.0237 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
 | range_low_hot | lowest frequency of the slowest band over the control window at 105 C and 1.71 and 1.89 V, fast process with low and with high passives | at most 400 MHz | – | – | 375.3 (at 1.89 V, 105 °C, worst of 2) | – | 289.4 (at 1.89 V, 105 °C, worst of 2) | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
 | range_high_cold_passives_high | highest frequency of the fastest band over the control window at 1.71 V and -40 C, slow process with high passives | at least 800 MHz | – | 869.2 | – | – | – | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
 | duty_cycle_error | largest distance of the duty cycle of clk_out from 50 %, at 400 and 800 MHz, after the bypass switch with the corrector sensing there and driving 100 fF | at most 2 % | 0.24 | 0.4 | 0.35 | 0.44 | 0.07 | met | ring bench, transistors (extracted pll_ring, pll_bias, pll_outbuf, pll_clksel) |
@@ -140,15 +140,15 @@ The drawn `pll_bias`, `pll_ring`, `pll_outbuf` and `pll_clksel` are simulated fr
 | power | supply power in lock at 800 MHz, output buffer driving 100 fF | at most 14 mW | 7.101 | – | – | – | – | met | loop bench, transistors (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
 | model_settling_agreement | settling time of the phase-step response, model against transistors | at most 20 % | 0 | 10 | 9.52 | 5.56 | 4.17 | met | model against the loop bench (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
 | model_overshoot_agreement | overshoot of the phase-step response, model against transistors | at most 20 % | 2.73 | 23.65 | 12.15 | 10.96 | 11.31 | missed, pending | model against the loop bench (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
-| bandwidth_n16 | closed-loop -3 dB bandwidth at N = 16, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.646 | 3.206 | 4.011 | 4.271 | 2.788 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| bandwidth_n8 | closed-loop -3 dB bandwidth at N = 8, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.872 | 3.773 | 4.396 | 4.904 | 2.915 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| peaking_n16 | closed-loop peaking at N = 16 | at most 2 dB | 1.231 | 1.297 | 1.038 | 1.63 | 1.197 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| peaking_n8 | closed-loop peaking at N = 8 | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| ripple_jitter | deterministic peak-to-peak jitter at 800 MHz under 10 mV peak-to-peak, 10 MHz supply ripple | at most 30 ps | 5.5 | 9.58 | 4.1 | 2.61 | 2.87 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| random_jitter (estimate) | integrated random jitter 10 kHz to 25 MHz at 800 MHz, an estimate from .noise and the impulse sensitivity function | at most 12 ps | 6.891 | 7.336 | 6.047 | 7.904 | 6.706 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| lock_time | lock from reset release, band search included, worst of N = 8 and 16: the later of the lock status and the phase error staying under 150 ps | at most 8 µs | 4.44 | 4.44 | 5.1 | 3.96 | 4.76 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| reference_spur | reference spur from pump ripple and ring gain | at most -35 dBc | -37.02 | -35.97 | -39.05 | -32.1 | -44.09 | missed (stretch) | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
-| ripple_jitter_stretch | ripple jitter, stretch goal | at most 20 ps | 5.5 | 9.58 | 4.1 | 2.61 | 2.87 | met (stretch) | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf) |
+| bandwidth_n16 | closed-loop -3 dB bandwidth at N = 16, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.646 | 3.206 | 4.011 | 4.271 | 2.788 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| bandwidth_n8 | closed-loop -3 dB bandwidth at N = 8, 1/25 to 1/10 of the reference | 2 to 5 MHz | 3.872 | 3.773 | 4.396 | 4.904 | 2.915 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| peaking_n16 | closed-loop peaking at N = 16 | at most 2 dB | 1.231 | 1.297 | 1.038 | 1.63 | 1.197 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| peaking_n8 | closed-loop peaking at N = 8 | at most 2 dB | 1.152 | 1.241 | 0.979 | 1.629 | 1.128 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| ripple_jitter | deterministic peak-to-peak jitter at 800 MHz under 10 mV peak-to-peak, 10 MHz supply ripple | at most 30 ps | 14.89 | 20.11 | 16.59 | 25.74 | 12.35 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| random_jitter (estimate) | integrated random jitter 10 kHz to 25 MHz at 800 MHz, an estimate from .noise and the impulse sensitivity function | at most 12 ps | 6.891 | 7.336 | 6.047 | 7.904 | 6.706 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| lock_time | lock from reset release, band search included, worst of N = 8 and 16: the later of the lock status and the phase error staying under 150 ps | at most 8 µs | 4.44 | 4.44 | 5.1 | 3.96 | 4.76 | met | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| reference_spur | reference spur from pump ripple and ring gain | at most -35 dBc | -37.02 | -35.97 | -39.05 | -32.1 | -44.09 | missed (stretch) | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
+| ripple_jitter_stretch | ripple jitter, stretch goal | at most 20 ps | 14.89 | 20.11 | 16.59 | 25.74 | 12.35 | missed (stretch) | model fitted to block runs (extracted pll_bias, pll_ring, pll_outbuf, pll_clksel) |
 | logic_bench | failed tests of the self-checking bench that closes its loops around the model | at most 0 | 0 | – | – | – | – | met | RTL in Icarus |
 | logic_reset | outputs holding X or Z after reset in Icarus | at most 0 | 0 | – | – | – | – | met | RTL in Icarus |
 | logic_calibration_failure | the case where calibration can't succeed raises its status and never asserts lock | at least 1 | 1 | – | – | – | – | met | RTL in Icarus |
@@ -165,9 +165,11 @@ A dash marks a corner that the row does not judge. `static_phase_error_mismatch`
 
 `random_jitter` is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model combines the ring's impulse sensitivity function, from small charge kicks in one transient, with `.noise` at the cycle's bias points.
 
-`model_overshoot_agreement` is missed at ss: 23.65 % against at most 20. It is on the pending list: the phase-step overshoot of the model agrees with the loop on transistors within 21.52 % at ss against 20 % (model 9.50 %, transistors 7.82 %; loop bench on the four extracted blocks, replayed with the committed pulse widths). With the committed widths ff reads 11.46 %; in replays with a 1.5 ns point as well, tt, ss_cold and ff_hot read 7.37, 12.57 and 17.52 %. The model advances the first two pulses of the 1.84 ns step 8 and 11 ps more than the transistors. Three attempts are recorded in doc/failures.md, "Benches on four extracted blocks": widths at 1, 1.5 and 2 ns, widths at 0.05 and 0.1 ns, and a search for advance that lands after the next edge.
+`model_overshoot_agreement` is missed at ss: 23.65 % against at most 20. It is on the pending list: the phase-step overshoot of the model agrees with the loop on transistors within 23.65 % at ss against 20 % (model 9.67 %, transistors 7.82 %; loop bench on the four extracted blocks, clean-clone run of 23 December from 12:37 UTC), and within 2.73, 12.15, 10.96 and 11.31 % at tt, ff, ss_cold and ff_hot. The model advances the first two pulses of the 1.84 ns step 8 and 11 ps more than the transistors, and no cause has been found. Three attempts are recorded in doc/failures.md, "Benches on four extracted blocks": widths at 1, 1.5 and 2 ns, widths at 0.05 and 0.1 ns, and a search for advance that lands after the next edge; the best figure at ss, 21.52 %, came from a replay with the quiet run over the whole loop run.
 
 `reference_spur` is missed at ss_cold: -32.1 dBc against at most -35. It is a stretch row, which gates nothing.
+
+`ripple_jitter_stretch` is missed at ss_cold: 25.74 ps against at most 20; also at ss: 20.11. It is a stretch row, which gates nothing.
 
 `powerdown_current_every_corner` is missed at ff_hot: 21.222 uA against at most 5. It is a stretch row, which gates nothing.
 
@@ -187,7 +189,7 @@ The same run's benches print figures that no row reads:
 
 | Figure | Printed as | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Ripple pushing at 10 MHz (%/%) | `ring.ripple_pushing_pct_per_pct` | 0.0537 | 0.0897 | 0.0533 | 0.0235 | 0.0267 |
+| Ripple pushing at 10 MHz, the ring's alone (%/%) | `ring.ripple_pushing_pct_per_pct` | 0.0537 | 0.0897 | 0.0533 | 0.0235 | 0.0267 |
 | Ring gain from vctrl at 800 MHz (MHz/V) | `ring.kvctrl_mhz_per_v` | -1705.3 | -1468.6 | -1985.2 | -2262.2 | -1197.4 |
 | clk_out duty cycle at 800 MHz (%) | `ring.duty_cycle_pct_800` | 50.24 | 49.89 | 50.35 | 50.44 | 49.93 |
 | Output buffer power at 800 MHz with 100 fF (mW) | `ring.outbuf_power_mw_800` | 1.7988 | 1.2859 | 2.5578 | 1.2963 | 1.6201 |
@@ -203,6 +205,13 @@ The same run's benches print figures that no row reads:
 | Damping at N = 8 (model) | `model.damping_n8` | 1.102 | 1.05 | 1.225 | 0.891 | 1.105 |
 | Natural frequency at N = 8 (model, MHz) | `model.natural_n8_mhz` | 1.169 | 1.186 | 1.189 | 1.62 | 0.928 |
 | PFD reset pulse (ps) | `model.reset_pulse_ps` | 178 | 238.7 | 136.1 | 218 | 174 |
+| Ring's edges under 10 mV pp of 10 MHz ripple at 800 MHz, open loop (ps pp) | `model.ripple_ring_open_pp_ps` | 4.76 | 8.52 | 4.49 | 2.17 | 2.58 |
+| clk_out's rising edges under the same ripple, open loop (ps pp) | `model.ripple_clk_out_rise_open_pp_ps` | 12.03 | 16.21 | 11.61 | 17.98 | 9.94 |
+| clk_out's falling edges under the same ripple, open loop (ps pp) | `model.ripple_clk_out_fall_open_pp_ps` | 12.97 | 18.13 | 13.18 | 22.14 | 11.14 |
+| fdiv's edges under the same ripple, open loop (ps pp) | `model.ripple_fdiv_open_pp_ps` | 11.42 | 13.11 | 14.13 | 18.95 | 9.26 |
+| Ripple jitter of the ring's own edges in lock (model, ps pp) | `model.ripple_jitter_ring_pp_ps` | 5.57 | 9.69 | 5.08 | 2.58 | 2.91 |
+| Ripple jitter at clk_out in lock, rising edges (model, ps pp) | `model.ripple_jitter_clk_out_rise_pp_ps` | 13.9 | 18.68 | 14.65 | 21.36 | 11.17 |
+| Ripple jitter at clk_out in lock, falling edges (model, ps pp) | `model.ripple_jitter_clk_out_fall_pp_ps` | 14.89 | 20.11 | 16.59 | 25.74 | 12.35 |
 | Random jitter from the ring, an estimate (ps rms) | `model.random_jitter_ring_ps` | 4.968 | 5.522 | 4.292 | 5.099 | 5.132 |
 | Random jitter from the bias generator, an estimate (ps rms) | `model.random_jitter_bias_ps` | 4.758 | 4.808 | 4.245 | 6.013 | 4.302 |
 | Random jitter from the proportional pump, an estimate (ps rms) | `model.random_jitter_prop_pump_ps` | 0.375 | 0.413 | 0.32 | 0.509 | 0.315 |
@@ -251,7 +260,7 @@ The output buffer's two converters are mirror images about the cell's centre lin
 
 ### `signoff/pll_ring.toml`
 
-`signoff run signoff/pll_ring.toml` (its report.json dated 2026-12-23 12:38 UTC in a clone at 9f1729f, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --fastest-band`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`.
+`signoff run signoff/pll_ring.toml` (its report.json dated 2026-12-24 01:43 UTC in a clone at 06e2920, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --fastest-band`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`.
 
 | Check | Item | Status | Result |
 |---|---|---|---|
@@ -277,7 +286,7 @@ The run's verdict is PASS.
 
 ### `signoff/pll_bias.toml`
 
-`signoff run signoff/pll_bias.toml` (its report.json dated 2026-12-23 12:45 UTC in a clone at 9f1729f, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --tuning`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`.
+`signoff run signoff/pll_bias.toml` (its report.json dated 2026-12-24 01:56 UTC in a clone at 06e2920, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --tuning`) on the extraction of `pll_ring`, `pll_bias` and `pll_outbuf`.
 
 | Check | Item | Status | Result |
 |---|---|---|---|
@@ -302,7 +311,7 @@ The run's verdict is PASS.
 
 ### `signoff/pll_outbuf.toml`
 
-`signoff run signoff/pll_outbuf.toml` (its report.json dated 2026-12-23 12:56 UTC in a clone at 9f1729f, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_clksel`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --duty`) on the extraction of `pll_ring`, `pll_bias`, `pll_outbuf` and `pll_clksel`.
+`signoff run signoff/pll_outbuf.toml` (its report.json dated 2026-12-24 02:10 UTC in a clone at 06e2920, signoff 1.6c, verdict PASS) checks `pll_bias`, `pll_clksel`, `pll_outbuf` and `pll_ring`, and runs the ring bench (`python3 benches/ring.py --duty`) on the extraction of `pll_ring`, `pll_bias`, `pll_outbuf` and `pll_clksel`.
 
 | Check | Item | Status | Result |
 |---|---|---|---|

@@ -565,5 +565,5 @@ generator, output buffer and switch taken from their extraction.
 
 | What failed | Cause | Fix |
 |---|---|---|
-| The model's ripple jitter read 2.54 ps at ss_cold, where clk_out moved 17.98 and 22.14 ps pp (rising and falling edges) and fdiv 18.95 ps pp against the unrippled run, open loop, with the ring's own edges at 2.17 ps (the model bench with the output side in its rippled runs, row still from the ring's pushing, 24 December). The README and datasheet had the stretch row met there at 2.61 ps | The model integrated the ring's dynamic pushing through \|1 - H\| and left out the paths after the ring: the output buffer's and switch's delay follows the supply by about nine times the ring's own displacement, and the divider's delay, which the loop sees at fdiv, about as much. No bench read clk_out or fdiv under ripple | The rippled runs carry the switch with clk_out's load and the divider at N = 16, and the model takes clk_out's displacement in lock as x_out - H x_div at the harmonics that fdiv samples (10 and 20 MHz). At ss_cold the row reads 25.74 ps (21.36 on rising edges), and at tt, ss, ff and ff_hot 14.89, 20.11, 16.59 and 12.35 ps: under the row's 30 ps, over the stretch row's 20 at ss and ss_cold. No circuit was changed |
-| The rippled runs with the divider took over six CPU minutes for a 260 ns deck at ss_cold, against 35 s for the 135 ns runs without it | gmin and source stepping failed on the divider's TSPC storage nodes, which only leakage defines with its clock high, and ngspice fell back to a pseudo-transient operating point, as it had in the loop bench | The deck starts the divide-by-2 and counter from the loop bench's operating-point lines (`ring.divider_start`, now shared). The rippled runs then take 89 to 115 CPU s a corner |
+| The model's ripple jitter read 2.54 ps at ss_cold, where clk_out moved 17.98 and 22.14 ps pp (rising and falling edges) and fdiv 18.95 ps pp against the unrippled run, open loop, with the ring's own edges at 2.17 ps (`signoff sim signoff/pll.toml model --corner ss_cold` on 24 December, with the output side in the rippled runs and the row still from the ring's pushing). The README and datasheet had the stretch row met there at 2.61 ps | The model integrated the ring's dynamic pushing through \|1 - H\| and left out the paths after the ring: the output buffer's and switch's delay follows the supply by about eight times the ring's own displacement, and the divider's delay, which the loop sees at fdiv, about as much. No bench read clk_out or fdiv under ripple | The rippled runs carry the switch with clk_out's load and the divider at N = 16, and the model takes clk_out's displacement in lock as x_out - H x_div at the harmonics that fdiv samples (10 and 20 MHz). At ss_cold the row reads 25.74 ps (21.36 on rising edges), and at tt, ss, ff and ff_hot 14.89, 20.11, 16.59 and 12.35 ps (`signoff sim` at the five corners, and the same in the clean-clone run of 24 December from 01:41 UTC): under the row's 30 ps, over the stretch row's 20 at ss and ss_cold and the plan's 18 ps budget there (`ripple-jitter-target`). No circuit was changed |
+| With the divider in the rippled runs, a 40 ns cut of the deck at ss_cold had not left its operating point after about two CPU minutes, where the same cut without the divider ran in 14.6 s | gmin and source stepping failed on the divider's TSPC storage nodes, which only leakage defines with its clock high, and ngspice fell back to a pseudo-transient operating point, as it had in the loop bench | The deck starts the divide-by-2 and counter from the loop bench's operating-point lines (`ring.divider_start`, now shared): the 40 ns cut then ran in 13.1 s, and the 260 ns rippled runs take 89 to 163 CPU s each (sign-off and clean-clone runs, with the machine shared) |
