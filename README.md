@@ -343,7 +343,7 @@ times what it sees at fdiv, so clk_out in lock is x_out - H x_div at each harmon
 below half the reference (10 and 20 MHz), and the row takes the worse of clk_out's rising and
 falling edges. At ss_cold the ring's own edges move 2.17 ps pp open loop, while clk_out's move
 17.98 and 22.14 ps and fdiv's 18.95 ps: the output buffer's and switch's delay follows the supply
-(Further figures, below). The ring's pushing alone would give 2.58 ps in lock there.
+(the table of further figures below). The ring's pushing alone would give 2.58 ps in lock there.
 
 At ff the logic keeps band 3 or band 4 at N = 16, and the model's N = 16 rows there come from band
 3, which the logic keeps more often: 4.011 MHz, 1.038 dB and 16.59 ps of ripple jitter, where band
@@ -847,7 +847,9 @@ shared it. It took 66.6 minutes and 28,319 CPU s of `.ci/run`, and the command b
 ff_hot), of which the rippled and stepped pushing runs, which now hold the switch, clk_out's load
 and the divider and last 260 ns, took 1,688 s over the six N = 16 bands. On the same machine the
 same runs without the output side took 86 s at ss_cold (`signoff sim` of the model bench before
-the change), against 268 s at ss_cold in this run.
+the change), against 268 s at ss_cold in this run. A second clean-clone run on that machine, of the documents' commit from 02:58 UTC with the
+machine to itself, took 75.6 minutes and 33,075 CPU s and gave the same figures; its model bench
+printed 1,133 s at tt against 880, so CPU seconds there vary by a quarter from run to run.
 
 The logic bench prints no CPU time and runs for about a minute. CPU seconds of one deck vary by up
 to 1.8 times with the machine's load, so only the totals of two full runs on the same machine at
