@@ -10,6 +10,7 @@ from benches import ring
 from benches import ring_measure
 from benches import simulation as sim
 from benches import stimulus
+from benches import waveform
 from model.cycle_model import ChainMeasurements, Drift
 from model import ripple
 from model.ring_tables import TABLES
@@ -176,9 +177,9 @@ def ripple_edges(corner, title):
     time, ring_wave, clock, divided = ring_measure.read_columns(corner.folder / f"{title}_edges.txt", 3)
     level = corner.vdd / 2
     return {"ring": ring_measure.rising_crossings(time, ring_wave),
-            "clk_out_rise": ring_measure.level_crossings(time, clock, level),
-            "clk_out_fall": ring_measure.level_crossings(time, clock, level, rising=False),
-            "fdiv": ring_measure.level_crossings(time, divided, level)}
+            "clk_out_rise": waveform.crossings(time, clock, level),
+            "clk_out_fall": waveform.crossings(time, clock, level, rising=False),
+            "fdiv": waveform.crossings(time, divided, level)}
 
 
 def pushing(corner, setting, supply_step=0.02, ripple_pp_v=10e-3, ripple_hz=10e6, periods=20):

@@ -49,13 +49,10 @@ def _check_waveform(time, signal):
 
 
 def _check_series(times, values, least):
-    """Times and values as equal one-dimensional arrays of at least `least` finite samples, times rising."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < least:
+    """The waveform check, with at least `least` samples."""
+    times, values = _check_waveform(times, values)
+    if times.size < least:
         raise MeasurementError(f"need {least} samples or more, one value for each time")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))) or np.any(np.diff(times) <= 0):
-        raise MeasurementError("times must rise and every value be finite")
     return times, values
 
 
@@ -199,12 +196,6 @@ def ripple_pushing_pct_per_pct(times, frequencies, ripple_hz, ripple_relative, r
     else:
         (_, sine, cosine), *_ = np.linalg.lstsq(basis, frequencies - baseline, rcond=None)
     return math.hypot(sine, cosine) / scale / ripple_relative
-
-
-def level_crossings(time, signal, level, rising=True):
-    """Times at which signal crosses level, rising or falling, interpolated between samples."""
-    time, signal = _check_waveform(time, signal)
-    return rising_crossings(time, signal - level) if rising else rising_crossings(time, level - signal)
 
 
 def edge_displacement(edges, reference_edges, start, stop):

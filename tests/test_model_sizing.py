@@ -131,6 +131,22 @@ def test_static_pushing_fails_when_the_unrippled_run_is_short(monkeypatch):
         blocks.pushing(Corner(), setting(), periods=300)
 
 
+def test_ripple_edges_read_each_output_at_half_the_supply(tmp_path):
+    # a ring sine at 500 MHz, clk_out the same sine on 0.9 V and fdiv at a quarter of its rate
+    corner = Corner()
+    corner.folder = tmp_path
+    time = np.arange(0, 8e-9, 1e-12)
+    ring_wave = 0.4 * np.sin(2 * np.pi * 500e6 * (time - 0.5e-9))
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * 500e6 * (time - 0.6e-9))
+    divided = 0.9 + 0.9 * np.sin(2 * np.pi * 125e6 * (time - 0.7e-9))
+    np.savetxt(tmp_path / "push_ripple_edges.txt", np.column_stack([time, ring_wave, clock, divided]))
+    edges = blocks.ripple_edges(corner, "push_ripple")
+    assert np.allclose(edges["ring"], 0.5e-9 + 2e-9 * np.arange(4), atol=1e-14)
+    assert np.allclose(edges["clk_out_rise"], 0.6e-9 + 2e-9 * np.arange(4), atol=1e-14)
+    assert np.allclose(edges["clk_out_fall"], 1.6e-9 + 2e-9 * np.arange(4), atol=1e-14)
+    assert np.allclose(edges["fdiv"], [0.7e-9], atol=1e-14)
+
+
 def test_ripple_edges_must_be_written(tmp_path):
     corner = Corner()
     corner.folder = tmp_path

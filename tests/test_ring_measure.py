@@ -166,14 +166,6 @@ def test_worst_magnitude_in_both_orders():
 
 # edge displacement under ripple
 
-def test_level_crossings_rise_and_fall():
-    # a 100 MHz sine around 0.9 V, 2 ns late: rises at 2 and 12 ns, falls at 7 and 17 ns
-    time = np.arange(0, 20e-9, 1e-12)
-    signal = 0.9 + 0.9 * np.sin(2 * np.pi * 100e6 * (time - 2e-9))
-    assert np.allclose(measure.level_crossings(time, signal, 0.9), [2e-9, 12e-9], atol=1e-14)
-    assert np.allclose(measure.level_crossings(time, signal, 0.9, rising=False), [7e-9, 17e-9], atol=1e-14)
-
-
 def displaced(amplitude_s, phase, count=160, period=1.25e-9, tone_hz=10e6, slope=0.0, offset=0.0):
     """Reference edges every period and the same edges moved by a line and a tone."""
     reference = 1e-9 + period * np.arange(count)
